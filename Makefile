@@ -1,0 +1,49 @@
+# gullclock build and test
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/gullclock.toml
+BUILD := build
+
+.PHONY: all ci test test-python test-rtl test-cosim lint loop bench-% signoff pending clean
+
+all: test
+
+# unit tests of the measurement code and the logic
+test: test-python test-rtl test-cosim
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+test-rtl: $(BUILD)/rtl/tb_loopf_trim.vvp
+	vvp -n $<
+
+$(BUILD)/rtl/tb_loopf_trim.vvp: tests/rtl/tb_loopf_trim.sv rtl/gc_loopf.sv rtl/gc_trim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+test-cosim:
+	bash tests/cosim/run_smoke.sh $(BUILD)/cosim
+
+lint:
+	verilator --lint-only -Wall -Wno-DECLFILENAME rtl/*.sv --top-module gc_ctrl
+
+# closed loop at the typical corner
+loop:
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+bench-%:
+	$(SIGNOFF) sim $(CONFIG) $* --corner tt
+
+# whole sign-off, as CI runs it
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "signoff/pending: figures not yet met and parts not yet built"
+	@cat signoff/pending
+
+ci: test pending signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,136 @@
+"""Shared bench plumbing: decks, ngspice runs and figure output."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+
+_FAILURES = ("Timestep too small", "aborted", "Error:", "error:", "ERROR",
+             "simulation(s) aborted", "no such vector")
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(" + _NUMBER + r")")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def workdir():
+    """The run folder that signoff gives the bench, or a named one outside it."""
+    folder = os.environ.get("SIGNOFF_DIR") or os.environ.get("GC_RUN_DIR")
+    if not folder:
+        raise SimulationError("neither SIGNOFF_DIR nor GC_RUN_DIR is set")
+    path = Path(folder)
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def corner():
+    """Corner settings from signoff's environment; every one must be present."""
+    names = ("CORNER", "PROCESS", "VDD", "TEMP", "RSPREAD", "CSPREAD", "CWIRE")
+    missing = [n for n in names if not os.environ.get("SIGNOFF_" + n)]
+    if missing:
+        raise SimulationError("corner variables missing: " + ", ".join(missing))
+    env = {n.lower(): os.environ["SIGNOFF_" + n] for n in names}
+    for key in ("vdd", "temp", "rspread", "cspread", "cwire"):
+        env[key] = float(env[key])
+    return env
+
+
+def header():
+    """Lines that pull in signoff's models, parameters and the listed cells."""
+    files = []
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(name)
+        if not path or not Path(path).is_file():
+            raise SimulationError(f"{name} does not name a file")
+        files.append(f".include {path}")
+    return "\n".join(files) + "\n"
+
+
+def run(name, deck, timeout=1800, tolerate=()):
+    """Run one deck in batch mode and return its measures; any failure raises.
+
+    A name with a folder in it ("settle/run") runs in that folder of the run folder.
+
+    Lines that hold one of the phrases in tolerate are not read as failures; the caller
+    must check by other means what such a line warns of.
+    """
+    deck_path = workdir() / f"{name}.sp"
+    folder = deck_path.parent
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n")
+    log_path = folder / f"{deck_path.stem}.log"
+    deck_path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, timeout=timeout,
+                                stdout=open(log_path, "w"), stderr=subprocess.STDOUT)
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from exc
+    log = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
+    lines = [line for line in log.splitlines() if not any(p in line for p in tolerate)]
+    for word in _FAILURES:
+        if any(word in line for line in lines):
+            raise SimulationError(f"{name}: '{word}' in {log_path}")
+    return parse_measures(log)
+
+
+def parse_measures(text):
+    """Every 'name = number' line of an ngspice log, last value kept."""
+    values = {}
+    for line in text.splitlines():
+        match = _MEASURE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def need(values, *names):
+    """Values of named measures; a missing or non-finite one raises."""
+    out = []
+    for name in names:
+        value = values.get(name.lower())
+        if value is None or not math.isfinite(value):
+            raise SimulationError(f"measure {name} missing or not finite")
+        out.append(value)
+    return out if len(out) > 1 else out[0]
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file (x y pairs) as lists of floats."""
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        parts = line.split()
+        if parts:
+            rows.append([float(p) for p in parts])
+    if not rows:
+        raise SimulationError(f"{path} is empty")
+    return [list(col) for col in zip(*rows)]
+
+
+def figure(name, value, digits=6):
+    """Print one judged figure; a missing or non-finite value is a failure."""
+    if value is None or not math.isfinite(value):
+        raise SimulationError(f"figure {name} has no finite value")
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def progress(message):
+    """Progress line for the log; it never holds an equals sign, so nothing judges it."""
+    print(message.replace("=", ":"), flush=True)
+
+
+def main(body):
+    """Run a bench body and exit non-zero with a message when anything fails."""
+    try:
+        body()
+    except (SimulationError, OSError, ValueError, KeyError) as exc:
+        print(f"bench failed: {exc}".replace("=", ":"), file=sys.stderr, flush=True)
+        sys.exit(1)

@@ -1,0 +1,34 @@
+* gc_mdll top level
+.subckt gc_mdll ref lck band0 band1 band2 band3 band4
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8
++ n0 n1 n2 n3 n4 inj_en bb_early apd_early out vdd vss
+
+* reference path
+xrefbuf ref ref_inj ref_pd lck vdd vss gc_refbuf
+xdly ref_pd ref_dly trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 vdd vss gc_dly
+xbbpd ref_dly fb_div bb_early vdd vss gc_bbpd
+
+* ring, divider and aperture detector
+xdco ref_inj selb band0 band1 band2 band3 band4
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
++ fb ck vdd vss gc_dco
+xdiv ck fb n0 n1 n2 n3 n4 inj_en selb apw fb_div vdd vss gc_div
+xapd ref_inj fb apw apd_early vdd vss gc_apd
+xobuf ck out vdd vss gc_obuf
+
+* inter-block wires
+* The block-to-block nets are assumed about four local wire lengths long. ref_inj and fb are
+* routed as a matched pair, so they carry the same load.
+Cw_ref_inj ref_inj vss {4*cwire*cspread}
+Cw_fb fb vss {4*cwire*cspread}
+Cw_ref_pd ref_pd vss {4*cwire*cspread}
+Cw_ref_dly ref_dly vss {4*cwire*cspread}
+Cw_fb_div fb_div vss {4*cwire*cspread}
+Cw_selb selb vss {4*cwire*cspread}
+Cw_apw apw vss {4*cwire*cspread}
+Cw_ck ck vss {4*cwire*cspread}
+Cw_lck lck vss {4*cwire*cspread}
+Cw_bb bb_early vss {4*cwire*cspread}
+Cw_apd apd_early vss {4*cwire*cspread}
+.ends gc_mdll

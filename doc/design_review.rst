@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading the specification and the
+plan and working concrete cases through them at the worst corner. Each finding below is a case
+that fails, with its severity, the fix that is now in the design, and the test or run that
+covers it. A finding whose coverage says "not covered yet" has no test or run in the project
+today, and its part stands in ``signoff/pending``.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A sel window one ring period wide always holds a falling edge of fb, so the injected
+       edge comes 31 ps early or the next cycle stretches by 31 to 94 ps (tt, N = 16).
+     - fatal
+     - sel is about T/2 wide. The divider opens it at the ck fall in its last count, and the
+       ck rise that the injected edge makes closes it, each edge at least T/8 from both fb edges.
+     - COVER_R1
+   * - R2
+     - A selb made from sel rises late when sel falls, both NAND outputs are high for an
+       inverter delay, and NAND_C cuts a runt into the injected edge.
+     - serious
+     - sel is made from selb inside gc_dco, so selb rises first, and sel falls after the
+       injected edge has left NAND_C.
+     - COVER_R2
+   * - R3
+     - The aperture detector balances the mux inputs, but NAND_C's pins, rise-time mismatch and
+       loads that change only in the compared cycle leave 0.6 to 0.9 ps beyond a 0.15 ps budget.
+     - serious
+     - fb and ref_inj use the same pin of NAND_A and NAND_B, NAND_C is two half-width NAND2s
+       with swapped inputs, band and fine loads are kept off fb, ref_inj copies fb's last stage
+       and load, and the residue is measured open loop and budgeted at 0.3 ps.
+     - COVER_R3
+   * - R4
+     - Ring edges of 40 to 50 ps give 12 mV/ps, so 16 mV of input offset is 1.3 ps sigma and
+       the worst of 20 seeds about 2.9 ps. A strobe timed by the divider adds about 1 ps.
+     - serious
+     - Both inputs pass through identical fast buffers, the sense amplifier is armed before the
+       edges and timed by nothing from the divider, and the design target is 1.2 ps.
+     - COVER_R4
+   * - R5
+     - A 10-bit fine DAC spans only +-4.2 % in the slow bands used at ff, so fine reaches its
+       end within a few degrees of the temperature ramp.
+     - fatal
+     - 12-bit fine DAC, re-centring after ACQ, a half-span rule about mid-code and an LSB of at
+       most 2e-4 of f, overlap target 50 %.
+     - COVER_R5
+   * - R6
+     - One LSB a decision in TRACK gives a loop gain near 0.86 a cycle and a bandwidth near
+       64 MHz at ss, over the 25 MHz row.
+     - fatal
+     - In MDLL mode the integrator carries 3 fractional bits, so a decision moves 1/8 LSB.
+     - COVER_R6
+   * - R7
+     - An 8-bit trim line's full step (0.5 ps), 2.0 ps of detector offset and the kickback sum
+       to 3.7 ps at ss, over the 3 ps row.
+     - serious
+     - 9-bit trim with a step of at most 0.25 ps at ss, and a budget that holds a full trim
+       step, the kickback and the mux residue.
+     - COVER_R7
+   * - R8
+     - With 3 % frequency error after band search, the phase slips every 32 cycles, any
+       64-decision window looks balanced and ACQ exits, and nothing ends the cycle.
+     - serious
+     - ACQ exits on two successive counts of exactly 64 and no run of over 16 like decisions,
+       every state times out, and the fourth retry sets CAL_FAIL.
+     - COVER_R8
+   * - R9
+     - Band search compared its count with N, never counted band 0 and judged CAL_FAIL at mid
+       fine, so a band that locks near fine 3400 was declared failed (ss, N = 19).
+     - serious
+     - Compare with 64, count once more at the band chosen, let end bands go on to ACQ, and set
+       CAL_FAIL only when fine rests at an end for 256 cycles.
+     - COVER_R9
+   * - R10
+     - The loop bench through the whole sequence takes 22 to 68 minutes a corner and CI 75 to
+       95 minutes, near its limit.
+     - serious
+     - The loop bench starts in TRACK from presets that it finds itself, every bench sets its
+       minutes, and the two-run form serves where the loop exceeds 30 minutes a corner.
+     - COVER_R10
+   * - R11
+     - Started at the settled presets, trim moves at most one step in 16 cycles, so a reversed
+       trim sign passes the lock test.
+     - serious
+     - Start trim 8 codes and fine 10 LSB off, run the realignment in the wide gear until two
+       reversals, require that trim moved toward its settled value, and open the window after.
+     - COVER_R11
+   * - R12
+     - A 20 ps reference phase step is absorbed at the next injection, so an agreement figure
+       built on it could not fail.
+     - minor
+     - Agreement is the worst of the phase step, a frequency step of about 8 fine LSB and a
+       trim offset of 8 codes released.
+     - COVER_R12

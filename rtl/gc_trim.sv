@@ -1,0 +1,100 @@
+// gc_trim realignment integrator
+
+`timescale 1ps/1ps
+
+module gc_trim #(
+  parameter logic [8:0] TRIM_RESET = 9'd256
+) (
+  input  logic              lck,
+  input  logic              rst,
+  input  logic              apd_early,
+  input  logic [8:0]        preset,
+  input  logic              load,
+  output logic [8:0]        trim,
+  output logic signed [5:0] accumulator,
+  output logic [3:0]        reversals,
+  output logic              narrow_gear,
+  output logic              settled,
+  output logic              trim_end
+);
+
+  localparam int L_WIDE = 4;
+  localparam int L_NARROW = 16;
+  localparam int TRIM_MAX = 2**9 - 1;
+  localparam int QUIET_CYCLES = 4 * L_NARROW;
+
+  int                limit;
+  int                sum;
+  logic              step_up;
+  logic              step_down;
+  logic              stepped;
+  logic              last_down;
+  logic              reversal;
+  logic [3:0]        reversals_next;
+  logic [6:0]        quiet;
+  logic [6:0]        quiet_next;
+  logic signed [5:0] accumulator_next;
+
+  assign narrow_gear = reversals >= 4'd2;
+  assign limit = narrow_gear ? L_NARROW : L_WIDE;
+
+  // Count votes toward a step
+  always_comb begin
+    sum = apd_early ? int'(accumulator) - 1 : int'(accumulator) + 1;
+    step_up = sum >= limit;
+    step_down = sum <= -limit;
+    accumulator_next = (step_up || step_down) ? '0 : 6'(sum);
+  end
+
+  // Detect a step against the previous one
+  assign reversal = stepped && ((step_down && !last_down) || (step_up && last_down));
+  assign reversals_next = (reversal && reversals != '1) ? reversals + 4'd1 : reversals;
+
+  // Count quiet cycles once two reversals are in
+  always_comb begin
+    if (reversals_next < 4'd2 || int'(accumulator_next) > L_NARROW / 2
+        || int'(accumulator_next) < -(L_NARROW / 2))
+      quiet_next = '0;
+    else if (int'(quiet) < QUIET_CYCLES)
+      quiet_next = quiet + 7'd1;
+    else
+      quiet_next = quiet;
+  end
+
+  assign settled = int'(quiet) >= QUIET_CYCLES;
+  assign trim_end = (trim == '0) || (trim == '1);
+
+  // Update on lck
+  always_ff @(posedge lck or posedge rst) begin
+    if (rst) begin
+      trim <= TRIM_RESET;
+      accumulator <= '0;
+      reversals <= '0;
+      stepped <= 1'b0;
+      last_down <= 1'b0;
+      quiet <= '0;
+    end else if (load) begin
+      trim <= preset;
+      accumulator <= '0;
+      reversals <= '0;
+      stepped <= 1'b0;
+      last_down <= 1'b0;
+      quiet <= '0;
+    end else begin
+      accumulator <= accumulator_next;
+      reversals <= reversals_next;
+      quiet <= quiet_next;
+
+      if (step_up || step_down) begin
+        stepped <= 1'b1;
+        last_down <= step_down;
+      end
+
+      if (step_up && int'(trim) < TRIM_MAX)
+        trim <= trim + 9'd1;
+      else if (step_down && trim != '0)
+        trim <= trim - 9'd1;
+    end
+  end
+
+endmodule

@@ -1,0 +1,256 @@
+// gc_loopf and gc_trim testbench
+
+`timescale 1ps/1ps
+
+module tb_loopf_trim;
+
+  localparam logic [11:0] FINE_RESET = 12'd1000;
+  localparam logic [8:0] TRIM_RESET = 9'd100;
+
+  logic        lck = 1'b0;
+  logic        rst = 1'b0;
+  int          passed = 0;
+  int          failed = 0;
+
+  logic        bb_early = 1'b0;
+  logic        mdll_mode = 1'b1;
+  logic        narrow_gear = 1'b1;
+  logic [3:0]  kp_wide = 4'd8;
+  logic [5:0]  ki_wide = 6'd8;
+  logic [3:0]  kp_narrow = 4'd2;
+  logic [5:0]  ki_narrow = 6'd1;
+  logic [11:0] fine_preset = 12'd0;
+  logic        fine_load = 1'b0;
+  logic [11:0] fine;
+  logic [14:0] integrator;
+  logic        fine_end;
+
+  logic              apd_early = 1'b0;
+  logic [8:0]        trim_preset = 9'd0;
+  logic              trim_load = 1'b0;
+  logic [8:0]        trim;
+  logic signed [5:0] accumulator;
+  logic [3:0]        reversals;
+  logic              trim_narrow;
+  logic              settled;
+  logic              trim_end;
+
+  gc_loopf #(.FINE_RESET(FINE_RESET)) loop_filter (
+    .lck(lck), .rst(rst), .bb_early(bb_early), .mdll_mode(mdll_mode),
+    .narrow_gear(narrow_gear), .kp_wide(kp_wide), .ki_wide(ki_wide), .kp_narrow(kp_narrow),
+    .ki_narrow(ki_narrow), .preset(fine_preset), .load(fine_load), .fine(fine),
+    .integrator(integrator), .fine_end(fine_end)
+  );
+
+  gc_trim #(.TRIM_RESET(TRIM_RESET)) realignment (
+    .lck(lck), .rst(rst), .apd_early(apd_early), .preset(trim_preset), .load(trim_load),
+    .trim(trim), .accumulator(accumulator), .reversals(reversals), .narrow_gear(trim_narrow),
+    .settled(settled), .trim_end(trim_end)
+  );
+
+  task automatic check(input string name, input logic ok);
+    if (ok === 1'b1) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL %s at %0t: fine %0d integrator %0d trim %0d accumulator %0d reversals %0d",
+               name, $time, fine, integrator, trim, accumulator, reversals);
+    end
+  endtask
+
+  // Give one lck rising edge, with inputs changed mid-cycle
+  task automatic tick(input int count = 1);
+    repeat (count) begin
+      #2000 lck = 1'b1;
+      #2000 lck = 1'b0;
+    end
+  endtask
+
+  task automatic load_fine(input logic [11:0] code);
+    fine_preset = code;
+    fine_load = 1'b1;
+    tick();
+    fine_load = 1'b0;
+  endtask
+
+  task automatic load_trim(input logic [8:0] code);
+    trim_preset = code;
+    trim_load = 1'b1;
+    tick();
+    trim_load = 1'b0;
+  endtask
+
+  // Drive decisions toward one trim direction until it steps, and return the cycles taken
+  task automatic trim_step(input logic early, output int cycles);
+    logic [8:0] start;
+    start = trim;
+    apd_early = early;
+    cycles = 0;
+    while (trim == start && cycles < 64) begin
+      tick();
+      cycles++;
+    end
+  endtask
+
+  int cycles;
+  int start;
+  logic all_ok;
+
+  initial begin
+    $display("reset");
+    #100 rst = 1'b1;
+    #900;
+    check("fine at reset value", fine == FINE_RESET && integrator == {FINE_RESET, 3'b100});
+    check("trim at reset value", trim == TRIM_RESET && accumulator == 0 && reversals == 0);
+    check("no end flags at reset", !fine_end && !trim_end && !settled && !trim_narrow);
+    rst = 1'b0;
+
+    $display("loop filter: MDLL direction and 1/8 LSB step");
+    bb_early = 1'b1;
+    all_ok = 1'b1;
+    for (int k = 1; k <= 12; k++) begin
+      tick();
+      all_ok &= integrator == {FINE_RESET, 3'b100} + 15'(k);
+      if (k == 3)
+        check("fine held for 3 decisions from half an LSB", fine == FINE_RESET);
+      if (k == 4)
+        check("fine up one after 4 decisions", fine == FINE_RESET + 1);
+    end
+    check("bb_early = 1 adds one eighth a decision", all_ok);
+    check("fine up two after 12 decisions", fine == FINE_RESET + 2);
+    bb_early = 1'b0;
+    tick(8);
+    check("bb_early = 0 moves fine down", fine == FINE_RESET + 1 && integrator == {FINE_RESET + 12'd1, 3'b000});
+    tick();
+    check("fine down to reset value", fine == FINE_RESET && integrator == {FINE_RESET, 3'b111});
+
+    $display("loop filter: wide gear");
+    load_fine(12'd2000);
+    check("load sets fine to preset", fine == 12'd2000 && integrator == {12'd2000, 3'b100});
+    narrow_gear = 1'b0;
+    bb_early = 1'b1;
+    tick(3);
+    check("wide integral gain of 8 eighths moves 1 LSB a decision", fine == 12'd2003);
+    bb_early = 1'b0;
+    tick();
+    check("wide gain down", fine == 12'd2002);
+
+    $display("loop filter: PLL mode");
+    load_fine(12'd2000);
+    mdll_mode = 1'b0;
+    bb_early = 1'b1;
+    tick();
+    check("PLL early adds kp and ki", fine == 12'd2009 && integrator == {12'd2001, 3'b100});
+    bb_early = 1'b0;
+    tick();
+    check("PLL late subtracts kp and ki", fine == 12'd1992 && integrator == {12'd2000, 3'b100});
+    narrow_gear = 1'b1;
+    tick();
+    check("PLL narrow gear uses narrow gains", fine == 12'd1998 && integrator == {12'd2000, 3'b011});
+
+    $display("loop filter: saturation");
+    narrow_gear = 1'b0;
+    load_fine(12'd4093);
+    bb_early = 1'b1;
+    tick(6);
+    check("PLL fine holds at 4095", fine == 12'd4095 && fine_end);
+    mdll_mode = 1'b1;
+    tick(4);
+    check("integrator holds at its top", fine == 12'd4095 && integrator == 15'h7fff && fine_end);
+    bb_early = 1'b0;
+    tick();
+    check("fine leaves the top end at once", fine == 12'd4094 && !fine_end);
+    load_fine(12'd2);
+    tick(4);
+    check("fine holds at 0", fine == 12'd0 && integrator == 15'd0 && fine_end);
+    mdll_mode = 1'b0;
+    tick();
+    check("PLL fine holds at 0", fine == 12'd0 && fine_end);
+    bb_early = 1'b1;
+    tick();
+    check("fine leaves the bottom end", fine == 12'd9 && !fine_end);
+
+    $display("trim: direction and wide gear");
+    load_trim(9'd200);
+    check("load sets trim", trim == 9'd200 && accumulator == 0 && reversals == 0);
+    apd_early = 1'b1;
+    tick(3);
+    check("apd_early = 1 counts down", trim == 9'd200 && accumulator == -3);
+    tick();
+    check("trim steps down after 4 decisions", trim == 9'd199 && accumulator == 0);
+    trim_step(1'b1, cycles);
+    check("second step down after 4", trim == 9'd198 && cycles == 4 && reversals == 0);
+    trim_step(1'b0, cycles);
+    check("apd_early = 0 steps up after 4", trim == 9'd199 && cycles == 4 && reversals == 1);
+    check("wide gear after one reversal", !trim_narrow);
+    apd_early = 1'b1;
+    tick(3);
+    apd_early = 1'b0;
+    tick(3);
+    check("votes cancel in the accumulator", trim == 9'd199 && accumulator == 0);
+
+    $display("trim: gear change after two reversals");
+    trim_step(1'b1, cycles);
+    check("second reversal down", trim == 9'd198 && cycles == 4 && reversals == 2);
+    check("narrow gear after two reversals", trim_narrow);
+    trim_step(1'b1, cycles);
+    check("narrow gear steps after 16", trim == 9'd197 && cycles == 16 && reversals == 2);
+
+    $display("trim: settling");
+    check("not settled after a narrow step", !settled);
+    apd_early = 1'b0;
+    tick(8);
+    check("accumulator at +L/2", accumulator == 8 && !settled);
+    all_ok = 1'b1;
+    for (int k = 9; k <= 62; k++) begin
+      apd_early = k[0];
+      tick();
+      all_ok &= !settled;
+    end
+    check("not settled before 4L cycles", all_ok);
+    apd_early = 1'b1;
+    tick();
+    check("settled in the 4L-th cycle within L/2", settled && accumulator == 7);
+    apd_early = 1'b0;
+    tick();
+    check("settled holds at +L/2", settled && accumulator == 8);
+    tick();
+    check("settled drops past L/2", !settled && accumulator == 9);
+
+    $display("trim: reversal count saturates");
+    all_ok = 1'b1;
+    for (int k = 0; k < 16; k++) begin
+      trim_step(k[0], cycles);
+      all_ok &= cycles <= 32;
+    end
+    check("reversals stop at 15", reversals == 4'd15 && all_ok);
+
+    $display("trim: saturation");
+    load_trim(9'd1);
+    trim_step(1'b1, cycles);
+    check("trim reaches 0", trim == 9'd0 && trim_end);
+    tick(12);
+    check("trim holds at 0", trim == 9'd0 && trim_end && accumulator == 0);
+    load_trim(9'd510);
+    trim_step(1'b0, cycles);
+    check("trim reaches 511", trim == 9'd511 && trim_end);
+    tick(12);
+    check("trim holds at 511", trim == 9'd511 && trim_end);
+    trim_step(1'b1, cycles);
+    check("trim leaves the top end", trim == 9'd510 && !trim_end);
+
+    $display("reset during operation");
+    #100 rst = 1'b1;
+    #100;
+    check("reset returns both codes", fine == FINE_RESET && trim == TRIM_RESET && reversals == 0);
+    // Icarus 13 reports a known concatenation as unknown to $isunknown, so an XOR reduction finds X and Z.
+    check("no unknown outputs", (^{fine, integrator, fine_end, trim, accumulator, reversals,
+                                   trim_narrow, settled, trim_end}) !== 1'bx);
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0)
+      $fatal(1, "gc_loopf and gc_trim checks failed");
+    $finish;
+  end
+
+endmodule
