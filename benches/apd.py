@@ -4,7 +4,8 @@
 import os
 import re
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -22,17 +23,19 @@ APW_WIDTH_PS = 250.0
 FB_HIGH_PS = 125.0
 REF_HIGH_NS = 2.0
 SOURCE_RAMP_PS = 25.0 / 0.8
-MAX_STEP_PS = 5.0
-OPTIONS = "method=trap reltol=1e-6"
+MAX_STEP_PS = 20.0
+OPTIONS = "method=trap reltol=1e-6 abstol=1e-10 itl1=1000"
 WORKERS = 2
+EDGE_TARGET_PS = 45.0
+OUT_LOADS_F = (0.0, 1e-15, 2e-15, 3e-15, 4e-15, 5e-15, 6e-15, 8e-15, 10e-15, 12e-15)
 
 DRIVER = """
-.subckt apd_drive src out vdd vss
+.subckt apd_drive src out vdd vss cout=4e-15
 Rs src in 200
 Np1 mid in vdd vdd pmos_lvt l=20n nfin=2
 Nn1 mid in vss vss nmos_lvt l=20n nfin=2
-Cmid mid vss {8e-15*cspread}
-Cout out vss {4e-15*cspread}
+Cmid mid vss {4e-15*cspread}
+Cout out vss {cout}
 Np2 out mid vdd vdd pmos_lvt l=20n nfin=2
 Nn2 out mid vss vss nmos_lvt l=20n nfin=2
 Np3 load_a out vdd vdd pmos_lvt l=20n nfin=2
@@ -85,9 +88,9 @@ def edge_time(cycle):
     return (FIRST_EDGE_NS + CYCLE_NS * cycle) * 1e-9
 
 
-def deck(title, subckt, cell, deltas_ps, vdd, armed=None, probes=False):
-    # Only the probe deck arms while fb is still high from a ring edge before. The offset decks leave that edge out,
-    # because it changes the fb driver's delay and would show up as offset.
+def deck(title, subckt, cell, deltas_ps, vdd, cout, armed=None, probes=False):
+    # Only the probe deck arms while fb is still high from the ring edge before. The offset decks
+    # leave that edge out, because it changes the fb driver's delay and would show up as offset.
     armed = armed or [True] * len(deltas_ps)
     ref_edges, fb_edges, apw_edges = [], [], []
     for cycle, delta in enumerate(deltas_ps):
@@ -106,9 +109,9 @@ def deck(title, subckt, cell, deltas_ps, vdd, armed=None, probes=False):
              f"Vref src_ref 0 {pwl(pulse_points(vdd, ref_edges))}",
              f"Vfb src_fb 0 {pwl(pulse_points(vdd, fb_edges))}",
              f"Vapw src_apw 0 {pwl(pulse_points(vdd, apw_edges))}",
-             "Xref src_ref ref vdd 0 apd_drive",
-             "Xfb src_fb fb vdd 0 apd_drive",
-             "Xapw src_apw apw vdd 0 apd_drive",
+             f"Xref src_ref ref vdd 0 apd_drive cout={cout:.3e}",
+             f"Xfb src_fb fb vdd 0 apd_drive cout={cout:.3e}",
+             f"Xapw src_apw apw vdd 0 apd_drive cout={cout:.3e}",
              f"Xdut ref fb apw early vdd 0 {cell}",
              "Nlp early_load early vdd vdd pmos_lvt l=20n nfin=2",
              "Nln early_load early 0 0 nmos_lvt l=20n nfin=2",
@@ -116,9 +119,13 @@ def deck(title, subckt, cell, deltas_ps, vdd, armed=None, probes=False):
              f".option {OPTIONS}",
              f".tran 1p {stop:.6e} 0 {MAX_STEP_PS}p"]
 
+    # Start the keeper latch from a known state. From the balanced operating point that ngspice
+    # finds, some seeds stop with a time step too small.
+    lines.append(f".ic v(xdut.hold)=0 v(xdut.hold_n)={vdd}")
+
     # sample the decision at 1 ns, 2 ns and just before the next arm
     half = vdd / 2
-    for cycle in range(len(deltas_ps)):
+    for cycle, delta in enumerate(deltas_ps):
         t0 = edge_time(cycle)
         for tag, after in (("s", 1.0e-9), ("d", 2.0e-9), ("h", 3.7e-9)):
             lines.append(f".meas tran {tag}{cycle:02d} find v(early) at={t0 + after:.6e}")
@@ -129,7 +136,7 @@ def deck(title, subckt, cell, deltas_ps, vdd, armed=None, probes=False):
                          f"targ v(ref) val={half} rise=1 {ref_at}")
             lines.append(f".meas tran kfb{cycle:02d} trig v(src_fb) val={half} rise=1 {fb_at} "
                          f"targ v(fb) val={half} rise=1 {fb_at}")
-            if armed[cycle]:
+            if armed[cycle] and cycle > 0 and delta * deltas_ps[cycle - 1] < 0:
                 later, at = ("fb", fb_at) if delta > 0 else ("ref", ref_at)
                 lines.append(f".meas tran tout{cycle:02d} trig v({later}) val={half} rise=1 {at} "
                              f"targ v(early) val={half} cross=1 {at}")
@@ -152,42 +159,99 @@ def decisions(values, count, vdd):
     return out
 
 
-def find_offset(label, subckt, cell, vdd):
+def edge_load(vdd):
+    lines = ["* gc_apd input edge calibration", spice.header(), DRIVER,
+             f"Vdd vdd 0 {vdd}",
+             f"Vsrc src 0 {pwl(pulse_points(vdd, [(edge_time(0), edge_time(0) + 1e-9)]))}",
+             "Vlow low 0 0"]
+    for index, cout in enumerate(OUT_LOADS_F):
+        lines.append(f"Xdrive{index} src in{index} vdd 0 apd_drive cout={cout:.3e}")
+        lines.append(f"Xload{index} in{index} low low out{index} vdd 0 gc_apd")
+        lines.append(f".ic v(xload{index}.hold)=0 v(xload{index}.hold_n)={vdd}")
+        lines.append(f".meas tran rise{index} trig v(in{index}) val={0.2 * vdd} rise=1 "
+                     f"targ v(in{index}) val={0.8 * vdd} rise=1")
+    lines += [".option method=trap reltol=1e-4", f".tran 1p {edge_time(0) + 0.5e-9:.6e} 0 2p", ".end"]
+    values = spice.run("edges", "\n".join(lines) + "\n")
+    rises = [spice.need(values, f"rise{i}") * 1e12 for i in range(len(OUT_LOADS_F))]
+    return nearest_load(rises)
+
+
+def nearest_load(rises):
+    """Driver load whose 20 to 80 % rise time in ps comes nearest the target, and that rise."""
+    if len(rises) != len(OUT_LOADS_F):
+        raise spice.SimulationError(f"{len(rises)} rise times for {len(OUT_LOADS_F)} loads")
+    best = min(range(len(rises)), key=lambda i: abs(rises[i] - EDGE_TARGET_PS))
+    return OUT_LOADS_F[best], rises[best]
+
+
+def round_points(low, high, step):
+    """Delays of one search round, with the span's own ends added in the first round."""
+    width = (high - low) / (POINTS + 1)
+    points = [low + width * (i + 1) for i in range(POINTS)]
+    if step == 0:
+        points = [low] + points + [high]
+    return points
+
+
+def narrow(label, step, points, bits, low, high):
+    """New bounds from one round's decisions, and whether they were monotonic.
+
+    The lower bound is the last 0 below the first 1. A decision of 1 means fb came late.
+    """
+    if len(bits) != len(points):
+        raise spice.SimulationError(f"{label}: {len(bits)} decisions for {len(points)} delays")
+    if step == 0:
+        if bits[0] or not bits[-1]:
+            raise spice.SimulationError(f"{label}: decision does not flip within +-{SPAN_PS} ps")
+        points, bits = points[1:-1], bits[1:-1]
+    ones = [p for p, b in zip(points, bits) if b]
+    first_one = min(ones) if ones else high
+    zeros = [p for p, b in zip(points, bits) if not b and p < first_one]
+    last_zero = max(zeros) if zeros else low
+    monotonic = not any(not b and p > first_one for p, b in zip(points, bits))
+    return last_zero, first_one, monotonic
+
+
+def find_offset(label, subckt, cell, vdd, cout):
     low, high = -SPAN_PS, SPAN_PS
     for step in range(ROUNDS):
-        width = (high - low) / (POINTS + 1)
-        points = [low + width * (i + 1) for i in range(POINTS)]
-        if step == 0:
-            points = [low] + points + [high]
-        values = spice.run(f"{label}_r{step}", deck(f"gc_apd offset {label} round {step}", subckt, cell, points, vdd))
+        points = round_points(low, high, step)
+        text = deck(f"gc_apd offset {label} round {step}", subckt, cell, points, vdd, cout)
+        values = spice.run(f"{label}_r{step}", text)
         bits = decisions(values, len(points), vdd)
-        if step == 0:
-            if bits[0] or not bits[-1]:
-                raise spice.SimulationError(f"{label}: decision does not flip within +-{SPAN_PS} ps")
-            points, bits = points[1:-1], bits[1:-1]
-        ones = [p for p, b in zip(points, bits) if b]
-        first_one = min(ones) if ones else high
-        zeros = [p for p, b in zip(points, bits) if not b and p < first_one]
-        last_zero = max(zeros) if zeros else low
-        if any(not b and p > first_one for p, b in zip(points, bits)):
+        low, high, monotonic = narrow(label, step, points, bits, low, high)
+        if not monotonic:
             spice.progress(f"{label}: decisions not monotonic in round {step}")
-        low, high = last_zero, first_one
     return (low + high) / 2
 
 
-def kickback(vdd):
+def kickback(vdd, cout):
     deltas = [-10.0, 10.0, -10.0, 10.0, -10.0]
     armed = [True, True, True, False, False]
     values = spice.run("kickback", deck("gc_apd kickback and decision time", "", "gc_apd",
-                                        deltas, vdd, armed=armed, probes=True))
+                                        deltas, vdd, cout, armed=armed, probes=True))
+    return kickback_figures(values, deltas, armed)
+
+
+def kickback_figures(values, deltas, armed):
+    """Largest spread of either input's driver delay, slowest decision and ref rise, all in ps."""
     ref_delays, fb_delays, decide = [], [], []
     for cycle in range(len(deltas)):
         ref_delays.append(spice.need(values, f"kref{cycle:02d}"))
         fb_delays.append(spice.need(values, f"kfb{cycle:02d}"))
-        if armed[cycle] and cycle > 0:
+        if armed[cycle] and cycle > 0 and deltas[cycle] * deltas[cycle - 1] < 0:
             decide.append(spice.need(values, f"tout{cycle:02d}"))
     kick = max(max(ref_delays) - min(ref_delays), max(fb_delays) - min(fb_delays))
     return kick * 1e12, max(decide) * 1e12, spice.need(values, "rise_ref") * 1e12
+
+
+def search(job, folder, vdd, cout):
+    # Give every search its own folder, because spice.run rewrites .spiceinit in the folder it runs in.
+    label, subckt, cell = job
+    os.environ["SIGNOFF_DIR"] = str(Path(folder) / label)
+    offset = find_offset(label, subckt, cell, vdd, cout)
+    spice.progress(f"{label}: offset {offset:+.3f} ps")
+    return offset
 
 
 def body():
@@ -197,8 +261,12 @@ def body():
     lines = detector_subckt()
     spice.progress(f"apd bench at {env['corner']}, {len(SEEDS)} seeds, {SIGMA_V * 1e3:g} mV sigma")
 
+    # pick the fb load that gives ring-like edges at this corner
+    cout, edge_ps = edge_load(vdd)
+    spice.progress(f"driver load {cout * 1e15:g} fF for {edge_ps:.1f} ps edges")
+
     # check input edges, kickback and decision time on the nominal cell
-    kick_ps, decide_ps, rise_ps = kickback(vdd)
+    kick_ps, decide_ps, rise_ps = kickback(vdd, cout)
     spice.progress(f"input edge 20-80 %: {rise_ps:.1f} ps, decision {decide_ps:.1f} ps after the later edge")
 
     # search the flip point of the nominal cell and of every seed
@@ -207,14 +275,9 @@ def body():
         name = f"gc_apd_seed{seed:02d}"
         jobs.append((f"seed{seed:02d}", seeded_copy(lines, name, seed), name))
 
-    def search(job):
-        label, subckt, cell = job
-        offset = find_offset(label, subckt, cell, vdd)
-        spice.progress(f"{label}: offset {offset:+.3f} ps")
-        return offset
-
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        offsets = list(pool.map(search, jobs))
+    folder = spice.workdir()
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        offsets = list(pool.map(search, jobs, [folder] * len(jobs), [vdd] * len(jobs), [cout] * len(jobs)))
 
     spice.progress(f"wall time {time.time() - started:.0f} s")
     spice.figure("offset_nominal_ps", offsets[0])

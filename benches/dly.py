@@ -8,10 +8,12 @@ import spice  # noqa: E402
 
 BITS = 9
 CODES = 1 << BITS
-EDGE_PS = 50.0
+CHUNK = 64
+REF_EDGE_PS = 50.0
+STOP_PS = 300.0
 
 
-def deck(env):
+def deck(env, first, last):
     vdd = env["vdd"]
     half = f"{vdd / 2:.6g}"
     trims = " ".join(f"trim{k}" for k in range(BITS))
@@ -20,20 +22,22 @@ def deck(env):
 {spice.header()}
 vsupply vdd 0 {vdd}
 
-* reference behind 200 ohm
-vref src 0 pulse(0 {vdd} {EDGE_PS}p 31.25p 31.25p 1n 2n)
+* reference, 25 ps edges behind 200 ohm
+vref src 0 pulse(0 {vdd} {REF_EDGE_PS}p 31.25p 31.25p 1n 2n)
 rref src ref 200
 
-* copy of gc_refbuf's ref_pd stage, with its neighbours on ref
-Npp ref_pd ref vdd vdd pmos_lvt l=20n nfin=4
-Nnp ref_pd ref 0 0 nmos_lvt l=20n nfin=4
-Npd inj_d1 ref vdd vdd pmos_lvt l=20n nfin=2
-Nnd inj_d1 ref 0 0 nmos_lvt l=20n nfin=2
+* copy of gc_refbuf's ref_pd branch, with its neighbours on ref
+Npb pd_b ref vdd vdd pmos_lvt l=20n nfin=2
+Nnb pd_b ref 0 0 nmos_lvt l=20n nfin=2
+Npp ref_pd pd_b vdd vdd pmos_lvt l=20n nfin=3
+Nnp ref_pd pd_b 0 0 nmos_lvt l=20n nfin=3
+Npa inj_a ref vdd vdd pmos_lvt l=20n nfin=24
+Nna inj_a ref 0 0 nmos_lvt l=20n nfin=24
 Npl lck ref vdd vdd pmos_lvt l=20n nfin=2
 Nnl lck ref 0 0 nmos_lvt l=20n nfin=2
 clck lck 0 0.5f
 
-* trim levels
+* trim bits
 {sources}
 
 xdut ref_pd ref_dly {trims} vdd 0 gc_dly
@@ -49,20 +53,20 @@ Ngn latch_g ref_dly 0 0 nmos_lvt l=20n nfin=2
 cw_ref_pd ref_pd 0 {4 * env["cwire"] * env["cspread"]:.6g}
 cw_ref_dly ref_dly 0 {4 * env["cwire"] * env["cspread"]:.6g}
 
-.option method=trap
-.tran 1p 260p
+* A tighter reltol than the default keeps solver noise out of the 0.1 ps steps.
+.option method=trap reltol=1e-5
 
 .control
-let code = 0
-while code < {CODES}
+let code = {first}
+while code <= {last}
   let k = 0
   while k < {BITS}
     let level = {vdd} * (floor(code / 2^k) - 2 * floor(code / 2^(k + 1)))
     alter vtrim$&k dc = $&level
     let k = k + 1
   end
-  tran 1p 260p
-  meas tran rise_delay trig v(ref_pd) val={half} fall=1 targ v(ref_dly) val={half} rise=1
+  tran 1p {STOP_PS}p
+  meas tran rise_delay trig v(ref_pd) val={half} rise=1 targ v(ref_dly) val={half} rise=1
   let delay_ps = rise_delay * 1e12
   echo "delay_$&code = $&delay_ps"
   destroy all
@@ -85,46 +89,17 @@ def figures(delays):
     }
 
 
-def selftest():
-    # linear table
-    result = figures([0.1 * k for k in range(CODES)])
-    assert abs(result["range_ps"] - 51.1) < 1e-9
-    assert abs(result["step_max_ps"] - 0.1) < 1e-9
-    assert result["nonmonotonic_steps"] == 0
-
-    # one large step, placed early and late
-    for where in (3, CODES - 2):
-        table = [0.1 * k + (0.4 if k > where else 0.0) for k in range(CODES)]
-        assert abs(figures(table)["step_max_ps"] - 0.5) < 1e-9
-
-    # one step back, counted and sized by magnitude
-    table = [0.1 * k - (0.7 if k >= 200 else 0.0) for k in range(CODES)]
-    result = figures(table)
-    assert result["nonmonotonic_steps"] == 1
-    assert abs(result["step_max_ps"] - 0.6) < 1e-9
-
-    # falling table has a negative range
-    assert figures([1.0, 0.5])["range_ps"] < 0
-
-    # short table fails
-    try:
-        figures([1.0])
-    except spice.SimulationError:
-        pass
-    else:
-        raise AssertionError("a one-code table was accepted")
-    print("selftest passed")
-
-
 def body():
     env = spice.corner()
     spice.progress(f"corner {env['corner']}, vdd {env['vdd']} V, temp {env['temp']} C")
 
-    # sweep every code in one ngspice run
-    spice.progress(f"sweeping {CODES} trim codes")
-    values = spice.run("dly_sweep", deck(env), timeout=900)
-    delays = [spice.need(values, f"delay_{code}") for code in range(CODES)]
-    spice.progress(f"delay at code 0 is {delays[0]:.3f} ps, at code {CODES - 1} {delays[-1]:.3f} ps")
+    # sweep the codes in chunks
+    delays = []
+    for first in range(0, CODES, CHUNK):
+        last = first + CHUNK - 1
+        values = spice.run(f"dly_codes_{first}", deck(env, first, last), timeout=600)
+        delays += [spice.need(values, f"delay_{code}") for code in range(first, last + 1)]
+        spice.progress(f"codes {first} to {last}: {delays[first]:.3f} to {delays[last]:.3f} ps")
 
     # keep the table for the model
     table = spice.workdir() / "dly_table.csv"
@@ -137,7 +112,4 @@ def body():
 
 
 if __name__ == "__main__":
-    if sys.argv[1:] == ["--selftest"]:
-        selftest()
-    else:
-        spice.main(body)
+    spice.main(body)

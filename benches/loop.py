@@ -19,11 +19,12 @@ REF_RAMP_PS = 31.25
 FINE_BITS, TRIM_BITS, BAND_BITS, N_BITS = 12, 9, 5, 5
 FINE_OFFSET, TRIM_OFFSET = 10, 8
 START_ERROR_PS = 20.0
+COSIM_DELAY_PS = 1.0
 SETTLE_CYCLES = 360
 WINDOW_CYCLES = 16
 TRANSISTOR_CYCLES = 10
 SKIPPED_CYCLES = 2
-SETTLE_STEP_PS = 5
+SETTLE_STEPS_PS = (4, 3, 2.5)
 TRANSISTOR_STEP_PS = 1
 MDLL = spice.ROOT / "blocks" / "gc_mdll.sp"
 LOGIC_SOURCES = ["benches/loop_logic.sv", "rtl/gc_loopf.sv", "rtl/gc_trim.sv", "rtl/gc_ctrl.sv"]
@@ -31,8 +32,10 @@ SETTLE_SOURCES = ["benches/behav/gc_settle.sv", "benches/behav/gc_ring_model.sv"
 LOG_COLUMNS = ("time_ps", "bb_early", "apd_early", "fine", "integrator", "trim",
                "accumulator", "reversals", "gear", "settled")
 
-# The co-simulation cannot step back when ngspice rejects a time point; it says so on
-# these lines. The settling run checks its own waveforms against the behavioural ring's log.
+# The co-simulation cannot step back when ngspice rejects a time point, and says so on these
+# lines. Its outputs leave with a fixed delay longer than the largest time step, so that none
+# of them has to cut a step short, and the settling run checks its waveforms against the
+# behavioural ring's own log.
 COSIM_WARNINGS = ("in Icarus Shim VPI!", "XSPICE time is behind vtime", "XSPICE ", "Cosim ")
 
 
@@ -183,6 +186,14 @@ def top_instance():
             "cout out 0 {20f*cspread}\n")
 
 
+def latch_start(vdd):
+    return f"""* Start the detectors' latches in a known state; from the balanced operating point they stall
+* the first time step.
+.ic v(xmdll.xapd.hold)=0 v(xmdll.xapd.hold_n)={vdd} v(xmdll.xbbpd.master)=0 v(xmdll.xbbpd.slave)={vdd}
+.option method=trap itl1=1000
+"""
+
+
 PATH_SIGNALS = ("ref_src", "ref_inj", "ref_dly", "fb", "fb_div")
 
 
@@ -202,8 +213,7 @@ rref ref_src ref {{200*rspread}}
 {code_sources("n", N, N_BITS, vdd)}
 vinj inj_en 0 0
 {top_instance()}
-.ic v(xmdll.xdco.mx)=0
-.option method=trap
+{latch_start(vdd)}
 .control
 set wr_singlescale
 tran 1p 7n 0 1p
@@ -253,21 +263,24 @@ def measure_paths(env, presets):
 SETTLE_SIGNALS = ("ref_inj", "fb", "fb_div", "ref_dly")
 
 
-def settle_deck(env, image, cycles, fb_ramp_ps):
+def settle_deck(env, image, cycles, fb_ramp_ps, step_ps):
     vdd = env["vdd"]
     stop = 1000.0 + (cycles + 0.6) * REF_PERIOD_PS
     return f"""gc_mdll settling run with the behavioural ring
 {spice.header()}
 vsupply vdd 0 {vdd}
-vrst rst 0 pwl(0 {vdd} 500p {vdd} 520p 0)
+clck lck 0 {{0.5f*cspread}}
 {bridges(vdd)}
 .model ref_ramp dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.4g} t_rise={REF_RAMP_PS}p t_fall={REF_RAMP_PS}p)
 .model fb_ramp dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.4g} t_rise={fb_ramp_ps:.4g}p t_fall={fb_ramp_ps:.4g}p)
 
 * logic with the behavioural ring and divider
-ain [lck bb_early apd_early rst] [lck_d bb_d apd_d rst_d] to_logic
-alogic [lck_d bb_d apd_d rst_d] [ref_d fb_d fb_div_d apw_d {names("trim", TRIM_BITS, True, "_d")}] settle_model
-.model settle_model d_cosim(simulation="ivlng" sim_args=["{image}"] delay=1p irreversible=1)
+ain [bb_early apd_early] [bb_d apd_d] to_logic
+abb bb_d sample_d null null bb_q null sample_flop
+aapd apd_d sample_d null null apd_q null sample_flop
+.model sample_flop d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
+alogic [bb_q apd_q] [ref_d fb_d fb_div_d apw_d sample_d {names("trim", TRIM_BITS, True, "_d")}] settle_model
+.model settle_model d_cosim(simulation="ivlng" sim_args=["{image}"] delay={COSIM_DELAY_PS}p irreversible=1)
 aref [ref_d] [ref_src] ref_ramp
 rref ref_src ref {{200*rspread}}
 afb [fb_d] [fb] fb_ramp
@@ -279,10 +292,13 @@ xdly ref_pd ref_dly {names("trim", TRIM_BITS)} vdd 0 gc_dly
 xbbpd ref_dly fb_div bb_early vdd 0 gc_bbpd
 xapd ref_inj fb apw apd_early vdd 0 gc_apd
 {ring_side_loads()}
-.option method=trap
+* Start the detectors' latches in a known state; from the balanced operating point they stall
+* the first time step.
+.ic v(xapd.hold)=0 v(xapd.hold_n)={vdd} v(xbbpd.master)=0 v(xbbpd.slave)={vdd}
+.option method=trap itl1=1000
 .control
 set wr_singlescale
-tran 1p {stop:.0f}p 0 {SETTLE_STEP_PS}p
+tran 1p {stop:.0f}p 0 {step_ps}p
 wrdata settle_waves.txt {" ".join(f"v({s})" for s in SETTLE_SIGNALS)}
 .endc
 .end
@@ -327,9 +343,21 @@ def settle_run(env, name, presets, fit, start, cycles):
     folder = spice.workdir() / name
     folder.mkdir(exist_ok=True)
     image = compile_logic(f"{name}/settle", "gc_settle", SETTLE_SOURCES, parameters)
-    deck = settle_deck(env, Path(image).name, cycles, fit["fb_ramp_ps"])
-    spice.run(f"{name}/settle", deck, timeout=1500, tolerate=COSIM_WARNINGS)
-    wave = waves(folder / "settle_waves.txt", name, SETTLE_SIGNALS, SETTLE_STEP_PS)
+
+    # A co-simulation event that lands on a fast transistor edge can stall ngspice's time step
+    # ("cause unrecorded"); the same run then goes through with a smaller largest step.
+    for step in SETTLE_STEPS_PS:
+        deck = settle_deck(env, Path(image).name, cycles, fit["fb_ramp_ps"], step)
+        try:
+            spice.run(f"{name}/settle", deck, timeout=1500, tolerate=COSIM_WARNINGS)
+            break
+        except spice.SimulationError as error:
+            log = (folder / "settle.log").read_text(errors="replace")
+            if "Timestep too small" not in log or step == SETTLE_STEPS_PS[-1]:
+                raise
+            spice.progress(f"{name}: time step stalled at a {step} ps largest step ({error}), "
+                           "running again with a smaller one")
+    wave = waves(folder / "settle_waves.txt", name, SETTLE_SIGNALS, step)
     ring = np.loadtxt(folder / "ring_edges.log", ndmin=2)
     return read_log(folder / "loop_logic.log"), ring, wave
 
@@ -340,9 +368,39 @@ def trim_preset(fit):
     return int(round(code))
 
 
+def settle_injection_delay(env, presets, fit, trim):
+    """Reference edge to ref_inj crossing in the settling run's own circuit.
+
+    The behavioural ring must inject where the transistor ref_inj crosses mid-swing; two
+    cycles measure it. Analog times lag the model's by the co-simulation's output delay.
+    """
+    start = {"fine": presets["fine"], "trim": trim}
+    _, _, wave = settle_run(env, "settle_cal", presets, fit, start, 2)
+    ref_inj = rising(wave, "ref_inj", env["vdd"])
+    edge = ref_inj[(ref_inj > 4.5e-9) & (ref_inj < 5.5e-9)]
+    if edge.size != 1:
+        raise spice.SimulationError("settle_cal: no single ref_inj edge after the second reference edge")
+    delay = (edge[0] - 5.0e-9) * 1e12 - COSIM_DELAY_PS
+    spice.progress(f"settle: ref_inj crosses {delay:.3f} ps after the reference edge")
+    return delay
+
+
+def check_ring_edges(env, ring, wave):
+    """Every Nth edge that the behavioural ring logged must reach fb on time."""
+    fb = rising(wave, "fb", env["vdd"])[1:]
+    expected = ring[:, 1] * 1e-12 + COSIM_DELAY_PS * 1e-12
+    expected = expected[expected < wave["t"][-1]]
+    if fb.size != expected.size:
+        raise spice.SimulationError(f"settle: fb has {fb.size} Nth edges, the ring logged {expected.size}")
+    worst = float(np.max(np.abs(fb - expected))) * 1e12
+    if worst > 0.05:
+        raise spice.SimulationError(f"settle: fb edges stray {worst:.3f} ps from the ring's log")
+
+
 def judge_settle(env, log, ring, wave, preset_trim, start_trim):
     """Lock of the settling run: the window of 16 cycles after trim settles."""
     vdd = env["vdd"]
+    check_ring_edges(env, ring, wave)
     settled = np.flatnonzero(log["settled"] > 0.5)
     result = {"settle_locked": 0, "settle_cycle": float("nan")}
     e_all = measure.e_k(rising(wave, "fb", vdd), rising(wave, "ref_inj", vdd)[1:])
@@ -399,11 +457,10 @@ rref ref_src ref {{200*rspread}}
 {bridges(vdd)}
 ain [lck bb_early apd_early rst] [lck_d bb_d apd_d rst_d] to_logic
 alogic [lck_d bb_d apd_d rst_d] [{codes}] logic_model
-.model logic_model d_cosim(simulation="ivlng" sim_args=["{image}"] delay=1p irreversible=1)
+.model logic_model d_cosim(simulation="ivlng" sim_args=["{image}"] delay={COSIM_DELAY_PS}p irreversible=1)
 acodes [{codes}] [{levels}] to_levels
 {top_instance()}
-.ic v(xmdll.xdco.mx)=0
-.option method=trap
+{latch_start(vdd)}
 .control
 set wr_singlescale
 tran 1p {stop_ps:.0f}p 0 {TRANSISTOR_STEP_PS}p
@@ -521,7 +578,8 @@ def bench():
     if not 0 <= preset_trim < (1 << TRIM_BITS):
         raise spice.SimulationError(f"trim preset {preset_trim} lies outside the delay line")
 
-    # Settle from the offsets with the behavioural ring
+    # Settle from the offsets with the behavioural ring, injecting where ref_inj crosses
+    fit["refinj_delay_ps"] = settle_injection_delay(env, presets, fit, preset_trim)
     start = {"fine": presets["fine"] + FINE_OFFSET,
              "trim": min(preset_trim + TRIM_OFFSET, (1 << TRIM_BITS) - 1)}
     log, ring, wave = settle_run(env, "settle", presets, fit, start, SETTLE_CYCLES)

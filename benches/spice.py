@@ -131,6 +131,6 @@ def main(body):
     """Run a bench body and exit non-zero with a message when anything fails."""
     try:
         body()
-    except (SimulationError, OSError, ValueError, KeyError) as exc:
+    except Exception as exc:  # noqa: BLE001 - every failure must end the bench with a message
         print(f"bench failed: {exc}".replace("=", ":"), file=sys.stderr, flush=True)
         sys.exit(1)

@@ -7,24 +7,24 @@ Npk clk_n ref_dly vdd vdd pmos_lvt l=20n nfin=2 $ drives four gates
 Nnk clk_n ref_dly vss vss nmos_lvt l=20n nfin=2 $ drives four gates
 
 * master latch
-Npm1 master ref_dly fb_div vdd pmos_lvt l=20n nfin=1
-Nnm1 master clk_n fb_div vss nmos_lvt l=20n nfin=1
-Npm2 master_n master vdd vdd pmos_lvt l=20n nfin=1
-Nnm2 master_n master vss vss nmos_lvt l=20n nfin=1
-Npm3 master_hp master_n vdd vdd pmos_lvt l=20n nfin=1
-Npm4 master clk_n master_hp vdd pmos_lvt l=20n nfin=1
-Nnm3 master ref_dly master_hn vss nmos_lvt l=20n nfin=1
-Nnm4 master_hn master_n vss vss nmos_lvt l=20n nfin=1
+Npm1 master ref_dly fb_div vdd pmos_lvt l=20n nfin=1 $ minimum, light load on fb_div
+Nnm1 master clk_n fb_div vss nmos_lvt l=20n nfin=1 $ minimum, light load on fb_div
+Npm2 master_n master vdd vdd pmos_lvt l=20n nfin=1 $ minimum, drives the slave gate
+Nnm2 master_n master vss vss nmos_lvt l=20n nfin=1 $ minimum, drives the slave gate
+Npm3 master_hp master_n vdd vdd pmos_lvt l=20n nfin=1 $ minimum, keeper only
+Npm4 master clk_n master_hp vdd pmos_lvt l=20n nfin=1 $ minimum, keeper only
+Nnm3 master ref_dly master_hn vss nmos_lvt l=20n nfin=1 $ minimum, keeper only
+Nnm4 master_hn master_n vss vss nmos_lvt l=20n nfin=1 $ minimum, keeper only
 
 * slave latch
-Nps1 slave clk_n master_n vdd pmos_lvt l=20n nfin=1
-Nns1 slave ref_dly master_n vss nmos_lvt l=20n nfin=1
-Nps2 slave_n slave vdd vdd pmos_lvt l=20n nfin=1
-Nns2 slave_n slave vss vss nmos_lvt l=20n nfin=1
-Nps3 slave_hp slave_n vdd vdd pmos_lvt l=20n nfin=1
-Nps4 slave ref_dly slave_hp vdd pmos_lvt l=20n nfin=1
-Nns3 slave clk_n slave_hn vss nmos_lvt l=20n nfin=1
-Nns4 slave_hn slave_n vss vss nmos_lvt l=20n nfin=1
+Nps1 slave clk_n master_n vdd pmos_lvt l=20n nfin=1 $ minimum, one latch node of load
+Nns1 slave ref_dly master_n vss nmos_lvt l=20n nfin=1 $ minimum, one latch node of load
+Nps2 slave_n slave vdd vdd pmos_lvt l=20n nfin=1 $ minimum, drives the keeper only
+Nns2 slave_n slave vss vss nmos_lvt l=20n nfin=1 $ minimum, drives the keeper only
+Nps3 slave_hp slave_n vdd vdd pmos_lvt l=20n nfin=1 $ minimum, keeper only
+Nps4 slave ref_dly slave_hp vdd pmos_lvt l=20n nfin=1 $ minimum, keeper only
+Nns3 slave clk_n slave_hn vss nmos_lvt l=20n nfin=1 $ minimum, keeper only
+Nns4 slave_hn slave_n vss vss nmos_lvt l=20n nfin=1 $ minimum, keeper only
 
 * output buffer
 Npo early slave vdd vdd pmos_lvt l=20n nfin=2 $ logic input and wire

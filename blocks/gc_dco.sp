@@ -29,15 +29,19 @@ Ncpc mxd nb vdd vdd pmos_lvt l=20n nfin=24 $ half of the mux drive
 Ncpd mxd na vdd vdd pmos_lvt l=20n nfin=24 $ half of the mux drive
 Ncnc mxd nb xcb vss nmos_lvt l=20n nfin=48 $ half of the mux drive
 Ncnd xcb na vss vss nmos_lvt l=20n nfin=48 $ half of the mux drive
-Rmx mxd mx {750*rspread}
+
+* series resistors
+* Each heavy stage drives its node through a resistor, so that a temperature-free RC sets most
+* of its delay. This keeps the 0 to 100 C drift near 2.5 % instead of 7.5 %.
+Rmx mxd mx {2250*rspread}
+Rr1 r1d r1 {2250*rspread}
+Rr2 r2d r2 {2250*rspread}
 
 * inverter stages
 Ni1p r1d mx vdd vdd pmos_lvt l=20n nfin=96 $ drives r1 and its band load
 Ni1n r1d mx vss vss nmos_lvt l=20n nfin=96 $ drives r1 and its band load
-Rr1 r1d r1 {750*rspread}
 Ni2p r2d r1 vdd vdd pmos_lvt l=20n nfin=96 $ drives r2 with band and fine load
 Ni2n r2d r1 vss vss nmos_lvt l=20n nfin=96 $ drives r2 with band and fine load
-Rr2 r2d r2 {750*rspread}
 Ni3p fb r2 vdd vdd pmos_lvt l=20n nfin=24 $ NAND_A pin A and the fb loads
 Ni3n fb r2 vss vss nmos_lvt l=20n nfin=24 $ NAND_A pin A and the fb loads
 
@@ -48,62 +52,57 @@ Nk2p ck ckb vdd vdd pmos_lvt l=20n nfin=24 $ divider and output buffer
 Nk2n ck ckb vss vss nmos_lvt l=20n nfin=24 $ divider and output buffer
 
 * band capacitors
-Cbmx0 mx bmx0 {3.671f*cspread}
-Nbmx0 bmx0 band0 vss vss nmos_lvt l=20n nfin=13 $ ron*C near 1.5 ps like every bit
-Cbmx1 mx bmx1 {7.211f*cspread}
-Nbmx1 bmx1 band1 vss vss nmos_lvt l=20n nfin=26 $ ron*C near 1.5 ps like every bit
-Cbmx2 mx bmx2 {14.28f*cspread}
-Nbmx2 bmx2 band2 vss vss nmos_lvt l=20n nfin=51 $ ron*C near 1.5 ps like every bit
-Cbmx3 mx bmx3 {28.42f*cspread}
-Nbmx3 bmx3 band3 vss vss nmos_lvt l=20n nfin=102 $ ron*C near 1.5 ps like every bit
-Cbmx4 mx bmx4 {56.7f*cspread}
-Nbmx4 bmx4 band4 vss vss nmos_lvt l=20n nfin=204 $ ron*C near 1.5 ps like every bit
-Cbr10 r1 br10 {3.671f*cspread}
-Nbr10 br10 band0 vss vss nmos_lvt l=20n nfin=13 $ ron*C near 1.5 ps like every bit
-Cbr11 r1 br11 {7.211f*cspread}
-Nbr11 br11 band1 vss vss nmos_lvt l=20n nfin=26 $ ron*C near 1.5 ps like every bit
-Cbr12 r1 br12 {14.28f*cspread}
-Nbr12 br12 band2 vss vss nmos_lvt l=20n nfin=51 $ ron*C near 1.5 ps like every bit
-Cbr13 r1 br13 {28.42f*cspread}
-Nbr13 br13 band3 vss vss nmos_lvt l=20n nfin=102 $ ron*C near 1.5 ps like every bit
-Cbr14 r1 br14 {56.7f*cspread}
-Nbr14 br14 band4 vss vss nmos_lvt l=20n nfin=204 $ ron*C near 1.5 ps like every bit
-Cbr20 r2 br20 {3.671f*cspread}
-Nbr20 br20 band0 vss vss nmos_lvt l=20n nfin=13 $ ron*C near 1.5 ps like every bit
-Cbr21 r2 br21 {7.211f*cspread}
-Nbr21 br21 band1 vss vss nmos_lvt l=20n nfin=26 $ ron*C near 1.5 ps like every bit
-Cbr22 r2 br22 {14.28f*cspread}
-Nbr22 br22 band2 vss vss nmos_lvt l=20n nfin=51 $ ron*C near 1.5 ps like every bit
-Cbr23 r2 br23 {28.42f*cspread}
-Nbr23 br23 band3 vss vss nmos_lvt l=20n nfin=102 $ ron*C near 1.5 ps like every bit
-Cbr24 r2 br24 {56.7f*cspread}
-Nbr24 br24 band4 vss vss nmos_lvt l=20n nfin=204 $ ron*C near 1.5 ps like every bit
+* Switched loads hang only on mx and r2, which are low at the operating point with the window
+* open. A switch node under r1 would start below its settled level and creep for nanoseconds.
+* Each capacitor includes the off-state load of its switch node, so that closing the switch
+* adds exactly its binary weight. Every switch keeps ron*C near 0.5 ps, so that each
+* capacitor is attenuated alike.
+Cbmx0 mx bmx0 {2.479f*cspread}
+Nbmx0 bmx0 band0 vss vss nmos_lvt l=20n nfin=27 $ ron*C near 0.5 ps
+Cbmx1 mx bmx1 {4.828f*cspread}
+Nbmx1 bmx1 band1 vss vss nmos_lvt l=20n nfin=52 $ ron*C near 0.5 ps
+Cbmx2 mx bmx2 {9.531f*cspread}
+Nbmx2 bmx2 band2 vss vss nmos_lvt l=20n nfin=103 $ ron*C near 0.5 ps
+Cbmx3 mx bmx3 {18.93f*cspread}
+Nbmx3 bmx3 band3 vss vss nmos_lvt l=20n nfin=204 $ ron*C near 0.5 ps
+Cbmx4 mx bmx4 {37.72f*cspread}
+Nbmx4 bmx4 band4 vss vss nmos_lvt l=20n nfin=407 $ ron*C near 0.5 ps
+Cbr20 r2 br20 {0.8422f*cspread}
+Nbr20 br20 band0 vss vss nmos_lvt l=20n nfin=9 $ ron*C near 0.5 ps
+Cbr21 r2 br21 {1.578f*cspread}
+Nbr21 br21 band1 vss vss nmos_lvt l=20n nfin=17 $ ron*C near 0.5 ps
+Cbr22 r2 br22 {3.039f*cspread}
+Nbr22 br22 band2 vss vss nmos_lvt l=20n nfin=33 $ ron*C near 0.5 ps
+Cbr23 r2 br23 {5.947f*cspread}
+Nbr23 br23 band3 vss vss nmos_lvt l=20n nfin=64 $ ron*C near 0.5 ps
+Cbr24 r2 br24 {11.77f*cspread}
+Nbr24 br24 band4 vss vss nmos_lvt l=20n nfin=127 $ ron*C near 0.5 ps
 
 * fine capacitors
-Cf0 r2 f0 {0.07716f*cspread}
-Nf0 f0 fine0 vss vss nmos_lvt l=20n nfin=1 $ ron*C near 1.5 ps like every bit
-Cf1 r2 f1 {0.1181f*cspread}
-Nf1 f1 fine1 vss vss nmos_lvt l=20n nfin=1 $ ron*C near 1.5 ps like every bit
-Cf2 r2 f2 {0.1864f*cspread}
-Nf2 f2 fine2 vss vss nmos_lvt l=20n nfin=1 $ ron*C near 1.5 ps like every bit
-Cf3 r2 f3 {0.3054f*cspread}
-Nf3 f3 fine3 vss vss nmos_lvt l=20n nfin=1 $ ron*C near 1.5 ps like every bit
-Cf4 r2 f4 {0.5298f*cspread}
-Nf4 f4 fine4 vss vss nmos_lvt l=20n nfin=2 $ ron*C near 1.5 ps like every bit
-Cf5 r2 f5 {0.9535f*cspread}
-Nf5 f5 fine5 vss vss nmos_lvt l=20n nfin=3 $ ron*C near 1.5 ps like every bit
-Cf6 r2 f6 {1.793f*cspread}
-Nf6 f6 fine6 vss vss nmos_lvt l=20n nfin=6 $ ron*C near 1.5 ps like every bit
-Cf7 r2 f7 {3.461f*cspread}
-Nf7 f7 fine7 vss vss nmos_lvt l=20n nfin=12 $ ron*C near 1.5 ps like every bit
-Cf8 r2 f8 {6.79f*cspread}
-Nf8 f8 fine8 vss vss nmos_lvt l=20n nfin=24 $ ron*C near 1.5 ps like every bit
-Cf9 r2 f9 {13.45f*cspread}
-Nf9 f9 fine9 vss vss nmos_lvt l=20n nfin=48 $ ron*C near 1.5 ps like every bit
-Cf10 r2 f10 {26.75f*cspread}
-Nf10 f10 fine10 vss vss nmos_lvt l=20n nfin=96 $ ron*C near 1.5 ps like every bit
-Cf11 r2 f11 {53.37f*cspread}
-Nf11 f11 fine11 vss vss nmos_lvt l=20n nfin=192 $ ron*C near 1.5 ps like every bit
+Cf0 r2 f0 {0.03576f*cspread}
+Nf0 f0 fine0 vss vss nmos_lvt l=20n nfin=1 $ smallest switch
+Cf1 r2 f1 {0.05271f*cspread}
+Nf1 f1 fine1 vss vss nmos_lvt l=20n nfin=1 $ smallest switch
+Cf2 r2 f2 {0.07899f*cspread}
+Nf2 f2 fine2 vss vss nmos_lvt l=20n nfin=1 $ smallest switch
+Cf3 r2 f3 {0.1211f*cspread}
+Nf3 f3 fine3 vss vss nmos_lvt l=20n nfin=1 $ smallest switch
+Cf4 r2 f4 {0.1955f*cspread}
+Nf4 f4 fine4 vss vss nmos_lvt l=20n nfin=2 $ ron*C near 0.5 ps
+Cf5 r2 f5 {0.3302f*cspread}
+Nf5 f5 fine5 vss vss nmos_lvt l=20n nfin=4 $ ron*C near 0.5 ps
+Cf6 r2 f6 {0.5729f*cspread}
+Nf6 f6 fine6 vss vss nmos_lvt l=20n nfin=6 $ ron*C near 0.5 ps
+Cf7 r2 f7 {1.047f*cspread}
+Nf7 f7 fine7 vss vss nmos_lvt l=20n nfin=11 $ ron*C near 0.5 ps
+Cf8 r2 f8 {1.984f*cspread}
+Nf8 f8 fine8 vss vss nmos_lvt l=20n nfin=21 $ ron*C near 0.5 ps
+Cf9 r2 f9 {3.856f*cspread}
+Nf9 f9 fine9 vss vss nmos_lvt l=20n nfin=42 $ ron*C near 0.5 ps
+Cf10 r2 f10 {7.58f*cspread}
+Nf10 f10 fine10 vss vss nmos_lvt l=20n nfin=82 $ ron*C near 0.5 ps
+Cf11 r2 f11 {15.02f*cspread}
+Nf11 f11 fine11 vss vss nmos_lvt l=20n nfin=162 $ ron*C near 0.5 ps
 
 * wire loads
 Cw_sel sel vss {cwire*cspread}
@@ -127,11 +126,6 @@ Cw_bmx1 bmx1 vss {cwire*cspread}
 Cw_bmx2 bmx2 vss {cwire*cspread}
 Cw_bmx3 bmx3 vss {cwire*cspread}
 Cw_bmx4 bmx4 vss {cwire*cspread}
-Cw_br10 br10 vss {cwire*cspread}
-Cw_br11 br11 vss {cwire*cspread}
-Cw_br12 br12 vss {cwire*cspread}
-Cw_br13 br13 vss {cwire*cspread}
-Cw_br14 br14 vss {cwire*cspread}
 Cw_br20 br20 vss {cwire*cspread}
 Cw_br21 br21 vss {cwire*cspread}
 Cw_br22 br22 vss {cwire*cspread}

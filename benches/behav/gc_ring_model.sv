@@ -49,7 +49,6 @@ module gc_ring_model #(
   // Inject each reference edge; even and odd cycles run in two processes because a cycle's
   // Nth edge can come after the next injection
   always @(posedge ref_clock) begin
-    #(REFINJ_DELAY_PS * PS);
     if (odd_cycle) -> inject_odd;
     else -> inject_even;
     odd_cycle = !odd_cycle;
@@ -66,12 +65,15 @@ module gc_ring_model #(
   end
 
   // Run N ring periods from the injected edge, following the fine code as it changes.
+  // The injected edge itself gets no event, because an event of the co-simulation that falls
+  // on the fast ref_inj edge can stall ngspice's time step.
   // Events lead their mid-swing times by half a ramp, because each bridge starts its ramp there
   // (fb_div and apw go through the 20 ps code bridges).
   task automatic ring_cycle();
     real start, t;
-    start = $realtime / PS;
-    for (int j = 1; j < N; j++) #(period_ps() * PS);
+    start = $realtime / PS + REFINJ_DELAY_PS;
+    #((REFINJ_DELAY_PS + period_ps()) * PS);
+    for (int j = 2; j < N; j++) #(period_ps() * PS);
     #((0.2 * period_ps() - 0.5 * FB_RAMP_PS) * PS);
     apw = 1'b1;
     #(0.8 * period_ps() * PS);

@@ -14,15 +14,19 @@ module gc_settle #(
   parameter real   REFINJ_DELAY_PS = 30.0,
   parameter real   FB_RAMP_PS = 30.0,
   parameter real   DIV_DELAY_PS = 20.0,
-  parameter real   START_ERROR_PS = 20.0
+  parameter real   START_ERROR_PS = 20.0,
+  parameter real   SAMPLE_LEAD_PS = 50.0
 ) (
-  input  logic [3:0]  digital_in,
-  output logic [12:0] drive
+  input  logic [1:0]  decisions,
+  output logic [13:0] drive
 );
 
   localparam real PS = 1000.0;
 
   logic        ref_clock;
+  logic        sample_clock;
+  logic        logic_clock;
+  logic        rst;
   logic        fb;
   logic        fb_div;
   logic        apw;
@@ -41,6 +45,17 @@ module gc_settle #(
     end
   end
 
+  // Sample the detectors at mid-cycle, and clock the logic just after the samples settle.
+  // The detectors' levels are taken by flops outside, so that nothing from the analog side
+  // reaches the co-simulation at a time of its own.
+  initial begin
+    rst = 1'b1;
+    #(500.0 * PS) rst = 1'b0;
+  end
+
+  always @(ref_clock) sample_clock = !ref_clock;
+  always @(sample_clock) logic_clock <= #(SAMPLE_LEAD_PS * PS) sample_clock;
+
   // Logic as it runs in the transistor loop
   loop_logic #(
     .BAND_PRESET(BAND_PRESET),
@@ -48,7 +63,7 @@ module gc_settle #(
     .TRIM_PRESET(TRIM_PRESET),
     .N(N)
   ) logic_top (
-    .digital_in(digital_in),
+    .digital_in({logic_clock, decisions, rst}),
     .codes(codes),
     .status(status)
   );
@@ -71,6 +86,6 @@ module gc_settle #(
     .apw(apw)
   );
 
-  assign drive = {ref_clock, fb, fb_div, apw, codes[13:5]};
+  assign drive = {ref_clock, fb, fb_div, apw, sample_clock, codes[13:5]};
 
 endmodule

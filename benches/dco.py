@@ -1,0 +1,518 @@
+"""gc_dco testbench"""
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+BANDS = 32
+FINE_TOP = 4095
+FINE_MID = 2048
+TARGET_GHZ = 4.0
+STEP = "1p"
+FINE_STOP = 3.0e-9
+SKIP_EDGES = 1
+SWEEP_PERIODS = 2
+EDGE_PS = 31.25  # 25 ps from 10 to 90 %
+RELEASE_PS = 20.0
+WORKERS = 2
+DCO_INV3_NFIN = 24
+
+PORTS = ("ref_inj selb band0 band1 band2 band3 band4 "
+         + " ".join(f"fine{k}" for k in range(12)) + " fb ck vdd 0")
+
+
+def levels(env, band, fine):
+    """Static code levels, straight from sources.
+
+    A 1 kohm logic output resistance on the code lines made ngspice stop with "Timestep too small".
+    """
+    lines = [f"Vband{k} band{k} 0 {env['vdd'] if band >> k & 1 else 0}" for k in range(5)]
+    lines += [f"Vfine{k} fine{k} 0 {env['vdd'] if fine >> k & 1 else 0}" for k in range(12)]
+    return "\n".join(lines)
+
+
+def ramp(env, points):
+    """PWL through (time in ps, share of vdd) corners."""
+    text = []
+    for time, level in points:
+        text.append(f"{time:.4f}p {env['vdd'] * level:.6g}")
+    return "pwl(" + " ".join(text) + ")"
+
+
+def selb_release(env):
+    return ramp(env, [(0, 0), (RELEASE_PS, 0), (RELEASE_PS + EDGE_PS, 1)])
+
+
+def loads(env):
+    """Next stages of fb and ck, and the wires to them."""
+    wire = 4 * env["cwire"] * env["cspread"]
+    return f"""* gc_div fb input inverter
+Ndfp fb_div_in fb vdd vdd pmos_lvt l=20n nfin=2
+Ndfn fb_div_in fb 0 0 nmos_lvt l=20n nfin=2
+
+* gc_apd fb input, a stacked inverter
+Napp1 fb_pm fb vdd vdd pmos_lvt l=20n nfin=2
+Napp2 fb_n fb fb_pm vdd pmos_lvt l=20n nfin=2
+Napn1 fb_n fb fb_nm 0 nmos_lvt l=20n nfin=2
+Napn2 fb_nm fb 0 0 nmos_lvt l=20n nfin=2
+
+* gc_div clock pins and gc_obuf input
+* The divider's flop clock gates are stood in for by one 8/8 inverter.
+Ndcp ck_div ck vdd vdd pmos_lvt l=20n nfin=8
+Ndcn ck_div ck 0 0 nmos_lvt l=20n nfin=8
+Nobp ck_ob ck vdd vdd pmos_lvt l=20n nfin=2
+Nobn ck_ob ck 0 0 nmos_lvt l=20n nfin=2
+
+* block-to-block wires
+Cw_fb fb 0 {wire:.6g}
+Cw_ck ck 0 {wire:.6g}
+Cw_ref_inj ref_inj 0 {wire:.6g}
+Cw_selb selb 0 {wire:.6g}"""
+
+
+def deck(env, title, band, fine, temp, stimulus, control):
+    """Deck around one gc_dco."""
+    temp_line = "" if temp == env["temp"] else f".temp {temp:g}\n"
+    return f"""gc_dco {title}
+{spice.header()}{temp_line}
+Vsup vdd 0 {env['vdd']}
+
+* codes
+{levels(env, band, fine)}
+
+{stimulus}
+
+Xdco {PORTS} gc_dco
+
+{loads(env)}
+
+.option method=trap
+{control}
+.end
+"""
+
+
+def free_running(env):
+    """Window open at the operating point, then released, with ref_inj held low."""
+    return f"""* selb released at {RELEASE_PS:g} ps
+Vselb selb_s 0 {selb_release(env)}
+Rselb selb_s selb 200
+
+* ref_inj held low
+Vref ref_s 0 0
+Rref ref_s ref_inj 200"""
+
+
+def frequency(path, env, skip=SKIP_EDGES, least=4):
+    """Mean fb frequency in GHz from a wrdata file, or None if too few edges."""
+    time, value = spice.read_table(path)[:2]
+    return edge_frequency(time, value, env["vdd"], skip, least)
+
+
+def edge_frequency(time, value, vdd, skip=SKIP_EDGES, least=4):
+    """Mean frequency in GHz over the rising edges after the first few, or None if too few."""
+    edges = measure.crossings(time, value, vdd / 2, "rise")[skip:]
+    if edges.size < least + 1:
+        return None
+    return (edges.size - 1) / (edges[-1] - edges[0]) / 1e9
+
+
+class Runner:
+    """Runs decks and keeps every frequency it measured."""
+
+    def __init__(self, env):
+        self.env = env
+        self.folder = spice.workdir()
+        self.known = {}
+        self.count = 0
+
+    def point(self, band, fine, temp, guess_ghz=None):
+        """Frequency at one code from a deck of its own.
+
+        With a guess the run lasts just long enough for the settling edge and a few periods, and
+        it is repeated once at half the guess if too few edges came. Otherwise it lasts FINE_STOP.
+        """
+        key = (band, fine, temp, guess_ghz is None)
+        if key in self.known:
+            return self.known[key]
+        name = f"f_b{band}_f{fine}_t{temp:g}" + ("" if guess_ghz else "_long")
+        tries = [guess_ghz, guess_ghz / 2] if guess_ghz else [None]
+        for guess in tries:
+            if guess:
+                stop = RELEASE_PS * 1e-12 + (SKIP_EDGES + SWEEP_PERIODS + 1.0) / (guess * 1e9)
+            else:
+                stop = FINE_STOP
+            control = f""".tran {STEP} {stop:.4g} 0 {STEP}
+.control
+run
+wrdata {name}.txt v(fb) i(vsup)
+.endc"""
+            spice.run(name, deck(self.env, f"band {band} fine {fine}", band, fine, temp,
+                                 free_running(self.env), control))
+            self.count += 1
+            least = SWEEP_PERIODS if guess_ghz else 8
+            value = frequency(self.folder / f"{name}.txt", self.env, least=least)
+            if value is not None:
+                self.known[key] = value
+                return value
+            spice.progress(f"{name}: too few edges in {stop * 1e9:.2f} ns")
+        raise spice.SimulationError(f"{name}: too few fb edges even in the longer run")
+
+    def sweep(self, fine, temp):
+        """Every band in turn, each run sized from the band before it."""
+        guess = 2.0
+        for band in range(BANDS):
+            guess = 0.85 * self.point(band, fine, temp, guess)
+
+    def points(self, codes, temp):
+        with ThreadPoolExecutor(WORKERS) as pool:
+            jobs = [pool.submit(self.point, band, fine, temp) for band, fine in codes]
+            return [job.result() for job in jobs]
+
+    def table(self, band, fine, temp):
+        return spice.read_table(self.folder / f"f_b{band}_f{fine}_t{temp:g}_long.txt")
+
+
+def overlap_pct(top, bottom):
+    """Least overlap of adjacent bands as a share of the narrower band's fine span."""
+    worst = None
+    for band in range(BANDS - 1):
+        span = min(top[band] - bottom[band], top[band + 1] - bottom[band + 1])
+        if span <= 0:
+            raise spice.SimulationError(f"band {band} has no fine span")
+        share = 100 * (top[band + 1] - bottom[band]) / span
+        worst = share if worst is None else min(worst, share)
+    return worst
+
+
+def _frequencies(name, values):
+    array = np.asarray(values, dtype=float).ravel()
+    if array.size == 0 or not np.all(np.isfinite(array)) or np.any(array <= 0):
+        raise ValueError(f"{name}: needs positive, finite frequencies")
+    return array
+
+
+def band_step(mids):
+    """Largest fractional frequency step from one band to the next, from mid-code frequencies."""
+    bands = sorted(mids)
+    _frequencies("band step", [mids[b] for b in bands])
+    if len(bands) < 2 or bands != list(range(bands[0], bands[-1] + 1)):
+        raise ValueError(f"band step needs adjacent bands, got {bands}")
+    return max(mids[b] / mids[b + 1] - 1 for b in bands[:-1])
+
+
+def drift_share(cold, hot, middle):
+    """Frequency change at a fixed code from 0 to 100 C, as a share of the frequency in use."""
+    _frequencies("drift", [cold, hot, middle])
+    return abs(cold - hot) / middle
+
+
+def fine_halfspan(top, bottom, middle):
+    """Fine range on the shorter side of the mid code, as a share of the mid-code frequency."""
+    _frequencies("fine half-span", [top, bottom, middle])
+    return min(top / middle - 1, 1 - bottom / middle)
+
+
+def halfspan_need(step, drift):
+    """Fine half-span that the band step and the drift call for, as a share."""
+    if not (np.isfinite(step) and np.isfinite(drift)) or drift < 0:
+        raise ValueError(f"band step {step} or drift {drift} is not usable")
+    return max(step / 2 + 1.2 * drift, 2.4 * drift)
+
+
+def fine_steps(frequencies):
+    """Fractional frequency drop from each fine code to the next, positive when the period rises."""
+    _frequencies("fine steps", frequencies)
+    if len(frequencies) < 2:
+        raise ValueError("fine steps need two or more codes")
+    return -np.diff(frequencies) / np.asarray(frequencies[:-1])
+
+
+def mid_point(runner, band, temp, bottom):
+    return runner.point(band, FINE_MID, temp, 0.95 * bottom[band])
+
+
+def band_search(runner, temp, bottom):
+    """Binary search of the band with fine at mid, as the sequencer does it, then the nearer neighbour."""
+    band = 0
+    for bit in reversed(range(5)):
+        trial = band | 1 << bit
+        if mid_point(runner, trial, temp, bottom) > TARGET_GHZ:
+            band = trial
+    choices = [b for b in (band, band + 1) if b < BANDS]
+    return min(choices, key=lambda b: abs(np.log(mid_point(runner, b, temp, bottom) / TARGET_GHZ)))
+
+
+def target_code(runner, band, temp, ends):
+    """Fine code whose frequency is nearest 4 GHz, by a bounded secant search on the period."""
+    codes = [0, FINE_MID, FINE_TOP]
+    periods = [1 / f for f in ends]
+    fit = np.polyfit(codes, periods, 2)
+    roots = np.roots(fit - np.array([0, 0, 1 / TARGET_GHZ]))
+    real = [r.real for r in roots if abs(r.imag) < 1e-9 and -200 <= r.real <= FINE_TOP + 200]
+    if not real:
+        raise spice.SimulationError(f"4 GHz lies outside the fine range of band {band}")
+    code = int(round(min(max(real[0], 0), FINE_TOP)))
+    slope = np.polyval(np.polyder(fit), code)
+
+    # Refine at the fine time step
+    best = None
+    for _ in range(4):
+        period = 1 / runner.point(band, code, temp)
+        error = period - 1 / TARGET_GHZ
+        if best is None or abs(error) < abs(best[1]):
+            best = (code, error)
+        step = int(round(-error / slope))
+        if step == 0:
+            break
+        code = min(max(code + step, 0), FINE_TOP)
+    return best[0]
+
+
+def rise_times_ps(time, value, vdd, start):
+    """20 to 80 % times of the rising edges after start."""
+    lows = measure.crossings(time, value, 0.2 * vdd, "rise")
+    highs = measure.crossings(time, value, 0.8 * vdd, "rise")
+    rises = []
+    for low in lows[lows > start]:
+        later = highs[highs > low]
+        if later.size:
+            rises.append(1e12 * (later[0] - low))
+    return rises
+
+
+def mean_power_mw(time, current, vdd, start):
+    keep = time > start
+    time, current = time[keep], current[keep]
+    if time.size < 10:
+        raise spice.SimulationError("too few supply samples for a power figure")
+    return -1e3 * vdd * np.trapezoid(current, time) / (time[-1] - time[0])
+
+
+def reference_driver(env, points, input_edge_ps):
+    """ref_inj from a copy of the ring's last inverter, loaded like fb."""
+    return f"""* reference edge into a copy of inv3
+Vrefin ref_s 0 {ramp_with_edge(env, points, input_edge_ps)}
+Rrefin ref_s ref_in 200
+Nrip ref_inj ref_in vdd vdd pmos_lvt l=20n nfin={DCO_INV3_NFIN}
+Nrin ref_inj ref_in 0 0 nmos_lvt l=20n nfin={DCO_INV3_NFIN}
+
+* fb's loads copied onto ref_inj
+Nrdp ref_div ref_inj vdd vdd pmos_lvt l=20n nfin=2
+Nrdn ref_div ref_inj 0 0 nmos_lvt l=20n nfin=2
+Nrap1 ref_pm ref_inj vdd vdd pmos_lvt l=20n nfin=2
+Nrap2 ref_n ref_inj ref_pm vdd pmos_lvt l=20n nfin=2
+Nran1 ref_n ref_inj ref_nm 0 nmos_lvt l=20n nfin=2
+Nran2 ref_nm ref_inj 0 0 nmos_lvt l=20n nfin=2"""
+
+
+def ramp_with_edge(env, points, edge_ps):
+    """PWL through (time in ps, level) corners whose transitions last edge_ps."""
+    text = []
+    previous = None
+    for time, level in points:
+        if previous is not None and level != previous:
+            text.append(f"{time + edge_ps:.4f}p {env['vdd'] * level:.6g}")
+        else:
+            text.append(f"{time:.4f}p {env['vdd'] * level:.6g}")
+        previous = level
+    return "pwl(" + " ".join(text) + ")"
+
+
+def calibrate_reference(runner, band, fine, temp, fb_rise_ps):
+    """Input edge of the reference driver that gives ref_inj fb's rise time, and its delay."""
+    env = runner.env
+    start = 100.0
+
+    def trial(edge_ps):
+        name = f"refcal_{edge_ps:.2f}"
+        stimulus = f"""* window held open
+Vselb selb 0 0
+{reference_driver(env, [(0, 1), (start, 1), (start, 0)], edge_ps)}"""
+        control = f""".tran {STEP} 400p 0 {STEP}
+.control
+run
+wrdata {name}.txt v(ref_inj)
+.endc"""
+        spice.run(name, deck(env, "reference edge calibration", band, fine, temp, stimulus, control))
+        runner.count += 1
+        time, value = spice.read_table(runner.folder / f"{name}.txt")[:2]
+        rises = rise_times_ps(time, value, env["vdd"], 0)
+        if len(rises) != 1:
+            raise spice.SimulationError(f"{name}: ref_inj rose {len(rises)} times")
+        rise = rises[0]
+        middle = measure.crossings(time, value, env["vdd"] / 2, "rise")
+        if middle.size != 1:
+            raise spice.SimulationError(f"{name}: ref_inj crossed mid-supply {middle.size} times")
+        delay = middle[0] * 1e12 - (start + edge_ps / 2)
+        return rise, delay
+
+    # Secant on the input edge, three steps at most
+    edges = [20.0, 60.0]
+    results = [trial(edge) for edge in edges]
+    for _ in range(3):
+        (e0, (r0, _)), (e1, (r1, _)) = (edges[-2], results[-2]), (edges[-1], results[-1])
+        if abs(r1 - fb_rise_ps) < 0.01 * fb_rise_ps or r1 == r0:
+            break
+        edge = e1 + (fb_rise_ps - r1) * (e1 - e0) / (r1 - r0)
+        edges.append(min(max(edge, 2.0), 200.0))
+        results.append(trial(edges[-1]))
+    index = int(np.argmin([abs(r - fb_rise_ps) for r, _ in results]))
+    return edges[index], results[index][0], results[index][1]
+
+
+def window_run(runner, band, fine, temp, fb_edges, period, input_edge_ps, delay_ps):
+    """A reference edge injected at the ring's own fb edge through a divider-like selb pulse."""
+    env = runner.env
+    quarter = period / 4
+    nth = fb_edges[np.searchsorted(fb_edges, 1.2e-9)] * 1e12
+    ref_start = nth - delay_ps - input_edge_ps / 2
+    selb_fall = nth - quarter * 1e12 - EDGE_PS / 2
+    selb_rise = nth + quarter * 1e12 - EDGE_PS / 2
+    stop = nth * 1e-12 + 5 * period
+    stimulus = f"""* selb released, then one window around fb edge at {nth:.1f} ps
+Vselb selb_s 0 {ramp(env, [(0, 0), (RELEASE_PS, 0), (RELEASE_PS + EDGE_PS, 1), (selb_fall, 1),
+                            (selb_fall + EDGE_PS, 0), (selb_rise, 0), (selb_rise + EDGE_PS, 1)])}
+Rselb selb_s selb 200
+{reference_driver(env, [(0, 1), (ref_start, 1), (ref_start, 0)], input_edge_ps)}"""
+    name = "window"
+    control = f""".tran {STEP} {stop:.4g} 0 {STEP}
+.control
+run
+set wr_singlescale
+wrdata {name}.txt v(fb) v(ref_inj) v(xdco.mxd) v(xdco.mx) v(ck) v(selb)
+.endc"""
+    spice.run(name, deck(env, "injection window", band, fine, temp, stimulus, control))
+    runner.count += 1
+    time, fb, ref, mxd, mx, ck, _ = spice.read_table(runner.folder / f"{name}.txt")
+    return np.asarray(time), nth * 1e-12, fb, ref, mxd, mx, ck
+
+
+def window_checks(env, period, nth, time, fb, ref, mxd, mx, ck):
+    half = env["vdd"] / 2
+    start = 3 * period
+
+    # Count runts on the mux output
+    crossings = measure.crossings(time, mxd, half, "both")
+    crossings = crossings[crossings > start]
+    runts = int(np.sum(np.diff(crossings) < period / 5))
+
+    # Check one ck edge per ring period
+    ck_edges = measure.crossings(time, ck, half, "rise")
+    near = (ck_edges > nth - 3 * period) & (ck_edges < nth + 3 * period)
+    ck_edges = ck_edges[ck_edges > start]
+    gaps = np.diff(ck_edges)
+    edges_ok = int(gaps.size > 4 and np.all(np.abs(gaps / period - 1) < 0.25) and near.sum() == 6)
+
+    # Compare the mux delays of the two paths
+    fb_rises = measure.crossings(time, fb, half, "rise")
+    mx_rises = measure.crossings(time, mx, half, "rise")
+    ref_rise = measure.crossings(time, ref, half, "rise")
+    if ref_rise.size != 1:
+        raise spice.SimulationError(f"ref_inj crossed mid-supply {ref_rise.size} times")
+    injected = mx_rises[np.searchsorted(mx_rises, ref_rise[0])] - ref_rise[0]
+    free = []
+    for edge in fb_rises[(fb_rises > start) & (fb_rises < nth - period / 2)]:
+        free.append(mx_rises[np.searchsorted(mx_rises, edge)] - edge)
+    if len(free) < 2:
+        raise spice.SimulationError("too few free-running cycles before the window")
+    residue = 1e12 * (injected - float(np.mean(free)))
+    own = fb_rises[np.argmin(np.abs(fb_rises - nth))]
+    return runts, edges_ok, residue, 1e12 * (ref_rise[0] - own)
+
+
+def body():
+    env = spice.corner()
+    temp = env["temp"]
+    others = [t for t in (0.0, 100.0) if t != temp]
+    runner = Runner(env)
+    spice.progress(f"corner {env['corner']}, vdd {env['vdd']} V, temp {temp:g} C")
+
+    # Sweep every band at both fine ends
+    spice.progress(f"sweeping {BANDS} bands at fine 0 and {FINE_TOP}")
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = [pool.submit(runner.sweep, fine, temp) for fine in (0, FINE_TOP)]
+        for job in jobs:
+            job.result()
+    top = [runner.known[(b, 0, temp, False)] for b in range(BANDS)]
+    bottom = [runner.known[(b, FINE_TOP, temp, False)] for b in range(BANDS)]
+    for b in range(BANDS):
+        spice.progress(f"band {b:2d}: {bottom[b]:.4f} to {top[b]:.4f} GHz")
+
+    # Find the band in use and its neighbours at mid code
+    band = band_search(runner, temp, bottom)
+    neighbours = [b for b in (band - 1, band, band + 1) if 0 <= b < BANDS]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {b: pool.submit(mid_point, runner, b, temp, bottom) for b in neighbours}
+        mids = {b: job.result() for b, job in jobs.items()}
+    middle = mids[band]
+    spice.progress(f"band in use {band}, {middle:.4f} GHz at fine {FINE_MID}")
+
+    # Take the drift at a fixed code to the other temperature end
+    ends = {temp: middle}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {t: pool.submit(runner.point, band, FINE_MID, t, 0.9 * middle) for t in others}
+        ends.update({t: job.result() for t, job in jobs.items()})
+    drift = drift_share(ends[0.0], ends[100.0], middle)
+    halfspan = fine_halfspan(top[band], bottom[band], middle)
+    step = band_step(mids)
+    need = halfspan_need(step, drift)
+
+    # Find the 4 GHz code and step around it
+    code = target_code(runner, band, temp, (top[band], middle, bottom[band]))
+    spice.progress(f"4 GHz at band {band} fine {code}")
+    around = [c for c in range(code - 2, code + 3) if 0 <= c <= FINE_TOP]
+    local = runner.points([(band, c) for c in around], temp)
+    local_steps = fine_steps(local)
+    carry = runner.points([(band, FINE_MID - 1), (band, FINE_MID)], temp)
+    carry_step = fine_steps(carry)[0]
+
+    # Measure the fb edge and supply at 4 GHz
+    time, fb, _, current = runner.table(band, code, temp)
+    time, fb, current = np.asarray(time), np.asarray(fb), np.asarray(current)
+    rises = rise_times_ps(time, fb, env["vdd"], 1e-9)
+    if len(rises) < 3:
+        raise spice.SimulationError("too few fb rising edges for a rise time")
+    rise = float(np.mean(rises))
+    power = mean_power_mw(time, current, env["vdd"], 1e-9)
+    period = 1e-9 / runner.point(band, code, temp)
+    fb_edges = measure.crossings(time, fb, env["vdd"] / 2, "rise")
+
+    # Inject one reference edge with fb's own rise time
+    edge, ref_rise, delay = calibrate_reference(runner, band, code, temp, rise)
+    spice.progress(f"reference driver input edge {edge:.1f} ps gives ref_inj rise {ref_rise:.2f} ps")
+    time, nth, fb, ref, mxd, mx, ck = window_run(runner, band, code, temp, fb_edges, period, edge, delay)
+    runts, edges_ok, residue, offset = window_checks(env, period, nth, time, fb, ref, mxd, mx, ck)
+    spice.progress(f"reference edge {offset:.2f} ps from the ring's own fb edge")
+    spice.progress(f"{runner.count} simulations")
+
+    # Report
+    spice.figure("fmin_ghz", min(bottom))
+    spice.figure("fmax_ghz", max(top))
+    spice.figure("overlap_min_pct", overlap_pct(top, bottom))
+    spice.figure("band_in_use", band)
+    spice.figure("band_step_pct", 100 * step)
+    spice.figure("drift_pct", 100 * drift)
+    spice.figure("fine_halfspan_pct", 100 * halfspan)
+    spice.figure("fine_halfspan_need_pct", 100 * need)
+    spice.figure("fine_halfspan_margin_pct", 100 * (halfspan - need))
+    spice.figure("fine_code_4ghz", code)
+    spice.figure("fine_lsb_ppm", 1e6 * float(np.max(np.abs(local_steps))))
+    spice.figure("fine_monotonic", int(np.all(local_steps > 0)))
+    spice.figure("fine_msb_step_ppm", 1e6 * carry_step)
+    spice.figure("fb_rise_ps", rise)
+    spice.figure("ref_inj_rise_ps", ref_rise)
+    spice.figure("power_mw", power)
+    spice.figure("window_runts", runts)
+    spice.figure("window_edges_ok", edges_ok)
+    spice.figure("residue_ps", residue)
+
+
+if __name__ == "__main__":
+    spice.main(body)

@@ -1,0 +1,220 @@
+* gc_div injection divider
+
+.subckt gc_div ck fb n0 n1 n2 n3 n4 inj_en selb apw fb_div vdd vss
+
+* buffer fb like the replica in gc_refbuf
+Nfbp fb_n fb vdd vdd pmos_lvt l=20n nfin=2 $ matched by the replica on ref_inj
+Nfbn fb_n fb vss vss nmos_lvt l=20n nfin=2 $ matched by the replica on ref_inj
+
+* count bit 0 on every ck rise
+Nl0p latch0_s cnt0 vdd vdd pmos_lvt l=20n nfin=2 $ toggles at 6 GHz
+Nl0c latch0 ck latch0_s vdd pmos_lvt l=20n nfin=2 $ toggles at 6 GHz
+Nl0n latch0 cnt0 vss vss nmos_lvt l=20n nfin=1
+Np0c pre0 ck vdd vdd pmos_lvt l=20n nfin=1
+Np0x pre0 latch0 pre0_s vss nmos_lvt l=20n nfin=2 $ evaluates within 20 ps
+Np0n pre0_s ck vss vss nmos_lvt l=20n nfin=2 $ evaluates within 20 ps
+Nc0p cnt0 pre0 vdd vdd pmos_lvt l=20n nfin=2 $ drives bit 1 clock and the compare
+Nc0c cnt0 ck cnt0_s vss nmos_lvt l=20n nfin=2 $ drives bit 1 clock and the compare
+Nc0n cnt0_s pre0 vss vss nmos_lvt l=20n nfin=2 $ drives bit 1 clock and the compare
+
+* count bits 1 to 4 on the rise of the bit below
+Nl1p latch1_s cnt1 vdd vdd pmos_lvt l=20n nfin=1
+Nl1c latch1 cnt0 latch1_s vdd pmos_lvt l=20n nfin=1
+Nl1n latch1 cnt1 vss vss nmos_lvt l=20n nfin=1
+Np1c pre1 cnt0 vdd vdd pmos_lvt l=20n nfin=1
+Np1x pre1 latch1 pre1_s vss nmos_lvt l=20n nfin=1
+Np1n pre1_s cnt0 vss vss nmos_lvt l=20n nfin=1
+Nc1p cnt1 pre1 vdd vdd pmos_lvt l=20n nfin=1
+Nc1c cnt1 cnt0 cnt1_s vss nmos_lvt l=20n nfin=1
+Nc1n cnt1_s pre1 vss vss nmos_lvt l=20n nfin=1
+
+Nl2p latch2_s cnt2 vdd vdd pmos_lvt l=20n nfin=1
+Nl2c latch2 cnt1 latch2_s vdd pmos_lvt l=20n nfin=1
+Nl2n latch2 cnt2 vss vss nmos_lvt l=20n nfin=1
+Np2c pre2 cnt1 vdd vdd pmos_lvt l=20n nfin=1
+Np2x pre2 latch2 pre2_s vss nmos_lvt l=20n nfin=1
+Np2n pre2_s cnt1 vss vss nmos_lvt l=20n nfin=1
+Nc2p cnt2 pre2 vdd vdd pmos_lvt l=20n nfin=1
+Nc2c cnt2 cnt1 cnt2_s vss nmos_lvt l=20n nfin=1
+Nc2n cnt2_s pre2 vss vss nmos_lvt l=20n nfin=1
+
+Nl3p latch3_s cnt3 vdd vdd pmos_lvt l=20n nfin=1
+Nl3c latch3 cnt2 latch3_s vdd pmos_lvt l=20n nfin=1
+Nl3n latch3 cnt3 vss vss nmos_lvt l=20n nfin=1
+Np3c pre3 cnt2 vdd vdd pmos_lvt l=20n nfin=1
+Np3x pre3 latch3 pre3_s vss nmos_lvt l=20n nfin=1
+Np3n pre3_s cnt2 vss vss nmos_lvt l=20n nfin=1
+Nc3p cnt3 pre3 vdd vdd pmos_lvt l=20n nfin=1
+Nc3c cnt3 cnt2 cnt3_s vss nmos_lvt l=20n nfin=1
+Nc3n cnt3_s pre3 vss vss nmos_lvt l=20n nfin=1
+
+Nl4p latch4_s cnt4 vdd vdd pmos_lvt l=20n nfin=1
+Nl4c latch4 cnt3 latch4_s vdd pmos_lvt l=20n nfin=1
+Nl4n latch4 cnt4 vss vss nmos_lvt l=20n nfin=1
+Np4c pre4 cnt3 vdd vdd pmos_lvt l=20n nfin=1
+Np4x pre4 latch4 pre4_s vss nmos_lvt l=20n nfin=1
+Np4n pre4_s cnt3 vss vss nmos_lvt l=20n nfin=1
+Nc4p cnt4 pre4 vdd vdd pmos_lvt l=20n nfin=1
+Nc4c cnt4 cnt3 cnt4_s vss nmos_lvt l=20n nfin=1
+Nc4n cnt4_s pre4 vss vss nmos_lvt l=20n nfin=1
+
+* restart at count 2 while apw is high
+* Each forced node agrees with the stage that drives it, so a clock edge during the force
+* is absorbed and nothing moves at release.
+Nr0p cnt0 winb vdd vdd pmos_lvt l=20n nfin=2 $ beats the bit 0 output stage
+Nr0n pre0 apw vss vss nmos_lvt l=20n nfin=2 $ beats the nfin=1 precharge
+Nr1p pre1 winb vdd vdd pmos_lvt l=20n nfin=2 $ beats the nfin=1 evaluate stack
+Nr1n latch1 apw vss vss nmos_lvt l=20n nfin=1
+Nr2p cnt2 winb vdd vdd pmos_lvt l=20n nfin=2 $ beats the nfin=1 output stage
+Nr2n pre2 apw vss vss nmos_lvt l=20n nfin=2 $ beats the nfin=1 precharge
+Nr3n pre3 apw vss vss nmos_lvt l=20n nfin=1
+Nr4n pre4 apw vss vss nmos_lvt l=20n nfin=1
+
+* compare the count with n in the apw flop
+* n2 stands for the inverse of n4, which holds for every legal N.
+Nt0n win_latch cnt0 term0 vss nmos_lvt l=20n nfin=1
+Nt0k term0 n0 vss vss nmos_lvt l=20n nfin=1
+Nt1n win_latch cnt1 term1 vss nmos_lvt l=20n nfin=1
+Nt1k term1 n1 vss vss nmos_lvt l=20n nfin=1
+Nt2n win_latch cnt2 term2 vss nmos_lvt l=20n nfin=1
+Nt3n win_latch cnt3 term2 vss nmos_lvt l=20n nfin=1
+Nt2k term2 n2 vss vss nmos_lvt l=20n nfin=1
+Nt4n win_latch cnt4 term4 vss nmos_lvt l=20n nfin=1
+Nt4k term4 n4 vss vss nmos_lvt l=20n nfin=1
+Nu0p win_up1 cnt0 vdd vdd pmos_lvt l=20n nfin=2 $ five-high stack settles in half a period at ss
+Nu0k win_up1 n0 vdd vdd pmos_lvt l=20n nfin=2 $ five-high stack settles in half a period at ss
+Nu1p win_up2 cnt1 win_up1 vdd pmos_lvt l=20n nfin=2 $ five-high stack settles in half a period at ss
+Nu1k win_up2 n1 win_up1 vdd pmos_lvt l=20n nfin=2 $ five-high stack settles in half a period at ss
+Nu2p win_up23 cnt2 win_up2 vdd pmos_lvt l=20n nfin=2 $ five-high stack settles in half a period at ss
+Nu3p win_up3 cnt3 win_up23 vdd pmos_lvt l=20n nfin=2 $ five-high stack settles in half a period at ss
+Nu2k win_up3 n2 win_up2 vdd pmos_lvt l=20n nfin=2 $ five-high stack settles in half a period at ss
+Nu4p win_up4 cnt4 win_up3 vdd pmos_lvt l=20n nfin=2 $ five-high stack settles in half a period at ss
+Nu4k win_up4 n4 win_up3 vdd pmos_lvt l=20n nfin=2 $ five-high stack settles in half a period at ss
+Nuc win_latch ck win_up4 vdd pmos_lvt l=20n nfin=2 $ five-high stack settles in half a period at ss
+Nwpc win_pre ck vdd vdd pmos_lvt l=20n nfin=1
+Nwpx win_pre win_latch win_pre_s vss nmos_lvt l=20n nfin=2 $ evaluates within 20 ps
+Nwpn win_pre_s ck vss vss nmos_lvt l=20n nfin=2 $ evaluates within 20 ps
+Nwop apw win_pre vdd vdd pmos_lvt l=20n nfin=3 $ drives the gc_apd arm input and eight gates
+Nwoc apw ck apw_s vss nmos_lvt l=20n nfin=2 $ stacked pair matches the nfin=3 pull-up
+Nwon apw_s win_pre vss vss nmos_lvt l=20n nfin=2 $ stacked pair matches the nfin=3 pull-up
+Nwbp winb apw vdd vdd pmos_lvt l=20n nfin=2 $ drives five gates and the window gate
+Nwbn winb apw vss vss nmos_lvt l=20n nfin=2 $ drives five gates and the window gate
+
+* take inj_en when apw falls
+Nil inj_latch_s inj_en vdd vdd pmos_lvt l=20n nfin=1
+Nic inj_latch winb inj_latch_s vdd pmos_lvt l=20n nfin=1
+Nin inj_latch inj_en vss vss nmos_lvt l=20n nfin=1
+Nipc inj_pre winb vdd vdd pmos_lvt l=20n nfin=1
+Nipx inj_pre inj_latch inj_pre_s vss nmos_lvt l=20n nfin=1
+Nipn inj_pre_s winb vss vss nmos_lvt l=20n nfin=1
+Niop inj_off inj_pre vdd vdd pmos_lvt l=20n nfin=1
+Nioc inj_off winb inj_off_s vss nmos_lvt l=20n nfin=1
+Nion inj_off_s inj_pre vss vss nmos_lvt l=20n nfin=1
+
+* delay fb for the window open
+* The window opens 35 to 60 ps after the fb fall to keep the open edge T/8 clear of both
+* fb edges from 3.5 to 4.75 GHz. A ck fall comes too late for that at ss.
+Ndl1p fb_d1 fb_n vdd vdd pmos_lvt l=20n nfin=1
+Ndl1n fb_d1 fb_n vss vss nmos_lvt l=20n nfin=1
+Ndl2p fb_d2 fb_d1 vdd vdd pmos_lvt l=20n nfin=1
+Ndl2n fb_d2 fb_d1 vss vss nmos_lvt l=20n nfin=1
+Ndl3p fb_late fb_d2 vdd vdd pmos_lvt l=20n nfin=1
+Ndl3n fb_late fb_d2 vss vss nmos_lvt l=20n nfin=1
+
+* open the window after the fb fall, close it on the ck rise
+Nsp1 open_s1 winb vdd vdd pmos_lvt l=20n nfin=8 $ three-high stack drives the selb inverter at fanout 3
+Nsp2 open_s2 inj_off open_s1 vdd pmos_lvt l=20n nfin=8 $ three-high stack drives the selb inverter at fanout 3
+Nsp3 open ck open_s2 vdd pmos_lvt l=20n nfin=8 $ three-high stack drives the selb inverter at fanout 3
+Nsp4 open fb_late open_s2 vdd pmos_lvt l=20n nfin=8 $ three-high stack drives the selb inverter at fanout 3
+Nsn1 open winb vss vss nmos_lvt l=20n nfin=1
+Nsn2 open inj_off vss vss nmos_lvt l=20n nfin=1
+Nsn3 open ck open_s3 vss nmos_lvt l=20n nfin=12 $ stacked pair closes the window within 5 ps of the ck rise
+Nsn4 open_s3 fb_late vss vss nmos_lvt l=20n nfin=12 $ stacked pair closes the window within 5 ps of the ck rise
+Nsbp selb open vdd vdd pmos_lvt l=20n nfin=16 $ drives about 5 fF of NAND_A and sel inverter gates in gc_dco
+Nsbn selb open vss vss nmos_lvt l=20n nfin=16 $ drives about 5 fF of NAND_A and sel inverter gates in gc_dco
+
+* launch fb_div on the fb rise
+* The flop holds fb_div_n, which is high for N - 1 cycles, because this flop type glitches
+* only on an output that stays low.
+Nfl fb_div_latch apw vdd vdd pmos_lvt l=20n nfin=1
+Nfk fb_div_latch apw fb_div_latch_s vss nmos_lvt l=20n nfin=1
+Nfc fb_div_latch_s fb_n vss vss nmos_lvt l=20n nfin=1
+Nfpn fb_div_pre fb_n vss vss nmos_lvt l=20n nfin=1
+Nfpc fb_div_pre_s fb_n vdd vdd pmos_lvt l=20n nfin=1
+Nfpx fb_div_pre fb_div_latch fb_div_pre_s vdd pmos_lvt l=20n nfin=1
+Nfon fb_div_n fb_div_pre vss vss nmos_lvt l=20n nfin=1
+Nfoc fb_div_n_s fb_n vdd vdd pmos_lvt l=20n nfin=1
+Nfop fb_div_n fb_div_pre fb_div_n_s vdd pmos_lvt l=20n nfin=1
+Nfbo fb_div fb_div_n vdd vdd pmos_lvt l=20n nfin=2 $ drives the gc_bbpd data input
+Nfbm fb_div fb_div_n vss vss nmos_lvt l=20n nfin=2 $ drives the gc_bbpd data input
+
+* add wire loads
+Cw_fb_n fb_n vss {cwire*cspread}
+Cw_latch0 latch0 vss {cwire*cspread}
+Cw_latch0_s latch0_s vss {cwire*cspread}
+Cw_pre0 pre0 vss {cwire*cspread}
+Cw_pre0_s pre0_s vss {cwire*cspread}
+Cw_cnt0 cnt0 vss {cwire*cspread}
+Cw_cnt0_s cnt0_s vss {cwire*cspread}
+Cw_latch1 latch1 vss {cwire*cspread}
+Cw_latch1_s latch1_s vss {cwire*cspread}
+Cw_pre1 pre1 vss {cwire*cspread}
+Cw_pre1_s pre1_s vss {cwire*cspread}
+Cw_cnt1 cnt1 vss {cwire*cspread}
+Cw_cnt1_s cnt1_s vss {cwire*cspread}
+Cw_latch2 latch2 vss {cwire*cspread}
+Cw_latch2_s latch2_s vss {cwire*cspread}
+Cw_pre2 pre2 vss {cwire*cspread}
+Cw_pre2_s pre2_s vss {cwire*cspread}
+Cw_cnt2 cnt2 vss {cwire*cspread}
+Cw_cnt2_s cnt2_s vss {cwire*cspread}
+Cw_latch3 latch3 vss {cwire*cspread}
+Cw_latch3_s latch3_s vss {cwire*cspread}
+Cw_pre3 pre3 vss {cwire*cspread}
+Cw_pre3_s pre3_s vss {cwire*cspread}
+Cw_cnt3 cnt3 vss {cwire*cspread}
+Cw_cnt3_s cnt3_s vss {cwire*cspread}
+Cw_latch4 latch4 vss {cwire*cspread}
+Cw_latch4_s latch4_s vss {cwire*cspread}
+Cw_pre4 pre4 vss {cwire*cspread}
+Cw_pre4_s pre4_s vss {cwire*cspread}
+Cw_cnt4 cnt4 vss {cwire*cspread}
+Cw_cnt4_s cnt4_s vss {cwire*cspread}
+Cw_term0 term0 vss {cwire*cspread}
+Cw_term1 term1 vss {cwire*cspread}
+Cw_term2 term2 vss {cwire*cspread}
+Cw_term4 term4 vss {cwire*cspread}
+Cw_win_up1 win_up1 vss {cwire*cspread}
+Cw_win_up2 win_up2 vss {cwire*cspread}
+Cw_win_up23 win_up23 vss {cwire*cspread}
+Cw_win_up3 win_up3 vss {cwire*cspread}
+Cw_win_up4 win_up4 vss {cwire*cspread}
+Cw_win_latch win_latch vss {cwire*cspread}
+Cw_win_pre win_pre vss {cwire*cspread}
+Cw_win_pre_s win_pre_s vss {cwire*cspread}
+Cw_apw apw vss {cwire*cspread}
+Cw_apw_s apw_s vss {cwire*cspread}
+Cw_winb winb vss {cwire*cspread}
+Cw_inj_latch inj_latch vss {cwire*cspread}
+Cw_inj_latch_s inj_latch_s vss {cwire*cspread}
+Cw_inj_pre inj_pre vss {cwire*cspread}
+Cw_inj_pre_s inj_pre_s vss {cwire*cspread}
+Cw_inj_off inj_off vss {cwire*cspread}
+Cw_inj_off_s inj_off_s vss {cwire*cspread}
+Cw_open open vss {cwire*cspread}
+Cw_open_s1 open_s1 vss {cwire*cspread}
+Cw_open_s2 open_s2 vss {cwire*cspread}
+Cw_open_s3 open_s3 vss {cwire*cspread}
+Cw_fb_d1 fb_d1 vss {cwire*cspread}
+Cw_fb_d2 fb_d2 vss {cwire*cspread}
+Cw_fb_late fb_late vss {cwire*cspread}
+Cw_selb selb vss {cwire*cspread}
+Cw_fb_div_latch fb_div_latch vss {cwire*cspread}
+Cw_fb_div_latch_s fb_div_latch_s vss {cwire*cspread}
+Cw_fb_div_pre fb_div_pre vss {cwire*cspread}
+Cw_fb_div_pre_s fb_div_pre_s vss {cwire*cspread}
+Cw_fb_div_n fb_div_n vss {cwire*cspread}
+Cw_fb_div_n_s fb_div_n_s vss {cwire*cspread}
+Cw_fb_div fb_div vss {cwire*cspread}
+
+.ends gc_div

@@ -1,0 +1,18 @@
+Slow settling of the switch nodes under r1
+==========================================
+
+The first cut hung band capacitors on mx, r1 and r2. Its frequency kept creeping for more than
+6 ns after the ring started (2 % at band 0, fine 0), so a 3 ns run could not give the frequency
+to 0.02 %.
+
+The cause is the node between each capacitor and its switch while the switch is off. The ring
+starts from the operating point with the window open (selb low, ref_inj low), where mx and r2
+are low and r1 is high. Under r1 that node starts at 0 V while r1 is high, so it swings below
+ground once the ring runs, and the off switch then charges it up like a diode, with a
+time constant of many nanoseconds. Under mx and r2 it starts at 0 V with its ring node low and
+only swings upward, so it is settled from the first cycle.
+
+No switched load now hangs on r1. The band is split over mx and r2 and the fine DAC is on r2.
+From the second period on, the period stays within 40 ppm of its final value. A bench that
+starts the ring from a closed-loop operating point (every node near mid-supply) will see a
+similar creep.

@@ -1,0 +1,15 @@
+Divider window opened late
+==========================
+
+The first window gate opened the window on the ck fall. In the window run on
+the schematic at tt, selb fell only 2 ps ahead of the fb rise at the fastest
+code (170 ps ring period) and 36 ps ahead at a 262 ps period. Two causes were
+found. The selb inverter (nfin=3) was driving about 5 fF of NAND_A and sel
+inverter gates in gc_dco and took 20 ps, and the ck fall itself arrives about
+28 ps after the mx fall because ck is mx through two inverters in gc_dco.
+
+The selb inverter is now nfin=16. The window now opens on a copy of fb
+delayed by four inverters, 35 to 60 ps after the fb fall, and still closes on
+the ck rise so that the close follows the injected edge. At ss the close
+remains short of the T/8 rule (see the results in the divider note), because
+the ck rise comes about 30 ps after the mx rise.

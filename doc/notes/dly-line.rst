@@ -1,0 +1,281 @@
+Reference path and output buffer
+================================
+
+This note covers the realignment delay line (``gc_dly``), the reference buffer (``gc_refbuf``)
+and the output buffer (``gc_obuf``). All figures below come from the schematic with its wire
+loads.
+
+Delay line
+----------
+
+``gc_dly`` is a non-inverting line of four inverters. The second inverter drives node ``y``,
+which carries nine pmos loads weighted 1 to 256 fins. Each load has its source, drain and well on
+its trim bit and its gate on ``y``. A high bit puts the load in inversion while ``y`` is low, so
+the rising edge of ``y`` (and of ``out``) slows down. A higher code therefore gives more delay.
+
+All loads are the same device at l=20n, so the bit weights follow nfin exactly and the line
+stays monotonic without calibration at every corner. MOS loads also carry no cspread, so the
+range varies less over the corners than ideal capacitors would. The falling edge of ``out`` is
+delayed as well, but nothing in the loop uses it.
+
+.. list-table:: gc_dly ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - in
+     - input
+     - reference from ``gc_refbuf.ref_pd``, rising with ``ref``
+   * - out
+     - output
+     - ``ref_dly``, drives the clock pin of ``gc_bbpd``
+   * - trim0 .. trim8
+     - input
+     - binary code from the logic as full-swing levels
+   * - vdd, vss
+     - supply
+     -
+
+The trim inputs load the logic outputs (about 12 fF on trim8). Change them in the middle
+of the reference cycle, as the logic does, because a change while ``y`` is moving couples into the
+edge.
+
+At the operating point ngspice reports singular matrices at the internal nodes of the loads that
+are off, and completes by gmin stepping. These are warnings and do not stop a run, but note them
+when a larger deck has trouble finding its operating point.
+
+Reference buffer
+----------------
+
+``gc_refbuf`` splits the reference into three branches. Each has its own first stage on ``ref``,
+so a load on one output does not move the edges of the others.
+
+The injection branch copies the end of the ring in ``gc_dco``. A 24-fin inverter, a
+2250 ohm resistor and 21.7 fF stand in for ``inv2``, its series resistor ``Rr2`` and the load on
+``r2`` at the 4 GHz code at tt. The last stage is a copy of ``inv3`` (24/24 fins). ``ref_inj``
+carries a replica of the divider's fb input inverter (2/2 fins), so that it sees the same load
+as ``fb`` once ``NAND_B`` and the aperture detector are connected. If the end of the ring in ``gc_dco`` changes,
+this copy must change with it.
+
+``ref_pd`` is two inverters from ``ref`` and rises with it. ``lck`` is one inverter from ``ref``
+and is the inverted reference for the logic.
+
+.. list-table:: gc_refbuf ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ref
+     - input
+     - reference, 0 to vdd, 25 ps edges behind 200 ohm
+   * - ref_inj
+     - output
+     - to ``gc_dco.ref_inj`` (NAND_B pin A) and ``gc_apd.ref``
+   * - ref_pd
+     - output
+     - to ``gc_dly.in``
+   * - lck
+     - output
+     - inverted reference, clocks the logic (about 0.5 fF)
+   * - vdd, vss
+     - supply
+     -
+
+Output buffer
+-------------
+
+``gc_obuf`` is four inverters tapered 2, 5, 12 and 28 fins into 20 fF. Its first stage is a
+small load on ``ck``. The buffer moves the duty cycle of ``ck`` by less than 0.4 points at every
+corner, so the output duty cycle is set by the ring.
+
+Device count
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Devices
+     - Budget
+   * - gc_dly
+     - 17
+     - 30
+   * - gc_refbuf
+     - 12
+     - 24
+   * - gc_obuf
+     - 8
+     - 10
+
+Running the delay line bench
+----------------------------
+
+Run the bench for one corner from the project root::
+
+    signoff sim signoff/gullclock.toml dly --corner tt
+
+``benches/dly.py`` drives ``gc_dly`` from a copy of the ``ref_pd`` branch of ``gc_refbuf``,
+loads ``out`` like the ``gc_bbpd`` clock pin and adds the block-to-block wires. It runs one short
+transient per code in eight ngspice runs of 64 codes and measures the delay from ``ref_pd`` to
+``ref_dly`` at mid-supply on the rising edge. The table of all 512 delays is written to
+``dly_table.csv`` in the run folder for the model. The bench prints ``range_ps``,
+``step_max_ps`` (largest absolute change between adjacent codes) and ``nonmonotonic_steps``.
+
+The deck uses ``reltol=1e-5``. With the default tolerance the solver adds up to 0.1 ps of noise
+to single steps, which is as large as the step itself.
+
+The figure arithmetic is covered by the unit tests, which you can run without a simulator::
+
+    python3 -m pytest -q tests/test_benches.py
+
+Results
+-------
+
+Figures from the dly bench (schematic). The two tt rows were run through ``signoff sim``, the
+second with ``--at cwire=0.3e-15``. The other rows were run with the same script and the
+corner's model file, supply, temperature and spreads set by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay at code 0 (ps)
+     - range_ps
+     - step_max_ps
+     - nonmonotonic_steps
+   * - tt, 0.70 V, 25 C
+     - 54.0
+     - 54.4
+     - 0.120
+     - 0
+   * - ss, 0.665 V, 100 C
+     - 76.4
+     - 65.0
+     - 0.137
+     - 0
+   * - ff, 0.735 V, 0 C
+     - 40.4
+     - 50.8
+     - 0.119
+     - 0
+   * - ss, 0.665 V, 0 C
+     - 69.7
+     - 58.5
+     - 0.124
+     - 0
+   * - ff, 0.665 V, 100 C
+     - 49.4
+     - 58.4
+     - 0.130
+     - 0
+   * - tt, wire loads doubled
+     - 61.5
+     - 55.2
+     - 0.118
+     - 0
+
+The specification asks for at least 40 ps of range and steps under 0.5 ps. The design target of
+0.25 ps for the step at ss is met. The mean step is 0.106 ps at tt and 0.127 ps at ss. The bench
+takes about 2 minutes a corner on a shared machine.
+
+Reference buffer and output buffer checks
+------------------------------------------
+
+These were run in standalone decks, not in a signoff bench. ``ref_inj`` was loaded by
+``gc_dco`` (NAND_B pin A, with sel high), a 2/2 inverter for the ``gc_apd`` input and 0.6 fF of
+wire. ``fb`` was taken from the free-running ring with the same loads and the divider's input
+inverter, at fine 2048 and the band nearest 4 GHz at that corner.
+
+.. list-table:: Rise times, 20 to 80 %
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - ref_inj (ps)
+     - fb (ps)
+     - Difference
+   * - tt
+     - 6
+     - 15.45
+     - 15.80
+     - -2.2 %
+   * - ss
+     - 0
+     - 23.65
+     - 20.90
+     - +13.2 %
+   * - ff
+     - 23
+     - 10.78
+     - 13.27
+     - -18.8 %
+
+The match is within 5 % at tt only. Part of the band capacitance sits on ``r2``, so the edge into
+``inv3`` slows as the band in use moves toward the slow end (band 0 at ss, band 23 at ff), while
+the copy in ``gc_refbuf`` holds one load. A single ``Cinj`` cannot serve all corners (17.4 fF
+matches at ss and 32.5 fF at ff). Moving the band capacitors off ``r2`` in ``gc_dco`` would
+leave only the fine load there, which sits near mid-code in lock.
+
+.. list-table:: gc_obuf on the free-running ring into 20 fF
+   :header-rows: 1
+
+   * - Corner
+     - Frequency (GHz)
+     - Duty of ck (%)
+     - Duty of out (%)
+     - Power (uW)
+   * - tt
+     - 4.31
+     - 50.3
+     - 50.3
+     - 64
+   * - ss
+     - 3.46
+     - 50.2
+     - 49.8
+     - 50
+   * - ff
+     - 5.38
+     - 50.5
+     - 50.6
+     - 80
+
+Settled trim
+------------
+
+The loop settles where ``ref_dly`` trails ``ref_inj`` by the divider's fb to ``fb_div`` delay
+plus the setup offset of ``gc_bbpd`` (3 to 5 ps). The table gives the delay from ``ref_inj`` to
+``ref_dly`` at the ends of the code range, measured in a deck with ``gc_refbuf``, ``gc_dly``,
+``gc_bbpd`` and ``gc_dco``, and the fb to ``fb_div`` delay of ``gc_div`` on the free-running
+ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - At code 0 (ps)
+     - At code 511 (ps)
+     - fb to fb_div (ps)
+     - Estimated settled code
+   * - tt
+     - 7.6
+     - 62.0
+     - 31.4
+     - about 255 (50 %)
+   * - ss
+     - 11.2
+     - 76.1
+     - 47.0
+     - about 320 (63 %)
+   * - ff
+     - 9.7
+     - 60.5
+     - 22.6
+     - about 155 (30 %)
+
+These are estimates from blocks that were still changing. The loop bench measures the settled
+code itself (``trim_margin_pct``). If the delay of ``ref_inj`` or of the divider moves, two
+inverters added to or taken from the ``ref_pd`` branch shift the settled code by about 65 codes
+at tt.

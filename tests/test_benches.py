@@ -1,0 +1,586 @@
+"""Tests of the block bench measurements"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import apd  # noqa: E402
+import dco  # noqa: E402
+import div  # noqa: E402
+import dly  # noqa: E402
+import spice  # noqa: E402
+
+VDD = 0.7
+RAMP_PS = 10.0
+
+
+def wave(time_ps, rises, falls, high=False, ramp=RAMP_PS):
+    """Logic waveform whose mid-supply crossings fall exactly on the given edge times in ps."""
+    points = [(time_ps[0], VDD if high else 0.0)]
+    events = sorted([(edge, VDD) for edge in rises] + [(edge, 0.0) for edge in falls])
+    for edge, level in events:
+        points += [(edge - ramp / 2, VDD - level), (edge + ramp / 2, level)]
+    corners, levels = zip(*points)
+    return np.interp(time_ps, corners, levels)
+
+
+# Check the delay line figures
+
+def test_dly_linear_table():
+    result = dly.figures([0.1 * code for code in range(dly.CODES)])
+    assert result["range_ps"] == pytest.approx(51.1, abs=1e-9)
+    assert result["step_max_ps"] == pytest.approx(0.1, abs=1e-9)
+    assert result["nonmonotonic_steps"] == 0
+
+
+@pytest.mark.parametrize("early, late", [(0.4, 0.2), (0.2, 0.4)])
+def test_dly_largest_step_in_either_order(early, late):
+    table = [0.1 * code + (early if code > 3 else 0.0) + (late if code > dly.CODES - 3 else 0.0)
+             for code in range(dly.CODES)]
+    result = dly.figures(table)
+    assert result["step_max_ps"] == pytest.approx(0.5, abs=1e-9)
+    assert result["range_ps"] == pytest.approx(51.7, abs=1e-9)
+    assert result["nonmonotonic_steps"] == 0
+
+
+def test_dly_step_back_is_counted_and_sized_by_magnitude():
+    table = [0.1 * code - (0.7 if code >= 200 else 0.0) for code in range(dly.CODES)]
+    result = dly.figures(table)
+    assert result["nonmonotonic_steps"] == 1
+    assert result["step_max_ps"] == pytest.approx(0.6, abs=1e-9)
+    assert result["range_ps"] == pytest.approx(50.4, abs=1e-9)
+
+
+def test_dly_flat_step_counts_as_non_increasing():
+    assert dly.figures([0.0, 0.1, 0.1, 0.2])["nonmonotonic_steps"] == 1
+
+
+def test_dly_falling_table_has_negative_range():
+    result = dly.figures([1.0, 0.5])
+    assert result["range_ps"] == pytest.approx(-0.5)
+    assert result["step_max_ps"] == pytest.approx(0.5)
+    assert result["nonmonotonic_steps"] == 1
+
+
+@pytest.mark.parametrize("table", [[], [54.0]])
+def test_dly_short_table_raises(table):
+    with pytest.raises(spice.SimulationError):
+        dly.figures(table)
+
+
+def test_dly_table_with_a_hole_raises():
+    with pytest.raises(TypeError):
+        dly.figures([54.0, None, 54.2])
+
+
+# Check the DCO band overlap
+
+def dco_bands(overlaps=None, spans=None):
+    """Band tops and bottoms in GHz, band 0 fastest, from each pair's overlap and each band's span."""
+    overlaps = overlaps or [0.1] * (dco.BANDS - 1)
+    spans = spans or [0.25] * dco.BANDS
+    top, bottom = [6.0], [6.0 - spans[0]]
+    for overlap, span in zip(overlaps, spans[1:]):
+        top.append(bottom[-1] + overlap)
+        bottom.append(top[-1] - span)
+    return top, bottom
+
+
+def test_overlap_of_even_bands():
+    assert dco.overlap_pct(*dco_bands()) == pytest.approx(40.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.03, 0.05), (0.05, 0.03)])
+def test_overlap_picks_least_in_either_order(first, second):
+    overlaps = [0.1] * (dco.BANDS - 1)
+    overlaps[3], overlaps[27] = first, second
+    assert dco.overlap_pct(*dco_bands(overlaps)) == pytest.approx(12.0, abs=1e-9)
+
+
+def test_overlap_is_taken_over_narrower_band():
+    overlaps = [0.1] * (dco.BANDS - 1)
+    spans = [0.25] * dco.BANDS
+    overlaps[10], spans[10] = 0.05, 0.5
+    assert dco.overlap_pct(*dco_bands(overlaps, spans)) == pytest.approx(20.0, abs=1e-9)
+
+
+def test_gap_between_bands_is_negative():
+    overlaps = [0.1] * (dco.BANDS - 1)
+    overlaps[15] = -0.025
+    assert dco.overlap_pct(*dco_bands(overlaps)) == pytest.approx(-10.0, abs=1e-9)
+
+
+def test_overlap_raises_on_bad_bands():
+    top, bottom = dco_bands()
+    with pytest.raises(spice.SimulationError):
+        dco.overlap_pct(bottom, top)
+    with pytest.raises(spice.SimulationError):
+        dco.overlap_pct(top, bottom[:8] + [top[8]] + bottom[9:])
+    with pytest.raises(IndexError):
+        dco.overlap_pct(top[:-1], bottom[:-1])
+
+
+# Check the DCO fine range budget
+
+def test_band_step_picks_largest_in_either_order():
+    assert dco.band_step({9: 4.2, 10: 4.0, 11: 3.9}) == pytest.approx(0.05, abs=1e-12)
+    assert dco.band_step({9: 4.1, 10: 4.0, 11: 3.8}) == pytest.approx(4.0 / 3.8 - 1, abs=1e-12)
+    assert dco.band_step({0: 4.2, 1: 4.0}) == pytest.approx(0.05, abs=1e-12)
+
+
+@pytest.mark.parametrize("mids", [{10: 4.0}, {}, {9: 4.2, 11: 3.9}, {9: 4.2, 10: math.nan},
+                                  {9: 4.2, 10: 0.0}])
+def test_band_step_raises_on_bad_input(mids):
+    with pytest.raises(ValueError):
+        dco.band_step(mids)
+
+
+def test_drift_is_symmetric_and_relative_to_mid():
+    assert dco.drift_share(4.04, 3.96, 4.0) == pytest.approx(0.02, abs=1e-12)
+    assert dco.drift_share(3.96, 4.04, 4.0) == pytest.approx(0.02, abs=1e-12)
+    assert dco.drift_share(4.04, 3.96, 8.0) == pytest.approx(0.01, abs=1e-12)
+
+
+@pytest.mark.parametrize("cold, hot, middle", [(math.nan, 3.96, 4.0), (4.04, 3.96, 0.0),
+                                               (4.04, None, 4.0)])
+def test_drift_raises_on_bad_input(cold, hot, middle):
+    with pytest.raises(ValueError):
+        dco.drift_share(cold, hot, middle)
+
+
+@pytest.mark.parametrize("top, bottom", [(4.2, 3.9), (4.1, 3.8)])
+def test_halfspan_picks_shorter_side_in_either_order(top, bottom):
+    assert dco.fine_halfspan(top, bottom, 4.0) == pytest.approx(0.025, abs=1e-12)
+
+
+def test_halfspan_with_swapped_ends_is_negative():
+    assert dco.fine_halfspan(3.9, 4.2, 4.0) == pytest.approx(-0.05, abs=1e-12)
+
+
+def test_halfspan_raises_on_bad_input():
+    with pytest.raises(ValueError):
+        dco.fine_halfspan(4.2, math.nan, 4.0)
+    with pytest.raises(ValueError):
+        dco.fine_halfspan(4.2, 3.9, 0.0)
+
+
+def test_halfspan_need_takes_larger_rule():
+    assert dco.halfspan_need(0.04, 0.005) == pytest.approx(0.026, abs=1e-12)
+    assert dco.halfspan_need(0.01, 0.01) == pytest.approx(0.024, abs=1e-12)
+    with pytest.raises(ValueError):
+        dco.halfspan_need(math.nan, 0.01)
+    with pytest.raises(ValueError):
+        dco.halfspan_need(0.04, -0.01)
+
+
+def test_fine_steps_are_positive_when_period_rises():
+    frequencies = [4.0004, 4.0002, 4.0, 3.9996]
+    expected = [0.0002 / 4.0004, 0.0002 / 4.0002, 0.0004 / 4.0]
+    assert dco.fine_steps(frequencies) == pytest.approx(expected, rel=1e-9)
+    assert dco.fine_steps(frequencies[::-1]) == pytest.approx([-0.0004 / 3.9996, -0.0002 / 4.0,
+                                                                -0.0002 / 4.0002], rel=1e-9)
+
+
+@pytest.mark.parametrize("frequencies", [[4.0], [], [4.0, math.nan], [4.0, -4.0]])
+def test_fine_steps_raise_on_bad_input(frequencies):
+    with pytest.raises(ValueError):
+        dco.fine_steps(frequencies)
+
+
+# Check the DCO frequency and edge helpers
+
+def fb_wave(rises, stop_ps, high_ps=125.0):
+    time_ps = np.arange(0.0, stop_ps + 1.0)
+    return time_ps * 1e-12, wave(time_ps, rises, [edge + high_ps for edge in rises])
+
+
+FB_RISES = [300.0 + 250.0 * k for k in range(12)]
+
+
+def test_frequency_of_four_ghz_skips_first_edge():
+    time, value = fb_wave([100.0] + FB_RISES, 3300.0)
+    assert dco.edge_frequency(time, value, VDD) == pytest.approx(4.0, abs=1e-9)
+    assert dco.edge_frequency(time, value, VDD, skip=0) == pytest.approx(12 / 2.95, abs=1e-9)
+
+
+def test_frequency_returns_none_on_too_few_edges():
+    time, value = fb_wave([100.0 + 250.0 * k for k in range(5)], 1500.0)
+    assert dco.edge_frequency(time, value, VDD) is None
+    assert dco.edge_frequency(time, value, VDD, least=3) == pytest.approx(4.0, abs=1e-9)
+
+
+def test_frequency_raises_on_garbled_wave():
+    time, value = fb_wave(FB_RISES, 3300.0)
+    value[500] = math.nan
+    with pytest.raises(ValueError):
+        dco.edge_frequency(time, value, VDD)
+    with pytest.raises(ValueError):
+        dco.edge_frequency(time[::-1], value, VDD)
+
+
+def test_frequency_from_wrdata_file(tmp_path):
+    time, value = fb_wave([100.0] + FB_RISES, 3300.0)
+    path = tmp_path / "fb.txt"
+    np.savetxt(path, np.column_stack([time, value, time, -1e-3 * np.ones_like(time)]))
+    assert dco.frequency(path, {"vdd": VDD}) == pytest.approx(4.0, abs=1e-9)
+
+
+def test_rise_times_after_start():
+    time_ps = np.arange(0.0, 1001.0)
+    rises = [100.0, 350.0, 600.0, 850.0]
+    value = wave(time_ps, rises, [edge + 125.0 for edge in rises], ramp=25.0)
+
+    # Slow the first edge, which falls before start
+    value[:150] = wave(time_ps, [100.0], [225.0], ramp=50.0)[:150]
+    assert dco.rise_times_ps(time_ps * 1e-12, value, VDD, 200e-12) == pytest.approx([15.0] * 3,
+                                                                                    abs=1e-6)
+    assert dco.rise_times_ps(time_ps * 1e-12, value, VDD, 0.0) == pytest.approx([30.0] + [15.0] * 3,
+                                                                                abs=1e-6)
+
+
+def test_mean_power_sign_and_start():
+    time = np.linspace(0.0, 2e-9, 201)
+    current = np.where(time > 1e-9, -2e-3, 50e-3)
+    assert dco.mean_power_mw(time, current, VDD, 1e-9) == pytest.approx(1.4, rel=1e-9)
+    with pytest.raises(spice.SimulationError):
+        dco.mean_power_mw(time, current, VDD, 1.95e-9)
+
+
+# Check the DCO injection window
+
+PERIOD_PS = 250.0
+NTH_PS = 1375.0
+
+
+def window_waves(ref_ps=(NTH_PS + 2.0,), injected_ps=21.5, free_ps=20.0, glitch=False,
+                 ck_drop=None):
+    """Waves of one injection window around the fb edge at NTH_PS, times in seconds."""
+    time_ps = np.arange(0.0, 3000.5, 0.5)
+    fb_rises = [125.0 + PERIOD_PS * k for k in range(12)]
+    fb = wave(time_ps, fb_rises, [edge + 125.0 for edge in fb_rises])
+    ref = wave(time_ps, list(ref_ps), [])
+
+    # Let mx follow ref_inj at the window and fb elsewhere
+    mx_rises = [ref_ps[0] + injected_ps if edge == NTH_PS else edge + free_ps for edge in fb_rises]
+    mx_falls = [edge + 125.0 for edge in mx_rises]
+    mx = wave(time_ps, mx_rises, mx_falls)
+    mxd_rises, mxd_falls = list(mx_rises), list(mx_falls)
+    if glitch:
+        mxd_rises.append(1828.0)
+        mxd_falls.append(1838.0)
+    mxd = wave(time_ps, mxd_rises, mxd_falls)
+
+    ck_rises = [edge + 40.0 for edge in fb_rises if edge + 40.0 != ck_drop]
+    ck = wave(time_ps, ck_rises, [edge + 125.0 for edge in ck_rises])
+    return time_ps * 1e-12, fb, ref, mxd, mx, ck
+
+
+def window_checks(waves):
+    time, fb, ref, mxd, mx, ck = waves
+    return dco.window_checks({"vdd": VDD}, PERIOD_PS * 1e-12, NTH_PS * 1e-12, time, fb, ref, mxd,
+                             mx, ck)
+
+
+def test_clean_window():
+    runts, edges_ok, residue, offset = window_checks(window_waves())
+    assert (runts, edges_ok) == (0, 1)
+    assert residue == pytest.approx(1.5, abs=1e-6)
+    assert offset == pytest.approx(2.0, abs=1e-6)
+
+
+def test_window_residue_and_offset_signs():
+    _, _, residue, offset = window_checks(window_waves(ref_ps=(NTH_PS - 3.0,), injected_ps=18.5))
+    assert residue == pytest.approx(-1.5, abs=1e-6)
+    assert offset == pytest.approx(-3.0, abs=1e-6)
+
+
+def test_window_counts_runt_and_missing_ck_edge():
+    assert window_checks(window_waves(glitch=True))[0] == 1
+    assert window_checks(window_waves(ck_drop=NTH_PS + 40.0))[1] == 0
+
+
+@pytest.mark.parametrize("ref_ps", [(), (NTH_PS + 2.0, NTH_PS + 400.0)])
+def test_window_raises_without_single_reference_edge(ref_ps):
+    time, fb, _, mxd, mx, ck = window_waves()
+    time_ps = time * 1e12
+    falls = [ref_ps[0] + 200.0] if len(ref_ps) == 2 else []
+    ref = wave(time_ps, list(ref_ps), falls)
+    with pytest.raises(spice.SimulationError):
+        window_checks((time, fb, ref, mxd, mx, ck))
+
+
+def test_window_raises_with_too_few_free_cycles():
+    time, fb, ref, mxd, mx, ck = window_waves()
+    with pytest.raises(spice.SimulationError):
+        dco.window_checks({"vdd": VDD}, PERIOD_PS * 1e-12, 1000e-12, time, fb, ref, mxd, mx, ck)
+
+
+# Check the divider edges and counts
+
+def test_divider_edges_of_known_wave():
+    time, value = [0.0, 1.0, 2.0, 3.0, 4.0], [0.0, 1.0, 0.0, 1.0, 0.0]
+    assert div.rising(time, value, 0.5) == pytest.approx([0.5, 2.5])
+    assert div.falling(time, value, 0.5) == pytest.approx([1.5, 3.5])
+    assert div.rising(time, [0.0, 0.25, 0.0, 0.25, 0.0], 0.5) == []
+    with pytest.raises(IndexError):
+        div.rising(time, value[:3], 0.5)
+
+
+def test_segment_starts():
+    starts = div.segment_starts((14, 15, 16), 200e-12)
+    assert starts == pytest.approx([0.0, 17.36e-9, 35.96e-9, 55.8e-9], abs=1e-18)
+
+
+DIV_PERIOD_PS = 200.0
+DIVIDES = (14, 15, 16)
+
+
+def divider_run(ratios=DIVIDES, drop_ck=(), glitch=None, drop_div=()):
+    """ck and fb_div of a count run in which the divider divides each segment by ratios.
+
+    Each segment holds exactly as many fb_div edges as count_errors needs. Edges are dropped by
+    their index in the run, and a glitch is a 30 ps ck pulse.
+    """
+    starts = div.segment_starts(DIVIDES, DIV_PERIOD_PS * 1e-12)
+    starts_ps = [start * 1e12 for start in starts]
+    ck_rises = [100.0 + DIV_PERIOD_PS * k for k in range(int(starts_ps[-1] // DIV_PERIOD_PS))]
+
+    # Place fb_div 30 ps after every ratio-th ck edge, from the second ck edge of each segment
+    div_rises = []
+    for ratio, start in zip(ratios, starts_ps):
+        first = next(k for k, edge in enumerate(ck_rises) if edge > start) + 1
+        edges = div.CYCLES_COUNTED + div.CYCLES_SKIPPED + 1
+        div_rises += [ck_rises[first + ratio * j] + 30.0 for j in range(edges)]
+
+    ck_rises = [edge for k, edge in enumerate(ck_rises) if k not in drop_ck]
+    ck_falls = [edge + 100.0 for edge in ck_rises]
+    if glitch is not None:
+        ck_rises.append(glitch)
+        ck_falls.append(glitch + 30.0)
+    div_rises = [edge for k, edge in enumerate(div_rises) if k not in drop_div]
+    time_ps = np.arange(0.0, starts_ps[-1], 5.0)
+    ck = wave(time_ps, ck_rises, ck_falls, ramp=20.0)
+    fb_div = wave(time_ps, div_rises, [edge + 2 * DIV_PERIOD_PS for edge in div_rises], ramp=20.0)
+    return starts, list(time_ps * 1e-12), list(ck), list(fb_div)
+
+
+def count_errors(run):
+    starts, time, ck, fb_div = run
+    return div.count_errors(DIVIDES, starts, time, ck, fb_div, VDD / 2)
+
+
+def test_counts_of_clean_run():
+    assert count_errors(divider_run()) == 0
+
+
+def test_wrong_ratio_is_caught():
+    assert count_errors(divider_run(ratios=(14, 16, 16))) == div.CYCLES_COUNTED
+    assert count_errors(divider_run(ratios=(14, 15, 15))) == div.CYCLES_COUNTED
+
+
+def test_missing_and_extra_ck_edges_are_caught():
+    starts = div.segment_starts(DIVIDES, DIV_PERIOD_PS * 1e-12)
+    index = int((starts[1] * 1e12 + 40 * DIV_PERIOD_PS) // DIV_PERIOD_PS)
+    assert count_errors(divider_run(drop_ck=(index,))) == 1
+    assert count_errors(divider_run(glitch=100.0 + DIV_PERIOD_PS * index + 130.0)) == 1
+
+
+def test_missing_fb_div_edge_is_caught():
+    per_segment = div.CYCLES_COUNTED + div.CYCLES_SKIPPED + 1
+
+    # Drop the last edge of segment one, then one in the middle of it
+    assert count_errors(divider_run(drop_div=(2 * per_segment - 1,))) == 1
+    assert count_errors(divider_run(drop_div=(per_segment + 3,))) == 2
+
+
+def test_stuck_divider_misses_every_count():
+    starts, time, ck, _ = divider_run()
+    stuck = [0.0] * len(time)
+    assert count_errors((starts, time, ck, stuck)) == len(DIVIDES) * div.CYCLES_COUNTED
+
+
+# Check the divider window margins
+
+RING_PS = 200.0
+
+
+def window_run(opens, closes, widths=(400.0, 350.0), leads=(150.0, 120.0)):
+    """Waves of a window run, each selb, fb_div and apw edge given against an fb rise."""
+    time_ps = np.arange(0.0, 12001.0)
+    fb_rises = [100.0 + RING_PS * k for k in range(60)]
+    fb = wave(time_ps, fb_rises, [edge + RING_PS / 2 for edge in fb_rises])
+    mx = wave(time_ps, [edge + 15.0 for edge in fb_rises], [edge + 115.0 for edge in fb_rises])
+    anchors = [fb_rises[k] for k in (24, 40)]
+    selb = wave(time_ps, [edge + close for edge, close in zip(anchors, closes)],
+                [edge + gap for edge, gap in zip(anchors, opens)], high=True)
+
+    # Add a narrow fb_div pulse before settling, which must be left out
+    div_rises = [1000.0] + [edge + 30.0 for edge in anchors]
+    div_widths = [100.0] + list(widths)
+    fb_div = wave(time_ps, div_rises, [edge + width for edge, width in zip(div_rises, div_widths)])
+    apw_rises = [edge + 4 * RING_PS - lead for edge, lead in zip(anchors, leads)]
+    apw = wave(time_ps, apw_rises, [edge + 250.0 for edge in apw_rises])
+    return [list(array) for array in (time_ps * 1e-12, fb, selb, mx, fb_div, apw)]
+
+
+def window_margins(run):
+    return div.window_margins(*run, VDD / 2, div.WINDOW_SETTLE)
+
+
+def test_window_margins_of_known_run():
+    period, margin, close, width, lead = window_margins(window_run((-70.0, -55.0), (45.0, 48.0)))
+    assert period == pytest.approx(RING_PS * 1e-12, abs=1e-18)
+
+    # The open 70 ps before a rise is 30 ps after the fall before it
+    assert margin == pytest.approx(30.0 / RING_PS, abs=1e-6)
+    assert close == pytest.approx(30.0 / RING_PS, abs=1e-6)
+    assert width == pytest.approx(350e-12, abs=1e-18)
+    assert lead == pytest.approx(120e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("opens, closes", [((-70.0, -55.0), (45.0, 80.0)),
+                                           ((-55.0, -70.0), (80.0, 45.0))])
+def test_sel_margin_picks_least_in_either_order(opens, closes):
+    _, margin, close, _, _ = window_margins(window_run(opens, closes))
+    assert margin == pytest.approx(20.0 / RING_PS, abs=1e-6)
+    assert close == pytest.approx(30.0 / RING_PS, abs=1e-6)
+
+
+@pytest.mark.parametrize("widths, leads", [((350.0, 400.0), (120.0, 150.0)),
+                                           ((400.0, 350.0), (150.0, 120.0))])
+def test_pulse_width_and_lead_pick_least_in_either_order(widths, leads):
+    _, _, _, width, lead = window_margins(window_run((-70.0, -55.0), (45.0, 48.0), widths, leads))
+    assert width == pytest.approx(350e-12, abs=1e-18)
+    assert lead == pytest.approx(120e-12, abs=1e-18)
+
+
+def test_window_margins_raise_on_missing_window_or_pulse():
+    run = window_run((-70.0, -55.0), (45.0, 48.0))
+    time, fb, selb, mx, fb_div, apw = run
+    time_ps = np.array(time) * 1e12
+    one_window = list(wave(time_ps, [100.0 + RING_PS * 24 + 45.0], [100.0 + RING_PS * 24 - 70.0],
+                           high=True))
+    with pytest.raises(spice.SimulationError):
+        window_margins([time, fb, one_window, mx, fb_div, apw])
+    with pytest.raises(spice.SimulationError):
+        window_margins([time, fb, selb, mx, [0.0] * len(time), apw])
+
+
+# Check the detector offset search
+
+def search(offset):
+    """Offset found by the bench's rounds against an ideal detector that flips at offset."""
+    low, high = -apd.SPAN_PS, apd.SPAN_PS
+    for step in range(apd.ROUNDS):
+        points = apd.round_points(low, high, step)
+        bits = [point > offset for point in points]
+        low, high, monotonic = apd.narrow("ideal", step, points, bits, low, high)
+        assert monotonic
+    return (low + high) / 2
+
+
+def test_round_points():
+    assert apd.round_points(-10.0, 10.0, 0) == pytest.approx([-10.0 + 2.0 * k for k in range(11)])
+    assert apd.round_points(-2.0, 0.0, 1) == pytest.approx([-1.8 + 0.2 * k for k in range(9)])
+
+
+@pytest.mark.parametrize("offset", [3.3, -3.3, 0.05, -7.77, 9.5])
+def test_search_finds_offset_and_its_sign(offset):
+    assert search(offset) == pytest.approx(offset, abs=0.0101)
+
+
+@pytest.mark.parametrize("bits", [[False] * 11, [True] * 11, [True] * 5 + [False] * 6])
+def test_search_raises_when_decision_does_not_flip(bits):
+    points = apd.round_points(-10.0, 10.0, 0)
+    with pytest.raises(spice.SimulationError):
+        apd.narrow("stuck", 0, points, bits, -10.0, 10.0)
+
+
+def test_search_flags_non_monotonic_round():
+    points = apd.round_points(-10.0, 10.0, 0)
+    bits = [False, False, True, False, False] + [True] * 6
+    assert apd.narrow("stray", 0, points, bits, -10.0, 10.0) == (-8.0, -6.0, False)
+    bits = [False] * 6 + [True, False] + [True] * 3
+    assert apd.narrow("stray", 0, points, bits, -10.0, 10.0) == (0.0, 2.0, False)
+
+
+def test_search_raises_on_missing_decision():
+    points = apd.round_points(-2.0, 0.0, 1)
+    with pytest.raises(spice.SimulationError):
+        apd.narrow("short", 1, points, [False] * 8, -2.0, 0.0)
+
+
+# Check the detector decisions and kickback
+
+def samples(*levels):
+    values = {}
+    for cycle, level in enumerate(levels):
+        for tag in ("s", "d", "h"):
+            values[f"{tag}{cycle:02d}"] = level
+    return values
+
+
+def test_decisions_of_settled_levels():
+    assert apd.decisions(samples(VDD, 0.0, 0.95 * VDD), 3, VDD) == [True, False, True]
+
+
+@pytest.mark.parametrize("values", [
+    samples(VDD, 0.4),
+    {**samples(VDD, 0.0), "h01": VDD},
+    {**samples(VDD, 0.0), "d01": math.nan},
+    {key: value for key, value in samples(VDD, 0.0).items() if key != "s01"},
+])
+def test_decisions_raise_on_unsettled_or_missing_sample(values):
+    with pytest.raises(spice.SimulationError):
+        apd.decisions(values, 2, VDD)
+
+
+KICK_DELTAS = [-10.0, 10.0, -10.0, 10.0, -10.0]
+KICK_ARMED = [True, True, True, False, False]
+
+
+def kick_values(ref_ps, fb_ps, decide_ps):
+    values = {"rise_ref": 45e-12, "tout03": 900e-12}
+    for cycle in range(5):
+        values[f"kref{cycle:02d}"] = ref_ps[cycle] * 1e-12
+        values[f"kfb{cycle:02d}"] = fb_ps[cycle] * 1e-12
+    values.update({f"tout{cycle:02d}": t * 1e-12 for cycle, t in zip((1, 2), decide_ps)})
+    return values
+
+
+@pytest.mark.parametrize("ref_ps, fb_ps, decide_ps", [
+    ([20.0, 20.5, 19.8, 20.1, 20.0], [30.0, 31.2, 30.1, 30.0, 30.0], [80.0, 95.0]),
+    ([30.0, 31.2, 30.1, 30.0, 30.0], [20.0, 20.5, 19.8, 20.1, 20.0], [95.0, 80.0]),
+])
+def test_kickback_picks_larger_spread_and_slower_decision(ref_ps, fb_ps, decide_ps):
+    kick, decide, rise = apd.kickback_figures(kick_values(ref_ps, fb_ps, decide_ps), KICK_DELTAS,
+                                              KICK_ARMED)
+    assert kick == pytest.approx(1.2, abs=1e-9)
+    assert decide == pytest.approx(95.0, abs=1e-9)
+    assert rise == pytest.approx(45.0, abs=1e-9)
+
+
+def test_kickback_raises_on_missing_measure():
+    values = kick_values([20.0] * 5, [30.0] * 5, [80.0, 95.0])
+    for name in ("tout02", "kfb04", "rise_ref"):
+        partial = {key: value for key, value in values.items() if key != name}
+        with pytest.raises(spice.SimulationError):
+            apd.kickback_figures(partial, KICK_DELTAS, KICK_ARMED)
+
+
+@pytest.mark.parametrize("rises, load", [
+    ([30.0, 33.0, 36.0, 39.0, 43.0, 46.5, 50.0, 54.0, 58.0, 62.0], 5e-15),
+    ([30.0, 33.0, 36.0, 39.0, 43.5, 47.0, 50.0, 54.0, 58.0, 62.0], 4e-15),
+])
+def test_nearest_load(rises, load):
+    assert apd.nearest_load(rises) == (load, rises[apd.OUT_LOADS_F.index(load)])
+
+
+def test_nearest_load_raises_on_missing_rise():
+    with pytest.raises(spice.SimulationError):
+        apd.nearest_load([30.0, 33.0, 36.0])
