@@ -2,12 +2,9 @@
 # gc_apd offset bench
 
 import os
-import re
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
-
-import numpy as np
 
 import spice
 
@@ -49,27 +46,6 @@ Cw_load_a load_a vss {cwire*cspread}
 Cw_load_b load_b vss {cwire*cspread}
 .ends apd_drive
 """
-
-
-def detector_subckt():
-    text = open(os.environ["SIGNOFF_NETLIST"]).read()
-    match = re.search(r"^\.subckt\s+gc_apd\b.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
-    if not match:
-        raise spice.SimulationError("no gc_apd subcircuit in SIGNOFF_NETLIST")
-    return match.group(0).splitlines()
-
-
-def seeded_copy(lines, name, seed):
-    devices = [i for i, line in enumerate(lines) if line[:1] in ("N", "n")]
-    if not devices:
-        raise spice.SimulationError("gc_apd has no devices")
-    shifts = np.random.default_rng(seed).normal(0.0, SIGMA_V, len(devices))
-    out = list(lines)
-    out[0] = re.sub(r"gc_apd", name, out[0], count=1, flags=re.I)
-    out[-1] = f".ends {name}"
-    for index, shift in zip(devices, shifts):
-        out[index] = out[index].split(" $")[0].rstrip() + f" delvtrand={shift:.6e}"
-    return "\n".join(out) + "\n"
 
 
 def pwl(points):
@@ -258,7 +234,7 @@ def body():
     started = time.time()
     env = spice.corner()
     vdd = env["vdd"]
-    lines = detector_subckt()
+    lines = spice.subcircuit("gc_apd")
     spice.progress(f"apd bench at {env['corner']}, {len(SEEDS)} seeds, {SIGMA_V * 1e3:g} mV sigma")
 
     # pick the fb load that gives ring-like edges at this corner
@@ -273,7 +249,7 @@ def body():
     jobs = [("nominal", "", "gc_apd")]
     for seed in SEEDS:
         name = f"gc_apd_seed{seed:02d}"
-        jobs.append((f"seed{seed:02d}", seeded_copy(lines, name, seed), name))
+        jobs.append((f"seed{seed:02d}", spice.seeded_copy(lines, name, seed, SIGMA_V), name))
 
     folder = spice.workdir()
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:

@@ -3,6 +3,7 @@
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
@@ -22,6 +23,10 @@ EDGE_PS = 31.25  # 25 ps from 10 to 90 %
 RELEASE_PS = 20.0
 WORKERS = 2
 DCO_INV3_NFIN = 24
+MISMATCH_SEEDS = tuple(range(1, 11))
+MISMATCH_SIGMA_V = 0.010
+ALIGN_RUNS = 4
+ALIGN_TOLERANCE_PS = 0.05
 
 PORTS = ("ref_inj selb band0 band1 band2 band3 band4 "
          + " ".join(f"fine{k}" for k in range(12)) + " fb ck vdd 0")
@@ -76,11 +81,11 @@ Cw_ref_inj ref_inj 0 {wire:.6g}
 Cw_selb selb 0 {wire:.6g}"""
 
 
-def deck(env, title, band, fine, temp, stimulus, control):
-    """Deck around one gc_dco."""
+def deck(env, title, band, fine, temp, stimulus, control, cell="gc_dco", cells=""):
+    """Deck around one gc_dco, or around a copy of it that cells defines."""
     temp_line = "" if temp == env["temp"] else f".temp {temp:g}\n"
     return f"""gc_dco {title}
-{spice.header()}{temp_line}
+{spice.header()}{cells}{temp_line}
 Vsup vdd 0 {env['vdd']}
 
 * codes
@@ -88,7 +93,7 @@ Vsup vdd 0 {env['vdd']}
 
 {stimulus}
 
-Xdco {PORTS} gc_dco
+Xdco {PORTS} {cell}
 
 {loads(env)}
 
@@ -367,20 +372,25 @@ wrdata {name}.txt v(ref_inj)
     return edges[index], results[index][0], results[index][1]
 
 
-def window_run(runner, band, fine, temp, fb_edges, period, input_edge_ps, delay_ps):
-    """A reference edge injected at the ring's own fb edge through a divider-like selb pulse."""
-    env = runner.env
+def window_stimulus(env, nth, period, input_edge_ps, delay_ps):
+    """selb released, then one divider-like window with ref_inj on the fb edge at nth ps."""
     quarter = period / 4
-    nth = fb_edges[np.searchsorted(fb_edges, 1.2e-9)] * 1e12
     ref_start = nth - delay_ps - input_edge_ps / 2
     selb_fall = nth - quarter * 1e12 - EDGE_PS / 2
     selb_rise = nth + quarter * 1e12 - EDGE_PS / 2
-    stop = nth * 1e-12 + 5 * period
-    stimulus = f"""* selb released, then one window around fb edge at {nth:.1f} ps
+    return f"""* selb released, then one window around fb edge at {nth:.1f} ps
 Vselb selb_s 0 {ramp(env, [(0, 0), (RELEASE_PS, 0), (RELEASE_PS + EDGE_PS, 1), (selb_fall, 1),
                             (selb_fall + EDGE_PS, 0), (selb_rise, 0), (selb_rise + EDGE_PS, 1)])}
 Rselb selb_s selb 200
 {reference_driver(env, [(0, 1), (ref_start, 1), (ref_start, 0)], input_edge_ps)}"""
+
+
+def window_run(runner, band, fine, temp, fb_edges, period, input_edge_ps, delay_ps):
+    """A reference edge injected at the ring's own fb edge through a divider-like selb pulse."""
+    env = runner.env
+    nth = fb_edges[np.searchsorted(fb_edges, 1.2e-9)] * 1e12
+    stop = nth * 1e-12 + 5 * period
+    stimulus = window_stimulus(env, nth, period, input_edge_ps, delay_ps)
     name = "window"
     control = f""".tran {STEP} {stop:.4g} 0 {STEP}
 .control
@@ -409,14 +419,26 @@ def window_checks(env, period, nth, time, fb, ref, mxd, mx, ck):
     ck_edges = ck_edges[ck_edges > start]
     gaps = np.diff(ck_edges)
     edges_ok = int(gaps.size > 4 and np.all(np.abs(gaps / period - 1) < 0.25) and near.sum() == 6)
+    return (runts, edges_ok) + mux_delays(env, period, nth, time, fb, ref, mx)
 
-    # Compare the mux delays of the two paths
+
+def mux_delays(env, period, nth, time, fb, ref, mx):
+    """Residue of the injected path in ps, and the reference edge's offset from fb's own edge.
+
+    The free-running fb to mx delays are averaged over the fb edges from three periods after the
+    start to half a period before the window.
+    """
+    half = env["vdd"] / 2
+    start = 3 * period
     fb_rises = measure.crossings(time, fb, half, "rise")
     mx_rises = measure.crossings(time, mx, half, "rise")
     ref_rise = measure.crossings(time, ref, half, "rise")
     if ref_rise.size != 1:
         raise spice.SimulationError(f"ref_inj crossed mid-supply {ref_rise.size} times")
-    injected = mx_rises[np.searchsorted(mx_rises, ref_rise[0])] - ref_rise[0]
+    after = mx_rises[mx_rises >= ref_rise[0]]
+    if after.size == 0:
+        raise spice.SimulationError("no mx edge after the reference edge")
+    injected = after[0] - ref_rise[0]
     free = []
     for edge in fb_rises[(fb_rises > start) & (fb_rises < nth - period / 2)]:
         free.append(mx_rises[np.searchsorted(mx_rises, edge)] - edge)
@@ -424,7 +446,85 @@ def window_checks(env, period, nth, time, fb, ref, mxd, mx, ck):
         raise spice.SimulationError("too few free-running cycles before the window")
     residue = 1e12 * (injected - float(np.mean(free)))
     own = fb_rises[np.argmin(np.abs(fb_rises - nth))]
-    return runts, edges_ok, residue, 1e12 * (ref_rise[0] - own)
+    return residue, 1e12 * (ref_rise[0] - own)
+
+
+def seed_window(runner, seed, cells, band, fine, temp, nth, period, input_edge_ps, delay_ps, run):
+    """Residue and reference offset of one seeded copy, from a window run cut short after mx.
+
+    The run stops half a period after the fb edge at nth ps, which is past the injected mx edge
+    at every corner. Up to that time it is the nominal window run and gives the same residue.
+    """
+    env = runner.env
+    name = f"mismatch/seed{seed:02d}/run{run}"
+    stop = nth * 1e-12 + period / 2
+    stimulus = window_stimulus(env, nth, period, input_edge_ps, delay_ps)
+    control = f""".tran {STEP} {stop:.4g} 0 {STEP}
+.control
+run
+set wr_singlescale
+wrdata run{run}.txt v(fb) v(ref_inj) v(xdco.mx)
+.endc"""
+    spice.run(name, deck(env, f"seed {seed} injection window", band, fine, temp, stimulus, control,
+                         cell=f"gc_dco_seed{seed:02d}", cells=cells))
+    runner.count += 1
+    time, fb, ref, mx = spice.read_table(runner.folder / f"{name}.txt")
+    return mux_delays(env, period, nth * 1e-12, np.asarray(time), fb, ref, mx)
+
+
+def mismatch_residue(runner, seed, lines, band, fine, temp, nth, period, input_edge_ps, delay_ps,
+                     target):
+    """Residue of one seed with ref_inj target ps from the seed's fb edge, and the runs it took.
+
+    A seeded ring runs at its own frequency, and by the window its fb edge has moved a few ps from
+    the nominal one. Because the residue moves about 0.19 ps for every ps of reference offset (tt),
+    the window is moved onto the seed's edge by a secant search and the residue is interpolated to
+    the offset of the nominal window run.
+    """
+    cells = spice.seeded_copy(lines, f"gc_dco_seed{seed:02d}", seed, MISMATCH_SIGMA_V)
+    positions, offsets, residues = [], [], []
+    for run in range(ALIGN_RUNS):
+        residue, offset = seed_window(runner, seed, cells, band, fine, temp, nth, period,
+                                      input_edge_ps, delay_ps, run)
+        positions.append(nth)
+        offsets.append(offset)
+        residues.append(residue)
+        if run and abs(offset - target) < ALIGN_TOLERANCE_PS:
+            break
+
+        # Step the window by the offset error, scaled by the last two runs once there are two
+        slope = 1.0
+        if run and positions[-1] != positions[-2]:
+            slope = (offsets[-1] - offsets[-2]) / (positions[-1] - positions[-2])
+        nth = nth + (target - offset) / float(np.clip(slope, 0.5, 2.0))
+    miss = min(abs(offset - target) for offset in offsets)
+    if miss > 10 * ALIGN_TOLERANCE_PS:
+        raise spice.SimulationError(f"seed {seed}: reference edge still {miss:.2f} ps off after "
+                                    f"{len(offsets)} runs")
+    return residue_at(offsets, residues, target), len(offsets)
+
+
+def residue_at(offsets, residues, target):
+    """Residue at the target offset, on the line through the two runs nearest it."""
+    offsets = np.asarray(offsets, dtype=float).ravel()
+    residues = np.asarray(residues, dtype=float).ravel()
+    if offsets.size < 2 or offsets.size != residues.size:
+        raise ValueError(f"{offsets.size} offsets and {residues.size} residues, need two or more")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(residues)) and np.isfinite(target)):
+        raise ValueError("offsets, residues and target must be finite")
+    nearest = np.argsort(np.abs(offsets - target), kind="stable")[:2]
+    (o0, o1), (r0, r1) = offsets[nearest], residues[nearest]
+    if o0 == o1:
+        raise ValueError(f"the two runs nearest {target} ps have the same offset")
+    return float(r0 + (target - o0) * (r1 - r0) / (o1 - o0))
+
+
+def worst_shift(residues, nominal):
+    """Largest distance of any seed's residue from the nominal residue."""
+    values = np.asarray(residues, dtype=float).ravel()
+    if values.size == 0 or not np.all(np.isfinite(values)) or not np.isfinite(nominal):
+        raise ValueError("worst shift needs one or more finite residues and a finite nominal")
+    return float(np.max(np.abs(values - nominal)))
 
 
 def body():
@@ -490,6 +590,20 @@ def body():
     time, nth, fb, ref, mxd, mx, ck = window_run(runner, band, code, temp, fb_edges, period, edge, delay)
     runts, edges_ok, residue, offset = window_checks(env, period, nth, time, fb, ref, mxd, mx, ck)
     spice.progress(f"reference edge {offset:.2f} ps from the ring's own fb edge")
+
+    # Repeat the residue on seeded copies of the cell
+    started = monotonic()
+    lines = spice.subcircuit("gc_dco")
+    sigma_mv = MISMATCH_SIGMA_V * 1e3
+    spice.progress(f"residue over {len(MISMATCH_SEEDS)} seeds of {sigma_mv:g} mV sigma")
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = [pool.submit(mismatch_residue, runner, seed, lines, band, code, temp, nth * 1e12,
+                            period, edge, delay, offset) for seed in MISMATCH_SEEDS]
+        seeded = [job.result() for job in jobs]
+    for seed, (value, runs) in zip(MISMATCH_SEEDS, seeded):
+        spice.progress(f"seed {seed:2d}: residue {value:+.3f} ps from {runs} runs")
+    mismatch = worst_shift([value for value, _ in seeded], residue)
+    spice.progress(f"seeded runs took {monotonic() - started:.0f} s")
     spice.progress(f"{runner.count} simulations")
 
     # Report
@@ -512,6 +626,7 @@ def body():
     spice.figure("window_runts", runts)
     spice.figure("window_edges_ok", edges_ok)
     spice.figure("residue_ps", residue)
+    spice.figure("residue_mismatch_ps", mismatch)
 
 
 if __name__ == "__main__":

@@ -22,9 +22,10 @@ START_ERROR_PS = 20.0
 COSIM_DELAY_PS = 1.0
 SETTLE_CYCLES = 360
 WINDOW_CYCLES = 16
-TRANSISTOR_CYCLES = 10
-SKIPPED_CYCLES = 2
-SETTLE_STEPS_PS = (4, 3, 2.5)
+TRANSISTOR_CYCLES = 12
+SKIPPED_CYCLES = 3
+SETTLE_STEPS_PS = (6, 5, 4)
+SETTLE_OPTIONS = "reltol=1e-4"
 TRANSISTOR_STEP_PS = 1
 MDLL = spice.ROOT / "blocks" / "gc_mdll.sp"
 LOGIC_SOURCES = ["benches/loop_logic.sv", "rtl/gc_loopf.sv", "rtl/gc_trim.sv", "rtl/gc_ctrl.sv"]
@@ -117,7 +118,7 @@ xdco ref_inj selb {names("band", BAND_BITS)} {names("fine", FINE_BITS)} fb ck vd
 .option method=trap
 .control
 set wr_singlescale
-tran 1p 4.6n 0 1p
+tran 1p 3.4n 0 1p
 wrdata dco_b{band}_f{fine}.txt v(fb)
 .endc
 .end
@@ -188,9 +189,10 @@ def top_instance():
 
 def latch_start(vdd):
     return f"""* Start the detectors' latches in a known state; from the balanced operating point they stall
-* the first time step.
+* the first time step. The 1 Tohm shunt on every node lets the operating point converge with
+* the delay line's floating load channels.
 .ic v(xmdll.xapd.hold)=0 v(xmdll.xapd.hold_n)={vdd} v(xmdll.xbbpd.master)=0 v(xmdll.xbbpd.slave)={vdd}
-.option method=trap itl1=1000
+.option method=trap itl1=1000 rshunt=1e12
 """
 
 
@@ -263,7 +265,7 @@ def measure_paths(env, presets):
 SETTLE_SIGNALS = ("ref_inj", "fb", "fb_div", "ref_dly")
 
 
-def settle_deck(env, image, cycles, fb_ramp_ps, step_ps):
+def settle_deck(env, image, cycles, fb_ramp_ps, step_ps, options=SETTLE_OPTIONS):
     vdd = env["vdd"]
     stop = 1000.0 + (cycles + 0.6) * REF_PERIOD_PS
     return f"""gc_mdll settling run with the behavioural ring
@@ -279,12 +281,12 @@ ain [bb_early apd_early] [bb_d apd_d] to_logic
 abb bb_d sample_d null null bb_q null sample_flop
 aapd apd_d sample_d null null apd_q null sample_flop
 .model sample_flop d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
-alogic [bb_q apd_q] [ref_d fb_d fb_div_d apw_d sample_d {names("trim", TRIM_BITS, True, "_d")}] settle_model
+alogic [bb_q apd_q] [ref_d fb_d fb_div_d apw_d sample_d done_d {names("trim", TRIM_BITS, True, "_d")}] settle_model
 .model settle_model d_cosim(simulation="ivlng" sim_args=["{image}"] delay={COSIM_DELAY_PS}p irreversible=1)
 aref [ref_d] [ref_src] ref_ramp
 rref ref_src ref {{200*rspread}}
 afb [fb_d] [fb] fb_ramp
-aring [fb_div_d apw_d {names("trim", TRIM_BITS, True, "_d")}] [fb_div apw {names("trim", TRIM_BITS, True)}] to_levels
+aring [fb_div_d apw_d done_d {names("trim", TRIM_BITS, True, "_d")}] [fb_div apw done {names("trim", TRIM_BITS, True)}] to_levels
 
 * transistor reference path and detectors
 xrefbuf ref ref_inj ref_pd lck vdd 0 gc_refbuf
@@ -295,9 +297,11 @@ xapd ref_inj fb apw apd_early vdd 0 gc_apd
 * Start the detectors' latches in a known state; from the balanced operating point they stall
 * the first time step.
 .ic v(xapd.hold)=0 v(xapd.hold_n)={vdd} v(xbbpd.master)=0 v(xbbpd.slave)={vdd}
-.option method=trap itl1=1000
+.option method=trap itl1=1000 rshunt=1e12 {options}
 .control
 set wr_singlescale
+* Stop once the window after trim settles is complete.
+stop when v(done) > {vdd / 2:.4g}
 tran 1p {stop:.0f}p 0 {step_ps}p
 wrdata settle_waves.txt {" ".join(f"v({s})" for s in SETTLE_SIGNALS)}
 .endc
@@ -338,14 +342,15 @@ def settle_run(env, name, presets, fit, start, cycles):
         "PERIOD_PS": presets["period_ps"], "FINE_REF": presets["fine"],
         "SLOPE_PS": presets["slope_ps"], "REFINJ_DELAY_PS": fit["refinj_delay_ps"],
         "FB_RAMP_PS": fit["fb_ramp_ps"], "DIV_DELAY_PS": fit["div_delay_ps"],
-        "START_ERROR_PS": START_ERROR_PS,
+        "START_ERROR_PS": START_ERROR_PS, "WINDOW_CYCLES": WINDOW_CYCLES,
     }
     folder = spice.workdir() / name
     folder.mkdir(exist_ok=True)
     image = compile_logic(f"{name}/settle", "gc_settle", SETTLE_SOURCES, parameters)
 
     # A co-simulation event that lands on a fast transistor edge can stall ngspice's time step
-    # ("cause unrecorded"); the same run then goes through with a smaller largest step.
+    # ("cause unrecorded"); the same run then goes through with a smaller largest step. The
+    # tighter reltol lets the larger steps converge on the detectors' fast nodes.
     for step in SETTLE_STEPS_PS:
         deck = settle_deck(env, Path(image).name, cycles, fit["fb_ramp_ps"], step)
         try:
@@ -362,9 +367,58 @@ def settle_run(env, name, presets, fit, start, cycles):
     return read_log(folder / "loop_logic.log"), ring, wave
 
 
-def trim_preset(fit):
-    """Trim code at which the bang-bang detector balances with the ring edge on time."""
-    code = 128 + (fit["div_delay_ps"] - fit["refdly_at_128_ps"]) / fit["dly_slope_ps"]
+BALANCE_STEPS = 12
+
+
+def balance_deck(env, trim, offset_ps):
+    """Reference path and bang-bang detector with fb_div placed offset_ps after a nominal edge."""
+    vdd = env["vdd"]
+    ref_start = 500.0
+    fb_div_start = ref_start + offset_ps
+    return f"""gc_bbpd balance at trim {trim}, fb_div offset {offset_ps:.4f} ps
+{spice.header()}
+vsupply vdd 0 {vdd}
+vref ref_src 0 pwl(0 0 {ref_start}p 0 {ref_start + REF_RAMP_PS}p {vdd})
+rref ref_src ref {{200*rspread}}
+vfb_div fb_div 0 pwl(0 0 {fb_div_start:.4f}p 0 {fb_div_start + 20.0:.4f}p {vdd})
+{code_sources("trim", trim, TRIM_BITS, vdd)}
+xrefbuf ref ref_inj ref_pd lck vdd 0 gc_refbuf
+xdly ref_pd ref_dly {names("trim", TRIM_BITS)} vdd 0 gc_dly
+xbbpd ref_dly fb_div bb_early vdd 0 gc_bbpd
+{ring_side_loads()}
+clck lck 0 {{0.5f*cspread}}
+.ic v(xbbpd.master)=0 v(xbbpd.slave)={vdd}
+.option method=trap itl1=1000 rshunt=1e12
+.tran 1p 1.2n 0 1p
+.meas tran t_inj when v(ref_inj)={vdd / 2:.4g} rise=1
+.meas tran t_fb_div when v(fb_div)={vdd / 2:.4g} rise=1
+.meas tran early find v(bb_early) at=1.15n
+.end
+"""
+
+
+def trim_preset(env, fit, trim=256):
+    """Trim code at which the bang-bang detector balances with the ring edge on time.
+
+    A bisection on fb_div's arrival finds where the detector flips at one trim code; the
+    delay line's slope and the divider's delay then give the code that balances with zero
+    error at the mux.
+    """
+    low, high = 0.0, 250.0
+    for step in range(BALANCE_STEPS):
+        middle = (low + high) / 2
+        values = spice.run(f"balance/step{step}", balance_deck(env, trim, middle), timeout=300)
+        early, t_inj, t_fb_div = spice.need(values, "early", "t_inj", "t_fb_div")
+        if early > env["vdd"] / 2:
+            low = middle
+        else:
+            high = middle
+    if low == 0.0 or high == 250.0:
+        raise spice.SimulationError("balance: the detector did not flip within the search range")
+    flip = 500.0 + (low + high) / 2 + 10.0 - t_inj * 1e12
+    code = trim + (fit["div_delay_ps"] - flip) / fit["dly_slope_ps"]
+    spice.progress(f"presets: the bang-bang detector flips with fb_div {flip:.3f} ps after "
+                   f"ref_inj at trim {trim}")
     return int(round(code))
 
 
@@ -573,7 +627,7 @@ def bench():
     # Find the presets at this corner
     presets = find_presets(env)
     fit = measure_paths(env, presets)
-    preset_trim = trim_preset(fit)
+    preset_trim = trim_preset(env, fit)
     spice.progress(f"presets: trim {preset_trim}")
     if not 0 <= preset_trim < (1 << TRIM_BITS):
         raise spice.SimulationError(f"trim preset {preset_trim} lies outside the delay line")

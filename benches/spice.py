@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
 
@@ -51,6 +53,41 @@ def header():
             raise SimulationError(f"{name} does not name a file")
         files.append(f".include {path}")
     return "\n".join(files) + "\n"
+
+
+def subcircuit(cell):
+    """Lines of one cell's subcircuit in SIGNOFF_NETLIST, from .subckt to .ends."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path or not Path(path).is_file():
+        raise SimulationError("SIGNOFF_NETLIST does not name a file")
+    pattern = r"^\.subckt\s+" + re.escape(cell) + r"\b.*?^\.ends\b[^\n]*"
+    match = re.search(pattern, Path(path).read_text(), re.M | re.S | re.I)
+    if not match:
+        raise SimulationError(f"no {cell} subcircuit in SIGNOFF_NETLIST")
+    return match.group(0).splitlines()
+
+
+def seeded_copy(lines, name, seed, sigma):
+    """A subcircuit renamed, with a threshold shift on each device drawn from one seed.
+
+    The shifts are normal with sigma in volts and are handed to the devices in netlist order.
+    """
+    opened = lines and re.match(r"\.subckt\s+\S", lines[0], re.I)
+    if not opened or not re.match(r"\.ends\b", lines[-1], re.I):
+        raise SimulationError("lines do not hold one subcircuit from .subckt to .ends")
+    if not math.isfinite(sigma) or sigma < 0:
+        raise SimulationError(f"sigma {sigma} is not usable")
+    cell = lines[0].split()[1]
+    devices = [i for i, line in enumerate(lines) if line[:1] in ("N", "n")]
+    if not devices:
+        raise SimulationError(f"{cell} has no devices")
+    shifts = np.random.default_rng(seed).normal(0.0, sigma, len(devices))
+    out = list(lines)
+    out[0] = re.sub(re.escape(cell), name, out[0], count=1, flags=re.I)
+    out[-1] = f".ends {name}"
+    for index, shift in zip(devices, shifts):
+        out[index] = out[index].split(" $")[0].rstrip() + f" delvtrand={shift:.6e}"
+    return "\n".join(out) + "\n"
 
 
 def run(name, deck, timeout=1800, tolerate=()):

@@ -25,14 +25,14 @@ Findings on the plan
      - fatal
      - sel is about T/2 wide. The divider opens it at the ck fall in its last count, and the
        ck rise that the injected edge makes closes it, each edge at least T/8 from both fb edges.
-     - COVER_R1
+     - div bench: sel_margin_ui (own row div_sel_window, at least 0.125). The loop bench's transistor run counts exactly N output edges in every cycle. At tt the margin is 0.1246, just short, so the row stands in the pending list.
    * - R2
      - A selb made from sel rises late when sel falls, both NAND outputs are high for an
        inverter delay, and NAND_C cuts a runt into the injected edge.
      - serious
      - sel is made from selb inside gc_dco, so selb rises first, and sel falls after the
        injected edge has left NAND_C.
-     - COVER_R2
+     - dco bench: window_runts and window_edges_ok through an injection window at every corner and both temperature ends (own rows dco_window_runts and dco_window_edges). The loop bench's transistor run counts exactly N edges a cycle.
    * - R3
      - The aperture detector balances the mux inputs, but NAND_C's pins, rise-time mismatch and
        loads that change only in the compared cycle leave 0.6 to 0.9 ps beyond a 0.15 ps budget.
@@ -40,66 +40,111 @@ Findings on the plan
      - fb and ref_inj use the same pin of NAND_A and NAND_B, NAND_C is two half-width NAND2s
        with swapped inputs, band and fine loads are kept off fb, ref_inj copies fb's last stage
        and load, and the residue is measured open loop and budgeted at 0.3 ps.
-     - COVER_R3
+     - dco bench: residue_ps, open loop, at every corner (own row dco_mux_residue, within 0.3 ps). The loop bench's transistor run measures the period error that it leaves.
    * - R4
      - Ring edges of 40 to 50 ps give 12 mV/ps, so 16 mV of input offset is 1.3 ps sigma and
        the worst of 20 seeds about 2.9 ps. A strobe timed by the divider adds about 1 ps.
      - serious
      - Both inputs pass through identical fast buffers, the sense amplifier is armed before the
        edges and timed by nothing from the divider, and the design target is 1.2 ps.
-     - COVER_R4
+     - apd bench: 20 fixed seeds at every corner (locked row apd_offset, stretch row apd_offset_budget). At tt the worst seed is 2.19 ps, so the row stands in the pending list. Input swapping is not built.
    * - R5
      - A 10-bit fine DAC spans only +-4.2 % in the slow bands used at ff, so fine reaches its
        end within a few degrees of the temperature ramp.
      - fatal
      - 12-bit fine DAC, re-centring after ACQ, a half-span rule about mid-code and an LSB of at
        most 2e-4 of f, overlap target 50 %.
-     - COVER_R5
+     - dco bench: fine_lsb_ppm, fine_monotonic and fine_halfspan_margin_pct about the 4 GHz code at every corner and both temperature ends (own rows). The temperature ramp in the model is not built yet.
    * - R6
      - One LSB a decision in TRACK gives a loop gain near 0.86 a cycle and a bandwidth near
        64 MHz at ss, over the 25 MHz row.
      - fatal
      - In MDLL mode the integrator carries 3 fractional bits, so a decision moves 1/8 LSB.
-     - COVER_R6
+     - not covered yet: the model bench's loop_bw row is not built. gc_loopf carries the 3 fractional bits, and tests/rtl/tb_loopf_trim.sv checks the 1/8 LSB step.
    * - R7
      - An 8-bit trim line's full step (0.5 ps), 2.0 ps of detector offset and the kickback sum
        to 3.7 ps at ss, over the 3 ps row.
      - serious
      - 9-bit trim with a step of at most 0.25 ps at ss, and a budget that holds a full trim
        step, the kickback and the mux residue.
-     - COVER_R7
+     - dly bench: all 512 codes at every corner (step_max_ps). The loop bench's transistor run measures the period error, and the apd bench the offset.
    * - R8
      - With 3 % frequency error after band search, the phase slips every 32 cycles, any
        64-decision window looks balanced and ACQ exits, and nothing ends the cycle.
      - serious
      - ACQ exits on two successive counts of exactly 64 and no run of over 16 like decisions,
        every state times out, and the fourth retry sets CAL_FAIL.
-     - COVER_R8
+     - not covered yet: the sequencer and its logic bench are not built.
    * - R9
      - Band search compared its count with N, never counted band 0 and judged CAL_FAIL at mid
        fine, so a band that locks near fine 3400 was declared failed (ss, N = 19).
      - serious
      - Compare with 64, count once more at the band chosen, let end bands go on to ACQ, and set
        CAL_FAIL only when fine rests at an end for 256 cycles.
-     - COVER_R9
+     - not covered yet: the band search and its logic bench are not built.
    * - R10
      - The loop bench through the whole sequence takes 22 to 68 minutes a corner and CI 75 to
        95 minutes, near its limit.
      - serious
      - The loop bench starts in TRACK from presets that it finds itself, every bench sets its
        minutes, and the two-run form serves where the loop exceeds 30 minutes a corner.
-     - COVER_R10
+     - div bench: sel_margin_ui (own row div_sel_window, at least 0.125). The loop bench's transistor run counts exactly N output edges in every cycle. At tt the margin is 0.1246, just short, so the row stands in the pending list.0
    * - R11
      - Started at the settled presets, trim moves at most one step in 16 cycles, so a reversed
        trim sign passes the lock test.
      - serious
      - Start trim 8 codes and fine 10 LSB off, run the realignment in the wide gear until two
        reversals, require that trim moved toward its settled value, and open the window after.
-     - COVER_R11
+     - div bench: sel_margin_ui (own row div_sel_window, at least 0.125). The loop bench's transistor run counts exactly N output edges in every cycle. At tt the margin is 0.1246, just short, so the row stands in the pending list.1
    * - R12
      - A 20 ps reference phase step is absorbed at the next injection, so an agreement figure
        built on it could not fail.
      - minor
      - Agreement is the worst of the phase step, a frequency step of about 8 fine LSB and a
        trim offset of 8 codes released.
-     - COVER_R12
+     - div bench: sel_margin_ui (own row div_sel_window, at least 0.125). The loop bench's transistor run counts exactly N output edges in every cycle. At tt the margin is 0.1246, just short, so the row stands in the pending list.2
+
+Cases from a second review of the plan
+--------------------------------------
+
+A second reading of the plan and the specification found three more cases. Each was checked
+against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - ACQ accepts fine codes from 25 to 75 % of range, but the half-span rule B/2 + 1.2·D
+       assumes fine starts within B/2 of mid-code. With D = 8 % and B = 4 %, fine can lock
+       5.5 % from mid at 0 °C and reach its end near 76 °C on the ramp.
+     - serious
+     - The fine half-span about mid-code must be at least max(B/2 + 1.2·D, 2.4·D) at the band
+       in use, so the quarter of the range left at the worst accepted code still covers
+       1.2·D. gc_dco's drift is 1.6 to 2.9 %, so the rule asks 4.1 to 7.0 % and the DAC gives
+       8.6 to 12.5 %.
+     - dco bench: fine_halfspan_margin_pct at every corner and both temperature ends (own row
+       dco_fine_halfspan). The temperature ramp in the model is not built yet.
+   * - S2
+     - A model with one edge per reference cycle sees only the injected edge, which carries
+       reference-path noise alone, so ring noise that builds over the other N − 1 edges never
+       reaches the jitter figure.
+     - serious
+     - The model must generate all N output edges of every reference cycle, with ring noise
+       accumulating from the injected edge, and integrate the phase spectrum of that whole
+       sequence.
+     - not covered yet: the model bench is not built, and the rule stands in its pending row.
+   * - S3
+     - Period error is judged without mismatch, and the mux's own mismatch sits in no budget
+       or bench, so a 1.9 ps detector offset and a 1.5 ps loop can pass apart and exceed 3 ps
+       together.
+     - serious
+     - The dco bench measures the mux residue on 10 fixed mismatch seeds, and a goal adds its
+       worst change and the worst seeded detector offset to the loop's period error.
+     - dco bench: residue_mismatch_ps; goal period_error_budget_ps in
+       signoff/gullclock.toml, at most 3 ps.

@@ -320,6 +320,162 @@ def test_window_raises_with_too_few_free_cycles():
         dco.window_checks({"vdd": VDD}, PERIOD_PS * 1e-12, 1000e-12, time, fb, ref, mxd, mx, ck)
 
 
+def test_mux_delays_alone():
+    time, fb, ref, _, mx, _ = window_waves(ref_ps=(NTH_PS - 3.0,), injected_ps=18.5)
+    residue, offset = dco.mux_delays({"vdd": VDD}, PERIOD_PS * 1e-12, NTH_PS * 1e-12, time, fb, ref,
+                                     mx)
+    assert residue == pytest.approx(-1.5, abs=1e-6)
+    assert offset == pytest.approx(-3.0, abs=1e-6)
+
+
+def test_mux_delays_raise_when_run_ends_before_injected_edge():
+    time, fb, ref, _, mx, _ = window_waves()
+    keep = time < (NTH_PS + 10.0) * 1e-12
+    with pytest.raises(spice.SimulationError):
+        dco.mux_delays({"vdd": VDD}, PERIOD_PS * 1e-12, NTH_PS * 1e-12, time[keep], fb[keep],
+                       ref[keep], mx[keep])
+
+
+# Check the mux residue over seeds
+
+def residue_line(offset):
+    return 0.2 * offset - 0.3
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_residue_at_uses_two_nearest_runs_in_either_order(order):
+    offsets = [6.0, 1.2, 0.9]
+    residues = [9.9, residue_line(1.2), residue_line(0.9)]
+    value = dco.residue_at(offsets[::order], residues[::order], 1.05)
+    assert value == pytest.approx(residue_line(1.05), abs=1e-12)
+
+
+def test_residue_at_extrapolates_past_both_runs():
+    assert dco.residue_at([3.0, 2.0], [0.3, 0.1], 1.0) == pytest.approx(-0.1, abs=1e-12)
+
+
+@pytest.mark.parametrize("offsets, residues, target", [
+    ([1.0], [0.1], 1.0),
+    ([1.0, 2.0], [0.1], 1.0),
+    ([1.0, math.nan], [0.1, 0.2], 1.0),
+    ([1.0, 2.0], [0.1, math.inf], 1.0),
+    ([1.0, 2.0], [0.1, 0.2], math.nan),
+    ([1.0, 1.0, 5.0], [0.1, 0.2, 0.3], 1.0),
+])
+def test_residue_at_raises_on_garbled_runs(offsets, residues, target):
+    with pytest.raises(ValueError):
+        dco.residue_at(offsets, residues, target)
+
+
+def test_worst_shift_known_answer():
+    assert dco.worst_shift([-0.10, -0.20, -0.05], -0.15) == pytest.approx(0.10, abs=1e-12)
+
+
+@pytest.mark.parametrize("residues, worst", [
+    ([0.4, -0.1, -0.9], 0.75),
+    ([-0.9, -0.1, 0.4], 0.75),
+    ([0.7, -0.1, -0.5], 0.85),
+    ([-0.5, -0.1, 0.7], 0.85),
+])
+def test_worst_shift_picks_largest_in_either_order(residues, worst):
+    assert dco.worst_shift(residues, -0.15) == pytest.approx(worst, abs=1e-12)
+
+
+@pytest.mark.parametrize("residues, nominal", [([], -0.15), ([0.1, math.nan], -0.15),
+                                               ([0.1, None], -0.15), ([0.1, 0.2], math.inf)])
+def test_worst_shift_raises_on_garbled_input(residues, nominal):
+    with pytest.raises(ValueError):
+        dco.worst_shift(residues, nominal)
+
+
+SUBCKT = [".subckt gc_dco a b vdd vss",
+          "Np a b vdd vdd pmos_lvt l=20n nfin=2 $ pull-up",
+          "* wires",
+          "Cw a vss 1f",
+          "Nn a b vss vss nmos_lvt l=20n nfin=2",
+          ".ends gc_dco"]
+
+
+def fake_window(slope, lag_ps):
+    """Stand-in for seed_window whose offset follows the window position, and the runs it made."""
+    runs = []
+
+    def window(runner, seed, cells, band, fine, temp, nth, period, input_edge_ps, delay_ps, run):
+        runs.append(run)
+        offset = slope * (nth - 1300.0) + lag_ps
+        return residue_line(offset), offset
+    return window, runs
+
+
+def run_fake_seed():
+    return dco.mismatch_residue(None, 3, SUBCKT, 5, 2048, 25.0, 1300.0, 250e-12, 150.0, 15.0, 1.05)
+
+
+def test_mismatch_residue_aligns_and_interpolates(monkeypatch):
+    window, runs = fake_window(1.1, 7.0)
+    monkeypatch.setattr(dco, "seed_window", window)
+    value, count = run_fake_seed()
+    assert value == pytest.approx(residue_line(1.05), abs=1e-9)
+    assert runs == [0, 1, 2]
+    assert count == 3
+
+
+def test_mismatch_residue_gives_up_after_its_run_count(monkeypatch):
+    window, runs = fake_window(0.0, 7.0)
+    monkeypatch.setattr(dco, "seed_window", window)
+    with pytest.raises(spice.SimulationError):
+        run_fake_seed()
+    assert runs == list(range(dco.ALIGN_RUNS))
+
+
+# Check the seeded subcircuit copies
+
+def test_seeded_copy_known_answer():
+    shifts = np.random.default_rng(3).normal(0.0, 0.01, 2)
+    assert spice.seeded_copy(SUBCKT, "gc_dco_seed03", 3, 0.01).splitlines() == [
+        ".subckt gc_dco_seed03 a b vdd vss",
+        f"Np a b vdd vdd pmos_lvt l=20n nfin=2 delvtrand={shifts[0]:.6e}",
+        "* wires",
+        "Cw a vss 1f",
+        f"Nn a b vss vss nmos_lvt l=20n nfin=2 delvtrand={shifts[1]:.6e}",
+        ".ends gc_dco_seed03"]
+
+
+def test_seeded_copy_repeats_per_seed():
+    first = spice.seeded_copy(SUBCKT, "copy", 3, 0.01)
+    assert spice.seeded_copy(SUBCKT, "copy", 3, 0.01) == first
+    assert spice.seeded_copy(SUBCKT, "copy", 4, 0.01) != first
+    assert spice.seeded_copy(SUBCKT, "copy", 3, 0.0).count("delvtrand=0.000000e+00") == 2
+
+
+@pytest.mark.parametrize("lines, sigma", [
+    ([], 0.01),
+    (SUBCKT[1:], 0.01),
+    (SUBCKT[:-1], 0.01),
+    ([SUBCKT[0], SUBCKT[3], SUBCKT[-1]], 0.01),
+    (SUBCKT, -0.01),
+    (SUBCKT, math.nan),
+])
+def test_seeded_copy_raises_on_garbled_input(lines, sigma):
+    with pytest.raises(spice.SimulationError):
+        spice.seeded_copy(lines, "copy", 3, sigma)
+
+
+def test_subcircuit_by_name(tmp_path, monkeypatch):
+    path = tmp_path / "cells.spice"
+    path.write_text("* cells\n" + "\n".join(SUBCKT)
+                    + "\n.SUBCKT gc_apd ref fb\nNx ref fb vss vss nmos_lvt\n.ENDS gc_apd\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    assert spice.subcircuit("gc_dco") == SUBCKT
+    assert spice.subcircuit("GC_APD")[0] == ".SUBCKT gc_apd ref fb"
+    for name in ("gc_div", "gc_dc"):
+        with pytest.raises(spice.SimulationError):
+            spice.subcircuit(name)
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(spice.SimulationError):
+        spice.subcircuit("gc_dco")
+
+
 # Check the divider edges and counts
 
 def test_divider_edges_of_known_wave():

@@ -15,10 +15,11 @@ module gc_settle #(
   parameter real   FB_RAMP_PS = 30.0,
   parameter real   DIV_DELAY_PS = 20.0,
   parameter real   START_ERROR_PS = 20.0,
-  parameter real   SAMPLE_LEAD_PS = 50.0
+  parameter real   SAMPLE_LEAD_PS = 50.0,
+  parameter int    WINDOW_CYCLES = 16
 ) (
   input  logic [1:0]  decisions,
-  output logic [13:0] drive
+  output logic [14:0] drive
 );
 
   localparam real PS = 1000.0;
@@ -86,6 +87,18 @@ module gc_settle #(
     .apw(apw)
   );
 
-  assign drive = {ref_clock, fb, fb_div, apw, sample_clock, codes[13:5]};
+  // Flag the end of the window after trim settles, so that the run can stop there
+  int   settled_cycles;
+  logic done;
+  initial begin
+    settled_cycles = 0;
+    done = 1'b0;
+  end
+  always @(posedge logic_clock) begin
+    if (status[0]) settled_cycles <= settled_cycles + 1;
+    if (settled_cycles > WINDOW_CYCLES) done <= 1'b1;
+  end
+
+  assign drive = {ref_clock, fb, fb_div, apw, sample_clock, done, codes[13:5]};
 
 endmodule

@@ -119,6 +119,7 @@ power_mw                    supply power of the block and its loads at the 4 GHz
 window_runts                mux pulses shorter than a fifth of a period after the start
 window_edges_ok             1 when every ck period is within 25 % of the ring period
 residue_ps                  ref_inj to mx delay less fb to mx delay, equal edges at both pins
+residue_mismatch_ps         largest residue_ps change over 10 seeds of 10 mV device mismatch
 =========================== =================================================================
 
 Results
