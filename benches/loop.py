@@ -20,6 +20,7 @@ FINE_BITS, TRIM_BITS, BAND_BITS, N_BITS = 12, 9, 5, 5
 FINE_OFFSET, TRIM_OFFSET = 10, 8
 START_ERROR_PS = 20.0
 COSIM_DELAY_PS = 1.0
+SETTLE_REF_START_PS = 5000.0
 SETTLE_CYCLES = 360
 WINDOW_CYCLES = 16
 TRANSISTOR_CYCLES = 12
@@ -267,7 +268,7 @@ SETTLE_SIGNALS = ("ref_inj", "fb", "fb_div", "ref_dly")
 
 def settle_deck(env, image, cycles, fb_ramp_ps, step_ps, options=SETTLE_OPTIONS):
     vdd = env["vdd"]
-    stop = 1000.0 + (cycles + 0.6) * REF_PERIOD_PS
+    stop = SETTLE_REF_START_PS + (cycles + 0.6) * REF_PERIOD_PS
     return f"""gc_mdll settling run with the behavioural ring
 {spice.header()}
 vsupply vdd 0 {vdd}
@@ -334,37 +335,77 @@ cw_apd apd_early 0 {{4*cwire*cspread}}
 """
 
 
-def settle_run(env, name, presets, fit, start, cycles):
-    """Run the settling loop from start codes; returns the logic log, ring log and waves."""
+def settle_segment(env, name, presets, fit, start, cycles, replay, start_error, step):
+    """One settling run that first replays the decisions of the runs before it."""
     parameters = {
         "N": N, "BAND_PRESET": presets["band"], "FINE_PRESET": start["fine"],
-        "TRIM_PRESET": start["trim"], "REF_PERIOD_PS": REF_PERIOD_PS, "REF_START_PS": 1000.0,
+        "TRIM_PRESET": start["trim"], "REF_PERIOD_PS": REF_PERIOD_PS,
+        "REF_START_PS": SETTLE_REF_START_PS,
         "PERIOD_PS": presets["period_ps"], "FINE_REF": presets["fine"],
         "SLOPE_PS": presets["slope_ps"], "REFINJ_DELAY_PS": fit["refinj_delay_ps"],
         "FB_RAMP_PS": fit["fb_ramp_ps"], "DIV_DELAY_PS": fit["div_delay_ps"],
-        "START_ERROR_PS": START_ERROR_PS, "WINDOW_CYCLES": WINDOW_CYCLES,
+        "START_ERROR_PS": start_error, "WINDOW_CYCLES": WINDOW_CYCLES,
+        "REPLAY_CYCLES": len(replay),
     }
     folder = spice.workdir() / name
-    folder.mkdir(exist_ok=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "replay.txt").write_text("".join(f"{bb}{apd}\n" for bb, apd in replay))
     image = compile_logic(f"{name}/settle", "gc_settle", SETTLE_SOURCES, parameters)
-
-    # A co-simulation event that lands on a fast transistor edge can stall ngspice's time step
-    # ("cause unrecorded"); the same run then goes through with a smaller largest step. The
-    # tighter reltol lets the larger steps converge on the detectors' fast nodes.
-    for step in SETTLE_STEPS_PS:
-        deck = settle_deck(env, Path(image).name, cycles, fit["fb_ramp_ps"], step)
-        try:
-            spice.run(f"{name}/settle", deck, timeout=1500, tolerate=COSIM_WARNINGS)
-            break
-        except spice.SimulationError as error:
-            log = (folder / "settle.log").read_text(errors="replace")
-            if "Timestep too small" not in log or step == SETTLE_STEPS_PS[-1]:
-                raise
-            spice.progress(f"{name}: time step stalled at a {step} ps largest step ({error}), "
-                           "running again with a smaller one")
-    wave = waves(folder / "settle_waves.txt", name, SETTLE_SIGNALS, step)
+    deck = settle_deck(env, Path(image).name, cycles, fit["fb_ramp_ps"], step)
+    try:
+        spice.run(f"{name}/settle", deck, timeout=1700, tolerate=COSIM_WARNINGS)
+        stalled = False
+    except spice.SimulationError:
+        if "Timestep too small" not in (folder / "settle.log").read_text(errors="replace"):
+            raise
+        stalled = True
+    log = read_log(folder / "loop_logic.log")
+    real = log["time_ps"] >= 1000.0
+    log = {key: value[real] for key, value in log.items()}
     ring = np.loadtxt(folder / "ring_edges.log", ndmin=2)
-    return read_log(folder / "loop_logic.log"), ring, wave
+    wave = None if stalled else waves(folder / "settle_waves.txt", name, SETTLE_SIGNALS, step)
+    return stalled, log, ring, wave
+
+
+def ring_errors(ring, fit):
+    """e_k of each logged Nth edge: its time less that of the injection it meets, in ps."""
+    injections = SETTLE_REF_START_PS + fit["refinj_delay_ps"] + REF_PERIOD_PS * np.arange(ring.shape[0])
+    return ring[:, 1] - injections
+
+
+def settle_run(env, name, presets, fit, start, cycles):
+    """Settle from start codes; a run that stalls is continued by a new one.
+
+    A continuation replays the decisions taken so far into the logic, and starts the ring with
+    the error of the last whole cycle, so the loop picks up where the stalled run stopped. The
+    largest time step steps down at each stall. Returns the logic rows and ring rows of every
+    cycle, e_k of every cycle, and the waves and ring rows of the last run.
+    """
+    replay, logs, rings = [], [], []
+    start_error = START_ERROR_PS
+    for part, step in enumerate(SETTLE_STEPS_PS * 2):
+        stalled, log, ring, wave = settle_segment(env, f"{name}/part{part}", presets, fit, start,
+                                                  cycles - len(replay), replay, start_error, step)
+        errors = ring_errors(ring, fit)
+        if not stalled:
+            logs.append(log)
+            rings.append(errors[:log["time_ps"].size])
+            joined = {key: np.concatenate([part_log[key] for part_log in logs]) for key in LOG_COLUMNS}
+            return joined, np.concatenate(rings), wave, ring
+        # Keep the whole cycles before the stall; the next run repeats the last of them as the
+        # free ring's cycle that meets its first injection.
+        keep = min(log["time_ps"].size, errors.size) - 2
+        if keep > 0:
+            logs.append({key: value[:keep - 1] for key, value in log.items()})
+            rings.append(errors[:keep - 1])
+            replay += [(int(b), int(a)) for b, a in
+                       zip(log["bb_early"][:keep - 1], log["apd_early"][:keep - 1])]
+            start_error = errors[keep - 1]
+        spice.progress(f"{name}: run {part} stalled at a {step} ps largest step; "
+                       f"continuing from cycle {len(replay)}")
+        if len(replay) >= cycles:
+            raise spice.SimulationError(f"{name}: the last run stalled at cycle {len(replay)}")
+    raise spice.SimulationError(f"{name}: every continuation stalled")
 
 
 BALANCE_STEPS = 12
@@ -429,19 +470,23 @@ def settle_injection_delay(env, presets, fit, trim):
     cycles measure it. Analog times lag the model's by the co-simulation's output delay.
     """
     start = {"fine": presets["fine"], "trim": trim}
-    _, _, wave = settle_run(env, "settle_cal", presets, fit, start, 2)
+    stalled, _, _, wave = settle_segment(env, "settle_cal", presets, fit, start, 2, [],
+                                         START_ERROR_PS, SETTLE_STEPS_PS[-1])
+    if stalled:
+        raise spice.SimulationError("settle_cal: the time step stalled")
+    second = (SETTLE_REF_START_PS + REF_PERIOD_PS) * 1e-12
     ref_inj = rising(wave, "ref_inj", env["vdd"])
-    edge = ref_inj[(ref_inj > 4.5e-9) & (ref_inj < 5.5e-9)]
+    edge = ref_inj[(ref_inj > second - 0.5e-9) & (ref_inj < second + 0.5e-9)]
     if edge.size != 1:
         raise spice.SimulationError("settle_cal: no single ref_inj edge after the second reference edge")
-    delay = (edge[0] - 5.0e-9) * 1e12 - COSIM_DELAY_PS
+    delay = (edge[0] - second) * 1e12 - COSIM_DELAY_PS
     spice.progress(f"settle: ref_inj crosses {delay:.3f} ps after the reference edge")
     return delay
 
 
 def check_ring_edges(env, ring, wave):
     """Every Nth edge that the behavioural ring logged must reach fb on time."""
-    fb = rising(wave, "fb", env["vdd"])[1:]
+    fb = rising(wave, "fb", env["vdd"])
     expected = ring[:, 1] * 1e-12 + COSIM_DELAY_PS * 1e-12
     expected = expected[expected < wave["t"][-1]]
     if fb.size != expected.size:
@@ -451,27 +496,23 @@ def check_ring_edges(env, ring, wave):
         raise spice.SimulationError(f"settle: fb edges stray {worst:.3f} ps from the ring's log")
 
 
-def judge_settle(env, log, ring, wave, preset_trim, start_trim):
+def judge_settle(env, log, errors_all, wave, last_ring, preset_trim, start_trim):
     """Lock of the settling run: the window of 16 cycles after trim settles."""
-    vdd = env["vdd"]
-    check_ring_edges(env, ring, wave)
+    check_ring_edges(env, last_ring, wave)
     settled = np.flatnonzero(log["settled"] > 0.5)
     result = {"settle_locked": 0, "settle_cycle": float("nan")}
-    e_all = measure.e_k(rising(wave, "fb", vdd), rising(wave, "ref_inj", vdd)[1:])
-    result["e_k_first_ps"] = e_all[0]
     if settled.size == 0 or settled[0] + WINDOW_CYCLES > log["settled"].size:
         spice.progress("settle: trim did not settle with a whole window left in the run")
         result["trim_settled"] = float(log["trim"][-1])
         return result
     first = settled[0]
     window = slice(first, first + WINDOW_CYCLES)
-    times = log["time_ps"][window] * 1e-12
-    ref = rising(wave, "ref_inj", vdd)
-    in_window = ref[(ref > times[0] - REF_PERIOD_PS * 1e-12) & (ref <= times[-1])]
-    errors = measure.e_k(rising(wave, "fb", vdd), in_window)
+
+    # Ring row k holds the Nth edge that the decisions of logic row k judge
+    errors = errors_all[window]
     trim_mean = float(log["trim"][window].mean())
     toward = abs(trim_mean - preset_trim) < abs(start_trim - preset_trim)
-    counts = np.full(in_window.size, N)
+    counts = np.full(errors.size, N)
     core = measure.locked(counts, errors, TARGET_PERIOD_PS, log["fine"][window],
                           log["settled"][window], N)
     result.update({
@@ -636,8 +677,8 @@ def bench():
     fit["refinj_delay_ps"] = settle_injection_delay(env, presets, fit, preset_trim)
     start = {"fine": presets["fine"] + FINE_OFFSET,
              "trim": min(preset_trim + TRIM_OFFSET, (1 << TRIM_BITS) - 1)}
-    log, ring, wave = settle_run(env, "settle", presets, fit, start, SETTLE_CYCLES)
-    settle = judge_settle(env, log, ring, wave, preset_trim, start["trim"])
+    log, ring, wave, last_ring = settle_run(env, "settle", presets, fit, start, SETTLE_CYCLES)
+    settle = judge_settle(env, log, ring, wave, last_ring, preset_trim, start["trim"])
     settle_minutes = (time.time() - started) / 60
 
     # Run the transistor loop from the settled codes, and from known offsets

@@ -9,7 +9,8 @@ module gc_ring_model #(
   parameter real REFINJ_DELAY_PS = 30.0,
   parameter real FB_RAMP_PS = 30.0,
   parameter real DIV_DELAY_PS = 20.0,
-  parameter real START_ERROR_PS = 20.0
+  parameter real START_ERROR_PS = 20.0,
+  parameter real REF_START_PS = 5000.0
 ) (
   input  logic        ref_clock,
   input  logic [11:0] fine,
@@ -38,12 +39,13 @@ module gc_ring_model #(
     log_file = $fopen("ring_edges.log", "w");
   end
 
-  // Emit the free-running ring's edge that the first injection replaces, START_ERROR_PS late
+  // Run the free ring's cycle whose Nth edge the first injection replaces, START_ERROR_PS late,
+  // with its arming window and divider edge. Its start is taken at 900 ps, after any replay of
+  // the logic has set the fine code.
   initial begin
-    @(posedge ref_clock);
-    #((REFINJ_DELAY_PS + START_ERROR_PS - 0.5 * FB_RAMP_PS) * PS);
-    fb = 1'b1;
-    fb <= #(0.5 * PERIOD_PS * PS) 1'b0;
+    #(900.0 * PS);
+    #((REF_START_PS + START_ERROR_PS - N * period_ps() - 900.0) * PS);
+    ring_cycle();
   end
 
   // Inject each reference edge; even and odd cycles run in two processes because a cycle's

@@ -7,7 +7,7 @@ module gc_settle #(
   parameter int    FINE_PRESET = 2048,
   parameter int    TRIM_PRESET = 256,
   parameter real   REF_PERIOD_PS = 4000.0,
-  parameter real   REF_START_PS = 1000.0,
+  parameter real   REF_START_PS = 5000.0,
   parameter real   PERIOD_PS = 250.0,
   parameter int    FINE_REF = 2048,
   parameter real   SLOPE_PS = 0.01,
@@ -16,7 +16,8 @@ module gc_settle #(
   parameter real   DIV_DELAY_PS = 20.0,
   parameter real   START_ERROR_PS = 20.0,
   parameter real   SAMPLE_LEAD_PS = 50.0,
-  parameter int    WINDOW_CYCLES = 16
+  parameter int    WINDOW_CYCLES = 16,
+  parameter int    REPLAY_CYCLES = 0
 ) (
   input  logic [1:0]  decisions,
   output logic [14:0] drive
@@ -28,6 +29,10 @@ module gc_settle #(
   logic        sample_clock;
   logic        logic_clock;
   logic        rst;
+  logic        replaying;
+  logic        replay_clock;
+  logic [1:0]  replay_decisions;
+  logic [1:0]  replay [0:4095];
   logic        fb;
   logic        fb_div;
   logic        apw;
@@ -49,13 +54,25 @@ module gc_settle #(
   // Sample the detectors at mid-cycle, and clock the logic just after the samples settle.
   // The detectors' levels are taken by flops outside, so that nothing from the analog side
   // reaches the co-simulation at a time of its own.
-  initial begin
-    rst = 1'b1;
-    #(500.0 * PS) rst = 1'b0;
-  end
-
   always @(ref_clock) sample_clock = !ref_clock;
   always @(sample_clock) logic_clock <= #(SAMPLE_LEAD_PS * PS) sample_clock;
+
+  // Replay the decisions of earlier runs before the reference starts, 2 ps a cycle, so that a
+  // run continues a stalled one from the same logic state
+  initial begin
+    rst = 1'b1;
+    replaying = REPLAY_CYCLES > 0;
+    replay_clock = 1'b0;
+    replay_decisions = 2'b00;
+    if (REPLAY_CYCLES > 0) $readmemb("replay.txt", replay, 0, REPLAY_CYCLES - 1);
+    #(100.0 * PS) rst = 1'b0;
+    for (int k = 0; k < REPLAY_CYCLES; k++) begin
+      replay_decisions = replay[k];
+      #(1.0 * PS) replay_clock = 1'b1;
+      #(1.0 * PS) replay_clock = 1'b0;
+    end
+    replaying = 1'b0;
+  end
 
   // Logic as it runs in the transistor loop
   loop_logic #(
@@ -64,7 +81,7 @@ module gc_settle #(
     .TRIM_PRESET(TRIM_PRESET),
     .N(N)
   ) logic_top (
-    .digital_in({logic_clock, decisions, rst}),
+    .digital_in(replaying ? {replay_clock, replay_decisions, rst} : {logic_clock, decisions, rst}),
     .codes(codes),
     .status(status)
   );
@@ -78,7 +95,8 @@ module gc_settle #(
     .REFINJ_DELAY_PS(REFINJ_DELAY_PS),
     .FB_RAMP_PS(FB_RAMP_PS),
     .DIV_DELAY_PS(DIV_DELAY_PS),
-    .START_ERROR_PS(START_ERROR_PS)
+    .START_ERROR_PS(START_ERROR_PS),
+    .REF_START_PS(REF_START_PS)
   ) ring (
     .ref_clock(ref_clock),
     .fine(codes[25:14]),
@@ -94,11 +112,13 @@ module gc_settle #(
     settled_cycles = 0;
     done = 1'b0;
   end
-  always @(posedge logic_clock) begin
+  always @(posedge logic_top.lck) begin
     if (status[0]) settled_cycles <= settled_cycles + 1;
     if (settled_cycles > WINDOW_CYCLES) done <= 1'b1;
   end
 
-  assign drive = {ref_clock, fb, fb_div, apw, sample_clock, done, codes[13:5]};
+  // Hold trim while replaying, so that the delay line sees one step to the replayed code
+  assign drive = {ref_clock, fb, fb_div, apw, sample_clock, done,
+                  replaying ? 9'(TRIM_PRESET) : codes[13:5]};
 
 endmodule
