@@ -10,7 +10,7 @@ BUILD := build
 all: test
 
 # unit tests of the measurement code and the logic
-test: test-python test-rtl test-cosim
+test: test-python test-rtl test-cosim lint
 
 test-python:
 	$(PYTHON) -m pytest -q tests
@@ -23,10 +23,10 @@ $(BUILD)/rtl/tb_loopf_trim.vvp: tests/rtl/tb_loopf_trim.sv rtl/gc_loopf.sv rtl/g
 	iverilog -g2012 -Wall -o $@ $^
 
 test-cosim:
-	bash tests/cosim/run_smoke.sh $(BUILD)/cosim
+	$(PYTHON) tests/cosim/smoke.py --build $(BUILD)/cosim
 
 lint:
-	verilator --lint-only -Wall -Wno-DECLFILENAME rtl/*.sv --top-module gc_ctrl
+	verilator --lint-only -Wall -Wno-DECLFILENAME -Wno-PINCONNECTEMPTY rtl/*.sv --top-module gc_ctrl
 
 # closed loop at the typical corner
 loop:

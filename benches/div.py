@@ -151,7 +151,7 @@ xdco ref_inj selb band0 band1 band2 band3 band4 {" ".join(f"fine{bit}" for bit i
 Cw_fb fb 0 {{4*cwire*cspread}}
 Nlfp lfb fb vdd vdd pmos_lvt l=20n nfin=6
 Nlfn lfb fb 0 0 nmos_lvt l=20n nfin=4
-.tran 1p 2.5n 0 {step} uic
+.tran 1p 5.5n 0 {step} uic
 .meas tran {name}_first when v(fb)={threshold} rise=5
 .meas tran {name}_last when v(fb)={threshold} rise=9
 .end

@@ -192,7 +192,7 @@ def latch_start(vdd):
     return f"""* Start the detectors' latches in a known state; from the balanced operating point they stall
 * the first time step. The 1 Tohm shunt on every node lets the operating point converge with
 * the delay line's floating load channels.
-.ic v(xmdll.xapd.hold)=0 v(xmdll.xapd.hold_n)={vdd} v(xmdll.xbbpd.master)=0 v(xmdll.xbbpd.slave)={vdd}
+.ic v(xmdll.xapd.hold)=0 v(xmdll.xapd.hold_n)={vdd} v(xmdll.xbbpd.x)={vdd} v(xmdll.xbbpd.y)={vdd} v(xmdll.xbbpd.q)={vdd}
 .option method=trap itl1=1000 rshunt=1e12
 """
 
@@ -256,6 +256,8 @@ def measure_paths(env, presets):
     if not fit["dly_slope_ps"] > 0:
         raise spice.SimulationError("paths: a higher trim code does not add delay")
     fit["refdly_at_128_ps"] = delays[0]
+    fb_late = fb[fb > 2e-9]
+    fit["ring_period_ps"] = float(np.mean(np.diff(fb_late))) * 1e12
     fit["refinj_delay_ps"] = (rising(low, "ref_inj", vdd)[0] - 1e-9) * 1e12
     spice.progress("paths: " + ", ".join(f"{k} {v:.3f}" for k, v in fit.items()))
     return fit
@@ -297,7 +299,7 @@ xapd ref_inj fb apw apd_early vdd 0 gc_apd
 {ring_side_loads()}
 * Start the detectors' latches in a known state; from the balanced operating point they stall
 * the first time step.
-.ic v(xapd.hold)=0 v(xapd.hold_n)={vdd} v(xbbpd.master)=0 v(xbbpd.slave)={vdd}
+.ic v(xapd.hold)=0 v(xapd.hold_n)={vdd} v(xbbpd.x)={vdd} v(xbbpd.y)={vdd} v(xbbpd.q)={vdd}
 .option method=trap itl1=1000 rshunt=1e12 {options}
 .control
 set wr_singlescale
@@ -428,7 +430,7 @@ xdly ref_pd ref_dly {names("trim", TRIM_BITS)} vdd 0 gc_dly
 xbbpd ref_dly fb_div bb_early vdd 0 gc_bbpd
 {ring_side_loads()}
 clck lck 0 {{0.5f*cspread}}
-.ic v(xbbpd.master)=0 v(xbbpd.slave)={vdd}
+.ic v(xbbpd.x)={vdd} v(xbbpd.y)={vdd} v(xbbpd.q)={vdd}
 .option method=trap itl1=1000 rshunt=1e12
 .tran 1p 1.2n 0 1p
 .meas tran t_inj when v(ref_inj)={vdd / 2:.4g} rise=1
@@ -536,6 +538,11 @@ TRANSISTOR_SIGNALS = ("ref_inj", "fb", "out", "fb_div", "isupply")
 
 
 def transistor_deck(env, image, ref_start_ps, stop_ps):
+    """The top level with the logic co-simulated.
+
+    The co-simulation holds every code at 0 through the operating point, where the top level
+    does not converge, so the run starts from the latches' initial conditions (uic) instead.
+    """
     vdd = env["vdd"]
     d = "_d"
     codes = (f"{names('fine', FINE_BITS, True, d)} {names('trim', TRIM_BITS, True, d)} "
@@ -558,7 +565,7 @@ acodes [{codes}] [{levels}] to_levels
 {latch_start(vdd)}
 .control
 set wr_singlescale
-tran 1p {stop_ps:.0f}p 0 {TRANSISTOR_STEP_PS}p
+tran 1p {stop_ps:.0f}p 0 {TRANSISTOR_STEP_PS}p uic
 wrdata waves.txt {probes}
 .endc
 .end
@@ -668,6 +675,13 @@ def bench():
     # Find the presets at this corner
     presets = find_presets(env)
     fit = measure_paths(env, presets)
+
+    # Move fine to 4 GHz with every next stage in place
+    shift = int(round((TARGET_PERIOD_PS - fit["ring_period_ps"]) / presets["slope_ps"]))
+    presets["fine"] += shift
+    presets["period_ps"] = fit["ring_period_ps"] + shift * presets["slope_ps"]
+    spice.progress(f"presets: the whole top level runs at {fit['ring_period_ps']:.4f} ps, "
+                   f"so fine moves by {shift} to {presets['fine']}")
     preset_trim = trim_preset(env, fit)
     spice.progress(f"presets: trim {preset_trim}")
     if not 0 <= preset_trim < (1 << TRIM_BITS):

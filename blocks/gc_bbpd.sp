@@ -2,44 +2,35 @@
 
 .subckt gc_bbpd ref_dly fb_div early vdd vss
 
-* clock inverter
-Npk clk_n ref_dly vdd vdd pmos_lvt l=20n nfin=2 $ drives four gates
-Nnk clk_n ref_dly vss vss nmos_lvt l=20n nfin=2 $ drives four gates
+* TSPC input stage, transparent while ref_dly is low
+* No node keeps the previous decision, so the flip point does not depend on it. A static
+* master latch gave 3.4 ps of hysteresis, and a keeper on q 2.6 ps, each a slow limit cycle
+* in the loop. q is dynamic for the 2 ns that the logic takes to sample it.
+Np1 x1 fb_div vdd vdd pmos_lvt l=20n nfin=2 $ light load on fb_div
+Np2 x ref_dly x1 vdd pmos_lvt l=20n nfin=2 $ cuts x off at the clock edge
+Nn1 x fb_div vss vss nmos_lvt l=20n nfin=1 $ pulls x low while fb_div is high
 
-* master latch
-Npm1 master ref_dly fb_div vdd pmos_lvt l=20n nfin=1 $ minimum, light load on fb_div
-Nnm1 master clk_n fb_div vss nmos_lvt l=20n nfin=1 $ minimum, light load on fb_div
-Npm2 master_n master vdd vdd pmos_lvt l=20n nfin=1 $ minimum, drives the slave gate
-Nnm2 master_n master vss vss nmos_lvt l=20n nfin=1 $ minimum, drives the slave gate
-Npm3 master_hp master_n vdd vdd pmos_lvt l=20n nfin=1 $ minimum, keeper only
-Npm4 master clk_n master_hp vdd pmos_lvt l=20n nfin=1 $ minimum, keeper only
-Nnm3 master ref_dly master_hn vss nmos_lvt l=20n nfin=1 $ minimum, keeper only
-Nnm4 master_hn master_n vss vss nmos_lvt l=20n nfin=1 $ minimum, keeper only
+* precharged second stage, evaluates on the ref_dly rise
+Np3 y ref_dly vdd vdd pmos_lvt l=20n nfin=2 $ precharges y every cycle
+Nn2 y x y1 vss nmos_lvt l=20n nfin=2 $ evaluates within 10 ps
+Nn3 y1 ref_dly vss vss nmos_lvt l=20n nfin=2 $ evaluates within 10 ps
 
-* slave latch
-Nps1 slave clk_n master_n vdd pmos_lvt l=20n nfin=1 $ minimum, one latch node of load
-Nns1 slave ref_dly master_n vss nmos_lvt l=20n nfin=1 $ minimum, one latch node of load
-Nps2 slave_n slave vdd vdd pmos_lvt l=20n nfin=1 $ minimum, drives the keeper only
-Nns2 slave_n slave vss vss nmos_lvt l=20n nfin=1 $ minimum, drives the keeper only
-Nps3 slave_hp slave_n vdd vdd pmos_lvt l=20n nfin=1 $ minimum, keeper only
-Nps4 slave ref_dly slave_hp vdd pmos_lvt l=20n nfin=1 $ minimum, keeper only
-Nns3 slave clk_n slave_hn vss nmos_lvt l=20n nfin=1 $ minimum, keeper only
-Nns4 slave_hn slave_n vss vss nmos_lvt l=20n nfin=1 $ minimum, keeper only
+* third stage, drives q (the inverse of fb_div at the edge) while ref_dly is high
+Np4 q y vdd vdd pmos_lvt l=20n nfin=2 $ drives the output buffer
+Nn4 q ref_dly q1 vss nmos_lvt l=20n nfin=2 $ drives the output buffer
+Nn5 q1 y vss vss nmos_lvt l=20n nfin=2 $ drives the output buffer
 
 * output buffer
-Npo early slave vdd vdd pmos_lvt l=20n nfin=2 $ logic input and wire
-Nno early slave vss vss nmos_lvt l=20n nfin=2 $ logic input and wire
+Npo early q vdd vdd pmos_lvt l=20n nfin=2 $ drives the wire to the logic
+Nno early q vss vss nmos_lvt l=20n nfin=2 $ drives the wire to the logic
 
 * wire loads
-Cw_clk_n clk_n vss {cwire*cspread}
-Cw_master master vss {cwire*cspread}
-Cw_master_n master_n vss {cwire*cspread}
-Cw_master_hp master_hp vss {cwire*cspread}
-Cw_master_hn master_hn vss {cwire*cspread}
-Cw_slave slave vss {cwire*cspread}
-Cw_slave_n slave_n vss {cwire*cspread}
-Cw_slave_hp slave_hp vss {cwire*cspread}
-Cw_slave_hn slave_hn vss {cwire*cspread}
+Cw_x1 x1 vss {cwire*cspread}
+Cw_x x vss {cwire*cspread}
+Cw_y y vss {cwire*cspread}
+Cw_y1 y1 vss {cwire*cspread}
+Cw_q q vss {cwire*cspread}
+Cw_q1 q1 vss {cwire*cspread}
 Cw_early early vss {cwire*cspread}
 
 .ends gc_bbpd

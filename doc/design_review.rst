@@ -148,3 +148,31 @@ against the design as built.
        worst change and the worst seeded detector offset to the loop's period error.
      - dco bench: residue_mismatch_ps; goal period_error_budget_ps in
        signoff/gullclock.toml, at most 3 ps.
+
+Findings from the loop runs
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - tt, settling run: trim reverses once and rests, the detector's votes balance within the
+       wide gear's limit, and without noise no second reversal comes, so the narrow gear and
+       the settled flag never follow.
+     - serious
+     - 16 wide-gear cycles at rest after a reversal, with the accumulator within L/2, count as
+       the gear change (doc/notes/logic-trim-rest.rst).
+     - tests/rtl/tb_loopf_trim.sv (rest cases); loop bench settling run
+   * - L2
+     - tt, settling run: a static master-slave bang-bang flop has 3.4 ps of hysteresis, about
+       13 fine LSB of e_k, and the loop settles into a slow limit cycle of 14 LSB.
+     - serious
+     - gc_bbpd is a TSPC flop with a precharged second stage and no keeper
+       (doc/notes/loop-bbpd-hysteresis.rst).
+     - loop bench (fine within 2 LSB of its mean in the window)

@@ -22,6 +22,7 @@ module gc_trim #(
   localparam int L_NARROW = 16;
   localparam int TRIM_MAX = 2**9 - 1;
   localparam int QUIET_CYCLES = 4 * L_NARROW;
+  localparam int REST_CYCLES = 4 * L_WIDE;
 
   int                limit;
   int                sum;
@@ -33,9 +34,15 @@ module gc_trim #(
   logic [3:0]        reversals_next;
   logic [6:0]        quiet;
   logic [6:0]        quiet_next;
+  logic [4:0]        rest;
+  logic [4:0]        rest_next;
+  logic              rested;
   logic signed [5:0] accumulator_next;
 
-  assign narrow_gear = reversals >= 4'd2;
+  // Trim that stops after one reversal, its decisions balanced within the wide gear, counts as
+  // two reversals. Without noise the loop can rest there and never reverse again.
+  assign rested = int'(rest) >= REST_CYCLES;
+  assign narrow_gear = reversals >= 4'd2 || rested;
   assign limit = narrow_gear ? L_NARROW : L_WIDE;
 
   // Count votes toward a step
@@ -50,9 +57,18 @@ module gc_trim #(
   assign reversal = stepped && ((step_down && !last_down) || (step_up && last_down));
   assign reversals_next = (reversal && reversals != '1) ? reversals + 4'd1 : reversals;
 
+  // Count wide-gear cycles at rest after the first reversal
+  always_comb begin
+    if (narrow_gear || reversals_next == '0 || step_up || step_down
+        || int'(accumulator_next) > L_WIDE / 2 || int'(accumulator_next) < -(L_WIDE / 2))
+      rest_next = rested ? rest : '0;
+    else
+      rest_next = rest + 5'd1;
+  end
+
   // Count quiet cycles once two reversals are in
   always_comb begin
-    if (reversals_next < 4'd2 || int'(accumulator_next) > L_NARROW / 2
+    if ((reversals_next < 4'd2 && !rested) || int'(accumulator_next) > L_NARROW / 2
         || int'(accumulator_next) < -(L_NARROW / 2))
       quiet_next = '0;
     else if (int'(quiet) < QUIET_CYCLES)
@@ -73,6 +89,7 @@ module gc_trim #(
       stepped <= 1'b0;
       last_down <= 1'b0;
       quiet <= '0;
+      rest <= '0;
     end else if (load) begin
       trim <= preset;
       accumulator <= '0;
@@ -80,8 +97,10 @@ module gc_trim #(
       stepped <= 1'b0;
       last_down <= 1'b0;
       quiet <= '0;
+      rest <= '0;
     end else begin
       accumulator <= accumulator_next;
+      rest <= rest_next;
       reversals <= reversals_next;
       quiet <= quiet_next;
 

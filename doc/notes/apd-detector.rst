@@ -65,10 +65,12 @@ Near the flip point the decision also depends on the previous decision, over a b
 gc_bbpd
 -------
 
-gc_bbpd is a static master-slave flop with transmission-gate inputs and clocked feedback,
-clocked by ref_dly with fb_div as data, followed by a small output buffer. early is 1 when fb_div
-is already high at the rising edge of ref_dly (the ring leads). The flop holds its state in both
-clock phases, so nothing decays while the logic waits 2 ns. The cell has 20 devices.
+gc_bbpd is a true single-phase clock (TSPC) flop, clocked by ref_dly with fb_div as data,
+followed by an inverter that drives early. early is 1 when fb_div is already high at the
+rising edge of ref_dly (the ring leads). The second stage is precharged every cycle and no node
+keeps the previous decision, so the flip point does not depend on it. The output node q is
+dynamic while ref_dly is low, which it holds well past the 2 ns after which the logic samples
+early. The cell has 11 devices.
 
 =========  =========  ===========================================================
 Port       Direction  Function
@@ -122,7 +124,9 @@ at every corner. Input swapping on alternate reference cycles, undone in the log
 planned remedy and is not built. The bench takes about 3.5 minutes a corner with two ngspice
 processes.
 
-gc_bbpd was checked with its own deck outside signoff, with ref_dly and fb_div driven through
+The table below was measured on an earlier static master-slave version of gc_bbpd, which the
+closed loop showed to have 3.4 ps of hysteresis (doc/notes/loop-bbpd-hysteresis.rst). The TSPC
+version has not been run through this deck. gc_bbpd was checked with its own deck outside signoff, with ref_dly and fb_div driven through
 two inverters from 25 ps edges behind 200 ohm and early loaded by an nfin=2 inverter. Data led or
 trailed the clock by 40 ps, by 30 to 5 ps in 5 ps steps, by 0 and by 5 to 20 ps.
 

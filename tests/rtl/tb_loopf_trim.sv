@@ -239,6 +239,39 @@ module tb_loopf_trim;
     trim_step(1'b1, cycles);
     check("trim leaves the top end", trim == 9'd510 && !trim_end);
 
+    $display("trim: rest after one reversal");
+    load_trim(9'd300);
+    trim_step(1'b1, cycles);
+    trim_step(1'b0, cycles);
+    check("one reversal, wide gear", trim == 9'd300 && reversals == 1 && !trim_narrow);
+    all_ok = 1'b1;
+    for (int k = 0; k < 15; k++) begin
+      apd_early = k[0];
+      tick();
+      all_ok &= !trim_narrow;
+    end
+    check("balanced votes hold the wide gear for 15 cycles", all_ok && trim == 9'd300);
+    apd_early = 1'b1;
+    tick();
+    check("16 balanced cycles change to the narrow gear", trim_narrow && reversals == 1);
+    all_ok = 1'b1;
+    for (int k = 0; k < 64; k++) begin
+      apd_early = k[0];
+      tick();
+      if (k < 62) all_ok &= !settled;
+    end
+    check("settled after 64 quiet cycles in the narrow gear", all_ok && settled && trim == 9'd300);
+    load_trim(9'd300);
+    trim_step(1'b1, cycles);
+    trim_step(1'b0, cycles);
+    all_ok = 1'b1;
+    for (int k = 0; k < 16; k++) begin
+      apd_early = (k % 6) < 3;
+      tick();
+      all_ok &= !trim_narrow;
+    end
+    check("a vote run past half the wide limit restarts the rest count", all_ok && trim == 9'd300);
+
     $display("reset during operation");
     #100 rst = 1'b1;
     #100;

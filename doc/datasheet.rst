@@ -1,0 +1,67 @@
+gullclock datasheet
+===================
+
+gullclock multiplies a 250 MHz reference by N = 14 to 19 into a 3.5 to 4.75 GHz transmit clock
+on ASAP7 at 0.7 V ±5 % over 0 to 100 °C. Every figure below comes from a simulation of the
+schematic with estimated wire loads (0.15 fF on every local net, four times that on every net
+between blocks); nothing is drawn or extracted. Each figure names the bench and corner that
+made it. A bench is run with ``signoff sim signoff/gullclock.toml BENCH --corner CORNER``.
+
+Closed loop
+-----------
+
+LOOP_SECTION
+
+Blocks
+------
+
+================================  =====================  ==========  ==========  ==========  ========
+Figure                            Bench                  tt          ss          ff          Limit
+================================  =====================  ==========  ==========  ==========  ========
+DCO lowest frequency (0 / 100 C)  dco                    2.467 /     1.846 /     3.340 /     ≤ 3.5
+                                                         2.424 GHz   1.842 GHz   3.254 GHz
+DCO highest frequency (0 / 100 C) dco                    5.798 /     4.984 /     6.753 /     ≥ 4.75
+                                                         5.602 GHz   4.852 GHz   6.505 GHz
+Least band overlap                dco                    92.2 %      91.2 %      93.1 %      ≥ 10 %
+Fine LSB about the 4 GHz code     dco                    90 ppm      371 ppm     59 ppm      ≤ 200
+Fine half-span less its need      dco                    5.2 %       8.4 %       1.8 %       ≥ 0
+0 to 100 C drift at fixed code    dco                    2.44 %      1.64 %      2.81 %
+Mux residue, nominal              dco                    -0.154 ps   -0.163 ps   -0.123 ps   ±0.3 ps
+Mux residue, worst of 10 seeds    dco                    1.161 ps    1.387 ps    1.007 ps
+Delay line range                  dly                    54.41 ps    64.99 ps    50.80 ps    ≥ 40 ps
+Delay line largest step           dly                    0.120 ps    0.137 ps    0.119 ps    < 0.5 ps
+Detector offset, worst of 20      apd                    2.19 ps     2.67 ps     1.85 ps     ≤ 2 ps
+Detector offset, nominal          apd                    -0.21 ps    -0.31 ps    -0.17 ps
+Detector kickback                 apd                    0.027 ps    0.071 ps    0.028 ps    ≤ 0.1 ps
+Divider count errors, N = 14..19  div                    0           0           0           0
+sel margin to the fb edges        div                    0.1246 T    0.105 T     0.128 T     ≥ 0.125 T
+================================  =====================  ==========  ==========  ==========  ========
+
+The DCO, delay-line and divider figures at ss and ff were made from the same benches as at tt;
+the DCO's 25 °C residue figures come from a tt run at 25 °C, the others from the temperature end
+named. The detector offset misses its row at tt and ss (doc/notes/apd-offset.rst), the fine
+LSB misses at ss, where a carry of the fine DAC lands beside the 4 GHz code
+(doc/notes/dco-dnl.rst), and the sel margin misses at tt and ss because most of the close comes
+from gc_dco's delay from mx to ck (doc/notes/div-window.rst). Each stands in
+``signoff/pending``.
+
+Random jitter and phase noise have not been estimated: the noise budget and the model are not
+built yet. The margins with doubled wire loads have been run only for the delay line
+(``--at cwire=0.3e-15``, range 55.17 ps and largest step 0.118 ps at tt).
+
+Run time
+--------
+
+The closed loop with every block as transistors costs about RUN_PER_CYCLE of CPU a reference
+cycle at tt (measured on the transistor runs of the loop bench), and settling from the
+bench's offsets takes SETTLE_CYCLES reference cycles, so a settled transistor run would take
+some FULL_ESTIMATE a corner. That is over the 30 minutes a corner allowed, so the loop bench
+runs the two-run form: a settling run with a behavioural ring and divider fitted at the corner,
+then transistor runs started from the settled codes.
+
+Plots
+-----
+
+``doc/img/loop_settling.png`` shows fine and trim through the settling run at tt, and
+``doc/img/dco_tuning.png`` the DCO's bands at both fine ends. Both are made by
+``tools/plots.py`` from the run folders that the benches leave under ``build/``.
