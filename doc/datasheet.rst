@@ -10,7 +10,40 @@ made it. A bench is run with ``signoff sim signoff/gullclock.toml BENCH --corner
 Closed loop
 -----------
 
-LOOP_SECTION
+The loop bench runs the two-run form (see Run time below). Its settling run has a behavioural
+ring and divider fitted at the corner, with the reference buffer, delay line and both detectors
+as transistors and the logic co-simulated. It starts in TRACK with fine 10 LSB and trim 8 codes
+off the presets that it finds, and runs until trim settles and a window of 16 reference cycles
+is complete. Two transistor runs of 12 reference cycles then start from the settled codes, one
+with them as they are and one with fine 10 LSB and trim 8 codes off, every block as transistors
+and the logic co-simulated.
+
+===============================  ==========  ==========  ==========  ==========  =================
+Figure                           tt          ss          ff          Limit       Run
+===============================  ==========  ==========  ==========  ==========  =================
+locked                           1           0           0           1           settling and
+                                                                                 transistor runs
+settled after (reference cycles) 364         none        292                     settling run
+trim, settled (code)             199         (243)       114                     settling run
+trim margin                      38.9 %      47.6 %      22.3 %      ≥ 10 %      settling run
+worst e_k in the window          0.35 ps     none        0.67 ps     < T/8       settling run
+worst e_k                        13.3 ps     26.0 ps     17.4 ps     < T/8       transistor run
+period error                     17.4 ps     29.5 ps     13.7 ps     ≤ 3 ps      transistor run
+reference spur                   -25.6 dBc   -19.8 dBc   -37.2 dBc   ≤ -35 dBc   transistor run
+power, analog blocks             0.40 mW     0.32 mW     0.61 mW     ≤ 8 mW (tt) transistor run
+output duty cycle                50.2 %      49.9 %      50.4 %      45 to 55 %  transistor run
+detector and code signs right    1           1           0                       transistor run
+                                                                                 from offsets
+===============================  ==========  ==========  ==========  ==========  =================
+
+These come from benches/loop.py run outside signoff with signoff's corner settings, one run a
+corner, with the circuits of this revision; CI runs the same bench through ``signoff run``. At
+tt the settling run locks and trim ends 4 codes from its preset, nearer than it started. The
+transistor run at the settled codes holds exactly 16 edges a cycle and |e_k| under T/8, so the
+loop is locked by its definition, but the e_k that it shows gives a period error far over the
+3 ps row (doc/notes/loop-fit-injection.rst). At ss trim had not settled after 480 cycles, and
+at ff it settled 8 codes from its preset, no nearer than it started, so neither is locked.
+``doc/img/loop_settling.png`` shows the tt settling run.
 
 Blocks
 ------
@@ -52,10 +85,11 @@ built yet. The margins with doubled wire loads have been run only for the delay 
 Run time
 --------
 
-The closed loop with every block as transistors costs about RUN_PER_CYCLE of CPU a reference
-cycle at tt (measured on the transistor runs of the loop bench), and settling from the
-bench's offsets takes SETTLE_CYCLES reference cycles, so a settled transistor run would take
-some FULL_ESTIMATE a corner. That is over the 30 minutes a corner allowed, so the loop bench
+The closed loop with every block as transistors took 0.49 minutes a reference cycle at tt on
+the transistor runs of the loop bench (one ngspice thread, 257 transistors), and settling from
+the bench's offsets took 364 reference cycles, so a settled transistor run would take about
+3 hours a corner. The settling run took 11.0 minutes and the whole loop bench 17.7 minutes at
+tt. That is over the 30 minutes a corner allowed, so the loop bench
 runs the two-run form: a settling run with a behavioural ring and divider fitted at the corner,
 then transistor runs started from the settled codes.
 

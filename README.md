@@ -26,7 +26,32 @@ and In-Situ Timing Mismatch Detection" (section "Reference Spur Cancellation").
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic with estimated wire loads at the typical corner (tt,
+0.70 V, 25 °C, N = 16); the datasheet (doc/datasheet.rst) gives the slow and fast corners. The
+loop figures come from `benches/loop.py` (the loop bench) in its two-run form: the settling run
+has a behavioural ring and divider fitted at the corner, and the transistor run has every block
+as transistors, started from the settled codes. Nothing here comes from the model, which is not
+built yet, and no random jitter has been estimated.
+
+| Figure | tt | Limit | Run |
+|---|---|---|---|
+| locked | 1 | 1 | loop bench, settling and transistor runs |
+| period error | 17.4 ps | ≤ 3 ps (missed) | loop bench, transistor run |
+| reference spur | −25.6 dBc | ≤ −35 dBc (missed) | loop bench, transistor run |
+| power, analog blocks | 0.40 mW | ≤ 8 mW | loop bench, transistor run |
+| output duty cycle | 50.2 % | 45 to 55 % | loop bench, transistor run |
+| trim margin | 38.9 % | ≥ 10 % | loop bench, settling run |
+| detector offset, worst of 20 seeds | 2.19 ps | ≤ 2 ps (missed) | apd bench |
+| DCO range, 0 °C | 2.467 to 5.798 GHz | below 3.5, above 4.75 GHz | dco bench |
+| least band overlap | 92.2 % | ≥ 10 % | dco bench |
+| delay line range / largest step | 54.41 / 0.120 ps | ≥ 40 / < 0.5 ps | dly bench |
+| divider count errors, N = 14 to 19 | 0 | 0 | div bench |
+
+The settling run locks with e_k within 0.35 ps, but started from its codes the transistor run
+shows 13 ps of e_k, which sets the period error and the spur: the settling ring is fitted to the
+free-running top level, not to the injecting one (doc/notes/loop-fit-injection.rst). A loop run
+with every block as transistors through the whole settling would take about 3 hours a corner, so
+the loop bench runs the two-run form, in 18 minutes at tt.
 
 ## Running it
 
