@@ -88,21 +88,21 @@ Findings on the plan
      - serious
      - The loop bench starts in TRACK from presets that it finds itself, every bench sets its
        minutes, and the two-run form serves where the loop exceeds 30 minutes a corner.
-     - div bench: sel_margin_ui (own row div_sel_window, at least 0.125). The loop bench's transistor run counts exactly N output edges in every cycle. At tt the margin is 0.1246, just short, so the row stands in the pending list.0
+     - the loop bench prints its own run time (bench_minutes, 17.7 minutes at tt) and the transistor time a reference cycle (0.49 minutes at tt), and the datasheet records them. A full transistor loop through the 364 cycles of settling would take about 3 hours a corner, so the loop bench runs the two-run form.
    * - R11
      - Started at the settled presets, trim moves at most one step in 16 cycles, so a reversed
        trim sign passes the lock test.
      - serious
      - Start trim 8 codes and fine 10 LSB off, run the realignment in the wide gear until two
        reversals, require that trim moved toward its settled value, and open the window after.
-     - div bench: sel_margin_ui (own row div_sel_window, at least 0.125). The loop bench's transistor run counts exactly N output edges in every cycle. At tt the margin is 0.1246, just short, so the row stands in the pending list.1
+     - loop bench: starts fine 10 LSB and trim 8 codes off the presets that it finds, runs the wide gear until two reversals (or rest after one, finding L1), and requires trim to end nearer its preset than it started. Its transistor run from known offsets checks the signs of both detectors and of both code moves (own row loop_signs). The fault trim_sign reverses the realignment sign and the logic testbench catches it.
    * - R12
      - A 20 ps reference phase step is absorbed at the next injection, so an agreement figure
        built on it could not fail.
      - minor
      - Agreement is the worst of the phase step, a frequency step of about 8 fine LSB and a
        trim offset of 8 codes released.
-     - div bench: sel_margin_ui (own row div_sel_window, at least 0.125). The loop bench's transistor run counts exactly N output edges in every cycle. At tt the margin is 0.1246, just short, so the row stands in the pending list.2
+     - not covered yet: the agree bench is not built.
 
 Cases from a second review of the plan
 --------------------------------------
