@@ -37,9 +37,8 @@ def levels(env, band, fine):
 
     A 1 kohm logic output resistance on the code lines made ngspice stop with "Timestep too small".
     """
-    lines = [f"Vband{k} band{k} 0 {env['vdd'] if band >> k & 1 else 0}" for k in range(5)]
-    lines += [f"Vfine{k} fine{k} 0 {env['vdd'] if fine >> k & 1 else 0}" for k in range(12)]
-    return "\n".join(lines)
+    return (spice.code_sources("band", band, 5, env["vdd"]) + "\n"
+            + spice.code_sources("fine", fine, 12, env["vdd"]))
 
 
 def ramp(env, points):

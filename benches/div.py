@@ -1,8 +1,13 @@
 """Divider bench: divide counts at the fastest DCO code and the injection window margins."""
 
 import concurrent.futures
+import sys
+from pathlib import Path
 
-from spice import SimulationError, corner, figure, header, main, progress, read_table, run, workdir
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spice  # noqa: E402
+from spice import SimulationError, corner, figure, header, main, progress, read_table, run, workdir  # noqa: E402
 
 GROUPS = ((14, 15, 16), (17, 18, 19))
 CYCLES_COUNTED = 4
@@ -14,12 +19,8 @@ WINDOW_SETTLE = 3.5e-9
 
 
 def code_sources(band, fine):
-    lines = []
-    for bit in range(5):
-        lines.append(f"Vband{bit} band{bit} 0 {{{'vdd' if band >> bit & 1 else 0}}}")
-    for bit in range(12):
-        lines.append(f"Vfine{bit} fine{bit} 0 {{{'vdd' if fine >> bit & 1 else 0}}}")
-    return "\n".join(lines)
+    return (spice.code_sources("band", band, 5, "{vdd}") + "\n"
+            + spice.code_sources("fine", fine, 12, "{vdd}"))
 
 
 def ring_and_loads(ref_inj):
@@ -103,16 +104,12 @@ wrdata {name}.txt v(ck) v(fb_div)
 
 
 def rising(time, values, threshold):
-    edges = []
-    for index in range(1, len(time)):
-        low, high = values[index - 1], values[index]
-        if low < threshold <= high:
-            edges.append(time[index - 1] + (threshold - low) / (high - low) * (time[index] - time[index - 1]))
-    return edges
+    """Rising crossing times as a list; a garbled wave (NaN, unequal lengths) raises."""
+    return list(measure.crossings(time, values, threshold, "rise"))
 
 
 def falling(time, values, threshold):
-    return rising(time, [-value for value in values], -threshold)
+    return list(measure.crossings(time, values, threshold, "fall"))
 
 
 def count_errors(divides, starts, time, ck, fb_div, threshold):

@@ -97,7 +97,7 @@ def body():
     delays = []
     for first in range(0, CODES, CHUNK):
         last = first + CHUNK - 1
-        values = spice.run(f"dly_codes_{first}", deck(env, first, last), timeout=600)
+        values = spice.run(f"dly_codes_{first}", deck(env, first, last))
         delays += [spice.need(values, f"delay_{code}") for code in range(first, last + 1)]
         spice.progress(f"codes {first} to {last}: {delays[first]:.3f} to {delays[last]:.3f} ps")
 

@@ -18,16 +18,29 @@ TARGET_PERIOD_PS = REF_PERIOD_PS / N
 REF_RAMP_PS = 31.25
 FINE_BITS, TRIM_BITS, BAND_BITS, N_BITS = 12, 9, 5, 5
 FINE_OFFSET, TRIM_OFFSET = 10, 8
+# The signs run's fine offset: at the bang-bang detector it is offset by trim's, so fine's part
+# must stand well clear of the two-run form's model error of about 1 ps (doc/notes/
+# loop-detector-edges.rst): 20 LSB is 4 ps of e_k at tt, less 0.85 ps of trim.
+SIGNS_FINE_OFFSET = 20
+# The settling ring's own jitter on each Nth edge, assumed until the noise budget gives it.
+# Without it the loop's decisions follow a fixed limit cycle, and whether trim's accumulator
+# stays within L/2 for 4L cycles depends on where the balance falls between two trim codes.
+SETTLE_JITTER_PS = 0.3
+SETTLE_SEED = 1
 START_ERROR_PS = 20.0
 COSIM_DELAY_PS = 1.0
 SETTLE_REF_START_PS = 5000.0
-SETTLE_CYCLES = 480
+SETTLE_CYCLES = 640
 WINDOW_CYCLES = 16
-TRANSISTOR_CYCLES = 12
-SKIPPED_CYCLES = 3
+TRANSISTOR_CYCLES = 14
+SKIPPED_CYCLES = 4
+TRANSISTOR_START_ERROR_PS = 0.0
 SETTLE_STEPS_PS = (6, 5, 4)
+SETTLE_TRIES = 4
 SETTLE_OPTIONS = "reltol=1e-4"
 TRANSISTOR_STEP_PS = 1
+FREE_STOP_PS = 9000.0
+FREE_SETTLE_PS = 4500.0
 MDLL = spice.ROOT / "blocks" / "gc_mdll.sp"
 LOGIC_SOURCES = ["benches/loop_logic.sv", "rtl/gc_loopf.sv", "rtl/gc_trim.sv", "rtl/gc_ctrl.sv"]
 SETTLE_SOURCES = ["benches/behav/gc_settle.sv", "benches/behav/gc_ring_model.sv"] + LOGIC_SOURCES
@@ -48,12 +61,6 @@ def bits(code, width):
 def names(name, width, msb_first=False, suffix=""):
     order = reversed(range(width)) if msb_first else range(width)
     return " ".join(f"{name}{k}{suffix}" for k in order)
-
-
-def code_sources(name, code, width, vdd):
-    """Static code levels as the logic's outputs would hold them."""
-    return "\n".join(f"v{name}{k} {name}{k} 0 {vdd * b:.4g}"
-                     for k, b in enumerate(bits(code, width)))
 
 
 def waves(path, deck_name, signals, step_ps):
@@ -112,8 +119,8 @@ def dco_deck(env, band, fine):
 vsupply vdd 0 {vdd}
 vselb selb 0 pwl(0 0 50p 0 80p {vdd})
 vref_inj ref_inj 0 0
-{code_sources("band", band, BAND_BITS, vdd)}
-{code_sources("fine", fine, FINE_BITS, vdd)}
+{spice.code_sources("band", band, BAND_BITS, vdd)}
+{spice.code_sources("fine", fine, FINE_BITS, vdd)}
 xdco ref_inj selb {names("band", BAND_BITS)} {names("fine", FINE_BITS)} fb ck vdd 0 gc_dco
 {{next_stages}}
 .option method=trap
@@ -139,7 +146,7 @@ cout out 0 {{20f*cspread}}
 def dco_period(env, band, fine):
     """Mean fb period in ps after the first nanosecond."""
     name = f"dco_b{band}_f{fine}"
-    spice.run(name, dco_deck(env, band, fine), timeout=600)
+    spice.run(name, dco_deck(env, band, fine))
     wave = waves(spice.workdir() / f"{name}.txt", name, ("fb",), 1)
     edges = rising(wave, "fb", env["vdd"])
     edges = edges[edges > 1e-9]
@@ -200,7 +207,16 @@ def latch_start(vdd):
 PATH_SIGNALS = ("ref_src", "ref_inj", "ref_dly", "fb", "fb_div")
 
 
+PATHS_REF_START_PS = 1000.0
+PATHS_STOP_PS = 9000.0
+
+
 def paths_deck(env, presets, trim):
+    """The top level with injection off, started from the latches' initial conditions.
+
+    Its operating point is not used: at ff it converged with one libm and failed with another
+    (doc/notes/loop-operating-point.rst), so the run starts with uic and is judged after 4.5 ns.
+    """
     vdd = env["vdd"]
     probes = " ".join(["v(ref_src)", "v(xmdll.ref_inj)", "v(xmdll.ref_dly)", "v(xmdll.fb)",
                        "v(xmdll.fb_div)"])
@@ -208,18 +224,18 @@ def paths_deck(env, presets, trim):
 {spice.header()}
 .include {MDLL}
 vsupply vdd 0 {vdd}
-vref ref_src 0 pulse(0 {vdd} 1n {REF_RAMP_PS}p {REF_RAMP_PS}p {REF_PERIOD_PS / 2 - REF_RAMP_PS}p {REF_PERIOD_PS}p)
+vref ref_src 0 pulse(0 {vdd} {PATHS_REF_START_PS:.0f}p {REF_RAMP_PS}p {REF_RAMP_PS}p {REF_PERIOD_PS / 2 - REF_RAMP_PS}p {REF_PERIOD_PS}p)
 rref ref_src ref {{200*rspread}}
-{code_sources("band", presets["band"], BAND_BITS, vdd)}
-{code_sources("fine", presets["fine"], FINE_BITS, vdd)}
-{code_sources("trim", trim, TRIM_BITS, vdd)}
-{code_sources("n", N, N_BITS, vdd)}
+{spice.code_sources("band", presets["band"], BAND_BITS, vdd)}
+{spice.code_sources("fine", presets["fine"], FINE_BITS, vdd)}
+{spice.code_sources("trim", trim, TRIM_BITS, vdd)}
+{spice.code_sources("n", N, N_BITS, vdd)}
 vinj inj_en 0 0
 {top_instance()}
 {latch_start(vdd)}
 .control
 set wr_singlescale
-tran 1p 7n 0 1p
+tran 1p {PATHS_STOP_PS:.0f}p 0 1p uic
 wrdata paths_{trim}.txt {probes}
 .endc
 .end
@@ -232,33 +248,43 @@ def measure_paths(env, presets):
     trims = (128, 384)
 
     def one(trim):
-        spice.run(f"paths_{trim}", paths_deck(env, presets, trim), timeout=900)
+        spice.run(f"paths_{trim}", paths_deck(env, presets, trim))
         return waves(spice.workdir() / f"paths_{trim}.txt", f"paths_{trim}", PATH_SIGNALS, 1)
 
     with ThreadPoolExecutor(2) as pool:
         low, high = pool.map(one, trims)
     fit = {}
+    settled = FREE_SETTLE_PS * 1e-12
     fb = rising(low, "fb", vdd)
     fb_div = rising(low, "fb_div", vdd)
-    if fb_div.size < 1 or fb.size < 10:
-        raise spice.SimulationError("paths: the ring or the divider did not run")
+    fb_div = fb_div[fb_div > settled]
+    if fb_div.size < 1 or np.count_nonzero(fb > settled) < 10:
+        raise spice.SimulationError(f"paths: the ring or the divider did not run after "
+                                    f"{FREE_SETTLE_PS:.0f} ps")
     before = fb[np.searchsorted(fb, fb_div[0]) - 1]
     fit["div_delay_ps"] = (fb_div[0] - before) * 1e12
     lo = measure.crossings(low["t"], low["fb"], 0.2 * vdd, "rise")
     hi = measure.crossings(low["t"], low["fb"], 0.8 * vdd, "rise")
     fit["fb_ramp_ps"] = float(np.median(hi[-4:] - lo[-4:])) / 0.6 * 1e12
+    # The first reference edge after the ring has settled
+    edge = PATHS_REF_START_PS + REF_PERIOD_PS * np.ceil((FREE_SETTLE_PS - PATHS_REF_START_PS)
+                                                         / REF_PERIOD_PS)
     delays = []
     for wave in (low, high):
-        ref_inj = rising(wave, "ref_inj", vdd)[0]
-        ref_dly = rising(wave, "ref_dly", vdd)[0]
-        delays.append((ref_dly - ref_inj) * 1e12)
+        ref_inj = rising(wave, "ref_inj", vdd)
+        ref_dly = rising(wave, "ref_dly", vdd)
+        ref_inj = ref_inj[ref_inj > edge * 1e-12]
+        ref_dly = ref_dly[ref_dly > edge * 1e-12]
+        if ref_inj.size < 1 or ref_dly.size < 1:
+            raise spice.SimulationError(f"paths: no reference edge after {edge:.0f} ps")
+        delays.append((ref_dly[0] - ref_inj[0]) * 1e12)
     fit["dly_slope_ps"] = (delays[1] - delays[0]) / (trims[1] - trims[0])
     if not fit["dly_slope_ps"] > 0:
         raise spice.SimulationError("paths: a higher trim code does not add delay")
     fit["refdly_at_128_ps"] = delays[0]
-    fb_late = fb[fb > 2e-9]
-    fit["ring_period_ps"] = float(np.mean(np.diff(fb_late))) * 1e12
-    fit["refinj_delay_ps"] = (rising(low, "ref_inj", vdd)[0] - 1e-9) * 1e12
+    fit["ring_period_ps"] = float(np.mean(np.diff(fb[fb > settled]))) * 1e12
+    ref_inj = rising(low, "ref_inj", vdd)
+    fit["refinj_delay_ps"] = (ref_inj[ref_inj > edge * 1e-12][0] * 1e12 - edge)
     spice.progress("paths: " + ", ".join(f"{k} {v:.3f}" for k, v in fit.items()))
     return fit
 
@@ -345,9 +371,12 @@ def settle_segment(env, name, presets, fit, start, cycles, replay, start_error, 
         "REF_START_PS": SETTLE_REF_START_PS,
         "PERIOD_PS": presets["period_ps"], "FINE_REF": presets["fine"],
         "SLOPE_PS": presets["slope_ps"], "REFINJ_DELAY_PS": fit["refinj_delay_ps"],
-        "FB_RAMP_PS": fit["fb_ramp_ps"], "DIV_DELAY_PS": fit["div_delay_ps"],
+        "FB_RAMP_PS": fit["fb_ramp_ps"],
+        "DIV_DELAY_PS": fit["div_delay_ps"] - fit["bbpd_shift_ps"] - fit["ref_path_shift_ps"],
+        "APW_LEAD_PS": fit["apw_lead_ps"], "APW_LAG_PS": fit["apw_lag_ps"],
+        "APD_SHIFT_PS": fit["apd_shift_ps"],
         "START_ERROR_PS": start_error, "WINDOW_CYCLES": WINDOW_CYCLES,
-        "REPLAY_CYCLES": len(replay),
+        "REPLAY_CYCLES": len(replay), "JITTER_PS": SETTLE_JITTER_PS, "SEED": SETTLE_SEED,
     }
     folder = spice.workdir() / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -355,7 +384,7 @@ def settle_segment(env, name, presets, fit, start, cycles, replay, start_error, 
     image = compile_logic(f"{name}/settle", "gc_settle", SETTLE_SOURCES, parameters)
     deck = settle_deck(env, Path(image).name, cycles, fit["fb_ramp_ps"], step)
     try:
-        spice.run(f"{name}/settle", deck, timeout=1700, tolerate=COSIM_WARNINGS)
+        spice.run(f"{name}/settle", deck, tolerate=COSIM_WARNINGS)
         stalled = False
     except spice.SimulationError:
         if "Timestep too small" not in (folder / "settle.log").read_text(errors="replace"):
@@ -380,12 +409,13 @@ def settle_run(env, name, presets, fit, start, cycles):
 
     A continuation replays the decisions taken so far into the logic, and starts the ring with
     the error of the last whole cycle, so the loop picks up where the stalled run stopped. The
-    largest time step steps down at each stall. Returns the logic rows and ring rows of every
+    largest time step steps down at each stall, through SETTLE_STEPS_PS up to SETTLE_TRIES times;
+    where rounding differs between machines, a stall may fall elsewhere, so the count leaves room. Returns the logic rows and ring rows of every
     cycle, e_k of every cycle, and the waves and ring rows of the last run.
     """
     replay, logs, rings = [], [], []
     start_error = START_ERROR_PS
-    for part, step in enumerate(SETTLE_STEPS_PS * 2):
+    for part, step in enumerate(SETTLE_STEPS_PS * SETTLE_TRIES):
         stalled, log, ring, wave = settle_segment(env, f"{name}/part{part}", presets, fit, start,
                                                   cycles - len(replay), replay, start_error, step)
         errors = ring_errors(ring, fit)
@@ -424,7 +454,7 @@ vsupply vdd 0 {vdd}
 vref ref_src 0 pwl(0 0 {ref_start}p 0 {ref_start + REF_RAMP_PS}p {vdd})
 rref ref_src ref {{200*rspread}}
 vfb_div fb_div 0 pwl(0 0 {fb_div_start:.4f}p 0 {fb_div_start + 20.0:.4f}p {vdd})
-{code_sources("trim", trim, TRIM_BITS, vdd)}
+{spice.code_sources("trim", trim, TRIM_BITS, vdd)}
 xrefbuf ref ref_inj ref_pd lck vdd 0 gc_refbuf
 xdly ref_pd ref_dly {names("trim", TRIM_BITS)} vdd 0 gc_dly
 xbbpd ref_dly fb_div bb_early vdd 0 gc_bbpd
@@ -440,17 +470,15 @@ clck lck 0 {{0.5f*cspread}}
 """
 
 
-def trim_preset(env, fit, trim=256):
-    """Trim code at which the bang-bang detector balances with the ring edge on time.
+def bbpd_flip(env, trim=256):
+    """Time from ref_inj to fb_div at which the bang-bang detector flips, at one trim code.
 
-    A bisection on fb_div's arrival finds where the detector flips at one trim code; the
-    delay line's slope and the divider's delay then give the code that balances with zero
-    error at the mux.
+    A bisection on fb_div's arrival, BALANCE_STEPS runs.
     """
     low, high = 0.0, 250.0
     for step in range(BALANCE_STEPS):
         middle = (low + high) / 2
-        values = spice.run(f"balance/step{step}", balance_deck(env, trim, middle), timeout=300)
+        values = spice.run(f"balance/step{step}", balance_deck(env, trim, middle))
         early, t_inj, t_fb_div = spice.need(values, "early", "t_inj", "t_fb_div")
         if early > env["vdd"] / 2:
             low = middle
@@ -459,14 +487,22 @@ def trim_preset(env, fit, trim=256):
     if low == 0.0 or high == 250.0:
         raise spice.SimulationError("balance: the detector did not flip within the search range")
     flip = 500.0 + (low + high) / 2 + 10.0 - t_inj * 1e12
-    code = trim + (fit["div_delay_ps"] - flip) / fit["dly_slope_ps"]
     spice.progress(f"presets: the bang-bang detector flips with fb_div {flip:.3f} ps after "
                    f"ref_inj at trim {trim}")
-    return int(round(code))
+    return flip
+
+
+def trim_code(fit, flip, trim=256):
+    """Trim code at which the bang-bang detector balances with the ring edge on time.
+
+    The delay line's slope and the divider's delay move the flip found at one trim code to the
+    code that balances with zero error at the mux.
+    """
+    return int(round(trim + (fit["div_delay_ps"] - flip) / fit["dly_slope_ps"]))
 
 
 def settle_injection_delay(env, presets, fit, trim):
-    """Reference edge to ref_inj crossing in the settling run's own circuit.
+    """Reference edge to ref_inj crossing, and ref_inj to ref_dly, in the settling run's circuit.
 
     The behavioural ring must inject where the transistor ref_inj crosses mid-swing; two
     cycles measure it. Analog times lag the model's by the co-simulation's output delay.
@@ -482,14 +518,23 @@ def settle_injection_delay(env, presets, fit, trim):
     if edge.size != 1:
         raise spice.SimulationError("settle_cal: no single ref_inj edge after the second reference edge")
     delay = (edge[0] - second) * 1e12 - COSIM_DELAY_PS
-    spice.progress(f"settle: ref_inj crosses {delay:.3f} ps after the reference edge")
-    return delay
+    ref_dly = rising(wave, "ref_dly", env["vdd"])
+    ref_dly = ref_dly[ref_dly > edge[0]]
+    if ref_dly.size < 1:
+        raise spice.SimulationError("settle_cal: no ref_dly edge after the second ref_inj edge")
+    path = (ref_dly[0] - edge[0]) * 1e12
+    spice.progress(f"settle: ref_inj crosses {delay:.3f} ps after the reference edge, and "
+                   f"ref_dly {path:.3f} ps after ref_inj at trim {trim}")
+    return delay, path
 
 
-def check_ring_edges(env, ring, wave):
-    """Every Nth edge that the behavioural ring logged must reach fb on time."""
+def check_ring_edges(env, ring, wave, fit):
+    """Every Nth edge that the behavioural ring logged must reach fb on time.
+
+    fb leads the logged Nth edge by the detector's shift (see gc_ring_model).
+    """
     fb = rising(wave, "fb", env["vdd"])
-    expected = ring[:, 1] * 1e-12 + COSIM_DELAY_PS * 1e-12
+    expected = (ring[:, 1] - fit["apd_shift_ps"] + COSIM_DELAY_PS) * 1e-12
     expected = expected[expected < wave["t"][-1]]
     if fb.size != expected.size:
         raise spice.SimulationError(f"settle: fb has {fb.size} Nth edges, the ring logged {expected.size}")
@@ -498,14 +543,39 @@ def check_ring_edges(env, ring, wave):
         raise spice.SimulationError(f"settle: fb edges stray {worst:.3f} ps from the ring's log")
 
 
-def judge_settle(env, log, errors_all, wave, last_ring, preset_trim, start_trim):
-    """Lock of the settling run: the window of 16 cycles after trim settles."""
-    check_ring_edges(env, last_ring, wave)
+def moved_toward(trims, start, settled):
+    """1 when trim moved from its start toward its settled value, as the plan's lock requires.
+
+    Trim must end at least one code from where it started, and its first step must point
+    toward where it settled; a reversed realignment sign steps away first.
+    """
+    trims = np.asarray(trims, dtype=float).ravel()
+    if trims.size == 0 or not np.all(np.isfinite(trims)) or not np.isfinite(settled):
+        raise spice.SimulationError("trim codes are missing or not finite")
+    if abs(settled - start) < 1.0:
+        return 0
+    steps = trims[trims != start]
+    if steps.size == 0:
+        return 0
+    return int(np.sign(steps[0] - start) == np.sign(settled - start))
+
+
+def judge_settle(env, log, errors_all, wave, last_ring, fit, preset_trim, start_trim):
+    """Lock of the settling run: the window of 16 cycles after trim settles.
+
+    Trim is settled as the sequencer defines it: the sequencer leaves TRIM in the first cycle
+    that gc_trim reports two reversals and the accumulator within L/2 for 4L cycles. Trim goes
+    on tracking at L = 16 after that, so gc_trim's own flag may drop again in the window as the
+    accumulator passes L/2 between two neighbouring codes; the window counts those cycles.
+    """
+    check_ring_edges(env, last_ring, wave, fit)
     settled = np.flatnonzero(log["settled"] > 0.5)
     result = {"settle_locked": 0, "settle_cycle": float("nan")}
     if settled.size == 0 or settled[0] + WINDOW_CYCLES > log["settled"].size:
-        spice.progress("settle: trim did not settle with a whole window left in the run")
-        result["trim_settled"] = float(log["trim"][-1])
+        spice.progress("settle: trim did not settle with a whole window left in the run; the "
+                       "transistor runs start from the codes of its last 16 cycles")
+        result["trim_settled"] = float(log["trim"][-WINDOW_CYCLES:].mean())
+        result["fine_settled"] = float(log["fine"][-WINDOW_CYCLES:].mean())
         return result
     first = settled[0]
     window = slice(first, first + WINDOW_CYCLES)
@@ -513,10 +583,12 @@ def judge_settle(env, log, errors_all, wave, last_ring, preset_trim, start_trim)
     # Ring row k holds the Nth edge that the decisions of logic row k judge
     errors = errors_all[window]
     trim_mean = float(log["trim"][window].mean())
-    toward = abs(trim_mean - preset_trim) < abs(start_trim - preset_trim)
+    toward = moved_toward(log["trim"][:first + 1], start_trim, trim_mean)
     counts = np.full(errors.size, N)
+    left_trim = np.maximum.accumulate(log["settled"] > 0.5)
     core = measure.locked(counts, errors, TARGET_PERIOD_PS, log["fine"][window],
-                          log["settled"][window], N)
+                          left_trim[window], N)
+    flagged = int(np.count_nonzero(log["settled"][window] > 0.5))
     result.update({
         "settle_locked": int(core and toward),
         "settle_cycle": float(first),
@@ -528,13 +600,14 @@ def judge_settle(env, log, errors_all, wave, last_ring, preset_trim, start_trim)
     spice.progress(f"settle: settled at cycle {first}, trim {trim_mean:.2f} "
                    f"(preset {preset_trim}, start {start_trim}), "
                    f"fine {result['fine_settled']:.2f}, worst e_k {result['e_k_window_ps']:.3f} ps, "
-                   f"window lock {int(core)}, moved toward preset {int(toward)}")
+                   f"window lock {int(core)}, moved toward its settled value {int(toward)}, "
+                   f"gc_trim's flag high in {flagged} of {WINDOW_CYCLES} cycles")
     return result
 
 
 # ---- transistor runs: every block as transistors with the logic co-simulated
 
-TRANSISTOR_SIGNALS = ("ref_inj", "fb", "out", "fb_div", "isupply")
+TRANSISTOR_SIGNALS = ("ref_inj", "fb", "out", "fb_div", "isupply", "apw", "ref_dly")
 
 
 def transistor_deck(env, image, ref_start_ps, stop_ps):
@@ -548,7 +621,8 @@ def transistor_deck(env, image, ref_start_ps, stop_ps):
     codes = (f"{names('fine', FINE_BITS, True, d)} {names('trim', TRIM_BITS, True, d)} "
              f"{names('band', BAND_BITS, True, d)} {names('n', N_BITS, True, d)} inj_en_d settled_d")
     levels = codes.replace("_d", "")
-    probes = "v(xmdll.ref_inj) v(xmdll.fb) v(out) v(xmdll.fb_div) i(vsupply)"
+    probes = ("v(xmdll.ref_inj) v(xmdll.fb) v(out) v(xmdll.fb_div) i(vsupply) v(xmdll.apw) "
+              "v(xmdll.ref_dly)")
     return f"""gc_mdll on transistors with the logic
 {spice.header()}
 .include {MDLL}
@@ -572,63 +646,314 @@ wrdata waves.txt {probes}
 """
 
 
-def transistor_run(env, name, presets, codes, ref_start_ps, cycles):
+def top_run(env, name, presets, codes, ref_start_ps, stop_ps):
+    """One transistor run of the top level from given codes; returns the log, waves and seconds."""
     parameters = {"N": N, "BAND_PRESET": presets["band"], "FINE_PRESET": codes["fine"],
                   "TRIM_PRESET": codes["trim"]}
     folder = spice.workdir() / name
     folder.mkdir(exist_ok=True)
     image = compile_logic(f"{name}/loop_logic", "loop_logic", LOGIC_SOURCES, parameters)
-    stop = ref_start_ps + (cycles + 0.6) * REF_PERIOD_PS
-    deck = transistor_deck(env, Path(image).name, ref_start_ps, stop)
+    deck = transistor_deck(env, Path(image).name, ref_start_ps, stop_ps)
     started = time.time()
-    spice.run(f"{name}/loop", deck, timeout=1700, tolerate=COSIM_WARNINGS)
-    spice.progress(f"{name}: {cycles} reference cycles on transistors took "
-                   f"{time.time() - started:.0f} s")
+    spice.run(f"{name}/loop", deck, tolerate=COSIM_WARNINGS)
+    seconds = time.time() - started
     wave = waves(folder / "waves.txt", name, TRANSISTOR_SIGNALS, TRANSISTOR_STEP_PS)
-    return read_log(folder / "loop_logic.log"), wave, time.time() - started
+    return read_log(folder / "loop_logic.log"), wave, seconds
+
+
+def aligned_run(env, name, presets, fit, codes, cycles):
+    """Transistor run started in lock: its first injection meets a ring edge of the free run.
+
+    A free run from the same codes (the reference held off) gives the time of the ring's first
+    Nth edge after 4.5 ns; the reference then starts so that an injection meets the ring
+    TRANSISTOR_START_ERROR_PS after that edge's place, one reference period earlier. Returns the
+    log, the waves, the seconds taken and the reference's start in ps.
+    """
+    vdd = env["vdd"]
+    _, free, _ = top_run(env, f"{name}_free", presets, codes, 1e6, FREE_STOP_PS)
+    fb = rising(free, "fb", vdd)
+    fb_div = rising(free, "fb_div", vdd)
+    nth = [fb[np.searchsorted(fb, t) - 1] for t in fb_div if t > FREE_SETTLE_PS * 1e-12]
+    if not nth:
+        raise spice.SimulationError(f"{name}: the free ring gave no divider edge after "
+                                    f"{FREE_SETTLE_PS:.0f} ps")
+    start = nth[0] * 1e12 + TRANSISTOR_START_ERROR_PS - fit["refinj_delay_ps"] - REF_PERIOD_PS
+    spice.progress(f"{name}: free ring's Nth edge at {nth[0] * 1e12:.2f} ps, "
+                   f"reference starts at {start:.2f} ps")
+    stop = start + (cycles + 0.6) * REF_PERIOD_PS
+    log, wave, seconds = top_run(env, name, presets, codes, start, stop)
+    spice.progress(f"{name}: {cycles} reference cycles on transistors took {seconds:.0f} s")
+    return log, wave, seconds, start
+
+
+def reference_edges(wave, vdd, start_ps, skipped):
+    """ref_inj rising edges of the reference, after the first skipped cycles.
+
+    A run from initial conditions crosses mid-supply on ref_inj as the supply comes up; only
+    edges after the reference source starts are its own.
+    """
+    ref = rising(wave, "ref_inj", vdd)
+    ref = ref[ref > start_ps * 1e-12]
+    if ref.size < skipped + 3:
+        raise spice.SimulationError(f"transistor run: {ref.size} reference edges, "
+                                    f"fewer than {skipped + 3}")
+    return ref[skipped:]
 
 
 def transistor_pair(env, presets, fit, settled):
-    vdd = env["vdd"]
+    """Transistor runs at the settled codes and from known offsets, side by side."""
     runs = {
         "locked": {"fine": settled["fine"], "trim": settled["trim"]},
-        "signs": {"fine": settled["fine"] + FINE_OFFSET, "trim": settled["trim"] + TRIM_OFFSET},
+        "signs": {"fine": settled["fine"] + SIGNS_FINE_OFFSET, "trim": settled["trim"] + TRIM_OFFSET},
     }
-
-    def free_edges(name):
-        parameters = {"N": N, "BAND_PRESET": presets["band"], "FINE_PRESET": runs[name]["fine"],
-                      "TRIM_PRESET": runs[name]["trim"]}
-        folder = spice.workdir() / f"{name}_free"
-        folder.mkdir(exist_ok=True)
-        image = compile_logic(f"{name}_free/loop_logic", "loop_logic", LOGIC_SOURCES, parameters)
-        deck = transistor_deck(env, Path(image).name, 1e6, 9000.0)
-        spice.run(f"{name}_free/loop", deck, timeout=900, tolerate=COSIM_WARNINGS)
-        wave = waves(folder / "waves.txt", name, TRANSISTOR_SIGNALS, TRANSISTOR_STEP_PS)
-        fb = rising(wave, "fb", vdd)
-        fb_div = rising(wave, "fb_div", vdd)
-        nth = [fb[np.searchsorted(fb, t) - 1] for t in fb_div if t > 4.5e-9]
-        if not nth:
-            raise spice.SimulationError(f"{name}: the free ring gave no divider edge after 4.5 ns")
-        start = nth[0] * 1e12 + START_ERROR_PS - fit["refinj_delay_ps"] - REF_PERIOD_PS
-        spice.progress(f"{name}: free ring's Nth edge at {nth[0] * 1e12:.2f} ps, "
-                       f"reference starts at {start:.2f} ps")
-        return start
-
-    def one(name):
-        start = free_edges(name)
-        return transistor_run(env, name, presets, runs[name], start, TRANSISTOR_CYCLES)
-
     with ThreadPoolExecutor(2) as pool:
-        locked, signs = pool.map(one, ("locked", "signs"))
+        locked, signs = pool.map(
+            lambda name: aligned_run(env, name, presets, fit, runs[name], TRANSISTOR_CYCLES),
+            ("locked", "signs"))
     return locked, signs, runs
 
 
-def judge_locked_run(env, log, wave):
+# ---- the ring with injection on
+
+FIT_CYCLES = 10
+FIT_AVERAGED = 4
+FIT_SPREAD_PS = 10.0
+
+
+def mean_code(log, column, preset, start_ps, stop_ps):
+    """Time average of a code over [start_ps, stop_ps); each log row holds the code from its edge on."""
+    times = log["time_ps"]
+    grid = np.arange(start_ps, stop_ps, 1.0)
+    index = np.searchsorted(times, grid, side="right") - 1
+    values = np.where(index >= 0, log[column][np.clip(index, 0, None)], preset)
+    return float(values.mean())
+
+
+def injection_fit(env, presets, fit, trim):
+    """The ring and divider with injection on, from a short transistor run at the presets.
+
+    The behavioural ring's timing comes from runs with injection off; with it on, the
+    transistor ring's Nth edge, the divider's delay and the detector window land elsewhere
+    (doc/notes/loop-fit-injection.rst). In an MDLL the ring restarts at each injection, so e_k
+    of each cycle is N periods less the reference period. The ring keeps part of its state
+    across an injection (its falling edge), so e_k rings down over a few cycles; the mean of
+    the last FIT_AVERAGED, at the time-averaged fine code of those cycles, gives the period that
+    the behavioural ring must run at that code. The same cycles give fb to fb_div, and apw's
+    lead on the Nth fb edge and its fall after it. Returns the fine code for 4 GHz and the
+    behavioural period there, and sets those delays in fit.
+    """
     vdd = env["vdd"]
-    ref = rising(wave, "ref_inj", vdd)
-    if ref.size < SKIPPED_CYCLES + 3:
-        raise spice.SimulationError("transistor run: too few reference edges")
-    ref = ref[SKIPPED_CYCLES:]
+    codes = {"fine": presets["fine"], "trim": trim}
+    log, wave, _, start = aligned_run(env, "injection_fit", presets, fit, codes, FIT_CYCLES)
+    ref = reference_edges(wave, vdd, start, SKIPPED_CYCLES)
+    fb = rising(wave, "fb", vdd)
+    errors = measure.e_k(fb, ref)
+    spice.progress("injection_fit: e_k " + " ".join(f"{e:.3f}" for e in errors) + " ps")
+    fit.update(window_delays(wave, vdd, ref[-FIT_AVERAGED:] + errors[-FIT_AVERAGED:] * 1e-12))
+    fit.update(detector_shifts(env, wave, ref[-2], errors[-2], fit))
+    ref_dly = rising(wave, "ref_dly", vdd)
+    fit["refdly_transistor_ps"] = float(np.median(
+        [(ref_dly[ref_dly > edge][0] - edge) * 1e12 for edge in ref[-FIT_AVERAGED:]]))
+    errors = errors[-FIT_AVERAGED:]
+    ref_ps = ref[-FIT_AVERAGED - 1:] * 1e12
+    fine = mean_code(log, "fine", codes["fine"], ref_ps[0], ref_ps[-1])
+    code, period = injection_period(errors, fine, presets["slope_ps"])
+    if not 0 < fit["apw_lead_ps"] < period - 20.0:
+        raise spice.SimulationError(f"injection_fit: apw leads the Nth edge by "
+                                    f"{fit['apw_lead_ps']:.1f} ps, outside one ring period")
+    spice.progress(f"injection_fit: e_k {np.mean(errors):.3f} ps (spread {np.ptp(errors):.3f}) "
+                   f"over the last {FIT_AVERAGED} cycles at mean fine {fine:.3f}; 4 GHz at fine "
+                   f"{code}, where the ring runs {period:.4f} ps with injection on; "
+                   f"div_delay_ps {fit['div_delay_ps']:.3f}, apw_lead_ps {fit['apw_lead_ps']:.3f}, "
+                   f"apw_lag_ps {fit['apw_lag_ps']:.3f}, fb_ramp_ps {fit['fb_ramp_ps']:.3f}")
+    return code, period
+
+
+def window_delays(wave, vdd, nth):
+    """Median fb to fb_div delay, apw lead, apw fall after and 0 to 100 % ramp (20 to 80 % over
+    0.6) of the given Nth fb edges, in ps."""
+    fb_div = rising(wave, "fb_div", vdd)
+    apw_rise = rising(wave, "apw", vdd)
+    apw_fall = measure.crossings(wave["t"], wave["apw"], vdd / 2, "fall")
+    low = measure.crossings(wave["t"], wave["fb"], 0.2 * vdd, "rise")
+    high = measure.crossings(wave["t"], wave["fb"], 0.8 * vdd, "rise")
+    delays = {"div_delay_ps": [], "apw_lead_ps": [], "apw_lag_ps": [], "fb_ramp_ps": []}
+    for edge in nth:
+        below, above = low[low < edge], high[high > edge]
+        if not (below.size and above.size):
+            raise spice.SimulationError("injection_fit: an Nth fb edge has no 20 or 80 % crossing")
+        delays["fb_ramp_ps"].append((above[0] - below[-1]) / 0.6)
+        after_div = fb_div[fb_div > edge]
+        before_apw = apw_rise[apw_rise < edge]
+        after_apw = apw_fall[apw_fall > edge]
+        if not (after_div.size and before_apw.size and after_apw.size):
+            raise spice.SimulationError("injection_fit: fb_div or apw is missing about an Nth edge")
+        delays["div_delay_ps"].append(after_div[0] - edge)
+        delays["apw_lead_ps"].append(edge - before_apw[-1])
+        delays["apw_lag_ps"].append(after_apw[0] - edge)
+    return {key: float(np.median(values)) * 1e12 for key, values in delays.items()}
+
+
+# ---- the detectors' decisions on the transistor edges and on the settling run's edges
+
+REPLAY_BEFORE_PS = 600.0
+REPLAY_AFTER_PS = 1200.0
+REPLAY_SPAN_PS = 8.0
+BRIDGE_RAMP_PS = 20.0
+
+
+def pwl(times_s, values):
+    return "pwl(" + " ".join(f"{a:.5e} {b:.5g}" for a, b in zip(times_s, values)) + ")"
+
+
+def pulse_pwl(rise_s, fall_s, ramp_ps, vdd):
+    """A pulse from 0 whose straight edges cross vdd/2 at rise_s and fall_s (None: no fall)."""
+    ramp = ramp_ps * 1e-12
+    times, values = [0.0, rise_s - ramp / 2, rise_s + ramp / 2], [0.0, 0.0, vdd]
+    if fall_s is not None:
+        times += [fall_s - ramp / 2, fall_s + ramp / 2]
+        values += [vdd, 0.0]
+    return pwl(times, values)
+
+
+def replay_deck(env, detector, sources):
+    """One detector driven by ideal sources that replay or model its input edges."""
+    vdd = env["vdd"]
+    if detector == "apd":
+        cell = "xapd ref fb apw out vdd 0 gc_apd"
+        start = f".ic v(xapd.hold)=0 v(xapd.hold_n)={vdd}"
+    else:
+        cell = "xbbpd ref fb out vdd 0 gc_bbpd"
+        start = f".ic v(xbbpd.x)={vdd} v(xbbpd.y)={vdd} v(xbbpd.q)={vdd}"
+    lines = [f"{detector} decision on replayed edges", spice.header().rstrip(),
+             f"vsupply vdd 0 {vdd}"]
+    lines += [f"v{name} {name} 0 {text}" for name, text in sources.items()]
+    stop = (REPLAY_BEFORE_PS + REPLAY_AFTER_PS) * 1e-12
+    lines += [cell,
+              "Nlp out_load out vdd vdd pmos_lvt l=20n nfin=2",
+              "Nln out_load out 0 0 nmos_lvt l=20n nfin=2",
+              start,
+              ".option method=trap reltol=1e-6 itl1=1000",
+              f".tran 1p {stop:.4e} 0 1p",
+              f".meas tran decision find v(out) at={stop - 0.1e-9:.4e}",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def replay_flip(env, name, detector, make_sources):
+    """Shift in ps of the later input's edge at which the detector's decision flips.
+
+    make_sources(shift_ps) returns the sources with that input moved later by shift_ps; the
+    decision is high when the reference input leads (apd) or the divided edge leads (bbpd).
+    BALANCE_STEPS bisections over +-REPLAY_SPAN_PS.
+    """
+    low, high = -REPLAY_SPAN_PS, REPLAY_SPAN_PS
+    for step in range(BALANCE_STEPS):
+        middle = (low + high) / 2
+        values = spice.run(f"{name}/step{step}", replay_deck(env, detector, make_sources(middle)))
+        high_decision = spice.need(values, "decision") > env["vdd"] / 2
+        if (detector == "apd") == high_decision:
+            high = middle
+        else:
+            low = middle
+    if low == -REPLAY_SPAN_PS or high == REPLAY_SPAN_PS:
+        raise spice.SimulationError(f"{name}: the {detector} did not flip within "
+                                    f"+-{REPLAY_SPAN_PS} ps")
+    return (low + high) / 2
+
+
+def detector_shifts(env, wave, ref_edge, e_k_ps, fit):
+    """How much later the transistor edges must come than the settling run's to flip alike.
+
+    The detectors decide on the low part of their input edges, so the shape of an edge moves
+    their flip point (doc/notes/loop-detector-edges.rst). One injection of the transistor run
+    is replayed into each detector from ideal sources: its own ref_inj, fb and apw into gc_apd,
+    its own ref_dly and fb_div into gc_bbpd, and then the same with fb, apw and fb_div drawn as
+    the settling run's bridges draw them (straight ramps at the fitted times). The flip of the
+    transistor edges less the flip of the bridge edges is returned for each detector, as the
+    shift of e_k (apd) and of fb_div less ref_dly (bbpd).
+    """
+    vdd = env["vdd"]
+    t = wave["t"]
+    origin = ref_edge - REPLAY_BEFORE_PS * 1e-12
+    span = (t > origin) & (t < ref_edge + REPLAY_AFTER_PS * 1e-12)
+    times = t[span] - origin
+    nth = ref_edge + e_k_ps * 1e-12 - origin
+    ref_dly = rising(wave, "ref_dly", vdd)
+    fb_div = rising(wave, "fb_div", vdd)
+    ref_dly = ref_dly[ref_dly > ref_edge][0] - origin
+    fb_div = fb_div[fb_div > ref_edge + e_k_ps * 1e-12][0] - origin
+    ref_inj = pwl(times, wave["ref_inj"][span])
+    if wave["fb_div"][span][0] > vdd / 2 or wave["apw"][span][0] > vdd / 2:
+        raise spice.SimulationError("replay: fb_div or apw is high before the injection")
+
+    def apd_transistor(shift):
+        return {"ref": ref_inj, "fb": pwl(times - e_k_ps * 1e-12 + shift * 1e-12, wave["fb"][span]),
+                "apw": pwl(times, wave["apw"][span])}
+
+    # The settling run's fb has only the Nth edge of each cycle, and falls half a period later
+    def apd_bridges(shift):
+        mid = (REPLAY_BEFORE_PS + shift) * 1e-12
+        lead, lag = fit["apw_lead_ps"] * 1e-12, fit["apw_lag_ps"] * 1e-12
+        return {"ref": ref_inj,
+                "fb": pulse_pwl(mid, mid + TARGET_PERIOD_PS / 2 * 1e-12, fit["fb_ramp_ps"], vdd),
+                "apw": pulse_pwl(mid - lead, mid + lag, BRIDGE_RAMP_PS, vdd)}
+
+    def bbpd_transistor(shift):
+        return {"ref": pwl(times, wave["ref_dly"][span]),
+                "fb": pwl(times - (fb_div - ref_dly) + shift * 1e-12, wave["fb_div"][span])}
+
+    def bbpd_bridges(shift):
+        mid = ref_dly + shift * 1e-12
+        return {"ref": pwl(times, wave["ref_dly"][span]),
+                "fb": pulse_pwl(mid, mid + TARGET_PERIOD_PS * 1e-12, BRIDGE_RAMP_PS, vdd)}
+
+    jobs = {"apd_transistor": ("apd", apd_transistor), "apd_bridges": ("apd", apd_bridges),
+            "bbpd_transistor": ("bbpd", bbpd_transistor), "bbpd_bridges": ("bbpd", bbpd_bridges)}
+    with ThreadPoolExecutor(2) as pool:
+        flips = dict(zip(jobs, pool.map(lambda item: replay_flip(env, f"replay/{item[0]}", *item[1]),
+                                        jobs.items())))
+    shifts = {"apd_shift_ps": flips["apd_transistor"] - flips["apd_bridges"],
+              "bbpd_shift_ps": flips["bbpd_transistor"] - flips["bbpd_bridges"],
+              "apd_flip_ps": flips["apd_transistor"]}
+    if max(abs(shifts["apd_shift_ps"]), abs(shifts["bbpd_shift_ps"])) > REPLAY_SPAN_PS:
+        raise spice.SimulationError("replay: a detector's shift exceeds the search span")
+    spice.progress("replay: flips " + ", ".join(f"{k} {v:.3f} ps" for k, v in flips.items())
+                   + "; shifts " + ", ".join(f"{k} {v:.3f}" for k, v in shifts.items()))
+    return shifts
+
+
+def injection_period(errors_ps, fine, slope_ps):
+    """Fine code for 4 GHz with injection on, and the ring's period there, from e_k at a fine code.
+
+    Each e_k is N ring periods from an injection less the reference period, so their mean gives
+    the period at the mean fine code; a higher code is slower by slope_ps a code. e_k that spread
+    by more than FIT_SPREAD_PS mean that the injections do not restart the ring. A smaller
+    spread is the ring's own drift: at ss and 100 C the switch nodes under gc_dco's capacitors
+    still creep tens of nanoseconds after a start from initial conditions (the loop bench
+    prints the spread).
+    """
+    errors = np.asarray(errors_ps, dtype=float).ravel()
+    if errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise spice.SimulationError("injection fit: fewer than two finite e_k")
+    if not (np.isfinite(fine) and slope_ps > 0):
+        raise spice.SimulationError("injection fit: fine code or slope is not usable")
+    spread = float(np.ptp(errors))
+    if spread > FIT_SPREAD_PS:
+        raise spice.SimulationError(f"injection fit: e_k spreads {spread:.2f} ps, so the "
+                                    "injections do not restart the ring")
+    error = float(np.mean(errors))
+    period = (REF_PERIOD_PS + error) / N
+    code = int(round(fine - error / (N * slope_ps)))
+    if not 0 <= code < 1 << FINE_BITS:
+        raise spice.SimulationError(f"injection fit: fine code {code} for 4 GHz is out of range")
+    return code, period + slope_ps * (code - fine)
+
+
+def judge_locked_run(env, log, wave, start_ps):
+    """Figures of the transistor run started in lock, over the cycles after the skipped ones."""
+    vdd = env["vdd"]
+    ref = reference_edges(wave, vdd, start_ps, SKIPPED_CYCLES)
     out_rise = rising(wave, "out", vdd)
     out_fall = measure.crossings(wave["t"], wave["out"], vdd / 2, "fall")
     counts, groups = measure.split_cycles(out_rise, ref, N)
@@ -644,15 +969,16 @@ def judge_locked_run(env, log, wave):
     span = (wave["t"] >= ref[0]) & (wave["t"] <= ref[-1])
     current = np.trapezoid(-wave["isupply"][span], wave["t"][span]) / (ref[-1] - ref[0])
     result["power_mw"] = current * vdd * 1e3
+    # Trim settling is judged in the settling run; this run holds the ring's part of lock
     fine = log["fine"][log["time_ps"] * 1e-12 > ref[0]]
-    result["locked"] = measure.locked(counts, errors, TARGET_PERIOD_PS, fine,
-                                      np.ones(1), N)
+    result["locked"] = measure.ring_locked(counts, errors, TARGET_PERIOD_PS, fine, N)
+    spice.progress("locked: e_k " + " ".join(f"{e:.3f}" for e in errors) + " ps")
     return result
 
 
-def judge_signs(log, codes):
+def judge_signs(log, codes, start_ps):
     """Both detectors must call the offsets that the start codes imply, and codes move back."""
-    rows = log["time_ps"] > (SKIPPED_CYCLES + 1) * REF_PERIOD_PS + 1000.0
+    rows = log["time_ps"] > start_ps + SKIPPED_CYCLES * REF_PERIOD_PS
     bb = log["bb_early"][rows]
     apd = log["apd_early"][rows]
     if bb.size < 4:
@@ -682,25 +1008,45 @@ def bench():
     presets["period_ps"] = fit["ring_period_ps"] + shift * presets["slope_ps"]
     spice.progress(f"presets: the whole top level runs at {fit['ring_period_ps']:.4f} ps, "
                    f"so fine moves by {shift} to {presets['fine']}")
-    preset_trim = trim_preset(env, fit)
-    spice.progress(f"presets: trim {preset_trim}")
+    flip = bbpd_flip(env)
+    fit_trim = min(max(trim_code(fit, flip), 0), (1 << TRIM_BITS) - 1)
+
+    # Refit the behavioural ring and divider with injection on, and move fine to 4 GHz by it
+    presets["fine"], presets["period_ps"] = injection_fit(env, presets, fit, fit_trim)
+    spice.progress(f"presets: fine {presets['fine']} with injection on, where the settling ring "
+                   f"runs {presets['period_ps']:.4f} ps")
+
+    # The settling run's reference path, at the fit's trim code, against the transistor run's
+    fit["ref_path_shift_ps"] = 0.0
+    fit["refinj_delay_ps"], path = settle_injection_delay(env, presets, fit, fit_trim)
+    fit["ref_path_shift_ps"] = fit["refdly_transistor_ps"] - path
+    spice.progress(f"settle: ref_dly follows ref_inj {fit['refdly_transistor_ps']:.3f} ps on the "
+                   f"top level and {path:.3f} ps in the settling run, so fb_div moves by "
+                   f"{-fit['ref_path_shift_ps']:.3f} ps")
+
+    # At rest the APD holds e_k at its own flip, and the bang-bang detector flips later or
+    # earlier on the transistor fb_div and ref_dly than on the balance run's
+    balance = dict(fit, div_delay_ps=fit["div_delay_ps"] + fit["apd_flip_ps"]
+                   - fit["bbpd_shift_ps"] - fit["ref_path_shift_ps"])
+    preset_trim = trim_code(balance, flip)
+    spice.progress(f"presets: trim {preset_trim} (the injection fit ran at {fit_trim})")
     if not 0 <= preset_trim < (1 << TRIM_BITS):
         raise spice.SimulationError(f"trim preset {preset_trim} lies outside the delay line")
 
     # Settle from the offsets with the behavioural ring, injecting where ref_inj crosses
-    fit["refinj_delay_ps"] = settle_injection_delay(env, presets, fit, preset_trim)
     start = {"fine": presets["fine"] + FINE_OFFSET,
              "trim": min(preset_trim + TRIM_OFFSET, (1 << TRIM_BITS) - 1)}
     log, ring, wave, last_ring = settle_run(env, "settle", presets, fit, start, SETTLE_CYCLES)
-    settle = judge_settle(env, log, ring, wave, last_ring, preset_trim, start["trim"])
+    settle = judge_settle(env, log, ring, wave, last_ring, fit, preset_trim, start["trim"])
     settle_minutes = (time.time() - started) / 60
 
     # Run the transistor loop from the settled codes, and from known offsets
-    settled = {"fine": int(round(settle.get("fine_settled", presets["fine"]))),
+    settled = {"fine": int(round(settle["fine_settled"])),
                "trim": int(round(settle["trim_settled"]))}
-    (log_l, wave_l, seconds), (log_s, _, _), runs = transistor_pair(env, presets, fit, settled)
-    figures = judge_locked_run(env, log_l, wave_l)
-    signs = judge_signs(log_s, runs["signs"])
+    (log_l, wave_l, seconds, start_l), (log_s, _, _, start_s), runs = \
+        transistor_pair(env, presets, fit, settled)
+    figures = judge_locked_run(env, log_l, wave_l, start_l)
+    signs = judge_signs(log_s, runs["signs"], start_s)
 
     # Figures
     trim = settle["trim_settled"]

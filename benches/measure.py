@@ -142,14 +142,15 @@ def e_k(fb_edges, ref_edges):
     return errors * 1e12
 
 
-def locked(counts, e_k_ps, period_ps, fine_codes, settled, n):
-    """1 when the window is locked, else 0."""
+def ring_locked(counts, e_k_ps, period_ps, fine_codes, n):
+    """1 when the ring's part of lock holds over the window, else 0.
+
+    Exactly n output edges in every reference cycle, |e_k| < T/8 and fine within 2 LSB of its mean.
+    """
     counts = np.asarray(counts).ravel()
     errors = np.asarray(e_k_ps, dtype=float).ravel()
     codes = np.asarray(fine_codes, dtype=float).ravel()
-    flags = np.asarray(settled).ravel()
-    for name, array in (("counts", counts), ("e_k", errors), ("fine_codes", codes),
-                        ("settled", flags)):
+    for name, array in (("counts", counts), ("e_k", errors), ("fine_codes", codes)):
         if array.size == 0:
             raise ValueError(f"{name} is empty")
     if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(codes)) and np.isfinite(period_ps)):
@@ -161,6 +162,14 @@ def locked(counts, e_k_ps, period_ps, fine_codes, settled, n):
         np.all(counts == n),
         np.all(np.abs(errors) < period_ps / 8),
         np.all(np.abs(codes - codes.mean()) <= 2),
-        np.all(flags.astype(bool)),
     )
     return int(all(checks))
+
+
+def locked(counts, e_k_ps, period_ps, fine_codes, settled, n):
+    """1 when the window is locked, else 0: the ring's part, and trim settled in every cycle."""
+    flags = np.asarray(settled).ravel()
+    if flags.size == 0:
+        raise ValueError("settled is empty")
+    ring = ring_locked(counts, e_k_ps, period_ps, fine_codes, n)
+    return int(ring and np.all(flags.astype(bool)))

@@ -90,10 +90,24 @@ def seeded_copy(lines, name, seed, sigma):
     return "\n".join(out) + "\n"
 
 
-def run(name, deck, timeout=1800, tolerate=()):
+def code_sources(name, code, width, high):
+    """Static sources that hold a code's bits, name0 first, as the logic's outputs would.
+
+    high is the level of a 1: a number, or a parameter written as "{vdd}".
+    """
+    if not 0 <= code < 1 << width:
+        raise SimulationError(f"{name} code {code} does not fit in {width} bits")
+    level = high if isinstance(high, str) else f"{high:.4g}"
+    return "\n".join(f"v{name}{k} {name}{k} 0 {level if code >> k & 1 else 0}"
+                     for k in range(width))
+
+
+def run(name, deck, tolerate=()):
     """Run one deck in batch mode and return its measures; any failure raises.
 
-    A name with a folder in it ("settle/run") runs in that folder of the run folder.
+    A name with a folder in it ("settle/run") runs in that folder of the run folder. No run
+    has a time limit of its own: the bench's minutes in signoff bound the whole, so that what
+    a bench computes never depends on the speed of the machine.
 
     Lines that hold one of the phrases in tolerate are not read as failures; the caller
     must check by other means what such a line warns of.
@@ -104,11 +118,9 @@ def run(name, deck, timeout=1800, tolerate=()):
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n")
     log_path = folder / f"{deck_path.stem}.log"
     deck_path.write_text(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, timeout=timeout,
-                                stdout=open(log_path, "w"), stderr=subprocess.STDOUT)
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from exc
+    with open(log_path, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT)
     log = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log_path}")

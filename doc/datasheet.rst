@@ -10,40 +10,55 @@ made it. A bench is run with ``signoff sim signoff/gullclock.toml BENCH --corner
 Closed loop
 -----------
 
-The loop bench runs the two-run form (see Run time below). Its settling run has a behavioural
-ring and divider fitted at the corner, with the reference buffer, delay line and both detectors
-as transistors and the logic co-simulated. It starts in TRACK with fine 10 LSB and trim 8 codes
-off the presets that it finds, and runs until trim settles and a window of 16 reference cycles
-is complete. Two transistor runs of 12 reference cycles then start from the settled codes, one
-with them as they are and one with fine 10 LSB and trim 8 codes off, every block as transistors
-and the logic co-simulated.
+The loop bench runs the two-run form (see Run time below). It finds its presets at the corner,
+then fits the settling run to a 10-cycle transistor run with injection on at those presets:
+the ring's period there, the divider's delay, apw's timing and the Nth fb edge's ramp, and each
+detector's flip on the transistor edges against its flip on the settling run's straight edges
+(doc/notes/loop-detector-edges.rst). The settling run has that behavioural ring and divider,
+with the reference buffer, delay line and both detectors as transistors and the logic
+co-simulated, and an assumed 0.3 ps rms of jitter on each Nth edge of its ring
+(doc/notes/loop-settle-jitter.rst). It starts in TRACK with fine 10 LSB and trim 8 codes off
+the presets, and runs until trim settles and a window of 16 reference cycles is complete. Two
+transistor runs of 14 reference cycles then start in lock from the settled codes, one with them
+as they are and one with fine 20 LSB and trim 8 codes off, every block as transistors and the
+logic co-simulated and no jitter; the first four cycles are skipped and ten are judged.
 
 ===============================  ==========  ==========  ==========  ==========  =================
 Figure                           tt          ss          ff          Limit       Run
 ===============================  ==========  ==========  ==========  ==========  =================
-locked                           1           0           0           1           settling and
+locked                           1           1           1           1           settling and
                                                                                  transistor runs
-settled after (reference cycles) 364         none        292                     settling run
-trim, settled (code)             199         (243)       114                     settling run
-trim margin                      38.9 %      47.6 %      22.3 %      ≥ 10 %      settling run
-worst e_k in the window          0.35 ps     none        0.67 ps     < T/8       settling run
-worst e_k                        13.3 ps     26.0 ps     17.4 ps     < T/8       transistor run
-period error                     17.4 ps     29.5 ps     13.7 ps     ≤ 3 ps      transistor run
-reference spur                   -25.6 dBc   -19.8 dBc   -37.2 dBc   ≤ -35 dBc   transistor run
+settled after (reference cycles) 187         338         430                     settling run
+trim, settled (code)             199         233         109                     settling run
+trim margin                      38.9 %      45.6 %      21.3 %      ≥ 10 %      settling run
+worst e_k in the window          2.71 ps     4.00 ps     1.80 ps     < T/8       settling run
+worst e_k                        2.01 ps     8.33 ps     1.35 ps     < T/8       transistor run
+period error                     3.14 ps     6.16 ps     2.59 ps     ≤ 3 ps      transistor run
+reference spur                   -36.0 dBc   -40.3 dBc   -38.7 dBc   ≤ -35 dBc   transistor run
 power, analog blocks             0.40 mW     0.32 mW     0.61 mW     ≤ 8 mW (tt) transistor run
-output duty cycle                50.2 %      49.9 %      50.4 %      45 to 55 %  transistor run
-detector and code signs right    1           1           0                       transistor run
+output duty cycle                50.1 %      49.8 %      50.4 %      45 to 55 %  transistor run
+detector and code signs right    1           1           1                       transistor run
                                                                                  from offsets
+gc_apd's flip on the loop's      2.41 ps     4.19 ps     1.23 ps                 replay of the
+own edges (e_k)                                                                  injection fit
 ===============================  ==========  ==========  ==========  ==========  =================
 
 These come from benches/loop.py run outside signoff with signoff's corner settings, one run a
-corner, with the circuits of this revision; CI runs the same bench through ``signoff run``. At
-tt the settling run locks and trim ends 4 codes from its preset, nearer than it started. The
-transistor run at the settled codes holds exactly 16 edges a cycle and |e_k| under T/8, so the
-loop is locked by its definition, but the e_k that it shows gives a period error far over the
-3 ps row (doc/notes/loop-fit-injection.rst). At ss trim had not settled after 480 cycles, and
-at ff it settled 8 codes from its preset, no nearer than it started, so neither is locked.
-``doc/img/loop_settling.png`` shows the tt settling run.
+corner, with the circuits of this revision; the ss run had glibc's FMA and AVX2 code turned
+off (``GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA``), and a tt run so gave the same figures
+to 0.003 ps (doc/notes/loop-operating-point.rst). CI runs the same bench through ``signoff
+run``. The worst e_k of the settling run includes its assumed 0.3 ps rms of ring jitter
+(doc/notes/loop-settle-jitter.rst); that jitter is a stimulus, not a figure of the design.
+
+At every corner the settling run settles, trim's first step points toward where it settles,
+the transistor run from the settled codes holds exactly 16 edges a cycle and |e_k| under T/8,
+and the run from 20 LSB and 8 codes off gets bb_early 0 and apd_early 1 in every judged
+cycle, with fine and trim both moving back. The period error misses at tt and ss. At rest the
+realignment holds e_k where gc_apd flips on the loop's own edges, which is not zero, because
+the ring's Nth fb edge and ref_inj reach it with different shapes
+(doc/notes/loop-detector-edges.rst). At ss the ring also still creeps through the transistor
+run (e_k from +8.3 to -1.2 ps), because the switch nodes under gc_dco's capacitors leak at
+100 °C from a start at 0 V, so its period error includes that drift.
 
 Blocks
 ------
@@ -85,13 +100,13 @@ built yet. The margins with doubled wire loads have been run only for the delay 
 Run time
 --------
 
-The closed loop with every block as transistors took 0.49 minutes a reference cycle at tt on
-the transistor runs of the loop bench (one ngspice thread, 257 transistors), and settling from
-the bench's offsets took 364 reference cycles, so a settled transistor run would take about
-3 hours a corner. The settling run took 11.0 minutes and the whole loop bench 17.7 minutes at
-tt. That is over the 30 minutes a corner allowed, so the loop bench
-runs the two-run form: a settling run with a behavioural ring and divider fitted at the corner,
-then transistor runs started from the settled codes.
+The closed loop with every block as transistors took 0.43 minutes a reference cycle at tt on
+the transistor runs of the loop bench (one ngspice thread, 257 transistors, with four benches
+sharing the machine), and settling from the bench's offsets took 187 reference cycles, so a
+settled transistor run would take about 1.5 hours a corner. That is over the 30 minutes a
+corner allowed, so the loop bench runs the two-run form. The whole loop bench took 19.4
+minutes at tt (settling run 12.4), 24.3 at ss and 25.5 at ff, and the bench has 45 minutes in
+signoff/gullclock.toml.
 
 Plots
 -----

@@ -95,7 +95,7 @@ Findings on the plan
      - serious
      - Start trim 8 codes and fine 10 LSB off, run the realignment in the wide gear until two
        reversals, require that trim moved toward its settled value, and open the window after.
-     - loop bench: starts fine 10 LSB and trim 8 codes off the presets that it finds, runs the wide gear until two reversals (or rest after one, finding L1), and requires trim to end nearer its preset than it started. Its transistor run from known offsets checks the signs of both detectors and of both code moves (own row loop_signs). The fault trim_sign reverses the realignment sign and the logic testbench catches it.
+     - loop bench: starts fine 10 LSB and trim 8 codes off the presets that it finds, runs the wide gear until two reversals (or rest after one, finding L1), and requires trim to move toward its settled value: at least a code from its start, with its first step pointing there (finding L5). Its transistor run from known offsets checks the signs of both detectors and of both code moves (own row loop_signs). The fault trim_sign reverses the realignment sign and the logic testbench catches it.
    * - R12
      - A 20 ps reference phase step is absorbed at the next injection, so an agreement figure
        built on it could not fail.
@@ -176,3 +176,60 @@ Findings from the loop runs
      - gc_bbpd is a TSPC flop with a precharged second stage and no keeper
        (doc/notes/loop-bbpd-hysteresis.rst).
      - loop bench (fine within 2 LSB of its mean in the window)
+   * - L3
+     - ff, loop bench on another machine: the path-delay run started from the top level's
+       operating point, which converged or not with the last bit of the C library's rounding;
+       with glibc's FMA code off it reached a point with 3.55 A of supply current and stopped.
+       Runs also had time limits in seconds of their own.
+     - serious
+     - The path-delay run starts from the latches' initial conditions and is measured after
+       4.5 ns; no ngspice run in a bench has a time limit in seconds; the settling run may
+       continue up to 12 times, a bound by count (doc/notes/loop-operating-point.rst).
+     - loop bench at ss and ff with ``GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA`` (datasheet,
+       run time)
+   * - L4
+     - tt, transistor run from the settled codes: e_k of 13.3 ps and a period error of 17.4 ps.
+       The settling ring had been fitted to a ring still creeping from its operating point, and a
+       power-up crossing of ref_inj was counted as a reference edge, so the window opened while
+       e_k still rang down from the start.
+     - serious
+     - The ring's period with injection on, the divider's delay, apw's timing and the Nth edge's
+       ramp come from a 10-cycle transistor run with injection on; transistor runs count only
+       edges after the reference starts, start in lock and skip four cycles
+       (doc/notes/loop-fit-injection.rst).
+     - tests/test_loop.py (fit arithmetic, window delays); loop bench, injection fit and
+       transistor runs
+   * - L5
+     - tt, settling run: the sequencer leaves TRIM when gc_trim first reports settled, but the
+       window required gc_trim's flag in all 16 of its cycles; in the narrow gear trim dithers
+       between two codes and the accumulator passes L/2, so the flag drops and the window
+       failed although trim had settled.
+     - minor
+     - The window opens at the first settled cycle and takes trim as settled from there, as the
+       sequencer does; the bench prints how many window cycles keep gc_trim's flag. "Moved
+       toward its settled value" is judged as the plan words it, by trim's first step and its
+       net move from the start, and no longer against the bench's own preset, whose estimate
+       carries the fits' errors (it missed by 9 codes at ss).
+     - tests/test_loop.py (moved_toward); loop bench, settling run (judge_settle)
+   * - L6
+     - tt, transistor runs from the settled codes: neither detector called a 10 LSB fine offset.
+       gc_apd decides on the foot of its input edges, and the Nth fb edge (NAND_A gated, less
+       Miller load) has another shape than ref_inj: replayed alone, the detector flips at
+       e_k = +2.41 ps on the transistor edges and at +0.81 ps on a straight ramp.
+     - serious
+     - In the bench, each detector's shift from a replay of the transistor edges moves the
+       settling ring's edges, so that the settling run rests where the transistor loop would
+       (doc/notes/loop-detector-edges.rst). In the design, the detector's systematic offset in
+       the loop is not removed yet: edges of the same shape at both inputs would remove it.
+     - loop bench (replay, signs run, period error); the design fix is not built
+   * - L7
+     - tt and ss, settling run: without noise the detectors' decisions follow a fixed limit
+       cycle, and at either trim code beside the balance they lean one way by more than 1 in 8,
+       so trim's accumulator passes L/2 within 4L cycles and settled never holds.
+     - serious
+     - The settling ring adds an assumed 0.3 ps rms of jitter to each Nth edge from a fixed
+       seed per cycle, until the noise budget gives the ring's jitter
+       (doc/notes/loop-settle-jitter.rst). The signs run takes fine 20 LSB off, so that fine's
+       part at the bang-bang detector (4 ps of e_k at tt, less trim's 0.85 ps) stands clear
+       of the two-run form's model error of about 1 ps.
+     - loop bench, settling run and signs run

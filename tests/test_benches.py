@@ -483,8 +483,10 @@ def test_divider_edges_of_known_wave():
     assert div.rising(time, value, 0.5) == pytest.approx([0.5, 2.5])
     assert div.falling(time, value, 0.5) == pytest.approx([1.5, 3.5])
     assert div.rising(time, [0.0, 0.25, 0.0, 0.25, 0.0], 0.5) == []
-    with pytest.raises(IndexError):
+    with pytest.raises(ValueError):
         div.rising(time, value[:3], 0.5)
+    with pytest.raises(ValueError):
+        div.rising(time, [0.0, 1.0, float("nan"), 1.0, 0.0], 0.5)
 
 
 def test_segment_starts():
@@ -740,3 +742,18 @@ def test_nearest_load(rises, load):
 def test_nearest_load_raises_on_missing_rise():
     with pytest.raises(spice.SimulationError):
         apd.nearest_load([30.0, 33.0, 36.0])
+
+
+# Check the static code sources
+
+def test_code_sources_bit_order_and_levels():
+    lines = spice.code_sources("trim", 0b110, 3, 0.7).splitlines()
+    assert lines == ["vtrim0 trim0 0 0", "vtrim1 trim1 0 0.7", "vtrim2 trim2 0 0.7"]
+    assert spice.code_sources("band", 1, 2, "{vdd}").splitlines() == [
+        "vband0 band0 0 {vdd}", "vband1 band1 0 0"]
+
+
+@pytest.mark.parametrize("code", [-1, 8])
+def test_code_sources_reject_code_outside_width(code):
+    with pytest.raises(spice.SimulationError):
+        spice.code_sources("trim", code, 3, 0.7)

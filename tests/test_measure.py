@@ -239,3 +239,40 @@ def test_not_locked_when_a_rule_fails(changes):
 def test_locked_raises_on_missing_input(changes):
     with pytest.raises(ValueError):
         measure.locked(**lock_inputs(**changes))
+
+
+def ring_inputs(**changes):
+    inputs = lock_inputs(**changes)
+    del inputs["settled"]
+    return inputs
+
+
+def test_ring_locked_leaves_out_trim():
+    assert measure.ring_locked(**ring_inputs()) == 1
+    assert measure.ring_locked(**ring_inputs(e_k_ps=[0.0] * 15 + [-31.0])) == 1
+
+
+@pytest.mark.parametrize("changes", [
+    {"counts": [N] * 15 + [N - 1]},
+    {"e_k_ps": [0.0] * 15 + [31.25]},
+    {"e_k_ps": [-31.25] + [0.0] * 15},
+    {"fine_codes": [2048] * 15 + [2045]},
+])
+def test_ring_not_locked_when_a_rule_fails(changes):
+    assert measure.ring_locked(**ring_inputs(**changes)) == 0
+
+
+@pytest.mark.parametrize("changes", [
+    {"counts": []},
+    {"e_k_ps": [0.0] * 15 + [np.nan]},
+    {"fine_codes": []},
+    {"period_ps": -250.0},
+])
+def test_ring_locked_raises_on_missing_input(changes):
+    with pytest.raises(ValueError):
+        measure.ring_locked(**ring_inputs(**changes))
+
+
+def test_locked_raises_on_empty_settled():
+    with pytest.raises(ValueError):
+        measure.locked(**lock_inputs(settled=[]))

@@ -54,11 +54,16 @@ def settling(folder, out):
     parts = sorted((folder / "settle").glob("part*"), key=lambda p: int(p.name[4:]))
     if not parts:
         raise SystemExit(f"no settling runs in {folder}")
+    # A continued run replays the cycles kept before it; a stalled run's later rows are dropped
+    replayed = [len((part / "replay.txt").read_text().split()) for part in parts]
     rows = []
-    for part in parts:
+    for index, part in enumerate(parts):
         log = loop.read_log(part / "loop_logic.log")
         keep = log["time_ps"] >= 1000.0
-        rows.append(np.column_stack([log["integrator"][keep], log["trim"][keep]]))
+        part_rows = np.column_stack([log["integrator"][keep], log["trim"][keep]])
+        if index + 1 < len(parts):
+            part_rows = part_rows[:replayed[index + 1] - replayed[index]]
+        rows.append(part_rows)
     data = np.concatenate(rows)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), dpi=110, sharex=True)
     top.plot(data[:, 0], lw=1)

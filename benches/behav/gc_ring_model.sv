@@ -9,6 +9,12 @@ module gc_ring_model #(
   parameter real REFINJ_DELAY_PS = 30.0,
   parameter real FB_RAMP_PS = 30.0,
   parameter real DIV_DELAY_PS = 20.0,
+  parameter real APW_LEAD_PS = 190.0,
+  parameter real APW_LAG_PS = 75.0,
+  parameter real APD_SHIFT_PS = 0.0,
+  parameter real JITTER_PS = 0.0,
+  parameter int  SEED = 1,
+  parameter int  CYCLE_OFFSET = 0,
   parameter real START_ERROR_PS = 20.0,
   parameter real REF_START_PS = 5000.0
 ) (
@@ -23,6 +29,7 @@ module gc_ring_model #(
   localparam real PS = 1000.0;
 
   integer log_file;
+  integer cycles_run;
   bit     odd_cycle;
   event   inject_even, inject_odd;
 
@@ -37,7 +44,19 @@ module gc_ring_model #(
     apw = 1'b0;
     odd_cycle = 1'b0;
     log_file = $fopen("ring_edges.log", "w");
+    cycles_run = 0;
   end
+
+  // The ring's own jitter, as one normal draw on each cycle's Nth edge, in ps. Each cycle's draw
+  // comes from a seed of its own, so a continued run draws what an unbroken one would. The free
+  // cycle that meets the first injection has none: its error is set by START_ERROR_PS.
+  function automatic real jitter_ps(int cycle);
+    integer state, draw;
+    if (cycle == 0 || JITTER_PS <= 0.0) return 0.0;
+    state = SEED * 7919 + CYCLE_OFFSET + cycle;
+    for (int k = 0; k < 3; k++) draw = $dist_normal(state, 0, int'(JITTER_PS * 1000.0));
+    return real'(draw) / 1000.0;
+  endfunction
 
   // Run the free ring's cycle whose Nth edge the first injection replaces, START_ERROR_PS late,
   // with its arming window and divider edge. Its start is taken at 900 ps, after any replay of
@@ -69,24 +88,31 @@ module gc_ring_model #(
   // Run N ring periods from the injected edge, following the fine code as it changes.
   // The injected edge itself gets no event, because an event of the co-simulation that falls
   // on the fast ref_inj edge can stall ngspice's time step.
-  // Events lead their mid-swing times by half a ramp, because each bridge starts its ramp there
-  // (fb_div and apw go through the 20 ps code bridges).
+  // The last period is scheduled from its start. Events lead their mid-swing times by half a
+  // ramp, because each bridge starts its ramp there (fb_div and apw go through the 20 ps code
+  // bridges). apw crosses mid-swing APW_LEAD_PS before the Nth edge and falls APW_LAG_PS after
+  // it, and fb_div follows it by DIV_DELAY_PS, as the divider's do. fb reaches the detector
+  // APD_SHIFT_PS before the Nth edge, so that the detector, deciding on a straight ramp, flips
+  // where it flips on the transistor ring's edge; the log keeps the Nth edge's own time. The
+  // cycle's jitter moves the Nth edge and everything that follows it.
   task automatic ring_cycle();
-    real start, t;
+    real start, t, last, jitter;
+    jitter = jitter_ps(cycles_run);
+    cycles_run = cycles_run + 1;
     start = $realtime / PS + REFINJ_DELAY_PS;
     #((REFINJ_DELAY_PS + period_ps()) * PS);
     for (int j = 2; j < N; j++) #(period_ps() * PS);
-    #((0.2 * period_ps() - 0.5 * FB_RAMP_PS) * PS);
-    apw = 1'b1;
-    #(0.8 * period_ps() * PS);
-    t = $realtime / PS + 0.5 * FB_RAMP_PS;
-    fb = 1'b1;
+    last = period_ps() + jitter;
+    apw <= #((last - APW_LEAD_PS - 10.0) * PS) 1'b1;
+    fb <= #((last - APD_SHIFT_PS - 0.5 * FB_RAMP_PS) * PS) 1'b1;
+    fb_div <= #((last + DIV_DELAY_PS - 10.0) * PS) 1'b1;
+    apw <= #((last + APW_LAG_PS - 10.0) * PS) 1'b0;
+    fb <= #((1.5 * last - APD_SHIFT_PS - 0.5 * FB_RAMP_PS) * PS) 1'b0;
+    fb_div <= #((2.0 * last + DIV_DELAY_PS - 10.0) * PS) 1'b0;
+    #(last * PS);
+    t = $realtime / PS;
     $fdisplay(log_file, "%0.4f %0.4f %0d", start, t, fine);
     $fflush(log_file);
-    fb_div <= #((DIV_DELAY_PS + 0.5 * FB_RAMP_PS - 10.0) * PS) 1'b1;
-    apw <= #(0.3 * period_ps() * PS) 1'b0;
-    fb <= #(0.5 * period_ps() * PS) 1'b0;
-    fb_div <= #((DIV_DELAY_PS + 0.5 * FB_RAMP_PS - 10.0 + period_ps()) * PS) 1'b0;
   endtask
 
 endmodule

@@ -29,17 +29,18 @@ and In-Situ Timing Mismatch Detection" (section "Reference Spur Cancellation").
 Every figure is from the schematic with estimated wire loads at the typical corner (tt,
 0.70 V, 25 °C, N = 16); the datasheet (doc/datasheet.rst) gives the slow and fast corners. The
 loop figures come from `benches/loop.py` (the loop bench) in its two-run form: the settling run
-has a behavioural ring and divider fitted at the corner, and the transistor run has every block
-as transistors, started from the settled codes. Nothing here comes from the model, which is not
-built yet, and no random jitter has been estimated.
+has a behavioural ring and divider fitted at the corner to a transistor run with injection on,
+and the transistor runs have every block as transistors, started in lock from the settled
+codes. Nothing here comes from the model, which is not built yet, and no random jitter has
+been estimated.
 
 | Figure | tt | Limit | Run |
 |---|---|---|---|
 | locked | 1 | 1 | loop bench, settling and transistor runs |
-| period error | 17.4 ps | ≤ 3 ps (missed) | loop bench, transistor run |
-| reference spur | −25.6 dBc | ≤ −35 dBc (missed) | loop bench, transistor run |
+| period error | 3.14 ps | ≤ 3 ps (missed) | loop bench, transistor run |
+| reference spur | −36.0 dBc | ≤ −35 dBc | loop bench, transistor run |
 | power, analog blocks | 0.40 mW | ≤ 8 mW | loop bench, transistor run |
-| output duty cycle | 50.2 % | 45 to 55 % | loop bench, transistor run |
+| output duty cycle | 50.1 % | 45 to 55 % | loop bench, transistor run |
 | trim margin | 38.9 % | ≥ 10 % | loop bench, settling run |
 | detector offset, worst of 20 seeds | 2.19 ps | ≤ 2 ps (missed) | apd bench |
 | DCO range, 0 °C | 2.467 to 5.798 GHz | below 3.5, above 4.75 GHz | dco bench |
@@ -47,11 +48,12 @@ built yet, and no random jitter has been estimated.
 | delay line range / largest step | 54.41 / 0.120 ps | ≥ 40 / < 0.5 ps | dly bench |
 | divider count errors, N = 14 to 19 | 0 | 0 | div bench |
 
-The settling run locks with e_k within 0.35 ps, but started from its codes the transistor run
-shows 13 ps of e_k, which sets the period error and the spur: the settling ring is fitted to the
-free-running top level, not to the injecting one (doc/notes/loop-fit-injection.rst). A loop run
-with every block as transistors through the whole settling would take about 3 hours a corner, so
-the loop bench runs the two-run form, in 18 minutes at tt.
+The settling run settles at cycle 187, and the transistor run from its codes holds e_k at
+about +1.6 ps: at rest the realignment holds e_k where the aperture detector flips on the
+loop's own edges (+2.4 ps at tt), because the ring's Nth fb edge and ref_inj differ in shape
+(doc/notes/loop-detector-edges.rst). That offset sets the period error, which misses by
+0.14 ps at tt. A loop run with every block as transistors through the whole settling would
+take about 1.5 hours a corner, so the loop bench runs the two-run form, in 19 minutes at tt.
 
 ## Running it
 
