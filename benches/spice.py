@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -102,6 +103,21 @@ def code_sources(name, code, width, high):
                      for k in range(width))
 
 
+def write_spiceinit(folder):
+    """ngspice's start file: one thread and the kit's compiled models.
+
+    Benches run decks side by side in one folder, and a start file read while another run
+    rewrites it loses the models, so it is written once and replaced whole.
+    """
+    text = f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n"
+    path = folder / ".spiceinit"
+    if path.is_file() and path.read_text() == text:
+        return
+    temporary = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    temporary.write_text(text)
+    os.replace(temporary, path)
+
+
 def run(name, deck, tolerate=()):
     """Run one deck in batch mode and return its measures; any failure raises.
 
@@ -115,7 +131,7 @@ def run(name, deck, tolerate=()):
     deck_path = workdir() / f"{name}.sp"
     folder = deck_path.parent
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n")
+    write_spiceinit(folder)
     log_path = folder / f"{deck_path.stem}.log"
     deck_path.write_text(deck)
     with open(log_path, "w") as stream:

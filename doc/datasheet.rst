@@ -28,10 +28,10 @@ Figure                           tt          ss          ff          Limit      
 ===============================  ==========  ==========  ==========  ==========  =================
 locked                           1           1           1           1           settling and
                                                                                  transistor runs
-settled after (reference cycles) 187         338         430                     settling run
-trim, settled (code)             199         233         109                     settling run
-trim margin                      38.9 %      45.6 %      21.3 %      ≥ 10 %      settling run
-worst e_k in the window          2.71 ps     4.00 ps     1.80 ps     < T/8       settling run
+settled after (reference cycles) 187         222         430                     settling run
+trim, settled (code)             199         234         109                     settling run
+trim margin                      38.9 %      45.8 %      21.3 %      ≥ 10 %      settling run
+worst e_k in the window          2.71 ps     3.83 ps     1.80 ps     < T/8       settling run
 worst e_k                        2.01 ps     8.33 ps     1.35 ps     < T/8       transistor run
 period error                     3.14 ps     6.16 ps     2.59 ps     ≤ 3 ps      transistor run
 reference spur                   -36.0 dBc   -40.3 dBc   -38.7 dBc   ≤ -35 dBc   transistor run
@@ -39,15 +39,15 @@ power, analog blocks             0.40 mW     0.32 mW     0.61 mW     ≤ 8 mW (t
 output duty cycle                50.1 %      49.8 %      50.4 %      45 to 55 %  transistor run
 detector and code signs right    1           1           1                       transistor run
                                                                                  from offsets
-gc_apd's flip on the loop's      2.41 ps     4.19 ps     1.23 ps                 replay of the
+gc_apd's flip on the loop's      2.41 ps     4.20 ps     1.23 ps                 replay of the
 own edges (e_k)                                                                  injection fit
 ===============================  ==========  ==========  ==========  ==========  =================
 
-These come from benches/loop.py run outside signoff with signoff's corner settings, one run a
-corner, with the circuits of this revision; the ss run had glibc's FMA and AVX2 code turned
-off (``GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA``), and a tt run so gave the same figures
-to 0.003 ps (doc/notes/loop-operating-point.rst). CI runs the same bench through ``signoff
-run``. The worst e_k of the settling run includes its assumed 0.3 ps rms of ring jitter
+These come from the loop bench in a CI run (``signoff run`` in a clean clone) of this
+revision. The same bench run outside signoff with glibc's FMA and AVX2 code turned off
+(``GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA``) gave the same tt figures to 0.003 ps, and at
+ss it settled at cycle 338 with the same period error to 0.001 ps
+(doc/notes/loop-operating-point.rst). The worst e_k of the settling run includes its assumed 0.3 ps rms of ring jitter
 (doc/notes/loop-settle-jitter.rst); that jitter is a stimulus, not a figure of the design.
 
 At every corner the settling run settles, trim's first step points toward where it settles,
@@ -105,7 +105,8 @@ the transistor runs of the loop bench (one ngspice thread, 257 transistors, with
 sharing the machine), and settling from the bench's offsets took 187 reference cycles, so a
 settled transistor run would take about 1.5 hours a corner. That is over the 30 minutes a
 corner allowed, so the loop bench runs the two-run form. The whole loop bench took 19.4
-minutes at tt (settling run 12.4), 24.3 at ss and 25.5 at ff, and the bench has 45 minutes in
+minutes at tt (settling run 12.4) beside three other loop runs, and 23.6 at tt, 23.5 at ss
+and 29.6 at ff in the CI run beside the block benches; the bench has 45 minutes in
 signoff/gullclock.toml.
 
 Plots

@@ -88,7 +88,7 @@ Findings on the plan
      - serious
      - The loop bench starts in TRACK from presets that it finds itself, every bench sets its
        minutes, and the two-run form serves where the loop exceeds 30 minutes a corner.
-     - the loop bench prints its own run time (bench_minutes, 17.7 minutes at tt) and the transistor time a reference cycle (0.49 minutes at tt), and the datasheet records them. A full transistor loop through the 364 cycles of settling would take about 3 hours a corner, so the loop bench runs the two-run form.
+     - the loop bench prints its own run time (bench_minutes, 19.4 minutes at tt) and the transistor time a reference cycle (0.43 minutes at tt), and the datasheet records them. A full transistor loop through the 187 cycles of settling would take about 1.5 hours a corner, so the loop bench runs the two-run form.
    * - R11
      - Started at the settled presets, trim moves at most one step in 16 cycles, so a reversed
        trim sign passes the lock test.

@@ -757,3 +757,14 @@ def test_code_sources_bit_order_and_levels():
 def test_code_sources_reject_code_outside_width(code):
     with pytest.raises(spice.SimulationError):
         spice.code_sources("trim", code, 3, 0.7)
+
+
+# Check ngspice's start file
+
+def test_spiceinit_is_written_whole_and_replaces_a_stale_one(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=8\n")
+    spice.write_spiceinit(tmp_path)
+    text = (tmp_path / ".spiceinit").read_text()
+    assert text.splitlines() == ["set num_threads=1", "set ng_nomodcheck", f"osdi {spice.OSDI}"]
+    spice.write_spiceinit(tmp_path)
+    assert sorted(p.name for p in tmp_path.iterdir()) == [".spiceinit"]
