@@ -105,9 +105,9 @@ the transistor runs of the loop bench (one ngspice thread, 257 transistors, with
 sharing the machine), and settling from the bench's offsets took 187 reference cycles, so a
 settled transistor run would take about 1.5 hours a corner. That is over the 30 minutes a
 corner allowed, so the loop bench runs the two-run form. The whole loop bench took 19.4
-minutes at tt (settling run 12.4) beside three other loop runs, and 23.6 at tt, 23.5 at ss
-and 29.6 at ff in the CI run beside the block benches; the bench has 45 minutes in
-signoff/gullclock.toml.
+minutes at tt (settling run 12.4) beside three other loop runs, and 27.6 at tt, 27.8 at ss
+and 34.8 at ff in the last CI run beside the block benches, whose spec check took 35 minutes;
+the bench has 45 minutes in signoff/gullclock.toml.
 
 Plots
 -----

@@ -20,7 +20,7 @@ injection on by 30.13 ps; apw leads the Nth edge by 162.6 ps and falls 89.0 ps a
 
 The reference path differs too: at the same trim code, ref_dly follows ref_inj by 29.51 ps
 on the top level with injection on and by 27.94 ps in the settling run's circuit at tt (43.96
-against 40.78 ps at ss, 20.89 against 19.64 ps at ff). The settling run has gc_refbuf and
+against 40.85 ps at ss, 20.89 against 19.64 ps at ff). The settling run has gc_refbuf and
 gc_dly as transistors, but NAND_B's pin is only a static load there, and it takes time steps
 of 4 to 6 ps; which of the two gives the difference has not been separated.
 

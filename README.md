@@ -53,7 +53,8 @@ about +1.6 ps: at rest the realignment holds e_k where the aperture detector fli
 loop's own edges (+2.4 ps at tt), because the ring's Nth fb edge and ref_inj differ in shape
 (doc/notes/loop-detector-edges.rst). That offset sets the period error, which misses by
 0.14 ps at tt. A loop run with every block as transistors through the whole settling would
-take about 1.5 hours a corner, so the loop bench runs the two-run form, in 19 minutes at tt.
+take about 1.5 hours a corner, so the loop bench runs the two-run form, in 19 to 28 minutes at tt
+depending on what else shares the machine.
 
 ## Running it
 
