@@ -222,7 +222,7 @@ def kickback_figures(values, deltas, armed):
 
 
 def search(job, folder, vdd, cout):
-    # Give every search its own folder, because spice.run rewrites .spiceinit in the folder it runs in.
+    # Give every search its own folder of decks and logs
     label, subckt, cell = job
     os.environ["SIGNOFF_DIR"] = str(Path(folder) / label)
     offset = find_offset(label, subckt, cell, vdd, cout)

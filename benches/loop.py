@@ -54,10 +54,6 @@ LOG_COLUMNS = ("time_ps", "bb_early", "apd_early", "fine", "integrator", "trim",
 COSIM_WARNINGS = ("in Icarus Shim VPI!", "XSPICE time is behind vtime", "XSPICE ", "Cosim ")
 
 
-def bits(code, width):
-    return [(code >> k) & 1 for k in range(width)]
-
-
 def names(name, width, msb_first=False, suffix=""):
     order = reversed(range(width)) if msb_first else range(width)
     return " ".join(f"{name}{k}{suffix}" for k in order)
@@ -269,7 +265,7 @@ def measure_paths(env, presets):
     # The first reference edge after the ring has settled
     edge = PATHS_REF_START_PS + REF_PERIOD_PS * np.ceil((FREE_SETTLE_PS - PATHS_REF_START_PS)
                                                          / REF_PERIOD_PS)
-    delays = []
+    delays, injections = [], []
     for wave in (low, high):
         ref_inj = rising(wave, "ref_inj", vdd)
         ref_dly = rising(wave, "ref_dly", vdd)
@@ -278,13 +274,13 @@ def measure_paths(env, presets):
         if ref_inj.size < 1 or ref_dly.size < 1:
             raise spice.SimulationError(f"paths: no reference edge after {edge:.0f} ps")
         delays.append((ref_dly[0] - ref_inj[0]) * 1e12)
+        injections.append(ref_inj[0])
     fit["dly_slope_ps"] = (delays[1] - delays[0]) / (trims[1] - trims[0])
     if not fit["dly_slope_ps"] > 0:
         raise spice.SimulationError("paths: a higher trim code does not add delay")
     fit["refdly_at_128_ps"] = delays[0]
     fit["ring_period_ps"] = float(np.mean(np.diff(fb[fb > settled]))) * 1e12
-    ref_inj = rising(low, "ref_inj", vdd)
-    fit["refinj_delay_ps"] = (ref_inj[ref_inj > edge * 1e-12][0] * 1e12 - edge)
+    fit["refinj_delay_ps"] = injections[0] * 1e12 - edge
     spice.progress("paths: " + ", ".join(f"{k} {v:.3f}" for k, v in fit.items()))
     return fit
 
@@ -410,8 +406,9 @@ def settle_run(env, name, presets, fit, start, cycles):
     A continuation replays the decisions taken so far into the logic, and starts the ring with
     the error of the last whole cycle, so the loop picks up where the stalled run stopped. The
     largest time step steps down at each stall, through SETTLE_STEPS_PS up to SETTLE_TRIES times;
-    where rounding differs between machines, a stall may fall elsewhere, so the count leaves room. Returns the logic rows and ring rows of every
-    cycle, e_k of every cycle, and the waves and ring rows of the last run.
+    where rounding differs between machines, a stall may fall elsewhere, so the count leaves
+    room. Returns the logic rows and ring rows of every cycle, e_k of every cycle, and the waves
+    and ring rows of the last run.
     """
     replay, logs, rings = [], [], []
     start_error = START_ERROR_PS
@@ -807,13 +804,10 @@ def pwl(times_s, values):
 
 
 def pulse_pwl(rise_s, fall_s, ramp_ps, vdd):
-    """A pulse from 0 whose straight edges cross vdd/2 at rise_s and fall_s (None: no fall)."""
+    """A pulse from 0 whose straight edges cross vdd/2 at rise_s and fall_s."""
     ramp = ramp_ps * 1e-12
-    times, values = [0.0, rise_s - ramp / 2, rise_s + ramp / 2], [0.0, 0.0, vdd]
-    if fall_s is not None:
-        times += [fall_s - ramp / 2, fall_s + ramp / 2]
-        values += [vdd, 0.0]
-    return pwl(times, values)
+    return pwl([0.0, rise_s - ramp / 2, rise_s + ramp / 2, fall_s - ramp / 2, fall_s + ramp / 2],
+               [0.0, 0.0, vdd, vdd, 0.0])
 
 
 def replay_deck(env, detector, sources):
@@ -878,7 +872,6 @@ def detector_shifts(env, wave, ref_edge, e_k_ps, fit):
     origin = ref_edge - REPLAY_BEFORE_PS * 1e-12
     span = (t > origin) & (t < ref_edge + REPLAY_AFTER_PS * 1e-12)
     times = t[span] - origin
-    nth = ref_edge + e_k_ps * 1e-12 - origin
     ref_dly = rising(wave, "ref_dly", vdd)
     fb_div = rising(wave, "fb_div", vdd)
     ref_dly = ref_dly[ref_dly > ref_edge][0] - origin

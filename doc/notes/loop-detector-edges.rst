@@ -38,3 +38,6 @@ the loop, separate from its mismatch offset in the apd bench, and it reaches the
 Edges of the same shape at both detector inputs (a replica of NAND_A's gated load on ref_inj,
 or input stages that switch at mid-swing) would remove it; that is not built, and the period
 error row stays in signoff/pending with the figure that the loop bench prints.
+
+Every figure here is from the schematic: the loop bench's injection fit and transistor runs at
+the corner named, and replays of those runs into each detector alone.

@@ -30,3 +30,6 @@ Fix:
   (doc/notes/loop-detector-edges.rst).
 - Transistor runs count only reference edges after the reference starts, start in lock (no
   imposed phase error) and skip four cycles; 10 cycles are judged.
+
+Every figure here is from the schematic, in the loop bench's settling, injection-fit and
+transistor runs at the corner named.

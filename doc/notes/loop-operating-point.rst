@@ -27,3 +27,5 @@ Fix:
   it ran so without a failure, and the final form ran at ff with the machine's own library
   only. Those runs had room for 480 settling cycles; the bench now has 640, because ff
   settled at cycle 430.
+
+Every figure here is from the schematic, in the loop bench's path-delay run at ff.

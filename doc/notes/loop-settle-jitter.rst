@@ -24,3 +24,5 @@ The transistor runs have no jitter. No jitter figure of the design comes from th
 The plan's settled condition itself is left as it is. With decisions that dither freely, a
 walk of 64 steps stays within ±8 about one time in three, so the condition is met within a few
 hundred cycles; the logic testbench covers it with fixed decision patterns.
+
+Every figure here is from the schematic, in the loop bench's settling runs at tt and ss.
