@@ -11,7 +11,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+OSDI_FILE = "asap7/models/osdi/bsimcmg.osdi"
+CELL_FILE = "asap7/netlist/asap7sc7p5t_28_R.cdl"
+KIT_DRIVER = "BUFx2_ASAP7_75t_R"
+DRIVER = "gc_code_driver"
 
 _FAILURES = ("Timestep too small", "aborted", "Error:", "error:", "ERROR",
              "simulation(s) aborted", "no such vector")
@@ -21,6 +24,14 @@ _MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(" + _NUMBER + r")")
 
 class SimulationError(RuntimeError):
     pass
+
+
+def pdk_root():
+    """The kit's root folder from $PDK_ROOT, which must be set."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set: point it at the folder that holds asap7/")
+    return Path(root)
 
 
 def workdir():
@@ -46,14 +57,74 @@ def corner():
 
 
 def header():
-    """Lines that pull in signoff's models, parameters and the listed cells."""
+    """Lines that pull in signoff's models, parameters, the listed cells and the code driver.
+
+    The code drivers run from vdd_code, a supply of their own at the corner's vdd, so that
+    their current never counts as analog power.
+    """
     files = []
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         path = os.environ.get(name)
         if not path or not Path(path).is_file():
             raise SimulationError(f"{name} does not name a file")
         files.append(f".include {path}")
+    vdd = corner()["vdd"]
+    files.append(f".include {write_driver(workdir())}")
+    files.append(f"vcode_supply vdd_code 0 {vdd:.6g}")
     return "\n".join(files) + "\n"
+
+
+def driver_subcircuit(path, cell=KIT_DRIVER, name=DRIVER):
+    """The kit's logic cell from its .cdl netlist, renamed, as an ngspice subcircuit.
+
+    Devices keep the kit's models, lengths and fin counts. Their names gain a leading N
+    because OSDI devices must start with N, and w= is dropped because the BSIM-CMG model takes
+    no width (nfin sets it). Pins stay in the kit's order (A VDD VSS Y).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"cell netlist {path} not found")
+    text = path.read_text(errors="replace")
+    pattern = r"^\.subckt\s+" + re.escape(cell) + r"\s+(.*?)$(.*?)^\.ends\b"
+    match = re.search(pattern, text, re.M | re.S | re.I)
+    if not match:
+        raise SimulationError(f"no complete {cell} subcircuit in {path}")
+    pins = match.group(1).split()
+    if [p.upper() for p in pins] != ["A", "VDD", "VSS", "Y"]:
+        raise SimulationError(f"{cell} pins are {pins}, not A VDD VSS Y")
+
+    # rename and check each device
+    devices = []
+    for line in match.group(2).splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        fields = line.split()
+        sizes = dict(f.lower().split("=", 1) for f in fields[6:] if "=" in f)
+        model = fields[5].lower() if len(fields) > 5 else ""
+        if (fields[0][:1].upper() != "M" or len(fields) < 6
+                or not re.fullmatch(r"[np]mos_\w+", model)
+                or "l" not in sizes or "nfin" not in sizes):
+            raise SimulationError(f"{cell}: unreadable device line '{line}'")
+        kept = " ".join(f"{key}={sizes[key]}" for key in ("l", "nfin"))
+        devices.append(f"N{fields[0]} {' '.join(fields[1:5])} {model} {kept}")
+    if not devices:
+        raise SimulationError(f"{cell} has no devices in {path}")
+    return "\n".join([f".subckt {name} {' '.join(pins)}", *devices, f".ends {name}"]) + "\n"
+
+
+def write_driver(folder):
+    """Write the code driver subcircuit into a run folder whole and return its path."""
+    text = f"* {KIT_DRIVER} from the kit as {DRIVER}\n" + driver_subcircuit(pdk_root() / CELL_FILE)
+    path = Path(folder) / f"{DRIVER}.sp"
+    replace_whole(path, text)
+    return path
+
+
+def code_driver(out_node, in_node):
+    """One driver instance line: in_node carries the logic level, out_node the driven code bit."""
+    label = re.sub(r"\W", "_", out_node)
+    return f"xdrv_{label} {in_node} vdd_code 0 {out_node} {DRIVER}"
 
 
 def subcircuit(cell):
@@ -92,15 +163,18 @@ def seeded_copy(lines, name, seed, sigma):
 
 
 def code_sources(name, code, width, high):
-    """Static sources that hold a code's bits, name0 first, as the logic's outputs would.
+    """A static code, name0 first, each bit driven through one kit driver as the logic would.
 
-    high is the level of a 1: a number, or a parameter written as "{vdd}".
+    high is the level of a 1 at the driver input: a number, or a parameter written as "{vdd}".
     """
     if not 0 <= code < 1 << width:
         raise SimulationError(f"{name} code {code} does not fit in {width} bits")
     level = high if isinstance(high, str) else f"{high:.4g}"
-    return "\n".join(f"v{name}{k} {name}{k} 0 {level if code >> k & 1 else 0}"
-                     for k in range(width))
+    lines = []
+    for k in range(width):
+        lines.append(f"v{name}{k} {name}{k}_in 0 {level if code >> k & 1 else 0}")
+        lines.append(code_driver(f"{name}{k}", f"{name}{k}_in"))
+    return "\n".join(lines)
 
 
 def write_spiceinit(folder):
@@ -109,11 +183,15 @@ def write_spiceinit(folder):
     Benches run decks side by side in one folder, and a start file read while another run
     rewrites it loses the models, so it is written once and replaced whole.
     """
-    text = f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n"
-    path = folder / ".spiceinit"
+    text = f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk_root() / OSDI_FILE}\n"
+    replace_whole(Path(folder) / ".spiceinit", text)
+
+
+def replace_whole(path, text):
+    """Write a file through a temporary one so that a reader never sees it half written."""
     if path.is_file() and path.read_text() == text:
         return
-    temporary = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    temporary = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
     temporary.write_text(text)
     os.replace(temporary, path)
 

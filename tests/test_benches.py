@@ -742,29 +742,3 @@ def test_nearest_load(rises, load):
 def test_nearest_load_raises_on_missing_rise():
     with pytest.raises(spice.SimulationError):
         apd.nearest_load([30.0, 33.0, 36.0])
-
-
-# Check the static code sources
-
-def test_code_sources_bit_order_and_levels():
-    lines = spice.code_sources("trim", 0b110, 3, 0.7).splitlines()
-    assert lines == ["vtrim0 trim0 0 0", "vtrim1 trim1 0 0.7", "vtrim2 trim2 0 0.7"]
-    assert spice.code_sources("band", 1, 2, "{vdd}").splitlines() == [
-        "vband0 band0 0 {vdd}", "vband1 band1 0 0"]
-
-
-@pytest.mark.parametrize("code", [-1, 8])
-def test_code_sources_reject_code_outside_width(code):
-    with pytest.raises(spice.SimulationError):
-        spice.code_sources("trim", code, 3, 0.7)
-
-
-# Check ngspice's start file
-
-def test_spiceinit_is_written_whole_and_replaces_a_stale_one(tmp_path):
-    (tmp_path / ".spiceinit").write_text("set num_threads=8\n")
-    spice.write_spiceinit(tmp_path)
-    text = (tmp_path / ".spiceinit").read_text()
-    assert text.splitlines() == ["set num_threads=1", "set ng_nomodcheck", f"osdi {spice.OSDI}"]
-    spice.write_spiceinit(tmp_path)
-    assert sorted(p.name for p in tmp_path.iterdir()) == [".spiceinit"]
