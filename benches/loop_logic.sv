@@ -35,18 +35,27 @@ module loop_logic #(
   gc_ctrl #(
     .BAND_PRESET(5'(BAND_PRESET)),
     .FINE_PRESET(12'(FINE_PRESET)),
-    .TRIM_PRESET(9'(TRIM_PRESET))
+    .TRIM_PRESET(9'(TRIM_PRESET)),
+    .N_PRESET(5'(N)),
+    .WARM_START(1'b1)
   ) ctrl (
     .lck(lck),
     .rst(rst),
     .bb_early(bb_early),
     .apd_early(apd_early),
-    .n_select(5'(N)),
+    .fb_div(1'b0),
+    .reg_write(1'b0),
+    .reg_addr(4'd0),
+    .reg_wdata(16'd0),
+    .reg_rdata(),
     .band(band),
     .fine(fine),
     .trim(trim),
     .n(n),
     .inj_en(inj_en),
+    .state(),
+    .locked(),
+    .cal_fail(),
     .settled(settled)
   );
 

@@ -5,18 +5,27 @@
 module gc_ctrl #(
   parameter logic [4:0]  BAND_PRESET = 5'd16,
   parameter logic [11:0] FINE_PRESET = 12'd2048,
-  parameter logic [8:0]  TRIM_PRESET = 9'd256
+  parameter logic [8:0]  TRIM_PRESET = 9'd256,
+  parameter logic [4:0]  N_PRESET = 5'd16,
+  parameter bit          WARM_START = 1'b0
 ) (
   input  logic        lck,
   input  logic        rst,
   input  logic        bb_early,
   input  logic        apd_early,
-  input  logic [4:0]  n_select,
+  input  logic        fb_div,
+  input  logic        reg_write,
+  input  logic [3:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata,
   output logic [4:0]  band,
   output logic [11:0] fine,
   output logic [8:0]  trim,
   output logic [4:0]  n,
   output logic        inj_en,
+  output logic [2:0]  state,
+  output logic        locked,
+  output logic        cal_fail,
   output logic        settled
 );
 
@@ -27,7 +36,11 @@ module gc_ctrl #(
   localparam logic [5:0] KI_NARROW = 6'd1;
 
   assign band = BAND_PRESET;
-  assign n = n_select;
+  assign n = N_PRESET;
+  assign reg_rdata = '0;
+  assign state = 3'd4;
+  assign locked = 1'b0;
+  assign cal_fail = 1'b0;
 
   // Enable injection at the first lck edge after reset
   always_ff @(posedge lck or posedge rst) begin
