@@ -47,11 +47,11 @@ SETTLE_SOURCES = ["benches/behav/gc_settle.sv", "benches/behav/gc_ring_model.sv"
 LOG_COLUMNS = ("time_ps", "bb_early", "apd_early", "fine", "integrator", "trim",
                "accumulator", "reversals", "gear", "settled")
 
-# The co-simulation cannot step back when ngspice rejects a time point, and says so on these
-# lines. Its outputs leave with a fixed delay longer than the largest time step, so that none
+# The co-simulation cannot step back when ngspice rejects a time point, and says so on this
+# line. Its outputs leave with a fixed delay longer than the largest time step, so that none
 # of them has to cut a step short, and the settling run checks its waveforms against the
-# behavioural ring's own log.
-COSIM_WARNINGS = ("in Icarus Shim VPI!", "XSPICE time is behind vtime", "XSPICE ", "Cosim ")
+# behavioural ring's own log. The transistor runs tolerate nothing.
+TIME_REVERSAL = (r"Error: time reversal \([-+0-9.eE]+->[-+0-9.eE]+\) in Icarus Shim VPI!",)
 
 
 def names(name, width, msb_first=False, suffix=""):
@@ -113,11 +113,13 @@ def dco_deck(env, band, fine):
     return f"""gc_dco period at band {band} fine {fine}
 {spice.header()}
 vsupply vdd 0 {vdd}
-vselb selb 0 pwl(0 0 50p 0 80p {vdd})
-vref_inj ref_inj 0 0
+vselb selb_src 0 pwl(0 0 50p 0 80p {vdd})
+{spice.code_driver("selb", "selb_src")}
+vref_inj ref_inj_src 0 0
+{spice.code_driver("ref_inj", "ref_inj_src")}
 {spice.code_sources("band", band, BAND_BITS, vdd)}
 {spice.code_sources("fine", fine, FINE_BITS, vdd)}
-xdco ref_inj selb {names("band", BAND_BITS)} {names("fine", FINE_BITS)} fb ck vdd 0 gc_dco
+xdco ref_inj selb {names("band", BAND_BITS)} {names("fine", FINE_BITS)} fb ck cmp_ref cmp_fb vdd 0 gc_dco
 {{next_stages}}
 .option method=trap
 .control
@@ -129,7 +131,7 @@ wrdata dco_b{band}_f{fine}.txt v(fb)
 """.replace("{next_stages}", f"""* next stages: the divider's fb inverter, the detector and the output buffer
 Nfp fb_load fb vdd vdd pmos_lvt l=20n nfin=2
 Nfn fb_load fb 0 0 nmos_lvt l=20n nfin=2
-xapd ref_inj fb 0 apd_load vdd 0 gc_apd
+xapd cmp_ref cmp_fb 0 apd_load vdd 0 gc_apd
 xobuf ck out vdd 0 gc_obuf
 Nckp ck_load ck vdd vdd pmos_lvt l=20n nfin=2
 Nckn ck_load ck 0 0 nmos_lvt l=20n nfin=2
@@ -192,10 +194,10 @@ def top_instance():
 
 
 def latch_start(vdd):
-    return f"""* Start the detectors' latches in a known state; from the balanced operating point they stall
-* the first time step. The 1 Tohm shunt on every node lets the operating point converge with
-* the delay line's floating load channels.
-.ic v(xmdll.xapd.hold)=0 v(xmdll.xapd.hold_n)={vdd} v(xmdll.xbbpd.x)={vdd} v(xmdll.xbbpd.y)={vdd} v(xmdll.xbbpd.q)={vdd}
+    return f"""* Start the bang-bang detector's latch in a known state; from the balanced operating point it
+* stalls the first time step. The aperture detector needs none, because apw holds it in reset.
+* The 1 Tohm shunt on every node lets the operating point converge with floating switch nodes.
+.ic v(xmdll.xbbpd.x)={vdd} v(xmdll.xbbpd.y)={vdd} v(xmdll.xbbpd.q)={vdd}
 .option method=trap itl1=1000 rshunt=1e12
 """
 
@@ -226,7 +228,8 @@ rref ref_src ref {{200*rspread}}
 {spice.code_sources("fine", presets["fine"], FINE_BITS, vdd)}
 {spice.code_sources("trim", trim, TRIM_BITS, vdd)}
 {spice.code_sources("n", N, N_BITS, vdd)}
-vinj inj_en 0 0
+vinj inj_en_src 0 0
+{spice.code_driver("inj_en", "inj_en_src")}
 {top_instance()}
 {latch_start(vdd)}
 .control
@@ -301,27 +304,26 @@ clck lck 0 {{0.5f*cspread}}
 .model ref_ramp dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.4g} t_rise={REF_RAMP_PS}p t_fall={REF_RAMP_PS}p)
 .model fb_ramp dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.4g} t_rise={fb_ramp_ps:.4g}p t_fall={fb_ramp_ps:.4g}p)
 
-* logic with the behavioural ring and divider
-ain [bb_early apd_early] [bb_d apd_d] to_logic
+* logic with the behavioural ring, divider and aperture detector
+ain [bb_early] [bb_d] to_logic
 abb bb_d sample_d null null bb_q null sample_flop
-aapd apd_d sample_d null null apd_q null sample_flop
 .model sample_flop d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
-alogic [bb_q apd_q] [ref_d fb_d fb_div_d apw_d sample_d done_d {names("trim", TRIM_BITS, True, "_d")}] settle_model
+alogic [bb_q] [ref_d fb_d fb_div_d sample_d done_d {names("trim", TRIM_BITS, True, "_d")}] settle_model
 .model settle_model d_cosim(simulation="ivlng" sim_args=["{image}"] delay={COSIM_DELAY_PS}p irreversible=1)
 aref [ref_d] [ref_src] ref_ramp
 rref ref_src ref {{200*rspread}}
 afb [fb_d] [fb] fb_ramp
-aring [fb_div_d apw_d done_d {names("trim", TRIM_BITS, True, "_d")}] [fb_div apw done {names("trim", TRIM_BITS, True)}] to_levels
+aring [fb_div_d done_d {names("trim", TRIM_BITS, True, "_d")}] [fb_div done {names("trim", TRIM_BITS, True, "_src")}] to_levels
+{trim_drivers()}
 
-* transistor reference path and detectors
+* transistor reference path and bang-bang detector
 xrefbuf ref ref_inj ref_pd lck vdd 0 gc_refbuf
 xdly ref_pd ref_dly {names("trim", TRIM_BITS)} vdd 0 gc_dly
 xbbpd ref_dly fb_div bb_early vdd 0 gc_bbpd
-xapd ref_inj fb apw apd_early vdd 0 gc_apd
 {ring_side_loads()}
-* Start the detectors' latches in a known state; from the balanced operating point they stall
+* Start the detector's latch in a known state; from the balanced operating point it stalls
 * the first time step.
-.ic v(xapd.hold)=0 v(xapd.hold_n)={vdd} v(xbbpd.x)={vdd} v(xbbpd.y)={vdd} v(xbbpd.q)={vdd}
+.ic v(xbbpd.x)={vdd} v(xbbpd.y)={vdd} v(xbbpd.q)={vdd}
 .option method=trap itl1=1000 rshunt=1e12 {options}
 .control
 set wr_singlescale
@@ -334,25 +336,44 @@ wrdata settle_waves.txt {" ".join(f"v({s})" for s in SETTLE_SIGNALS)}
 """
 
 
+def trim_drivers():
+    return "\n".join(spice.code_driver(f"trim{k}", f"trim{k}_src") for k in range(TRIM_BITS))
+
+
+def gate_loads(lines, node):
+    """Copies of a subcircuit's devices whose gate is node, each with its drain on a node of its own.
+
+    They load node as the block's own gates would where the block itself is not simulated.
+    """
+    loads = []
+    for line in lines:
+        parts = line.split(" $")[0].split()
+        if len(parts) < 6 or parts[0][:1] not in "Nn" or parts[2] != node:
+            continue
+        model = parts[5]
+        if model.startswith("pmos"):
+            rail = "vdd"
+        elif model.startswith("nmos"):
+            rail = "0"
+        else:
+            raise spice.SimulationError(f"device {parts[0]} has the unknown model {model}")
+        sizes = " ".join(parts[6:])
+        loads.append(f"{parts[0]}_load {parts[0]}_load {node} {rail} {rail} {model} {sizes}")
+    if not loads:
+        raise spice.SimulationError(f"no device has its gate on {node}")
+    return "\n".join(loads)
+
+
 def ring_side_loads():
     """Loads that the ring's side puts on the reference path where the ring is behavioural."""
-    text = (spice.ROOT / "blocks" / "gc_dco.sp").read_text()
-    fins = {}
-    for line in text.splitlines():
-        parts = line.split()
-        if parts and parts[0] in ("Nbpa", "Nbna"):
-            fins[parts[0]] = next(p.split("=")[1] for p in parts if p.startswith("nfin="))
-    if len(fins) != 2:
-        raise spice.SimulationError("gc_dco has no NAND_B pin A devices named Nbpa and Nbna")
-    return f"""* NAND_B's pin A on ref_inj, and the inter-block wires of gc_mdll
-Nlp ref_inj_load ref_inj vdd vdd pmos_lvt l=20n nfin={fins["Nbpa"]}
-Nln ref_inj_load ref_inj 0 0 nmos_lvt l=20n nfin={fins["Nbna"]}
+    lines = spice.subcircuit("gc_dco")
+    return f"""* gc_dco's gates on ref_inj, and the inter-block wires of gc_mdll
+{gate_loads(lines, "ref_inj")}
 cw_ref_inj ref_inj 0 {{4*cwire*cspread}}
 cw_fb fb 0 {{4*cwire*cspread}}
 cw_ref_pd ref_pd 0 {{4*cwire*cspread}}
 cw_ref_dly ref_dly 0 {{4*cwire*cspread}}
 cw_fb_div fb_div 0 {{4*cwire*cspread}}
-cw_apw apw 0 {{4*cwire*cspread}}
 cw_lck lck 0 {{4*cwire*cspread}}
 cw_bb bb_early 0 {{4*cwire*cspread}}
 cw_apd apd_early 0 {{4*cwire*cspread}}
@@ -369,8 +390,7 @@ def settle_segment(env, name, presets, fit, start, cycles, replay, start_error, 
         "SLOPE_PS": presets["slope_ps"], "REFINJ_DELAY_PS": fit["refinj_delay_ps"],
         "FB_RAMP_PS": fit["fb_ramp_ps"],
         "DIV_DELAY_PS": fit["div_delay_ps"] - fit["bbpd_shift_ps"] - fit["ref_path_shift_ps"],
-        "APW_LEAD_PS": fit["apw_lead_ps"], "APW_LAG_PS": fit["apw_lag_ps"],
-        "APD_SHIFT_PS": fit["apd_shift_ps"],
+        "APD_FLIP_PS": fit["apd_flip_ps"],
         "START_ERROR_PS": start_error, "WINDOW_CYCLES": WINDOW_CYCLES,
         "REPLAY_CYCLES": len(replay), "JITTER_PS": SETTLE_JITTER_PS, "SEED": SETTLE_SEED,
     }
@@ -380,7 +400,7 @@ def settle_segment(env, name, presets, fit, start, cycles, replay, start_error, 
     image = compile_logic(f"{name}/settle", "gc_settle", SETTLE_SOURCES, parameters)
     deck = settle_deck(env, Path(image).name, cycles, fit["fb_ramp_ps"], step)
     try:
-        spice.run(f"{name}/settle", deck, tolerate=COSIM_WARNINGS)
+        spice.run(f"{name}/settle", deck, tolerate=TIME_REVERSAL)
         stalled = False
     except spice.SimulationError:
         if "Timestep too small" not in (folder / "settle.log").read_text(errors="replace"):
@@ -390,7 +410,8 @@ def settle_segment(env, name, presets, fit, start, cycles, replay, start_error, 
     real = log["time_ps"] >= 1000.0
     log = {key: value[real] for key, value in log.items()}
     ring = np.loadtxt(folder / "ring_edges.log", ndmin=2)
-    wave = None if stalled else waves(folder / "settle_waves.txt", name, SETTLE_SIGNALS, step)
+    # ngspice writes the waves up to the stall after an aborted run, so every run is checked
+    wave = waves(folder / "settle_waves.txt", name, SETTLE_SIGNALS, step)
     return stalled, log, ring, wave
 
 
@@ -407,20 +428,22 @@ def settle_run(env, name, presets, fit, start, cycles):
     the error of the last whole cycle, so the loop picks up where the stalled run stopped. The
     largest time step steps down at each stall, through SETTLE_STEPS_PS up to SETTLE_TRIES times;
     where rounding differs between machines, a stall may fall elsewhere, so the count leaves
-    room. Returns the logic rows and ring rows of every cycle, e_k of every cycle, and the waves
-    and ring rows of the last run.
+    room. Every run's fb edges are checked against its ring's log, stalled runs too, so that a
+    time reversal of the co-simulation is shown to have lost no edge. Returns the logic rows and
+    e_k of every cycle.
     """
     replay, logs, rings = [], [], []
     start_error = START_ERROR_PS
     for part, step in enumerate(SETTLE_STEPS_PS * SETTLE_TRIES):
         stalled, log, ring, wave = settle_segment(env, f"{name}/part{part}", presets, fit, start,
                                                   cycles - len(replay), replay, start_error, step)
+        check_ring_edges(env, ring, wave, fit)
         errors = ring_errors(ring, fit)
         if not stalled:
             logs.append(log)
             rings.append(errors[:log["time_ps"].size])
             joined = {key: np.concatenate([part_log[key] for part_log in logs]) for key in LOG_COLUMNS}
-            return joined, np.concatenate(rings), wave, ring
+            return joined, np.concatenate(rings)
         # Keep the whole cycles before the stall; the next run repeats the last of them as the
         # free ring's cycle that meets its first injection.
         keep = min(log["time_ps"].size, errors.size) - 2
@@ -528,13 +551,15 @@ def settle_injection_delay(env, presets, fit, trim):
 def check_ring_edges(env, ring, wave, fit):
     """Every Nth edge that the behavioural ring logged must reach fb on time.
 
-    fb leads the logged Nth edge by the detector's shift (see gc_ring_model).
+    An edge logged so close to the end of a stalled run that its ramp is not through is left out.
     """
     fb = rising(wave, "fb", env["vdd"])
-    expected = (ring[:, 1] - fit["apd_shift_ps"] + COSIM_DELAY_PS) * 1e-12
-    expected = expected[expected < wave["t"][-1]]
+    expected = (ring[:, 1] + COSIM_DELAY_PS) * 1e-12
+    expected = expected[expected + fit["fb_ramp_ps"] * 1e-12 < wave["t"][-1]]
     if fb.size != expected.size:
         raise spice.SimulationError(f"settle: fb has {fb.size} Nth edges, the ring logged {expected.size}")
+    if fb.size == 0:
+        return
     worst = float(np.max(np.abs(fb - expected))) * 1e12
     if worst > 0.05:
         raise spice.SimulationError(f"settle: fb edges stray {worst:.3f} ps from the ring's log")
@@ -557,7 +582,7 @@ def moved_toward(trims, start, settled):
     return int(np.sign(steps[0] - start) == np.sign(settled - start))
 
 
-def judge_settle(env, log, errors_all, wave, last_ring, fit, preset_trim, start_trim):
+def judge_settle(log, errors_all, preset_trim, start_trim):
     """Lock of the settling run: the window of 16 cycles after trim settles.
 
     Trim is settled as the sequencer defines it: the sequencer leaves TRIM in the first cycle
@@ -565,7 +590,6 @@ def judge_settle(env, log, errors_all, wave, last_ring, fit, preset_trim, start_
     on tracking at L = 16 after that, so gc_trim's own flag may drop again in the window as the
     accumulator passes L/2 between two neighbouring codes; the window counts those cycles.
     """
-    check_ring_edges(env, last_ring, wave, fit)
     settled = np.flatnonzero(log["settled"] > 0.5)
     result = {"settle_locked": 0, "settle_cycle": float("nan")}
     if settled.size == 0 or settled[0] + WINDOW_CYCLES > log["settled"].size:
@@ -604,7 +628,8 @@ def judge_settle(env, log, errors_all, wave, last_ring, fit, preset_trim, start_
 
 # ---- transistor runs: every block as transistors with the logic co-simulated
 
-TRANSISTOR_SIGNALS = ("ref_inj", "fb", "out", "fb_div", "isupply", "apw", "ref_dly")
+TRANSISTOR_SIGNALS = ("ref_inj", "fb", "out", "fb_div", "isupply", "apw", "ref_dly", "cmp_ref",
+                      "cmp_fb")
 
 
 def transistor_deck(env, image, ref_start_ps, stop_ps):
@@ -617,9 +642,11 @@ def transistor_deck(env, image, ref_start_ps, stop_ps):
     d = "_d"
     codes = (f"{names('fine', FINE_BITS, True, d)} {names('trim', TRIM_BITS, True, d)} "
              f"{names('band', BAND_BITS, True, d)} {names('n', N_BITS, True, d)} inj_en_d settled_d")
-    levels = codes.replace("_d", "")
+    levels = codes.replace("_d", "_src")
+    driven = [name[:-2] for name in codes.split() if name != "settled_d"]
+    drivers = "\n".join(spice.code_driver(name, f"{name}_src") for name in driven)
     probes = ("v(xmdll.ref_inj) v(xmdll.fb) v(out) v(xmdll.fb_div) i(vsupply) v(xmdll.apw) "
-              "v(xmdll.ref_dly)")
+              "v(xmdll.ref_dly) v(xmdll.cmp_ref) v(xmdll.cmp_fb)")
     return f"""gc_mdll on transistors with the logic
 {spice.header()}
 .include {MDLL}
@@ -632,6 +659,7 @@ ain [lck bb_early apd_early rst] [lck_d bb_d apd_d rst_d] to_logic
 alogic [lck_d bb_d apd_d rst_d] [{codes}] logic_model
 .model logic_model d_cosim(simulation="ivlng" sim_args=["{image}"] delay={COSIM_DELAY_PS}p irreversible=1)
 acodes [{codes}] [{levels}] to_levels
+{drivers}
 {top_instance()}
 {latch_start(vdd)}
 .control
@@ -652,7 +680,7 @@ def top_run(env, name, presets, codes, ref_start_ps, stop_ps):
     image = compile_logic(f"{name}/loop_logic", "loop_logic", LOGIC_SOURCES, parameters)
     deck = transistor_deck(env, Path(image).name, ref_start_ps, stop_ps)
     started = time.time()
-    spice.run(f"{name}/loop", deck, tolerate=COSIM_WARNINGS)
+    spice.run(f"{name}/loop", deck)
     seconds = time.time() - started
     wave = waves(folder / "waves.txt", name, TRANSISTOR_SIGNALS, TRANSISTOR_STEP_PS)
     return read_log(folder / "loop_logic.log"), wave, seconds
@@ -747,7 +775,7 @@ def injection_fit(env, presets, fit, trim):
     errors = measure.e_k(fb, ref)
     spice.progress("injection_fit: e_k " + " ".join(f"{e:.3f}" for e in errors) + " ps")
     fit.update(window_delays(wave, vdd, ref[-FIT_AVERAGED:] + errors[-FIT_AVERAGED:] * 1e-12))
-    fit.update(detector_shifts(env, wave, ref[-2], errors[-2], fit))
+    fit.update(detector_flips(env, wave, ref[-2], errors[-2], fit))
     ref_dly = rising(wave, "ref_dly", vdd)
     fit["refdly_transistor_ps"] = float(np.median(
         [(ref_dly[ref_dly > edge][0] - edge) * 1e12 for edge in ref[-FIT_AVERAGED:]]))
@@ -815,7 +843,7 @@ def replay_deck(env, detector, sources):
     vdd = env["vdd"]
     if detector == "apd":
         cell = "xapd ref fb apw out vdd 0 gc_apd"
-        start = f".ic v(xapd.hold)=0 v(xapd.hold_n)={vdd}"
+        start = ""
     else:
         cell = "xbbpd ref fb out vdd 0 gc_bbpd"
         start = f".ic v(xbbpd.x)={vdd} v(xbbpd.y)={vdd} v(xbbpd.q)={vdd}"
@@ -856,16 +884,15 @@ def replay_flip(env, name, detector, make_sources):
     return (low + high) / 2
 
 
-def detector_shifts(env, wave, ref_edge, e_k_ps, fit):
-    """How much later the transistor edges must come than the settling run's to flip alike.
+def detector_flips(env, wave, ref_edge, e_k_ps, fit):
+    """Where each detector flips on the transistor loop's own edges.
 
-    The detectors decide on the low part of their input edges, so the shape of an edge moves
-    their flip point (doc/notes/loop-detector-edges.rst). One injection of the transistor run
-    is replayed into each detector from ideal sources: its own ref_inj, fb and apw into gc_apd,
-    its own ref_dly and fb_div into gc_bbpd, and then the same with fb, apw and fb_div drawn as
-    the settling run's bridges draw them (straight ramps at the fitted times). The flip of the
-    transistor edges less the flip of the bridge edges is returned for each detector, as the
-    shift of e_k (apd) and of fb_div less ref_dly (bbpd).
+    One injection of the transistor run is replayed into each detector from ideal sources.
+    gc_apd gets its own cmp_ref, cmp_fb and apw, with cmp_fb moved so that e_k would be the
+    shift; the shift at which it flips is the e_k at which realignment rests (apd_flip_ps).
+    gc_bbpd gets its own ref_dly and fb_div, and then the same with fb_div drawn as the settling
+    run's bridge draws it (a straight ramp); the flip of the transistor edge less that of the
+    bridge edge is the shift that the settling ring's divider delay takes up (bbpd_shift_ps).
     """
     vdd = env["vdd"]
     t = wave["t"]
@@ -876,21 +903,13 @@ def detector_shifts(env, wave, ref_edge, e_k_ps, fit):
     fb_div = rising(wave, "fb_div", vdd)
     ref_dly = ref_dly[ref_dly > ref_edge][0] - origin
     fb_div = fb_div[fb_div > ref_edge + e_k_ps * 1e-12][0] - origin
-    ref_inj = pwl(times, wave["ref_inj"][span])
     if wave["fb_div"][span][0] > vdd / 2 or wave["apw"][span][0] > vdd / 2:
         raise spice.SimulationError("replay: fb_div or apw is high before the injection")
 
     def apd_transistor(shift):
-        return {"ref": ref_inj, "fb": pwl(times - e_k_ps * 1e-12 + shift * 1e-12, wave["fb"][span]),
+        return {"ref": pwl(times, wave["cmp_ref"][span]),
+                "fb": pwl(times - e_k_ps * 1e-12 + shift * 1e-12, wave["cmp_fb"][span]),
                 "apw": pwl(times, wave["apw"][span])}
-
-    # The settling run's fb has only the Nth edge of each cycle, and falls half a period later
-    def apd_bridges(shift):
-        mid = (REPLAY_BEFORE_PS + shift) * 1e-12
-        lead, lag = fit["apw_lead_ps"] * 1e-12, fit["apw_lag_ps"] * 1e-12
-        return {"ref": ref_inj,
-                "fb": pulse_pwl(mid, mid + TARGET_PERIOD_PS / 2 * 1e-12, fit["fb_ramp_ps"], vdd),
-                "apw": pulse_pwl(mid - lead, mid + lag, BRIDGE_RAMP_PS, vdd)}
 
     def bbpd_transistor(shift):
         return {"ref": pwl(times, wave["ref_dly"][span]),
@@ -901,19 +920,16 @@ def detector_shifts(env, wave, ref_edge, e_k_ps, fit):
         return {"ref": pwl(times, wave["ref_dly"][span]),
                 "fb": pulse_pwl(mid, mid + TARGET_PERIOD_PS * 1e-12, BRIDGE_RAMP_PS, vdd)}
 
-    jobs = {"apd_transistor": ("apd", apd_transistor), "apd_bridges": ("apd", apd_bridges),
+    jobs = {"apd_transistor": ("apd", apd_transistor),
             "bbpd_transistor": ("bbpd", bbpd_transistor), "bbpd_bridges": ("bbpd", bbpd_bridges)}
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(3) as pool:
         flips = dict(zip(jobs, pool.map(lambda item: replay_flip(env, f"replay/{item[0]}", *item[1]),
                                         jobs.items())))
-    shifts = {"apd_shift_ps": flips["apd_transistor"] - flips["apd_bridges"],
-              "bbpd_shift_ps": flips["bbpd_transistor"] - flips["bbpd_bridges"],
-              "apd_flip_ps": flips["apd_transistor"]}
-    if max(abs(shifts["apd_shift_ps"]), abs(shifts["bbpd_shift_ps"])) > REPLAY_SPAN_PS:
-        raise spice.SimulationError("replay: a detector's shift exceeds the search span")
+    result = {"apd_flip_ps": flips["apd_transistor"],
+              "bbpd_shift_ps": flips["bbpd_transistor"] - flips["bbpd_bridges"]}
     spice.progress("replay: flips " + ", ".join(f"{k} {v:.3f} ps" for k, v in flips.items())
-                   + "; shifts " + ", ".join(f"{k} {v:.3f}" for k, v in shifts.items()))
-    return shifts
+                   + f"; bbpd_shift_ps {result['bbpd_shift_ps']:.3f}")
+    return result
 
 
 def injection_period(errors_ps, fine, slope_ps):
@@ -1029,8 +1045,8 @@ def bench():
     # Settle from the offsets with the behavioural ring, injecting where ref_inj crosses
     start = {"fine": presets["fine"] + FINE_OFFSET,
              "trim": min(preset_trim + TRIM_OFFSET, (1 << TRIM_BITS) - 1)}
-    log, ring, wave, last_ring = settle_run(env, "settle", presets, fit, start, SETTLE_CYCLES)
-    settle = judge_settle(env, log, ring, wave, last_ring, fit, preset_trim, start["trim"])
+    log, ring = settle_run(env, "settle", presets, fit, start, SETTLE_CYCLES)
+    settle = judge_settle(log, ring, preset_trim, start["trim"])
     settle_minutes = (time.time() - started) / 60
 
     # Run the transistor loop from the settled codes, and from known offsets
@@ -1045,8 +1061,9 @@ def bench():
     trim = settle["trim_settled"]
     top = (1 << TRIM_BITS) - 1
     spice.progress("figures: locked, trim_margin_pct and settle_* from the settling run "
-                   "(behavioural ring and divider, transistor reference path and detectors); "
-                   "the rest from the transistor run started at the settled codes")
+                   "(behavioural ring, divider and aperture detector, transistor reference path "
+                   "and bang-bang detector); apd_flip_ps from gc_apd on the injection fit's own "
+                   "edges; the rest from the transistor run started at the settled codes")
     spice.figure("locked", int(settle["settle_locked"] and figures["locked"] and signs))
     spice.figure("settle_locked", settle["settle_locked"])
     spice.figure("transistor_locked", figures["locked"])
@@ -1058,6 +1075,7 @@ def bench():
     spice.figure("power_mw", figures["power_mw"])
     spice.figure("out_duty_pct", figures["out_duty_pct"])
     spice.figure("e_k_worst_ps", figures["e_k_worst_ps"])
+    spice.figure("apd_flip_ps", fit["apd_flip_ps"])
     if np.isfinite(settle["settle_cycle"]):
         spice.figure("settle_cycles", settle["settle_cycle"])
     transistor_minutes = seconds / 60

@@ -203,8 +203,9 @@ def run(name, deck, tolerate=()):
     has a time limit of its own: the bench's minutes in signoff bound the whole, so that what
     a bench computes never depends on the speed of the machine.
 
-    Lines that hold one of the phrases in tolerate are not read as failures; the caller
-    must check by other means what such a line warns of.
+    A line that matches one of the regular expressions in tolerate, whole and with its outer
+    blanks stripped, is not read as a failure; the caller must check by other means what such
+    a line warns of.
     """
     deck_path = workdir() / f"{name}.sp"
     folder = deck_path.parent
@@ -218,7 +219,9 @@ def run(name, deck, tolerate=()):
     log = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
-    lines = [line for line in log.splitlines() if not any(p in line for p in tolerate)]
+    patterns = [re.compile(pattern) for pattern in tolerate]
+    lines = [line for line in log.splitlines()
+             if not any(pattern.fullmatch(line.strip()) for pattern in patterns)]
     for word in _FAILURES:
         if any(word in line for line in lines):
             raise SimulationError(f"{name}: '{word}' in {log_path}")

@@ -12,14 +12,16 @@ xbbpd ref_dly fb_div bb_early vdd vss gc_bbpd
 * ring, divider and aperture detector
 xdco ref_inj selb band0 band1 band2 band3 band4
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
-+ fb ck vdd vss gc_dco
++ fb ck cmp_ref cmp_fb vdd vss gc_dco
 xdiv ck fb n0 n1 n2 n3 n4 inj_en selb apw fb_div vdd vss gc_div
-xapd ref_inj fb apw apd_early vdd vss gc_apd
+xapd cmp_ref cmp_fb apw apd_early vdd vss gc_apd
 xobuf ck out vdd vss gc_obuf
 
 * inter-block wires
 * The block-to-block nets are assumed about four local wire lengths long. ref_inj and fb are
-* routed as a matched pair, so they carry the same load.
+* routed as a matched pair, so they carry the same load. gc_apd sits beside the mux, so
+* cmp_ref and cmp_fb carry only gc_dco's local wire, which its dummy loads on NAND_A and
+* NAND_B2 copy.
 Cw_ref_inj ref_inj vss {4*cwire*cspread}
 Cw_fb fb vss {4*cwire*cspread}
 Cw_ref_pd ref_pd vss {4*cwire*cspread}

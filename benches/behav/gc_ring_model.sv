@@ -9,9 +9,7 @@ module gc_ring_model #(
   parameter real REFINJ_DELAY_PS = 30.0,
   parameter real FB_RAMP_PS = 30.0,
   parameter real DIV_DELAY_PS = 20.0,
-  parameter real APW_LEAD_PS = 190.0,
-  parameter real APW_LAG_PS = 75.0,
-  parameter real APD_SHIFT_PS = 0.0,
+  parameter real APD_FLIP_PS = 0.0,
   parameter real JITTER_PS = 0.0,
   parameter int  SEED = 1,
   parameter int  CYCLE_OFFSET = 0,
@@ -22,7 +20,7 @@ module gc_ring_model #(
   input  logic [11:0] fine,
   output logic        fb,
   output logic        fb_div,
-  output logic        apw
+  output logic        apd_early
 );
 
   // Delays are written in ps; the module runs in fs so that the co-simulation's tick is 1 fs
@@ -41,7 +39,7 @@ module gc_ring_model #(
   initial begin
     fb = 1'b0;
     fb_div = 1'b0;
-    apw = 1'b0;
+    apd_early = 1'b0;
     odd_cycle = 1'b0;
     log_file = $fopen("ring_edges.log", "w");
     cycles_run = 0;
@@ -59,7 +57,7 @@ module gc_ring_model #(
   endfunction
 
   // Run the free ring's cycle whose Nth edge the first injection replaces, START_ERROR_PS late,
-  // with its arming window and divider edge. Its start is taken at 900 ps, after any replay of
+  // with its divider edge. Its start is taken at 900 ps, after any replay of
   // the logic has set the fine code.
   initial begin
     #(900.0 * PS);
@@ -89,12 +87,12 @@ module gc_ring_model #(
   // The injected edge itself gets no event, because an event of the co-simulation that falls
   // on the fast ref_inj edge can stall ngspice's time step.
   // The last period is scheduled from its start. Events lead their mid-swing times by half a
-  // ramp, because each bridge starts its ramp there (fb_div and apw go through the 20 ps code
-  // bridges). apw crosses mid-swing APW_LEAD_PS before the Nth edge and falls APW_LAG_PS after
-  // it, and fb_div follows it by DIV_DELAY_PS, as the divider's do. fb reaches the detector
-  // APD_SHIFT_PS before the Nth edge, so that the detector, deciding on a straight ramp, flips
-  // where it flips on the transistor ring's edge; the log keeps the Nth edge's own time. The
-  // cycle's jitter moves the Nth edge and everything that follows it.
+  // ramp, because each bridge starts its ramp there (fb_div goes through a 20 ps code bridge).
+  // fb_div follows the Nth edge by DIV_DELAY_PS, as the divider's does. The cycle's jitter
+  // moves the Nth edge and everything that follows it.
+  // The aperture detector compares the mux's own gate outputs, which this ring does not have,
+  // so its decision is taken here: the reference is early when e_k lies above APD_FLIP_PS, the
+  // flip that gc_apd shows on the transistor loop's own edges.
   task automatic ring_cycle();
     real start, t, last, jitter;
     jitter = jitter_ps(cycles_run);
@@ -103,14 +101,13 @@ module gc_ring_model #(
     #((REFINJ_DELAY_PS + period_ps()) * PS);
     for (int j = 2; j < N; j++) #(period_ps() * PS);
     last = period_ps() + jitter;
-    apw <= #((last - APW_LEAD_PS - 10.0) * PS) 1'b1;
-    fb <= #((last - APD_SHIFT_PS - 0.5 * FB_RAMP_PS) * PS) 1'b1;
+    fb <= #((last - 0.5 * FB_RAMP_PS) * PS) 1'b1;
     fb_div <= #((last + DIV_DELAY_PS - 10.0) * PS) 1'b1;
-    apw <= #((last + APW_LAG_PS - 10.0) * PS) 1'b0;
-    fb <= #((1.5 * last - APD_SHIFT_PS - 0.5 * FB_RAMP_PS) * PS) 1'b0;
+    fb <= #((1.5 * last - 0.5 * FB_RAMP_PS) * PS) 1'b0;
     fb_div <= #((2.0 * last + DIV_DELAY_PS - 10.0) * PS) 1'b0;
     #(last * PS);
     t = $realtime / PS;
+    apd_early = t - start > APD_FLIP_PS;
     $fdisplay(log_file, "%0.4f %0.4f %0d", start, t, fine);
     $fflush(log_file);
   endtask

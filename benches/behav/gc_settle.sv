@@ -14,9 +14,7 @@ module gc_settle #(
   parameter real   REFINJ_DELAY_PS = 30.0,
   parameter real   FB_RAMP_PS = 30.0,
   parameter real   DIV_DELAY_PS = 20.0,
-  parameter real   APW_LEAD_PS = 190.0,
-  parameter real   APW_LAG_PS = 75.0,
-  parameter real   APD_SHIFT_PS = 0.0,
+  parameter real   APD_FLIP_PS = 0.0,
   parameter real   JITTER_PS = 0.0,
   parameter int    SEED = 1,
   parameter real   START_ERROR_PS = 20.0,
@@ -24,8 +22,8 @@ module gc_settle #(
   parameter int    WINDOW_CYCLES = 16,
   parameter int    REPLAY_CYCLES = 0
 ) (
-  input  logic [1:0]  decisions,
-  output logic [14:0] drive
+  input  logic        bb_decision,
+  output logic [13:0] drive
 );
 
   localparam real PS = 1000.0;
@@ -40,7 +38,8 @@ module gc_settle #(
   logic [1:0]  replay [0:4095];
   logic        fb;
   logic        fb_div;
-  logic        apw;
+  logic        apd_decision;
+  logic        apd_sampled;
   logic [25:0] codes;
   logic [6:0]  status;
 
@@ -57,10 +56,13 @@ module gc_settle #(
   end
 
   // Sample the detectors at mid-cycle, and clock the logic just after the samples settle.
-  // The detectors' levels are taken by flops outside, so that nothing from the analog side
-  // reaches the co-simulation at a time of its own.
+  // The bang-bang detector's level is taken by a flop outside, so that nothing from the analog
+  // side reaches the co-simulation at a time of its own; the aperture detector's decision
+  // comes from the ring model and is sampled at the same time.
   always @(ref_clock) sample_clock = !ref_clock;
   always @(sample_clock) logic_clock <= #(SAMPLE_LEAD_PS * PS) sample_clock;
+  initial apd_sampled = 1'b0;
+  always @(posedge sample_clock) apd_sampled <= apd_decision;
 
   // Replay the decisions of earlier runs before the reference starts, 2 ps a cycle, so that a
   // run continues a stalled one from the same logic state
@@ -86,7 +88,8 @@ module gc_settle #(
     .TRIM_PRESET(TRIM_PRESET),
     .N(N)
   ) logic_top (
-    .digital_in(replaying ? {replay_clock, replay_decisions, rst} : {logic_clock, decisions, rst}),
+    .digital_in(replaying ? {replay_clock, replay_decisions, rst}
+                             : {logic_clock, bb_decision, apd_sampled, rst}),
     .codes(codes),
     .status(status)
   );
@@ -100,9 +103,7 @@ module gc_settle #(
     .REFINJ_DELAY_PS(REFINJ_DELAY_PS),
     .FB_RAMP_PS(FB_RAMP_PS),
     .DIV_DELAY_PS(DIV_DELAY_PS),
-    .APW_LEAD_PS(APW_LEAD_PS),
-    .APW_LAG_PS(APW_LAG_PS),
-    .APD_SHIFT_PS(APD_SHIFT_PS),
+    .APD_FLIP_PS(APD_FLIP_PS),
     .JITTER_PS(JITTER_PS),
     .SEED(SEED),
     .CYCLE_OFFSET(REPLAY_CYCLES),
@@ -113,7 +114,7 @@ module gc_settle #(
     .fine(codes[25:14]),
     .fb(fb),
     .fb_div(fb_div),
-    .apw(apw)
+    .apd_early(apd_decision)
   );
 
   // Flag the end of the window after trim settles, so that the run can stop there
@@ -129,7 +130,7 @@ module gc_settle #(
   end
 
   // Hold trim while replaying, so that the delay line sees one step to the replayed code
-  assign drive = {ref_clock, fb, fb_div, apw, sample_clock, done,
+  assign drive = {ref_clock, fb, fb_div, sample_clock, done,
                   replaying ? 9'(TRIM_PRESET) : codes[13:5]};
 
 endmodule
