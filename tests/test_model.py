@@ -1,0 +1,180 @@
+"""Tests of the model's parameter reader and output analysis"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import analysis  # noqa: E402
+import params  # noqa: E402
+
+NOMINAL = ROOT / "tests" / "cases" / "model_nominal.params"
+
+
+def nominal_text():
+    return NOMINAL.read_text()
+
+
+# Read the parameter file
+
+def test_nominal_file_reads():
+    values = params.read(NOMINAL)
+    assert values["corner"] == "nominal"
+    assert values["n"] == 16
+    assert values["ref_period_ps"] == 4000
+    assert values["dco_band"][(0.0, 16)] == [239.42, 268.41, 297.93]
+    assert values["dly_ps"][511] == pytest.approx(54.41)
+    assert values["apd_offset_ps"] == pytest.approx(-0.21)
+
+
+def test_band_table_interpolates_linearly():
+    temps, table = params.band_table(params.read(NOMINAL))
+    assert temps == [0.0, 100.0]
+    assert table[0.0][16] == pytest.approx([239.42, 268.41, 297.93])
+    assert table[0.0][12][1] == pytest.approx((227.83 + 268.41) / 2)
+    assert table[100.0][31][2] == pytest.approx(415.01)
+
+
+def test_delay_table_is_relative_to_code_zero():
+    delays = params.delay_table(params.read(NOMINAL))
+    assert len(delays) == 512
+    assert delays[0] == 0.0
+    assert delays[32] == pytest.approx(6.81 / 2)
+    assert delays[511] == pytest.approx(54.41)
+
+
+@pytest.mark.parametrize("key", ["corner", "vdd", "n", "ref_jitter_ps", "dly_ps", "dco_band"])
+def test_missing_key_fails(key):
+    text = "\n".join(line for line in nominal_text().splitlines()
+                     if not line.startswith(key + " "))
+    with pytest.raises(params.ParameterError, match="missing"):
+        params.parse(text)
+
+
+@pytest.mark.parametrize("bad", [
+    "div_delay_ps twenty",
+    "div_delay_ps 20 ps",
+    "ring_thermal ps 0.2",
+    "dco_band 0 16 268.41 239.42 297.93",
+    "dco_band 0 32 100 200 300",
+    "dly_ps 600 1.0",
+    "ring_thermal_ps -0.1",
+    "n 20",
+    "vdd nan",
+])
+def test_garbled_or_unphysical_line_fails(bad):
+    with pytest.raises(params.ParameterError):
+        params.parse(nominal_text() + "\n" + bad + "\n")
+
+
+def test_repeated_scalar_fails():
+    with pytest.raises(params.ParameterError, match="twice"):
+        params.parse(nominal_text() + "\nvdd 0.7\n")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(params.ParameterError):
+        params.read(tmp_path / "none.params")
+
+
+def test_table_order(tmp_path):
+    path = tmp_path / "model.tab"
+    params.write_table(params.read(NOMINAL), path)
+    lines = path.read_text().split()
+    assert lines[0] == "nominal"
+    assert float(lines[1]) == 0.7
+    assert float(lines[3]) == 16
+    assert len(lines) == 1 + len(params.SCALARS) + 2 + 2 * 32 * 3 + 512
+
+
+# Integrate a known time-error spectrum
+
+RATE = 4e9
+
+
+def known_errors(white_rms, tone_amplitude, tone_hz, count=2 ** 20, seed=3):
+    generator = np.random.default_rng(seed)
+    index = np.arange(count)
+    return (white_rms * generator.standard_normal(count)
+            + tone_amplitude * np.sin(2 * np.pi * tone_hz * index / RATE))
+
+
+def test_white_noise_band_share():
+    # a flat density puts (high - low) / (RATE / 2) of the variance in the band
+    errors = known_errors(1e-12, 0.0, 1.0)
+    expected = 1e-12 * math.sqrt((100e6 - 10e3) / (RATE / 2))
+    measured = analysis.integrated_jitter(errors, RATE, 10e3, 100e6)
+    assert measured == pytest.approx(expected, rel=0.03)
+
+
+def test_tone_inside_and_outside_band():
+    errors = known_errors(0.0, 2e-12, 1.0e6)
+    assert analysis.integrated_jitter(errors, RATE, 10e3, 100e6) == pytest.approx(
+        2e-12 / math.sqrt(2), rel=0.03)
+    outside = known_errors(0.0, 2e-12, 250e6)
+    assert analysis.integrated_jitter(outside, RATE, 10e3, 100e6) < 0.05e-12
+
+
+def test_doubled_input_doubles_jitter():
+    errors = known_errors(0.5e-12, 1e-12, 3.0e6)
+    single = analysis.integrated_jitter(errors, RATE, 10e3, 100e6)
+    double = analysis.integrated_jitter(2 * errors, RATE, 10e3, 100e6)
+    assert double / single == pytest.approx(2.0, rel=1e-6)
+    assert single == pytest.approx(math.sqrt((0.5e-12 * 0.2236) ** 2 + 0.5e-24), rel=0.05)
+
+
+def test_short_record_and_bad_band_fail():
+    with pytest.raises(analysis.AnalysisError):
+        analysis.integrated_jitter(np.zeros(4096), RATE, 10e3, 100e6)
+    with pytest.raises(analysis.AnalysisError):
+        analysis.integrated_jitter(np.zeros(2 ** 20), RATE, 100e6, 10e3)
+    with pytest.raises(analysis.AnalysisError):
+        analysis.integrated_jitter([0.0, math.nan] * 2 ** 19, RATE, 10e3, 100e6)
+
+
+def test_time_errors_remove_frequency_offset():
+    period = 250e-12
+    edges = 1e-9 + np.arange(1000) * period * (1 + 1e-4)
+    edges[500] += 1e-12
+    errors = analysis.time_errors(edges, period)
+    assert np.argmax(np.abs(errors)) == 500
+    assert errors[500] == pytest.approx(1e-12, rel=0.01)
+    with pytest.raises(analysis.AnalysisError):
+        analysis.time_errors(edges[::-1], period)
+
+
+# Measure the tracking bandwidth
+
+def decaying(tau, size, steps, length=400, noise=0.0, seed=5):
+    generator = np.random.default_rng(seed)
+    e = noise * generator.standard_normal(len(steps) * length)
+    cycles = []
+    for i, sign in enumerate(steps):
+        cycle = i * length + length // 2
+        e[cycle:(i + 1) * length] += sign * size * np.exp(-np.arange(length // 2) / tau)
+        cycles.append(cycle)
+    return e, cycles
+
+
+def test_bandwidth_of_first_order_decay():
+    e, cycles = decaying(tau=8.0, size=1.0, steps=[1, -1, 1, -1])
+    bandwidth = analysis.loop_bandwidth(e, cycles, [1.0, -1.0, 1.0, -1.0], 150, 250e6)
+    assert bandwidth == pytest.approx(250e6 / (2 * math.pi * 8.0), rel=0.03)
+
+
+def test_bandwidth_sees_halved_time_constant_and_sign():
+    e, cycles = decaying(tau=4.0, size=2.0, steps=[1, -1] * 8, noise=0.2)
+    fast = analysis.loop_bandwidth(e, cycles, [2.0, -2.0] * 8, 150, 250e6)
+    assert fast == pytest.approx(250e6 / (2 * math.pi * 4.0), rel=0.1)
+    with pytest.raises(analysis.AnalysisError):
+        analysis.loop_bandwidth(e, cycles, [-2.0, 2.0] * 8, 150, 250e6)
+
+
+def test_bandwidth_without_recovery_fails():
+    e = np.ones(2000)
+    with pytest.raises(analysis.AnalysisError):
+        analysis.loop_bandwidth(e, [500], [1.0], 400, 250e6)
