@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
+import measure  # noqa: E402
 import spice  # noqa: E402
 
 SLOPE_PS = 0.0125
@@ -139,3 +140,218 @@ def test_not_moved_toward_when_trim_steps_away_first_or_stays():
 def test_moved_toward_rejects_missing_input(trims, settled):
     with pytest.raises(spice.SimulationError):
         loop.moved_toward(trims, 211, settled)
+
+
+# Check the detectors' signs in the offset run
+
+def signs_log(bb, apd, integrator, trim, start_ps=1000.0):
+    rows = len(bb)
+    times = start_ps + (loop.SKIPPED_CYCLES + 1 + np.arange(rows)) * loop.REF_PERIOD_PS
+    return {"time_ps": times, "bb_early": np.array(bb, dtype=float),
+            "apd_early": np.array(apd, dtype=float),
+            "integrator": np.linspace(2020.0, integrator, rows),
+            "trim": np.linspace(264.0, trim, rows).round()}
+
+
+SIGNS_CODES = {"fine": 2020, "trim": 264}
+
+
+def test_signs_right_when_both_detectors_call_the_offsets():
+    log = signs_log([0] * 8, [1] * 8, 2017.25, 262)
+    assert loop.judge_signs(log, SIGNS_CODES, 1000.0) == 1
+
+
+@pytest.mark.parametrize("bb, apd, integrator, trim", [
+    ([0, 0, 0, 1, 0, 0, 0, 0], [1] * 8, 2017.25, 262),
+    ([0] * 8, [1, 1, 1, 1, 1, 1, 0, 1], 2017.25, 262),
+    ([1] * 8, [0] * 8, 2017.25, 262),
+    ([0] * 8, [1] * 8, 2021.0, 262),
+    ([0] * 8, [1] * 8, 2017.25, 264),
+    ([0] * 8, [1] * 8, 2017.25, 266),
+])
+def test_signs_wrong_on_a_flipped_decision_or_a_code_that_does_not_move_back(bb, apd, integrator,
+                                                                            trim):
+    log = signs_log(bb, apd, integrator, trim)
+    assert loop.judge_signs(log, SIGNS_CODES, 1000.0) == 0
+
+
+def test_signs_raise_with_too_few_decisions():
+    log = signs_log([0] * 3, [1] * 3, 2017.25, 262)
+    with pytest.raises(spice.SimulationError):
+        loop.judge_signs(log, SIGNS_CODES, 1000.0)
+
+
+# Check the figures of the run started in lock
+
+def locked_wave(short_ps=2.0, e_k_ps=1.5, current_a=-1e-3, duty=0.5, missing=None):
+    """An MDLL's edges: N a cycle, the injected period short_ps short, fb e_k_ps after ref_inj."""
+    n = loop.N
+    period = (loop.REF_PERIOD_PS + short_ps) / n
+    refs = 1030.0 + loop.REF_PERIOD_PS * np.arange(loop.SKIPPED_CYCLES + 5)
+    rises = [ref + 20.0 + j * period for ref in refs for j in range(n)]
+    rises += [refs[-1] + loop.REF_PERIOD_PS + 20.0]
+    if missing is not None:
+        del rises[missing]
+    out = [(rise, rise + duty * period) for rise in rises]
+    fb = [(ref + e_k_ps + j * period, ref + e_k_ps + (j + 0.5) * period)
+          for ref in refs for j in range(n)]
+    t = np.arange(0.0, refs[-1] + loop.REF_PERIOD_PS + 200.0, 0.5)
+    wave = {"t": t * 1e-12,
+            "ref_inj": ramp_wave(t, [(ref, ref + 2000.0) for ref in refs]),
+            "out": ramp_wave(t, out),
+            "fb": ramp_wave(t, fb),
+            "isupply": np.full(t.size, current_a)}
+    log = {"time_ps": refs + 2000.0, "fine": np.full(refs.size, 2000.0)}
+    return log, wave
+
+
+def test_locked_run_figures_of_known_edges():
+    log, wave = locked_wave()
+    result = loop.judge_locked_run({"vdd": 0.7}, log, wave, 1000.0)
+    assert result["counts_ok"] == 1
+    assert result["locked"] == 1
+    assert result["period_error_ps"] == pytest.approx(2.0, abs=1e-3)
+    assert result["e_k_worst_ps"] == pytest.approx(1.5, abs=1e-3)
+    assert result["power_mw"] == pytest.approx(0.7, rel=1e-3)
+    assert result["out_duty_pct"] == pytest.approx(50.0, abs=0.05)
+
+
+def test_locked_run_figures_scale_with_their_inputs():
+    log, wave = locked_wave(short_ps=-4.0, e_k_ps=-3.0, current_a=-2e-3, duty=0.4)
+    result = loop.judge_locked_run({"vdd": 0.7}, log, wave, 1000.0)
+    assert result["period_error_ps"] == pytest.approx(4.0, abs=1e-3)
+    assert result["e_k_worst_ps"] == pytest.approx(3.0, abs=1e-3)
+    assert result["power_mw"] == pytest.approx(1.4, rel=1e-3)
+    assert result["out_duty_pct"] == pytest.approx(40.0, abs=0.05)
+
+
+def test_locked_run_with_a_missing_edge_is_not_locked():
+    log, wave = locked_wave(missing=loop.N * (loop.SKIPPED_CYCLES + 1) + 5)
+    result = loop.judge_locked_run({"vdd": 0.7}, log, wave, 1000.0)
+    assert result["counts_ok"] == 0
+    assert result["locked"] == 0
+    assert "period_error_ps" not in result
+
+
+def test_locked_run_raises_with_too_few_reference_edges():
+    log, wave = locked_wave()
+    with pytest.raises(spice.SimulationError):
+        loop.judge_locked_run({"vdd": 0.7}, log, wave, 20000.0)
+
+
+# Check the replay bisection's direction
+
+@pytest.mark.parametrize("detector, flip", [("apd", 1.3), ("apd", -2.7), ("bbpd", 1.3),
+                                            ("bbpd", -2.7)])
+def test_replay_flip_finds_a_known_flip(monkeypatch, detector, flip):
+    # apd: high once the later input (cmp_fb) comes later than the flip; bbpd: high while the
+    # divided edge comes earlier than the flip
+    def fake_run(name, deck):
+        shift = float(deck)
+        high = shift > flip if detector == "apd" else shift < flip
+        return {"decision": 0.7 if high else 0.0}
+
+    monkeypatch.setattr(loop, "replay_deck", lambda env, det, sources: repr(sources["shift"]))
+    monkeypatch.setattr(loop.spice, "run", fake_run)
+    found = loop.replay_flip({"vdd": 0.7}, "test", detector, lambda shift: {"shift": shift})
+    assert found == pytest.approx(flip, abs=0.01)
+
+
+def test_replay_flip_raises_when_the_detector_never_flips(monkeypatch):
+    monkeypatch.setattr(loop, "replay_deck", lambda env, det, sources: "0")
+    monkeypatch.setattr(loop.spice, "run", lambda name, deck: {"decision": 0.7})
+    with pytest.raises(spice.SimulationError):
+        loop.replay_flip({"vdd": 0.7}, "test", "apd", lambda shift: {})
+
+
+# Check the replayed edges' shift into e_k
+
+def pwl_crossing(text, level, direction):
+    pairs = np.array(text[4:-1].split(), dtype=float).reshape(-1, 2)
+    return measure.crossings(pairs[:, 0], pairs[:, 1], level, direction)[0] * 1e12
+
+
+def replay_wave(e_k_ps):
+    """One injection: cmp_ref falls 20 ps after ref_inj, cmp_fb 20 ps after the Nth fb edge."""
+    t = np.arange(0.0, 3000.0, 0.5)
+    ref = 1000.0
+    return {"t": t * 1e-12,
+            "cmp_ref": 0.7 - ramp_wave(t, [(ref + 20.0, ref + 2000.0)]),
+            "cmp_fb": 0.7 - ramp_wave(t, [(ref + e_k_ps + 20.0, ref + e_k_ps + 145.0)]),
+            "apw": ramp_wave(t, [(ref - 150.0, ref + 100.0)]),
+            "ref_dly": ramp_wave(t, [(ref + 60.0, ref + 2000.0)]),
+            "fb_div": ramp_wave(t, [(ref + e_k_ps + 40.0, ref + e_k_ps + 290.0)])}
+
+
+@pytest.mark.parametrize("e_k_ps, lead_ps", [(3.0, 0.4), (-2.0, -0.6)])
+def test_detector_flips_give_the_aperture_flip_as_e_k(monkeypatch, e_k_ps, lead_ps):
+    # The aperture detector here calls the reference early once cmp_fb falls lead_ps after
+    # cmp_ref, so realignment rests at e_k = lead_ps whatever e_k the replayed cycle had
+    def fake_flip(env, name, detector, make_sources):
+        if detector == "bbpd":
+            return {"replay/bbpd_transistor": 1.0, "replay/bbpd_bridges": 1.75}[name]
+        low, high = -8.0, 8.0
+        for _ in range(16):
+            middle = (low + high) / 2
+            sources = make_sources(middle)
+            gap = (pwl_crossing(sources["fb"], 0.35, "fall")
+                   - pwl_crossing(sources["ref"], 0.35, "fall"))
+            low, high = (low, middle) if gap > lead_ps else (middle, high)
+        return (low + high) / 2
+
+    monkeypatch.setattr(loop, "replay_flip", fake_flip)
+    flips = loop.detector_flips({"vdd": 0.7}, replay_wave(e_k_ps), 1000e-12, e_k_ps, {})
+    assert flips["apd_flip_ps"] == pytest.approx(lead_ps, abs=0.02)
+    assert flips["bbpd_shift_ps"] == pytest.approx(-0.75, abs=1e-9)
+
+
+# Check the settling run's ring edges against its log
+
+def ring_rows(times_ps):
+    return np.column_stack([np.zeros(len(times_ps)), np.array(times_ps, dtype=float)])
+
+
+def fb_wave(edges_ps, stop_ps=4000.0):
+    t = np.arange(0.0, stop_ps, 0.5)
+    return {"t": t * 1e-12, "fb": ramp_wave(t, [(edge, edge + 125.0) for edge in edges_ps])}
+
+
+FIT = {"fb_ramp_ps": 10.0}
+
+
+def test_ring_edges_that_match_the_log_pass():
+    logged = [500.0, 1500.0, 2500.0]
+    wave = fb_wave([edge + loop.COSIM_DELAY_PS for edge in logged])
+    loop.check_ring_edges({"vdd": 0.7}, ring_rows(logged), wave, FIT)
+
+
+def test_ring_edges_of_a_stalled_run_leave_out_an_edge_at_its_end():
+    logged = [500.0, 1500.0, 3995.0]
+    wave = fb_wave([edge + loop.COSIM_DELAY_PS for edge in logged[:2]])
+    loop.check_ring_edges({"vdd": 0.7}, ring_rows(logged), wave, FIT)
+
+
+@pytest.mark.parametrize("seen", [[501.0, 1501.0], [501.0, 1501.0, 2501.2],
+                                  [501.0, 1501.0, 2501.0, 3001.0]])
+def test_ring_edges_missing_moved_or_extra_fail(seen):
+    logged = [500.0, 1500.0, 2500.0]
+    with pytest.raises(spice.SimulationError):
+        loop.check_ring_edges({"vdd": 0.7}, ring_rows(logged), fb_wave(seen), FIT)
+
+
+# Check the gate loads copied from a block
+
+def test_gate_loads_copy_only_the_devices_on_that_gate():
+    lines = [".subckt cell a b y vdd vss",
+             "Np1 y a vdd vdd pmos_lvt l=20n nfin=6 $ pull-up",
+             "Nn1 y a vss vss nmos_lvt l=20n nfin=3",
+             "Np2 y b vdd vdd pmos_lvt l=20n nfin=4",
+             ".ends cell"]
+    loads = loop.gate_loads(lines, "a").splitlines()
+    assert loads == ["Np1_load Np1_load a vdd vdd pmos_lvt l=20n nfin=6",
+                     "Nn1_load Nn1_load a 0 0 nmos_lvt l=20n nfin=3"]
+
+
+def test_gate_loads_raise_for_a_node_with_no_gate():
+    with pytest.raises(spice.SimulationError):
+        loop.gate_loads([".subckt cell a y", "Nn1 y a 0 0 nmos_lvt nfin=1", ".ends"], "b")

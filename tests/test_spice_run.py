@@ -1,0 +1,80 @@
+"""Tests of the ngspice runner's log reading"""
+
+import os
+import stat
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import loop  # noqa: E402
+import spice  # noqa: E402
+
+
+# Check the measures read from a log
+
+def test_parse_measures_reads_each_name_and_keeps_the_last():
+    text = "\n".join(["delay               =  1.250000e-11 targ= 2.1e-10 trig= 1.97e-10",
+                      "power = -3.5e-4",
+                      "  Early = 7e-01",
+                      "delay = 2.5e-11",
+                      "not a measure: x = y"])
+    values = spice.parse_measures(text)
+    assert values == {"delay": pytest.approx(2.5e-11), "power": pytest.approx(-3.5e-4),
+                      "early": pytest.approx(0.7)}
+
+
+def test_parse_measures_of_a_garbled_log_finds_nothing_and_need_fails():
+    values = spice.parse_measures("delay = failed\n= 3\n")
+    assert values == {}
+    with pytest.raises(spice.SimulationError):
+        spice.need(values, "delay")
+
+
+# Check which log lines fail a run
+
+def fake_ngspice(folder, lines):
+    """An ngspice stand-in on PATH that prints the given log and exits 0."""
+    script = folder / "ngspice"
+    text = "".join(f"print({line!r})\n" for line in lines)
+    script.write_text(f"#!{sys.executable}\n{text}")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+
+
+@pytest.fixture
+def run_folder(tmp_path, monkeypatch):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("GC_RUN_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    return bin_folder
+
+
+REVERSAL = "Error: time reversal (5.1230000001e-09->5.122e-09) in Icarus Shim VPI!"
+
+
+def test_run_tolerates_the_exact_time_reversal_line(run_folder):
+    fake_ngspice(run_folder, ["XSPICE time is behind vtime:", REVERSAL, "t_fb = 1.5e-10"])
+    values = spice.run("reversal", "* deck\n", tolerate=loop.TIME_REVERSAL)
+    assert values["t_fb"] == pytest.approx(1.5e-10)
+
+
+@pytest.mark.parametrize("line", [
+    "Error: time reversal (5.1e-09->5.0e-09) in Icarus Shim VPI! and more",
+    "XSPICE Error: no such vector",
+    "Cosim Error: d_cosim failed to load simulation binary",
+    "doAnalyses: TRAN:  Timestep too small; time = 5e-10",
+])
+def test_run_fails_on_any_other_error_line(run_folder, line):
+    fake_ngspice(run_folder, [line])
+    with pytest.raises(spice.SimulationError):
+        spice.run("other", "* deck\n", tolerate=loop.TIME_REVERSAL)
+
+
+def test_run_without_tolerance_fails_on_a_time_reversal(run_folder):
+    fake_ngspice(run_folder, [REVERSAL])
+    with pytest.raises(spice.SimulationError):
+        spice.run("strict", "* deck\n")
