@@ -153,36 +153,81 @@ def dco_period(env, band, fine):
     return float(np.mean(np.diff(edges))) * 1e12
 
 
+PRESET_WORKERS = 3
+BAND_ROUNDS = 4
+
+
+def dco_periods(env, codes):
+    """Periods of several (band, fine) codes, side by side."""
+    with ThreadPoolExecutor(PRESET_WORKERS) as pool:
+        return dict(zip(codes, pool.map(lambda code: dco_period(env, *code), codes)))
+
+
+def pick_band(periods):
+    """The slowest band that runs no slower than the target at mid fine, from measured periods.
+
+    A band's capacitors slow the ring, so the period rises with the band code. periods maps
+    band to period; the answer stands only where the next band is measured too and is slower
+    than the target, or where it is the last band. Returns None otherwise.
+    """
+    top = (1 << BAND_BITS) - 1
+    fast = [band for band, period in periods.items() if period <= TARGET_PERIOD_PS]
+    if not fast:
+        return 0 if 0 in periods else None
+    band = max(fast)
+    if band == top or periods.get(band + 1, 0.0) > TARGET_PERIOD_PS:
+        return band
+    return None
+
+
 def find_presets(env):
-    """Band with 4 GHz nearest mid fine, then the fine code for 4 GHz, by bisection."""
-    low, high = 0, (1 << BAND_BITS) - 1
+    """Band with 4 GHz nearest mid fine, then the fine code for 4 GHz.
+
+    The period is near linear in both codes, so both ends are run, the code is interpolated, and
+    its neighbours are run to confirm it. The path runs and the injection fit correct fine
+    afterwards, so a few LSB of error here cost nothing.
+    """
+    top_band = (1 << BAND_BITS) - 1
+    top_fine = (1 << FINE_BITS) - 1
     mid_fine = 1 << (FINE_BITS - 1)
-    for _ in range(BAND_BITS):
-        band = (low + high + 1) // 2
-        period = dco_period(env, band, mid_fine)
-        spice.progress(f"presets: band {band} runs at {1e3 / period:.4f} GHz at mid fine")
-        if period > TARGET_PERIOD_PS:
-            high = band - 1
-        else:
-            low = band
-    band = low
-    low, high = 0, (1 << FINE_BITS) - 1
-    for _ in range(FINE_BITS):
-        fine = (low + high + 1) // 2
-        if dco_period(env, band, fine) > TARGET_PERIOD_PS:
-            high = fine - 1
-        else:
-            low = fine
-    fine = low
-    with ThreadPoolExecutor(2) as pool:
-        period, period_up = pool.map(lambda code: dco_period(env, band, code),
-                                     (fine, min(fine + 64, (1 << FINE_BITS) - 1)))
+
+    # Interpolate the band, then run its neighbours
+    periods = {band: period for (band, _), period in
+               dco_periods(env, [(0, mid_fine), (top_band, mid_fine)]).items()}
+    band = None
+    for _ in range(BAND_ROUNDS):
+        band = pick_band(periods)
+        if band is not None:
+            break
+        low = max(b for b in periods if periods[b] <= TARGET_PERIOD_PS)
+        high = min(b for b in periods if b > low)
+        guess = low + (TARGET_PERIOD_PS - periods[low]) / (periods[high] - periods[low]) * (high - low)
+        wanted = [b for b in range(int(guess), int(guess) + 2) if low < b <= high and b not in periods]
+        if not wanted:
+            wanted = [b for b in range(low + 1, high + 1) if b not in periods][:PRESET_WORKERS]
+        periods.update({b: p for (b, _), p in
+                        dco_periods(env, [(b, mid_fine) for b in wanted]).items()})
+    if band is None:
+        raise spice.SimulationError(f"presets: no band found in {BAND_ROUNDS} rounds")
+    spice.progress(f"presets: band {band} runs at {1e3 / periods[band]:.4f} GHz at mid fine")
+
+    # Interpolate fine from its ends, then take the slope about the code found
+    ends = dco_periods(env, [(band, 0), (band, top_fine)])
+    low, high = ends[(band, 0)], ends[(band, top_fine)]
+    if not high > low:
+        raise spice.SimulationError(f"fine code does not slow the ring at band {band}")
+    fine = int(round((TARGET_PERIOD_PS - low) / (high - low) * top_fine))
+    fine = min(max(fine, 0), top_fine - 64)
+    near = dco_periods(env, [(band, fine), (band, fine + 64)])
+    period, period_up = near[(band, fine)], near[(band, fine + 64)]
     slope = (period_up - period) / 64
     if not slope > 0:
         raise spice.SimulationError(f"fine code does not slow the ring at band {band}")
-    spice.progress(f"presets: band {band} fine {fine} gives {period:.4f} ps, "
+    code = min(max(int(round(fine + (TARGET_PERIOD_PS - period) / slope)), 0), top_fine)
+    period += slope * (code - fine)
+    spice.progress(f"presets: band {band} fine {code} gives {period:.4f} ps, "
                    f"{slope * 1e3:.3f} fs a code")
-    return {"band": band, "fine": fine, "period_ps": period, "slope_ps": slope}
+    return {"band": band, "fine": code, "period_ps": period, "slope_ps": slope}
 
 
 # ---- path delays on the whole top level with injection off

@@ -355,3 +355,24 @@ def test_gate_loads_copy_only_the_devices_on_that_gate():
 def test_gate_loads_raise_for_a_node_with_no_gate():
     with pytest.raises(spice.SimulationError):
         loop.gate_loads([".subckt cell a y", "Nn1 y a 0 0 nmos_lvt nfin=1", ".ends"], "b")
+
+
+# Check the band picked from measured periods
+
+def test_pick_band_takes_the_slowest_band_no_slower_than_the_target():
+    target = loop.TARGET_PERIOD_PS
+    periods = {0: target - 40.0, 11: target - 3.0, 12: target - 1.0, 13: target + 1.0,
+               31: target + 60.0}
+    assert loop.pick_band(periods) == 12
+
+
+def test_pick_band_waits_for_the_next_band():
+    target = loop.TARGET_PERIOD_PS
+    assert loop.pick_band({0: target - 40.0, 12: target - 1.0, 31: target + 60.0}) is None
+
+
+def test_pick_band_at_the_ends():
+    target = loop.TARGET_PERIOD_PS
+    assert loop.pick_band({0: target + 1.0, 31: target + 60.0}) == 0
+    assert loop.pick_band({30: target - 1.0, 31: target - 0.5}) == 31
+    assert loop.pick_band({5: target + 1.0, 31: target + 60.0}) is None
