@@ -5,12 +5,12 @@ SIGNOFF ?= signoff
 CONFIG := signoff/gullclock.toml
 BUILD := build
 
-.PHONY: all ci test test-python test-rtl test-cosim lint loop bench-% signoff pending clean
+.PHONY: all ci test test-python test-rtl test-reset test-cosim lint loop bench-% signoff pending clean
 
 all: test
 
 # unit tests of the measurement code and the logic
-test: test-python test-rtl test-cosim lint
+test: test-python test-rtl test-reset test-cosim lint
 
 test-python:
 	$(PYTHON) -m pytest -q tests
@@ -19,6 +19,13 @@ test-rtl: $(BUILD)/rtl/tb_loopf_trim.vvp
 	vvp -n $<
 
 $(BUILD)/rtl/tb_loopf_trim.vvp: tests/rtl/tb_loopf_trim.sv rtl/gc_loopf.sv rtl/gc_trim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+test-reset: $(BUILD)/rtl/tb_reset.vvp
+	vvp -n $<
+
+$(BUILD)/rtl/tb_reset.vvp: tests/rtl/tb_reset.sv $(wildcard rtl/*.sv)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 

@@ -7,6 +7,7 @@ module gc_loopf #(
 ) (
   input  logic        lck,
   input  logic        rst,
+  input  logic        enable,
   input  logic        bb_early,
   input  logic        mdll_mode,
   input  logic        narrow_gear,
@@ -73,7 +74,7 @@ module gc_loopf #(
     end else if (load) begin
       integrator <= {preset, HALF_LSB};
       fine <= preset;
-    end else begin
+    end else if (enable) begin
       integrator <= integrator_next;
       fine <= fine_next;
     end

@@ -7,6 +7,7 @@ module gc_trim #(
 ) (
   input  logic              lck,
   input  logic              rst,
+  input  logic              enable,
   input  logic              apd_early,
   input  logic [8:0]        preset,
   input  logic              load,
@@ -26,11 +27,16 @@ module gc_trim #(
 
   int                limit;
   int                sum;
+  int                onward;
   logic              step_up;
   logic              step_down;
   logic              stepped;
   logic              last_down;
+  logic              last_down_next;
   logic              reversal;
+  logic              repeat_step;
+  logic              narrow_next;
+  logic              restart;
   logic [3:0]        reversals_next;
   logic [6:0]        quiet;
   logic [6:0]        quiet_next;
@@ -38,6 +44,9 @@ module gc_trim #(
   logic [4:0]        rest_next;
   logic              rested;
   logic signed [5:0] accumulator_next;
+  logic signed [5:0] reference;
+  logic signed [5:0] reference_base;
+  logic signed [5:0] reference_next;
 
   // Trim that stops after one reversal, its decisions balanced within the wide gear, counts as
   // two reversals. Without noise the loop can rest there and never reverse again.
@@ -55,7 +64,9 @@ module gc_trim #(
 
   // Detect a step against the previous one
   assign reversal = stepped && ((step_down && !last_down) || (step_up && last_down));
+  assign repeat_step = stepped && ((step_down && last_down) || (step_up && !last_down));
   assign reversals_next = (reversal && reversals != '1) ? reversals + 4'd1 : reversals;
+  assign last_down_next = (step_up || step_down) ? step_down : last_down;
 
   // Count wide-gear cycles at rest after the first reversal
   always_comb begin
@@ -66,15 +77,29 @@ module gc_trim #(
       rest_next = rest + 5'd1;
   end
 
-  // Count quiet cycles once two reversals are in
+  // Measure the votes onward from the last step
+  // A balanced trim dithers between two codes, so the accumulator may run to the far limit and
+  // step back. Only votes that would carry trim further the way it last stepped, more than L/2
+  // from the reference, or a second step that way, restart the count.
+  assign narrow_next = reversals_next >= 4'd2 || rested;
+  assign reference_base = reversal ? 6'sd0 : reference;
+
   always_comb begin
-    if ((reversals_next < 4'd2 && !rested) || int'(accumulator_next) > L_NARROW / 2
-        || int'(accumulator_next) < -(L_NARROW / 2))
+    onward = int'(accumulator_next) - int'(reference_base);
+    if (last_down_next)
+      onward = -onward;
+    restart = !narrow_next || repeat_step || onward > L_NARROW / 2;
+  end
+
+  // Count quiet cycles in the narrow gear
+  always_comb begin
+    if (restart) begin
       quiet_next = '0;
-    else if (int'(quiet) < QUIET_CYCLES)
-      quiet_next = quiet + 7'd1;
-    else
-      quiet_next = quiet;
+      reference_next = accumulator_next;
+    end else begin
+      quiet_next = int'(quiet) < QUIET_CYCLES ? quiet + 7'd1 : quiet;
+      reference_next = reference_base;
+    end
   end
 
   assign settled = int'(quiet) >= QUIET_CYCLES;
@@ -90,6 +115,7 @@ module gc_trim #(
       last_down <= 1'b0;
       quiet <= '0;
       rest <= '0;
+      reference <= '0;
     end else if (load) begin
       trim <= preset;
       accumulator <= '0;
@@ -98,16 +124,17 @@ module gc_trim #(
       last_down <= 1'b0;
       quiet <= '0;
       rest <= '0;
-    end else begin
+      reference <= '0;
+    end else if (enable) begin
       accumulator <= accumulator_next;
       rest <= rest_next;
       reversals <= reversals_next;
       quiet <= quiet_next;
+      reference <= reference_next;
+      last_down <= last_down_next;
 
-      if (step_up || step_down) begin
+      if (step_up || step_down)
         stepped <= 1'b1;
-        last_down <= step_down;
-      end
 
       if (step_up && int'(trim) < TRIM_MAX)
         trim <= trim + 9'd1;

@@ -12,6 +12,7 @@ module tb_loopf_trim;
   int          passed = 0;
   int          failed = 0;
 
+  logic        loopf_enable = 1'b1;
   logic        bb_early = 1'b0;
   logic        mdll_mode = 1'b1;
   logic        narrow_gear = 1'b1;
@@ -25,6 +26,7 @@ module tb_loopf_trim;
   logic [14:0] integrator;
   logic        fine_end;
 
+  logic              trim_enable = 1'b1;
   logic              apd_early = 1'b0;
   logic [8:0]        trim_preset = 9'd0;
   logic              trim_load = 1'b0;
@@ -36,14 +38,14 @@ module tb_loopf_trim;
   logic              trim_end;
 
   gc_loopf #(.FINE_RESET(FINE_RESET)) loop_filter (
-    .lck(lck), .rst(rst), .bb_early(bb_early), .mdll_mode(mdll_mode),
+    .lck(lck), .rst(rst), .enable(loopf_enable), .bb_early(bb_early), .mdll_mode(mdll_mode),
     .narrow_gear(narrow_gear), .kp_wide(kp_wide), .ki_wide(ki_wide), .kp_narrow(kp_narrow),
     .ki_narrow(ki_narrow), .preset(fine_preset), .load(fine_load), .fine(fine),
     .integrator(integrator), .fine_end(fine_end)
   );
 
   gc_trim #(.TRIM_RESET(TRIM_RESET)) realignment (
-    .lck(lck), .rst(rst), .apd_early(apd_early), .preset(trim_preset), .load(trim_load),
+    .lck(lck), .rst(rst), .enable(trim_enable), .apd_early(apd_early), .preset(trim_preset), .load(trim_load),
     .trim(trim), .accumulator(accumulator), .reversals(reversals), .narrow_gear(trim_narrow),
     .settled(settled), .trim_end(trim_end)
   );
@@ -196,26 +198,7 @@ module tb_loopf_trim;
     trim_step(1'b1, cycles);
     check("narrow gear steps after 16", trim == 9'd197 && cycles == 16 && reversals == 2);
 
-    $display("trim: settling");
     check("not settled after a narrow step", !settled);
-    apd_early = 1'b0;
-    tick(8);
-    check("accumulator at +L/2", accumulator == 8 && !settled);
-    all_ok = 1'b1;
-    for (int k = 9; k <= 62; k++) begin
-      apd_early = k[0];
-      tick();
-      all_ok &= !settled;
-    end
-    check("not settled before 4L cycles", all_ok);
-    apd_early = 1'b1;
-    tick();
-    check("settled in the 4L-th cycle within L/2", settled && accumulator == 7);
-    apd_early = 1'b0;
-    tick();
-    check("settled holds at +L/2", settled && accumulator == 8);
-    tick();
-    check("settled drops past L/2", !settled && accumulator == 9);
 
     $display("trim: reversal count saturates");
     all_ok = 1'b1;
@@ -271,6 +254,61 @@ module tb_loopf_trim;
       all_ok &= !trim_narrow;
     end
     check("a vote run past half the wide limit restarts the rest count", all_ok && trim == 9'd300);
+
+    $display("trim: settling on decisions that dither");
+    load_trim(9'd300);
+    trim_step(1'b1, cycles);
+    trim_step(1'b0, cycles);
+    trim_step(1'b1, cycles);
+    check("narrow gear at the second reversal, last step down",
+          trim == 9'd299 && reversals == 2 && trim_narrow && !settled);
+    all_ok = 1'b1;
+    for (int k = 0; k < 62; k++) begin
+      apd_early = k[0];
+      tick();
+      all_ok &= !settled;
+    end
+    check("alternating decisions not settled before 4L cycles", all_ok && accumulator == 0);
+    apd_early = 1'b1;
+    tick();
+    check("alternating decisions settle in the 4L-th cycle", settled && trim == 9'd299);
+    apd_early = 1'b0;
+    all_ok = 1'b1;
+    for (int k = 0; k < 15; k++) begin
+      tick();
+      all_ok &= settled;
+    end
+    check("a run back toward a reversal keeps settled", all_ok && accumulator == 14);
+    tick(2);
+    check("a step back to the other code keeps settled", settled && trim == 9'd300
+          && accumulator == 0 && reversals == 3);
+    tick(8);
+    check("votes L/2 onward keep settled", settled && accumulator == 8);
+    tick();
+    check("a vote run past L/2 onward restarts the count", !settled && accumulator == 9);
+    all_ok = 1'b1;
+    for (int k = 0; k < 63; k++) begin
+      apd_early = k[0];
+      tick();
+      all_ok &= !settled;
+    end
+    apd_early = 1'b1;
+    tick();
+    check("an accumulator parked off zero settles after 4L cycles", all_ok && settled
+          && accumulator == 9 && trim == 9'd300);
+    apd_early = 1'b0;
+    tick(6);
+    check("votes within L/2 of the reference keep settled", settled && accumulator == 15);
+    tick();
+    check("a second step the same way restarts the count", !settled && trim == 9'd301
+          && accumulator == 0);
+    all_ok = 1'b1;
+    for (int k = 0; k < 64; k++) begin
+      apd_early = k[0];
+      tick();
+      if (k < 63) all_ok &= !settled;
+    end
+    check("alternating decisions settle again after the restart", all_ok && settled);
 
     $display("reset during operation");
     #100 rst = 1'b1;
