@@ -15,10 +15,15 @@ test: test-python test-rtl test-reset test-cosim lint
 test-python:
 	$(PYTHON) -m pytest -q tests
 
-test-rtl: $(BUILD)/rtl/tb_loopf_trim.vvp
-	vvp -n $<
+test-rtl: $(BUILD)/rtl/tb_loopf_trim.vvp $(BUILD)/rtl/tb_ctrl.vvp
+	vvp -n $(BUILD)/rtl/tb_loopf_trim.vvp
+	vvp -n $(BUILD)/rtl/tb_ctrl.vvp
 
 $(BUILD)/rtl/tb_loopf_trim.vvp: tests/rtl/tb_loopf_trim.sv rtl/gc_loopf.sv rtl/gc_trim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+$(BUILD)/rtl/tb_ctrl.vvp: tests/rtl/tb_ctrl.sv $(wildcard rtl/*.sv)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 

@@ -78,7 +78,7 @@ module gc_regs #(
       override_fine <= 1'b0;
       override_trim <= 1'b0;
       injection_off <= 1'b0;
-      kp_wide <= 4'd8;
+      kp_wide <= 4'd15;
       ki_wide <= 6'd8;
       kp_narrow <= 4'd2;
       ki_narrow <= 6'd1;
