@@ -132,12 +132,14 @@ module gc_band #(
         phase <= SETTLE;
         timer <= '0;
       end else if (load || step_up || step_down) begin
-        if (load)
+        if (load) begin
           band <= preset;
-        else if (step_up && band != '1)
+          searching <= 1'b0;
+        end else if (step_up && band != '1) begin
           band <= band + 5'd1;
-        else if (step_down && band != '0)
+        end else if (step_down && band != '0) begin
           band <= band - 5'd1;
+        end
         phase <= measure ? SETTLE : IDLE;
         timer <= '0;
       end else begin

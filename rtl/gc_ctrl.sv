@@ -45,6 +45,7 @@ module gc_ctrl #(
   logic [4:0]  band_preset;
   logic [11:0] fine_preset;
   logic [8:0]  trim_preset;
+  logic [7:0]  count_gain;
 
   logic [1:0]  retries;
   logic        search;
@@ -54,6 +55,8 @@ module gc_ctrl #(
   logic        load_presets;
   logic        fine_enable;
   logic        fine_centre;
+  logic        fine_nudge;
+  logic [11:0] fine_nudge_code;
   logic        mdll_mode;
   logic        trim_enable;
   logic        trim_reload;
@@ -114,7 +117,8 @@ module gc_ctrl #(
     .ki_narrow(ki_narrow),
     .band_preset(band_preset),
     .fine_preset(fine_preset),
-    .trim_preset(trim_preset)
+    .trim_preset(trim_preset),
+    .count_gain(count_gain)
   );
 
   // Sequencer
@@ -130,6 +134,7 @@ module gc_ctrl #(
     .count(count),
     .band(band_search),
     .fine(fine),
+    .count_gain(count_gain),
     .fine_end(fine_end),
     .trim_end(trim_end),
     .settled(settled),
@@ -146,6 +151,8 @@ module gc_ctrl #(
     .load_presets(load_presets),
     .fine_enable(fine_enable),
     .fine_centre(fine_centre),
+    .fine_nudge(fine_nudge),
+    .fine_nudge_code(fine_nudge_code),
     .mdll_mode(mdll_mode),
     .trim_enable(trim_enable),
     .trim_reload(trim_reload),
@@ -175,8 +182,16 @@ module gc_ctrl #(
 
   // Fine loop
   // An override loads the register every cycle, so the loop holds at it and resumes from it.
-  assign fine_load = override_fine || load_presets || fine_centre;
-  assign fine_load_code = (override_fine || load_presets) ? fine_preset : FINE_MID;
+  assign fine_load = override_fine || load_presets || fine_centre || fine_nudge;
+
+  always_comb begin
+    if (override_fine || load_presets)
+      fine_load_code = fine_preset;
+    else if (fine_centre)
+      fine_load_code = FINE_MID;
+    else
+      fine_load_code = fine_nudge_code;
+  end
 
   gc_loopf #(
     .FINE_RESET(FINE_PRESET)

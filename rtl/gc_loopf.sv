@@ -80,6 +80,7 @@ module gc_loopf #(
     end
   end
 
-  assign fine_end = (fine == '0) || (fine == '1);
+  // Judge the end on the integrator, because the proportional step moves fine off an end in PLL mode
+  assign fine_end = (integrator[14:3] == '0) || (integrator[14:3] == '1);
 
 endmodule

@@ -44,7 +44,8 @@ module gc_regs #(
   output logic [5:0]  ki_narrow,
   output logic [4:0]  band_preset,
   output logic [11:0] fine_preset,
-  output logic [8:0]  trim_preset
+  output logic [8:0]  trim_preset,
+  output logic [7:0]  count_gain
 );
 
   localparam logic [3:0] ADDR_CONTROL = 4'h0;
@@ -54,6 +55,7 @@ module gc_regs #(
   localparam logic [3:0] ADDR_BAND = 4'h4;
   localparam logic [3:0] ADDR_FINE = 4'h5;
   localparam logic [3:0] ADDR_TRIM = 4'h6;
+  localparam logic [3:0] ADDR_COUNT_GAIN = 4'h7;
   localparam logic [3:0] ADDR_STATUS = 4'h8;
   localparam logic [3:0] ADDR_BAND_NOW = 4'h9;
   localparam logic [3:0] ADDR_FINE_NOW = 4'hA;
@@ -85,6 +87,7 @@ module gc_regs #(
       band_preset <= BAND_PRESET;
       fine_preset <= FINE_PRESET;
       trim_preset <= TRIM_PRESET;
+      count_gain <= 8'd32;
       error <= 1'b0;
     end else begin
       restart <= 1'b0;
@@ -126,6 +129,7 @@ module gc_regs #(
           ADDR_BAND: band_preset <= reg_wdata[4:0];
           ADDR_FINE: fine_preset <= reg_wdata[11:0];
           ADDR_TRIM: trim_preset <= reg_wdata[8:0];
+          ADDR_COUNT_GAIN: count_gain <= reg_wdata[7:0];
           default: ;
         endcase
       end
@@ -143,6 +147,7 @@ module gc_regs #(
       ADDR_BAND: reg_rdata = {11'd0, band_preset};
       ADDR_FINE: reg_rdata = {4'd0, fine_preset};
       ADDR_TRIM: reg_rdata = {7'd0, trim_preset};
+      ADDR_COUNT_GAIN: reg_rdata = {8'd0, count_gain};
       ADDR_STATUS: reg_rdata = {6'd0, retries, inj_en, settled, error, cal_fail, locked, state};
       ADDR_BAND_NOW: reg_rdata = {count, 3'd0, band};
       ADDR_FINE_NOW: reg_rdata = {4'd0, fine};

@@ -14,6 +14,7 @@ module gc_seq #(
   input  logic [7:0]  count,
   input  logic [4:0]  band,
   input  logic [11:0] fine,
+  input  logic [7:0]  count_gain,
   input  logic        fine_end,
   input  logic        trim_end,
   input  logic        settled,
@@ -30,6 +31,8 @@ module gc_seq #(
   output logic        load_presets,
   output logic        fine_enable,
   output logic        fine_centre,
+  output logic        fine_nudge,
+  output logic [11:0] fine_nudge_code,
   output logic        mdll_mode,
   output logic        trim_enable,
   output logic        trim_reload,
@@ -69,6 +72,7 @@ module gc_seq #(
   logic        retry;
   logic        give_up;
   logic        at_end;
+  int          nudged;
 
   // Judge the state's own exits
   assign at_end = (state == ACQ && fine_end) || (state == TRIM && trim_end);
@@ -79,6 +83,19 @@ module gc_seq #(
   assign fine_low = fine < FINE_LOW && band != '0;
   assign fine_high = fine > FINE_HIGH && band != '1;
   assign recentre = acquired && int'(recentres) < RECENTRE_MAX && (fine_low || fine_high);
+
+  // Nudge fine by the count error
+  // A bang-bang phase detector pulls in only a few tenths of a percent while the phase slips,
+  // so ACQ also moves fine by count_gain LSB for every fb_div edge that a window is off 64.
+  always_comb begin
+    nudged = int'(fine) + (int'(count) - int'(TARGET)) * int'(count_gain);
+    if (nudged < 0)
+      fine_nudge_code = '0;
+    else if (nudged > 4095)
+      fine_nudge_code = '1;
+    else
+      fine_nudge_code = 12'(nudged);
+  end
 
   always_comb begin
     case (state)
@@ -119,6 +136,7 @@ module gc_seq #(
     band_up = recentre && fine_high;
     band_down = recentre && fine_low;
     fine_centre = state_next == BAND || recentre;
+    fine_nudge = state == ACQ && state_next == ACQ && count_valid && count != TARGET;
     mdll_mode = state == INJECT || state == TRIM || state == TRACK;
     fine_enable = mdll_mode || state == ACQ;
     trim_enable = mdll_mode;
@@ -158,7 +176,7 @@ module gc_seq #(
                 && (state_next == INJECT || state_next == TRIM || state_next == TRACK);
 
       // Keep a count good only with no long run of like decisions since the last one
-      if (state_next != ACQ || recentre) begin
+      if (state != ACQ || recentre) begin
         good_count <= 1'b0;
         run_seen <= 1'b0;
       end else if (count_valid) begin

@@ -195,6 +195,24 @@ module tb_ctrl;
     wait_state(STATE_TRACK, 2000, cycles);
     check("warm restart settles without BAND or ACQ", state == 3'(STATE_TRACK));
 
+    $display("band search ending at band 0");
+    ring_base = 225.6;
+    reset_dut();
+    wait_state(STATE_TRACK, 10000, cycles);
+    repeat (100) @(posedge lck);
+    #10;
+    check("a DCO that needs band 0 locks there", band == 5'd0 && locked);
+    $display("band %0d fine %0d trim %0d", band, fine, trim);
+
+    $display("band search ending at band 31");
+    ring_base = 110.9;
+    reset_dut();
+    wait_state(STATE_TRACK, 10000, cycles);
+    repeat (100) @(posedge lck);
+    #10;
+    check("a DCO that needs band 31 locks there", band == 5'd31 && locked);
+    $display("band %0d fine %0d trim %0d", band, fine, trim);
+
     $display("calibration that cannot succeed");
     ring_base = 300.0;
     reset_dut();
