@@ -3,7 +3,9 @@ Logic co-simulation in ngspice
 
 The closed-loop bench runs the real logic inside ngspice through the d_cosim code model, with
 Icarus Verilog as the digital simulator (the ivlng library). benches/loop_logic.sv wraps gc_ctrl
-for this purpose. adc_bridge instances turn lck and the detector outputs into digital inputs, and
+for this purpose. It sets WARM_START, so the logic starts at INJECT from the presets and runs
+TRIM and then TRACK (logic-sequencer.rst). fb_div is tied low and the register port is idle,
+because the loop bench never searches bands. adc_bridge instances turn lck and the detector outputs into digital inputs, and
 dac_bridge instances turn the codes back into full-swing levels for the analog blocks.
 
 Wrapper ports
@@ -42,7 +44,7 @@ ngspice is started, because the .model line names it relative to that folder::
        -P loop_logic.BAND_PRESET=16 -P loop_logic.FINE_PRESET=2048 \
        -P loop_logic.TRIM_PRESET=256 -P loop_logic.N=16 \
        -P 'loop_logic.LOG_FILE="loop_logic.log"' \
-       benches/loop_logic.sv rtl/gc_loopf.sv rtl/gc_trim.sv rtl/gc_ctrl.sv
+       benches/loop_logic.sv rtl/*.sv
 
 The log name can also be given at run time as a plusarg written "+log+NAME" in sim_args. The
 usual "+log=NAME" form cannot be used, because ngspice reads "=" inside a .model string as a

@@ -310,6 +310,20 @@ module tb_loopf_trim;
     end
     check("alternating decisions settle again after the restart", all_ok && settled);
 
+    $display("enable low holds both loops");
+    loopf_enable = 1'b0;
+    trim_enable = 1'b0;
+    start = int'(fine);
+    bb_early = 1'b1;
+    apd_early = 1'b1;
+    tick(40);
+    check("fine and trim held with enable low", int'(fine) == start && trim == 9'd301
+          && accumulator == 0);
+    loopf_enable = 1'b1;
+    trim_enable = 1'b1;
+    tick(16);
+    check("both loops resume with enable high", fine != 12'(start) && trim == 9'd300);
+
     $display("reset during operation");
     #100 rst = 1'b1;
     #100;
