@@ -110,4 +110,4 @@ The testbench covers the direction of both loops, the 1/8 LSB step and its half-
 wide and PLL gains, the gear change at the second reversal, the settled rule on dithering
 decisions, the reversal count limit, saturation at all four code ends, the enable inputs, and
 reset with no unknown output. The planted fault tests/faults/trim_sign.patch reverses the
-realignment sign and makes 20 of the checks fail.
+realignment sign and makes 21 of the 58 checks fail.
