@@ -52,29 +52,12 @@ def integrated_jitter(errors_s, sample_rate_hz, low_hz, high_hz):
     return math.sqrt(np.sum(density[inside]) * step)
 
 
-def decay_cycles(response, start, final):
-    """Cycles for a response to fall from start to within 1/e of the way to final."""
-    data = _series(response, "response", 4)
-    span = start - final
-    if span == 0:
-        raise AnalysisError("response has no step")
-    level = (data - final) / span
-    below = np.nonzero(level <= math.exp(-1.0))[0]
-    if below.size == 0:
-        raise AnalysisError("response never falls to 1/e of its step")
-    k = int(below[0])
-    if k == 0:
-        return 0.0
-    # interpolate between the last sample above and the first below
-    upper, lower = level[k - 1], level[k]
-    return k - 1 + (upper - math.exp(-1.0)) / (upper - lower)
-
-
 def loop_bandwidth(e_ps, step_cycles, step_ps, settle_cycles, ref_hz):
     """Tracking bandwidth from e_k after repeated reference frequency steps.
 
-    Each step adds step_ps (signed) to every e_k from its cycle on; the responses are folded to
-    one sign, averaged, and the time to 1/e of the recovery gives a first-order bandwidth.
+    Each step adds step_ps (signed) to every e_k from its cycle on. The responses are folded to
+    one sign and averaged, and their area gives the pole of the equivalent first-order loop.
+    The area is used because it averages the noise, where a threshold crossing would not.
     """
     e = _series(e_ps, "e_k", 8)
     steps = list(step_cycles)
@@ -82,13 +65,15 @@ def loop_bandwidth(e_ps, step_cycles, step_ps, settle_cycles, ref_hz):
         raise AnalysisError("every step needs a cycle and a size")
     responses = []
     for cycle, size in zip(steps, step_ps):
-        if size == 0 or cycle < 1 or cycle + settle_cycles > e.size:
+        if size == 0 or cycle < settle_cycles // 4 or cycle + settle_cycles > e.size:
             raise AnalysisError(f"step at cycle {cycle} of {size} ps does not fit the record")
-        before = e[max(0, cycle - settle_cycles // 4):cycle].mean()
+        before = e[cycle - settle_cycles // 4:cycle].mean()
         responses.append((e[cycle:cycle + settle_cycles] - before) / size)
     mean = np.mean(responses, axis=0)
     tail = mean[-max(4, settle_cycles // 4):].mean()
-    tau = decay_cycles(mean, 1.0, tail)
-    if tau <= 0:
-        raise AnalysisError("response recovered within one cycle, so no bandwidth is measurable")
-    return ref_hz / (2 * math.pi * tau)
+    area = float(np.sum(mean - tail))
+    if mean[0] - tail < 0.5:
+        raise AnalysisError(f"first response {mean[0] - tail:.3f} of the step is no step")
+    if area <= 1.0:
+        raise AnalysisError(f"response area {area:.3f} cycles is not longer than one cycle")
+    return ref_hz * -math.log(1.0 - 1.0 / area) / (2 * math.pi)

@@ -1,0 +1,220 @@
+// gullclock real-number loop model
+
+`timescale 1ps/1fs
+
+module gc_mdll_model
+  import gc_model_pkg::*;
+#(
+  parameter longint unsigned SEED = 1
+) (
+  input  logic        lck,
+  input  logic [4:0]  band,
+  input  logic [11:0] fine,
+  input  logic [8:0]  trim,
+  input  logic [4:0]  n,
+  input  logic        inj_en,
+  input  real         temp_c,
+  input  real         ref_offset_ps,
+  input  real         dco_scale,
+  output logic        bb_early,
+  output logic        apd_early,
+  output logic        fb_div
+);
+
+  model_params   p;
+  normal_source  thermal_noise, ref_noise;
+  flicker_source flicker_noise;
+  bit            noise_on;
+  int            edge_log;
+  bit            logging;
+  int            fb_div_cycles;
+
+  // Results of the last reference cycle, read by the testbench
+  longint cycle;
+  real    ring_period;
+  real    e_ps;
+  bit     e_valid;
+  int     injections;
+  int     edges;
+  int     count_edges;
+  int     since_injection;
+  int     fb_div_rises;
+  real    sel_margin;
+  bit     codes_ok;
+  event   cycle_done;
+
+  // Ring state carried from cycle to cycle
+  real    next_edge;
+  int     count;
+  bit     injecting;
+  int     ratio;
+  real    last_period;
+  real    last_rise;
+  real    interval_start;
+  real    ref_edge;
+
+  initial begin
+    string table_path, edge_path;
+    p = new();
+    if (!$value$plusargs("table=%s", table_path)) $fatal(1, "no +table= given");
+    p.load(table_path);
+    noise_on = !$test$plusargs("noiseless");
+
+    // gc_div holds fb_div high for one ring period; a wider pulse is a divider variant
+    if (!$value$plusargs("fb_div_cycles=%d", fb_div_cycles)) fb_div_cycles = 1;
+    thermal_noise = new(SEED * 3 + 1);
+    ref_noise = new(SEED * 3 + 2);
+    flicker_noise = new(SEED * 3 + 3, p.ring_flicker_ps, p.ref_period_ps);
+    edge_log = 0;
+    logging = 0;
+    if ($value$plusargs("edges=%s", edge_path)) begin
+      edge_log = $fopen(edge_path, "w");
+      if (edge_log == 0) $fatal(1, "cannot write %s", edge_path);
+    end
+    bb_early = 0;
+    apd_early = 0;
+    fb_div = 0;
+    cycle = 0;
+    count = 1;
+    count_edges = 0;
+    since_injection = 0;
+    injecting = 0;
+    ratio = p.n;
+    last_period = 0.0;
+    last_rise = -1.0e9;
+    interval_start = 0.0;
+    next_edge = 0.0;
+  end
+
+  function automatic real gauss(normal_source source, real rms);
+    return (noise_on && rms > 0.0) ? rms * source.draw() : 0.0;
+  endfunction
+
+  // Log one output edge as its cycle and its offset from that cycle's lck rise
+  function automatic void emit(real when, real interval_end);
+    edges++;
+    since_injection++;
+    if (logging) $fwrite(edge_log, "%0d %.5f\n", cycle, when - interval_end);
+  endfunction
+
+  // Run the ring from the last lck rise to the next one with the codes the logic set at the
+  // last rise. The reference edge lies in the middle of that interval, so both detectors have
+  // decided by the time lck samples them.
+  task automatic run_interval(real interval_end);
+    real period, t_nth, t_open, t_mux, sample, rises[$];
+    int  steps;
+
+    // Period for this interval
+    codes_ok = inj_en ? (n >= 5'd14 && n <= 5'd19) : 1'b1;
+    period = dco_scale * p.period(int'(band), int'(fine), temp_c)
+           + (noise_on ? flicker_noise.next() : 0.0);
+    if (!(period > 0.0)) $fatal(1, "no usable period at band %0d fine %0d", band, fine);
+    if (last_period == 0.0) begin
+      next_edge = interval_end - p.ref_period_ps / 2.0 + period;
+      last_period = period;
+    end
+
+    // Stretch the edge in flight to the new period
+    next_edge = interval_start + (next_edge - interval_start) * period / last_period;
+    ref_edge = interval_end - p.ref_period_ps / 2.0 + ref_offset_ps + gauss(ref_noise, p.ref_jitter_ps);
+    injections = 0;
+    edges = 0;
+    fb_div_rises = 0;
+    e_valid = 0;
+    sel_margin = period;
+    rises.push_back(last_rise);
+
+    for (steps = 0; steps < 8 * 32; steps++) begin
+
+      // Free ring edges
+      if (count < ratio) begin
+        if (next_edge > interval_end) break;
+        emit(next_edge, interval_end);
+        next_edge += period + gauss(thermal_noise, p.ring_thermal_ps);
+        count++;
+        continue;
+      end
+
+      // Nth edge of a count
+      t_nth = next_edge;
+      if (injecting) begin
+        t_open = t_nth - period / 4.0;
+        if (t_open > interval_end) break;
+
+        // An early reference is taken at the window's open, a late one holds the ring
+        t_mux = (t_open >= ref_edge) ? t_open : ref_edge;
+        e_ps = t_nth - ref_edge;
+        e_valid = 1;
+        apd_early = (t_nth - t_mux) > -p.apd_offset_ps;
+
+        // Window margins: sel rises T/4 before the ring's Nth rise and falls T/4 after the
+        // injected edge, and fb falls again T/2 after the injected edge
+        sel_margin = min3(sel_margin, t_open - (t_nth - period / 2.0), ref_edge - t_open);
+        sel_margin = min3(sel_margin, (t_mux + period / 4.0) - t_nth,
+                          (t_mux + period / 2.0) - (t_mux + period / 4.0));
+        injections++;
+        emit(t_mux + p.mux_residue_ps, interval_end);
+        count_edges = since_injection;
+        since_injection = 0;
+        next_edge = t_mux + p.mux_residue_ps + period + gauss(thermal_noise, p.ring_thermal_ps);
+      end else begin
+        if (t_nth > interval_end) break;
+        emit(t_nth, interval_end);
+        next_edge = t_nth + period + gauss(thermal_noise, p.ring_thermal_ps);
+      end
+
+      // fb_div rises from the ring's own Nth edge; the divider takes N and inj_en at a count's start
+      rises.push_back(t_nth + p.div_delay_ps);
+      fb_div_rises++;
+      count = 1;
+      ratio = int'(n);
+      injecting = inj_en;
+    end
+    if (steps == 8 * 32) $fatal(1, "ring ran away in cycle %0d", cycle);
+
+    // Bang-bang detector: the ring is early when fb_div is high as ref_dly samples it
+    sample = ref_edge + p.ref_path_ps + p.dly_ps[trim] - p.bbpd_offset_ps;
+    bb_early = 0;
+    foreach (rises[i])
+      if (rises[i] <= sample && sample < rises[i] + fb_div_cycles * period) bb_early = 1;
+    last_rise = rises[$];
+    interval_start = interval_end;
+    last_period = period;
+    ring_period = period;
+  endtask
+
+  function automatic real min3(real a, real b, real c);
+    real m = a;
+    if (b < m) m = b;
+    if (c < m) m = c;
+    return m;
+  endfunction
+
+  // Compute each cycle 1 ps ahead of the lck rise that samples it
+  always @(negedge lck) begin
+    #(p.ref_period_ps / 2.0 - 1.0);
+    cycle++;
+    run_interval($realtime + 1.0);
+    -> cycle_done;
+
+    // Replay the cycle's fb_div edges for the band counter
+    repeat (fb_div_rises) begin
+      fb_div = 1;
+      #1.0;
+      fb_div = 0;
+      #1.0;
+    end
+  end
+
+  function automatic void start_edge_log();
+    if (edge_log == 0) $fatal(1, "no +edges= file to log to");
+    logging = 1;
+  endfunction
+
+  function automatic void stop_edge_log();
+    logging = 0;
+    $fclose(edge_log);
+    edge_log = 0;
+  endfunction
+
+endmodule

@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+"""gullclock model run"""
+
+import argparse
+import math
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import analysis  # noqa: E402
+import params  # noqa: E402
+import simulate  # noqa: E402
+
+RATIOS = range(14, 20)
+LOCK_LIMIT_CYCLES = 50000
+JITTER_CYCLES = 2 ** 17
+STEP_PS = 1.0
+STEPS = 128
+STEP_SPACING = 300
+BAND_HZ = (10e3, 100e6)
+
+
+def progress(message):
+    print(message.replace("=", ":"), flush=True)
+
+
+def figure(name, value):
+    if value is None or not math.isfinite(value):
+        raise simulate.ModelError(f"figure {name} has no finite value")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def read_edges(path, ref_ps):
+    """Output edge times in seconds from the model's edge log."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 or data.shape[0] == 0:
+        raise simulate.ModelError(f"edge log {path} is empty or garbled")
+    return (data[:, 0] * ref_ps + data[:, 1]) * 1e-12
+
+
+def step_response(log_path, text, ref_hz):
+    """Bandwidth from the cycle log of the step scenario and the step lines it printed."""
+    data = np.loadtxt(log_path, ndmin=2)
+    cycles = data[:, 0].astype(int)
+    e = np.full(cycles.max() + 1, np.nan)
+    e[cycles] = data[:, 8]
+    starts = [int(m.group(1)) for m in re.finditer(r"^step \d+ at cycle (\d+)$", text, re.M)]
+    if len(starts) != STEPS:
+        raise simulate.ModelError(f"step run printed {len(starts)} steps, not {STEPS}")
+
+    # A change of reference period by c moves every later e_k by -c
+    changes = [-STEP_PS] + [2 * STEP_PS * (1 if k % 2 else -1) for k in range(1, STEPS)]
+    first = starts[0] - STEP_SPACING // 4
+    window = e[first:starts[-1] + STEP_SPACING]
+    if np.any(np.isnan(window)):
+        raise simulate.ModelError("e_k is missing in the step run")
+    return analysis.loop_bandwidth(window, [s - first for s in starts], [-c for c in changes],
+                                   STEP_SPACING, ref_hz)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run the gullclock model scenarios")
+    parser.add_argument("params")
+    parser.add_argument("outdir")
+    parser.add_argument("--plusarg", action="append", default=[], metavar="KEY=VALUE",
+                        help="extra testbench option for a study, such as fb_div_cycles=8")
+    args = parser.parse_args()
+    study = dict(item.split("=", 1) for item in args.plusarg)
+    began = time.monotonic()
+
+    # Parameters and build
+    values = params.read(args.params)
+    out = Path(args.outdir).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    table = out / "model.tab"
+    params.write_table(values, table)
+    ref_ps = values["ref_period_ps"]
+    ref_hz = 1e12 / ref_ps
+    progress(f"model of corner {values['corner']}, parameters from {args.params}")
+    for key, value in study.items():
+        progress(f"study option {key} {value}, not the design as drawn")
+    binary = simulate.build(out / "build")
+    progress(f"built the model testbench in {time.monotonic() - began:.0f} s")
+
+    failures = 0
+    unrunnable = []
+
+    # Cold start at every N
+    unlocked = 0
+    cold_cycles = None
+    for ratio in RATIOS:
+        result, _ = simulate.run(binary, table, "cold", out, f"cold_n{ratio}", n=ratio, **study)
+        failures += int(result["failures"])
+        taken = result.get("lock_cycles", -1)
+        if taken < 0:
+            unlocked += 1
+            progress(f"N {ratio}: no lock within {LOCK_LIMIT_CYCLES} reference cycles")
+        else:
+            progress(f"N {ratio}: locked after {taken:.0f} reference cycles")
+        if ratio == values["n"]:
+            cold_cycles = taken
+    figure("n_unlocked", unlocked)
+    if cold_cycles is None or cold_cycles < 0:
+        unrunnable.append("cold_start_us")
+    else:
+        figure("cold_start_us", cold_cycles * ref_ps * 1e-6)
+
+    # Temperature ramp from 0 to 100 C at 10 C/ms
+    result, _ = simulate.run(binary, table, "ramp", out, "ramp", temp=0, stop=100, **study)
+    failures += int(result["failures"])
+    if result.get("lock_cycles", -1) < 0 or "ramp_slips" not in result:
+        unrunnable += ["ramp_slips", "ramp_lock_lost"]
+        progress("ramp: the loop did not lock at 0 C, so the ramp was not run")
+    else:
+        progress(f"ramp: {result['cycles']:.0f} reference cycles")
+        figure("ramp_slips", result["ramp_slips"])
+        figure("ramp_lock_lost", result["ramp_lock_lost"])
+
+    # Output edges in lock, with and without noise
+    jitter = {}
+    for label, extra in (("noisy", {}), ("noiseless", {"noiseless": True})):
+        edges = out / f"edges_{label}.txt"
+        result, _ = simulate.run(binary, table, "jitter", out, f"jitter_{label}",
+                                 hold=JITTER_CYCLES, edges=edges, **extra, **study)
+        failures += int(result["failures"])
+        if result.get("lock_cycles", -1) < 0:
+            break
+        # The log starts and ends at lck rises, which may fall beside a ring edge
+        times = read_edges(edges, ref_ps)
+        expected = JITTER_CYCLES * values["n"]
+        if result.get("edge_slips", 1) != 0 or abs(times.size - expected) > values["n"]:
+            raise simulate.ModelError(f"{times.size} edges logged, expected {expected}, "
+                                      f"with {result.get('edge_slips')} slips")
+        errors = analysis.time_errors(times, ref_ps * 1e-12 / values["n"])
+        jitter[label] = analysis.integrated_jitter(errors, values["n"] * ref_hz, *BAND_HZ) * 1e12
+        edges.unlink()
+    if len(jitter) == 2:
+        progress(f"estimate: integrated jitter 10 kHz to 100 MHz {jitter['noisy']:.3f} ps rms, "
+                 f"from the noise budget's sources on {JITTER_CYCLES} reference cycles")
+        progress(f"the same run without noise (dither and spurs only) gives "
+                 f"{jitter['noiseless']:.3f} ps, which is not random jitter")
+        figure("rj_ps", jitter["noisy"])
+    else:
+        unrunnable.append("rj_ps")
+        progress("jitter: the loop did not lock, so no edges were logged")
+
+    # Reference frequency steps in TRACK
+    result, text = simulate.run(binary, table, "step", out, "step", cycles=out / "step_cycles.txt",
+                                step_ps=STEP_PS, steps=STEPS, spacing=STEP_SPACING, **study)
+    failures += int(result["failures"])
+    if result.get("lock_cycles", -1) < 0:
+        unrunnable.append("loop_bw_mhz")
+        progress("step: the loop did not lock, so no step was applied")
+    else:
+        bandwidth = step_response(out / "step_cycles.txt", text, ref_hz)
+        progress(f"tracking bandwidth from {STEPS} reference frequency steps of {STEP_PS} ps")
+        figure("loop_bw_mhz", bandwidth / 1e6)
+
+    progress(f"model run took {time.monotonic() - began:.0f} s")
+    if failures:
+        raise simulate.ModelError(f"{failures} model checks failed (see the logs in {out})")
+    if unrunnable:
+        raise simulate.ModelError("not measured because the loop did not lock: "
+                                  + ", ".join(unrunnable))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (simulate.ModelError, params.ParameterError, analysis.AnalysisError, OSError) as exc:
+        print(f"model run failed: {exc}".replace("=", ":"), file=sys.stderr, flush=True)
+        sys.exit(1)
