@@ -22,10 +22,9 @@ FINE_OFFSET, TRIM_OFFSET = 10, 8
 # must stand well clear of the two-run form's model error of about 1 ps (doc/notes/
 # loop-detector-edges.rst): 20 LSB is 4 ps of e_k at tt, less 0.85 ps of trim.
 SIGNS_FINE_OFFSET = 20
-# The settling ring's own jitter on each Nth edge, assumed until the noise budget gives it.
-# Without it the loop's decisions follow a fixed limit cycle, and whether trim's accumulator
-# stays within L/2 for 4L cycles depends on where the balance falls between two trim codes.
-SETTLE_JITTER_PS = 0.3
+# The settling ring runs without jitter: gc_trim settles on decisions that dither, so the
+# noiseless limit cycle settles too (doc/notes/logic-trim-dither.rst).
+SETTLE_JITTER_PS = 0.0
 SETTLE_SEED = 1
 START_ERROR_PS = 20.0
 COSIM_DELAY_PS = 1.0
@@ -42,7 +41,8 @@ TRANSISTOR_STEP_PS = 1
 FREE_STOP_PS = 9000.0
 FREE_SETTLE_PS = 4500.0
 MDLL = spice.ROOT / "blocks" / "gc_mdll.sp"
-LOGIC_SOURCES = ["benches/loop_logic.sv", "rtl/gc_loopf.sv", "rtl/gc_trim.sv", "rtl/gc_ctrl.sv"]
+LOGIC_SOURCES = ["benches/loop_logic.sv"] + sorted(f"rtl/{path.name}" for path in
+                                                    (spice.ROOT / "rtl").glob("*.sv"))
 SETTLE_SOURCES = ["benches/behav/gc_settle.sv", "benches/behav/gc_ring_model.sv"] + LOGIC_SOURCES
 LOG_COLUMNS = ("time_ps", "bb_early", "apd_early", "fine", "integrator", "trim",
                "accumulator", "reversals", "gear", "settled")

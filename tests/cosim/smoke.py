@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
 DECK = ROOT / "tests" / "cosim" / "smoke.sp"
-SOURCES = ["benches/loop_logic.sv", "rtl/gc_loopf.sv", "rtl/gc_trim.sv", "rtl/gc_ctrl.sv"]
+SOURCES = ["benches/loop_logic.sv"] + sorted(f"rtl/{path.name}"
+                                              for path in (ROOT / "rtl").glob("*.sv"))
 PRESETS = {"BAND_PRESET": 9, "FINE_PRESET": 2050, "TRIM_PRESET": 300, "N": 16}
 LOG = "smoke_logic.log"
 VDD = 0.7
