@@ -51,6 +51,7 @@ module gc_model_tb;
   logic [4:0] last_n = '0;
   int     n_steady = 0;
   int     hold_cycles = 2000;
+  bit     lock_reported = 0;
   logic [2:0] last_state = RESET;
 
   gc_ctrl logic_top (
@@ -201,8 +202,10 @@ module gc_model_tb;
     if (!locked || lock_lost != 0) fail($sformatf("lock not held, lost %0d times", lock_lost));
   endtask
 
+  // Only the first lock of a run is its lock time
   task automatic expect_lock(string what, longint taken);
-    $display("lock_cycles = %0d", taken);
+    if (!lock_reported) $display("lock_cycles = %0d", taken);
+    lock_reported = 1;
     if (taken < 0) fail($sformatf("%s: no lock", what));
     else $display("%s: locked after %0d cycles (%.2f us), band %0d fine %0d trim %0d", what, taken,
                   real'(taken) * REF_PS * 1.0e-6, band, fine, trim);

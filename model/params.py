@@ -161,6 +161,19 @@ def band_table(values):
     return temps, table
 
 
+def period(values, band, fine, temp):
+    """T(band, fine, temperature) in ps: quadratic in fine, linear in temperature."""
+    temps, table = band_table(values)
+    at_end = []
+    for temp_end in temps:
+        low, mid, high = table[temp_end][band]
+        at_end.append(low * (fine - 2048) * (fine - 4095) / (2048 * 4095)
+                      - mid * fine * (fine - 4095) / (2048 * 2047)
+                      + high * fine * (fine - 2048) / (4095 * 2047))
+    weight = (temp - temps[0]) / (temps[1] - temps[0])
+    return at_end[0] + weight * (at_end[1] - at_end[0])
+
+
 def delay_table(values):
     """Delay of every trim code less that of code 0, linear between the listed codes."""
     codes = sorted(values["dly_ps"])

@@ -26,7 +26,7 @@ def build(folder, jobs=1):
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
     if not any(path.name == "gc_ctrl.sv" for path in rtl):
         raise ModelError("rtl/gc_ctrl.sv is missing")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     command = ["verilator", "--binary", "--timing", "-j", str(jobs), *QUIET,
                "--top-module", "gc_model_tb", "--Mdir", str(folder / "obj"),
@@ -55,7 +55,8 @@ def parse(text):
 
 def run(binary, table, scenario, folder, name, **options):
     """Run one scenario; the figures it printed, with its log kept beside them."""
-    arguments = [str(binary), f"+table={table}", f"+scenario={scenario}"]
+    arguments = [str(Path(binary).resolve()), f"+table={Path(table).resolve()}",
+                 f"+scenario={scenario}"]
     for key, value in options.items():
         arguments.append(f"+{key}" if value is True else f"+{key}={value}")
     result = subprocess.run(arguments, capture_output=True, text=True, check=False,

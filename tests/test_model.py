@@ -39,6 +39,14 @@ def test_band_table_interpolates_linearly():
     assert table[100.0][31][2] == pytest.approx(415.01)
 
 
+def test_period_passes_through_the_table():
+    values = params.read(NOMINAL)
+    assert params.period(values, 16, 0, 0.0) == pytest.approx(239.42)
+    assert params.period(values, 16, 2048, 100.0) == pytest.approx(274.96)
+    assert params.period(values, 16, 4095, 50.0) == pytest.approx((297.93 + 305.20) / 2)
+    assert params.period(values, 16, 1024, 0.0) < params.period(values, 16, 3072, 0.0)
+
+
 def test_delay_table_is_relative_to_code_zero():
     delays = params.delay_table(params.read(NOMINAL))
     assert len(delays) == 512
