@@ -21,7 +21,7 @@ SKIP_EDGES = 1
 SWEEP_PERIODS = 2
 EDGE_PS = 31.25  # 25 ps from 10 to 90 %
 RELEASE_PS = 20.0
-WORKERS = 2
+WORKERS = 3
 DCO_INV3_NFIN = 24
 MISMATCH_SEEDS = tuple(range(1, 11))
 MISMATCH_SIGMA_V = 0.010
@@ -29,7 +29,7 @@ ALIGN_RUNS = 4
 ALIGN_TOLERANCE_PS = 0.05
 
 PORTS = ("ref_inj selb band0 band1 band2 band3 band4 "
-         + " ".join(f"fine{k}" for k in range(12)) + " fb ck vdd 0")
+         + " ".join(f"fine{k}" for k in range(12)) + " fb ck cmp_ref cmp_fb vdd 0")
 
 
 def levels(env, band, fine):
@@ -60,11 +60,15 @@ def loads(env):
 Ndfp fb_div_in fb vdd vdd pmos_lvt l=20n nfin=2
 Ndfn fb_div_in fb 0 0 nmos_lvt l=20n nfin=2
 
-* gc_apd fb input, a stacked inverter
-Napp1 fb_pm fb vdd vdd pmos_lvt l=20n nfin=2
-Napp2 fb_n fb fb_pm vdd pmos_lvt l=20n nfin=2
-Napn1 fb_n fb fb_nm 0 nmos_lvt l=20n nfin=2
-Napn2 fb_nm fb 0 0 nmos_lvt l=20n nfin=2
+* gc_apd input inverters on cmp_ref and cmp_fb
+Naprp apd_ref cmp_ref vdd vdd pmos_lvt l=20n nfin=2
+Naprn apd_ref cmp_ref 0 0 nmos_lvt l=20n nfin=2
+Napfp apd_fb cmp_fb vdd vdd pmos_lvt l=20n nfin=2
+Napfn apd_fb cmp_fb 0 0 nmos_lvt l=20n nfin=2
+Naprlp apd_refl apd_ref vdd vdd pmos_lvt l=20n nfin=2
+Naprln apd_refl apd_ref 0 0 nmos_lvt l=20n nfin=2
+Napflp apd_fbl apd_fb vdd vdd pmos_lvt l=20n nfin=2
+Napfln apd_fbl apd_fb 0 0 nmos_lvt l=20n nfin=2
 
 * gc_div clock pins and gc_obuf input
 * The divider's flop clock gates are stood in for by one 8/8 inverter.
@@ -77,7 +81,11 @@ Nobn ck_ob ck 0 0 nmos_lvt l=20n nfin=2
 Cw_fb fb 0 {wire:.6g}
 Cw_ck ck 0 {wire:.6g}
 Cw_ref_inj ref_inj 0 {wire:.6g}
-Cw_selb selb 0 {wire:.6g}"""
+Cw_selb selb 0 {wire:.6g}
+
+* gc_apd sits beside the mux, so cmp_ref and cmp_fb carry only their local wire
+Cw_apd_ref apd_ref 0 {env["cwire"] * env["cspread"]:.6g}
+Cw_apd_fb apd_fb 0 {env["cwire"] * env["cspread"]:.6g}"""
 
 
 def deck(env, title, band, fine, temp, stimulus, control, cell="gc_dco", cells=""):
@@ -307,13 +315,9 @@ Rrefin ref_s ref_in 200
 Nrip ref_inj ref_in vdd vdd pmos_lvt l=20n nfin={DCO_INV3_NFIN}
 Nrin ref_inj ref_in 0 0 nmos_lvt l=20n nfin={DCO_INV3_NFIN}
 
-* fb's loads copied onto ref_inj
+* fb's divider input copied onto ref_inj
 Nrdp ref_div ref_inj vdd vdd pmos_lvt l=20n nfin=2
-Nrdn ref_div ref_inj 0 0 nmos_lvt l=20n nfin=2
-Nrap1 ref_pm ref_inj vdd vdd pmos_lvt l=20n nfin=2
-Nrap2 ref_n ref_inj ref_pm vdd pmos_lvt l=20n nfin=2
-Nran1 ref_n ref_inj ref_nm 0 nmos_lvt l=20n nfin=2
-Nran2 ref_nm ref_inj 0 0 nmos_lvt l=20n nfin=2"""
+Nrdn ref_div ref_inj 0 0 nmos_lvt l=20n nfin=2"""
 
 
 def ramp_with_edge(env, points, edge_ps):
@@ -395,12 +399,51 @@ def window_run(runner, band, fine, temp, fb_edges, period, input_edge_ps, delay_
 .control
 run
 set wr_singlescale
-wrdata {name}.txt v(fb) v(ref_inj) v(xdco.mxd) v(xdco.mx) v(ck) v(selb)
+wrdata {name}.txt v(fb) v(ref_inj) v(xdco.mxd) v(xdco.mx) v(ck) v(cmp_ref) v(cmp_fb)
 .endc"""
     spice.run(name, deck(env, "injection window", band, fine, temp, stimulus, control))
     runner.count += 1
-    time, fb, ref, mxd, mx, ck, _ = spice.read_table(runner.folder / f"{name}.txt")
-    return np.asarray(time), nth * 1e-12, fb, ref, mxd, mx, ck
+    time, *waves = spice.read_table(runner.folder / f"{name}.txt")
+    return np.asarray(time), nth * 1e-12, [np.asarray(wave) for wave in waves]
+
+
+def compare_edges(vdd, nth, time, fb, ref, cmp_ref, cmp_fb):
+    """Rise times of the window's fb and ref_inj edges, and the skew of the compared gates.
+
+    The skew is the ref_inj to cmp_ref fall delay less the fb to cmp_fb fall delay, both taken
+    at mid-supply, so it is zero when the two enabled gates are alike.
+    """
+    half = vdd / 2
+    fb_rises = measure.crossings(time, fb, half, "rise")
+    ref_rises = measure.crossings(time, ref, half, "rise")
+    if fb_rises.size == 0 or ref_rises.size != 1:
+        raise spice.SimulationError(f"{fb_rises.size} fb and {ref_rises.size} ref_inj edges, "
+                                    "need some and one")
+    fb_edge = fb_rises[np.argmin(np.abs(fb_rises - nth))]
+    ref_edge = ref_rises[0]
+    ref_fall = _first_after(measure.crossings(time, cmp_ref, half, "fall"), ref_edge, "cmp_ref")
+    fb_fall = _first_after(measure.crossings(time, cmp_fb, half, "fall"), fb_edge, "cmp_fb")
+    fb_rise = _rise_at(time, fb, vdd, fb_edge, "fb")
+    ref_rise = _rise_at(time, ref, vdd, ref_edge, "ref_inj")
+    skew = 1e12 * ((ref_fall - ref_edge) - (fb_fall - fb_edge))
+    return fb_rise, ref_rise, skew
+
+
+def _first_after(edges, start, name):
+    later = edges[edges > start]
+    if later.size == 0:
+        raise spice.SimulationError(f"no {name} edge after {start * 1e12:.1f} ps")
+    return later[0]
+
+
+def _rise_at(time, value, vdd, edge, name):
+    """20 to 80 % time of the rising edge that crosses mid-supply at edge."""
+    lows = measure.crossings(time, value, 0.2 * vdd, "rise")
+    highs = measure.crossings(time, value, 0.8 * vdd, "rise")
+    low, high = lows[lows <= edge], highs[highs >= edge]
+    if low.size == 0 or high.size == 0:
+        raise spice.SimulationError(f"{name} edge at {edge * 1e12:.1f} ps is not a full rise")
+    return 1e12 * (high[0] - low[-1])
 
 
 def window_checks(env, period, nth, time, fb, ref, mxd, mx, ck):
@@ -586,8 +629,12 @@ def body():
     # Inject one reference edge with fb's own rise time
     edge, ref_rise, delay = calibrate_reference(runner, band, code, temp, rise)
     spice.progress(f"reference driver input edge {edge:.1f} ps gives ref_inj rise {ref_rise:.2f} ps")
-    time, nth, fb, ref, mxd, mx, ck = window_run(runner, band, code, temp, fb_edges, period, edge, delay)
+    time, nth, (fb, ref, mxd, mx, ck, cmp_ref, cmp_fb) = window_run(
+        runner, band, code, temp, fb_edges, period, edge, delay)
     runts, edges_ok, residue, offset = window_checks(env, period, nth, time, fb, ref, mxd, mx, ck)
+    nth_rise, window_ref_rise, skew = compare_edges(env["vdd"], nth, time, fb, ref, cmp_ref, cmp_fb)
+    spice.progress(f"window edges: fb {nth_rise:.2f} ps, ref_inj {window_ref_rise:.2f} ps "
+                   f"from 20 to 80 %")
     spice.progress(f"reference edge {offset:.2f} ps from the ring's own fb edge")
 
     # Repeat the residue on seeded copies of the cell
@@ -622,6 +669,8 @@ def body():
     spice.figure("fb_rise_ps", rise)
     spice.figure("ref_inj_rise_ps", ref_rise)
     spice.figure("power_mw", power)
+    spice.figure("fb_nth_rise_ps", nth_rise)
+    spice.figure("compare_skew_ps", skew)
     spice.figure("window_runts", runts)
     spice.figure("window_edges_ok", edges_ok)
     spice.figure("residue_ps", residue)

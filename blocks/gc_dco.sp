@@ -2,11 +2,11 @@
 
 .subckt gc_dco ref_inj selb band0 band1 band2 band3 band4
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
-+ fb ck vdd vss
++ fb ck cmp_ref cmp_fb vdd vss
 
 * select
-Nselp sel selb vdd vdd pmos_lvt l=20n nfin=8 $ sel falls one gate after selb rises
-Nseln sel selb vss vss nmos_lvt l=20n nfin=8 $ sel falls one gate after selb rises
+Nselp sel selb vdd vdd pmos_lvt l=20n nfin=16 $ drives NAND_B and NAND_A2, one gate after selb
+Nseln sel selb vss vss nmos_lvt l=20n nfin=16 $ drives NAND_B and NAND_A2, one gate after selb
 
 * NAND_A, ring feedback
 Napa na fb vdd vdd pmos_lvt l=20n nfin=24 $ drives both halves of NAND_C
@@ -15,26 +15,81 @@ Nana na fb xa vss nmos_lvt l=20n nfin=48 $ pin A next to the output
 Nanb xa selb vss vss nmos_lvt l=20n nfin=48 $ stacked pair
 
 * NAND_B, reference
-Nbpa nb ref_inj vdd vdd pmos_lvt l=20n nfin=24 $ same as NAND_A
-Nbpb nb sel vdd vdd pmos_lvt l=20n nfin=24 $ same as NAND_A
-Nbna nb ref_inj xb vss nmos_lvt l=20n nfin=48 $ same as NAND_A
+Nbpa cmp_ref ref_inj vdd vdd pmos_lvt l=20n nfin=24 $ same as NAND_A
+Nbpb cmp_ref sel vdd vdd pmos_lvt l=20n nfin=24 $ same as NAND_A
+Nbna cmp_ref ref_inj xb vss nmos_lvt l=20n nfin=48 $ same as NAND_A
 Nbnb xb sel vss vss nmos_lvt l=20n nfin=48 $ same as NAND_A
+
+* NAND_A2, copy of NAND_A enabled in the window
+* fb sees one enabled and one blocked gate in every cycle, so its Nth edge has the shape of
+* every other. The output is cmp_fb for the aperture detector.
+Na2pa cmp_fb fb vdd vdd pmos_lvt l=20n nfin=24 $ same as NAND_A
+Na2pb cmp_fb sel vdd vdd pmos_lvt l=20n nfin=24 $ same as NAND_A
+Na2na cmp_fb fb xa2 vss nmos_lvt l=20n nfin=48 $ fb on pin A as in NAND_A
+Na2nb xa2 sel vss vss nmos_lvt l=20n nfin=48 $ same as NAND_A
+
+* NAND_B2, copy of NAND_B enabled outside the window
+Nb2pa nb2 ref_inj vdd vdd pmos_lvt l=20n nfin=24 $ same as NAND_B
+Nb2pb nb2 selb vdd vdd pmos_lvt l=20n nfin=24 $ same as NAND_B
+Nb2na nb2 ref_inj xb2 vss nmos_lvt l=20n nfin=48 $ ref_inj on pin A as in NAND_B
+Nb2nb xb2 selb vss vss nmos_lvt l=20n nfin=48 $ same as NAND_B
 
 * NAND_C, two half-width gates with swapped pins
 Ncpa mxd na vdd vdd pmos_lvt l=20n nfin=24 $ half of the mux drive
-Ncpb mxd nb vdd vdd pmos_lvt l=20n nfin=24 $ half of the mux drive
+Ncpb mxd cmp_ref vdd vdd pmos_lvt l=20n nfin=24 $ half of the mux drive
 Ncna mxd na xca vss nmos_lvt l=20n nfin=48 $ half of the mux drive
-Ncnb xca nb vss vss nmos_lvt l=20n nfin=48 $ half of the mux drive
-Ncpc mxd nb vdd vdd pmos_lvt l=20n nfin=24 $ half of the mux drive
+Ncnb xca cmp_ref vss vss nmos_lvt l=20n nfin=48 $ half of the mux drive
+Ncpc mxd cmp_ref vdd vdd pmos_lvt l=20n nfin=24 $ half of the mux drive
 Ncpd mxd na vdd vdd pmos_lvt l=20n nfin=24 $ half of the mux drive
-Ncnc mxd nb xcb vss nmos_lvt l=20n nfin=48 $ half of the mux drive
+Ncnc mxd cmp_ref xcb vss nmos_lvt l=20n nfin=48 $ half of the mux drive
 Ncnd xcb na vss vss nmos_lvt l=20n nfin=48 $ half of the mux drive
+
+* NAND_C input copies on cmp_fb and nb2
+* Each copy is NAND_C with its other pins tied to vdd, so the pin loads its driver as an
+* enabled NAND_C input does, Miller charge included. Its output goes through a copy of Rmx into
+* a copy of inv1's gate, so it swings like mxd.
+Ndapa dmxa cmp_fb vdd vdd pmos_lvt l=20n nfin=24 $ same as NAND_C
+Ndapb dmxa vdd vdd vdd pmos_lvt l=20n nfin=24 $ same as NAND_C, held off
+Ndana dmxa cmp_fb dxaa vss nmos_lvt l=20n nfin=48 $ same as NAND_C
+Ndanb dxaa vdd vss vss nmos_lvt l=20n nfin=48 $ same as NAND_C, held on
+Ndapc dmxa vdd vdd vdd pmos_lvt l=20n nfin=24 $ same as NAND_C, held off
+Ndapd dmxa cmp_fb vdd vdd pmos_lvt l=20n nfin=24 $ same as NAND_C
+Ndanc dmxa vdd dxab vss nmos_lvt l=20n nfin=48 $ same as NAND_C, held on
+Ndand dxab cmp_fb vss vss nmos_lvt l=20n nfin=48 $ same as NAND_C
+Rdmxa dmxa dmxar {2150*rspread}
+Ndaip dmxai dmxar vdd vdd pmos_lvt l=20n nfin=96 $ same as inv1
+Ndain dmxai dmxar vss vss nmos_lvt l=20n nfin=96 $ same as inv1
+Ndbpa dmxb nb2 vdd vdd pmos_lvt l=20n nfin=24 $ same as NAND_C
+Ndbpb dmxb vdd vdd vdd pmos_lvt l=20n nfin=24 $ same as NAND_C, held off
+Ndbna dmxb nb2 dxba vss nmos_lvt l=20n nfin=48 $ same as NAND_C
+Ndbnb dxba vdd vss vss nmos_lvt l=20n nfin=48 $ same as NAND_C, held on
+Ndbpc dmxb vdd vdd vdd pmos_lvt l=20n nfin=24 $ same as NAND_C, held off
+Ndbpd dmxb nb2 vdd vdd pmos_lvt l=20n nfin=24 $ same as NAND_C
+Ndbnc dmxb vdd dxbb vss nmos_lvt l=20n nfin=48 $ same as NAND_C, held on
+Ndbnd dxbb nb2 vss vss nmos_lvt l=20n nfin=48 $ same as NAND_C
+Rdmxb dmxb dmxbr {2150*rspread}
+Ndbip dmxbi dmxbr vdd vdd pmos_lvt l=20n nfin=96 $ same as inv1
+Ndbin dmxbi dmxbr vss vss nmos_lvt l=20n nfin=96 $ same as inv1
+
+* detector input copies on na and nb2
+* cmp_ref and cmp_fb each drive one gc_apd input inverter outside the block, so na and nb2 carry
+* the same inverter here and all four NAND outputs are loaded alike.
+Nqap qa na vdd vdd pmos_lvt l=20n nfin=2 $ same as a gc_apd input
+Nqan qa na vss vss nmos_lvt l=20n nfin=2 $ same as a gc_apd input
+Nqalp qal qa vdd vdd pmos_lvt l=20n nfin=2 $ the gate behind a gc_apd input
+Nqaln qal qa vss vss nmos_lvt l=20n nfin=2 $ the gate behind a gc_apd input
+Nqbp qb nb2 vdd vdd pmos_lvt l=20n nfin=2 $ same as a gc_apd input
+Nqbn qb nb2 vss vss nmos_lvt l=20n nfin=2 $ same as a gc_apd input
+Nqblp qbl qb vdd vdd pmos_lvt l=20n nfin=2 $ the gate behind a gc_apd input
+Nqbln qbl qb vss vss nmos_lvt l=20n nfin=2 $ the gate behind a gc_apd input
 
 * series resistors
 * Each heavy stage drives its node through a resistor, so that a temperature-free RC sets most
-* of its delay. This keeps the 0 to 100 C drift near 2.5 % instead of 7.5 %.
-Rmx mxd mx {2250*rspread}
-Rr1 r1d r1 {2250*rspread}
+* of its delay. This keeps the 0 to 100 C drift near 2.5 % instead of 7.5 %. Rmx and Rr1 are
+* lower than Rr2 to win back the speed that the mux copies cost on fb. Rr2 stays at 2250 ohm
+* because gc_refbuf copies it.
+Rmx mxd mx {2150*rspread}
+Rr1 r1d r1 {2150*rspread}
 Rr2 r2d r2 {2250*rspread}
 
 * inverter stages
@@ -108,11 +163,29 @@ Nf11 f11 fine11 vss vss nmos_lvt l=20n nfin=162 $ ron*C near 0.5 ps
 Cw_sel sel vss {cwire*cspread}
 Cw_na na vss {cwire*cspread}
 Cw_xa xa vss {cwire*cspread}
-Cw_nb nb vss {cwire*cspread}
+Cw_cmp_ref cmp_ref vss {cwire*cspread}
 Cw_xb xb vss {cwire*cspread}
 Cw_mxd mxd vss {cwire*cspread}
 Cw_xca xca vss {cwire*cspread}
 Cw_xcb xcb vss {cwire*cspread}
+Cw_cmp_fb cmp_fb vss {cwire*cspread}
+Cw_xa2 xa2 vss {cwire*cspread}
+Cw_nb2 nb2 vss {cwire*cspread}
+Cw_xb2 xb2 vss {cwire*cspread}
+Cw_dmxa dmxa vss {cwire*cspread}
+Cw_dxaa dxaa vss {cwire*cspread}
+Cw_dxab dxab vss {cwire*cspread}
+Cw_dmxar dmxar vss {cwire*cspread}
+Cw_dmxai dmxai vss {cwire*cspread}
+Cw_dmxb dmxb vss {cwire*cspread}
+Cw_dxba dxba vss {cwire*cspread}
+Cw_dxbb dxbb vss {cwire*cspread}
+Cw_dmxbr dmxbr vss {cwire*cspread}
+Cw_dmxbi dmxbi vss {cwire*cspread}
+Cw_qa qa vss {cwire*cspread}
+Cw_qal qal vss {cwire*cspread}
+Cw_qb qb vss {cwire*cspread}
+Cw_qbl qbl vss {cwire*cspread}
 Cw_mx mx vss {cwire*cspread}
 Cw_r1d r1d vss {cwire*cspread}
 Cw_r1 r1 vss {cwire*cspread}
