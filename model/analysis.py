@@ -52,28 +52,38 @@ def integrated_jitter(errors_s, sample_rate_hz, low_hz, high_hz):
     return math.sqrt(np.sum(density[inside]) * step)
 
 
-def loop_bandwidth(e_ps, step_cycles, step_ps, settle_cycles, ref_hz):
+def loop_bandwidth(e_ps, step_cycles, step_ps, fit_cycles, ref_hz):
     """Tracking bandwidth from e_k after repeated reference frequency steps.
 
     Each step adds step_ps (signed) to every e_k from its cycle on. The responses are folded to
-    one sign and averaged, and their area gives the pole of the equivalent first-order loop.
-    The area is used because it averages the noise, where a threshold crossing would not.
+    one sign and averaged over fit_cycles, and A p^k + C is fitted to the mean by least squares.
+    The constant takes up the realignment loop's slow tail, so p is the frequency loop's pole.
     """
     e = _series(e_ps, "e_k", 8)
     steps = list(step_cycles)
     if len(steps) != len(step_ps) or not steps:
         raise AnalysisError("every step needs a cycle and a size")
+    lead = max(4, fit_cycles // 4)
     responses = []
     for cycle, size in zip(steps, step_ps):
-        if size == 0 or cycle < settle_cycles // 4 or cycle + settle_cycles > e.size:
+        if size == 0 or cycle < lead or cycle + fit_cycles > e.size:
             raise AnalysisError(f"step at cycle {cycle} of {size} ps does not fit the record")
-        before = e[cycle - settle_cycles // 4:cycle].mean()
-        responses.append((e[cycle:cycle + settle_cycles] - before) / size)
+        before = e[cycle - lead:cycle].mean()
+        responses.append((e[cycle:cycle + fit_cycles] - before) / size)
     mean = np.mean(responses, axis=0)
-    tail = mean[-max(4, settle_cycles // 4):].mean()
-    area = float(np.sum(mean - tail))
-    if mean[0] - tail < 0.5:
-        raise AnalysisError(f"first response {mean[0] - tail:.3f} of the step is no step")
-    if area <= 1.0:
-        raise AnalysisError(f"response area {area:.3f} cycles is not longer than one cycle")
-    return ref_hz * -math.log(1.0 - 1.0 / area) / (2 * math.pi)
+
+    # Fit the pole on a fine grid, with amplitude and offset solved for each pole
+    k = np.arange(fit_cycles)
+    best = None
+    for pole in np.linspace(0.0, 0.9995, 4000):
+        basis = np.column_stack((pole ** k, np.ones(fit_cycles)))
+        coefficients, _, _, _ = np.linalg.lstsq(basis, mean, rcond=None)
+        error = float(np.sum((basis @ coefficients - mean) ** 2))
+        if best is None or error < best[0]:
+            best = (error, pole, coefficients[0])
+    _, pole, amplitude = best
+    if amplitude < 0.5:
+        raise AnalysisError(f"fitted step {amplitude:.3f} of the applied one is no step")
+    if pole <= 0.0 or pole >= 0.999:
+        raise AnalysisError(f"fitted pole {pole:.4f} gives no measurable bandwidth")
+    return ref_hz * -math.log(pole) / (2 * math.pi)

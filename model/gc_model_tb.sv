@@ -120,9 +120,9 @@ module gc_model_tb;
     was_locked = locked;
 
     if (cycle_log != 0)
-      $fwrite(cycle_log, "%0d %0d %0d %0d %0d %0d %0b %0b %.4f %.4f %.5f\n", model.cycle, state,
-              band, fine, trim, n, inj_en, locked, model.e_valid ? model.e_ps : 0.0,
-              ref_offset_ps, temp_c);
+      $fwrite(cycle_log, "%0d %0d %0d %0d %0d %0d %0b %0b %.4f %.4f %.5f %0b %0b\n", model.cycle,
+              state, band, fine, trim, n, inj_en, locked, model.e_valid ? model.e_ps : 0.0,
+              ref_offset_ps, temp_c, bb_early, apd_early);
 
     // Ramp temperature and reference phase
     ref_offset_ps += ref_step_ps;
@@ -290,9 +290,12 @@ module gc_model_tb;
         for (int k = 0; k < steps; k++) begin
           @(negedge lck);
           ref_step_ps = (k % 2 == 0) ? -size_ps : size_ps;
-          $display("step %0d at cycle %0d", k, model.cycle + 1);
+
+          // The next cycle runs on the old offset and adds the new step after it
+          $display("step %0d at cycle %0d", k, model.cycle + 2);
           run_cycles(spacing);
         end
+        run_cycles(4);
         $display("step_slips = %0d", slips);
       end
 

@@ -18,9 +18,10 @@ import simulate  # noqa: E402
 RATIOS = range(14, 20)
 LOCK_LIMIT_CYCLES = 50000
 JITTER_CYCLES = 2 ** 17
-STEP_PS = 1.0
-STEPS = 128
-STEP_SPACING = 300
+STEP_PS = 0.1
+STEPS = 2048
+FIT_CYCLES = 150
+STEP_SPACING = 600
 BAND_HZ = (10e3, 100e6)
 
 
@@ -54,12 +55,12 @@ def step_response(log_path, text, ref_hz):
 
     # A change of reference period by c moves every later e_k by -c
     changes = [-STEP_PS] + [2 * STEP_PS * (1 if k % 2 else -1) for k in range(1, STEPS)]
-    first = starts[0] - STEP_SPACING // 4
-    window = e[first:starts[-1] + STEP_SPACING]
+    first = starts[0] - FIT_CYCLES
+    window = e[first:starts[-1] + FIT_CYCLES]
     if np.any(np.isnan(window)):
         raise simulate.ModelError("e_k is missing in the step run")
     return analysis.loop_bandwidth(window, [s - first for s in starts], [-c for c in changes],
-                                   STEP_SPACING, ref_hz)
+                                   FIT_CYCLES, ref_hz)
 
 
 def main():
@@ -132,9 +133,8 @@ def main():
         # The log starts and ends at lck rises, which may fall beside a ring edge
         times = read_edges(edges, ref_ps)
         expected = JITTER_CYCLES * values["n"]
-        if result.get("edge_slips", 1) != 0 or abs(times.size - expected) > values["n"]:
-            raise simulate.ModelError(f"{times.size} edges logged, expected {expected}, "
-                                      f"with {result.get('edge_slips')} slips")
+        if abs(times.size - expected) > values["n"]:
+            raise simulate.ModelError(f"{times.size} edges logged, expected {expected}")
         errors = analysis.time_errors(times, ref_ps * 1e-12 / values["n"])
         jitter[label] = analysis.integrated_jitter(errors, values["n"] * ref_hz, *BAND_HZ) * 1e12
         edges.unlink()
@@ -155,6 +155,9 @@ def main():
     if result.get("lock_cycles", -1) < 0:
         unrunnable.append("loop_bw_mhz")
         progress("step: the loop did not lock, so no step was applied")
+    elif result.get("step_slips", 1) != 0:
+        raise simulate.ModelError(f"the loop slipped {result.get('step_slips')} times through "
+                                  "the frequency steps")
     else:
         bandwidth = step_response(out / "step_cycles.txt", text, ref_hz)
         progress(f"tracking bandwidth from {STEPS} reference frequency steps of {STEP_PS} ps")
