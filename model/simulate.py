@@ -10,9 +10,10 @@ MODEL = ROOT / "model"
 SOURCES = [MODEL / "gc_model_pkg.sv", MODEL / "gc_mdll_model.sv", MODEL / "gc_model_tb.sv"]
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$")
 
-# Verilator warnings that the testbench's real arithmetic and hierarchical reads set off
+# Quiet the warnings that the testbench's real arithmetic sets off. A declaration with an
+# initial value in a process is static and set only once, so that warning stops the build.
 QUIET = ["-Wno-fatal", "-Wno-WIDTHEXPAND", "-Wno-WIDTHTRUNC", "-Wno-BLKSEQ",
-         "-Wno-IMPLICITSTATIC", "-Wno-TIMESCALEMOD", "-Wno-REALCVT"]
+         "-Wno-TIMESCALEMOD", "-Wno-REALCVT", "-Werror-IMPLICITSTATIC"]
 
 
 class ModelError(RuntimeError):

@@ -130,14 +130,20 @@ ramp_slips       slips from 0 to 100 C at 10 C/ms (2.5 million cycles)
 ramp_lock_lost   falls of ``locked`` through the same ramp, CAL_FAIL aside
 rj_ps            integrated jitter 10 kHz to 100 MHz of all output edges over 2^17
                  reference cycles in lock, an estimate from the noise sources
-loop_bw_mhz      tracking bandwidth from 128 reference frequency steps of ±1 ps a cycle
+loop_bw_mhz      tracking bandwidth from 2048 reference period steps between -0.1 and
+                 +0.1 ps, 600 cycles apart
 ================ ================================================================
 
 The jitter is computed from the time error of every output edge against an ideal clock at
 T_ref/N, with its mean and frequency offset removed, through a Hann-windowed periodogram. The
 same run without noise is printed beside it as the dither and spur part, which is not random
-jitter. The bandwidth comes from the mean response of e_k to the steps. Its area in cycles sets
-the pole of the equivalent first-order loop, and the bandwidth is f_ref·ln(1/pole)/2π.
+jitter.
+
+The bandwidth comes from the mean response of e_k over the first 150 cycles after each step.
+A p^k + C is fitted to it, and the bandwidth is f_ref·ln(1/p)/2π. The constant takes up a small
+slow tail from the realignment loop. The steps are kept near a tenth of the noise on e_k
+because a larger step holds the decisions lopsided long enough for the loss-of-lock rule to
+fire.
 
 A figure that needs lock is not printed when the loop does not lock, and the run then exits
 non-zero. ``--plusarg KEY=VALUE`` passes a testbench option for a study (for example
