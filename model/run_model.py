@@ -37,7 +37,10 @@ def figure(name, value):
 
 def read_edges(path, ref_ps):
     """Output edge times in seconds from the model's edge log."""
-    data = np.loadtxt(path, ndmin=2)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise simulate.ModelError(f"edge log {path} is garbled: {exc}") from None
     if data.shape[1] != 2 or data.shape[0] == 0:
         raise simulate.ModelError(f"edge log {path} is empty or garbled")
     return (data[:, 0] * ref_ps + data[:, 1]) * 1e-12
@@ -45,7 +48,12 @@ def read_edges(path, ref_ps):
 
 def step_response(log_path, text, ref_hz):
     """Bandwidth from the cycle log of the step scenario and the step lines it printed."""
-    data = np.loadtxt(log_path, ndmin=2)
+    try:
+        data = np.loadtxt(log_path, ndmin=2)
+    except ValueError as exc:
+        raise simulate.ModelError(f"cycle log {log_path} is garbled: {exc}") from None
+    if data.shape[1] < 9 or data.shape[0] == 0:
+        raise simulate.ModelError(f"cycle log {log_path} is empty or garbled")
     cycles = data[:, 0].astype(int)
     e = np.full(cycles.max() + 1, np.nan)
     e[cycles] = data[:, 8]

@@ -186,3 +186,36 @@ def test_bandwidth_without_recovery_fails():
     e = np.ones(2000)
     with pytest.raises(analysis.AnalysisError):
         analysis.loop_bandwidth(e, [500], [1.0], 400, 250e6)
+
+
+# Read the testbench's output
+
+import run_model  # noqa: E402
+import simulate  # noqa: E402
+
+
+def test_figures_parse_and_repeats_fail():
+    text = "scenario cold, N 16\nlock_cycles = 1626\nFAIL cycle 3: e_k 40 ps\nfailures = 1\n"
+    assert simulate.parse(text) == {"lock_cycles": 1626.0, "failures": 1.0}
+    with pytest.raises(simulate.ModelError):
+        simulate.parse(text + "failures = 0\n")
+
+
+def test_edge_log_reads_and_garbled_fails(tmp_path):
+    good = tmp_path / "edges.txt"
+    good.write_text("1 -1750.0\n1 -1500.0\n2 -3750.0\n")
+    assert run_model.read_edges(good, 4000.0) == pytest.approx([2250e-12, 2500e-12, 4250e-12])
+    bad = tmp_path / "bad.txt"
+    bad.write_text("1 -1750.0 3\n")
+    with pytest.raises(simulate.ModelError):
+        run_model.read_edges(bad, 4000.0)
+    bad.write_text("1 x\n")
+    with pytest.raises(simulate.ModelError):
+        run_model.read_edges(bad, 4000.0)
+
+
+def test_step_run_with_missing_steps_fails(tmp_path):
+    log = tmp_path / "cycles.txt"
+    log.write_text("".join(f"{k} 5 12 2048 200 16 1 1 0.1 0.0 25.0 1 0\n" for k in range(1, 400)))
+    with pytest.raises(simulate.ModelError, match="steps"):
+        run_model.step_response(log, "step 0 at cycle 200\n", 250e6)
