@@ -2,264 +2,564 @@
 # gc_apd offset bench
 
 import os
+import re
+import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-import spice
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spice  # noqa: E402
 
 SEEDS = tuple(range(1, 21))
 SIGMA_V = 0.010
-SPAN_PS = 10.0
-POINTS = 9
-ROUNDS = 3
-CYCLE_NS = 4.0
-FIRST_EDGE_NS = 1.0
-APW_LEAD_PS = 150.0
-APW_WIDTH_PS = 250.0
-FB_HIGH_PS = 125.0
-REF_HIGH_NS = 2.0
-SOURCE_RAMP_PS = 25.0 / 0.8
-MAX_STEP_PS = 20.0
-OPTIONS = "method=trap reltol=1e-6 abstol=1e-10 itl1=1000"
 WORKERS = 2
-EDGE_TARGET_PS = 45.0
-OUT_LOADS_F = (0.0, 1e-15, 2e-15, 3e-15, 4e-15, 5e-15, 6e-15, 8e-15, 10e-15, 12e-15)
 
-DRIVER = """
-.subckt apd_drive src out vdd vss cout=4e-15
-Rs src in 200
-Np1 mid in vdd vdd pmos_lvt l=20n nfin=2
-Nn1 mid in vss vss nmos_lvt l=20n nfin=2
-Cmid mid vss {4e-15*cspread}
-Cout out vss {cout}
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=2
-Nn2 out mid vss vss nmos_lvt l=20n nfin=2
-Np3 load_a out vdd vdd pmos_lvt l=20n nfin=2
-Nn3 load_a out vss vss nmos_lvt l=20n nfin=2
-Np4 load_b out vdd vdd pmos_lvt l=20n nfin=2
-Nn4 load_b out vss vss nmos_lvt l=20n nfin=2
-Cw_in in vss {cwire*cspread}
-Cw_mid mid vss {cwire*cspread}
-Cw_out out vss {2*cwire*cspread}
-Cw_load_a load_a vss {cwire*cspread}
-Cw_load_b load_b vss {cwire*cspread}
-.ends apd_drive
-"""
+# ring code
+TARGET_PS = 250.0
+BANDS = 32
+BAND_PROBES = (0, 5, 10, 16)
+FINE_TOP = 4095
+FINE_MID = 2048
+FINE_POINTS = (0, FINE_MID, FINE_TOP)
+PROBE_NS = 2.5
+START_NS = 6.0
 
+# edges, in ring periods from the Nth fb rise
+RELEASE_PS = 20.0
+SOURCE_RAMP_PS = 25.0 / 0.8
+NTH_LEAD = 1.0
+SELB_OPEN = -0.3
+SELB_CLOSE = 0.375
+APW_RISE = -0.65
+APW_FALL = 0.36
+STOP_AFTER = 0.5
+
+# offset search, in ps of e_k
+SPAN_PS = 3.0
+RESOLUTION_PS = 0.05
+ROUNDS = 14
+KICK_PS = 3.0
+
+OPTIONS = "method=trap reltol=1e-5 trtol=1"
+STEP_PS = 1.0
+WAVES = ("fb", "ref_inj", "cmp_ref", "cmp_fb", "xapd.setr", "xapd.setf", "early", "apw", "selb")
+LATCH = ("xapd.hold", "xapd.hold_n", "early")
+
+
+# Decks
 
 def pwl(points):
-    return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
-def pulse_points(vdd, edges):
-    points = [(0.0, 0.0)]
+def step_points(vdd, edges, start_high=False):
+    """PWL corners of a logic line that toggles at each time in edges (mid-swing, s)."""
+    level = vdd if start_high else 0.0
+    points = [(0.0, level)]
     ramp = SOURCE_RAMP_PS * 1e-12
-    for rise, fall in edges:
-        points += [(rise, 0.0), (rise + ramp, vdd), (fall, vdd), (fall + ramp, 0.0)]
+    for edge in edges:
+        if edge - ramp / 2 <= points[-1][0]:
+            raise spice.SimulationError(f"edge at {edge:.4e} s comes too soon")
+        points.append((edge - ramp / 2, level))
+        level = vdd - level
+        points.append((edge + ramp / 2, level))
     return points
 
 
-def edge_time(cycle):
-    return (FIRST_EDGE_NS + CYCLE_NS * cycle) * 1e-9
+def loads(env):
+    """The next stages of every gc_dco, gc_refbuf and gc_apd output, and the wires to them."""
+    wire = 4 * env["cwire"] * env["cspread"]
+    nets = ("ref_inj", "fb", "ck", "selb", "apw", "ref_pd", "lck", "early")
+    return "\n".join([
+        "* gc_div fb input and clock pins, gc_obuf input",
+        "Ndfp fb_div_in fb vdd vdd pmos_lvt l=20n nfin=2",
+        "Ndfn fb_div_in fb 0 0 nmos_lvt l=20n nfin=2",
+        "Ndcp ck_div_in ck vdd vdd pmos_lvt l=20n nfin=8",
+        "Ndcn ck_div_in ck 0 0 nmos_lvt l=20n nfin=8",
+        "Nobp ck_ob_in ck vdd vdd pmos_lvt l=20n nfin=2",
+        "Nobn ck_ob_in ck 0 0 nmos_lvt l=20n nfin=2",
+        "",
+        "* gc_dly input and the logic clock pin",
+        "Nlyp ref_dly_in ref_pd vdd vdd pmos_lvt l=20n nfin=2",
+        "Nlyn ref_dly_in ref_pd 0 0 nmos_lvt l=20n nfin=2",
+        "Nlkp lck_in lck vdd_code vdd_code pmos_rvt l=20n nfin=2",
+        "Nlkn lck_in lck 0 0 nmos_rvt l=20n nfin=2",
+        "",
+        "* D pin of the logic's kit flop",
+        "Nlep early_in early vdd_code vdd_code pmos_rvt l=20n nfin=3",
+        "Nlen early_in early 0 0 nmos_rvt l=20n nfin=3",
+        "",
+        "* block-to-block wires",
+        *[f"Cw_{net} {net} 0 {wire:.6g}" for net in nets],
+        *[f"Cw_{net}_in {net}_in 0 {env['cwire'] * env['cspread']:.6g}"
+          for net in ("fb_div", "ck_div", "ck_ob", "ref_dly", "lck", "early")],
+    ])
 
 
-def deck(title, subckt, cell, deltas_ps, vdd, cout, armed=None, probes=False):
-    # Only the probe deck arms while fb is still high from the ring edge before. The offset decks
-    # leave that edge out, because it changes the fb driver's delay and would show up as offset.
-    armed = armed or [True] * len(deltas_ps)
-    ref_edges, fb_edges, apw_edges = [], [], []
-    for cycle, delta in enumerate(deltas_ps):
-        t0 = edge_time(cycle)
-        ref_edges.append((t0, t0 + REF_HIGH_NS * 1e-9))
-        if probes:
-            fb_edges.append((t0 + (delta - 2 * FB_HIGH_PS) * 1e-12, t0 + (delta - FB_HIGH_PS) * 1e-12))
-        fb_edges.append((t0 + delta * 1e-12, t0 + (delta + FB_HIGH_PS) * 1e-12))
-        if armed[cycle]:
-            start = t0 - APW_LEAD_PS * 1e-12
-            apw_edges.append((start, start + APW_WIDTH_PS * 1e-12))
-    stop = edge_time(len(deltas_ps)) - 0.1e-9
+def deck(env, title, code, ref_edges, selb_edges, apw_edges, stop, cell="gc_apd", cells="",
+         initial="", save="", selb_high=False):
+    """One run of the loop's reference path, ring and detector, all edges in seconds."""
+    vdd = env["vdd"]
+    band, fine = code
+    return "\n".join([
+        f"* gc_apd {title}",
+        spice.header() + cells,
+        f"Vsup vdd 0 {vdd}",
+        "",
+        "* codes through the logic's output stage",
+        spice.code_sources("band", band, 5, vdd),
+        spice.code_sources("fine", fine, 12, vdd),
+        "",
+        "* reference behind 200 ohm",
+        f"Vref ref_s 0 {pwl(step_points(vdd, ref_edges))}",
+        "Rref ref_s ref 200",
+        "",
+        "* window and arm from kit drivers",
+        f"Vselb selb_d 0 {pwl(step_points(vdd, selb_edges, start_high=selb_high))}",
+        spice.code_driver("selb", "selb_d"),
+        f"Vapw apw_d 0 {pwl(step_points(vdd, apw_edges))}",
+        spice.code_driver("apw", "apw_d"),
+        "",
+        "Xrefbuf ref ref_inj ref_pd lck vdd 0 gc_refbuf",
+        "Xdco ref_inj selb " + " ".join(f"band{k}" for k in range(5)) + " "
+        + " ".join(f"fine{k}" for k in range(12)) + " fb ck cmp_ref cmp_fb vdd 0 gc_dco",
+        f"Xapd cmp_ref cmp_fb apw early vdd 0 {cell}",
+        "",
+        loads(env),
+        "",
+        initial,
+        f".option {OPTIONS}",
+        ".control",
+        f"tran {STEP_PS}p {stop:.6e}",
+        save,
+        ".endc",
+        ".end",
+    ]) + "\n"
 
-    lines = [f"* {title}", spice.header(), subckt, DRIVER,
-             f"Vdd vdd 0 {vdd}",
-             f"Vref src_ref 0 {pwl(pulse_points(vdd, ref_edges))}",
-             f"Vfb src_fb 0 {pwl(pulse_points(vdd, fb_edges))}",
-             f"Vapw src_apw 0 {pwl(pulse_points(vdd, apw_edges))}",
-             f"Xref src_ref ref vdd 0 apd_drive cout={cout:.3e}",
-             f"Xfb src_fb fb vdd 0 apd_drive cout={cout:.3e}",
-             f"Xapw src_apw apw vdd 0 apd_drive cout={cout:.3e}",
-             f"Xdut ref fb apw early vdd 0 {cell}",
-             "Nlp early_load early vdd vdd pmos_lvt l=20n nfin=2",
-             "Nln early_load early 0 0 nmos_lvt l=20n nfin=2",
-             "Cw_early_load early_load 0 {cwire*cspread}",
-             f".option {OPTIONS}",
-             f".tran 1p {stop:.6e} 0 {MAX_STEP_PS}p"]
 
-    # Start the keeper latch from a known state. From the balanced operating point that ngspice
-    # finds, some seeds stop with a time step too small.
-    lines.append(f".ic v(xdut.hold)=0 v(xdut.hold_n)={vdd}")
+def wave_lines(name):
+    names = " ".join(f"v({w})" for w in WAVES)
+    return f"wrdata {name}.txt {names}"
 
-    # sample the decision at 1 ns, 2 ns and just before the next arm
+
+# Ring start-up and its state
+
+def free_run(env, code, stop, name, snapshot=False):
+    """Ring started from the window held open, ref low, apw low; returns fb rises in s."""
+    selb = [RELEASE_PS * 1e-12]
+    save = f"wrdata {name}.txt v(fb) v(selb_d) v(selb)"
+    if snapshot:
+        save += f"\nset filetype=binary\nwrite {name}.raw"
+    initial = f".ic v(xapd.hold)=0 v(xapd.hold_n)={env['vdd']}"
+    spice.run(name, deck(env, f"ring start {name}", code, [], selb, [], stop,
+                         initial=initial, save=save))
+    columns = spice.read_table(spice.workdir() / f"{name}.txt")
+    if len(columns) != 6:
+        raise spice.SimulationError(f"{name}: {len(columns)} columns, not 6")
+    time_s = columns[0]
+    rises = measure.crossings(time_s, columns[1], env["vdd"] / 2, "rise")
+    release = [measure.crossings(time_s, columns[k], env["vdd"] / 2, "rise") for k in (3, 5)]
+    if any(r.size == 0 for r in release):
+        raise spice.SimulationError(f"{name}: selb never released")
+    return rises, release[1][0] - release[0][0]
+
+
+def period_of(rises, skip=2, least=3):
+    """Mean period in s over the rises after the first few."""
+    rises = np.asarray(rises, dtype=float)[skip:]
+    if rises.size < least + 1:
+        raise spice.SimulationError(f"only {rises.size} fb rises after the first {skip}")
+    return (rises[-1] - rises[0]) / (rises.size - 1)
+
+
+def crossing_index(values, target):
+    """Fractional position where a monotonic list of values reaches target, or None."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise spice.SimulationError("need two or more finite values to interpolate")
+    rising = np.all(np.diff(values) > 0)
+    if not rising and not np.all(np.diff(values) < 0):
+        raise spice.SimulationError(f"values are not monotonic: {list(values)}")
+    if not min(values) <= target <= max(values):
+        return None
+    order = values if rising else values[::-1]
+    position = float(np.interp(target, order, np.arange(values.size)))
+    return position if rising else values.size - 1 - position
+
+
+def find_code(env):
+    """Band and fine code nearest 4 GHz: bands by interpolation at mid fine, then fine."""
+    folder = spice.workdir()
+    with ProcessPoolExecutor(WORKERS) as pool:
+        jobs = [pool.submit(probe_period, env, (band, FINE_MID), f"band{band:02d}", str(folder))
+                for band in BAND_PROBES]
+        periods = [job.result() for job in jobs]
+    position = crossing_index(periods, TARGET_PS * 1e-12)
+    if position is None:
+        band = BAND_PROBES[0] if periods[0] > TARGET_PS * 1e-12 else BAND_PROBES[-1]
+    else:
+        index = min(int(position), len(BAND_PROBES) - 2)
+        low, high = BAND_PROBES[index], BAND_PROBES[index + 1]
+        band = int(round(low + (position - index) * (high - low)))
+
+    # Fine ends and middle of the band chosen, or of its neighbour if 4 GHz is not inside
+    for _ in range(3):
+        with ProcessPoolExecutor(WORKERS) as pool:
+            jobs = [pool.submit(probe_period, env, (band, fine), f"band{band:02d}_fine{fine}",
+                                str(folder)) for fine in FINE_POINTS]
+            periods = [job.result() for job in jobs]
+        fine = fine_code(periods, TARGET_PS * 1e-12)
+        if fine is not None:
+            return band, fine
+        band = band + 1 if periods[-1] < TARGET_PS * 1e-12 else band - 1
+        if not 0 <= band < BANDS:
+            break
+    raise spice.SimulationError("no band holds 4 GHz within its fine range")
+
+
+def fine_code(periods, target):
+    """Fine code whose period is target, from a parabola through the FINE_POINTS periods."""
+    if crossing_index(periods, target) is None:
+        return None
+    fit = np.polyfit(FINE_POINTS, periods, 2)
+    roots = np.roots(fit - np.array([0.0, 0.0, target]))
+    codes = [r.real for r in roots if abs(r.imag) < 1e-9 and 0 <= r.real <= FINE_TOP]
+    if len(codes) != 1:
+        raise spice.SimulationError(f"fine periods {periods} give codes {codes}")
+    return int(round(codes[0]))
+
+
+def probe_period(env, code, name, folder):
+    os.environ["SIGNOFF_DIR"] = folder
+    period = period_of(free_run(env, code, PROBE_NS * 1e-9, name)[0])
+    spice.progress(f"band {code[0]} fine {code[1]}: {1e-9 / period:.4f} GHz")
+    return period
+
+
+def read_raw(path):
+    """Names and last point of an ngspice binary raw file of one real transient."""
+    data = Path(path).read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise spice.SimulationError(f"{path} is not a binary raw file")
+    header = data[:marker].decode(errors="replace")
+    count = re.search(r"^No\. Variables:\s*(\d+)", header, re.M)
+    points = re.search(r"^No\. Points:\s*(\d+)", header, re.M)
+    if not count or not points or "Flags: real" not in header:
+        raise spice.SimulationError(f"{path} has no real data of known size")
+    count, points = int(count.group(1)), int(points.group(1))
+    listing = header.split("Variables:\n", 1)[-1].strip().splitlines()
+    names = [line.split()[1] for line in listing]
+    if len(names) != count:
+        raise spice.SimulationError(f"{path} lists {len(names)} of {count} variables")
+    body = np.frombuffer(data[marker + 8:], dtype="<f8")
+    if body.size != count * points or points < 1:
+        raise spice.SimulationError(f"{path} holds {body.size} values, not {count}x{points}")
+    return names, body.reshape(points, count)[-1]
+
+
+def snapshot_lines(names, values, override=None):
+    """.ic lines that restart every circuit node from one point of a run."""
+    override = {k.lower(): v for k, v in (override or {}).items()}
+    settings = {}
+    for name, value in zip(names, values):
+        name = name.lower()
+        match = re.fullmatch(r"v\(([^()#]+)\)", name) or re.fullmatch(r"([^()#:]+)", name)
+        if not match or name == "time" or not np.isfinite(value):
+            continue
+        settings[match.group(1)] = value
+    if not settings:
+        raise spice.SimulationError("no node voltages in the snapshot")
+    settings.update(override)
+    return "\n".join(f".ic v({node})={value:.9g}" for node, value in settings.items())
+
+
+def nth_edge(rises, start, period, lead=NTH_LEAD):
+    """The free ring's first rise at least lead periods after start, from the rises before it."""
+    rises = np.asarray(rises, dtype=float)
+    before = rises[rises <= start]
+    if before.size < 2 or period <= 0:
+        raise spice.SimulationError("too few fb rises before the snapshot")
+    count = np.ceil((start + lead * period - before[-1]) / period)
+    return before[-1] + count * period - start
+
+
+# Short runs from the snapshot
+
+class Setup:
+    """Everything a short run needs, measured once at the corner."""
+
+    def __init__(self, env, code, period, nth, driver, ic):
+        self.env = env
+        self.code = code
+        self.period = period
+        self.nth = nth
+        self.driver = driver
+        self.ic = ic
+        self.fb = nth
+        self.ref_delay = 0.0
+
+
+def short_deck(setup, title, e_ps, cell="gc_apd", cells="", armed=True, early=None, name="run"):
+    env, period, nth = setup.env, setup.period, setup.nth
+    lag = setup.driver
+    ref = [setup.fb - e_ps * 1e-12 - setup.ref_delay]
+    selb = [nth + SELB_OPEN * period - lag, nth + SELB_CLOSE * period - lag]
+    apw = [nth + APW_RISE * period - lag, nth + APW_FALL * period - lag] if armed else []
+    override = None
+    if early is not None:
+        high = env["vdd"] if early else 0.0
+        override = {"xapd.hold": high, "xapd.hold_n": env["vdd"] - high, "early": high}
+    ic = snapshot_lines(*setup.ic, override=override)
+    stop = nth + STOP_AFTER * period
+    return deck(env, title, setup.code, ref, selb, apw, stop, cell=cell, cells=cells,
+                initial=ic, save=wave_lines(name), selb_high=True)
+
+
+def run_short(setup, name, e_ps, **options):
+    text = short_deck(setup, name, e_ps, name=name, **options)
+    spice.run(name, text)
+    columns = spice.read_table(spice.workdir() / f"{name}.txt")
+    return short_figures(columns, setup.env["vdd"], setup.nth, setup.period)
+
+
+def short_figures(columns, vdd, nth, period):
+    """Edge times, fall times and the decision of one short run."""
+    if len(columns) != 2 * len(WAVES):
+        raise spice.SimulationError(f"{len(columns)} columns for {len(WAVES)} waves")
+    time_s = np.asarray(columns[0])
+    waves = {name: np.asarray(columns[2 * k + 1]) for k, name in enumerate(WAVES)}
+    start = nth - 0.3 * period
     half = vdd / 2
-    for cycle, delta in enumerate(deltas_ps):
-        t0 = edge_time(cycle)
-        for tag, after in (("s", 1.0e-9), ("d", 2.0e-9), ("h", 3.7e-9)):
-            lines.append(f".meas tran {tag}{cycle:02d} find v(early) at={t0 + after:.6e}")
-        if probes:
-            ref_at = f"td={t0 - 5e-12:.6e}"
-            fb_at = f"td={t0 + (delta - 5) * 1e-12:.6e}"
-            lines.append(f".meas tran kref{cycle:02d} trig v(src_ref) val={half} rise=1 {ref_at} "
-                         f"targ v(ref) val={half} rise=1 {ref_at}")
-            lines.append(f".meas tran kfb{cycle:02d} trig v(src_fb) val={half} rise=1 {fb_at} "
-                         f"targ v(fb) val={half} rise=1 {fb_at}")
-            if armed[cycle] and cycle > 0 and delta * deltas_ps[cycle - 1] < 0:
-                later, at = ("fb", fb_at) if delta > 0 else ("ref", ref_at)
-                lines.append(f".meas tran tout{cycle:02d} trig v({later}) val={half} rise=1 {at} "
-                             f"targ v(early) val={half} cross=1 {at}")
-    if probes:
-        at = f"td={edge_time(0) - 5e-12:.6e}"
-        lines.append(f".meas tran rise_ref trig v(ref) val={0.2 * vdd} rise=1 {at} "
-                     f"targ v(ref) val={0.8 * vdd} rise=1 {at}")
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
 
+    def first(name, level, direction):
+        hits = measure.crossings(time_s, waves[name], level, direction)
+        hits = hits[hits > start]
+        if hits.size == 0:
+            raise spice.SimulationError(f"no {direction} of {name} near the Nth edge")
+        return hits[0]
 
-def decisions(values, count, vdd):
-    out = []
-    for cycle in range(count):
-        settled, sampled, held = spice.need(values, f"s{cycle:02d}", f"d{cycle:02d}", f"h{cycle:02d}")
-        bits = [v > vdd / 2 for v in (settled, sampled, held)]
-        if len(set(bits)) > 1 or min(abs(v - vdd / 2) for v in (settled, sampled, held)) < 0.3 * vdd:
-            raise spice.SimulationError(f"cycle {cycle}: decision not settled within 1 ns or not held")
-        out.append(bits[1])
+    out = {"fb": first("fb", half, "rise"), "ref_inj": first("ref_inj", half, "rise"),
+           "cmp_ref": first("cmp_ref", half, "fall"), "cmp_fb": first("cmp_fb", half, "fall")}
+    out["e_ps"] = 1e12 * (out["fb"] - out["ref_inj"])
+    for name in ("cmp_ref", "cmp_fb"):
+        out[name + "_fall_ps"] = 1e12 * (first(name, 0.2 * vdd, "fall") - first(name, 0.8 * vdd, "fall"))
+    later = max(out["cmp_ref"], out["cmp_fb"])
+
+    # Arm and window edges about the Nth fb rise
+    for name, direction, key in (("apw", "rise", "apw_rise_ps"), ("apw", "fall", "apw_fall_ps"),
+                                 ("selb", "fall", "open_ps"), ("selb", "rise", "close_ps")):
+        hits = measure.crossings(time_s, waves[name], half, direction)
+        if hits.size:
+            out[key] = 1e12 * (hits[0] - out["fb"])
+
+    # Decision at the end of the run, and the set line that made it
+    final = waves["early"][-1]
+    set_ref = measure.crossings(time_s, waves["xapd.setr"], half, "rise")
+    set_fb = measure.crossings(time_s, waves["xapd.setf"], half, "rise")
+    set_ref, set_fb = set_ref[set_ref > start], set_fb[set_fb > start]
+    out["decision"] = None
+    if final > 0.9 * vdd and set_ref.size and not set_fb.size:
+        out["decision"] = 1
+    elif final < 0.1 * vdd and set_fb.size and not set_ref.size:
+        out["decision"] = 0
+    if out["decision"] is not None:
+        winner = set_ref[0] if out["decision"] else set_fb[0]
+        out["set_ps"] = 1e12 * (winner - later)
+        flips = measure.crossings(time_s, waves["early"], half, "both")
+        flips = flips[flips > start]
+        out["early_ps"] = 1e12 * (flips[0] - later) if flips.size else None
     return out
 
 
-def edge_load(vdd):
-    lines = ["* gc_apd input edge calibration", spice.header(), DRIVER,
-             f"Vdd vdd 0 {vdd}",
-             f"Vsrc src 0 {pwl(pulse_points(vdd, [(edge_time(0), edge_time(0) + 1e-9)]))}",
-             "Vlow low 0 0"]
-    for index, cout in enumerate(OUT_LOADS_F):
-        lines.append(f"Xdrive{index} src in{index} vdd 0 apd_drive cout={cout:.3e}")
-        lines.append(f"Xload{index} in{index} low low out{index} vdd 0 gc_apd")
-        lines.append(f".ic v(xload{index}.hold)=0 v(xload{index}.hold_n)={vdd}")
-        lines.append(f".meas tran rise{index} trig v(in{index}) val={0.2 * vdd} rise=1 "
-                     f"targ v(in{index}) val={0.8 * vdd} rise=1")
-    lines += [".option method=trap reltol=1e-4", f".tran 1p {edge_time(0) + 0.5e-9:.6e} 0 2p", ".end"]
-    values = spice.run("edges", "\n".join(lines) + "\n")
-    rises = [spice.need(values, f"rise{i}") * 1e12 for i in range(len(OUT_LOADS_F))]
-    return nearest_load(rises)
+# Offset search
+
+class Search:
+    """Bisection for the e_k at which a detector's decision flips, with any dead band."""
+
+    def __init__(self, span=SPAN_PS, resolution=RESOLUTION_PS, rounds=ROUNDS):
+        self.span = span
+        self.resolution = resolution
+        self.rounds = rounds
+        self.points = []
+
+    def record(self, e_ps, decision):
+        if decision not in (0, 1, None) or not np.isfinite(e_ps):
+            raise spice.SimulationError(f"bad decision {decision!r} at {e_ps}")
+        self.points.append((float(e_ps), decision))
+
+    def _sorted(self):
+        return sorted(self.points)
+
+    def band(self):
+        """Lowest and highest e_k of the interval where the decision is not a clean step."""
+        points = self._sorted()
+        odd = []
+        for index, (e, decision) in enumerate(points):
+            below = [d for _, d in points[:index]]
+            above = [d for _, d in points[index + 1:]]
+            if decision is None or (decision == 1 and any(d != 1 for d in above)) \
+                    or (decision == 0 and any(d != 0 for d in below)):
+                odd.append(e)
+        return (min(odd), max(odd)) if odd else None
+
+    def gaps(self):
+        """Intervals still to narrow: (clean 0, next point up) and (last point down, clean 1)."""
+        points = self._sorted()
+        zeros = [e for e, d in points if d == 0]
+        ones = [e for e, d in points if d == 1]
+        if not zeros or not ones:
+            return None
+        band = self.band()
+        if band is None:
+            return [(max(zeros), min(ones))]
+        low = max([e for e in zeros if e < band[0]], default=None)
+        high = min([e for e in ones if e > band[1]], default=None)
+        if low is None or high is None:
+            raise spice.SimulationError(f"dead band {band} reaches an end of the search span")
+        return [(low, band[0]), (band[1], high)]
+
+    def next_point(self):
+        """Next e_k to try, or None when the flip is known to the resolution."""
+        if not self.points:
+            return -self.span
+        if len(self.points) == 1:
+            return self.span
+        first, last = self.points[0][1], self.points[1][1]
+        if first != 0 or last != 1:
+            raise spice.SimulationError(f"decision does not flip within +-{self.span} ps")
+        open_gaps = [g for g in self.gaps() if g[1] - g[0] > self.resolution]
+        if not open_gaps:
+            return None
+        if len(self.points) >= self.rounds + 2:
+            raise spice.SimulationError(f"flip not found to {self.resolution} ps in {self.rounds} rounds")
+        low, high = max(open_gaps, key=lambda g: g[1] - g[0])
+        return (low + high) / 2
+
+    def result(self):
+        """Flip, dead band width and the count of decisions out of order, all in ps."""
+        gaps = self.gaps()
+        if gaps is None or any(g[1] - g[0] > self.resolution for g in gaps):
+            raise spice.SimulationError("search has not finished")
+        lower = sum(gaps[0]) / 2
+        upper = sum(gaps[-1]) / 2
+        band = self.band()
+        disorder = 0
+        for index, (_, decision) in enumerate(self.points[1:], 1):
+            earlier = self.points[:index]
+            e = self.points[index][0]
+            if decision == 1 and any(d == 0 and x > e for x, d in earlier):
+                disorder += 1
+            if decision == 0 and any(d == 1 and x < e for x, d in earlier):
+                disorder += 1
+        return (lower + upper) / 2, (upper - lower) if band else 0.0, disorder
 
 
-def nearest_load(rises):
-    """Driver load whose 20 to 80 % rise time in ps comes nearest the target, and that rise."""
-    if len(rises) != len(OUT_LOADS_F):
-        raise spice.SimulationError(f"{len(rises)} rise times for {len(OUT_LOADS_F)} loads")
-    best = min(range(len(rises)), key=lambda i: abs(rises[i] - EDGE_TARGET_PS))
-    return OUT_LOADS_F[best], rises[best]
-
-
-def round_points(low, high, step):
-    """Delays of one search round, with the span's own ends added in the first round."""
-    width = (high - low) / (POINTS + 1)
-    points = [low + width * (i + 1) for i in range(POINTS)]
-    if step == 0:
-        points = [low] + points + [high]
-    return points
-
-
-def narrow(label, step, points, bits, low, high):
-    """New bounds from one round's decisions, and whether they were monotonic.
-
-    The lower bound is the last 0 below the first 1. A decision of 1 means fb came late.
-    """
-    if len(bits) != len(points):
-        raise spice.SimulationError(f"{label}: {len(bits)} decisions for {len(points)} delays")
-    if step == 0:
-        if bits[0] or not bits[-1]:
-            raise spice.SimulationError(f"{label}: decision does not flip within +-{SPAN_PS} ps")
-        points, bits = points[1:-1], bits[1:-1]
-    ones = [p for p, b in zip(points, bits) if b]
-    first_one = min(ones) if ones else high
-    zeros = [p for p, b in zip(points, bits) if not b and p < first_one]
-    last_zero = max(zeros) if zeros else low
-    monotonic = not any(not b and p > first_one for p, b in zip(points, bits))
-    return last_zero, first_one, monotonic
-
-
-def find_offset(label, subckt, cell, vdd, cout):
-    low, high = -SPAN_PS, SPAN_PS
-    for step in range(ROUNDS):
-        points = round_points(low, high, step)
-        text = deck(f"gc_apd offset {label} round {step}", subckt, cell, points, vdd, cout)
-        values = spice.run(f"{label}_r{step}", text)
-        bits = decisions(values, len(points), vdd)
-        low, high, monotonic = narrow(label, step, points, bits, low, high)
-        if not monotonic:
-            spice.progress(f"{label}: decisions not monotonic in round {step}")
-    return (low + high) / 2
-
-
-def kickback(vdd, cout):
-    deltas = [-10.0, 10.0, -10.0, 10.0, -10.0]
-    armed = [True, True, True, False, False]
-    values = spice.run("kickback", deck("gc_apd kickback and decision time", "", "gc_apd",
-                                        deltas, vdd, cout, armed=armed, probes=True))
-    return kickback_figures(values, deltas, armed)
-
-
-def kickback_figures(values, deltas, armed):
-    """Largest spread of either input's driver delay, slowest decision and ref rise, all in ps."""
-    ref_delays, fb_delays, decide = [], [], []
-    for cycle in range(len(deltas)):
-        ref_delays.append(spice.need(values, f"kref{cycle:02d}"))
-        fb_delays.append(spice.need(values, f"kfb{cycle:02d}"))
-        if armed[cycle] and cycle > 0 and deltas[cycle] * deltas[cycle - 1] < 0:
-            decide.append(spice.need(values, f"tout{cycle:02d}"))
-    kick = max(max(ref_delays) - min(ref_delays), max(fb_delays) - min(fb_delays))
-    return kick * 1e12, max(decide) * 1e12, spice.need(values, "rise_ref") * 1e12
-
-
-def search(job, folder, vdd, cout):
-    # Give every search its own folder of decks and logs
-    label, subckt, cell = job
+def search(job, setup, folder):
+    label, cells, cell = job
     os.environ["SIGNOFF_DIR"] = str(Path(folder) / label)
-    offset = find_offset(label, subckt, cell, vdd, cout)
-    spice.progress(f"{label}: offset {offset:+.3f} ps")
-    return offset
+    finder = Search()
+    runs = []
+    target = finder.next_point()
+    while target is not None:
+        figures = run_short(setup, f"r{len(finder.points):02d}", target, cell=cell, cells=cells)
+        finder.record(figures["e_ps"], figures["decision"])
+        runs.append(figures)
+        target = finder.next_point()
+    flip, dead_band, disorder = finder.result()
+    spice.progress(f"{label}: flip at {flip:+.3f} ps after {len(finder.points)} runs")
+    timing = max(r["set_ps"] for r in runs if r["decision"] is not None)
+    nearest = min(runs, key=lambda r: abs(r["e_ps"] - flip))
+    return flip, dead_band, disorder, timing, nearest
+
+
+def kickback(job, setup, folder):
+    """Input edge times armed and unarmed, early starting from the other state."""
+    label, e_ps, armed = job
+    os.environ["SIGNOFF_DIR"] = str(Path(folder) / "kick")
+    start = 0 if e_ps > 0 else 1
+    return run_short(setup, label, e_ps, armed=armed, early=start if armed else None)
+
+
+def kick_figures(runs):
+    """Largest shift of either cmp edge between an armed and an unarmed run at the same e_k."""
+    worst = 0.0
+    for sign in ("plus", "minus"):
+        if f"armed_{sign}" not in runs or f"idle_{sign}" not in runs:
+            raise spice.SimulationError(f"kickback runs at {sign} e_k missing")
+        armed, idle = runs[f"armed_{sign}"], runs[f"idle_{sign}"]
+        for name in ("cmp_ref", "cmp_fb"):
+            worst = max(worst, abs(armed[name] - idle[name]) * 1e12)
+    return worst
 
 
 def body():
     started = time.time()
     env = spice.corner()
     vdd = env["vdd"]
+    folder = spice.workdir()
     lines = spice.subcircuit("gc_apd")
     spice.progress(f"apd bench at {env['corner']}, {len(SEEDS)} seeds, {SIGMA_V * 1e3:g} mV sigma")
 
-    # pick the fb load that gives ring-like edges at this corner
-    cout, edge_ps = edge_load(vdd)
-    spice.progress(f"driver load {cout * 1e15:g} fF for {edge_ps:.1f} ps edges")
+    # Find the 4 GHz code
+    code = find_code(env)
+    spice.progress(f"4 GHz code: band {code[0]} fine {code[1]}")
 
-    # check input edges, kickback and decision time on the nominal cell
-    kick_ps, decide_ps, rise_ps = kickback(vdd, cout)
-    spice.progress(f"input edge 20-80 %: {rise_ps:.1f} ps, decision {decide_ps:.1f} ps after the later edge")
+    # Start the ring and keep its state
+    rises, driver = free_run(env, code, START_NS * 1e-9, "start", snapshot=True)
+    period = period_of(rises)
+    nth = nth_edge(rises, START_NS * 1e-9, period)
+    spice.progress(f"ring at {1e-9 / period:.4f} GHz, Nth edge {nth * 1e12:.1f} ps into each run, "
+                   f"kit driver {driver * 1e12:.1f} ps")
+    setup = Setup(env, code, period, nth, driver, read_raw(folder / "start.raw"))
 
-    # search the flip point of the nominal cell and of every seed
+    # Place the reference from the measured fb edge and reference delay
+    probe = run_short(setup, "probe", 0.0)
+    setup.fb = probe["fb"]
+    setup.ref_delay = probe["ref_inj"] - nth
+    probe = run_short(setup, "probe2", KICK_PS)
+    spice.progress(f"probe: e_k {probe['e_ps']:+.3f} ps, cmp_ref fall {probe['cmp_ref_fall_ps']:.2f} ps, "
+                   f"cmp_fb fall {probe['cmp_fb_fall_ps']:.2f} ps")
+    spice.progress("from the Nth fb rise: " + ", ".join(
+        f"{key[:-3].replace('_', ' ')} {probe[key]:+.1f} ps"
+        for key in ("open_ps", "apw_rise_ps", "apw_fall_ps", "close_ps") if key in probe))
+
+    # Search the flip of the nominal cell and of every seed
     jobs = [("nominal", "", "gc_apd")]
     for seed in SEEDS:
         name = f"gc_apd_seed{seed:02d}"
         jobs.append((f"seed{seed:02d}", spice.seeded_copy(lines, name, seed, SIGMA_V), name))
+    kicks = [(f"{state}_{sign}", value, state == "armed")
+             for state in ("armed", "idle") for sign, value in (("plus", KICK_PS), ("minus", -KICK_PS))]
+    with ProcessPoolExecutor(WORKERS) as pool:
+        searches = [pool.submit(search, job, setup, str(folder)) for job in jobs]
+        kicked = {job[0]: pool.submit(kickback, job, setup, str(folder)) for job in kicks}
+        results = [s.result() for s in searches]
+        kicked = {k: v.result() for k, v in kicked.items()}
 
-    folder = spice.workdir()
-    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        offsets = list(pool.map(search, jobs, [folder] * len(jobs), [vdd] * len(jobs), [cout] * len(jobs)))
+    flips = [r[0] for r in results]
+    nominal = flips[0]
+    flips_seeded = flips[1:]
+    set_ps = max(r[3] for r in results)
+    logic_ps = [k["early_ps"] - k["set_ps"] for k in kicked.values()
+                if k.get("early_ps") is not None and k.get("decision") is not None]
+    if len(logic_ps) < 2:
+        raise spice.SimulationError("the kickback runs did not flip early both ways")
 
     spice.progress(f"wall time {time.time() - started:.0f} s")
-    spice.figure("offset_nominal_ps", offsets[0])
-    spice.figure("offset_ps", max(abs(x) for x in offsets[1:]))
-    spice.figure("kickback_ps", kick_ps)
-    spice.figure("decision_ps", decide_ps)
+    spice.figure("offset_ps", max(abs(f) for f in flips_seeded))
+    spice.figure("offset_nominal_ps", nominal)
+    spice.figure("offset_mismatch_ps", max(abs(f - nominal) for f in flips_seeded))
+    spice.figure("ref_fall_ps", results[0][4]["cmp_ref_fall_ps"])
+    spice.figure("fb_fall_ps", results[0][4]["cmp_fb_fall_ps"])
+    spice.figure("dead_band_ps", max(r[1] for r in results))
+    spice.figure("nonmonotonic_rounds", sum(r[2] for r in results))
+    spice.figure("kickback_ps", kick_figures(kicked))
+    spice.figure("decision_ps", set_ps + max(logic_ps))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,284 @@
+"""Tests of the apd bench measurements"""
+
+import math
+import struct
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import apd  # noqa: E402
+import spice  # noqa: E402
+
+VDD = 0.7
+PS = 1e-12
+
+
+def wave(time_s, edges, high=False, ramp_ps=10.0):
+    """Logic wave whose mid-supply crossings fall on the given (time in s, rising) edges."""
+    points = [(time_s[0], VDD if high else 0.0)]
+    ramp = ramp_ps * PS
+    for edge, rising in sorted(edges):
+        start, end = (0.0, VDD) if rising else (VDD, 0.0)
+        points += [(edge - ramp / 2, start), (edge + ramp / 2, end)]
+    corners, levels = zip(*points)
+    return np.interp(time_s, corners, levels)
+
+
+# Check the stimulus and ring timing
+
+def test_step_points_centre_each_edge():
+    points = apd.step_points(VDD, [100 * PS, 300 * PS], start_high=True)
+    ramp = apd.SOURCE_RAMP_PS * PS
+    assert points[0] == (0.0, VDD)
+    assert points[1] == pytest.approx((100 * PS - ramp / 2, VDD))
+    assert points[2] == pytest.approx((100 * PS + ramp / 2, 0.0))
+    assert points[4] == pytest.approx((300 * PS + ramp / 2, VDD))
+
+
+def test_step_points_raise_on_crowded_edges():
+    with pytest.raises(spice.SimulationError):
+        apd.step_points(VDD, [100 * PS, 110 * PS])
+
+
+def test_period_skips_first_rises():
+    rises = [0.0, 90 * PS] + [200 * PS + 250 * PS * k for k in range(5)]
+    assert apd.period_of(rises) == pytest.approx(250 * PS)
+
+
+def test_period_raises_on_too_few_rises():
+    with pytest.raises(spice.SimulationError):
+        apd.period_of([0.0, 250 * PS, 500 * PS, 750 * PS, 1000 * PS])
+
+
+def test_crossing_index_in_either_direction():
+    assert apd.crossing_index([200.0, 250.0, 300.0], 275.0) == pytest.approx(1.5)
+    assert apd.crossing_index([300.0, 250.0, 200.0], 275.0) == pytest.approx(0.5)
+    assert apd.crossing_index([200.0, 250.0], 190.0) is None
+
+
+@pytest.mark.parametrize("values", [[200.0, 300.0, 250.0], [200.0], [200.0, math.nan]])
+def test_crossing_index_raises_on_garbled_values(values):
+    with pytest.raises(spice.SimulationError):
+        apd.crossing_index(values, 250.0)
+
+
+def test_nth_edge_is_a_whole_number_of_periods_on():
+    rises = [1000 * PS, 1250 * PS, 1500 * PS]
+    assert apd.nth_edge(rises, 1600 * PS, 250 * PS, lead=1.0) == pytest.approx(400 * PS)
+    assert apd.nth_edge(rises, 1510 * PS, 250 * PS, lead=1.0) == pytest.approx(490 * PS)
+
+
+def test_nth_edge_raises_without_rises_before_the_start():
+    with pytest.raises(spice.SimulationError):
+        apd.nth_edge([1500 * PS, 1750 * PS], 1600 * PS, 250 * PS)
+
+
+# Check the snapshot
+
+def raw_file(path, names, rows, points=None, flags="real"):
+    lines = ["Title: test", "Plotname: Transient Analysis", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {points or len(rows)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    data = b"".join(struct.pack(f"<{len(row)}d", *row) for row in rows)
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + data)
+    return path
+
+
+def test_read_raw_gives_last_point(tmp_path):
+    names = ["time", "v(fb)", "v(xapd.hold)"]
+    path = raw_file(tmp_path / "a.raw", names, [(0.0, 0.1, 0.2), (1e-9, 0.6, 0.0)])
+    read_names, last = apd.read_raw(path)
+    assert read_names == names
+    assert list(last) == [1e-9, 0.6, 0.0]
+
+
+@pytest.mark.parametrize("kind", ["points", "flags", "text", "names"])
+def test_read_raw_raises_on_garbled_file(tmp_path, kind):
+    names = ["time", "v(fb)"]
+    rows = [(0.0, 0.1), (1e-9, 0.6)]
+    path = tmp_path / "a.raw"
+    if kind == "points":
+        raw_file(path, names, rows, points=3)
+    elif kind == "flags":
+        raw_file(path, names, rows, flags="complex")
+    elif kind == "text":
+        path.write_text("Title: test\nValues:\n0 0.0\n")
+    else:
+        raw_file(path, names, rows)
+        path.write_bytes(path.read_bytes().replace(b"\t1\tv(fb)\tvoltage\n", b""))
+    with pytest.raises(spice.SimulationError):
+        apd.read_raw(path)
+
+
+def test_snapshot_keeps_nodes_and_applies_override():
+    names = ["time", "v(fb)", "xapd.hold", "i(vsup)", "vsup#branch", "v(early)"]
+    lines = apd.snapshot_lines(names, [1e-9, 0.6, 0.0, -1e-3, 1e-3, 0.0],
+                               override={"xapd.hold": VDD})
+    assert lines.splitlines() == [".ic v(fb)=0.6", ".ic v(xapd.hold)=0.7", ".ic v(early)=0"]
+
+
+def test_snapshot_raises_without_nodes():
+    with pytest.raises(spice.SimulationError):
+        apd.snapshot_lines(["time", "i(vsup)"], [0.0, 1e-3])
+
+
+# Check the figures of one short run
+
+NTH = 500 * PS
+PERIOD = 250 * PS
+
+
+def short_columns(e_ps=1.5, winner="ref", early_from=0.0, cmp_lag_ps=(8.0, 8.5), drop=None):
+    """Waves of one run with fb at NTH and ref_inj e_ps earlier; the set line of winner rises."""
+    time_s = np.linspace(0.0, 700 * PS, 7001)
+    ref_inj = NTH - e_ps * PS
+    cmp_ref = ref_inj + cmp_lag_ps[0] * PS
+    cmp_fb = NTH + cmp_lag_ps[1] * PS
+    later = max(cmp_ref, cmp_fb)
+    waves = {
+        "fb": wave(time_s, [(NTH - 125 * PS, False), (NTH, True)], high=True),
+        "ref_inj": wave(time_s, [(ref_inj, True)]),
+        "cmp_ref": wave(time_s, [(cmp_ref, False)], high=True, ramp_ps=10.0),
+        "cmp_fb": wave(time_s, [(cmp_fb, False)], high=True, ramp_ps=20.0),
+        "xapd.setr": wave(time_s, [(later + 30 * PS, True)] if winner == "ref" else []),
+        "xapd.setf": wave(time_s, [(later + 30 * PS, True)] if winner == "fb" else []),
+        "apw": wave(time_s, [(NTH - 160 * PS, True), (NTH + 90 * PS, False)]),
+        "selb": wave(time_s, [(NTH - 75 * PS, False), (NTH + 94 * PS, True)], high=True),
+    }
+    final = {"ref": VDD, "fb": 0.0, None: VDD / 2}[winner]
+    if final != early_from:
+        waves["early"] = wave(time_s, [(later + 50 * PS, final > early_from)], high=early_from > 0)
+    else:
+        waves["early"] = np.full(time_s.size, final)
+    columns = []
+    for name in apd.WAVES:
+        if name != drop:
+            columns += [time_s, waves[name]]
+    return columns
+
+
+def test_short_figures_known_run():
+    out = apd.short_figures(short_columns(), VDD, NTH, PERIOD)
+    assert out["e_ps"] == pytest.approx(1.5, abs=1e-3)
+    assert out["decision"] == 1
+    assert out["cmp_ref_fall_ps"] == pytest.approx(6.0, abs=0.01)
+    assert out["cmp_fb_fall_ps"] == pytest.approx(12.0, abs=0.01)
+    assert out["set_ps"] == pytest.approx(30.0, abs=0.01)
+    assert out["early_ps"] == pytest.approx(50.0, abs=0.01)
+    assert out["apw_rise_ps"] == pytest.approx(-160.0, abs=0.01)
+    assert out["apw_fall_ps"] == pytest.approx(90.0, abs=0.01)
+    assert out["open_ps"] == pytest.approx(-75.0, abs=0.01)
+    assert out["close_ps"] == pytest.approx(94.0, abs=0.01)
+
+
+def test_short_figures_fb_first_reads_zero():
+    out = apd.short_figures(short_columns(e_ps=-2.0, winner="fb", early_from=VDD), VDD, NTH, PERIOD)
+    assert out["e_ps"] == pytest.approx(-2.0, abs=1e-3)
+    assert out["decision"] == 0
+    assert out["early_ps"] == pytest.approx(50.0, abs=0.01)
+    same = apd.short_figures(short_columns(e_ps=-2.0, winner="fb"), VDD, NTH, PERIOD)
+    assert same["decision"] == 0 and same["early_ps"] is None
+
+
+def test_short_figures_unsettled_decision_is_none():
+    assert apd.short_figures(short_columns(winner=None), VDD, NTH, PERIOD)["decision"] is None
+
+
+def test_short_figures_raise_on_missing_wave_or_edge():
+    with pytest.raises(spice.SimulationError):
+        apd.short_figures(short_columns(drop="cmp_fb"), VDD, NTH, PERIOD)
+    columns = short_columns()
+    columns[apd.WAVES.index("cmp_fb") * 2 + 1] = np.full(columns[0].size, VDD)
+    with pytest.raises(spice.SimulationError):
+        apd.short_figures(columns, VDD, NTH, PERIOD)
+
+
+# Check the offset search
+
+def run_search(decide, span=3.0, resolution=0.05, rounds=14):
+    finder = apd.Search(span, resolution, rounds)
+    target = finder.next_point()
+    while target is not None:
+        finder.record(target, decide(target))
+        target = finder.next_point()
+    return finder, finder.result()
+
+
+@pytest.mark.parametrize("flip", [0.37, -1.234, 2.9, -0.01])
+def test_search_finds_a_clean_flip_and_its_sign(flip):
+    finder, (found, band, disorder) = run_search(lambda e: int(e > flip))
+    assert found == pytest.approx(flip, abs=0.025)
+    assert band == 0.0 and disorder == 0
+    assert len(finder.points) <= 10
+
+
+def test_search_measures_a_dead_band_about_its_centre():
+    def decide(e):
+        return None if 0.2 < e < 0.6 else int(e >= 0.6)
+    _, (found, band, disorder) = run_search(decide)
+    assert found == pytest.approx(0.4, abs=0.03)
+    assert band == pytest.approx(0.4, abs=0.05)
+    assert disorder == 0
+
+
+def test_search_counts_decisions_out_of_order():
+    finder = apd.Search(3.0, 0.05, 14)
+    for e, decision in [(-3.0, 0), (3.0, 1), (0.0, 0), (-0.02, 1), (-0.06, 0), (0.03, 1)]:
+        finder.record(e, decision)
+    assert finder.band() == (-0.02, 0.0)
+    assert finder.next_point() is None
+    flip, band, disorder = finder.result()
+    assert flip == pytest.approx(-0.0125)
+    assert band == pytest.approx(0.055)
+    assert disorder == 1
+
+
+@pytest.mark.parametrize("ends", [(1, 1), (0, 0), (1, 0), (None, 1)])
+def test_search_raises_when_span_does_not_hold_the_flip(ends):
+    finder = apd.Search(3.0, 0.05, 14)
+    finder.record(-3.0, ends[0])
+    finder.record(3.0, ends[1])
+    with pytest.raises(spice.SimulationError):
+        finder.next_point()
+
+
+def test_search_raises_when_rounds_run_out():
+    with pytest.raises(spice.SimulationError):
+        run_search(lambda e: int(e > 0.3), rounds=4)
+
+
+def test_search_refuses_garbled_decision():
+    finder = apd.Search()
+    with pytest.raises(spice.SimulationError):
+        finder.record(0.0, 2)
+    with pytest.raises(spice.SimulationError):
+        finder.record(math.nan, 1)
+
+
+# Check the kickback figure
+
+def kick_runs(shift_ps):
+    base = {"cmp_ref": 500 * PS, "cmp_fb": 510 * PS}
+    runs = {f"{state}_{sign}": dict(base) for state in ("armed", "idle") for sign in ("plus", "minus")}
+    for key, name, value in shift_ps:
+        runs[key][name] += value * PS
+    return runs
+
+
+@pytest.mark.parametrize("shift", [
+    [("armed_plus", "cmp_ref", 0.04), ("idle_minus", "cmp_fb", -0.07)],
+    [("armed_minus", "cmp_fb", 0.07), ("idle_plus", "cmp_ref", 0.04)],
+])
+def test_kickback_picks_the_largest_shift_in_either_order(shift):
+    assert apd.kick_figures(kick_runs(shift)) == pytest.approx(0.07, abs=1e-6)
+
+
+def test_kickback_raises_on_missing_run():
+    runs = kick_runs([])
+    del runs["idle_plus"]
+    with pytest.raises(spice.SimulationError):
+        apd.kick_figures(runs)
