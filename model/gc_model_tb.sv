@@ -250,9 +250,9 @@ module gc_model_tb;
         start_at(ratio, 50000, taken);
         expect_lock("lock before the ramp", taken);
         if (taken < 0) finish_run();
-        run_cycles(2000);
         watch = 1;
         lock_lost = 0;
+        run_cycles(2000);
         temp_stop_c = stop_c;
         temp_rate_c = (stop_c > temp_c ? 10.0 : -10.0) * 1.0e-9;
         while (temp_rate_c != 0.0) run_cycles(1000);
@@ -267,12 +267,14 @@ module gc_model_tb;
         start_at(ratio, 50000, taken);
         expect_lock("lock before the edge log", taken);
         if (taken < 0) finish_run();
-        run_cycles(2000);
         watch = 1;
+        lock_lost = 0;
+        run_cycles(2000);
         model.start_edge_log();
         run_cycles(hold);
         model.stop_edge_log();
         $display("edge_slips = %0d", slips);
+        $display("edge_lock_lost = %0d", lock_lost);
       end
 
       // Alternating reference frequency steps in TRACK
@@ -285,8 +287,9 @@ module gc_model_tb;
         start_at(ratio, 50000, taken);
         expect_lock("lock before the steps", taken);
         if (taken < 0) finish_run();
-        run_cycles(2000);
         watch = 1;
+        lock_lost = 0;
+        run_cycles(2000);
         for (int k = 0; k < steps; k++) begin
           @(negedge lck);
           ref_step_ps = (k % 2 == 0) ? -size_ps : size_ps;
@@ -297,6 +300,7 @@ module gc_model_tb;
         end
         run_cycles(4);
         $display("step_slips = %0d", slips);
+        $display("step_lock_lost = %0d", lock_lost);
       end
 
       // Calibration that cannot succeed ends in CAL_FAIL with injection off

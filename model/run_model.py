@@ -138,6 +138,11 @@ def main():
         failures += int(result["failures"])
         if result.get("lock_cycles", -1) < 0:
             break
+        if result.get("edge_slips", 1) != 0 or result.get("edge_lock_lost", 1) != 0:
+            progress(f"jitter: the {label} loop slipped {result.get('edge_slips', 0):.0f} times "
+                     f"and lost lock {result.get('edge_lock_lost', 0):.0f} times in the edge log")
+            break
+
         # The log starts and ends at lck rises, which may fall beside a ring edge
         times = read_edges(edges, ref_ps)
         expected = JITTER_CYCLES * values["n"]
@@ -154,7 +159,7 @@ def main():
         figure("rj_ps", jitter["noisy"])
     else:
         unrunnable.append("rj_ps")
-        progress("jitter: the loop did not lock, so no edges were logged")
+        progress("jitter: no edge log of a loop held in lock, so no jitter figure")
 
     # Reference frequency steps in TRACK
     result, text = simulate.run(binary, table, "step", out, "step", cycles=out / "step_cycles.txt",
@@ -163,9 +168,10 @@ def main():
     if result.get("lock_cycles", -1) < 0:
         unrunnable.append("loop_bw_mhz")
         progress("step: the loop did not lock, so no step was applied")
-    elif result.get("step_slips", 1) != 0:
-        raise simulate.ModelError(f"the loop slipped {result.get('step_slips')} times through "
-                                  "the frequency steps")
+    elif result.get("step_slips", 1) != 0 or result.get("step_lock_lost", 1) != 0:
+        unrunnable.append("loop_bw_mhz")
+        progress(f"step: the loop slipped {result.get('step_slips', 0):.0f} times and lost lock "
+                 f"{result.get('step_lock_lost', 0):.0f} times through the steps")
     else:
         bandwidth = step_response(out / "step_cycles.txt", text, ref_hz)
         progress(f"tracking bandwidth from {STEPS} reference frequency steps of {STEP_PS} ps")
@@ -175,7 +181,7 @@ def main():
     if failures:
         raise simulate.ModelError(f"{failures} model checks failed (see the logs in {out})")
     if unrunnable:
-        raise simulate.ModelError("not measured because the loop did not lock: "
+        raise simulate.ModelError("not measured because the loop did not lock or hold lock: "
                                   + ", ".join(unrunnable))
 
 

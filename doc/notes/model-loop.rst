@@ -127,7 +127,7 @@ Figure           Scenario
 n_unlocked       cold start at N = 14 to 19 that does not lock in 50 000 cycles
 cold_start_us    reset released to locked in TRACK at the file's N and temperature
 ramp_slips       slips from 0 to 100 C at 10 C/ms (2.5 million cycles)
-ramp_lock_lost   falls of ``locked`` through the same ramp, CAL_FAIL aside
+ramp_lock_lost   falls of ``locked`` from the first lock at 0 C through the ramp
 rj_ps            integrated jitter 10 kHz to 100 MHz of all output edges over 2^17
                  reference cycles in lock, an estimate from the noise sources
 loop_bw_mhz      tracking bandwidth from 2048 reference period steps between -0.1 and
