@@ -116,7 +116,7 @@ module gc_model_tb;
 
     // Slips and lock losses once the loop has locked
     if (watch && inj_en && model.injections != 1) slips++;
-    if (was_locked && !locked && !cal_fail) lock_lost++;
+    if (was_locked && !locked) lock_lost++;
     was_locked = locked;
 
     if (cycle_log != 0)
