@@ -1,6 +1,7 @@
 """gc_dco testbench"""
 
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from time import monotonic
@@ -20,6 +21,7 @@ FINE_STOP = 3.0e-9
 SKIP_EDGES = 1
 SWEEP_PERIODS = 2
 EDGE_PS = 31.25  # 25 ps from 10 to 90 %
+CODE_EDGE_PS = 20.0
 RELEASE_PS = 20.0
 WORKERS = 3
 DCO_INV3_NFIN = 24
@@ -28,17 +30,46 @@ MISMATCH_SIGMA_V = 0.010
 ALIGN_RUNS = 4
 ALIGN_TOLERANCE_PS = 0.05
 
+SETTLE_EARLY_NS = 5.0
+SETTLE_LATE_NS = 50.0
+SETTLE_PERIODS = 8
+TOGGLE_BIT = 11
+LSB_SPAN = 64
+WHOLE_BITS = 7
+KICK_CARRIES = ((2047, 2048), (1023, 1024))
+KICK_LEAD_NS = 5.0
+KICK_GUARD_NS = 1.0
+KICK_FIT_NS = 2.0
+SUPPLY_STEP = 0.01
+
 PORTS = ("ref_inj selb band0 band1 band2 band3 band4 "
          + " ".join(f"fine{k}" for k in range(12)) + " fb ck cmp_ref cmp_fb vdd 0")
 
 
-def levels(env, band, fine):
-    """Static code levels, straight from sources.
+_SLOTS = threading.BoundedSemaphore(WORKERS)
 
-    A 1 kohm logic output resistance on the code lines made ngspice stop with "Timestep too small".
-    """
-    return (spice.code_sources("band", band, 5, env["vdd"]) + "\n"
-            + spice.code_sources("fine", fine, 12, env["vdd"]))
+
+def simulate(name, text):
+    """Run one deck, never more than WORKERS at once whichever thread asks."""
+    with _SLOTS:
+        return spice.run(name, text)
+
+
+def levels(env, band, fine, changes=()):
+    """Band and fine codes through the kit's drivers, with fine changing at (time in ps, code)."""
+    if not changes:
+        return (spice.code_sources("band", band, 5, env["vdd"]) + "\n"
+                + spice.code_sources("fine", fine, 12, env["vdd"]))
+    lines = [spice.code_sources("band", band, 5, env["vdd"])]
+    for bit in range(12):
+        corners = [(0.0, fine >> bit & 1)]
+        for time, code in changes:
+            level = code >> bit & 1
+            if level != corners[-1][1]:
+                corners += [(time, corners[-1][1]), (time + CODE_EDGE_PS, level)]
+        lines.append(f"vfine{bit} fine{bit}_in 0 {ramp(env, corners)}")
+        lines.append(spice.code_driver(f"fine{bit}", f"fine{bit}_in"))
+    return "\n".join(lines)
 
 
 def ramp(env, points):
@@ -88,15 +119,16 @@ Cw_apd_ref apd_ref 0 {env["cwire"] * env["cspread"]:.6g}
 Cw_apd_fb apd_fb 0 {env["cwire"] * env["cspread"]:.6g}"""
 
 
-def deck(env, title, band, fine, temp, stimulus, control, cell="gc_dco", cells=""):
+def deck(env, title, band, fine, temp, stimulus, control, cell="gc_dco", cells="", changes=(),
+         vdd=None):
     """Deck around one gc_dco, or around a copy of it that cells defines."""
     temp_line = "" if temp == env["temp"] else f".temp {temp:g}\n"
     return f"""gc_dco {title}
 {spice.header()}{cells}{temp_line}
-Vsup vdd 0 {env['vdd']}
+Vsup vdd 0 {vdd or env['vdd']:.6g}
 
 * codes
-{levels(env, band, fine)}
+{levels(env, band, fine, changes)}
 
 {stimulus}
 
@@ -165,7 +197,7 @@ class Runner:
 run
 wrdata {name}.txt v(fb) i(vsup)
 .endc"""
-            spice.run(name, deck(self.env, f"band {band} fine {fine}", band, fine, temp,
+            simulate(name, deck(self.env, f"band {band} fine {fine}", band, fine, temp,
                                  free_running(self.env), control))
             self.count += 1
             least = SWEEP_PERIODS if guess_ghz else 8
@@ -348,7 +380,7 @@ Vselb selb 0 0
 run
 wrdata {name}.txt v(ref_inj)
 .endc"""
-        spice.run(name, deck(env, "reference edge calibration", band, fine, temp, stimulus, control))
+        simulate(name, deck(env, "reference edge calibration", band, fine, temp, stimulus, control))
         runner.count += 1
         time, value = spice.read_table(runner.folder / f"{name}.txt")[:2]
         rises = rise_times_ps(time, value, env["vdd"], 0)
@@ -401,7 +433,7 @@ run
 set wr_singlescale
 wrdata {name}.txt v(fb) v(ref_inj) v(xdco.mxd) v(xdco.mx) v(ck) v(cmp_ref) v(cmp_fb)
 .endc"""
-    spice.run(name, deck(env, "injection window", band, fine, temp, stimulus, control))
+    simulate(name, deck(env, "injection window", band, fine, temp, stimulus, control))
     runner.count += 1
     time, *waves = spice.read_table(runner.folder / f"{name}.txt")
     return np.asarray(time), nth * 1e-12, [np.asarray(wave) for wave in waves]
@@ -507,7 +539,7 @@ run
 set wr_singlescale
 wrdata run{run}.txt v(fb) v(ref_inj) v(xdco.mx)
 .endc"""
-    spice.run(name, deck(env, f"seed {seed} injection window", band, fine, temp, stimulus, control,
+    simulate(name, deck(env, f"seed {seed} injection window", band, fine, temp, stimulus, control,
                          cell=f"gc_dco_seed{seed:02d}", cells=cells))
     runner.count += 1
     time, fb, ref, mx = spice.read_table(runner.folder / f"{name}.txt")
@@ -569,6 +601,174 @@ def worst_shift(residues, nominal):
     return float(np.max(np.abs(values - nominal)))
 
 
+def mean_period_from(edges, start, count):
+    """Mean period of the count periods that begin at the first edge at or after start."""
+    edges = _edge_times(edges)
+    first = int(np.searchsorted(edges, start))
+    if first + count >= edges.size:
+        raise ValueError(f"fewer than {count} periods after {start * 1e9:.2f} ns")
+    return (edges[first + count] - edges[first]) / count
+
+
+def mean_period_to(edges, stop, count):
+    """Mean period of the count periods that end at the last edge at or before stop.
+
+    The edges must go on past stop, so that a run cut short fails.
+    """
+    edges = _edge_times(edges)
+    last = int(np.searchsorted(edges, stop, side="right")) - 1
+    if last + 1 >= edges.size:
+        raise ValueError(f"no edge after {stop * 1e9:.2f} ns")
+    if last - count < 0:
+        raise ValueError(f"fewer than {count} periods before {stop * 1e9:.2f} ns")
+    return (edges[last] - edges[last - count]) / count
+
+
+def _edge_times(edges):
+    edges = np.asarray(edges, dtype=float).ravel()
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edge times must be finite and rising")
+    return edges
+
+
+def settle_ppm(edges, event, early=SETTLE_EARLY_NS * 1e-9, late=SETTLE_LATE_NS * 1e-9,
+               count=SETTLE_PERIODS):
+    """Period change from early to late after an event, in ppm of the late period."""
+    first = mean_period_from(edges, event + early, count)
+    final = mean_period_to(edges, event + late, count)
+    return 1e6 * abs(first - final) / final
+
+
+def settle_run(runner, band, fine, temp, name, changes=()):
+    """Rising fb edges of a long free-running run, with the fine code changing as given."""
+    env = runner.env
+    last = max([RELEASE_PS] + [time for time, _ in changes])
+    stop = last * 1e-12 + (SETTLE_LATE_NS + 0.5) * 1e-9
+    control = f""".tran {STEP} {stop:.4g} 0 {STEP}
+.control
+run
+wrdata {name}.txt v(fb)
+.endc"""
+    simulate(name, deck(env, name, band, fine, temp, free_running(env), control, changes=changes))
+    runner.count += 1
+    time, value = spice.read_table(runner.folder / f"{name}.txt")[:2]
+    return measure.crossings(time, value, env["vdd"] / 2, "rise")
+
+
+def settling(runner, band, fine, temp):
+    """Worst period change from 5 to 50 ns after a start and after the largest fine bit turns off."""
+    on = fine | 1 << TOGGLE_BIT
+    toggle_ps = RELEASE_PS + 1e3 * SETTLE_EARLY_NS
+    with ThreadPoolExecutor(2) as pool:
+        start = pool.submit(settle_run, runner, band, fine, temp, "settle_start")
+        toggle = pool.submit(settle_run, runner, band, on, temp, "settle_toggle",
+                             [(toggle_ps, on & ~(1 << TOGGLE_BIT))])
+        start_edges, toggle_edges = start.result(), toggle.result()
+    after_start = settle_ppm(start_edges, RELEASE_PS * 1e-12)
+    after_toggle = settle_ppm(toggle_edges, (toggle_ps + CODE_EDGE_PS) * 1e-12)
+    spice.progress(f"period change from {SETTLE_EARLY_NS:g} to {SETTLE_LATE_NS:g} ns: "
+                   f"{after_start:.1f} ppm after the start, {after_toggle:.1f} ppm after fine bit "
+                   f"{TOGGLE_BIT} turns off")
+    return max(after_start, after_toggle)
+
+
+def window_steps(code, span=LSB_SPAN, top=FINE_TOP):
+    """Code pairs (k, k + 1) that stand for every step within span codes of code.
+
+    A step from k to k + 1 turns off the bits below the lowest zero of k and turns that bit on,
+    so steps with the same number of trailing ones switch the same cells. Of each kind below
+    WHOLE_BITS the step nearest code is taken, and every step of a larger carry in the window.
+    """
+    low, high = max(code - span, 0), min(code + span, top)
+    if high <= low:
+        raise ValueError(f"no steps within {span} codes of {code}")
+    nearest = {}
+    chosen = set()
+    for k in range(low, high):
+        ones = _trailing_ones(k)
+        if ones >= WHOLE_BITS:
+            chosen.add(k)
+        elif ones not in nearest or abs(k - code) < abs(nearest[ones] - code):
+            nearest[ones] = k
+    chosen.update(nearest.values())
+    return [(k, k + 1) for k in sorted(chosen)]
+
+
+def _trailing_ones(value):
+    ones = 0
+    while value >> ones & 1:
+        ones += 1
+    return ones
+
+
+def phase_kick(edges, change, before, after):
+    """Phase step in ps at a code change, from lines fitted to the edges before and after it.
+
+    before and after are (start, stop) windows in seconds. The result is the time by which the
+    edges after the change lag the line of the edges before it, taken at the change, so a
+    change of frequency alone gives no kick.
+    """
+    edges = _edge_times(edges)
+    index = np.arange(edges.size)
+    fits = []
+    for start, stop in (before, after):
+        keep = (edges >= start) & (edges <= stop)
+        if keep.sum() < 4:
+            raise ValueError(f"fewer than 4 edges from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+        fits.append(np.polyfit(index[keep], edges[keep], 1))
+    crossing = (change - fits[0][1]) / fits[0][0]
+    return 1e12 * (np.polyval(fits[1], crossing) - change)
+
+
+def kick_run(runner, band, temp, low, high):
+    """Phase kicks of one code change from low to high and back, through the kit drivers."""
+    env = runner.env
+    hold = (KICK_GUARD_NS + KICK_FIT_NS) * 1e3
+    first = KICK_LEAD_NS * 1e3
+    second = first + hold
+    stop = (second + hold + 100) * 1e-12
+    name = f"kick_{low}_{high}"
+    control = f""".tran {STEP} {stop:.4g} 0 {STEP}
+.control
+run
+wrdata {name}.txt v(fb)
+.endc"""
+    simulate(name, deck(env, f"code change {low} to {high}", band, low, temp, free_running(env),
+                        control, changes=[(first, high), (second, low)]))
+    runner.count += 1
+    time, value = spice.read_table(runner.folder / f"{name}.txt")[:2]
+    edges = measure.crossings(time, value, env["vdd"] / 2, "rise")
+    kicks = []
+    for change in (first, second):
+        middle = (change + CODE_EDGE_PS / 2) * 1e-12
+        before = (middle - KICK_FIT_NS * 1e-9, middle)
+        after = (middle + KICK_GUARD_NS * 1e-9, middle + (KICK_GUARD_NS + KICK_FIT_NS) * 1e-9)
+        kicks.append(phase_kick(edges, middle, before, after))
+    spice.progress(f"fine {low} to {high} kicks the phase {kicks[0]:+.3f} ps, back {kicks[1]:+.3f} ps")
+    return kicks
+
+
+def supply_sensitivity(runner, band, fine, temp):
+    """Frequency change in ppm for 1 % of supply, from runs 1 % above and below."""
+    env = runner.env
+    values = []
+    for share in (1 + SUPPLY_STEP, 1 - SUPPLY_STEP):
+        name = f"supply_{share:.2f}"
+        control = f""".tran {STEP} {FINE_STOP:.4g} 0 {STEP}
+.control
+run
+wrdata {name}.txt v(fb)
+.endc"""
+        simulate(name, deck(env, name, band, fine, temp, free_running(env), control,
+                            vdd=env["vdd"] * share))
+        runner.count += 1
+        values.append(frequency(runner.folder / f"{name}.txt", env, least=8))
+    if None in values:
+        raise spice.SimulationError("too few fb edges in a supply run")
+    middle = runner.point(band, fine, temp)
+    return 1e6 * (values[0] - values[1]) / middle / (2 * 100 * SUPPLY_STEP)
+
+
 def body():
     env = spice.corner()
     temp = env["temp"]
@@ -609,11 +809,21 @@ def body():
     # Find the 4 GHz code and step around it
     code = target_code(runner, band, temp, (top[band], middle, bottom[band]))
     spice.progress(f"4 GHz at band {band} fine {code}")
-    around = [c for c in range(code - 2, code + 3) if 0 <= c <= FINE_TOP]
-    local = runner.points([(band, c) for c in around], temp)
-    local_steps = fine_steps(local)
-    carry = runner.points([(band, FINE_MID - 1), (band, FINE_MID)], temp)
-    carry_step = fine_steps(carry)[0]
+    background = ThreadPoolExecutor(4)
+    settle_job = background.submit(settling, runner, band, code, temp)
+    kick_jobs = [background.submit(kick_run, runner, band, temp, low, high)
+                 for low, high in KICK_CARRIES]
+    supply_job = background.submit(supply_sensitivity, runner, band, code, temp)
+
+    # Step through the kinds of step near the 4 GHz code
+    pairs = window_steps(code)
+    codes = sorted({c for pair in pairs for c in pair} | {FINE_MID - 1, FINE_MID})
+    spice.progress(f"{len(pairs)} kinds of fine step within {LSB_SPAN} codes, {len(codes)} codes")
+    known = dict(zip(codes, runner.points([(band, c) for c in codes], temp)))
+    local_steps = np.array([fine_steps([known[a], known[b]])[0] for a, b in pairs])
+    for (a, b), value in zip(pairs, local_steps):
+        spice.progress(f"fine {a} to {b}: {1e6 * value:+.1f} ppm")
+    carry_step = fine_steps([known[FINE_MID - 1], known[FINE_MID]])[0]
 
     # Measure the fb edge and supply at 4 GHz
     time, fb, _, current = runner.table(band, code, temp)
@@ -650,6 +860,11 @@ def body():
         spice.progress(f"seed {seed:2d}: residue {value:+.3f} ps from {runs} runs")
     mismatch = worst_shift([value for value, _ in seeded], residue)
     spice.progress(f"seeded runs took {monotonic() - started:.0f} s")
+    settle = settle_job.result()
+    kicks = [kick for job in kick_jobs for kick in job.result()]
+    supply = supply_job.result()
+    background.shutdown()
+    spice.progress(f"{runner.count} simulations in all")
     spice.progress(f"{runner.count} simulations")
 
     # Report
@@ -675,6 +890,10 @@ def body():
     spice.figure("window_edges_ok", edges_ok)
     spice.figure("residue_ps", residue)
     spice.figure("residue_mismatch_ps", mismatch)
+    spice.figure("settle_ppm", settle)
+    spice.figure("carry_kick_ps", max(abs(kick) for kick in kicks))
+    spice.figure("supply_ppm_per_pct", supply)
+    spice.figure("fmax_all_off_ghz", top[0])
 
 
 if __name__ == "__main__":

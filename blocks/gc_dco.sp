@@ -159,6 +159,34 @@ Nf10 f10 fine10 vss vss nmos_lvt l=20n nfin=82 $ ron*C near 0.5 ps
 Cf11 r2 f11 {15.02f*cspread}
 Nf11 f11 fine11 vss vss nmos_lvt l=20n nfin=162 $ ron*C near 0.5 ps
 
+* plate pull-downs
+* An off plate would float and creep for hundreds of nanoseconds as its switch leaks. Each
+* plate is pulled to vss with a time constant near 0.5 ns, so it settles within 5 ns but
+* still floats at the ring frequency. vss is the plate's level when its switch is on, so turning
+* a switch on moves no standing charge onto the ring node.
+Rpd_bmx0 bmx0 vss {1.71e05*rspread}
+Rpd_bmx1 bmx1 vss {9e04*rspread}
+Rpd_bmx2 bmx2 vss {4.63e04*rspread}
+Rpd_bmx3 bmx3 vss {2.35e04*rspread}
+Rpd_bmx4 bmx4 vss {1.18e04*rspread}
+Rpd_br20 br20 vss {4.59e05*rspread}
+Rpd_br21 br21 vss {2.61e05*rspread}
+Rpd_br22 br22 vss {1.41e05*rspread}
+Rpd_br23 br23 vss {7.35e04*rspread}
+Rpd_br24 br24 vss {3.76e04*rspread}
+Rpd_f0 f0 vss {2.54e06*rspread}
+Rpd_f1 f1 vss {2.34e06*rspread}
+Rpd_f2 f2 vss {2.08e06*rspread}
+Rpd_f3 f3 vss {1.77e06*rspread}
+Rpd_f4 f4 vss {1.36e06*rspread}
+Rpd_f5 f5 vss {9.54e05*rspread}
+Rpd_f6 f6 vss {6.34e05*rspread}
+Rpd_f7 f7 vss {3.79e05*rspread}
+Rpd_f8 f8 vss {2.11e05*rspread}
+Rpd_f9 f9 vss {1.12e05*rspread}
+Rpd_f10 f10 vss {5.79e04*rspread}
+Rpd_f11 f11 vss {2.95e04*rspread}
+
 * wire loads
 Cw_sel sel vss {cwire*cspread}
 Cw_na na vss {cwire*cspread}

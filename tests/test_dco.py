@@ -1,0 +1,185 @@
+"""Tests of the DCO bench measurements"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import dco  # noqa: E402
+import spice  # noqa: E402
+
+VDD = 0.7
+
+
+def ramp_wave(time_ps, edges, high=False):
+    """Logic wave from (mid-supply time, level, 20 to 80 % time) edges, all in ps."""
+    value = np.full(time_ps.size, VDD if high else 0.0)
+    for centre, level, rise in edges:
+        full = rise / 0.6
+        start = centre - full / 2
+        shape = np.clip((time_ps - start) / full, 0.0, 1.0)
+        before = value.copy()
+        value = np.where(time_ps >= start, before + (level - before) * shape, before)
+    return value
+
+
+# Check the window edges and compare skew
+
+def window_waves(fb_rise=12.0, ref_rise=16.0, ref_delay=9.0, fb_delay=7.0):
+    time_ps = np.arange(0.0, 1500.0, 0.05)
+    fb = ramp_wave(time_ps, [(300.0, VDD, 20.0), (425.0, 0.0, 20.0), (550.0, VDD, 20.0),
+                             (675.0, 0.0, 20.0), (800.0, VDD, fb_rise), (925.0, 0.0, 20.0)])
+    ref = ramp_wave(time_ps, [(802.0, VDD, ref_rise)])
+    cmp_ref = ramp_wave(time_ps, [(802.0 + ref_delay, 0.0, 10.0)], high=True)
+    cmp_fb = ramp_wave(time_ps, [(800.0 + fb_delay, 0.0, 10.0), (930.0, VDD, 10.0)], high=True)
+    return time_ps * 1e-12, fb, ref, cmp_ref, cmp_fb
+
+
+def test_compare_edges_of_known_window():
+    time, fb, ref, cmp_ref, cmp_fb = window_waves()
+    fb_rise, ref_rise, skew = dco.compare_edges(VDD, 790e-12, time, fb, ref, cmp_ref, cmp_fb)
+    assert fb_rise == pytest.approx(12.0, abs=0.02)
+    assert ref_rise == pytest.approx(16.0, abs=0.02)
+    assert skew == pytest.approx(2.0, abs=0.01)
+
+
+def test_compare_skew_changes_sign_with_the_slower_gate():
+    time, fb, ref, cmp_ref, cmp_fb = window_waves(ref_delay=7.0, fb_delay=9.5)
+    assert dco.compare_edges(VDD, 800e-12, time, fb, ref, cmp_ref, cmp_fb)[2] == pytest.approx(
+        -2.5, abs=0.01)
+
+
+def test_compare_edges_fail_without_the_compared_edge():
+    time, fb, ref, cmp_ref, cmp_fb = window_waves()
+    with pytest.raises(spice.SimulationError):
+        dco.compare_edges(VDD, 800e-12, time, fb, ref, np.full(time.size, VDD), cmp_fb)
+    with pytest.raises(spice.SimulationError):
+        dco.compare_edges(VDD, 800e-12, time, fb, np.zeros(time.size), cmp_ref, cmp_fb)
+    garbled = fb.copy()
+    garbled[100] = math.nan
+    with pytest.raises(ValueError):
+        dco.compare_edges(VDD, 800e-12, time, garbled, ref, cmp_ref, cmp_fb)
+
+
+# Check the settling figure
+
+def creeping_edges(settle_ppm, tau_ns, stop_ns=60.0, period_ps=250.0, event_ns=0.0):
+    """Rising edges of a ring whose period jumps settle_ppm at the event and relaxes with tau_ns."""
+    edges, time = [], 0.0
+    while time < stop_ns * 1e-9:
+        edges.append(time)
+        since = time - event_ns * 1e-9
+        excess = settle_ppm * 1e-6 * math.exp(-since / (tau_ns * 1e-9)) if since >= 0 else 0.0
+        time += period_ps * 1e-12 * (1 + excess)
+    return np.array(edges)
+
+
+def window_excess(ppm, tau_ns, start_ns, length_ns=2.0):
+    """Mean excess period over a window of the creep that creeping_edges makes."""
+    decay = math.exp(-start_ns / tau_ns) - math.exp(-(start_ns + length_ns) / tau_ns)
+    return ppm * tau_ns / length_ns * decay
+
+
+def test_settle_of_known_creep():
+    edges = creeping_edges(1000.0, 10.0)
+    expected = window_excess(1000.0, 10.0, 5.0) - window_excess(1000.0, 10.0, 48.0)
+    assert dco.settle_ppm(edges, 0.0) == pytest.approx(expected, rel=0.02)
+
+
+def test_settle_of_a_settled_ring_is_small():
+    assert dco.settle_ppm(creeping_edges(1000.0, 0.2), 0.0) < 0.5
+
+
+def test_settle_counts_a_faster_period_too():
+    edges = creeping_edges(-400.0, 20.0)
+    expected = window_excess(400.0, 20.0, 5.0) - window_excess(400.0, 20.0, 48.0)
+    assert dco.settle_ppm(edges, 0.0) == pytest.approx(expected, rel=0.02)
+
+
+def test_settle_is_taken_after_the_event():
+    edges = creeping_edges(500.0, 10.0, stop_ns=80.0, event_ns=20.0)
+    expected = window_excess(500.0, 10.0, 5.0) - window_excess(500.0, 10.0, 48.0)
+    assert dco.settle_ppm(edges, 20e-9) == pytest.approx(expected, rel=0.02)
+    assert dco.settle_ppm(edges, 0.0) < 0.5 * expected
+
+
+def test_settle_fails_on_a_short_or_garbled_run():
+    edges = creeping_edges(100.0, 10.0, stop_ns=30.0)
+    with pytest.raises(ValueError):
+        dco.settle_ppm(edges, 0.0)
+    edges = creeping_edges(100.0, 10.0)
+    edges[40] = math.nan
+    with pytest.raises(ValueError):
+        dco.settle_ppm(edges, 0.0)
+    with pytest.raises(ValueError):
+        dco.settle_ppm(edges[::-1], 0.0)
+
+
+# Check the choice of fine steps
+
+def test_window_steps_cover_every_kind_once():
+    pairs = dco.window_steps(2100)
+    starts = [a for a, _ in pairs]
+    assert all(b == a + 1 for a, b in pairs)
+    assert all(2036 <= a < 2164 for a in starts)
+    assert sorted(dco._trailing_ones(a) for a in starts if dco._trailing_ones(a) < 7) == list(range(7))
+    assert 2047 in starts
+    assert 2099 in starts and 2101 in starts and 2103 in starts
+
+
+def test_window_steps_take_the_nearest_of_a_kind():
+    # below the code and above it by the same distance, the earlier one is kept
+    assert (1999, 2000) in dco.window_steps(2001)
+    assert (2001, 2002) in dco.window_steps(2002)
+
+
+def test_window_steps_keep_every_large_carry_and_clip_at_the_ends():
+    starts = [a for a, _ in dco.window_steps(1024)]
+    assert 1023 in starts and 959 not in starts
+    starts = [a for a, _ in dco.window_steps(20)]
+    assert min(starts) >= 0 and 127 not in starts and 63 in starts
+    assert max(b for _, b in dco.window_steps(4090)) <= 4095
+    with pytest.raises(ValueError):
+        dco.window_steps(5000)
+
+
+# Check the phase kick
+
+def kicked_edges(kick_ps, change_ns=3.0, period_ps=250.0, new_period_ps=250.02, stop_ns=6.0):
+    edges, time = [], 40e-12
+    while time < stop_ns * 1e-9:
+        edges.append(time)
+        change = change_ns * 1e-9
+        following = time + (period_ps if time < change else new_period_ps) * 1e-12
+        if time < change <= following:
+            left = 1 - (change - time) / (period_ps * 1e-12)
+            following = change + left * new_period_ps * 1e-12 + kick_ps * 1e-12
+        time = following
+    return np.array(edges)
+
+
+@pytest.mark.parametrize("kick", [0.5, -0.3, 0.0])
+def test_phase_kick_of_known_step(kick):
+    edges = kicked_edges(kick)
+    value = dco.phase_kick(edges, 3e-9, (0.5e-9, 3e-9), (3.5e-9, 5.5e-9))
+    assert value == pytest.approx(kick, abs=0.005)
+
+
+def test_phase_kick_ignores_a_change_of_frequency_alone():
+    edges = kicked_edges(0.0, new_period_ps=251.0)
+    assert dco.phase_kick(edges, 3e-9, (0.5e-9, 3e-9), (3.5e-9, 5.5e-9)) == pytest.approx(0.0,
+                                                                                           abs=0.01)
+
+
+def test_phase_kick_fails_on_missing_edges():
+    edges = kicked_edges(0.2, stop_ns=4.0)
+    with pytest.raises(ValueError):
+        dco.phase_kick(edges, 3e-9, (0.5e-9, 3e-9), (4.5e-9, 5.5e-9))
+    edges = kicked_edges(0.2)
+    edges[5] = math.nan
+    with pytest.raises(ValueError):
+        dco.phase_kick(edges, 3e-9, (0.5e-9, 3e-9), (3.5e-9, 5.5e-9))
