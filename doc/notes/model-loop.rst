@@ -131,7 +131,7 @@ ramp_lock_lost   falls of ``locked`` from the first lock at 0 C through the ramp
 rj_ps            integrated jitter 10 kHz to 100 MHz of all output edges over 2^17
                  reference cycles in lock, an estimate from the noise sources
 loop_bw_mhz      tracking bandwidth from 2048 reference period steps between -0.1 and
-                 +0.1 ps, 600 cycles apart
+                 +0.1 ps, 300 cycles apart
 ================ ================================================================
 
 The jitter is computed from the time error of every output edge against an ideal clock at
