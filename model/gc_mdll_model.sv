@@ -60,8 +60,10 @@ module gc_mdll_model
     p.load(table_path);
     noise_on = !$test$plusargs("noiseless");
 
-    // gc_div holds fb_div high for one ring period; a wider pulse is a divider variant
+    // gc_div holds fb_div high for one ring period. A wider pulse is a study of another divider.
     if (!$value$plusargs("fb_div_cycles=%d", fb_div_cycles)) fb_div_cycles = 1;
+
+    // Seed each noise source
     thermal_noise = new(SEED * 3 + 1);
     ref_noise = new(SEED * 3 + 2);
     flicker_noise = new(SEED * 3 + 3, p.ring_flicker_ps, p.ref_period_ps);
@@ -122,6 +124,7 @@ module gc_mdll_model
     fb_div_rises = 0;
     e_valid = 0;
     sel_margin = period;
+    rises.delete();
     rises.push_back(last_rise);
 
     for (steps = 0; steps < 8 * 32; steps++) begin
@@ -147,11 +150,10 @@ module gc_mdll_model
         e_valid = 1;
         apd_early = (t_nth - t_mux) > -p.apd_offset_ps;
 
-        // Window margins: sel rises T/4 before the ring's Nth rise and falls T/4 after the
-        // injected edge, and fb falls again T/2 after the injected edge
-        sel_margin = min3(sel_margin, t_open - (t_nth - period / 2.0), ref_edge - t_open);
-        sel_margin = min3(sel_margin, (t_mux + period / 4.0) - t_nth,
-                          (t_mux + period / 2.0) - (t_mux + period / 4.0));
+        // Window margins. sel rises T/4 before the ring's Nth rise, so T/4 after fb's fall, and
+        // falls T/4 after the injected edge, so T/4 before fb falls again. What varies is the
+        // reference edge after the open and fb's Nth rise before the close.
+        sel_margin = min3(sel_margin, ref_edge - t_open, (t_mux + period / 4.0) - t_nth);
         injections++;
         emit(t_mux + p.mux_residue_ps, interval_end);
         count_edges = since_injection;
@@ -163,7 +165,7 @@ module gc_mdll_model
         next_edge = t_nth + period + gauss(thermal_noise, p.ring_thermal_ps);
       end
 
-      // fb_div rises from the ring's own Nth edge; the divider takes N and inj_en at a count's start
+      // fb_div rises from the ring's own Nth edge. The divider takes N and inj_en as a count starts.
       rises.push_back(t_nth + p.div_delay_ps);
       fb_div_rises++;
       count = 1;

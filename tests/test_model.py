@@ -219,3 +219,22 @@ def test_step_run_with_missing_steps_fails(tmp_path):
     log.write_text("".join(f"{k} 5 12 2048 200 16 1 1 0.1 0.0 25.0 1 0\n" for k in range(1, 400)))
     with pytest.raises(simulate.ModelError, match="steps"):
         run_model.step_response(log, "step 0 at cycle 200\n", 250e6)
+
+
+# Place the logic bench's DCO scales
+
+sys.path.insert(0, str(ROOT / "benches"))
+import logic  # noqa: E402
+
+
+def test_logic_cases_scale_the_dco_where_they_claim():
+    values = params.read(NOMINAL)
+    target = values["ref_period_ps"] / values["n"]
+    listed = {name: options for name, _, options in logic.cases(values)}
+    assert len(listed) >= 7
+    for band in (0, 31):
+        scale = float(listed[f"band_search_end_{band}"]["dco_scale"])
+        assert scale * params.period(values, band, 2048, values["temp_c"]) == pytest.approx(
+            target, rel=1e-4)
+    too_fast = float(listed["cal_fail"]["dco_scale"])
+    assert too_fast * params.period(values, 31, 4095, values["temp_c"]) < 0.95 * target
