@@ -12,7 +12,11 @@ module gc_model_tb;
   localparam logic [2:0] TRIM = 3'd4;
   localparam logic [2:0] TRACK = 3'd5;
   localparam logic [2:0] CAL_FAIL = 3'd6;
+  localparam logic [3:0] ADDR_CONTROL = 4'h0;
   localparam logic [3:0] ADDR_N = 4'h1;
+  localparam logic [3:0] ADDR_BAND = 4'h4;
+  localparam logic [3:0] ADDR_FINE = 4'h5;
+  localparam logic [3:0] ADDR_TRIM = 4'h6;
   localparam logic [3:0] ADDR_STATUS = 4'h8;
   localparam int STATUS_ERROR_BIT = 5;
 
@@ -391,6 +395,36 @@ module gc_model_tb;
         wait_lock(100000, taken);
         expect_lock("lock from a 3 % error", taken);
         hold_lock();
+      end
+
+      // Warm start from given codes, then a reference phase or frequency step
+      "warm": begin
+        int  preset_band, preset_fine, preset_trim, settle;
+        real phase_ps, frequency_ps;
+        if (!$value$plusargs("band=%d", preset_band) || !$value$plusargs("fine=%d", preset_fine)
+            || !$value$plusargs("trim=%d", preset_trim))
+          $fatal(1, "warm needs +band= +fine= +trim=");
+        if (!$value$plusargs("settle=%d", settle)) settle = 0;
+        if (!$value$plusargs("phase_step_ps=%f", phase_ps)) phase_ps = 0.0;
+        if (!$value$plusargs("freq_step_ps=%f", frequency_ps)) frequency_ps = 0.0;
+        release_reset();
+        if (ratio != 16) write_register(ADDR_N, 16'(ratio));
+        write_register(ADDR_BAND, 16'(preset_band));
+        write_register(ADDR_FINE, 16'(preset_fine));
+        write_register(ADDR_TRIM, 16'(preset_trim));
+
+        // Restart warm: bit 0 restarts, bit 1 loads the presets and starts at INJECT
+        write_register(ADDR_CONTROL, 16'h0003);
+        run_cycles(settle);
+        @(negedge lck);
+        ref_offset_ps += phase_ps;
+        ref_step_ps = frequency_ps;
+        $display("step at cycle %0d", model.cycle + 1);
+        watch = 1;
+        lock_lost = 0;
+        run_cycles(hold);
+        $display("warm_slips = %0d", slips);
+        $display("warm_lock_lost = %0d", lock_lost);
       end
 
       default: $fatal(1, "unknown scenario %s", scenario);

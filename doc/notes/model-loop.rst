@@ -150,6 +150,13 @@ non-zero. ``--plusarg KEY=VALUE`` passes a testbench option for a study (for exa
 ``fb_div_cycles=8``, a divider that holds ``fb_div`` for 8 ring periods), and every figure of
 such a run is labelled as a study.
 
+For a comparison with a transistor run, scenario ``warm`` writes band, fine and trim presets
+(``+band= +fine= +trim=``), restarts warm from INJECT, waits ``+settle=`` cycles and then moves
+the reference by ``+phase_step_ps=`` once and by ``+freq_step_ps=`` every cycle from then on.
+With ``+cycles=FILE`` every scenario writes one line a cycle: cycle, state, band, fine, trim,
+N, inj_en, locked, e_k in ps (0 without an injection), reference offset in ps, temperature,
+``bb_early`` and ``apd_early``.
+
 The logic bench, ``benches/logic.py``, builds the same testbench and runs its cases with the
 nominal parameters:
 
