@@ -150,6 +150,35 @@ non-zero. ``--plusarg KEY=VALUE`` passes a testbench option for a study (for exa
 ``fb_div_cycles=8``, a divider that holds ``fb_div`` for 8 ring periods), and every figure of
 such a run is labelled as a study.
 
+Results
+-------
+
+``model/run_model.py`` with ``tests/cases/model_nominal.params`` (typed-in values, not a corner's
+simulation) and the logic of commit 0565cb4. These are model figures.
+
+=============== ================ ===================== =============================
+Figure          As designed      Study: ``fb_div``     Study: ``fb_div`` 7 periods
+                                 7 periods             and ring_flicker_ps 0
+=============== ================ ===================== =============================
+n_unlocked      5                0                     0
+cold_start_us   6.50             6.50                  6.30
+ramp_slips      not run (no lock 7                     0
+                at 0 C)
+ramp_lock_lost  not run          8                     0
+rj_ps           not measured     not measured          0.414 (estimate)
+loop_bw_mhz     not measured     not measured          0.74
+=============== ================ ===================== =============================
+
+As designed, only N = 16 locks, because the bang-bang detector cannot pull in from the
+frequency error that band search leaves (``model-acq-detector.rst``). With a wider ``fb_div``
+every N locks, but the loss-of-lock rule fires on the flicker noise in TRACK
+(``model-lock-noise.rst``), so the jitter and bandwidth runs lose lock and are not measured.
+Without flicker the loop holds lock through the whole ramp. Its noiseless jitter run gives
+0.029 ps, which is dither and spurs and not random jitter.
+
+Other scenarios
+---------------
+
 For a comparison with a transistor run, scenario ``warm`` writes band, fine and trim presets
 (``+band= +fine= +trim=``), restarts warm from INJECT, waits ``+settle=`` cycles and then moves
 the reference by ``+phase_step_ps=`` once and by ``+freq_step_ps=`` every cycle from then on.
@@ -164,7 +193,8 @@ nominal parameters:
 Case                    Pass condition
 ======================= ============================================================
 cold_start_n16          lock at N = 16 from reset, then hold lock for 2000 cycles
-lock_n14 to lock_n19    the same at each other N, written through the N register
+lock_nN                 the same at N = 14, 15, 17, 18 and 19, written through the N
+                        register
 cal_fail                DCO scaled so that band 31 at fine 4095 is 10 % too fast: CAL_FAIL
                         with injection off, held, and reported in the status register
 lock_loss_and_relock    a 3 % jump of the ring period in lock: locked falls, BAND with
