@@ -1,0 +1,677 @@
+"""Model bench: block characterisation, noise budget and the model run"""
+
+import math
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from time import monotonic
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import noise  # noqa: E402
+import spice  # noqa: E402
+
+N = 16
+N_BITS = 5
+REF_PERIOD_PS = 4000.0
+TARGET_PERIOD_PS = REF_PERIOD_PS / N
+BANDS = (0, 8, 16, 24, 31)
+FINES = (0, 2048, 4095)
+TEMPS = (0.0, 100.0)
+DLY_CODES = tuple(range(0, 512, 64)) + (511,)
+TRIM_BITS = 9
+WORKERS = 4
+SOURCE_RAMP_PS = 31.25
+CODE_RAMP_PS = 20.0
+STEP = "1p"
+OPTIONS = "method=trap itl1=1000 rshunt=1e12"
+
+FREE_STOP_PS = 2200.0
+FREE_SKIP_PS = 1000.0
+SHORT_PERIODS = 4.5
+CYCLE_PS = 1000.0
+FIRST_EDGE_PS = 500.0
+SEARCH_CYCLES = 16
+SEARCH_PASSES = 3
+BBPD_SPAN_PS = 40.0
+APD_SPAN_PS = 20.0
+APW_LEAD_PS = 150.0
+APW_WIDTH_PS = 300.0
+DIV_STOP_PS = 6500.0
+DIV_SETTLE_PS = 1500.0
+WINDOW_EDGE_PS = 2000.0
+RESIDUE_OFFSETS_PS = (-1.5, 0.0, 1.5)
+MODEL_TIMEOUT_NOTE = "model/run_model.py"
+MODEL_FIGURES = ("rj_ps", "ramp_slips", "ramp_lock_lost", "loop_bw_mhz", "n_unlocked",
+                 "cold_start_us")
+SCALAR_KEYS = ("vdd", "temp_c", "n", "ref_period_ps", "div_delay_ps", "bbpd_offset_ps",
+               "apd_offset_ps", "mux_residue_ps", "ref_path_ps", "ring_thermal_ps",
+               "ring_flicker_ps", "ref_jitter_ps")
+
+
+def names(prefix, width):
+    return " ".join(f"{prefix}{k}" for k in range(width))
+
+
+def pwl(points):
+    return noise.pwl(points)
+
+
+def rising(wave, name, vdd):
+    return measure.crossings(wave["t"], wave[name], vdd / 2, "rise")
+
+
+def falling(wave, name, vdd):
+    return measure.crossings(wave["t"], wave[name], vdd / 2, "fall")
+
+
+def header_and_ring(env, band, fine):
+    """Code drivers and a gc_dco instance on the ports that its subcircuit declares."""
+    vdd = env["vdd"]
+    ports = noise.dco_ports()
+    nets = ["0" if port == "vss" else port for port in ports]
+    return f"""{spice.header()}
+vsupply vdd 0 {vdd}
+{spice.code_sources("band", band, 5, vdd)}
+{spice.code_sources("fine", fine, 12, vdd)}
+xdco {" ".join(nets)} gc_dco
+{noise.ring_loads(env, ports)}""", ports
+
+
+# ---- DCO periods
+
+def dco_period(env, band, fine, temp, stop_ps=FREE_STOP_PS):
+    """Mean fb period in ps with the window released and the reference held low.
+
+    The first edge after the release is left out and the rest are averaged.
+    """
+    vdd = env["vdd"]
+    name = f"dco/b{band}_f{fine}_t{temp:g}"
+    lines, _ = header_and_ring(env, band, fine)
+    deck = f"""gc_dco period at band {band} fine {fine}, {temp:g} C
+{lines}
+.temp {temp:g}
+vselb selb_s 0 {pwl([(0, 0), (20e-12, 0), ((20 + SOURCE_RAMP_PS) * 1e-12, vdd)])}
+rselb selb_s selb {{200*rspread}}
+vref ref_s 0 0
+rref ref_s ref_inj {{200*rspread}}
+.option {OPTIONS}
+.control
+set wr_singlescale
+tran {STEP} {stop_ps:.0f}p 0 {STEP}
+wrdata b{band}_f{fine}_t{temp:g}.txt v(fb)
+.endc
+.end
+"""
+    wave = noise.run_wave(name, deck, ("fb",))
+    edges = rising(wave, "fb", vdd)[1:]
+    if edges.size < 3:
+        raise spice.SimulationError(f"{name}: {edges.size} fb edges after the first in "
+                                    f"{stop_ps:.0f} ps")
+    return float(np.mean(np.diff(edges))) * 1e12
+
+
+def band_row(env, temp, band):
+    """Periods at the three fine codes; the slowest sets how long the other two run."""
+    slowest = dco_period(env, band, FINES[-1], temp)
+    stop = 150.0 + SHORT_PERIODS * slowest
+    return [dco_period(env, band, fine, temp, stop) for fine in FINES[:-1]] + [slowest]
+
+
+def noise_code(table, temp):
+    """Band and fine code nearest the target period at temp, from the bands measured so far."""
+    measured = sorted(band for band in BANDS if all((t, band) in table for t in TEMPS))
+    rows = []
+    for band in measured:
+        cold, hot = table[(TEMPS[0], band)][1], table[(TEMPS[1], band)][1]
+        rows.append(cold + (hot - cold) * (temp - TEMPS[0]) / (TEMPS[1] - TEMPS[0]))
+    if not min(rows) <= TARGET_PERIOD_PS <= max(rows):
+        raise spice.SimulationError(f"{TARGET_PERIOD_PS} ps lies outside the measured bands")
+    order = np.argsort(rows)
+    band = float(np.interp(TARGET_PERIOD_PS, np.array(rows)[order], np.array(measured)[order]))
+    return int(round(band)), 2048
+
+
+# ---- reference path: delay line table and path difference
+
+def reference_path_lines(env, trim_inputs):
+    """gc_refbuf, gc_dly and gc_bbpd's clock pin as the loop wires them, trim through drivers."""
+    wire = 4 * env["cwire"] * env["cspread"]
+    drivers = "\n".join(spice.code_driver(f"trim{k}", f"trim{k}_in") for k in range(TRIM_BITS))
+    return f"""xrefbuf ref ref_inj ref_pd lck vdd 0 gc_refbuf
+xdly ref_pd ref_dly {names("trim", TRIM_BITS)} vdd 0 gc_dly
+xbbpd ref_dly fb_div bb_early vdd 0 gc_bbpd
+{trim_inputs}
+{drivers}
+Nmxp ref_mux ref_inj vdd vdd pmos_lvt l=20n nfin=48
+Nmxn ref_mux ref_inj 0 0 nmos_lvt l=20n nfin=96
+Clck lck 0 {{0.5f*cspread}}
+Cw_ref_inj ref_inj 0 {wire:.6g}
+Cw_ref_pd ref_pd 0 {wire:.6g}
+Cw_ref_dly ref_dly 0 {wire:.6g}
+Cw_fb_div fb_div 0 {wire:.6g}
+Cw_lck lck 0 {wire:.6g}
+Cw_bb bb_early 0 {wire:.6g}"""
+
+
+def reference_source(env, cycles):
+    vdd = env["vdd"]
+    ramp = SOURCE_RAMP_PS * 1e-12
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles):
+        start = (FIRST_EDGE_PS + cycle * CYCLE_PS) * 1e-12
+        points += [(start, 0.0), (start + ramp, vdd), (start + CYCLE_PS * 0.5e-12, vdd),
+                   (start + CYCLE_PS * 0.5e-12 + ramp, 0.0)]
+    return f"vref ref_s 0 {pwl(points)}\nrref ref_s ref {{200*rspread}}"
+
+
+def code_steps(env, prefix, bits, codes):
+    """PWL inputs of the code drivers: codes[i] holds for edge i, changing after ref falls."""
+    vdd = env["vdd"]
+    lines = []
+    for k in range(bits):
+        points = [(0.0, vdd * (codes[0] >> k & 1))]
+        for cycle, (old, new) in enumerate(zip(codes[:-1], codes[1:])):
+            if (old >> k & 1) != (new >> k & 1):
+                change = (FIRST_EDGE_PS + (cycle + 0.75) * CYCLE_PS) * 1e-12
+                points += [(change, vdd * (old >> k & 1)),
+                           (change + CODE_RAMP_PS * 1e-12, vdd * (new >> k & 1))]
+        lines.append(f"v{prefix}{k}_in {prefix}{k}_in 0 {pwl(points)}")
+    return "\n".join(lines)
+
+
+def delay_table(env):
+    """ref_pd to ref_dly delay at each listed trim code, and ref_dly less ref_inj at code 0."""
+    vdd = env["vdd"]
+    codes = list(DLY_CODES) + [0]
+    stop = (FIRST_EDGE_PS + len(codes) * CYCLE_PS) * 1e-12
+    deck = f"""gc_dly table through gc_refbuf
+{spice.header()}
+vsupply vdd 0 {vdd}
+{reference_source(env, len(codes))}
+{reference_path_lines(env, code_steps(env, "trim", TRIM_BITS, codes))}
+vfb_div fb_div 0 0
+.ic v(xbbpd.x)={vdd} v(xbbpd.y)={vdd} v(xbbpd.q)={vdd}
+.option {OPTIONS}
+.control
+set wr_singlescale
+tran {STEP} {stop * 1e12:.0f}p 0 {STEP}
+wrdata table.txt v(ref_inj) v(ref_pd) v(ref_dly)
+.endc
+.end
+"""
+    wave = noise.run_wave("dly/table", deck, ("ref_inj", "ref_pd", "ref_dly"))
+    ref_inj, ref_pd, ref_dly = (edges_per_cycle(rising(wave, n, vdd), len(codes), n)
+                                for n in ("ref_inj", "ref_pd", "ref_dly"))
+    delays = (ref_dly - ref_pd) * 1e12
+    if abs(delays[-1] - delays[0]) > 0.1:
+        raise spice.SimulationError(f"dly: code 0 gave {delays[0]:.3f} then {delays[-1]:.3f} ps")
+    table = dict(zip(DLY_CODES, delays[:-1]))
+    path = float(ref_dly[0] - ref_inj[0]) * 1e12
+    source_to_inj = float(ref_inj[0]) * 1e12 - FIRST_EDGE_PS - SOURCE_RAMP_PS / 2
+    source_to_dly = float(ref_dly[0]) * 1e12 - FIRST_EDGE_PS - SOURCE_RAMP_PS / 2
+    return table, path, source_to_inj, source_to_dly
+
+
+def edges_per_cycle(edges, cycles, name):
+    """The one edge of each reference cycle; any cycle without exactly one fails."""
+    out = []
+    for cycle in range(cycles):
+        start = (FIRST_EDGE_PS + (cycle - 0.25) * CYCLE_PS) * 1e-12
+        inside = edges[(edges >= start) & (edges < start + CYCLE_PS * 1e-12)]
+        if inside.size != 1:
+            raise spice.SimulationError(f"{name}: {inside.size} rising edges in cycle {cycle}")
+        out.append(inside[0])
+    return np.array(out)
+
+
+# ---- detector flips
+
+def flip_point(offsets, decisions):
+    """Offset at which decisions change from 0 to 1, and the width of any overlap (ps).
+
+    Returns the midpoint between the largest offset that gave 0 and the smallest that gave 1.
+    """
+    offsets = np.asarray(offsets, dtype=float).ravel()
+    decisions = np.asarray(decisions).ravel()
+    if offsets.size != decisions.size or offsets.size < 2:
+        raise ValueError("need matching offsets and decisions, two or more")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise ValueError("decisions must be 0 or 1")
+    zeros, ones = offsets[decisions == 0], offsets[decisions == 1]
+    if zeros.size == 0 or ones.size == 0:
+        raise ValueError(f"no flip between {offsets.min():.3f} and {offsets.max():.3f}")
+    low, high = zeros.max(), ones.min()
+    if low > high and ones.max() < zeros.min():
+        raise ValueError("decisions fall with the offset: the sign is swapped")
+    return float((low + high) / 2), float(max(low - high, 0.0))
+
+
+def decision(wave, name, time, vdd):
+    value = float(np.interp(time, wave["t"], wave[name]))
+    if abs(value - vdd / 2) < 0.3 * vdd:
+        raise spice.SimulationError(f"{name} at {value:.3f} V is no clear decision")
+    return int(value > vdd / 2)
+
+
+def bbpd_pass(env, centre, span, dly_ps, tag):
+    """One transient of SEARCH_CYCLES edges, fb_div placed across centre +- span around ref_dly.
+
+    centre and the offsets are ref_dly less fb_div in ps, as placed at the source. Returns the
+    measured offsets, bb_early at each cycle and the mean of placed less measured.
+    """
+    vdd = env["vdd"]
+    cycles = SEARCH_CYCLES
+    offsets = centre + np.linspace(-span, span, cycles)
+    ramp = SOURCE_RAMP_PS * 1e-12
+    points = [(0.0, 0.0)]
+    for cycle, offset in enumerate(offsets):
+        edge = (FIRST_EDGE_PS + cycle * CYCLE_PS + dly_ps - offset - SOURCE_RAMP_PS / 2) * 1e-12
+        points += [(edge, 0.0), (edge + ramp, vdd), (edge + 300e-12, vdd),
+                   (edge + 300e-12 + ramp, 0.0)]
+    stop = (FIRST_EDGE_PS + cycles * CYCLE_PS) * 1e-12
+    deck = f"""gc_bbpd flip search
+{spice.header()}
+vsupply vdd 0 {vdd}
+{reference_source(env, cycles)}
+{reference_path_lines(env, code_steps(env, "trim", TRIM_BITS, [0] * cycles))}
+
+* fb_div from gc_div's launch flop output and inverter
+vlaunch launch_s 0 {pwl(points)}
+rlaunch launch_s launch {{200*rspread}}
+Nlnp fb_div_n launch vdd vdd pmos_lvt l=20n nfin=1
+Nlnn fb_div_n launch 0 0 nmos_lvt l=20n nfin=1
+Nfbo fb_div fb_div_n vdd vdd pmos_lvt l=20n nfin=2
+Nfbm fb_div fb_div_n 0 0 nmos_lvt l=20n nfin=2
+.ic v(xbbpd.x)={vdd} v(xbbpd.y)={vdd} v(xbbpd.q)={vdd}
+.option {OPTIONS}
+.control
+set wr_singlescale
+tran {STEP} {stop * 1e12:.0f}p 0 {STEP}
+wrdata {tag}.txt v(ref_dly) v(fb_div) v(bb_early)
+.endc
+.end
+"""
+    wave = noise.run_wave(f"bbpd/{tag}", deck, ("ref_dly", "fb_div", "bb_early"))
+    ref_dly = edges_per_cycle(rising(wave, "ref_dly", vdd), cycles, "ref_dly")
+    fb_div = edges_per_cycle(rising(wave, "fb_div", vdd), cycles, "fb_div")
+    measured = (ref_dly - fb_div) * 1e12
+    decisions = [decision(wave, "bb_early", edge + 400e-12, vdd) for edge in ref_dly]
+    return measured, decisions, float(np.mean(offsets - measured))
+
+
+def bbpd_offset(env, source_to_dly):
+    """ref_dly less fb_div at which gc_bbpd flips at trim 0, from two narrowing passes."""
+    centre, span = 0.0, BBPD_SPAN_PS
+    for index in range(SEARCH_PASSES):
+        measured, decisions, bias = bbpd_pass(env, centre, span, source_to_dly, f"pass{index}")
+        flip, overlap = flip_point(measured, decisions)
+        spice.progress(f"bbpd: pass {index} flips at {flip:.3f} ps (overlap {overlap:.3f} ps)")
+        step = float(np.median(np.abs(np.diff(measured))))
+        centre, span = flip + bias, 1.5 * step
+    return flip
+
+
+def apd_pass(env, centre, span, tag):
+    """One transient of SEARCH_CYCLES decisions with cmp_fb falling centre +- span after cmp_ref.
+
+    The two inputs come from copies of the mux's NAND gate with the other pin enabled, each
+    loaded like NAND_C's inputs. Returns measured cmp_fb less cmp_ref falls, early, and the mean
+    of placed less measured.
+    """
+    vdd = env["vdd"]
+    cycles = SEARCH_CYCLES
+    offsets = centre + np.linspace(-span, span, cycles)
+    ramp = SOURCE_RAMP_PS * 1e-12
+    wire = 4 * env["cwire"] * env["cspread"]
+
+    def source(delays):
+        points = [(0.0, vdd)]
+        for cycle, delay in enumerate(delays):
+            edge = (FIRST_EDGE_PS + cycle * CYCLE_PS + delay) * 1e-12
+            points += [(edge, vdd), (edge + ramp, 0.0), (edge + 250e-12, 0.0),
+                       (edge + 250e-12 + ramp, vdd)]
+        return pwl(points)
+
+    apw = [(0.0, 0.0)]
+    for cycle in range(cycles):
+        edge = (FIRST_EDGE_PS + cycle * CYCLE_PS - APW_LEAD_PS) * 1e-12
+        apw += [(edge, 0.0), (edge + ramp, vdd), (edge + APW_WIDTH_PS * 1e-12, vdd),
+                (edge + APW_WIDTH_PS * 1e-12 + ramp, 0.0)]
+
+    # A falling input makes d rise as fb does, and the gate's output falls as the mux's would
+    def gate(side, delays):
+        return f"""vin_{side} in_{side}_s 0 {source(delays)}
+rin_{side} in_{side}_s in_{side} {{200*rspread}}
+Ndp_{side} d_{side} in_{side} vdd vdd pmos_lvt l=20n nfin=24
+Ndn_{side} d_{side} in_{side} 0 0 nmos_lvt l=20n nfin=24
+Nga_{side} cmp_{side} d_{side} vdd vdd pmos_lvt l=20n nfin=24
+Ngb_{side} cmp_{side} vdd vdd vdd pmos_lvt l=20n nfin=24
+Ngc_{side} cmp_{side} d_{side} x_{side} 0 nmos_lvt l=20n nfin=48
+Ngd_{side} x_{side} vdd 0 0 nmos_lvt l=20n nfin=48
+Nlp_{side} l_{side} cmp_{side} vdd vdd pmos_lvt l=20n nfin=48
+Nln_{side} l_{side} cmp_{side} 0 0 nmos_lvt l=20n nfin=96
+Cw_{side} cmp_{side} 0 {wire:.6g}
+Cw_d_{side} d_{side} 0 {wire:.6g}"""
+
+    text = gate("ref", [0.0] * cycles) + "\n" + gate("fb", offsets)
+    stop = (FIRST_EDGE_PS + cycles * CYCLE_PS) * 1e-12
+    deck = f"""gc_apd flip search
+{spice.header()}
+vsupply vdd 0 {vdd}
+{text}
+
+* apw from gc_div's output stage
+vapw apw_s 0 {pwl(apw)}
+rapw apw_s apw_in {{200*rspread}}
+Nawp apw_n apw_in vdd vdd pmos_lvt l=20n nfin=2
+Nawn apw_n apw_in 0 0 nmos_lvt l=20n nfin=2
+Napp apw apw_n vdd vdd pmos_lvt l=20n nfin=3
+Napn apw apw_n 0 0 nmos_lvt l=20n nfin=2
+Cw_apw apw 0 {wire:.6g}
+
+xapd cmp_ref cmp_fb apw early vdd 0 gc_apd
+Cw_early early 0 {wire:.6g}
+.option {OPTIONS}
+.control
+set wr_singlescale
+tran {STEP} {stop * 1e12:.0f}p 0 {STEP}
+wrdata {tag}.txt v(cmp_ref) v(cmp_fb) v(early) v(apw)
+.endc
+.end
+"""
+    wave = noise.run_wave(f"apd/{tag}", deck, ("cmp_ref", "cmp_fb", "early", "apw"))
+    ref = edges_per_cycle(falling(wave, "cmp_ref", vdd), cycles, "cmp_ref")
+    fb = edges_per_cycle(falling(wave, "cmp_fb", vdd), cycles, "cmp_fb")
+    apw_falls = edges_per_cycle(falling(wave, "apw", vdd), cycles, "apw")
+    decisions = [decision(wave, "early", fall + 400e-12, vdd) for fall in apw_falls]
+    measured = (fb - ref) * 1e12
+    return measured, decisions, float(np.mean(offsets - measured))
+
+
+def apd_offset(env):
+    """o_apd of the model: the aperture detector calls the reference early when e_k > -o_apd."""
+    centre, span = 0.0, APD_SPAN_PS
+    for index in range(SEARCH_PASSES):
+        measured, decisions, bias = apd_pass(env, centre, span, f"pass{index}")
+        flip, overlap = flip_point(measured, decisions)
+        spice.progress(f"apd: pass {index} flips with cmp_fb {flip:.3f} ps after cmp_ref "
+                       f"(overlap {overlap:.3f} ps)")
+        step = float(np.median(np.abs(np.diff(measured))))
+        centre, span = flip + bias, 1.5 * step
+    return -flip
+
+
+# ---- ring with its divider, and the injected edge
+
+def ring_side_lines(env, ports):
+    """gc_div, gc_apd, gc_bbpd's data pin and gc_obuf as the loop hangs them on the ring."""
+    wire = 4 * env["cwire"] * env["cspread"]
+    compared = ("cmp_ref cmp_fb" if "cmp_ref" in ports else "ref_inj fb")
+    return f"""xdiv ck fb {names("n", N_BITS)} inj_en selb apw fb_div vdd 0 gc_div
+{spice.code_sources("n", N, N_BITS, env["vdd"])}
+vinj inj_en_in 0 0
+{spice.code_driver("inj_en", "inj_en_in")}
+xapd {compared} apw apd_early vdd 0 gc_apd
+xbbpd ref_dly fb_div bb_early vdd 0 gc_bbpd
+vref_dly ref_dly 0 0
+xobuf ck out vdd 0 gc_obuf
+Cout out 0 {{20f*cspread}}
+Cw_fb_div fb_div 0 {wire:.6g}
+Cw_apw apw 0 {wire:.6g}"""
+
+
+def divider_delay(env, band, fine):
+    """fb's rise to fb_div's rise, with the divider counting N on the ring's ck."""
+    vdd = env["vdd"]
+    lines, ports = header_and_ring(env, band, fine)
+    lines = lines.replace(noise.ring_loads(env, ports), "")
+    wire = 4 * env["cwire"] * env["cspread"]
+    deck = f"""gc_div delay behind gc_dco
+{lines}
+{ring_side_lines(env, ports)}
+vref ref_s 0 0
+rref ref_s ref_inj {{200*rspread}}
+Cw_ref_inj ref_inj 0 {wire:.6g}
+Cw_fb fb 0 {wire:.6g}
+Cw_ck ck 0 {wire:.6g}
+Cw_selb selb 0 {wire:.6g}
+.ic v(xbbpd.x)={vdd} v(xbbpd.y)={vdd} v(xbbpd.q)={vdd}
+.option {OPTIONS}
+.control
+set wr_singlescale
+tran {STEP} {DIV_STOP_PS:.0f}p 0 {STEP} uic
+wrdata divider.txt v(fb) v(fb_div)
+.endc
+.end
+"""
+    wave = noise.run_wave("div/divider", deck, ("fb", "fb_div"))
+    fb = rising(wave, "fb", vdd)
+    fb_div = rising(wave, "fb_div", vdd)
+    fb_div = fb_div[fb_div > DIV_SETTLE_PS * 1e-12]
+    if fb_div.size < 1:
+        raise spice.SimulationError(f"div: no fb_div edge after {DIV_SETTLE_PS:.0f} ps")
+    before = fb[fb < fb_div[0]]
+    if before.size < 1:
+        raise spice.SimulationError("div: no fb edge before fb_div")
+    return float(fb_div[0] - before[-1]) * 1e12
+
+
+def residue_deck(env, band, fine, ref_start_ps, window_ps, period_ps, name):
+    """gc_dco with ref_inj from gc_refbuf and, when window_ps is set, one injection window."""
+    vdd = env["vdd"]
+    lines, ports = header_and_ring(env, band, fine)
+    ramp = SOURCE_RAMP_PS * 1e-12
+    points = [(0, 0), (20e-12, 0), (20e-12 + ramp, vdd)]
+    if window_ps:
+        quarter = period_ps / 4
+        fall = (window_ps - quarter - SOURCE_RAMP_PS / 2) * 1e-12
+        rise = (window_ps + quarter - SOURCE_RAMP_PS / 2) * 1e-12
+        points += [(fall, vdd), (fall + ramp, 0), (rise, 0), (rise + ramp, vdd)]
+    start = ref_start_ps * 1e-12
+    stop = max(ref_start_ps + 1400.0, WINDOW_EDGE_PS + 3 * period_ps)
+    return f"""gc_dco injection {name}
+{lines}
+vselb selb_s 0 {pwl(points)}
+rselb selb_s selb {{200*rspread}}
+vref ref_s 0 {pwl([(0, vdd), (start, vdd), (start + ramp, 0), (start + 1e-9, 0), (start + 1e-9 + ramp, vdd)])}
+rref ref_s ref {{200*rspread}}
+xrefbuf ref ref_inj ref_pd lck vdd 0 gc_refbuf
+Npdl pd_load ref_pd vdd vdd pmos_lvt l=20n nfin=2
+Npdn pd_load ref_pd 0 0 nmos_lvt l=20n nfin=2
+Clck lck 0 {{0.5f*cspread}}
+.option {OPTIONS}
+.control
+set wr_singlescale
+tran {STEP} {stop:.0f}p 0 {STEP}
+wrdata {name}.txt v(fb) v(ref_inj) v(xdco.mx)
+.endc
+.end
+"""
+
+
+def mux_residue(env, band, fine, pool):
+    """ref_inj to mx delay in an injected cycle less the free cycles' fb to mx delay, in ps.
+
+    ref_inj rises with the ring's own Nth fb edge, read at three placements about it and
+    interpolated to zero offset, because the residue moves with the placement.
+    """
+    vdd = env["vdd"]
+    signals = ("fb", "ref_inj", "mx")
+
+    # Find the ring's edges and the buffer's delay with the window shut
+    # The reference input falls at the start, so ref_inj's rise comes a nanosecond later.
+    free = noise.run_wave("mux/free", residue_deck(env, band, fine, 200.0, None, TARGET_PERIOD_PS,
+                                                   "free"), signals)
+    fb = rising(free, "fb", vdd)
+    period = float(np.mean(np.diff(fb[fb > FREE_SKIP_PS * 1e-12]))) * 1e12
+    ref_rise = rising(free, "ref_inj", vdd)
+    ref_rise = ref_rise[ref_rise > 1.1e-9]
+    if ref_rise.size < 1:
+        raise spice.SimulationError("mux: no ref_inj rise in the free run")
+    delay = float(ref_rise[0]) * 1e12 - 1200.0 - SOURCE_RAMP_PS
+    nth = float(fb[np.searchsorted(fb, WINDOW_EDGE_PS * 1e-12)]) * 1e12
+
+    # Inject at three placements
+    def placed(offset):
+        start = nth + offset - delay - 1000.0 - SOURCE_RAMP_PS
+        name = f"inject{RESIDUE_OFFSETS_PS.index(offset)}"
+        wave = noise.run_wave(f"mux/{name}", residue_deck(env, band, fine, start, nth, period,
+                                                          name), signals)
+        return injected_residue(wave, vdd, nth * 1e-12, period * 1e-12)
+
+    results = list(pool.map(placed, RESIDUE_OFFSETS_PS))
+    offsets = [offset for _, offset in results]
+    residues = [residue for residue, _ in results]
+    fit = np.polyfit(offsets, residues, 1)
+    spice.progress("mux: residue " + ", ".join(f"{r:+.3f} ps at {o:+.2f} ps" for r, o in results))
+    return float(np.polyval(fit, 0.0))
+
+
+def injected_residue(wave, vdd, nth, period):
+    """Residue in ps and ref_inj's offset from the ring's own fb edge, from one window run."""
+    fb = rising(wave, "fb", vdd)
+    mx = rising(wave, "mx", vdd)
+    ref = rising(wave, "ref_inj", vdd)
+    ref = ref[np.abs(ref - nth) < period / 2]
+    if ref.size != 1:
+        raise spice.SimulationError(f"mux: {ref.size} ref_inj rises at the window")
+    after = mx[mx > ref[0]]
+    if after.size < 1:
+        raise spice.SimulationError("mux: no mx rise after ref_inj")
+    free = [mx[np.searchsorted(mx, edge)] - edge
+            for edge in fb[(fb > FREE_SKIP_PS * 1e-12) & (fb < nth - period / 2)]]
+    if len(free) < 2:
+        raise spice.SimulationError("mux: too few free cycles before the window")
+    own = fb[np.argmin(np.abs(fb - nth))]
+    return 1e12 * (after[0] - ref[0] - float(np.mean(free))), 1e12 * (ref[0] - own)
+
+
+# ---- parameter file and the model run
+
+def write_params(path, values):
+    """Write the model's parameter file; a missing or non-finite value raises."""
+    missing = [key for key in ("corner",) + SCALAR_KEYS if key not in values]
+    missing += [key for key in ("dco_band", "dly_ps") if not values.get(key)]
+    if missing:
+        raise spice.SimulationError("parameter file: missing " + ", ".join(missing))
+    lines = ["# gullclock model parameters, measured by the model bench at its corner",
+             "# Jitters are estimates from impulse sensitivity and .noise, not noisy transients.",
+             f"corner {values['corner']}"]
+    for key in SCALAR_KEYS:
+        value = values[key]
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise spice.SimulationError(f"parameter file: {key} is {value!r}")
+        lines.append(f"{key} {value}" if key == "n" else f"{key} {value:.6g}")
+    lines.append("# dco_band TEMP_C BAND PERIOD_PS at fine 0, 2048 and 4095")
+    for (temp, band), periods in sorted(values["dco_band"].items()):
+        if len(periods) != 3 or not all(math.isfinite(p) for p in periods):
+            raise spice.SimulationError(f"parameter file: band {band} at {temp} C is incomplete")
+        lines.append(f"dco_band {temp:g} {band} " + " ".join(f"{p:.4f}" for p in periods))
+    lines.append("# dly_ps CODE DELAY_PS, ref_pd to ref_dly")
+    for code, delay in sorted(values["dly_ps"].items()):
+        if not math.isfinite(delay):
+            raise spice.SimulationError(f"parameter file: trim code {code} has no delay")
+        lines.append(f"dly_ps {code} {delay:.4f}")
+    spice.replace_whole(Path(path), "\n".join(lines) + "\n")
+
+
+def relay_model(params, folder, root=spice.ROOT):
+    """Run the model at the parameter file and relay its figures; a missing one raises."""
+    runner = Path(root) / "model" / "run_model.py"
+    if not runner.is_file():
+        raise spice.SimulationError(f"the model runner {runner} is missing, so no model figure "
+                                    "can be made")
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    result = subprocess.run([sys.executable, str(runner), str(params), str(folder)],
+                            capture_output=True, text=True, cwd=root)
+    (Path(folder) / "model.log").write_text(result.stdout + result.stderr)
+    values = spice.parse_measures(result.stdout)
+    for line in result.stdout.splitlines():
+        if "=" not in line:
+            spice.progress(f"model: {line}")
+    if result.returncode != 0:
+        raise spice.SimulationError(f"the model run exited {result.returncode}: "
+                                    + (result.stderr.strip().splitlines() or ["no message"])[-1])
+    missing = [name for name in MODEL_FIGURES if name not in values]
+    if missing:
+        raise spice.SimulationError("the model run printed no " + ", ".join(missing))
+    return {name: values[name] for name in MODEL_FIGURES}
+
+
+def body():
+    env = spice.corner()
+    folder = spice.workdir()
+    started = monotonic()
+    spice.progress(f"corner {env['corner']}, vdd {env['vdd']} V, temp {env['temp']:g} C, "
+                   f"every figure from the schematic")
+    # Threads that wait on others must never starve the pool, so it has twice as many threads
+    # as ngspice runs are allowed at once.
+    pool = ThreadPoolExecutor(2 * WORKERS)
+    noise.processes(WORKERS)
+    try:
+        # Measure the reference path, the detector and the bands side by side
+        table_job = pool.submit(delay_table, env)
+        apd_job = pool.submit(apd_offset, env)
+        band_jobs = {(temp, band): pool.submit(band_row, env, temp, band)
+                     for band in BANDS for temp in TEMPS}
+        table, ref_path, source_to_inj, source_to_dly = table_job.result()
+        spice.progress(f"dly: {len(table)} codes, ref_dly {ref_path:.3f} ps after ref_inj at trim 0")
+        bbpd_job = pool.submit(bbpd_offset, env, source_to_dly)
+
+        # Choose the ring's code as soon as the fast bands bracket the target period
+        bands = {}
+        for band in BANDS:
+            for temp in TEMPS:
+                bands[(temp, band)] = band_jobs[(temp, band)].result()
+            try:
+                band, fine = noise_code(bands, env["temp"])
+                break
+            except spice.SimulationError:
+                continue
+        else:
+            raise spice.SimulationError(f"no band reaches {TARGET_PERIOD_PS:.0f} ps")
+        spice.progress(f"ring code for {TARGET_PERIOD_PS:.0f} ps: band {band} fine {fine}")
+
+        # Characterise the ring there while the other bands finish
+        div_job = pool.submit(divider_delay, env, band, fine)
+        residue_job = pool.submit(mux_residue, env, band, fine, pool)
+        budget = noise.budget(env, band, fine, pool)
+        bands = {key: job.result() for key, job in band_jobs.items()}
+        spice.progress(f"dco: {3 * len(band_jobs)} periods")
+        values = {"corner": env["corner"], "vdd": env["vdd"], "temp_c": env["temp"], "n": N,
+                  "ref_period_ps": REF_PERIOD_PS, "dco_band": bands, "dly_ps": table,
+                  "div_delay_ps": div_job.result(), "bbpd_offset_ps": bbpd_job.result(),
+                  "apd_offset_ps": apd_job.result(), "mux_residue_ps": residue_job.result(),
+                  "ref_path_ps": ref_path,
+                  "ring_thermal_ps": budget["ring_thermal_s"] * 1e12,
+                  "ring_flicker_ps": budget["ring_flicker_s"] * 1e12,
+                  "ref_jitter_ps": budget["ref_jitter_s"] * 1e12}
+    finally:
+        pool.shutdown(cancel_futures=True)
+    noise.report(budget, folder)
+    spice.progress(f"characterisation took {monotonic() - started:.0f} s")
+
+    # Write the parameters and print what was measured
+    params = folder / "model.params"
+    write_params(params, values)
+    spice.progress(f"parameters written to {params}")
+    for key in SCALAR_KEYS[4:]:
+        spice.figure(key, values[key])
+
+    # Run the model
+    model_started = monotonic()
+    figures = relay_model(params, folder / "model")
+    spice.progress("model: rj_ps is an estimate, the model's output phase with seeded noise "
+                   "sized by the noise budget")
+    for name, value in figures.items():
+        spice.figure(name, value)
+    spice.progress(f"model run took {monotonic() - model_started:.0f} s, "
+                   f"whole bench {monotonic() - started:.0f} s")
+
+
+if __name__ == "__main__":
+    spice.main(body)

@@ -1,0 +1,109 @@
+Model bench
+===========
+
+The model bench (``benches/model.py``) measures every analog block at its own corner with short
+transistor runs, estimates the ring's and the reference path's random jitter, writes the
+model's parameter file and runs the model on it. Every measured figure comes from the
+schematic with estimated wire loads. The jitters are estimates from simulated impulse
+sensitivities and device noise, because ngspice has no periodic noise analysis and its devices
+are silent in a transient. The model's own figures (``rj_ps``, ``ramp_slips``,
+``ramp_lock_lost``, ``loop_bw_mhz``, ``n_unlocked``, ``cold_start_us``) come from
+``model/run_model.py`` and are relayed unchanged.
+
+Run it at one corner with::
+
+    signoff sim signoff/gullclock.toml model --corner tt --out build/runs/model/tt
+
+The bench leaves ``model.params``, ``noise_budget.json``, the model's own output in
+``model/`` and every deck with its log in its run folder. It fails when any run fails, when a
+measure is missing, or when ``model/run_model.py`` is missing or leaves out a figure.
+
+Parameters
+----------
+
+Every code reaches its block through the kit's logic cell (``spice.code_sources`` or
+``spice.code_driver``), and every block sees the loads and edges that the loop gives it.
+
+================= =========================================================================
+Key               Measurement
+================= =========================================================================
+dco_band          fb period at fine 0, 2048 and 4095 for bands 0, 8, 16, 24 and 31, at 0 and
+                  100 °C. gc_dco runs with the window released and ref_inj held low behind
+                  200 ohm, with the divider, detector and output-buffer inputs as loads. The
+                  first edge is left out and the next three or more are averaged.
+dly_ps            ref_pd to ref_dly delay at codes 0, 64, ..., 448 and 511, in one run of
+                  gc_refbuf, gc_dly and gc_bbpd's clock pin. The code changes between
+                  reference edges through the kit drivers, and code 0 is repeated at the end
+                  as a check (within 0.1 ps).
+ref_path_ps       ref_dly less ref_inj at trim 0, from the same run.
+div_delay_ps      fb's rise to fb_div's rise, with gc_div counting N = 16 on gc_dco's ck and
+                  gc_apd, gc_bbpd and gc_obuf (into 20 fF) attached as in the loop.
+bbpd_offset_ps    ref_dly less fb_div at which gc_bbpd flips at trim 0. fb_div comes from a
+                  copy of gc_div's output stage. Three runs of 16 cycles each narrow the flip
+                  from ±40 ps to about 0.03 ps.
+apd_offset_ps     o_apd, the nominal flip of gc_apd with no mismatch. cmp_ref and cmp_fb come
+                  from two copies of the mux's NAND gate, each loaded like NAND_C's inputs,
+                  with apw from a copy of gc_div's output stage. The APD calls the reference
+                  early when e_k > -o_apd. Three runs of 16 decisions narrow the flip.
+mux_residue_ps    ref_inj to mx delay in an injected cycle less the mean fb to mx delay of the
+                  free cycles before it, with ref_inj from gc_refbuf and one sel window. It is
+                  read with ref_inj at -1.5, 0 and +1.5 ps from the ring's own fb edge and
+                  interpolated to zero.
+ring_thermal_ps   white jitter of the free ring, rms a period (noise budget below).
+ring_flicker_ps   rms change of the mean period from one reference cycle to the next, caused
+                  by flicker noise.
+ref_jitter_ps     white jitter of ref_inj's rising edge from gc_refbuf's own devices.
+================= =========================================================================
+
+The ring's code for the noise budget, the divider delay and the mux residue is the band and
+fine 2048 whose period is nearest 250 ps at the corner's temperature, interpolated from the
+dco_band rows.
+
+Noise budget
+------------
+
+The budget (``benches/noise.py``) is built from two sets of simulations at one ring code.
+
+Impulse sensitivity. One short run gives the ring's period, its bias waveforms and the
+transitions of na and fb. Two runs then kick the ring 47 times, once with +q and once with
+-q at the same times, two periods apart. mx, r1 and r2 get 9 kicks each, spread over the whole
+cycle, because their resistors hold a kicked charge for much of a period. na and fb get 5 kicks
+in each of their two transitions, because outside them they forget a kick at once and their
+sensitivity there is left out. The shift of each kick is half the difference of the two runs'
+fb edges two periods after it less the same difference before it, so even-order terms cancel.
+Charges are 0.1 to 0.3 fC, about 1 % of each node's swing.
+
+Device noise. For each kick, a ``.noise`` run holds na, mx, r1, r2 and fb at the kick's bias
+point with voltage sources and reads the noise current in the kicked node's source from 1 kHz
+to 10 GHz. That current is everything that injects noise into the node, the resistor of an RC
+stage included. The spectrum is split into a white floor and a flicker coefficient K (S = S_w
++ K/f) from its values at 100 kHz and 1 GHz. The decks set ``.option sparse``, because KLU
+breaks ``.noise``.
+
+Combining. With h the sensitivity (s/C) and w the time that each sample stands for, the white
+jitter of a period is the sum over samples of w h² S_w / 2. The flicker gain G of each node is
+the sum of w h sqrt(K), taken separately over the samples where the node rises and where it
+falls (the pull-up and pull-down devices are independent), and the period then has a flicker
+spectrum G²/f. ``ring_flicker_ps`` is G·sqrt(4 ln 2), the rms change of the mean period from
+one reference cycle to the next, which is how the model scales its 1/f source.
+
+Reference path. gc_refbuf runs with a 600 ps reference and gets 72 kicks (24 each into inj_a,
+inj_b and ref_inj, one a reference edge) spread from 150 ps before the reference edge to 10 ps
+after ref_inj crosses. A run without kicks is the reference. The same ``.noise`` method with
+ref, inj_a, inj_b and ref_inj held gives the sources. gc_dly and gc_bbpd are not in the
+injected edge's path and are not counted.
+
+Not counted: the mux's NAND_B, NAND_A2 and NAND_B2, the noise of the select and code inputs,
+supply noise, and any correlation between the noise of neighbouring nodes.
+
+Phase noise plot
+----------------
+
+``tools/plot_noise.py`` draws the phase noise of each source from a run folder of this bench
+into ``doc/img/phase_noise.png`` (it needs matplotlib)::
+
+    python3 tools/plot_noise.py build/runs/model/tt
+
+The curves are the free-running ring's (f0³σ²/f² for white period jitter, f0⁴G²/(2f³) for
+flicker) and the white floor that the reference path puts on one edge every reference period.
+They do not include injection or the loop, which the model adds.

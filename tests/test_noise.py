@@ -1,0 +1,269 @@
+"""Noise budget and model bench arithmetic"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import model  # noqa: E402
+import noise  # noqa: E402
+import spice  # noqa: E402
+
+PERIOD = 250e-12
+CHARGE = 0.2e-15
+AMPLITUDE = 1.5e3  # s/C, so 0.2 fC moves an edge by up to 0.3 ps
+
+
+def isf(phase):
+    return AMPLITUDE * np.sin(2 * np.pi * np.asarray(phase))
+
+
+def kicked_ring(phases, charge, spacing=noise.RING_SPACING):
+    """Reference and kicked edges of an ideal ring whose kicks follow isf exactly."""
+    count = spacing * len(phases) + spacing + 1
+    reference = 1e-9 + PERIOD * np.arange(count)
+    kicks = reference[spacing * np.arange(len(phases))] + np.asarray(phases) * PERIOD
+    kicked = reference.copy()
+    for time, phase in zip(kicks, phases):
+        kicked[reference > time] += isf(phase) * charge
+    return reference, kicked, kicks
+
+
+def sampled_isf(charge_used, charge_run=CHARGE, count=40):
+    phases = noise.stratified_phases(count, 0, 1)
+    reference, kicked, kicks = kicked_ring(phases, charge_run)
+    shifts = noise.edge_shifts(reference, kicked, kicks)
+    return phases, noise.sensitivity(shifts, charge_used)
+
+
+def test_sensitivity_recovers_a_known_isf():
+    print("recovering a sine impulse sensitivity from 40 synthetic kicks")
+    phases, values = sampled_isf(CHARGE)
+    assert np.allclose(values, isf(phases), rtol=1e-6, atol=1e-3)
+
+
+def test_white_jitter_of_a_known_isf():
+    print("white jitter of a sine sensitivity against its closed form")
+    phases, values = sampled_isf(CHARGE)
+    psd = 4e-23
+    sigma = math.sqrt(noise.white_variance(values, np.full(len(phases), psd),
+                                          PERIOD / len(phases)))
+    expected = math.sqrt(PERIOD * AMPLITUDE ** 2 / 2 * psd / 2)
+    assert sigma == pytest.approx(expected, rel=1e-3)
+
+
+def test_kick_charge_factor_of_two_shows():
+    print("a run kicked with twice the charge that the arithmetic assumes")
+    _, right = sampled_isf(2 * CHARGE, charge_run=2 * CHARGE)
+    _, wrong = sampled_isf(CHARGE, charge_run=2 * CHARGE)
+    psd = np.full(right.size, 4e-23)
+    ratio = math.sqrt(noise.white_variance(wrong, psd, PERIOD / psd.size)
+                      / noise.white_variance(right, psd, PERIOD / psd.size))
+    assert ratio == pytest.approx(2.0, rel=1e-3)
+
+
+def test_a_late_edge_is_positive():
+    print("a kick that delays the edges gives a positive sensitivity")
+    reference = 1e-9 + PERIOD * np.arange(8)
+    kicked = reference.copy()
+    kicked[3:] += 0.1e-12
+    shifts = noise.edge_shifts(reference, kicked, [reference[2] + 0.3 * PERIOD], later=2)
+    assert noise.sensitivity(shifts, CHARGE)[0] == pytest.approx(0.1e-12 / CHARGE)
+
+
+def test_edge_shifts_refuse_missing_edges():
+    print("kicks without an edge before them or enough edges after them")
+    reference = 1e-9 + PERIOD * np.arange(6)
+    with pytest.raises(ValueError):
+        noise.edge_shifts(reference, reference, [0.5e-9])
+    with pytest.raises(ValueError):
+        noise.edge_shifts(reference, reference, [reference[-2] + 1e-12])
+    with pytest.raises(ValueError):
+        noise.edge_shifts(reference, reference[:2], [reference[0] + 1e-12])
+    with pytest.raises(ValueError):
+        noise.sensitivity([1e-13], 0.0)
+
+
+def test_flicker_gain_keeps_pull_up_and_pull_down_apart():
+    print("flicker gain splits a node's rising and falling halves")
+    phases = np.array(noise.stratified_phases(40, 0, 1))
+    values = isf(phases)
+    rising = phases < 0.5
+    up, down = noise.flicker_gain(values, np.full(phases.size, 1e-12), rising, PERIOD / 40)
+    expected = AMPLITUDE * 1e-6 * PERIOD / np.pi
+    assert up == pytest.approx(expected, rel=1e-2)
+    assert down == pytest.approx(-expected, rel=1e-2)
+    with pytest.raises(ValueError):
+        noise.flicker_gain(values, np.full(phases.size, -1.0), rising, PERIOD / 40)
+
+
+def test_transition_windows_of_a_trapezoid():
+    print("transition windows of a node that rises in 20 % and falls in 10 % of a period")
+    time = PERIOD * np.linspace(0, 3, 3001)
+    phase = (time / PERIOD) % 1
+    value = np.interp(phase, [0, 0.1, 0.3, 0.6, 0.7, 1.0], [0, 0, 0.7, 0.7, 0, 0])
+    windows = noise.transition_windows(time, value, PERIOD, PERIOD, margin=0.0)
+    assert len(windows) == 2
+    assert windows[0] == pytest.approx((0.1, 0.3), abs=0.003)
+    assert windows[1] == pytest.approx((0.6, 0.7), abs=0.003)
+
+
+def test_kick_plan_weights_cover_the_windows():
+    print("kick weights add up to each window's length")
+    plan = noise.kick_plan({"mx": [(0.0, 1.0)], "fb": [(0.1, 0.3), (0.9, 1.05)]},
+                           {"mx": 9, "fb": 5}, PERIOD)
+    weights = {node: sum(w for n, _, w in plan if n == node) for node in ("mx", "fb")}
+    assert weights["mx"] == pytest.approx(PERIOD)
+    assert weights["fb"] == pytest.approx(0.35 * PERIOD)
+    assert all(0 <= phase < 1 for _, phase, _ in plan)
+    assert len(plan) == 19
+
+
+def test_white_variance_weights_samples():
+    print("a sample standing for twice the time counts twice")
+    assert noise.white_variance([1.0, 1.0], [2.0, 2.0], [1.0, 2.0]) == pytest.approx(3.0)
+    with pytest.raises(ValueError):
+        noise.white_variance([1.0, 1.0], [2.0, 2.0], [1.0, 0.0])
+
+
+def test_flicker_change_matches_numeric_integral():
+    print("reference-cycle change of a 1/f period noise against a numeric integral")
+    gain, period = 1e-15, 4e-9
+    frequency = np.logspace(-3, 4, 200001) / period
+    x = frequency * period
+    weight = 4 * np.sin(np.pi * x) ** 2 * np.sinc(x) ** 2
+    numeric = math.sqrt(np.trapezoid(gain ** 2 / frequency * weight, frequency))
+    assert noise.flicker_change(gain) == pytest.approx(numeric, rel=1e-2)
+    assert noise.flicker_change(2 * gain) == pytest.approx(2 * numeric, rel=1e-2)
+
+
+def test_split_psd_recovers_floor_and_corner():
+    print("white floor and flicker coefficient of a synthetic spectrum")
+    frequency = np.logspace(3, 10, 15)
+    white, coefficient = 4e-23, 3e-17
+    psd = white + coefficient / frequency
+    found = noise.split_psd(frequency, psd)
+    assert found[0] == pytest.approx(white, rel=0.02)
+    assert found[1] == pytest.approx(coefficient, rel=0.02)
+    with pytest.raises(ValueError):
+        noise.split_psd(frequency, -psd)
+    with pytest.raises(ValueError):
+        noise.split_psd(frequency[:3], psd[:3])
+
+
+def test_integration_of_known_spectra():
+    print("integrating flat and 1/f^2 spectra")
+    frequency = np.logspace(3, 9, 13)
+    assert noise.integrate_log(frequency, np.full(13, 2.0), 1e4, 1e8) == pytest.approx(
+        2.0 * (1e8 - 1e4), rel=1e-9)
+    assert noise.integrate_log(frequency, 1.0 / frequency ** 2, 1e4, 1e8) == pytest.approx(
+        1e-4 - 1e-8, rel=1e-9)
+    with pytest.raises(ValueError):
+        noise.integrate_log(frequency, np.full(13, 2.0), 1e2, 1e8)
+    with pytest.raises(ValueError):
+        noise.integrate_log(frequency, np.zeros(13), 1e4, 1e8)
+
+
+def test_phase_noise_of_white_period_jitter_integrates_back():
+    print("free-running phase noise of white period jitter, integrated back to jitter")
+    f0, sigma = 4e9, 50e-15
+    frequency = np.logspace(4, 8, 41)
+    spectrum = noise.phase_noise(f0, sigma, 0.0, frequency)
+    jitter = math.sqrt(2 * noise.integrate_log(frequency, spectrum, 1e4, 1e8)) / (2 * math.pi * f0)
+    expected = sigma * math.sqrt(f0 / (2 * math.pi ** 2) * (1 / 1e4 - 1 / 1e8))
+    assert jitter == pytest.approx(expected, rel=1e-6)
+    doubled = noise.phase_noise(f0, 2 * sigma, 0.0, frequency)
+    assert doubled[0] / spectrum[0] == pytest.approx(4.0)
+
+
+def test_flip_point_in_either_order():
+    print("detector flip from decisions given in rising and falling order")
+    offsets = [-3.0, -1.0, 0.5, 2.0, 4.0]
+    decisions = [0, 0, 1, 1, 1]
+    assert model.flip_point(offsets, decisions) == pytest.approx((-0.25, 0.0))
+    assert model.flip_point(offsets[::-1], decisions[::-1]) == pytest.approx((-0.25, 0.0))
+
+
+def test_flip_point_refuses_bad_decisions():
+    print("no flip, a swapped sign and a garbled decision")
+    with pytest.raises(ValueError):
+        model.flip_point([-1.0, 1.0], [1, 1])
+    with pytest.raises(ValueError):
+        model.flip_point([-2.0, -1.0, 1.0, 2.0], [1, 1, 0, 0])
+    with pytest.raises(ValueError):
+        model.flip_point([-1.0, 1.0], [0, 2])
+
+
+def parameters():
+    bands = {(temp, band): [200.0 + band + temp / 10, 250.0 + band + temp / 10,
+                            300.0 + band + temp / 10]
+             for temp in model.TEMPS for band in model.BANDS}
+    values = {key: 1.0 for key in model.SCALAR_KEYS}
+    values.update({"corner": "tt", "vdd": 0.7, "temp_c": 25.0, "n": 16, "ref_period_ps": 4000.0,
+                   "div_delay_ps": 40.0, "ring_thermal_ps": 0.05, "dco_band": bands,
+                   "dly_ps": {code: 100.0 + code / 10 for code in model.DLY_CODES}})
+    return values
+
+
+def test_parameter_file_has_every_key(tmp_path):
+    print("writing a parameter file and reading it back with the model's reader")
+    import params
+    path = tmp_path / "model.params"
+    model.write_params(path, parameters())
+    keys = {line.split()[0] for line in path.read_text().splitlines()
+            if line and not line.startswith("#")}
+    assert keys == {"corner", "dco_band", "dly_ps", *model.SCALAR_KEYS}
+    read = params.read(path)
+    assert read["div_delay_ps"] == pytest.approx(40.0)
+    assert read["dco_band"][(100.0, 31)] == pytest.approx([241.0, 291.0, 341.0])
+    assert read["dly_ps"][511] == pytest.approx(151.1)
+
+
+@pytest.mark.parametrize("key", ["apd_offset_ps", "corner", "dly_ps"])
+def test_parameter_file_refuses_a_missing_measure(tmp_path, key):
+    print(f"parameter file without {key}")
+    values = parameters()
+    del values[key]
+    with pytest.raises(spice.SimulationError):
+        model.write_params(tmp_path / "model.params", values)
+
+
+def test_parameter_file_refuses_a_failed_measure(tmp_path):
+    print("parameter file with a measure that is not a number")
+    values = parameters()
+    values["bbpd_offset_ps"] = float("nan")
+    with pytest.raises(spice.SimulationError):
+        model.write_params(tmp_path / "model.params", values)
+    values = parameters()
+    values["dco_band"][(0.0, 8)] = [200.0, 250.0]
+    with pytest.raises(spice.SimulationError):
+        model.write_params(tmp_path / "model.params", values)
+
+
+def fake_runner(root, text, code=0):
+    folder = root / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run_model.py").write_text(f"import sys\nprint({text!r})\nsys.exit({code})\n")
+
+
+def test_model_relay(tmp_path):
+    print("relaying the model's figures, with a missing runner, a missing figure and a failure")
+    params = tmp_path / "model.params"
+    params.write_text("corner tt\n")
+    with pytest.raises(spice.SimulationError, match="missing"):
+        model.relay_model(params, tmp_path / "out", root=tmp_path)
+    lines = "\n".join(f"{name} = {k + 1}" for k, name in enumerate(model.MODEL_FIGURES))
+    fake_runner(tmp_path, lines)
+    figures = model.relay_model(params, tmp_path / "out", root=tmp_path)
+    assert figures["rj_ps"] == 1 and figures["cold_start_us"] == 6
+    fake_runner(tmp_path, lines.replace("loop_bw_mhz = 4", "loop bandwidth unknown"))
+    with pytest.raises(spice.SimulationError, match="loop_bw_mhz"):
+        model.relay_model(params, tmp_path / "out", root=tmp_path)
+    fake_runner(tmp_path, lines, code=1)
+    with pytest.raises(spice.SimulationError, match="exited 1"):
+        model.relay_model(params, tmp_path / "out", root=tmp_path)
