@@ -287,7 +287,7 @@ wrdata paths_{trim}.txt {probes}
 
 
 def measure_paths(env, presets):
-    """fb rise time, fb to fb_div delay and ref_inj to ref_dly delay at two trim codes."""
+    """fb to fb_div delay, ring period and ref_inj to ref_dly delay at two trim codes."""
     vdd = env["vdd"]
     trims = (128, 384)
 
@@ -307,9 +307,6 @@ def measure_paths(env, presets):
                                     f"{FREE_SETTLE_PS:.0f} ps")
     before = fb[np.searchsorted(fb, fb_div[0]) - 1]
     fit["div_delay_ps"] = (fb_div[0] - before) * 1e12
-    lo = measure.crossings(low["t"], low["fb"], 0.2 * vdd, "rise")
-    hi = measure.crossings(low["t"], low["fb"], 0.8 * vdd, "rise")
-    fit["fb_ramp_ps"] = float(np.median(hi[-4:] - lo[-4:])) / 0.6 * 1e12
     # The first reference edge after the ring has settled
     edge = PATHS_REF_START_PS + REF_PERIOD_PS * np.ceil((FREE_SETTLE_PS - PATHS_REF_START_PS)
                                                          / REF_PERIOD_PS)
