@@ -1,6 +1,8 @@
 """gc_dly delay line code sweep"""
 
+import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -9,21 +11,21 @@ import spice  # noqa: E402
 BITS = 9
 CODES = 1 << BITS
 CHUNK = 64
-REF_EDGE_PS = 50.0
-STOP_PS = 300.0
+WORKERS = int(os.environ.get("GC_DLY_WORKERS", "2"))
+REF_EDGE_PS = 10.0
+STOP_PS = 400.0
 
 
-def deck(env, first, last):
+def deck(env, codes):
     vdd = env["vdd"]
     half = f"{vdd / 2:.6g}"
     trims = " ".join(f"trim{k}" for k in range(BITS))
-    sources = "\n".join(f"vtrim{k} trim{k} 0 0" for k in range(BITS))
     return f"""gc_dly code sweep
 {spice.header()}
 vsupply vdd 0 {vdd}
 
 * reference, 25 ps edges behind 200 ohm
-vref src 0 pulse(0 {vdd} {REF_EDGE_PS}p 31.25p 31.25p 1n 2n)
+vref src 0 pulse(0 {vdd} {REF_EDGE_PS:g}p 31.25p 31.25p 1n 2n)
 rref src ref 200
 
 * copy of gc_refbuf's ref_pd branch, with its neighbours on ref
@@ -37,8 +39,8 @@ Npl lck ref vdd vdd pmos_lvt l=20n nfin=2
 Nnl lck ref 0 0 nmos_lvt l=20n nfin=2
 clck lck 0 0.5f
 
-* trim bits
-{sources}
+* trim code through the kit's logic drivers
+{spice.code_sources("trim", 0, BITS, vdd)}
 
 xdut ref_pd ref_dly {trims} vdd 0 gc_dly
 
@@ -54,23 +56,27 @@ cw_ref_pd ref_pd 0 {4 * env["cwire"] * env["cspread"]:.6g}
 cw_ref_dly ref_dly 0 {4 * env["cwire"] * env["cspread"]:.6g}
 
 * A tighter reltol than the default keeps solver noise out of the 0.1 ps steps.
-.option method=trap reltol=1e-5
+.option method=trap reltol=1e-5 klu
 
 .control
-let code = {first}
-while code <= {last}
+* Newton, gmin and source stepping all fail the operating point at some codes, and ngspice's
+* own transient fallback (100 ns steps) gives up, so the fallback takes 5 ps steps over 2 ns.
+optran 1 1 1 5p 2n 0
+
+* stop each run once ref_dly is well past mid-supply
+stop when v(ref_dly) > {0.9 * vdd:.6g}
+foreach code {" ".join(str(c) for c in codes)}
   let k = 0
   while k < {BITS}
-    let level = {vdd} * (floor(code / 2^k) - 2 * floor(code / 2^(k + 1)))
+    let level = {vdd} * (floor($code / 2^k) - 2 * floor($code / 2^(k + 1)))
     alter vtrim$&k dc = $&level
     let k = k + 1
   end
   tran 1p {STOP_PS}p
-  meas tran rise_delay trig v(ref_pd) val={half} rise=1 targ v(ref_dly) val={half} rise=1
-  let delay_ps = rise_delay * 1e12
-  echo "delay_$&code = $&delay_ps"
+  meas tran rise_$code trig v(ref_pd) val={half} rise=1 targ v(ref_dly) val={half} rise=1
+  let delay_ps = rise_$code * 1e12
+  echo "delay_$code = $&delay_ps"
   destroy all
-  let code = code + 1
 end
 .endc
 .end
@@ -78,14 +84,19 @@ end
 
 
 def figures(delays):
-    """Range, largest step and count of non-increasing steps of a code table."""
+    """Range, largest step, monotonicity and code-0 delay of a code table."""
     if len(delays) < 2:
         raise spice.SimulationError("delay table holds fewer than two codes")
     steps = [b - a for a, b in zip(delays, delays[1:])]
+    worst = max(range(len(steps)), key=lambda code: abs(steps[code]))
+    backward = sum(1 for s in steps if s <= 0)
     return {
         "range_ps": delays[-1] - delays[0],
-        "step_max_ps": max(abs(s) for s in steps),
-        "nonmonotonic_steps": sum(1 for s in steps if s <= 0),
+        "step_max_ps": abs(steps[worst]),
+        "step_max_code": worst,
+        "nonmonotonic_steps": backward,
+        "monotonic": 1 if backward == 0 else 0,
+        "delay0_ps": delays[0],
     }
 
 
@@ -93,13 +104,18 @@ def body():
     env = spice.corner()
     spice.progress(f"corner {env['corner']}, vdd {env['vdd']} V, temp {env['temp']} C")
 
-    # sweep the codes in chunks
-    delays = []
-    for first in range(0, CODES, CHUNK):
+    # sweep the codes in chunks side by side
+    def chunk(first):
         last = first + CHUNK - 1
-        values = spice.run(f"dly_codes_{first}", deck(env, first, last))
-        delays += [spice.need(values, f"delay_{code}") for code in range(first, last + 1)]
-        spice.progress(f"codes {first} to {last}: {delays[first]:.3f} to {delays[last]:.3f} ps")
+        values = spice.run(f"dly_codes_{first}", deck(env, range(first, last + 1)))
+        found = [spice.need(values, f"delay_{code}") for code in range(first, last + 1)]
+        spice.progress(f"codes {first} to {last}: {found[0]:.3f} to {found[-1]:.3f} ps")
+        return found
+
+    delays = []
+    with ThreadPoolExecutor(WORKERS) as pool:
+        for found in pool.map(chunk, range(0, CODES, CHUNK)):
+            delays += found
 
     # keep the table for the model
     table = spice.workdir() / "dly_table.csv"
@@ -107,7 +123,10 @@ def body():
     spice.progress(f"table written to {table}")
 
     result = figures(delays)
-    for name in ("range_ps", "step_max_ps", "nonmonotonic_steps"):
+    code = result["step_max_code"]
+    spice.progress(f"largest step between codes {code} and {code + 1}, "
+                   f"{result['nonmonotonic_steps']} steps not rising")
+    for name in ("range_ps", "step_max_ps", "monotonic", "delay0_ps"):
         spice.figure(name, result[name])
 
 

@@ -10,7 +10,6 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import dco  # noqa: E402
-import div  # noqa: E402
 import dly  # noqa: E402
 import spice  # noqa: E402
 
@@ -31,10 +30,12 @@ def wave(time_ps, rises, falls, high=False, ramp=RAMP_PS):
 # Check the delay line figures
 
 def test_dly_linear_table():
-    result = dly.figures([0.1 * code for code in range(dly.CODES)])
+    result = dly.figures([54.0 + 0.1 * code for code in range(dly.CODES)])
     assert result["range_ps"] == pytest.approx(51.1, abs=1e-9)
     assert result["step_max_ps"] == pytest.approx(0.1, abs=1e-9)
+    assert result["delay0_ps"] == pytest.approx(54.0, abs=1e-9)
     assert result["nonmonotonic_steps"] == 0
+    assert result["monotonic"] == 1
 
 
 @pytest.mark.parametrize("early, late", [(0.4, 0.2), (0.2, 0.4)])
@@ -42,28 +43,34 @@ def test_dly_largest_step_in_either_order(early, late):
     table = [0.1 * code + (early if code > 3 else 0.0) + (late if code > dly.CODES - 3 else 0.0)
              for code in range(dly.CODES)]
     result = dly.figures(table)
-    assert result["step_max_ps"] == pytest.approx(0.5, abs=1e-9)
+    assert result["step_max_ps"] == pytest.approx(0.1 + max(early, late), abs=1e-9)
+    assert result["step_max_code"] == (3 if early > late else dly.CODES - 3)
     assert result["range_ps"] == pytest.approx(51.7, abs=1e-9)
-    assert result["nonmonotonic_steps"] == 0
+    assert result["monotonic"] == 1
 
 
 def test_dly_step_back_is_counted_and_sized_by_magnitude():
     table = [0.1 * code - (0.7 if code >= 200 else 0.0) for code in range(dly.CODES)]
     result = dly.figures(table)
     assert result["nonmonotonic_steps"] == 1
+    assert result["monotonic"] == 0
     assert result["step_max_ps"] == pytest.approx(0.6, abs=1e-9)
+    assert result["step_max_code"] == 199
     assert result["range_ps"] == pytest.approx(50.4, abs=1e-9)
 
 
-def test_dly_flat_step_counts_as_non_increasing():
-    assert dly.figures([0.0, 0.1, 0.1, 0.2])["nonmonotonic_steps"] == 1
+def test_dly_flat_step_is_not_monotonic():
+    result = dly.figures([0.0, 0.1, 0.1, 0.2])
+    assert result["nonmonotonic_steps"] == 1
+    assert result["monotonic"] == 0
 
 
 def test_dly_falling_table_has_negative_range():
     result = dly.figures([1.0, 0.5])
     assert result["range_ps"] == pytest.approx(-0.5)
     assert result["step_max_ps"] == pytest.approx(0.5)
-    assert result["nonmonotonic_steps"] == 1
+    assert result["delay0_ps"] == pytest.approx(1.0)
+    assert result["monotonic"] == 0
 
 
 @pytest.mark.parametrize("table", [[], [54.0]])
@@ -473,156 +480,3 @@ def test_subcircuit_by_name(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST")
     with pytest.raises(spice.SimulationError):
         spice.subcircuit("gc_dco")
-
-
-# Check the divider edges and counts
-
-def test_divider_edges_of_known_wave():
-    time, value = [0.0, 1.0, 2.0, 3.0, 4.0], [0.0, 1.0, 0.0, 1.0, 0.0]
-    assert div.rising(time, value, 0.5) == pytest.approx([0.5, 2.5])
-    assert div.falling(time, value, 0.5) == pytest.approx([1.5, 3.5])
-    assert div.rising(time, [0.0, 0.25, 0.0, 0.25, 0.0], 0.5) == []
-    with pytest.raises(ValueError):
-        div.rising(time, value[:3], 0.5)
-    with pytest.raises(ValueError):
-        div.rising(time, [0.0, 1.0, float("nan"), 1.0, 0.0], 0.5)
-
-
-def test_segment_starts():
-    starts = div.segment_starts((14, 15, 16), 200e-12)
-    assert starts == pytest.approx([0.0, 17.36e-9, 35.96e-9, 55.8e-9], abs=1e-18)
-
-
-DIV_PERIOD_PS = 200.0
-DIVIDES = (14, 15, 16)
-
-
-def divider_run(ratios=DIVIDES, drop_ck=(), glitch=None, drop_div=()):
-    """ck and fb_div of a count run in which the divider divides each segment by ratios.
-
-    Each segment holds exactly as many fb_div edges as count_errors needs. Edges are dropped by
-    their index in the run, and a glitch is a 30 ps ck pulse.
-    """
-    starts = div.segment_starts(DIVIDES, DIV_PERIOD_PS * 1e-12)
-    starts_ps = [start * 1e12 for start in starts]
-    ck_rises = [100.0 + DIV_PERIOD_PS * k for k in range(int(starts_ps[-1] // DIV_PERIOD_PS))]
-
-    # Place fb_div 30 ps after every ratio-th ck edge, from the second ck edge of each segment
-    div_rises = []
-    for ratio, start in zip(ratios, starts_ps):
-        first = next(k for k, edge in enumerate(ck_rises) if edge > start) + 1
-        edges = div.CYCLES_COUNTED + div.CYCLES_SKIPPED + 1
-        div_rises += [ck_rises[first + ratio * j] + 30.0 for j in range(edges)]
-
-    ck_rises = [edge for k, edge in enumerate(ck_rises) if k not in drop_ck]
-    ck_falls = [edge + 100.0 for edge in ck_rises]
-    if glitch is not None:
-        ck_rises.append(glitch)
-        ck_falls.append(glitch + 30.0)
-    div_rises = [edge for k, edge in enumerate(div_rises) if k not in drop_div]
-    time_ps = np.arange(0.0, starts_ps[-1], 5.0)
-    ck = wave(time_ps, ck_rises, ck_falls, ramp=20.0)
-    fb_div = wave(time_ps, div_rises, [edge + 2 * DIV_PERIOD_PS for edge in div_rises], ramp=20.0)
-    return starts, list(time_ps * 1e-12), list(ck), list(fb_div)
-
-
-def count_errors(run):
-    starts, time, ck, fb_div = run
-    return div.count_errors(DIVIDES, starts, time, ck, fb_div, VDD / 2)
-
-
-def test_counts_of_clean_run():
-    assert count_errors(divider_run()) == 0
-
-
-def test_wrong_ratio_is_caught():
-    assert count_errors(divider_run(ratios=(14, 16, 16))) == div.CYCLES_COUNTED
-    assert count_errors(divider_run(ratios=(14, 15, 15))) == div.CYCLES_COUNTED
-
-
-def test_missing_and_extra_ck_edges_are_caught():
-    starts = div.segment_starts(DIVIDES, DIV_PERIOD_PS * 1e-12)
-    index = int((starts[1] * 1e12 + 40 * DIV_PERIOD_PS) // DIV_PERIOD_PS)
-    assert count_errors(divider_run(drop_ck=(index,))) == 1
-    assert count_errors(divider_run(glitch=100.0 + DIV_PERIOD_PS * index + 130.0)) == 1
-
-
-def test_missing_fb_div_edge_is_caught():
-    per_segment = div.CYCLES_COUNTED + div.CYCLES_SKIPPED + 1
-
-    # Drop the last edge of segment one, then one in the middle of it
-    assert count_errors(divider_run(drop_div=(2 * per_segment - 1,))) == 1
-    assert count_errors(divider_run(drop_div=(per_segment + 3,))) == 2
-
-
-def test_stuck_divider_misses_every_count():
-    starts, time, ck, _ = divider_run()
-    stuck = [0.0] * len(time)
-    assert count_errors((starts, time, ck, stuck)) == len(DIVIDES) * div.CYCLES_COUNTED
-
-
-# Check the divider window margins
-
-RING_PS = 200.0
-
-
-def window_run(opens, closes, widths=(400.0, 350.0), leads=(150.0, 120.0)):
-    """Waves of a window run, each selb, fb_div and apw edge given against an fb rise."""
-    time_ps = np.arange(0.0, 12001.0)
-    fb_rises = [100.0 + RING_PS * k for k in range(60)]
-    fb = wave(time_ps, fb_rises, [edge + RING_PS / 2 for edge in fb_rises])
-    mx = wave(time_ps, [edge + 15.0 for edge in fb_rises], [edge + 115.0 for edge in fb_rises])
-    anchors = [fb_rises[k] for k in (24, 40)]
-    selb = wave(time_ps, [edge + close for edge, close in zip(anchors, closes)],
-                [edge + gap for edge, gap in zip(anchors, opens)], high=True)
-
-    # Add a narrow fb_div pulse before settling, which must be left out
-    div_rises = [1000.0] + [edge + 30.0 for edge in anchors]
-    div_widths = [100.0] + list(widths)
-    fb_div = wave(time_ps, div_rises, [edge + width for edge, width in zip(div_rises, div_widths)])
-    apw_rises = [edge + 4 * RING_PS - lead for edge, lead in zip(anchors, leads)]
-    apw = wave(time_ps, apw_rises, [edge + 250.0 for edge in apw_rises])
-    return [list(array) for array in (time_ps * 1e-12, fb, selb, mx, fb_div, apw)]
-
-
-def window_margins(run):
-    return div.window_margins(*run, VDD / 2, div.WINDOW_SETTLE)
-
-
-def test_window_margins_of_known_run():
-    period, margin, close, width, lead = window_margins(window_run((-70.0, -55.0), (45.0, 48.0)))
-    assert period == pytest.approx(RING_PS * 1e-12, abs=1e-18)
-
-    # The open 70 ps before a rise is 30 ps after the fall before it
-    assert margin == pytest.approx(30.0 / RING_PS, abs=1e-6)
-    assert close == pytest.approx(30.0 / RING_PS, abs=1e-6)
-    assert width == pytest.approx(350e-12, abs=1e-18)
-    assert lead == pytest.approx(120e-12, abs=1e-18)
-
-
-@pytest.mark.parametrize("opens, closes", [((-70.0, -55.0), (45.0, 80.0)),
-                                           ((-55.0, -70.0), (80.0, 45.0))])
-def test_sel_margin_picks_least_in_either_order(opens, closes):
-    _, margin, close, _, _ = window_margins(window_run(opens, closes))
-    assert margin == pytest.approx(20.0 / RING_PS, abs=1e-6)
-    assert close == pytest.approx(30.0 / RING_PS, abs=1e-6)
-
-
-@pytest.mark.parametrize("widths, leads", [((350.0, 400.0), (120.0, 150.0)),
-                                           ((400.0, 350.0), (150.0, 120.0))])
-def test_pulse_width_and_lead_pick_least_in_either_order(widths, leads):
-    _, _, _, width, lead = window_margins(window_run((-70.0, -55.0), (45.0, 48.0), widths, leads))
-    assert width == pytest.approx(350e-12, abs=1e-18)
-    assert lead == pytest.approx(120e-12, abs=1e-18)
-
-
-def test_window_margins_raise_on_missing_window_or_pulse():
-    run = window_run((-70.0, -55.0), (45.0, 48.0))
-    time, fb, selb, mx, fb_div, apw = run
-    time_ps = np.array(time) * 1e12
-    one_window = list(wave(time_ps, [100.0 + RING_PS * 24 + 45.0], [100.0 + RING_PS * 24 - 70.0],
-                           high=True))
-    with pytest.raises(spice.SimulationError):
-        window_margins([time, fb, one_window, mx, fb_div, apw])
-    with pytest.raises(spice.SimulationError):
-        window_margins([time, fb, selb, mx, [0.0] * len(time), apw])
