@@ -1,8 +1,10 @@
-"""Divider bench: divide counts at the fastest DCO code and the injection window margins."""
+"""Divider bench"""
 
 import concurrent.futures
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
@@ -15,37 +17,93 @@ CYCLES_SKIPPED = 1
 TOP_FREQUENCY = 4.75e9
 SEARCH_STEPS = 5
 STEPS = ("2p", "1p")
-WINDOW_SETTLE = 3.5e-9
+WORKERS = 2
+WINDOW_N = 16
+WINDOWS = 3
+ALIGN_REFERENCE = 7.5e-9
+ALIGN_STOP = 9e-9
+REF_RAMP = 31.25e-12
+FINE_BITS = 12
+WINDOW_VECTORS = ["fb", "selb", "xdco.sel", "xdco.mx", "fb_div", "apw", "ref_inj"]
+
+
+def names(prefix, width):
+    return " ".join(f"{prefix}{bit}" for bit in range(width))
 
 
 def code_sources(band, fine):
     return (spice.code_sources("band", band, 5, "{vdd}") + "\n"
-            + spice.code_sources("fine", fine, 12, "{vdd}"))
+            + spice.code_sources("fine", fine, FINE_BITS, "{vdd}"))
 
 
-def ring_and_loads(ref_inj):
-    fine = " ".join(f"fine{bit}" for bit in range(12))
-    return f"""
-Vdd vdd 0 {{vdd}}
-xdco {ref_inj} selb band0 band1 band2 band3 band4 {fine} fb ck vdd 0 gc_dco
-xdiv ck fb n0 n1 n2 n3 n4 inj_en selb apw fb_div vdd 0 gc_div
+def logic_input(node, level):
+    """A static logic level on node through the kit's output stage."""
+    return f"v{node}_in {node}_in 0 {level}\n{spice.code_driver(node, f'{node}_in')}"
 
-* load with the next stages' inputs
-Nlfp lfb fb vdd vdd pmos_lvt l=20n nfin=6
-Nlfn lfb fb 0 0 nmos_lvt l=20n nfin=4
+
+def ring(ref_inj, selb):
+    return (f"xdco {ref_inj} {selb} {names('band', 5)} {names('fine', FINE_BITS)} "
+            f"fb ck cmp_ref cmp_fb vdd 0 gc_dco")
+
+
+def ring_loads():
+    return """
+* load cmp_ref and cmp_fb with the detector inputs
+Nlrp lr cmp_ref vdd vdd pmos_lvt l=20n nfin=2
+Nlrn lr cmp_ref 0 0 nmos_lvt l=20n nfin=2
+Nlrlp lrl lr vdd vdd pmos_lvt l=20n nfin=2
+Nlrln lrl lr 0 0 nmos_lvt l=20n nfin=2
+Nlfp lf cmp_fb vdd vdd pmos_lvt l=20n nfin=2
+Nlfn lf cmp_fb 0 0 nmos_lvt l=20n nfin=2
+Nlflp lfl lf vdd vdd pmos_lvt l=20n nfin=2
+Nlfln lfl lf 0 0 nmos_lvt l=20n nfin=2
+Cw_lr lr 0 {cwire*cspread}
+Cw_lf lf 0 {cwire*cspread}
+
+* load ck with the output buffer input
 Nlcp lck ck vdd vdd pmos_lvt l=20n nfin=2
 Nlcn lck ck 0 0 nmos_lvt l=20n nfin=2
-Nlap lap apw vdd vdd pmos_lvt l=20n nfin=2
-Nlan lap apw 0 0 nmos_lvt l=20n nfin=2
-Nldp ldv fb_div vdd vdd pmos_lvt l=20n nfin=1
-Nldn ldv fb_div 0 0 nmos_lvt l=20n nfin=1
+Cw_lck lck 0 {cwire*cspread}
 
 * add inter-block wires as in gc_mdll
-Cw_fb fb 0 {{4*cwire*cspread}}
-Cw_ck ck 0 {{4*cwire*cspread}}
+Cw_ref_inj ref_inj 0 {4*cwire*cspread}
+Cw_fb fb 0 {4*cwire*cspread}
+Cw_ck ck 0 {4*cwire*cspread}
+"""
+
+
+def ring_and_divider():
+    return f"""
+Vdd vdd 0 {{vdd}}
+{ring("ref_inj", "selb")}
+xdiv ck fb n0 n1 n2 n3 n4 inj_en selb apw fb_div vdd 0 gc_div
+{ring_loads()}
+* load apw with the detector tail and precharge gates
+Nlap lap apw vdd vdd pmos_lvt l=20n nfin=6
+Nlan lap apw 0 0 nmos_lvt l=20n nfin=8
+
+* load fb_div with the bang-bang flop input
+Nldp ldv fb_div vdd vdd pmos_lvt l=20n nfin=2
+Nldn ldv fb_div 0 0 nmos_lvt l=20n nfin=1
+
 Cw_selb selb 0 {{4*cwire*cspread}}
 Cw_apw apw 0 {{4*cwire*cspread}}
 Cw_fb_div fb_div 0 {{4*cwire*cspread}}
+"""
+
+
+def reference(delay, period):
+    """ref_inj from gc_refbuf, its input a 200 ohm source with 25 ps edges."""
+    width = period / 2 - REF_RAMP
+    return f"""
+Vref ref_src 0 pulse(0 {{vdd}} {delay:.6e} {REF_RAMP:.4e} {REF_RAMP:.4e} {width:.6e} {period:.6e})
+Rref ref_src ref {{200*rspread}}
+xref ref ref_inj ref_pd lck_ref vdd 0 gc_refbuf
+Nlpp lpd ref_pd vdd vdd pmos_lvt l=20n nfin=2
+Nlpn lpd ref_pd 0 0 nmos_lvt l=20n nfin=2
+Cw_ref ref 0 {{4*cwire*cspread}}
+Cw_ref_pd ref_pd 0 {{4*cwire*cspread}}
+Cw_lck_ref lck_ref 0 {{4*cwire*cspread}}
 """
 
 
@@ -72,7 +130,7 @@ def segment_starts(divides, period):
 
 
 def divide_sources(divides, starts):
-    """n0..n4 as full-swing logic levels that step at each segment start."""
+    """n0..n4 through the kit's output stage, each stepping at a segment start."""
     lines = []
     for bit in range(5):
         levels = ["{vdd}" if divide >> bit & 1 else "0" for divide in divides]
@@ -80,8 +138,13 @@ def divide_sources(divides, starts):
         for index in range(1, len(divides)):
             points.append(f"{starts[index] - 25e-12:.5e} {levels[index - 1]}")
             points.append(f"{starts[index]:.5e} {levels[index]}")
-        lines.append(f"Vn{bit} n{bit} 0 pwl({' '.join(points)})")
+        lines.append(f"Vn{bit} n{bit}_in 0 pwl({' '.join(points)})")
+        lines.append(spice.code_driver(f"n{bit}", f"n{bit}_in"))
     return "\n".join(lines)
+
+
+def static_divide(divide):
+    return "\n".join(logic_input(f"n{bit}", "{vdd}" if divide >> bit & 1 else "0") for bit in range(5))
 
 
 def count_deck(name, divides, starts, step):
@@ -91,9 +154,9 @@ def count_deck(name, divides, starts, step):
 .option method=trap
 {code_sources(0, 0)}
 {divide_sources(divides, starts)}
-Vinj inj_en 0 0
-Vref ref_inj 0 0
-{ring_and_loads("ref_inj")}
+{logic_input("inj_en", "0")}
+{logic_input("ref_inj", "0")}
+{ring_and_divider()}
 .tran 1p {stop:.4e} 0 {step} uic
 .control
 run
@@ -142,12 +205,15 @@ def free_run_deck(name, band, fine, threshold, step):
 .option method=trap
 {code_sources(band, fine)}
 Vdd vdd 0 {{vdd}}
-Vsel selb 0 {{vdd}}
-Vref ref_inj 0 0
-xdco ref_inj selb band0 band1 band2 band3 band4 {" ".join(f"fine{bit}" for bit in range(12))} fb ck vdd 0 gc_dco
-Cw_fb fb 0 {{4*cwire*cspread}}
-Nlfp lfb fb vdd vdd pmos_lvt l=20n nfin=6
-Nlfn lfb fb 0 0 nmos_lvt l=20n nfin=4
+{logic_input("selb", "{vdd}")}
+{logic_input("ref_inj", "0")}
+{ring("ref_inj", "selb")}
+{ring_loads()}
+* load fb with the divider input
+Nlbp lfb fb vdd vdd pmos_lvt l=20n nfin=2
+Nlbn lfb fb 0 0 nmos_lvt l=20n nfin=2
+Nlblp lfbl lfb vdd vdd pmos_lvt l=20n nfin=2
+Nlbln lfbl lfb 0 0 nmos_lvt l=20n nfin=2
 .tran 1p 5.5n 0 {step} uic
 .meas tran {name}_first when v(fb)={threshold} rise=5
 .meas tran {name}_last when v(fb)={threshold} rise=9
@@ -184,40 +250,88 @@ def find_top_code(threshold):
     return band, low
 
 
-def window_deck(name, band, fine, step):
-    return f"""{name} injection window with ref_inj tied to fb
+def window_deck(name, band, fine, delay, period, stop, step):
+    return f"""{name} injection window, reference through gc_refbuf
 {header()}
 .option method=trap
 {code_sources(band, fine)}
-Vn0 n0 0 0
-Vn1 n1 0 0
-Vn2 n2 0 0
-Vn3 n3 0 0
-Vn4 n4 0 {{vdd}}
-Vinj inj_en 0 {{vdd}}
-{ring_and_loads("fb")}
-.tran 1p 12n 0 {step} uic
+{static_divide(WINDOW_N)}
+{logic_input("inj_en", "{vdd}")}
+{reference(delay, period)}
+{ring_and_divider()}
+.tran 1p {stop:.4e} 0 {step} uic
 .control
 run
-wrdata {name}.txt v(fb) v(selb) v(xdco.mx) v(fb_div) v(apw)
+wrdata {name}.txt {" ".join(f"v({vector})" for vector in WINDOW_VECTORS)}
 .endc
 .end
 """
 
 
-def window_margins(time, fb, selb, mx, fb_div, apw, threshold, settle):
-    """Least distance of the selb edges from the fb edges, and the close after mx, in ring periods."""
+def waves(name):
+    """Time and the vectors of a window run by name; a missing column raises."""
+    columns = read_table(workdir() / f"{name}.txt")
+    if len(columns) != 2 * len(WINDOW_VECTORS):
+        raise SimulationError(f"{name}.txt holds {len(columns)} columns, not {2 * len(WINDOW_VECTORS)}")
+    return columns[0], dict(zip(WINDOW_VECTORS, columns[1::2]))
+
+
+def nth_rises(time, fb, apw, threshold):
+    """The first fb rise after each apw rise: the ring's Nth edge of each count."""
+    fb_rise = rising(time, fb, threshold)
+    edges = []
+    for start in rising(time, apw, threshold):
+        later = [edge for edge in fb_rise if edge > start]
+        if later:
+            edges.append(later[0])
+    return edges
+
+
+def reference_phase(time, fb, apw, ref_inj, threshold):
+    """Reference period and source delay that put ref_inj's first rise on the first Nth fb rise.
+
+    The alignment run holds the reference low until ALIGN_REFERENCE, so the ring stops in its
+    first window until that edge arrives and then runs free. The ring period comes from the
+    free cycles after it, and the reference path delay from that one edge.
+    """
+    nth = nth_rises(time, fb, apw, threshold)
+    injected = [edge for edge in rising(time, ref_inj, threshold) if edge > ALIGN_REFERENCE]
+    if not nth or not injected:
+        raise SimulationError("no window or no reference edge in the alignment run")
+    path = injected[0] - ALIGN_REFERENCE - REF_RAMP / 2
+    free = [edge for edge in rising(time, fb, threshold) if edge > injected[0]]
+    if len(free) < 4:
+        raise SimulationError("fewer than four free ring cycles after the reference edge")
+    period = float(np.median(np.diff(free)))
+    delay = nth[0] - path - REF_RAMP / 2
+    if delay <= 0 or nth[0] > ALIGN_REFERENCE:
+        raise SimulationError(f"first window at {nth[0] * 1e12:.0f} ps leaves no room for the reference")
+    return WINDOW_N * period, delay, nth[0]
+
+
+def window_margins(time, fb, sel_edges, mx, fb_div, apw, threshold, settle):
+    """Least distance of the window edges from the fb edges, and the close after mx, in ring periods.
+
+    sel_edges holds (opens, closes) pairs of rising and falling waves, selb first, so that the
+    margin is the least over every listed select line.
+    """
     fb_rise = rising(time, fb, threshold)
     fb_fall = falling(time, fb, threshold)
+    if len(fb_rise) < 3:
+        raise SimulationError("fb has fewer than three rises")
     period = (fb_rise[-1] - fb_rise[1]) / (len(fb_rise) - 2)
     fb_edges = fb_rise + fb_fall
-    opens = [edge for edge in falling(time, selb, threshold) if edge > settle]
-    closes = [edge for edge in rising(time, selb, threshold) if edge > settle]
+    margins, selb_closes = [], None
+    for opening, closing in sel_edges:
+        opens = [edge for edge in opening if edge > settle]
+        closes = [edge for edge in closing if edge > settle]
+        if len(opens) < 2 or len(closes) < 2:
+            raise SimulationError("fewer than two injection windows after settling")
+        margins.append(min(min(abs(edge - other) for other in fb_edges) for edge in opens + closes))
+        if selb_closes is None:
+            selb_closes = closes
     mx_rise = rising(time, mx, threshold)
-    if len(opens) < 2 or len(closes) < 2:
-        raise SimulationError("fewer than two injection windows after settling")
-    margin = min(min(abs(edge - other) for other in fb_edges) for edge in opens + closes)
-    close = min(edge - max(rise for rise in mx_rise if rise < edge) for edge in closes)
+    close = min(edge - max(rise for rise in mx_rise if rise < edge) for edge in selb_closes)
     div_rise = [edge for edge in rising(time, fb_div, threshold) if edge > settle]
     div_fall = [edge for edge in falling(time, fb_div, threshold) if edge > settle]
     widths = [min(fall for fall in div_fall if fall > rise) - rise for rise in div_rise if any(fall > rise for fall in div_fall)]
@@ -225,15 +339,59 @@ def window_margins(time, fb, selb, mx, fb_div, apw, threshold, settle):
     apw_lead = [min(rise for rise in fb_rise if rise > edge) - edge for edge in apw_rise if any(rise > edge for rise in fb_rise)]
     if not widths or not apw_lead:
         raise SimulationError("fb_div or apw has no whole pulse after settling")
-    return period, margin / period, close / period, min(widths), min(apw_lead)
+    return period, [margin / period for margin in margins], close / period, min(widths), min(apw_lead)
+
+
+def window_offsets(time, fb, ref_inj, threshold, settle):
+    """e_k of each window after settling: the ring's own fb rise less ref_inj's rise, in seconds."""
+    injected = [edge for edge in rising(time, ref_inj, threshold) if edge > settle]
+    fb_rise = rising(time, fb, threshold)
+    offsets = []
+    for edge in injected:
+        nearest = min(fb_rise, key=lambda rise: abs(rise - edge))
+        offsets.append(nearest - edge)
+    if not offsets:
+        raise SimulationError("no reference edge after settling")
+    return offsets
+
+
+def rise_times(time, values, vdd, settle):
+    """20 to 80 % rise time of every whole rise after settle, in seconds."""
+    low = [edge for edge in rising(time, values, 0.2 * vdd) if edge > settle]
+    high = rising(time, values, 0.8 * vdd)
+    times = []
+    for start in low:
+        ends = [edge for edge in high if edge > start]
+        if ends:
+            times.append(ends[0] - start)
+    if len(times) < 2:
+        raise SimulationError("fewer than two whole rises after settling")
+    return times
 
 
 def run_window(threshold):
     band, fine = find_top_code(threshold)
-    progress(f"window run at band {band}, fine {fine}, N 16, ref_inj tied to fb")
-    run_stepped("window", lambda step: window_deck("window", band, fine, step))
-    time, fb, _, selb, _, mx, _, fb_div, _, apw = read_table(workdir() / "window.txt")
-    return window_margins(time, fb, selb, mx, fb_div, apw, threshold, WINDOW_SETTLE)
+    progress(f"window runs at band {band}, fine {fine}, N {WINDOW_N}")
+
+    # find the first Nth fb rise, then place the reference on it
+    run_stepped("align", lambda step: window_deck("align", band, fine, ALIGN_REFERENCE, ALIGN_STOP,
+                                                  ALIGN_STOP, step))
+    time, wave = waves("align")
+    period, delay, first = reference_phase(time, wave["fb"], wave["apw"], wave["ref_inj"], threshold)
+    progress(f"first window at {first * 1e12:.0f} ps, reference period {period * 1e12:.1f} ps")
+
+    settle = first - 0.75 * period / WINDOW_N
+    stop = first + (WINDOWS - 0.8) * period
+    run_stepped("window", lambda step: window_deck("window", band, fine, delay, period, stop, step))
+    time, wave = waves("window")
+    fb, selb, sel = wave["fb"], wave["selb"], wave["xdco.sel"]
+    offsets = window_offsets(time, fb, wave["ref_inj"], threshold, settle)
+    progress("e_k in the windows " + ", ".join(f"{offset * 1e12:.2f}" for offset in offsets) + " ps")
+    lines = [(falling(time, selb, threshold), rising(time, selb, threshold)),
+             (rising(time, sel, threshold), falling(time, sel, threshold))]
+    result = window_margins(time, fb, lines, wave["xdco.mx"], wave["fb_div"], wave["apw"], threshold, settle)
+    rises = rise_times(time, fb, 2 * threshold, settle)
+    return result + (max(abs(offset) for offset in offsets), max(rises) - min(rises))
 
 
 def body():
@@ -246,19 +404,22 @@ def body():
     period = (last - first) / 4
     progress(f"corner {settings['corner']}: fastest ring period {period * 1e12:.1f} ps, counting at band 0, fine 0")
 
-    # run the shorter count beside the longer one, then the window on the free slot
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        counts = [pool.submit(run_counts, group, period) for group in GROUPS]
+    # start the window search first, because it is the longest chain of runs
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         window = pool.submit(run_window, threshold)
+        counts = [pool.submit(run_counts, group, period) for group in reversed(GROUPS)]
         results = [job.result() for job in counts]
-        window_period, margin, close, width, apw_lead = window.result()
+        window_period, margins, close, width, apw_lead, offset, spread = window.result()
     errors = sum(count_errors(group, starts, time, ck, fb_div, threshold) for group, starts, time, ck, fb_div in results)
     progress(f"ring period in the window run {window_period * 1e12:.1f} ps")
 
     figure("count_errors", errors)
-    figure("sel_margin_ui", margin)
+    figure("sel_margin_ui", min(margins))
+    figure("selb_margin_ui", margins[0])
     figure("sel_close_after_mx_ui", close)
     figure("window_ring_period_ps", window_period * 1e12)
+    figure("window_ek_ps", offset * 1e12)
+    figure("fb_rise_spread_ps", spread * 1e12)
     figure("fb_div_width_ps", width * 1e12)
     figure("apw_lead_ps", apw_lead * 1e12)
 

@@ -2,9 +2,16 @@
 
 .subckt gc_div ck fb n0 n1 n2 n3 n4 inj_en selb apw fb_div vdd vss
 
-* buffer fb like the replica in gc_refbuf
+* buffer fb
+* The load on fb is one inverter of pmos_lvt and nmos_lvt, nfin=2 each, copied on ref_inj in
+* gc_refbuf. Its output drives one more inverter and nothing else, because the window gate and
+* the fb_div flop load their clock differently in the window cycle.
 Nfbp fb_n fb vdd vdd pmos_lvt l=20n nfin=2 $ matched by the replica on ref_inj
 Nfbn fb_n fb vss vss nmos_lvt l=20n nfin=2 $ matched by the replica on ref_inj
+Nfb2p fb_p fb_n vdd vdd pmos_lvt l=20n nfin=6 $ drives the window gate
+Nfb2n fb_p fb_n vss vss nmos_lvt l=20n nfin=6 $ drives the window gate
+Nfb3p fb_nn fb_p vdd vdd pmos_lvt l=20n nfin=2 $ clocks the fb_div flop
+Nfb3n fb_nn fb_p vss vss nmos_lvt l=20n nfin=2 $ clocks the fb_div flop
 
 * count bit 0 on every ck rise
 Nl0p latch0_s cnt0 vdd vdd pmos_lvt l=20n nfin=2 $ toggles at 6 GHz
@@ -97,8 +104,8 @@ Nwpn win_pre_s ck vss vss nmos_lvt l=20n nfin=2 $ evaluates within 20 ps
 Nwop apw win_pre vdd vdd pmos_lvt l=20n nfin=3 $ drives the gc_apd arm input and eight gates
 Nwoc apw ck apw_s vss nmos_lvt l=20n nfin=2 $ stacked pair matches the nfin=3 pull-up
 Nwon apw_s win_pre vss vss nmos_lvt l=20n nfin=2 $ stacked pair matches the nfin=3 pull-up
-Nwbp winb apw vdd vdd pmos_lvt l=20n nfin=2 $ drives five gates and the window gate
-Nwbn winb apw vss vss nmos_lvt l=20n nfin=2 $ drives five gates and the window gate
+Nwbp winb apw vdd vdd pmos_lvt l=20n nfin=3 $ drives five gates and the window gate
+Nwbn winb apw vss vss nmos_lvt l=20n nfin=3 $ drives five gates and the window gate
 
 * take inj_en when apw falls
 Nil inj_latch_s inj_en vdd vdd pmos_lvt l=20n nfin=1
@@ -111,39 +118,35 @@ Niop inj_off inj_pre vdd vdd pmos_lvt l=20n nfin=1
 Nioc inj_off winb inj_off_s vss nmos_lvt l=20n nfin=1
 Nion inj_off_s inj_pre vss vss nmos_lvt l=20n nfin=1
 
-* delay fb for the window open
-* The window opens 35 to 60 ps after the fb fall to keep the open edge T/8 clear of both
-* fb edges from 3.5 to 4.75 GHz. A ck fall comes too late for that at ss.
-Ndl1p fb_d1 fb_n vdd vdd pmos_lvt l=20n nfin=1
-Ndl1n fb_d1 fb_n vss vss nmos_lvt l=20n nfin=1
-Ndl2p fb_d2 fb_d1 vdd vdd pmos_lvt l=20n nfin=1
-Ndl2n fb_d2 fb_d1 vss vss nmos_lvt l=20n nfin=1
-Ndl3p fb_late fb_d2 vdd vdd pmos_lvt l=20n nfin=1
-Ndl3n fb_late fb_d2 vss vss nmos_lvt l=20n nfin=1
-
 * open the window after the fb fall, close it on the ck rise
-Nsp1 open_s1 winb vdd vdd pmos_lvt l=20n nfin=8 $ three-high stack drives the selb inverter at fanout 3
-Nsp2 open_s2 inj_off open_s1 vdd pmos_lvt l=20n nfin=8 $ three-high stack drives the selb inverter at fanout 3
-Nsp3 open ck open_s2 vdd pmos_lvt l=20n nfin=8 $ three-high stack drives the selb inverter at fanout 3
-Nsp4 open fb_late open_s2 vdd pmos_lvt l=20n nfin=8 $ three-high stack drives the selb inverter at fanout 3
+* fb_p falls two gates after fb, which puts the open near the middle of fb's low half from 3.5
+* to 4.75 GHz. The ck pull-up only holds open high between the fb_p rise and the ck rise, so it
+* is minimum size and adds little load to ck.
+Nsp1 open_s1 winb vdd vdd pmos_lvt l=20n nfin=14 $ three-high stack drives the skewed selb inverter
+Nsp2 open_s2 inj_off open_s1 vdd pmos_lvt l=20n nfin=14 $ three-high stack drives the skewed selb inverter
+Nsp3 open ck open_s2 vdd pmos_lvt l=20n nfin=1 $ holder only
+Nsp4 open fb_p open_s2 vdd pmos_lvt l=20n nfin=14 $ three-high stack drives the skewed selb inverter
 Nsn1 open winb vss vss nmos_lvt l=20n nfin=1
 Nsn2 open inj_off vss vss nmos_lvt l=20n nfin=1
-Nsn3 open ck open_s3 vss nmos_lvt l=20n nfin=12 $ stacked pair closes the window within 5 ps of the ck rise
-Nsn4 open_s3 fb_late vss vss nmos_lvt l=20n nfin=12 $ stacked pair closes the window within 5 ps of the ck rise
-Nsbp selb open vdd vdd pmos_lvt l=20n nfin=16 $ drives about 5 fF of NAND_A and sel inverter gates in gc_dco
-Nsbn selb open vss vss nmos_lvt l=20n nfin=16 $ drives about 5 fF of NAND_A and sel inverter gates in gc_dco
+Nsn3 open ck open_s3 vss nmos_lvt l=20n nfin=16 $ stacked pair closes the window within 5 ps of the ck rise
+Nsn4 open_s3 fb_p vss vss nmos_lvt l=20n nfin=16 $ stacked pair closes the window within 5 ps of the ck rise
+
+* drive selb
+* The pull-up is three times the pull-down because the close has the least margin.
+Nsbp selb open vdd vdd pmos_lvt l=20n nfin=48 $ raises NAND_A, NAND_B2 and the sel inverter in gc_dco
+Nsbn selb open vss vss nmos_lvt l=20n nfin=16 $ lowers the same gates before the fb rise
 
 * launch fb_div on the fb rise
 * The flop holds fb_div_n, which is high for N - 1 cycles, because this flop type glitches
 * only on an output that stays low.
 Nfl fb_div_latch apw vdd vdd pmos_lvt l=20n nfin=1
 Nfk fb_div_latch apw fb_div_latch_s vss nmos_lvt l=20n nfin=1
-Nfc fb_div_latch_s fb_n vss vss nmos_lvt l=20n nfin=1
-Nfpn fb_div_pre fb_n vss vss nmos_lvt l=20n nfin=1
-Nfpc fb_div_pre_s fb_n vdd vdd pmos_lvt l=20n nfin=1
+Nfc fb_div_latch_s fb_nn vss vss nmos_lvt l=20n nfin=1
+Nfpn fb_div_pre fb_nn vss vss nmos_lvt l=20n nfin=1
+Nfpc fb_div_pre_s fb_nn vdd vdd pmos_lvt l=20n nfin=1
 Nfpx fb_div_pre fb_div_latch fb_div_pre_s vdd pmos_lvt l=20n nfin=1
 Nfon fb_div_n fb_div_pre vss vss nmos_lvt l=20n nfin=1
-Nfoc fb_div_n_s fb_n vdd vdd pmos_lvt l=20n nfin=1
+Nfoc fb_div_n_s fb_nn vdd vdd pmos_lvt l=20n nfin=1
 Nfop fb_div_n fb_div_pre fb_div_n_s vdd pmos_lvt l=20n nfin=1
 Nfbo fb_div fb_div_n vdd vdd pmos_lvt l=20n nfin=2 $ drives the gc_bbpd data input
 Nfbm fb_div fb_div_n vss vss nmos_lvt l=20n nfin=2 $ drives the gc_bbpd data input
@@ -205,9 +208,8 @@ Cw_open open vss {cwire*cspread}
 Cw_open_s1 open_s1 vss {cwire*cspread}
 Cw_open_s2 open_s2 vss {cwire*cspread}
 Cw_open_s3 open_s3 vss {cwire*cspread}
-Cw_fb_d1 fb_d1 vss {cwire*cspread}
-Cw_fb_d2 fb_d2 vss {cwire*cspread}
-Cw_fb_late fb_late vss {cwire*cspread}
+Cw_fb_p fb_p vss {cwire*cspread}
+Cw_fb_nn fb_nn vss {cwire*cspread}
 Cw_selb selb vss {cwire*cspread}
 Cw_fb_div_latch fb_div_latch vss {cwire*cspread}
 Cw_fb_div_latch_s fb_div_latch_s vss {cwire*cspread}
