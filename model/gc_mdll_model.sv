@@ -28,6 +28,7 @@ module gc_mdll_model
   int            edge_log;
   bit            logging;
   int            fb_div_cycles;
+  real           last_width;
 
   // Results of the last reference cycle, read by the testbench
   longint cycle;
@@ -60,8 +61,10 @@ module gc_mdll_model
     p.load(table_path);
     noise_on = !$test$plusargs("noiseless");
 
-    // gc_div holds fb_div high for one ring period. A wider pulse is a study of another divider.
-    if (!$value$plusargs("fb_div_cycles=%d", fb_div_cycles)) fb_div_cycles = 1;
+    // gc_div holds fb_div high for floor(N/2) ring periods. A fixed width is a study of another
+    // divider, and 0 keeps the design's width.
+    if (!$value$plusargs("fb_div_cycles=%d", fb_div_cycles)) fb_div_cycles = 0;
+    if (fb_div_cycles < 0) $fatal(1, "fb_div_cycles must not be negative");
 
     // Seed each noise source
     thermal_noise = new(SEED * 3 + 1);
@@ -84,6 +87,7 @@ module gc_mdll_model
     ratio = p.n;
     last_period = 0.0;
     last_rise = -1.0e9;
+    last_width = 0.0;
     interval_start = 0.0;
     next_edge = 0.0;
   end
@@ -103,7 +107,7 @@ module gc_mdll_model
   // last rise. The reference edge lies in the middle of that interval, so both detectors have
   // decided by the time lck samples them.
   task automatic run_interval(real interval_end);
-    real period, t_nth, t_open, t_mux, sample, rises[$];
+    real period, t_nth, t_open, t_mux, sample, rises[$], widths[$];
     int  steps;
 
     // Period for this interval
@@ -125,7 +129,9 @@ module gc_mdll_model
     e_valid = 0;
     sel_margin = period;
     rises.delete();
+    widths.delete();
     rises.push_back(last_rise);
+    widths.push_back(last_width);
 
     for (steps = 0; steps < 8 * 32; steps++) begin
 
@@ -165,8 +171,10 @@ module gc_mdll_model
         next_edge = t_nth + period + gauss(thermal_noise, p.ring_thermal_ps);
       end
 
-      // fb_div rises from the ring's own Nth edge. The divider takes N and inj_en as a count starts.
+      // fb_div rises from the ring's own Nth edge and falls floor(N/2) periods later. The divider
+      // takes N and inj_en as a count starts.
       rises.push_back(t_nth + p.div_delay_ps);
+      widths.push_back(real'(fb_div_cycles > 0 ? fb_div_cycles : ratio / 2) * period);
       fb_div_rises++;
       count = 1;
       ratio = int'(n);
@@ -178,8 +186,9 @@ module gc_mdll_model
     sample = ref_edge + p.ref_path_ps + p.dly_ps[trim] - p.bbpd_offset_ps;
     bb_early = 0;
     foreach (rises[i])
-      if (rises[i] <= sample && sample < rises[i] + fb_div_cycles * period) bb_early = 1;
+      if (rises[i] <= sample && sample < rises[i] + widths[i]) bb_early = 1;
     last_rise = rises[$];
+    last_width = widths[$];
     interval_start = interval_end;
     last_period = period;
     ring_period = period;

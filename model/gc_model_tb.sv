@@ -23,6 +23,10 @@ module gc_model_tb;
   localparam real REF_PS = 4000.0;
   localparam int MAX_FAILURE_LINES = 20;
 
+  // gc_lock needs four lopsided 64-cycle windows in a row, and a fault can land anywhere in the
+  // first of them
+  localparam int DETECT_CYCLES = 5 * 64;
+
   logic        lck = 1'b1;
   logic        rst = 1'b1;
   logic        bb_early, apd_early, fb_div;
@@ -57,6 +61,8 @@ module gc_model_tb;
   int     hold_cycles = 2000;
   bit     lock_reported = 0;
   logic [2:0] last_state = RESET;
+  bit     fault_pending = 0;
+  longint fault_cycles = 0;
 
   gc_ctrl logic_top (
     .lck(lck), .rst(rst), .bb_early(bb_early), .apd_early(apd_early), .fb_div(fb_div),
@@ -94,8 +100,21 @@ module gc_model_tb;
     if (!model.codes_ok) fail($sformatf("N %0d outside 14 to 19 with injection on", n));
     if (locked && !inj_en) fail("locked with injection off");
 
+    // Time the fall of locked after a deliberate fault
+    // The edge checks below cannot hold in the cycles that the lock detector needs to see the
+    // fault, so they give way to a bound on that time until locked falls.
+    if (fault_pending) begin
+      fault_cycles++;
+      if (!locked) begin
+        $display("locked fell %0d cycles after the fault", fault_cycles);
+        fault_pending = 0;
+      end else if (fault_cycles == DETECT_CYCLES) begin
+        fail($sformatf("locked still high %0d cycles after the fault", fault_cycles));
+      end
+    end
+
     // Locked: one injection and N edges a cycle, sel clear of both fb edges, |e| < T/8
-    if (locked && state == TRACK && n_steady >= 2) begin
+    if (locked && state == TRACK && n_steady >= 2 && !fault_pending) begin
       if (model.injections != 1 || model.count_edges != int'(n))
         fail($sformatf("%0d injections and %0d edges between injections in a locked cycle",
                        model.injections, model.count_edges));
@@ -331,8 +350,11 @@ module gc_model_tb;
         run_cycles(1000);
         if (!locked || lock_lost != 0) fail("lock lost before the jump");
         lock_lost = 0;
+        @(negedge lck);
         dco_scale = dco_scale * 1.03;
-        $display("ring period stepped by 3 %% at cycle %0d", model.cycle);
+        fault_pending = 1;
+        fault_cycles = 0;
+        $display("ring period stepped by 3 %% at cycle %0d", model.cycle + 1);
         wait_state(BAND, 20000, taken);
         if (taken < 0) fail("loss of lock did not go back to BAND");
         if (lock_lost == 0) fail("locked never fell");

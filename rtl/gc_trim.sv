@@ -48,8 +48,9 @@ module gc_trim #(
   logic signed [5:0] reference_base;
   logic signed [5:0] reference_next;
 
-  // Trim that stops after one reversal, its decisions balanced within the wide gear, counts as
-  // two reversals. Without noise the loop can rest there and never reverse again.
+  // Trim whose decisions stay balanced within the wide gear counts as two reversals, with or
+  // without a reversal before. Without noise the loop can rest at a code it walked to and never
+  // reverse.
   assign rested = int'(rest) >= REST_CYCLES;
   assign narrow_gear = reversals >= 4'd2 || rested;
   assign limit = narrow_gear ? L_NARROW : L_WIDE;
@@ -70,7 +71,7 @@ module gc_trim #(
 
   // Count wide-gear cycles at rest after the first reversal
   always_comb begin
-    if (narrow_gear || reversals_next == '0 || step_up || step_down
+    if (narrow_gear || step_up || step_down
         || int'(accumulator_next) > L_WIDE / 2 || int'(accumulator_next) < -(L_WIDE / 2))
       rest_next = rested ? rest : '0;
     else

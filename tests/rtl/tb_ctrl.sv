@@ -41,8 +41,17 @@ module tb_ctrl;
   real         period;
   real         error_ps;
   bit          injecting = 1'b0;
+  int          pattern_cycles = 0;
+  int          pattern_early = 0;
+  int          pattern_index = 0;
   int          passed = 0;
   int          failed = 0;
+
+  int          cycles;
+  int          first_band;
+  logic [11:0] first_fine;
+  logic [15:0] data;
+  bit          steady;
 
   gc_ctrl dut (
     .lck(lck), .rst(rst), .bb_early(bb_early), .apd_early(apd_early), .fb_div(fb_div),
@@ -66,6 +75,13 @@ module tb_ctrl;
       error_ps = phase;
     end
     bb_early <= error_ps < bb_offset + TRIM_STEP * (real'(trim) - 256.0);
+
+    // Replace the decisions by a fixed pattern, a given number of early ones in every 64
+    if (pattern_cycles > 0) begin
+      bb_early <= pattern_index % 64 < pattern_early;
+      pattern_index++;
+      pattern_cycles--;
+    end
     apd_early <= injecting ? error_ps > -APD_OFFSET : 1'b0;
 
     // The divider takes inj_en at the start of a count
@@ -120,18 +136,34 @@ module tb_ctrl;
     #10;
   endtask
 
+  // Drive whole 64-cycle windows of the lock detector with a fixed share of early decisions
+  task automatic drive_windows(input int windows, input int early);
+    while (dut.lock_detector.position != '0) begin
+      @(posedge lck);
+      #10;
+    end
+    pattern_index = 0;
+    pattern_early = early;
+    pattern_cycles = 64 * windows;
+    repeat (64 * windows) @(posedge lck);
+    #10;
+  endtask
+
+  // Restart from BAND and wait for lock
+  task automatic relock(input string name);
+    write_reg(4'h0, 16'h0001);
+    wait_state(STATE_TRACK, 10000, cycles);
+    repeat (100) @(posedge lck);
+    #10;
+    check(name, state == 3'(STATE_TRACK) && locked);
+  endtask
+
   task automatic reset_dut();
     phase = 0.0;
     injecting = 1'b0;
     rst = 1'b1;
     #5000 rst = 1'b0;
   endtask
-
-  int          cycles;
-  int          first_band;
-  logic [11:0] first_fine;
-  logic [15:0] data;
-  bit          steady;
 
   initial begin
     $display("cold start at N = 16");
@@ -194,6 +226,46 @@ module tb_ctrl;
     check("then TRIM with injection on", state == 3'(STATE_TRIM) && inj_en);
     wait_state(STATE_TRACK, 2000, cycles);
     check("warm restart settles without BAND or ACQ", state == 3'(STATE_TRACK));
+
+    $display("loss-of-lock rule in TRACK");
+    repeat (100) @(posedge lck);
+    drive_windows(3, 48);
+    drive_windows(1, 32);
+    check("three lopsided windows keep lock", state == 3'(STATE_TRACK) && locked && inj_en);
+    drive_windows(3, 48);
+    drive_windows(3, 16);
+    drive_windows(1, 32);
+    check("a window lopsided the other way starts the count again",
+          state == 3'(STATE_TRACK) && locked);
+    drive_windows(5, 47);
+    drive_windows(5, 17);
+    check("47 of 64 alike is not lopsided", state == 3'(STATE_TRACK) && locked);
+    drive_windows(3, 16);
+    @(posedge lck);
+    #10;
+    check("the third lopsided window in a row keeps lock", state == 3'(STATE_TRACK) && locked);
+    drive_windows(1, 16);
+    @(posedge lck);
+    #10;
+    check("the fourth lopsided window in a row returns to BAND with injection off",
+          state == 3'(STATE_BAND) && !inj_en && !locked);
+    relock("locked again after four lopsided windows");
+
+    $display("codes at an end in TRACK");
+    write_reg(4'h5, 16'd4095);
+    write_reg(4'h0, 16'h0008);
+    wait_state(STATE_BAND, 4, cycles);
+    check("fine held at 4095 returns to BAND with injection off",
+          state == 3'(STATE_BAND) && !inj_en);
+    write_reg(4'h5, 16'd2048);
+    relock("locked again after fine at its end");
+    write_reg(4'h6, 16'd511);
+    write_reg(4'h0, 16'h0010);
+    wait_state(STATE_BAND, 4, cycles);
+    check("trim held at 511 returns to BAND with injection off",
+          state == 3'(STATE_BAND) && !inj_en);
+    write_reg(4'h6, 16'd256);
+    relock("locked again after trim at its end");
 
     $display("band search ending at band 0");
     ring_base = 225.6;

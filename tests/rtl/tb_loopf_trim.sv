@@ -255,6 +255,30 @@ module tb_loopf_trim;
     end
     check("a vote run past half the wide limit restarts the rest count", all_ok && trim == 9'd300);
 
+    $display("trim: rest without a reversal");
+    load_trim(9'd300);
+    all_ok = 1'b1;
+    for (int k = 0; k < 15; k++) begin
+      apd_early = k[0];
+      tick();
+      all_ok &= !trim_narrow;
+    end
+    check("balanced votes from a load hold the wide gear for 15 cycles", all_ok && trim == 9'd300);
+    apd_early = 1'b1;
+    tick();
+    check("16 balanced cycles from a load change to the narrow gear",
+          trim_narrow && reversals == 0 && trim == 9'd300);
+    load_trim(9'd300);
+    trim_step(1'b1, cycles);
+    all_ok = 1'b1;
+    for (int k = 0; k < 16; k++) begin
+      apd_early = k[0];
+      tick();
+      if (k < 15) all_ok &= !trim_narrow;
+    end
+    check("16 balanced cycles after a step change to the narrow gear",
+          all_ok && trim_narrow && reversals == 0 && trim == 9'd299);
+
     $display("trim: settling on decisions that dither");
     load_trim(9'd300);
     trim_step(1'b1, cycles);
