@@ -419,16 +419,17 @@ module gc_model_tb;
         hold_lock();
       end
 
-      // Warm start from given codes, then a reference phase or frequency step
+      // Warm start from given codes, then a reference phase or frequency step or a ring step
       "warm": begin
         int  preset_band, preset_fine, preset_trim, settle;
-        real phase_ps, frequency_ps;
+        real phase_ps, frequency_ps, ring_step;
         if (!$value$plusargs("band=%d", preset_band) || !$value$plusargs("fine=%d", preset_fine)
             || !$value$plusargs("trim=%d", preset_trim))
           $fatal(1, "warm needs +band= +fine= +trim=");
         if (!$value$plusargs("settle=%d", settle)) settle = 0;
         if (!$value$plusargs("phase_step_ps=%f", phase_ps)) phase_ps = 0.0;
         if (!$value$plusargs("freq_step_ps=%f", frequency_ps)) frequency_ps = 0.0;
+        if (!$value$plusargs("ring_step=%f", ring_step)) ring_step = 0.0;
         release_reset();
         if (ratio != 16) write_register(ADDR_N, 16'(ratio));
         write_register(ADDR_BAND, 16'(preset_band));
@@ -441,6 +442,7 @@ module gc_model_tb;
         @(negedge lck);
         ref_offset_ps += phase_ps;
         ref_step_ps = frequency_ps;
+        dco_scale = dco_scale * (1.0 + ring_step);
         $display("step at cycle %0d", model.cycle + 1);
         watch = 1;
         lock_lost = 0;

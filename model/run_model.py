@@ -153,7 +153,7 @@ def main():
         edges.unlink()
     if len(jitter) == 2:
         progress(f"estimate: integrated jitter 10 kHz to 100 MHz {jitter['noisy']:.3f} ps rms, "
-                 f"from the noise budget's sources on {JITTER_CYCLES} reference cycles")
+                 f"from the noise sources of {args.params} on {JITTER_CYCLES} reference cycles")
         progress(f"the same run without noise (dither and spurs only) gives "
                  f"{jitter['noiseless']:.3f} ps, which is not random jitter")
         figure("rj_ps", jitter["noisy"])

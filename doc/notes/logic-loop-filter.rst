@@ -55,8 +55,8 @@ When the accumulator reaches -L, trim steps down by one, which takes delay out o
 reference path. When it reaches +L, trim steps up. The accumulator is cleared on every step.
 
 A step opposite to the previous step is a reversal. L is 4 (wide gear) until two reversals have
-been counted, or one reversal and 16 balanced cycles (logic-trim-rest.rst), and 16 (narrow gear)
-after that. In the narrow gear a count of quiet cycles runs, and settled is asserted when it
+been counted, or until 16 balanced cycles without a step (logic-trim-rest.rst), and 16 (narrow
+gear) after that. In the narrow gear a count of quiet cycles runs, and settled is asserted when it
 reaches 64 (4L). The count restarts when the accumulator moves more than 8 (L/2) past its
 reference in the direction of the last step, or when trim steps twice the same way, so that a
 trim dithering between two codes still settles (logic-trim-dither.rst).

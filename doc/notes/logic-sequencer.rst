@@ -28,7 +28,7 @@ trim         9      out   delay line code
 n            5      out   division ratio
 inj_en       1      out   injection enable
 state        3      out   sequencer state (codes in logic-registers.rst)
-locked       1      out   TRACK with a balanced window of 64 decisions
+locked       1      out   TRACK, from the first balanced window until a loss
 cal_fail     1      out   calibration failed
 settled      1      out   trim settled
 ===========  =====  ====  ===========================================================
@@ -90,7 +90,7 @@ INJECT    fixed length of 1 cycle                         TRIM
 TRIM      4096 cycles                                     retry
 TRIM      fine at an end                                  retry
 TRIM      trim at an end for 256 cycles                   FAIL
-TRACK     48 of the last 64 decisions alike               retry
+TRACK     four lopsided windows in a row, the same way    retry
 TRACK     fine or trim at an end                          retry
 ========  ==============================================  =========================
 
@@ -99,8 +99,9 @@ retries are allowed, and the fourth sets FAIL. The count is cleared by a restart
 cycles in TRACK. In FAIL, injection is off, fine, trim and band keep their last values, and
 cal_fail is high until a reset, a write of N or a restart through the CONTROL register.
 
-The loss-of-lock window is judged in TRACK only, because fine may still be pulling in while trim
-settles. Fine at an end ends TRIM at once.
+The loss-of-lock rule (logic-loss-of-lock.rst) counts 64-cycle windows in which 48 or more
+decisions are alike, and four in a row leaning the same way are a loss. It is judged in TRACK
+only, because fine may still be pulling in while trim settles. Fine at an end ends TRIM at once.
 
 Fine's end is judged on the integer part of the loop filter's integrator. In ACQ the phase slips
 when the DCO cannot reach the reference, so the bang-bang decisions keep moving fine off the end
@@ -124,8 +125,8 @@ To run the logic testbenches and the lint check::
 =================================  ===================================================
 Run                                Result
 =================================  ===================================================
-tests/rtl/tb_loopf_trim.sv         58 passed, 0 failed
-tests/rtl/tb_ctrl.sv               19 passed, 0 failed
+tests/rtl/tb_loopf_trim.sv         61 passed, 0 failed
+tests/rtl/tb_ctrl.sv               29 passed, 0 failed
 tests/rtl/tb_reset.sv              reset_unknowns = 0
 verilator --lint-only -Wall        no warnings on gc_ctrl
 =================================  ===================================================
@@ -135,7 +136,8 @@ behavioural loop of its own (ring period linear in band and fine, fine LSB 90 pp
 2.5 %, phase that slips without injection). It is not the model, and its cycle counts only show
 that the sequence works. In it, a cold start at N = 16 spends 497 cycles in BAND, 408 in ACQ and
 290 in TRIM. It also covers a refused N, a write of N, loss of lock after a 20 % frequency step
-and recovery, a warm restart, searches that end at band 0 and at band 31, and a DCO too slow to
+and recovery, a warm restart, the loss-of-lock rule on driven windows of decisions, fine and
+trim held at an end in TRACK, searches that end at band 0 and at band 31, and a DCO too slow to
 lock, which reaches CAL_FAIL after 18 369 cycles through the fourth retry.
 
 tb_reset holds rst over two lck edges, then runs 3000 cycles with random decisions and a running

@@ -29,8 +29,9 @@ that would carry trim further:
   direction of trim's last step, or when trim steps twice the same way;
 * votes back toward the other code, and a step back to it, leave the count running.
 
-settled is asserted when the count reaches 4L (64 cycles) after two reversals, or after one
-reversal and 16 balanced cycles in the wide gear (logic-trim-rest.rst). A trim that walks with a
+settled is asserted when the count reaches 4L (64 cycles) in the narrow gear, which is reached
+after two reversals or after 16 balanced cycles without a step in the wide gear
+(logic-trim-rest.rst). A trim that walks with a
 lean of more than about 1 in 8 steps or passes L/2 within 64 cycles and does not settle, as with
 the first rule.
 

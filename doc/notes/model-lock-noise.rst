@@ -33,7 +33,11 @@ again with the model bench's own parameters.
 Fix
 ---
 
-The loss-of-lock rule in TRACK must not fire on a loop that is still slewing within the
-window. A longer window at the same share, or a rule that needs several lopsided windows in a
-row, tolerates these runs. The logic bench's cases hold lock for 2000 cycles and will show the
-change.
+gc_lock now counts 64-cycle windows with 48 or more like decisions and declares a loss only
+after four of them in a row lean the same way, or when a code is at an end
+(logic-loss-of-lock.rst, which gives the runs behind the numbers). ``locked`` stays high from
+the first balanced window in TRACK until a loss.
+
+With that rule and the divider as designed, the logic bench's cases hold lock for 2000 cycles
+after every lock, and ``model/run_model.py`` with the typed-in nominal parameters holds lock
+through the ramp, the 2^17-cycle edge log and the 2048 bandwidth steps (model-loop.rst).

@@ -43,8 +43,8 @@ gc_apd           ``apd_early`` = 1 when the passed reference edge leads the ring
                  with an injection and otherwise holds its last decision.
 ================ =======================================================================
 
-``fb_div`` rises ``div_delay_ps`` after the ring's own Nth rise and is one ring period wide, as
-``gc_div`` makes it. Each ``fb_div`` rise of a cycle is replayed to the logic as a short pulse
+``fb_div`` rises ``div_delay_ps`` after the ring's own Nth rise and is held for floor(N/2) ring
+periods of the count that launched it, as ``gc_div`` makes it. Each ``fb_div`` rise of a cycle is replayed to the logic as a short pulse
 just after the lck rise, which is enough for the band-search counter.
 
 Noise
@@ -108,6 +108,9 @@ The testbench checks every reference cycle. A failed check prints a line that st
 * N within 14 to 19 whenever injection is on.
 * ACQ hands over to INJECT only with N·T within T_ref/64 of T_ref, the error that a count of
   exactly 64 allows.
+* After a deliberate fault (the ring step of the relock case), ``locked`` falls within 320
+  cycles. The lock detector needs four 64-cycle windows to see a fault, so until ``locked``
+  falls the three edge checks of a locked cycle give way to this bound.
 
 A slip is a reference cycle without exactly one injection while injection is on, counted once
 the loop has first locked.
@@ -141,9 +144,9 @@ jitter.
 
 The bandwidth comes from the mean response of e_k over the first 150 cycles after each step.
 A p^k + C is fitted to it, and the bandwidth is f_ref·ln(1/p)/2π. The constant takes up a small
-slow tail from the realignment loop. The steps are kept near a tenth of the noise on e_k
-because a larger step holds the decisions lopsided long enough for the loss-of-lock rule to
-fire.
+slow tail from the realignment loop. The steps are kept near a tenth of the noise on e_k, so
+that the noise dithers the bang-bang detector into a linear gain and the result is the
+bandwidth of normal tracking.
 
 A figure that needs lock is not printed when the loop does not lock, and the run then exits
 non-zero. ``--plusarg KEY=VALUE`` passes a testbench option for a study (for example
@@ -154,27 +157,27 @@ Results
 -------
 
 ``model/run_model.py`` with ``tests/cases/model_nominal.params`` (typed-in values, not a corner's
-simulation) and the logic of commit 0565cb4. These are model figures.
+simulation), the divider as designed (``fb_div`` held for floor(N/2) ring periods) and the
+loss-of-lock rule of logic-loss-of-lock.rst. These are model figures.
 
-=============== ================ ===================== =============================
-Figure          As designed      Study: ``fb_div``     Study: ``fb_div`` 7 periods
-                                 7 periods             and ring_flicker_ps 0
-=============== ================ ===================== =============================
-n_unlocked      5                0                     0
-cold_start_us   6.50             6.50                  6.30
-ramp_slips      not run (no lock 7                     0
-                at 0 C)
-ramp_lock_lost  not run          8                     0
-rj_ps           not measured     not measured          0.414 (estimate)
-loop_bw_mhz     not measured     not measured          0.74
-=============== ================ ===================== =============================
+=============== ============ ===============================================================
+Figure          Value        Note
+=============== ============ ===============================================================
+n_unlocked      0            every N from 14 to 19 locks from cold (model-acq-detector.rst)
+cold_start_us   6.50         N = 16, 25 °C
+ramp_slips      0            0 to 100 °C at 10 °C/ms
+ramp_lock_lost  0
+rj_ps           0.446 ps     estimate from the noise sources of the file, which are typed
+                             in. The same run without noise gives 0.029 ps of dither and
+                             spurs, which is not random jitter.
+loop_bw_mhz     0.62 MHz
+=============== ============ ===============================================================
 
-As designed, only N = 16 locks, because the bang-bang detector cannot pull in from the
-frequency error that band search leaves (``model-acq-detector.rst``). With a wider ``fb_div``
-every N locks, but the loss-of-lock rule fires on the flicker noise in TRACK
-(``model-lock-noise.rst``), so the jitter and bandwidth runs lose lock and are not measured.
-Without flicker the loop holds lock through the whole ramp. Its noiseless jitter run gives
-0.029 ps, which is dither and spurs and not random jitter.
+The run took 90 s on one core, 33 s of it for the Verilator build.
+
+With the divider's first one-period ``fb_div`` only N = 16 locked, and with the first
+loss-of-lock rule the ramp, jitter and step runs lost lock on flicker noise
+(model-lock-noise.rst), so rj_ps and loop_bw_mhz were not measured before.
 
 Other scenarios
 ---------------
@@ -182,6 +185,9 @@ Other scenarios
 For a comparison with a transistor run, scenario ``warm`` writes band, fine and trim presets
 (``+band= +fine= +trim=``), restarts warm from INJECT, waits ``+settle=`` cycles and then moves
 the reference by ``+phase_step_ps=`` once and by ``+freq_step_ps=`` every cycle from then on.
+``+ring_step=`` scales the ring period by 1 plus that fraction at the same cycle. lck does not
+follow the reference in the model, so a frequency step can only run for as many cycles as keep
+the reference edge within about 2000 ps of its place.
 With ``+cycles=FILE`` every scenario writes one line a cycle: cycle, state, band, fine, trim,
 N, inj_en, locked, e_k in ps (0 without an injection), reference offset in ps, temperature,
 ``bb_early`` and ``apd_early``.
@@ -197,8 +203,8 @@ lock_nN                 the same at N = 14, 15, 17, 18 and 19, written through t
                         register
 cal_fail                DCO scaled so that band 31 at fine 4095 is 10 % too fast: CAL_FAIL
                         with injection off, held, and reported in the status register
-lock_loss_and_relock    a 3 % jump of the ring period in lock: locked falls, BAND with
-                        injection off, and lock again
+lock_loss_and_relock    a 3 % jump of the ring period in lock: locked falls within 320
+                        cycles, BAND with injection off, and lock again
 n_refused               N = 20 and 13 written in lock: error bit set, N kept, lock held
 n_write_restarts        N = 18 written in lock: BAND within 4 cycles, then lock at 18
 band_search_end_0       DCO scaled so that band 0 is right: lock in band 0
