@@ -101,13 +101,13 @@ through $fatal when any check fails.
 ========================================  ==========================================
 Run                                       Result
 ========================================  ==========================================
-tb_loopf_trim, Icarus 13.0                58 passed, 0 failed
+tb_loopf_trim, Icarus 13.0                61 passed, 0 failed
 Verilator 5.046 lint, -Wall               no warnings on gc_ctrl and the modules below
                                           it (PINCONNECTEMPTY turned off)
 ========================================  ==========================================
 
 The testbench covers the direction of both loops, the 1/8 LSB step and its half-LSB start, the
-wide and PLL gains, the gear change at the second reversal, the settled rule on dithering
+wide and PLL gains, the gear change at the second reversal and at rest, the settled rule on dithering
 decisions, the reversal count limit, saturation at all four code ends, the enable inputs, and
 reset with no unknown output. The planted fault tests/faults/trim_sign.patch reverses the
-realignment sign and makes 21 of the 58 checks fail.
+realignment sign and makes 22 of the 61 checks fail.
