@@ -14,7 +14,8 @@ module gc_ring_model #(
   parameter int  SEED = 1,
   parameter int  CYCLE_OFFSET = 0,
   parameter real START_ERROR_PS = 20.0,
-  parameter real REF_START_PS = 5000.0
+  parameter real REF_START_PS = 5000.0,
+  parameter real REF_PERIOD_PS = 4000.0
 ) (
   input  logic        ref_clock,
   input  logic [11:0] fine,
@@ -62,7 +63,7 @@ module gc_ring_model #(
   initial begin
     #(900.0 * PS);
     #((REF_START_PS + START_ERROR_PS - N * period_ps() - 900.0) * PS);
-    ring_cycle();
+    ring_cycle(REF_START_PS + REFINJ_DELAY_PS);
   end
 
   // Inject each reference edge; even and odd cycles run in two processes because a cycle's
@@ -75,12 +76,12 @@ module gc_ring_model #(
 
   always begin
     @(inject_even);
-    ring_cycle();
+    ring_cycle($realtime / PS + REFINJ_DELAY_PS + REF_PERIOD_PS);
   end
 
   always begin
     @(inject_odd);
-    ring_cycle();
+    ring_cycle($realtime / PS + REFINJ_DELAY_PS + REF_PERIOD_PS);
   end
 
   // Run N ring periods from the injected edge, following the fine code as it changes.
@@ -91,9 +92,10 @@ module gc_ring_model #(
   // fb_div follows the Nth edge by DIV_DELAY_PS, as the divider's does. The cycle's jitter
   // moves the Nth edge and everything that follows it.
   // The aperture detector compares the mux's own gate outputs, which this ring does not have,
-  // so its decision is taken here: the reference is early when e_k lies above APD_FLIP_PS, the
-  // flip that gc_apd shows on the transistor loop's own edges.
-  task automatic ring_cycle();
+  // so its decision is taken here: the reference is early when e_k, the Nth edge's time less
+  // that of the injection it meets, lies above APD_FLIP_PS, the flip that gc_apd shows on the
+  // transistor loop's own edges.
+  task automatic ring_cycle(real next_injection);
     real start, t, last, jitter;
     jitter = jitter_ps(cycles_run);
     cycles_run = cycles_run + 1;
@@ -107,7 +109,7 @@ module gc_ring_model #(
     fb_div <= #((2.0 * last + DIV_DELAY_PS - 10.0) * PS) 1'b0;
     #(last * PS);
     t = $realtime / PS;
-    apd_early = t - start > APD_FLIP_PS;
+    apd_early = t - next_injection > APD_FLIP_PS;
     $fdisplay(log_file, "%0.4f %0.4f %0d", start, t, fine);
     $fflush(log_file);
   endtask

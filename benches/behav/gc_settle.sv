@@ -108,7 +108,8 @@ module gc_settle #(
     .SEED(SEED),
     .CYCLE_OFFSET(REPLAY_CYCLES),
     .START_ERROR_PS(START_ERROR_PS),
-    .REF_START_PS(REF_START_PS)
+    .REF_START_PS(REF_START_PS),
+    .REF_PERIOD_PS(REF_PERIOD_PS)
   ) ring (
     .ref_clock(ref_clock),
     .fine(codes[25:14]),
