@@ -29,12 +29,12 @@ CODE_RAMP_PS = 20.0
 STEP = "1p"
 OPTIONS = "method=trap itl1=1000 rshunt=1e12"
 
-FREE_STOP_PS = 2200.0
+FREE_STOP_PS = 2000.0
 FREE_SKIP_PS = 1000.0
 SHORT_PERIODS = 4.5
 CYCLE_PS = 1000.0
 FIRST_EDGE_PS = 500.0
-SEARCH_CYCLES = 16
+SEARCH_CYCLES = 12
 SEARCH_PASSES = 3
 BBPD_SPAN_PS = 40.0
 APD_SPAN_PS = 20.0
@@ -402,7 +402,7 @@ def apd_offset(env):
                        f"(overlap {overlap:.3f} ps)")
         step = float(np.median(np.abs(np.diff(measured))))
         centre, span = flip + bias, 1.5 * step
-    return -flip
+    return 0.0 - flip
 
 
 # ---- ring with its divider, and the injected edge
@@ -613,18 +613,27 @@ def body():
     pool = ThreadPoolExecutor(2 * WORKERS)
     noise.processes(WORKERS)
     try:
-        # Measure the reference path, the detector and the bands side by side
+        # Measure the fast bands, the reference path and the detector side by side
+        band_jobs = {}
+
+        def submit_rows(bands):
+            for band in bands:
+                for temp in TEMPS:
+                    if (temp, band) not in band_jobs:
+                        band_jobs[(temp, band)] = pool.submit(band_row, env, temp, band)
+
+        submit_rows(BANDS[:2])
         table_job = pool.submit(delay_table, env)
         apd_job = pool.submit(apd_offset, env)
-        band_jobs = {(temp, band): pool.submit(band_row, env, temp, band)
-                     for band in BANDS for temp in TEMPS}
         table, ref_path, source_to_inj, source_to_dly = table_job.result()
         spice.progress(f"dly: {len(table)} codes, ref_dly {ref_path:.3f} ps after ref_inj at trim 0")
         bbpd_job = pool.submit(bbpd_offset, env, source_to_dly)
 
-        # Choose the ring's code as soon as the fast bands bracket the target period
+        # Choose the ring's code as soon as the bands measured bracket the target period
+        # The other bands wait until then, so that the ring's runs start as early as they can.
         bands = {}
         for band in BANDS:
+            submit_rows([band])
             for temp in TEMPS:
                 bands[(temp, band)] = band_jobs[(temp, band)].result()
             try:
@@ -634,6 +643,7 @@ def body():
                 continue
         else:
             raise spice.SimulationError(f"no band reaches {TARGET_PERIOD_PS:.0f} ps")
+        submit_rows(BANDS)
         spice.progress(f"ring code for {TARGET_PERIOD_PS:.0f} ps: band {band} fine {fine}")
 
         # Characterise the ring there while the other bands finish

@@ -29,13 +29,14 @@ RING_KICK_FC = {"na": 0.1, "mx": 0.3, "r1": 0.2, "r2": 0.2, "fb": 0.1}
 # kicked all round the cycle. na and fb forget a kick at once except while they switch, so
 # their kicks are spent inside their two transitions.
 RC_NODES = ("mx", "r1", "r2")
-RC_KICKS = 9
-SHARP_KICKS = 5
+RC_KICKS = 7
+SHARP_KICKS = 4
 SHARP_SHARE = 0.05
 SHARP_MARGIN_PS = 3.0
 RING_SPACING = 2
-RING_SETTLE_PS = 1000.0
+RING_SETTLE_PS = 800.0
 RING_PRE_PS = 2200.0
+PHASE_TOLERANCE = 0.03
 RELEASE_PS = 20.0
 
 REF_NODES = ("inj_a", "inj_b", "ref_inj")
@@ -54,6 +55,7 @@ NOISE_OPTIONS = "sparse rshunt=1e12"
 WHITE_HZ = 1e9
 FLICKER_HZ = 1e5
 NOISE_SWEEP = "dec 2 1e3 1e10"
+BAND_HZ = (1e4, 1e8)
 WORKERS = 4
 _SLOTS = {"limit": None}
 
@@ -89,6 +91,19 @@ def edge_shifts(reference_edges, kicked_edges, kick_times, later=RING_SPACING):
                              f"{later} edges after it")
         shifts.append(difference[after] - difference[before])
     return np.array(shifts)
+
+
+def phase_errors(edges, times, phases):
+    """Each kick's phase in its own period, less the phase it was planned at, wrapped to +-0.5."""
+    edges = np.asarray(edges, dtype=float).ravel()
+    out = []
+    for time, phase in zip(times, phases):
+        before = np.searchsorted(edges, time) - 1
+        if before < 0 or before + 1 >= edges.size:
+            raise ValueError(f"kick at {time * 1e12:.1f} ps lies outside the edges")
+        actual = (time - edges[before]) / (edges[before + 1] - edges[before])
+        out.append((actual - phase + 0.5) % 1.0 - 0.5)
+    return np.array(out)
 
 
 def sensitivity(shifts, charge):
@@ -518,7 +533,7 @@ def ring_budget(env, band, fine, pool):
     pre = run_wave("noise/ring_pre", ring_deck(env, band, fine, RING_PRE_PS * 1e-12, [],
                                                "ring_pre", 1.0), RING_NODES)
     edges = measure.crossings(pre["t"], pre["fb"], vdd / 2, "rise")
-    edges = edges[edges > 0.5 * RING_SETTLE_PS * 1e-12]
+    edges = edges[edges > RING_SETTLE_PS * 1e-12]
     if edges.size < 3:
         raise spice.SimulationError(f"noise: {edges.size} ring edges in the short run")
     period = float(np.mean(np.diff(edges)))
@@ -553,6 +568,12 @@ def ring_budget(env, band, fine, pool):
     # Combine per node
     plus_edges, minus_edges = (measure.crossings(w["t"], w["fb"], vdd / 2, "rise") for w in (plus, minus))
     shifts = edge_shifts(minus_edges, plus_edges, times) / 2
+    drift = phase_errors(minus_edges, times, [phase for _, phase, _ in plan])
+    spice.progress(f"noise: kicks landed within {np.max(np.abs(drift)):.4f} of a period of "
+                   "their planned phases")
+    if np.max(np.abs(drift)) > PHASE_TOLERANCE:
+        raise spice.SimulationError(f"noise: a kick landed {np.max(np.abs(drift)):.3f} of a "
+                                    "period from its planned phase")
     samples = {node: [] for node in RING_NODES}
     for (node, phase, weight), shift, (frequency, psd) in zip(plan, shifts, spectra):
         white, coefficient = split_psd(frequency, psd)
@@ -655,6 +676,14 @@ def report(result, folder):
                        f"{values['flicker_down_s'] * 1e15:.2f} fs")
     for node, values in result["reference"]["nodes"].items():
         spice.progress(f"noise: gc_refbuf node {node}, {values['white_s'] * 1e15:.1f} fs an edge")
+
+    # Integrate the reference path's floor over the jitter band
+    frequency = np.logspace(math.log10(BAND_HZ[0]), math.log10(BAND_HZ[1]), 41)
+    floor = np.full(frequency.size, edge_phase_noise(result["f0_hz"], result["f_ref_hz"],
+                                                     result["ref_jitter_s"]))
+    band = math.sqrt(2 * integrate_log(frequency, floor, *BAND_HZ)) / (2 * math.pi * result["f0_hz"])
+    spice.progress(f"noise: the reference path alone gives {band * 1e12:.4f} ps rms from "
+                   f"{BAND_HZ[0]:.0e} to {BAND_HZ[1]:.0e} Hz at the output")
     path = Path(folder) / "noise_budget.json"
     spice.replace_whole(path, json.dumps(result, indent=1))
     spice.progress(f"noise: budget written to {path}")

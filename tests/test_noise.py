@@ -67,6 +67,38 @@ def test_kick_charge_factor_of_two_shows():
     assert ratio == pytest.approx(2.0, rel=1e-3)
 
 
+def test_paired_kicks_cancel_the_square_term():
+    print("kicks of both signs with a response that has a square term")
+    phases = noise.stratified_phases(20, 0, 1)
+    reference, _, kicks = kicked_ring(phases, CHARGE)
+    runs = []
+    for sign in (1.0, -1.0):
+        edges = reference.copy()
+        for time, phase in zip(kicks, phases):
+            linear = isf(phase) * sign * CHARGE
+            edges[reference > time] += linear + 0.3 * linear ** 2 / 1e-12
+        runs.append(edges)
+    shifts = noise.edge_shifts(runs[1], runs[0], kicks) / 2
+    assert np.allclose(noise.sensitivity(shifts, CHARGE), isf(phases), rtol=1e-6, atol=1e-3)
+    single = noise.edge_shifts(reference, runs[0], kicks)
+    assert not np.allclose(noise.sensitivity(single, CHARGE), isf(phases), rtol=1e-2, atol=1.0)
+
+
+def test_phase_errors_catch_a_drifting_plan():
+    print("kick phases checked against the edges, on time and with the period 1 % off")
+    edges = 1e-9 + PERIOD * np.arange(40)
+    phases = [0.1, 0.5, 0.95]
+    times = [edges[10 * k] + p * PERIOD for k, p in enumerate(phases)]
+    assert np.allclose(noise.phase_errors(edges, times, phases), 0.0, atol=1e-9)
+    drifted = 1e-9 + 1.01 * PERIOD * np.arange(40)
+    errors = noise.phase_errors(drifted, times, phases)
+    expected = [(k * 10 + p) / 1.01 % 1 - p for k, p in enumerate(phases)]
+    assert errors == pytest.approx(expected, abs=1e-6)
+    assert errors[2] == pytest.approx(-0.2069, abs=1e-3)
+    with pytest.raises(ValueError):
+        noise.phase_errors(edges, [0.5e-9], [0.0])
+
+
 def test_a_late_edge_is_positive():
     print("a kick that delays the edges gives a positive sensitivity")
     reference = 1e-9 + PERIOD * np.arange(8)

@@ -55,7 +55,7 @@ def main():
     curves = sources(budget, frequency)
 
     # Draw each source and the free-running total
-    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=80)
     total = np.zeros(frequency.size)
     for label, curve in curves.items():
         axes.semilogx(frequency, 10 * np.log10(curve), label=label, linewidth=1.2)

@@ -39,12 +39,13 @@ ref_path_ps       ref_dly less ref_inj at trim 0, from the same run.
 div_delay_ps      fb's rise to fb_div's rise, with gc_div counting N = 16 on gc_dco's ck and
                   gc_apd, gc_bbpd and gc_obuf (into 20 fF) attached as in the loop.
 bbpd_offset_ps    ref_dly less fb_div at which gc_bbpd flips at trim 0. fb_div comes from a
-                  copy of gc_div's output stage. Three runs of 16 cycles each narrow the flip
-                  from ±40 ps to about 0.03 ps.
+                  copy of gc_div's output stage. Three runs of 12 cycles each narrow the flip
+                  from ±40 ps to about ±0.3 ps.
 apd_offset_ps     o_apd, the nominal flip of gc_apd with no mismatch. cmp_ref and cmp_fb come
                   from two copies of the mux's NAND gate, each loaded like NAND_C's inputs,
-                  with apw from a copy of gc_div's output stage. The APD calls the reference
-                  early when e_k > -o_apd. Three runs of 16 decisions narrow the flip.
+                  with apw from a copy of gc_div's output stage, and each decision is read
+                  400 ps after apw falls. The APD calls the reference early when
+                  e_k > -o_apd. Three runs of 12 decisions narrow the flip to ±0.04 ps.
 mux_residue_ps    ref_inj to mx delay in an injected cycle less the mean fb to mx delay of the
                   free cycles before it, with ref_inj from gc_refbuf and one sel window. It is
                   read with ref_inj at -1.5, 0 and +1.5 ps from the ring's own fb edge and
@@ -64,12 +65,13 @@ Noise budget
 
 The budget (``benches/noise.py``) is built from two sets of simulations at one ring code.
 
-Impulse sensitivity. One short run gives the ring's period, its bias waveforms and the
-transitions of na and fb. Two runs then kick the ring 47 times, once with +q and once with
--q at the same times, two periods apart. mx, r1 and r2 get 9 kicks each, spread over the whole
-cycle, because their resistors hold a kicked charge for much of a period. na and fb get 5 kicks
-in each of their two transitions, because outside them they forget a kick at once and their
-sensitivity there is left out. The shift of each kick is half the difference of the two runs'
+Impulse sensitivity. A 1.6 ns run gives the ring's period, its bias waveforms and the
+transitions of na and fb. Two runs then kick the ring 37 times, once with +q and once with
+-q at the same times, two periods apart. mx, r1 and r2 get 7 kicks each, spread over the whole
+cycle, because their resistors hold a kicked charge for much of a period. na and fb get 4 kicks
+in each of their two transitions (where the node moves faster than 5 % of its fastest slope,
+widened by 3 ps), because outside them they forget a kick at once and their sensitivity there
+is left out. The shift of each kick is half the difference of the two runs'
 fb edges two periods after it less the same difference before it, so even-order terms cancel.
 Charges are 0.1 to 0.3 fC, about 1 % of each node's swing.
 
