@@ -21,7 +21,7 @@ WORKERS = 2
 # ring code
 TARGET_PS = 250.0
 BANDS = 32
-BAND_PROBES = (0, 5, 10, 16)
+BAND_PROBES = (0, 6, 12, 18)
 FINE_TOP = 4095
 FINE_MID = 2048
 FINE_POINTS = (0, FINE_MID, FINE_TOP)
@@ -31,7 +31,8 @@ START_NS = 6.0
 # edges, in ring periods from the Nth fb rise
 RELEASE_PS = 20.0
 SOURCE_RAMP_PS = 25.0 / 0.8
-NTH_LEAD = 1.0
+NTH_LEAD = 0.8
+SETTLE_NS = 4.0
 SELB_OPEN = -0.3
 SELB_CLOSE = 0.375
 APW_RISE = -0.65
@@ -44,10 +45,11 @@ RESOLUTION_PS = 0.05
 ROUNDS = 14
 KICK_PS = 3.0
 
+# The default trtol let ngspice stop with "Timestep too small" while the latch regenerated near
+# its flip, so the time step is held tighter.
 OPTIONS = "method=trap reltol=1e-5 trtol=1"
 STEP_PS = 1.0
 WAVES = ("fb", "ref_inj", "cmp_ref", "cmp_fb", "xapd.setr", "xapd.setf", "early", "apw", "selb")
-LATCH = ("xapd.hold", "xapd.hold_n", "early")
 
 
 # Decks
@@ -241,7 +243,7 @@ def probe_period(env, code, name, folder):
 
 
 def read_raw(path):
-    """Names and last point of an ngspice binary raw file of one real transient."""
+    """Names and every point of an ngspice binary raw file of one real transient."""
     data = Path(path).read_bytes()
     marker = data.find(b"Binary:\n")
     if marker < 0:
@@ -254,12 +256,12 @@ def read_raw(path):
     count, points = int(count.group(1)), int(points.group(1))
     listing = header.split("Variables:\n", 1)[-1].strip().splitlines()
     names = [line.split()[1] for line in listing]
-    if len(names) != count:
+    if len(names) != count or names[0] != "time":
         raise spice.SimulationError(f"{path} lists {len(names)} of {count} variables")
     body = np.frombuffer(data[marker + 8:], dtype="<f8")
     if body.size != count * points or points < 1:
         raise spice.SimulationError(f"{path} holds {body.size} values, not {count}x{points}")
-    return names, body.reshape(points, count)[-1]
+    return names, body.reshape(points, count)
 
 
 def snapshot_lines(names, values, override=None):
@@ -278,14 +280,19 @@ def snapshot_lines(names, values, override=None):
     return "\n".join(f".ic v({node})={value:.9g}" for node, value in settings.items())
 
 
-def nth_edge(rises, start, period, lead=NTH_LEAD):
-    """The free ring's first rise at least lead periods after start, from the rises before it."""
+def snapshot_point(times, rises, period, settle, lead=NTH_LEAD):
+    """Saved point from which a run reaches a free ring rise lead periods on, and that rise.
+
+    The rise is the last one whose restart point comes after settle; both are in s, and the
+    rise is given from the restart point.
+    """
+    times = np.asarray(times, dtype=float)
     rises = np.asarray(rises, dtype=float)
-    before = rises[rises <= start]
-    if before.size < 2 or period <= 0:
-        raise spice.SimulationError("too few fb rises before the snapshot")
-    count = np.ceil((start + lead * period - before[-1]) / period)
-    return before[-1] + count * period - start
+    usable = rises[(rises - lead * period >= settle) & (rises <= times[-1])]
+    if usable.size == 0 or period <= 0:
+        raise spice.SimulationError("no fb rise late enough in the start-up run")
+    index = int(np.argmin(np.abs(times - (usable[-1] - lead * period))))
+    return index, usable[-1] - times[index]
 
 
 # Short runs from the snapshot
@@ -302,14 +309,17 @@ class Setup:
         self.ic = ic
         self.fb = nth
         self.ref_delay = 0.0
+        self.miss = {}
 
 
 def short_deck(setup, title, e_ps, cell="gc_apd", cells="", armed=True, early=None, name="run"):
     env, period, nth = setup.env, setup.period, setup.nth
-    lag = setup.driver
+    def at(key, share):
+        return setup.fb + share * period - setup.driver - setup.miss.get(key, 0.0)
+
     ref = [setup.fb - e_ps * 1e-12 - setup.ref_delay]
-    selb = [nth + SELB_OPEN * period - lag, nth + SELB_CLOSE * period - lag]
-    apw = [nth + APW_RISE * period - lag, nth + APW_FALL * period - lag] if armed else []
+    selb = [at("open_ps", SELB_OPEN), at("close_ps", SELB_CLOSE)]
+    apw = [at("apw_rise_ps", APW_RISE), at("apw_fall_ps", APW_FALL)] if armed else []
     override = None
     if early is not None:
         high = env["vdd"] if early else 0.0
@@ -379,13 +389,18 @@ def short_figures(columns, vdd, nth, period):
 # Offset search
 
 class Search:
-    """Bisection for the e_k at which a detector's decision flips, with any dead band."""
+    """Bisection for the e_k at which a detector's decision flips, with any dead band.
+
+    The span's ends are taken as a 0 below and a 1 above until the search closes on one of
+    them, and are run only then.
+    """
 
     def __init__(self, span=SPAN_PS, resolution=RESOLUTION_PS, rounds=ROUNDS):
         self.span = span
         self.resolution = resolution
         self.rounds = rounds
         self.points = []
+        self.ends = set()
 
     def record(self, e_ps, decision):
         if decision not in (0, 1, None) or not np.isfinite(e_ps):
@@ -393,7 +408,12 @@ class Search:
         self.points.append((float(e_ps), decision))
 
     def _sorted(self):
-        return sorted(self.points)
+        points = sorted(self.points)
+        if -self.span not in self.ends and (not points or points[0][0] > -self.span):
+            points.insert(0, (-self.span, 0))
+        if self.span not in self.ends and points[-1][0] < self.span:
+            points.append((self.span, 1))
+        return points
 
     def band(self):
         """Lowest and highest e_k of the interval where the decision is not a clean step."""
@@ -413,50 +433,55 @@ class Search:
         zeros = [e for e, d in points if d == 0]
         ones = [e for e, d in points if d == 1]
         if not zeros or not ones:
-            return None
+            raise spice.SimulationError(f"decision does not flip within +-{self.span} ps")
         band = self.band()
         if band is None:
             return [(max(zeros), min(ones))]
         low = max([e for e in zeros if e < band[0]], default=None)
         high = min([e for e in ones if e > band[1]], default=None)
         if low is None or high is None:
-            raise spice.SimulationError(f"dead band {band} reaches an end of the search span")
+            raise spice.SimulationError(f"decision does not flip cleanly within +-{self.span} ps")
         return [(low, band[0]), (band[1], high)]
 
     def next_point(self):
         """Next e_k to try, or None when the flip is known to the resolution."""
-        if not self.points:
-            return -self.span
-        if len(self.points) == 1:
-            return self.span
-        first, last = self.points[0][1], self.points[1][1]
-        if first != 0 or last != 1:
-            raise spice.SimulationError(f"decision does not flip within +-{self.span} ps")
-        open_gaps = [g for g in self.gaps() if g[1] - g[0] > self.resolution]
-        if not open_gaps:
-            return None
-        if len(self.points) >= self.rounds + 2:
-            raise spice.SimulationError(f"flip not found to {self.resolution} ps in {self.rounds} rounds")
-        low, high = max(open_gaps, key=lambda g: g[1] - g[0])
-        return (low + high) / 2
+        gaps = self.gaps()
+        open_gaps = [g for g in gaps if g[1] - g[0] > self.resolution]
+        target = None
+        if open_gaps:
+            low, high = max(open_gaps, key=lambda g: g[1] - g[0])
+            target = (low + high) / 2
+        else:
+            for end in (gaps[0][0], gaps[-1][1]):
+                if abs(end) == self.span and end not in self.ends:
+                    target = end
+                    break
+        if target is not None and len(self.points) >= self.rounds:
+            raise spice.SimulationError(f"flip not found to {self.resolution} ps in {self.rounds} runs")
+        return target
+
+    def take(self):
+        """next_point, noting a span end when it is the one to run."""
+        target = self.next_point()
+        if target is not None and abs(target) == self.span:
+            self.ends.add(target)
+        return target
 
     def result(self):
         """Flip, dead band width and the count of decisions out of order, all in ps."""
-        gaps = self.gaps()
-        if gaps is None or any(g[1] - g[0] > self.resolution for g in gaps):
+        if self.next_point() is not None:
             raise spice.SimulationError("search has not finished")
+        gaps = self.gaps()
         lower = sum(gaps[0]) / 2
         upper = sum(gaps[-1]) / 2
-        band = self.band()
         disorder = 0
-        for index, (_, decision) in enumerate(self.points[1:], 1):
+        for index, (e, decision) in enumerate(self.points):
             earlier = self.points[:index]
-            e = self.points[index][0]
             if decision == 1 and any(d == 0 and x > e for x, d in earlier):
                 disorder += 1
             if decision == 0 and any(d == 1 and x < e for x, d in earlier):
                 disorder += 1
-        return (lower + upper) / 2, (upper - lower) if band else 0.0, disorder
+        return (lower + upper) / 2, (upper - lower) if self.band() else 0.0, disorder
 
 
 def search(job, setup, folder):
@@ -464,12 +489,16 @@ def search(job, setup, folder):
     os.environ["SIGNOFF_DIR"] = str(Path(folder) / label)
     finder = Search()
     runs = []
-    target = finder.next_point()
+    shift = 0.0
+    target = finder.take()
     while target is not None:
-        figures = run_short(setup, f"r{len(finder.points):02d}", target, cell=cell, cells=cells)
+        # Aim by the last run's miss, because ref_inj's delay moves with the edges around it
+        placed = target - shift
+        figures = run_short(setup, f"r{len(finder.points):02d}", placed, cell=cell, cells=cells)
         finder.record(figures["e_ps"], figures["decision"])
         runs.append(figures)
-        target = finder.next_point()
+        shift = figures["e_ps"] - placed
+        target = finder.take()
     flip, dead_band, disorder = finder.result()
     spice.progress(f"{label}: flip at {flip:+.3f} ps after {len(finder.points)} runs")
     timing = max(r["set_ps"] for r in runs if r["decision"] is not None)
@@ -509,19 +538,29 @@ def body():
     code = find_code(env)
     spice.progress(f"4 GHz code: band {code[0]} fine {code[1]}")
 
-    # Start the ring and keep its state
+    # Start the ring once and keep its state, from which every later run restarts
     rises, driver = free_run(env, code, START_NS * 1e-9, "start", snapshot=True)
-    period = period_of(rises)
-    nth = nth_edge(rises, START_NS * 1e-9, period)
-    spice.progress(f"ring at {1e-9 / period:.4f} GHz, Nth edge {nth * 1e12:.1f} ps into each run, "
-                   f"kit driver {driver * 1e12:.1f} ps")
-    setup = Setup(env, code, period, nth, driver, read_raw(folder / "start.raw"))
+    period = period_of(rises[rises > SETTLE_NS * 1e-9 / 2])
+    names, table = read_raw(folder / "start.raw")
+    index, nth = snapshot_point(table[:, 0], rises, period, SETTLE_NS * 1e-9)
+    spice.progress(f"ring at {1e-9 / period:.4f} GHz, restart at {table[index, 0] * 1e9:.4f} ns, "
+                   f"Nth edge {nth * 1e12:.1f} ps into each run, kit driver {driver * 1e12:.1f} ps")
+    setup = Setup(env, code, period, nth, driver, (names, table[index]))
 
     # Place the reference from the measured fb edge and reference delay
     probe = run_short(setup, "probe", 0.0)
     setup.fb = probe["fb"]
     setup.ref_delay = probe["ref_inj"] - nth
+
+    # Correct each window and arm edge by its own driver's delay
+    shares = {"open_ps": SELB_OPEN, "close_ps": SELB_CLOSE, "apw_rise_ps": APW_RISE,
+              "apw_fall_ps": APW_FALL}
+    for key, share in shares.items():
+        if key not in probe:
+            raise spice.SimulationError(f"probe run has no {key[:-3].replace('_', ' ')} edge")
+        setup.miss[key] = 1e-12 * probe[key] + setup.fb - nth - share * period
     probe = run_short(setup, "probe2", KICK_PS)
+    setup.ref_delay += 1e-12 * (KICK_PS - probe["e_ps"])
     spice.progress(f"probe: e_k {probe['e_ps']:+.3f} ps, cmp_ref fall {probe['cmp_ref_fall_ps']:.2f} ps, "
                    f"cmp_fb fall {probe['cmp_fb_fall_ps']:.2f} ps")
     spice.progress("from the Nth fb rise: " + ", ".join(
@@ -538,8 +577,12 @@ def body():
     with ProcessPoolExecutor(WORKERS) as pool:
         searches = [pool.submit(search, job, setup, str(folder)) for job in jobs]
         kicked = {job[0]: pool.submit(kickback, job, setup, str(folder)) for job in kicks}
-        results = [s.result() for s in searches]
-        kicked = {k: v.result() for k, v in kicked.items()}
+        try:
+            results = [s.result() for s in searches]
+            kicked = {k: v.result() for k, v in kicked.items()}
+        except Exception:
+            pool.shutdown(wait=False, cancel_futures=True)
+            raise
 
     flips = [r[0] for r in results]
     nominal = flips[0]

@@ -66,15 +66,18 @@ def test_crossing_index_raises_on_garbled_values(values):
         apd.crossing_index(values, 250.0)
 
 
-def test_nth_edge_is_a_whole_number_of_periods_on():
-    rises = [1000 * PS, 1250 * PS, 1500 * PS]
-    assert apd.nth_edge(rises, 1600 * PS, 250 * PS, lead=1.0) == pytest.approx(400 * PS)
-    assert apd.nth_edge(rises, 1510 * PS, 250 * PS, lead=1.0) == pytest.approx(490 * PS)
+def test_snapshot_point_restarts_lead_periods_before_the_last_usable_rise():
+    times = np.arange(0.0, 2001.0, 1.0) * PS
+    rises = [1000 * PS, 1250 * PS, 1500 * PS, 1750 * PS, 2100 * PS]
+    index, nth = apd.snapshot_point(times, rises, 250 * PS, 900 * PS, lead=0.8)
+    assert times[index] == pytest.approx(1550 * PS)
+    assert nth == pytest.approx(200 * PS)
 
 
-def test_nth_edge_raises_without_rises_before_the_start():
+def test_snapshot_point_raises_without_a_late_rise():
+    times = np.arange(0.0, 1001.0, 1.0) * PS
     with pytest.raises(spice.SimulationError):
-        apd.nth_edge([1500 * PS, 1750 * PS], 1600 * PS, 250 * PS)
+        apd.snapshot_point(times, [500 * PS, 750 * PS], 250 * PS, 900 * PS)
 
 
 # Check the snapshot
@@ -91,9 +94,10 @@ def raw_file(path, names, rows, points=None, flags="real"):
 def test_read_raw_gives_last_point(tmp_path):
     names = ["time", "v(fb)", "v(xapd.hold)"]
     path = raw_file(tmp_path / "a.raw", names, [(0.0, 0.1, 0.2), (1e-9, 0.6, 0.0)])
-    read_names, last = apd.read_raw(path)
+    read_names, table = apd.read_raw(path)
     assert read_names == names
-    assert list(last) == [1e-9, 0.6, 0.0]
+    assert table.shape == (2, 3)
+    assert list(table[-1]) == [1e-9, 0.6, 0.0]
 
 
 @pytest.mark.parametrize("kind", ["points", "flags", "text", "names"])
@@ -201,10 +205,10 @@ def test_short_figures_raise_on_missing_wave_or_edge():
 
 def run_search(decide, span=3.0, resolution=0.05, rounds=14):
     finder = apd.Search(span, resolution, rounds)
-    target = finder.next_point()
+    target = finder.take()
     while target is not None:
         finder.record(target, decide(target))
-        target = finder.next_point()
+        target = finder.take()
     return finder, finder.result()
 
 
@@ -213,7 +217,14 @@ def test_search_finds_a_clean_flip_and_its_sign(flip):
     finder, (found, band, disorder) = run_search(lambda e: int(e > flip))
     assert found == pytest.approx(flip, abs=0.025)
     assert band == 0.0 and disorder == 0
-    assert len(finder.points) <= 10
+    assert len(finder.points) <= 8
+
+
+@pytest.mark.parametrize("flip", [2.99, -2.98])
+def test_search_runs_the_span_end_it_closes_on(flip):
+    finder, (found, _, _) = run_search(lambda e: int(e > flip))
+    assert found == pytest.approx(flip, abs=0.025)
+    assert math.copysign(3.0, flip) in [e for e, _ in finder.points]
 
 
 def test_search_measures_a_dead_band_about_its_centre():
@@ -237,8 +248,14 @@ def test_search_counts_decisions_out_of_order():
     assert disorder == 1
 
 
+@pytest.mark.parametrize("decide", [lambda e: 1, lambda e: 0, lambda e: None])
+def test_search_raises_when_span_does_not_hold_the_flip(decide):
+    with pytest.raises(spice.SimulationError):
+        run_search(decide)
+
+
 @pytest.mark.parametrize("ends", [(1, 1), (0, 0), (1, 0), (None, 1)])
-def test_search_raises_when_span_does_not_hold_the_flip(ends):
+def test_search_raises_on_ends_that_do_not_flip(ends):
     finder = apd.Search(3.0, 0.05, 14)
     finder.record(-3.0, ends[0])
     finder.record(3.0, ends[1])
