@@ -44,7 +44,6 @@ DIV_STOP_PS = 6500.0
 DIV_SETTLE_PS = 1500.0
 WINDOW_EDGE_PS = 2000.0
 RESIDUE_OFFSETS_PS = (-1.5, 0.0, 1.5)
-MODEL_TIMEOUT_NOTE = "model/run_model.py"
 MODEL_FIGURES = ("rj_ps", "ramp_slips", "ramp_lock_lost", "loop_bw_mhz", "n_unlocked",
                  "cold_start_us")
 SCALAR_KEYS = ("vdd", "temp_c", "n", "ref_period_ps", "div_delay_ps", "bbpd_offset_ps",
@@ -184,7 +183,8 @@ def code_steps(env, prefix, bits, codes):
 
 
 def delay_table(env):
-    """ref_pd to ref_dly delay at each listed trim code, and ref_dly less ref_inj at code 0."""
+    """ref_pd to ref_dly delay at each listed trim code, ref_dly less ref_inj at code 0, and the
+    reference source's mid-edge to ref_dly at code 0, all in ps."""
     vdd = env["vdd"]
     codes = list(DLY_CODES) + [0]
     stop = (FIRST_EDGE_PS + len(codes) * CYCLE_PS) * 1e-12
@@ -211,9 +211,8 @@ wrdata table.txt v(ref_inj) v(ref_pd) v(ref_dly)
         raise spice.SimulationError(f"dly: code 0 gave {delays[0]:.3f} then {delays[-1]:.3f} ps")
     table = dict(zip(DLY_CODES, delays[:-1]))
     path = float(ref_dly[0] - ref_inj[0]) * 1e12
-    source_to_inj = float(ref_inj[0]) * 1e12 - FIRST_EDGE_PS - SOURCE_RAMP_PS / 2
     source_to_dly = float(ref_dly[0]) * 1e12 - FIRST_EDGE_PS - SOURCE_RAMP_PS / 2
-    return table, path, source_to_inj, source_to_dly
+    return table, path, source_to_dly
 
 
 def edges_per_cycle(edges, cycles, name):
@@ -473,11 +472,13 @@ def residue_deck(env, band, fine, ref_start_ps, window_ps, period_ps, name):
         points += [(fall, vdd), (fall + ramp, 0), (rise, 0), (rise + ramp, vdd)]
     start = ref_start_ps * 1e-12
     stop = max(ref_start_ps + 1400.0, WINDOW_EDGE_PS + 3 * period_ps)
+    reference = pwl([(0, vdd), (start, vdd), (start + ramp, 0), (start + 1e-9, 0),
+                     (start + 1e-9 + ramp, vdd)])
     return f"""gc_dco injection {name}
 {lines}
 vselb selb_s 0 {pwl(points)}
 rselb selb_s selb {{200*rspread}}
-vref ref_s 0 {pwl([(0, vdd), (start, vdd), (start + ramp, 0), (start + 1e-9, 0), (start + 1e-9 + ramp, vdd)])}
+vref ref_s 0 {reference}
 rref ref_s ref {{200*rspread}}
 xrefbuf ref ref_inj ref_pd lck vdd 0 gc_refbuf
 Npdl pd_load ref_pd vdd vdd pmos_lvt l=20n nfin=2
@@ -625,8 +626,9 @@ def body():
         submit_rows(BANDS[:2])
         table_job = pool.submit(delay_table, env)
         apd_job = pool.submit(apd_offset, env)
-        table, ref_path, source_to_inj, source_to_dly = table_job.result()
-        spice.progress(f"dly: {len(table)} codes, ref_dly {ref_path:.3f} ps after ref_inj at trim 0")
+        table, ref_path, source_to_dly = table_job.result()
+        spice.progress(f"dly: {len(table)} codes, ref_dly {ref_path:.3f} ps after ref_inj at "
+                       "trim 0")
         bbpd_job = pool.submit(bbpd_offset, env, source_to_dly)
 
         # Choose the ring's code as soon as the bands measured bracket the target period

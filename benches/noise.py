@@ -14,8 +14,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
 
-BOLTZMANN = 1.380649e-23
-N = 16
 REF_PERIOD_PS = 4000.0
 BAND_BITS = 5
 FINE_BITS = 12
@@ -34,8 +32,11 @@ SHARP_KICKS = 4
 SHARP_SHARE = 0.05
 SHARP_MARGIN_PS = 3.0
 RING_SPACING = 2
-RING_SETTLE_PS = 800.0
-RING_PRE_PS = 2200.0
+
+# The period settles by about 0.5 % over the first 3 ns after the release, so the kicks start
+# after that and are placed from the period measured there.
+RING_SETTLE_PS = 3000.0
+RING_PRE_PS = 4200.0
 PHASE_TOLERANCE = 0.03
 RELEASE_PS = 20.0
 
@@ -310,6 +311,7 @@ def ring_deck(env, band, fine, stop, kicks, name, sign):
                            sign * RING_KICK_FC[node] * 1e-15)
                for node in RING_NODES if any(n == node for n, _ in kicks)]
     probes = " ".join(f"v({node})" for node in RING_NODES)
+    release = pwl([(0, 0), (RELEASE_PS * 1e-12, 0), ((RELEASE_PS + SOURCE_RAMP_PS) * 1e-12, vdd)])
     return f"""gc_dco charge kicks
 {spice.header()}{probe}
 vsupply vdd 0 {vdd}
@@ -317,7 +319,7 @@ vsupply vdd 0 {vdd}
 {spice.code_sources("fine", fine, FINE_BITS, vdd)}
 
 * window released, reference held low
-vselb selb_s 0 {pwl([(0, 0), (RELEASE_PS * 1e-12, 0), ((RELEASE_PS + SOURCE_RAMP_PS) * 1e-12, vdd)])}
+vselb selb_s 0 {release}
 rselb selb_s selb {{200*rspread}}
 vref ref_s 0 0
 rref ref_s ref_inj {{200*rspread}}
@@ -566,7 +568,8 @@ def ring_budget(env, band, fine, pool):
     plus, minus = (job.result() for job in jobs)
 
     # Combine per node
-    plus_edges, minus_edges = (measure.crossings(w["t"], w["fb"], vdd / 2, "rise") for w in (plus, minus))
+    plus_edges, minus_edges = (measure.crossings(w["t"], w["fb"], vdd / 2, "rise")
+                               for w in (plus, minus))
     shifts = edge_shifts(minus_edges, plus_edges, times) / 2
     drift = phase_errors(minus_edges, times, [phase for _, phase, _ in plan])
     spice.progress(f"noise: kicks landed within {np.max(np.abs(drift)):.4f} of a period of "
@@ -607,7 +610,8 @@ def reference_budget(env, pool):
 
     # Run the buffer without kicks
     spice.progress("noise: gc_refbuf reference run")
-    base = run_wave("noise/ref_base", reference_deck(env, stop, [], "ref_base"), ("ref",) + REF_NODES)
+    base = run_wave("noise/ref_base", reference_deck(env, stop, [], "ref_base"),
+                    ("ref",) + REF_NODES)
     edges = measure.crossings(base["t"], base["ref_inj"], vdd / 2, "rise")
     if edges.size < cycles - 1:
         raise spice.SimulationError(f"noise: {edges.size} ref_inj edges, need {cycles - 1}")
@@ -671,7 +675,8 @@ def report(result, folder):
     spice.progress("noise: every jitter below is an estimate from impulse sensitivity and "
                    ".noise at bias points, not from a noisy transient")
     for node, values in result["ring"]["nodes"].items():
-        spice.progress(f"noise: ring node {node}, white {values['white_s'] * 1e15:.1f} fs a period, "
+        spice.progress(f"noise: ring node {node}, white {values['white_s'] * 1e15:.1f} fs "
+                       f"a period, "
                        f"flicker gain {values['flicker_up_s'] * 1e15:.2f} / "
                        f"{values['flicker_down_s'] * 1e15:.2f} fs")
     for node, values in result["reference"]["nodes"].items():
@@ -681,7 +686,8 @@ def report(result, folder):
     frequency = np.logspace(math.log10(BAND_HZ[0]), math.log10(BAND_HZ[1]), 41)
     floor = np.full(frequency.size, edge_phase_noise(result["f0_hz"], result["f_ref_hz"],
                                                      result["ref_jitter_s"]))
-    band = math.sqrt(2 * integrate_log(frequency, floor, *BAND_HZ)) / (2 * math.pi * result["f0_hz"])
+    band = (math.sqrt(2 * integrate_log(frequency, floor, *BAND_HZ))
+            / (2 * math.pi * result["f0_hz"]))
     spice.progress(f"noise: the reference path alone gives {band * 1e12:.4f} ps rms from "
                    f"{BAND_HZ[0]:.0e} to {BAND_HZ[1]:.0e} Hz at the output")
     path = Path(folder) / "noise_budget.json"

@@ -74,8 +74,9 @@ def main():
         shown = path.resolve().relative_to(ROOT)
     except ValueError:
         shown = path
-    figure.text(0.01, 0.005, f"Estimate from impulse sensitivity and .noise, ring without injection "
-                f"or loop; from {shown.parent}", fontsize=6, color="0.35")
+    note = ("Estimate from impulse sensitivity and .noise, ring without injection or loop; "
+            f"from {shown.parent}")
+    figure.text(0.01, 0.005, note, fontsize=6, color="0.35")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     args.out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.out)

@@ -65,9 +65,10 @@ Noise budget
 
 The budget (``benches/noise.py``) is built from two sets of simulations at one ring code.
 
-Impulse sensitivity. A 1.6 ns run gives the ring's period, its bias waveforms and the
-transitions of na and fb. Two runs then kick the ring 37 times, once with +q and once with
--q at the same times, two periods apart. mx, r1 and r2 get 7 kicks each, spread over the whole
+Impulse sensitivity. A 4.2 ns run gives the ring's period after it has settled (from 3 ns on),
+its bias waveforms and the transitions of na and fb. Two runs then kick the ring 37 times from
+3 ns on, once with +q and once with -q at the same times, two periods apart. Each kick's phase
+in its own period must land within 0.03 of a period of its plan, or the bench fails. mx, r1 and r2 get 7 kicks each, spread over the whole
 cycle, because their resistors hold a kicked charge for much of a period. na and fb get 4 kicks
 in each of their two transitions (where the node moves faster than 5 % of its fastest slope,
 widened by 3 ps), because outside them they forget a kick at once and their sensitivity there
@@ -97,6 +98,52 @@ injected edge's path and are not counted.
 
 Not counted: the mux's NAND_B, NAND_A2 and NAND_B2, the noise of the select and code inputs,
 supply noise, and any correlation between the noise of neighbouring nodes.
+
+Results at tt
+-------------
+
+These come from the model bench at tt (run noise/tt4, ``signoff sim`` with the bench added to
+a local copy of the configuration), from the schematic. The ring's code was band 7, fine 2048
+(244.93 ps).
+
+======================== ============ ===============================================
+Figure                   tt           Source
+======================== ============ ===============================================
+div_delay_ps             41.72 ps     schematic
+bbpd_offset_ps           -3.52 ps     schematic
+apd_offset_ps            0.00 ps      schematic, flip within ±0.04 ps of zero
+mux_residue_ps           0.05 ps      schematic
+ref_path_ps              -0.54 ps     schematic
+dly_ps, code 0 to 511    53.77 to     schematic
+                         107.41 ps
+ring_thermal_ps          0.272 ps     estimate (na 0.033, mx 0.126, r1 0.139,
+                                      r2 0.151, fb 0.122 ps)
+ring_flicker_ps          0.0026 ps    estimate
+ref_jitter_ps            0.059 ps     estimate (inj_a 0.038, inj_b 0.025,
+                                      ref_inj 0.038 ps)
+rj_ps                    0.52 ps      model, estimate
+loop_bw_mhz              0.83 MHz     model
+ramp_slips               0            model
+ramp_lock_lost           0            model
+n_unlocked               0            model
+cold_start_us            8.64 us      model
+======================== ============ ===============================================
+
+The ring's thermal jitter is above the plan's budget (doc/notes/noise-ring-thermal.rst). Two
+earlier tt runs whose kicks were placed before the period had settled gave 0.254 and 0.266 ps,
+and a run with the old gc_dco gave 0.283 ps, so the estimate moves by about 10 % with the
+sampling of the kicks.
+
+The whole bench took 598 s at tt (515 s of block runs, 83 s of model), with 4 ngspice runs at
+once on a machine whose load average was about 11 on 8 cores. That is over the 8 minutes that
+the bench should take. The two kicked ring runs (about 23 ns each) are the longest single
+runs.
+
+The dco_band periods are averaged from the second edge to 2 ns after the release. At tt the
+ring's period falls from 250.2 to 244.9 ps over its first 3 ns at band 7
+(doc/notes/noise-kick-placement.rst), and that average comes out 0.8 % above the settled
+period. Runs long enough to settle would double the cost of the band runs, so the rows keep
+this error until gc_dco's runs can start from settled plates.
 
 Phase noise plot
 ----------------

@@ -10,8 +10,8 @@ Causes: the run without kicks had to finish before the kicked runs could be plac
 step and tolerance doubled the cost of every nanosecond, and na and fb spent most of their
 kicks where they forget a kick at once.
 
-Fix: a 1.6 ns run gives the period, the bias points and the transitions of na and fb, and the
-kicks are placed from it (the period drifts by 0.04 ps over 80 periods at tt). One run of 37
+Fix: a short run gives the period, the bias points and the transitions of na and fb, and the
+kicks are placed from it (doc/notes/noise-kick-placement.rst). One run of 37
 kicks with +q and one with -q at the same times then run side by side, and the shift is half
 their difference. na and fb get 4 kicks in each of their two transitions, and mx, r1 and r2
 7 kicks over the whole cycle. The runs use the 1 ps step and default tolerances, which leave
