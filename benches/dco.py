@@ -18,8 +18,9 @@ FINE_MID = 2048
 TARGET_GHZ = 4.0
 STEP = "1p"
 FINE_STOP = 3.0e-9
-SKIP_EDGES = 1
+SKIP_EDGES = 2
 SWEEP_PERIODS = 2
+SWEEP_GUESS_GHZ = 1.5
 EDGE_PS = 31.25  # 25 ps from 10 to 90 %
 CODE_EDGE_PS = 20.0
 RELEASE_PS = 20.0
@@ -143,7 +144,15 @@ Xdco {PORTS} {cell}
 
 
 def free_running(env):
-    """Window open at the operating point, then released, with ref_inj held low."""
+    """Window open at the operating point, then released, with ref_inj held low.
+
+    mx and r2 sit low at this operating point, below their running average, so the plates under
+    the band and fine capacitors start off their settled level and the period starts 2 to 4 %
+    long, settling with the plates' 0.5 ns time constant. Frequencies from short runs read low
+    by up to 2 %, and steps between codes, which see the same start, are not moved. A start from
+    the closed ring at mid-supply settled five times faster, but every such run ended with
+    "Timestep too small" at its last time point.
+    """
     return f"""* selb released at {RELEASE_PS:g} ps
 Vselb selb_s 0 {selb_release(env)}
 Rselb selb_s selb 200
@@ -208,11 +217,25 @@ wrdata {name}.txt v(fb) i(vsup)
             spice.progress(f"{name}: too few edges in {stop * 1e9:.2f} ns")
         raise spice.SimulationError(f"{name}: too few fb edges even in the longer run")
 
-    def sweep(self, fine, temp):
-        """Every band in turn, each run sized from the band before it."""
-        guess = 2.0
-        for band in range(BANDS):
-            guess = 0.85 * self.point(band, fine, temp, guess)
+    def sweep(self, temp):
+        """Every band at both fine ends, each run sized from the end bands.
+
+        The period is close to linear in the band code, so the end bands give every other
+        band's guess, and all runs then go side by side.
+        """
+        ends = [(band, fine) for band in (0, BANDS - 1) for fine in (0, FINE_TOP)]
+        with ThreadPoolExecutor(WORKERS) as pool:
+            jobs = [pool.submit(self.point, band, fine, temp, SWEEP_GUESS_GHZ) for band, fine in ends]
+            known = {code: job.result() for code, job in zip(ends, jobs)}
+        with ThreadPoolExecutor(WORKERS) as pool:
+            jobs = []
+            for fine in (0, FINE_TOP):
+                first, last = 1 / known[(0, fine)], 1 / known[(BANDS - 1, fine)]
+                for band in range(1, BANDS - 1):
+                    period = first + (last - first) * band / (BANDS - 1)
+                    jobs.append(pool.submit(self.point, band, fine, temp, 0.85 / period))
+            for job in jobs:
+                job.result()
 
     def points(self, codes, temp):
         with ThreadPoolExecutor(WORKERS) as pool:
@@ -401,7 +424,7 @@ wrdata {name}.txt v(ref_inj)
         if abs(r1 - fb_rise_ps) < 0.01 * fb_rise_ps or r1 == r0:
             break
         edge = e1 + (fb_rise_ps - r1) * (e1 - e0) / (r1 - r0)
-        edges.append(min(max(edge, 2.0), 200.0))
+        edges.append(min(max(edge, 2.0), 400.0))
         results.append(trial(edges[-1]))
     index = int(np.argmin([abs(r - fb_rise_ps) for r, _ in results]))
     return edges[index], results[index][0], results[index][1]
@@ -778,10 +801,7 @@ def body():
 
     # Sweep every band at both fine ends
     spice.progress(f"sweeping {BANDS} bands at fine 0 and {FINE_TOP}")
-    with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(runner.sweep, fine, temp) for fine in (0, FINE_TOP)]
-        for job in jobs:
-            job.result()
+    runner.sweep(temp)
     top = [runner.known[(b, 0, temp, False)] for b in range(BANDS)]
     bottom = [runner.known[(b, FINE_TOP, temp, False)] for b in range(BANDS)]
     for b in range(BANDS):

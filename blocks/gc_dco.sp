@@ -133,37 +133,128 @@ Nbr23 br23 band3 vss vss nmos_lvt l=20n nfin=64 $ ron*C near 0.5 ps
 Cbr24 r2 br24 {11.77f*cspread}
 Nbr24 br24 band4 vss vss nmos_lvt l=20n nfin=127 $ ron*C near 0.5 ps
 
-* fine capacitors
-Cf0 r2 f0 {0.03576f*cspread}
-Nf0 f0 fine0 vss vss nmos_lvt l=20n nfin=1 $ smallest switch
-Cf1 r2 f1 {0.05271f*cspread}
-Nf1 f1 fine1 vss vss nmos_lvt l=20n nfin=1 $ smallest switch
-Cf2 r2 f2 {0.07899f*cspread}
-Nf2 f2 fine2 vss vss nmos_lvt l=20n nfin=1 $ smallest switch
-Cf3 r2 f3 {0.1211f*cspread}
-Nf3 f3 fine3 vss vss nmos_lvt l=20n nfin=1 $ smallest switch
-Cf4 r2 f4 {0.1955f*cspread}
-Nf4 f4 fine4 vss vss nmos_lvt l=20n nfin=2 $ ron*C near 0.5 ps
-Cf5 r2 f5 {0.3302f*cspread}
-Nf5 f5 fine5 vss vss nmos_lvt l=20n nfin=4 $ ron*C near 0.5 ps
-Cf6 r2 f6 {0.5729f*cspread}
-Nf6 f6 fine6 vss vss nmos_lvt l=20n nfin=6 $ ron*C near 0.5 ps
-Cf7 r2 f7 {1.047f*cspread}
-Nf7 f7 fine7 vss vss nmos_lvt l=20n nfin=11 $ ron*C near 0.5 ps
-Cf8 r2 f8 {1.984f*cspread}
-Nf8 f8 fine8 vss vss nmos_lvt l=20n nfin=21 $ ron*C near 0.5 ps
-Cf9 r2 f9 {3.856f*cspread}
-Nf9 f9 fine9 vss vss nmos_lvt l=20n nfin=42 $ ron*C near 0.5 ps
-Cf10 r2 f10 {7.58f*cspread}
-Nf10 f10 fine10 vss vss nmos_lvt l=20n nfin=82 $ ron*C near 0.5 ps
-Cf11 r2 f11 {15.02f*cspread}
-Nf11 f11 fine11 vss vss nmos_lvt l=20n nfin=162 $ ron*C near 0.5 ps
+* fine decoder
+* Every line passes two gates scaled by the unit cells that it drives, so the lines cross a
+* carry within a few picoseconds of each other. Bits 0 to 9 and fine11 pass two inverters.
+* The other thermometer lines are fine10 or fine11 (NOR2) and fine10 and fine11 (NAND2).
+* Gate loads that evened out the fine inputs were left out, because ngspice stopped on them
+* with "Timestep too small". The inputs differ in load, so the kit drivers outside skew a little.
+Nfs0pa fs0b fine0 vdd vdd pmos_lvt l=20n nfin=1 $ scaled to one unit cell
+Nfs0na fs0b fine0 vss vss nmos_lvt l=20n nfin=1 $ scaled to one unit cell
+Nfs0ip fs0 fs0b vdd vdd pmos_lvt l=20n nfin=2 $ drives the switches of one unit cell
+Nfs0in fs0 fs0b vss vss nmos_lvt l=20n nfin=2 $ drives the switches of one unit cell
+Nfs1pa fs1b fine1 vdd vdd pmos_lvt l=20n nfin=1 $ scaled to one unit cell
+Nfs1na fs1b fine1 vss vss nmos_lvt l=20n nfin=1 $ scaled to one unit cell
+Nfs1ip fs1 fs1b vdd vdd pmos_lvt l=20n nfin=2 $ drives the switches of one unit cell
+Nfs1in fs1 fs1b vss vss nmos_lvt l=20n nfin=2 $ drives the switches of one unit cell
+Nfs2pa fs2b fine2 vdd vdd pmos_lvt l=20n nfin=1 $ scaled to one unit cell
+Nfs2na fs2b fine2 vss vss nmos_lvt l=20n nfin=1 $ scaled to one unit cell
+Nfs2ip fs2 fs2b vdd vdd pmos_lvt l=20n nfin=2 $ drives the switches of one unit cell
+Nfs2in fs2 fs2b vss vss nmos_lvt l=20n nfin=2 $ drives the switches of one unit cell
+Nfs3pa fs3b fine3 vdd vdd pmos_lvt l=20n nfin=1 $ scaled to one unit cell
+Nfs3na fs3b fine3 vss vss nmos_lvt l=20n nfin=1 $ scaled to one unit cell
+Nfs3ip fs3 fs3b vdd vdd pmos_lvt l=20n nfin=2 $ drives the switches of one unit cell
+Nfs3in fs3 fs3b vss vss nmos_lvt l=20n nfin=2 $ drives the switches of one unit cell
+Nfs4pa fs4b fine4 vdd vdd pmos_lvt l=20n nfin=1 $ scaled to one unit cell
+Nfs4na fs4b fine4 vss vss nmos_lvt l=20n nfin=1 $ scaled to one unit cell
+Nfs4ip fs4 fs4b vdd vdd pmos_lvt l=20n nfin=2 $ drives the switches of one unit cell
+Nfs4in fs4 fs4b vss vss nmos_lvt l=20n nfin=2 $ drives the switches of one unit cell
+Nfs5pa fs5b fine5 vdd vdd pmos_lvt l=20n nfin=1 $ scaled to one unit cell
+Nfs5na fs5b fine5 vss vss nmos_lvt l=20n nfin=1 $ scaled to one unit cell
+Nfs5ip fs5 fs5b vdd vdd pmos_lvt l=20n nfin=2 $ drives the switches of one unit cell
+Nfs5in fs5 fs5b vss vss nmos_lvt l=20n nfin=2 $ drives the switches of one unit cell
+Nfs6pa fs6b fine6 vdd vdd pmos_lvt l=20n nfin=1 $ scaled to one unit cell
+Nfs6na fs6b fine6 vss vss nmos_lvt l=20n nfin=1 $ scaled to one unit cell
+Nfs6ip fs6 fs6b vdd vdd pmos_lvt l=20n nfin=2 $ drives the switches of one unit cell
+Nfs6in fs6 fs6b vss vss nmos_lvt l=20n nfin=2 $ drives the switches of one unit cell
+Nfs7pa fs7b fine7 vdd vdd pmos_lvt l=20n nfin=1 $ scaled to one unit cell
+Nfs7na fs7b fine7 vss vss nmos_lvt l=20n nfin=1 $ scaled to one unit cell
+Nfs7ip fs7 fs7b vdd vdd pmos_lvt l=20n nfin=2 $ drives the switches of one unit cell
+Nfs7in fs7 fs7b vss vss nmos_lvt l=20n nfin=2 $ drives the switches of one unit cell
+Nfs8pa fs8b fine8 vdd vdd pmos_lvt l=20n nfin=1 $ scaled to one unit cell
+Nfs8na fs8b fine8 vss vss nmos_lvt l=20n nfin=1 $ scaled to one unit cell
+Nfs8ip fs8 fs8b vdd vdd pmos_lvt l=20n nfin=2 $ drives the switches of one unit cell
+Nfs8in fs8 fs8b vss vss nmos_lvt l=20n nfin=2 $ drives the switches of one unit cell
+Nfs9pa fs9b fine9 vdd vdd pmos_lvt l=20n nfin=2 $ scaled to 2 unit cells
+Nfs9na fs9b fine9 vss vss nmos_lvt l=20n nfin=2 $ scaled to 2 unit cells
+Nfs9ip fs9 fs9b vdd vdd pmos_lvt l=20n nfin=4 $ drives the switches of 2 unit cells
+Nfs9in fs9 fs9b vss vss nmos_lvt l=20n nfin=4 $ drives the switches of 2 unit cells
+Nft1pa ft1x fine10 vdd vdd pmos_lvt l=20n nfin=8 $ series pair scaled to 4 unit cells
+Nft1pb ft1b fine11 ft1x vdd pmos_lvt l=20n nfin=8 $ series pair scaled to 4 unit cells
+Nft1na ft1b fine10 vss vss nmos_lvt l=20n nfin=4 $ scaled to 4 unit cells
+Nft1nb ft1b fine11 vss vss nmos_lvt l=20n nfin=4 $ scaled to 4 unit cells
+Nft1ip ft1 ft1b vdd vdd pmos_lvt l=20n nfin=8 $ drives the switches of 4 unit cells
+Nft1in ft1 ft1b vss vss nmos_lvt l=20n nfin=8 $ drives the switches of 4 unit cells
+Nft2pa ft2b fine11 vdd vdd pmos_lvt l=20n nfin=4 $ scaled to 4 unit cells
+Nft2na ft2b fine11 vss vss nmos_lvt l=20n nfin=4 $ scaled to 4 unit cells
+Nft2ip ft2 ft2b vdd vdd pmos_lvt l=20n nfin=8 $ drives the switches of 4 unit cells
+Nft2in ft2 ft2b vss vss nmos_lvt l=20n nfin=8 $ drives the switches of 4 unit cells
+Nft3pa ft3b fine10 vdd vdd pmos_lvt l=20n nfin=4 $ scaled to 4 unit cells
+Nft3pb ft3b fine11 vdd vdd pmos_lvt l=20n nfin=4 $ scaled to 4 unit cells
+Nft3na ft3b fine10 ft3x vss nmos_lvt l=20n nfin=8 $ series pair scaled to 4 unit cells
+Nft3nb ft3x fine11 vss vss nmos_lvt l=20n nfin=8 $ series pair scaled to 4 unit cells
+Nft3ip ft3 ft3b vdd vdd pmos_lvt l=20n nfin=8 $ drives the switches of 4 unit cells
+Nft3in ft3 ft3b vss vss nmos_lvt l=20n nfin=8 $ drives the switches of 4 unit cells
 
-* plate pull-downs
+* fine cells
+* Every cell has the same plate: 1.8448 fF of capacitor split between the ring side and vss, a
+* 3-fin switch, one wire load and one pull-down. A cell's weight goes as the square of its ring
+* side, and the plate parasitics move every weight by the same share, so the binary ratios
+* hold over corners and with doubled wire loads. Bit 8 is one unit cell, bit 9 two, and each
+* thermometer line drives four, merged here into one device of that size.
+Cf0 r2 f0 {0.1153f*cspread}
+Cfx0 f0 vss {1.7295f*cspread}
+Nf0 f0 fs0 vss vss nmos_lvt l=20n nfin=3 $ unit switch, ron*T near 3.5 ps
+Rpd_f0 f0 vss {2.5e5*rspread}
+Cf1 r2 f1 {0.16306f*cspread}
+Cfx1 f1 vss {1.6817f*cspread}
+Nf1 f1 fs1 vss vss nmos_lvt l=20n nfin=3 $ unit switch, ron*T near 3.5 ps
+Rpd_f1 f1 vss {2.5e5*rspread}
+Cf2 r2 f2 {0.2306f*cspread}
+Cfx2 f2 vss {1.6142f*cspread}
+Nf2 f2 fs2 vss vss nmos_lvt l=20n nfin=3 $ unit switch, ron*T near 3.5 ps
+Rpd_f2 f2 vss {2.5e5*rspread}
+Cf3 r2 f3 {0.32612f*cspread}
+Cfx3 f3 vss {1.5187f*cspread}
+Nf3 f3 fs3 vss vss nmos_lvt l=20n nfin=3 $ unit switch, ron*T near 3.5 ps
+Rpd_f3 f3 vss {2.5e5*rspread}
+Cf4 r2 f4 {0.4612f*cspread}
+Cfx4 f4 vss {1.3836f*cspread}
+Nf4 f4 fs4 vss vss nmos_lvt l=20n nfin=3 $ unit switch, ron*T near 3.5 ps
+Rpd_f4 f4 vss {2.5e5*rspread}
+Cf5 r2 f5 {0.65223f*cspread}
+Cfx5 f5 vss {1.1926f*cspread}
+Nf5 f5 fs5 vss vss nmos_lvt l=20n nfin=3 $ unit switch, ron*T near 3.5 ps
+Rpd_f5 f5 vss {2.5e5*rspread}
+Cf6 r2 f6 {0.9224f*cspread}
+Cfx6 f6 vss {0.9224f*cspread}
+Nf6 f6 fs6 vss vss nmos_lvt l=20n nfin=3 $ unit switch, ron*T near 3.5 ps
+Rpd_f6 f6 vss {2.5e5*rspread}
+Cf7 r2 f7 {1.3045f*cspread}
+Cfx7 f7 vss {0.54033f*cspread}
+Nf7 f7 fs7 vss vss nmos_lvt l=20n nfin=3 $ unit switch, ron*T near 3.5 ps
+Rpd_f7 f7 vss {2.5e5*rspread}
+Cf8 r2 f8 {1.8448f*cspread}
+Nf8 f8 fs8 vss vss nmos_lvt l=20n nfin=3 $ switches of one unit cell
+Rpd_f8 f8 vss {2.5e5*rspread}
+Cf9 r2 f9 {3.6896f*cspread}
+Nf9 f9 fs9 vss vss nmos_lvt l=20n nfin=6 $ switches of 2 unit cells
+Rpd_f9 f9 vss {1.25e5*rspread}
+Cfg1 r2 fg1 {7.3792f*cspread}
+Nfg1 fg1 ft1 vss vss nmos_lvt l=20n nfin=12 $ switches of 4 unit cells
+Rpd_fg1 fg1 vss {6.25e4*rspread}
+Cfg2 r2 fg2 {7.3792f*cspread}
+Nfg2 fg2 ft2 vss vss nmos_lvt l=20n nfin=12 $ switches of 4 unit cells
+Rpd_fg2 fg2 vss {6.25e4*rspread}
+Cfg3 r2 fg3 {7.3792f*cspread}
+Nfg3 fg3 ft3 vss vss nmos_lvt l=20n nfin=12 $ switches of 4 unit cells
+Rpd_fg3 fg3 vss {6.25e4*rspread}
+
+* band plate pull-downs
 * An off plate would float and creep for hundreds of nanoseconds as its switch leaks. Each
-* plate is pulled to vss with a time constant near 0.5 ns, so it settles within 5 ns but
-* still floats at the ring frequency. vss is the plate's level when its switch is on, so turning
-* a switch on moves no standing charge onto the ring node.
+* plate, band or fine, is pulled to vss with a time constant near 0.5 ns, so it settles within
+* 5 ns but still floats at the ring frequency. vss is the plate's level when its switch is on,
+* so a plate carries no standing charge onto the ring node when it is switched on.
 Rpd_bmx0 bmx0 vss {1.71e05*rspread}
 Rpd_bmx1 bmx1 vss {9e04*rspread}
 Rpd_bmx2 bmx2 vss {4.63e04*rspread}
@@ -174,18 +265,6 @@ Rpd_br21 br21 vss {2.61e05*rspread}
 Rpd_br22 br22 vss {1.41e05*rspread}
 Rpd_br23 br23 vss {7.35e04*rspread}
 Rpd_br24 br24 vss {3.76e04*rspread}
-Rpd_f0 f0 vss {2.54e06*rspread}
-Rpd_f1 f1 vss {2.34e06*rspread}
-Rpd_f2 f2 vss {2.08e06*rspread}
-Rpd_f3 f3 vss {1.77e06*rspread}
-Rpd_f4 f4 vss {1.36e06*rspread}
-Rpd_f5 f5 vss {9.54e05*rspread}
-Rpd_f6 f6 vss {6.34e05*rspread}
-Rpd_f7 f7 vss {3.79e05*rspread}
-Rpd_f8 f8 vss {2.11e05*rspread}
-Rpd_f9 f9 vss {1.12e05*rspread}
-Rpd_f10 f10 vss {5.79e04*rspread}
-Rpd_f11 f11 vss {2.95e04*rspread}
 
 * wire loads
 Cw_sel sel vss {cwire*cspread}
@@ -232,6 +311,34 @@ Cw_br21 br21 vss {cwire*cspread}
 Cw_br22 br22 vss {cwire*cspread}
 Cw_br23 br23 vss {cwire*cspread}
 Cw_br24 br24 vss {cwire*cspread}
+Cw_fs0b fs0b vss {cwire*cspread}
+Cw_fs0 fs0 vss {cwire*cspread}
+Cw_fs1b fs1b vss {cwire*cspread}
+Cw_fs1 fs1 vss {cwire*cspread}
+Cw_fs2b fs2b vss {cwire*cspread}
+Cw_fs2 fs2 vss {cwire*cspread}
+Cw_fs3b fs3b vss {cwire*cspread}
+Cw_fs3 fs3 vss {cwire*cspread}
+Cw_fs4b fs4b vss {cwire*cspread}
+Cw_fs4 fs4 vss {cwire*cspread}
+Cw_fs5b fs5b vss {cwire*cspread}
+Cw_fs5 fs5 vss {cwire*cspread}
+Cw_fs6b fs6b vss {cwire*cspread}
+Cw_fs6 fs6 vss {cwire*cspread}
+Cw_fs7b fs7b vss {cwire*cspread}
+Cw_fs7 fs7 vss {cwire*cspread}
+Cw_fs8b fs8b vss {cwire*cspread}
+Cw_fs8 fs8 vss {cwire*cspread}
+Cw_fs9b fs9b vss {2*cwire*cspread}
+Cw_fs9 fs9 vss {2*cwire*cspread}
+Cw_ft1x ft1x vss {4*cwire*cspread}
+Cw_ft1b ft1b vss {4*cwire*cspread}
+Cw_ft1 ft1 vss {4*cwire*cspread}
+Cw_ft2b ft2b vss {4*cwire*cspread}
+Cw_ft2 ft2 vss {4*cwire*cspread}
+Cw_ft3x ft3x vss {4*cwire*cspread}
+Cw_ft3b ft3b vss {4*cwire*cspread}
+Cw_ft3 ft3 vss {4*cwire*cspread}
 Cw_f0 f0 vss {cwire*cspread}
 Cw_f1 f1 vss {cwire*cspread}
 Cw_f2 f2 vss {cwire*cspread}
@@ -241,8 +348,9 @@ Cw_f5 f5 vss {cwire*cspread}
 Cw_f6 f6 vss {cwire*cspread}
 Cw_f7 f7 vss {cwire*cspread}
 Cw_f8 f8 vss {cwire*cspread}
-Cw_f9 f9 vss {cwire*cspread}
-Cw_f10 f10 vss {cwire*cspread}
-Cw_f11 f11 vss {cwire*cspread}
+Cw_f9 f9 vss {2*cwire*cspread}
+Cw_fg1 fg1 vss {4*cwire*cspread}
+Cw_fg2 fg2 vss {4*cwire*cspread}
+Cw_fg3 fg3 vss {4*cwire*cspread}
 
 .ends gc_dco

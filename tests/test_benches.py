@@ -208,14 +208,14 @@ def fb_wave(rises, stop_ps, high_ps=125.0):
 FB_RISES = [300.0 + 250.0 * k for k in range(12)]
 
 
-def test_frequency_of_four_ghz_skips_first_edge():
-    time, value = fb_wave([100.0] + FB_RISES, 3300.0)
+def test_frequency_of_four_ghz_skips_start_edges():
+    time, value = fb_wave([20.0, 40.0] + FB_RISES, 3300.0, high_ps=10.0)
     assert dco.edge_frequency(time, value, VDD) == pytest.approx(4.0, abs=1e-9)
-    assert dco.edge_frequency(time, value, VDD, skip=0) == pytest.approx(12 / 2.95, abs=1e-9)
+    assert dco.edge_frequency(time, value, VDD, skip=0) == pytest.approx(13 / 3.03, abs=1e-9)
 
 
 def test_frequency_returns_none_on_too_few_edges():
-    time, value = fb_wave([100.0 + 250.0 * k for k in range(5)], 1500.0)
+    time, value = fb_wave([100.0 + 250.0 * k for k in range(6)], 1500.0)
     assert dco.edge_frequency(time, value, VDD) is None
     assert dco.edge_frequency(time, value, VDD, least=3) == pytest.approx(4.0, abs=1e-9)
 

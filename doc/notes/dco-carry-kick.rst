@@ -1,0 +1,35 @@
+Phase kicks at the large fine carries
+=====================================
+
+At a major carry such as 2047 to 2048 the fine DAC turns about 1023 LSB of cells off and 1024
+LSB on. In the first DAC the MSB was one kit driver gating a large switch, so its line lagged
+the small bits by some 20 ps and the code passed through 0 or 4095 for that time, a phase hit
+of about 3 ps.
+
+The upper two bits are now decoded inside gc_dco into three thermometer lines of four unit
+cells each, and every line (binary or thermometer) passes two gates scaled to its load, with
+every fine input loaded alike. In a transient at tt the switch lines of a 2047 to 2048 change
+cross within 1.6 ps of each other, so the glitch from the skew is near 0.1 ps.
+
+The carry still kicks the phase by much more, because of charge rather than timing. An off
+plate follows its ring node through the capacitor, so it swings about its settled level of 0 V.
+When its switch turns on, the plate is pulled to vss at once and its share of the ring node's
+swing (the cell's switched capacitance times the ring node's distance from its average) is
+dumped onto r2. The cells that turn off at the same moment keep their charge and hand back the
+same amount only as their pull-down bleeds it, over about 0.5 ns. The difference lands as a
+phase kick that depends on where in the ring cycle the code changes.
+
+==================================== ================ ================
+Run (schematic, dco bench)           2047 to 2048     1023 to 1024
+==================================== ================ ================
+ss, 100 C, up and back (ps)          -1.97, -11.04    -0.45, +0.43
+==================================== ================ ================
+
+Switch gates driven through an RC of about 200 ps spread the dump over a ring period, but the
+switches then turn on and off at different gate voltages on a rising and a falling edge, so
+the new cells come in about 60 ps before the old ones leave. At tt this gave +3.8 and +0.8 ps
+for 2047 to 2048 and back, so the sharp edges were kept.
+
+The kick scales with the size of the swap. Meeting the 0.2 ps budget needs the fine cells
+near the operating codes to be thermometer coded in units of a few LSB (with only the lowest
+bits binary), so that no carry the loop crosses swaps more than a few tens of LSB.
