@@ -22,7 +22,9 @@ Parameters
 ----------
 
 Every code reaches its block through the kit's logic cell (``spice.code_sources`` or
-``spice.code_driver``), and every block sees the loads and edges that the loop gives it.
+``spice.code_driver``). Every block is driven through a source resistance and loaded as in the
+loop, by the neighbouring block itself or, where that is not simulated, by copies of the
+gates that it would drive or be driven by.
 
 ================= =========================================================================
 Key               Measurement
