@@ -22,8 +22,14 @@ phase kick that depends on where in the ring cycle the code changes.
 ==================================== ================ ================
 Run (schematic, dco bench)           2047 to 2048     1023 to 1024
 ==================================== ================ ================
-ss, 100 C, up and back (ps)          -1.97, -11.04    -0.45, +0.43
+tt, 100 C, band 7, up and back (ps)  -0.69, -3.10     -7.24, +1.28
+ss, 100 C, band 0, up and back (ps)  -1.97, -11.04    -0.45, +0.43
+ff, 0 C, band 27, up and back (ps)   -1.59, +1.90     not run
 ==================================== ================ ================
+
+The ss row is from a copy of the block with gate loads on the fine inputs, since taken out. The
+kick is taken from lines fitted 1 to 3 ns after the change, while the plates that turned off
+still settle, so part of it is that settling.
 
 Switch gates driven through an RC of about 200 ps spread the dump over a ring period, but the
 switches then turn on and off at different gate voltages on a rising and a falling edge, so

@@ -2,7 +2,8 @@ Ring oscillator (gc_dco)
 ========================
 
 gc_dco is the five-stage ring of the MDLL with its injection mux, a 5-bit band and a 12-bit
-fine DAC. It contains 50 transistors, 3 resistors and 22 switched capacitors.
+fine DAC. It contains 143 transistors, the ring's series resistors, 10 band capacitors and 13
+fine cells.
 
 Ports
 -----
@@ -14,8 +15,10 @@ ref_inj         in     reference edge from gc_refbuf, pin A of NAND_B
 selb            in     low while the injection window is open, from gc_div
 band0..band4    in     band code, binary, a higher code is slower
 fine0..fine11   in     fine code, binary, a higher code is slower
-fb              out    last ring stage, to gc_div and gc_apd
+fb              out    last ring stage, to gc_div
 ck              out    buffered copy of mx, to gc_div and gc_obuf
+cmp_ref         out    NAND_B output, reference input of gc_apd
+cmp_fb          out    NAND_A2 output, ring input of gc_apd
 vdd, vss        supply
 =============== ====== ================================================================
 
@@ -29,36 +32,42 @@ NAND_C is two half-width NAND2 gates with their pins swapped, joined at mxd, so 
 the ref_inj path through the mux are alike. The stages then run mxd, mx, inv1, r1, inv2, r2,
 inv3, fb. ck is mx through two inverters (8/8 and 24/24 fins).
 
-NAND_C, inv1 and inv2 each drive their node through a 2.25 kohm resistor. Because the
-resistor has no temperature coefficient, it sets most of the stage delay, and the drift at a
-fixed code is 1.6 to 2.9 % from 0 to 100 C where plain inverters gave 7.5 %. With these resistors
-the loaded nodes mx and r2 swing only part of the supply (about 0.1 to 0.6 V at tt). inv1, inv3 and the
-ck buffer restore full swing, so fb and ck are full-swing edges.
+Two copies of the mux gates keep fb and ref_inj alike in every cycle. NAND_A2 takes fb and sel,
+NAND_B2 takes ref_inj and selb, so each line always drives one enabled and one blocked gate.
+cmp_fb (NAND_A2) and cmp_ref (NAND_B) feed the aperture detector. The four NAND outputs carry
+the same load (see the note on the mux copies).
 
-Every switched load is an ideal capacitor from mx or r2 to its own node, with an nmos switch
-from that node to vss. The capacitor value includes the off-state load of the switch node (the
-wire load and the switch capacitance), so closing the switch adds exactly the bit's weight. The
-fin count of each switch follows its capacitor, so that on-resistance times capacitance is near
-0.5 ps for every bit except the four smallest, which use one fin.
+NAND_C drives mx through 2.15 kohm, inv1 drives r1 through 2.15 kohm and inv2 drives r2 through
+2.25 kohm. Because the resistors have no temperature coefficient, they set most of the stage
+delay, and the drift at a fixed code is 2 to 3 % from 0 to 100 C where plain inverters gave
+7.5 %. The loaded nodes mx and r2 swing only part of the supply (about 0.1 to 0.6 V at tt).
+inv1, inv3 and the ck buffer restore full swing, so fb and ck are full-swing edges.
+
+The band is a binary switched capacitor on mx and r2, each capacitor with an nmos switch from
+its plate to vss. The fine DAC is on r2 and is built from cells with identical plates (see the
+note on the fine DAC weights). Bits 0 to 9 are binary, and fine10 and fine11 are decoded into
+three thermometer lines of four unit cells each. Every plate, band or fine, has a pull-down
+resistor to vss with a time constant near 0.5 ns (see the note on floating plates).
 
 ============ ======================================= ===============================
-Code         Load per code                           Step at tt, 4 GHz band
+Code         Load per code                           Step at the 4 GHz code
 ============ ======================================= ===============================
-band         2.1 fF on mx and 0.65 fF on r2          about 2.5 %
-fine         6.5 aF on r2                            about 75 to 90 ppm
+band         2.1 fF on mx and 0.65 fF on r2          2 to 4 %
+fine         6.5 aF on r2 (tt)                       see Results
 ============ ======================================= ===============================
 
 No switched load hangs on r1. With the window open at the operating point, r1 is high, and a
-switch node under it would start below its settled level and creep for nanoseconds (see the
-note on switch node settling).
+plate under it would start far below its settled level.
 
 Starting the ring
 -----------------
 
-A testbench must start the ring from the operating point with the window open (selb low and
-ref_inj low) and then raise selb. The ring then starts with one edge in flight and every switch
-node settled, so the period is within 40 ppm of its final value from the second fb period on.
-A start from a closed ring, with every node near mid-supply, needs a kick and settles slowly.
+A testbench starts the ring from the operating point with the window open (selb low and
+ref_inj low) and then raises selb. mx and r2 sit low there, below their running average, so
+every plate starts off its settled level. The period starts 2 to 4 % long and settles with the
+plates' 0.5 ns time constant, within 25 ppm by 5 ns. A run that needs an absolute frequency
+to better than 0.1 % must skip the first 3 ns. Steps between codes see the same start and are
+not moved by it.
 
 Use a maximum time step of 1 ps. A larger step can stop ngspice with "Timestep too small", and
 the frequency depends on the step (see the note on time-step failures). At 1 ps the frequency
@@ -71,18 +80,24 @@ Loads and drive
 ========= ==============================================================================
 Net       Load or drive
 ========= ==============================================================================
-selb      NAND_A pin B (48 nmos and 24 pmos fins) and the sel inverter (8/8 fins)
-ref_inj   NAND_B pin A (48 nmos and 24 pmos fins)
-fb        driven by inv3 (24/24 fins) from r2, loaded by NAND_A pin A inside the block
+selb      NAND_A and NAND_B2 pin B (48 nmos and 24 pmos fins each), sel inverter (16/16 fins)
+ref_inj   NAND_B and NAND_B2 pin A (48 nmos and 24 pmos fins each)
+fb        driven by inv3 (24/24 fins) from r2, loaded by NAND_A and NAND_A2 pin A inside
 ck        driven by a 24/24 inverter
+cmp_ref   one gc_apd input inverter (2/2 fins) and a local wire
+cmp_fb    one gc_apd input inverter (2/2 fins) and a local wire
+fine      bits 0 to 9 one inverter scaled to the line (1/1 fins, 2/2 for bit 9), fine10 a
+          NOR2 and a NAND2 input (24 fins), fine11 three gate inputs (32 fins)
 ========= ==============================================================================
 
-The reference buffer must copy inv3 (24/24 fins) and load ref_inj as fb is loaded, so that the
-two rise times match within 5 %. Because inv3 is driven from the slow, partly swinging r2 node,
-its input edge must be slow as well. In the testbench, a 0 to 100 % ramp of 135 to 160 ps
-through 200 ohm into a 24/24 inverter gave the same 20 to 80 % rise time as fb.
+The reference buffer must copy inv3 (24/24 fins) and load ref_inj as fb is loaded outside the
+block (the divider input), so that the two rise times match within 5 %. Because inv3 is driven
+from the slow, partly swinging r2 node, its input edge must be slow as well. In the testbench,
+a 0 to 100 % ramp of 150 to 160 ps through 200 ohm into a 24/24 inverter gave the same 20 to
+80 % rise time as fb at tt. At ss, 100 C a 200 ps ramp was still too fast (ref_inj 24.9 ps),
+and the bench now allows up to 400 ps.
 
-At the fastest code (band 0, fine 0) the ring runs at 6.75 GHz at ff and 0 C, so the divider
+At the fastest code (band 0, fine 0) the ring runs at 7.22 GHz at ff and 0 C, so the divider
 must count at that rate.
 
 Testbench
@@ -94,9 +109,17 @@ at the other temperature end for the drift. You can run it with::
    signoff sim signoff/gullclock.toml dco --corner tt --at temp=0
 
 Each frequency run starts the ring as described above and takes the mean period of fb after the
-first rising edge. Every band is swept at fine 0 and 4095 with short runs. The band in use is
-found by a binary search with fine at 2048, as the sequencer does it, and the 4 GHz code in that
-band by a secant search on 3 ns runs. The window run opens one selb window from a quarter
+second rising edge. Every band is swept at fine 0 and 4095 with short runs, sized from the end
+bands and run side by side. The band in use is found by a binary search with fine at 2048, as
+the sequencer does it, and the 4 GHz code in that band by a secant search on 3 ns runs. Every
+code reaches the block through the kit's logic driver.
+
+A step from code k to k + 1 turns off the bits below the lowest zero of k and turns that bit on,
+so every step with the same number of trailing ones switches the same cells. Within 64 codes of
+the 4 GHz code the bench takes the nearest step of each kind below bit 7, and every carry into
+bit 7 or above, each from two 3 ns runs. The settling runs last 50 ns after the start and after
+fine11 turns off. The kick runs change the code through the kit drivers at 5 ns and back at
+8 ns, and fit lines to the fb edges over 2 ns before each change and from 1 to 3 ns after it. The window run opens one selb window from a quarter
 period before to a quarter period after the ring's own fb edge near 1.2 ns. ref_inj comes from a
 copy of inv3 with fb's loads, whose input edge is set so that ref_inj has fb's rise time within
 1 %, and its edge is aligned with the ring's own edge.
@@ -111,58 +134,73 @@ band_step_pct, drift_pct    B at the band in use, and D from 0 to 100 C at fine 
 fine_halfspan_pct           least of the two fine half-spans about fine 2048
 fine_halfspan_need_pct      max(B/2 + 1.2 D, 2.4 D), which the half-span must reach
 fine_code_4ghz              fine code nearest 4 GHz in the band in use
-fine_lsb_ppm                largest of the four steps from 2 codes below to 2 codes above it
-fine_monotonic              1 when all four steps lower the frequency
+fine_lsb_ppm                largest step of every kind within 64 codes of the 4 GHz code
+fine_monotonic              1 when all of those steps lower the frequency
 fine_msb_step_ppm           step from fine 2047 to 2048, negative when it raises the frequency
+fmax_all_off_ghz            band 0 at fine 0, every switch off
+settle_ppm                  period change from 5 to 50 ns, after a start or fine11 turning off
+carry_kick_ps               largest phase kick of 2047 to 2048, 1023 to 1024 and back
+supply_ppm_per_pct          frequency change for 1 % of supply at the 4 GHz code
 fb_rise_ps, ref_inj_rise_ps 20 to 80 % rise times at the 4 GHz code
 power_mw                    supply power of the block and its loads at the 4 GHz code
 window_runts                mux pulses shorter than a fifth of a period after the start
 window_edges_ok             1 when every ck period is within 25 % of the ring period
 residue_ps                  ref_inj to mx delay less fb to mx delay, equal edges at both pins
 residue_mismatch_ps         largest residue_ps change over 10 seeds of 10 mV device mismatch
+fb_nth_rise_ps              rise time of the fb edge that the window replaces
+compare_skew_ps             ref_inj to cmp_ref fall less fb to cmp_fb fall, in the window
 =========================== =================================================================
 
 Results
 -------
 
-All figures below come from the schematic. Each column is one run of benches/dco.py at that
-corner and temperature, outside signoff, with signoff's header values and the cells gc_dco and
-gc_refbuf. The wall times were taken with other simulations sharing the machine.
+All figures below come from the schematic. With eight benches sharing the machine, the bench
+ran over signoff's time limit at tt (20 minutes) and was stopped before it printed its figures.
+The tt, 100 C column is computed with the bench's own functions from the simulations that run
+had finished. The ss, 100 C column is from the same bench code run outside signoff, stopped
+after its fine steps. The ff, 0 C figures are from single runs of the bench's frequency and
+kick functions. Nothing was run at tt 0 C, ss 0 C or ff 100 C, and the seeded residue, the
+window run and the doubled wire loads were not run on this design.
 
-======================== ====== ======== ====== ======== ====== ========
-Figure                   tt 0 C tt 100 C ss 0 C ss 100 C ff 0 C ff 100 C
-======================== ====== ======== ====== ======== ====== ========
-fmin (GHz)               2.467  2.424    1.846  1.842    3.340  3.254
-fmax (GHz)               5.798  5.602    4.984  4.852    6.753  6.505
-overlap min (%)          92.4   92.2     91.5   91.2     93.3   93.1
-band in use              5      4        0      0        22     19
-band step B (%)          2.46   2.58     4.19   4.12     1.14   1.22
-drift D (%)              2.44   2.53     1.64   1.66     2.81   2.92
-fine half-span (%)       11.10  10.90    12.49  12.05    8.58   8.59
-half-span needed (%)     5.86   6.08     4.06   4.06     6.75   7.00
-4 GHz fine code          2131   2123     1537   1359     1951   2073
-largest local step (ppm) 90     73       371    125      59     46
-locally monotonic        1      1        1      1        1      1
-2047 to 2048 step (ppm)  99     116      342    359      -93    -88
-fb rise (ps)             15.5   18.5     17.3   19.2     13.5   16.5
-ref_inj rise (ps)        15.6   18.5     17.3   19.1     13.5   16.5
-power (mW)               0.301  0.403    0.183  0.246    0.533  0.697
-window runts             0      0        0      0        0      0
-window edges ok          1      1        1      1        1      1
-mux residue (ps)         -0.117 -0.129   -0.144 -0.163   -0.123 -0.116
-bench wall time (s)      111    124      162    137      110    106
-======================== ====== ======== ====== ======== ====== ========
+=============================== ============ ============ ============
+Figure                          tt, 100 C    ss, 100 C    ff, 0 C
+=============================== ============ ============ ============
+fmin (GHz)                      2.408        1.827        3.314
+fmax, every switch off (GHz)    6.054        5.071        7.223
+overlap min (%)                 89.1         88.4         not run
+band in use                     7            0            not run
+fine half-span, need (%)        not run      11.0, 2.9    not run
+4 GHz fine code                 2250         2305         not run
+largest step near 4 GHz (ppm)   69.9 (a)     92.7         not run
+monotonic near 4 GHz            1 (a)        1            not run
+settle_ppm                      0.5          1.2          not run
+carry_kick_ps                   7.24         11.04 (b)    1.90 (b)
+supply (ppm per %)              2911         not run      not run
+=============================== ============ ============ ============
+
+(a) 5 of the 8 kinds of step. The run stopped before the other three.
+(b) 2047 to 2048 and back only.
+
+The ss, 100 C sweep and steps were run with gate loads on the fine inputs that have since been
+taken out. The ss half-span uses the short runs of the band search at both temperature ends.
+
+The steps at the 1024-code carries are not known yet. Taken from the slopes of the kick runs,
+1 to 3 ns after each change, they read 186 to 291 ppm (2047 to 2048, every column), but the
+plates that turned off are still settling then (a large carry leaves them up to about 0.2 V
+off their level, and the period follows the plate level). The settled steps need runs of
+5 ns or more after the change. The 3 ns runs behind fine_lsb_ppm share one start, which is
+fair for the small steps but not for a large carry, so fine_lsb_ppm is least sure where the
+window around the 4 GHz code holds a carry into bit 8 or above.
+
+A supply change of 1 % moves the frequency by 0.29 % at the 4 GHz code (tt, 100 C). With
+e_k = N/2 (T_k-1 + T_k) - T_ref and N = 16, a supply error held over a reference cycle moves
+e_k by 11.6 ps per %, so 1 ps of e_k is 0.086 % of the supply (0.60 mV).
 
 Open items
 ----------
 
-The steps at the major carries of the fine DAC follow cspread (see the note on fine DAC steps).
-At ss the bit 9 and bit 11 carries step 3 to 4 times the local LSB (342 to 371 ppm, over the
-200 ppm limit), and at ss, 0 C the 4 GHz code lies next to the bit 9 carry. At ff the 2047 to
-2048 step raises the frequency by about 90 ppm, so the DAC is not monotonic there, although it is
-monotonic around the 4 GHz code at every corner run. The proposed fix is an ideal capacitor on
-each large switch node.
-
-The top frequency at ss, 100 C is 4.85 GHz, 2 % above the 4.75 GHz limit. The ring draws 0.18 to
-0.70 mW, well under the 1.5 mW budget. Nothing here was run on an extracted netlist, which
-would be slower.
+The carry kick misses its 0.2 ps budget by a factor of 10 to 50 (see the note on carry kicks).
+A fine DAC whose operating codes swap no more than a few tens of LSB at any carry would cut
+both the kick and the settling after a carry. The bench needs about 25 minutes a corner
+on a shared machine, over its 10 minutes, mostly in the band sweep and the two 50 ns settling
+runs.

@@ -49,7 +49,10 @@ An AC run at 4 GHz of every cell from a source at 0.3 V (the middle of the r2 sw
 each cell's switched capacitance. The carry error, the step at each carry less one LSB, is
 under 0.01 LSB for every bit at tt, ss and ff, at 0 and 100 C, and with cwire doubled. The
 same check of the first DAC gave +1.7 LSB at ss, -3.7 LSB at ff and +126 LSB with doubled wire.
-The transient figures are in the DCO design note.
+In transient runs (dco bench, ss, 100 C, band 0) every kind of step within 64 codes of the
+4 GHz code (2305) is monotonic. The steps below bit 7 lie between 71.5 and 72.9 ppm, and the
+carry into bit 8 is 92.7 ppm. The settled steps at the 1024-code carries have not been
+measured (see the DCO design note).
 
 Cost
 ----

@@ -33,5 +33,8 @@ running average.
 Initial conditions
 ------------------
 
-Every plate settles to 0 V on average, with its switch on or off. A transistor run of the loop
-can start every plate at 0 V (.ic) and needs no settling time for them.
+Every plate settles to an average of 0 V, with its switch on or off. An off plate follows its
+ring node through the capacitor, so at any instant it sits near C/T times the ring node's
+distance from its running average (up to about 0.2 V for the unit cells of the fine DAC,
+where C/T is 0.9). A transistor run of the loop that starts every plate at 0 V starts close to
+the settled state, and what is left settles within 5 ns.
