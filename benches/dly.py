@@ -1,6 +1,5 @@
 """gc_dly delay line code sweep"""
 
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,9 +10,9 @@ import spice  # noqa: E402
 BITS = 9
 CODES = 1 << BITS
 CHUNK = 64
-WORKERS = int(os.environ.get("GC_DLY_WORKERS", "2"))
-REF_EDGE_PS = 10.0
-STOP_PS = 400.0
+WORKERS = 2
+REF_EDGE_PS = 450.0
+STOP_PS = 650.0
 
 
 def deck(env, codes):
@@ -55,16 +54,14 @@ Ngn latch_g ref_dly 0 0 nmos_lvt l=20n nfin=2
 cw_ref_pd ref_pd 0 {4 * env["cwire"] * env["cspread"]:.6g}
 cw_ref_dly ref_dly 0 {4 * env["cwire"] * env["cspread"]:.6g}
 
-* A tighter reltol than the default keeps solver noise out of the 0.1 ps steps.
-.option method=trap reltol=1e-5 klu
+* A tighter reltol than the default keeps solver noise out of the 0.1 ps steps. With KLU,
+* 1e-4 gives the same delays as 1e-5 to 0.001 ps.
+.option method=trap reltol=1e-4 klu
 
+* Start every code from zero without an operating point, because the operating point fails at
+* some codes and at others leaves a state from which the transient stalls. The edge comes once
+* y has settled from the loads' kick at power-up (8 time constants at ss).
 .control
-* Newton, gmin and source stepping all fail the operating point at some codes, and ngspice's
-* own transient fallback (100 ns steps) gives up, so the fallback takes 5 ps steps over 2 ns.
-optran 1 1 1 5p 2n 0
-
-* stop each run once ref_dly is well past mid-supply
-stop when v(ref_dly) > {0.9 * vdd:.6g}
 foreach code {" ".join(str(c) for c in codes)}
   let k = 0
   while k < {BITS}
@@ -72,8 +69,8 @@ foreach code {" ".join(str(c) for c in codes)}
     alter vtrim$&k dc = $&level
     let k = k + 1
   end
-  tran 1p {STOP_PS}p
-  meas tran rise_$code trig v(ref_pd) val={half} rise=1 targ v(ref_dly) val={half} rise=1
+  tran 1p {STOP_PS:g}p uic
+  meas tran rise_$code trig v(ref_pd) val={half} td={REF_EDGE_PS - 50:g}p rise=1 targ v(ref_dly) val={half} td={REF_EDGE_PS - 50:g}p rise=1
   let delay_ps = rise_$code * 1e12
   echo "delay_$code = $&delay_ps"
   destroy all

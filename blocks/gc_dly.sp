@@ -13,9 +13,9 @@ Nn2 y a vss vss nmos_lvt l=20n nfin=4 $ resets y between reference edges
 * bit drivers
 * Each trim pin drives only the gates of its bit's first inverter, so the delay does not
 * depend on the logic output that holds the code. The second inverter holds the bit's load
-* node (lk) and takes the loads' channel charge on every edge of y. It is sized at one fin
-* for four fins of load in every bit from trim2 up, so all those weights lose the same
-* fraction to it. trim0 and trim1 get one fin each, below that ratio.
+* node (l0 to l8) and takes the loads' channel charge on every edge of y. It has one fin for
+* four fins of load in every bit from trim2 up, so all those weights lose the same fraction
+* to it. trim0 and trim1 get the minimum of one fin, which is stronger than that ratio.
 Npf0 tb0 trim0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, static gate load on trim0
 Nnf0 tb0 trim0 vss vss nmos_lvt l=20n nfin=1 $ minimum, static gate load on trim0
 Nph0 l0 tb0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, one cell below the unit
@@ -40,16 +40,16 @@ Npf5 tb5 trim5 vdd vdd pmos_lvt l=20n nfin=1 $ minimum
 Nnf5 tb5 trim5 vss vss nmos_lvt l=20n nfin=1 $ minimum
 Nph5 l5 tb5 vdd vdd pmos_lvt l=20n nfin=8 $ 8 units
 Nnh5 l5 tb5 vss vss nmos_lvt l=20n nfin=8 $ 8 units
-Npf6 tb6 trim6 vdd vdd pmos_lvt l=20n nfin=2 $ settles l6 within 0.2 ns of a code change
-Nnf6 tb6 trim6 vss vss nmos_lvt l=20n nfin=2 $ settles l6 within 0.2 ns of a code change
+Npf6 tb6 trim6 vdd vdd pmos_lvt l=20n nfin=2 $ an eighth of the second inverter, for quick code changes
+Nnf6 tb6 trim6 vss vss nmos_lvt l=20n nfin=2 $ an eighth of the second inverter, for quick code changes
 Nph6 l6 tb6 vdd vdd pmos_lvt l=20n nfin=16 $ 16 units
 Nnh6 l6 tb6 vss vss nmos_lvt l=20n nfin=16 $ 16 units
-Npf7 tb7 trim7 vdd vdd pmos_lvt l=20n nfin=4 $ settles l7 within 0.2 ns of a code change
-Nnf7 tb7 trim7 vss vss nmos_lvt l=20n nfin=4 $ settles l7 within 0.2 ns of a code change
+Npf7 tb7 trim7 vdd vdd pmos_lvt l=20n nfin=4 $ an eighth of the second inverter, for quick code changes
+Nnf7 tb7 trim7 vss vss nmos_lvt l=20n nfin=4 $ an eighth of the second inverter, for quick code changes
 Nph7 l7 tb7 vdd vdd pmos_lvt l=20n nfin=32 $ 32 units
 Nnh7 l7 tb7 vss vss nmos_lvt l=20n nfin=32 $ 32 units
-Npf8 tb8 trim8 vdd vdd pmos_lvt l=20n nfin=8 $ settles l8 within 0.2 ns of a code change
-Nnf8 tb8 trim8 vss vss nmos_lvt l=20n nfin=8 $ settles l8 within 0.2 ns of a code change
+Npf8 tb8 trim8 vdd vdd pmos_lvt l=20n nfin=8 $ an eighth of the second inverter, for quick code changes
+Nnf8 tb8 trim8 vss vss nmos_lvt l=20n nfin=8 $ an eighth of the second inverter, for quick code changes
 Nph8 l8 tb8 vdd vdd pmos_lvt l=20n nfin=64 $ 64 units
 Nnh8 l8 tb8 vss vss nmos_lvt l=20n nfin=64 $ 64 units
 
