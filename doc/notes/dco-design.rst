@@ -184,13 +184,17 @@ supply (ppm per %)              2911         not run      not run
 The ss, 100 C sweep and steps were run with gate loads on the fine inputs that have since been
 taken out. The ss half-span uses the short runs of the band search at both temperature ends.
 
-The steps at the 1024-code carries are not known yet. Taken from the slopes of the kick runs,
-1 to 3 ns after each change, they read 186 to 291 ppm (2047 to 2048, every column), but the
-plates that turned off are still settling then (a large carry leaves them up to about 0.2 V
-off their level, and the period follows the plate level). The settled steps need runs of
-5 ns or more after the change. The 3 ns runs behind fine_lsb_ppm share one start, which is
-fair for the small steps but not for a large carry, so fine_lsb_ppm is least sure where the
-window around the 4 GHz code holds a carry into bit 8 or above.
+The settled step at the 2047 to 2048 carry was measured in separate 13 ns runs, from the
+slopes of the fb edges 2 ns before the change and 5.5 to 8 ns after it. It is 207.9 ppm at tt,
+100 C (band 7), about 3.2 LSB and over the 100 ppm of the LSB row, and 60.3 ppm at ss, 100 C
+(band 0). Read 1 to 3 ns after the change, the same steps are 214 and 95 ppm, because the plates
+that turned off are still settling then (a large carry leaves them up to about 0.2 V off their
+level, and the period follows the plate level). The small-signal check of the cells gave no
+error at this carry, so the error at tt comes from the large swing of the unit plates, which
+changes their weight against the small cells by about 0.2 % in band 7 and not in band 0. The
+3 ns runs behind fine_lsb_ppm share one start, which is fair for the small steps but not for a
+large carry, so fine_lsb_ppm is least sure where the window around the 4 GHz code holds a carry
+into bit 8 or above.
 
 A supply change of 1 % moves the frequency by 0.29 % at the 4 GHz code (tt, 100 C). With
 e_k = N/2 (T_k-1 + T_k) - T_ref and N = 16, a supply error held over a reference cycle moves

@@ -51,8 +51,10 @@ under 0.01 LSB for every bit at tt, ss and ff, at 0 and 100 C, and with cwire do
 same check of the first DAC gave +1.7 LSB at ss, -3.7 LSB at ff and +126 LSB with doubled wire.
 In transient runs (dco bench, ss, 100 C, band 0) every kind of step within 64 codes of the
 4 GHz code (2305) is monotonic. The steps below bit 7 lie between 71.5 and 72.9 ppm, and the
-carry into bit 8 is 92.7 ppm. The settled steps at the 1024-code carries have not been
-measured (see the DCO design note).
+carry into bit 8 is 92.7 ppm. The settled 2047 to 2048 step is 60.3 ppm at ss, 100 C
+(band 0) but 207.9 ppm at tt, 100 C (band 7), so at that carry the large swing of the unit
+plates moves their weight by about 0.2 % against the small cells, which the small-signal
+check cannot show (see the DCO design note).
 
 Cost
 ----
