@@ -168,8 +168,8 @@ Figure                          tt, 100 C    ss, 100 C    ff, 0 C
 fmin (GHz)                      2.408        1.827        3.314
 fmax, every switch off (GHz)    6.054        5.071        7.223
 overlap min (%)                 89.1         88.4         not run
-band in use                     7            0            not run
-fine half-span, need (%)        not run      11.0, 2.9    not run
+band in use                     7            0            24 (c)
+fine half-span, need (%)        not run      11.0, 2.9    9.6, 5.1 (c)
 4 GHz fine code                 2250         2305         not run
 largest step near 4 GHz (ppm)   69.9 (a)     92.7         not run
 monotonic near 4 GHz            1 (a)        1            not run
@@ -180,6 +180,8 @@ supply (ppm per %)              2911         not run      not run
 
 (a) 5 of the 8 kinds of step. The run stopped before the other three.
 (b) 2047 to 2048 and back only.
+(c) Bands 24 to 30 only, each from short runs. Band 24 is the nearest to 4 GHz at fine 2048
+(3.978 GHz), so the band in use may be 23.
 
 The ss, 100 C sweep and steps were run with gate loads on the fine inputs that have since been
 taken out. The ss half-span uses the short runs of the band search at both temperature ends.
