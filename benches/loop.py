@@ -782,7 +782,7 @@ def transistor_pair(env, presets, fit, settled):
 
 # ---- the ring with injection on
 
-FIT_CYCLES = 10
+FIT_CYCLES = 8
 FIT_AVERAGED = 4
 FIT_SPREAD_PS = 10.0
 
