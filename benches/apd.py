@@ -16,7 +16,7 @@ import spice  # noqa: E402
 
 SEEDS = tuple(range(1, 21))
 SIGMA_V = 0.010
-WORKERS = 2
+WORKERS = 4
 
 # ring code
 TARGET_PS = 250.0
@@ -25,13 +25,13 @@ BAND_PROBES = (0, 6, 12, 18)
 FINE_TOP = 4095
 FINE_MID = 2048
 FINE_POINTS = (0, FINE_MID, FINE_TOP)
-PROBE_NS = 2.5
+PROBE_NS = 3.0
 START_NS = 6.0
 
 # edges, in ring periods from the Nth fb rise
 RELEASE_PS = 20.0
 SOURCE_RAMP_PS = 25.0 / 0.8
-NTH_LEAD = 0.8
+NTH_LEAD = 1.0
 SETTLE_NS = 4.0
 SELB_OPEN = -0.3
 SELB_CLOSE = 0.375

@@ -16,3 +16,6 @@ no difference, so it was taken out again.
 To remove it, the inner stack nodes must start every race from the same voltage, for example by
 discharging them while apw is low. That has not been built. In the loop the decisions dither, so
 the band adds to the period error as a dead zone of about 0.35 ps instead of as an offset.
+
+The arbiter has been replaced by a StrongARM latch whose halves are both precharged while apw is
+low, and its bench finds no dead band at 0.05 ps resolution (doc/notes/apd-strongarm.rst).

@@ -18,3 +18,7 @@ More devices a side would help only slowly (the offset falls with the square roo
 and would add input load on fb and ref_inj. The remedy kept in the plan is input swapping on
 alternate reference cycles, undone in the logic, which cancels the offset in the realignment
 integrator. It needs a swap control on gc_apd, which adds a port to the fixed list, and it is not built yet.
+
+Input swapping was not built. The StrongARM latch that replaced the arbiter sees the mux's own
+7 to 10 ps edges instead of 45 ps ones, which alone brings the worst of the 20 seeds under
+1.2 ps at every corner (doc/notes/apd-strongarm.rst).

@@ -17,3 +17,11 @@ contains these latches should set their state.
 Decisions near the flip point are still not monotonic in some rounds, in the same way at every
 tolerance tried. That comes from the circuit, not from the time step (see the note on the
 detector's dependence on its previous decision).
+
+The StrongARM latch that replaced the arbiter met a related failure. In a stand-in deck (the
+latch driven by inverter chains from ideal sources), with reltol=1e-5 or 1e-6 and the default
+trtol, runs whose time difference lay within a few tenths of a picosecond of the flip stopped
+with "Timestep too small" while the latch regenerated. With trtol=1 the same runs completed, so
+the apd bench sets trtol=1, and every run of it at tt, ss and ff completed.
+Its start-up run still sets .ic on the set-reset latch (xapd.hold low, xapd.hold_n high), for
+the same reason as before.
