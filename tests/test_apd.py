@@ -80,6 +80,19 @@ def test_snapshot_point_raises_without_a_late_rise():
         apd.snapshot_point(times, [500 * PS, 750 * PS], 250 * PS, 900 * PS)
 
 
+def test_fine_code_from_a_parabola():
+    def period(code):
+        return 200.0 + 0.02 * code + 1e-6 * code ** 2
+    periods = [period(code) for code in apd.FINE_POINTS]
+    assert apd.fine_code(periods, period(1234)) == 1234
+    assert apd.fine_code(periods, 150.0) is None
+
+
+def test_fine_code_raises_on_non_monotonic_periods():
+    with pytest.raises(spice.SimulationError):
+        apd.fine_code([200.0, 260.0, 250.0], 255.0)
+
+
 # Check the snapshot
 
 def raw_file(path, names, rows, points=None, flags="real"):
