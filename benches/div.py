@@ -11,17 +11,20 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 from spice import SimulationError, corner, figure, header, main, progress, read_table, run, workdir  # noqa: E402
 
-GROUPS = ((14, 15, 16), (17, 18, 19))
-CYCLES_COUNTED = 4
+GROUPS = ((14, 19), (15, 18), (16, 17))
+CYCLES_COUNTED = 3
 CYCLES_SKIPPED = 1
 TOP_FREQUENCY = 4.75e9
-SEARCH_STEPS = 5
+BAND_STEPS = 5
 STEPS = ("2p", "1p")
+FINE_STEP = ("1p",)
 WORKERS = 2
 WINDOW_N = 16
 WINDOWS = 3
-ALIGN_REFERENCE = 7.5e-9
-ALIGN_STOP = 9e-9
+INJECT_ON = 0.3e-9
+INJECT_SETUP = 0.1e-9
+ALIGN_REFERENCE = 8e-9
+ALIGN_STOP = 8.6e-9
 REF_RAMP = 31.25e-12
 FINE_BITS = 12
 WINDOW_VECTORS = ["fb", "selb", "xdco.sel", "xdco.mx", "fb_div", "apw", "ref_inj"]
@@ -107,16 +110,16 @@ Cw_lck_ref lck_ref 0 {{4*cwire*cspread}}
 """
 
 
-def run_stepped(name, make_deck):
-    """Run a deck at the normal time step, and once more at 1 ps if ngspice gives up."""
-    for step in STEPS:
+def run_stepped(name, make_deck, steps=STEPS):
+    """Run a deck at the first time step, and once more at the next if ngspice gives up."""
+    for step in steps:
         try:
             return run(name, make_deck(step))
         except SimulationError:
             log = (workdir() / f"{name}.log").read_text(errors="replace")
-            if "Timestep too small" not in log or step == STEPS[-1]:
+            if "Timestep too small" not in log or step == steps[-1]:
                 raise
-            progress(f"{name}: time step too small at {step}, running again at {STEPS[-1]}")
+            progress(f"{name}: time step too small at {step}, running again at {steps[-1]}")
     raise SimulationError(f"{name}: no time step left")
 
 
@@ -214,15 +217,15 @@ Nlbp lfb fb vdd vdd pmos_lvt l=20n nfin=2
 Nlbn lfb fb 0 0 nmos_lvt l=20n nfin=2
 Nlblp lfbl lfb vdd vdd pmos_lvt l=20n nfin=2
 Nlbln lfbl lfb 0 0 nmos_lvt l=20n nfin=2
-.tran 1p 5.5n 0 {step} uic
-.meas tran {name}_first when v(fb)={threshold} rise=5
-.meas tran {name}_last when v(fb)={threshold} rise=9
+.tran 1p 4.2n 0 {step} uic
+.meas tran {name}_first when v(fb)={threshold} rise=4
+.meas tran {name}_last when v(fb)={threshold} rise=8
 .end
 """
 
 
 def frequency_at(name, band, fine, threshold):
-    values = run_stepped(name, lambda step: free_run_deck(name, band, fine, threshold, step))
+    values = run_stepped(name, lambda step: free_run_deck(name, band, fine, threshold, step), FINE_STEP)
     first, last = values.get(f"{name}_first"), values.get(f"{name}_last")
     if first is None or last is None:
         raise SimulationError(f"{name}: the ring did not oscillate")
@@ -232,31 +235,28 @@ def frequency_at(name, band, fine, threshold):
 
 
 def find_top_code(threshold):
-    """Code nearest the top of the range, by bisection on band and then on fine."""
+    """The slowest band that still reaches the top of the range at fine 0, by bisection.
+
+    Its frequency lies at most one band step above 4.75 GHz, where the fixed gate delays of
+    the window take a larger share of the period than at 4.75 GHz itself.
+    """
     low, high = 0, 31
-    for step in range(SEARCH_STEPS):
+    for step in range(BAND_STEPS):
         band = (low + high + 1) // 2
         if frequency_at(f"band_{step}", band, 0, threshold) >= TOP_FREQUENCY:
             low = band
         else:
             high = band - 1
-    band, low, high = low, 0, 4095
-    for step in range(SEARCH_STEPS):
-        fine = (low + high + 1) // 2
-        if frequency_at(f"fine_{step}", band, fine, threshold) >= TOP_FREQUENCY:
-            low = fine
-        else:
-            high = fine - 1
-    return band, low
+    return low, 0
 
 
-def window_deck(name, band, fine, delay, period, stop, step):
+def window_deck(name, band, fine, inject, delay, period, stop, step):
     return f"""{name} injection window, reference through gc_refbuf
 {header()}
 .option method=trap
 {code_sources(band, fine)}
 {static_divide(WINDOW_N)}
-{logic_input("inj_en", "{vdd}")}
+{inject_enable(inject)}
 {reference(delay, period)}
 {ring_and_divider()}
 .tran 1p {stop:.4e} 0 {step} uic
@@ -276,6 +276,18 @@ def waves(name):
     return columns[0], dict(zip(WINDOW_VECTORS, columns[1::2]))
 
 
+def inject_enable(inject):
+    """inj_en through the kit's output stage, low at the start and raised at INJECT_ON if asked.
+
+    Both window runs start alike, so the divider settles into the same count in each.
+    """
+    if not inject:
+        return logic_input("inj_en", "0")
+    ramp = INJECT_ON + 20e-12
+    return (f"vinj_en_in inj_en_in 0 pwl(0 0 {INJECT_ON:.4e} 0 {ramp:.4e} {{vdd}})\n"
+            + spice.code_driver("inj_en", "inj_en_in"))
+
+
 def nth_rises(time, fb, apw, threshold):
     """The first fb rise after each apw rise: the ring's Nth edge of each count."""
     fb_rise = rising(time, fb, threshold)
@@ -288,25 +300,28 @@ def nth_rises(time, fb, apw, threshold):
 
 
 def reference_phase(time, fb, apw, ref_inj, threshold):
-    """Reference period and source delay that put ref_inj's first rise on the first Nth fb rise.
+    """Reference period, source delay and the Nth fb rise that the first injected window holds.
 
-    The alignment run holds the reference low until ALIGN_REFERENCE, so the ring stops in its
-    first window until that edge arrives and then runs free. The ring period comes from the
-    free cycles after it, and the reference path delay from that one edge.
+    Taken from a run with injection off and one reference edge at ALIGN_REFERENCE, which gives
+    the delay through gc_refbuf. The divider takes inj_en when apw falls, so the first window
+    that injects is the first whose count starts after INJECT_ON. Its Nth rise less the one
+    before is N ring periods.
     """
     nth = nth_rises(time, fb, apw, threshold)
+    falls = falling(time, apw, threshold)
+    if any(INJECT_ON < edge <= INJECT_ON + INJECT_SETUP for edge in falls):
+        raise SimulationError("apw falls while inj_en rises, so the first injected window is unknown")
+    starts = [edge for edge in falls if edge > INJECT_ON]
     injected = [edge for edge in rising(time, ref_inj, threshold) if edge > ALIGN_REFERENCE]
-    if not nth or not injected:
+    if not starts or not injected:
         raise SimulationError("no window or no reference edge in the alignment run")
+    later = [index for index, edge in enumerate(nth) if index > 0 and edge > starts[0]]
+    if not later or nth[later[0]] > ALIGN_REFERENCE:
+        raise SimulationError("no injected window before the reference edge of the alignment run")
+    target = nth[later[0]]
+    period = target - nth[later[0] - 1]
     path = injected[0] - ALIGN_REFERENCE - REF_RAMP / 2
-    free = [edge for edge in rising(time, fb, threshold) if edge > injected[0]]
-    if len(free) < 4:
-        raise SimulationError("fewer than four free ring cycles after the reference edge")
-    period = float(np.median(np.diff(free)))
-    delay = nth[0] - path - REF_RAMP / 2
-    if delay <= 0 or nth[0] > ALIGN_REFERENCE:
-        raise SimulationError(f"first window at {nth[0] * 1e12:.0f} ps leaves no room for the reference")
-    return WINDOW_N * period, delay, nth[0]
+    return period, target - path - REF_RAMP / 2, target
 
 
 def window_margins(time, fb, sel_edges, mx, fb_div, apw, threshold, settle):
@@ -373,16 +388,17 @@ def run_window(threshold):
     band, fine = find_top_code(threshold)
     progress(f"window runs at band {band}, fine {fine}, N {WINDOW_N}")
 
-    # find the first Nth fb rise, then place the reference on it
-    run_stepped("align", lambda step: window_deck("align", band, fine, ALIGN_REFERENCE, ALIGN_STOP,
-                                                  ALIGN_STOP, step))
+    # find the first injected Nth fb rise with injection off, then place the reference on it
+    run_stepped("align", lambda step: window_deck("align", band, fine, False, ALIGN_REFERENCE,
+                                                  ALIGN_STOP, ALIGN_STOP, step), FINE_STEP)
     time, wave = waves("align")
     period, delay, first = reference_phase(time, wave["fb"], wave["apw"], wave["ref_inj"], threshold)
     progress(f"first window at {first * 1e12:.0f} ps, reference period {period * 1e12:.1f} ps")
 
     settle = first - 0.75 * period / WINDOW_N
     stop = first + (WINDOWS - 0.8) * period
-    run_stepped("window", lambda step: window_deck("window", band, fine, delay, period, stop, step))
+    run_stepped("window", lambda step: window_deck("window", band, fine, True, delay, period, stop, step),
+                FINE_STEP)
     time, wave = waves("window")
     fb, selb, sel = wave["fb"], wave["selb"], wave["xdco.sel"]
     offsets = window_offsets(time, fb, wave["ref_inj"], threshold, settle)
@@ -397,7 +413,7 @@ def run_window(threshold):
 def body():
     settings = corner()
     threshold = settings["vdd"] / 2
-    values = run_stepped("fastest", lambda step: free_run_deck("fastest", 0, 0, threshold, step))
+    values = run_stepped("fastest", lambda step: free_run_deck("fastest", 0, 0, threshold, step), FINE_STEP)
     first, last = values.get("fastest_first"), values.get("fastest_last")
     if first is None or last is None:
         raise SimulationError("the ring did not oscillate at its fastest code")
@@ -407,7 +423,7 @@ def body():
     # start the window search first, because it is the longest chain of runs
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         window = pool.submit(run_window, threshold)
-        counts = [pool.submit(run_counts, group, period) for group in reversed(GROUPS)]
+        counts = [pool.submit(run_counts, group, period) for group in GROUPS]
         results = [job.result() for job in counts]
         window_period, margins, close, width, apw_lead, offset, spread = window.result()
     errors = sum(count_errors(group, starts, time, ck, fb_div, threshold) for group, starts, time, ck, fb_div in results)

@@ -40,7 +40,9 @@ def test_divider_edges_of_known_wave():
 
 def test_segment_starts():
     starts = div.segment_starts((14, 15, 16), 200e-12)
-    assert starts == pytest.approx([0.0, 17.36e-9, 35.96e-9, 55.8e-9], abs=1e-18)
+    length = div.CYCLES_COUNTED + div.CYCLES_SKIPPED + 1.2
+    assert starts == pytest.approx([0.0, length * 2.8e-9, length * 5.8e-9, length * 9.0e-9], abs=1e-18)
+    assert div.segment_starts((16, 15, 14), 200e-12)[1] == pytest.approx(length * 3.2e-9, abs=1e-18)
 
 
 DIV_PERIOD_PS = 200.0
@@ -200,24 +202,31 @@ def test_window_margins_raise_on_missing_window_or_pulse():
 
 # Check the reference alignment
 
-def align_run(first_window_ps=2100.0, path_ps=40.0, ring_ps=RING_PS):
-    """fb, apw and ref_inj of an alignment run: the ring stops in its first window."""
+def align_run(first_window_ps=600.0, path_ps=40.0, ring_ps=RING_PS, windows=3):
+    """fb, apw and ref_inj of a free-running alignment run with one reference edge."""
     time_ps = np.arange(0.0, div.ALIGN_STOP * 1e12, 1.0)
+    fb_rises = list(np.arange(first_window_ps % ring_ps, div.ALIGN_STOP * 1e12 - ring_ps, ring_ps))
+    fb = wave(time_ps, fb_rises, [edge + ring_ps / 2 for edge in fb_rises])
+    nth = [first_window_ps + div.WINDOW_N * ring_ps * k for k in range(windows)]
+    apw = wave(time_ps, [edge - 120.0 for edge in nth], [edge + 80.0 for edge in nth])
     reference = div.ALIGN_REFERENCE * 1e12 + div.REF_RAMP * 1e12 / 2 + path_ps
-    before = [first_window_ps - ring_ps * k for k in range(int(first_window_ps // ring_ps), -1, -1)]
-    after = [reference + 60.0 + ring_ps * (k + 0.5) for k in range(8)]
-    falls = [edge + ring_ps / 2 for edge in before[:-1]] + [reference + 60.0]
-    fb = wave(time_ps, before + after, falls + [edge + ring_ps / 2 for edge in after])
-    apw = wave(time_ps, [first_window_ps - 120.0], [first_window_ps + 80.0])
-    ref_inj = wave(time_ps, [reference], [reference + 1000.0])
+    ref_inj = wave(time_ps, [reference], [reference + 300.0])
     return [list(array) for array in (time_ps * 1e-12, fb, apw, ref_inj)]
 
 
 def test_reference_phase_of_known_run():
-    period, delay, first = div.reference_phase(*align_run(), VDD / 2)
+    period, delay, target = div.reference_phase(*align_run(), VDD / 2)
     assert period == pytest.approx(div.WINDOW_N * RING_PS * 1e-12, rel=1e-6)
-    assert first == pytest.approx(2100e-12, abs=1e-15)
-    assert delay == pytest.approx(2100e-12 - 40e-12 - div.REF_RAMP / 2, abs=1e-15)
+
+    # The first window's apw falls after inj_en rises, so the second window injects
+    assert target == pytest.approx((600.0 + div.WINDOW_N * RING_PS) * 1e-12, abs=1e-15)
+    assert delay == pytest.approx(target - 40e-12 - div.REF_RAMP / 2, abs=1e-15)
+
+
+def test_reference_phase_skips_a_window_that_ends_before_inj_en():
+    early = 100.0
+    _, _, target = div.reference_phase(*align_run(first_window_ps=early), VDD / 2)
+    assert target == pytest.approx((early + 2 * div.WINDOW_N * RING_PS) * 1e-12, abs=1e-15)
 
 
 def test_reference_phase_follows_the_path_delay():
@@ -232,8 +241,12 @@ def test_reference_phase_raises_without_window_or_edge():
         div.reference_phase(time, fb, [0.0] * len(time), ref_inj, VDD / 2)
     with pytest.raises(spice.SimulationError):
         div.reference_phase(time, fb, apw, [0.0] * len(time), VDD / 2)
+
+    # A window whose apw falls while inj_en rises, and a run with one window only
     with pytest.raises(spice.SimulationError):
-        div.reference_phase(*align_run(first_window_ps=div.ALIGN_REFERENCE * 1e12 + 300.0), VDD / 2)
+        div.reference_phase(*align_run(first_window_ps=div.INJECT_ON * 1e12 - 30.0), VDD / 2)
+    with pytest.raises(spice.SimulationError):
+        div.reference_phase(*align_run(windows=1), VDD / 2)
 
 
 def test_window_offsets_sign():
