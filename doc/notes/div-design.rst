@@ -3,7 +3,7 @@ Divider (gc_div)
 
 gc_div counts ck rising edges modulo N, opens the injection window around the
 Nth fb rising edge, arms the aperture detector and launches fb_div for the
-bang-bang detector. It contains 118 transistors, which is over the 90 that
+bang-bang detector. It contains 116 transistors, which is over the 90 that
 the closed-loop run budgets for it.
 
 Ports
@@ -13,7 +13,7 @@ Ports
 Port     Dir    Function
 ======== ====== =====================================================
 ck       in     ring clock from gc_dco, counted on its rising edge
-fb       in     last ring stage, one inverter (nfin=2) as first load
+fb       in     last ring stage, one inverter (nfin=2) as its only load
 n0..n4   in     divide ratio N, binary, 14 to 19
 inj_en   in     injection enable from the logic
 selb     out    low while the injection window is open
@@ -39,15 +39,25 @@ outside 14 to 19, because the divider then counts to a different ratio.
 After power-up or a change of N the divider reaches its ratio within 32
 cycles of ck.
 
+fb enters through one inverter (pmos_lvt and nmos_lvt, nfin=2), which is the
+load that the replica in gc_refbuf copies on ref_inj. That inverter drives a
+second one (nfin=6) and nothing else. The window gate and the fb_div flop,
+whose input load depends on their state, hang on the second stage (fb_p) and
+a third (fb_nn), so fb sees the same load in every ring cycle.
+
 The window is open while apw is high and the injection flop is set. It
-opens when a copy of fb, delayed by four inverters, goes low, which is 35 to
-60 ps after the fb fall before the Nth fb rise. It closes on the ck rise that
-the injected edge makes, so the close follows the edge through the mux at
-every corner. inj_en is taken into its flop when apw falls,
-which is the start of a count, so a change of inj_en never cuts a
-window. fb_div comes from a flop clocked by the fb rise with apw as data.
-The flop holds the inverse of fb_div and an inverter drives the port,
-because this flop type glitches only on an output that stays low.
+opens when fb_p falls, two gates after the fb fall before the Nth fb rise.
+It closes on the ck rise that the injected edge makes, so the close follows
+the edge through the mux at every corner. selb is driven by a skewed
+inverter whose pull-up is three times its pull-down, because the close has
+the least margin. inj_en is taken into its flop when apw falls, which is the
+start of a count, so a change of inj_en never cuts a window.
+
+fb_div comes from a flop clocked by the fb rise (through fb_nn) with apw as
+data. The flop holds the inverse of fb_div and an inverter drives the port,
+because this flop type glitches only on an output that stays low. fb_div
+rises 42.1 ps after the Nth fb rise at tt, 11.4 ps later than before fb was
+buffered twice. The settled trim moves by the same delay.
 
 Verification
 ------------
@@ -57,51 +67,64 @@ fb_div rises for N = 14 to 19 with the DCO at band 0, fine 0, skipping the
 first divider cycle after each change of N and counting at least four
 whole cycles per N. A wrong or missing count is an error. It then searches
 band and then fine for the code nearest 4.75 GHz, the top of the range,
-where the window has the least margin, ties ref_inj to fb with inj_en high and measures
-the window at N = 16. Every deck runs with a 2 ps maximum step and is run
-again at 1 ps if ngspice stops on its time step.
+where the window has the least margin, and measures the window at N = 16.
+
+In the window runs ref_inj comes from gc_refbuf, driven by a 200 ohm source
+with 25 ps edges. A first run holds the reference low until 7.5 ns, so the
+ring stops in its first window and then runs free. That run gives the ring
+period, the time of the first Nth fb rise and the delay through gc_refbuf.
+The second run places the reference edge on that Nth fb rise and repeats it
+every 16 ring periods, so each window injects with e_k near zero. cmp_ref and
+cmp_fb are loaded by a gc_apd input inverter each, and every logic input
+(band, fine, n, inj_en) comes through the kit's BUFx2 cell. Every deck runs
+with a 2 ps maximum step and is run again at 1 ps if ngspice stops on its
+time step. The bench needs gc_refbuf in its cell list.
 
 ====================== ==========================================================
 Figure                 Meaning
 ====================== ==========================================================
 count_errors           wrong or missing divide counts (limit 0)
-sel_margin_ui          least distance of a selb edge from an fb edge, in ring
-                       periods (target at least 0.125)
+sel_margin_ui          least distance of a selb or sel edge from an fb edge, in
+                       ring periods (target at least 0.125)
+selb_margin_ui         the same for selb alone
 sel_close_after_mx_ui  selb rise after the mx rise, in ring periods (must be
                        positive)
 window_ring_period_ps  ring period in the window run
+window_ek_ps           largest e_k of the windows, which shows that the
+                       reference landed on the Nth edge
+fb_rise_spread_ps      spread of fb's 20 to 80 % rise time over the cycles of
+                       the window run, Nth edges included
 fb_div_width_ps        fb_div pulse width
 apw_lead_ps            apw rise ahead of the Nth fb rise
 ====================== ==========================================================
 
+sel is taken inside gc_dco (xdco.sel). It lags selb by one inverter, so at
+the close it is the edge nearer the fb fall and it sets sel_margin_ui.
+
 Results
 -------
 
-The figures below come from the schematic, from benches/div.py at tt with
-the gc_dco.sp and gc_div.sp of this tree. The script was run with the
-signoff header outside ``signoff sim``, because two of its decks fall back
-to a 1 ps step and the run then takes longer than the three minutes that the
-configuration allows.
+The figures below come from the schematic, from the div bench at tt
+(``signoff sim``, with gc_refbuf added to the bench's cells). gc_dco was the
+revision with the mux copies, plate pull-downs and the new fine cells. The
+window run was made at band 7, fine 0 (4.875 GHz free-running).
 
 ====================== ========
 Figure                 tt
 ====================== ========
 count_errors           0
-sel_margin_ui          0.1246
-sel_close_after_mx_ui  0.150
-window_ring_period_ps  216.1
-fb_div_width_ps        209.3
-apw_lead_ps            131.1
+sel_margin_ui          0.0904
+selb_margin_ui         0.1246
+sel_close_after_mx_ui  0.151
+window_ring_period_ps  204.2
+window_ek_ps           5.65
+fb_rise_spread_ps      0.35
+fb_div_width_ps        196.0
+apw_lead_ps            119.1
 ====================== ========
 
-The window run was made at band 5, fine 128 (4.79 GHz free-running). The
-open edge lies 0.234 of a period before the fb rise and 0.275 after the fb
-fall. The close lies 32.4 ps after the mx rise and 26.9 ps before the fb
-fall, just under T/8, so sel_margin_ui misses its target by 0.0004. The
-fastest code runs at a 174.2 ps period and every flop still toggles there.
-
-The ss and ff corners have not been run with this gc_dco.sp. With an earlier
-revision of it, the counts were right at both corners, and at ss the window
-close fell 24.9 ps before the fb fall, which is under T/8 of the 215.8 ps
-period (sel_margin_ui 0.115). The close there is set mostly by the ck rise,
-which comes about 30 ps after the mx rise.
+The close sets both margins. sel falls 19 ps and selb 26 ps
+before the fb fall, against T/8 of 25.5 ps. The bench took 11.8 minutes at
+tt with two ngspice processes on a fully loaded machine, which is over the
+10 minutes that it should take. The ss and ff corners and the reasons for
+the close margin are given in div-window-close.rst.

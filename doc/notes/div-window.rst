@@ -8,8 +8,7 @@ found. The selb inverter (nfin=3) was driving about 5 fF of NAND_A and sel
 inverter gates in gc_dco and took 20 ps, and the ck fall itself arrives about
 28 ps after the mx fall because ck is mx through two inverters in gc_dco.
 
-The selb inverter is now nfin=16. The window now opens on a copy of fb
-delayed by four inverters, 35 to 60 ps after the fb fall, and still closes on
-the ck rise so that the close follows the injected edge. At ss the close
-remains short of the T/8 rule (see the results in the divider note), because
-the ck rise comes about 30 ps after the mx rise.
+The selb inverter was made nfin=16, and the window was made to open on a copy of fb delayed
+by four inverters, 35 to 60 ps after the fb fall, while still closing on the ck rise so that the
+close follows the injected edge. The open now comes from fb_p, two gates after fb, and the close
+is treated in div-window-close.rst.
