@@ -54,13 +54,13 @@ Findings on the plan
      - fatal
      - 12-bit fine DAC, re-centring after ACQ, a half-span rule about mid-code and an LSB of at
        most 2e-4 of f, overlap target 50 %.
-     - dco bench: fine_lsb_ppm, fine_monotonic and fine_halfspan_margin_pct about the 4 GHz code at every corner and both temperature ends (own rows). The temperature ramp in the model is not built yet.
+     - dco bench: fine_lsb_ppm, fine_monotonic and fine_halfspan_margin_pct about the 4 GHz code at every corner and both temperature ends (own rows). The model bench runs the 0 to 100 °C ramp at every corner (locked rows temp_ramp_slips and temp_ramp_lock).
    * - R6
      - One LSB a decision in TRACK gives a loop gain near 0.86 a cycle and a bandwidth near
        64 MHz at ss, over the 25 MHz row.
      - fatal
      - In MDLL mode the integrator carries 3 fractional bits, so a decision moves 1/8 LSB.
-     - not covered yet: the model bench's loop_bw row is not built. gc_loopf carries the 3 fractional bits, and tests/rtl/tb_loopf_trim.sv checks the 1/8 LSB step.
+     - model bench: loop_bw_mhz at every corner (locked row loop_bw). gc_loopf carries the 3 fractional bits, and tests/rtl/tb_loopf_trim.sv checks the 1/8 LSB step.
    * - R7
      - An 8-bit trim line's full step (0.5 ps), 2.0 ps of detector offset and the kickback sum
        to 3.7 ps at ss, over the 3 ps row.
@@ -74,14 +74,14 @@ Findings on the plan
      - serious
      - ACQ exits on two successive counts of exactly 64 and no run of over 16 like decisions,
        every state times out, and the fourth retry sets CAL_FAIL.
-     - not covered yet: the sequencer and its logic bench are not built.
+     - tests/rtl/tb_ctrl.sv; logic bench, case acq_3pct_error (row logic_bench). ACQ also moves fine by the count error, so the loop pulls in from an end band (doc/notes/logic-acq-pull-in.rst).
    * - R9
      - Band search compared its count with N, never counted band 0 and judged CAL_FAIL at mid
        fine, so a band that locks near fine 3400 was declared failed (ss, N = 19).
      - serious
      - Compare with 64, count once more at the band chosen, let end bands go on to ACQ, and set
        CAL_FAIL only when fine rests at an end for 256 cycles.
-     - not covered yet: the band search and its logic bench are not built.
+     - tests/rtl/tb_ctrl.sv; logic bench, cases band_search_end_0 and band_search_end_31 and lock at every N (row logic_bench); model bench, n_unlocked at every corner (locked row lock_all_n).
    * - R10
      - The loop bench through the whole sequence takes 22 to 68 minutes a corner and CI 75 to
        95 minutes, near its limit.
@@ -102,7 +102,7 @@ Findings on the plan
      - minor
      - Agreement is the worst of the phase step, a frequency step of about 8 fine LSB and a
        trim offset of 8 codes released.
-     - not covered yet: the agree bench is not built.
+     - not covered yet: the agree bench is not built. The model's testbench has a warm start with a reference phase, frequency or ring period step for it.
 
 Cases from a second review of the plan
 --------------------------------------
@@ -129,7 +129,7 @@ against the design as built.
        1.2·D. gc_dco's drift is 1.6 to 2.9 %, so the rule asks 4.1 to 7.0 % and the DAC gives
        8.6 to 12.5 %.
      - dco bench: fine_halfspan_margin_pct at every corner and both temperature ends (own row
-       dco_fine_halfspan). The temperature ramp in the model is not built yet.
+       dco_fine_halfspan). The model bench runs the 0 to 100 °C ramp at every corner (locked rows temp_ramp_slips and temp_ramp_lock).
    * - S2
      - A model with one edge per reference cycle sees only the injected edge, which carries
        reference-path noise alone, so ring noise that builds over the other N − 1 edges never
@@ -138,7 +138,7 @@ against the design as built.
      - The model must generate all N output edges of every reference cycle, with ring noise
        accumulating from the injected edge, and integrate the phase spectrum of that whole
        sequence.
-     - not covered yet: the model bench is not built, and the rule stands in its pending row.
+     - model bench: rj_ps (locked row jitter). The model generates all N edges of every cycle with the ring's noise growing from the injected edge (doc/notes/model-loop.rst).
    * - S3
      - Period error is judged without mismatch, and the mux's own mismatch sits in no budget
        or bench, so a 1.9 ps detector offset and a 1.5 ps loop can pass apart and exceed 3 ps
@@ -219,9 +219,10 @@ Findings from the loop runs
      - serious
      - In the bench, each detector's shift from a replay of the transistor edges moves the
        settling ring's edges, so that the settling run rests where the transistor loop would
-       (doc/notes/loop-detector-edges.rst). In the design, the detector's systematic offset in
-       the loop is not removed yet: edges of the same shape at both inputs would remove it.
-     - loop bench (replay, signs run, period error); the design fix is not built
+       (doc/notes/loop-detector-edges.rst). The design fix, edges of the same shape at both
+       detector inputs, is D1 below, and the settling run now takes the detector's decision
+       from its flip on the transistor edges.
+     - loop bench (replay flip, signs run, period error); the design fix is D1 below
    * - L7
      - tt and ss, settling run: without noise the detectors' decisions follow a fixed limit
        cycle, and at either trim code beside the balance they lean one way by more than 1 in 8,
@@ -233,3 +234,121 @@ Findings from the loop runs
        part at the bang-bang detector (4 ps of e_k at tt, less trim's 0.85 ps) stands clear
        of the two-run form's model error of about 1 ps.
      - loop bench, settling run and signs run
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read as a designer would (netlists, benches, run folders and the
+raw waveforms of a clean-clone CI run), and the changed plan was read once more on its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - In the window NAND_A is blocked, so fb's Nth edge drives no Miller load (12.5 ps, 20 to
+       80 %) while ref_inj drives an enabled NAND_B (16.5 ps), and the detector's fb half
+       carries the ring's history. Realignment rests where the detector flips on these edges,
+       e_k = +2.41 / +4.20 / +1.23 ps at tt / ss / ff.
+     - fatal
+     - Copies NAND_A2(fb, sel) and NAND_B2(ref_inj, selb), so fb and ref_inj each drive one
+       enabled and one blocked gate in every cycle. All four NAND outputs carry the same load,
+       and gc_apd compares NAND_B's and NAND_A2's outputs (cmp_ref, cmp_fb), each of which
+       toggles once a reference cycle (doc/notes/dco-mux-copies.rst). gc_div buffers fb so
+       its load is the same in every cycle.
+     - loop bench: apd_flip_ps, gc_apd's flip on the transistor loop's own edges (own row
+       loop_apd_flip, within 0.5 ps), and period_error at every corner; dco bench: fb and
+       ref_inj rise times and the compare skew.
+   * - D1a
+     - cmp_ref and cmp_fb are gated by sel, so with TRIM before INJECT the detector sees no
+       edge, trim walks to an end and CAL_FAIL follows on every start.
+     - fatal
+     - The sequencer runs ACQ, INJECT, TRIM, TRACK, with TRIM in MDLL mode, and the model's
+       detector gives no decision while sel is low (doc/notes/logic-sequencer.rst).
+     - tests/rtl/tb_ctrl.sv cold start; logic bench, case cold_start_n16 (row logic_bench).
+   * - D2
+     - The plates under gc_dco's band and fine capacitors float while off. Runs start them at
+       0 V and they leak, so e_k creeps from +8.3 to -1.2 ps through the ss transistor run.
+     - serious
+     - Every plate is pulled to vss with a time constant near 0.5 ns, and transistor runs start
+       from settled plates (doc/notes/dco-floating-plates.rst).
+     - dco bench: settle_ppm, the period change from 5 to 50 ns after a start and after the
+       largest fine bit turns off (own row dco_settle, 25 ppm), at every corner and both
+       temperature ends.
+   * - D3
+     - A 371 ppm fine step at a carry beside the 4 GHz code at ss and 0 °C, because switch
+       junctions do not scale with cspread; the weights were tuned to exactly 0.15 fF of wire.
+     - serious
+     - Every fine cell has the same plate (capacitor split, 3-fin switch, wire load and
+       pull-down), the bits are whole numbers of cells from bit 8 up, and the fine span is
+       about twice its need (doc/notes/dco-fine-units.rst).
+     - dco bench: fine_lsb_ppm and fine_monotonic over the 64 codes either side of the 4 GHz
+       code (own rows, 100 ppm), fmax_all_off_ghz at ss (own row dco_fmax_all_off).
+   * - D3a
+     - One kit driver on a binary MSB gating hundreds of switches lags the LSB line by some
+       20 ps, so a 2047 to 2048 carry reads 0 or 4095 meanwhile, a phase hit of about 3 ps.
+     - serious
+     - fine10 and fine11 are decoded inside gc_dco into three thermometer lines of four cells,
+       each driven alike.
+     - dco bench: carry_kick_ps through the kit drivers (own row dco_carry_kick, 0.2 ps). It
+       misses: the kick is the plates' charge, not driver skew (doc/notes/dco-carry-kick.rst),
+       and stands in the pending list.
+   * - D4
+     - The apd bench drove 45 ps edges, three times slower than the loop's, left out the ring
+       edge before the Nth one and stepped through a 0.35 ps dead band; the design was an
+       arbiter where the specification names a sense amplifier.
+     - serious
+     - gc_apd is a StrongARM-type latch on cmp_ref and cmp_fb, armed by apw and reset while it
+       is low. The apd bench drives it through gc_refbuf and gc_dco's own mux gates with the
+       ring's pulses before the Nth edge (doc/notes/apd-strongarm.rst).
+     - apd bench at every corner: offset_ps over 20 seeds (locked row apd_offset), the nominal
+       and mismatch parts, the input edges, dead band and non-monotonic rounds.
+   * - D5
+     - sel margin 0.1246 T at tt and 0.105 T at ss against 0.125, because the close passes
+       gc_dco's mx to ck delay.
+     - minor
+     - gc_div sharpens the close with a skewed selb driver; an earlier tap from mxd is the
+       remaining fix (doc/notes/div-window-close.rst).
+     - div bench: sel_margin_ui (own row div_sel_window).
+   * - D6
+     - The settling run needed an assumed 0.3 ps rms of ring jitter for trim's settled
+       condition to hold.
+     - minor
+     - gc_trim's settled count judges the votes against a reference and only in the direction
+       that would carry trim further, so dithering decisions settle
+       (doc/notes/logic-trim-dither.rst). The settling run has no jitter.
+     - tests/rtl/tb_loopf_trim.sv (dither cases); loop bench, settling run without jitter.
+   * - D7
+     - The CI run took 46.8 minutes and 250 CPU minutes, about 125 minutes on a 2-core machine.
+     - serious
+     - The loop bench finds its presets from runs side by side and fits the injection from
+       eight transistor cycles; every bench prints its own minutes.
+     - run times in the datasheet; the budget stands in the pending list while it is missed.
+   * - D8
+     - gc_dly's loads had source, drain and well on the trim bit, so a 3-fin driver gave a
+       -12.67 ps step at 255 to 256; every bench drove codes from ideal sources.
+     - serious
+     - Each trim bit drives the gates of its own two-inverter driver inside gc_dly, and every
+       bench drives every code through the kit's BUFx2 cell on a supply of its own
+       (doc/notes/dly-trim-loads.rst).
+     - dly bench with the kit drivers at every corner (dly_range, dly_step, own row
+       dly_monotonic); tests/test_spice.py for the driver netlist.
+   * - D9
+     - About 80 % of the ring delay is RC, so frequency follows supply, and no figure existed.
+     - minor
+     - The dco bench prints the frequency change per 1 % of supply at the 4 GHz code.
+     - dco bench: supply_ppm_per_pct; the datasheet gives the supply noise tolerated for 1 ps
+       of e_k.
+   * - D10
+     - The loop bench tolerated any log line holding "XSPICE " or "Cosim ", a stalled settling
+       segment's ring edges were never checked, and the gated loop figures had no unit tests.
+     - serious
+     - Only the exact time-reversal line is tolerated, and only in the settling run; every
+       segment's fb edges are checked against the ring's log, stalled ones too.
+     - tests/test_loop.py (signs, locked-run figures, replay bisection and flip, ring edges,
+       presets) and tests/test_spice_run.py (measures, tolerated lines).
