@@ -138,8 +138,10 @@ sampling of the kicks.
 
 The whole bench took 598 s at tt (515 s of block runs, 83 s of model), with 4 ngspice runs at
 once on a machine whose load average was about 11 on 8 cores. That is over the 8 minutes that
-the bench should take. The two kicked ring runs (about 23 ns each) are the longest single
-runs.
+the bench should take. At ss (run noise/ss) the bench had not finished when signoff stopped it
+after 16 minutes, with the two kicked ring runs still going, so no ss parameter file exists
+yet. The two kicked ring runs (about 21 ns each after the 3 ns settle) are the longest single
+runs, and they are the first thing to cut.
 
 The dco_band periods are averaged from the second edge to 2 ns after the release. At tt the
 ring's period falls from 250.2 to 244.9 ps over its first 3 ns at band 7
