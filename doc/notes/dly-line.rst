@@ -9,14 +9,20 @@ Delay line
 ----------
 
 ``gc_dly`` is a non-inverting line of four inverters. The second inverter drives node ``y``,
-which carries nine pmos loads weighted 1 to 256 fins. Each load has its source, drain and well on
-its trim bit and its gate on ``y``. A high bit puts the load in inversion while ``y`` is low, so
-the rising edge of ``y`` (and of ``out``) slows down. A higher code therefore gives more delay.
+which carries nine pmos loads weighted 1 to 256 fins. Each load has its gate on ``y`` and its
+source, drain and well on its bit's load node (``l0`` to ``l8``). A high bit puts the load in
+inversion while ``y`` is low, so the rising edge of ``y`` (and of ``out``) slows down. A higher
+code therefore gives more delay.
 
-All loads are the same device at l=20n, so the bit weights follow nfin exactly and the line
-stays monotonic without calibration at every corner. MOS loads also carry no cspread, so the
-range varies less over the corners than ideal capacitors would. The falling edge of ``out`` is
-delayed as well, but nothing in the loop uses it.
+Each trim pin drives only the gates of a small inverter, and a second inverter holds the load
+node. The logic output that holds the code carries no charge from the line, so the delay does
+not depend on it (doc/notes/dly-trim-loads.rst). From ``trim2`` up each bit is a whole number of
+units of a 4-fin load, a 1-fin inverter pair and one wire load on the load node.
+
+All loads are the same device at l=20n, so the bit weights follow nfin at every corner and the
+line stays monotonic without calibration. MOS loads also carry no cspread, so the range varies
+less over the corners than ideal capacitors would. The falling edge of ``out`` is delayed as
+well, but nothing in the loop uses it.
 
 .. list-table:: gc_dly ports
    :header-rows: 1
@@ -32,18 +38,15 @@ delayed as well, but nothing in the loop uses it.
      - ``ref_dly``, drives the clock pin of ``gc_bbpd``
    * - trim0 .. trim8
      - input
-     - binary code from the logic as full-swing levels
+     - binary code from the logic, gate load only (2 fins on trim0 to trim5, 4, 8 and 16 fins
+       on trim6, trim7 and trim8)
    * - vdd, vss
      - supply
      -
 
-The trim inputs load the logic outputs (about 12 fF on trim8). Change them in the middle
-of the reference cycle, as the logic does, because a change while ``y`` is moving couples into the
-edge.
-
-At the operating point ngspice reports singular matrices at the internal nodes of the loads that
-are off, and completes by gmin stepping. These are warnings and do not stop a run, but note them
-when a larger deck has trouble finding its operating point.
+Change the code in the middle of the reference cycle, as the logic does. A code change kicks
+``y`` through the loads, and ``y`` settles back with a time constant of about 54 ps at ss, so a
+large change needs about 450 ps before the next edge.
 
 Reference buffer
 ----------------
@@ -100,7 +103,7 @@ Device count
      - Devices
      - Budget
    * - gc_dly
-     - 17
+     - 53
      - 30
    * - gc_refbuf
      - 12
@@ -114,17 +117,37 @@ Running the delay line bench
 
 Run the bench for one corner from the project root::
 
-    signoff sim signoff/gullclock.toml dly --corner tt
+    signoff sim signoff/gullclock.toml dly --corner tt --out build/runs/dly/tt
 
 ``benches/dly.py`` drives ``gc_dly`` from a copy of the ``ref_pd`` branch of ``gc_refbuf``,
-loads ``out`` like the ``gc_bbpd`` clock pin and adds the block-to-block wires. It runs one short
-transient per code in eight ngspice runs of 64 codes and measures the delay from ``ref_pd`` to
-``ref_dly`` at mid-supply on the rising edge. The table of all 512 delays is written to
-``dly_table.csv`` in the run folder for the model. The bench prints ``range_ps``,
-``step_max_ps`` (largest absolute change between adjacent codes) and ``nonmonotonic_steps``.
+loads ``out`` like the ``gc_bbpd`` clock pin and adds the block-to-block wires. Every trim bit
+comes through the kit's ``BUFx2_ASAP7_75t_R`` on its own supply. The bench runs one short
+transient per code, started from zero, in eight ngspice runs of 64 codes, two at a time, and
+measures the delay from ``ref_pd`` to ``ref_dly`` at mid-supply on the rising edge that comes
+450 ps after the start. The
+table of all 512 delays is written to ``dly_table.csv`` in the run folder for the model.
 
-The deck uses ``reltol=1e-5``. With the default tolerance the solver adds up to 0.1 ps of noise
-to single steps, which is as large as the step itself.
+.. list-table:: dly bench figures
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - range_ps
+     - delay at code 511 less delay at code 0
+   * - step_max_ps
+     - largest absolute change between adjacent codes
+   * - monotonic
+     - 1 when every step is positive
+   * - delay0_ps
+     - delay at code 0
+
+The deck uses ``reltol=1e-5`` and KLU. With the default tolerance the solver adds up to 0.1 ps
+of noise to single steps, which is as large as the step itself. The runs skip the operating
+point, which fails or stalls at some codes (doc/notes/bench-operating-point.rst).
+
+Each code takes about 650 time steps of 1 ps. On a machine shared with other runs (a load of
+about 14 on 8 cores) the tt sweep took 11 minutes with two ngspice runs side by side, well over
+the 4 minutes that the bench is given.
 
 The figure arithmetic is covered by the unit tests, which you can run without a simulator::
 
@@ -133,52 +156,37 @@ The figure arithmetic is covered by the unit tests, which you can run without a 
 Results
 -------
 
-Figures from the dly bench (schematic). The two tt rows were run through ``signoff sim``, the
-second with ``--at cwire=0.3e-15``. The other rows were run with the same script and the
-corner's model file, supply, temperature and spreads set by hand.
+Figures from the dly bench (schematic), run with the bench's own script and the corner
+settings that signoff gives it (doc/notes/dly-trim-loads.rst says why).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Delay at code 0 (ps)
+     - delay0_ps
      - range_ps
      - step_max_ps
-     - nonmonotonic_steps
+     - monotonic
    * - tt, 0.70 V, 25 C
-     - 54.0
-     - 54.4
-     - 0.120
-     - 0
+     - 53.65
+     - 53.74
+     - 0.128
+     - 1
    * - ss, 0.665 V, 100 C
-     - 76.4
-     - 65.0
-     - 0.137
-     - 0
+     - 76.02
+     - 64.02
+     - 0.136
+     - 1
    * - ff, 0.735 V, 0 C
-     - 40.4
-     - 50.8
-     - 0.119
-     - 0
-   * - ss, 0.665 V, 0 C
-     - 69.7
-     - 58.5
-     - 0.124
-     - 0
-   * - ff, 0.665 V, 100 C
-     - 49.4
-     - 58.4
-     - 0.130
-     - 0
-   * - tt, wire loads doubled
-     - 61.5
-     - 55.2
+     - 40.11
+     - 50.17
      - 0.118
-     - 0
+     - 1
 
 The specification asks for at least 40 ps of range and steps under 0.5 ps. The design target of
-0.25 ps for the step at ss is met. The mean step is 0.106 ps at tt and 0.127 ps at ss. The bench
-takes about 2 minutes a corner on a shared machine.
+0.25 ps for the step at ss is met. The temperature and supply crossings and the doubled wire
+loads were run for the first line only, whose loads sat on the trim pins. They have
+not been rerun for the present line.
 
 Reference buffer and output buffer checks
 ------------------------------------------
