@@ -141,7 +141,7 @@ table of all 512 delays is written to ``dly_table.csv`` in the run folder for th
    * - delay0_ps
      - delay at code 0
 
-The deck uses ``reltol=1e-5`` and KLU. With the default tolerance the solver adds up to 0.1 ps
+The deck uses ``reltol=1e-4`` and KLU. With the default tolerance the solver adds up to 0.1 ps
 of noise to single steps, which is as large as the step itself. The runs skip the operating
 point, which fails or stalls at some codes (doc/notes/bench-operating-point.rst).
 

@@ -8,3 +8,6 @@ grid.
 
 The dly bench now sets ``reltol=1e-5``. The spurious pairs are gone, and the run time did not
 grow measurably.
+
+The bench later moved to the KLU solver, with which ``reltol=1e-4`` gives the same delays as
+``1e-5`` to 0.001 ps over 64 codes at ss, and it now runs at ``1e-4``.
