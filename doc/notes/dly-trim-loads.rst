@@ -30,8 +30,11 @@ bench deck of the time with the old block, each code from its operating point):
    * - 127 to 128
      - -1.544
      - +0.108
+   * - 255 to 256
+     - -5.902
+     - +0.102
 
-At code 256 the operating point failed outright. The range fell from 54.4 ps to 48.3 ps.
+The range fell from 54.4 ps to 48.3 ps.
 
 Fix
 ---
