@@ -123,13 +123,13 @@ Figure                   tt        ss        ff        Limit            Arbiter 
 =======================  ========  ========  ========  ===============  ======================
 offset_ps                0.886     1.194     1.068     2 (target 1.2)   2.19 / 2.67 / 1.85
 offset_nominal_ps        -0.048    +0.392    -0.503                     -0.21 / -0.31 / -0.17
-offset_mismatch_ps       0.837     1.170     0.565
-ref_fall_ps              6.99      9.62      5.70
-fb_fall_ps               6.91      8.98      6.16
+offset_mismatch_ps       0.838     1.170     0.565
+ref_fall_ps              6.97      9.62      5.70
+fb_fall_ps               6.90      8.98      6.16
 dead_band_ps             0         0         0                          about 0.35 (tt)
 nonmonotonic_rounds      0         0         0                          22 of 63 (tt)
-kickback_ps              0.0011    0.0012    0.0022    0.1              0.027 / 0.071 / 0.028
-decision_ps              64        85        46        1000             66 / 89 / 52
+kickback_ps              0.0017    0.0012    0.0022    0.1              0.027 / 0.071 / 0.028
+decision_ps              59        85        46        1000             66 / 89 / 52
 =======================  ========  ========  ========  ===============  ======================
 
 The detector meets the 2 ps row at every corner, and the 1.2 ps design target with 0.006 ps to
@@ -140,6 +140,6 @@ cmp_fb in 9.0 ps, so the detector flips with cmp_fb 0.2 ps behind cmp_ref at vdd
 (-0.50 ps at ff, +0.39 ps at ss) belongs to gc_dco and gc_refbuf, whose reference replica is
 tuned at tt, and it adds to the mismatch offset in the worst seed.
 
-The bench ran with two ngspice processes on a shared machine in 8.5, 12.3 and 13.3 minutes
+The bench ran with two ngspice processes on a shared machine in 11.6, 12.3 and 13.3 minutes
 at tt, ss and ff, most of it in the seed searches, which share the four processes it is allowed
 in CI.
