@@ -239,10 +239,10 @@ def top_instance():
 
 
 def latch_start(vdd):
-    return f"""* Start the bang-bang detector's latch in a known state; from the balanced operating point it
-* stalls the first time step. The aperture detector needs none, because apw holds it in reset.
-* The 1 Tohm shunt on every node lets the operating point converge with floating switch nodes.
-.ic v(xmdll.xbbpd.x)={vdd} v(xmdll.xbbpd.y)={vdd} v(xmdll.xbbpd.q)={vdd}
+    return f"""* Start the detectors' latches in a known state; from the balanced operating point they stall
+* the first time step. The 1 Tohm shunt on every node lets the operating point converge with
+* floating switch nodes.
+.ic v(xmdll.xapd.hold)=0 v(xmdll.xapd.hold_n)={vdd} v(xmdll.xbbpd.x)={vdd} v(xmdll.xbbpd.y)={vdd} v(xmdll.xbbpd.q)={vdd}
 .option method=trap itl1=1000 rshunt=1e12
 """
 
@@ -885,7 +885,7 @@ def replay_deck(env, detector, sources):
     vdd = env["vdd"]
     if detector == "apd":
         cell = "xapd ref fb apw out vdd 0 gc_apd"
-        start = ""
+        start = f".ic v(xapd.hold)=0 v(xapd.hold_n)={vdd}"
     else:
         cell = "xbbpd ref fb out vdd 0 gc_bbpd"
         start = f".ic v(xbbpd.x)={vdd} v(xbbpd.y)={vdd} v(xbbpd.q)={vdd}"
@@ -897,7 +897,8 @@ def replay_deck(env, detector, sources):
               "Nlp out_load out vdd vdd pmos_lvt l=20n nfin=2",
               "Nln out_load out 0 0 nmos_lvt l=20n nfin=2",
               start,
-              ".option method=trap reltol=1e-6 itl1=1000",
+              # A step near the flip can stall the latch's regeneration at the default trtol
+              ".option method=trap reltol=1e-6 itl1=1000 trtol=1",
               f".tran 1p {stop:.4e} 0 1p",
               f".meas tran decision find v(out) at={stop - 0.1e-9:.4e}",
               ".end"]

@@ -374,6 +374,8 @@ Cw_apw apw 0 {wire:.6g}
 
 xapd cmp_ref cmp_fb apw early vdd 0 gc_apd
 Cw_early early 0 {wire:.6g}
+* Start the decision latch in a known state, because a balanced latch can stall the first step
+.ic v(xapd.hold)=0 v(xapd.hold_n)={vdd}
 .option {OPTIONS}
 .control
 set wr_singlescale
