@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/gullclock.toml
 BUILD := build
 
-.PHONY: all ci test test-python test-rtl test-reset test-cosim lint loop bench-% signoff pending clean
+.PHONY: all ci test test-python test-rtl test-reset test-cosim lint loop bench-% signoff pending plots clean
 
 all: test
 
@@ -46,6 +46,13 @@ loop:
 
 bench-%:
 	$(SIGNOFF) sim $(CONFIG) $* --corner tt
+
+# datasheet plots from the sign-off run's folders; they need matplotlib, which CI does not use
+RUNS ?= build/signoff/gullclock/spec
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) tools/plots.py --dco $(RUNS)/dco/tt_temp_0 --loop $(RUNS)/loop/tt
+	$(PYTHON) tools/plot_noise.py $(RUNS)/model/tt
 
 # whole sign-off, as CI runs it
 signoff:
