@@ -1,8 +1,10 @@
 """gc_dco testbench"""
 
+import os
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 from time import monotonic
 
@@ -54,6 +56,48 @@ def simulate(name, text):
     """Run one deck, never more than WORKERS at once whichever thread asks."""
     with _SLOTS:
         return spice.run(name, text)
+
+
+def child_cpu_seconds():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+class Clock:
+    """Wall time of the bench and of each group of runs, and the CPU time of its simulations."""
+
+    def __init__(self, wall=monotonic, cpu=child_cpu_seconds):
+        self.wall = wall
+        self.cpu = cpu
+        self.started = self._read(wall)
+        self.cpu_started = self._read(cpu)
+        self.groups = {}
+
+    @staticmethod
+    def _read(source):
+        value = float(source())
+        if not np.isfinite(value) or value < 0:
+            raise ValueError(f"clock read {value}")
+        return value
+
+    def since(self, start, source=None):
+        now = self._read(source or self.wall)
+        if now < start:
+            raise ValueError(f"clock went back from {start} to {now}")
+        return now - start
+
+    @contextmanager
+    def group(self, name):
+        start = self._read(self.wall)
+        yield
+        self.groups[name] = self.since(start)
+        spice.progress(f"{name} took {self.groups[name]:.0f} s")
+
+    def minutes(self):
+        return self.since(self.started) / 60
+
+    def cpu_minutes(self):
+        return self.since(self.cpu_started, self.cpu) / 60
 
 
 def levels(env, band, fine, changes=()):
@@ -797,49 +841,67 @@ def body():
     temp = env["temp"]
     others = [t for t in (0.0, 100.0) if t != temp]
     runner = Runner(env)
+    clock = Clock()
     spice.progress(f"corner {env['corner']}, vdd {env['vdd']} V, temp {temp:g} C")
 
     # Sweep every band at both fine ends
     spice.progress(f"sweeping {BANDS} bands at fine 0 and {FINE_TOP}")
-    runner.sweep(temp)
+    with clock.group("band sweep"):
+        runner.sweep(temp)
     top = [runner.known[(b, 0, temp, False)] for b in range(BANDS)]
     bottom = [runner.known[(b, FINE_TOP, temp, False)] for b in range(BANDS)]
     for b in range(BANDS):
         spice.progress(f"band {b:2d}: {bottom[b]:.4f} to {top[b]:.4f} GHz")
 
-    # Find the band in use and its neighbours at mid code
-    band = band_search(runner, temp, bottom)
-    neighbours = [b for b in (band - 1, band, band + 1) if 0 <= b < BANDS]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {b: pool.submit(mid_point, runner, b, temp, bottom) for b in neighbours}
-        mids = {b: job.result() for b, job in jobs.items()}
-    middle = mids[band]
-    spice.progress(f"band in use {band}, {middle:.4f} GHz at fine {FINE_MID}")
+    # Find the band in use
+    with clock.group("band search"):
+        band = band_search(runner, temp, bottom)
 
-    # Take the drift at a fixed code to the other temperature end
-    ends = {temp: middle}
-    with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {t: pool.submit(runner.point, band, FINE_MID, t, 0.9 * middle) for t in others}
-        ends.update({t: job.result() for t, job in jobs.items()})
+    # Start the kicks, which need only the band
+    background = ThreadPoolExecutor(5)
+    timed = {}
+
+    def later(name, function, *args):
+        def job():
+            with clock.group(name):
+                return function(*args)
+        timed[name] = background.submit(job)
+
+    for low, high in KICK_CARRIES:
+        later(f"kick run {low} to {high}", kick_run, runner, band, temp, low, high)
+
+    # Take the neighbours at mid code and the drift to the other temperature end
+    neighbours = [b for b in (band - 1, band, band + 1) if 0 <= b < BANDS]
+    with clock.group("band neighbours and drift"):
+        with ThreadPoolExecutor(WORKERS) as pool:
+            jobs = {b: pool.submit(mid_point, runner, b, temp, bottom) for b in neighbours}
+            mids = {b: job.result() for b, job in jobs.items()}
+        middle = mids[band]
+        spice.progress(f"band in use {band}, {middle:.4f} GHz at fine {FINE_MID}")
+        ends = {temp: middle}
+        with ThreadPoolExecutor(WORKERS) as pool:
+            jobs = {t: pool.submit(runner.point, band, FINE_MID, t, 0.9 * middle) for t in others}
+            ends.update({t: job.result() for t, job in jobs.items()})
     drift = drift_share(ends[0.0], ends[100.0], middle)
     halfspan = fine_halfspan(top[band], bottom[band], middle)
     step = band_step(mids)
     need = halfspan_need(step, drift)
 
-    # Find the 4 GHz code and step around it
-    code = target_code(runner, band, temp, (top[band], middle, bottom[band]))
+    # Find the 4 GHz code
+    with clock.group("4 GHz code search"):
+        code = target_code(runner, band, temp, (top[band], middle, bottom[band]))
     spice.progress(f"4 GHz at band {band} fine {code}")
-    background = ThreadPoolExecutor(4)
-    settle_job = background.submit(settling, runner, band, code, temp)
-    kick_jobs = [background.submit(kick_run, runner, band, temp, low, high)
-                 for low, high in KICK_CARRIES]
-    supply_job = background.submit(supply_sensitivity, runner, band, code, temp)
+
+    # Start the long runs at the code
+    later("settling runs", settling, runner, band, code, temp)
+    later("supply runs", supply_sensitivity, runner, band, code, temp)
 
     # Step through the kinds of step near the 4 GHz code
     pairs = window_steps(code)
     codes = sorted({c for pair in pairs for c in pair} | {FINE_MID - 1, FINE_MID})
     spice.progress(f"{len(pairs)} kinds of fine step within {LSB_SPAN} codes, {len(codes)} codes")
-    known = dict(zip(codes, runner.points([(band, c) for c in codes], temp)))
+    with clock.group("fine steps"):
+        known = dict(zip(codes, runner.points([(band, c) for c in codes], temp)))
     local_steps = np.array([fine_steps([known[a], known[b]])[0] for a, b in pairs])
     for (a, b), value in zip(pairs, local_steps):
         spice.progress(f"fine {a} to {b}: {1e6 * value:+.1f} ppm")
@@ -857,10 +919,12 @@ def body():
     fb_edges = measure.crossings(time, fb, env["vdd"] / 2, "rise")
 
     # Inject one reference edge with fb's own rise time
-    edge, ref_rise, delay = calibrate_reference(runner, band, code, temp, rise)
-    spice.progress(f"reference driver input edge {edge:.1f} ps gives ref_inj rise {ref_rise:.2f} ps")
-    time, nth, (fb, ref, mxd, mx, ck, cmp_ref, cmp_fb) = window_run(
-        runner, band, code, temp, fb_edges, period, edge, delay)
+    with clock.group("reference edge and window"):
+        edge, ref_rise, delay = calibrate_reference(runner, band, code, temp, rise)
+        spice.progress(f"reference driver input edge {edge:.1f} ps gives ref_inj rise "
+                       f"{ref_rise:.2f} ps")
+        time, nth, (fb, ref, mxd, mx, ck, cmp_ref, cmp_fb) = window_run(
+            runner, band, code, temp, fb_edges, period, edge, delay)
     runts, edges_ok, residue, offset = window_checks(env, period, nth, time, fb, ref, mxd, mx, ck)
     nth_rise, window_ref_rise, skew = compare_edges(env["vdd"], nth, time, fb, ref, cmp_ref, cmp_fb)
     spice.progress(f"window edges: fb {nth_rise:.2f} ps, ref_inj {window_ref_rise:.2f} ps "
@@ -868,24 +932,28 @@ def body():
     spice.progress(f"reference edge {offset:.2f} ps from the ring's own fb edge")
 
     # Repeat the residue on seeded copies of the cell
-    started = monotonic()
     lines = spice.subcircuit("gc_dco")
     sigma_mv = MISMATCH_SIGMA_V * 1e3
     spice.progress(f"residue over {len(MISMATCH_SEEDS)} seeds of {sigma_mv:g} mV sigma")
-    with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(mismatch_residue, runner, seed, lines, band, code, temp, nth * 1e12,
-                            period, edge, delay, offset) for seed in MISMATCH_SEEDS]
-        seeded = [job.result() for job in jobs]
+    with clock.group("seeded runs"):
+        with ThreadPoolExecutor(WORKERS) as pool:
+            jobs = [pool.submit(mismatch_residue, runner, seed, lines, band, code, temp,
+                                nth * 1e12, period, edge, delay, offset)
+                    for seed in MISMATCH_SEEDS]
+            seeded = [job.result() for job in jobs]
     for seed, (value, runs) in zip(MISMATCH_SEEDS, seeded):
         spice.progress(f"seed {seed:2d}: residue {value:+.3f} ps from {runs} runs")
     mismatch = worst_shift([value for value, _ in seeded], residue)
-    spice.progress(f"seeded runs took {monotonic() - started:.0f} s")
-    settle = settle_job.result()
-    kicks = [kick for job in kick_jobs for kick in job.result()]
-    supply = supply_job.result()
+
+    # Collect the long runs
+    results = {name: job.result() for name, job in timed.items()}
     background.shutdown()
-    spice.progress(f"{runner.count} simulations in all")
-    spice.progress(f"{runner.count} simulations")
+    settle = results["settling runs"]
+    kicks = [kick for name, value in results.items() if name.startswith("kick")
+             for kick in value]
+    supply = results["supply runs"]
+    spice.progress(f"{runner.count} simulations in {clock.minutes():.1f} minutes, "
+                   f"{clock.cpu_minutes():.1f} CPU minutes")
 
     # Report
     spice.figure("fmin_ghz", min(bottom))
@@ -914,6 +982,7 @@ def body():
     spice.figure("carry_kick_ps", max(abs(kick) for kick in kicks))
     spice.figure("supply_ppm_per_pct", supply)
     spice.figure("fmax_all_off_ghz", top[0])
+    spice.figure("bench_minutes", clock.minutes())
 
 
 if __name__ == "__main__":

@@ -183,3 +183,42 @@ def test_phase_kick_fails_on_missing_edges():
     edges[5] = math.nan
     with pytest.raises(ValueError):
         dco.phase_kick(edges, 3e-9, (0.5e-9, 3e-9), (3.5e-9, 5.5e-9))
+
+
+# Check the bench clock
+
+def ticking(*values):
+    readings = iter(values)
+    return lambda: next(readings)
+
+
+def test_clock_times_groups_and_the_whole(capsys):
+    clock = dco.Clock(wall=ticking(100.0, 130.0, 175.0, 400.0), cpu=ticking(2.0, 602.0))
+    with clock.group("band sweep"):
+        pass
+    assert clock.groups == {"band sweep": pytest.approx(45.0)}
+    assert "band sweep took 45 s" in capsys.readouterr().out
+    assert clock.minutes() == pytest.approx(5.0)
+    assert clock.cpu_minutes() == pytest.approx(10.0)
+
+
+def test_clock_keeps_each_group_apart():
+    clock = dco.Clock(wall=ticking(0.0, 10.0, 70.0, 80.0, 200.0), cpu=ticking(0.0))
+    with clock.group("kick runs"):
+        pass
+    with clock.group("settling runs"):
+        pass
+    assert clock.groups == {"kick runs": pytest.approx(60.0),
+                            "settling runs": pytest.approx(120.0)}
+
+
+@pytest.mark.parametrize("readings", [(50.0, 20.0), (0.0, math.nan), (0.0, "soon")])
+def test_clock_fails_on_a_bad_reading(readings):
+    clock = dco.Clock(wall=ticking(*readings), cpu=ticking(0.0))
+    with pytest.raises(ValueError):
+        clock.minutes()
+
+
+def test_clock_fails_on_a_negative_start():
+    with pytest.raises(ValueError):
+        dco.Clock(wall=ticking(-1.0), cpu=ticking(0.0))
