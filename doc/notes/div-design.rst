@@ -104,27 +104,31 @@ the close it is the edge nearer the fb fall and it sets sel_margin_ui.
 Results
 -------
 
-The figures below come from the schematic, from the div bench at tt
+The figures below come from the schematic, from the div bench at tt and ss
 (``signoff sim``, with gc_refbuf added to the bench's cells). gc_dco was the
 revision with the mux copies, plate pull-downs and the new fine cells. The
-window run was made at band 7, fine 0 (4.875 GHz free-running).
+window runs were made at band 7, fine 0 (4.875 GHz free-running) at tt and
+band 1, fine 0 (4.838 GHz) at ss.
 
-====================== ========
-Figure                 tt
-====================== ========
-count_errors           0
-sel_margin_ui          0.0904
-selb_margin_ui         0.1246
-sel_close_after_mx_ui  0.151
-window_ring_period_ps  204.2
-window_ek_ps           5.65
-fb_rise_spread_ps      0.35
-fb_div_width_ps        196.0
-apw_lead_ps            119.1
-====================== ========
+====================== ======== ========
+Figure                 tt       ss
+====================== ======== ========
+count_errors           0        0
+sel_margin_ui          0.0904   0.0716
+selb_margin_ui         0.1246   0.1149
+sel_close_after_mx_ui  0.151    0.193
+window_ring_period_ps  204.2    203.9
+window_ek_ps           5.65     13.87
+fb_rise_spread_ps      0.35     0.70
+fb_div_width_ps        196.0    189.1
+apw_lead_ps            119.1    109.0
+====================== ======== ========
 
 The close sets both margins. sel falls 19 ps and selb 26 ps
-before the fb fall, against T/8 of 25.5 ps. The bench took 11.8 minutes at
-tt with two ngspice processes on a fully loaded machine, which is over the
-10 minutes that it should take. The ss and ff corners and the reasons for
+before the fb fall at tt (15 and 24 ps at ss), against T/8 of 25.5 ps. At ss
+e_k drifts to -14 ps in the later windows, because the ring period after the
+first injection differs from the one measured in the alignment run, so those
+windows hold a late reference. The bench took 11.8 minutes at tt and 13.6 at
+ss with two ngspice processes on a fully loaded machine, which is over the
+10 minutes that it should take. ff was not run with this revision. The ss and ff corners and the reasons for
 the close margin are given in div-window-close.rst.
