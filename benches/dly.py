@@ -1,6 +1,7 @@
 """gc_dly delay line code sweep"""
 
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,21 +12,17 @@ BITS = 9
 CODES = 1 << BITS
 CHUNK = 64
 WORKERS = 2
-REF_EDGE_PS = 450.0
-STOP_PS = 650.0
+EDGE_PS = 20.0
+STOP_PS = 230.0
+SETTLED_EDGE_PS = 450.0
+SAMPLE_CODES = (0, 1, 63, 64, 127, 128, 255, 256, 383, 384, 510, 511)
 
 
-def deck(env, codes):
-    vdd = env["vdd"]
-    half = f"{vdd / 2:.6g}"
-    trims = " ".join(f"trim{k}" for k in range(BITS))
-    return f"""gc_dly code sweep
-{spice.header()}
-vsupply vdd 0 {vdd}
-
-* reference, 25 ps edges behind 200 ohm
-vref src 0 pulse(0 {vdd} {REF_EDGE_PS:g}p 31.25p 31.25p 1n 2n)
-rref src ref 200
+def common(env):
+    """Reference branch, delay line and clock pin load, without the code or the edge."""
+    wire = env["cwire"] * env["cspread"]
+    return f"""{spice.header()}
+vsupply vdd 0 {env["vdd"]}
 
 * copy of gc_refbuf's ref_pd branch, with its neighbours on ref
 Npb pd_b ref vdd vdd pmos_lvt l=20n nfin=2
@@ -39,9 +36,9 @@ Nnl lck ref 0 0 nmos_lvt l=20n nfin=2
 clck lck 0 0.5f
 
 * trim code through the kit's logic drivers
-{spice.code_sources("trim", 0, BITS, vdd)}
+{spice.code_sources("trim", 0, BITS, env["vdd"])}
 
-xdut ref_pd ref_dly {trims} vdd 0 gc_dly
+xdut ref_pd ref_dly {" ".join(f"trim{k}" for k in range(BITS))} vdd 0 gc_dly
 
 * gc_bbpd clock pin
 * Its four one-fin latch gates (two of each type) are stood in for by a second 2/2 inverter.
@@ -50,18 +47,39 @@ Nln clk_n ref_dly 0 0 nmos_lvt l=20n nfin=2
 Ngp latch_g ref_dly vdd vdd pmos_lvt l=20n nfin=2
 Ngn latch_g ref_dly 0 0 nmos_lvt l=20n nfin=2
 
-* block-to-block wires
-cw_ref_pd ref_pd 0 {4 * env["cwire"] * env["cspread"]:.6g}
-cw_ref_dly ref_dly 0 {4 * env["cwire"] * env["cspread"]:.6g}
+* wire loads
+cw_ref_pd ref_pd 0 {4 * wire:.6g}
+cw_ref_dly ref_dly 0 {4 * wire:.6g}
+cw_ref ref 0 {wire:.6g}
+cw_pd_b pd_b 0 {wire:.6g}
+cw_inj_a inj_a 0 {wire:.6g}
+cw_clk_n clk_n 0 {wire:.6g}
+cw_latch_g latch_g 0 {wire:.6g}
 
 * A tighter reltol than the default keeps solver noise out of the 0.1 ps steps. With KLU,
 * 1e-4 gives the same delays as 1e-5 to 0.001 ps.
 .option method=trap reltol=1e-4 klu
+"""
 
-* Start every code from zero without an operating point, because the operating point fails at
-* some codes and at others leaves a state from which the transient stalls. The edge comes once
-* y has settled from the loads' kick at power-up (8 time constants at ss).
+
+def deck(env, codes, edge_ps=EDGE_PS, from_rest=True):
+    """One transient per code with one reference edge, each from an operating point or zero."""
+    vdd = env["vdd"]
+    half = f"{vdd / 2:.6g}"
+    stop = edge_ps + STOP_PS - EDGE_PS
+    start = "tran 1p {:g}p 0 1p".format(stop) if from_rest else f"tran 1p {stop:g}p uic"
+
+    # Newton and gmin stepping fail at a few codes behind the drivers, so a short transient
+    # in 5 ps steps finds those operating points.
+    fallback = "optran 1 1 1 5p 2n 0\n" if from_rest else ""
+    return f"""gc_dly code sweep
+{common(env)}
+* reference, 25 ps edges behind 200 ohm
+vref src 0 pulse(0 {vdd} {edge_ps:g}p 31.25p 31.25p 1n 2n)
+rref src ref 200
+
 .control
+{fallback}save v(ref_pd) v(ref_dly)
 foreach code {" ".join(str(c) for c in codes)}
   let k = 0
   while k < {BITS}
@@ -69,8 +87,8 @@ foreach code {" ".join(str(c) for c in codes)}
     alter vtrim$&k dc = $&level
     let k = k + 1
   end
-  tran 1p {STOP_PS:g}p uic
-  meas tran rise_$code trig v(ref_pd) val={half} td={REF_EDGE_PS - 50:g}p rise=1 targ v(ref_dly) val={half} td={REF_EDGE_PS - 50:g}p rise=1
+  {start}
+  meas tran rise_$code trig v(ref_pd) val={half} td={edge_ps - 10:g}p rise=1 targ v(ref_dly) val={half} td={edge_ps - 10:g}p rise=1
   let delay_ps = rise_$code * 1e12
   echo "delay_$code = $&delay_ps"
   destroy all
@@ -78,6 +96,11 @@ end
 .endc
 .end
 """
+
+
+def delays_of(values, codes):
+    """Delays in ps of the given codes from a run's measures; each must be present."""
+    return [spice.need(values, f"delay_{code}") for code in codes]
 
 
 def figures(delays):
@@ -97,16 +120,25 @@ def figures(delays):
     }
 
 
+def differences(fast, slow):
+    """Largest absolute difference between two delay lists of the same codes, and its index."""
+    if not fast or len(fast) != len(slow):
+        raise spice.SimulationError("delay lists are empty or of different lengths")
+    gaps = [abs(a - b) for a, b in zip(fast, slow)]
+    worst = max(range(len(gaps)), key=gaps.__getitem__)
+    return gaps[worst], worst
+
+
 def body():
+    started = time.monotonic()
     env = spice.corner()
     spice.progress(f"corner {env['corner']}, vdd {env['vdd']} V, temp {env['temp']} C")
 
     # sweep the codes in chunks side by side
     def chunk(first):
-        last = first + CHUNK - 1
-        values = spice.run(f"dly_codes_{first}", deck(env, range(first, last + 1)))
-        found = [spice.need(values, f"delay_{code}") for code in range(first, last + 1)]
-        spice.progress(f"codes {first} to {last}: {found[0]:.3f} to {found[-1]:.3f} ps")
+        codes = range(first, first + CHUNK)
+        found = delays_of(spice.run(f"dly_codes_{first}", deck(env, codes)), codes)
+        spice.progress(f"codes {first} to {codes[-1]}: {found[0]:.3f} to {found[-1]:.3f} ps")
         return found
 
     delays = []
@@ -125,7 +157,24 @@ def body():
                    f"{result['nonmonotonic_steps']} steps not rising")
     for name in ("range_ps", "step_max_ps", "monotonic", "delay0_ps"):
         spice.figure(name, result[name])
+    spice.figure("bench_minutes", (time.monotonic() - started) / 60, 3)
+
+
+def compare():
+    """Delays of the sample codes from rest against runs started from zero with a late edge."""
+    env = spice.corner()
+    spice.progress(f"corner {env['corner']}: sample codes from rest and from zero")
+    with ThreadPoolExecutor(WORKERS) as pool:
+        rest, zero = pool.map(
+            lambda job: delays_of(spice.run(job[0], job[1]), SAMPLE_CODES),
+            [("dly_sample_rest", deck(env, SAMPLE_CODES)),
+             ("dly_sample_zero", deck(env, SAMPLE_CODES, SETTLED_EDGE_PS, from_rest=False))])
+    for code, a, b in zip(SAMPLE_CODES, rest, zero):
+        spice.progress(f"code {code}: {a:.4f} ps from rest, {b:.4f} ps from zero, {a - b:+.4f} ps")
+    gap, index = differences(rest, zero)
+    spice.progress(f"largest difference at code {SAMPLE_CODES[index]}")
+    spice.figure("sample_difference_ps", gap, 4)
 
 
 if __name__ == "__main__":
-    spice.main(body)
+    spice.main(compare if sys.argv[1:] == ["compare"] else body)

@@ -1,0 +1,79 @@
+"""Tests of the delay line bench's decks and comparison"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import dly  # noqa: E402
+import spice  # noqa: E402
+
+ENV = {"corner": "tt", "vdd": 0.7, "temp": 25.0, "rspread": 1.0, "cspread": 1.0,
+       "cwire": 1.5e-16}
+
+
+@pytest.fixture
+def stub_header(monkeypatch):
+    monkeypatch.setattr(dly.spice, "header", lambda: "* header\n")
+
+
+# Check the decks
+
+def test_deck_from_rest_takes_operating_point_and_early_edge(stub_header):
+    text = dly.deck(ENV, [127, 128])
+    assert "foreach code 127 128" in text
+    assert "optran 1 1 1 5p 2n 0" in text
+    assert "tran 1p 230p 0 1p" in text
+    assert "uic" not in text
+    assert "pulse(0 0.7 20p 31.25p 31.25p 1n 2n)" in text
+    assert "trig v(ref_pd) val=0.35 td=10p rise=1 targ v(ref_dly) val=0.35 td=10p" in text
+
+
+def test_deck_from_zero_starts_late_without_operating_point(stub_header):
+    text = dly.deck(ENV, [255, 256], dly.SETTLED_EDGE_PS, from_rest=False)
+    assert "tran 1p 660p uic" in text
+    assert "optran" not in text
+    assert "pulse(0 0.7 450p" in text
+    assert "td=440p rise=1" in text
+
+
+def test_every_bit_goes_through_a_kit_driver(stub_header):
+    text = dly.deck(ENV, [0])
+    for k in range(dly.BITS):
+        assert f"xdrv_trim{k} trim{k}_in vdd_code 0 trim{k} gc_code_driver" in text
+    assert "xdut ref_pd ref_dly trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 vdd 0" in text
+
+
+# Check the measure readout
+
+def test_delays_in_code_order():
+    values = {"delay_128": 67.15, "delay_127": 67.05}
+    assert dly.delays_of(values, [127, 128]) == [67.05, 67.15]
+
+
+def test_missing_delay_raises():
+    with pytest.raises(spice.SimulationError, match="delay_128"):
+        dly.delays_of({"delay_127": 67.05}, [127, 128])
+
+
+# Check the comparison of the two starts
+
+def test_difference_known_answer():
+    gap, index = dly.differences([53.61, 67.05, 107.334], [53.61, 67.05, 107.324])
+    assert gap == pytest.approx(0.010, abs=1e-9)
+    assert index == 2
+
+
+@pytest.mark.parametrize("first, second", [(0.02, -0.05), (-0.05, 0.02)])
+def test_difference_picks_largest_magnitude_in_either_order(first, second):
+    gap, index = dly.differences([1.0 + first, 2.0 + second], [1.0, 2.0])
+    assert gap == pytest.approx(0.05, abs=1e-9)
+    assert index == (1 if second == -0.05 else 0)
+
+
+@pytest.mark.parametrize("fast, slow", [([], []), ([1.0, 2.0], [1.0])])
+def test_difference_of_unmatched_lists_raises(fast, slow):
+    with pytest.raises(spice.SimulationError):
+        dly.differences(fast, slow)
