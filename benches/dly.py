@@ -67,11 +67,12 @@ def deck(env, codes, edge_ps=EDGE_PS, from_rest=True):
     vdd = env["vdd"]
     half = f"{vdd / 2:.6g}"
     stop = edge_ps + STOP_PS - EDGE_PS
-    start = "tran 1p {:g}p 0 1p".format(stop) if from_rest else f"tran 1p {stop:g}p uic"
+    start = f"tran 1p {stop:g}p 0 1p" if from_rest else f"tran 1p {stop:g}p uic"
 
     # Newton and gmin stepping fail at a few codes behind the drivers, so a short transient
-    # in 5 ps steps finds those operating points.
-    fallback = "optran 1 1 1 5p 2n 0\n" if from_rest else ""
+    # in 5 ps steps finds those operating points. A run from rest ends once ref_dly is high.
+    # A run from zero must not, because ref_dly glitches high at power-up.
+    setup = f"optran 1 1 1 5p 2n 0\nstop when v(ref_dly) > {0.9 * vdd:.6g}\n" if from_rest else ""
     return f"""gc_dly code sweep
 {common(env)}
 * reference, 25 ps edges behind 200 ohm
@@ -79,7 +80,8 @@ vref src 0 pulse(0 {vdd} {edge_ps:g}p 31.25p 31.25p 1n 2n)
 rref src ref 200
 
 .control
-{fallback}save v(ref_pd) v(ref_dly)
+save v(ref_pd) v(ref_dly)
+{setup}
 foreach code {" ".join(str(c) for c in codes)}
   let k = 0
   while k < {BITS}

@@ -27,6 +27,7 @@ def test_deck_from_rest_takes_operating_point_and_early_edge(stub_header):
     assert "optran 1 1 1 5p 2n 0" in text
     assert "tran 1p 230p 0 1p" in text
     assert "uic" not in text
+    assert "stop when v(ref_dly) > 0.63" in text
     assert "pulse(0 0.7 20p 31.25p 31.25p 1n 2n)" in text
     assert "trig v(ref_pd) val=0.35 td=10p rise=1 targ v(ref_dly) val=0.35 td=10p" in text
 
@@ -35,6 +36,7 @@ def test_deck_from_zero_starts_late_without_operating_point(stub_header):
     text = dly.deck(ENV, [255, 256], dly.SETTLED_EDGE_PS, from_rest=False)
     assert "tran 1p 660p uic" in text
     assert "optran" not in text
+    assert "stop when" not in text
     assert "pulse(0 0.7 450p" in text
     assert "td=440p rise=1" in text
 
