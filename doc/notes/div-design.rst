@@ -104,31 +104,31 @@ the close it is the edge nearer the fb fall and it sets sel_margin_ui.
 Results
 -------
 
-The figures below come from the schematic, from the div bench at tt and ss
+The figures below come from the schematic, from the div bench at tt, ss and ff
 (``signoff sim``, with gc_refbuf added to the bench's cells). gc_dco was the
 revision with the mux copies, plate pull-downs and the new fine cells. The
 window runs were made at band 7, fine 0 (4.875 GHz free-running) at tt and
-band 1, fine 0 (4.838 GHz) at ss.
+band 1, fine 0 (4.838 GHz) at ss and band 21, fine 0 (4.752 GHz) at ff.
 
-====================== ======== ========
-Figure                 tt       ss
-====================== ======== ========
-count_errors           0        0
-sel_margin_ui          0.0904   0.0716
-selb_margin_ui         0.1246   0.1149
-sel_close_after_mx_ui  0.151    0.193
-window_ring_period_ps  204.2    203.9
-window_ek_ps           5.65     13.87
-fb_rise_spread_ps      0.35     0.70
-fb_div_width_ps        196.0    189.1
-apw_lead_ps            119.1    109.0
-====================== ======== ========
+====================== ======== ======== ========
+Figure                 tt       ss       ff
+====================== ======== ======== ========
+count_errors           0        0        0
+sel_margin_ui          0.0904   0.0716   0.1004
+selb_margin_ui         0.1246   0.1149   0.1290
+sel_close_after_mx_ui  0.151    0.193    0.115
+window_ring_period_ps  204.2    203.9    210.1
+window_ek_ps           5.65     13.87    0.49
+fb_rise_spread_ps      0.35     0.70     0.31
+fb_div_width_ps        196.0    189.1    203.6
+apw_lead_ps            119.1    109.0    128.4
+====================== ======== ======== ========
 
 The close sets both margins. sel falls 19 ps and selb 26 ps
 before the fb fall at tt (15 and 24 ps at ss), against T/8 of 25.5 ps. At ss
 e_k drifts to -14 ps in the later windows, because the ring period after the
 first injection differs from the one measured in the alignment run, so those
-windows hold a late reference. The bench took 11.8 minutes at tt and 13.6 at
-ss with two ngspice processes on a fully loaded machine, which is over the
-10 minutes that it should take. ff was not run with this revision. The ss and ff corners and the reasons for
+windows hold a late reference. The bench took 11.8, 13.6 and 10.2 minutes at
+tt, ss and ff with two ngspice processes on a fully loaded machine, which is
+over the 10 minutes that it should take. The ss and ff corners and the reasons for
 the close margin are given in div-window-close.rst.
