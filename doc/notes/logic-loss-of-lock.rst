@@ -35,7 +35,7 @@ Choice of the numbers
 ---------------------
 
 The model was run with the loss rule switched off and the decisions logged in TRACK, with the
-typed-in nominal parameters (``tests/cases/model_nominal.params``) and the divider as designed.
+typed-in nominal parameters (``tests/cases/model_nominal.params``) and the half-duty divider as a study (``fb_div_cycles=0``, not built in ``gc_div`` yet).
 These are model figures.
 
 ============================================  ========  ===========  ==================

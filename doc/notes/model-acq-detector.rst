@@ -32,15 +32,18 @@ then walked to 1155 before ACQ timed out.
 Fix
 ---
 
-``gc_div`` now raises ``fb_div`` at the Nth edge and holds it for floor(N/2) ring periods, a
-divided clock near half duty. The flop reads early over half of every beat, so the detector has
-a range of about ±T_ref/2 in ACQ. In lock the decision is still taken at the rising edge of
-``fb_div``, so TRACK does not change. The model holds ``fb_div`` for floor(N/2) periods of the
-count that launched it. ``+fb_div_cycles=K`` (``--plusarg fb_div_cycles=K`` in
-``model/run_model.py``) still sets a fixed width for a study.
+``gc_div`` must raise ``fb_div`` at the Nth edge and hold it for floor(N/2) ring periods, a
+divided clock near half duty. The flop then reads early over half of every beat, so the
+detector has a range of about ±T_ref/2 in ACQ. In lock the decision is still taken at the
+rising edge of ``fb_div``, so TRACK does not change.
 
-With the new divider, ``model/run_model.py`` and the typed-in nominal parameters lock from cold
-at every N (model):
+This divider is not built yet: ``gc_div`` still holds ``fb_div`` for one ring period, and the
+model does the same by default, so the logic bench and ``n_unlocked`` show the fault.
+``+fb_div_cycles=0`` (``--plusarg fb_div_cycles=0`` in ``model/run_model.py``) gives the
+half-duty divider as a study, and ``+fb_div_cycles=K`` a fixed width of K periods.
+
+With the half-duty divider (study), ``model/run_model.py`` and the typed-in nominal parameters
+lock from cold at every N (model):
 
 =====  ===============================
 N      Reference cycles to lock

@@ -38,6 +38,6 @@ after four of them in a row lean the same way, or when a code is at an end
 (logic-loss-of-lock.rst, which gives the runs behind the numbers). ``locked`` stays high from
 the first balanced window in TRACK until a loss.
 
-With that rule and the divider as designed, the logic bench's cases hold lock for 2000 cycles
+With that rule and the half-duty divider as a study (not built in ``gc_div`` yet), the logic bench's cases hold lock for 2000 cycles
 after every lock, and ``model/run_model.py`` with the typed-in nominal parameters holds lock
 through the ramp, the 2^17-cycle edge log and the 2048 bandwidth steps (model-loop.rst).

@@ -43,8 +43,9 @@ gc_apd           ``apd_early`` = 1 when the passed reference edge leads the ring
                  with an injection and otherwise holds its last decision.
 ================ =======================================================================
 
-``fb_div`` rises ``div_delay_ps`` after the ring's own Nth rise and is held for floor(N/2) ring
-periods of the count that launched it, as ``gc_div`` makes it. Each ``fb_div`` rise of a cycle is replayed to the logic as a short pulse
+``fb_div`` rises ``div_delay_ps`` after the ring's own Nth rise and is held for one ring
+period, as ``gc_div`` makes it today. The half-duty divider that ACQ needs
+(model-acq-detector.rst) is a study option, ``fb_div_cycles=0``. Each ``fb_div`` rise of a cycle is replayed to the logic as a short pulse
 just after the lck rise, which is enough for the band-search counter.
 
 Noise
@@ -157,8 +158,10 @@ Results
 -------
 
 ``model/run_model.py`` with ``tests/cases/model_nominal.params`` (typed-in values, not a corner's
-simulation), the divider as designed (``fb_div`` held for floor(N/2) ring periods) and the
-loss-of-lock rule of logic-loss-of-lock.rst. These are model figures.
+simulation), the half-duty divider as a study (``--plusarg fb_div_cycles=0``, ``fb_div`` held
+for floor(N/2) ring periods, not built in ``gc_div`` yet) and the loss-of-lock rule of
+logic-loss-of-lock.rst. These are model figures of a study. With the divider as built, only
+N = 16 locks from cold (n_unlocked = 5).
 
 =============== ============ ===============================================================
 Figure          Value        Note
