@@ -209,4 +209,4 @@ The carry kick misses its 0.2 ps budget by a factor of 10 to 50 (see the note on
 A fine DAC whose operating codes swap no more than a few tens of LSB at any carry would cut
 both the kick and the settling after a carry. The bench needs about 25 minutes a corner
 on a shared machine, over its 10 minutes, mostly in the band sweep and the two 50 ns settling
-runs.
+runs (see the note on the bench's run time).
