@@ -18,9 +18,10 @@ TARGET_PERIOD_PS = REF_PERIOD_PS / N
 REF_RAMP_PS = 31.25
 FINE_BITS, TRIM_BITS, BAND_BITS, N_BITS = 12, 9, 5, 5
 FINE_OFFSET, TRIM_OFFSET = 10, 8
-# The signs run's fine offset: at the bang-bang detector it is offset by trim's, so fine's part
-# must stand well clear of the two-run form's model error of about 1 ps (doc/notes/
-# loop-detector-edges.rst): 20 LSB is 4 ps of e_k at tt, less 0.85 ps of trim.
+# The signs run starts from offsets about the presets and runs beside the settling run. At the
+# bang-bang detector fine's offset is offset by trim's, so fine's part must stand well clear of
+# the presets' error of about 1 ps (doc/notes/loop-detector-edges.rst): 20 LSB is 5 ps of e_k at
+# tt, less trim's 0.85 ps.
 SIGNS_FINE_OFFSET = 20
 # The settling ring runs without jitter: gc_trim settles on decisions that dither, so the
 # noiseless limit cycle settles too (doc/notes/logic-trim-dither.rst).
@@ -767,19 +768,6 @@ def reference_edges(wave, vdd, start_ps, skipped):
     return ref[skipped:]
 
 
-def transistor_pair(env, presets, fit, settled):
-    """Transistor runs at the settled codes and from known offsets, side by side."""
-    runs = {
-        "locked": {"fine": settled["fine"], "trim": settled["trim"]},
-        "signs": {"fine": settled["fine"] + SIGNS_FINE_OFFSET, "trim": settled["trim"] + TRIM_OFFSET},
-    }
-    with ThreadPoolExecutor(2) as pool:
-        locked, signs = pool.map(
-            lambda name: aligned_run(env, name, presets, fit, runs[name], TRANSISTOR_CYCLES),
-            ("locked", "signs"))
-    return locked, signs, runs
-
-
 # ---- the ring with injection on
 
 FIT_CYCLES = 8
@@ -1085,24 +1073,32 @@ def bench():
     if not 0 <= preset_trim < (1 << TRIM_BITS):
         raise spice.SimulationError(f"trim preset {preset_trim} lies outside the delay line")
 
-    # Settle from the offsets with the behavioural ring, injecting where ref_inj crosses
-    start = {"fine": presets["fine"] + FINE_OFFSET,
-             "trim": min(preset_trim + TRIM_OFFSET, (1 << TRIM_BITS) - 1)}
-    log, ring = settle_run(env, "settle", presets, fit, start, SETTLE_CYCLES)
-    settle = judge_settle(log, ring, preset_trim, start["trim"])
-    settle_minutes = (time.time() - started) / 60
+    # Run the transistor loop from known offsets about the presets beside the settling run
+    top_trim = (1 << TRIM_BITS) - 1
+    signs_codes = {"fine": presets["fine"] + SIGNS_FINE_OFFSET,
+                   "trim": min(preset_trim + TRIM_OFFSET, top_trim)}
+    with ThreadPoolExecutor(1) as pool:
+        signs_job = pool.submit(aligned_run, env, "signs", presets, fit, signs_codes,
+                                TRANSISTOR_CYCLES)
 
-    # Run the transistor loop from the settled codes, and from known offsets
-    settled = {"fine": int(round(settle["fine_settled"])),
-               "trim": int(round(settle["trim_settled"]))}
-    (log_l, wave_l, seconds, start_l), (log_s, _, _, start_s), runs = \
-        transistor_pair(env, presets, fit, settled)
+        # Settle from the offsets with the behavioural ring, injecting where ref_inj crosses
+        start = {"fine": presets["fine"] + FINE_OFFSET,
+                 "trim": min(preset_trim + TRIM_OFFSET, top_trim)}
+        log, ring = settle_run(env, "settle", presets, fit, start, SETTLE_CYCLES)
+        settle = judge_settle(log, ring, preset_trim, start["trim"])
+        settle_minutes = (time.time() - started) / 60
+
+        # Run the transistor loop from the settled codes
+        settled = {"fine": int(round(settle["fine_settled"])),
+                   "trim": int(round(settle["trim_settled"]))}
+        log_l, wave_l, seconds, start_l = aligned_run(env, "locked", presets, fit, settled,
+                                                       TRANSISTOR_CYCLES)
+        log_s, _, _, start_s = signs_job.result()
     figures = judge_locked_run(env, log_l, wave_l, start_l)
-    signs = judge_signs(log_s, runs["signs"], start_s)
+    signs = judge_signs(log_s, signs_codes, start_s)
 
     # Figures
     trim = settle["trim_settled"]
-    top = (1 << TRIM_BITS) - 1
     spice.progress("figures: locked, trim_margin_pct and settle_* from the settling run "
                    "(behavioural ring, divider and aperture detector, transistor reference path "
                    "and bang-bang detector); apd_flip_ps from gc_apd on the injection fit's own "
@@ -1111,7 +1107,7 @@ def bench():
     spice.figure("settle_locked", settle["settle_locked"])
     spice.figure("transistor_locked", figures["locked"])
     spice.figure("signs_ok", signs)
-    spice.figure("trim_margin_pct", 100 * min(trim, top - trim) / top)
+    spice.figure("trim_margin_pct", 100 * min(trim, top_trim - trim) / top_trim)
     if figures["counts_ok"]:
         spice.figure("period_error_ps", figures["period_error_ps"])
         spice.figure("ref_spur_dbc", figures["ref_spur_dbc"])
