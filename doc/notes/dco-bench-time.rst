@@ -62,12 +62,15 @@ that was tried at 2.5 ps:
 * a 0.6 fF wire load on every code line
 * the print step raised to 2.5 ps along with the maximum step
 
-The same deck at 1 ps runs to the end. band0 gates the smallest band switches, whose plates
-swing below vss while the switch is off, so the fault is probably in the switch models near
-zero drain voltage rather than in the bench. Until gc_dco runs at a larger step, every run in
-the bench keeps 1 ps. Note also that at 1 ps the frequency reads 0.025 % below that at 0.25 ps,
-and 2 ps gave 0.09 % below it (see the note on time-step failures), which moves fmax_ghz by
-more than its last printed digit.
+The band 31, fine 0 and band 0, fine 4095 decks failed in the same way at 2.5 ps. The
+failure does not belong to one net. With band0 driven straight from a source (a diagnostic
+deck only) the trouble moved to vdd_code, and with every code line driven from sources it moved
+to selb. The cause lies somewhere in the block and has not been found.
+
+The same deck runs to the end at 1 ps and at 1.5 ps. At 1.5 ps it takes 20.5 s of CPU time
+against 25.5 s, and its frequency reads 6.1694 GHz against 6.1728 GHz (0.055 % lower), which
+moves fmax_ghz by more than its last printed digit. KLU in place of Sparse 1.3 gave the same
+frequency to eight digits and no gain in time. Every run in the bench therefore keeps 1 ps.
 
 Shortcuts that were not taken
 -----------------------------
@@ -93,5 +96,5 @@ The bench does not fit its time. Every figure is still made as before, and none 
 with a shortcut because no shortcut was found that keeps the figures. The run at tt, 0 C above
 printed no figures because signoff stopped it, and no run was made at tt, 100 C, at ss or at ff.
 To fit, gc_dco must run at a maximum step of 2.5 to 5 ps (about 50 to 100 steps a ring period),
-which first needs the cause of the failure on band0 found in the block, or the bench's minutes
+which first needs the cause of the failure found in the block, or the bench's minutes
 must be raised to about 30 with its cost of about 60 CPU minutes a run accepted.
