@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/gullclock.toml
 BUILD := build
 
-.PHONY: all ci test test-python test-rtl test-reset test-cosim lint loop bench-% signoff pending plots clean
+.PHONY: all ci test test-python test-rtl test-reset test-cosim lint loop dco-long bench-% signoff pending plots clean
 
 all: test
 
@@ -43,6 +43,11 @@ lint:
 # closed loop at the typical corner
 loop:
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+# the dco bench with its seeded, settling, supply and kick runs, at every corner; about an hour
+# of CPU a corner and temperature end, so it stays outside CI
+dco-long:
+	$(SIGNOFF) sim $(CONFIG) dco -D dco_runs=--long --out $(BUILD)/dco-long
 
 bench-%:
 	$(SIGNOFF) sim $(CONFIG) $* --corner tt

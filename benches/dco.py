@@ -837,6 +837,9 @@ wrdata {name}.txt v(fb)
 
 
 def body():
+    # The seeded, settling, supply and kick runs take most of the bench's CPU time, so they run
+    # only with --long (make dco-long), outside the sign-off run
+    long_runs = "--long" in sys.argv[1:]
     env = spice.corner()
     temp = env["temp"]
     others = [t for t in (0.0, 100.0) if t != temp]
@@ -867,8 +870,9 @@ def body():
                 return function(*args)
         timed[name] = background.submit(job)
 
-    for low, high in KICK_CARRIES:
-        later(f"kick run {low} to {high}", kick_run, runner, band, temp, low, high)
+    if long_runs:
+        for low, high in KICK_CARRIES:
+            later(f"kick run {low} to {high}", kick_run, runner, band, temp, low, high)
 
     # Take the neighbours at mid code and the drift to the other temperature end
     neighbours = [b for b in (band - 1, band, band + 1) if 0 <= b < BANDS]
@@ -893,8 +897,9 @@ def body():
     spice.progress(f"4 GHz at band {band} fine {code}")
 
     # Start the long runs at the code
-    later("settling runs", settling, runner, band, code, temp)
-    later("supply runs", supply_sensitivity, runner, band, code, temp)
+    if long_runs:
+        later("settling runs", settling, runner, band, code, temp)
+        later("supply runs", supply_sensitivity, runner, band, code, temp)
 
     # Step through the kinds of step near the 4 GHz code
     pairs = window_steps(code)
@@ -932,26 +937,27 @@ def body():
     spice.progress(f"reference edge {offset:.2f} ps from the ring's own fb edge")
 
     # Repeat the residue on seeded copies of the cell
-    lines = spice.subcircuit("gc_dco")
-    sigma_mv = MISMATCH_SIGMA_V * 1e3
-    spice.progress(f"residue over {len(MISMATCH_SEEDS)} seeds of {sigma_mv:g} mV sigma")
-    with clock.group("seeded runs"):
-        with ThreadPoolExecutor(WORKERS) as pool:
-            jobs = [pool.submit(mismatch_residue, runner, seed, lines, band, code, temp,
-                                nth * 1e12, period, edge, delay, offset)
-                    for seed in MISMATCH_SEEDS]
-            seeded = [job.result() for job in jobs]
-    for seed, (value, runs) in zip(MISMATCH_SEEDS, seeded):
-        spice.progress(f"seed {seed:2d}: residue {value:+.3f} ps from {runs} runs")
-    mismatch = worst_shift([value for value, _ in seeded], residue)
+    if long_runs:
+        lines = spice.subcircuit("gc_dco")
+        sigma_mv = MISMATCH_SIGMA_V * 1e3
+        spice.progress(f"residue over {len(MISMATCH_SEEDS)} seeds of {sigma_mv:g} mV sigma")
+        with clock.group("seeded runs"):
+            with ThreadPoolExecutor(WORKERS) as pool:
+                jobs = [pool.submit(mismatch_residue, runner, seed, lines, band, code, temp,
+                                    nth * 1e12, period, edge, delay, offset)
+                        for seed in MISMATCH_SEEDS]
+                seeded = [job.result() for job in jobs]
+        for seed, (value, runs) in zip(MISMATCH_SEEDS, seeded):
+            spice.progress(f"seed {seed:2d}: residue {value:+.3f} ps from {runs} runs")
+        mismatch = worst_shift([value for value, _ in seeded], residue)
+    else:
+        spice.progress("without --long: no seeded, settling, supply or kick runs, so "
+                       "residue_mismatch_ps, settle_ppm, supply_ppm_per_pct and carry_kick_ps "
+                       "are not printed")
 
     # Collect the long runs
     results = {name: job.result() for name, job in timed.items()}
     background.shutdown()
-    settle = results["settling runs"]
-    kicks = [kick for name, value in results.items() if name.startswith("kick")
-             for kick in value]
-    supply = results["supply runs"]
     spice.progress(f"{runner.count} simulations in {clock.minutes():.1f} minutes, "
                    f"{clock.cpu_minutes():.1f} CPU minutes")
 
@@ -977,11 +983,14 @@ def body():
     spice.figure("window_runts", runts)
     spice.figure("window_edges_ok", edges_ok)
     spice.figure("residue_ps", residue)
-    spice.figure("residue_mismatch_ps", mismatch)
-    spice.figure("settle_ppm", settle)
-    spice.figure("carry_kick_ps", max(abs(kick) for kick in kicks))
-    spice.figure("supply_ppm_per_pct", supply)
     spice.figure("fmax_all_off_ghz", top[0])
+    if long_runs:
+        kicks = [kick for name, value in results.items() if name.startswith("kick")
+                 for kick in value]
+        spice.figure("residue_mismatch_ps", mismatch)
+        spice.figure("settle_ppm", results["settling runs"])
+        spice.figure("carry_kick_ps", max(abs(kick) for kick in kicks))
+        spice.figure("supply_ppm_per_pct", results["supply runs"])
     spice.figure("bench_minutes", clock.minutes())
 
 
