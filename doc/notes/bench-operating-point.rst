@@ -16,10 +16,14 @@ which the transient crawled in steps of a few femtoseconds and had covered 7 ps 
 tt. The operating points also leave the internal nodes of loads that are off undefined, and the
 way each was reached moved single delays by up to 0.025 ps.
 
-The bench now skips the operating point. Every code starts from zero (``uic``) with the supplies
-and the code applied, and the reference edge comes at 450 ps, once ``y`` has settled from the
-kick that the loads give it at power-up. That kick decays with the time constant of ``y``
-behind the 4-fin nmos of the loaded stage, about 54 ps at ss and code 511, and leaves
-0.05 ps at 450 ps in the worst case. The measures start 50 ps before the edge, so no power-up
-glitch on ``ref_dly`` is counted. Each code takes about three times as long as from an
-operating point.
+For a while the bench skipped the operating point and started every code from zero (``uic``),
+with the reference edge at 450 ps, once ``y`` had settled from the kick that the loads give it at
+power-up. That kick decays with the time constant of ``y`` behind the 4-fin nmos of the loaded
+stage, about 54 ps at ss and code 511. Each code then took about three times as long as from an
+operating point, and the bench missed its minutes (doc/notes/dly-bench-time.rst).
+
+The bench now takes the operating point again, with ``optran 1 1 1 5p 2n 0`` so that gmin and
+source stepping come first and the 5 ps transient serves only where they fail. Every code of
+the tt, ss and ff sweeps found its operating point this way. The sample codes agree with runs
+started from zero (doc/notes/dly-bench-time.rst). If an operating point fails, ngspice ends with
+"Timestep too small" or leaves the measure out, and the bench fails.

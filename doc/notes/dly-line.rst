@@ -121,11 +121,12 @@ Run the bench for one corner from the project root::
 
 ``benches/dly.py`` drives ``gc_dly`` from a copy of the ``ref_pd`` branch of ``gc_refbuf``,
 loads ``out`` like the ``gc_bbpd`` clock pin and adds the block-to-block wires. Every trim bit
-comes through the kit's ``BUFx2_ASAP7_75t_R`` on its own supply. The bench runs one short
-transient per code, started from zero, in eight ngspice runs of 64 codes, two at a time, and
-measures the delay from ``ref_pd`` to ``ref_dly`` at mid-supply on the rising edge that comes
-450 ps after the start. The
-table of all 512 delays is written to ``dly_table.csv`` in the run folder for the model.
+comes through the kit's ``BUFx2_ASAP7_75t_R`` on its own supply. Each code is one short
+transient from the operating point at that code, with the reference edge at 20 ps, and the run
+ends once ``ref_dly`` is above 90 % of the supply. The codes run in eight ngspice runs of 64
+codes, two at a time. The delay is measured from ``ref_pd`` to ``ref_dly`` at mid-supply on the
+rising edge. The table of all 512 delays is written to ``dly_table.csv`` in the run folder for
+the model.
 
 .. list-table:: dly bench figures
    :header-rows: 1
@@ -140,24 +141,23 @@ table of all 512 delays is written to ``dly_table.csv`` in the run folder for th
      - 1 when every step is positive
    * - delay0_ps
      - delay at code 0
+   * - bench_minutes
+     - wall time of the bench
 
 The deck uses ``reltol=1e-4`` and KLU. With the default tolerance the solver adds up to 0.1 ps
-of noise to single steps, which is as large as the step itself. The runs skip the operating
-point, which fails or stalls at some codes (doc/notes/bench-operating-point.rst).
-
-Each code takes about 650 time steps of 1 ps. On a machine shared with other runs (a load of
-about 14 on 8 cores) the tt sweep took 11 minutes with two ngspice runs side by side, well over
-the 4 minutes that the bench is given.
+of noise to single steps, which is as large as the step itself. The operating point needs a
+fallback at a few codes (doc/notes/bench-operating-point.rst), and the run time is covered in
+doc/notes/dly-bench-time.rst.
 
 The figure arithmetic is covered by the unit tests, which you can run without a simulator::
 
-    python3 -m pytest -q tests/test_benches.py
+    python3 -m pytest -q tests/test_benches.py tests/test_dly.py
 
 Results
 -------
 
-Figures from the dly bench (schematic), run with the bench's own script and the corner
-settings that signoff gives it (doc/notes/dly-trim-loads.rst says why).
+Figures from the dly bench (schematic), each run with ``signoff sim`` at its corner into
+build/runs/dlyfast/.
 
 .. list-table::
    :header-rows: 1
@@ -168,19 +168,19 @@ settings that signoff gives it (doc/notes/dly-trim-loads.rst says why).
      - step_max_ps
      - monotonic
    * - tt, 0.70 V, 25 C
-     - 53.65
-     - 53.74
-     - 0.128
+     - 53.61
+     - 53.72
+     - 0.119
      - 1
    * - ss, 0.665 V, 100 C
-     - 76.02
-     - 64.02
-     - 0.136
+     - 75.91
+     - 64.06
+     - 0.133
      - 1
    * - ff, 0.735 V, 0 C
-     - 40.11
+     - 40.06
      - 50.17
-     - 0.118
+     - 0.115
      - 1
 
 The specification asks for at least 40 ps of range and steps under 0.5 ps. The design target of
