@@ -452,7 +452,8 @@ def settle_segment(env, name, presets, fit, start, cycles, replay, start_error, 
     log = read_log(folder / "loop_logic.log")
     real = log["time_ps"] >= 1000.0
     log = {key: value[real] for key, value in log.items()}
-    ring = np.loadtxt(folder / "ring_edges.log", ndmin=2)
+    # A run that stalls before the ring's first Nth edge leaves its log empty
+    ring = np.loadtxt(folder / "ring_edges.log", ndmin=2).reshape(-1, 3)
     # ngspice writes the waves up to the stall after an aborted run, so every run is checked
     wave = waves(folder / "settle_waves.txt", name, SETTLE_SIGNALS, step)
     return stalled, log, ring, wave

@@ -30,6 +30,8 @@ STEP = "1p"
 OPTIONS = "method=trap itl1=1000 rshunt=1e12"
 
 FREE_STOP_PS = 2000.0
+# The slowest fine code of a slow band gave too few edges in 2 ns at ss and 0 C
+SLOWEST_STOP_PS = 3000.0
 FREE_SKIP_PS = 1000.0
 SHORT_PERIODS = 4.5
 CYCLE_PS = 1000.0
@@ -115,7 +117,7 @@ wrdata b{band}_f{fine}_t{temp:g}.txt v(fb)
 
 def band_row(env, temp, band):
     """Periods at the three fine codes; the slowest sets how long the other two run."""
-    slowest = dco_period(env, band, FINES[-1], temp)
+    slowest = dco_period(env, band, FINES[-1], temp, SLOWEST_STOP_PS)
     stop = 150.0 + SHORT_PERIODS * slowest
     return [dco_period(env, band, fine, temp, stop) for fine in FINES[:-1]] + [slowest]
 
