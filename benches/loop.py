@@ -60,10 +60,10 @@ def names(name, width, msb_first=False, suffix=""):
     return " ".join(f"{name}{k}{suffix}" for k in order)
 
 
-def waves(path, deck_name, signals, step_ps):
-    """Read a single-scale wrdata file into a dict of arrays."""
-    table = np.loadtxt(path)
-    if table.ndim != 2 or table.shape[1] != len(signals) + 1 or table.shape[0] < 10:
+def waves(path, deck_name, signals, step_ps, least=10):
+    """Read a single-scale wrdata file of at least least rows into a dict of arrays."""
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != len(signals) + 1 or table.shape[0] < least:
         raise spice.SimulationError(f"{deck_name}: waveform file {path} has the wrong shape")
     out = {"t": table[:, 0]}
     for k, name in enumerate(signals):
@@ -75,11 +75,14 @@ def rising(wave, name, vdd):
     return measure.crossings(wave["t"], wave[name], vdd / 2, "rise")
 
 
-def read_log(path):
+def read_log(path, allow_empty=False):
+    """Columns of the logic's log; an empty one is refused unless the run stalled early."""
     rows = [line.split() for line in Path(path).read_text().splitlines()
             if line.strip() and not line.startswith("#")]
     if not rows:
-        raise spice.SimulationError(f"logic log {path} is empty")
+        if not allow_empty:
+            raise spice.SimulationError(f"logic log {path} is empty")
+        return {name: np.zeros(0) for name in LOG_COLUMNS}
     table = np.array([[float(value) for value in row] for row in rows])
     if table.shape[1] != len(LOG_COLUMNS):
         raise spice.SimulationError(f"logic log {path} has {table.shape[1]} columns")
@@ -449,13 +452,13 @@ def settle_segment(env, name, presets, fit, start, cycles, replay, start_error, 
         if "Timestep too small" not in (folder / "settle.log").read_text(errors="replace"):
             raise
         stalled = True
-    log = read_log(folder / "loop_logic.log")
+    log = read_log(folder / "loop_logic.log", allow_empty=stalled)
     real = log["time_ps"] >= 1000.0
     log = {key: value[real] for key, value in log.items()}
     # A run that stalls before the ring's first Nth edge leaves its log empty
     ring = np.loadtxt(folder / "ring_edges.log", ndmin=2).reshape(-1, 3)
     # ngspice writes the waves up to the stall after an aborted run, so every run is checked
-    wave = waves(folder / "settle_waves.txt", name, SETTLE_SIGNALS, step)
+    wave = waves(folder / "settle_waves.txt", name, SETTLE_SIGNALS, step, 2 if stalled else 10)
     return stalled, log, ring, wave
 
 

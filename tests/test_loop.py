@@ -376,3 +376,52 @@ def test_pick_band_at_the_ends():
     assert loop.pick_band({0: target + 1.0, 31: target + 60.0}) == 0
     assert loop.pick_band({30: target - 1.0, 31: target - 0.5}) == 31
     assert loop.pick_band({5: target + 1.0, 31: target + 60.0}) is None
+
+
+# Check the logic log reader
+
+def test_read_log_refuses_an_empty_log_unless_the_run_stalled(tmp_path):
+    path = tmp_path / "loop_logic.log"
+    path.write_text("# " + " ".join(loop.LOG_COLUMNS) + "\n")
+    with pytest.raises(spice.SimulationError):
+        loop.read_log(path)
+    log = loop.read_log(path, allow_empty=True)
+    assert set(log) == set(loop.LOG_COLUMNS)
+    assert all(column.size == 0 for column in log.values())
+
+
+def test_read_log_reads_rows_and_refuses_a_short_row(tmp_path):
+    path = tmp_path / "loop_logic.log"
+    path.write_text("# header\n1000 0 1 2048 2048.125 256 -1 0 0 0\n")
+    log = loop.read_log(path)
+    assert log["fine"][0] == 2048 and log["trim"][0] == 256 and log["apd_early"][0] == 1
+    path.write_text("1000 0 1 2048\n")
+    with pytest.raises(spice.SimulationError):
+        loop.read_log(path, allow_empty=True)
+
+
+# Check that a settling run that stalls at its start is continued
+
+def test_settle_run_continues_a_run_that_stalled_before_its_first_edge(monkeypatch):
+    empty_log = {name: np.zeros(0) for name in loop.LOG_COLUMNS}
+    full_log = {name: np.zeros(3) for name in loop.LOG_COLUMNS}
+    full_log["time_ps"] = np.array([9000.0, 13000.0, 17000.0])
+    full_log["fine"] = np.array([2048.0, 2049.0, 2049.0])
+    fit = {"refinj_delay_ps": 30.0, "fb_ramp_ps": 10.0}
+    logged = loop.SETTLE_REF_START_PS + 30.0 + loop.REF_PERIOD_PS * np.arange(3) + 0.5
+    ring = np.column_stack([np.zeros(3), logged, np.full(3, 2048.0)])
+    wave = fb_wave([], stop_ps=100.0)
+    calls = []
+
+    def fake_segment(env, name, presets, fit, start, cycles, replay, start_error, step):
+        calls.append((step, list(replay), start_error))
+        if len(calls) == 1:
+            return True, empty_log, np.zeros((0, 3)), wave
+        return False, full_log, ring, fb_wave(logged + loop.COSIM_DELAY_PS, stop_ps=20000.0)
+
+    monkeypatch.setattr(loop, "settle_segment", fake_segment)
+    log, errors = loop.settle_run({"vdd": 0.7}, "settle", {}, fit, {}, 640)
+    assert [call[0] for call in calls] == list(loop.SETTLE_STEPS_PS[:2])
+    assert calls[1][1] == [] and calls[1][2] == loop.START_ERROR_PS
+    assert log["fine"].tolist() == [2048.0, 2049.0, 2049.0]
+    assert errors == pytest.approx([0.5, 0.5, 0.5], abs=1e-9)
