@@ -2,116 +2,182 @@ gullclock datasheet
 ===================
 
 gullclock multiplies a 250 MHz reference by N = 14 to 19 into a 3.5 to 4.75 GHz transmit clock
-on ASAP7 at 0.7 V ±5 % over 0 to 100 °C. Every figure below comes from a simulation of the
-schematic with estimated wire loads (0.15 fF on every local net, four times that on every net
-between blocks); nothing is drawn or extracted. Each figure names the bench and corner that
-made it. A bench is run with ``signoff sim signoff/gullclock.toml BENCH --corner CORNER``.
+on ASAP7 at 0.7 V ±5 % over 0 to 100 °C. Every transistor figure below comes from a simulation
+of the schematic with estimated wire loads (0.15 fF on every local net, four times that on
+every net between blocks); nothing is drawn or extracted. Model figures come from the
+real-number model and say so. Each figure names the bench that made it. Unless a row says
+otherwise, the figures are from the CI run of commit 0e56d70 (``signoff run`` in a clean
+clone with an empty HOME, the whole configuration at tt, ss and ff). You can run one bench at
+one corner with ``signoff sim signoff/gullclock.toml BENCH --corner CORNER``.
 
 Closed loop
 -----------
 
-The loop bench runs the two-run form (see Run time below). It finds its presets at the corner,
-then fits the settling run to a 10-cycle transistor run with injection on at those presets:
-the ring's period there, the divider's delay, apw's timing and the Nth fb edge's ramp, and each
-detector's flip on the transistor edges against its flip on the settling run's straight edges
-(doc/notes/loop-detector-edges.rst). The settling run has that behavioural ring and divider,
-with the reference buffer, delay line and both detectors as transistors and the logic
-co-simulated, and an assumed 0.3 ps rms of jitter on each Nth edge of its ring
-(doc/notes/loop-settle-jitter.rst). It starts in TRACK with fine 10 LSB and trim 8 codes off
-the presets, and runs until trim settles and a window of 16 reference cycles is complete. Two
-transistor runs of 14 reference cycles then start in lock from the settled codes, one with them
-as they are and one with fine 20 LSB and trim 8 codes off, every block as transistors and the
-logic co-simulated and no jitter; the first four cycles are skipped and ten are judged.
+The loop bench runs the two-run form. It finds its presets at the corner, then fits the
+settling run to an 8-cycle transistor run with injection on at those presets: the ring's
+period there, the divider's delay and the Nth fb edge's ramp. gc_apd's flip is found by
+replaying that run's own cmp_ref, cmp_fb and apw into it (apd flip below). The settling run
+has that behavioural ring and divider, with the aperture detector's decision taken at the
+flip, the reference buffer, delay line and bang-bang detector as transistors, the logic
+co-simulated and no jitter. It starts in TRACK with fine 10 LSB and trim 8 codes off the
+presets and runs until trim settles and a window of 16 reference cycles is complete. Two
+transistor runs of 14 reference cycles, every block as transistors and the logic co-simulated,
+then judge the last ten cycles: one from the settled codes, and one, run beside the settling
+run, from fine 20 LSB and trim 8 codes off the presets, which must see bb_early 0 and
+apd_early 1 in every judged cycle with both codes moving back.
 
 ===============================  ==========  ==========  ==========  ==========  =================
 Figure                           tt          ss          ff          Limit       Run
 ===============================  ==========  ==========  ==========  ==========  =================
-locked                           1           1           1           1           settling and
+locked                           1           1           no figure   1           settling and
                                                                                  transistor runs
-settled after (reference cycles) 187         222         430                     settling run
-trim, settled (code)             199         234         109                     settling run
-trim margin                      38.9 %      45.8 %      21.3 %      ≥ 10 %      settling run
-worst e_k in the window          2.71 ps     3.83 ps     1.80 ps     < T/8       settling run
-worst e_k                        2.01 ps     8.33 ps     1.35 ps     < T/8       transistor run
-period error                     3.14 ps     6.16 ps     2.59 ps     ≤ 3 ps      transistor run
-reference spur                   -36.0 dBc   -40.3 dBc   -38.7 dBc   ≤ -35 dBc   transistor run
-power, analog blocks             0.40 mW     0.32 mW     0.61 mW     ≤ 8 mW (tt) transistor run
-output duty cycle                50.1 %      49.8 %      50.4 %      45 to 55 %  transistor run
-detector and code signs right    1           1           1                       transistor run
+settled after (reference cycles) 272         183                                 settling run
+trim, settled (code)             325.00      385.00                              settling run
+trim margin                      36.4 %      24.7 %                  ≥ 10 %      settling run
+period error                     0.74 ps     0.99 ps                 ≤ 3 ps      transistor run
+reference spur                   -62.5 dBc   -49.0 dBc               ≤ -35 dBc   transistor run
+power, analog blocks             0.44 mW     0.36 mW                 ≤ 8 mW (tt) transistor run
+output duty cycle                49.9 %      49.4 %                  45 to 55 %  transistor run
+worst e_k                        0.28 ps     0.47 ps                 < T/8       transistor run
+detector and code signs right    1           1                       1           transistor run
                                                                                  from offsets
-gc_apd's flip on the loop's      2.41 ps     4.20 ps     1.23 ps                 replay of the
+gc_apd's flip on the loop's      -0.17 ps    +0.06 ps    -0.35 ps    ±0.5 ps     replay of the
 own edges (e_k)                                                                  injection fit
 ===============================  ==========  ==========  ==========  ==========  =================
 
-These come from the loop bench in a CI run (``signoff run`` in a clean clone) of this
-revision. The same bench run outside signoff with glibc's FMA and AVX2 code turned off
-(``GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA``) gave the same tt figures to 0.003 ps, and at
-ss it settled at cycle 338 with the same period error to 0.001 ps
-(doc/notes/loop-operating-point.rst). The worst e_k of the settling run includes its assumed 0.3 ps rms of ring jitter
-(doc/notes/loop-settle-jitter.rst); that jitter is a stimulus, not a figure of the design.
+The realignment now rests within 0.5 ps of e_k = 0 at every corner that ran, because gc_apd
+compares two enabled copies of the mux's own gate with the same load (review finding D1).
+In the first loop it rested at +2.41 / +4.20 / +1.23 ps, which set period errors of 3.14 /
+6.16 / 2.59 ps.
 
-At every corner the settling run settles, trim's first step points toward where it settles,
-the transistor run from the settled codes holds exactly 16 edges a cycle and |e_k| under T/8,
-and the run from 20 LSB and 8 codes off gets bb_early 0 and apd_early 1 in every judged
-cycle, with fine and trim both moving back. The period error misses at tt and ss. At rest the
-realignment holds e_k where gc_apd flips on the loop's own edges, which is not zero, because
-the ring's Nth fb edge and ref_inj reach it with different shapes
-(doc/notes/loop-detector-edges.rst). At ss the ring also still creeps through the transistor
-run (e_k from +8.3 to -1.2 ps), because the switch nodes under gc_dco's capacitors leak at
-100 °C from a start at 0 V, so its period error includes that drift.
+At ff the CI run found the flip (-0.35 ps) and then stopped: the settling run stalled at its
+first time point, 20 ps after the start, and the bench could not read the empty logic log
+that such a run leaves. A stall at the start is now continued like any other, at the next
+smaller time step, which at ff passes the start (5 ps and below, tried on the CI run's own
+deck). The ff column has no further figure until the next CI run.
 
 Blocks
 ------
 
+Each block bench drives every code through the kit's BUFx2 logic cell on a supply of its own,
+and the block's inputs through the loop's own neighbouring blocks or copies of them. The dco
+rows are judged at 0 and 100 °C at each corner, and the table gives the worse end.
+
 ================================  =====================  ==========  ==========  ==========  ========
 Figure                            Bench                  tt          ss          ff          Limit
 ================================  =====================  ==========  ==========  ==========  ========
-DCO lowest frequency (0 / 100 C)  dco                    2.467 /     1.846 /     3.340 /     ≤ 3.5
-                                                         2.424 GHz   1.842 GHz   3.254 GHz
-DCO highest frequency (0 / 100 C) dco                    5.798 /     4.984 /     6.753 /     ≥ 4.75
-                                                         5.602 GHz   4.852 GHz   6.505 GHz
-Least band overlap                dco                    92.2 %      91.2 %      93.1 %      ≥ 10 %
-Fine LSB about the 4 GHz code     dco                    90 ppm      371 ppm     59 ppm      ≤ 200
-Fine half-span less its need      dco                    5.2 %       8.4 %       1.8 %       ≥ 0
-0 to 100 C drift at fixed code    dco                    2.44 %      1.64 %      2.81 %
-Mux residue, nominal              dco                    -0.154 ps   -0.163 ps   -0.123 ps   ±0.3 ps
-Mux residue, worst of 10 seeds    dco                    1.161 ps    1.387 ps    1.007 ps
-Delay line range                  dly                    54.41 ps    64.99 ps    50.80 ps    ≥ 40 ps
-Delay line largest step           dly                    0.120 ps    0.137 ps    0.119 ps    < 0.5 ps
-Detector offset, worst of 20      apd                    2.19 ps     2.67 ps     1.85 ps     ≤ 2 ps
-Detector offset, nominal          apd                    -0.21 ps    -0.31 ps    -0.17 ps
-Detector kickback                 apd                    0.027 ps    0.071 ps    0.028 ps    ≤ 0.1 ps
+DCO lowest frequency (worse end)  dco                    2.44 GHz    1.83 GHz    3.31 GHz    ≤ 3.5
+DCO highest frequency (worse end) dco                    6.05 GHz    5.13 GHz    7.13 GHz    ≥ 4.75
+Least band overlap                dco                    89.1 %      87.7 %      91.3 %      ≥ 10 %
+Fine LSB about the 4 GHz code     dco                    162 ppm     95.7 ppm    264 ppm     ≤ 100
+Fine half-span less its need      dco                    8.1 %       8.4 %       4.4 %       ≥ 0
+Mux residue, open loop            dco                    -1.72 ps    -2.29 ps    -0.36 ps    ±0.3 ps
+fb / ref_inj rise, 20 to 80 %     dco, 100 C             21.9 /      26.4 /      18.4 /
+                                                         21.7 ps     26.4 ps     18.4 ps
+cmp_fb less cmp_ref fall skew     dco, 100 C             -0.03 ps    -0.01 ps    -0.02 ps
+Delay line range                  dly                    53.72 ps    64.06 ps    50.17 ps    ≥ 40 ps
+Delay line largest step           dly                    0.119 ps    0.133 ps    0.115 ps    < 0.5 ps
+Delay line monotonic              dly                    1           1           1           1
+Detector offset, worst of 20      apd                    0.93 ps     1.00 ps     1.07 ps     ≤ 2 ps
+Detector offset, nominal          apd                    -0.14 ps    +0.20 ps    -0.50 ps    ±0.5 ps
+Detector kickback                 apd                    0.003 ps    0.003 ps    0.002 ps    ≤ 0.1 ps
+Decision after the later edge     apd                    56 ps       84 ps       46 ps       ≤ 1 ns
 Divider count errors, N = 14..19  div                    0           0           0           0
-sel margin to the fb edges        div                    0.1246 T    0.105 T     0.128 T     ≥ 0.125 T
+sel margin to the fb edges        div                    0.090 T     0.072 T     0.100 T     ≥ 0.125 T
 ================================  =====================  ==========  ==========  ==========  ========
 
-The DCO, delay-line and divider figures at ss and ff were made from the same benches as at tt;
-the DCO's 25 °C residue figures come from a tt run at 25 °C, the others from the temperature end
-named. The detector offset misses its row at tt and ss (doc/notes/apd-offset.rst), the fine
-LSB misses at ss, where a carry of the fine DAC lands beside the 4 GHz code
-(doc/notes/dco-dnl.rst), and the sel margin misses at tt and ss because most of the close comes
-from gc_dco's delay from mx to ck (doc/notes/div-window.rst). Each stands in
-``signoff/pending``.
+The ss column of the dco rows is from 100 °C alone, and the ff column of the apd rows is from
+the apd bench's own run at ff (doc/notes/apd-strongarm.rst), because both the dco run at ss and
+0 °C and the apd run at ff ran out of their minutes in the CI run. Both now have more minutes.
+The dco rows that miss are the fine LSB at the carry into bit 8 of the rebuilt fine cells
+(doc/notes/dco-fine-units.rst) and the open-loop mux residue, whose cause in the open-loop run
+is not found yet; the loop itself rests at the detector's flip within 0.5 ps. The sel margin
+misses because the window's close comes from ck behind Rmx (doc/notes/div-window-close.rst).
+The dco bench's seeded residue, settling, supply and kick runs take most of its CPU time, so
+they run only in ``make dco-long``. Their last figures, from the runs of the repairs, are in
+doc/notes/dco-floating-plates.rst (period change 0.2 to 3.5 ppm from 5 to 50 ns, against
+25 ppm) and doc/notes/dco-carry-kick.rst (kick 1.9 to 11 ps, against 0.2 ps).
 
-Random jitter and phase noise have not been estimated: the noise budget and the model are not
-built yet. The margins with doubled wire loads have been run only for the delay line
-(``--at cwire=0.3e-15``, range 55.17 ps and largest step 0.118 ps at tt).
+Model and noise budget
+----------------------
+
+The model bench measures the blocks at its corner with short transistor runs, estimates the
+ring's and the reference path's random jitter from impulse sensitivity (charge kicks in one
+transient) and ``.noise`` at bias points along the cycle, writes the model's parameter file and
+runs the model. These jitters are estimates and not a noisy simulation.
+
+=====================================  ==========  ==========  ==========  =====================
+Figure                                 tt          ss          ff          Run
+=====================================  ==========  ==========  ==========  =====================
+ring white jitter a period (estimate)  0.272 ps    no figure   0.262 ps    model bench, noise
+ring flicker, cycle to cycle           0.0026 ps   no figure   0.0027 ps   model bench, noise
+gc_refbuf jitter an edge (estimate)    0.059 ps    no figure   0.050 ps    model bench, noise
+divider delay, fb to fb_div            41.7 ps     no figure   30.6 ps     model bench
+=====================================  ==========  ==========  ==========  =====================
+
+At ss the CI run's characterisation stopped on a slow band that gave too few edges in 2 ns;
+the slowest code now runs for 3 ns. The model run itself failed at tt and ff, because the loop
+did not lock with the divider as built (below), so the model's rows give no figure.
+
+The model exposed one fault of the design. gc_div holds fb_div high for one ring period, so in
+ACQ the bang-bang detector reads early only about one decision in N, fine runs toward the fast
+end, and the model locks from cold only where the band search leaves the ring near its target
+(doc/notes/model-acq-detector.rst). A divider that holds fb_div for floor(N/2) periods locks
+every N from 14 to 19 in the model (study run with typed-in nominal parameters: cold start
+6.50 µs, 0 slips and 0 losses of lock through the 0 to 100 °C ramp, 0.45 ps integrated jitter
+as an estimate, 0.62 MHz tracking bandwidth). That divider is not built, so the model run fails
+and its rows stand in ``signoff/pending``.
+
+Logic
+-----
+
+The logic testbench (``benches/logic.py``) closes gc_ctrl's loops around the model with the
+divider as built. It runs 13 cases and found 10 failed checks, all of them the divider fault
+above: cold start at N = 14, 15, 17, 18 and 19, the relock after a 3 % jump, the write of a new
+N and the start from a 3 % frequency error do not lock. The same 13 cases pass with the
+half-duty divider as a study. The Icarus reset test of the whole logic finds no unknown output
+after reset. The loss-of-lock rule is four 64-cycle windows in a row, each with at least 48 like
+decisions the same way, or a code at an end (doc/notes/logic-loss-of-lock.rst).
+
+Registers
+---------
+
+.. include:: notes/logic-registers.rst
+   :start-after: Register map
+   :end-before: State codes
+
+Supply sensitivity
+------------------
+
+About 80 % of the ring's delay is RC, so its frequency follows the supply. The dco bench's
+supply runs (``make dco-long``) gave 2911 ppm per 1 % of supply at tt and 100 °C at the 4 GHz
+code, which is 11.6 ps of e_k per 1 % over a reference cycle at N = 16. A supply error of about
+0.086 % (0.60 mV) held over a reference cycle moves e_k by 1 ps. That run was made while the
+fine DAC was being rebuilt (doc/notes/dco-fine-units.rst) and is not from the CI run.
 
 Run time
 --------
 
-The closed loop with every block as transistors took 0.43 minutes a reference cycle at tt on
-the transistor runs of the loop bench (one ngspice thread, 257 transistors, with four benches
-sharing the machine), and settling from the bench's offsets took 187 reference cycles, so a
-settled transistor run would take about 1.5 hours a corner. That is over the 30 minutes a
-corner allowed, so the loop bench runs the two-run form. The whole loop bench took 19.4
-minutes at tt (settling run 12.4) beside three other loop runs, and 27.6 at tt, 27.8 at ss
-and 34.8 at ff in the last CI run beside the block benches, whose spec check took 35 minutes;
-the bench has 45 minutes in signoff/gullclock.toml.
+The CI run of commit 0e56d70 took 88.7 minutes wall and 562 CPU minutes (user and system) for
+the whole of ``.ci/run`` on 8 cores, against the budget of 45 minutes and 200 CPU minutes, so
+on a 2-core machine it would not finish within CI's 120 minutes. The loop bench took 88.3
+minutes at tt and 83.8 at ss beside the other benches (1.21 and 1.29 minutes a reference
+cycle on transistors), the dco bench 17 to 26 minutes a corner and temperature end, the
+model bench's characterisation 6 to 13 minutes, and the dly bench 4.6 to 13.4 minutes. The
+repaired blocks carry about three times the devices of the first loop's, and every code now
+passes a kit driver. The budget stands in ``signoff/pending`` (review finding D7).
 
 Plots
 -----
 
-``doc/img/loop_settling.png`` shows fine and trim through the settling run at tt, and
-``doc/img/dco_tuning.png`` the DCO's bands at both fine ends. Both are made by
-``tools/plots.py`` from the run folders that the benches leave under ``build/``.
+``doc/img/phase_noise.png`` shows the phase noise by source of the model bench's noise budget
+at tt (an estimate), made by ``tools/plot_noise.py``. ``doc/img/loop_settling.png`` and
+``doc/img/dco_tuning.png`` were made by ``tools/plots.py`` from the first loop's runs and show
+the design before the repairs of this revision. ``make plots`` redraws all three from the
+sign-off run's folders.
+
+Not met
+-------
+
+Every row that is missed or not built stands in ``signoff/pending`` with its best figure and
+its reason, and CI prints that list. The datasheet does not repeat it.

@@ -47,7 +47,7 @@ Findings on the plan
      - serious
      - Both inputs pass through identical fast buffers, the sense amplifier is armed before the
        edges and timed by nothing from the divider, and the design target is 1.2 ps.
-     - apd bench: 20 fixed seeds at every corner (locked row apd_offset, stretch row apd_offset_budget). At tt the worst seed is 2.19 ps, so the row stands in the pending list. Input swapping is not built.
+     - apd bench: 20 fixed seeds at every corner (locked row apd_offset, stretch row apd_offset_budget), with the inputs driven through gc_refbuf and gc_dco's own mux gates. The StrongARM detector gives 0.93 / 1.00 / 1.07 ps worst of 20 seeds at tt / ss / ff (review finding D4). Input swapping is not built and not needed.
    * - R5
      - A 10-bit fine DAC spans only +-4.2 % in the slow bands used at ff, so fine reaches its
        end within a few degrees of the temperature ramp.

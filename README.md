@@ -8,61 +8,68 @@ SPICE subcircuit simulated with estimated wire loads.
 A five-stage ring runs free for N − 1 cycles, and in the Nth cycle a NAND mux passes the
 reference edge in place of the ring's own edge, so ring noise is reset once per reference
 cycle. A bang-bang loop steers the DCO's fine code, and a realignment loop trims a delay in the
-bang-bang detector's reference path until a latch-based aperture detector finds the injected
-edge and the ring edge it replaces arriving together at the mux. This is reference
-realignment by a zero-offset aperture detector, after the ISSCC paper "A 0.2-to-1.45GHz
-Subsampling Fractional-N All-Digital MDLL with Zero-Offset Aperture PD-Based Spur Cancellation
-and In-Situ Timing Mismatch Detection" (section "Reference Spur Cancellation").
+bang-bang detector's reference path until a StrongARM aperture detector finds the injected edge
+and the ring edge it replaces arriving together at the mux. The detector compares the outputs of
+two enabled copies of the mux's own gates (cmp_ref and cmp_fb), so both of its inputs have one
+shape and one load. This is reference realignment by a zero-offset aperture detector, after the
+ISSCC paper "A 0.2-to-1.45GHz Subsampling Fractional-N All-Digital MDLL with Zero-Offset
+Aperture PD-Based Spur Cancellation and In-Situ Timing Mismatch Detection" (section "Reference
+Spur Cancellation").
 
 ```
  ref ──► refbuf ──ref_inj──────────────────────────────┬──────────────► dco ──ck──┬──► obuf ──► out (20 fF)
            │  ╲──lck (inverted ref) ──► logic            │            selb ▲  │ fb   └──► div ──selb, apw, fb_div
            └──ref_pd──► dly ──ref_dly──► bbpd ◄─fb_div   ▼                 │  │           ▲ n, inj_en
-                         ▲ trim            │ bb_early   apd ◄──fb──────────┼──┘ fb        │
+                         ▲ trim            │ bb_early   apd ◄cmp_ref/cmp_fb┼──┘ fb        │
                          │                 ▼               │ apd_early     │              │
-                       logic: loop filter, realignment integrator
+                       logic: sequencer, band search, loop filter, realignment, lock, registers
                          └── band, fine ──► dco                 apw ◄── div
 ```
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads at the typical corner (tt,
-0.70 V, 25 °C, N = 16); the datasheet (doc/datasheet.rst) gives the slow and fast corners. The
-loop figures come from `benches/loop.py` (the loop bench) in its two-run form: the settling run
-has a behavioural ring and divider fitted at the corner to a transistor run with injection on,
-and the transistor runs have every block as transistors, started in lock from the settled
-codes. Nothing here comes from the model, which is not built yet, and no random jitter has
-been estimated.
+The figures are from the schematic with estimated wire loads, from the CI run of commit
+0e56d70 (`signoff run` at tt, ss and ff in a clean clone), and the datasheet (doc/datasheet.rst)
+gives every corner. The loop figures come from `benches/loop.py` in its two-run form: the
+settling run has a behavioural ring, divider and aperture decision fitted at the corner, and
+the transistor runs have every block as transistors, started in lock from the settled codes.
+The CI run gave no loop figure at ff: its settling run stalled at its first time point, which
+the bench now continues.
 
-| Figure | tt | Limit | Run |
+| Figure | Worst corner run | Limit | Run |
 |---|---|---|---|
-| locked | 1 | 1 | loop bench, settling and transistor runs |
-| period error | 3.14 ps | ≤ 3 ps (missed) | loop bench, transistor run |
-| reference spur | −36.0 dBc | ≤ −35 dBc | loop bench, transistor run |
-| power, analog blocks | 0.40 mW | ≤ 8 mW | loop bench, transistor run |
-| output duty cycle | 50.1 % | 45 to 55 % | loop bench, transistor run |
-| trim margin | 38.9 % | ≥ 10 % | loop bench, settling run |
-| detector offset, worst of 20 seeds | 2.19 ps | ≤ 2 ps (missed) | apd bench |
-| DCO range, 0 °C | 2.467 to 5.798 GHz | below 3.5, above 4.75 GHz | dco bench |
-| least band overlap | 92.2 % | ≥ 10 % | dco bench |
-| delay line range / largest step | 54.41 / 0.120 ps | ≥ 40 / < 0.5 ps | dly bench |
+| locked | 1 (tt, ss) | 1 | loop bench, settling and transistor runs |
+| period error | 0.99 ps (ss) | ≤ 3 ps | loop bench, transistor run |
+| reference spur | −49.0 dBc (ss) | ≤ −35 dBc | loop bench, transistor run |
+| aperture detector's flip on the loop's edges | −0.17 ps (tt), −0.35 ps (ff) | within ±0.5 ps | loop bench, replay |
+| power, analog blocks | 0.44 mW (tt) | ≤ 8 mW | loop bench, transistor run |
+| output duty cycle | 49.4 % (ss) | 45 to 55 % | loop bench, transistor run |
+| trim margin | 24.7 % (ss) | ≥ 10 % | loop bench, settling run |
+| detector offset, worst of 20 seeds | 1.00 ps (ss); 1.07 ps at ff from the apd bench's own run | ≤ 2 ps | apd bench |
+| DCO range | 3.31 to 5.13 GHz (ff low end, ss high end) | below 3.5, above 4.75 GHz | dco bench |
+| least band overlap | 87.7 % (ss) | ≥ 10 % | dco bench |
+| delay line range / largest step | 50.17 ps (ff) / 0.133 ps (ss) | ≥ 40 / < 0.5 ps | dly bench |
 | divider count errors, N = 14 to 19 | 0 | 0 | div bench |
+| logic testbench | 10 failed checks of 13 cases | 0 | logic bench, around the model |
 
-The settling run settles at cycle 187, and the transistor run from its codes holds e_k at
-about +1.6 ps: at rest the realignment holds e_k where the aperture detector flips on the
-loop's own edges (+2.4 ps at tt), because the ring's Nth fb edge and ref_inj differ in shape
-(doc/notes/loop-detector-edges.rst). That offset sets the period error, which misses by
-0.14 ps at tt. A loop run with every block as transistors through the whole settling would
-take about 1.5 hours a corner, so the loop bench runs the two-run form, in 19 to 28 minutes at tt
-depending on what else shares the machine.
+In the first loop the realignment rested where the detector flipped on unlike edges, and the
+period error was 3.14 ps at tt and 6.16 ps at ss. The detector now compares two enabled copies
+of the mux's own gate, so it flips within 0.5 ps of e_k = 0 and the period error is under 1 ps
+at tt and ss. What is missed or not built stands in `signoff/pending`: among it the divider's
+fb_div, which is one ring period wide where acquisition needs about half a reference period
+(so the model and the logic testbench lock only some ratios), the sel window's margin, the fine
+DAC's LSB and carry kick, the open-loop mux residue, the agreement bench, the logic's
+OpenROAD flow and the CI time budget (88.7 minutes and 562 CPU minutes against 45 and 200).
+Random jitter is estimated by the model bench's noise budget (0.27 ps a ring period at tt);
+the model's integrated figure waits for the divider.
 
 ## Running it
 
 The project needs the sign-off command `signoff`, ngspice 45 with its XSPICE code models and
-the Icarus co-simulation library (ivlng), Icarus Verilog 13, Verilator 5, Python 3 with NumPy
-and pytest, and the ASAP7 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS
-is signed off. Today the run ends SIGNOFF OPEN, with every item that is not yet met listed in
-`signoff/pending`.
+the Icarus co-simulation library (ivlng), Icarus Verilog 13, Verilator 5 with a C++ compiler,
+Python 3 with NumPy and pytest, and the ASAP7 PDK under `$PDK_ROOT`, which must be set. Only a
+run whose last line reads SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, with
+every item that is not yet met listed in `signoff/pending`.
 
 Run the closed loop at the typical corner:
 
@@ -73,15 +80,20 @@ and the logic, print the pending list and run `signoff run signoff/gullclock.tom
 
     make ci
 
-CI runs `.ci/run`, which installs the Python packages and calls `make ci`.
+CI runs `.ci/run`, which installs the Python packages and calls `make ci`. Two targets stay
+outside CI because of their run time: `make dco-long` runs the dco bench with its seeded,
+settling, supply and kick runs at every corner, and `make plots` (which installs matplotlib)
+redraws the plots in doc/img from the sign-off run's folders.
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
 | blocks/ | one subcircuit a block (gc_refbuf, gc_dco, gc_dly, gc_apd, gc_bbpd, gc_div, gc_obuf) and the top level gc_mdll |
-| rtl/ | the logic in SystemVerilog: loop filter, realignment integrator and the top gc_ctrl |
-| benches/ | the benches that signoff runs, the shared bench code, the loop measurements and the behavioural ring of the settling run |
+| rtl/ | the logic in SystemVerilog: sequencer, band search, loop filter, realignment integrator, lock detector, registers and the top gc_ctrl |
+| model/ | the real-number model of the loop around rtl/, its Verilator testbench and the model run |
+| benches/ | the benches that signoff runs, the shared bench code, the noise budget, the loop measurements and the behavioural ring of the settling run |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests, the co-simulation smoke test and the logic testbench |
+| tests/ | unit tests, the co-simulation smoke test, the logic testbenches, the reset test and the planted fault |
+| tools/ | the plot scripts |
 | doc/ | the design review table, the datasheet and notes on design failures |
