@@ -13,18 +13,7 @@ import dco  # noqa: E402
 import dly  # noqa: E402
 import spice  # noqa: E402
 
-VDD = 0.7
-RAMP_PS = 10.0
-
-
-def wave(time_ps, rises, falls, high=False, ramp=RAMP_PS):
-    """Logic waveform whose mid-supply crossings fall exactly on the given edge times in ps."""
-    points = [(time_ps[0], VDD if high else 0.0)]
-    events = sorted([(edge, VDD) for edge in rises] + [(edge, 0.0) for edge in falls])
-    for edge, level in events:
-        points += [(edge - ramp / 2, VDD - level), (edge + ramp / 2, level)]
-    corners, levels = zip(*points)
-    return np.interp(time_ps, corners, levels)
+from edge_wave import VDD, wave  # noqa: E402
 
 
 # Check the delay line figures
