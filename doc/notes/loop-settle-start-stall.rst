@@ -1,0 +1,14 @@
+Settling run stalled at its first time point
+============================================
+
+In the CI run of commit 0e56d70 the settling run at ff stopped with "Timestep too small" at
+20 ps, before the logic had logged a cycle, and the loop bench failed on the empty logic log
+and ring log. The trim codes now pass the kit's logic cells, and at ff their edges, taken
+20 ps after the start from an operating point with every code at 0, stall the 6 ps largest
+step. Rerunning that deck gave the same stall at 6 ps and none at 5, 4, 3 or 2 ps.
+
+A run that stalls before its first cycle is now continued like any other stall: the bench
+reads its empty logs, keeps no cycle from it and starts the next run at the next smaller
+largest step. tests/test_loop.py covers the empty logs and the continuation. A later loop run
+at ff (loop bench outside signoff) stalled at the start and again at cycle 5, and went on both
+times; it had not finished when these figures were written.
