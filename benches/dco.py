@@ -21,12 +21,27 @@ TARGET_GHZ = 4.0
 STEP = "1p"
 FINE_STOP = 3.0e-9
 SKIP_EDGES = 2
-SWEEP_PERIODS = 2
-SWEEP_GUESS_GHZ = 1.5
+SLOWEST_GHZ = 1.5
 EDGE_PS = 31.25  # 25 ps from 10 to 90 %
 CODE_EDGE_PS = 20.0
+CODE_TANH_S = 7.3e-12  # 10 to 90 % in 16 ps, as the 20 ps ramp
 RELEASE_PS = 20.0
-WORKERS = 3
+WORKERS = 2
+
+# Stepped runs: codes held one after another in one transient
+HOLD_SETTLE_PS = 60.0
+HOLD_PERIODS = 2.1
+HOLD_STRETCH = 1.1
+SWEEP_STEP = "1.5p"
+HOLD_RETRIES = 2
+TURN_OFF_SETTLE_PS = {3: 600.0, 4: 900.0}
+FIRST_SETTLE_PS = 1500.0
+START_SETTLE_PS = 100.0
+MID_SETTLE_PS = 1200.0
+MID_SPAN = 2
+MID_CLEAR = 0.03
+MID_ROUNDS = 3
+PERIOD_SHARE = {0: (0.394, 0.786), FINE_TOP: (0.556, 1.0)}
 DCO_INV3_NFIN = 24
 MISMATCH_SEEDS = tuple(range(1, 11))
 MISMATCH_SIGMA_V = 0.010
@@ -117,6 +132,34 @@ def levels(env, band, fine, changes=()):
     return "\n".join(lines)
 
 
+def stepped_levels(env, steps):
+    """Band and fine codes through the kit's drivers, stepping at (time in ps, band, fine).
+
+    Each driver input is a sum of tanh steps rather than a pwl. A pwl corner is a breakpoint,
+    and ngspice stopped with "Timestep too small" at one such corner of a stepped run.
+    """
+    if not steps or steps[0][0] != 0:
+        raise ValueError("steps must start at time 0")
+    times = [time for time, _, _ in steps]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("step times must rise")
+    lines = []
+    for name, width, column in (("band", 5, 1), ("fine", 12, 2)):
+        for bit in range(width):
+            level = steps[0][column] >> bit & 1
+            terms = [str(level)]
+            for step in steps[1:]:
+                new = step[column] >> bit & 1
+                if new != level:
+                    middle = (step[0] + CODE_EDGE_PS / 2) * 1e-12
+                    sign = "+" if new else "-"
+                    terms.append(f"{sign}0.5*(1+tanh((time-{middle:.6g})/{CODE_TANH_S:.3g}))")
+                    level = new
+            lines.append(f"b{name}{bit} {name}{bit}_in 0 v={env['vdd']:.6g}*({''.join(terms)})")
+            lines.append(spice.code_driver(f"{name}{bit}", f"{name}{bit}_in"))
+    return "\n".join(lines)
+
+
 def ramp(env, points):
     """PWL through (time in ps, share of vdd) corners."""
     text = []
@@ -165,15 +208,19 @@ Cw_apd_fb apd_fb 0 {env["cwire"] * env["cspread"]:.6g}"""
 
 
 def deck(env, title, band, fine, temp, stimulus, control, cell="gc_dco", cells="", changes=(),
-         vdd=None):
-    """Deck around one gc_dco, or around a copy of it that cells defines."""
+         vdd=None, steps=()):
+    """Deck around one gc_dco, or around a copy of it that cells defines.
+
+    steps, a list of (time in ps, band, fine), replaces the codes with codes that step.
+    """
     temp_line = "" if temp == env["temp"] else f".temp {temp:g}\n"
+    codes = stepped_levels(env, steps) if steps else levels(env, band, fine, changes)
     return f"""gc_dco {title}
 {spice.header()}{cells}{temp_line}
 Vsup vdd 0 {vdd or env['vdd']:.6g}
 
 * codes
-{levels(env, band, fine, changes)}
+{codes}
 
 {stimulus}
 
@@ -228,58 +275,31 @@ class Runner:
         self.folder = spice.workdir()
         self.known = {}
         self.count = 0
+        self.lock = threading.Lock()
 
-    def point(self, band, fine, temp, guess_ghz=None):
-        """Frequency at one code from a deck of its own.
+    def point(self, band, fine, temp):
+        """Frequency at one code from a deck of its own, started at the operating point.
 
-        With a guess the run lasts just long enough for the settling edge and a few periods, and
-        it is repeated once at half the guess if too few edges came. Otherwise it lasts FINE_STOP.
+        The run lasts FINE_STOP and the mean is taken from the third rising edge on, so that
+        codes compared with each other see the same start and the same measuring window.
         """
-        key = (band, fine, temp, guess_ghz is None)
+        key = (band, fine, temp)
         if key in self.known:
             return self.known[key]
-        name = f"f_b{band}_f{fine}_t{temp:g}" + ("" if guess_ghz else "_long")
-        tries = [guess_ghz, guess_ghz / 2] if guess_ghz else [None]
-        for guess in tries:
-            if guess:
-                stop = RELEASE_PS * 1e-12 + (SKIP_EDGES + SWEEP_PERIODS + 1.0) / (guess * 1e9)
-            else:
-                stop = FINE_STOP
-            control = f""".tran {STEP} {stop:.4g} 0 {STEP}
+        name = f"f_b{band}_f{fine}_t{temp:g}_long"
+        control = f""".tran {STEP} {FINE_STOP:.4g} 0 {STEP}
 .control
 run
 wrdata {name}.txt v(fb) i(vsup)
 .endc"""
-            simulate(name, deck(self.env, f"band {band} fine {fine}", band, fine, temp,
-                                 free_running(self.env), control))
-            self.count += 1
-            least = SWEEP_PERIODS if guess_ghz else 8
-            value = frequency(self.folder / f"{name}.txt", self.env, least=least)
-            if value is not None:
-                self.known[key] = value
-                return value
-            spice.progress(f"{name}: too few edges in {stop * 1e9:.2f} ns")
-        raise spice.SimulationError(f"{name}: too few fb edges even in the longer run")
-
-    def sweep(self, temp):
-        """Every band at both fine ends, each run sized from the end bands.
-
-        The period is close to linear in the band code, so the end bands give every other
-        band's guess, and all runs then go side by side.
-        """
-        ends = [(band, fine) for band in (0, BANDS - 1) for fine in (0, FINE_TOP)]
-        with ThreadPoolExecutor(WORKERS) as pool:
-            jobs = [pool.submit(self.point, band, fine, temp, SWEEP_GUESS_GHZ) for band, fine in ends]
-            known = {code: job.result() for code, job in zip(ends, jobs)}
-        with ThreadPoolExecutor(WORKERS) as pool:
-            jobs = []
-            for fine in (0, FINE_TOP):
-                first, last = 1 / known[(0, fine)], 1 / known[(BANDS - 1, fine)]
-                for band in range(1, BANDS - 1):
-                    period = first + (last - first) * band / (BANDS - 1)
-                    jobs.append(pool.submit(self.point, band, fine, temp, 0.85 / period))
-            for job in jobs:
-                job.result()
+        simulate(name, deck(self.env, f"band {band} fine {fine}", band, fine, temp,
+                             free_running(self.env), control))
+        self._count()
+        value = frequency(self.folder / f"{name}.txt", self.env, least=8)
+        if value is None:
+            raise spice.SimulationError(f"{name}: too few fb edges in {FINE_STOP * 1e9:.2f} ns")
+        self.known[key] = value
+        return value
 
     def points(self, codes, temp):
         with ThreadPoolExecutor(WORKERS) as pool:
@@ -288,6 +308,171 @@ wrdata {name}.txt v(fb) i(vsup)
 
     def table(self, band, fine, temp):
         return spice.read_table(self.folder / f"f_b{band}_f{fine}_t{temp:g}_long.txt")
+
+    def _count(self):
+        with self.lock:
+            self.count += 1
+
+    def stepped(self, name, steps, temp, stop_ps, step=STEP):
+        """Rising fb edges of one run through (time in ps, band, fine) steps, and the steps.
+
+        A run that stops with "Timestep too small" is repeated once with every change 0.5 ps
+        later, because the failures met so far sat at one code change and moved with it.
+        """
+        for attempt in range(2):
+            shift = 0.5 * attempt
+            moved = [steps[0]] + [(time + shift, band, fine) for time, band, fine in steps[1:]]
+            control = f""".tran {step} {(stop_ps + shift) * 1e-12:.6g} 0 {step}
+.control
+run
+wrdata {name}.txt v(fb)
+.endc"""
+            try:
+                simulate(name, deck(self.env, name, moved[0][1], moved[0][2], temp,
+                                    free_running(self.env), control, steps=moved))
+            except spice.SimulationError as error:
+                if attempt or "Timestep too small" not in str(error):
+                    raise
+                spice.progress(f"{name}: time step failure, repeated with the changes moved")
+                continue
+            finally:
+                self._count()
+            time, value = spice.read_table(self.folder / f"{name}.txt")[:2]
+            return measure.crossings(time, value, self.env["vdd"] / 2, "rise"), moved
+        raise spice.SimulationError(f"{name}: no run")
+
+    def hold(self, name, codes, periods_ps, temp, first_ps=FIRST_SETTLE_PS, count=1,
+             tail_ps=0.0, step=STEP):
+        """Settled frequency in GHz of each (band, fine) code, held one after another in one run.
+
+        Each code is held long enough for the change, its settling and HOLD_PERIODS of its
+        predicted period, stretched; the first code is held first_ps longer for the start and
+        the last tail_ps longer. The mean of the last count periods before the next change is
+        taken, or None where the code held too few edges.
+        """
+        steps, windows, time = [], [], 0.0
+        previous = None
+        for index, ((band, fine), period) in enumerate(zip(codes, periods_ps)):
+            settle = first_ps if previous is None else HOLD_SETTLE_PS + turn_off_settle(previous[0],
+                                                                                        band)
+            hold = settle + (HOLD_PERIODS + count - 1) * HOLD_STRETCH * period
+            if index == len(codes) - 1:
+                hold += tail_ps
+            steps.append((time, band, fine))
+            windows.append((time + settle, time + hold))
+            time += hold
+            previous = (band, fine)
+        edges, moved = self.stepped(name, steps, temp, time, step)
+        shift = [moved_time - time_ps for (moved_time, _, _), (time_ps, _, _) in zip(moved, steps)]
+        windows = [((a + d) * 1e-12, (b + d) * 1e-12) for (a, b), d in zip(windows, shift)]
+        periods = held_periods(edges, windows, count)
+        return [None if period is None else 1e-9 / period for period in periods]
+
+    def hold_all(self, name, codes, periods_ps, temp, **options):
+        """As hold, with the codes that held too few edges run again, each held longer."""
+        values = dict(zip(codes, self.hold(name, codes, periods_ps, temp, **options)))
+        guess = dict(zip(codes, periods_ps))
+        for attempt in range(1, HOLD_RETRIES + 1):
+            missing = [code for code in codes if values[code] is None]
+            if not missing:
+                return [values[code] for code in codes]
+            spice.progress(f"{name}: {len(missing)} codes held too few edges, run again")
+            longer = [guess[code] * (1 + attempt) for code in missing]
+            options = dict(options, tail_ps=0.0,
+                           first_ps=max(options.get("first_ps", 0.0), FIRST_SETTLE_PS))
+            values.update(zip(missing, self.hold(f"{name}_again{attempt}", missing, longer, temp,
+                                                 **options)))
+        missing = [code for code in codes if values[code] is None]
+        if missing:
+            raise spice.SimulationError(f"{name}: codes {missing} held too few edges")
+        return [values[code] for code in codes]
+
+    def anchor(self, temp):
+        """Period in ps of the slowest code (band 31, fine 4095), every switch on.
+
+        With every plate held by its switch the ring starts settled, so a short run serves.
+        """
+        slowest = 1e3 / SLOWEST_GHZ
+        (value,) = self.hold("anchor", [(BANDS - 1, FINE_TOP)], [slowest], temp,
+                             first_ps=RELEASE_PS, step=SWEEP_STEP)
+        if value is None:
+            raise spice.SimulationError(f"the slowest code runs below {SLOWEST_GHZ:g} GHz")
+        return 1e3 / value
+
+    def sweep(self, temp):
+        """Every band at both fine ends, in two runs, each stepping the band in Gray order.
+
+        Every step turns one band bit on or off, and bits 3 and 4 turn off once each, so a long
+        settling follows only two of the 32 changes.
+        """
+        slowest = self.anchor(temp)
+        order = [(BANDS - 1) ^ gray(k) for k in range(BANDS)]
+        with ThreadPoolExecutor(WORKERS) as pool:
+            jobs = {}
+            for fine in (0, FINE_TOP):
+                codes = [(band, fine) for band in order]
+                periods = [slowest * predicted_share(band, fine) for band in order]
+                first = FIRST_SETTLE_PS if fine == 0 else RELEASE_PS + START_SETTLE_PS
+                jobs[fine] = pool.submit(self.hold_all, f"sweep_f{fine}_t{temp:g}", codes,
+                                         periods, temp, first_ps=first, step=SWEEP_STEP)
+            found = {fine: dict(zip(order, job.result())) for fine, job in jobs.items()}
+        top = [found[0][band] for band in range(BANDS)]
+        bottom = [found[FINE_TOP][band] for band in range(BANDS)]
+        return top, bottom
+
+    def mids(self, bands, temp, guess):
+        """Settled frequencies at fine mid-code of the given bands, in one run."""
+        codes = [(band, FINE_MID) for band in bands]
+        periods = [1e3 / guess[band] for band in bands]
+        name = "mids_" + "_".join(str(band) for band in bands) + f"_t{temp:g}"
+        values = self.hold_all(name, codes, periods, temp, first_ps=MID_SETTLE_PS, count=2)
+        return dict(zip(bands, values))
+
+
+def write_sweep(path, top, bottom):
+    """Band, fine code and settled frequency in GHz of every sweep code, one a line."""
+    rows = [f"{band} {fine} {value:.6f}" for fine, values in ((0, top), (FINE_TOP, bottom))
+            for band, value in enumerate(values)]
+    spice.replace_whole(path, "\n".join(rows) + "\n")
+
+
+def gray(index):
+    return index ^ index >> 1
+
+
+def predicted_share(band, fine):
+    """Predicted period of a sweep code as a share of the slowest code's period.
+
+    The ends are the tt sweep at 0 C (band 0 and 31 at fine 0 and 4095), joined by a line in
+    the band; HOLD_STRETCH covers the bow of the line and the other corners.
+    """
+    low, high = PERIOD_SHARE[fine]
+    return low + (high - low) * band / (BANDS - 1)
+
+
+def turn_off_settle(before, after):
+    """Extra settling in ps after a band change that turns off bit 3 or 4."""
+    off = before & ~after
+    return max([TURN_OFF_SETTLE_PS.get(bit, 0.0) for bit in range(5) if off >> bit & 1] + [0.0])
+
+
+def held_periods(edges, windows, count=1):
+    """Mean of the last count full periods inside each (start, stop) window, in seconds.
+
+    A period counts only when both its edges lie in the window, so a window with fewer than
+    count + 1 edges gives None.
+    """
+    edges = _edge_times(edges)
+    if count < 1:
+        raise ValueError(f"count must be 1 or more, not {count}")
+    periods = []
+    for start, stop in windows:
+        if not (np.isfinite(start) and np.isfinite(stop)) or stop <= start:
+            raise ValueError(f"window from {start} to {stop} is not usable")
+        inside = edges[(edges >= start) & (edges <= stop)]
+        periods.append(None if inside.size < count + 1
+                       else float(inside[-1] - inside[-1 - count]) / count)
+    return periods
 
 
 def overlap_pct(top, bottom):
@@ -345,19 +530,63 @@ def fine_steps(frequencies):
     return -np.diff(frequencies) / np.asarray(frequencies[:-1])
 
 
-def mid_point(runner, band, temp, bottom):
-    return runner.point(band, FINE_MID, temp, 0.95 * bottom[band])
+def predicted_mids(top, bottom):
+    """Mid-code frequency of every band, with the period taken halfway between the fine ends."""
+    return {band: 2 / (1 / top[band] + 1 / bottom[band]) for band in range(BANDS)}
 
 
-def band_search(runner, temp, bottom):
-    """Binary search of the band with fine at mid, as the sequencer does it, then the nearer neighbour."""
+def search_band(above):
+    """Binary search of the band as the sequencer does it; above(band) is mid-code > 4 GHz."""
     band = 0
     for bit in reversed(range(5)):
         trial = band | 1 << bit
-        if mid_point(runner, trial, temp, bottom) > TARGET_GHZ:
+        if above(trial):
             band = trial
+    return band
+
+
+def nearer_band(band, mids):
+    """The band or the next one, whichever mid-code frequency is nearer 4 GHz."""
     choices = [b for b in (band, band + 1) if b < BANDS]
-    return min(choices, key=lambda b: abs(np.log(mid_point(runner, b, temp, bottom) / TARGET_GHZ)))
+    return min(choices, key=lambda b: abs(np.log(mids[b] / TARGET_GHZ)))
+
+
+def band_in_use(runner, temp, top, bottom):
+    """Band in use and the settled mid-code frequencies around it.
+
+    The search takes a band's mid-code frequency from the sweep where it lies more than
+    MID_CLEAR from 4 GHz, and runs the mid code otherwise, so every decision near 4 GHz, the
+    choice of the nearer band and the neighbours rest on mid-code runs.
+    """
+    guess = predicted_mids(top, bottom)
+    measured = {}
+
+    def above(band):
+        if band in measured:
+            return measured[band] > TARGET_GHZ
+        if abs(guess[band] / TARGET_GHZ - 1) > MID_CLEAR:
+            return guess[band] > TARGET_GHZ
+        raise KeyError(band)
+
+    first = search_band(lambda band: guess[band] > TARGET_GHZ)
+    want = set(range(first - MID_SPAN, first + MID_SPAN + 1))
+    for _ in range(MID_ROUNDS):
+        want = sorted({b for b in want if 0 <= b < BANDS} - set(measured), reverse=True)
+        if want:
+            measured.update(runner.mids(want, temp, guess))
+        try:
+            band = search_band(above)
+        except KeyError as error:
+            want = {error.args[0] - 1, error.args[0], error.args[0] + 1}
+            continue
+        want = {band, band + 1} - set(measured)
+        if want & set(range(BANDS)):
+            continue
+        chosen = nearer_band(band, measured)
+        want = {chosen - 1, chosen, chosen + 1} & set(range(BANDS)) - set(measured)
+        if not want:
+            return chosen, {b: measured[b] for b in (chosen - 1, chosen, chosen + 1) if b in measured}
+    raise spice.SimulationError(f"band search needs more than {MID_ROUNDS} mid-code runs")
 
 
 def target_code(runner, band, temp, ends):
@@ -850,15 +1079,16 @@ def body():
     # Sweep every band at both fine ends
     spice.progress(f"sweeping {BANDS} bands at fine 0 and {FINE_TOP}")
     with clock.group("band sweep"):
-        runner.sweep(temp)
-    top = [runner.known[(b, 0, temp, False)] for b in range(BANDS)]
-    bottom = [runner.known[(b, FINE_TOP, temp, False)] for b in range(BANDS)]
+        top, bottom = runner.sweep(temp)
     for b in range(BANDS):
         spice.progress(f"band {b:2d}: {bottom[b]:.4f} to {top[b]:.4f} GHz")
+    write_sweep(runner.folder / f"sweep_t{temp:g}.txt", top, bottom)
 
-    # Find the band in use
+    # Find the band in use and its neighbours at mid code
     with clock.group("band search"):
-        band = band_search(runner, temp, bottom)
+        band, mids = band_in_use(runner, temp, top, bottom)
+    middle = mids[band]
+    spice.progress(f"band in use {band}, {middle:.4f} GHz at fine {FINE_MID}")
 
     # Start the kicks, which need only the band
     background = ThreadPoolExecutor(5)
@@ -874,22 +1104,15 @@ def body():
         for low, high in KICK_CARRIES:
             later(f"kick run {low} to {high}", kick_run, runner, band, temp, low, high)
 
-    # Take the neighbours at mid code and the drift to the other temperature end
-    neighbours = [b for b in (band - 1, band, band + 1) if 0 <= b < BANDS]
-    with clock.group("band neighbours and drift"):
-        with ThreadPoolExecutor(WORKERS) as pool:
-            jobs = {b: pool.submit(mid_point, runner, b, temp, bottom) for b in neighbours}
-            mids = {b: job.result() for b, job in jobs.items()}
-        middle = mids[band]
-        spice.progress(f"band in use {band}, {middle:.4f} GHz at fine {FINE_MID}")
-        ends = {temp: middle}
-        with ThreadPoolExecutor(WORKERS) as pool:
-            jobs = {t: pool.submit(runner.point, band, FINE_MID, t, 0.9 * middle) for t in others}
-            ends.update({t: job.result() for t, job in jobs.items()})
-    drift = drift_share(ends[0.0], ends[100.0], middle)
-    halfspan = fine_halfspan(top[band], bottom[band], middle)
-    step = band_step(mids)
-    need = halfspan_need(step, drift)
+    # Take the drift to the other temperature end beside the code search
+    def other_end(other):
+        name = f"mids_{band}_t{other:g}"
+        (value,) = runner.hold_all(name, [(band, FINE_MID)], [1e3 / middle], other,
+                                   first_ps=MID_SETTLE_PS, count=2)
+        return value
+
+    for other in others:
+        later(f"mid code at {other:g} C", other_end, other)
 
     # Find the 4 GHz code
     with clock.group("4 GHz code search"):
@@ -903,14 +1126,24 @@ def body():
 
     # Step through the kinds of step near the 4 GHz code
     pairs = window_steps(code)
-    codes = sorted({c for pair in pairs for c in pair} | {FINE_MID - 1, FINE_MID})
+    codes = sorted({c for pair in pairs for c in pair})
     spice.progress(f"{len(pairs)} kinds of fine step within {LSB_SPAN} codes, {len(codes)} codes")
     with clock.group("fine steps"):
         known = dict(zip(codes, runner.points([(band, c) for c in codes], temp)))
     local_steps = np.array([fine_steps([known[a], known[b]])[0] for a, b in pairs])
     for (a, b), value in zip(pairs, local_steps):
         spice.progress(f"fine {a} to {b}: {1e6 * value:+.1f} ppm")
-    carry_step = fine_steps([known[FINE_MID - 1], known[FINE_MID]])[0]
+    carry_step = None
+    if (FINE_MID - 1, FINE_MID) in pairs:
+        carry_step = fine_steps([known[FINE_MID - 1], known[FINE_MID]])[0]
+
+    # Collect the drift
+    ends = {temp: middle}
+    ends.update({other: timed.pop(f"mid code at {other:g} C").result() for other in others})
+    drift = drift_share(ends[0.0], ends[100.0], middle)
+    halfspan = fine_halfspan(top[band], bottom[band], middle)
+    step = band_step(mids)
+    need = halfspan_need(step, drift)
 
     # Measure the fb edge and supply at 4 GHz
     time, fb, _, current = runner.table(band, code, temp)
@@ -974,7 +1207,11 @@ def body():
     spice.figure("fine_code_4ghz", code)
     spice.figure("fine_lsb_ppm", 1e6 * float(np.max(np.abs(local_steps))))
     spice.figure("fine_monotonic", int(np.all(local_steps > 0)))
-    spice.figure("fine_msb_step_ppm", 1e6 * carry_step)
+    if carry_step is None:
+        spice.progress(f"fine {FINE_MID - 1} to {FINE_MID} lies outside the window, so "
+                       "fine_msb_step_ppm is not printed")
+    else:
+        spice.figure("fine_msb_step_ppm", 1e6 * carry_step)
     spice.figure("fb_rise_ps", rise)
     spice.figure("ref_inj_rise_ps", ref_rise)
     spice.figure("power_mw", power)

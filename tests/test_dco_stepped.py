@@ -1,0 +1,206 @@
+"""Tests of the dco bench's stepped runs and band search"""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import dco  # noqa: E402
+import spice  # noqa: E402
+
+VDD = 0.7
+
+
+def stepped_edges(holds, stop):
+    """Rising edges of a ring whose period is set by (start, period) holds, all in seconds."""
+    edges, time, index = [], 0.0, 0
+    while time < stop:
+        while index + 1 < len(holds) and time >= holds[index + 1][0]:
+            index += 1
+        edges.append(time)
+        time += holds[index][1]
+    return np.array(edges)
+
+
+# Check the held periods
+
+def test_held_periods_of_known_steps():
+    holds = [(0.0, 400e-12), (2e-9, 250e-12), (3e-9, 160e-12)]
+    edges = stepped_edges(holds, 4e-9)
+    windows = [(0.06e-9, 2e-9), (2.06e-9, 3e-9), (3.06e-9, 4e-9)]
+    periods = dco.held_periods(edges, windows)
+    assert periods == pytest.approx([400e-12, 250e-12, 160e-12], rel=1e-9)
+
+
+def test_held_periods_take_the_last_periods_of_a_window():
+    edges = np.array([0.0, 1.0, 2.1, 3.3, 4.6, 6.0]) * 1e-9
+    assert dco.held_periods(edges, [(0.0, 5e-9)])[0] == pytest.approx(1.3e-9, rel=1e-9)
+    assert dco.held_periods(edges, [(0.0, 5e-9)], count=2)[0] == pytest.approx(1.25e-9, rel=1e-9)
+    assert dco.held_periods(edges, [(1.5e-9, 6.5e-9)])[0] == pytest.approx(1.4e-9, rel=1e-9)
+
+
+def test_held_periods_give_none_for_a_short_hold():
+    edges = np.array([0.0, 1.0, 2.0, 3.0]) * 1e-9
+    assert dco.held_periods(edges, [(0.5e-9, 1.5e-9), (1.5e-9, 3.5e-9)]) == [
+        None, pytest.approx(1e-9, rel=1e-9)]
+    assert dco.held_periods(edges, [(0.5e-9, 2.5e-9)], count=2) == [None]
+
+
+def test_held_periods_fail_on_garbled_input():
+    edges = np.array([0.0, 1.0, 2.0, 3.0]) * 1e-9
+    with pytest.raises(ValueError):
+        dco.held_periods(edges[::-1], [(0.0, 3e-9)])
+    garbled = edges.copy()
+    garbled[1] = math.nan
+    with pytest.raises(ValueError):
+        dco.held_periods(garbled, [(0.0, 3e-9)])
+    with pytest.raises(ValueError):
+        dco.held_periods(edges, [(3e-9, 1e-9)])
+    with pytest.raises(ValueError):
+        dco.held_periods(edges, [(0.0, math.nan)])
+    with pytest.raises(ValueError):
+        dco.held_periods(edges, [(0.0, 3e-9)], count=0)
+
+
+# Check the stepped code sources
+
+def driver_input(text, name, time):
+    """Value of one stepped driver input at a time in seconds, from its deck line."""
+    line = next(row for row in text.splitlines() if row.startswith(f"b{name} "))
+    expression = line.split("v=", 1)[1]
+    expression = expression.replace("tanh", "math.tanh").replace("time", repr(time))
+    return eval(expression, {"math": math})  # noqa: S307 - the bench wrote this text
+
+
+def test_stepped_levels_follow_each_code():
+    steps = [(0.0, 31, 4095), (500.0, 30, 4095), (1000.0, 7, 0)]
+    text = dco.stepped_levels({"vdd": VDD}, steps)
+    assert text.count("gc_code_driver") == 17
+    for time, band, fine in [(400e-12, 31, 4095), (900e-12, 30, 4095), (1400e-12, 7, 0)]:
+        for bit in range(5):
+            assert driver_input(text, f"band{bit}", time) == pytest.approx(
+                VDD * (band >> bit & 1), abs=1e-6)
+        for bit in range(12):
+            assert driver_input(text, f"fine{bit}", time) == pytest.approx(
+                VDD * (fine >> bit & 1), abs=1e-6)
+
+
+def test_stepped_levels_cross_midway_at_the_middle_of_the_edge():
+    text = dco.stepped_levels({"vdd": VDD}, [(0.0, 0, 0), (300.0, 1, 0)])
+    middle = (300.0 + dco.CODE_EDGE_PS / 2) * 1e-12
+    assert driver_input(text, "band0", middle) == pytest.approx(VDD / 2, abs=1e-9)
+    assert driver_input(text, "band0", middle - 9e-12) < 0.1 * VDD
+    assert driver_input(text, "band0", middle + 9e-12) > 0.9 * VDD
+    assert not re.search(r"pwl", text)
+
+
+def test_stepped_levels_fail_on_bad_steps():
+    with pytest.raises(ValueError):
+        dco.stepped_levels({"vdd": VDD}, [])
+    with pytest.raises(ValueError):
+        dco.stepped_levels({"vdd": VDD}, [(10.0, 0, 0)])
+    with pytest.raises(ValueError):
+        dco.stepped_levels({"vdd": VDD}, [(0.0, 0, 0), (300.0, 1, 0), (300.0, 2, 0)])
+
+
+# Check the sweep order and its settling
+
+def test_gray_order_visits_every_band_with_one_bit_a_step():
+    order = [(dco.BANDS - 1) ^ dco.gray(k) for k in range(dco.BANDS)]
+    assert sorted(order) == list(range(dco.BANDS))
+    assert order[0] == dco.BANDS - 1
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(order, order[1:]))
+    turned_off = [a & ~b for a, b in zip(order, order[1:])]
+    assert sum(off == 16 for off in turned_off) == 1
+    assert sum(off == 8 for off in turned_off) == 1
+
+
+def test_turn_off_settle_counts_only_bits_turned_off():
+    assert dco.turn_off_settle(0b11000, 0b10111) == dco.TURN_OFF_SETTLE_PS[3]
+    assert dco.turn_off_settle(0b10111, 0b11000) == 0.0
+    assert dco.turn_off_settle(0b10000, 0b01111) == dco.TURN_OFF_SETTLE_PS[4]
+    assert dco.turn_off_settle(0b00011, 0b00001) == 0.0
+
+
+def test_predicted_share_runs_from_band_zero_to_the_slowest_code():
+    assert dco.predicted_share(dco.BANDS - 1, dco.FINE_TOP) == pytest.approx(1.0)
+    low, high = dco.PERIOD_SHARE[0]
+    assert dco.predicted_share(0, 0) == pytest.approx(low)
+    assert dco.predicted_share(dco.BANDS - 1, 0) == pytest.approx(high)
+    assert dco.predicted_share(10, 0) < dco.predicted_share(10, dco.FINE_TOP)
+
+
+# Check the band search
+
+def falling_mids(step=0.024, first=5.0):
+    return {band: first / (1 + step) ** band for band in range(dco.BANDS)}
+
+
+def test_search_band_finds_the_last_band_above_4ghz():
+    mids = falling_mids()
+    expected = max(b for b in range(dco.BANDS) if mids[b] > dco.TARGET_GHZ)
+    assert dco.search_band(lambda b: mids[b] > dco.TARGET_GHZ) == expected
+    assert dco.search_band(lambda b: False) == 0
+    assert dco.search_band(lambda b: True) == dco.BANDS - 1
+
+
+def test_nearer_band_in_both_orders():
+    assert dco.nearer_band(8, {8: 4.05, 9: 3.90}) == 8
+    assert dco.nearer_band(8, {8: 4.15, 9: 3.97}) == 9
+    assert dco.nearer_band(dco.BANDS - 1, {dco.BANDS - 1: 4.3}) == dco.BANDS - 1
+
+
+def test_predicted_mids_halve_the_period():
+    mids = dco.predicted_mids([5.0] * dco.BANDS, [2.5] * dco.BANDS)
+    assert mids[3] == pytest.approx(1 / (0.5 * (0.2 + 0.4)))
+    mids = falling_mids()
+    assert dco.predicted_mids(*sweep_ends(mids, 1.02))[7] == pytest.approx(1.02 * mids[7])
+
+
+class FakeRunner:
+    """Mid-code runs answered from a table, with every batch kept."""
+
+    def __init__(self, mids):
+        self.table = mids
+        self.batches = []
+
+    def mids(self, bands, temp, guess):
+        self.batches.append(list(bands))
+        return {band: self.table[band] for band in bands}
+
+
+def sweep_ends(mids, bias):
+    """Fine ends whose mid prediction is off from the true mids by the factor bias."""
+    top = [1.25 * bias * mids[b] for b in range(dco.BANDS)]
+    bottom = [bias * mids[b] / 1.2 for b in range(dco.BANDS)]
+    return top, bottom
+
+
+@pytest.mark.parametrize("bias", [1.0, 1.02, 0.98])
+def test_band_in_use_rests_on_mid_code_runs(bias):
+    mids = falling_mids()
+    top, bottom = sweep_ends(mids, bias)
+    runner = FakeRunner(mids)
+    band, near = dco.band_in_use(runner, 0.0, top, bottom)
+    last = max(b for b in range(dco.BANDS) if mids[b] > dco.TARGET_GHZ)
+    assert band == dco.nearer_band(last, mids)
+    assert set(near) == {band - 1, band, band + 1}
+    assert near[band] == mids[band]
+    assert len(runner.batches) <= dco.MID_ROUNDS
+
+
+def test_band_in_use_fails_when_the_runs_never_settle_it():
+    class Endless(FakeRunner):
+        def mids(self, bands, temp, guess):
+            self.batches.append(list(bands))
+            return {}
+
+    mids = falling_mids()
+    top, bottom = sweep_ends(mids, 1.0)
+    with pytest.raises(spice.SimulationError):
+        dco.band_in_use(Endless(mids), 0.0, top, bottom)
