@@ -18,34 +18,37 @@ N = 16
 N_BITS = 5
 REF_PERIOD_PS = 4000.0
 TARGET_PERIOD_PS = REF_PERIOD_PS / N
-BANDS = (0, 8, 16, 24, 31)
+END_BANDS = (0, 31)
 FINES = (0, 2048, 4095)
 TEMPS = (0.0, 100.0)
 DLY_CODES = tuple(range(0, 512, 64)) + (511,)
 TRIM_BITS = 9
-WORKERS = 4
+WORKERS = 2
 SOURCE_RAMP_PS = 31.25
 CODE_RAMP_PS = 20.0
 STEP = "1p"
 OPTIONS = "method=trap itl1=1000 rshunt=1e12"
 
-FREE_STOP_PS = 2000.0
-# The slowest fine code of a slow band gave too few edges in 2 ns at ss and 0 C
-SLOWEST_STOP_PS = 3000.0
-FREE_SKIP_PS = 1000.0
-SHORT_PERIODS = 4.5
+# A ring run starts with its plates near their settled charge (noise.settled_start). What is
+# left settles geometrically, by 0.4 to 0.6 a period, so the first period is left out and the
+# next three are extrapolated.
+SKIP_PERIODS = 1
+MAX_SETTLE_RATIO = 0.8
+SLOWEST_STOP_PS = 2300.0
+STOP_MARGIN_PS = 100.0
 CYCLE_PS = 1000.0
 FIRST_EDGE_PS = 500.0
 SEARCH_CYCLES = 12
-SEARCH_PASSES = 3
-BBPD_SPAN_PS = 40.0
-APD_SPAN_PS = 20.0
+# Each search starts at the narrow span and widens to the next only when it finds no flip
+SEARCH_PASSES = 2
+BBPD_SPANS_PS = (15.0, 40.0)
+APD_SPANS_PS = (6.0, 20.0)
 APW_LEAD_PS = 150.0
 APW_WIDTH_PS = 300.0
-DIV_STOP_PS = 6500.0
-DIV_SETTLE_PS = 1500.0
-WINDOW_EDGE_PS = 2000.0
-RESIDUE_OFFSETS_PS = (-1.5, 0.0, 1.5)
+DIV_SETTLE_PS = 1000.0
+WINDOW_EDGE_PS = 1200.0
+FREE_SKIP_PS = 400.0
+RESIDUE_OFFSETS_PS = (-1.5, 1.5)
 MODEL_FIGURES = ("rj_ps", "ramp_slips", "ramp_lock_lost", "loop_bw_mhz", "n_unlocked",
                  "cold_start_us")
 SCALAR_KEYS = ("vdd", "temp_c", "n", "ref_period_ps", "div_delay_ps", "bbpd_offset_ps",
@@ -84,52 +87,87 @@ xdco {" ".join(nets)} gc_dco
 
 # ---- DCO periods
 
-def dco_period(env, band, fine, temp, stop_ps=FREE_STOP_PS):
-    """Mean fb period in ps with the window released and the reference held low.
+def settled_period(edges, skip=SKIP_PERIODS):
+    """Period in s that a ring run settles to, from three periods after the first skip.
 
-    The first edge after the release is left out and the rest are averaged.
+    The ring's period settles geometrically after the start, so the last of the three periods
+    is carried on by the geometric series that the three define (Aitken's extrapolation). Three
+    periods that do not settle that way give the last period as it is.
+    """
+    edges = np.asarray(edges, dtype=float).ravel()
+    if skip < 0:
+        raise ValueError(f"skip {skip} is not usable")
+    if edges.size < skip + 4:
+        raise ValueError(f"{edges.size} edges, need {skip + 4}")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must be finite and rise")
+    first, second, third = np.diff(edges[skip:skip + 4])
+    change, last_change = second - first, third - second
+    if abs(last_change) < 1e-6 * third or change == 0:
+        return float(third)
+    ratio = last_change / change
+    if not 0 < ratio <= MAX_SETTLE_RATIO:
+        return float(third)
+    return float(third + last_change * ratio / (1 - ratio))
+
+
+def period_stop(period_ps):
+    """Run length that holds the edges settled_period needs, for a ring of about period_ps."""
+    return STOP_MARGIN_PS + (SKIP_PERIODS + 3.5) * period_ps
+
+
+def dco_period(env, band, fine, temp, stop_ps, retries=1):
+    """fb period in ps with the window released and the reference held low.
+
+    A run too short for its edges is run once more, long enough for the period that it shows.
     """
     vdd = env["vdd"]
     name = f"dco/b{band}_f{fine}_t{temp:g}"
     lines, _ = header_and_ring(env, band, fine)
-    deck = f"""gc_dco period at band {band} fine {fine}, {temp:g} C
+    for attempt in range(retries + 1):
+        deck = f"""gc_dco period at band {band} fine {fine}, {temp:g} C
 {lines}
 .temp {temp:g}
 vselb selb_s 0 {pwl([(0, 0), (20e-12, 0), ((20 + SOURCE_RAMP_PS) * 1e-12, vdd)])}
 rselb selb_s selb {{200*rspread}}
 vref ref_s 0 0
 rref ref_s ref_inj {{200*rspread}}
+{noise.settled_start(vdd, "xdco.")}
 .option {OPTIONS}
 .control
 set wr_singlescale
-tran {STEP} {stop_ps:.0f}p 0 {STEP}
+tran {STEP} {stop_ps:.0f}p 0 {STEP} uic
 wrdata b{band}_f{fine}_t{temp:g}.txt v(fb)
 .endc
 .end
 """
-    wave = noise.run_wave(name, deck, ("fb",))
-    edges = rising(wave, "fb", vdd)[1:]
-    if edges.size < 3:
-        raise spice.SimulationError(f"{name}: {edges.size} fb edges after the first in "
-                                    f"{stop_ps:.0f} ps")
-    return float(np.mean(np.diff(edges))) * 1e12
+        wave = noise.run_wave(name, deck, ("fb",))
+        edges = rising(wave, "fb", vdd)
+        try:
+            return settled_period(edges) * 1e12
+        except ValueError as error:
+            if attempt == retries or edges.size < 2:
+                raise spice.SimulationError(f"{name}: {error} in {stop_ps:.0f} ps") from None
+            stop_ps = period_stop(float(np.max(np.diff(edges))) * 1e12) + edges[0] * 1e12
+            spice.progress(f"{name}: {edges.size} edges, run again to {stop_ps:.0f} ps")
 
 
 def band_row(env, temp, band):
     """Periods at the three fine codes; the slowest sets how long the other two run."""
     slowest = dco_period(env, band, FINES[-1], temp, SLOWEST_STOP_PS)
-    stop = 150.0 + SHORT_PERIODS * slowest
+    stop = period_stop(slowest)
     return [dco_period(env, band, fine, temp, stop) for fine in FINES[:-1]] + [slowest]
 
 
 def noise_code(table, temp):
     """Band and fine code nearest the target period at temp, from the bands measured so far."""
-    measured = sorted(band for band in BANDS if all((t, band) in table for t in TEMPS))
+    measured = sorted({band for _, band in table})
+    measured = [band for band in measured if all((t, band) in table for t in TEMPS)]
     rows = []
     for band in measured:
         cold, hot = table[(TEMPS[0], band)][1], table[(TEMPS[1], band)][1]
         rows.append(cold + (hot - cold) * (temp - TEMPS[0]) / (TEMPS[1] - TEMPS[0]))
-    if not min(rows) <= TARGET_PERIOD_PS <= max(rows):
+    if len(rows) < 2 or not min(rows) <= TARGET_PERIOD_PS <= max(rows):
         raise spice.SimulationError(f"{TARGET_PERIOD_PS} ps lies outside the measured bands")
     order = np.argsort(rows)
     band = float(np.interp(TARGET_PERIOD_PS, np.array(rows)[order], np.array(measured)[order]))
@@ -304,16 +342,41 @@ wrdata {tag}.txt v(ref_dly) v(fb_div) v(bb_early)
     return measured, decisions, float(np.mean(offsets - measured))
 
 
-def bbpd_offset(env, source_to_dly):
-    """ref_dly less fb_div at which gc_bbpd flips at trim 0, from two narrowing passes."""
-    centre, span = 0.0, BBPD_SPAN_PS
-    for index in range(SEARCH_PASSES):
-        measured, decisions, bias = bbpd_pass(env, centre, span, source_to_dly, f"pass{index}")
-        flip, overlap = flip_point(measured, decisions)
-        spice.progress(f"bbpd: pass {index} flips at {flip:.3f} ps (overlap {overlap:.3f} ps)")
+def narrowing_search(run_pass, spans, passes=SEARCH_PASSES, label="search"):
+    """Flip point from passes of run_pass(centre, span, tag), each about the last flip.
+
+    run_pass returns the measured offsets, the decisions and the mean of placed less measured.
+    The first pass tries each span of spans in turn until one holds a flip, and each wider span
+    tried adds one pass so that the last step is as fine. Each later pass spans 1.5 of the last
+    pass's step about its flip.
+    """
+    centre, span, flip, widened = 0.0, spans[0], None, 0
+    for index in range(passes + len(spans) - 1):
+        if index >= passes + widened:
+            break
+        tries = spans if index == 0 else (span,)
+        for attempt, span in enumerate(tries):
+            measured, decisions, bias = run_pass(centre, span, f"pass{index}"
+                                                 + (f"_{attempt}" if attempt else ""))
+            try:
+                flip, overlap = flip_point(measured, decisions)
+                break
+            except ValueError as error:
+                if attempt + 1 == len(tries) or "no flip" not in str(error):
+                    raise spice.SimulationError(f"{label}: pass {index}: {error}") from None
+                spice.progress(f"{label}: no flip within {span:.1f} ps, widening")
+                widened += 1
+        spice.progress(f"{label}: pass {index} flips at {flip:.3f} ps (overlap {overlap:.3f} ps)")
         step = float(np.median(np.abs(np.diff(measured))))
         centre, span = flip + bias, 1.5 * step
     return flip
+
+
+def bbpd_offset(env, source_to_dly):
+    """ref_dly less fb_div at which gc_bbpd flips at trim 0, from narrowing passes."""
+    return narrowing_search(lambda centre, span, tag: bbpd_pass(env, centre, span, source_to_dly,
+                                                                tag),
+                            BBPD_SPANS_PS, label="bbpd")
 
 
 def apd_pass(env, centre, span, tag):
@@ -396,16 +459,12 @@ wrdata {tag}.txt v(cmp_ref) v(cmp_fb) v(early) v(apw)
 
 
 def apd_offset(env):
-    """o_apd of the model: the aperture detector calls the reference early when e_k > -o_apd."""
-    centre, span = 0.0, APD_SPAN_PS
-    for index in range(SEARCH_PASSES):
-        measured, decisions, bias = apd_pass(env, centre, span, f"pass{index}")
-        flip, overlap = flip_point(measured, decisions)
-        spice.progress(f"apd: pass {index} flips with cmp_fb {flip:.3f} ps after cmp_ref "
-                       f"(overlap {overlap:.3f} ps)")
-        step = float(np.median(np.abs(np.diff(measured))))
-        centre, span = flip + bias, 1.5 * step
-    return 0.0 - flip
+    """o_apd of the model: the aperture detector calls the reference early when e_k > -o_apd.
+
+    The search's offsets are cmp_fb's fall less cmp_ref's.
+    """
+    return 0.0 - narrowing_search(lambda centre, span, tag: apd_pass(env, centre, span, tag),
+                                  APD_SPANS_PS, label="apd")
 
 
 # ---- ring with its divider, and the injected edge
@@ -428,12 +487,21 @@ Cw_apw apw 0 {wire:.6g}"""
 
 
 def divider_delay(env, band, fine):
-    """fb's rise to fb_div's rise, with the divider counting N on the ring's ck."""
+    """fb's rise to fb_div's rise, with the divider counting N on the ring's ck.
+
+    The divider starts from rest, so the run stops at fb_div's first rise after the settling
+    time. A run that shows no rise after the settling time (fb_div already high there) is run
+    once more to its full length.
+    """
     vdd = env["vdd"]
     lines, ports = header_and_ring(env, band, fine)
     lines = lines.replace(noise.ring_loads(env, ports), "")
     wire = 4 * env["cwire"] * env["cspread"]
-    deck = f"""gc_div delay behind gc_dco
+    stop = DIV_SETTLE_PS + (N + 2) * TARGET_PERIOD_PS * 1.1
+    early_stop = (f"stop when v(fb_div) > {0.9 * vdd:.4g} when time > {DIV_SETTLE_PS * 1e-12:.4g}",
+                  "")
+    for attempt, condition in enumerate(early_stop):
+        deck = f"""gc_div delay behind gc_dco
 {lines}
 {ring_side_lines(env, ports)}
 vref ref_s 0 0
@@ -443,19 +511,25 @@ Cw_fb fb 0 {wire:.6g}
 Cw_ck ck 0 {wire:.6g}
 Cw_selb selb 0 {wire:.6g}
 .ic v(xbbpd.x)={vdd} v(xbbpd.y)={vdd} v(xbbpd.q)={vdd}
+{noise.settled_start(vdd, "xdco.")}
 .option {OPTIONS}
 .control
 set wr_singlescale
-tran {STEP} {DIV_STOP_PS:.0f}p 0 {STEP} uic
+{condition}
+tran {STEP} {stop:.0f}p 0 {STEP} uic
 wrdata divider.txt v(fb) v(fb_div)
 .endc
 .end
 """
-    wave = noise.run_wave("div/divider", deck, ("fb", "fb_div"))
-    fb = rising(wave, "fb", vdd)
-    fb_div = rising(wave, "fb_div", vdd)
-    fb_div = fb_div[fb_div > DIV_SETTLE_PS * 1e-12]
-    if fb_div.size < 1:
+        wave = noise.run_wave("div/divider", deck, ("fb", "fb_div"))
+        fb = rising(wave, "fb", vdd)
+        fb_div = rising(wave, "fb_div", vdd)
+        fb_div = fb_div[fb_div > DIV_SETTLE_PS * 1e-12]
+        if fb_div.size:
+            break
+        spice.progress(f"div: no fb_div rise after {DIV_SETTLE_PS:.0f} ps up to "
+                       f"{wave['t'][-1] * 1e12:.0f} ps")
+    else:
         raise spice.SimulationError(f"div: no fb_div edge after {DIV_SETTLE_PS:.0f} ps")
     before = fb[fb < fb_div[0]]
     if before.size < 1:
@@ -488,10 +562,11 @@ xrefbuf ref ref_inj ref_pd lck vdd 0 gc_refbuf
 Npdl pd_load ref_pd vdd vdd pmos_lvt l=20n nfin=2
 Npdn pd_load ref_pd 0 0 nmos_lvt l=20n nfin=2
 Clck lck 0 {{0.5f*cspread}}
+{noise.settled_start(vdd, "xdco.")}
 .option {OPTIONS}
 .control
 set wr_singlescale
-tran {STEP} {stop:.0f}p 0 {STEP}
+tran {STEP} {stop:.0f}p 0 {STEP} uic
 wrdata {name}.txt v(fb) v(ref_inj) v(xdco.mx)
 .endc
 .end
@@ -501,7 +576,7 @@ wrdata {name}.txt v(fb) v(ref_inj) v(xdco.mx)
 def mux_residue(env, band, fine, pool):
     """ref_inj to mx delay in an injected cycle less the free cycles' fb to mx delay, in ps.
 
-    ref_inj rises with the ring's own Nth fb edge, read at three placements about it and
+    ref_inj rises with the ring's own Nth fb edge, read at two placements either side of it and
     interpolated to zero offset, because the residue moves with the placement.
     """
     vdd = env["vdd"]
@@ -520,7 +595,7 @@ def mux_residue(env, band, fine, pool):
     delay = float(ref_rise[0]) * 1e12 - 1200.0 - SOURCE_RAMP_PS
     nth = float(fb[np.searchsorted(fb, WINDOW_EDGE_PS * 1e-12)]) * 1e12
 
-    # Inject at three placements
+    # Inject either side of the ring's own edge
     def placed(offset):
         start = nth + offset - delay - 1000.0 - SOURCE_RAMP_PS
         name = f"inject{RESIDUE_OFFSETS_PS.index(offset)}"
@@ -613,9 +688,9 @@ def body():
     started = monotonic()
     spice.progress(f"corner {env['corner']}, vdd {env['vdd']} V, temp {env['temp']:g} C, "
                    f"every figure from the schematic")
-    # Threads that wait on others must never starve the pool, so it has twice as many threads
-    # as ngspice runs are allowed at once.
-    pool = ThreadPoolExecutor(2 * WORKERS)
+    # Threads that wait on others must never starve the pool, so it has four times as many
+    # threads as ngspice runs are allowed at once.
+    pool = ThreadPoolExecutor(4 * WORKERS)
     noise.processes(WORKERS)
     try:
         # Measure the fast bands, the reference path and the detector side by side
@@ -627,7 +702,7 @@ def body():
                     if (temp, band) not in band_jobs:
                         band_jobs[(temp, band)] = pool.submit(band_row, env, temp, band)
 
-        submit_rows(BANDS[:2])
+        submit_rows(END_BANDS)
         table_job = pool.submit(delay_table, env)
         apd_job = pool.submit(apd_offset, env)
         table, ref_path, source_to_dly = table_job.result()
@@ -635,29 +710,21 @@ def body():
                        "trim 0")
         bbpd_job = pool.submit(bbpd_offset, env, source_to_dly)
 
-        # Choose the ring's code as soon as the bands measured bracket the target period
-        # The other bands wait until then, so that the ring's runs start as early as they can.
-        bands = {}
-        for band in BANDS:
-            submit_rows([band])
-            for temp in TEMPS:
-                bands[(temp, band)] = band_jobs[(temp, band)].result()
-            try:
-                band, fine = noise_code(bands, env["temp"])
-                break
-            except spice.SimulationError:
-                continue
-        else:
-            raise spice.SimulationError(f"no band reaches {TARGET_PERIOD_PS:.0f} ps")
-        submit_rows(BANDS)
-        spice.progress(f"ring code for {TARGET_PERIOD_PS:.0f} ps: band {band} fine {fine}")
+        # Measure the band that the end bands put nearest the target, and the ring's code there
+        # The model interpolates linearly between the bands listed, so the third band removes
+        # the bow of the band curve where the loop runs.
+        bands = {key: job.result() for key, job in band_jobs.items()}
+        middle, _ = noise_code(bands, env["temp"])
+        submit_rows([middle])
+        bands = {key: job.result() for key, job in band_jobs.items()}
+        band, fine = noise_code(bands, env["temp"])
+        spice.progress(f"dco: bands {', '.join(str(b) for b in sorted({b for _, b in bands}))}; "
+                       f"ring code for {TARGET_PERIOD_PS:.0f} ps: band {band} fine {fine}")
 
         # Characterise the ring there while the other bands finish
         div_job = pool.submit(divider_delay, env, band, fine)
         residue_job = pool.submit(mux_residue, env, band, fine, pool)
         budget = noise.budget(env, band, fine, pool)
-        bands = {key: job.result() for key, job in band_jobs.items()}
-        spice.progress(f"dco: {3 * len(band_jobs)} periods")
         values = {"corner": env["corner"], "vdd": env["vdd"], "temp_c": env["temp"], "n": N,
                   "ref_period_ps": REF_PERIOD_PS, "dco_band": bands, "dly_ps": table,
                   "div_delay_ps": div_job.result(), "bbpd_offset_ps": bbpd_job.result(),

@@ -25,18 +25,26 @@ RING_KICK_FC = {"na": 0.1, "mx": 0.3, "r1": 0.2, "r2": 0.2, "fb": 0.1}
 
 # mx, r1 and r2 are driven through resistors and hold a kick for much of a period, so they are
 # kicked all round the cycle. na and fb forget a kick at once except while they switch, so
-# their kicks are spent inside their two transitions.
+# their kicks are spent inside their two transitions. na carries under 2 % of the ring's
+# white variance, so it gets half of fb's kicks.
 RC_NODES = ("mx", "r1", "r2")
 RC_KICKS = 7
-SHARP_KICKS = 4
+SHARP_KICKS = {"na": 2, "fb": 4}
 SHARP_SHARE = 0.05
 SHARP_MARGIN_PS = 3.0
 RING_SPACING = 2
 
-# The period settles by about 0.5 % over the first 3 ns after the release, so the kicks start
-# after that and are placed from the period measured there.
-RING_SETTLE_PS = 3000.0
-RING_PRE_PS = 4200.0
+# One slot in every KICKS_PER_REFERENCE + 1 carries no kick, and two more open and close the
+# run. Their edges give the ring's own period through the run, which the kicked slots are read
+# against.
+KICKS_PER_REFERENCE = 6
+END_REFERENCES = 1
+
+# The ring starts with mx and r2 at mid-supply, where their plates' capacitors sit on average
+# once it runs, so its period settles within a few cycles of the release instead of 3 ns. The
+# kicks are placed from the end of a short run and start after it.
+RING_PRE_PS = 2000.0
+RING_SETTLE_PS = 1500.0
 PHASE_TOLERANCE = 0.03
 RELEASE_PS = 20.0
 
@@ -57,7 +65,7 @@ WHITE_HZ = 1e9
 FLICKER_HZ = 1e5
 NOISE_SWEEP = "dec 2 1e3 1e10"
 BAND_HZ = (1e4, 1e8)
-WORKERS = 4
+WORKERS = 2
 _SLOTS = {"limit": None}
 
 
@@ -92,6 +100,54 @@ def edge_shifts(reference_edges, kicked_edges, kick_times, later=RING_SPACING):
                              f"{later} edges after it")
         shifts.append(difference[after] - difference[before])
     return np.array(shifts)
+
+
+def referenced_shifts(edges, kick_times, reference_times, later=RING_SPACING):
+    """Shift in seconds that each kick leaves on the edges `later` edges after it, in one run.
+
+    Each slot's advance is the edge `later` edges after its time less the last edge before it.
+    An unkicked slot's advance is the ring's own, and the kicked slot's shift is its advance less
+    the unkicked advance interpolated to its time, so a slow drift of the period cancels.
+    """
+    edges = np.asarray(edges, dtype=float).ravel()
+    if edges.size < later + 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{edges.size} edges, or edges that are not finite and rising")
+
+    def advances(times):
+        starts, out = [], []
+        for time in times:
+            before = np.searchsorted(edges, time) - 1
+            if before < 0 or before + later >= edges.size:
+                raise ValueError(f"slot at {time * 1e12:.1f} ps has no edge before it or "
+                                 f"{later} edges after it")
+            starts.append(before)
+            out.append(edges[before + later] - edges[before])
+        return np.array(starts, dtype=float), np.array(out)
+
+    # Interpolate by edge count, in which a steady drift of the period is linear
+    kick_times = np.asarray(kick_times, dtype=float).ravel()
+    reference_times = np.sort(np.asarray(reference_times, dtype=float).ravel())
+    if reference_times.size < 2:
+        raise ValueError("need two or more unkicked slots")
+    if kick_times.size and (kick_times.min() < reference_times[0]
+                            or kick_times.max() > reference_times[-1]):
+        raise ValueError("every kick must lie between two unkicked slots")
+    reference_starts, reference_advances = advances(reference_times)
+    kick_starts, kick_advances = advances(kick_times)
+    return kick_advances - np.interp(kick_starts, reference_starts, reference_advances)
+
+
+def settling_period(edges):
+    """Period that a ring settling geometrically by half a cycle reaches, from its last edges.
+
+    The last period plus the last change of period, which a ring whose error halves each cycle
+    still has to go. The change counts only up to 0.2 % of the period.
+    """
+    edges = np.asarray(edges, dtype=float).ravel()
+    if edges.size < 3 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("need three or more finite rising edges")
+    last, previous = edges[-1] - edges[-2], edges[-2] - edges[-3]
+    return float(last + np.clip(last - previous, -0.002 * last, 0.002 * last))
 
 
 def phase_errors(edges, times, phases):
@@ -302,6 +358,16 @@ def kick_source(name, node, times, charge):
     return f"I{name} 0 {node} {pwl(points)}"
 
 
+def settled_start(vdd, prefix=""):
+    """Initial conditions that start a ring run with its switched plates settled.
+
+    With uic every other node starts at 0 V, and so does every plate, which is its running
+    average. mx and r2 start at mid-supply, their own running average, so each band and fine
+    capacitor starts with the charge that it holds once the ring runs.
+    """
+    return " ".join([".ic"] + [f"v({prefix}{node})={vdd / 2:.6g}" for node in ("mx", "r2")])
+
+
 def ring_deck(env, band, fine, stop, kicks, name, sign):
     """gc_dco free running at one code, with charge kicks (node, time) of the given sign."""
     vdd = env["vdd"]
@@ -327,10 +393,11 @@ rref ref_s ref_inj {{200*rspread}}
 xdco {" ".join(nets)} {" ".join(RING_NODES[:-1])} gc_dco_probe
 {ring_loads(env, ports)}
 {chr(10).join(sources)}
+{settled_start(vdd)}
 .option {OPTIONS}
 .control
 set wr_singlescale
-tran {STEP} {stop * 1e12:.1f}p 0 {STEP}
+tran {STEP} {stop * 1e12:.1f}p 0 {STEP} uic
 wrdata {name}.txt {probes}
 .endc
 .end
@@ -525,8 +592,8 @@ def kick_plan(windows, counts, period):
 def ring_budget(env, band, fine, pool):
     """White and flicker jitter of the free-running ring at one code, per node.
 
-    Each kick is given once with +q and once with -q in two runs side by side, and the shift is
-    half the difference between them, so even-order terms of the response cancel.
+    Every kick goes into one run, two periods apart, and each is read against the unkicked
+    slots of the same run.
     """
     vdd = env["vdd"]
 
@@ -535,43 +602,46 @@ def ring_budget(env, band, fine, pool):
     pre = run_wave("noise/ring_pre", ring_deck(env, band, fine, RING_PRE_PS * 1e-12, [],
                                                "ring_pre", 1.0), RING_NODES)
     edges = measure.crossings(pre["t"], pre["fb"], vdd / 2, "rise")
-    edges = edges[edges > RING_SETTLE_PS * 1e-12]
-    if edges.size < 3:
+    if edges.size < 4:
         raise spice.SimulationError(f"noise: {edges.size} ring edges in the short run")
-    period = float(np.mean(np.diff(edges)))
+    period = settling_period(edges)
     anchor = float(edges[-2])
     windows = {node: ([(0.0, 1.0)] if node in RC_NODES
                       else transition_windows(pre["t"], pre[node], anchor, period))
                for node in RING_NODES}
-    counts = {node: RC_KICKS if node in RC_NODES else SHARP_KICKS for node in RING_NODES}
+    counts = {node: RC_KICKS if node in RC_NODES else SHARP_KICKS[node] for node in RING_NODES}
     plan = kick_plan(windows, counts, period)
 
-    # Kick every slot, two periods apart
+    # Lay out the slots, two periods each, with unkicked ones among them
+    slots = [None] * END_REFERENCES
+    for index in range(len(plan)):
+        if index and index % KICKS_PER_REFERENCE == 0:
+            slots.append(None)
+        slots.append(index)
+    slots += [None] * END_REFERENCES
     first = anchor + period * math.ceil((RING_SETTLE_PS * 1e-12 - anchor) / period)
-    times = [first + RING_SPACING * slot * period + phase * period
-             for slot, (_, phase, _) in enumerate(plan)]
-    stop = first + (RING_SPACING * len(plan) + 2 * RING_SPACING) * period
+    starts = [first + RING_SPACING * slot * period for slot in range(len(slots))]
+    times = [start + plan[index][1] * period for start, index in zip(starts, slots)
+             if index is not None]
+    references = [start + period / 2 for start, index in zip(starts, slots) if index is None]
+    stop = first + (RING_SPACING * len(slots) + RING_SPACING) * period
     kicks = [(node, time) for (node, _, _), time in zip(plan, times)]
-    spice.progress(f"noise: {len(plan)} kicks of each sign, period {period * 1e12:.2f} ps")
-
-    def kicked(sign, label):
-        return run_wave(f"noise/ring_{label}", ring_deck(env, band, fine, stop, kicks,
-                                                        f"ring_{label}", sign), RING_NODES)
-
-    jobs = [pool.submit(kicked, sign, label) for sign, label in ((1.0, "plus"), (-1.0, "minus"))]
+    spice.progress(f"noise: {len(plan)} kicks and {len(references)} unkicked slots in one run, "
+                   f"period {period * 1e12:.2f} ps")
+    job = pool.submit(run_wave, "noise/ring_kick", ring_deck(env, band, fine, stop, kicks,
+                                                             "ring_kick", 1.0), RING_NODES)
 
     # Take bias points at the kick phases in the short run
     biases = [(node, {n: float(np.interp(anchor + phase * period, pre["t"], pre[n]))
                       for n in RING_NODES}) for node, phase, _ in plan]
     spectra = noise_points(env, "gc_dco held at ring bias points", ring_hold_lines(env, band, fine),
                            RING_NODES, biases, "noise/ring_hold", pool)
-    plus, minus = (job.result() for job in jobs)
+    kicked = job.result()
 
-    # Combine per node
-    plus_edges, minus_edges = (measure.crossings(w["t"], w["fb"], vdd / 2, "rise")
-                               for w in (plus, minus))
-    shifts = edge_shifts(minus_edges, plus_edges, times) / 2
-    drift = phase_errors(minus_edges, times, [phase for _, phase, _ in plan])
+    # Read each kick against the unkicked slots
+    edges = measure.crossings(kicked["t"], kicked["fb"], vdd / 2, "rise")
+    shifts = referenced_shifts(edges, times, references)
+    drift = phase_errors(edges, times, [phase for _, phase, _ in plan])
     spice.progress(f"noise: kicks landed within {np.max(np.abs(drift)):.4f} of a period of "
                    "their planned phases")
     if np.max(np.abs(drift)) > PHASE_TOLERANCE:

@@ -234,7 +234,7 @@ def test_flip_point_refuses_bad_decisions():
 def parameters():
     bands = {(temp, band): [200.0 + band + temp / 10, 250.0 + band + temp / 10,
                             300.0 + band + temp / 10]
-             for temp in model.TEMPS for band in model.BANDS}
+             for temp in model.TEMPS for band in (0, 8, 31)}
     values = {key: 1.0 for key in model.SCALAR_KEYS}
     values.update({"corner": "tt", "vdd": 0.7, "temp_c": 25.0, "n": 16, "ref_period_ps": 4000.0,
                    "div_delay_ps": 40.0, "ring_thermal_ps": 0.05, "dco_band": bands,
@@ -299,3 +299,84 @@ def test_model_relay(tmp_path):
     fake_runner(tmp_path, lines, code=1)
     with pytest.raises(spice.SimulationError, match="exited 1"):
         model.relay_model(params, tmp_path / "out", root=tmp_path)
+
+
+def drifting_ring(phases, charge, drift=2e-16, square=0.0):
+    """Edges of one run: unkicked slots around every four kicks, period drifting by drift a period."""
+    spacing = noise.RING_SPACING
+    slots = [None, None]
+    for index in range(len(phases)):
+        if index and index % 4 == 0:
+            slots.append(None)
+        slots.append(index)
+    slots += [None, None]
+    count = spacing * len(slots) + spacing + 1
+    periods = PERIOD + drift * np.arange(count - 1)
+    edges = 1e-9 + np.concatenate(([0.0], np.cumsum(periods)))
+    starts = edges[spacing * np.arange(len(slots))]
+    kicks, references = [], []
+    for start, index in zip(starts, slots):
+        if index is None:
+            references.append(start + PERIOD / 2)
+            continue
+        time = start + phases[index] * PERIOD
+        linear = isf(phases[index]) * charge
+        edges[edges > time] += linear + square * linear ** 2 / 1e-12
+        kicks.append(time)
+    return edges, kicks, references
+
+
+def test_referenced_shifts_recover_a_known_isf_on_a_drifting_ring():
+    print("one run of 40 kicks read against its unkicked slots, period drifting 0.2 fs a cycle")
+    phases = noise.stratified_phases(40, 0, 1)
+    edges, kicks, references = drifting_ring(phases, CHARGE)
+    found = noise.sensitivity(noise.referenced_shifts(edges, kicks, references), CHARGE)
+    assert np.allclose(found, isf(phases), rtol=1e-6, atol=1e-3)
+    assert not np.allclose(noise.sensitivity(noise.referenced_shifts(edges, kicks, references),
+                                             2 * CHARGE), isf(phases), rtol=0.1, atol=1.0)
+    late = noise.referenced_shifts(edges, kicks, references)
+    assert late[phases.index(0.2625)] > 0
+
+
+def test_referenced_shifts_keep_a_square_term():
+    print("a square term in the response stays in one-sign shifts, as the notes state")
+    phases = noise.stratified_phases(20, 0, 1)
+    edges, kicks, references = drifting_ring(phases, CHARGE, square=0.3)
+    shifts = noise.referenced_shifts(edges, kicks, references)
+    linear = isf(phases) * CHARGE
+    assert np.allclose(shifts, linear + 0.3 * linear ** 2 / 1e-12, rtol=1e-6, atol=1e-20)
+    assert not np.allclose(shifts, linear, rtol=1e-3, atol=1e-20)
+
+
+def test_referenced_shifts_refuse_bad_input():
+    print("kicks outside the unkicked slots, one unkicked slot, too few and garbled edges")
+    phases = noise.stratified_phases(8, 0, 1)
+    edges, kicks, references = drifting_ring(phases, CHARGE)
+    with pytest.raises(ValueError):
+        noise.referenced_shifts(edges, kicks, references[2:])
+    with pytest.raises(ValueError):
+        noise.referenced_shifts(edges, kicks[:1], references[:1])
+    with pytest.raises(ValueError):
+        noise.referenced_shifts(edges[:3], kicks, references)
+    garbled = edges.copy()
+    garbled[5] = np.nan
+    with pytest.raises(ValueError):
+        noise.referenced_shifts(garbled, kicks, references)
+    with pytest.raises(ValueError):
+        noise.referenced_shifts(edges[::-1], kicks, references)
+
+
+def test_settling_period_extrapolates_half_steps():
+    print("a period settling from 2 ps short, halving its error each cycle")
+    periods = PERIOD - 2e-12 * 0.5 ** np.arange(8)
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    found = noise.settling_period(edges)
+    assert abs(found - PERIOD) < 0.1 * abs(periods[-1] - PERIOD)
+    assert noise.settling_period(1e-9 + np.arange(6) * PERIOD) == pytest.approx(PERIOD, rel=1e-9,
+                                                                                abs=0)
+    jump = np.concatenate(([0.0], np.cumsum([PERIOD, PERIOD, 1.5 * PERIOD])))
+    assert noise.settling_period(jump) == pytest.approx(1.5 * PERIOD * 1.002, rel=1e-9, abs=0)
+    with pytest.raises(ValueError):
+        noise.settling_period(edges[:2])
+    with pytest.raises(ValueError):
+        noise.settling_period(edges[::-1])

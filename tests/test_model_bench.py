@@ -1,0 +1,153 @@
+"""Model bench ring measures"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import model  # noqa: E402
+import noise  # noqa: E402
+import spice  # noqa: E402
+
+PERIOD = 250e-12
+
+
+def near(value, rel=1e-9):
+    return pytest.approx(value, rel=rel, abs=0)
+
+
+def settling_edges(count, period=PERIOD, first=80e-12, excess=0.02, decay=0.5):
+    """Rising edges of a ring whose period starts excess long and settles by decay a period."""
+    periods = period * (1 + excess * decay ** np.arange(count - 1))
+    return first + np.concatenate(([0.0], np.cumsum(periods)))
+
+
+def test_settled_period_of_a_settling_ring():
+    print("period of a ring that settles geometrically from 2 % long or 1.5 % short")
+    for excess, decay in ((0.02, 0.5), (-0.015, 0.6), (0.01, 0.3)):
+        edges = settling_edges(6, excess=excess, decay=decay)
+        assert model.settled_period(edges, skip=1) == near(PERIOD)
+        assert abs(edges[4] - edges[3] - PERIOD) > 1e-4 * PERIOD
+    assert model.settled_period(2 * settling_edges(6), skip=1) == near(2 * PERIOD)
+    assert model.settled_period(1e-9 + PERIOD * np.arange(6), skip=1) == near(PERIOD)
+
+
+def test_settled_period_takes_the_last_period_when_not_geometric():
+    print("periods that swing about, and a step that is not a settling")
+    swinging = np.cumsum([80e-12, 250e-12, 252e-12, 249e-12, 251e-12])
+    assert model.settled_period(swinging, skip=1) == near(251e-12)
+    rising = np.cumsum([80e-12, 240e-12, 241e-12, 243e-12, 246e-12])
+    assert model.settled_period(rising, skip=1) == near(246e-12)
+    edges = np.cumsum([100e-12, 300e-12, 240e-12, 244e-12, 246e-12, 247e-12])
+    assert model.settled_period(edges, skip=2) == near(248e-12)
+    assert model.settled_period(edges, skip=1) == near(248e-12)
+    assert model.settled_period(edges, skip=0) == near(244e-12)
+
+
+def test_settled_period_refuses_short_or_garbled_edges():
+    print("too few edges, edges out of order and a missing edge value")
+    edges = settling_edges(8)
+    with pytest.raises(ValueError):
+        model.settled_period(edges[:4], skip=1)
+    with pytest.raises(ValueError):
+        model.settled_period(edges[::-1], skip=1)
+    garbled = edges.copy()
+    garbled[3] = np.nan
+    with pytest.raises(ValueError):
+        model.settled_period(garbled, skip=1)
+    with pytest.raises(ValueError):
+        model.settled_period(edges, skip=-1)
+
+
+def test_period_stop_holds_the_edges_needed():
+    print("a run sized by period_stop holds the edges that settled_period reads")
+    for period in (160e-12, 250e-12, 500e-12):
+        stop = model.period_stop(period * 1e12) * 1e-12
+        edges = settling_edges(20, period=period, first=150e-12)
+        model.settled_period(edges[edges < stop], skip=model.SKIP_PERIODS)
+    assert model.period_stop(250.0) < model.period_stop(500.0) < 2 * model.period_stop(250.0)
+
+
+def band_table(rows):
+    """A dco_band table from {band: (period at 0 C, period at 100 C)} at fine 2048."""
+    table = {}
+    for band, (cold, hot) in rows.items():
+        table[(0.0, band)] = [cold - 40, cold, cold + 30]
+        table[(100.0, band)] = [hot - 40, hot, hot + 30]
+    return table
+
+
+def test_noise_code_interpolates_between_bands():
+    print("ring code for 250 ps from two and from three bands, in either order")
+    ends = {0: (200.0, 204.0), 31: (360.0, 372.0)}
+    band, fine = model.noise_code(band_table(ends), 25.0)
+    assert (band, fine) == (9, 2048)
+    three = {**ends, 9: (247.0, 251.0)}
+    assert model.noise_code(band_table(three), 25.0) == (9, 2048)
+    reordered = {key: three[key] for key in (31, 9, 0)}
+    assert model.noise_code(band_table(reordered), 25.0) == (9, 2048)
+    assert model.noise_code(band_table(three), 100.0) == (9, 2048)
+    late = {**ends, 9: (262.0, 266.0)}
+    assert model.noise_code(band_table(late), 25.0)[0] == 7
+
+
+def test_noise_code_refuses_a_target_outside_the_bands():
+    print("bands that do not reach 250 ps, a band at one temperature only, one band")
+    with pytest.raises(spice.SimulationError):
+        model.noise_code(band_table({0: (260.0, 262.0), 31: (400.0, 410.0)}), 25.0)
+    table = band_table({0: (200.0, 204.0)})
+    table[(0.0, 31)] = [320.0, 360.0, 390.0]
+    with pytest.raises(spice.SimulationError):
+        model.noise_code(table, 25.0)
+
+
+def test_settled_start_puts_mx_and_r2_at_mid_supply():
+    print("initial conditions of a ring run at 0.7 V, inside and outside gc_dco")
+    assert noise.settled_start(0.7) == ".ic v(mx)=0.35 v(r2)=0.35"
+    assert noise.settled_start(0.665, "xdco.") == ".ic v(xdco.mx)=0.3325 v(xdco.r2)=0.3325"
+
+
+def detector(flip, bias=0.3, sign=1):
+    """A pass of an ideal detector that flips at flip ps, placed bias ps off what is measured."""
+    calls = []
+
+    def run_pass(centre, span, tag):
+        calls.append((round(centre, 6), round(span, 6), tag))
+        placed = centre + np.linspace(-span, span, model.SEARCH_CYCLES)
+        measured = placed - bias
+        decisions = (sign * (measured - flip) > 0).astype(int)
+        return measured, decisions, float(np.mean(placed - measured))
+
+    return run_pass, calls
+
+
+@pytest.mark.parametrize("flip", [-3.52, 0.0, 2.9])
+def test_narrowing_search_finds_a_known_flip(flip):
+    print(f"two passes about a detector that flips at {flip} ps")
+    run_pass, calls = detector(flip)
+    found = model.narrowing_search(run_pass, (15.0, 40.0), passes=2)
+    assert found == pytest.approx(flip, abs=0.4)
+    assert [tag for _, _, tag in calls] == ["pass0", "pass1"]
+    assert calls[1][1] < calls[0][1] / 3
+
+
+def test_narrowing_search_widens_once_then_fails():
+    print("a flip beyond the narrow span, and one beyond both spans")
+    run_pass, calls = detector(-25.0)
+    assert model.narrowing_search(run_pass, (15.0, 40.0), passes=2) == pytest.approx(-25.0,
+                                                                                    abs=0.4)
+    assert [tag for _, _, tag in calls] == ["pass0", "pass0_1", "pass1", "pass2"]
+    run_pass, _ = detector(-60.0)
+    with pytest.raises(spice.SimulationError, match="no flip"):
+        model.narrowing_search(run_pass, (15.0, 40.0), passes=2)
+
+
+def test_narrowing_search_refuses_a_swapped_sign():
+    print("a detector whose decisions fall as the offset rises")
+    run_pass, calls = detector(-3.5, sign=-1)
+    with pytest.raises(spice.SimulationError, match="swapped"):
+        model.narrowing_search(run_pass, (15.0, 40.0), passes=2)
+    assert len(calls) == 1
