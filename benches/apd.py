@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -16,23 +17,23 @@ import spice  # noqa: E402
 
 SEEDS = tuple(range(1, 21))
 SIGMA_V = 0.010
-WORKERS = 4
+WORKERS = 1
 
 # ring code
 TARGET_PS = 250.0
 BANDS = 32
-BAND_PROBES = (0, 6, 12, 18)
+BAND_PROBES = (0, 12)
 FINE_TOP = 4095
 FINE_MID = 2048
-FINE_POINTS = (0, FINE_MID, FINE_TOP)
-PROBE_NS = 3.0
-START_NS = 6.0
+FINE_STEP = 1024
+PROBE_NS = 1.0
+START_NS = 2.6
+SETTLED_NS = 2.0
 
 # edges, in ring periods from the Nth fb rise
 RELEASE_PS = 20.0
 SOURCE_RAMP_PS = 25.0 / 0.8
 NTH_LEAD = 1.0
-SETTLE_NS = 4.0
 SELB_OPEN = -0.3
 SELB_CLOSE = 0.375
 APW_RISE = -0.65
@@ -42,14 +43,24 @@ STOP_AFTER = 0.5
 # offset search, in ps of e_k
 SPAN_PS = 3.0
 RESOLUTION_PS = 0.05
-ROUNDS = 14
+ROUNDS = 12
+STEP_PS = 0.5
+AIM_PS = 1.0
 KICK_PS = 3.0
 
-# The default trtol let ngspice stop with "Timestep too small" while the latch regenerated near
-# its flip, so the time step is held tighter.
-OPTIONS = "method=trap reltol=1e-5 trtol=1"
-STEP_PS = 1.0
-WAVES = ("fb", "ref_inj", "cmp_ref", "cmp_fb", "xapd.setr", "xapd.setf", "early", "apw", "selb")
+# latch difference, in ps after the mean of the two compared edges, and its linear range in V
+DELAYS_PS = tuple(range(2, 42, 2))
+LINEAR_V = 0.15
+PAIR_PS = 0.15
+
+# The free-running runs only set the code and the ring's state, so they keep ngspice's default
+# tolerances. The default trtol let ngspice stop with "Timestep too small" while the latch
+# regenerated near its flip, so the runs through a decision hold trtol at 1.
+FREE_OPTIONS = "method=trap"
+OPTIONS = "method=trap reltol=1e-4 trtol=1"
+TIME_STEP_PS = 1.0
+WAVES = ("fb", "ref_inj", "cmp_ref", "cmp_fb", "xapd.setr", "xapd.setf", "early", "apw", "selb",
+         "xapd.outr", "xapd.outf")
 
 
 # Decks
@@ -59,11 +70,20 @@ def pwl(points):
 
 
 def step_points(vdd, edges, start_high=False):
-    """PWL corners of a logic line that toggles at each time in edges (mid-swing, s)."""
+    """PWL corners of a logic line that toggles at each time in edges (mid-swing, s).
+
+    An edge whose ramp has ended before time 0 is taken as already made, so the line starts at
+    the level after it; one whose ramp spans time 0 cannot be drawn and raises.
+    """
     level = vdd if start_high else 0.0
-    points = [(0.0, level)]
     ramp = SOURCE_RAMP_PS * 1e-12
-    for edge in edges:
+    edges = sorted(edges)
+    for edge in [e for e in edges if e - ramp / 2 < 0.0]:
+        if edge + ramp / 2 > 0.0:
+            raise spice.SimulationError(f"edge at {edge:.4e} s spans the start of the run")
+        level = vdd - level
+    points = [(0.0, level)]
+    for edge in [e for e in edges if e - ramp / 2 >= 0.0]:
         if edge - ramp / 2 <= points[-1][0]:
             raise spice.SimulationError(f"edge at {edge:.4e} s comes too soon")
         points.append((edge - ramp / 2, level))
@@ -103,7 +123,7 @@ def loads(env):
 
 
 def deck(env, title, code, ref_edges, selb_edges, apw_edges, stop, cell="gc_apd", cells="",
-         initial="", save="", selb_high=False):
+         initial="", save="", selb_high=False, options=None):
     """One run of the loop's reference path, ring and detector, all edges in seconds."""
     vdd = env["vdd"]
     band, fine = code
@@ -134,9 +154,9 @@ def deck(env, title, code, ref_edges, selb_edges, apw_edges, stop, cell="gc_apd"
         loads(env),
         "",
         initial,
-        f".option {OPTIONS}",
+        f".option {options or OPTIONS}",
         ".control",
-        f"tran {STEP_PS}p {stop:.6e}",
+        f"tran {TIME_STEP_PS}p {stop:.6e}",
         save,
         ".endc",
         ".end",
@@ -151,93 +171,91 @@ def wave_lines(name):
 # Ring start-up and its state
 
 def free_run(env, code, stop, name, snapshot=False):
-    """Ring started from the window held open, ref low, apw low; returns fb rises in s."""
+    """Ring started from the window held open, ref low, apw low.
+
+    Returns the rises and falls of fb in s and the kit driver's delay.
+    """
     selb = [RELEASE_PS * 1e-12]
     save = f"wrdata {name}.txt v(fb) v(selb_d) v(selb)"
     if snapshot:
         save += f"\nset filetype=binary\nwrite {name}.raw"
     initial = f".ic v(xapd.hold)=0 v(xapd.hold_n)={env['vdd']}"
     spice.run(name, deck(env, f"ring start {name}", code, [], selb, [], stop,
-                         initial=initial, save=save))
+                         initial=initial, save=save, options=FREE_OPTIONS))
     columns = spice.read_table(spice.workdir() / f"{name}.txt")
     if len(columns) != 6:
         raise spice.SimulationError(f"{name}: {len(columns)} columns, not 6")
     time_s = columns[0]
     rises = measure.crossings(time_s, columns[1], env["vdd"] / 2, "rise")
+    falls = measure.crossings(time_s, columns[1], env["vdd"] / 2, "fall")
     release = [measure.crossings(time_s, columns[k], env["vdd"] / 2, "rise") for k in (3, 5)]
     if any(r.size == 0 for r in release):
         raise spice.SimulationError(f"{name}: selb never released")
-    return rises, release[1][0] - release[0][0]
+    return rises, falls, release[1][0] - release[0][0]
 
 
-def period_of(rises, skip=2, least=3):
-    """Mean period in s over the rises after the first few."""
-    rises = np.asarray(rises, dtype=float)[skip:]
-    if rises.size < least + 1:
-        raise spice.SimulationError(f"only {rises.size} fb rises after the first {skip}")
-    return (rises[-1] - rises[0]) / (rises.size - 1)
+def period_of(rises, falls, skip=2, least=2):
+    """Mean period in s from the fb edges after the first few, each to the next but one."""
+    edges = np.sort(np.concatenate([np.asarray(rises, dtype=float),
+                                    np.asarray(falls, dtype=float)]))[skip:]
+    if edges.size < least + 2 or not np.all(np.isfinite(edges)):
+        raise spice.SimulationError(f"only {edges.size} fb edges after the first {skip}")
+    return float(np.mean(edges[2:] - edges[:-2]))
 
 
-def crossing_index(values, target):
-    """Fractional position where a monotonic list of values reaches target, or None."""
-    values = np.asarray(values, dtype=float)
-    if values.size < 2 or not np.all(np.isfinite(values)):
-        raise spice.SimulationError("need two or more finite values to interpolate")
-    rising = np.all(np.diff(values) > 0)
-    if not rising and not np.all(np.diff(values) < 0):
-        raise spice.SimulationError(f"values are not monotonic: {list(values)}")
-    if not min(values) <= target <= max(values):
-        return None
-    order = values if rising else values[::-1]
-    position = float(np.interp(target, order, np.arange(values.size)))
-    return position if rising else values.size - 1 - position
+def band_code(periods, target, probes=BAND_PROBES):
+    """Band whose period at mid fine is target, on the line through two probed bands."""
+    (low, high), (first, last) = probes, periods
+    if not all(np.isfinite([first, last])) or last <= first or high <= low:
+        raise spice.SimulationError(f"band probes {probes} give periods {periods}")
+    band = low + (target - first) * (high - low) / (last - first)
+    return int(min(max(round(band), 0), BANDS - 1))
+
+
+def fine_line(points, target):
+    """Fine code whose period is target, on the line through two (code, period) points."""
+    (low, first), (high, last) = sorted(points)
+    if not all(np.isfinite([first, last])) or last <= first or high <= low:
+        raise spice.SimulationError(f"fine probes {points} are not rising periods")
+    return int(round(low + (target - first) * (high - low) / (last - first)))
 
 
 def find_code(env):
-    """Band and fine code nearest 4 GHz: bands by interpolation at mid fine, then fine."""
-    folder = spice.workdir()
-    with ProcessPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(probe_period, env, (band, FINE_MID), f"band{band:02d}", str(folder))
-                for band in BAND_PROBES]
-        periods = [job.result() for job in jobs]
-    position = crossing_index(periods, TARGET_PS * 1e-12)
-    if position is None:
-        band = BAND_PROBES[0] if periods[0] > TARGET_PS * 1e-12 else BAND_PROBES[-1]
-    else:
-        index = min(int(position), len(BAND_PROBES) - 2)
-        low, high = BAND_PROBES[index], BAND_PROBES[index + 1]
-        band = int(round(low + (position - index) * (high - low)))
+    """Band and fine code nearest 4 GHz: band on the line through two bands, then fine on the
+    chord from mid code toward 4 GHz.
 
-    # Fine ends and middle of the band chosen, or of its neighbour if 4 GHz is not inside
+    A short probe still carries the ring's start-up, which lengthens its period by about 1 %.
+    The mid-code probe of the band chosen runs as long as the start run, so it gives the settled
+    period and the ratio by which the start-up lengthens a short probe, which then corrects the
+    other fine probe.
+    """
+    folder = str(spice.workdir())
+    target = TARGET_PS * 1e-12
+    band = band_code([probe_period(env, (b, FINE_MID), folder) for b in BAND_PROBES], target)
     for _ in range(3):
-        with ProcessPoolExecutor(WORKERS) as pool:
-            jobs = [pool.submit(probe_period, env, (band, fine), f"band{band:02d}_fine{fine}",
-                                str(folder)) for fine in FINE_POINTS]
-            periods = [job.result() for job in jobs]
-        fine = fine_code(periods, TARGET_PS * 1e-12)
-        if fine is not None:
+        os.environ["SIGNOFF_DIR"] = folder
+        name = f"band{band:02d}_fine{FINE_MID}_long"
+        rises, falls, _ = free_run(env, (band, FINE_MID), START_NS * 1e-9, name)
+        middle = period_of(rises[rises > SETTLED_NS * 1e-9], falls[falls > SETTLED_NS * 1e-9], skip=0)
+        early = period_of(rises[rises <= PROBE_NS * 1e-9], falls[falls <= PROBE_NS * 1e-9],
+                          skip=1, least=1)
+        spice.progress(f"band {band} fine {FINE_MID}: {1e-9 / middle:.4f} GHz settled, "
+                       f"start-up ratio {middle / early:.4f}")
+        other = FINE_MID + FINE_STEP if middle < target else FINE_MID - FINE_STEP
+        shifted = probe_period(env, (band, other), folder) * middle / early
+        fine = fine_line([(FINE_MID, middle), (other, shifted)], target)
+        if 0 <= fine <= FINE_TOP:
             return band, fine
-        band = band + 1 if periods[-1] < TARGET_PS * 1e-12 else band - 1
+        band = band + 1 if fine > FINE_TOP else band - 1
         if not 0 <= band < BANDS:
             break
     raise spice.SimulationError("no band holds 4 GHz within its fine range")
 
 
-def fine_code(periods, target):
-    """Fine code whose period is target, from a parabola through the FINE_POINTS periods."""
-    if crossing_index(periods, target) is None:
-        return None
-    fit = np.polyfit(FINE_POINTS, periods, 2)
-    roots = np.roots(fit - np.array([0.0, 0.0, target]))
-    codes = [r.real for r in roots if abs(r.imag) < 1e-9 and 0 <= r.real <= FINE_TOP]
-    if len(codes) != 1:
-        raise spice.SimulationError(f"fine periods {periods} give codes {codes}")
-    return int(round(codes[0]))
-
-
-def probe_period(env, code, name, folder):
+def probe_period(env, code, folder):
     os.environ["SIGNOFF_DIR"] = folder
-    period = period_of(free_run(env, code, PROBE_NS * 1e-9, name)[0])
+    rises, falls, _ = free_run(env, code, PROBE_NS * 1e-9, f"band{code[0]:02d}_fine{code[1]}")
+    period = period_of(rises, falls, skip=1, least=1)
     spice.progress(f"band {code[0]} fine {code[1]}: {1e-9 / period:.4f} GHz")
     return period
 
@@ -295,10 +313,16 @@ def snapshot_point(times, rises, period, settle, lead=NTH_LEAD):
     return index, usable[-1] - times[index]
 
 
-# Short runs from the snapshot
+# Short runs from the snapshots
 
 class Setup:
-    """Everything a short run needs, measured once at the corner."""
+    """Everything a short run needs, measured once at the corner.
+
+    ic is the start-up snapshot, from which the probe and the kickback runs start. armed is a
+    later point of a run from it, with apw high and the window open but the reference still
+    low, from which every search run starts: its node values, its time in a run from ic, and
+    how many edges of each line it has made.
+    """
 
     def __init__(self, env, code, period, nth, driver, ic):
         self.env = env
@@ -310,35 +334,82 @@ class Setup:
         self.fb = nth
         self.ref_delay = 0.0
         self.miss = {}
+        self.armed = None
 
 
-def short_deck(setup, title, e_ps, cell="gc_apd", cells="", armed=True, early=None, name="run"):
-    env, period, nth = setup.env, setup.period, setup.nth
+def edge_times(setup, e_ps, armed=True):
+    """Reference, window and arm edges of a run from the start-up snapshot, in s."""
     def at(key, share):
-        return setup.fb + share * period - setup.driver - setup.miss.get(key, 0.0)
+        return setup.fb + share * setup.period - setup.driver - setup.miss.get(key, 0.0)
 
     ref = [setup.fb - e_ps * 1e-12 - setup.ref_delay]
     selb = [at("open_ps", SELB_OPEN), at("close_ps", SELB_CLOSE)]
     apw = [at("apw_rise_ps", APW_RISE), at("apw_fall_ps", APW_FALL)] if armed else []
+    return {"ref": ref, "selb": selb, "apw": apw}
+
+
+def short_deck(setup, title, e_ps, cell="gc_apd", cells="", armed=True, early=None, name="run",
+               from_armed=False):
+    env = setup.env
+    if from_armed:
+        if setup.armed is None or not armed:
+            raise spice.SimulationError("an armed run needs the armed snapshot")
+        names, values, origin, made = setup.armed
+    else:
+        (names, values), origin, made = setup.ic, 0.0, {"ref": 0, "selb": 0, "apw": 0}
+
+    # Shift every edge to the run's own time and check the ones that the snapshot has made
+    edges = {}
+    ramp = SOURCE_RAMP_PS * 1e-12
+    for line, times in edge_times(setup, e_ps, armed).items():
+        edges[line] = [t - origin for t in times]
+        if sum(t + ramp / 2 <= 0.0 for t in edges[line]) != made[line]:
+            raise spice.SimulationError(f"{title}: {line} edges do not follow on from the snapshot")
+
     override = None
     if early is not None:
         high = env["vdd"] if early else 0.0
         override = {"xapd.hold": high, "xapd.hold_n": env["vdd"] - high, "early": high}
-    ic = snapshot_lines(*setup.ic, override=override)
-    stop = nth + STOP_AFTER * period
-    return deck(env, title, setup.code, ref, selb, apw, stop, cell=cell, cells=cells,
-                initial=ic, save=wave_lines(name), selb_high=True)
+    ic = snapshot_lines(names, values, override=override)
+    stop = setup.nth + STOP_AFTER * setup.period - origin
+    return deck(env, title, setup.code, edges["ref"], edges["selb"], edges["apw"], stop,
+                cell=cell, cells=cells, initial=ic, save=wave_lines(name), selb_high=True)
 
 
-def run_short(setup, name, e_ps, **options):
-    text = short_deck(setup, name, e_ps, name=name, **options)
+def run_short(setup, name, e_ps, from_armed=False, **options):
+    text = short_deck(setup, name, e_ps, name=name, from_armed=from_armed, **options)
     spice.run(name, text)
     columns = spice.read_table(spice.workdir() / f"{name}.txt")
-    return short_figures(columns, setup.env["vdd"], setup.nth, setup.period)
+    origin = setup.armed[2] if from_armed else 0.0
+    return short_figures(columns, setup.env["vdd"], setup.nth - origin, setup.period)
+
+
+def arm(setup, name, cell="gc_apd", cells=""):
+    """Armed snapshot: a run from the start-up snapshot that stops just before the earliest
+    reference edge that a search can ask for, outside every edge of apw and selb."""
+    ramp = SOURCE_RAMP_PS * 1e-12
+    edges = edge_times(setup, SPAN_PS + AIM_PS)
+    stop = edges["ref"][0] - ramp / 2 - 1e-12
+    for edge in sorted(edges["selb"] + edges["apw"], reverse=True):
+        if edge - ramp / 2 - 1e-12 < stop < edge + ramp / 2 + 1e-12:
+            stop = edge - ramp / 2 - 1e-12
+    if stop <= 0.0:
+        raise spice.SimulationError(f"no room before the reference edge for the armed snapshot")
+    made = {line: sum(t + ramp / 2 <= stop for t in times) for line, times in edges.items()}
+    save = f"set filetype=binary\nwrite {name}.raw"
+    ic = snapshot_lines(*setup.ic)
+    spice.run(name, deck(setup.env, name, setup.code, [],
+                         [t for t in edges["selb"] if t < stop],
+                         [t for t in edges["apw"] if t < stop], stop, cell=cell, cells=cells,
+                         initial=ic, save=save, selb_high=True))
+    names, table = read_raw(spice.workdir() / f"{name}.raw")
+    if abs(table[-1, 0] - stop) > 1e-13:
+        raise spice.SimulationError(f"{name} ends at {table[-1, 0]:.4e} s, not {stop:.4e} s")
+    return names, table[-1], stop, made
 
 
 def short_figures(columns, vdd, nth, period):
-    """Edge times, fall times and the decision of one short run."""
+    """Edge times, fall times, the latch difference and the decision of one short run."""
     if len(columns) != 2 * len(WAVES):
         raise spice.SimulationError(f"{len(columns)} columns for {len(WAVES)} waves")
     time_s = np.asarray(columns[0])
@@ -359,6 +430,13 @@ def short_figures(columns, vdd, nth, period):
     for name in ("cmp_ref", "cmp_fb"):
         out[name + "_fall_ps"] = 1e12 * (first(name, 0.2 * vdd, "fall") - first(name, 0.8 * vdd, "fall"))
     later = max(out["cmp_ref"], out["cmp_fb"])
+
+    # Latch difference after the compared edges, positive where the reference side pulls down
+    middle = (out["cmp_ref"] + out["cmp_fb"]) / 2
+    delays = middle + 1e-12 * np.asarray(DELAYS_PS, dtype=float)
+    if delays[-1] > time_s[-1]:
+        raise spice.SimulationError("the run ends before the latch difference is read")
+    out["levels"] = np.interp(delays, time_s, waves["xapd.outf"] - waves["xapd.outr"])
 
     # Arm and window edges about the Nth fb rise
     for name, direction, key in (("apw", "rise", "apw_rise_ps"), ("apw", "fall", "apw_fall_ps"),
@@ -484,18 +562,143 @@ class Search:
         return (lower + upper) / 2, (upper - lower) if self.band() else 0.0, disorder
 
 
-def search(job, setup, folder):
+class FlipSearch(Search):
+    """Search that aims each run at the flip read from the latch difference.
+
+    Some time after the compared edges, outf - outr is close to linear in e_k about the flip.
+    Early on it also carries the input edges, and a mismatched latch moves its zero until
+    regeneration has taken over, so every reading is taken at the latest delay at which the
+    runs read are still in the linear range. Two runs on either side of the flip and close to
+    it give a line of their own. Otherwise the run closest to the flip is read alone, through
+    the gain at that delay from this search's own runs or from the nominal search, and a search
+    with no gain yet steps away from its first run by a step that doubles. Each aimed run is
+    placed 0.4 of the resolution past the estimate, on the side that still lacks a close
+    decision, so two aimed runs usually close the interval. After two aimed runs in a row that
+    land on the wrong side, and in a dead band, the search bisects.
+    """
+
+    def __init__(self, span=SPAN_PS, resolution=RESOLUTION_PS, rounds=ROUNDS, guess=0.0,
+                 gains=None, step=STEP_PS):
+        super().__init__(span, resolution, rounds)
+        self.guess = guess
+        self.gains = dict(gains or {})
+        self.step = step
+        self.levels = {}
+        self.expected = None
+        self.misses = 0
+
+    def record(self, e_ps, decision, levels=None):
+        super().record(e_ps, decision)
+        if levels is not None:
+            levels = np.asarray(levels, dtype=float)
+            if levels.shape != (len(DELAYS_PS),) or not np.all(np.isfinite(levels)):
+                raise spice.SimulationError(f"bad latch difference at {e_ps}")
+            self.levels[float(e_ps)] = levels
+        if self.expected is not None:
+            self.misses = self.misses + 1 if decision != self.expected else 0
+        self.expected = None
+
+    def estimate(self, e_ps, gains):
+        """Flip read from one run at its latest linear delay, and that delay's index."""
+        row = self.levels[e_ps]
+        for k in reversed(range(len(DELAYS_PS))):
+            if abs(row[k]) <= LINEAR_V and gains.get(k, 0.0) > 0.0:
+                return e_ps - row[k] / gains[k], k
+        return None
+
+    def line(self, first, second):
+        """Flip on the line through two runs at the latest delay where both are linear."""
+        a, b = self.levels[first], self.levels[second]
+        for k in reversed(range(len(DELAYS_PS))):
+            if abs(a[k]) <= LINEAR_V and abs(b[k]) <= LINEAR_V:
+                slope = (b[k] - a[k]) / (second - first)
+                return first - a[k] / slope if slope > 0 else None
+        return None
+
+    def plan(self):
+        """Next e_k and the decision that it should give (None if no particular one)."""
+        target = Search.next_point(self)
+        if target is None or self.misses >= 2 or self.band() is not None:
+            return target, None
+        (low, high), = self.gaps()
+        if high - low <= self.resolution:
+            return target, None
+        zeros = sorted(e for e, d in self.points if d == 0 and e in self.levels)
+        ones = sorted(e for e, d in self.points if d == 1 and e in self.levels)
+        if not zeros and not ones:
+            return self.guess, None
+
+        # Take the line through close runs on both sides, else read the closest run alone
+        flip = None
+        if zeros and ones and ones[0] - zeros[-1] <= PAIR_PS:
+            flip = self.line(zeros[-1], ones[0])
+        if flip is None:
+            gains = {**self.gains, **self.slopes()}
+            near = zeros[-1:] + ones[:1]
+            readings = [r for r in (self.estimate(e, gains) for e in near) if r is not None]
+            if readings:
+                flip = max(readings, key=lambda r: r[1])[0]
+            elif zeros and ones:
+                flip = self.line(zeros[-1], ones[0])
+            else:
+                step = self.step * 2 ** (len(zeros or ones) - 1)
+                flip = zeros[-1] + step if zeros else ones[0] - step
+        if flip is None:
+            return target, None
+
+        # Aim past the estimate on the side whose closest run is farther from it
+        if zeros and ones:
+            want = 0 if flip - low > high - flip else 1
+        else:
+            want = 1 if zeros else 0
+        aim = flip + (0.4 if want else -0.4) * self.resolution
+        margin = self.resolution / 10
+        if aim <= low + margin:
+            aim = low if low == -self.span and low not in self.ends else low + margin
+        if aim >= high - margin:
+            aim = high if high == self.span and high not in self.ends else high - margin
+        return aim, want
+
+    def next_point(self):
+        return self.plan()[0]
+
+    def take(self):
+        target, self.expected = self.plan()
+        if target is not None and abs(target) == self.span:
+            self.ends.add(target)
+        return target
+
+    def slopes(self):
+        """Gain of the latch difference in V/ps at each delay, from the widest pair of runs
+        on both sides of the flip that stay in the linear range there."""
+        gains = {}
+        zeros = [e for e, d in self.points if d == 0 and e in self.levels]
+        ones = [e for e, d in self.points if d == 1 and e in self.levels]
+        for k in range(len(DELAYS_PS)):
+            pairs = [(one - zero, zero, one) for zero in zeros for one in ones
+                     if one > zero and abs(self.levels[zero][k]) <= LINEAR_V
+                     and abs(self.levels[one][k]) <= LINEAR_V]
+            if pairs:
+                _, zero, one = max(pairs)
+                gain = (self.levels[one][k] - self.levels[zero][k]) / (one - zero)
+                if gain > 0:
+                    gains[k] = gain
+        return gains
+
+
+def search(job, setup, folder, guess=0.0, gains=None):
     label, cells, cell = job
     os.environ["SIGNOFF_DIR"] = str(Path(folder) / label)
-    finder = Search()
+    finder = FlipSearch(guess=guess, gains=gains)
     runs = []
     shift = 0.0
     target = finder.take()
     while target is not None:
         # Aim by the last run's miss, because ref_inj's delay moves with the edges around it
         placed = target - shift
-        figures = run_short(setup, f"r{len(finder.points):02d}", placed, cell=cell, cells=cells)
-        finder.record(figures["e_ps"], figures["decision"])
+        figures = run_short(setup, f"r{len(finder.points):02d}", placed, from_armed=True,
+                            cell=cell, cells=cells)
+        finder.record(figures["e_ps"], figures["decision"], figures["levels"])
         runs.append(figures)
         shift = figures["e_ps"] - placed
         target = finder.take()
@@ -503,7 +706,7 @@ def search(job, setup, folder):
     spice.progress(f"{label}: flip at {flip:+.3f} ps after {len(finder.points)} runs")
     timing = max(r["set_ps"] for r in runs if r["decision"] is not None)
     nearest = min(runs, key=lambda r: abs(r["e_ps"] - flip))
-    return flip, dead_band, disorder, timing, nearest
+    return flip, dead_band, disorder, timing, nearest, finder.slopes(), shift
 
 
 def kickback(job, setup, folder):
@@ -526,10 +729,22 @@ def kick_figures(runs):
     return worst
 
 
+def run_jobs(function, jobs, *arguments):
+    """function(job, *arguments) for every job, side by side when WORKERS allows."""
+    if WORKERS == 1:
+        return [function(job, *arguments) for job in jobs]
+    with ProcessPoolExecutor(WORKERS) as pool:
+        futures = [pool.submit(function, job, *arguments) for job in jobs]
+        try:
+            return [future.result() for future in futures]
+        except Exception:
+            pool.shutdown(wait=False, cancel_futures=True)
+            raise
+
+
 def body():
     started = time.time()
     env = spice.corner()
-    vdd = env["vdd"]
     folder = spice.workdir()
     lines = spice.subcircuit("gc_apd")
     spice.progress(f"apd bench at {env['corner']}, {len(SEEDS)} seeds, {SIGMA_V * 1e3:g} mV sigma")
@@ -539,53 +754,47 @@ def body():
     spice.progress(f"4 GHz code: band {code[0]} fine {code[1]}")
 
     # Start the ring once and keep its state, from which every later run restarts
-    rises, driver = free_run(env, code, START_NS * 1e-9, "start", snapshot=True)
-    period = period_of(rises[rises > SETTLE_NS * 1e-9 / 2])
+    rises, falls, driver = free_run(env, code, START_NS * 1e-9, "start", snapshot=True)
+    period = period_of(rises[rises > SETTLED_NS * 1e-9], falls[falls > SETTLED_NS * 1e-9], skip=0)
     names, table = read_raw(folder / "start.raw")
-    index, nth = snapshot_point(table[:, 0], rises, period, SETTLE_NS * 1e-9)
+    index, nth = snapshot_point(table[:, 0], rises, period, SETTLED_NS * 1e-9)
     spice.progress(f"ring at {1e-9 / period:.4f} GHz, restart at {table[index, 0] * 1e9:.4f} ns, "
                    f"Nth edge {nth * 1e12:.1f} ps into each run, kit driver {driver * 1e12:.1f} ps")
     setup = Setup(env, code, period, nth, driver, (names, table[index]))
 
-    # Place the reference from the measured fb edge and reference delay
+    # Place the reference and correct each window and arm edge by its own driver's delay
     probe = run_short(setup, "probe", 0.0)
     setup.fb = probe["fb"]
     setup.ref_delay = probe["ref_inj"] - nth
-
-    # Correct each window and arm edge by its own driver's delay
     shares = {"open_ps": SELB_OPEN, "close_ps": SELB_CLOSE, "apw_rise_ps": APW_RISE,
               "apw_fall_ps": APW_FALL}
     for key, share in shares.items():
         if key not in probe:
             raise spice.SimulationError(f"probe run has no {key[:-3].replace('_', ' ')} edge")
         setup.miss[key] = 1e-12 * probe[key] + setup.fb - nth - share * period
-    probe = run_short(setup, "probe2", KICK_PS)
-    setup.ref_delay += 1e-12 * (KICK_PS - probe["e_ps"])
-    spice.progress(f"probe: e_k {probe['e_ps']:+.3f} ps, cmp_ref fall {probe['cmp_ref_fall_ps']:.2f} ps, "
-                   f"cmp_fb fall {probe['cmp_fb_fall_ps']:.2f} ps")
-    spice.progress("from the Nth fb rise: " + ", ".join(
-        f"{key[:-3].replace('_', ' ')} {probe[key]:+.1f} ps"
-        for key in ("open_ps", "apw_rise_ps", "apw_fall_ps", "close_ps") if key in probe))
+    spice.progress(f"probe: reference path {setup.ref_delay * 1e12:.1f} ps, from the Nth fb rise: "
+                   + ", ".join(f"{key[:-3].replace('_', ' ')} {probe[key]:+.1f} ps"
+                               for key in ("open_ps", "apw_rise_ps", "apw_fall_ps", "close_ps")))
 
-    # Search the flip of the nominal cell and of every seed
-    jobs = [("nominal", "", "gc_apd")]
+    # Search the nominal cell's flip from the armed snapshot
+    setup.armed = arm(setup, "arm")
+    spice.progress(f"armed snapshot {(setup.fb - setup.armed[2]) * 1e12:.1f} ps before the Nth fb rise")
+    nominal = search(("nominal", "", "gc_apd"), setup, str(folder))
+    setup.ref_delay -= 1e-12 * nominal[6]
+
+    # Search every seed from the nominal flip, with the nominal cell's gain as the first step
+    jobs = []
     for seed in SEEDS:
         name = f"gc_apd_seed{seed:02d}"
         jobs.append((f"seed{seed:02d}", spice.seeded_copy(lines, name, seed, SIGMA_V), name))
+    results = [nominal] + run_jobs(search, jobs, setup, str(folder), nominal[0], nominal[5])
+
+    # Kickback and the step from set line to early, from the start-up snapshot
     kicks = [(f"{state}_{sign}", value, state == "armed")
              for state in ("armed", "idle") for sign, value in (("plus", KICK_PS), ("minus", -KICK_PS))]
-    with ProcessPoolExecutor(WORKERS) as pool:
-        searches = [pool.submit(search, job, setup, str(folder)) for job in jobs]
-        kicked = {job[0]: pool.submit(kickback, job, setup, str(folder)) for job in kicks}
-        try:
-            results = [s.result() for s in searches]
-            kicked = {k: v.result() for k, v in kicked.items()}
-        except Exception:
-            pool.shutdown(wait=False, cancel_futures=True)
-            raise
+    kicked = dict(zip([job[0] for job in kicks], run_jobs(kickback, kicks, setup, str(folder))))
 
     flips = [r[0] for r in results]
-    nominal = flips[0]
     flips_seeded = flips[1:]
     set_ps = max(r[3] for r in results)
     logic_ps = [k["early_ps"] - k["set_ps"] for k in kicked.values()
@@ -593,12 +802,14 @@ def body():
     if len(logic_ps) < 2:
         raise spice.SimulationError("the kickback runs did not flip early both ways")
 
-    spice.progress(f"wall time {time.time() - started:.0f} s")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.progress(f"wall time {time.time() - started:.0f} s, simulator CPU time "
+                   f"{usage.ru_utime + usage.ru_stime:.0f} s")
     spice.figure("offset_ps", max(abs(f) for f in flips_seeded))
-    spice.figure("offset_nominal_ps", nominal)
-    spice.figure("offset_mismatch_ps", max(abs(f - nominal) for f in flips_seeded))
-    spice.figure("ref_fall_ps", results[0][4]["cmp_ref_fall_ps"])
-    spice.figure("fb_fall_ps", results[0][4]["cmp_fb_fall_ps"])
+    spice.figure("offset_nominal_ps", flips[0])
+    spice.figure("offset_mismatch_ps", max(abs(f - flips[0]) for f in flips_seeded))
+    spice.figure("ref_fall_ps", nominal[4]["cmp_ref_fall_ps"])
+    spice.figure("fb_fall_ps", nominal[4]["cmp_fb_fall_ps"])
     spice.figure("dead_band_ps", max(r[1] for r in results))
     spice.figure("nonmonotonic_rounds", sum(r[2] for r in results))
     spice.figure("kickback_ps", kick_figures(kicked))

@@ -44,26 +44,30 @@ def test_step_points_raise_on_crowded_edges():
         apd.step_points(VDD, [100 * PS, 110 * PS])
 
 
-def test_period_skips_first_rises():
-    rises = [0.0, 90 * PS] + [200 * PS + 250 * PS * k for k in range(5)]
-    assert apd.period_of(rises) == pytest.approx(250 * PS)
+def test_step_points_start_after_edges_already_made():
+    points = apd.step_points(VDD, [200 * PS, -100 * PS])
+    ramp = apd.SOURCE_RAMP_PS * PS
+    assert points[0] == (0.0, VDD)
+    assert points[1:] == [pytest.approx((200 * PS - ramp / 2, VDD)), pytest.approx((200 * PS + ramp / 2, 0.0))]
 
 
-def test_period_raises_on_too_few_rises():
+def test_step_points_raise_on_edge_across_the_start():
     with pytest.raises(spice.SimulationError):
-        apd.period_of([0.0, 250 * PS, 500 * PS, 750 * PS, 1000 * PS])
+        apd.step_points(VDD, [5 * PS, 200 * PS])
 
 
-def test_crossing_index_in_either_direction():
-    assert apd.crossing_index([200.0, 250.0, 300.0], 275.0) == pytest.approx(1.5)
-    assert apd.crossing_index([300.0, 250.0, 200.0], 275.0) == pytest.approx(0.5)
-    assert apd.crossing_index([200.0, 250.0], 190.0) is None
+def test_period_from_every_edge_after_the_first():
+    rises = [90 * PS] + [200 * PS + 250 * PS * k for k in range(4)]
+    falls = [260 * PS + 250 * PS * k for k in range(4)]
+    assert apd.period_of(rises, falls, skip=1, least=1) == pytest.approx(250 * PS)
+    assert apd.period_of(falls, rises, skip=1, least=1) == pytest.approx(250 * PS)
 
 
-@pytest.mark.parametrize("values", [[200.0, 300.0, 250.0], [200.0], [200.0, math.nan]])
-def test_crossing_index_raises_on_garbled_values(values):
+def test_period_raises_on_too_few_edges():
     with pytest.raises(spice.SimulationError):
-        apd.crossing_index(values, 250.0)
+        apd.period_of([0.0, 250 * PS], [125 * PS], skip=1, least=1)
+    with pytest.raises(spice.SimulationError):
+        apd.period_of([0.0, 250 * PS, math.nan], [125 * PS, 375 * PS], skip=0, least=1)
 
 
 def test_snapshot_point_restarts_lead_periods_before_the_last_usable_rise():
@@ -80,17 +84,32 @@ def test_snapshot_point_raises_without_a_late_rise():
         apd.snapshot_point(times, [500 * PS, 750 * PS], 250 * PS, 900 * PS)
 
 
-def test_fine_code_from_a_parabola():
-    def period(code):
-        return 200.0 + 0.02 * code + 1e-6 * code ** 2
-    periods = [period(code) for code in apd.FINE_POINTS]
-    assert apd.fine_code(periods, period(1234)) == 1234
-    assert apd.fine_code(periods, 150.0) is None
+def test_band_code_on_the_line_through_two_bands():
+    periods = [200 * PS, 290 * PS]
+    assert apd.band_code(periods, 252.5 * PS, probes=(0, 12)) == 7
+    assert apd.band_code(periods, 320 * PS, probes=(0, 12)) == 16
+    assert apd.band_code(periods, 100 * PS, probes=(0, 12)) == 0
+    assert apd.band_code(periods, 600 * PS, probes=(0, 12)) == apd.BANDS - 1
 
 
-def test_fine_code_raises_on_non_monotonic_periods():
+@pytest.mark.parametrize("periods", [[290 * PS, 200 * PS], [200 * PS, math.nan]])
+def test_band_code_raises_on_garbled_periods(periods):
     with pytest.raises(spice.SimulationError):
-        apd.fine_code([200.0, 260.0, 250.0], 255.0)
+        apd.band_code(periods, 250 * PS, probes=(0, 12))
+
+
+def test_fine_line_in_either_order():
+    points = [(2048, 240.0), (3072, 260.0)]
+    assert apd.fine_line(points, 250.0) == 2560
+    assert apd.fine_line(points[::-1], 250.0) == 2560
+    assert apd.fine_line([(1024, 230.0), (2048, 240.0)], 250.0) == 3072
+
+
+@pytest.mark.parametrize("points", [[(2048, 260.0), (3072, 240.0)], [(2048, 240.0), (2048, 260.0)],
+                                    [(2048, math.nan), (3072, 260.0)]])
+def test_fine_line_raises_on_garbled_points(points):
+    with pytest.raises(spice.SimulationError):
+        apd.fine_line(points, 250.0)
 
 
 # Check the snapshot
@@ -149,9 +168,13 @@ NTH = 500 * PS
 PERIOD = 250 * PS
 
 
-def short_columns(e_ps=1.5, winner="ref", early_from=0.0, cmp_lag_ps=(8.0, 8.5), drop=None):
-    """Waves of one run with fb at NTH and ref_inj e_ps earlier; the set line of winner rises."""
-    time_s = np.linspace(0.0, 700 * PS, 7001)
+def short_columns(e_ps=1.5, winner="ref", early_from=0.0, cmp_lag_ps=(8.0, 8.5), drop=None,
+                  end_ps=700.0):
+    """Waves of one run with fb at NTH and ref_inj e_ps earlier; the set line of winner rises.
+
+    The winner's latch node falls by 10 mV a picosecond from the mean of the two cmp edges.
+    """
+    time_s = np.linspace(0.0, end_ps * PS, int(end_ps * 10) + 1)
     ref_inj = NTH - e_ps * PS
     cmp_ref = ref_inj + cmp_lag_ps[0] * PS
     cmp_fb = NTH + cmp_lag_ps[1] * PS
@@ -166,6 +189,9 @@ def short_columns(e_ps=1.5, winner="ref", early_from=0.0, cmp_lag_ps=(8.0, 8.5),
         "apw": wave(time_s, [(NTH - 160 * PS, True), (NTH + 90 * PS, False)]),
         "selb": wave(time_s, [(NTH - 75 * PS, False), (NTH + 94 * PS, True)], high=True),
     }
+    falling = np.clip(VDD - 0.01 * (time_s - (cmp_ref + cmp_fb) / 2) / PS, 0.0, VDD)
+    waves["xapd.outr"] = falling if winner == "ref" else np.full(time_s.size, VDD)
+    waves["xapd.outf"] = falling if winner == "fb" else np.full(time_s.size, VDD)
     final = {"ref": VDD, "fb": 0.0, None: VDD / 2}[winner]
     if final != early_from:
         waves["early"] = wave(time_s, [(later + 50 * PS, final > early_from)], high=early_from > 0)
@@ -190,6 +216,7 @@ def test_short_figures_known_run():
     assert out["apw_fall_ps"] == pytest.approx(90.0, abs=0.01)
     assert out["open_ps"] == pytest.approx(-75.0, abs=0.01)
     assert out["close_ps"] == pytest.approx(94.0, abs=0.01)
+    assert out["levels"] == pytest.approx(0.01 * np.asarray(apd.DELAYS_PS), abs=1e-4)
 
 
 def test_short_figures_fb_first_reads_zero():
@@ -197,6 +224,7 @@ def test_short_figures_fb_first_reads_zero():
     assert out["e_ps"] == pytest.approx(-2.0, abs=1e-3)
     assert out["decision"] == 0
     assert out["early_ps"] == pytest.approx(50.0, abs=0.01)
+    assert out["levels"] == pytest.approx(-0.01 * np.asarray(apd.DELAYS_PS), abs=1e-4)
     same = apd.short_figures(short_columns(e_ps=-2.0, winner="fb"), VDD, NTH, PERIOD)
     assert same["decision"] == 0 and same["early_ps"] is None
 
@@ -212,6 +240,11 @@ def test_short_figures_raise_on_missing_wave_or_edge():
     columns[apd.WAVES.index("cmp_fb") * 2 + 1] = np.full(columns[0].size, VDD)
     with pytest.raises(spice.SimulationError):
         apd.short_figures(columns, VDD, NTH, PERIOD)
+
+
+def test_short_figures_raise_when_the_run_ends_before_the_last_delay():
+    with pytest.raises(spice.SimulationError):
+        apd.short_figures(short_columns(end_ps=540.0), VDD, NTH, PERIOD)
 
 
 # Check the offset search
@@ -312,3 +345,108 @@ def test_kickback_raises_on_missing_run():
     del runs["idle_plus"]
     with pytest.raises(spice.SimulationError):
         apd.kick_figures(runs)
+
+
+# Check the aimed search
+
+def latch(flip, drift=0.0, band=None):
+    """Decision and latch difference of a detector that flips at flip.
+
+    The difference grows by e every 3 ps from a zero that starts drift ps from the flip and
+    closes on it, and it saturates at 0.35 V. Inside band the decision is not clean.
+    """
+    def run(e):
+        levels = []
+        for delay in apd.DELAYS_PS:
+            zero = flip + drift * math.exp(-delay / 6.0)
+            levels.append(0.35 * math.tanh(0.01 * math.exp(delay / 3.0) * (e - zero) / 0.35))
+        if band and band[0] < e < band[1]:
+            return None, levels
+        return int(e > flip), levels
+    return run
+
+
+def run_aimed(detector, guess=0.0, gains=None, rounds=apd.ROUNDS):
+    finder = apd.FlipSearch(guess=guess, gains=gains, rounds=rounds)
+    target = finder.take()
+    while target is not None:
+        finder.record(target, *detector(target))
+        target = finder.take()
+    return finder, finder.result()
+
+
+@pytest.mark.parametrize("flip, runs", [(-0.141, 4), (0.37, 4), (0.02, 4), (-1.234, 6), (2.9, 8)])
+def test_aimed_search_finds_the_flip_without_a_gain(flip, runs):
+    finder, (found, band, disorder) = run_aimed(latch(flip))
+    assert found == pytest.approx(flip, abs=0.025)
+    assert band == 0.0 and disorder == 0
+    assert len(finder.points) <= runs
+
+
+@pytest.mark.parametrize("flip, drift", [(-0.93, 0.03), (0.41, -0.03), (-0.25, 0.02), (0.13, -0.02)])
+def test_aimed_search_from_the_nominal_flip_and_gain(flip, drift):
+    nominal, (nominal_flip, _, _) = run_aimed(latch(-0.14))
+    finder, (found, band, disorder) = run_aimed(latch(flip, drift), nominal_flip, nominal.slopes())
+    assert found == pytest.approx(flip, abs=0.025)
+    assert band == 0.0 and disorder == 0
+    assert len(finder.points) <= 4
+
+
+def test_aimed_search_closes_a_bracket_on_each_side():
+    finder, (found, _, _) = run_aimed(latch(0.3))
+    zeros = [e for e, d in finder.points if d == 0]
+    ones = [e for e, d in finder.points if d == 1]
+    assert max(zeros) < 0.3 < min(ones)
+    assert min(ones) - max(zeros) <= apd.RESOLUTION_PS
+
+
+def test_aimed_search_falls_back_when_the_difference_misleads():
+    # The difference crosses zero 0.2 ps from the decision at every delay
+    def detector(e):
+        decision, _ = latch(0.5)(e)
+        return decision, latch(0.3)(e)[1]
+    finder, (found, _, _) = run_aimed(detector)
+    assert found == pytest.approx(0.5, abs=0.025)
+    assert len(finder.points) <= apd.ROUNDS
+
+
+def test_aimed_search_measures_a_dead_band():
+    _, (found, band, disorder) = run_aimed(latch(0.4, band=(0.2, 0.6)))
+    assert found == pytest.approx(0.4, abs=0.03)
+    assert band == pytest.approx(0.4, abs=0.05)
+    assert disorder == 0
+
+
+@pytest.mark.parametrize("flip", [2.99, -2.98])
+def test_aimed_search_runs_the_span_end_it_closes_on(flip):
+    finder, (found, _, _) = run_aimed(latch(flip))
+    assert found == pytest.approx(flip, abs=0.025)
+    assert math.copysign(3.0, flip) in [e for e, _ in finder.points]
+
+
+@pytest.mark.parametrize("flip", [3.5, -3.5])
+def test_aimed_search_raises_when_the_span_does_not_hold_the_flip(flip):
+    with pytest.raises(spice.SimulationError):
+        run_aimed(latch(flip))
+
+
+def test_aimed_search_raises_when_rounds_run_out():
+    with pytest.raises(spice.SimulationError):
+        run_aimed(latch(1.234), rounds=3)
+
+
+def test_slopes_give_the_gain_near_the_flip():
+    finder = apd.FlipSearch()
+    for e in (-0.01, 0.012):
+        finder.record(e, *latch(0.0)(e))
+    gains = finder.slopes()
+    k = apd.DELAYS_PS.index(12)
+    assert gains[k] == pytest.approx(0.01 * math.exp(4.0), rel=0.02)
+    assert len(gains) < len(apd.DELAYS_PS)
+
+
+@pytest.mark.parametrize("levels", [[0.0] * 3, [math.nan] * len(apd.DELAYS_PS)])
+def test_aimed_search_refuses_garbled_levels(levels):
+    finder = apd.FlipSearch()
+    with pytest.raises(spice.SimulationError):
+        finder.record(0.0, 1, levels)
