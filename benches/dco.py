@@ -36,7 +36,7 @@ SWEEP_STEP = "1.5p"
 HOLD_RETRIES = 2
 TURN_OFF_SETTLE_PS = {3: 600.0, 4: 900.0}
 FIRST_SETTLE_PS = 1500.0
-START_SETTLE_PS = 100.0
+START_PERIODS = 1.5
 MID_SETTLE_PS = 1200.0
 MID_SPAN = 2
 MID_CLEAR = 0.03
@@ -405,6 +405,7 @@ wrdata {name}.txt v(fb)
         Every step turns one band bit on or off, and bits 3 and 4 turn off once each, so a long
         settling follows only two of the 32 changes.
         """
+        # Hold the slowest code for its second period, because its first reads 0.25 % long
         slowest = self.anchor(temp)
         order = [(BANDS - 1) ^ gray(k) for k in range(BANDS)]
         with ThreadPoolExecutor(WORKERS) as pool:
@@ -412,7 +413,7 @@ wrdata {name}.txt v(fb)
             for fine in (0, FINE_TOP):
                 codes = [(band, fine) for band in order]
                 periods = [slowest * predicted_share(band, fine) for band in order]
-                first = FIRST_SETTLE_PS if fine == 0 else RELEASE_PS + START_SETTLE_PS
+                first = FIRST_SETTLE_PS if fine == 0 else RELEASE_PS + START_PERIODS * slowest
                 jobs[fine] = pool.submit(self.hold_all, f"sweep_f{fine}_t{temp:g}", codes,
                                          periods, temp, first_ps=first, step=SWEEP_STEP)
             found = {fine: dict(zip(order, job.result())) for fine, job in jobs.items()}
