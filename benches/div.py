@@ -1,32 +1,29 @@
 """Divider bench"""
 
-import concurrent.futures
 import sys
 from pathlib import Path
 
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
 from spice import SimulationError, corner, figure, header, main, progress, read_table, run, workdir  # noqa: E402
 
-GROUPS = ((14, 19), (15, 18), (16, 17))
-CYCLES_COUNTED = 3
-CYCLES_SKIPPED = 1
+SEQUENCE = (15, 16, 17, 18, 19, 14)
+RESET_RELEASE = 0.5e-9
+CHANGE_DELAY = 0.4e-9
+STOP_LIMIT = 60e-9
 TOP_FREQUENCY = 4.75e9
-BAND_STEPS = 5
-STEPS = ("2p", "1p")
-FINE_STEP = ("1p",)
-WORKERS = 2
+BAND_SLOPE = 0.034
+BAND_TRIES = 6
+STEP = "3p"
+FALLBACK_STEP = "1p"
 WINDOW_N = 16
-WINDOWS = 3
-INJECT_ON = 0.3e-9
-INJECT_SETUP = 0.1e-9
-ALIGN_REFERENCE = 8e-9
-ALIGN_STOP = 8.6e-9
 REF_RAMP = 31.25e-12
 FINE_BITS = 12
+PERIOD_START = 0.8e-9
+SETTLED_PERIODS = 8
+ALIGN_EDGE = 0.35e-9
 WINDOW_VECTORS = ["fb", "selb", "xdco.sel", "xdco.mx", "fb_div", "apw", "ref_inj"]
 
 
@@ -95,75 +92,83 @@ Cw_fb_div fb_div 0 {{4*cwire*cspread}}
 """
 
 
-def reference(delay, period):
-    """ref_inj from gc_refbuf, its input a 200 ohm source with 25 ps edges."""
-    width = period / 2 - REF_RAMP
-    return f"""
-Vref ref_src 0 pulse(0 {{vdd}} {delay:.6e} {REF_RAMP:.4e} {REF_RAMP:.4e} {width:.6e} {period:.6e})
-Rref ref_src ref {{200*rspread}}
-xref ref ref_inj ref_pd lck_ref vdd 0 gc_refbuf
-Nlpp lpd ref_pd vdd vdd pmos_lvt l=20n nfin=2
-Nlpn lpd ref_pd 0 0 nmos_lvt l=20n nfin=2
-Cw_ref ref 0 {{4*cwire*cspread}}
-Cw_ref_pd ref_pd 0 {{4*cwire*cspread}}
-Cw_lck_ref lck_ref 0 {{4*cwire*cspread}}
-"""
-
-
-def run_stepped(name, make_deck, steps=STEPS):
-    """Run a deck at the first time step, and once more at the next if ngspice gives up."""
-    for step in steps:
+def run_stepped(name, make_deck):
+    """Run a deck at STEP, and once more at FALLBACK_STEP if ngspice gives up on its time step."""
+    for step in (STEP, FALLBACK_STEP):
         try:
             return run(name, make_deck(step))
         except SimulationError:
             log = (workdir() / f"{name}.log").read_text(errors="replace")
-            if "Timestep too small" not in log or step == steps[-1]:
+            if "Timestep too small" not in log or step == FALLBACK_STEP:
                 raise
-            progress(f"{name}: time step too small at {step}, running again at {steps[-1]}")
+            progress(f"{name}: time step too small at {step}, running again at {FALLBACK_STEP}")
     raise SimulationError(f"{name}: no time step left")
 
 
-def segment_starts(divides, period):
-    """Start time of each divide ratio's segment, long enough for the counted cycles."""
-    starts, time = [], 0.0
-    for divide in divides:
-        starts.append(time)
-        time += (CYCLES_COUNTED + CYCLES_SKIPPED + 1.2) * divide * period
-    return starts + [time]
+def digital(vdd):
+    """Bridges and gates shared by the XSPICE counters of a deck.
+
+    ngspice cuts trtol to 1 for the whole deck once it holds XSPICE devices, and the ring then
+    stopped on its time step at fast edges, so every such deck sets xtrtol=7, the default trtol.
+    A bridge event that falls a hair after an analog time point cut the step to 1e-24 s, so
+    minbreak merges breakpoints closer than 0.1 ps.
+    """
+    return f"""
+.model gc_adc adc_bridge(in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} rise_delay=1e-12 fall_delay=1e-12)
+.model gc_dac dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} t_rise=20e-12 t_fall=20e-12)
+.model gc_toggle d_tff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
+.model gc_and d_and(rise_delay=1e-12 fall_delay=1e-12)
+.model gc_nand d_nand(rise_delay=1e-12 fall_delay=1e-12)
+.model gc_high d_pullup
+.model gc_low d_pulldown
+aone one gc_high
+azero zero gc_low
+vreset reset_in 0 pwl(0 {vdd:.4g} {RESET_RELEASE:.4e} {vdd:.4g} {RESET_RELEASE + 10e-12:.4e} 0)
+areset [reset_in] [reset] gc_adc
+"""
 
 
-def divide_sources(divides, starts):
-    """n0..n4 through the kit's output stage, each stepping at a segment start."""
-    lines = []
-    for bit in range(5):
-        levels = ["{vdd}" if divide >> bit & 1 else "0" for divide in divides]
-        points = [f"0 {levels[0]}"]
-        for index in range(1, len(divides)):
-            points.append(f"{starts[index] - 25e-12:.5e} {levels[index - 1]}")
-            points.append(f"{starts[index]:.5e} {levels[index]}")
-        lines.append(f"Vn{bit} n{bit}_in 0 pwl({' '.join(points)})")
-        lines.append(spice.code_driver(f"n{bit}", f"n{bit}_in"))
+def sequencer(vdd):
+    """n0..n4 stepped along SEQUENCE by the fb_div rises, through the kit's output stage.
+
+    Every fb_div rise after RESET_RELEASE moves a four-bit Johnson counter on CHANGE_DELAY later,
+    while the count is still below 8, so the interval that the rise starts is divided by the new
+    N. One bit changes a step and every code bit comes from one gate, so no code glitches,
+    because a glitch of a few picoseconds on a bridge stops ngspice on its time step. done rises
+    with the seventh rise and ends the run.
+    """
+    lines = [digital(vdd), f"""
+.model gc_step d_dff(clk_delay={CHANGE_DELAY:.4e} set_delay=1e-12 reset_delay=1e-12 ic=0
++ rise_delay=1e-12 fall_delay=1e-12)
+.model gc_xor4 d_xor(rise_delay=1e-12 fall_delay=1e-12)
+adiv [fb_div] [fb_div_d] gc_adc
+astep0 j3b fb_div_d zero reset j0 j0b gc_step
+astep1 j0 fb_div_d zero reset j1 j1b gc_step
+astep2 j1 fb_div_d zero reset j2 j2b gc_step
+astep3 j2 fb_div_d zero reset j3 j3b gc_step
+an0 [j0 j1 j2 j3] n0_d gc_xor4
+an1 [j1 j3b] n1_d gc_nand
+adone [j3 j2b] done_d gc_and
+adac [n0_d n1_d j1b j1b j1 done_d] [n0_in n1_in n2_in n3_in n4_in done] gc_dac
+"""]
+    lines += [spice.code_driver(f"n{bit}", f"n{bit}_in") for bit in range(5)]
     return "\n".join(lines)
 
 
-def static_divide(divide):
-    return "\n".join(logic_input(f"n{bit}", "{vdd}" if divide >> bit & 1 else "0") for bit in range(5))
-
-
-def count_deck(name, divides, starts, step):
-    stop = starts[-1]
+def count_deck(name, vdd, step):
     return f"""{name} divide counts at the fastest DCO code
 {header()}
-.option method=trap
+.option method=trap xtrtol=7 minbreak=1e-13
 {code_sources(0, 0)}
-{divide_sources(divides, starts)}
+{sequencer(vdd)}
 {logic_input("inj_en", "0")}
 {logic_input("ref_inj", "0")}
 {ring_and_divider()}
-.tran 1p {stop:.4e} 0 {step} uic
+.tran 1p {STOP_LIMIT:.4e} 0 {step} uic
 .control
+stop when v(done) > {vdd / 2:.4g}
 run
-wrdata {name}.txt v(ck) v(fb_div)
+wrdata {name}.txt v(ck) v(fb) v(fb_div)
 .endc
 .end
 """
@@ -174,98 +179,10 @@ def rising(time, values, threshold):
     return list(measure.crossings(time, values, threshold, "rise"))
 
 
+
 def falling(time, values, threshold):
     return list(measure.crossings(time, values, threshold, "fall"))
 
-
-def count_errors(divides, starts, time, ck, fb_div, threshold):
-    """Wrong or missing divide counts over the whole segments of one run."""
-    ck_edges = rising(time, ck, threshold)
-    div_edges = rising(time, fb_div, threshold)
-    errors = 0
-    for index, divide in enumerate(divides):
-        start, stop = starts[index], starts[index + 1]
-        edges = [edge for edge in div_edges if start < edge < stop][CYCLES_SKIPPED:]
-        counts = [sum(1 for edge in ck_edges if first < edge <= second) for first, second in zip(edges, edges[1:])]
-        wrong = sum(1 for count in counts if count != divide)
-        missing = max(0, CYCLES_COUNTED - len(counts))
-        progress(f"N {divide}: counts {counts}, {wrong} wrong, {missing} missing")
-        errors += wrong + missing
-    return errors
-
-
-def run_counts(group, period):
-    name = "count_" + "_".join(str(divide) for divide in group)
-    starts = segment_starts(group, period)
-    run_stepped(name, lambda step: count_deck(name, group, starts, step))
-    time, ck, _, fb_div = read_table(workdir() / f"{name}.txt")
-    return group, starts, time, ck, fb_div
-
-
-def free_run_deck(name, band, fine, threshold, step):
-    return f"""{name} free-running DCO
-{header()}
-.option method=trap
-{code_sources(band, fine)}
-Vdd vdd 0 {{vdd}}
-{logic_input("selb", "{vdd}")}
-{logic_input("ref_inj", "0")}
-{ring("ref_inj", "selb")}
-{ring_loads()}
-* load fb with the divider input
-Nlbp lfb fb vdd vdd pmos_lvt l=20n nfin=2
-Nlbn lfb fb 0 0 nmos_lvt l=20n nfin=2
-Nlblp lfbl lfb vdd vdd pmos_lvt l=20n nfin=2
-Nlbln lfbl lfb 0 0 nmos_lvt l=20n nfin=2
-.tran 1p 4.2n 0 {step} uic
-.meas tran {name}_first when v(fb)={threshold} rise=4
-.meas tran {name}_last when v(fb)={threshold} rise=8
-.end
-"""
-
-
-def frequency_at(name, band, fine, threshold):
-    values = run_stepped(name, lambda step: free_run_deck(name, band, fine, threshold, step), FINE_STEP)
-    first, last = values.get(f"{name}_first"), values.get(f"{name}_last")
-    if first is None or last is None:
-        raise SimulationError(f"{name}: the ring did not oscillate")
-    frequency = 4 / (last - first)
-    progress(f"band {band}, fine {fine}: {frequency / 1e9:.3f} GHz")
-    return frequency
-
-
-def find_top_code(threshold):
-    """The slowest band that still reaches the top of the range at fine 0, by bisection.
-
-    Its frequency lies at most one band step above 4.75 GHz, where the fixed gate delays of
-    the window take a larger share of the period than at 4.75 GHz itself.
-    """
-    low, high = 0, 31
-    for step in range(BAND_STEPS):
-        band = (low + high + 1) // 2
-        if frequency_at(f"band_{step}", band, 0, threshold) >= TOP_FREQUENCY:
-            low = band
-        else:
-            high = band - 1
-    return low, 0
-
-
-def window_deck(name, band, fine, inject, delay, period, stop, step):
-    return f"""{name} injection window, reference through gc_refbuf
-{header()}
-.option method=trap
-{code_sources(band, fine)}
-{static_divide(WINDOW_N)}
-{inject_enable(inject)}
-{reference(delay, period)}
-{ring_and_divider()}
-.tran 1p {stop:.4e} 0 {step} uic
-.control
-run
-wrdata {name}.txt {" ".join(f"v({vector})" for vector in WINDOW_VECTORS)}
-.endc
-.end
-"""
 
 
 def waves(name):
@@ -275,53 +192,6 @@ def waves(name):
         raise SimulationError(f"{name}.txt holds {len(columns)} columns, not {2 * len(WINDOW_VECTORS)}")
     return columns[0], dict(zip(WINDOW_VECTORS, columns[1::2]))
 
-
-def inject_enable(inject):
-    """inj_en through the kit's output stage, low at the start and raised at INJECT_ON if asked.
-
-    Both window runs start alike, so the divider settles into the same count in each.
-    """
-    if not inject:
-        return logic_input("inj_en", "0")
-    ramp = INJECT_ON + 20e-12
-    return (f"vinj_en_in inj_en_in 0 pwl(0 0 {INJECT_ON:.4e} 0 {ramp:.4e} {{vdd}})\n"
-            + spice.code_driver("inj_en", "inj_en_in"))
-
-
-def nth_rises(time, fb, apw, threshold):
-    """The first fb rise after each apw rise: the ring's Nth edge of each count."""
-    fb_rise = rising(time, fb, threshold)
-    edges = []
-    for start in rising(time, apw, threshold):
-        later = [edge for edge in fb_rise if edge > start]
-        if later:
-            edges.append(later[0])
-    return edges
-
-
-def reference_phase(time, fb, apw, ref_inj, threshold):
-    """Reference period, source delay and the Nth fb rise that the first injected window holds.
-
-    Taken from a run with injection off and one reference edge at ALIGN_REFERENCE, which gives
-    the delay through gc_refbuf. The divider takes inj_en when apw falls, so the first window
-    that injects is the first whose count starts after INJECT_ON. Its Nth rise less the one
-    before is N ring periods.
-    """
-    nth = nth_rises(time, fb, apw, threshold)
-    falls = falling(time, apw, threshold)
-    if any(INJECT_ON < edge <= INJECT_ON + INJECT_SETUP for edge in falls):
-        raise SimulationError("apw falls while inj_en rises, so the first injected window is unknown")
-    starts = [edge for edge in falls if edge > INJECT_ON]
-    injected = [edge for edge in rising(time, ref_inj, threshold) if edge > ALIGN_REFERENCE]
-    if not starts or not injected:
-        raise SimulationError("no window or no reference edge in the alignment run")
-    later = [index for index, edge in enumerate(nth) if index > 0 and edge > starts[0]]
-    if not later or nth[later[0]] > ALIGN_REFERENCE:
-        raise SimulationError("no injected window before the reference edge of the alignment run")
-    target = nth[later[0]]
-    period = target - nth[later[0] - 1]
-    path = injected[0] - ALIGN_REFERENCE - REF_RAMP / 2
-    return period, target - path - REF_RAMP / 2, target
 
 
 def window_margins(time, fb, sel_edges, mx, fb_div, apw, threshold, settle):
@@ -357,6 +227,7 @@ def window_margins(time, fb, sel_edges, mx, fb_div, apw, threshold, settle):
     return period, [margin / period for margin in margins], close / period, min(widths), min(apw_lead)
 
 
+
 def window_offsets(time, fb, ref_inj, threshold, settle):
     """e_k of each window after settling: the ring's own fb rise less ref_inj's rise, in seconds."""
     injected = [edge for edge in rising(time, ref_inj, threshold) if edge > settle]
@@ -368,6 +239,7 @@ def window_offsets(time, fb, ref_inj, threshold, settle):
     if not offsets:
         raise SimulationError("no reference edge after settling")
     return offsets
+
 
 
 def rise_times(time, values, vdd, settle):
@@ -384,23 +256,211 @@ def rise_times(time, values, vdd, settle):
     return times
 
 
-def run_window(threshold):
-    band, fine = find_top_code(threshold)
-    progress(f"window runs at band {band}, fine {fine}, N {WINDOW_N}")
 
-    # find the first injected Nth fb rise with injection off, then place the reference on it
-    run_stepped("align", lambda step: window_deck("align", band, fine, False, ALIGN_REFERENCE,
-                                                  ALIGN_STOP, ALIGN_STOP, step), FINE_STEP)
-    time, wave = waves("align")
-    period, delay, first = reference_phase(time, wave["fb"], wave["apw"], wave["ref_inj"], threshold)
-    progress(f"first window at {first * 1e12:.0f} ps, reference period {period * 1e12:.1f} ps")
+def count_results(time, ck, fb, fb_div, threshold):
+    """Count, fb_div width in ring periods and fb to fb_div delay of each interval of SEQUENCE.
 
-    settle = first - 0.75 * period / WINDOW_N
-    stop = first + (WINDOWS - 0.8) * period
-    run_stepped("window", lambda step: window_deck("window", band, fine, True, delay, period, stop, step),
-                FINE_STEP)
+    An interval runs from one fb_div rise after RESET_RELEASE to the next. A wrong count, a wrong
+    width or a missing interval is an error of its kind. The width is right when it rounds to
+    floor(N/2) periods of ck within the interval.
+    """
+    ck_rise = rising(time, ck, threshold)
+    fb_rise = rising(time, fb, threshold)
+    div_rise = [edge for edge in rising(time, fb_div, threshold) if edge > RESET_RELEASE + 10e-12]
+    div_fall = falling(time, fb_div, threshold)
+    errors = width_errors = 0
+    widths, delays = [], []
+    for index, divide in enumerate(SEQUENCE):
+        if index + 1 >= len(div_rise):
+            progress(f"N {divide}: no whole interval")
+            errors += 1
+            width_errors += 1
+            continue
+        start, stop = div_rise[index], div_rise[index + 1]
+        edges = [edge for edge in ck_rise if start < edge <= stop]
+        falls = [edge for edge in div_fall if start < edge < stop]
+        before = [edge for edge in fb_rise if edge < start]
+        if len(edges) < 2 or not falls or not before:
+            raise SimulationError(f"N {divide}: no ck, fb or fb_div edges in its interval")
+        period = (edges[-1] - edges[0]) / (len(edges) - 1)
+        width = (falls[0] - start) / period
+        delay = start - before[-1]
+        widths.append(width)
+        delays.append(delay)
+        errors += len(edges) != divide
+        width_errors += round(width) != divide // 2
+        progress(f"N {divide}: {len(edges)} ck periods, fb_div {width:.2f} periods wide, "
+                 f"{delay * 1e12:.1f} ps after fb")
+    return errors, width_errors, widths, delays
+
+
+def run_counts(threshold):
+    vdd = 2 * threshold
+    run_stepped("count", lambda step: count_deck("count", vdd, step))
+    time, ck, _, fb, _, fb_div = read_table(workdir() / "count.txt")
+    fb_rise = [edge for edge in rising(time, fb, threshold) if edge > RESET_RELEASE]
+    if len(fb_rise) < 8:
+        raise SimulationError("the ring ran fewer than eight periods in the count run")
+    period = (fb_rise[-1] - fb_rise[0]) / (len(fb_rise) - 1)
+    return period, count_results(time, ck, fb, fb_div, threshold)
+
+
+def window_deck(name, band, inject, reference_lines, vdd, ring_period, step):
+    """The ring at band, fine 0, with the divider at WINDOW_N and the reference through gc_refbuf.
+
+    With inject off the run ends once the first window after RESET_RELEASE has passed and the
+    ring has run SETTLED_PERIODS periods after PERIOD_START, so that it gives the ring period and
+    that window's Nth fb rise. With inject on it ends 1.3 ring periods after the second window
+    opens, which is past that window's close and the fb fall after it.
+    """
+    if inject:
+        counter = f"""{digital(vdd)}
+.model gc_toggle_end d_tff(clk_delay={1.3 * ring_period:.4e} set_delay=1e-12 reset_delay=1e-12 ic=0
++ rise_delay=1e-12 fall_delay=1e-12)
+.model gc_not d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+aselb [selb] [selb_d] gc_adc
+aopen selb_d open_d gc_not
+aopened0 one open_d zero reset opened0 opened0_b gc_toggle
+aopened1 one opened0_b zero reset done_d done_b gc_toggle_end
+"""
+    else:
+        timer = PERIOD_START + (SETTLED_PERIODS + 0.5) * ring_period
+        counter = f"""{digital(vdd)}
+.model gc_seen d_dff(clk_delay={CHANGE_DELAY:.4e} set_delay=1e-12 reset_delay=1e-12 ic=0
++ rise_delay=1e-12 fall_delay=1e-12)
+aapw [apw] [apw_d] gc_adc
+aseen one apw_d zero reset seen seen_b gc_seen
+vtimer timer_in 0 pwl(0 0 {timer:.4e} 0 {timer + 10e-12:.4e} {vdd:.4g})
+atimer [timer_in] [timer] gc_adc
+adone [seen timer] done_d gc_and
+"""
+    return f"""{name} injection window, reference through gc_refbuf
+{header()}
+.option method=trap xtrtol=7 minbreak=1e-13
+{code_sources(band, 0)}
+{static_divide(WINDOW_N)}
+{logic_input("inj_en", "{vdd}" if inject else "0")}
+{reference_lines}
+{counter}
+adac [done_d] [done] gc_dac
+{ring_and_divider()}
+.tran 1p {STOP_LIMIT:.4e} 0 {step} uic
+.control
+stop when v(done) > {vdd / 2:.4g}
+run
+wrdata {name}.txt {" ".join(f"v({vector})" for vector in WINDOW_VECTORS)}
+.endc
+.end
+"""
+
+
+def static_divide(divide):
+    return "\n".join(logic_input(f"n{bit}", "{vdd}" if divide >> bit & 1 else "0") for bit in range(5))
+
+
+def reference(delay, period, count=None):
+    """ref_inj from gc_refbuf, its input a 200 ohm source with 25 ps edges.
+
+    count None gives a periodic reference, a number that many pulses of width period / 2.
+    """
+    width = period / 2 - REF_RAMP
+    if count is None:
+        source = f"pulse(0 {{vdd}} {delay:.6e} {REF_RAMP:.4e} {REF_RAMP:.4e} {width:.6e} {period:.6e})"
+    else:
+        points = ["0 0"]
+        for pulse in range(count):
+            edge = delay + pulse * period
+            points += [f"{edge:.6e} 0", f"{edge + REF_RAMP:.6e} {{vdd}}",
+                       f"{edge + REF_RAMP + width:.6e} {{vdd}}", f"{edge + 2 * REF_RAMP + width:.6e} 0"]
+        source = f"pwl({' '.join(points)})"
+    return f"""
+Vref ref_src 0 {source}
+Rref ref_src ref {{200*rspread}}
+xref ref ref_inj ref_pd lck_ref vdd 0 gc_refbuf
+Nlpp lpd ref_pd vdd vdd pmos_lvt l=20n nfin=2
+Nlpn lpd ref_pd 0 0 nmos_lvt l=20n nfin=2
+Cw_ref ref 0 {{4*cwire*cspread}}
+Cw_ref_pd ref_pd 0 {{4*cwire*cspread}}
+Cw_lck_ref lck_ref 0 {{4*cwire*cspread}}
+"""
+
+
+def alignment(time, fb, apw, ref_inj, threshold):
+    """Ring period, first Nth fb rise and gc_refbuf delay from a run with injection off.
+
+    The ring period is the mean over the fb rises after PERIOD_START, when the ring has settled
+    from its start. The Nth rise is the first fb rise after the first apw rise past
+    RESET_RELEASE, because from there on the divider counts whole cycles. The delay is ref_inj's
+    rise less the middle of the source's ramp.
+    """
+    fb_rise = rising(time, fb, threshold)
+    settled = [edge for edge in fb_rise if edge > PERIOD_START]
+    windows = [edge for edge in rising(time, apw, threshold) if edge > RESET_RELEASE]
+    injected = [edge for edge in rising(time, ref_inj, threshold) if edge > ALIGN_EDGE]
+    if len(settled) < SETTLED_PERIODS + 1 or not windows or not injected:
+        raise SimulationError("the alignment run holds too few fb rises, no window or no reference edge")
+    nth = [edge for edge in fb_rise if edge > windows[0]]
+    if not nth:
+        raise SimulationError("the alignment run ends before the Nth fb rise")
+    period = (settled[-1] - settled[0]) / (len(settled) - 1)
+    return period, nth[0], injected[0] - ALIGN_EDGE - REF_RAMP / 2
+
+
+def measure_band(band, threshold, fastest_period):
+    """Ring period, Nth rise and reference path of the ring at band, fine 0, injection off."""
+    name = f"band_{band}"
+    vdd = 2 * threshold
+    lines = reference(ALIGN_EDGE, 1e-9, count=1)
+    guess = fastest_period * (1 + BAND_SLOPE * band)
+    run_stepped(name, lambda step: window_deck(name, band, False, lines, vdd, guess, step))
+    time, wave = waves(name)
+    period, nth, path = alignment(time, wave["fb"], wave["apw"], wave["ref_inj"], threshold)
+    progress(f"band {band}, fine 0: {1e-9 / period:.3f} GHz")
+    return period, nth, path
+
+
+def find_top_code(threshold, fastest_period):
+    """The slowest band that still reaches the top of the range at fine 0, with its alignment.
+
+    Its frequency lies at most one band step above 4.75 GHz, where the fixed gate delays of the
+    window take a larger share of the period than at 4.75 GHz itself. The first band is guessed
+    from the fastest period with a period that grows by BAND_SLOPE a band, and the search then
+    steps one band at a time.
+    """
+    guess = round((1 / (TOP_FREQUENCY * fastest_period) - 1) / BAND_SLOPE)
+    band = min(31, max(0, guess))
+    seen = {}
+    for _ in range(BAND_TRIES):
+        seen[band] = measure_band(band, threshold, fastest_period)
+        if 1 / seen[band][0] >= TOP_FREQUENCY:
+            if band == 31 or (band + 1 in seen and 1 / seen[band + 1][0] < TOP_FREQUENCY):
+                return band, seen[band]
+            band += 1
+        else:
+            if band == 0:
+                raise SimulationError("band 0 does not reach the top of the range")
+            if band - 1 in seen and 1 / seen[band - 1][0] >= TOP_FREQUENCY:
+                return band - 1, seen[band - 1]
+            band -= 1
+    raise SimulationError(f"no band brackets {TOP_FREQUENCY / 1e9} GHz in {BAND_TRIES} runs")
+
+
+def run_window(threshold, fastest_period):
+    band, (ring_period, nth, path) = find_top_code(threshold, fastest_period)
+    period = WINDOW_N * ring_period
+    progress(f"window runs at band {band}, fine 0, N {WINDOW_N}; first window at {nth * 1e12:.0f} ps, "
+             f"reference period {period * 1e12:.1f} ps, gc_refbuf delay {path * 1e12:.1f} ps")
+
+    # place the reference on every Nth rise, since the first window may still have injection off
+    vdd = 2 * threshold
+    lines = reference(nth - path - REF_RAMP / 2, period)
+    run_stepped("window", lambda step: window_deck("window", band, True, lines, vdd, ring_period, step))
     time, wave = waves("window")
     fb, selb, sel = wave["fb"], wave["selb"], wave["xdco.sel"]
+    opened = [edge for edge in falling(time, selb, threshold) if edge > RESET_RELEASE]
+    if not opened:
+        raise SimulationError("no injection window opened in the window run")
+    settle = opened[0] - 0.25 * ring_period
     offsets = window_offsets(time, fb, wave["ref_inj"], threshold, settle)
     progress("e_k in the windows " + ", ".join(f"{offset * 1e12:.2f}" for offset in offsets) + " ps")
     lines = [(falling(time, selb, threshold), rising(time, selb, threshold)),
@@ -413,23 +473,16 @@ def run_window(threshold):
 def body():
     settings = corner()
     threshold = settings["vdd"] / 2
-    values = run_stepped("fastest", lambda step: free_run_deck("fastest", 0, 0, threshold, step), FINE_STEP)
-    first, last = values.get("fastest_first"), values.get("fastest_last")
-    if first is None or last is None:
-        raise SimulationError("the ring did not oscillate at its fastest code")
-    period = (last - first) / 4
-    progress(f"corner {settings['corner']}: fastest ring period {period * 1e12:.1f} ps, counting at band 0, fine 0")
-
-    # start the window search first, because it is the longest chain of runs
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        window = pool.submit(run_window, threshold)
-        counts = [pool.submit(run_counts, group, period) for group in GROUPS]
-        results = [job.result() for job in counts]
-        window_period, margins, close, width, apw_lead, offset, spread = window.result()
-    errors = sum(count_errors(group, starts, time, ck, fb_div, threshold) for group, starts, time, ck, fb_div in results)
+    fastest, (errors, width_errors, widths, delays) = run_counts(threshold)
+    progress(f"corner {settings['corner']}: fastest ring period {fastest * 1e12:.1f} ps, "
+             f"counted at band 0, fine 0")
+    window_period, margins, close, width, apw_lead, offset, spread = run_window(threshold, fastest)
     progress(f"ring period in the window run {window_period * 1e12:.1f} ps")
 
     figure("count_errors", errors)
+    figure("fb_div_width_errors", width_errors)
+    figure("fb_div_width_min_ui", min(widths) if widths else float("nan"))
+    figure("fb_div_delay_ps", max(delays) * 1e12 if delays else float("nan"))
     figure("sel_margin_ui", min(margins))
     figure("selb_margin_ui", margins[0])
     figure("sel_close_after_mx_ui", close)

@@ -148,8 +148,30 @@ Nfpx fb_div_pre fb_div_latch fb_div_pre_s vdd pmos_lvt l=20n nfin=1
 Nfon fb_div_n fb_div_pre vss vss nmos_lvt l=20n nfin=1
 Nfoc fb_div_n_s fb_nn vdd vdd pmos_lvt l=20n nfin=1
 Nfop fb_div_n fb_div_pre fb_div_n_s vdd pmos_lvt l=20n nfin=1
-Nfbo fb_div fb_div_n vdd vdd pmos_lvt l=20n nfin=2 $ drives the gc_bbpd data input
-Nfbm fb_div fb_div_n vss vss nmos_lvt l=20n nfin=2 $ drives the gc_bbpd data input
+
+* hold fb_div high for floor(N/2) ring periods
+* fb_div is a NAND of fb_div_n and hold_n, so it rises through one pull-up as before. hold_n
+* keeps it high until the count reaches floor(N/2) + 2, because the count restarts at 2 on the
+* Nth edge. That count is 9, 10 or 11, so bit 3 is always in it, bit 0 comes from n1 and bit 1
+* from n4. The ripple counter only clears bits on the way to a new count, so no passing count
+* matches early. At N = 15 the count of 15 also matches, and it ends when apw forces the
+* count, well before the set.
+Nfbo fb_div fb_div_n vdd vdd pmos_lvt l=20n nfin=3 $ keeps the fb_div rise as early as the former inverter
+Nfbh fb_div hold_n vdd vdd pmos_lvt l=20n nfin=1 $ holds fb_div low between pulses
+Nfbm fb_div hold_n fb_div_s vss nmos_lvt l=20n nfin=1 $ small, so fb_div_n and fb_div carry less load
+Nfbk fb_div_s fb_div_n vss vss nmos_lvt l=20n nfin=1 $ small, so fb_div_n and fb_div carry less load
+Nhf hold_n fb_div hold_s1 vss nmos_lvt l=20n nfin=1
+Nh0 hold_s1 cnt0 hold_s0 vss nmos_lvt l=20n nfin=1
+Nh0k hold_s0 n1 vss vss nmos_lvt l=20n nfin=1
+Nh1 hold_s1 cnt1 hold_s2 vss nmos_lvt l=20n nfin=1
+Nh1k hold_s2 n4 vss vss nmos_lvt l=20n nfin=1
+Nh3 hold_s1 cnt3 vss vss nmos_lvt l=20n nfin=1
+Nhfp hold_n fb_div vdd vdd pmos_lvt l=20n nfin=1
+Nh0p hold_u0 cnt0 vdd vdd pmos_lvt l=20n nfin=2 $ three-high stack clears within a period at ss
+Nh0q hold_u0 n1 vdd vdd pmos_lvt l=20n nfin=2 $ three-high stack clears within a period at ss
+Nh1p hold_u1 cnt1 hold_u0 vdd pmos_lvt l=20n nfin=2 $ three-high stack clears within a period at ss
+Nh1q hold_u1 n4 hold_u0 vdd pmos_lvt l=20n nfin=2 $ three-high stack clears within a period at ss
+Nh3p hold_n cnt3 hold_u1 vdd pmos_lvt l=20n nfin=2 $ three-high stack clears within a period at ss
 
 * add wire loads
 Cw_fb_n fb_n vss {cwire*cspread}
@@ -218,5 +240,12 @@ Cw_fb_div_pre_s fb_div_pre_s vss {cwire*cspread}
 Cw_fb_div_n fb_div_n vss {cwire*cspread}
 Cw_fb_div_n_s fb_div_n_s vss {cwire*cspread}
 Cw_fb_div fb_div vss {cwire*cspread}
+Cw_fb_div_s fb_div_s vss {cwire*cspread}
+Cw_hold_n hold_n vss {cwire*cspread}
+Cw_hold_s0 hold_s0 vss {cwire*cspread}
+Cw_hold_s1 hold_s1 vss {cwire*cspread}
+Cw_hold_s2 hold_s2 vss {cwire*cspread}
+Cw_hold_u0 hold_u0 vss {cwire*cspread}
+Cw_hold_u1 hold_u1 vss {cwire*cspread}
 
 .ends gc_div

@@ -61,10 +61,10 @@ module gc_mdll_model
     p.load(table_path);
     noise_on = !$test$plusargs("noiseless");
 
-    // gc_div as built holds fb_div high for one ring period. Another width is a study of a
-    // divider not built yet, and 0 gives floor(N/2) periods, the half-duty divider that ACQ needs
+    // gc_div holds fb_div high for floor(N/2) ring periods, which 0 selects. A fixed width of K
+    // periods is a study only, and 1 is the one-period pulse of the former divider
     // (doc/notes/model-acq-detector.rst).
-    if (!$value$plusargs("fb_div_cycles=%d", fb_div_cycles)) fb_div_cycles = 1;
+    if (!$value$plusargs("fb_div_cycles=%d", fb_div_cycles)) fb_div_cycles = 0;
     if (fb_div_cycles < 0) $fatal(1, "fb_div_cycles must not be negative");
 
     // Seed each noise source
@@ -172,8 +172,8 @@ module gc_mdll_model
         next_edge = t_nth + period + gauss(thermal_noise, p.ring_thermal_ps);
       end
 
-      // fb_div rises from the ring's own Nth edge and falls fb_div_cycles periods later, or
-      // floor(N/2) for the half-duty study. The divider takes N and inj_en as a count starts.
+      // fb_div rises from the ring's own Nth edge and falls floor(N/2) periods later, or
+      // fb_div_cycles periods in a study. The divider takes N and inj_en as a count starts.
       rises.push_back(t_nth + p.div_delay_ps);
       widths.push_back(real'(fb_div_cycles > 0 ? fb_div_cycles : ratio / 2) * period);
       fb_div_rises++;

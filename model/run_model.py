@@ -76,7 +76,7 @@ def main():
     parser.add_argument("params")
     parser.add_argument("outdir")
     parser.add_argument("--plusarg", action="append", default=[], metavar="KEY=VALUE",
-                        help="extra testbench option for a study, such as fb_div_cycles=8")
+                        help="extra testbench option for a study, such as fb_div_cycles=1")
     args = parser.parse_args()
     study = dict(item.split("=", 1) for item in args.plusarg)
     began = time.monotonic()

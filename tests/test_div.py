@@ -27,84 +27,106 @@ def test_divider_edges_of_known_wave():
         div.rising(time, [0.0, 1.0, float("nan"), 1.0, 0.0], 0.5)
 
 
-def test_segment_starts():
-    starts = div.segment_starts((14, 15, 16), 200e-12)
-    length = div.CYCLES_COUNTED + div.CYCLES_SKIPPED + 1.2
-    assert starts == pytest.approx([0.0, length * 2.8e-9, length * 5.8e-9, length * 9.0e-9], abs=1e-18)
-    assert div.segment_starts((16, 15, 14), 200e-12)[1] == pytest.approx(length * 3.2e-9, abs=1e-18)
+RING_PS = 200.0
 
 
-DIV_PERIOD_PS = 200.0
-DIVIDES = (14, 15, 16)
+def count_run(ratios=div.SEQUENCE, widths=None, drop_ck=(), glitch=None, drop_div=(), delay=40.0):
+    """ck, fb and fb_div of a count run that divides its intervals by ratios, in ps.
 
-
-def divider_run(ratios=DIVIDES, drop_ck=(), glitch=None, drop_div=()):
-    """ck and fb_div of a count run in which the divider divides each segment by ratios.
-
-    Each segment holds exactly as many fb_div edges as count_errors needs. Edges are dropped by
-    their index in the run, and a glitch is a 30 ps ck pulse.
+    fb rises 20 ps before ck. fb_div rises delay ps after an fb rise, first at 1000 ps, and falls
+    widths[k] ring periods after its kth rise, floor(N/2) + 0.3 unless given. Edges are dropped
+    by their index in the run, and a glitch is a 30 ps ck pulse.
     """
-    starts = div.segment_starts(DIVIDES, DIV_PERIOD_PS * 1e-12)
-    starts_ps = [start * 1e12 for start in starts]
-    ck_rises = [100.0 + DIV_PERIOD_PS * k for k in range(int(starts_ps[-1] // DIV_PERIOD_PS))]
-
-    # Place fb_div 30 ps after every ratio-th ck edge, from the second ck edge of each segment
-    div_rises = []
-    for ratio, start in zip(ratios, starts_ps):
-        first = next(k for k, edge in enumerate(ck_rises) if edge > start) + 1
-        edges = div.CYCLES_COUNTED + div.CYCLES_SKIPPED + 1
-        div_rises += [ck_rises[first + ratio * j] + 30.0 for j in range(edges)]
+    if widths is None:
+        widths = [ratio // 2 + 0.3 for ratio in ratios]
+    first = 1000.0 - delay + 20.0
+    total = sum(ratios) + 3
+    ck_rises = [first + RING_PS * (k - 2) for k in range(total + 2)]
+    fb_rises = [edge - 20.0 for edge in ck_rises]
+    div_rises, index = [], 2
+    for ratio in ratios:
+        div_rises.append(fb_rises[index] + delay)
+        index += ratio
+    div_rises.append(fb_rises[index] + delay)
+    div_falls = [edge + width * RING_PS for edge, width in zip(div_rises, list(widths) + [1.0])]
 
     ck_rises = [edge for k, edge in enumerate(ck_rises) if k not in drop_ck]
-    ck_falls = [edge + 100.0 for edge in ck_rises]
+    ck_falls = [edge + RING_PS / 2 for edge in ck_rises]
     if glitch is not None:
         ck_rises.append(glitch)
         ck_falls.append(glitch + 30.0)
     div_rises = [edge for k, edge in enumerate(div_rises) if k not in drop_div]
-    time_ps = np.arange(0.0, starts_ps[-1], 5.0)
-    ck = wave(time_ps, ck_rises, ck_falls, ramp=20.0)
-    fb_div = wave(time_ps, div_rises, [edge + 2 * DIV_PERIOD_PS for edge in div_rises], ramp=20.0)
-    return starts, list(time_ps * 1e-12), list(ck), list(fb_div)
+    div_falls = [edge for k, edge in enumerate(div_falls) if k not in drop_div]
+    time_ps = np.arange(0.0, max(ck_rises) + RING_PS, 2.0)
+    ck = wave(time_ps, ck_rises, ck_falls)
+    fb = wave(time_ps, fb_rises, [edge + RING_PS / 2 for edge in fb_rises])
+    fb_div = wave(time_ps, div_rises, div_falls)
+    return [list(array) for array in (time_ps * 1e-12, ck, fb, fb_div)]
 
 
-def count_errors(run):
-    starts, time, ck, fb_div = run
-    return div.count_errors(DIVIDES, starts, time, ck, fb_div, VDD / 2)
+def count_results(run):
+    time, ck, fb, fb_div = run
+    return div.count_results(time, ck, fb, fb_div, VDD / 2)
 
 
-def test_counts_of_clean_run():
-    assert count_errors(divider_run()) == 0
+def test_counts_widths_and_delay_of_clean_run():
+    errors, width_errors, widths, delays = count_results(count_run())
+    assert (errors, width_errors) == (0, 0)
+    assert widths == pytest.approx([ratio // 2 + 0.3 for ratio in div.SEQUENCE], abs=0.02)
+    assert delays == pytest.approx([40e-12] * len(div.SEQUENCE), abs=0.1e-12)
+
+
+def test_sequence_holds_every_ratio_once():
+    assert sorted(div.SEQUENCE) == list(range(14, 20))
 
 
 def test_wrong_ratio_is_caught():
-    assert count_errors(divider_run(ratios=(14, 16, 16))) == div.CYCLES_COUNTED
-    assert count_errors(divider_run(ratios=(14, 15, 15))) == div.CYCLES_COUNTED
+    ratios = list(div.SEQUENCE)
+    ratios[2] += 1
+    assert count_results(count_run(ratios=ratios))[0] == 1
+    ratios[4] -= 1
+    assert count_results(count_run(ratios=ratios))[0] == 2
 
 
 def test_missing_and_extra_ck_edges_are_caught():
-    starts = div.segment_starts(DIVIDES, DIV_PERIOD_PS * 1e-12)
-    index = int((starts[1] * 1e12 + 40 * DIV_PERIOD_PS) // DIV_PERIOD_PS)
-    assert count_errors(divider_run(drop_ck=(index,))) == 1
-    assert count_errors(divider_run(glitch=100.0 + DIV_PERIOD_PS * index + 130.0)) == 1
+    assert count_results(count_run(drop_ck=(30,)))[0] == 1
+    assert count_results(count_run(glitch=1000.0 + 20 * RING_PS + 130.0))[0] == 1
 
 
 def test_missing_fb_div_edge_is_caught():
-    per_segment = div.CYCLES_COUNTED + div.CYCLES_SKIPPED + 1
+    # Drop the rise that ends the last interval, then one that merges two intervals
+    errors, width_errors, _, _ = count_results(count_run(drop_div=(len(div.SEQUENCE),)))
+    assert (errors, width_errors) == (1, 1)
+    assert count_results(count_run(drop_div=(3,)))[0] >= 2
 
-    # Drop the last edge of segment one, then one in the middle of it
-    assert count_errors(divider_run(drop_div=(2 * per_segment - 1,))) == 1
-    assert count_errors(divider_run(drop_div=(per_segment + 3,))) == 2
+
+@pytest.mark.parametrize("wrong", [1.0, 7.3 / 2, 7 - 0.6, 7 + 0.6])
+def test_wrong_width_is_caught(wrong):
+    # The one-period pulse of the former divider, half the width, and half a period either way
+    widths = [ratio // 2 + 0.3 for ratio in div.SEQUENCE]
+    widths[div.SEQUENCE.index(14)] = wrong
+    errors, width_errors, found, _ = count_results(count_run(widths=widths))
+    assert width_errors == 1
+    assert found[div.SEQUENCE.index(14)] == pytest.approx(wrong, abs=0.02)
 
 
-def test_stuck_divider_misses_every_count():
-    starts, time, ck, _ = divider_run()
-    stuck = [0.0] * len(time)
-    assert count_errors((starts, time, ck, stuck)) == len(DIVIDES) * div.CYCLES_COUNTED
+def test_count_results_fail_on_garbled_input():
+    # A short or non-finite wave raises
+    time, ck, fb, fb_div = count_run()
+    with pytest.raises(ValueError):
+        div.count_results(time, ck[:-5], fb, fb_div, VDD / 2)
+    garbled = list(fb_div)
+    garbled[100] = float("nan")
+    with pytest.raises(ValueError):
+        div.count_results(time, ck, fb, garbled, VDD / 2)
+
+    # A divider that never falls gives no interval at all
+    stuck = [0.0] * 10 + [VDD] * (len(time) - 10)
+    assert div.count_results(time, ck, fb, stuck, VDD / 2)[:2] == (6, 6)
 
 
 # Check the window margins
 
-RING_PS = 200.0
 SETTLE = 3.5e-9
 
 
@@ -191,51 +213,85 @@ def test_window_margins_raise_on_missing_window_or_pulse():
 
 # Check the reference alignment
 
-def align_run(first_window_ps=600.0, path_ps=40.0, ring_ps=RING_PS, windows=3):
-    """fb, apw and ref_inj of a free-running alignment run with one reference edge."""
-    time_ps = np.arange(0.0, div.ALIGN_STOP * 1e12, 1.0)
-    fb_rises = list(np.arange(first_window_ps % ring_ps, div.ALIGN_STOP * 1e12 - ring_ps, ring_ps))
-    fb = wave(time_ps, fb_rises, [edge + ring_ps / 2 for edge in fb_rises])
-    nth = [first_window_ps + div.WINDOW_N * ring_ps * k for k in range(windows)]
-    apw = wave(time_ps, [edge - 120.0 for edge in nth], [edge + 80.0 for edge in nth])
-    reference = div.ALIGN_REFERENCE * 1e12 + div.REF_RAMP * 1e12 / 2 + path_ps
-    ref_inj = wave(time_ps, [reference], [reference + 300.0])
+def align_run(first_window_ps=1000.0, path_ps=60.0, windows=True, start_ps=(130.0, 380.0, 610.0)):
+    """fb, apw and ref_inj of a run with injection off and one reference edge.
+
+    fb rises every RING_PS from 810 ps, after slower start-up periods, and apw rises 120 ps
+    before the Nth rise.
+    """
+    time_ps = np.arange(0.0, 4000.0, 1.0)
+    fb_rises = list(start_ps) + list(np.arange(810.0, 3900.0, RING_PS))
+    fb = wave(time_ps, fb_rises, [edge + RING_PS / 2 for edge in fb_rises])
+    apw_rises = [first_window_ps - 120.0] if windows else []
+    apw = wave(time_ps, apw_rises, [edge + RING_PS for edge in apw_rises])
+    reference = div.ALIGN_EDGE * 1e12 + div.REF_RAMP * 1e12 / 2 + path_ps
+    ref_inj = wave(time_ps, [1.0, reference], [5.0, reference + 500.0])
     return [list(array) for array in (time_ps * 1e-12, fb, apw, ref_inj)]
 
 
-def test_reference_phase_of_known_run():
-    period, delay, target = div.reference_phase(*align_run(), VDD / 2)
-    assert period == pytest.approx(div.WINDOW_N * RING_PS * 1e-12, rel=1e-6)
-
-    # The first window's apw falls after inj_en rises, so the second window injects
-    assert target == pytest.approx((600.0 + div.WINDOW_N * RING_PS) * 1e-12, abs=1e-15)
-    assert delay == pytest.approx(target - 40e-12 - div.REF_RAMP / 2, abs=1e-15)
+def test_alignment_of_known_run():
+    period, nth, path = div.alignment(*align_run(), VDD / 2)
+    assert period == pytest.approx(RING_PS * 1e-12, abs=1e-16)
+    assert nth == pytest.approx(1010e-12, abs=1e-15)
+    assert path == pytest.approx(60e-12, abs=1e-15)
 
 
-def test_reference_phase_skips_a_window_that_ends_before_inj_en():
-    early = 100.0
-    _, _, target = div.reference_phase(*align_run(first_window_ps=early), VDD / 2)
-    assert target == pytest.approx((early + 2 * div.WINDOW_N * RING_PS) * 1e-12, abs=1e-15)
+def test_alignment_follows_window_and_path():
+    _, early, short = div.alignment(*align_run(first_window_ps=1400.0, path_ps=20.0), VDD / 2)
+    _, late, long = div.alignment(*align_run(first_window_ps=2200.0, path_ps=80.0), VDD / 2)
+    assert late - early == pytest.approx(4 * RING_PS * 1e-12, abs=1e-15)
+    assert long - short == pytest.approx(60e-12, abs=1e-15)
 
 
-def test_reference_phase_follows_the_path_delay():
-    _, short, _ = div.reference_phase(*align_run(path_ps=20.0), VDD / 2)
-    _, long, _ = div.reference_phase(*align_run(path_ps=60.0), VDD / 2)
-    assert short - long == pytest.approx(40e-12, abs=1e-15)
+def test_alignment_leaves_out_the_start():
+    # Start-up periods before PERIOD_START would make the period long
+    period, _, _ = div.alignment(*align_run(start_ps=(200.0, 450.0, 700.0)), VDD / 2)
+    assert period == pytest.approx(RING_PS * 1e-12, abs=1e-16)
 
 
-def test_reference_phase_raises_without_window_or_edge():
+def test_alignment_raises_without_window_or_edge():
     time, fb, apw, ref_inj = align_run()
     with pytest.raises(spice.SimulationError):
-        div.reference_phase(time, fb, [0.0] * len(time), ref_inj, VDD / 2)
+        div.alignment(*align_run(windows=False), VDD / 2)
     with pytest.raises(spice.SimulationError):
-        div.reference_phase(time, fb, apw, [0.0] * len(time), VDD / 2)
+        div.alignment(time, fb, apw, [0.0] * len(time), VDD / 2)
+    with pytest.raises(spice.SimulationError):
+        div.alignment(time[:1200], fb[:1200], apw[:1200], ref_inj[:1200], VDD / 2)
 
-    # A window whose apw falls while inj_en rises, and a run with one window only
+
+# Check the band search
+
+def fake_bands(monkeypatch, top_band, guess_offset=0.0):
+    """measure_band of a ring whose period grows linearly with band and passes 4.75 GHz above top_band."""
+    fastest = 1 / 6.1e9
+    slope = (1 / (div.TOP_FREQUENCY * fastest) - 1) / (top_band + 0.5)
+    measured = []
+
+    def measure_band(band, threshold, fastest_period):
+        measured.append(band)
+        return fastest * (1 + slope * band), 1e-9 + band * 1e-12, 60e-12
+
+    monkeypatch.setattr(div, "measure_band", measure_band)
+    monkeypatch.setattr(div, "BAND_SLOPE", slope * (1 + guess_offset))
+    return fastest, measured
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.3, -0.3])
+def test_band_search_brackets_the_top_frequency(monkeypatch, offset):
+    # A guess that is right, one that lands below the answer and one above it
+    fastest, measured = fake_bands(monkeypatch, 8, offset)
+    band, (period, nth, path) = div.find_top_code(0.35, fastest)
+    assert band == 8
+    assert 1 / period >= div.TOP_FREQUENCY
+    assert nth == pytest.approx(1e-9 + 8e-12)
+    assert 9 in measured and len(measured) <= div.BAND_TRIES
+
+
+def test_band_search_is_bounded(monkeypatch):
+    fastest, measured = fake_bands(monkeypatch, 20, -0.9)
     with pytest.raises(spice.SimulationError):
-        div.reference_phase(*align_run(first_window_ps=div.INJECT_ON * 1e12 - 30.0), VDD / 2)
-    with pytest.raises(spice.SimulationError):
-        div.reference_phase(*align_run(windows=1), VDD / 2)
+        div.find_top_code(0.35, fastest)
+    assert len(measured) == div.BAND_TRIES
 
 
 def test_window_offsets_sign():
