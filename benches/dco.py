@@ -24,7 +24,6 @@ SKIP_EDGES = 2
 SLOWEST_GHZ = 1.5
 EDGE_PS = 31.25  # 25 ps from 10 to 90 %
 CODE_EDGE_PS = 20.0
-CODE_TANH_S = 7.3e-12  # 10 to 90 % in 16 ps, as the 20 ps ramp
 RELEASE_PS = 20.0
 WORKERS = 2
 
@@ -133,29 +132,22 @@ def levels(env, band, fine, changes=()):
 
 
 def stepped_levels(env, steps):
-    """Band and fine codes through the kit's drivers, stepping at (time in ps, band, fine).
-
-    Each driver input is a sum of tanh steps rather than a pwl. A pwl corner is a breakpoint,
-    and ngspice stopped with "Timestep too small" at one such corner of a stepped run.
-    """
+    """Band and fine codes through the kit's drivers, stepping at (time in ps, band, fine)."""
     if not steps or steps[0][0] != 0:
         raise ValueError("steps must start at time 0")
     times = [time for time, _, _ in steps]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise ValueError("step times must rise")
+    if any(later <= earlier + CODE_EDGE_PS for earlier, later in zip(times, times[1:])):
+        raise ValueError("steps must rise by more than one code edge")
     lines = []
     for name, width, column in (("band", 5, 1), ("fine", 12, 2)):
         for bit in range(width):
-            level = steps[0][column] >> bit & 1
-            terms = [str(level)]
+            corners = [(0.0, steps[0][column] >> bit & 1)]
             for step in steps[1:]:
-                new = step[column] >> bit & 1
-                if new != level:
-                    middle = (step[0] + CODE_EDGE_PS / 2) * 1e-12
-                    sign = "+" if new else "-"
-                    terms.append(f"{sign}0.5*(1+tanh((time-{middle:.6g})/{CODE_TANH_S:.3g}))")
-                    level = new
-            lines.append(f"b{name}{bit} {name}{bit}_in 0 v={env['vdd']:.6g}*({''.join(terms)})")
+                level = step[column] >> bit & 1
+                if level != corners[-1][1]:
+                    corners += [(step[0], corners[-1][1]), (step[0] + CODE_EDGE_PS, level)]
+            source = ramp(env, corners) if len(corners) > 1 else f"{env['vdd'] * corners[0][1]:.6g}"
+            lines.append(f"v{name}{bit} {name}{bit}_in 0 {source}")
             lines.append(spice.code_driver(f"{name}{bit}", f"{name}{bit}_in"))
     return "\n".join(lines)
 

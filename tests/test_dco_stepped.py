@@ -1,7 +1,6 @@
 """Tests of the dco bench's stepped runs and band search"""
 
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -71,10 +70,13 @@ def test_held_periods_fail_on_garbled_input():
 
 def driver_input(text, name, time):
     """Value of one stepped driver input at a time in seconds, from its deck line."""
-    line = next(row for row in text.splitlines() if row.startswith(f"b{name} "))
-    expression = line.split("v=", 1)[1]
-    expression = expression.replace("tanh", "math.tanh").replace("time", repr(time))
-    return eval(expression, {"math": math})  # noqa: S307 - the bench wrote this text
+    line = next(row for row in text.splitlines() if row.startswith(f"v{name} "))
+    source = line.split(None, 3)[3]
+    if not source.startswith("pwl("):
+        return float(source)
+    numbers = [float(value.rstrip("p")) for value in source[4:-1].split()]
+    times, values = np.array(numbers[0::2]) * 1e-12, np.array(numbers[1::2])
+    return float(np.interp(time, times, values))
 
 
 def test_stepped_levels_follow_each_code():
@@ -90,13 +92,14 @@ def test_stepped_levels_follow_each_code():
                 VDD * (fine >> bit & 1), abs=1e-6)
 
 
-def test_stepped_levels_cross_midway_at_the_middle_of_the_edge():
-    text = dco.stepped_levels({"vdd": VDD}, [(0.0, 0, 0), (300.0, 1, 0)])
-    middle = (300.0 + dco.CODE_EDGE_PS / 2) * 1e-12
-    assert driver_input(text, "band0", middle) == pytest.approx(VDD / 2, abs=1e-9)
-    assert driver_input(text, "band0", middle - 9e-12) < 0.1 * VDD
-    assert driver_input(text, "band0", middle + 9e-12) > 0.9 * VDD
-    assert not re.search(r"pwl", text)
+def test_stepped_levels_ramp_through_the_code_edge():
+    text = dco.stepped_levels({"vdd": VDD}, [(0.0, 0, 0), (300.0, 1, 0), (900.0, 0, 0)])
+    assert driver_input(text, "band0", 299e-12) == pytest.approx(0.0)
+    assert driver_input(text, "band0", (300.0 + dco.CODE_EDGE_PS / 2) * 1e-12) == pytest.approx(
+        VDD / 2)
+    assert driver_input(text, "band0", (300.0 + dco.CODE_EDGE_PS) * 1e-12) == pytest.approx(VDD)
+    assert driver_input(text, "band0", 950e-12) == pytest.approx(0.0)
+    assert driver_input(text, "band1", 600e-12) == pytest.approx(0.0)
 
 
 def test_stepped_levels_fail_on_bad_steps():
@@ -106,6 +109,8 @@ def test_stepped_levels_fail_on_bad_steps():
         dco.stepped_levels({"vdd": VDD}, [(10.0, 0, 0)])
     with pytest.raises(ValueError):
         dco.stepped_levels({"vdd": VDD}, [(0.0, 0, 0), (300.0, 1, 0), (300.0, 2, 0)])
+    with pytest.raises(ValueError):
+        dco.stepped_levels({"vdd": VDD}, [(0.0, 0, 0), (300.0, 1, 0), (310.0, 2, 0)])
 
 
 # Check the sweep order and its settling
@@ -204,3 +209,77 @@ def test_band_in_use_fails_when_the_runs_never_settle_it():
     top, bottom = sweep_ends(mids, 1.0)
     with pytest.raises(spice.SimulationError):
         dco.band_in_use(Endless(mids), 0.0, top, bottom)
+
+
+# Check the holds of a stepped run
+
+class SyntheticRunner(dco.Runner):
+    """A runner whose stepped runs come from a table of periods in ps, one for each code."""
+
+    def __init__(self, periods, lag_ps=40.0, shift_ps=0.0):
+        self.env = {"vdd": VDD}
+        self.periods = periods
+        self.lag = lag_ps
+        self.shift = shift_ps
+        self.runs = []
+        self.count = 0
+
+    def stepped(self, name, steps, temp, stop_ps, step=dco.STEP):
+        moved = [steps[0]] + [(time + self.shift, band, fine) for time, band, fine in steps[1:]]
+        self.runs.append((name, moved, stop_ps))
+        holds = [(0.0 if index == 0 else (time + self.lag) * 1e-12, self.periods[(band, fine)] * 1e-12)
+                 for index, (time, band, fine) in enumerate(moved)]
+        return stepped_edges(holds, (stop_ps + self.shift) * 1e-12), moved
+
+
+def test_hold_reads_each_code_at_its_own_period():
+    periods = {(31, 0): 320.0, (30, 0): 316.0, (28, 0): 307.0, (29, 0): 312.0}
+    runner = SyntheticRunner(periods)
+    codes = list(periods)
+    values = runner.hold("sweep", codes, [periods[code] for code in codes], 0.0, first_ps=500.0)
+    assert values == pytest.approx([1e3 / periods[code] for code in codes], rel=1e-9)
+
+
+def test_hold_follows_the_changes_when_they_move():
+    periods = {(31, 0): 320.0, (30, 0): 250.0, (29, 0): 400.0}
+    runner = SyntheticRunner(periods, shift_ps=37.0)
+    codes = list(periods)
+    values = runner.hold("sweep", codes, [periods[code] for code in codes], 0.0, first_ps=500.0)
+    assert values == pytest.approx([1e3 / periods[code] for code in codes], rel=1e-9)
+
+
+def test_hold_gives_none_where_the_prediction_was_too_short():
+    periods = {(31, 0): 320.0, (30, 0): 600.0, (29, 0): 300.0}
+    runner = SyntheticRunner(periods)
+    codes = list(periods)
+    values = runner.hold("sweep", codes, [320.0, 250.0, 300.0], 0.0, first_ps=500.0)
+    assert values[0] == pytest.approx(1e3 / 320.0)
+    assert values[1] is None
+
+
+def test_hold_all_runs_the_missing_code_again_held_longer():
+    periods = {(31, 0): 320.0, (30, 0): 600.0, (29, 0): 300.0}
+    runner = SyntheticRunner(periods)
+    codes = list(periods)
+    values = runner.hold_all("sweep", codes, [320.0, 250.0, 300.0], 0.0, first_ps=500.0)
+    assert values == pytest.approx([1e3 / periods[code] for code in codes], rel=1e-9)
+    assert [name for name, _, _ in runner.runs] == ["sweep", "sweep_again1"]
+    assert (30, 0) in [code[1:] for code in runner.runs[1][1]]
+    assert (31, 0) not in [code[1:] for code in runner.runs[1][1]]
+
+
+def test_hold_all_fails_when_a_code_never_holds_enough_edges():
+    periods = {(31, 0): 320.0, (30, 0): 5000.0}
+    runner = SyntheticRunner(periods)
+    with pytest.raises(spice.SimulationError):
+        runner.hold_all("sweep", list(periods), [320.0, 250.0], 0.0, first_ps=500.0)
+
+
+def test_hold_waits_longer_after_a_high_band_bit_turns_off():
+    periods = {(24, 0): 300.0, (23, 0): 290.0}
+    runner = SyntheticRunner(periods)
+    runner.hold("sweep", list(periods), [300.0, 290.0], 0.0, first_ps=500.0)
+    (_, steps, stop), = runner.runs
+    held = stop - steps[1][0]
+    assert held == pytest.approx(dco.HOLD_SETTLE_PS + dco.TURN_OFF_SETTLE_PS[3]
+                                 + dco.HOLD_PERIODS * dco.HOLD_STRETCH * 290.0)
