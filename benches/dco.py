@@ -31,7 +31,6 @@ WORKERS = 2
 HOLD_SETTLE_PS = 60.0
 HOLD_PERIODS = 2.1
 HOLD_STRETCH = 1.1
-SWEEP_STEP = "1.5p"
 HOLD_RETRIES = 2
 TURN_OFF_SETTLE_PS = {3: 600.0, 4: 900.0}
 FIRST_SETTLE_PS = 1500.0
@@ -305,7 +304,7 @@ wrdata {name}.txt v(fb) i(vsup)
         with self.lock:
             self.count += 1
 
-    def stepped(self, name, steps, temp, stop_ps, step=STEP):
+    def stepped(self, name, steps, temp, stop_ps):
         """Rising fb edges of one run through (time in ps, band, fine) steps, and the steps.
 
         A run that stops with "Timestep too small" is repeated once with every change 0.5 ps
@@ -314,7 +313,7 @@ wrdata {name}.txt v(fb) i(vsup)
         for attempt in range(2):
             shift = 0.5 * attempt
             moved = [steps[0]] + [(time + shift, band, fine) for time, band, fine in steps[1:]]
-            control = f""".tran {step} {(stop_ps + shift) * 1e-12:.6g} 0 {step}
+            control = f""".tran {STEP} {(stop_ps + shift) * 1e-12:.6g} 0 {STEP}
 .control
 run
 wrdata {name}.txt v(fb)
@@ -334,7 +333,7 @@ wrdata {name}.txt v(fb)
         raise spice.SimulationError(f"{name}: no run")
 
     def hold(self, name, codes, periods_ps, temp, first_ps=FIRST_SETTLE_PS, count=1,
-             tail_ps=0.0, step=STEP):
+             tail_ps=0.0):
         """Settled frequency in GHz of each (band, fine) code, held one after another in one run.
 
         Each code is held long enough for the change, its settling and HOLD_PERIODS of its
@@ -354,7 +353,7 @@ wrdata {name}.txt v(fb)
             windows.append((time + settle, time + hold))
             time += hold
             previous = (band, fine)
-        edges, moved = self.stepped(name, steps, temp, time, step)
+        edges, moved = self.stepped(name, steps, temp, time)
         shift = [moved_time - time_ps for (moved_time, _, _), (time_ps, _, _) in zip(moved, steps)]
         windows = [((a + d) * 1e-12, (b + d) * 1e-12) for (a, b), d in zip(windows, shift)]
         periods = held_periods(edges, windows, count)
@@ -386,7 +385,7 @@ wrdata {name}.txt v(fb)
         """
         slowest = 1e3 / SLOWEST_GHZ
         (value,) = self.hold("anchor", [(BANDS - 1, FINE_TOP)], [slowest], temp,
-                             first_ps=RELEASE_PS, step=SWEEP_STEP)
+                             first_ps=RELEASE_PS)
         if value is None:
             raise spice.SimulationError(f"the slowest code runs below {SLOWEST_GHZ:g} GHz")
         return 1e3 / value
@@ -407,7 +406,7 @@ wrdata {name}.txt v(fb)
                 periods = [slowest * predicted_share(band, fine) for band in order]
                 first = FIRST_SETTLE_PS if fine == 0 else RELEASE_PS + START_PERIODS * slowest
                 jobs[fine] = pool.submit(self.hold_all, f"sweep_f{fine}_t{temp:g}", codes,
-                                         periods, temp, first_ps=first, step=SWEEP_STEP)
+                                         periods, temp, first_ps=first)
             found = {fine: dict(zip(order, job.result())) for fine, job in jobs.items()}
         top = [found[0][band] for band in range(BANDS)]
         bottom = [found[FINE_TOP][band] for band in range(BANDS)]

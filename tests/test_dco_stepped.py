@@ -224,7 +224,7 @@ class SyntheticRunner(dco.Runner):
         self.runs = []
         self.count = 0
 
-    def stepped(self, name, steps, temp, stop_ps, step=dco.STEP):
+    def stepped(self, name, steps, temp, stop_ps):
         moved = [steps[0]] + [(time + self.shift, band, fine) for time, band, fine in steps[1:]]
         self.runs.append((name, moved, stop_ps))
         holds = [(0.0 if index == 0 else (time + self.lag) * 1e-12, self.periods[(band, fine)] * 1e-12)
