@@ -450,3 +450,42 @@ def test_aimed_search_refuses_garbled_levels(levels):
     finder = apd.FlipSearch()
     with pytest.raises(spice.SimulationError):
         finder.record(0.0, 1, levels)
+
+
+# Check the runs from the armed snapshot
+
+def armed_setup(origin_ps, made):
+    env = {"vdd": VDD, "cwire": 1.5e-16, "cspread": 1.0}
+    setup = apd.Setup(env, (8, 2000), PERIOD, NTH, 30 * PS, (["time", "v(fb)"], [0.0, 0.1]))
+    setup.ref_delay = 60 * PS
+    setup.armed = (["time", "v(fb)", "v(xapd.tail)"], [origin_ps * PS, 0.2, 0.01],
+                   origin_ps * PS, made)
+    return setup
+
+
+def pwl_of(text, source):
+    line = next(l for l in text.splitlines() if l.startswith(source + " "))
+    values = [float(v) for v in line.split("pwl(")[1].rstrip(")").split()]
+    return list(zip(values[::2], values[1::2]))
+
+
+def test_armed_run_starts_after_the_edges_that_the_snapshot_made(monkeypatch):
+    monkeypatch.setattr(apd.spice, "header", lambda: "")
+    setup = armed_setup(415.0, {"ref": 0, "selb": 1, "apw": 1})
+    text = apd.short_deck(setup, "run", 0.5, from_armed=True)
+    assert ".ic v(fb)=0.2" in text and ".ic v(xapd.tail)=0.01" in text
+    selb, apw, ref = pwl_of(text, "Vselb"), pwl_of(text, "Vapw"), pwl_of(text, "Vref")
+    assert selb[0] == (0.0, 0.0) and selb[-1][1] == VDD
+    assert apw[0] == (0.0, VDD) and apw[-1][1] == 0.0
+    ramp = apd.SOURCE_RAMP_PS * PS
+    assert ref[1][0] == pytest.approx(NTH - 0.5 * PS - 60 * PS - ramp / 2 - 415 * PS)
+    stop = float(next(l for l in text.splitlines() if l.startswith("tran ")).split()[2])
+    assert stop == pytest.approx(NTH + apd.STOP_AFTER * PERIOD - 415 * PS)
+
+
+@pytest.mark.parametrize("origin_ps, made", [(415.0, {"ref": 0, "selb": 0, "apw": 1}),
+                                             (440.0, {"ref": 0, "selb": 1, "apw": 1})])
+def test_armed_run_raises_when_the_edges_do_not_follow_on(monkeypatch, origin_ps, made):
+    monkeypatch.setattr(apd.spice, "header", lambda: "")
+    with pytest.raises(spice.SimulationError):
+        apd.short_deck(armed_setup(origin_ps, made), "run", 0.5, from_armed=True)

@@ -64,31 +64,35 @@ Bench
 
 benches/apd.py drives gc_apd as the loop does. ref enters gc_refbuf behind 200 ohm with 25 ps
 (10 to 90 %) edges, and ref_inj drives gc_dco. gc_dco runs at the code nearest 4 GHz, found at
-the corner from four bands at mid fine and a parabola through three fine codes of the band
-chosen. Every code bit, selb and apw come through the kit's BUFx2 driver. The loads are those
-of the loop: gc_div's fb input and clock pins, gc_obuf's input, gc_dly's input, the logic's
-clock pin and the D pin of its flip-flop on early, with the block-to-block wires.
+the corner from two bands at mid fine and a chord through two fine codes of the band chosen
+(doc/notes/apd-bench-time.rst). Every code bit, selb and apw come through the kit's BUFx2
+driver. The loads are those of the loop: gc_div's fb input and clock pins, gc_obuf's input,
+gc_dly's input, the logic's clock pin and the D pin of its flip-flop on early, with the
+block-to-block wires.
 
-The ring is started once from the window held open and runs free for 6 ns. Every later run
+The ring is started once from the window held open and runs free for 2.6 ns. A probe run
 restarts from the state of every node (.ic) at a saved point one ring period before a free-ring
-fb rise late in that run, so it repeats none of the start-up. Each run opens the window (selb
-falls 0.3 periods before the Nth fb rise and rises 0.375 periods after), arms gc_apd and places
-the reference edge so that ref_inj's rise leads fb's Nth rise by the e_k wanted, both taken at
-vdd/2 at the mux inputs. Each run lasts 1.5 ring periods. The edges of apw and selb are placed
-from a first run by the delays of their own drivers, and e_k is measured in every run, because
-ref_inj's delay moves by up to 0.6 ps with the edges around it. The next run is aimed by the
+fb rise after 2 ns, opens the window (selb falls 0.3 periods before the Nth fb rise and rises
+0.375 periods after), arms gc_apd (apw rises 0.65 periods before and falls 0.36 periods after)
+and places the edges of apw and selb by the delays of their own drivers. A second run from the
+same point raises apw, opens the window and stops just before the earliest reference edge that
+a search can ask for. Every search run restarts from that armed state, places the reference edge
+so that ref_inj's rise leads fb's Nth rise by the e_k wanted (both at vdd/2 at the mux inputs),
+and ends half a ring period after the Nth fb rise. e_k is measured in every run, because
+ref_inj's delay moves by up to 0.6 ps with the edges around it, and the next run is aimed by the
 last run's miss.
 
-The flip of each cell is found by bisection in e_k over +-3 ps until every open interval is
-0.05 ps or narrower, in 14 runs at most (7 is usual). The span's ends are run only when the
-bisection closes on one of them, and the search fails if the decision does not change inside
-the span. A decision is clean when early ends at a rail and exactly the matching set line rose.
-The search keeps the interval where the decisions are not a clean step (a dead band), narrows
-both of its edges and takes its centre as the flip. Mismatch is placed on gc_apd's devices only,
-with spice.seeded_copy and seeds 1 to 20. Four more runs at e_k = +-3 ps, with apw armed and
-with apw held low, give the kickback and the time from set line to early. In the armed runs
-early starts from the state opposite to the decision, so both of its edges are timed. Run it
-with::
+Each search runs until a clean 0 and a clean 1 lie within 0.05 ps of each other, in 12 runs at
+most, and takes the centre of that interval as the flip. It aims each run at the flip that it
+reads from the latch's differential voltage (outf - outr) a fixed time after the compared edges,
+and falls back to bisection in a dead band. It fails if the decision does not change within
+±3 ps. A decision is clean when early ends at a rail and exactly the matching set line rose. The
+search keeps the interval where the decisions are not a clean step (a dead band), narrows both of
+its edges and takes its centre as the flip. Mismatch is placed on gc_apd's devices only, with
+spice.seeded_copy and seeds 1 to 20, and the seeds start from the nominal flip. Four more runs
+from the start-up snapshot at e_k = +-3 ps, with apw armed and with apw held low, give the
+kickback and the time from set line to early. In the armed runs early starts from the state
+opposite to the decision, so both of its edges are timed. Run it with::
 
    signoff sim signoff/gullclock.toml apd --corner tt
 
@@ -115,31 +119,28 @@ Results
 -------
 
 The figures are from the schematic, apd bench, at each corner's own supply and temperature
-(runs build/runs/apd/tt, ss and ff). The arbiter's figures are from the first loop's apd bench,
+(runs build/runs/apdb/tt, ss and ff). The arbiter's figures are from the first loop's apd bench,
 which drove both inputs with 45 ps edges.
 
 =======================  ========  ========  ========  ===============  ======================
 Figure                   tt        ss        ff        Limit            Arbiter (tt / ss / ff)
 =======================  ========  ========  ========  ===============  ======================
-offset_ps                0.886     1.194     1.068     2 (target 1.2)   2.19 / 2.67 / 1.85
-offset_nominal_ps        -0.048    +0.392    -0.503                     -0.21 / -0.31 / -0.17
-offset_mismatch_ps       0.838     1.170     0.565
-ref_fall_ps              6.97      9.62      5.70
-fb_fall_ps               6.90      8.98      6.16
+offset_ps                0.958     1.182     0.984     2 (target 1.2)   2.19 / 2.67 / 1.85
+offset_nominal_ps        -0.148    -0.024    -0.415                     -0.21 / -0.31 / -0.17
+offset_mismatch_ps       0.810     1.158     0.569
+ref_fall_ps              7.00      9.63      5.73
+fb_fall_ps               7.05      9.52      6.07
 dead_band_ps             0         0         0                          about 0.35 (tt)
 nonmonotonic_rounds      0         0         0                          22 of 63 (tt)
-kickback_ps              0.0017    0.0012    0.0022    0.1              0.027 / 0.071 / 0.028
-decision_ps              59        85        46        1000             66 / 89 / 52
+kickback_ps              0.0012    0.0014    0.0008    0.1              0.027 / 0.071 / 0.028
+decision_ps              60        79        43        1000             66 / 89 / 52
 =======================  ========  ========  ========  ===============  ======================
 
-The detector meets the 2 ps row at every corner, and the 1.2 ps design target with 0.006 ps to
+The detector meets the 2 ps row at every corner, and the 1.2 ps design target with 0.018 ps to
 spare at ss. Because the two halves of gc_apd are identical, the flip with no mismatch comes from
-the mux. At ff, cmp_fb follows fb by 0.44 ps more than cmp_ref follows ref_inj, and at the flip
-the two cmp edges cross vdd/2 within 0.06 ps of each other. At ss, cmp_ref falls in 9.6 ps and
-cmp_fb in 9.0 ps, so the detector flips with cmp_fb 0.2 ps behind cmp_ref at vdd/2. This part
-(-0.50 ps at ff, +0.39 ps at ss) belongs to gc_dco and gc_refbuf, whose reference replica is
-tuned at tt, and it adds to the mismatch offset in the worst seed.
+the mux and the reference path, that is from gc_dco and gc_refbuf, whose reference replica is
+tuned at tt. It is largest at ff (-0.42 ps), and it adds to the mismatch offset in the worst
+seed.
 
-The bench ran with two ngspice processes on a shared machine in 11.6, 12.3 and 13.3 minutes
-at tt, ss and ff, most of it in the seed searches, which share the four processes it is allowed
-in CI.
+The bench runs with one ngspice process in 4.5, 5.7 and 5.5 CPU minutes at tt, ss and ff
+(doc/notes/apd-bench-time.rst).
