@@ -88,27 +88,13 @@ xdco {" ".join(nets)} gc_dco
 # ---- DCO periods
 
 def settled_period(edges, skip=SKIP_PERIODS):
-    """Period in s that a ring run settles to, from three periods after the first skip.
-
-    The ring's period settles geometrically after the start, so the last of the three periods
-    is carried on by the geometric series that the three define (Aitken's extrapolation). Three
-    periods that do not settle that way give the last period as it is.
-    """
+    """Period in s that a ring run settles to, from three periods after the first skip."""
     edges = np.asarray(edges, dtype=float).ravel()
     if skip < 0:
         raise ValueError(f"skip {skip} is not usable")
     if edges.size < skip + 4:
         raise ValueError(f"{edges.size} edges, need {skip + 4}")
-    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
-        raise ValueError("edges must be finite and rise")
-    first, second, third = np.diff(edges[skip:skip + 4])
-    change, last_change = second - first, third - second
-    if abs(last_change) < 1e-6 * third or change == 0:
-        return float(third)
-    ratio = last_change / change
-    if not 0 < ratio <= MAX_SETTLE_RATIO:
-        return float(third)
-    return float(third + last_change * ratio / (1 - ratio))
+    return noise.settling_period(edges[skip:skip + 4], MAX_SETTLE_RATIO)
 
 
 def period_stop(period_ps):
@@ -489,19 +475,15 @@ Cw_apw apw 0 {wire:.6g}"""
 def divider_delay(env, band, fine):
     """fb's rise to fb_div's rise, with the divider counting N on the ring's ck.
 
-    The divider starts from rest, so the run stops at fb_div's first rise after the settling
-    time. A run that shows no rise after the settling time (fb_div already high there) is run
-    once more to its full length.
+    The divider starts from rest, so the first fb_div rise after the settling time is taken.
+    The run pauses once fb_div is low after the settling time and stops at its next rise.
     """
     vdd = env["vdd"]
     lines, ports = header_and_ring(env, band, fine)
     lines = lines.replace(noise.ring_loads(env, ports), "")
     wire = 4 * env["cwire"] * env["cspread"]
     stop = DIV_SETTLE_PS + (N + 2) * TARGET_PERIOD_PS * 1.1
-    early_stop = (f"stop when v(fb_div) > {0.9 * vdd:.4g} when time > {DIV_SETTLE_PS * 1e-12:.4g}",
-                  "")
-    for attempt, condition in enumerate(early_stop):
-        deck = f"""gc_div delay behind gc_dco
+    deck = f"""gc_div delay behind gc_dco
 {lines}
 {ring_side_lines(env, ports)}
 vref ref_s 0 0
@@ -515,22 +497,22 @@ Cw_selb selb 0 {wire:.6g}
 .option {OPTIONS}
 .control
 set wr_singlescale
-{condition}
+stop when v(fb_div) < {0.1 * vdd:.4g} when time > {DIV_SETTLE_PS * 1e-12:.4g}
 tran {STEP} {stop:.0f}p 0 {STEP} uic
+delete all
+stop when v(fb_div) > {0.9 * vdd:.4g}
+resume
 wrdata divider.txt v(fb) v(fb_div)
 .endc
 .end
 """
-        wave = noise.run_wave("div/divider", deck, ("fb", "fb_div"))
-        fb = rising(wave, "fb", vdd)
-        fb_div = rising(wave, "fb_div", vdd)
-        fb_div = fb_div[fb_div > DIV_SETTLE_PS * 1e-12]
-        if fb_div.size:
-            break
-        spice.progress(f"div: no fb_div rise after {DIV_SETTLE_PS:.0f} ps up to "
-                       f"{wave['t'][-1] * 1e12:.0f} ps")
-    else:
-        raise spice.SimulationError(f"div: no fb_div edge after {DIV_SETTLE_PS:.0f} ps")
+    wave = noise.run_wave("div/divider", deck, ("fb", "fb_div"))
+    fb = rising(wave, "fb", vdd)
+    fb_div = rising(wave, "fb_div", vdd)
+    fb_div = fb_div[fb_div > DIV_SETTLE_PS * 1e-12]
+    if fb_div.size < 1:
+        raise spice.SimulationError(f"div: no fb_div edge from {DIV_SETTLE_PS:.0f} to "
+                                    f"{wave['t'][-1] * 1e12:.0f} ps")
     before = fb[fb < fb_div[0]]
     if before.size < 1:
         raise spice.SimulationError("div: no fb edge before fb_div")
@@ -693,7 +675,7 @@ def body():
     pool = ThreadPoolExecutor(4 * WORKERS)
     noise.processes(WORKERS)
     try:
-        # Measure the fast bands, the reference path and the detector side by side
+        # Measure the end bands, the reference path and the detectors side by side
         band_jobs = {}
 
         def submit_rows(bands):
@@ -721,7 +703,7 @@ def body():
         spice.progress(f"dco: bands {', '.join(str(b) for b in sorted({b for _, b in bands}))}; "
                        f"ring code for {TARGET_PERIOD_PS:.0f} ps: band {band} fine {fine}")
 
-        # Characterise the ring there while the other bands finish
+        # Characterise the ring at its code
         div_job = pool.submit(divider_delay, env, band, fine)
         residue_job = pool.submit(mux_residue, env, band, fine, pool)
         budget = noise.budget(env, band, fine, pool)

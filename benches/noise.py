@@ -34,9 +34,9 @@ SHARP_SHARE = 0.05
 SHARP_MARGIN_PS = 3.0
 RING_SPACING = 2
 
-# One slot in every KICKS_PER_REFERENCE + 1 carries no kick, and two more open and close the
-# run. Their edges give the ring's own period through the run, which the kicked slots are read
-# against.
+# One slot in every KICKS_PER_REFERENCE + 1 carries no kick, and END_REFERENCES more open and
+# close the run. Their edges give the ring's own period through the run, which the kicked slots
+# are read against.
 KICKS_PER_REFERENCE = 6
 END_REFERENCES = 1
 
@@ -137,17 +137,24 @@ def referenced_shifts(edges, kick_times, reference_times, later=RING_SPACING):
     return kick_advances - np.interp(kick_starts, reference_starts, reference_advances)
 
 
-def settling_period(edges):
-    """Period that a ring settling geometrically by half a cycle reaches, from its last edges.
+def settling_period(edges, most=0.8):
+    """Period in s that a ring settles to, from the last three periods of its edges.
 
-    The last period plus the last change of period, which a ring whose error halves each cycle
-    still has to go. The change counts only up to 0.2 % of the period.
+    The ring's period settles geometrically after the start, so the last period is carried on
+    by the geometric series that the three define (Aitken's extrapolation). Periods that do not
+    settle that way, or by a ratio above most a period, give the last period as it is.
     """
     edges = np.asarray(edges, dtype=float).ravel()
-    if edges.size < 3 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
-        raise ValueError("need three or more finite rising edges")
-    last, previous = edges[-1] - edges[-2], edges[-2] - edges[-3]
-    return float(last + np.clip(last - previous, -0.002 * last, 0.002 * last))
+    if edges.size < 4 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("need four or more finite rising edges")
+    first, second, third = np.diff(edges[-4:])
+    change, last_change = second - first, third - second
+    if abs(last_change) < 1e-6 * third or change == 0:
+        return float(third)
+    ratio = last_change / change
+    if not 0 < ratio <= most:
+        return float(third)
+    return float(third + last_change * ratio / (1 - ratio))
 
 
 def phase_errors(edges, times, phases):

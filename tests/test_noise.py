@@ -367,16 +367,19 @@ def test_referenced_shifts_refuse_bad_input():
 
 
 def test_settling_period_extrapolates_half_steps():
-    print("a period settling from 2 ps short, halving its error each cycle")
-    periods = PERIOD - 2e-12 * 0.5 ** np.arange(8)
-    edges = np.concatenate(([0.0], np.cumsum(periods)))
-    found = noise.settling_period(edges)
-    assert abs(found - PERIOD) < 0.1 * abs(periods[-1] - PERIOD)
+    print("a period settling from 2 ps short, its error falling by 0.5 and by 0.6 a cycle")
+    for ratio in (0.5, 0.6):
+        periods = PERIOD - 2e-12 * ratio ** np.arange(8)
+        edges = np.concatenate(([0.0], np.cumsum(periods)))
+        assert noise.settling_period(edges) == pytest.approx(PERIOD, rel=1e-9, abs=0)
+        assert abs(periods[-1] - PERIOD) > 1e-3 * abs(periods[0] - PERIOD)
     assert noise.settling_period(1e-9 + np.arange(6) * PERIOD) == pytest.approx(PERIOD, rel=1e-9,
                                                                                 abs=0)
     jump = np.concatenate(([0.0], np.cumsum([PERIOD, PERIOD, 1.5 * PERIOD])))
-    assert noise.settling_period(jump) == pytest.approx(1.5 * PERIOD * 1.002, rel=1e-9, abs=0)
+    assert noise.settling_period(jump) == pytest.approx(1.5 * PERIOD, rel=1e-9, abs=0)
+    slow = np.concatenate(([0.0], np.cumsum(PERIOD - 2e-12 * 0.9 ** np.arange(3))))
+    assert noise.settling_period(slow) == pytest.approx(PERIOD - 2e-12 * 0.81, rel=1e-9, abs=0)
     with pytest.raises(ValueError):
-        noise.settling_period(edges[:2])
+        noise.settling_period(edges[:3])
     with pytest.raises(ValueError):
         noise.settling_period(edges[::-1])

@@ -29,28 +29,33 @@ gates that it would drive or be driven by.
 ================= =========================================================================
 Key               Measurement
 ================= =========================================================================
-dco_band          fb period at fine 0, 2048 and 4095 for bands 0, 8, 16, 24 and 31, at 0 and
-                  100 °C. gc_dco runs with the window released and ref_inj held low behind
-                  200 ohm, with the divider, detector and output-buffer inputs as loads. The
-                  first edge is left out and the next three or more are averaged.
+dco_band          fb period at fine 0, 2048 and 4095 for bands 0 and 31 and for the band
+                  that those two put nearest 250 ps, at 0 and 100 °C. gc_dco runs with the
+                  window released and ref_inj held low behind 200 ohm, with the divider,
+                  detector and output-buffer inputs as loads. Each run starts with its
+                  plates settled (below), and the period that it settles to is extrapolated
+                  from its second, third and fourth periods.
 dly_ps            ref_pd to ref_dly delay at codes 0, 64, ..., 448 and 511, in one run of
                   gc_refbuf, gc_dly and gc_bbpd's clock pin. The code changes between
                   reference edges through the kit drivers, and code 0 is repeated at the end
                   as a check (within 0.1 ps).
 ref_path_ps       ref_dly less ref_inj at trim 0, from the same run.
 div_delay_ps      fb's rise to fb_div's rise, with gc_div counting N = 16 on gc_dco's ck and
-                  gc_apd, gc_bbpd and gc_obuf (into 20 fF) attached as in the loop.
+                  gc_apd, gc_bbpd and gc_obuf (into 20 fF) attached as in the loop. The
+                  first fb_div rise after 1 ns is taken, and the run stops there.
 bbpd_offset_ps    ref_dly less fb_div at which gc_bbpd flips at trim 0. fb_div comes from a
-                  copy of gc_div's output stage. Three runs of 12 cycles each narrow the flip
-                  from ±40 ps to about ±0.3 ps.
+                  copy of gc_div's output stage. Two runs of 12 cycles each narrow the flip
+                  from ±15 ps to about ±0.4 ps. A first run that finds no flip is repeated
+                  over ±40 ps, and one more narrowing run is added.
 apd_offset_ps     o_apd, the nominal flip of gc_apd with no mismatch. cmp_ref and cmp_fb come
                   from two copies of the mux's NAND gate, each loaded like NAND_C's inputs,
                   with apw from a copy of gc_div's output stage, and each decision is read
                   400 ps after apw falls. The APD calls the reference early when
-                  e_k > -o_apd. Three runs of 12 decisions narrow the flip to ±0.04 ps.
+                  e_k > -o_apd. Two runs of 12 decisions narrow the flip from ±6 ps to
+                  about ±0.15 ps, widening to ±20 ps as the bang-bang search does.
 mux_residue_ps    ref_inj to mx delay in an injected cycle less the mean fb to mx delay of the
                   free cycles before it, with ref_inj from gc_refbuf and one sel window. It is
-                  read with ref_inj at -1.5, 0 and +1.5 ps from the ring's own fb edge and
+                  read with ref_inj at -1.5 and +1.5 ps from the ring's own fb edge and
                   interpolated to zero.
 ring_thermal_ps   white jitter of the free ring, rms a period (noise budget below).
 ring_flicker_ps   rms change of the mean period from one reference cycle to the next, caused
@@ -60,23 +65,37 @@ ref_jitter_ps     white jitter of ref_inj's rising edge from gc_refbuf's own dev
 
 The ring's code for the noise budget, the divider delay and the mux residue is the band and
 fine 2048 whose period is nearest 250 ps at the corner's temperature, interpolated from the
-dco_band rows.
+dco_band rows. The model reads dco_band as periods at fine 0, 2048 and 4095 for each band
+listed, at exactly two temperatures, with bands 0 and 31 required, and interpolates linearly
+between the bands listed. The third band removes most of the band curve's bow where the loop
+runs at N = 16 (the curve bows by about 1 % between bands 0 and 16 at tt).
+
+Every free-running ring run (dco_band, the noise budget, the divider delay and the mux
+residue) starts from ``uic`` with mx and r2 at mid-supply and every other node at 0 V
+(``noise.settled_start``). Each band and fine plate then starts at its running average of
+0 V with its capacitor holding its running charge, so the period settles within a few cycles
+instead of the 2 to 3 ns that a start from the operating point takes. What is left settles
+geometrically by about half a period's error each cycle.
 
 Noise budget
 ------------
 
 The budget (``benches/noise.py``) is built from two sets of simulations at one ring code.
 
-Impulse sensitivity. A 4.2 ns run gives the ring's period after it has settled (from 3 ns on),
-its bias waveforms and the transitions of na and fb. Two runs then kick the ring 37 times from
-3 ns on, once with +q and once with -q at the same times, two periods apart. Each kick's phase
-in its own period must land within 0.03 of a period of its plan, or the bench fails. mx, r1 and r2 get 7 kicks each, spread over the whole
-cycle, because their resistors hold a kicked charge for much of a period. na and fb get 4 kicks
-in each of their two transitions (where the node moves faster than 5 % of its fastest slope,
-widened by 3 ps), because outside them they forget a kick at once and their sensitivity there
-is left out. The shift of each kick is half the difference of the two runs'
-fb edges two periods after it less the same difference before it, so even-order terms cancel.
-Charges are 0.1 to 0.3 fC, about 1 % of each node's swing.
+Impulse sensitivity. A 2 ns run gives the ring's period (its last period, carried on by its
+last change), its bias waveforms and the transitions of na and fb. One run then kicks the ring
+33 times from 1.5 ns on, two periods apart, with one slot in seven and one slot at each end
+left unkicked. Each kick's phase in its own period must land within 0.03 of a period of its
+plan, or the bench fails. mx, r1 and r2 get 7 kicks each, spread over the whole cycle, because
+their resistors hold a kicked charge for much of a period. fb gets 4 kicks and na 2 in each of
+their two transitions (where the node moves faster than 5 % of its fastest slope, widened by
+3 ps), because outside them they forget a kick at once and their sensitivity there is left out.
+na carries under 2 % of the white variance. The shift of each kick is the advance of the fb
+edges over its two periods less the advance of the unkicked slots, interpolated by edge count,
+so a slow drift of the period cancels. Charges are 0.1 to 0.3 fC, about 1 % of each node's
+swing. The shifts hold the response's even-order terms, which a pair of runs with +q and -q
+cancelled. At tt (band 7) those terms moved the white jitter of one node by up to 4 % and the
+ring's total by 0.3 % (runs modelb/noise_a and modelb/noise_b below).
 
 Device noise. For each kick, a ``.noise`` run holds na, mx, r1, r2 and fb at the kick's bias
 point with voltage sources and reads the noise current in the kicked node's source from 1 kHz
@@ -104,50 +123,46 @@ supply noise, and any correlation between the noise of neighbouring nodes.
 Results at tt
 -------------
 
-These come from the model bench at tt (run noise/tt4, ``signoff sim`` with the bench added to
-a local copy of the configuration), from the schematic. The ring's code was band 7, fine 2048
-(244.93 ps).
+These come from the model bench at tt (``signoff sim``, run modelb/tt2), from the schematic,
+with gc_div holding fb_div for half a reference cycle. The bands measured were 0, 9 and 31, and
+the ring's code was band 8, fine 2048 (250.89 ps). The first version of the bench (run
+s10/model) measured bands 0, 8, 16, 24 and 31 from the start-up and chose band 7 (244.93 ps).
 
-======================== ============ ===============================================
-Figure                   tt           Source
-======================== ============ ===============================================
-div_delay_ps             41.72 ps     schematic
-bbpd_offset_ps           -3.52 ps     schematic
-apd_offset_ps            0.00 ps      schematic, flip within ±0.04 ps of zero
-mux_residue_ps           0.05 ps      schematic
-ref_path_ps              -0.54 ps     schematic
-dly_ps, code 0 to 511    53.77 to     schematic
+======================== ============ ============ ======================================
+Figure                   tt           First        Source
+                                      version
+======================== ============ ============ ======================================
+div_delay_ps             40.55 ps     41.72 ps     schematic
+bbpd_offset_ps           -3.40 ps     -3.52 ps     schematic
+apd_offset_ps            0.00 ps      0.00 ps      schematic, flip within ±0.15 ps of zero
+mux_residue_ps           0.10 ps      0.05 ps      schematic
+ref_path_ps              -0.54 ps     -0.54 ps     schematic
+dly_ps, code 0 to 511    53.77 to     the same     schematic
                          107.41 ps
-ring_thermal_ps          0.272 ps     estimate (na 0.033, mx 0.126, r1 0.139,
-                                      r2 0.151, fb 0.122 ps)
-ring_flicker_ps          0.0026 ps    estimate
-ref_jitter_ps            0.059 ps     estimate (inj_a 0.038, inj_b 0.025,
-                                      ref_inj 0.038 ps)
-rj_ps                    0.52 ps      model, estimate
-loop_bw_mhz              0.83 MHz     model
-ramp_slips               0            model
-ramp_lock_lost           0            model
-n_unlocked               0            model
-cold_start_us            8.64 us      model
-======================== ============ ===============================================
+ring_thermal_ps          0.277 ps     0.272 ps     estimate (na 0.029, mx 0.126, r1 0.146,
+                                                   r2 0.157, fb 0.118 ps)
+ring_flicker_ps          0.0028 ps    0.0026 ps    estimate
+ref_jitter_ps            0.059 ps     0.059 ps     estimate (inj_a 0.038, inj_b 0.025,
+                                                   ref_inj 0.038 ps)
+rj_ps                    0.53 ps                   model, estimate
+loop_bw_mhz              0.73 MHz                  model
+ramp_slips               0                         model
+ramp_lock_lost           0                         model
+n_unlocked               0                         model
+cold_start_us            6.41 us                   model
+======================== ============ ============ ======================================
+
+The first version's model run failed on the one-period fb_div, so it has no model figures.
+div_delay_ps, mux_residue_ps and the ring's jitter differ mostly because the ring's code moved
+from band 7 to band 8 and gc_div changed. With the first version's netlist and band 7 the
+noise budget alone gives 0.268 ps (doc/notes/model-bench-time.rst).
 
 The ring's thermal jitter is above the plan's budget (doc/notes/noise-ring-thermal.rst). Two
 earlier tt runs whose kicks were placed before the period had settled gave 0.254 and 0.266 ps,
 and a run with the old gc_dco gave 0.283 ps, so the estimate moves by about 10 % with the
 sampling of the kicks.
 
-The whole bench took 598 s at tt (515 s of block runs, 83 s of model), with 4 ngspice runs at
-once on a machine whose load average was about 11 on 8 cores. That is over the 8 minutes that
-the bench should take. At ss (run noise/ss) the bench had not finished when signoff stopped it
-after 16 minutes, with the two kicked ring runs still going, so no ss parameter file exists
-yet. The two kicked ring runs (about 21 ns each after the 3 ns settle) are the longest single
-runs, and they are the first thing to cut.
-
-The dco_band periods are averaged from the second edge to 2 ns after the release. At tt the
-ring's period falls from 250.2 to 244.9 ps over its first 3 ns at band 7
-(doc/notes/noise-kick-placement.rst), and that average comes out 0.8 % above the settled
-period. Runs long enough to settle would double the cost of the band runs, so the rows keep
-this error until gc_dco's runs can start from settled plates.
+The run times and where they go are in doc/notes/model-bench-time.rst.
 
 Phase noise plot
 ----------------

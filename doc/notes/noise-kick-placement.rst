@@ -14,3 +14,8 @@ Fix: the short run lasts 4.2 ns, the period is taken from the edges after 3 ns, 
 start after 3 ns. The bench now also takes each kick's phase in its own period from the
 kicked runs and fails when any lies more than 0.03 of a period from its plan. Budgets made
 before this check (runs noise/tt and noise/tt2) are not used.
+
+The ring runs now start with their plates settled (doc/notes/model-bench.rst), so the short run
+lasts 2 ns and the kicks start at 1.5 ns. The period is the short run's last period carried on
+by its last change, because the ring still settles by about half its error a cycle there. At
+tt the kicks then land within 0.009 of a period of their plan (run modelb/noise_b).

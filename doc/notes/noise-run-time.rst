@@ -16,3 +16,8 @@ kicks with +q and one with -q at the same times then run side by side, and the s
 their difference. na and fb get 4 kicks in each of their two transitions, and mx, r1 and r2
 7 kicks over the whole cycle. The runs use the 1 ps step and default tolerances, which leave
 the free ring's period steady to 0.003 ps.
+
+The pair of kicked runs then took 374 CPU seconds of the model bench's 1513 at tt. The kicks
+now go into one run with an unkicked slot in every seven and one at each end, and each kick is
+read against the unkicked slots around it (doc/notes/model-bench-time.rst). That run and the
+settled start take the ring's kicked simulation from 45 ns to about 22 ns.
