@@ -224,7 +224,7 @@ def find_code(env):
     """Band and fine code nearest 4 GHz: band on the line through two bands, then fine on the
     chord from mid code toward 4 GHz.
 
-    A short probe still carries the ring's start-up, which lengthens its period by about 1 %.
+    A short probe still carries the ring's start-up, which lengthens its period by up to 3 %.
     The mid-code probe of the band chosen runs as long as the start run, so it gives the settled
     period and the ratio by which the start-up lengthens a short probe, which then corrects the
     other fine probe.
@@ -236,7 +236,8 @@ def find_code(env):
         os.environ["SIGNOFF_DIR"] = folder
         name = f"band{band:02d}_fine{FINE_MID}_long"
         rises, falls, _ = free_run(env, (band, FINE_MID), START_NS * 1e-9, name)
-        middle = period_of(rises[rises > SETTLED_NS * 1e-9], falls[falls > SETTLED_NS * 1e-9], skip=0)
+        settled = SETTLED_NS * 1e-9
+        middle = period_of(rises[rises > settled], falls[falls > settled], skip=0)
         early = period_of(rises[rises <= PROBE_NS * 1e-9], falls[falls <= PROBE_NS * 1e-9],
                           skip=1, least=1)
         spice.progress(f"band {band} fine {FINE_MID}: {1e-9 / middle:.4f} GHz settled, "
@@ -394,7 +395,7 @@ def arm(setup, name, cell="gc_apd", cells=""):
         if edge - ramp / 2 - 1e-12 < stop < edge + ramp / 2 + 1e-12:
             stop = edge - ramp / 2 - 1e-12
     if stop <= 0.0:
-        raise spice.SimulationError(f"no room before the reference edge for the armed snapshot")
+        raise spice.SimulationError("no room before the reference edge for the armed snapshot")
     made = {line: sum(t + ramp / 2 <= stop for t in times) for line, times in edges.items()}
     save = f"set filetype=binary\nwrite {name}.raw"
     ic = snapshot_lines(*setup.ic)
@@ -778,7 +779,8 @@ def body():
 
     # Search the nominal cell's flip from the armed snapshot
     setup.armed = arm(setup, "arm")
-    spice.progress(f"armed snapshot {(setup.fb - setup.armed[2]) * 1e12:.1f} ps before the Nth fb rise")
+    lead = (setup.fb - setup.armed[2]) * 1e12
+    spice.progress(f"armed snapshot {lead:.1f} ps before the Nth fb rise")
     nominal = search(("nominal", "", "gc_apd"), setup, str(folder))
     setup.ref_delay -= 1e-12 * nominal[6]
 

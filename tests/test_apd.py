@@ -48,7 +48,9 @@ def test_step_points_start_after_edges_already_made():
     points = apd.step_points(VDD, [200 * PS, -100 * PS])
     ramp = apd.SOURCE_RAMP_PS * PS
     assert points[0] == (0.0, VDD)
-    assert points[1:] == [pytest.approx((200 * PS - ramp / 2, VDD)), pytest.approx((200 * PS + ramp / 2, 0.0))]
+    assert points[1] == pytest.approx((200 * PS - ramp / 2, VDD))
+    assert points[2] == pytest.approx((200 * PS + ramp / 2, 0.0))
+    assert len(points) == 3
 
 
 def test_step_points_raise_on_edge_across_the_start():
@@ -383,7 +385,8 @@ def test_aimed_search_finds_the_flip_without_a_gain(flip, runs):
     assert len(finder.points) <= runs
 
 
-@pytest.mark.parametrize("flip, drift", [(-0.93, 0.03), (0.41, -0.03), (-0.25, 0.02), (0.13, -0.02)])
+@pytest.mark.parametrize("flip, drift",
+                         [(-0.93, 0.03), (0.41, -0.03), (-0.25, 0.02), (0.13, -0.02)])
 def test_aimed_search_from_the_nominal_flip_and_gain(flip, drift):
     nominal, (nominal_flip, _, _) = run_aimed(latch(-0.14))
     finder, (found, band, disorder) = run_aimed(latch(flip, drift), nominal_flip, nominal.slopes())
