@@ -11,12 +11,11 @@ from spice import SimulationError, corner, figure, header, main, progress, read_
 
 SEQUENCE = (15, 16, 17, 18, 19, 14)
 RESET_RELEASE = 0.5e-9
-CHANGE_DELAY = 0.4e-9
 STOP_LIMIT = 60e-9
 TOP_FREQUENCY = 4.75e9
 BAND_SLOPE = 0.034
 BAND_TRIES = 6
-STEP = "3p"
+STEP = "2p"
 FALLBACK_STEP = "1p"
 WINDOW_N = 16
 REF_RAMP = 31.25e-12
@@ -98,76 +97,62 @@ def run_stepped(name, make_deck):
         try:
             return run(name, make_deck(step))
         except SimulationError:
-            log = (workdir() / f"{name}.log").read_text(errors="replace")
+            log_path = workdir() / f"{name}.log"
+            log = log_path.read_text(errors="replace")
             if "Timestep too small" not in log or step == FALLBACK_STEP:
                 raise
+            log_path.replace(log_path.with_name(f"{name}_{step}.log"))
             progress(f"{name}: time step too small at {step}, running again at {FALLBACK_STEP}")
     raise SimulationError(f"{name}: no time step left")
 
 
-def digital(vdd):
-    """Bridges and gates shared by the XSPICE counters of a deck.
-
-    ngspice cuts trtol to 1 for the whole deck once it holds XSPICE devices, and the ring then
-    stopped on its time step at fast edges, so every such deck sets xtrtol=7, the default trtol.
-    A bridge event that falls a hair after an analog time point cut the step to 1e-24 s, so
-    minbreak merges breakpoints closer than 0.1 ps.
-    """
-    return f"""
-.model gc_adc adc_bridge(in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} rise_delay=1e-12 fall_delay=1e-12)
-.model gc_dac dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} t_rise=20e-12 t_fall=20e-12)
-.model gc_toggle d_tff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
-.model gc_and d_and(rise_delay=1e-12 fall_delay=1e-12)
-.model gc_nand d_nand(rise_delay=1e-12 fall_delay=1e-12)
-.model gc_high d_pullup
-.model gc_low d_pulldown
-aone one gc_high
-azero zero gc_low
-vreset reset_in 0 pwl(0 {vdd:.4g} {RESET_RELEASE:.4e} {vdd:.4g} {RESET_RELEASE + 10e-12:.4e} 0)
-areset [reset_in] [reset] gc_adc
-"""
+def divide_inputs(divide):
+    """n0..n4 as steps behind an RC into the kit's output stage, set for divide at the start."""
+    lines = []
+    for bit in range(5):
+        level = "{vdd}" if divide >> bit & 1 else "0"
+        lines.append(f"vn{bit}_in n{bit}_step 0 {level}")
+        lines.append(f"Rn{bit}_in n{bit}_step n{bit}_in {{1k*rspread}}")
+        lines.append(f"Cn{bit}_in n{bit}_in 0 {{10f*cspread}}")
+        lines.append(spice.code_driver(f"n{bit}", f"n{bit}_in"))
+    return "\n".join(lines)
 
 
 def sequencer(vdd):
-    """n0..n4 stepped along SEQUENCE by the fb_div rises, through the kit's output stage.
+    """Control lines that step N along SEQUENCE, once in each fb_div pulse.
 
-    Every fb_div rise after RESET_RELEASE moves a four-bit Johnson counter on CHANGE_DELAY later,
-    while the count is still below 8, so the interval that the rise starts is divided by the new
-    N. One bit changes a step and every code bit comes from one gate, so no code glitches,
-    because a glitch of a few picoseconds on a bridge stops ngspice on its time step. done rises
-    with the seventh rise and ends the run.
+    The run stops when a pulse reaches count 4 (bit 2 set while fb_div is high), N is changed
+    there, and the run goes on. The count is below 8 then, so the interval that the pulse starts
+    is divided by the new N, and the change lies well away from the next compare. A stop at
+    count 8 disarms the next one until the following pulse. The first stop waits for fb_div low
+    after RESET_RELEASE, so that the first pulse used has a real rise. The stop times print as
+    change1, change2 and so on.
     """
-    lines = [digital(vdd), f"""
-.model gc_step d_dff(clk_delay={CHANGE_DELAY:.4e} set_delay=1e-12 reset_delay=1e-12 ic=0
-+ rise_delay=1e-12 fall_delay=1e-12)
-.model gc_xor4 d_xor(rise_delay=1e-12 fall_delay=1e-12)
-adiv [fb_div] [fb_div_d] gc_adc
-astep0 j3b fb_div_d zero reset j0 j0b gc_step
-astep1 j0 fb_div_d zero reset j1 j1b gc_step
-astep2 j1 fb_div_d zero reset j2 j2b gc_step
-astep3 j2 fb_div_d zero reset j3 j3b gc_step
-an0 [j0 j1 j2 j3] n0_d gc_xor4
-an1 [j1 j3b] n1_d gc_nand
-adone [j3 j2b] done_d gc_and
-adac [n0_d n1_d j1b j1b j1 done_d] [n0_in n1_in n2_in n3_in n4_in done] gc_dac
-"""]
-    lines += [spice.code_driver(f"n{bit}", f"n{bit}_in") for bit in range(5)]
+    level = f"{vdd / 2:.4g}"
+    pulse = f"stop when v(xdiv.cnt2) < {level} when v(fb_div) > {level}"
+    lines = [f"stop when v(fb_div) < {level} when v(armed) > {level}", "run"]
+    for index, divide in enumerate(SEQUENCE, start=1):
+        lines += ["delete all", pulse, "resume", f"let change{index} = time[length(time)-1]",
+                  f"print change{index}"]
+        lines += [f"alter vn{bit}_in dc = {vdd if divide >> bit & 1 else 0:.4g}" for bit in range(5)]
+        lines += ["delete all", f"stop when v(xdiv.cnt3) < {level}", "resume"]
+    lines += ["delete all", pulse, "resume"]
     return "\n".join(lines)
 
 
 def count_deck(name, vdd, step):
     return f"""{name} divide counts at the fastest DCO code
 {header()}
-.option method=trap xtrtol=7 minbreak=1e-13
+.option method=trap
 {code_sources(0, 0)}
-{sequencer(vdd)}
+{divide_inputs(SEQUENCE[-1])}
+varmed armed 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 10e-12:.4e} {{vdd}})
 {logic_input("inj_en", "0")}
 {logic_input("ref_inj", "0")}
 {ring_and_divider()}
 .tran 1p {STOP_LIMIT:.4e} 0 {step} uic
 .control
-stop when v(done) > {vdd / 2:.4g}
-run
+{sequencer(vdd)}
 wrdata {name}.txt v(ck) v(fb) v(fb_div)
 .endc
 .end
@@ -257,26 +242,31 @@ def rise_times(time, values, vdd, settle):
 
 
 
-def count_results(time, ck, fb, fb_div, threshold):
+def count_results(time, ck, fb, fb_div, threshold, changes):
     """Count, fb_div width in ring periods and fb to fb_div delay of each interval of SEQUENCE.
 
-    An interval runs from one fb_div rise after RESET_RELEASE to the next. A wrong count, a wrong
+    changes holds the time at which each N of SEQUENCE was set, inside an fb_div pulse. Its
+    interval runs from the fb_div rise before the change to the next one. A wrong count, a wrong
     width or a missing interval is an error of its kind. The width is right when it rounds to
     floor(N/2) periods of ck within the interval.
     """
+    if len(changes) != len(SEQUENCE):
+        raise SimulationError(f"{len(changes)} change times for {len(SEQUENCE)} ratios")
     ck_rise = rising(time, ck, threshold)
     fb_rise = rising(time, fb, threshold)
-    div_rise = [edge for edge in rising(time, fb_div, threshold) if edge > RESET_RELEASE + 10e-12]
+    div_rise = rising(time, fb_div, threshold)
     div_fall = falling(time, fb_div, threshold)
     errors = width_errors = 0
     widths, delays = [], []
-    for index, divide in enumerate(SEQUENCE):
-        if index + 1 >= len(div_rise):
+    for divide, change in zip(SEQUENCE, changes):
+        starts = [edge for edge in div_rise if edge < change]
+        stops = [edge for edge in div_rise if edge > change]
+        if not starts or not stops:
             progress(f"N {divide}: no whole interval")
             errors += 1
             width_errors += 1
             continue
-        start, stop = div_rise[index], div_rise[index + 1]
+        start, stop = starts[-1], stops[0]
         edges = [edge for edge in ck_rise if start < edge <= stop]
         falls = [edge for edge in div_fall if start < edge < stop]
         before = [edge for edge in fb_rise if edge < start]
@@ -296,58 +286,50 @@ def count_results(time, ck, fb, fb_div, threshold):
 
 def run_counts(threshold):
     vdd = 2 * threshold
-    run_stepped("count", lambda step: count_deck("count", vdd, step))
+    values = run_stepped("count", lambda step: count_deck("count", vdd, step))
+    changes = [values.get(f"change{index}") for index in range(1, len(SEQUENCE) + 1)]
     time, ck, _, fb, _, fb_div = read_table(workdir() / "count.txt")
-    fb_rise = [edge for edge in rising(time, fb, threshold) if edge > RESET_RELEASE]
+    fb_rise = [edge for edge in rising(time, fb, threshold) if edge > PERIOD_START]
     if len(fb_rise) < 8:
         raise SimulationError("the ring ran fewer than eight periods in the count run")
     period = (fb_rise[-1] - fb_rise[0]) / (len(fb_rise) - 1)
-    return period, count_results(time, ck, fb, fb_div, threshold)
+    changes = [change for change in changes if change is not None]
+    return period, count_results(time, ck, fb, fb_div, threshold, changes)
 
 
 def window_deck(name, band, inject, reference_lines, vdd, ring_period, step):
     """The ring at band, fine 0, with the divider at WINDOW_N and the reference through gc_refbuf.
 
-    With inject off the run ends once the first window after RESET_RELEASE has passed and the
+    With inject off the run ends once the first window after RESET_RELEASE has closed and the
     ring has run SETTLED_PERIODS periods after PERIOD_START, so that it gives the ring period and
-    that window's Nth fb rise. With inject on it ends 1.3 ring periods after the second window
-    opens, which is past that window's close and the fb fall after it.
+    that window's Nth fb rise. With inject on it ends at the fb fall after the second window
+    closes.
     """
+    level = f"{vdd / 2:.4g}"
     if inject:
-        counter = f"""{digital(vdd)}
-.model gc_toggle_end d_tff(clk_delay={1.3 * ring_period:.4e} set_delay=1e-12 reset_delay=1e-12 ic=0
-+ rise_delay=1e-12 fall_delay=1e-12)
-.model gc_not d_inverter(rise_delay=1e-12 fall_delay=1e-12)
-aselb [selb] [selb_d] gc_adc
-aopen selb_d open_d gc_not
-aopened0 one open_d zero reset opened0 opened0_b gc_toggle
-aopened1 one opened0_b zero reset done_d done_b gc_toggle_end
-"""
+        stops = [f"stop when v(selb) < {level} when v(armed) > {level}", f"stop when v(selb) > {level}",
+                 f"stop when v(selb) < {level}", f"stop when v(selb) > {level}", f"stop when v(fb) < {level}"]
+        timer = RESET_RELEASE
     else:
-        timer = PERIOD_START + (SETTLED_PERIODS + 0.5) * ring_period
-        counter = f"""{digital(vdd)}
-.model gc_seen d_dff(clk_delay={CHANGE_DELAY:.4e} set_delay=1e-12 reset_delay=1e-12 ic=0
-+ rise_delay=1e-12 fall_delay=1e-12)
-aapw [apw] [apw_d] gc_adc
-aseen one apw_d zero reset seen seen_b gc_seen
-vtimer timer_in 0 pwl(0 0 {timer:.4e} 0 {timer + 10e-12:.4e} {vdd:.4g})
-atimer [timer_in] [timer] gc_adc
-adone [seen timer] done_d gc_and
-"""
+        stops = [f"stop when v(apw) > {level} when v(armed) > {level}",
+                 f"stop when v(apw) < {level} when v(timer) > {level}"]
+        timer = PERIOD_START + (SETTLED_PERIODS + 1.5) * 1.1 * ring_period
+    control = [stops[0], "run"]
+    for line in stops[1:]:
+        control += ["delete all", line, "resume"]
     return f"""{name} injection window, reference through gc_refbuf
 {header()}
-.option method=trap xtrtol=7 minbreak=1e-13
+.option method=trap
 {code_sources(band, 0)}
 {static_divide(WINDOW_N)}
 {logic_input("inj_en", "{vdd}" if inject else "0")}
 {reference_lines}
-{counter}
-adac [done_d] [done] gc_dac
+varmed armed 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 10e-12:.4e} {{vdd}})
+vtimer timer 0 pwl(0 0 {timer:.4e} 0 {timer + 10e-12:.4e} {{vdd}})
 {ring_and_divider()}
 .tran 1p {STOP_LIMIT:.4e} 0 {step} uic
 .control
-stop when v(done) > {vdd / 2:.4g}
-run
+{chr(10).join(control)}
 wrdata {name}.txt {" ".join(f"v({vector})" for vector in WINDOW_VECTORS)}
 .endc
 .end

@@ -64,9 +64,19 @@ def count_run(ratios=div.SEQUENCE, widths=None, drop_ck=(), glitch=None, drop_di
     return [list(array) for array in (time_ps * 1e-12, ck, fb, fb_div)]
 
 
-def count_results(run):
+def changes(ratios=div.SEQUENCE, delay=40.0):
+    """Times at count 4 of each interval of count_run, where the run sets the next N."""
+    first = 1000.0 - delay + 20.0
+    times, index = [], 2
+    for ratio in ratios:
+        times.append((first + RING_PS * (index - 2) + 2.2 * RING_PS) * 1e-12)
+        index += ratio
+    return times
+
+
+def count_results(run, ratios=div.SEQUENCE):
     time, ck, fb, fb_div = run
-    return div.count_results(time, ck, fb, fb_div, VDD / 2)
+    return div.count_results(time, ck, fb, fb_div, VDD / 2, changes(ratios))
 
 
 def test_counts_widths_and_delay_of_clean_run():
@@ -83,9 +93,9 @@ def test_sequence_holds_every_ratio_once():
 def test_wrong_ratio_is_caught():
     ratios = list(div.SEQUENCE)
     ratios[2] += 1
-    assert count_results(count_run(ratios=ratios))[0] == 1
+    assert count_results(count_run(ratios=ratios), ratios)[0] == 1
     ratios[4] -= 1
-    assert count_results(count_run(ratios=ratios))[0] == 2
+    assert count_results(count_run(ratios=ratios), ratios)[0] == 2
 
 
 def test_missing_and_extra_ck_edges_are_caught():
@@ -114,15 +124,17 @@ def test_count_results_fail_on_garbled_input():
     # A short or non-finite wave raises
     time, ck, fb, fb_div = count_run()
     with pytest.raises(ValueError):
-        div.count_results(time, ck[:-5], fb, fb_div, VDD / 2)
+        div.count_results(time, ck[:-5], fb, fb_div, VDD / 2, changes())
     garbled = list(fb_div)
     garbled[100] = float("nan")
     with pytest.raises(ValueError):
-        div.count_results(time, ck, fb, garbled, VDD / 2)
+        div.count_results(time, ck, fb, garbled, VDD / 2, changes())
 
-    # A divider that never falls gives no interval at all
+    # A change time missing from the log, and a divider that never falls
+    with pytest.raises(spice.SimulationError):
+        div.count_results(time, ck, fb, fb_div, VDD / 2, changes()[:-1])
     stuck = [0.0] * 10 + [VDD] * (len(time) - 10)
-    assert div.count_results(time, ck, fb, stuck, VDD / 2)[:2] == (6, 6)
+    assert div.count_results(time, ck, fb, stuck, VDD / 2, changes())[:2] == (6, 6)
 
 
 # Check the window margins
