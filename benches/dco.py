@@ -344,8 +344,10 @@ wrdata {name}.txt v(fb)
         steps, windows, time = [], [], 0.0
         previous = None
         for index, ((band, fine), period) in enumerate(zip(codes, periods_ps)):
-            settle = first_ps if previous is None else HOLD_SETTLE_PS + turn_off_settle(previous[0],
-                                                                                        band)
+            if previous is None:
+                settle = first_ps
+            else:
+                settle = HOLD_SETTLE_PS + turn_off_settle(previous[0], band)
             hold = settle + (HOLD_PERIODS + count - 1) * HOLD_STRETCH * period
             if index == len(codes) - 1:
                 hold += tail_ps
@@ -396,7 +398,6 @@ wrdata {name}.txt v(fb)
         Every step turns one band bit on or off, and bits 3 and 4 turn off once each, so a long
         settling follows only two of the 32 changes.
         """
-        # Hold the slowest code for its second period, because its first reads 0.25 % long
         slowest = self.anchor(temp)
         order = [(BANDS - 1) ^ gray(k) for k in range(BANDS)]
         with ThreadPoolExecutor(WORKERS) as pool:
@@ -404,6 +405,8 @@ wrdata {name}.txt v(fb)
             for fine in (0, FINE_TOP):
                 codes = [(band, fine) for band in order]
                 periods = [slowest * predicted_share(band, fine) for band in order]
+
+                # Hold the slowest code for its second period, because its first reads 0.25 % long
                 first = FIRST_SETTLE_PS if fine == 0 else RELEASE_PS + START_PERIODS * slowest
                 jobs[fine] = pool.submit(self.hold_all, f"sweep_f{fine}_t{temp:g}", codes,
                                          periods, temp, first_ps=first)
@@ -413,7 +416,11 @@ wrdata {name}.txt v(fb)
         return top, bottom
 
     def mids(self, bands, temp, guess):
-        """Settled frequencies at fine mid-code of the given bands, in one run."""
+        """Settled frequencies at fine mid-code of the given bands, in one run.
+
+        The first band still carries the tail of the start, so the band in use is read after a
+        change wherever it can be, here and at the other temperature end alike.
+        """
         codes = [(band, FINE_MID) for band in bands]
         periods = [1e3 / guess[band] for band in bands]
         name = "mids_" + "_".join(str(band) for band in bands) + f"_t{temp:g}"
@@ -1098,10 +1105,11 @@ def body():
 
     # Take the drift to the other temperature end beside the code search
     def other_end(other):
-        name = f"mids_{band}_t{other:g}"
-        (value,) = runner.hold_all(name, [(band, FINE_MID)], [1e3 / middle], other,
-                                   first_ps=MID_SETTLE_PS, count=2)
-        return value
+        lead = band + 1 if band + 1 < BANDS else band - 1
+        name = f"mids_{lead}_{band}_t{other:g}"
+        codes = [(lead, FINE_MID), (band, FINE_MID)]
+        periods = [1e3 / mids.get(lead, middle), 1e3 / middle]
+        return runner.hold_all(name, codes, periods, other, first_ps=MID_SETTLE_PS, count=2)[1]
 
     for other in others:
         later(f"mid code at {other:g} C", other_end, other)
