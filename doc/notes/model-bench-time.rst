@@ -44,22 +44,44 @@ with mx and r2 at mid-supply     charge, the period settles in a few    the sett
                                  cycles, and no operating point is      (below)
                                  solved
 dco_band reads the period that   Three periods extrapolate to within    0.4 to 2.3 % lower
-three periods after the first    0.03 % of a 4 to 6 ns run's period,    than the first
+three periods after the first    0.05 % of a 4 to 6 ns run's period,    than the first
 settle to                        where the old average was 0.4 to       version, which read
                                  2.3 % long                             the start-up
-dco_band measures bands 0, 31    The model interpolates linearly        none where the loop
-and the band nearest 250 ps      between the bands listed               runs
+dco_band measures bands 0, 31    The model interpolates linearly        none at the loop's
+and the band nearest 250 ps      between the bands listed               band (below)
 Ring kicks in one run read       One run in place of a pair of +q and   ring_thermal_ps
 against unkicked slots           -q runs                                -1.5 % at band 7
-na gets 4 kicks in place of 8    na carries under 2 % of the variance   within the above
-Detector searches start at       Two passes reach about the same step   bbpd_offset_ps
-±15 ps (bang-bang) and ±6 ps     as three passes from ±40 and ±20 ps,   0.12 ps from the
-(aperture) and widen on a miss   and a miss adds one pass               first version
-Mux residue at two placements    The residue is linear in the           within 0.05 ps
-in place of three                placement over ±1.5 ps
-Divider run stops at fb_div's    The run ended 3.7 ns after the edge    none
-first rise after 1 ns            that it measures
+na gets 4 kicks in place of 8    na carries under 2 % of the variance   not run alone
+Detector searches start at       Two passes reach a step of 0.74 ps     bbpd_offset_ps
+±15 ps (bang-bang) and ±6 ps     (bang-bang) and 0.30 ps (aperture),    -3.40 against
+(aperture) and widen on a miss   and a miss adds one pass               -3.52 ps at tt
+Mux residue at two placements    The residue is linear in the           0.051 ps from both
+in place of three                placement over ±1.5 ps                 on the first
+                                                                        version's runs
+Divider run pauses once fb_div   The run ended 3.7 ns after the edge    40.5531 ps from a
+is low after 1 ns and stops at   that it measures                       full run and from
+its next rise                                                           a stopped one
 ================================ ====================================== ====================
+
+Checks of the period read (ps, schematic). The settled period is the mean of the last periods
+of a 4 to 6 ns run of the dco_band deck. This version's figure is the bench's extrapolation from
+the first five edges of a run started as the bench starts it, and the first version's is its
+average from the second edge of a run from the operating point (folders
+build/runs/modelb/settle, rerun and ss_check):
+
+==================================== ========= ============= ============= ==================
+Code                                 Settled   This version  First version Error, this / first
+==================================== ========= ============= ============= ==================
+tt, band 0, fine 0, 100 °C           164.33    164.29        168.08        -0.03 / +2.3 %
+tt, band 0, fine 4095, 0 °C          227.51    227.54        228.52        +0.01 / +0.44 %
+tt, band 16, fine 2048, 0 °C         294.32    294.31        295.70        -0.00 / +0.47 %
+ss, band 0, fine 0, 0 °C             191.73    191.64        194.88        -0.05 / +1.6 %
+==================================== ========= ============= ============= ==================
+
+At ss a third pass of the bang-bang search (offsets 0.2 ps apart about the two-pass flip of
+-4.92 ps) stopped on a decision that was still at 0.432 V 400 ps after the clock edge, so no
+three-pass figure exists there. The bench reads each decision 400 ps after ref_dly, while the
+logic samples bb_early 2 ns after the edge.
 
 The noise estimate at tt, band 7 and fine 2048 (the first version's code), with the first
 version's netlist (noise bench alone, estimate from impulse sensitivity and ``.noise``):
@@ -73,3 +95,63 @@ ring_flicker_ps  0.00262        0.00291                 0.00264
 ref_jitter_ps    0.0587         0.0587                  0.0587
 CPU (s)          about 500      474                     365
 ================ ============== ======================= ===============================
+
+Result
+------
+
+CPU time is the user and system time of the whole ``signoff sim signoff/gullclock.toml model
+--corner C`` process tree on this machine, with two ngspice runs at once and every figure from
+the schematic. The model run (its Verilator build included) takes about 80 s of it at every
+corner. These runs used gc_div with fb_div held for half a reference cycle, so the model run
+passed at every corner.
+
+====== ======================= ============================== =======
+Corner First version (CPU min) This version (CPU min)         Run
+====== ======================= ============================== =======
+tt     25.2 (s10/model)        15.3                           modelb/tt3
+ss     not finished in 30 min  15.6                           modelb/ss1
+       of CI
+ff     not measured            14.4                           modelb/ff1
+====== ======================= ============================== =======
+
+======================= ========== ========== ========== ============================
+Figure                  tt         ss         ff         tt, first version (band 7)
+======================= ========== ========== ========== ============================
+ring code               band 8     band 1     band 24    band 7
+div_delay_ps            40.55      59.22      29.84      41.72
+bbpd_offset_ps          -3.40      -4.92      -2.65      -3.52
+apd_offset_ps           0.00       0.00       0.00       0.00
+mux_residue_ps          0.10       1.04       -0.45      0.05
+ref_path_ps             -0.54      1.47       3.16       -0.54
+ring_thermal_ps         0.277      0.322      0.268      0.272
+ring_flicker_ps         0.0028     0.0033     0.0028     0.0026
+ref_jitter_ps           0.059      0.081      0.050      0.059
+rj_ps                   0.53       0.62       0.51
+loop_bw_mhz             0.72       0.90       0.65
+ramp_slips              0          0          0
+ramp_lock_lost          0          0          0
+n_unlocked              0          0          0
+cold_start_us           6.41       15.78      6.52
+======================= ========== ========== ========== ============================
+
+The jitters are estimates from impulse sensitivity and ``.noise``, not from noisy transients.
+
+What is left
+------------
+
+The bench is still about 2.5 times its 6 CPU minutes. Its floor is the ring itself: the
+18 band runs simulate about 32 ns and the kicked ring run about 22 ns, at 8.5 CPU seconds a
+nanosecond, and the detector searches, the delay line table and the reference path's noise add
+about 200 s of smaller decks. A ring deck runs at a 1 ps step because gc_dco stops with
+"Timestep too small" at 2 to 2.5 ps (doc/notes/dco-timestep.rst); finding that cause in the
+block would halve every ring run. Fewer kicks or fewer bands would cut further, but the ring's
+sensitivity needs its 7 samples a node (with 4 or 5 a node the estimate of one node moves by
+10 to 30 %), and the model needs the band where the loop runs.
+
+The model interpolates linearly between the three bands measured. At tt the band curve at fine
+2048 lies 2.7 % off the straight line from band 0 to band 31 at band 9, and the first version's
+bands put the bow between bands 8 and 31 near 1 %. Away from the loop's band the model's
+periods can therefore be about 1 % off at tt, and more at ss, where the loop's band is band 1
+and the line runs from there to band 31. The loop's own band is measured, so the N = 16 runs
+(cold start, ramp, jitter, bandwidth) are not affected. Six more runs at a band between the
+loop's band and band 31 would roughly halve the error for about 80 CPU seconds at tt.

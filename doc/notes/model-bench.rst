@@ -123,7 +123,7 @@ supply noise, and any correlation between the noise of neighbouring nodes.
 Results at tt
 -------------
 
-These come from the model bench at tt (``signoff sim``, run modelb/tt2), from the schematic,
+These come from the model bench at tt (``signoff sim``, run modelb/tt3), from the schematic,
 with gc_div holding fb_div for half a reference cycle. The bands measured were 0, 9 and 31, and
 the ring's code was band 8, fine 2048 (250.89 ps). The first version of the bench (run
 s10/model) measured bands 0, 8, 16, 24 and 31 from the start-up and chose band 7 (244.93 ps).
@@ -145,7 +145,7 @@ ring_flicker_ps          0.0028 ps    0.0026 ps    estimate
 ref_jitter_ps            0.059 ps     0.059 ps     estimate (inj_a 0.038, inj_b 0.025,
                                                    ref_inj 0.038 ps)
 rj_ps                    0.53 ps                   model, estimate
-loop_bw_mhz              0.73 MHz                  model
+loop_bw_mhz              0.72 MHz                  model
 ramp_slips               0                         model
 ramp_lock_lost           0                         model
 n_unlocked               0                         model
