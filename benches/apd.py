@@ -221,29 +221,28 @@ def fine_line(points, target):
 
 
 def find_code(env):
-    """Band and fine code nearest 4 GHz: band on the line through two bands, then fine on the
-    chord from mid code toward 4 GHz.
+    """Band and fine code nearest 4 GHz: band on the line through two bands at mid fine, then
+    fine on the chord from mid code toward 4 GHz.
 
-    A short probe still carries the ring's start-up, which lengthens its period by up to 3 %.
-    The mid-code probe of the band chosen runs as long as the start run, so it gives the settled
-    period and the ratio by which the start-up lengthens a short probe, which then corrects the
-    other fine probe.
+    A short probe still carries the ring's start-up, which lengthens its period by up to 3 %,
+    and by as much as a band step at ss. The first band probe therefore runs as long as the
+    start run, and gives the settled period and the ratio by which the start-up lengthens a
+    short probe, which then corrects every other probe.
     """
     folder = str(spice.workdir())
     target = TARGET_PS * 1e-12
-    band = band_code([probe_period(env, (b, FINE_MID), folder) for b in BAND_PROBES], target)
+    low, high = BAND_PROBES
+    settled_low, ratio = settled_period(env, (low, FINE_MID), folder)
+    band = band_code([settled_low, probe_period(env, (high, FINE_MID), folder) * ratio], target)
+
+    # Fine on the chord from mid code toward the end that holds 4 GHz, or the next band
     for _ in range(3):
-        os.environ["SIGNOFF_DIR"] = folder
-        name = f"band{band:02d}_fine{FINE_MID}_long"
-        rises, falls, _ = free_run(env, (band, FINE_MID), START_NS * 1e-9, name)
-        settled = SETTLED_NS * 1e-9
-        middle = period_of(rises[rises > settled], falls[falls > settled], skip=0)
-        early = period_of(rises[rises <= PROBE_NS * 1e-9], falls[falls <= PROBE_NS * 1e-9],
-                          skip=1, least=1)
-        spice.progress(f"band {band} fine {FINE_MID}: {1e-9 / middle:.4f} GHz settled, "
-                       f"start-up ratio {middle / early:.4f}")
+        if band == low:
+            middle = settled_low
+        else:
+            middle = probe_period(env, (band, FINE_MID), folder) * ratio
         other = FINE_MID + FINE_STEP if middle < target else FINE_MID - FINE_STEP
-        shifted = probe_period(env, (band, other), folder) * middle / early
+        shifted = probe_period(env, (band, other), folder) * ratio
         fine = fine_line([(FINE_MID, middle), (other, shifted)], target)
         if 0 <= fine <= FINE_TOP:
             return band, fine
@@ -251,6 +250,20 @@ def find_code(env):
         if not 0 <= band < BANDS:
             break
     raise spice.SimulationError("no band holds 4 GHz within its fine range")
+
+
+def settled_period(env, code, folder):
+    """Period of a run as long as the start run, after the start-up, and its ratio to the
+    period that a short probe would give."""
+    os.environ["SIGNOFF_DIR"] = folder
+    name = f"band{code[0]:02d}_fine{code[1]}_long"
+    rises, falls, _ = free_run(env, code, START_NS * 1e-9, name)
+    settled, short = SETTLED_NS * 1e-9, PROBE_NS * 1e-9
+    period = period_of(rises[rises > settled], falls[falls > settled], skip=0)
+    early = period_of(rises[rises <= short], falls[falls <= short], skip=1, least=1)
+    spice.progress(f"band {code[0]} fine {code[1]}: {1e-9 / period:.4f} GHz settled, "
+                   f"start-up ratio {period / early:.4f}")
+    return period, period / early
 
 
 def probe_period(env, code, folder):
@@ -773,7 +786,8 @@ def body():
         if key not in probe:
             raise spice.SimulationError(f"probe run has no {key[:-3].replace('_', ' ')} edge")
         setup.miss[key] = 1e-12 * probe[key] + setup.fb - nth - share * period
-    spice.progress(f"probe: reference path {setup.ref_delay * 1e12:.1f} ps, from the Nth fb rise: "
+    spice.progress(f"probe: reference path {setup.ref_delay * 1e12:.1f} ps, before correction "
+                   "from the Nth fb rise: "
                    + ", ".join(f"{key[:-3].replace('_', ' ')} {probe[key]:+.1f} ps"
                                for key in ("open_ps", "apw_rise_ps", "apw_fall_ps", "close_ps")))
 

@@ -492,3 +492,51 @@ def test_armed_run_raises_when_the_edges_do_not_follow_on(monkeypatch, origin_ps
     monkeypatch.setattr(apd.spice, "header", lambda: "")
     with pytest.raises(spice.SimulationError):
         apd.short_deck(armed_setup(origin_ps, made), "run", 0.5, from_armed=True)
+
+
+# Check the code search on a ring model
+
+def ring(settled_ps, creep=0.03):
+    """free_run stand-in: fb edges of a ring whose period starts creep long and settles."""
+    def free_run(env, code, stop, name, snapshot=False):
+        period = settled_ps(*code) * PS
+        edges, t = [], 100 * PS
+        while t < stop:
+            edges.append(t)
+            t += period * (1 + creep * math.exp(-t / (500 * PS))) / 2
+        return np.array(edges[::2]), np.array(edges[1::2]), 30 * PS
+    return free_run
+
+
+def ring_period(band, fine):
+    return 200.0 + 6.0 * band + 0.02 * fine - 1.2e-6 * fine ** 2
+
+
+@pytest.mark.parametrize("creep", [0.03, -0.01, 0.0])
+def test_find_code_lands_near_4_ghz_through_the_start_up(monkeypatch, tmp_path, creep):
+    monkeypatch.setenv("GC_RUN_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(apd, "free_run", ring(ring_period, creep))
+    band, fine = apd.find_code({})
+    assert band == 2
+    assert ring_period(band, fine) == pytest.approx(250.0, rel=0.002)
+
+
+def test_find_code_moves_band_when_fine_cannot_reach(monkeypatch, tmp_path):
+    # Bands far apart at mid fine put 4 GHz past the fine range of the band on the line
+    def period(band, fine):
+        return ring_period(band, fine) + (40.0 if band >= 4 else 0.0) + 2.0 * band
+    monkeypatch.setenv("GC_RUN_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(apd, "free_run", ring(period))
+    band, fine = apd.find_code({})
+    assert 0 <= fine <= apd.FINE_TOP
+    assert period(band, fine) == pytest.approx(250.0, rel=0.005)
+
+
+def test_find_code_raises_on_a_fine_code_that_does_not_slow_the_ring(monkeypatch, tmp_path):
+    monkeypatch.setenv("GC_RUN_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(apd, "free_run", ring(lambda band, fine: 230.0 + 2.0 * band - 0.001 * fine))
+    with pytest.raises(spice.SimulationError):
+        apd.find_code({})
