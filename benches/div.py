@@ -23,6 +23,7 @@ FINE_BITS = 12
 PERIOD_START = 0.8e-9
 SETTLED_PERIODS = 8
 ALIGN_EDGE = 0.35e-9
+ALIGN_EDGE_PULSE = (0.35e-9, 0.4e-9)
 WINDOW_VECTORS = ["fb", "selb", "xdco.sel", "xdco.mx", "fb_div", "apw", "ref_inj"]
 
 
@@ -297,8 +298,22 @@ def run_counts(threshold):
     return period, count_results(time, ck, fb, fb_div, threshold, changes)
 
 
+def inject_enable(inject):
+    """inj_en through the kit's output stage, low at first and raised at inject unless it is None.
+
+    The runs with injection off and on then start alike, so that the divider settles into the
+    same count in each, and the window that follows the raise is the first to inject.
+    """
+    if inject is None:
+        return logic_input("inj_en", "0")
+    return (f"vinj_en_in inj_en_in 0 pwl(0 0 {inject:.4e} 0 {inject + 20e-12:.4e} {{vdd}})\n"
+            + spice.code_driver("inj_en", "inj_en_in"))
+
+
 def window_deck(name, band, inject, reference_lines, vdd, ring_period, step):
     """The ring at band, fine 0, with the divider at WINDOW_N and the reference through gc_refbuf.
+
+    inject is None for a run with injection off, or the time at which inj_en rises.
 
     With inject off the run ends once the first window after RESET_RELEASE has closed and the
     ring has run SETTLED_PERIODS periods after PERIOD_START, so that it gives the ring period and
@@ -306,7 +321,7 @@ def window_deck(name, band, inject, reference_lines, vdd, ring_period, step):
     closes.
     """
     level = f"{vdd / 2:.4g}"
-    if inject:
+    if inject is not None:
         stops = [f"stop when v(selb) < {level} when v(armed) > {level}", f"stop when v(selb) > {level}",
                  f"stop when v(selb) < {level}", f"stop when v(selb) > {level}", f"stop when v(fb) < {level}"]
         timer = RESET_RELEASE
@@ -322,7 +337,7 @@ def window_deck(name, band, inject, reference_lines, vdd, ring_period, step):
 .option method=trap
 {code_sources(band, 0)}
 {static_divide(WINDOW_N)}
-{logic_input("inj_en", "{vdd}" if inject else "0")}
+{inject_enable(inject)}
 {reference_lines}
 varmed armed 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 10e-12:.4e} {{vdd}})
 vtimer timer 0 pwl(0 0 {timer:.4e} 0 {timer + 10e-12:.4e} {{vdd}})
@@ -340,23 +355,17 @@ def static_divide(divide):
     return "\n".join(logic_input(f"n{bit}", "{vdd}" if divide >> bit & 1 else "0") for bit in range(5))
 
 
-def reference(delay, period, count=None):
+def reference(pulses):
     """ref_inj from gc_refbuf, its input a 200 ohm source with 25 ps edges.
 
-    count None gives a periodic reference, a number that many pulses of width period / 2.
+    pulses holds (start, width) pairs, each start being where the source's rising ramp begins.
     """
-    width = period / 2 - REF_RAMP
-    if count is None:
-        source = f"pulse(0 {{vdd}} {delay:.6e} {REF_RAMP:.4e} {REF_RAMP:.4e} {width:.6e} {period:.6e})"
-    else:
-        points = ["0 0"]
-        for pulse in range(count):
-            edge = delay + pulse * period
-            points += [f"{edge:.6e} 0", f"{edge + REF_RAMP:.6e} {{vdd}}",
-                       f"{edge + REF_RAMP + width:.6e} {{vdd}}", f"{edge + 2 * REF_RAMP + width:.6e} 0"]
-        source = f"pwl({' '.join(points)})"
+    points = ["0 0"]
+    for start, width in pulses:
+        points += [f"{start:.6e} 0", f"{start + REF_RAMP:.6e} {{vdd}}",
+                   f"{start + REF_RAMP + width:.6e} {{vdd}}", f"{start + 2 * REF_RAMP + width:.6e} 0"]
     return f"""
-Vref ref_src 0 {source}
+Vref ref_src 0 pwl({' '.join(points)})
 Rref ref_src ref {{200*rspread}}
 xref ref ref_inj ref_pd lck_ref vdd 0 gc_refbuf
 Nlpp lpd ref_pd vdd vdd pmos_lvt l=20n nfin=2
@@ -392,9 +401,9 @@ def measure_band(band, threshold, fastest_period):
     """Ring period, Nth rise and reference path of the ring at band, fine 0, injection off."""
     name = f"band_{band}"
     vdd = 2 * threshold
-    lines = reference(ALIGN_EDGE, 1e-9, count=1)
+    lines = reference([ALIGN_EDGE_PULSE])
     guess = fastest_period * (1 + BAND_SLOPE * band)
-    run_stepped(name, lambda step: window_deck(name, band, False, lines, vdd, guess, step))
+    run_stepped(name, lambda step: window_deck(name, band, None, lines, vdd, guess, step))
     time, wave = waves(name)
     period, nth, path = alignment(time, wave["fb"], wave["apw"], wave["ref_inj"], threshold)
     progress(f"band {band}, fine 0: {1e-9 / period:.3f} GHz")
@@ -433,10 +442,11 @@ def run_window(threshold, fastest_period):
     progress(f"window runs at band {band}, fine 0, N {WINDOW_N}; first window at {nth * 1e12:.0f} ps, "
              f"reference period {period * 1e12:.1f} ps, gc_refbuf delay {path * 1e12:.1f} ps")
 
-    # place the reference on every Nth rise, since the first window may still have injection off
+    # raise inj_en after the first window and place the reference on the next two Nth rises
     vdd = 2 * threshold
-    lines = reference(nth - path - REF_RAMP / 2, period)
-    run_stepped("window", lambda step: window_deck("window", band, True, lines, vdd, ring_period, step))
+    first = nth - path - REF_RAMP / 2
+    lines = reference([ALIGN_EDGE_PULSE] + [(first + k * period, period / 2) for k in range(1, 3)])
+    run_stepped("window", lambda step: window_deck("window", band, nth, lines, vdd, ring_period, step))
     time, wave = waves("window")
     fb, selb, sel = wave["fb"], wave["selb"], wave["xdco.sel"]
     opened = [edge for edge in falling(time, selb, threshold) if edge > RESET_RELEASE]

@@ -151,27 +151,34 @@ Nfop fb_div_n fb_div_pre fb_div_n_s vdd pmos_lvt l=20n nfin=1
 
 * hold fb_div high for floor(N/2) ring periods
 * fb_div is a NAND of fb_div_n and hold_n, so it rises through one pull-up as before. hold_n
-* keeps it high until the count reaches floor(N/2) + 2, because the count restarts at 2 on the
-* Nth edge. That count is 9, 10 or 11, so bit 3 is always in it, bit 0 comes from n1 and bit 1
-* from n4. The ripple counter only clears bits on the way to a new count, so no passing count
-* matches early. At N = 15 the count of 15 also matches, and it ends when apw forces the
-* count, well before the set.
+* clears it in the low half of ck at count floor(N/2) + 1, because the count restarts at 2 on
+* the Nth edge, and the fall then lands about a quarter period before floor(N/2) periods. That
+* count is 8, 9 or 10, so bit 3 is always in it, bit 0 comes with n4 and not n1, and bit 1 with
+* n4 and n1. ck high blocks the clear while the ripple counter settles, and a passing count only
+* loses bits, so no count matches early. At N = 14 and 15 the terminal count also matches, and
+* it ends when apw forces the count, before the set.
 Nfbo fb_div fb_div_n vdd vdd pmos_lvt l=20n nfin=3 $ keeps the fb_div rise as early as the former inverter
 Nfbh fb_div hold_n vdd vdd pmos_lvt l=20n nfin=1 $ holds fb_div low between pulses
 Nfbm fb_div hold_n fb_div_s vss nmos_lvt l=20n nfin=1 $ small, so fb_div_n and fb_div carry less load
 Nfbk fb_div_s fb_div_n vss vss nmos_lvt l=20n nfin=1 $ small, so fb_div_n and fb_div carry less load
-Nhf hold_n fb_div hold_s1 vss nmos_lvt l=20n nfin=1
-Nh0 hold_s1 cnt0 hold_s0 vss nmos_lvt l=20n nfin=1
-Nh0k hold_s0 n1 vss vss nmos_lvt l=20n nfin=1
-Nh1 hold_s1 cnt1 hold_s2 vss nmos_lvt l=20n nfin=1
-Nh1k hold_s2 n4 vss vss nmos_lvt l=20n nfin=1
-Nh3 hold_s1 cnt3 vss vss nmos_lvt l=20n nfin=1
+Nn1p n1_n n1 vdd vdd pmos_lvt l=20n nfin=1
+Nn1n n1_n n1 vss vss nmos_lvt l=20n nfin=1
+Nhf hold_n fb_div hold_s vss nmos_lvt l=20n nfin=1
+Nhc hold_s ck vss vss nmos_lvt l=20n nfin=1
+Nh3 hold_s cnt3 vss vss nmos_lvt l=20n nfin=1
+Nh4 hold_s n4 hold_s4 vss nmos_lvt l=20n nfin=1
+Nh0 hold_s4 cnt0 hold_s0 vss nmos_lvt l=20n nfin=1
+Nh0k hold_s0 n1_n vss vss nmos_lvt l=20n nfin=1
+Nh1 hold_s4 cnt1 hold_s1 vss nmos_lvt l=20n nfin=1
+Nh1k hold_s1 n1 vss vss nmos_lvt l=20n nfin=1
 Nhfp hold_n fb_div vdd vdd pmos_lvt l=20n nfin=1
-Nh0p hold_u0 cnt0 vdd vdd pmos_lvt l=20n nfin=2 $ three-high stack clears within a period at ss
-Nh0q hold_u0 n1 vdd vdd pmos_lvt l=20n nfin=2 $ three-high stack clears within a period at ss
-Nh1p hold_u1 cnt1 hold_u0 vdd pmos_lvt l=20n nfin=2 $ three-high stack clears within a period at ss
-Nh1q hold_u1 n4 hold_u0 vdd pmos_lvt l=20n nfin=2 $ three-high stack clears within a period at ss
-Nh3p hold_n cnt3 hold_u1 vdd pmos_lvt l=20n nfin=2 $ three-high stack clears within a period at ss
+Nhcp hold_uc ck vdd vdd pmos_lvt l=20n nfin=3 $ four-high stack clears within a quarter period at ss
+Nh3p hold_u3 cnt3 hold_uc vdd pmos_lvt l=20n nfin=3 $ four-high stack clears within a quarter period at ss
+Nh4p hold_n n4 hold_u3 vdd pmos_lvt l=20n nfin=3 $ four-high stack clears within a quarter period at ss
+Nh0p hold_u0 cnt0 hold_u3 vdd pmos_lvt l=20n nfin=3 $ four-high stack clears within a quarter period at ss
+Nh0q hold_u0 n1_n hold_u3 vdd pmos_lvt l=20n nfin=3 $ four-high stack clears within a quarter period at ss
+Nh1p hold_n cnt1 hold_u0 vdd pmos_lvt l=20n nfin=3 $ four-high stack clears within a quarter period at ss
+Nh1q hold_n n1 hold_u0 vdd pmos_lvt l=20n nfin=3 $ four-high stack clears within a quarter period at ss
 
 * add wire loads
 Cw_fb_n fb_n vss {cwire*cspread}
@@ -241,11 +248,14 @@ Cw_fb_div_n fb_div_n vss {cwire*cspread}
 Cw_fb_div_n_s fb_div_n_s vss {cwire*cspread}
 Cw_fb_div fb_div vss {cwire*cspread}
 Cw_fb_div_s fb_div_s vss {cwire*cspread}
+Cw_n1_n n1_n vss {cwire*cspread}
 Cw_hold_n hold_n vss {cwire*cspread}
+Cw_hold_s hold_s vss {cwire*cspread}
+Cw_hold_s4 hold_s4 vss {cwire*cspread}
 Cw_hold_s0 hold_s0 vss {cwire*cspread}
 Cw_hold_s1 hold_s1 vss {cwire*cspread}
-Cw_hold_s2 hold_s2 vss {cwire*cspread}
+Cw_hold_uc hold_uc vss {cwire*cspread}
+Cw_hold_u3 hold_u3 vss {cwire*cspread}
 Cw_hold_u0 hold_u0 vss {cwire*cspread}
-Cw_hold_u1 hold_u1 vss {cwire*cspread}
 
 .ends gc_div

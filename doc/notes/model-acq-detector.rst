@@ -37,21 +37,31 @@ divided clock near half duty. The flop then reads early over half of every beat,
 detector has a range of about ±T_ref/2 in ACQ. In lock the decision is still taken at the
 rising edge of ``fb_div``, so TRACK does not change.
 
-This divider is not built yet: ``gc_div`` still holds ``fb_div`` for one ring period, and the
-model does the same by default, so the logic bench and ``n_unlocked`` show the fault.
-``+fb_div_cycles=0`` (``--plusarg fb_div_cycles=0`` in ``model/run_model.py``) gives the
-half-duty divider as a study, and ``+fb_div_cycles=K`` a fixed width of K periods.
+``gc_div`` now holds ``fb_div`` for floor(N/2) ring periods (doc/notes/div-design.rst), and the
+model does the same by default. ``+fb_div_cycles=K`` (``--plusarg fb_div_cycles=K`` in
+``model/run_model.py``) gives a fixed width of K periods as a study, and K = 1 is the one-period
+pulse of the former divider.
 
-With the half-duty divider (study), ``model/run_model.py`` and the typed-in nominal parameters
-lock from cold at every N (model):
+With the half-duty divider, ``model/run_model.py`` locks from cold at every N (model). The
+first column is the run with the typed-in nominal parameters, made while the divider was a
+study. The second is the run with the parameters that the model bench measured at tt
+(``build/runs/s10/model/spec/model/tt/model.params``, made with the former ``gc_div``), after
+the default changed.
 
-=====  ===============================
-N      Reference cycles to lock
-=====  ===============================
-14     2156
-15     2218
-16     1626
-17     1433
-18     2049
-19     3265
-=====  ===============================
+=====  ==============================  ==============================
+N      Reference cycles to lock,       Reference cycles to lock,
+       nominal parameters              tt parameters
+=====  ==============================  ==============================
+14     2156                            2929
+15     2218                            2127
+16     1626                            2258
+17     1433                            1712
+18     2049                            1599
+19     3265                            1951
+=====  ==============================  ==============================
+
+The tt run also held lock through the 0 to 100 C ramp with no slip (``ramp_slips = 0``,
+``ramp_lock_lost = 0``), started from cold in 9.03 us, and gave an estimated integrated jitter of
+0.520 ps (an estimate from the noise budget's sources) and a tracking bandwidth of 0.81 MHz.
+The logic bench (``signoff sim signoff/gullclock.toml logic``) passed all 13 cases with no
+failed check.
