@@ -34,8 +34,7 @@ OPTIONS = "method=trap itl1=1000 rshunt=1e12"
 # next three are extrapolated.
 SKIP_PERIODS = 1
 MAX_SETTLE_RATIO = 0.8
-SLOWEST_STOP_PS = 2300.0
-STOP_MARGIN_PS = 100.0
+RING_CAP_PS = 3200.0
 CYCLE_PS = 1000.0
 FIRST_EDGE_PS = 500.0
 SEARCH_CYCLES = 12
@@ -97,21 +96,33 @@ def settled_period(edges, skip=SKIP_PERIODS):
     return noise.settling_period(edges[skip:skip + 4], MAX_SETTLE_RATIO)
 
 
-def period_stop(period_ps):
-    """Run length that holds the edges settled_period needs, for a ring of about period_ps."""
-    return STOP_MARGIN_PS + (SKIP_PERIODS + 3.5) * period_ps
+def edge_stops(node, edges, vdd):
+    """Control lines around a transient that end it once node has risen edges times.
+
+    Each rise is taken at 0.9 vdd after the node has been below 0.1 vdd, so the rise through
+    mid-supply is whole in the run that ends there. Returns the lines before the transient and
+    the lines after it.
+    """
+    if edges < 1:
+        raise ValueError(f"{edges} edges is not usable")
+    high, low = f"{0.9 * vdd:.4g}", f"{0.1 * vdd:.4g}"
+    after = []
+    for _ in range(edges - 1):
+        after += ["delete all", f"stop when v({node}) < {low}", "resume",
+                  "delete all", f"stop when v({node}) > {high}", "resume"]
+    return [f"stop when v({node}) > {high}"], after
 
 
-def dco_period(env, band, fine, temp, stop_ps, retries=1):
+def dco_period(env, band, fine, temp):
     """fb period in ps with the window released and the reference held low.
 
-    A run too short for its edges is run once more, long enough for the period that it shows.
+    The run ends at the last rising edge that settled_period reads, or at RING_CAP_PS.
     """
     vdd = env["vdd"]
     name = f"dco/b{band}_f{fine}_t{temp:g}"
     lines, _ = header_and_ring(env, band, fine)
-    for attempt in range(retries + 1):
-        deck = f"""gc_dco period at band {band} fine {fine}, {temp:g} C
+    before, after = edge_stops("fb", SKIP_PERIODS + 4, vdd)
+    deck = f"""gc_dco period at band {band} fine {fine}, {temp:g} C
 {lines}
 .temp {temp:g}
 vselb selb_s 0 {pwl([(0, 0), (20e-12, 0), ((20 + SOURCE_RAMP_PS) * 1e-12, vdd)])}
@@ -122,27 +133,23 @@ rref ref_s ref_inj {{200*rspread}}
 .option {OPTIONS}
 .control
 set wr_singlescale
-tran {STEP} {stop_ps:.0f}p 0 {STEP} uic
+{chr(10).join(before)}
+tran {STEP} {RING_CAP_PS:.0f}p 0 {STEP} uic
+{chr(10).join(after)}
 wrdata b{band}_f{fine}_t{temp:g}.txt v(fb)
 .endc
 .end
 """
-        wave = noise.run_wave(name, deck, ("fb",))
-        edges = rising(wave, "fb", vdd)
-        try:
-            return settled_period(edges) * 1e12
-        except ValueError as error:
-            if attempt == retries or edges.size < 2:
-                raise spice.SimulationError(f"{name}: {error} in {stop_ps:.0f} ps") from None
-            stop_ps = period_stop(float(np.max(np.diff(edges))) * 1e12) + edges[0] * 1e12
-            spice.progress(f"{name}: {edges.size} edges, run again to {stop_ps:.0f} ps")
+    wave = noise.run_wave(name, deck, ("fb",))
+    try:
+        return settled_period(rising(wave, "fb", vdd)) * 1e12
+    except ValueError as error:
+        raise spice.SimulationError(f"{name}: {error} in {RING_CAP_PS:.0f} ps") from None
 
 
 def band_row(env, temp, band):
-    """Periods at the three fine codes; the slowest sets how long the other two run."""
-    slowest = dco_period(env, band, FINES[-1], temp, SLOWEST_STOP_PS)
-    stop = period_stop(slowest)
-    return [dco_period(env, band, fine, temp, stop) for fine in FINES[:-1]] + [slowest]
+    """Periods at the three fine codes."""
+    return [dco_period(env, band, fine, temp) for fine in FINES]
 
 
 def noise_code(table, temp):

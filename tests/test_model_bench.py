@@ -62,13 +62,24 @@ def test_settled_period_refuses_short_or_garbled_edges():
         model.settled_period(edges, skip=-1)
 
 
-def test_period_stop_holds_the_edges_needed():
-    print("a run sized by period_stop holds the edges that settled_period reads")
-    for period in (160e-12, 250e-12, 500e-12):
-        stop = model.period_stop(period * 1e12) * 1e-12
-        edges = settling_edges(20, period=period, first=150e-12)
-        model.settled_period(edges[edges < stop], skip=model.SKIP_PERIODS)
-    assert model.period_stop(250.0) < model.period_stop(500.0) < 2 * model.period_stop(250.0)
+def test_edge_stops_count_the_rises():
+    print("control lines that end a run at the fifth rise of fb at 0.7 V")
+    before, after = model.edge_stops("fb", 5, 0.7)
+    assert before == ["stop when v(fb) > 0.63"]
+    assert after.count("resume") == 8
+    assert after.count("stop when v(fb) < 0.07") == 4
+    assert after.count("stop when v(fb) > 0.63") == 4
+    assert after[:3] == ["delete all", "stop when v(fb) < 0.07", "resume"]
+    assert model.edge_stops("fb", 1, 0.7)[1] == []
+    with pytest.raises(ValueError):
+        model.edge_stops("fb", 0, 0.7)
+
+
+def test_ring_cap_holds_the_slowest_code():
+    print("the run's cap holds five rises of a 550 ps ring that starts 100 ps late")
+    edges = settling_edges(20, period=550e-12, first=100e-12)
+    kept = edges[edges < model.RING_CAP_PS * 1e-12]
+    assert model.settled_period(kept, skip=model.SKIP_PERIODS) == near(550e-12, rel=1e-3)
 
 
 def band_table(rows):
