@@ -1,5 +1,6 @@
 """Divider bench"""
 
+import math
 import sys
 from pathlib import Path
 
@@ -415,24 +416,30 @@ def find_top_code(threshold, fastest_period):
 
     Its frequency lies at most one band step above 4.75 GHz, where the fixed gate delays of the
     window take a larger share of the period than at 4.75 GHz itself. The first band is guessed
-    from the fastest period with a period that grows by BAND_SLOPE a band, and the search then
-    steps one band at a time.
+    from the fastest period with a period that grows by BAND_SLOPE a band. Each later band is
+    read off a line through the two measured periods nearest the target, kept between the last
+    band known to reach 4.75 GHz and the first known to miss it.
     """
-    guess = round((1 / (TOP_FREQUENCY * fastest_period) - 1) / BAND_SLOPE)
-    band = min(31, max(0, guess))
+    target = 1 / TOP_FREQUENCY
+    band = min(31, max(0, round((target / fastest_period - 1) / BAND_SLOPE)))
     seen = {}
     for _ in range(BAND_TRIES):
         seen[band] = measure_band(band, threshold, fastest_period)
-        if 1 / seen[band][0] >= TOP_FREQUENCY:
-            if band == 31 or (band + 1 in seen and 1 / seen[band + 1][0] < TOP_FREQUENCY):
-                return band, seen[band]
-            band += 1
-        else:
-            if band == 0:
-                raise SimulationError("band 0 does not reach the top of the range")
-            if band - 1 in seen and 1 / seen[band - 1][0] >= TOP_FREQUENCY:
-                return band - 1, seen[band - 1]
-            band -= 1
+        reach = [known for known in seen if seen[known][0] <= target]
+        miss = [known for known in seen if seen[known][0] > target]
+        if reach and (max(reach) == 31 or max(reach) + 1 in miss):
+            return max(reach), seen[max(reach)]
+        if 0 in miss:
+            raise SimulationError("band 0 does not reach the top of the range")
+        low = max(reach) if reach else -1
+        high = min(miss) if miss else 32
+        nearest = sorted(((known, seen[known][0]) for known in seen), key=lambda item: abs(item[1] - target))
+        (first, period1), (second, period2) = (nearest * 2)[:2]
+        if period2 == period1:
+            band = low + 1 if reach else high - 1
+            continue
+        estimate = first + (target - period1) * (second - first) / (period2 - period1)
+        band = min(high - 1, max(low + 1, math.floor(estimate)))
     raise SimulationError(f"no band brackets {TOP_FREQUENCY / 1e9} GHz in {BAND_TRIES} runs")
 
 

@@ -299,11 +299,33 @@ def test_band_search_brackets_the_top_frequency(monkeypatch, offset):
     assert 9 in measured and len(measured) <= div.BAND_TRIES
 
 
+def test_band_search_reads_a_far_band_off_its_line(monkeypatch):
+    # A guess slope ten times too steep lands far below the answer
+    fastest, measured = fake_bands(monkeypatch, 21, 9.0)
+    band, _ = div.find_top_code(0.35, fastest)
+    assert band == 21
+    assert len(measured) <= 4
+
+
 def test_band_search_is_bounded(monkeypatch):
-    fastest, measured = fake_bands(monkeypatch, 20, -0.9)
+    fastest, measured = fake_bands(monkeypatch, 21, 9.0)
+    monkeypatch.setattr(div, "BAND_TRIES", 2)
     with pytest.raises(spice.SimulationError):
         div.find_top_code(0.35, fastest)
-    assert len(measured) == div.BAND_TRIES
+    assert len(measured) == 2
+
+
+def test_band_search_fails_when_band_0_is_slow(monkeypatch):
+    measured = []
+
+    def measure_band(band, threshold, fastest_period):
+        measured.append(band)
+        return 1.1 / div.TOP_FREQUENCY, 1e-9, 60e-12
+
+    monkeypatch.setattr(div, "measure_band", measure_band)
+    with pytest.raises(spice.SimulationError, match="band 0"):
+        div.find_top_code(0.35, 1 / 5e9)
+    assert measured[-1] == 0
 
 
 def test_window_offsets_sign():
