@@ -49,6 +49,9 @@ settle to                        where the old average was 0.4 to       version,
                                  2.3 % long                             the start-up
 dco_band measures bands 0, 31    The model interpolates linearly        none at the loop's
 and the band nearest 250 ps      between the bands listed               band (below)
+Each band run ends at the fb     A fixed length sized for the slowest   none (227.5394
+edge that closes its fourth      code ran the fast codes up to 1.3 ns   against 227.5395
+period                           too long                               ps at tt)
 Ring kicks in one run read       One run in place of a pair of +q and   ring_thermal_ps
 against unkicked slots           -q runs                                -1.5 % at band 7
 na gets 4 kicks in place of 8    na carries under 2 % of the variance   not run alone
@@ -108,7 +111,7 @@ passed at every corner.
 ====== ======================= ============================== =======
 Corner First version (CPU min) This version (CPU min)         Run
 ====== ======================= ============================== =======
-tt     25.2 (s10/model)        15.3                           modelb/tt3
+tt     25.2 (s10/model)        11.6                           modelb/tt4
 ss     not finished in 30 min  15.6                           modelb/ss1
        of CI
 ff     not measured            14.4                           modelb/ff1
@@ -118,7 +121,7 @@ ff     not measured            14.4                           modelb/ff1
 Figure                  tt         ss         ff         tt, first version (band 7)
 ======================= ========== ========== ========== ============================
 ring code               band 8     band 1     band 24    band 7
-div_delay_ps            40.55      59.22      29.84      41.72
+div_delay_ps            40.57      59.22      29.84      41.72
 bbpd_offset_ps          -3.40      -4.92      -2.65      -3.52
 apd_offset_ps           0.00       0.00       0.00       0.00
 mux_residue_ps          0.10       1.04       -0.45      0.05
@@ -127,7 +130,7 @@ ring_thermal_ps         0.277      0.322      0.268      0.272
 ring_flicker_ps         0.0028     0.0033     0.0028     0.0026
 ref_jitter_ps           0.059      0.081      0.050      0.059
 rj_ps                   0.53       0.62       0.51
-loop_bw_mhz             0.72       0.90       0.65
+loop_bw_mhz             0.79       0.90       0.65
 ramp_slips              0          0          0
 ramp_lock_lost          0          0          0
 n_unlocked              0          0          0
@@ -139,14 +142,15 @@ The jitters are estimates from impulse sensitivity and ``.noise``, not from nois
 What is left
 ------------
 
-The bench is still about 2.5 times its 6 CPU minutes. Its floor is the ring itself: the
-18 band runs simulate about 32 ns and the kicked ring run about 22 ns, at 8.5 CPU seconds a
-nanosecond, and the detector searches, the delay line table and the reference path's noise add
-about 200 s of smaller decks. A ring deck runs at a 1 ps step because gc_dco stops with
-"Timestep too small" at 2 to 2.5 ps (doc/notes/dco-timestep.rst); finding that cause in the
-block would halve every ring run. Fewer kicks or fewer bands would cut further, but the ring's
-sensitivity needs its 7 samples a node (with 4 or 5 a node the estimate of one node moves by
-10 to 30 %), and the model needs the band where the loop runs.
+The bench is still about twice its 6 CPU minutes. Its floor is the ring itself: at tt the
+18 band runs simulate 21 ns, the kicked ring run 22 ns and the divider run 4 ns, at 8.5 to
+15 CPU seconds a nanosecond, and the detector searches, the delay line table, the reference
+path's noise and the ``.noise`` bias points add about 250 s of smaller decks. A ring deck runs
+at a 1 ps step because gc_dco stops with "Timestep too small" at 1.5 to 2.5 ps
+(doc/notes/dco-timestep.rst); finding that cause in the block would halve every ring run. Fewer
+kicks or fewer bands would cut further, but the ring's sensitivity needs its 7 samples a node
+(with 4 or 5 a node the estimate of one node moves by 10 to 30 %), and the model needs the band
+where the loop runs.
 
 The model interpolates linearly between the three bands measured. At tt the band curve at fine
 2048 lies 2.7 % off the straight line from band 0 to band 31 at band 9, and the first version's

@@ -33,8 +33,9 @@ dco_band          fb period at fine 0, 2048 and 4095 for bands 0 and 31 and for 
                   that those two put nearest 250 ps, at 0 and 100 °C. gc_dco runs with the
                   window released and ref_inj held low behind 200 ohm, with the divider,
                   detector and output-buffer inputs as loads. Each run starts with its
-                  plates settled (below), and the period that it settles to is extrapolated
-                  from its second, third and fourth periods.
+                  plates settled (below), the period that it settles to is extrapolated
+                  from its second, third and fourth periods, and the run ends at that
+                  fourth period's closing edge (ngspice ``stop`` and ``resume``).
 dly_ps            ref_pd to ref_dly delay at codes 0, 64, ..., 448 and 511, in one run of
                   gc_refbuf, gc_dly and gc_bbpd's clock pin. The code changes between
                   reference edges through the kit drivers, and code 0 is repeated at the end
@@ -123,7 +124,7 @@ supply noise, and any correlation between the noise of neighbouring nodes.
 Results at tt
 -------------
 
-These come from the model bench at tt (``signoff sim``, run modelb/tt3), from the schematic,
+These come from the model bench at tt (``signoff sim``, run modelb/tt4), from the schematic,
 with gc_div holding fb_div for half a reference cycle. The bands measured were 0, 9 and 31, and
 the ring's code was band 8, fine 2048 (250.89 ps). The first version of the bench (run
 s10/model) measured bands 0, 8, 16, 24 and 31 from the start-up and chose band 7 (244.93 ps).
@@ -132,7 +133,7 @@ s10/model) measured bands 0, 8, 16, 24 and 31 from the start-up and chose band 7
 Figure                   tt           First        Source
                                       version
 ======================== ============ ============ ======================================
-div_delay_ps             40.55 ps     41.72 ps     schematic
+div_delay_ps             40.57 ps     41.72 ps     schematic
 bbpd_offset_ps           -3.40 ps     -3.52 ps     schematic
 apd_offset_ps            0.00 ps      0.00 ps      schematic, flip within ±0.15 ps of zero
 mux_residue_ps           0.10 ps      0.05 ps      schematic
@@ -145,7 +146,7 @@ ring_flicker_ps          0.0028 ps    0.0026 ps    estimate
 ref_jitter_ps            0.059 ps     0.059 ps     estimate (inj_a 0.038, inj_b 0.025,
                                                    ref_inj 0.038 ps)
 rj_ps                    0.53 ps                   model, estimate
-loop_bw_mhz              0.72 MHz                  model
+loop_bw_mhz              0.79 MHz                  model
 ramp_slips               0                         model
 ramp_lock_lost           0                         model
 n_unlocked               0                         model
