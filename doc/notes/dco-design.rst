@@ -108,11 +108,14 @@ at the other temperature end for the drift. You can run it with::
 
    signoff sim signoff/gullclock.toml dco --corner tt --at temp=0
 
-Each frequency run starts the ring as described above and takes the mean period of fb after the
-second rising edge. Every band is swept at fine 0 and 4095 with short runs, sized from the end
-bands and run side by side. The band in use is found by a binary search with fine at 2048, as
-the sequencer does it, and the 4 GHz code in that band by a secant search on 3 ns runs. Every
-code reaches the block through the kit's logic driver.
+The band sweep holds every band at fine 0 in one run and at fine 4095 in another, changing the
+code through the kit drivers while the ring runs, and takes each code's last whole period
+before the next change. The band in use is found by a binary search with fine at 2048, as the
+sequencer does it, from the sweep where a band lies clearly off 4 GHz and from mid-code runs
+near it. The 4 GHz code in that band is found by a secant search on 3 ns runs, each started as
+described above, which take the mean period of fb after the second rising edge. Every code
+reaches the block through the kit's logic driver. The note on the bench's run time describes
+the runs and their cost.
 
 A step from code k to k + 1 turns off the bits below the lowest zero of k and turns that bit on,
 so every step with the same number of trailing ones switches the same cells. Within 64 codes of
@@ -136,7 +139,7 @@ fine_halfspan_need_pct      max(B/2 + 1.2 D, 2.4 D), which the half-span must re
 fine_code_4ghz              fine code nearest 4 GHz in the band in use
 fine_lsb_ppm                largest step of every kind within 64 codes of the 4 GHz code
 fine_monotonic              1 when all of those steps lower the frequency
-fine_msb_step_ppm           step from fine 2047 to 2048, negative when it raises the frequency
+fine_msb_step_ppm           step from fine 2047 to 2048, where it lies within the 64 codes
 fmax_all_off_ghz            band 0 at fine 0, every switch off
 settle_ppm                  period change from 5 to 50 ns, after a start or fine11 turning off
 carry_kick_ps               largest phase kick of 2047 to 2048, 1023 to 1024 and back
@@ -207,6 +210,5 @@ Open items
 
 The carry kick misses its 0.2 ps budget by a factor of 10 to 50 (see the note on carry kicks).
 A fine DAC whose operating codes swap no more than a few tens of LSB at any carry would cut
-both the kick and the settling after a carry. The bench needs about 25 minutes a corner
-on a shared machine, over its 10 minutes, mostly in the band sweep and the two 50 ns settling
-runs (see the note on the bench's run time).
+both the kick and the settling after a carry. The bench needs more than its 6 CPU minutes
+a run (see the note on the bench's run time).

@@ -11,3 +11,17 @@ output resistance on them made the failures more frequent.
 The frequency depends on the step. At tt, band 6, mid-code, a 2 ps step gave 0.09 % less than a
 0.25 ps step, and a 1 ps step 0.025 % less. A bench that looks for the 4 GHz code must use the same
 1 ps step as the run that relies on it.
+
+A run that changes the band code while the ring runs stopped with "Timestep too small" at 1 ps,
+exactly at the pwl corner of one change (tt, 0 C, fine 4095, band 18 to 17 at 11.88 ns, with
+the trouble reported on vfine10). The same run at 1.5 ps and four other stepped runs at 1 ps
+passed every change. A stepped run that stops this way is repeated once with every change
+0.5 ps later.
+
+Driver inputs written as behavioural sources (a sum of tanh steps, which sets no breakpoint)
+are no cure. At ff, 0 C a deck with such sources, even constant ones, ran in steps of 0.05 ps
+from its first time point and took 116 CPU seconds for 200 ps, against 2.4 s with the same
+levels from dc sources. The bench keeps dc and pwl sources.
+
+At 1.5 ps a plain run of band 31, fine 4095 with every code held stopped with "Timestep too
+small" at 0.79 ns at ff, 0 C (trouble on band0), so 1.5 ps is no safer than 2 ps there.
