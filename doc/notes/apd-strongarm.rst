@@ -119,28 +119,28 @@ Results
 -------
 
 The figures are from the schematic, apd bench, at each corner's own supply and temperature
-(runs build/runs/apdb/tt, ss and ff). The arbiter's figures are from the first loop's apd bench,
-which drove both inputs with 45 ps edges.
+(runs build/runs/apdb/v2/tt, ss and ff). The arbiter's figures are from the first loop's apd
+bench, which drove both inputs with 45 ps edges.
 
 =======================  ========  ========  ========  ===============  ======================
 Figure                   tt        ss        ff        Limit            Arbiter (tt / ss / ff)
 =======================  ========  ========  ========  ===============  ======================
-offset_ps                0.958     1.182     0.984     2 (target 1.2)   2.19 / 2.67 / 1.85
-offset_nominal_ps        -0.148    -0.024    -0.415                     -0.21 / -0.31 / -0.17
-offset_mismatch_ps       0.810     1.158     0.569
+offset_ps                0.975     0.991     0.975     2 (target 1.2)   2.19 / 2.67 / 1.85
+offset_nominal_ps        -0.167    +0.200    -0.406                     -0.21 / -0.31 / -0.17
+offset_mismatch_ps       0.808     1.150     0.568
 ref_fall_ps              7.00      9.63      5.73
-fb_fall_ps               7.05      9.52      6.07
+fb_fall_ps               7.07      9.23      6.06
 dead_band_ps             0         0         0                          about 0.35 (tt)
 nonmonotonic_rounds      0         0         0                          22 of 63 (tt)
-kickback_ps              0.0012    0.0014    0.0008    0.1              0.027 / 0.071 / 0.028
-decision_ps              60        79        43        1000             66 / 89 / 52
+kickback_ps              0.0011    0.0014    0.0037    0.1              0.027 / 0.071 / 0.028
+decision_ps              63        95        43        1000             66 / 89 / 52
 =======================  ========  ========  ========  ===============  ======================
 
-The detector meets the 2 ps row at every corner, and the 1.2 ps design target with 0.018 ps to
-spare at ss. Because the two halves of gc_apd are identical, the flip with no mismatch comes from
-the mux and the reference path, that is from gc_dco and gc_refbuf, whose reference replica is
-tuned at tt. It is largest at ff (-0.42 ps), and it adds to the mismatch offset in the worst
-seed.
+The detector meets the 2 ps row and the 1.2 ps design target at every corner. Because the two
+halves of gc_apd are identical, the flip with no mismatch comes from the mux and the reference
+path, that is from gc_dco and gc_refbuf, whose reference replica is tuned at tt. It is largest
+at ff (-0.41 ps), it depends on the ring code (doc/notes/apd-bench-time.rst), and it adds to
+the mismatch offset in the worst seed.
 
-The bench runs with one ngspice process in 4.5, 5.7 and 5.5 CPU minutes at tt, ss and ff
+The bench runs with one ngspice process in 5.0, 4.9 and 5.0 CPU minutes at tt, ss and ff
 (doc/notes/apd-bench-time.rst).
