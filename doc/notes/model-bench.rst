@@ -83,8 +83,8 @@ Noise budget
 
 The budget (``benches/noise.py``) is built from two sets of simulations at one ring code.
 
-Impulse sensitivity. A 2 ns run gives the ring's period (its last period, carried on by its
-last change), its bias waveforms and the transitions of na and fb. One run then kicks the ring
+Impulse sensitivity. A 2 ns run gives the ring's period (extrapolated from its last three
+periods, as in the band runs), its bias waveforms and the transitions of na and fb. One run then kicks the ring
 33 times from 1.5 ns on, two periods apart, with one slot in seven and one slot at each end
 left unkicked. Each kick's phase in its own period must land within 0.03 of a period of its
 plan, or the bench fails. mx, r1 and r2 get 7 kicks each, spread over the whole cycle, because
@@ -95,8 +95,8 @@ na carries under 2 % of the white variance. The shift of each kick is the advanc
 edges over its two periods less the advance of the unkicked slots, interpolated by edge count,
 so a slow drift of the period cancels. Charges are 0.1 to 0.3 fC, about 1 % of each node's
 swing. The shifts hold the response's even-order terms, which a pair of runs with +q and -q
-cancelled. At tt (band 7) those terms moved the white jitter of one node by up to 4 % and the
-ring's total by 0.3 % (runs modelb/noise_a and modelb/noise_b below).
+cancelled. At tt (band 7) the one run gave 0.268 ps of white jitter against 0.274 ps from the
+pair, with single nodes up to 9 % apart (fb), see doc/notes/model-bench-time.rst.
 
 Device noise. For each kick, a ``.noise`` run holds na, mx, r1, r2 and fb at the kick's bias
 point with voltage sources and reads the noise current in the kicked node's source from 1 kHz
