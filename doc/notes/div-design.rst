@@ -3,7 +3,7 @@ Divider (gc_div)
 
 gc_div counts ck rising edges modulo N, opens the injection window around the
 Nth fb rising edge, arms the aperture detector and launches fb_div for the
-bang-bang detector. It contains 116 transistors, which is over the 90 that
+bang-bang detector. It contains 136 transistors, which is over the 90 that
 the closed-loop run budgets for it.
 
 Ports
@@ -18,7 +18,7 @@ n0..n4   in     divide ratio N, binary, 14 to 19
 inj_en   in     injection enable from the logic
 selb     out    low while the injection window is open
 apw      out    high for the ring period that holds the Nth fb rise
-fb_div   out    rises just after the Nth fb rise, one ring period wide
+fb_div   out    rises just after the Nth fb rise, floor(N/2) periods wide
 ======== ====== =====================================================
 
 Operation
@@ -54,36 +54,73 @@ the least margin. inj_en is taken into its flop when apw falls, which is the
 start of a count, so a change of inj_en never cuts a window.
 
 fb_div comes from a flop clocked by the fb rise (through fb_nn) with apw as
-data. The flop holds the inverse of fb_div and an inverter drives the port,
-because this flop type glitches only on an output that stays low. fb_div
-rises 42.1 ps after the Nth fb rise at tt, 11.4 ps later than before fb was
-buffered twice. The settled trim moves by the same delay.
+data. The flop holds fb_div_n, which is low for one ring period at the Nth
+edge, because this flop type glitches only on an output that stays low. A
+NAND of fb_div_n and hold_n drives the port, so the set passes one pull-up
+as the former output inverter did. Its pull-up has 3 fins and its nmos stack
+1 fin each, which keeps the rise as early as before (see Results).
+
+hold_n keeps fb_div high until the count reaches floor(N/2) + 1 and ck is
+low, half a ring period later. The count restarts at 2 on the Nth edge, so
+fb_div falls about a quarter period before floor(N/2) periods have passed.
+That count is 8, 9 or 10, so bit 3 is always part of it, bit 0 is added for
+N = 16 and 17 (n4 and not n1) and bit 1 for N = 18 and 19 (n4 and n1), and
+an inverter on n1 gives not n1. ck high holds the clear off while the ripple
+counter settles, and the ripple counter only clears bits on the way to a new
+count, so no passing count matches early. At N = 14 and 15 the terminal count
+matches as well. The clear then ends when apw forces the count to 2, about
+100 ps before the set. The bang-bang detector decides on the rise in lock, so
+TRACK is not changed, and in ACQ the wide pulse gives it a range of about half
+a reference period (doc/notes/model-acq-detector.rst).
 
 Verification
 ------------
 
-benches/div.py runs at each corner. It counts ck periods between successive
-fb_div rises for N = 14 to 19 with the DCO at band 0, fine 0, skipping the
-first divider cycle after each change of N and counting at least four
-whole cycles per N. A wrong or missing count is an error. It then searches
-band and then fine for the code nearest 4.75 GHz, the top of the range,
-where the window has the least margin, and measures the window at N = 16.
+benches/div.py runs at each corner in four kinds of run, each a transient
+from zero of gc_dco, gc_div and gc_refbuf with the loads that the loop puts on
+them. cmp_ref and cmp_fb are loaded by a gc_apd input inverter each, and every
+logic input (band, fine, n, inj_en) comes through the kit's BUFx2 cell.
 
-In the window runs ref_inj comes from gc_refbuf, driven by a 200 ohm source
-with 25 ps edges. A first run holds the reference low until 7.5 ns, so the
-ring stops in its first window and then runs free. That run gives the ring
-period, the time of the first Nth fb rise and the delay through gc_refbuf.
-The second run places the reference edge on that Nth fb rise and repeats it
-every 16 ring periods, so each window injects with e_k near zero. cmp_ref and
-cmp_fb are loaded by a gc_apd input inverter each, and every logic input
-(band, fine, n, inj_en) comes through the kit's BUFx2 cell. Every deck runs
-with a 2 ps maximum step and is run again at 1 ps if ngspice stops on its
-time step. The bench needs gc_refbuf in its cell list.
+The count run holds the DCO at band 0, fine 0, its fastest code, and steps N
+through 15, 16, 17, 18, 19 and 14, one fb_div pulse each. ngspice stops when a
+pulse reaches count 4 (cnt2 low while fb_div is high), N is changed there
+with ``alter`` on the sources behind the n drivers, and the run goes on. The
+count is below 8 at the change, so the interval that the pulse started is
+divided by the new N, and a stop at count 8 disarms the next one. For each N
+the bench counts ck rises between the fb_div rise before the change and the
+next one, measures the width of the pulse in ck periods and the delay of the
+fb_div rise after the fb rise before it. A wrong count, a width that does not
+round to floor(N/2) periods or a missing interval is an error.
+
+The band runs find the slowest band that still reaches 4.75 GHz at fine 0,
+where the window has the least margin. The first band is guessed from the
+fastest period with a period that grows by 3.4 % a band, and the search then
+steps one band at a time, at most six runs. Each band run has injection off
+and one reference pulse at 0.35 ns, and ends once the first window after
+0.5 ns has closed and the ring has run eight periods after 0.8 ns. It gives
+the settled ring period, the Nth fb rise of that window and the delay through
+gc_refbuf.
+
+The window run repeats the band run of the chosen band, raises inj_en at that
+Nth rise and places reference edges on the next two Nth rises, 16 measured
+ring periods apart, so the two windows that inject have e_k near zero. It
+ends at the fb fall after the second window closes. The runs with injection
+off and on start alike, because the divider's first count after power-up
+depends on every input, and a run that differed from the start once counted
+to another phase and met the reference before its window opened.
+
+Every run uses a 2 ps maximum step and is run again at 1 ps if ngspice stops
+on its time step. The bench needs gc_refbuf in its cell list.
 
 ====================== ==========================================================
 Figure                 Meaning
 ====================== ==========================================================
 count_errors           wrong or missing divide counts (limit 0)
+fb_div_width_errors    ratios whose fb_div width does not round to floor(N/2)
+                       ring periods (must be 0)
+fb_div_width_min_ui    least fb_div width in the count run, in ring periods
+fb_div_delay_ps        largest delay of the fb_div rise after the fb rise in
+                       the count run
 sel_margin_ui          least distance of a selb or sel edge from an fb edge, in
                        ring periods (target at least 0.125)
 selb_margin_ui         the same for selb alone
@@ -94,7 +131,7 @@ window_ek_ps           largest e_k of the windows, which shows that the
                        reference landed on the Nth edge
 fb_rise_spread_ps      spread of fb's 20 to 80 % rise time over the cycles of
                        the window run, Nth edges included
-fb_div_width_ps        fb_div pulse width
+fb_div_width_ps        fb_div pulse width in the window run
 apw_lead_ps            apw rise ahead of the Nth fb rise
 ====================== ==========================================================
 
@@ -104,31 +141,49 @@ the close it is the edge nearer the fb fall and it sets sel_margin_ui.
 Results
 -------
 
-The figures below come from the schematic, from the div bench at tt, ss and ff
-(``signoff sim``, with gc_refbuf added to the bench's cells). gc_dco was the
-revision with the mux copies, plate pull-downs and the new fine cells. The
-window runs were made at band 7, fine 0 (4.875 GHz free-running) at tt and
-band 1, fine 0 (4.838 GHz) at ss and band 21, fine 0 (4.752 GHz) at ff.
+The figures below come from the schematic, from the div bench at tt, ss and ff (``signoff sim
+signoff/gullclock.toml div --corner C --out build/runs/divh/C``, runs tt8, ss3 and ff2), with
+gc_dco, gc_refbuf and the half-duty gc_div. The window runs were made at band 8 (tt), band 1
+(ss) and band 21 (ff), each at fine 0.
 
 ====================== ======== ======== ========
 Figure                 tt       ss       ff
 ====================== ======== ======== ========
 count_errors           0        0        0
-sel_margin_ui          0.0904   0.0716   0.1004
-selb_margin_ui         0.1246   0.1149   0.1290
-sel_close_after_mx_ui  0.151    0.193    0.115
-window_ring_period_ps  204.2    203.9    210.1
-window_ek_ps           5.65     13.87    0.49
-fb_rise_spread_ps      0.35     0.70     0.31
-fb_div_width_ps        196.0    189.1    203.6
-apw_lead_ps            119.1    109.0    128.4
+fb_div_width_errors    0        0        0
+fb_div_width_min_ui    6.800    6.856    6.796
+fb_div_delay_ps        39.35    57.37    29.02
+sel_margin_ui          0.0912   0.0757   0.1000
+selb_margin_ui         0.1242   0.1188   0.1287
+sel_close_after_mx_ui  0.150    0.194    0.116
+window_ring_period_ps  209.9    204.4    210.4
+window_ek_ps           6.82     20.73    7.34
+fb_rise_spread_ps      0.39     0.77     0.27
+fb_div_width_ps        1652.8   1619.5   1655.5
+apw_lead_ps            122.6    105.9    128.2
 ====================== ======== ======== ========
 
-The close sets both margins. sel falls 19 ps and selb 26 ps
-before the fb fall at tt (15 and 24 ps at ss), against T/8 of 25.5 ps. At ss
-e_k drifts to -14 ps in the later windows, because the ring period after the
-first injection differs from the one measured in the alignment run, so those
-windows hold a late reference. The bench took 11.8, 13.6 and 10.2 minutes at
-tt, ss and ff with two ngspice processes on a fully loaded machine, which is
-over the 10 minutes that it should take. The ss and ff corners and the reasons for
-the close margin are given in div-window-close.rst.
+In the count run fb_div is 6.80 to 6.90 periods wide at N = 14 and 15, 7.84 to 7.86 at 16 and
+17 and 8.83 to 8.85 at 18 and 19 at ss and ff, about a sixth of a period short of floor(N/2),
+as the clear in the low half of ck intends. A first version cleared at count floor(N/2) + 2
+as soon as the count arrived. Its pulses were 0.37 to 0.53 periods longer than floor(N/2),
+because the clear follows the ck rise through the ripple counter, and at ss N = 16 and 17 gave
+8.53 periods, which round to 9.
+
+The rise of fb_div after the fb rise, in the count run at band 0 (2 ps step), against the
+former gc_div in a run of the same deck (N = 16, band 0, 2 ps step):
+
+======== ============= =============
+Corner   Former (ps)   Now (ps)
+======== ============= =============
+tt       40.56         39.35
+ss       59.35         57.37
+ff       29.86         29.02
+======== ============= =============
+
+The e_k of the window runs is 20.7 ps at ss, where the reference lands late on the ring's own
+edge, and the same in both windows. That fits a reference period of 16 measured periods that is
+long by about 1.3 ps a period, probably because the band run measures the ring soon after the
+start, while it still settles. sel_margin_ui at ss is therefore taken with a late reference. The close sets both
+margins at every corner, and div_sel_window stays open (doc/notes/div-window-close.rst). The
+bench's run time is in doc/notes/div-bench-time.rst.
