@@ -114,30 +114,33 @@ Corner First version (CPU min) This version (CPU min)         Run
 tt     25.2 (s10/model)        11.6                           modelb/tt4
 ss     not finished in 30 min  14.0                           modelb/ss2
        of CI
-ff     not measured            14.4                           modelb/ff1
+ff     not measured            14.1                           modelb/ff2
 ====== ======================= ============================== =======
 
 ======================= ========== ========== ========== ============================
 Figure                  tt         ss         ff         tt, first version (band 7)
 ======================= ========== ========== ========== ============================
 ring code               band 8     band 1     band 24    band 7
-div_delay_ps            40.57      59.23      29.84      41.72
+div_delay_ps            40.57      59.23      29.86      41.72
 bbpd_offset_ps          -3.40      -4.92      -2.65      -3.52
 apd_offset_ps           0.00       0.00       0.00       0.00
 mux_residue_ps          0.10       1.04       -0.45      0.05
 ref_path_ps             -0.54      1.47       3.16       -0.54
-ring_thermal_ps         0.277      0.316      0.268      0.272
+ring_thermal_ps         0.277      0.316      0.266      0.272
 ring_flicker_ps         0.0028     0.0029     0.0028     0.0026
 ref_jitter_ps           0.059      0.081      0.050      0.059
 rj_ps                   0.53       0.61       0.51
-loop_bw_mhz             0.79       0.97       0.65
+loop_bw_mhz             0.79       0.97       0.67
 ramp_slips              0          0          0
 ramp_lock_lost          0          0          0
 n_unlocked              0          0          0
 cold_start_us           6.41       15.73      6.52
 ======================= ========== ========== ========== ============================
 
-The jitters are estimates from impulse sensitivity and ``.noise``, not from noisy transients.
+The machine was shared with other runs, and the same bench's CPU time moved by up to 10 %
+from run to run (15.6 and 14.0 minutes at ss, 14.4 and 14.1 at ff, with and without the band
+runs' early end). The jitters are estimates from impulse sensitivity and ``.noise``, not from
+noisy transients.
 At ss an earlier run (modelb/ss1, 15.6 CPU minutes) placed the kicks from the short run's last
 period carried on by one change, and they landed within 0.022 of a period of their plan. With
 the extrapolation of the band runs they land within 0.012, and ring_thermal_ps moved from 0.322
