@@ -141,6 +141,7 @@ The machine was shared with other runs, and the same bench's CPU time moved by u
 from run to run (15.6 and 14.0 minutes at ss, 14.4 and 14.1 at ff, with and without the band
 runs' early end). The jitters are estimates from impulse sensitivity and ``.noise``, not from
 noisy transients.
+
 At ss an earlier run (modelb/ss1, 15.6 CPU minutes) placed the kicks from the short run's last
 period carried on by one change, and they landed within 0.022 of a period of their plan. With
 the extrapolation of the band runs they land within 0.012, and ring_thermal_ps moved from 0.322
