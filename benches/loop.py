@@ -18,8 +18,8 @@ TARGET_PERIOD_PS = REF_PERIOD_PS / N
 REF_RAMP_PS = 31.25
 FINE_BITS, TRIM_BITS, BAND_BITS, N_BITS = 12, 9, 5, 5
 FINE_OFFSET, TRIM_OFFSET = 10, 8
-# The signs run starts from offsets about the presets and runs beside the settling run. At the
-# bang-bang detector fine's offset is offset by trim's, so fine's part must stand well clear of
+# The injection fit starts from offsets about the presets, and its decisions judge the
+# detectors' signs. At the bang-bang detector fine's offset is offset by trim's, so fine's part must stand well clear of
 # the presets' error of about 1 ps (doc/notes/loop-detector-edges.rst): 20 LSB is 5 ps of e_k at
 # tt, less trim's 0.85 ps.
 SIGNS_FINE_OFFSET = 20
@@ -32,11 +32,17 @@ COSIM_DELAY_PS = 1.0
 SETTLE_REF_START_PS = 5000.0
 SETTLE_CYCLES = 640
 WINDOW_CYCLES = 16
-TRANSISTOR_CYCLES = 14
-SKIPPED_CYCLES = 4
+# The start from initial conditions rings out within three cycles (doc/notes/loop-bench-time.rst)
+TRANSISTOR_CYCLES = 7
+SKIPPED_CYCLES = 3
+# The first two decisions after the start are the start's own, so the signs are read after three
+SIGNS_SKIPPED_CYCLES = 3
 TRANSISTOR_START_ERROR_PS = 0.0
-SETTLE_STEPS_PS = (6, 5, 4)
-SETTLE_TRIES = 4
+# The analog side of the settling run switches once a reference cycle, so a long largest step
+# costs little: 40 ps runs about twice as fast as 6 ps, and scatters ref_dly by up to 0.3 ps
+# (doc/notes/loop-settle-step.rst). A stall steps down to the shorter steps.
+SETTLE_STEPS_PS = (40, 30, 20, 6)
+SETTLE_TRIES = 3
 SETTLE_OPTIONS = "reltol=1e-4"
 TRANSISTOR_STEP_PS = 1
 FREE_STOP_PS = 9000.0
@@ -128,7 +134,7 @@ xdco ref_inj selb {names("band", BAND_BITS)} {names("fine", FINE_BITS)} fb ck cm
 .option method=trap
 .control
 set wr_singlescale
-tran 1p 3.4n 0 1p
+tran 1p 2.8n 0 1p
 wrdata dco_b{band}_f{fine}.txt v(fb)
 .endc
 .end
@@ -234,7 +240,7 @@ def find_presets(env):
     return {"band": band, "fine": code, "period_ps": period, "slope_ps": slope}
 
 
-# ---- path delays on the whole top level with injection off
+# ---- path delays: the free ring on the top level, the reference path on its own
 
 def top_instance():
     return (f"xmdll ref lck {names('band', BAND_BITS)} {names('fine', FINE_BITS)}\n"
@@ -251,86 +257,53 @@ def latch_start(vdd):
 """
 
 
-PATH_SIGNALS = ("ref_src", "ref_inj", "ref_dly", "fb", "fb_div")
+REF_PATH_TRIMS = (128, 384)
 
 
-PATHS_REF_START_PS = 1000.0
-PATHS_STOP_PS = 9000.0
+def ref_path_delays(env):
+    """Reference edge to ref_inj, and ref_inj to ref_dly at two trim codes, with the ring's loads.
 
-
-def paths_deck(env, presets, trim):
-    """The top level with injection off, started from the latches' initial conditions.
-
-    Its operating point is not used: at ff it converged with one libm and failed with another
-    (doc/notes/loop-operating-point.rst), so the run starts with uic and is judged after 4.5 ns.
+    The reference path with gc_dco's gates and the top level's wires on ref_inj (the balance
+    deck, its bang-bang detector's fb_div held late) gives the delay line's slope and where
+    ref_inj crosses; the settling run and the injection fit measure both again on their own
+    circuits.
     """
-    vdd = env["vdd"]
-    probes = " ".join(["v(ref_src)", "v(xmdll.ref_inj)", "v(xmdll.ref_dly)", "v(xmdll.fb)",
-                       "v(xmdll.fb_div)"])
-    return f"""gc_mdll path delays with injection off
-{spice.header()}
-.include {MDLL}
-vsupply vdd 0 {vdd}
-vref ref_src 0 pulse(0 {vdd} {PATHS_REF_START_PS:.0f}p {REF_RAMP_PS}p {REF_RAMP_PS}p {REF_PERIOD_PS / 2 - REF_RAMP_PS}p {REF_PERIOD_PS}p)
-rref ref_src ref {{200*rspread}}
-{spice.code_sources("band", presets["band"], BAND_BITS, vdd)}
-{spice.code_sources("fine", presets["fine"], FINE_BITS, vdd)}
-{spice.code_sources("trim", trim, TRIM_BITS, vdd)}
-{spice.code_sources("n", N, N_BITS, vdd)}
-vinj inj_en_src 0 0
-{spice.code_driver("inj_en", "inj_en_src")}
-{top_instance()}
-{latch_start(vdd)}
-.control
-set wr_singlescale
-tran 1p {PATHS_STOP_PS:.0f}p 0 1p uic
-wrdata paths_{trim}.txt {probes}
-.endc
-.end
-"""
+    delays, injections = [], []
+    for trim in REF_PATH_TRIMS:
+        values = spice.run(f"balance/trim{trim}", balance_deck(env, trim, 600.0))
+        t_inj, t_dly = spice.need(values, "t_inj", "t_dly")
+        delays.append((t_dly - t_inj) * 1e12)
+        injections.append(t_inj * 1e12 - BALANCE_REF_START_PS)
+    fit = {"dly_slope_ps": (delays[1] - delays[0]) / (REF_PATH_TRIMS[1] - REF_PATH_TRIMS[0]),
+           "refdly_at_128_ps": delays[0], "refinj_delay_ps": injections[0]}
+    if not fit["dly_slope_ps"] > 0:
+        raise spice.SimulationError("paths: a higher trim code does not add delay")
+    return fit
 
 
 def measure_paths(env, presets):
-    """fb to fb_div delay, ring period and ref_inj to ref_dly delay at two trim codes."""
+    """fb to fb_div delay and ring period of the free top level, and the reference path's delays.
+
+    The free ring runs at the presets with the reference held off, and its Nth edge places the
+    reference of the transistor runs.
+    """
     vdd = env["vdd"]
-    trims = (128, 384)
-
-    def one(trim):
-        spice.run(f"paths_{trim}", paths_deck(env, presets, trim))
-        return waves(spice.workdir() / f"paths_{trim}.txt", f"paths_{trim}", PATH_SIGNALS, 1)
-
-    with ThreadPoolExecutor(2) as pool:
-        low, high = pool.map(one, trims)
-    fit = {}
+    with ThreadPoolExecutor(1) as pool:
+        ref_job = pool.submit(ref_path_delays, env)
+        free, wave = free_ring(env, "ring", presets, {"fine": presets["fine"], "trim": 256})
+        fit = ref_job.result()
     settled = FREE_SETTLE_PS * 1e-12
-    fb = rising(low, "fb", vdd)
-    fb_div = rising(low, "fb_div", vdd)
+    fb = rising(wave, "fb", vdd)
+    fb_div = rising(wave, "fb_div", vdd)
     fb_div = fb_div[fb_div > settled]
     if fb_div.size < 1 or np.count_nonzero(fb > settled) < 10:
         raise spice.SimulationError(f"paths: the ring or the divider did not run after "
                                     f"{FREE_SETTLE_PS:.0f} ps")
     before = fb[np.searchsorted(fb, fb_div[0]) - 1]
     fit["div_delay_ps"] = (fb_div[0] - before) * 1e12
-    # The first reference edge after the ring has settled
-    edge = PATHS_REF_START_PS + REF_PERIOD_PS * np.ceil((FREE_SETTLE_PS - PATHS_REF_START_PS)
-                                                         / REF_PERIOD_PS)
-    delays, injections = [], []
-    for wave in (low, high):
-        ref_inj = rising(wave, "ref_inj", vdd)
-        ref_dly = rising(wave, "ref_dly", vdd)
-        ref_inj = ref_inj[ref_inj > edge * 1e-12]
-        ref_dly = ref_dly[ref_dly > edge * 1e-12]
-        if ref_inj.size < 1 or ref_dly.size < 1:
-            raise spice.SimulationError(f"paths: no reference edge after {edge:.0f} ps")
-        delays.append((ref_dly[0] - ref_inj[0]) * 1e12)
-        injections.append(ref_inj[0])
-    fit["dly_slope_ps"] = (delays[1] - delays[0]) / (trims[1] - trims[0])
-    if not fit["dly_slope_ps"] > 0:
-        raise spice.SimulationError("paths: a higher trim code does not add delay")
-    fit["refdly_at_128_ps"] = delays[0]
     fit["ring_period_ps"] = float(np.mean(np.diff(fb[fb > settled]))) * 1e12
-    fit["refinj_delay_ps"] = injections[0] * 1e12 - edge
     spice.progress("paths: " + ", ".join(f"{k} {v:.3f}" for k, v in fit.items()))
+    fit["free_ring"] = free
     return fit
 
 
@@ -508,12 +481,13 @@ def settle_run(env, name, presets, fit, start, cycles):
 
 
 BALANCE_STEPS = 12
+BALANCE_REF_START_PS = 500.0
 
 
 def balance_deck(env, trim, offset_ps):
     """Reference path and bang-bang detector with fb_div placed offset_ps after a nominal edge."""
     vdd = env["vdd"]
-    ref_start = 500.0
+    ref_start = BALANCE_REF_START_PS
     fb_div_start = ref_start + offset_ps
     return f"""gc_bbpd balance at trim {trim}, fb_div offset {offset_ps:.4f} ps
 {spice.header()}
@@ -532,6 +506,7 @@ clck lck 0 {{0.5f*cspread}}
 .tran 1p 1.2n 0 1p
 .meas tran t_inj when v(ref_inj)={vdd / 2:.4g} rise=1
 .meas tran t_fb_div when v(fb_div)={vdd / 2:.4g} rise=1
+.meas tran t_dly when v(ref_dly)={vdd / 2:.4g} rise=1
 .meas tran early find v(bb_early) at=1.15n
 .end
 """
@@ -553,7 +528,7 @@ def bbpd_flip(env, trim=256):
             high = middle
     if low == 0.0 or high == 250.0:
         raise spice.SimulationError("balance: the detector did not flip within the search range")
-    flip = 500.0 + (low + high) / 2 + 10.0 - t_inj * 1e12
+    flip = BALANCE_REF_START_PS + (low + high) / 2 + 10.0 - t_inj * 1e12
     spice.progress(f"presets: the bang-bang detector flips with fb_div {flip:.3f} ps after "
                    f"ref_inj at trim {trim}")
     return flip
@@ -733,29 +708,56 @@ def top_run(env, name, presets, codes, ref_start_ps, stop_ps):
     return read_log(folder / "loop_logic.log"), wave, seconds
 
 
-def aligned_run(env, name, presets, fit, codes, cycles):
-    """Transistor run started in lock: its first injection meets a ring edge of the free run.
+def free_ring(env, name, presets, codes):
+    """The free ring's first Nth edge after FREE_SETTLE_PS, from a run with the reference held off.
 
-    A free run from the same codes (the reference held off) gives the time of the ring's first
-    Nth edge after 4.5 ns; the reference then starts so that an injection meets the ring
-    TRANSISTOR_START_ERROR_PS after that edge's place, one reference period earlier. Returns the
-    log, the waves, the seconds taken and the reference's start in ps.
+    Returns the edge's time in ps, its count of fb rises from the start and the fine code, and
+    the run's waves.
     """
     vdd = env["vdd"]
     _, free, _ = top_run(env, f"{name}_free", presets, codes, 1e6, FREE_STOP_PS)
     fb = rising(free, "fb", vdd)
     fb_div = rising(free, "fb_div", vdd)
-    nth = [fb[np.searchsorted(fb, t) - 1] for t in fb_div if t > FREE_SETTLE_PS * 1e-12]
-    if not nth:
+    after = fb_div[fb_div > FREE_SETTLE_PS * 1e-12]
+    if after.size < 1:
         raise spice.SimulationError(f"{name}: the free ring gave no divider edge after "
                                     f"{FREE_SETTLE_PS:.0f} ps")
-    start = nth[0] * 1e12 + TRANSISTOR_START_ERROR_PS - fit["refinj_delay_ps"] - REF_PERIOD_PS
-    spice.progress(f"{name}: free ring's Nth edge at {nth[0] * 1e12:.2f} ps, "
+    index = int(np.searchsorted(fb, after[0])) - 1
+    if index < 1:
+        raise spice.SimulationError(f"{name}: no fb edge before the divider edge")
+    return {"nth_ps": fb[index] * 1e12, "rises": index, "fine": codes["fine"]}, free
+
+
+def predicted_nth(free, fine, slope_ps):
+    """The free ring's Nth edge at another fine code: every period before it moves by the slope."""
+    if not slope_ps > 0 or free["rises"] < 1:
+        raise spice.SimulationError("free ring: no slope or no edge count to move the edge by")
+    return free["nth_ps"] + free["rises"] * slope_ps * (fine - free["fine"])
+
+
+def aligned_run(env, name, presets, fit, codes, cycles, free=None,
+                start_error_ps=TRANSISTOR_START_ERROR_PS):
+    """Transistor run started in lock: its first injection meets a ring edge of the free run.
+
+    A free run (the reference held off) gives the time of the ring's first Nth edge after 4.5 ns;
+    the reference then starts so that an injection meets the ring start_error_ps after that
+    edge's place, one reference period earlier. A free run at other fine codes serves too:
+    the edge then moves by the fine slope in every ring period before it, and trim does not move
+    the ring. Returns the log, the waves, the seconds taken, the reference's start in ps and the
+    free run's edge.
+    """
+    if free is None:
+        free, _ = free_ring(env, name, presets, codes)
+        nth = free["nth_ps"]
+    else:
+        nth = predicted_nth(free, codes["fine"], presets["slope_ps"])
+    start = nth + start_error_ps - fit["refinj_delay_ps"] - REF_PERIOD_PS
+    spice.progress(f"{name}: free ring's Nth edge at {nth:.2f} ps, "
                    f"reference starts at {start:.2f} ps")
     stop = start + (cycles + 0.6) * REF_PERIOD_PS
     log, wave, seconds = top_run(env, name, presets, codes, start, stop)
     spice.progress(f"{name}: {cycles} reference cycles on transistors took {seconds:.0f} s")
-    return log, wave, seconds, start
+    return log, wave, seconds, start, free
 
 
 def reference_edges(wave, vdd, start_ps, skipped):
@@ -774,7 +776,8 @@ def reference_edges(wave, vdd, start_ps, skipped):
 
 # ---- the ring with injection on
 
-FIT_CYCLES = 8
+# The fit starts with the offset's own error, so gc_trim steps back from it in the fifth cycle
+FIT_CYCLES = 7
 FIT_AVERAGED = 4
 FIT_SPREAD_PS = 10.0
 
@@ -788,7 +791,13 @@ def mean_code(log, column, preset, start_ps, stop_ps):
     return float(values.mean())
 
 
-def injection_fit(env, presets, fit, trim):
+def code_at(log, column, preset, time_ps):
+    """The code that the logic drove at time_ps; each log row holds its code from its time on."""
+    index = int(np.searchsorted(log["time_ps"], time_ps, side="right")) - 1
+    return float(log[column][index]) if index >= 0 else float(preset)
+
+
+def injection_fit(env, presets, fit, codes):
     """The ring and divider with injection on, from a short transistor run at the presets.
 
     The behavioural ring's timing comes from runs with injection off; with it on, the
@@ -798,21 +807,31 @@ def injection_fit(env, presets, fit, trim):
     across an injection (its falling edge), so e_k rings down over a few cycles; the mean of
     the last FIT_AVERAGED, at the time-averaged fine code of those cycles, gives the period that
     the behavioural ring must run at that code. The same cycles give fb to fb_div, and apw's
-    lead on the Nth fb edge and its fall after it. Returns the fine code for 4 GHz and the
-    behavioural period there, and sets those delays in fit.
+    lead on the Nth fb edge and its fall after it. The run starts from the signs offsets, so
+    its decisions also judge the detectors' signs. Returns the fine code for 4 GHz, the
+    behavioural period there, the log and the reference's start, and sets those delays, the
+    free ring's edge and the trim code of the last cycle in fit.
     """
     vdd = env["vdd"]
-    codes = {"fine": presets["fine"], "trim": trim}
-    log, wave, _, start = aligned_run(env, "injection_fit", presets, fit, codes, FIT_CYCLES)
+    # Start with the e_k that the fine offset gives, the injection leading the Nth edge, so that
+    # the first decisions are the offset's own
+    offset_ps = N * presets["slope_ps"] * (codes["fine"] - presets["fine"])
+    log, wave, _, start, _ = aligned_run(env, "injection_fit", presets, fit, codes, FIT_CYCLES,
+                                         fit["free_ring"], -offset_ps)
     ref = reference_edges(wave, vdd, start, SKIPPED_CYCLES)
     fb = rising(wave, "fb", vdd)
     errors = measure.e_k(fb, ref)
     spice.progress("injection_fit: e_k " + " ".join(f"{e:.3f}" for e in errors) + " ps")
     fit.update(window_delays(wave, vdd, ref[-FIT_AVERAGED:] + errors[-FIT_AVERAGED:] * 1e-12))
     fit.update(detector_flips(env, wave, ref[-2], errors[-2], fit))
+
+    # ref_inj to ref_dly over the averaged cycles that ran at the last cycle's trim code
     ref_dly = rising(wave, "ref_dly", vdd)
+    trims = [code_at(log, "trim", codes["trim"], edge * 1e12) for edge in ref[-FIT_AVERAGED:]]
+    fit["fit_trim"] = int(trims[-1])
     fit["refdly_transistor_ps"] = float(np.median(
-        [(ref_dly[ref_dly > edge][0] - edge) * 1e12 for edge in ref[-FIT_AVERAGED:]]))
+        [(ref_dly[ref_dly > edge][0] - edge) * 1e12
+         for edge, trim in zip(ref[-FIT_AVERAGED:], trims) if trim == trims[-1]]))
     errors = errors[-FIT_AVERAGED:]
     ref_ps = ref[-FIT_AVERAGED - 1:] * 1e12
     fine = mean_code(log, "fine", codes["fine"], ref_ps[0], ref_ps[-1])
@@ -825,7 +844,7 @@ def injection_fit(env, presets, fit, trim):
                    f"{code}, where the ring runs {period:.4f} ps with injection on; "
                    f"div_delay_ps {fit['div_delay_ps']:.3f}, apw_lead_ps {fit['apw_lead_ps']:.3f}, "
                    f"apw_lag_ps {fit['apw_lag_ps']:.3f}, fb_ramp_ps {fit['fb_ramp_ps']:.3f}")
-    return code, period
+    return code, period, log, start
 
 
 def window_delays(wave, vdd, nth):
@@ -856,8 +875,10 @@ def window_delays(wave, vdd, nth):
 # ---- the detectors' decisions on the transistor edges and on the settling run's edges
 
 REPLAY_BEFORE_PS = 600.0
-REPLAY_AFTER_PS = 1200.0
+REPLAY_AFTER_PS = 600.0
 REPLAY_SPAN_PS = 8.0
+# Nine halvings of +-8 ps leave 0.03 ps, a sixteenth of loop_apd_flip's limit
+REPLAY_STEPS = 9
 BRIDGE_RAMP_PS = 20.0
 
 
@@ -902,10 +923,10 @@ def replay_flip(env, name, detector, make_sources):
 
     make_sources(shift_ps) returns the sources with that input moved later by shift_ps; the
     decision is high when the reference input leads (apd) or the divided edge leads (bbpd).
-    BALANCE_STEPS bisections over +-REPLAY_SPAN_PS.
+    REPLAY_STEPS bisections over +-REPLAY_SPAN_PS.
     """
     low, high = -REPLAY_SPAN_PS, REPLAY_SPAN_PS
-    for step in range(BALANCE_STEPS):
+    for step in range(REPLAY_STEPS):
         middle = (low + high) / 2
         values = spice.run(f"{name}/step{step}", replay_deck(env, detector, make_sources(middle)))
         high_decision = spice.need(values, "decision") > env["vdd"] / 2
@@ -953,7 +974,8 @@ def detector_flips(env, wave, ref_edge, e_k_ps, fit):
     def bbpd_bridges(shift):
         mid = ref_dly + shift * 1e-12
         return {"ref": pwl(times, wave["ref_dly"][span]),
-                "fb": pulse_pwl(mid, mid + TARGET_PERIOD_PS * 1e-12, BRIDGE_RAMP_PS, vdd)}
+                "fb": pulse_pwl(mid, mid + (N // 2 - 0.15) * TARGET_PERIOD_PS * 1e-12,
+                                BRIDGE_RAMP_PS, vdd)}
 
     jobs = {"apd_transistor": ("apd", apd_transistor),
             "bbpd_transistor": ("bbpd", bbpd_transistor), "bbpd_bridges": ("bbpd", bbpd_bridges)}
@@ -1021,18 +1043,22 @@ def judge_locked_run(env, log, wave, start_ps):
 
 
 def judge_signs(log, codes, start_ps):
-    """Both detectors must call the offsets that the start codes imply, and codes move back."""
-    rows = log["time_ps"] > start_ps + SKIPPED_CYCLES * REF_PERIOD_PS
+    """Both detectors must call the offsets that the start codes imply, and both codes move back.
+
+    Fine's integrator must end below where it started (the preset and its half-LSB rounding),
+    and trim below its start code.
+    """
+    rows = log["time_ps"] > start_ps + SIGNS_SKIPPED_CYCLES * REF_PERIOD_PS
     bb = log["bb_early"][rows]
     apd = log["apd_early"][rows]
     if bb.size < 4:
         raise spice.SimulationError("signs run: too few decisions")
-    fine_back = log["integrator"][-1] < codes["fine"]
+    fine_back = log["integrator"][-1] < log["integrator"][0]
     trim_back = log["trim"][-1] < codes["trim"]
     ok = int(np.all(bb == 0) and np.all(apd == 1) and fine_back and trim_back)
     spice.progress(f"signs: bb_early {''.join(str(int(b)) for b in bb)} (0 expected), "
                    f"apd_early {''.join(str(int(a)) for a in apd)} (1 expected), "
-                   f"fine {log['integrator'][-1]:.3f} from {codes['fine']}, "
+                   f"fine {log['integrator'][-1]:.3f} from {log['integrator'][0]:.3f}, "
                    f"trim {int(log['trim'][-1])} from {codes['trim']}")
     return ok
 
@@ -1053,10 +1079,17 @@ def bench():
     spice.progress(f"presets: the whole top level runs at {fit['ring_period_ps']:.4f} ps, "
                    f"so fine moves by {shift} to {presets['fine']}")
     flip = bbpd_flip(env)
-    fit_trim = min(max(trim_code(fit, flip), 0), (1 << TRIM_BITS) - 1)
+    top_trim = (1 << TRIM_BITS) - 1
+    balanced_trim = min(max(trim_code(fit, flip), 0), top_trim)
 
-    # Refit the behavioural ring and divider with injection on, and move fine to 4 GHz by it
-    presets["fine"], presets["period_ps"] = injection_fit(env, presets, fit, fit_trim)
+    # Refit the behavioural ring and divider with injection on from offsets about the presets,
+    # and move fine to 4 GHz by it; the same run judges the detectors' signs
+    signs_codes = {"fine": presets["fine"] + SIGNS_FINE_OFFSET,
+                   "trim": min(balanced_trim + TRIM_OFFSET, top_trim)}
+    presets["fine"], presets["period_ps"], log_s, start_s = injection_fit(env, presets, fit,
+                                                                          signs_codes)
+    signs = judge_signs(log_s, signs_codes, start_s)
+    fit_trim = fit["fit_trim"]
     spice.progress(f"presets: fine {presets['fine']} with injection on, where the settling ring "
                    f"runs {presets['period_ps']:.4f} ps")
 
@@ -1077,29 +1110,19 @@ def bench():
     if not 0 <= preset_trim < (1 << TRIM_BITS):
         raise spice.SimulationError(f"trim preset {preset_trim} lies outside the delay line")
 
-    # Run the transistor loop from known offsets about the presets beside the settling run
-    top_trim = (1 << TRIM_BITS) - 1
-    signs_codes = {"fine": presets["fine"] + SIGNS_FINE_OFFSET,
-                   "trim": min(preset_trim + TRIM_OFFSET, top_trim)}
-    with ThreadPoolExecutor(1) as pool:
-        signs_job = pool.submit(aligned_run, env, "signs", presets, fit, signs_codes,
-                                TRANSISTOR_CYCLES)
+    # Settle from the offsets with the behavioural ring, injecting where ref_inj crosses
+    start = {"fine": presets["fine"] + FINE_OFFSET,
+             "trim": min(preset_trim + TRIM_OFFSET, top_trim)}
+    log, ring = settle_run(env, "settle", presets, fit, start, SETTLE_CYCLES)
+    settle = judge_settle(log, ring, preset_trim, start["trim"])
+    settle_minutes = (time.time() - started) / 60
 
-        # Settle from the offsets with the behavioural ring, injecting where ref_inj crosses
-        start = {"fine": presets["fine"] + FINE_OFFSET,
-                 "trim": min(preset_trim + TRIM_OFFSET, top_trim)}
-        log, ring = settle_run(env, "settle", presets, fit, start, SETTLE_CYCLES)
-        settle = judge_settle(log, ring, preset_trim, start["trim"])
-        settle_minutes = (time.time() - started) / 60
-
-        # Run the transistor loop from the settled codes
-        settled = {"fine": int(round(settle["fine_settled"])),
-                   "trim": int(round(settle["trim_settled"]))}
-        log_l, wave_l, seconds, start_l = aligned_run(env, "locked", presets, fit, settled,
-                                                       TRANSISTOR_CYCLES)
-        log_s, _, _, start_s = signs_job.result()
+    # Run the transistor loop from the settled codes
+    settled = {"fine": int(round(settle["fine_settled"])),
+               "trim": int(round(settle["trim_settled"]))}
+    log_l, wave_l, seconds, start_l, _ = aligned_run(env, "locked", presets, fit, settled,
+                                                      TRANSISTOR_CYCLES, fit["free_ring"])
     figures = judge_locked_run(env, log_l, wave_l, start_l)
-    signs = judge_signs(log_s, signs_codes, start_s)
 
     # Figures
     trim = settle["trim_settled"]

@@ -146,7 +146,7 @@ def test_moved_toward_rejects_missing_input(trims, settled):
 
 def signs_log(bb, apd, integrator, trim, start_ps=1000.0):
     rows = len(bb)
-    times = start_ps + (loop.SKIPPED_CYCLES + 1 + np.arange(rows)) * loop.REF_PERIOD_PS
+    times = start_ps + (loop.SIGNS_SKIPPED_CYCLES + 1 + np.arange(rows)) * loop.REF_PERIOD_PS
     return {"time_ps": times, "bb_early": np.array(bb, dtype=float),
             "apd_early": np.array(apd, dtype=float),
             "integrator": np.linspace(2020.0, integrator, rows),
@@ -172,6 +172,14 @@ def test_signs_right_when_both_detectors_call_the_offsets():
 def test_signs_wrong_on_a_flipped_decision_or_a_code_that_does_not_move_back(bb, apd, integrator,
                                                                             trim):
     log = signs_log(bb, apd, integrator, trim)
+    assert loop.judge_signs(log, SIGNS_CODES, 1000.0) == 0
+
+
+def test_signs_take_fine_back_from_the_integrators_own_start():
+    log = signs_log([0] * 8, [1] * 8, 2020.25, 262)
+    log["integrator"] = np.linspace(2020.5, 2020.25, 8)
+    assert loop.judge_signs(log, SIGNS_CODES, 1000.0) == 1
+    log["integrator"] = np.linspace(2020.25, 2020.5, 8)
     assert loop.judge_signs(log, SIGNS_CODES, 1000.0) == 0
 
 
@@ -254,7 +262,7 @@ def test_replay_flip_finds_a_known_flip(monkeypatch, detector, flip):
     monkeypatch.setattr(loop, "replay_deck", lambda env, det, sources: repr(sources["shift"]))
     monkeypatch.setattr(loop.spice, "run", fake_run)
     found = loop.replay_flip({"vdd": 0.7}, "test", detector, lambda shift: {"shift": shift})
-    assert found == pytest.approx(flip, abs=0.01)
+    assert found == pytest.approx(flip, abs=0.02)
 
 
 def test_replay_flip_raises_when_the_detector_never_flips(monkeypatch):
@@ -425,3 +433,35 @@ def test_settle_run_continues_a_run_that_stalled_before_its_first_edge(monkeypat
     assert calls[1][1] == [] and calls[1][2] == loop.START_ERROR_PS
     assert log["fine"].tolist() == [2048.0, 2049.0, 2049.0]
     assert errors == pytest.approx([0.5, 0.5, 0.5], abs=1e-9)
+
+
+# Move the free ring's Nth edge to other fine codes
+
+FREE = {"nth_ps": 5285.0, "rises": 21, "fine": 2369}
+
+
+def test_predicted_nth_moves_by_the_slope_in_every_period():
+    assert loop.predicted_nth(FREE, 2389, 0.0156) == pytest.approx(5285.0 + 21 * 20 * 0.0156)
+    assert loop.predicted_nth(FREE, 2359, 0.0156) == pytest.approx(5285.0 - 21 * 10 * 0.0156)
+    assert loop.predicted_nth(FREE, 2369, 0.0156) == pytest.approx(5285.0)
+
+
+@pytest.mark.parametrize("free, slope", [
+    (FREE, 0.0),
+    (FREE, -0.0156),
+    (FREE, float("nan")),
+    (dict(FREE, rises=0), 0.0156),
+])
+def test_predicted_nth_refuses_an_unusable_free_run(free, slope):
+    with pytest.raises(spice.SimulationError):
+        loop.predicted_nth(free, 2389, slope)
+
+
+# Read the code that the logic drove at a time
+
+def test_code_at_holds_each_row_from_its_time_on():
+    log = {"time_ps": np.array([5.0, 3240.0, 7240.0]), "trim": np.array([338.0, 337.0, 336.0])}
+    assert loop.code_at(log, "trim", 400, 3239.0) == 338.0
+    assert loop.code_at(log, "trim", 400, 3240.0) == 337.0
+    assert loop.code_at(log, "trim", 400, 9000.0) == 336.0
+    assert loop.code_at(log, "trim", 400, 1.0) == 400.0

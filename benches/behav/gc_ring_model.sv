@@ -89,8 +89,9 @@ module gc_ring_model #(
   // on the fast ref_inj edge can stall ngspice's time step.
   // The last period is scheduled from its start. Events lead their mid-swing times by half a
   // ramp, because each bridge starts its ramp there (fb_div goes through a 20 ps code bridge).
-  // fb_div follows the Nth edge by DIV_DELAY_PS, as the divider's does. The cycle's jitter
-  // moves the Nth edge and everything that follows it.
+  // fb_div follows the Nth edge by DIV_DELAY_PS, as the divider's does, and falls 0.15 period
+  // before N/2 periods, rounded down, have passed, where gc_div's count clears it. The cycle's
+  // jitter moves the Nth edge and everything that follows it.
   // The aperture detector compares the mux's own gate outputs, which this ring does not have,
   // so its decision is taken here: the reference is early when e_k, the Nth edge's time less
   // that of the injection it meets, lies above APD_FLIP_PS, the flip that gc_apd shows on the
@@ -106,7 +107,7 @@ module gc_ring_model #(
     fb <= #((last - 0.5 * FB_RAMP_PS) * PS) 1'b1;
     fb_div <= #((last + DIV_DELAY_PS - 10.0) * PS) 1'b1;
     fb <= #((1.5 * last - 0.5 * FB_RAMP_PS) * PS) 1'b0;
-    fb_div <= #((2.0 * last + DIV_DELAY_PS - 10.0) * PS) 1'b0;
+    fb_div <= #((last + (real'(N / 2) - 0.15) * period_ps() + DIV_DELAY_PS - 10.0) * PS) 1'b0;
     #(last * PS);
     t = $realtime / PS;
     apd_early = t - next_injection > APD_FLIP_PS;

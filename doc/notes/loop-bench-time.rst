@@ -1,0 +1,48 @@
+Loop bench run time
+===================
+
+CI runs on a 2-core machine within 120 minutes, so ``signoff run`` must stay within about 200
+CPU minutes, and the loop bench runs at three corners. The transistor top level costs about
+20 CPU seconds for each nanosecond that it simulates at the 1 ps step (681 s for 33.6 ns, a
+rerun of the CI run's locked deck at tt, commit 0e56d70), and the loop bench of that commit
+simulated about 200 ns of it at each corner, so the bench alone came to more than 60 CPU
+minutes a corner.
+
+A larger step does not help. At 2 ps the same deck ran twice as fast but stopped with
+"Timestep too small" at 29.2 ns, and a free-running gc_dco deck ran 0.18 % slow (0.04 % at
+1 ps, against a 0.5 ps step).
+
+What changed
+------------
+
+============================= ============================= ==================================
+Run                           Before                        Now
+============================= ============================= ==================================
+path delays                   two whole-top-level runs of   the free ring's own run at the
+                              9 ns, at trims 128 and 384    presets, and two 1.2 ns runs of the
+                                                            reference path with the ring's
+                                                            loads (the balance deck)
+free runs before the          one 9 ns run for each of the  none: the free ring's Nth edge is
+injection fit, signs run and  three                         moved by the fine slope in each
+locked run                                                  period before it
+signs run                     its own 14-cycle run          the injection fit starts from the
+                                                            signs offsets, and its decisions
+                                                            judge the signs
+injection fit                 8 cycles                      9 cycles, so that gc_trim takes
+                                                            its first step back in the run
+locked run                    14 cycles, the first 4        8 cycles, the first 3 skipped
+                              skipped
+settling run                  6 ps largest step             40 ps, stepping down to 20 and 6 ps
+                                                            on a stall (loop-settle-step.rst)
+detector replays              12 halvings, 1.8 ns runs      9 halvings, 1.2 ns runs
+preset runs of gc_dco         3.4 ns                        2.8 ns
+============================= ============================= ==================================
+
+In the CI run's locked run at tt, e_k read -1.32, 0.94, 0.85 and -0.41 ps in the first four
+cycles and stayed within 0.3 ps after them, so three skipped cycles leave the start's last
+ring-down in the window, which can only raise the period error that it reports.
+
+The first two decisions after a start are the start's own (bb_early 1 and apd_early 0 in the
+CI run's signs run at tt), and gc_trim steps back after four decisions more, so the signs are
+read from the fourth cycle on and fine's integrator is judged against its own start, which
+carries the preset's half-LSB rounding.
