@@ -18,8 +18,8 @@ TARGET_PERIOD_PS = REF_PERIOD_PS / N
 REF_RAMP_PS = 31.25
 FINE_BITS, TRIM_BITS, BAND_BITS, N_BITS = 12, 9, 5, 5
 FINE_OFFSET, TRIM_OFFSET = 10, 8
-# The injection fit starts from offsets about the presets, and its decisions judge the
-# detectors' signs. At the bang-bang detector fine's offset is offset by trim's, so fine's part must stand well clear of
+# The signs run starts from offsets about the presets and runs beside the settling run. At the
+# bang-bang detector fine's offset is offset by trim's, so fine's part must stand well clear of
 # the presets' error of about 1 ps (doc/notes/loop-detector-edges.rst): 20 LSB is 5 ps of e_k at
 # tt, less trim's 0.85 ps.
 SIGNS_FINE_OFFSET = 20
@@ -35,8 +35,9 @@ WINDOW_CYCLES = 16
 # The start from initial conditions rings out within three cycles (doc/notes/loop-bench-time.rst)
 TRANSISTOR_CYCLES = 7
 SKIPPED_CYCLES = 3
-# The first two decisions after the start are the start's own, so the signs are read after three
-SIGNS_SKIPPED_CYCLES = 3
+# The signs run starts with its offsets' own e_k, so every decision after the first two is theirs
+SIGNS_CYCLES = 6
+SIGNS_SKIPPED_CYCLES = 2
 TRANSISTOR_START_ERROR_PS = 0.0
 # The analog side of the settling run switches once a reference cycle, so a long largest step
 # costs little: 40 ps runs about twice as fast as 6 ps, and scatters ref_dly by up to 0.3 ps
@@ -776,8 +777,7 @@ def reference_edges(wave, vdd, start_ps, skipped):
 
 # ---- the ring with injection on
 
-# The fit starts with the offset's own error, so gc_trim steps back from it in the fifth cycle
-FIT_CYCLES = 7
+FIT_CYCLES = 8
 FIT_AVERAGED = 4
 FIT_SPREAD_PS = 10.0
 
@@ -807,17 +807,16 @@ def injection_fit(env, presets, fit, codes):
     across an injection (its falling edge), so e_k rings down over a few cycles; the mean of
     the last FIT_AVERAGED, at the time-averaged fine code of those cycles, gives the period that
     the behavioural ring must run at that code. The same cycles give fb to fb_div, and apw's
-    lead on the Nth fb edge and its fall after it. The run starts from the signs offsets, so
-    its decisions also judge the detectors' signs. Returns the fine code for 4 GHz, the
-    behavioural period there, the log and the reference's start, and sets those delays, the
-    free ring's edge and the trim code of the last cycle in fit.
+    lead on the Nth fb edge and its fall after it. Returns the fine code for 4 GHz and the
+    behavioural period there, and sets those delays and the trim code of the last cycle in fit.
+
+    The run stays at the presets: the ring keeps part of its state across an injection, so e_k
+    of a run far from 4 GHz is not the period's error alone, and a fit from there missed the
+    4 GHz code by about 7 codes (doc/notes/loop-bench-time.rst).
     """
     vdd = env["vdd"]
-    # Start with the e_k that the fine offset gives, the injection leading the Nth edge, so that
-    # the first decisions are the offset's own
-    offset_ps = N * presets["slope_ps"] * (codes["fine"] - presets["fine"])
     log, wave, _, start, _ = aligned_run(env, "injection_fit", presets, fit, codes, FIT_CYCLES,
-                                         fit["free_ring"], -offset_ps)
+                                         fit["free_ring"])
     ref = reference_edges(wave, vdd, start, SKIPPED_CYCLES)
     fb = rising(wave, "fb", vdd)
     errors = measure.e_k(fb, ref)
@@ -844,7 +843,7 @@ def injection_fit(env, presets, fit, codes):
                    f"{code}, where the ring runs {period:.4f} ps with injection on; "
                    f"div_delay_ps {fit['div_delay_ps']:.3f}, apw_lead_ps {fit['apw_lead_ps']:.3f}, "
                    f"apw_lag_ps {fit['apw_lag_ps']:.3f}, fb_ramp_ps {fit['fb_ramp_ps']:.3f}")
-    return code, period, log, start
+    return code, period
 
 
 def window_delays(wave, vdd, nth):
@@ -1082,13 +1081,10 @@ def bench():
     top_trim = (1 << TRIM_BITS) - 1
     balanced_trim = min(max(trim_code(fit, flip), 0), top_trim)
 
-    # Refit the behavioural ring and divider with injection on from offsets about the presets,
-    # and move fine to 4 GHz by it; the same run judges the detectors' signs
-    signs_codes = {"fine": presets["fine"] + SIGNS_FINE_OFFSET,
-                   "trim": min(balanced_trim + TRIM_OFFSET, top_trim)}
-    presets["fine"], presets["period_ps"], log_s, start_s = injection_fit(env, presets, fit,
-                                                                          signs_codes)
-    signs = judge_signs(log_s, signs_codes, start_s)
+    # Refit the behavioural ring and divider with injection on at the presets, and move fine to
+    # 4 GHz by it
+    fit_codes = {"fine": presets["fine"], "trim": balanced_trim}
+    presets["fine"], presets["period_ps"] = injection_fit(env, presets, fit, fit_codes)
     fit_trim = fit["fit_trim"]
     spice.progress(f"presets: fine {presets['fine']} with injection on, where the settling ring "
                    f"runs {presets['period_ps']:.4f} ps")
@@ -1110,19 +1106,31 @@ def bench():
     if not 0 <= preset_trim < (1 << TRIM_BITS):
         raise spice.SimulationError(f"trim preset {preset_trim} lies outside the delay line")
 
-    # Settle from the offsets with the behavioural ring, injecting where ref_inj crosses
-    start = {"fine": presets["fine"] + FINE_OFFSET,
-             "trim": min(preset_trim + TRIM_OFFSET, top_trim)}
-    log, ring = settle_run(env, "settle", presets, fit, start, SETTLE_CYCLES)
-    settle = judge_settle(log, ring, preset_trim, start["trim"])
-    settle_minutes = (time.time() - started) / 60
+    # Run the transistor loop from known offsets about the presets beside the settling run, with
+    # the reference placed for the e_k that the fine offset gives, the injection leading the Nth
+    # edge, so that every decision is the offsets' own
+    signs_codes = {"fine": presets["fine"] + SIGNS_FINE_OFFSET,
+                   "trim": min(preset_trim + TRIM_OFFSET, top_trim)}
+    signs_error = -N * presets["slope_ps"] * SIGNS_FINE_OFFSET
+    with ThreadPoolExecutor(1) as pool:
+        signs_job = pool.submit(aligned_run, env, "signs", presets, fit, signs_codes,
+                                SIGNS_CYCLES, fit["free_ring"], signs_error)
 
-    # Run the transistor loop from the settled codes
-    settled = {"fine": int(round(settle["fine_settled"])),
-               "trim": int(round(settle["trim_settled"]))}
-    log_l, wave_l, seconds, start_l, _ = aligned_run(env, "locked", presets, fit, settled,
-                                                      TRANSISTOR_CYCLES, fit["free_ring"])
+        # Settle from the offsets with the behavioural ring, injecting where ref_inj crosses
+        start = {"fine": presets["fine"] + FINE_OFFSET,
+                 "trim": min(preset_trim + TRIM_OFFSET, top_trim)}
+        log, ring = settle_run(env, "settle", presets, fit, start, SETTLE_CYCLES)
+        settle = judge_settle(log, ring, preset_trim, start["trim"])
+        settle_minutes = (time.time() - started) / 60
+
+        # Run the transistor loop from the settled codes
+        settled = {"fine": int(round(settle["fine_settled"])),
+                   "trim": int(round(settle["trim_settled"]))}
+        log_l, wave_l, seconds, start_l, _ = aligned_run(env, "locked", presets, fit, settled,
+                                                          TRANSISTOR_CYCLES, fit["free_ring"])
+        log_s, _, _, start_s, _ = signs_job.result()
     figures = judge_locked_run(env, log_l, wave_l, start_l)
+    signs = judge_signs(log_s, signs_codes, start_s)
 
     # Figures
     trim = settle["trim_settled"]

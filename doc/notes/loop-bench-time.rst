@@ -25,15 +25,14 @@ path delays                   two whole-top-level runs of   the free ring's own 
 free runs before the          one 9 ns run for each of the  none: the free ring's Nth edge is
 injection fit, signs run and  three                         moved by the fine slope in each
 locked run                                                  period before it
-signs run                     its own 14-cycle run          the injection fit starts from the
-                                                            signs offsets, and its decisions
-                                                            judge the signs
-injection fit                 8 cycles                      9 cycles, so that gc_trim takes
-                                                            its first step back in the run
-locked run                    14 cycles, the first 4        8 cycles, the first 3 skipped
+signs run                     14 cycles, started on time,   6 cycles, started with the e_k that
+                              the first 4 skipped           the fine offset gives, the first 2
+                                                            skipped
+locked run                    14 cycles, the first 4        7 cycles, the first 3 skipped
                               skipped
-settling run                  6 ps largest step             40 ps, stepping down to 20 and 6 ps
-                                                            on a stall (loop-settle-step.rst)
+settling run                  6 ps largest step             40 ps, stepping down to 30, 20 and
+                                                            6 ps on a stall
+                                                            (loop-settle-step.rst)
 detector replays              12 halvings, 1.8 ns runs      9 halvings, 1.2 ns runs
 preset runs of gc_dco         3.4 ns                        2.8 ns
 ============================= ============================= ==================================
@@ -42,7 +41,17 @@ In the CI run's locked run at tt, e_k read -1.32, 0.94, 0.85 and -0.41 ps in the
 cycles and stayed within 0.3 ps after them, so three skipped cycles leave the start's last
 ring-down in the window, which can only raise the period error that it reports.
 
-The first two decisions after a start are the start's own (bb_early 1 and apd_early 0 in the
-CI run's signs run at tt), and gc_trim steps back after four decisions more, so the signs are
-read from the fourth cycle on and fine's integrator is judged against its own start, which
-carries the preset's half-LSB rounding.
+A run started on time from the signs offsets takes its first two decisions the wrong way while
+e_k rings up to the offset's own (bb_early 1 and apd_early 0 in the CI run's signs run at tt),
+so gc_trim stepped back only in the eighth cycle. The signs run now starts with the e_k that
+the fine offset gives (N times the fine slope times the offset, the injection leading the Nth
+edge), and the signs are read from the third cycle on. Fine's integrator is judged against its
+own start, which carries the preset's half-LSB rounding.
+
+The injection fit was also tried from the signs offsets, so that one run would serve both. It
+read e_k of 4.2 ps at fine 20 codes above the presets (tt, build/runs/int/loop_c), and the
+settled transistor run then rested at e_k of 0.85 ps with a period error of 2.48 ps, against
+0.97 ps from a fit at the presets. The ring keeps part of its state across an injection (e_k
+rang -1.8, +0.77, -0.23 ps about its mean), so e_k far from 0 is not the period's error alone,
+and the fit's extrapolation back to 4 GHz missed by about 7 codes. The fit stays at the
+presets.

@@ -20,7 +20,7 @@ step
                              of the ring's log
 =========== ================ =============================================================
 
-The run now starts at a 40 ps largest step and steps down to 20 ps and 6 ps at each stall,
+The run now starts at a 40 ps largest step and steps down through 30, 20 and 6 ps at each stall,
 continuing from the last whole cycle as before (loop-settle-start-stall.rst). The numerical
 scatter on ``ref_dly`` acts on the detector as a small noise of about a trim code, which the
 settled condition already accepts because it is written for dithering decisions. The locked
