@@ -25,3 +25,9 @@ levels from dc sources. The bench keeps dc and pwl sources.
 
 At 1.5 ps a plain run of band 31, fine 4095 with every code held stopped with "Timestep too
 small" at 0.79 ns at ff, 0 C (trouble on band0), so 1.5 ps is no safer than 2 ps there.
+
+At ss, 0 C the 3 ns run of band 1, fine 1782, one of the fine-step runs, stopped with "Timestep
+too small" at its initial time point (trouble on band0), so the bench failed there after its
+sweep, band search and code search. The deck is the one that every fine-step run has used, and
+no run of the former bench reached the fine steps at ss, 0 C. A repeat of such a run must keep
+the start that its paired code sees, so no repeat is made yet.
