@@ -164,8 +164,8 @@ The run at ss, 0 C failed in its fine steps: the 3 ns run of band 1, fine 1782 s
 "Timestep too small" at its initial time point (see the note on time-step failures). Its sweep
 gave fmin 1.8234 GHz, fmax 5.2170 GHz and a least overlap of 89.86 %, with band 1 in use.
 
-No run reaches 6 CPU minutes (the least is 13.6, at ff, 100 C). The 4 GHz code search and the fine steps take about 6 CPU minutes
-a run on their own (about 14 runs of 3 ns at 1 ps), and the two sweep runs 4 to 6, because each
+No run reaches 6 CPU minutes (the least is 13.6, at ff, 100 C). The 4 GHz code search and
+the fine steps take about 6 CPU minutes a run on their own (about 14 runs of 3 ns at 1 ps), and the two sweep runs 4 to 6, because each
 of the 64 codes is held for about 2.3 predicted periods so that a whole period follows its
 change at any phase. These changes would bring the bench nearer its budget or make it surer:
 
