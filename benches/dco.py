@@ -219,7 +219,9 @@ Xdco {PORTS} {cell}
 
 {loads(env)}
 
-.option method=trap
+* The 1 Tohm shunt on every node lets the operating point converge where the switch nodes of
+* the off plates would float (band 1, fine 1782 at ss and 0 C failed without it).
+.option method=trap rshunt=1e12 itl1=1000
 {control}
 .end
 """

@@ -47,6 +47,8 @@ SETTLE_TRIES = 3
 SETTLE_OPTIONS = "reltol=1e-4"
 TRANSISTOR_STEP_PS = 1
 FREE_STOP_PS = 9000.0
+# The logic leaves reset at 520 ps
+EARLIEST_REF_START_PS = 1000.0
 FREE_SETTLE_PS = 4500.0
 MDLL = spice.ROOT / "blocks" / "gc_mdll.sp"
 LOGIC_SOURCES = ["benches/loop_logic.sv"] + sorted(f"rtl/{path.name}" for path in
@@ -736,6 +738,19 @@ def predicted_nth(free, fine, slope_ps):
     return free["nth_ps"] + free["rises"] * slope_ps * (fine - free["fine"])
 
 
+def reference_start(nth_ps, error_ps, refinj_ps):
+    """Start of the reference whose injection meets the free ring's Nth edge error_ps late.
+
+    The reference starts one or more of its periods before that edge, as early as it can from
+    EARLIEST_REF_START_PS on, so that the run spends no cycles waiting for it.
+    """
+    start = nth_ps + error_ps - refinj_ps - REF_PERIOD_PS
+    if not np.isfinite(start) or start < 0:
+        raise spice.SimulationError(f"reference start {start:.1f} ps lies before the run")
+    periods = max(int((start - EARLIEST_REF_START_PS) // REF_PERIOD_PS), 0)
+    return start - periods * REF_PERIOD_PS
+
+
 def aligned_run(env, name, presets, fit, codes, cycles, free=None,
                 start_error_ps=TRANSISTOR_START_ERROR_PS):
     """Transistor run started in lock: its first injection meets a ring edge of the free run.
@@ -752,7 +767,7 @@ def aligned_run(env, name, presets, fit, codes, cycles, free=None,
         nth = free["nth_ps"]
     else:
         nth = predicted_nth(free, codes["fine"], presets["slope_ps"])
-    start = nth + start_error_ps - fit["refinj_delay_ps"] - REF_PERIOD_PS
+    start = reference_start(nth, start_error_ps, fit["refinj_delay_ps"])
     spice.progress(f"{name}: free ring's Nth edge at {nth:.2f} ps, "
                    f"reference starts at {start:.2f} ps")
     stop = start + (cycles + 0.6) * REF_PERIOD_PS

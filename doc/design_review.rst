@@ -326,8 +326,12 @@ raw waveforms of a clean-clone CI run), and the changed plan was read once more 
    * - D7
      - The CI run took 46.8 minutes and 250 CPU minutes, about 125 minutes on a 2-core machine.
      - serious
-     - The loop bench finds its presets from runs side by side and fits the injection from
-       eight transistor cycles; every bench prints its own minutes.
+     - The loop bench's transistor time is cut to about half (doc/notes/loop-bench-time.rst):
+       the free ring's own run and small reference-path decks replace the two path runs, the
+       signs and locked runs start from the free ring's edge moved by the fine slope with no
+       free run of their own, the signs run is 6 cycles started with its offsets' own e_k, the
+       locked run 7 cycles, and the settling run steps at 40 ps. The apd, model, div and dco
+       benches restart from settled or saved states and run several codes in one deck.
      - run times in the datasheet; the budget stands in the pending list while it is missed.
    * - D8
      - gc_dly's loads had source, drain and well on the trim bit, so a 3-fin driver gave a

@@ -465,3 +465,17 @@ def test_code_at_holds_each_row_from_its_time_on():
     assert loop.code_at(log, "trim", 400, 3240.0) == 337.0
     assert loop.code_at(log, "trim", 400, 9000.0) == 336.0
     assert loop.code_at(log, "trim", 400, 1.0) == 400.0
+
+
+# Place the reference as early as the run allows
+
+def test_reference_start_goes_back_whole_periods_to_the_earliest_start():
+    assert loop.reference_start(8284.18, 0.0, 79.6) == pytest.approx(8284.18 - 79.6 - 8000.0 + 4000.0)
+    assert loop.reference_start(5290.75, -5.0, 79.6) == pytest.approx(5290.75 - 5.0 - 79.6 - 4000.0)
+    assert loop.reference_start(4536.51, 0.0, 60.0) == pytest.approx(476.51)
+
+
+@pytest.mark.parametrize("nth", [float("nan"), 3000.0])
+def test_reference_start_refuses_a_start_before_the_run(nth):
+    with pytest.raises(spice.SimulationError):
+        loop.reference_start(nth, 0.0, 79.6)
