@@ -44,6 +44,8 @@ TRANSISTOR_START_ERROR_PS = 0.0
 # (doc/notes/loop-settle-step.rst). A stall steps down to the shorter steps.
 SETTLE_STEPS_PS = (40, 30, 20, 6)
 SETTLE_TRIES = 3
+# The two-cycle calibration run stalled at 6 ps at ff, so it steps down on a stall too
+SETTLE_CAL_STEPS_PS = (6, 4, 3, 2)
 SETTLE_OPTIONS = "reltol=1e-4"
 TRANSISTOR_STEP_PS = 1
 FREE_STOP_PS = 9000.0
@@ -553,10 +555,14 @@ def settle_injection_delay(env, presets, fit, trim):
     cycles measure it. Analog times lag the model's by the co-simulation's output delay.
     """
     start = {"fine": presets["fine"], "trim": trim}
-    stalled, _, _, wave = settle_segment(env, "settle_cal", presets, fit, start, 2, [],
-                                         START_ERROR_PS, SETTLE_STEPS_PS[-1])
-    if stalled:
-        raise spice.SimulationError("settle_cal: the time step stalled")
+    for step in SETTLE_CAL_STEPS_PS:
+        stalled, _, _, wave = settle_segment(env, "settle_cal", presets, fit, start, 2, [],
+                                             START_ERROR_PS, step)
+        if not stalled:
+            break
+        spice.progress(f"settle_cal: stalled at a {step} ps largest step")
+    else:
+        raise spice.SimulationError("settle_cal: the time step stalled at every step")
     second = (SETTLE_REF_START_PS + REF_PERIOD_PS) * 1e-12
     ref_inj = rising(wave, "ref_inj", env["vdd"])
     edge = ref_inj[(ref_inj > second - 0.5e-9) & (ref_inj < second + 0.5e-9)]
