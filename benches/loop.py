@@ -582,11 +582,14 @@ def settle_injection_delay(env, presets, fit, trim):
 def check_ring_edges(env, ring, wave, fit):
     """Every Nth edge that the behavioural ring logged must reach fb on time.
 
-    An edge logged so close to the end of a stalled run that its ramp is not through is left out.
+    Edges in the last ramp's time of a stalled run are left out on both sides, logged or seen,
+    because the run may stop anywhere in an edge's ramp.
     """
+    cutoff = wave["t"][-1] - fit["fb_ramp_ps"] * 1e-12
     fb = rising(wave, "fb", env["vdd"])
+    fb = fb[fb < cutoff]
     expected = (ring[:, 1] + COSIM_DELAY_PS) * 1e-12
-    expected = expected[expected + fit["fb_ramp_ps"] * 1e-12 < wave["t"][-1]]
+    expected = expected[expected < cutoff]
     if fb.size != expected.size:
         raise spice.SimulationError(f"settle: fb has {fb.size} Nth edges, the ring logged {expected.size}")
     if fb.size == 0:

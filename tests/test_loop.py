@@ -339,6 +339,12 @@ def test_ring_edges_of_a_stalled_run_leave_out_an_edge_at_its_end():
     loop.check_ring_edges({"vdd": 0.7}, ring_rows(logged), wave, FIT)
 
 
+def test_ring_edges_of_a_stalled_run_leave_out_an_edge_crossed_in_its_last_ramp():
+    logged = [500.0, 1500.0]
+    wave = fb_wave([edge + loop.COSIM_DELAY_PS for edge in logged] + [3992.0])
+    loop.check_ring_edges({"vdd": 0.7}, ring_rows(logged), wave, FIT)
+
+
 @pytest.mark.parametrize("seen", [[501.0, 1501.0], [501.0, 1501.0, 2501.2],
                                   [501.0, 1501.0, 2501.0, 3001.0]])
 def test_ring_edges_missing_moved_or_extra_fail(seen):
