@@ -13,18 +13,23 @@ one corner with ``signoff sim signoff/gullclock.toml BENCH --corner CORNER``.
 Closed loop
 -----------
 
-The loop bench runs the two-run form. It finds its presets at the corner, then fits the
-settling run to an 8-cycle transistor run with injection on at those presets: the ring's
-period there, the divider's delay and the Nth fb edge's ramp. gc_apd's flip is found by
-replaying that run's own cmp_ref, cmp_fb and apw into it (apd flip below). The settling run
-has that behavioural ring and divider, with the aperture detector's decision taken at the
-flip, the reference buffer, delay line and bang-bang detector as transistors, the logic
-co-simulated and no jitter. It starts in TRACK with fine 10 LSB and trim 8 codes off the
-presets and runs until trim settles and a window of 16 reference cycles is complete. Two
-transistor runs of 14 reference cycles, every block as transistors and the logic co-simulated,
-then judge the last ten cycles: one from the settled codes, and one, run beside the settling
-run, from fine 20 LSB and trim 8 codes off the presets, which must see bb_early 0 and
-apd_early 1 in every judged cycle with both codes moving back.
+The loop bench runs the two-run form. It finds its presets at the corner from short gc_dco
+runs, then runs the top level free from its presets with the reference held off (the ring's
+period, the divider's delay and the ring's Nth edge) and the reference path alone with the
+ring's loads at two trim codes. An 8-cycle transistor run with injection on at the presets
+fits the settling run's ring: its period there, the divider's delay and the Nth fb edge's
+ramp. gc_apd's flip is found by replaying that run's own cmp_ref, cmp_fb and apw into it (apd
+flip below). The settling run has that behavioural ring and divider, with the aperture
+detector's decision taken at the flip, the reference buffer, delay line and bang-bang detector
+as transistors, the logic co-simulated and no jitter. It starts in TRACK with fine 10 LSB and
+trim 8 codes off the presets and runs until trim settles and a window of 16 reference cycles
+is complete. Two transistor runs, every block as transistors and the logic co-simulated, then
+judge the loop. One runs 7 reference cycles from the settled codes and judges the last four.
+The other runs 6 cycles beside the settling run from fine 20 LSB and trim 8 codes off the
+presets, started with the e_k that the fine offset gives, and must see bb_early 0 and
+apd_early 1 in every cycle from the third on, with both codes moving back. Each transistor run
+places its reference from the free run's Nth edge, moved by the fine slope
+(doc/notes/loop-bench-time.rst).
 
 ===============================  ==========  ==========  ==========  ==========  =================
 Figure                           tt          ss          ff          Limit       Run
