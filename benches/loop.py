@@ -41,8 +41,9 @@ SIGNS_SKIPPED_CYCLES = 2
 TRANSISTOR_START_ERROR_PS = 0.0
 # The analog side of the settling run switches once a reference cycle, so a long largest step
 # costs little: 40 ps runs about twice as fast as 6 ps, and scatters ref_dly by up to 0.3 ps
-# (doc/notes/loop-settle-step.rst). A stall steps down to the shorter steps.
-SETTLE_STEPS_PS = (40, 30, 20, 6)
+# (doc/notes/loop-settle-step.rst). A stall steps down to the shorter steps. At ff every run
+# stalls at its first time point at 6 ps and above, and a run that stalls there costs seconds.
+SETTLE_STEPS_PS = (40, 30, 20, 6, 5, 4)
 SETTLE_TRIES = 3
 # The two-cycle calibration run stalled at 6 ps at ff, so it steps down on a stall too
 SETTLE_CAL_STEPS_PS = (6, 4, 3, 2)

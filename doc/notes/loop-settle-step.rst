@@ -20,8 +20,13 @@ step
                              of the ring's log
 =========== ================ =============================================================
 
-The run now starts at a 40 ps largest step and steps down through 30, 20 and 6 ps at each stall,
+The run now starts at a 40 ps largest step and steps down through 30, 20, 6, 5 and 4 ps at each stall,
 continuing from the last whole cycle as before (loop-settle-start-stall.rst). The numerical
 scatter on ``ref_dly`` acts on the detector as a small noise of about a trim code, which the
 settled condition already accepts because it is written for dithering decisions. The locked
 transistor run, which gives the period error and the spur, still runs at a 1 ps step.
+
+At ff every settling run stalled at its first time point, about 20 ps after the start, at 40,
+30, 20 and 6 ps alike (CI run of commit 49c9836), as the first loop's had at 6 ps and not at 5 ps
+or below (loop-settle-start-stall.rst). Such a run stops within seconds, so the steps go on down
+to 5 and 4 ps, and at ff the run settles at the first of them that passes the start.
