@@ -32,12 +32,13 @@ COSIM_DELAY_PS = 1.0
 SETTLE_REF_START_PS = 5000.0
 SETTLE_CYCLES = 640
 WINDOW_CYCLES = 16
-# The start from initial conditions rings out within three cycles (doc/notes/loop-bench-time.rst)
-TRANSISTOR_CYCLES = 7
-SKIPPED_CYCLES = 3
-# The signs run starts with its offsets' own e_k, so every decision after the first two is theirs
-SIGNS_CYCLES = 6
-SIGNS_SKIPPED_CYCLES = 2
+# The start from initial conditions rings out within four cycles (doc/notes/loop-bench-time.rst)
+TRANSISTOR_CYCLES = 8
+SKIPPED_CYCLES = 4
+# The first decisions after the start are the start's own, and gc_trim steps back from its offset
+# in the eighth cycle
+SIGNS_CYCLES = 12
+SIGNS_SKIPPED_CYCLES = 4
 TRANSISTOR_START_ERROR_PS = 0.0
 # The analog side of the settling run switches once a reference cycle, so a long largest step
 # costs little: 40 ps runs about twice as fast as 6 ps, and scatters ref_dly by up to 0.3 ps
@@ -1131,15 +1132,12 @@ def bench():
     if not 0 <= preset_trim < (1 << TRIM_BITS):
         raise spice.SimulationError(f"trim preset {preset_trim} lies outside the delay line")
 
-    # Run the transistor loop from known offsets about the presets beside the settling run, with
-    # the reference placed for the e_k that the fine offset gives, the injection leading the Nth
-    # edge, so that every decision is the offsets' own
+    # Run the transistor loop from known offsets about the presets beside the settling run
     signs_codes = {"fine": presets["fine"] + SIGNS_FINE_OFFSET,
                    "trim": min(preset_trim + TRIM_OFFSET, top_trim)}
-    signs_error = -N * presets["slope_ps"] * SIGNS_FINE_OFFSET
     with ThreadPoolExecutor(1) as pool:
         signs_job = pool.submit(aligned_run, env, "signs", presets, fit, signs_codes,
-                                SIGNS_CYCLES, fit["free_ring"], signs_error)
+                                SIGNS_CYCLES, fit["free_ring"])
 
         # Settle from the offsets with the behavioural ring, injecting where ref_inj crosses
         start = {"fine": presets["fine"] + FINE_OFFSET,

@@ -24,10 +24,10 @@ detector's decision taken at the flip, the reference buffer, delay line and bang
 as transistors, the logic co-simulated and no jitter. It starts in TRACK with fine 10 LSB and
 trim 8 codes off the presets and runs until trim settles and a window of 16 reference cycles
 is complete. Two transistor runs, every block as transistors and the logic co-simulated, then
-judge the loop. One runs 7 reference cycles from the settled codes and judges the last four.
-The other runs 6 cycles beside the settling run from fine 20 LSB and trim 8 codes off the
-presets, started with the e_k that the fine offset gives, and must see bb_early 0 and
-apd_early 1 in every cycle from the third on, with both codes moving back. Each transistor run
+judge the loop. One runs 8 reference cycles from the settled codes and judges the last four.
+The other runs 12 cycles beside the settling run from fine 20 LSB and trim 8 codes off the
+presets, and must see bb_early 0 and apd_early 1 in every cycle from the fifth on, with both
+codes moving back. Each transistor run
 places its reference from the free run's Nth edge, moved by the fine slope
 (doc/notes/loop-bench-time.rst).
 
@@ -72,34 +72,39 @@ rows are judged at 0 and 100 °C at each corner, and the table gives the worse e
 Figure                            Bench                  tt          ss          ff          Limit
 ================================  =====================  ==========  ==========  ==========  ========
 DCO lowest frequency (worse end)  dco                    2.44 GHz    1.83 GHz    3.31 GHz    ≤ 3.5
-DCO highest frequency (worse end) dco                    6.05 GHz    5.13 GHz    7.13 GHz    ≥ 4.75
-Least band overlap                dco                    89.1 %      87.7 %      91.3 %      ≥ 10 %
-Fine LSB about the 4 GHz code     dco                    162 ppm     95.7 ppm    264 ppm     ≤ 100
-Fine half-span less its need      dco                    8.1 %       8.4 %       4.4 %       ≥ 0
-Mux residue, open loop            dco                    -1.72 ps    -2.29 ps    -0.36 ps    ±0.3 ps
-fb / ref_inj rise, 20 to 80 %     dco, 100 C             21.9 /      26.4 /      18.4 /
-                                                         21.7 ps     26.4 ps     18.4 ps
+DCO highest frequency (worse end) dco                    6.10 GHz    5.18 GHz    7.16 GHz    ≥ 4.75
+Least band overlap                dco                    90.3 %      89.9 %      92.6 %      ≥ 10 %
+Fine LSB about the 4 GHz code     dco                    104 ppm     113 ppm     264 ppm     ≤ 100
+Fine half-span less its need      dco                    9.1 %       8.7 %       4.2 %       ≥ 0
+Mux residue, open loop            dco                    -1.71 ps    -2.47 ps    -0.36 ps    ±0.3 ps
+fb / ref_inj rise, 20 to 80 %     dco, 100 C             21.1 /      24.7 /      18.4 /
+                                                         21.0 ps     24.7 ps     18.4 ps
 cmp_fb less cmp_ref fall skew     dco, 100 C             -0.03 ps    -0.01 ps    -0.02 ps
 Delay line range                  dly                    53.72 ps    64.06 ps    50.17 ps    ≥ 40 ps
 Delay line largest step           dly                    0.119 ps    0.133 ps    0.115 ps    < 0.5 ps
 Delay line monotonic              dly                    1           1           1           1
-Detector offset, worst of 20      apd                    0.93 ps     1.00 ps     1.07 ps     ≤ 2 ps
-Detector offset, nominal          apd                    -0.14 ps    +0.20 ps    -0.50 ps    ±0.5 ps
-Detector kickback                 apd                    0.003 ps    0.003 ps    0.002 ps    ≤ 0.1 ps
-Decision after the later edge     apd                    56 ps       84 ps       46 ps       ≤ 1 ns
+Detector offset, worst of 20      apd                    0.97 ps     0.99 ps     0.97 ps     ≤ 2 ps
+Detector offset, nominal          apd                    -0.17 ps    +0.20 ps    -0.41 ps    ±0.5 ps
+Detector kickback                 apd                    0.001 ps    0.001 ps    0.004 ps    ≤ 0.1 ps
+Decision after the later edge     apd                    63 ps       95 ps       43 ps       ≤ 1 ns
 Divider count errors, N = 14..19  div                    0           0           0           0
-sel margin to the fb edges        div                    0.090 T     0.072 T     0.100 T     ≥ 0.125 T
+fb_div width, N = 14..19          div                    6.80 to     6.86 to     6.80 to     floor(N/2)
+                                                         8.85 T      8.85 T      8.85 T      periods
+fb to fb_div delay                div                    39.3 ps     57.4 ps     29.0 ps
+sel margin to the fb edges        div                    0.091 T     0.076 T     0.100 T     ≥ 0.125 T
 ================================  =====================  ==========  ==========  ==========  ========
 
-The ss column of the dco rows is from 100 °C alone, and the ff column of the apd rows is from
-the apd bench's own run at ff (doc/notes/apd-strongarm.rst), because both the dco run at ss and
-0 °C and the apd run at ff ran out of their minutes in the CI run. Both now have more minutes.
-The dco rows that miss are the fine LSB at the carry into bit 8 of the rebuilt fine cells
-(doc/notes/dco-fine-units.rst) and the open-loop mux residue, whose cause in the open-loop run
-is not found yet; the loop itself rests at the detector's flip within 0.5 ps. The sel margin
-misses because the window's close comes from ck behind Rmx (doc/notes/div-window-close.rst).
-The dco bench's seeded residue, settling, supply and kick runs take most of its CPU time, so
-they run only in ``make dco-long``. Their last figures, from the runs of the repairs, are in
+The dco bench now sweeps the bands in two runs that step the code through the kit drivers
+while the ring runs, and reads each band's settled period, so its highest frequencies are 0.3
+to 1.4 % above those of the runs from an operating point, which read a few periods of start-up
+(doc/notes/dco-bench-time.rst). The dco rows that miss are the fine LSB at carries of the
+rebuilt fine cells (doc/notes/dco-fine-units.rst) and the open-loop mux residue, whose cause in
+the open-loop run is not found yet; the loop itself rests at the detector's flip within
+0.5 ps. The sel margin misses because the window's close comes from ck behind Rmx
+(doc/notes/div-window-close.rst). gc_div now holds fb_div for floor(N/2) ring periods, less
+about 0.15 period where its count clears it (doc/notes/div-design.rst). The dco bench's seeded
+residue, settling, supply and kick runs take most of its CPU time, so they run only in ``make
+dco-long``. Their last figures, from the runs of the repairs, are in
 doc/notes/dco-floating-plates.rst (period change 0.2 to 3.5 ppm from 5 to 50 ns, against
 25 ppm) and doc/notes/dco-carry-kick.rst (kick 1.9 to 11 ps, against 0.2 ps).
 
@@ -108,41 +113,46 @@ Model and noise budget
 
 The model bench measures the blocks at its corner with short transistor runs, estimates the
 ring's and the reference path's random jitter from impulse sensitivity (charge kicks in one
-transient) and ``.noise`` at bias points along the cycle, writes the model's parameter file and
-runs the model. These jitters are estimates and not a noisy simulation.
+transient, against unkicked slots of the same run) and ``.noise`` at bias points along the
+cycle, writes the model's parameter file and runs the model. The jitters are estimates and not
+a noisy simulation. Each ring run starts from its switched plates' running charge, and each
+period is read as settled (doc/notes/model-bench-time.rst).
 
-=====================================  ==========  ==========  ==========  =====================
-Figure                                 tt          ss          ff          Run
-=====================================  ==========  ==========  ==========  =====================
-ring white jitter a period (estimate)  0.272 ps    no figure   0.262 ps    model bench, noise
-ring flicker, cycle to cycle           0.0026 ps   no figure   0.0027 ps   model bench, noise
-gc_refbuf jitter an edge (estimate)    0.059 ps    no figure   0.050 ps    model bench, noise
-divider delay, fb to fb_div            41.7 ps     no figure   30.6 ps     model bench
-=====================================  ==========  ==========  ==========  =====================
+=====================================  ==========  ==========  ==========  ==========  ==========
+Figure                                 tt          ss          ff          Limit       Source
+=====================================  ==========  ==========  ==========  ==========  ==========
+ratios of 14 to 19 not locked          0           0           0           0           model
+cold start to lock                     6.41 µs     15.73 µs    6.52 µs     ≤ 10 µs     model
+                                                                           (stretch)
+slips / losses of lock, 0 to 100 °C    0 / 0       0 / 0       0 / 0       0 / 0       model
+tracking bandwidth                     0.79 MHz    0.97 MHz    0.67 MHz    ≤ 25 MHz    model
+integrated random jitter (estimate)    0.53 ps     0.61 ps     0.51 ps     ≤ 3.5 ps    model
+ring white jitter a period (estimate)  0.277 ps    0.316 ps    0.266 ps    ≤ 0.2 ps    noise
+                                                                           (stretch)   budget
+ring flicker, cycle to cycle           0.0028 ps   0.0029 ps   0.0028 ps               noise
+                                                                                       budget
+gc_refbuf jitter an edge (estimate)    0.059 ps    0.081 ps    0.050 ps    ≤ 0.2 ps    noise
+                                                                                       budget
+divider delay, fb to fb_div            40.6 ps     59.2 ps     29.9 ps                 model bench
+=====================================  ==========  ==========  ==========  ==========  ==========
 
-At ss the CI run's characterisation stopped on a slow band that gave too few edges in 2 ns;
-the slowest code now runs for 3 ns. The model run itself failed at tt and ff, because the loop
-did not lock with the divider as built (below), so the model's rows give no figure.
+The cold start misses its stretch figure at ss, where the band search and acquisition take
+longer at the slow ring. The ring's white jitter a period misses the plan's stretch budget of
+0.2 ps at every corner.
 
-The model exposed one fault of the design. gc_div holds fb_div high for one ring period, so in
-ACQ the bang-bang detector reads early only about one decision in N, fine runs toward the fast
-end, and the model locks from cold only where the band search leaves the ring near its target
-(doc/notes/model-acq-detector.rst). A divider that holds fb_div for floor(N/2) periods locks
-every N from 14 to 19 in the model (study run with typed-in nominal parameters: cold start
-6.50 µs, 0 slips and 0 losses of lock through the 0 to 100 °C ramp, 0.45 ps integrated jitter
-as an estimate, 0.62 MHz tracking bandwidth). That divider is not built, so the model run fails
-and its rows stand in ``signoff/pending``.
+With gc_div's first fb_div of one ring period, the bang-bang detector read early only about one
+decision in N in ACQ, and the model locked from cold only where the band search left the ring
+near its target (doc/notes/model-acq-detector.rst). gc_div now holds fb_div for floor(N/2)
+periods, and the model, which takes that width by default, locks every ratio at every corner.
 
 Logic
 -----
 
 The logic testbench (``benches/logic.py``) closes gc_ctrl's loops around the model with the
-divider as built. It runs 13 cases and found 10 failed checks, all of them the divider fault
-above: cold start at N = 14, 15, 17, 18 and 19, the relock after a 3 % jump, the write of a new
-N and the start from a 3 % frequency error do not lock. The same 13 cases pass with the
-half-duty divider as a study. The Icarus reset test of the whole logic finds no unknown output
-after reset. The loss-of-lock rule is four 64-cycle windows in a row, each with at least 48 like
-decisions the same way, or a code at an end (doc/notes/logic-loss-of-lock.rst).
+divider as built. It runs 13 cases and finds no failed check. The Icarus reset test of the
+whole logic finds no unknown output after reset. The loss-of-lock rule is four 64-cycle windows
+in a row, each with at least 48 like decisions the same way, or a code at an end
+(doc/notes/logic-loss-of-lock.rst).
 
 Registers
 ---------

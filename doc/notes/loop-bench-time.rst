@@ -25,10 +25,9 @@ path delays                   two whole-top-level runs of   the free ring's own 
 free runs before the          one 9 ns run for each of the  none: the free ring's Nth edge is
 injection fit, signs run and  three                         moved by the fine slope in each
 locked run                                                  period before it
-signs run                     14 cycles, started on time,   6 cycles, started with the e_k that
-                              the first 4 skipped           the fine offset gives, the first 2
-                                                            skipped
-locked run                    14 cycles, the first 4        7 cycles, the first 3 skipped
+signs run                     14 cycles, the first 4        12 cycles, the first 4 skipped
+                              skipped
+locked run                    14 cycles, the first 4        8 cycles, the first 4 skipped
                               skipped
 settling run                  6 ps largest step             40 ps, stepping down to 30, 20 and
                                                             6 ps on a stall
@@ -37,16 +36,20 @@ detector replays              12 halvings, 1.8 ns runs      9 halvings, 1.2 ns r
 preset runs of gc_dco         3.4 ns                        2.8 ns
 ============================= ============================= ==================================
 
-In the CI run's locked run at tt, e_k read -1.32, 0.94, 0.85 and -0.41 ps in the first four
-cycles and stayed within 0.3 ps after them, so three skipped cycles leave the start's last
-ring-down in the window, which can only raise the period error that it reports.
+In the CI run's locked run at tt (commit 0e56d70), e_k read -1.32, 0.94, 0.85 and -0.41 ps in
+the first four cycles and stayed within 0.3 ps after them. A locked run of 7 cycles with three
+skipped (CI run of commit 49c9836, tt) judged -1.04 ps in its first cycle and reported a period
+error of 1.47 ps, so four cycles stay skipped.
 
 A run started on time from the signs offsets takes its first two decisions the wrong way while
-e_k rings up to the offset's own (bb_early 1 and apd_early 0 in the CI run's signs run at tt),
-so gc_trim stepped back only in the eighth cycle. The signs run now starts with the e_k that
-the fine offset gives (N times the fine slope times the offset, the injection leading the Nth
-edge), and the signs are read from the third cycle on. Fine's integrator is judged against its
-own start, which carries the preset's half-LSB rounding.
+e_k rings up to the offset's own (bb_early 1 and apd_early 0 in the CI run's signs run at tt,
+commit 0e56d70), and gc_trim steps back in the eighth cycle. A 6-cycle signs run that placed its
+reference for the offset's own e_k (CI run of commit 49c9836, tt) still took one decision of
+each detector the wrong way after two skipped cycles, and trim did not move. The injection that
+starts such a run meets the free ring's edge one reference period before the one that placed
+it, so it already lacks one cycle's error of the offset, and twice the offset would have been
+needed. The signs run is back at 12 cycles, started on time, with four skipped. Fine's
+integrator is judged against its own start, which carries the preset's half-LSB rounding.
 
 The injection fit was also tried from the signs offsets, so that one run would serve both. It
 read e_k of 4.2 ps at fine 20 codes above the presets (tt, build/runs/int/loop_c), and the
