@@ -45,10 +45,10 @@ A run started on time from the signs offsets takes its first two decisions the w
 e_k rings up to the offset's own (bb_early 1 and apd_early 0 in the CI run's signs run at tt,
 commit 0e56d70), and gc_trim steps back in the eighth cycle. A 6-cycle signs run that placed its
 reference for the offset's own e_k (CI run of commit 49c9836, tt) still took one decision of
-each detector the wrong way after two skipped cycles, and trim did not move. The injection that
-starts such a run meets the free ring's edge one reference period before the one that placed
-it, so it already lacks one cycle's error of the offset, and twice the offset would have been
-needed. The signs run is back at 12 cycles, started on time, with four skipped. Fine's
+each detector the wrong way after two skipped cycles, and trim did not move. The first
+injection meets the free ring's edge one reference period before the edge that placed it, so
+it lacks one cycle's error of the offset; twice the offset would be needed, which was not
+tried. The signs run is back at 12 cycles, started on time, with four skipped. Fine's
 integrator is judged against its own start, which carries the preset's half-LSB rounding.
 
 The injection fit was also tried from the signs offsets, so that one run would serve both. It
