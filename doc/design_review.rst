@@ -234,6 +234,17 @@ Findings from the loop runs
        part at the bang-bang detector (4 ps of e_k at tt, less trim's 0.85 ps) stands clear
        of the two-run form's model error of about 1 ps.
      - loop bench, settling run and signs run
+   * - L8
+     - Model and logic bench, every corner: gc_div held fb_div for one ring period, so in ACQ the
+       bang-bang detector read early only about one decision in N, fine ran toward the fast
+       end, and the loop locked from cold only where band search left the ring near its target
+       (N = 16 alone in the logic bench).
+     - fatal
+     - gc_div holds fb_div for floor(N/2) ring periods, less about 0.15 period, cleared by its
+       count, with its rise and its load on fb as before (doc/notes/model-acq-detector.rst,
+       doc/notes/div-design.rst). The model and the settling run's divider take the same width.
+     - div bench: fb_div_width_errors (own row div_fb_div_width); model bench: lock_all_n,
+       the temperature ramp; logic bench.
 
 Review of the first loop
 ------------------------

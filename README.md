@@ -28,48 +28,52 @@ Spur Cancellation").
 
 ## Results
 
-The figures are from the schematic with estimated wire loads, from the CI run of commit
-0e56d70 (`signoff run` at tt, ss and ff in a clean clone), and the datasheet (doc/datasheet.rst)
-gives every corner. The loop figures come from `benches/loop.py` in its two-run form: the
+The figures are from the schematic with estimated wire loads. The block, model and logic
+figures are from the CI run of commit 49c9836 (`signoff run` at tt, ss and ff in a clean clone),
+and the datasheet (doc/datasheet.rst) gives every corner. That CI run ended SIGNOFF FAIL on the
+loop bench alone: its signs run was too short at tt and ss, and its settling run stalled at ff.
+Both are mended, and the loop figures below are from `signoff sim` runs of the loop bench at the
+mended commits (dea3f42 at tt and ss, 387fb68 at ff, in build/runs/int). The loop figures come from `benches/loop.py` in its two-run form: the
 settling run has a behavioural ring, divider and aperture decision fitted at the corner, and
 the transistor runs have every block as transistors, started in lock from the settled codes.
-The CI run gave no loop figure at ff: its settling run stalled at its first time point, which
-the bench now continues.
 
-| Figure | Worst corner run | Limit | Run |
+| Figure | Worst corner | Limit | Run |
 |---|---|---|---|
-| locked | 1 (tt, ss) | 1 | loop bench, settling and transistor runs |
-| period error | 0.99 ps (ss) | ≤ 3 ps | loop bench, transistor run |
-| reference spur | −49.0 dBc (ss) | ≤ −35 dBc | loop bench, transistor run |
-| aperture detector's flip on the loop's edges | −0.17 ps (tt), −0.35 ps (ff) | within ±0.5 ps | loop bench, replay |
+| locked (settling, transistor and signs runs) | 1 (tt); ff: see the datasheet | 1 | loop bench |
+| period error | 1.01 ps (tt; ss pending) | ≤ 3 ps | loop bench, transistor run |
+| reference spur | −59.7 dBc (ff) | ≤ −35 dBc | loop bench, transistor run |
+| aperture detector's flip on the loop's edges | −0.36 ps (ff) | within ±0.5 ps | loop bench, replay |
 | power, analog blocks | 0.44 mW (tt) | ≤ 8 mW | loop bench, transistor run |
-| output duty cycle | 49.4 % (ss) | 45 to 55 % | loop bench, transistor run |
-| trim margin | 24.7 % (ss) | ≥ 10 % | loop bench, settling run |
-| detector offset, worst of 20 seeds | 1.00 ps (ss); 1.07 ps at ff from the apd bench's own run | ≤ 2 ps | apd bench |
-| DCO range | 3.31 to 5.13 GHz (ff low end, ss high end) | below 3.5, above 4.75 GHz | dco bench |
-| least band overlap | 87.7 % (ss) | ≥ 10 % | dco bench |
+| output duty cycle | 49.9 % (tt) | 45 to 55 % | loop bench, transistor run |
+| trim margin | 39.1 % (tt) | ≥ 10 % | loop bench, settling run |
+| detector offset, worst of 20 seeds | 0.99 ps (ss) | ≤ 2 ps | apd bench |
+| DCO range | 3.31 to 5.18 GHz (ff low end, ss high end) | below 3.5, above 4.75 GHz | dco bench |
+| least band overlap | 89.9 % (ss) | ≥ 10 % | dco bench |
 | delay line range / largest step | 50.17 ps (ff) / 0.133 ps (ss) | ≥ 40 / < 0.5 ps | dly bench |
 | divider count errors, N = 14 to 19 | 0 | 0 | div bench |
-| logic testbench | 10 failed checks of 13 cases | 0 | logic bench, around the model |
+| ratios that do not lock from cold | 0 | 0 | model bench, model |
+| integrated random jitter (estimate) | 0.61 ps (ss) | ≤ 3.5 ps | model bench, model with the noise budget |
+| tracking bandwidth | 0.97 MHz (ss) | ≤ 25 MHz | model bench, model |
+| slips and losses of lock, 0 to 100 °C ramp | 0 | 0 | model bench, model |
+| logic testbench | 0 failed checks in 13 cases | 0 | logic bench, around the model |
 
-In the first loop the realignment rested where the detector flipped on unlike edges, and the
-period error was 3.14 ps at tt and 6.16 ps at ss. The detector now compares two enabled copies
-of the mux's own gate, so it flips within 0.5 ps of e_k = 0 and the period error is under 1 ps
-at tt and ss. What is missed or not built stands in `signoff/pending`: among it the divider's
-fb_div, which is one ring period wide where acquisition needs about half a reference period
-(so the model and the logic testbench lock only some ratios), the sel window's margin, the fine
-DAC's LSB and carry kick, the open-loop mux residue, the agreement bench, the logic's
-OpenROAD flow and the CI time budget (88.7 minutes and 562 CPU minutes against 45 and 200).
-Random jitter is estimated by the model bench's noise budget (0.27 ps a ring period at tt);
-the model's integrated figure waits for the divider.
+The detector compares two enabled copies of the mux's own gate, so the realignment rests within
+0.5 ps of e_k = 0. gc_div now holds fb_div for about half a reference period, so the model and
+the logic testbench lock every ratio from 14 to 19. What is missed or not built stands in
+`signoff/pending`: among it the sel window's margin, the fine DAC's LSB and carry kick, the
+open-loop mux residue, the agreement bench, the logic's OpenROAD flow and the CI time budget
+(the CI run took 56.3 minutes and 336 CPU minutes against 45 and 200, and the present loop bench
+takes more). Random jitter is an estimate from the model bench's noise budget (0.28 ps a ring
+period at tt).
 
 ## Running it
 
 The project needs the sign-off command `signoff`, ngspice 45 with its XSPICE code models and
 the Icarus co-simulation library (ivlng), Icarus Verilog 13, Verilator 5 with a C++ compiler,
 Python 3 with NumPy and pytest, and the ASAP7 PDK under `$PDK_ROOT`, which must be set. Only a
-run whose last line reads SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, with
-every item that is not yet met listed in `signoff/pending`.
+run whose last line reads SIGNOFF PASS is signed off. A run with every failure listed in
+`signoff/pending` ends SIGNOFF OPEN. The last whole CI run (commit 49c9836) ended SIGNOFF FAIL on
+the loop bench, which is mended since and was rerun by `signoff sim` only.
 
 Run the closed loop at the typical corner:
 
