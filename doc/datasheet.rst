@@ -36,17 +36,17 @@ places its reference from the free run's Nth edge, moved by the fine slope
 =================================  ==========  ==========  ==========  ==========  =================
 Figure                             tt          ss          ff          Limit       Run
 =================================  ==========  ==========  ==========  ==========  =================
-locked (settling, transistor and   1           no figure   see below   1           settling and
+locked (settling, transistor and   1           1           see below   1           settling and
 signs runs)                                                                        transistor runs
-settled after (reference cycles)   231         no figure   275                     settling run
-trim margin                        39.1 %      no figure   40.9 %      ≥ 10 %      settling run
-period error                       1.01 ps     no figure   0.97 ps     ≤ 3 ps      transistor run
-reference spur                     -67.5 dBc   no figure   -59.7 dBc   ≤ -35 dBc   transistor run
-power, analog blocks               0.44 mW     no figure   0.65 mW     ≤ 8 mW (tt) transistor run
-output duty cycle                  49.9 %      no figure   50.2 %      45 to 55 %  transistor run
-worst e_k                          0.55 ps     no figure   1.03 ps     < T/8       transistor run
-detector and code signs right      1           no figure   see below   1           signs run
-gc_apd's flip on the loop's own    -0.17 ps    no figure   -0.36 ps    ±0.5 ps     replay of the
+settled after (reference cycles)   231         362         275                     settling run
+trim margin                        39.1 %      28.2 %      40.9 %      ≥ 10 %      settling run
+period error                       1.01 ps     1.48 ps     0.97 ps     ≤ 3 ps      transistor run
+reference spur                     -67.5 dBc   -52.8 dBc   -59.7 dBc   ≤ -35 dBc   transistor run
+power, analog blocks               0.44 mW     0.36 mW     0.65 mW     ≤ 8 mW (tt) transistor run
+output duty cycle                  49.9 %      49.4 %      50.2 %      45 to 55 %  transistor run
+worst e_k                          0.55 ps     1.26 ps     1.03 ps     < T/8       transistor run
+detector and code signs right      1           1           see below   1           signs run
+gc_apd's flip on the loop's own    -0.17 ps    +0.08 ps    -0.36 ps    ±0.5 ps     replay of the
 edges (e_k)                                                                        injection fit
 =================================  ==========  ==========  ==========  ==========  =================
 
@@ -57,11 +57,13 @@ decisions (bb_early 01000, apd_early 10111, trim not moved), and whose locked ru
 more cycle of the start (7 cycles, three skipped). Its settling run passed the start at 4 ps and
 settled, and its transistor run held lock; the ff signs run of the present 12-cycle form has not
 been run. With the signs failed, that run printed locked 0. The CPU time of these loop runs was
-51.9 minutes at tt and 59.9 at ff, beside other runs.
+51.9 minutes at tt, 58.0 at ss and 59.9 at ff, beside other runs.
 
-The realignment rests within 0.5 ps of e_k = 0 at every corner, because gc_apd compares two
-enabled copies of the mux's own gate with the same load (review finding D1). In the first loop
-it rested at +2.41 / +4.20 / +1.23 ps, which set period errors of 3.14 / 6.16 / 2.59 ps.
+gc_apd flips within 0.5 ps of e_k = 0 on the loop's own edges at every corner, because it
+compares two enabled copies of the mux's own gate with the same load (review finding D1). In the
+first loop it flipped at +2.41 / +4.20 / +1.23 ps, which set period errors of 3.14 / 6.16 /
+2.59 ps. The transistor run at ss still rests at e_k of 0.42 to 0.70 ps after its first judged
+cycle (1.26 ps), which sets most of its period error.
 
 Blocks
 ------

@@ -39,13 +39,13 @@ the transistor runs have every block as transistors, started in lock from the se
 
 | Figure | Worst corner | Limit | Run |
 |---|---|---|---|
-| locked (settling, transistor and signs runs) | 1 (tt); ff: see the datasheet | 1 | loop bench |
-| period error | 1.01 ps (tt; ss pending) | ≤ 3 ps | loop bench, transistor run |
-| reference spur | −59.7 dBc (ff) | ≤ −35 dBc | loop bench, transistor run |
+| locked (settling, transistor and signs runs) | 1 (tt, ss); ff: see the datasheet | 1 | loop bench |
+| period error | 1.48 ps (ss) | ≤ 3 ps | loop bench, transistor run |
+| reference spur | −52.8 dBc (ss) | ≤ −35 dBc | loop bench, transistor run |
 | aperture detector's flip on the loop's edges | −0.36 ps (ff) | within ±0.5 ps | loop bench, replay |
 | power, analog blocks | 0.44 mW (tt) | ≤ 8 mW | loop bench, transistor run |
-| output duty cycle | 49.9 % (tt) | 45 to 55 % | loop bench, transistor run |
-| trim margin | 39.1 % (tt) | ≥ 10 % | loop bench, settling run |
+| output duty cycle | 49.4 % (ss) | 45 to 55 % | loop bench, transistor run |
+| trim margin | 28.2 % (ss) | ≥ 10 % | loop bench, settling run |
 | detector offset, worst of 20 seeds | 0.99 ps (ss) | ≤ 2 ps | apd bench |
 | DCO range | 3.31 to 5.18 GHz (ff low end, ss high end) | below 3.5, above 4.75 GHz | dco bench |
 | least band overlap | 89.9 % (ss) | ≥ 10 % | dco bench |
@@ -57,8 +57,8 @@ the transistor runs have every block as transistors, started in lock from the se
 | slips and losses of lock, 0 to 100 °C ramp | 0 | 0 | model bench, model |
 | logic testbench | 0 failed checks in 13 cases | 0 | logic bench, around the model |
 
-The detector compares two enabled copies of the mux's own gate, so the realignment rests within
-0.5 ps of e_k = 0. gc_div now holds fb_div for about half a reference period, so the model and
+The detector compares two enabled copies of the mux's own gate, so it flips within 0.5 ps of
+e_k = 0 on the loop's own edges. gc_div now holds fb_div for about half a reference period, so the model and
 the logic testbench lock every ratio from 14 to 19. What is missed or not built stands in
 `signoff/pending`: among it the sel window's margin, the fine DAC's LSB and carry kick, the
 open-loop mux residue, the agreement bench, the logic's OpenROAD flow and the CI time budget
