@@ -51,8 +51,6 @@ SETTLE_CAL_STEPS_PS = (6, 4, 3, 2)
 SETTLE_OPTIONS = "reltol=1e-4"
 TRANSISTOR_STEP_PS = 1
 FREE_STOP_PS = 9000.0
-# The logic leaves reset at 520 ps
-EARLIEST_REF_START_PS = 1000.0
 FREE_SETTLE_PS = 4500.0
 MDLL = spice.ROOT / "blocks" / "gc_mdll.sp"
 LOGIC_SOURCES = ["benches/loop_logic.sv"] + sorted(f"rtl/{path.name}" for path in
@@ -752,39 +750,31 @@ def predicted_nth(free, fine, slope_ps):
 def reference_start(nth_ps, error_ps, refinj_ps):
     """Start of the reference whose injection meets the free ring's Nth edge error_ps late.
 
-    The reference starts one or more of its periods before that edge, as early as it can from
-    EARLIEST_REF_START_PS on, so that the run spends no cycles waiting for it.
+    The reference starts one of its periods before that edge.
     """
     start = nth_ps + error_ps - refinj_ps - REF_PERIOD_PS
     if not np.isfinite(start) or start < 0:
         raise spice.SimulationError(f"reference start {start:.1f} ps lies before the run")
-    periods = max(int((start - EARLIEST_REF_START_PS) // REF_PERIOD_PS), 0)
-    return start - periods * REF_PERIOD_PS
+    return start
 
 
-def aligned_run(env, name, presets, fit, codes, cycles, free=None,
-                start_error_ps=TRANSISTOR_START_ERROR_PS):
+def aligned_run(env, name, presets, fit, codes, cycles, free):
     """Transistor run started in lock: its first injection meets a ring edge of the free run.
 
-    A free run (the reference held off) gives the time of the ring's first Nth edge after 4.5 ns;
-    the reference then starts so that an injection meets the ring start_error_ps after that
-    edge's place, one reference period earlier. A free run at other fine codes serves too:
-    the edge then moves by the fine slope in every ring period before it, and trim does not move
-    the ring. Returns the log, the waves, the seconds taken, the reference's start in ps and the
-    free run's edge.
+    The free run (the reference held off) gives the time of the ring's first Nth edge after
+    4.5 ns at its own fine code; at other fine codes the edge moves by the fine slope in every
+    ring period before it, and trim does not move the ring. The reference then starts so that
+    an injection meets the ring TRANSISTOR_START_ERROR_PS after that edge's place, one reference
+    period earlier. Returns the log, the waves, the seconds taken and the reference's start in ps.
     """
-    if free is None:
-        free, _ = free_ring(env, name, presets, codes)
-        nth = free["nth_ps"]
-    else:
-        nth = predicted_nth(free, codes["fine"], presets["slope_ps"])
-    start = reference_start(nth, start_error_ps, fit["refinj_delay_ps"])
+    nth = predicted_nth(free, codes["fine"], presets["slope_ps"])
+    start = reference_start(nth, TRANSISTOR_START_ERROR_PS, fit["refinj_delay_ps"])
     spice.progress(f"{name}: free ring's Nth edge at {nth:.2f} ps, "
                    f"reference starts at {start:.2f} ps")
     stop = start + (cycles + 0.6) * REF_PERIOD_PS
     log, wave, seconds = top_run(env, name, presets, codes, start, stop)
     spice.progress(f"{name}: {cycles} reference cycles on transistors took {seconds:.0f} s")
-    return log, wave, seconds, start, free
+    return log, wave, seconds, start
 
 
 def reference_edges(wave, vdd, start_ps, skipped):
@@ -841,8 +831,8 @@ def injection_fit(env, presets, fit, codes):
     4 GHz code by about 7 codes (doc/notes/loop-bench-time.rst).
     """
     vdd = env["vdd"]
-    log, wave, _, start, _ = aligned_run(env, "injection_fit", presets, fit, codes, FIT_CYCLES,
-                                         fit["free_ring"])
+    log, wave, _, start = aligned_run(env, "injection_fit", presets, fit, codes, FIT_CYCLES,
+                                      fit["free_ring"])
     ref = reference_edges(wave, vdd, start, SKIPPED_CYCLES)
     fb = rising(wave, "fb", vdd)
     errors = measure.e_k(fb, ref)
@@ -1149,9 +1139,9 @@ def bench():
         # Run the transistor loop from the settled codes
         settled = {"fine": int(round(settle["fine_settled"])),
                    "trim": int(round(settle["trim_settled"]))}
-        log_l, wave_l, seconds, start_l, _ = aligned_run(env, "locked", presets, fit, settled,
-                                                          TRANSISTOR_CYCLES, fit["free_ring"])
-        log_s, _, _, start_s, _ = signs_job.result()
+        log_l, wave_l, seconds, start_l = aligned_run(env, "locked", presets, fit, settled,
+                                                       TRANSISTOR_CYCLES, fit["free_ring"])
+        log_s, _, _, start_s = signs_job.result()
     figures = judge_locked_run(env, log_l, wave_l, start_l)
     signs = judge_signs(log_s, signs_codes, start_s)
 

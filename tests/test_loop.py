@@ -473,9 +473,9 @@ def test_code_at_holds_each_row_from_its_time_on():
     assert loop.code_at(log, "trim", 400, 1.0) == 400.0
 
 
-# Place the reference as early as the run allows
+# Place the reference one period before the free ring's edge
 
-def test_reference_start_goes_back_whole_periods_to_the_earliest_start():
+def test_reference_start_lies_one_period_before_the_edge():
     assert loop.reference_start(8284.18, 0.0, 79.6) == pytest.approx(8284.18 - 79.6 - 8000.0 + 4000.0)
     assert loop.reference_start(5290.75, -5.0, 79.6) == pytest.approx(5290.75 - 5.0 - 79.6 - 4000.0)
     assert loop.reference_start(4536.51, 0.0, 60.0) == pytest.approx(476.51)
