@@ -31,3 +31,13 @@ too small" at its initial time point (trouble on band0), so the bench failed the
 sweep, band search and code search. The deck is the one that every fine-step run has used, and
 no run of the former bench reached the fine steps at ss, 0 C. A repeat of such a run must keep
 the start that its paired code sees, so no repeat is made yet.
+
+Operating point at ss and 0 °C
+------------------------------
+
+In the dco bench's run at ss and 0 °C (build/runs/dcob/v5_ss0), the fine-step deck at band 1,
+fine 1782 found no operating point: dynamic and true gmin stepping and source stepping all
+failed, because the switch nodes of the off plates have no DC path but their pull-downs' leakage.
+Every dco deck now carries ``.option rshunt=1e12 itl1=1000``, as the loop bench's decks do; the
+1 Tohm shunt draws under 1 pA. The rerun at ss and 0 °C (build/runs/int/dco_ss0, schematic)
+passed, and so did every dco run of the CI run of commit 49c9836.

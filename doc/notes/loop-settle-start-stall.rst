@@ -12,3 +12,12 @@ reads its empty logs, keeps no cycle from it and starts the next run at the next
 largest step. tests/test_loop.py covers the empty logs and the continuation. A later loop run
 at ff (loop bench outside signoff) stalled at the start and again at cycle 5, and went on both
 times; it had not finished when these figures were written.
+
+Edge check at the end of a stalled run
+--------------------------------------
+
+At ss (build/runs/int/loop_e_ss, schematic) a settling segment stalled 7 ps after an fb edge had
+crossed mid-swing, and the bench failed with "fb has 6 Nth edges, the ring logged 5": the check
+left out a logged edge whose whole ramp was not through, but counted the crossing that the run
+had already made. Edges within the last ramp's time of a run are now left out on both sides.
+tests/test_loop.py has the case.
