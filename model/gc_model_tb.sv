@@ -14,6 +14,7 @@ module gc_model_tb;
   localparam logic [2:0] CAL_FAIL = 3'd6;
   localparam logic [3:0] ADDR_CONTROL = 4'h0;
   localparam logic [3:0] ADDR_N = 4'h1;
+  localparam logic [3:0] ADDR_GAIN_NARROW = 4'h3;
   localparam logic [3:0] ADDR_BAND = 4'h4;
   localparam logic [3:0] ADDR_FINE = 4'h5;
   localparam logic [3:0] ADDR_TRIM = 4'h6;
@@ -421,7 +422,7 @@ module gc_model_tb;
 
       // Warm start from given codes, then a reference phase or frequency step or a ring step
       "warm": begin
-        int  preset_band, preset_fine, preset_trim, settle;
+        int  preset_band, preset_fine, preset_trim, settle, gain_narrow;
         real phase_ps, frequency_ps, ring_step;
         if (!$value$plusargs("band=%d", preset_band) || !$value$plusargs("fine=%d", preset_fine)
             || !$value$plusargs("trim=%d", preset_trim))
@@ -435,9 +436,19 @@ module gc_model_tb;
         write_register(ADDR_BAND, 16'(preset_band));
         write_register(ADDR_FINE, 16'(preset_fine));
         write_register(ADDR_TRIM, 16'(preset_trim));
+        if ($value$plusargs("gain_narrow=%d", gain_narrow)) begin
+          write_register(ADDR_GAIN_NARROW, 16'(gain_narrow));
+          $display("narrow gains set to %04h", gain_narrow);
+        end
 
         // Restart warm: bit 0 restarts, bit 1 loads the presets and starts at INJECT
         write_register(ADDR_CONTROL, 16'h0003);
+
+        // Hold trim at its preset: bit 4 overrides trim, bit 1 keeps the warm start
+        if ($test$plusargs("hold_trim")) begin
+          write_register(ADDR_CONTROL, 16'h0012);
+          $display("trim held at %0d", preset_trim);
+        end
         run_cycles(settle);
         @(negedge lck);
         ref_offset_ps += phase_ps;

@@ -1,0 +1,555 @@
+"""Agree bench: the model against the transistor loop"""
+
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop  # noqa: E402
+import measure  # noqa: E402
+import model  # noqa: E402
+import noise  # noqa: E402
+import spice  # noqa: E402
+
+sys.path.insert(0, str(spice.ROOT / "model"))
+import params  # noqa: E402
+import simulate  # noqa: E402
+
+N = model.N
+REF_PERIOD_PS = model.REF_PERIOD_PS
+TARGET_PERIOD_PS = model.TARGET_PERIOD_PS
+FINE_CODES = 4096
+WORKERS = 2
+BAND_ROUNDS = 3
+
+# The step is 8 fine LSB of reference period at every ratio: N periods of 8 codes' slope
+STEP_LSB = 8
+
+# In MDLL mode the narrow gear moves fine 1/8 LSB a decision, so 8 LSB would take 64 cycles.
+# The bench writes the wide gear's gains (kp 15, ki 8) into the narrow gear's register, one LSB a
+# decision, and holds trim at its preset (control bits 4 and 1), in both loops.
+WIDE_GAINS = 0x080F
+HOLD_TRIM = 0x0012
+ADDR_GAIN_NARROW = 3
+ADDR_CONTROL = 0
+
+# Injected edges before the step: the first meets the free ring, the next rings out, the last
+# two are the rest
+REST_EDGES = 4
+REST_AVERAGED = 2
+# Edges from the step on; an 8 LSB step at one LSB a decision reverses after about 9
+RESPONSE_EDGES = 11
+# The decisions on these pre-step edges place the model's step in its own limit cycle
+MATCHED_EDGES = 3
+
+# The reference source starts high and falls here, so that the logic's first lck rise sets
+# inj_en before the count that ends at the first reference edge
+FIRST_FALL_PS = 1000.0
+INJECTION_LEAD_PS = 400.0
+FREE_STOP_PS = loop.FREE_STOP_PS
+FREE_SETTLE_PS = loop.FREE_SETTLE_PS
+REF_RAMP_PS = loop.REF_RAMP_PS
+BALANCE_TRIM = 128
+
+MODEL_SETTLE = 400
+MODEL_PHASES = 8
+MODEL_HOLD = RESPONSE_EDGES + 6
+
+WRAPPER = """// agree_logic co-simulation wrapper
+
+`timescale 1ps/1ps
+
+module agree_logic #(
+  parameter int BAND_PRESET = 16,
+  parameter int FINE_PRESET = 2048,
+  parameter int TRIM_PRESET = 256,
+  parameter int N = 16
+) (
+  input  logic [3:0]  digital_in,
+  output logic [25:0] codes,
+  output logic [6:0]  status
+);
+
+  loop_logic #(
+    .BAND_PRESET(BAND_PRESET),
+    .FINE_PRESET(FINE_PRESET),
+    .TRIM_PRESET(TRIM_PRESET),
+    .N(N)
+  ) core (
+    .digital_in(digital_in),
+    .codes(codes),
+    .status(status)
+  );
+
+  // Write two registers in the first two lck cycles after reset
+  // loop_logic ties the register port off, so the writes are forced onto gc_ctrl's pins.
+  initial begin
+    force core.ctrl.reg_write = 1'b1;
+    force core.ctrl.reg_addr = 4'd{first_address};
+    force core.ctrl.reg_wdata = 16'h{first_data:04x};
+    wait (core.rst === 1'b1);
+    wait (core.rst === 1'b0);
+    @(posedge core.lck);
+    #1;
+    force core.ctrl.reg_addr = 4'd{second_address};
+    force core.ctrl.reg_wdata = 16'h{second_data:04x};
+    @(posedge core.lck);
+    #1;
+    force core.ctrl.reg_write = 1'b0;
+  end
+
+endmodule
+"""
+
+
+# ---- codes and steps from the model's tables
+
+def fine_for_period(values, band, temp, period_ps=TARGET_PERIOD_PS):
+    """Fine code nearest period_ps in a band, and the slope there in ps a code."""
+    periods = np.array([params.period(values, band, code, temp) for code in range(FINE_CODES)])
+    if not np.all(np.diff(periods) > 0):
+        raise spice.SimulationError(f"band {band}: the model's period does not rise with fine")
+    if not periods[0] < period_ps < periods[-1]:
+        return None
+    code = int(np.argmin(np.abs(periods - period_ps)))
+    code = min(max(code, 1), FINE_CODES - 2)
+    return code, float(periods[code + 1] - periods[code - 1]) / 2
+
+
+def pick_band(values, temp, bands):
+    """The measured band whose code for the target lies nearest mid fine, with code and slope."""
+    found = {}
+    for band in bands:
+        hit = fine_for_period(values, band, temp)
+        if hit is not None:
+            found[band] = hit
+    if not found:
+        return None
+    band = min(found, key=lambda b: abs(found[b][0] - FINE_CODES // 2))
+    return (band, *found[band])
+
+
+def balanced_trim(values):
+    """Trim code at which the model's bang-bang detector balances where its aperture detector flips.
+
+    The bang-bang detector calls the ring early when e_k < ref_path + dly(trim) - bbpd_offset -
+    div_delay, and the aperture detector calls the reference early when e_k > -apd_offset.
+    """
+    delays = np.array(params.delay_table(values))
+    wanted = (values["div_delay_ps"] + values["bbpd_offset_ps"] - values["ref_path_ps"]
+              - values["apd_offset_ps"])
+    if not delays[0] <= wanted <= delays[-1]:
+        raise spice.SimulationError(f"the model balances at {wanted:.2f} ps of delay line, "
+                                    f"outside 0 to {delays[-1]:.2f} ps")
+    return int(np.argmin(np.abs(delays - wanted)))
+
+
+def step_size_ps(slope_ps):
+    if not slope_ps > 0:
+        raise ValueError(f"fine slope {slope_ps} is not usable")
+    return N * STEP_LSB * slope_ps
+
+
+def edge_starts(first_ps, count, step_index, step_ps):
+    """Start of each reference edge: a period of REF_PERIOD_PS, and REF_PERIOD_PS + step_ps from
+    edge step_index on."""
+    if count < 1 or not 0 < step_index < count:
+        raise ValueError(f"step at edge {step_index} of {count} is not usable")
+    index = np.arange(count)
+    return first_ps + index * REF_PERIOD_PS + np.maximum(index - step_index + 1, 0) * step_ps
+
+
+def reference_source(vdd, first_fall_ps, starts_ps):
+    """The reference through 200 ohm: high from the start, falling at first_fall_ps, then one
+    pulse of half the nominal period from each start."""
+    ramp = REF_RAMP_PS
+    points = [(0.0, vdd), (first_fall_ps, vdd), (first_fall_ps + ramp, 0.0)]
+    for start in starts_ps:
+        if start < points[-1][0]:
+            raise spice.SimulationError(f"reference edge at {start:.1f} ps overlaps the last one")
+        high = start + REF_PERIOD_PS / 2
+        points += [(start, 0.0), (start + ramp, vdd), (high, vdd), (high + ramp, 0.0)]
+    text = " ".join(f"{t:.4f}p {v:.4g}" for t, v in points)
+    return f"vref ref_src 0 pwl({text})"
+
+
+# ---- transistor runs
+
+def wrapper_image(name, codes, band):
+    folder = spice.workdir()
+    path = folder / "agree_logic.sv"
+    spice.replace_whole(path, WRAPPER.format(first_address=ADDR_GAIN_NARROW,
+                                             first_data=WIDE_GAINS,
+                                             second_address=ADDR_CONTROL,
+                                             second_data=HOLD_TRIM))
+    parameters = {"N": N, "BAND_PRESET": band, "FINE_PRESET": codes["fine"],
+                  "TRIM_PRESET": codes["trim"]}
+    return loop.compile_logic(name, "agree_logic", [str(path)] + loop.LOGIC_SOURCES, parameters)
+
+
+def top_run(env, name, band, codes, source, stop_ps):
+    """The top level on transistors with the logic; returns the log, the waves and the seconds."""
+    folder = spice.workdir() / name
+    folder.mkdir(parents=True, exist_ok=True)
+    image = wrapper_image(f"{name}/agree_logic", codes, band)
+    deck = loop.transistor_deck(env, Path(image).name, 1e6, stop_ps)
+    lines = [line for line in deck.splitlines() if line.startswith("vref ref_src 0 ")]
+    if len(lines) != 1:
+        raise spice.SimulationError("the top-level deck has no single reference source line")
+    deck = deck.replace(lines[0], source)
+    started = time.time()
+    noise.simulate(f"{name}/loop", deck)
+    seconds = time.time() - started
+    wave = loop.waves(folder / "waves.txt", name, loop.TRANSISTOR_SIGNALS, 1)
+    return loop.read_log(folder / "loop_logic.log", allow_empty=True), wave, seconds
+
+
+def free_edges(wave, vdd):
+    """Period after FREE_SETTLE_PS in ps, and each Nth edge of the free ring with its count of
+    fb rises from the start."""
+    fb = loop.rising(wave, "fb", vdd)
+    fb_div = loop.rising(wave, "fb_div", vdd)
+    settled = fb[fb > FREE_SETTLE_PS * 1e-12]
+    if settled.size < 8 or fb_div.size < 1:
+        raise spice.SimulationError("free ring: the ring or its divider did not run")
+    period = float(np.mean(np.diff(settled))) * 1e12
+    nth = []
+    for edge in fb_div:
+        index = int(np.searchsorted(fb, edge)) - 1
+        if index >= 1:
+            nth.append({"nth_ps": fb[index] * 1e12, "rises": index})
+    if not nth:
+        raise spice.SimulationError("free ring: no fb edge before a divider edge")
+    return period, nth
+
+
+def first_injection(nth, fine, period_ps, slope_ps, fine_run, earliest_ps):
+    """The free ring's first Nth edge at or after earliest_ps, moved to another fine code.
+
+    Every period before an edge moves by the slope for each code, and edges after the run follow
+    the last one at N periods.
+    """
+    shift = fine - fine_run
+    edges = [loop.predicted_nth(dict(edge, fine=fine_run), fine, slope_ps) for edge in nth]
+    count = N * (period_ps + slope_ps * shift)
+    last = edges[-1]
+    for _ in range(4):
+        last += count
+        edges.append(last)
+    later = [edge for edge in edges if edge >= earliest_ps]
+    if not later:
+        raise spice.SimulationError(f"free ring: no Nth edge after {earliest_ps:.0f} ps")
+    return later[0]
+
+
+def injected(ref_s, cmp_ref_falls_s, window_s):
+    """True for each reference edge that the mux passed: cmp_ref falls within window_s of it."""
+    ref = np.asarray(ref_s, dtype=float).ravel()
+    falls = np.asarray(cmp_ref_falls_s, dtype=float).ravel()
+    if ref.size == 0 or not (window_s > 0):
+        raise ValueError("no reference edges or no window")
+    return np.array([bool(np.any(np.abs(falls - edge) < window_s)) for edge in ref])
+
+
+def decisions_at(log, edges_ps, column="bb_early"):
+    """The logic's decision on each edge: the row that lck logs half a reference period after it."""
+    times = np.asarray(log["time_ps"], dtype=float)
+    out = []
+    for edge in edges_ps:
+        rows = np.flatnonzero((times > edge) & (times < edge + REF_PERIOD_PS * 0.75))
+        if rows.size != 1:
+            raise spice.SimulationError(f"logic log: {rows.size} rows after the edge at "
+                                        f"{edge:.0f} ps")
+        out.append(int(log[column][rows[0]]))
+    return np.array(out)
+
+
+# ---- responses
+
+def split_response(errors_ps, step_index, rest=REST_AVERAGED, before=MATCHED_EDGES,
+                   length=RESPONSE_EDGES):
+    """e_k less the rest (the mean of the rest edges before the step): before and from the step.
+
+    Returns the before edges' deviations and the length edges' deviations from step_index on.
+    """
+    errors = np.asarray(errors_ps, dtype=float).ravel()
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("e_k holds a value that is not finite")
+    if step_index < max(rest, before) or step_index + length > errors.size:
+        raise ValueError(f"{errors.size} edges do not hold {max(rest, before)} before and "
+                         f"{length} from edge {step_index}")
+    level = errors[step_index - rest:step_index].mean()
+    return errors[step_index - before:step_index] - level, errors[step_index:step_index + length] - level
+
+
+def response_end(deviations, decisions):
+    """Index of the first decision after the step's own that reverses it, or None.
+
+    The first decision after a step is taken on the step's own edge; the response has run its
+    course when the loop first calls the other way.
+    """
+    decisions = np.asarray(decisions).ravel()
+    if decisions.size != np.asarray(deviations).size or decisions.size < 2:
+        raise ValueError("need a decision for each deviation, two or more")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise ValueError("decisions must be 0 or 1")
+    turned = np.flatnonzero(decisions[1:] != decisions[0])
+    return int(turned[0]) + 1 if turned.size else None
+
+
+def error_pct(transistor, modelled, step_ps):
+    """Worst |transistor - model| over the response as a percentage of the step."""
+    a = np.asarray(transistor, dtype=float).ravel()
+    b = np.asarray(modelled, dtype=float).ravel()
+    if a.size == 0 or a.size != b.size:
+        raise ValueError(f"responses of {a.size} and {b.size} edges cannot be compared")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise ValueError("a response holds a value that is not finite")
+    if not (np.isfinite(step_ps) and step_ps != 0):
+        raise ValueError(f"step {step_ps} is not usable")
+    return float(np.max(np.abs(a - b)) / abs(step_ps) * 100)
+
+
+def pick_phase(transistor_decisions, transistor_before, candidates):
+    """The model run whose pre-step decisions and deviations best match the transistor's.
+
+    candidates holds (decisions, deviations) before each model run's step. The count of unlike
+    decisions ranks first, the summed deviation mismatch second.
+    """
+    wanted = np.asarray(transistor_decisions).ravel()
+    before = np.asarray(transistor_before, dtype=float).ravel()
+    if not candidates:
+        raise ValueError("no model run to choose from")
+    scores = []
+    for decisions, deviations in candidates:
+        decisions = np.asarray(decisions).ravel()
+        deviations = np.asarray(deviations, dtype=float).ravel()
+        if decisions.size != wanted.size or deviations.size != before.size:
+            raise ValueError("a model run's pre-step edges do not match the transistor run's")
+        scores.append((int(np.sum(decisions != wanted)), float(np.sum(np.abs(deviations - before)))))
+    return min(range(len(scores)), key=lambda k: scores[k])
+
+
+def model_cycles(path):
+    """e_k, bb_early and the reference offset of each cycle of the model's cycle log, and the
+    first cycle whose reference carries the step."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError(f"model cycle log {path}: {error}") from None
+    if table.shape[0] == 0 or table.shape[1] != 13:
+        raise spice.SimulationError(f"model cycle log {path} is empty or garbled")
+    offsets = table[:, 9]
+    stepped = np.flatnonzero(np.abs(offsets) > 1e-9)
+    if stepped.size == 0:
+        raise spice.SimulationError(f"model cycle log {path} has no stepped cycle")
+    return {"e_ps": table[:, 8], "bb_early": table[:, 11].astype(int),
+            "fine": table[:, 3], "step_row": int(stepped[0])}
+
+
+# ---- the bench
+
+def characterise(env, pool):
+    """Model parameters from short block runs at the corner, as the model bench makes them.
+
+    The noise budget is left out: the model runs noiseless here.
+    """
+    temp = env["temp"]
+    band_jobs = {}
+
+    def submit_rows(bands):
+        for band in bands:
+            for end in model.TEMPS:
+                if (end, band) not in band_jobs:
+                    band_jobs[(end, band)] = pool.submit(model.band_row, env, end, band)
+
+    submit_rows(model.END_BANDS)
+    table_job = pool.submit(model.delay_table, env)
+    apd_job = pool.submit(model.apd_offset, env)
+    refinj_job = pool.submit(noise.simulate, "balance/refinj",
+                             loop.balance_deck(env, BALANCE_TRIM, 600.0))
+    table, ref_path, source_to_dly = table_job.result()
+    bbpd_job = pool.submit(model.bbpd_offset, env, source_to_dly)
+
+    # Measure bands until one holds the target within its fine range
+    picked = None
+    for _ in range(BAND_ROUNDS):
+        bands = {key: job.result() for key, job in band_jobs.items()}
+        picked = pick_band({"dco_band": bands}, temp, sorted({b for _, b in bands}))
+        if picked is not None and FINE_CODES // 4 <= picked[1] <= 3 * FINE_CODES // 4:
+            break
+        guess, _ = model.noise_code(bands, temp)
+        if all((end, guess) in bands for end in model.TEMPS):
+            break
+        submit_rows([guess])
+    bands = {key: job.result() for key, job in band_jobs.items()}
+    picked = pick_band({"dco_band": bands}, temp, sorted({b for _, b in bands}))
+    if picked is None:
+        raise spice.SimulationError(f"no measured band holds {TARGET_PERIOD_PS:.0f} ps")
+    band, fine, slope = picked
+    spice.progress(f"dco: bands {', '.join(str(b) for b in sorted({b for _, b in bands}))}; "
+                   f"the model's {TARGET_PERIOD_PS:.0f} ps code is band {band} fine {fine}, "
+                   f"{slope * 1e3:.3f} fs a code")
+
+    # Characterise the ring at that code, and run the free top level there
+    div_job = pool.submit(model.divider_delay, env, band, fine)
+    residue_job = pool.submit(model.mux_residue, env, band, fine, pool)
+    free_job = pool.submit(top_run, env, "free", band, {"fine": fine, "trim": 256},
+                           "vref ref_src 0 0", FREE_STOP_PS)
+    values = {"corner": env["corner"], "vdd": env["vdd"], "temp_c": temp, "n": N,
+              "ref_period_ps": REF_PERIOD_PS, "dco_band": bands, "dly_ps": table,
+              "div_delay_ps": div_job.result(), "bbpd_offset_ps": bbpd_job.result(),
+              "apd_offset_ps": apd_job.result(), "mux_residue_ps": residue_job.result(),
+              "ref_path_ps": ref_path, "ring_thermal_ps": 0.0, "ring_flicker_ps": 0.0,
+              "ref_jitter_ps": 0.0}
+    refinj = spice.need(refinj_job.result(), "t_inj") * 1e12 - loop.BALANCE_REF_START_PS
+    _, free_wave, free_seconds = free_job.result()
+    return values, {"band": band, "fine": fine, "slope_ps": slope, "refinj_ps": refinj,
+                    "free_wave": free_wave, "free_seconds": free_seconds}
+
+
+def model_step_runs(binary, table, folder, band, fine, trim, step_ps):
+    """The model from its own rest at the codes, with the step at MODEL_PHASES successive cycles."""
+    runs = []
+    for phase in range(MODEL_PHASES):
+        name = f"step{phase}"
+        log = (folder / f"{name}_cycles.txt").resolve()
+        result, _ = simulate.run(binary, table, "warm", folder, name, band=band, fine=fine,
+                                 trim=trim, settle=MODEL_SETTLE + phase, hold=MODEL_HOLD,
+                                 freq_step_ps=step_ps, gain_narrow=WIDE_GAINS, hold_trim=True,
+                                 noiseless=True, cycles=log)
+        if result["failures"] or result.get("warm_slips", 1) or result.get("warm_lock_lost", 1):
+            raise spice.SimulationError(f"model {name}: {result['failures']:.0f} failed checks, "
+                                        f"{result.get('warm_slips', -1):.0f} slips")
+        runs.append(model_cycles(log))
+    return runs
+
+
+def body():
+    env = spice.corner()
+    folder = spice.workdir()
+    vdd = env["vdd"]
+    started = time.time()
+    spice.progress(f"agree: corner {env['corner']}, {vdd} V, {env['temp']:g} C; e_k and codes "
+                   "from the transistor schematic and from the model fitted to block runs at "
+                   "this corner")
+
+    # Build the model while the blocks are measured
+    pool = ThreadPoolExecutor(4 * WORKERS)
+    noise.processes(WORKERS)
+    model_folder = folder / "model"
+    model_folder.mkdir(exist_ok=True)
+    build_job = pool.submit(simulate.build, model_folder / "build")
+    try:
+        values, ring = characterise(env, pool)
+        binary = build_job.result()
+    finally:
+        pool.shutdown(cancel_futures=True)
+    params_path = folder / "model.params"
+    model.write_params(params_path, values)
+    values = params.read(params_path)
+    table = model_folder / "model.tab"
+    params.write_table(values, table)
+    spice.progress("model: parameters written to " + str(params_path) + "; the model runs "
+                   "without noise, so its jitter sources are written as 0")
+    for key in model.SCALAR_KEYS[4:10]:
+        spice.progress(f"model: {key} {values[key]:.4f}")
+
+    # Codes: the model's own, with fine moved to the top level's 4 GHz code
+    band, fine_model, slope = ring["band"], ring["fine"], ring["slope_ps"]
+    trim = balanced_trim(values)
+    period, nth = free_edges(ring["free_wave"], vdd)
+    fine = int(round(fine_model + (TARGET_PERIOD_PS - period) / slope))
+    if not 0 < fine < FINE_CODES - 1:
+        raise spice.SimulationError(f"the top level's 4 GHz code {fine} is out of range")
+    spice.progress(f"free ring: the top level runs {period:.4f} ps at fine {fine_model} "
+                   f"({ring['free_seconds']:.0f} s), so the transistor run starts at fine {fine}; "
+                   f"trim {trim} balances the model's detectors and is held in both loops")
+
+    # Place the reference on the free ring's edge, then step its period
+    step_ps = step_size_ps(slope)
+    earliest = FIRST_FALL_PS + INJECTION_LEAD_PS + REF_PERIOD_PS
+    nth_edge = first_injection(nth, fine, period, slope, fine_model, earliest)
+    first = nth_edge - ring["refinj_ps"]
+    count = REST_EDGES + RESPONSE_EDGES
+    starts = edge_starts(first, count, REST_EDGES, step_ps)
+    stop = starts[-1] + 0.6 * REF_PERIOD_PS
+    spice.progress(f"step: the reference meets the ring's Nth edge at {nth_edge:.2f} ps, and its "
+                   f"period grows by {step_ps:.4f} ps ({STEP_LSB} LSB of fine) at edge "
+                   f"{REST_EDGES}; the fine loop runs in the wide gear (one LSB a decision), "
+                   "because the narrow gear would take 64 cycles")
+    spice.progress("step: no reference phase step is compared, because the next injection "
+                   "absorbs it in the model")
+    log, wave, seconds = top_run(env, "step", band, {"fine": fine, "trim": trim},
+                                 reference_source(vdd, FIRST_FALL_PS, starts), stop)
+    cycles = count
+    spice.progress(f"step: {cycles} reference cycles on transistors took {seconds:.0f} s")
+
+    # Transistor e_k and decisions
+    ref = loop.reference_edges(wave, vdd, first - REF_RAMP_PS, 0)
+    if ref.size != count:
+        raise spice.SimulationError(f"step: {ref.size} reference edges, {count} placed")
+    fb = loop.rising(wave, "fb", vdd)
+    errors = measure.e_k(fb, ref)
+    falls = measure.crossings(wave["t"], wave["cmp_ref"], vdd / 2, "fall")
+    passed = injected(ref, falls, TARGET_PERIOD_PS / 2 * 1e-12)
+    decisions = decisions_at(log, ref * 1e12)
+    fines = decisions_at(log, ref * 1e12, "fine")
+    spice.progress("step: e_k " + " ".join(f"{e:.3f}" for e in errors) + " ps")
+    spice.progress("step: injected " + "".join(str(int(p)) for p in passed)
+                   + ", bb_early " + "".join(str(d) for d in decisions)
+                   + ", fine after each " + " ".join(str(f) for f in fines))
+    if not np.all(passed[1:]):
+        raise spice.SimulationError("step: the mux did not pass every reference edge after the "
+                                    "first")
+    spice.progress(f"step: the first injection met the ring {errors[0]:.3f} ps off, and the next "
+                   f"edges read {errors[1]:.3f} and {errors[2]:.3f} ps")
+    before_t, response_t = split_response(errors, REST_EDGES)
+    step_decisions = decisions[REST_EDGES:REST_EDGES + RESPONSE_EDGES]
+    end_t = response_end(response_t, step_decisions)
+
+    # The model from its own rest, its step placed where its limit cycle matches
+    runs = model_step_runs(binary, table, model_folder, band, fine_model, trim, step_ps)
+    candidates = []
+    for run in runs:
+        row = run["step_row"]
+        before_m, _ = split_response(run["e_ps"], row)
+        candidates.append((run["bb_early"][row - MATCHED_EDGES:row], before_m))
+    choice = pick_phase(decisions[REST_EDGES - MATCHED_EDGES:REST_EDGES], before_t, candidates)
+    run = runs[choice]
+    before_m, response_m = split_response(run["e_ps"], run["step_row"])
+    model_decisions = run["bb_early"][run["step_row"]:run["step_row"] + RESPONSE_EDGES]
+    end_m = response_end(response_m, model_decisions)
+    spice.progress(f"model: step placed after {MODEL_SETTLE + choice} cycles, where its "
+                   f"decisions before the step read "
+                   + "".join(str(d) for d in candidates[choice][0]))
+
+    # Compare
+    error = error_pct(response_t, response_m, step_ps)
+    spice.progress("response, transistors: " + " ".join(f"{e:+.3f}" for e in response_t) + " ps")
+    spice.progress("response, model:       " + " ".join(f"{e:+.3f}" for e in response_m) + " ps")
+    spice.progress(f"response ends (first reversed decision) at edge {end_t} on transistors and "
+                   f"{end_m} in the model")
+    spice.progress("figures: model_error_pct is the worst |transistor - model| of e_k over "
+                   f"{RESPONSE_EDGES} edges from the frequency step, as a share of the step; "
+                   "the trim offset release is not run (doc/notes/agree-bench.rst)")
+    spice.figure("freq_step_ps", step_ps)
+    spice.figure("freq_error_pct", error)
+    spice.figure("model_error_pct", error)
+    spice.figure("first_error_ps", errors[0])
+    if end_t is not None:
+        spice.figure("response_end_transistor", end_t)
+    if end_m is not None:
+        spice.figure("response_end_model", end_m)
+    spice.figure("transistor_cycles", cycles)
+    spice.figure("bench_minutes", (time.time() - started) / 60)
+    if end_t is None:
+        raise spice.SimulationError("the transistor loop's response did not run its course "
+                                    f"within {RESPONSE_EDGES} edges")
+
+
+if __name__ == "__main__":
+    spice.main(body)
