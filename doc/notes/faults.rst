@@ -65,10 +65,12 @@ A third part of ``fails`` does not narrow a row to one corner. signoff hands the
 ``spec:`` to the spec check as the item. With ``spec:dly_step:tt`` the check judged nothing and
 ended in an error, and with ``spec:dly_step/tt`` it still ran the bench at all three corners.
 
-Note that ``signoff run --only faults`` also runs every row of the specification on the clean
-copy (the ``clean-spec`` run, with no item list), so it costs as much as the whole spec check
-on top of the faulted rows. To check a patch while you work, apply it to a copy and run its
-bench with ``signoff sim`` instead.
+A run that includes the spec check takes the clean figures from that check, so there a fault
+costs only its patched rows. This was seen with ``--only spec,faults`` on a copy whose
+configuration held the logic bench alone. ``signoff run --only faults`` has no spec check to
+take them from, so it also runs every row of the specification on the clean copy (its
+``clean-spec`` run) and costs as much as a whole run. To check a patch while you work, apply
+it to a copy and run its bench with ``signoff sim`` instead.
 
 Model fault
 -----------
