@@ -7,59 +7,58 @@ the fault's ``[[fault]]`` entry in ``signoff/gullclock.toml`` names. The check m
 copy where it passes on the clean design, and a crashed bench does not count as a catch. The
 first lines of every patch say that it is a deliberate test bug.
 
-============== ================== ====================================== =====================
-Fault          File               Slip                                   Caught by
-============== ================== ====================================== =====================
-trim_sign      rtl/gc_trim.sv     the realignment vote has its sign      ``make test-rtl``, which
-                                  reversed, so apd_early = 1 raises trim prints "gc_loopf and
-                                                                         gc_trim checks failed"
-dly_trim7_load blocks/gc_dly.sp   the load of trim bit 7 is bit 6's line row dly_step (dly bench)
-                                  with its node renamed, 64 fins in
-                                  place of 128
-============== ================== ====================================== =====================
+============ ================ ======================================== =======================
+Fault        File             Slip                                     Caught by
+============ ================ ======================================== =======================
+trim_sign    rtl/gc_trim.sv   the realignment vote has its sign        ``make test-rtl``, which
+                              reversed, so apd_early = 1 raises trim   prints "gc_loopf and
+                                                                       gc_trim checks failed"
+apd_fb_input blocks/gc_apd.sp the pmos of the fb input inverter has 3  row apd_systematic (apd
+                              fins where the ref input's has 2         bench)
+============ ================ ======================================== =======================
 
-Delay line fault
-----------------
+Detector fault
+--------------
 
-Bit 7 of ``gc_dly`` switches a pmos load of 128 fins (32 units of 4 fins). The patch gives it
-64 fins, as if the line had been copied from bit 6 and only its node renamed, and the comment
-beside it reads 16 units to match. The line keeps its range, so ``dly_range`` still passes, but
-every carry into or out of bit 7 now moves the delay by about 64 codes' worth of delay. The
-largest step is the 255 to 256 carry, about 65 codes forward, and the carries 127 to 128 and
-383 to 384 step back by about 63 codes, so ``dly_monotonic`` fails too. The entry names
-``dly_step`` because it is the specification's row.
+``gc_apd`` compares cmp_ref and cmp_fb through two input inverters of 2 fins each, and its
+offset with no mismatch is the mux's alignment as the detector sees it. The patch gives the fb
+inverter's pmos 3 fins, as if one side of the matched pair had been resized alone, and leaves
+its comment calling it the same as the ref input. fb_n is then pulled up harder than ref_n,
+and the flip with no mismatch moves by 1.1 ps at tt, 1.7 ps at ss and 0.8 ps at ff. The
+entry names ``apd_systematic``, which the fault misses at tt and ss. The seeded offset
+``apd_offset`` misses too at ss.
 
 The clean figures are from the CI run of commit 49c9836. The faulted figures are from ``signoff
-sim signoff/gullclock.toml dly --corner C`` on a copy of the project with the patch applied,
-in ``build/runs/faults/dly_a_C``. Both come from the schematic.
+sim signoff/gullclock.toml apd --corner C`` on a copy of the project with the patch applied,
+in ``build/runs/faults/apdA_C``. Both come from the schematic.
 
-=========================  ==========  ==========  ==========  ==========
-Figure (dly bench)         tt          ss          ff          Limit
-=========================  ==========  ==========  ==========  ==========
-step_max_ps, clean         0.119       0.133       0.115       ≤ 0.499
-step_max_ps, faulted       6.79        8.08        6.33        ≤ 0.499
-range_ps, clean            53.72       64.06       50.17       ≥ 40
-range_ps, faulted          47.28       56.42       44.13       ≥ 40
-monotonic, faulted         0           0           0           1
-=========================  ==========  ==========  ==========  ==========
+==============================  ==========  ==========  ==========  ===============
+Figure (apd bench)              tt          ss          ff          Limit
+==============================  ==========  ==========  ==========  ===============
+offset_nominal_ps, clean        -0.17       +0.20       -0.41       within ±0.5
+offset_nominal_ps, faulted      +0.96       +1.87       +0.37       within ±0.5
+offset_ps, clean                0.97        0.99        0.97        ≤ 2
+offset_ps, faulted              1.46        2.65        0.74        ≤ 2
+==============================  ==========  ==========  ==========  ===============
+
+With 4 fins in place of 3 the flip moved by 1.8 ps at tt. That was not kept, because at ss,
+where 3 fins already move it by 1.7 ps, it would come near the ±3 ps span of the bench's
+search, and a flip outside the span stops the bench.
 
 Cost in sign-off
 ----------------
 
-``fails = "spec:dly_step"`` runs the dly bench on the patched copy at tt, ss and ff. The CPU
-minutes below are the user and system time of the whole ``signoff sim`` command for the
-patched copy, on the shared machine at a load of 8 to 10. In ``signoff run signoff/gullclock.toml
---only faults -j 1`` the patched row took 679 s of wall time for the three corners.
+``fails = "spec:apd_systematic"`` runs the apd bench on the patched copy at tt, ss and ff. The
+bench runs one ngspice process. The CPU minutes below are the user and system time of the whole
+``signoff sim`` command for the patched copy, on the shared machine at a load of 8 to 10.
 
 ======  ===========  ============
 Corner  CPU minutes  Wall minutes
 ======  ===========  ============
-tt      4.6          2.4
-ss      6.0          3.2
-ff      14.7         8.8
+tt      4.7          4.9
+ss      4.8          4.9
+ff      4.3          4.3
 ======  ===========  ============
-
-The ff time repeats the slow ff runs of the clean bench (doc/notes/dly-bench-time.rst).
 
 A third part of ``fails`` does not narrow a row to one corner. signoff hands the text after
 ``spec:`` to the spec check as the item. With ``spec:dly_step:tt`` the check judged nothing and
@@ -71,6 +70,12 @@ configuration held the logic bench alone. ``signoff run --only faults`` has no s
 take them from, so it also runs every row of the specification on the clean copy (its
 ``clean-spec`` run) and costs as much as a whole run. To check a patch while you work, apply
 it to a copy and run its bench with ``signoff sim`` instead.
+
+A delay-line fault was also built and run: the load of trim bit 7 copied from bit 6's line,
+64 fins in place of 128. It fails ``dly_step`` by far (6.79 / 8.08 / 6.33 ps at tt / ss / ff
+against 0.499 ps, runs ``build/runs/faults/dly_a_C``), but the dly bench costs 4.6 / 6.0 /
+14.7 CPU minutes at tt / ss / ff on two ngspice processes, so the detector fault took its
+place.
 
 Model fault
 -----------
