@@ -92,23 +92,23 @@ temp_ramp_slips / lock  0 / 0            0 / 0
 lock_all_n              0                0
 ======================  ===============  ==========
 
-The fine DAC's half-span is about five times the 0 to 100 °C drift, so the ramp moves fine by
+The fine DAC's half-span is at least five times the 0 to 100 °C drift, so the ramp moves fine by
 only about 380 of 4095 codes at ff. The model alone was run on the model bench's parameter files
 of tt, ss and ff with their DCO tables changed by hand, which shows how large a change a circuit
 slip would have to make. These runs are of the model, not of a circuit, and are in
 ``build/runs/faults/modelexp``.
 
-===================================================  =====  ==================================
-Change to the DCO table                              Corner Model result
-===================================================  =====  ==================================
-fine span about code 0 scaled by 0.3 or 0.2          ff     4 of 6 ratios do not lock (ACQ
-                                                            times out, then CAL_FAIL)
-fine span scaled by 0.1 or 0.07                      ff     no ratio locks
-100 °C periods 8 % longer                            ff     ramp held, fine ends at code 370
-100 °C periods 15 % longer                           ff     1 slip, 1 loss of lock
-100 °C periods 15 % longer                           tt     ramp held, fine ends at code 292
-100 °C periods 15 % longer                           ss     2 ratios do not lock
-===================================================  =====  ==================================
+===========================================  ======  ================================
+Change to the DCO table                      Corner  Model result
+===========================================  ======  ================================
+fine span about code 0 scaled by 0.3 or 0.2  ff      4 of 6 ratios do not lock (ACQ
+                                                     times out, then CAL_FAIL)
+fine span scaled by 0.1 or 0.07              ff      no ratio locks
+100 °C periods 8 % longer                    ff      ramp held, fine ends at code 370
+100 °C periods 15 % longer                   ff      1 slip, 1 loss of lock
+100 °C periods 15 % longer                   tt      ramp held, fine ends at code 292
+100 °C periods 15 % longer                   ss      2 ratios do not lock
+===========================================  ======  ================================
 
 A fine DAC slip therefore shows as ratios that do not lock from cold, which ``lock_all_n``
 exists to catch. The model run counts each of those as a failed check and exits 1, so the model
