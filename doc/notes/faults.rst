@@ -25,8 +25,8 @@ offset with no mismatch is the mux's alignment as the detector sees it. The patc
 inverter's pmos 3 fins, as if one side of the matched pair had been resized alone, and leaves
 its comment calling it the same as the ref input. fb_n is then pulled up harder than ref_n,
 and the flip with no mismatch moves by 1.1 ps at tt, 1.7 ps at ss and 0.8 ps at ff. The
-entry names ``apd_systematic``, which the fault misses at tt and ss. The seeded offset
-``apd_offset`` misses too at ss.
+entry names ``apd_systematic``, which the patched design misses at tt and ss. It misses the
+seeded offset ``apd_offset`` too at ss.
 
 The clean figures are from the CI run of commit 49c9836. The faulted figures are from ``signoff
 sim signoff/gullclock.toml apd --corner C`` on a copy of the project with the patch applied,
