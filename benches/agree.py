@@ -36,9 +36,9 @@ HOLD_TRIM = 0x0012
 ADDR_GAIN_NARROW = 3
 ADDR_CONTROL = 0
 
-# Injected edges before the step: the first meets the free ring, the next rings out, the last
-# two are the rest
-REST_EDGES = 4
+# Injected edges before the step: the first meets the free ring, the next ones ring out and let
+# fine reach the bang-bang detector's balance, the last two are the rest
+REST_EDGES = 6
 REST_AVERAGED = 2
 # Edges from the step on; an 8 LSB step at one LSB a decision reverses after about 9
 RESPONSE_EDGES = 11
@@ -53,6 +53,9 @@ FREE_STOP_PS = loop.FREE_STOP_PS
 FREE_SETTLE_PS = loop.FREE_SETTLE_PS
 REF_RAMP_PS = loop.REF_RAMP_PS
 BALANCE_TRIM = 128
+# Time-step settings of the stepped run (reltol, largest step in ps), tried in turn on a stall
+STEP_SETTINGS = ((1e-4, 1.0), (1e-4, 0.9), (None, 0.9))
+OPTIONS = ".option method=trap itl1=1000 rshunt=1e12"
 
 MODEL_SETTLE = 400
 MODEL_PHASES = 8
@@ -147,6 +150,21 @@ def balanced_trim(values):
     return int(np.argmin(np.abs(delays - wanted)))
 
 
+def transistor_trim(values, flip_ps, divider_ps, trim=256):
+    """Trim code at which the transistor bang-bang detector balances with e_k at 0.
+
+    flip_ps is fb_div's delay after ref_inj at which gc_bbpd flips at the given trim, and
+    divider_ps the free top level's fb to fb_div delay; the model's delay line table moves the
+    flip to other codes.
+    """
+    delays = np.array(params.delay_table(values))
+    wanted = delays[trim] + divider_ps - flip_ps
+    if not delays[0] <= wanted <= delays[-1]:
+        raise spice.SimulationError(f"the transistor loop balances at {wanted:.2f} ps of delay "
+                                    f"line, outside 0 to {delays[-1]:.2f} ps")
+    return int(np.argmin(np.abs(delays - wanted)))
+
+
 def step_size_ps(slope_ps):
     if not slope_ps > 0:
         raise ValueError(f"fine slope {slope_ps} is not usable")
@@ -190,16 +208,22 @@ def wrapper_image(name, codes, band):
     return loop.compile_logic(name, "agree_logic", [str(path)] + loop.LOGIC_SOURCES, parameters)
 
 
-def top_run(env, name, band, codes, source, stop_ps):
+def top_run(env, name, band, codes, source, stop_ps, reltol=None, step_ps=1.0):
     """The top level on transistors with the logic; returns the log, the waves and the seconds."""
     folder = spice.workdir() / name
     folder.mkdir(parents=True, exist_ok=True)
     image = wrapper_image(f"{name}/agree_logic", codes, band)
     deck = loop.transistor_deck(env, Path(image).name, 1e6, stop_ps)
-    lines = [line for line in deck.splitlines() if line.startswith("vref ref_src 0 ")]
-    if len(lines) != 1:
-        raise spice.SimulationError("the top-level deck has no single reference source line")
-    deck = deck.replace(lines[0], source)
+    changes = {[line for line in deck.splitlines() if line.startswith("vref ref_src 0 ")][0]:
+               source}
+    if reltol is not None:
+        changes[OPTIONS] = f"{OPTIONS} reltol={reltol:g}"
+    if step_ps != 1.0:
+        changes[f"0 {loop.TRANSISTOR_STEP_PS}p uic"] = f"0 {step_ps:g}p uic"
+    for old, new in changes.items():
+        if deck.count(old) != 1:
+            raise spice.SimulationError(f"the top-level deck does not hold '{old[:40]}' once")
+        deck = deck.replace(old, new)
     started = time.time()
     noise.simulate(f"{name}/loop", deck)
     seconds = time.time() - started
@@ -207,15 +231,38 @@ def top_run(env, name, band, codes, source, stop_ps):
     return loop.read_log(folder / "loop_logic.log", allow_empty=True), wave, seconds
 
 
+def step_run(env, band, codes, source, stop):
+    """The stepped run; a run that stalls on a time step is repeated with tighter settings.
+
+    At tt the top level stalled at the reference corner after the first wide-gear decision at
+    every placement tried (doc/notes/agree-bench.rst); a reltol of 1e-4 or a 0.9 ps largest step
+    passed it. Returns the log, waves and seconds.
+    """
+    for attempt, (reltol, step) in enumerate(STEP_SETTINGS):
+        try:
+            return top_run(env, "step", band, codes, source, stop, reltol, step)
+        except spice.SimulationError:
+            text = (spice.workdir() / "step" / "loop.log").read_text(errors="replace")
+            if "Timestep too small" not in text or attempt + 1 == len(STEP_SETTINGS):
+                raise
+            spice.progress(f"step: the run stalled on its time step at reltol {reltol:g} and a "
+                           f"{step:g} ps largest step; repeating it at the next settings")
+    raise spice.SimulationError("step: no time-step settings to try")
+
+
 def free_edges(wave, vdd):
-    """Period after FREE_SETTLE_PS in ps, and each Nth edge of the free ring with its count of
-    fb rises from the start."""
+    """Period after FREE_SETTLE_PS in ps, each Nth edge of the free ring with its count of fb rises
+    from the start, and fb to fb_div after FREE_SETTLE_PS in ps."""
     fb = loop.rising(wave, "fb", vdd)
     fb_div = loop.rising(wave, "fb_div", vdd)
     settled = fb[fb > FREE_SETTLE_PS * 1e-12]
     if settled.size < 8 or fb_div.size < 1:
         raise spice.SimulationError("free ring: the ring or its divider did not run")
     period = float(np.mean(np.diff(settled))) * 1e12
+    late = fb_div[fb_div > FREE_SETTLE_PS * 1e-12]
+    if late.size < 1:
+        raise spice.SimulationError("free ring: no divider edge after it settled")
+    divider = float(late[0] - fb[np.searchsorted(fb, late[0]) - 1]) * 1e12
     nth = []
     for edge in fb_div:
         index = int(np.searchsorted(fb, edge)) - 1
@@ -223,7 +270,7 @@ def free_edges(wave, vdd):
             nth.append({"nth_ps": fb[index] * 1e12, "rises": index})
     if not nth:
         raise spice.SimulationError("free ring: no fb edge before a divider edge")
-    return period, nth
+    return period, nth, divider
 
 
 def first_injection(nth, fine, period_ps, slope_ps, fine_run, earliest_ps):
@@ -460,14 +507,20 @@ def body():
 
     # Codes: the model's own, with fine moved to the top level's 4 GHz code
     band, fine_model, slope = ring["band"], ring["fine"], ring["slope_ps"]
-    trim = balanced_trim(values)
-    period, nth = free_edges(ring["free_wave"], vdd)
+    trim_model = balanced_trim(values)
+    period, nth, divider = free_edges(ring["free_wave"], vdd)
     fine = int(round(fine_model + (TARGET_PERIOD_PS - period) / slope))
     if not 0 < fine < FINE_CODES - 1:
         raise spice.SimulationError(f"the top level's 4 GHz code {fine} is out of range")
     spice.progress(f"free ring: the top level runs {period:.4f} ps at fine {fine_model} "
-                   f"({ring['free_seconds']:.0f} s), so the transistor run starts at fine {fine}; "
-                   f"trim {trim} balances the model's detectors and is held in both loops")
+                   f"({ring['free_seconds']:.0f} s), so the transistor run starts at fine {fine}")
+
+    # Start the transistor loop where its own bang-bang detector balances
+    # The model's trim left the transistor loop walking for over ten cycles at tt, because its
+    # detector balanced more than 1 ps away from the model's.
+    trim = transistor_trim(values, loop.bbpd_flip(env), divider)
+    spice.progress(f"trim: {trim_model} balances the model's detectors and {trim} the transistor "
+                   f"bang-bang detector (fb_div {divider:.3f} ps after fb); each loop holds its own")
 
     # Place the reference on the free ring's edge, then step its period
     step_ps = step_size_ps(slope)
@@ -483,8 +536,8 @@ def body():
                    "because the narrow gear would take 64 cycles")
     spice.progress("step: no reference phase step is compared, because the next injection "
                    "absorbs it in the model")
-    log, wave, seconds = top_run(env, "step", band, {"fine": fine, "trim": trim},
-                                 reference_source(vdd, FIRST_FALL_PS, starts), stop)
+    log, wave, seconds = step_run(env, band, {"fine": fine, "trim": trim},
+                                  reference_source(vdd, FIRST_FALL_PS, starts), stop)
     cycles = count
     spice.progress(f"step: {cycles} reference cycles on transistors took {seconds:.0f} s")
 
@@ -512,7 +565,7 @@ def body():
     end_t = response_end(response_t, step_decisions)
 
     # The model from its own rest, its step placed where its limit cycle matches
-    runs = model_step_runs(binary, table, model_folder, band, fine_model, trim, step_ps)
+    runs = model_step_runs(binary, table, model_folder, band, fine_model, trim_model, step_ps)
     candidates = []
     for run in runs:
         row = run["step_row"]
@@ -544,6 +597,8 @@ def body():
         spice.figure("response_end_transistor", end_t)
     if end_m is not None:
         spice.figure("response_end_model", end_m)
+    rest = decisions[REST_EDGES - MATCHED_EDGES:REST_EDGES]
+    spice.figure("rest_reached", int(np.any(rest != rest[0])))
     spice.figure("transistor_cycles", cycles)
     spice.figure("bench_minutes", (time.time() - started) / 60)
     if end_t is None:
