@@ -205,3 +205,15 @@ def test_first_injection_moves_the_free_edge_by_the_slope():
     assert edge == pytest.approx(6000.0 + 24 * 0.02 * 10)
     later = agree.first_injection(nth, 100, 250.0, 0.02, 100, 6500.0)
     assert later == pytest.approx(6000.0 + agree.N * 250.0)
+
+
+def test_trims_balance_each_loop_at_its_own_flip():
+    print("the model's trim from its offsets, the transistor trim from the flip and the divider")
+    values = {"dly_ps": {0: 10.0, 511: 61.1}, "div_delay_ps": 40.0, "bbpd_offset_ps": -3.0,
+              "ref_path_ps": -0.5, "apd_offset_ps": 0.0}
+    assert agree.balanced_trim(values) == 375
+    assert agree.balanced_trim(dict(values, apd_offset_ps=1.0)) == 365
+    assert agree.transistor_trim(values, 33.6, 40.5) == 325
+    assert agree.transistor_trim(values, 40.5, 33.6) == 187
+    with pytest.raises(spice.SimulationError):
+        agree.transistor_trim(values, 0.0, 60.0)

@@ -13,15 +13,18 @@ How the step is run
 The model gives the band and fine code for 4 GHz and the trim code at which its bang-bang
 detector balances where its aperture detector flips. The whole top level then runs free at that
 code for 9 ns, and fine moves by the difference between its period and 250 ps. The same run
-gives the ring's Nth edges, so the reference is placed to meet one of them.
+gives the ring's Nth edges, so the reference is placed to meet one of them, and the divider's
+delay behind fb. With that delay and the flip of gc_bbpd on the reference path (the loop bench's
+balance search), the transistor run gets its own trim code, at which its bang-bang detector
+balances with e_k at 0. Each loop holds its own trim.
 
 The transistor run then starts in lock:
 
 * the reference starts high and falls at 1 ns, so that the logic's first lck rise sets inj_en
   one count before the first reference edge, and the first edge is injected;
-* four injected edges pass at the nominal period (the first meets the free ring, the next rings
-  out, the last two are the rest);
-* from the fifth edge on, the reference period is longer by N times 8 LSB of the model's fine
+* six injected edges pass at the nominal period (the first meets the free ring, the next ones
+  ring out while fine reaches the bang-bang detector's balance, the last two are the rest);
+* from the seventh edge on, the reference period is longer by N times 8 LSB of the model's fine
   slope (2.41 ps at tt), and 11 edges follow.
 
 The model runs from its own rest at its own codes with the same step. Its bang-bang loop rests
@@ -41,9 +44,9 @@ Gears and trim
 In MDLL mode the fine loop moves 1/8 LSB a decision, so an 8 LSB step takes 64 reference cycles,
 about 82 CPU minutes of transistor run at tt. Both loops therefore get the wide gear's gains
 (kp 15, ki 8) in the narrow gear's register, one LSB a decision, and the step ends in about nine
-cycles. Trim is held at its preset in both loops (the override bit of the control register).
-The model's trim misses the transistor loop's balance by some tenths of a picosecond, and a free
-trim would walk one code every four cycles through the response.
+cycles. Trim is held at its preset in both loops (the override bit of the control register),
+because a trim that starts off its balance walks one code every four cycles through the
+response.
 
 Time-step stall
 ---------------
@@ -69,3 +72,31 @@ across an injection, which the first injected edges of the run show (see the res
 The release of an 8-code trim offset is not run. Trim steps back one code every four decisions
 in the wide gear and every sixteen in the narrow gear, so its response takes at least 32
 reference cycles, about 41 CPU minutes of transistor run at tt, against the bench's 15 minutes.
+
+Results
+-------
+
+All figures are from the transistor schematic and from the model fitted at the same corner.
+
+The first run at tt (build/runs/agree/tt3, four edges of rest, the model's trim 357 on both
+loops) did not reach rest before the step. Its bang-bang detector called the ring early on all
+15 edges while fine walked from 1697 to 1711, so the transistor detector balances more than
+1 ps of e_k above the model's. The responses, e_k less the rest in ps, were:
+
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+Edge from step  0      1      2      3      4      5      6      7      8      9      10
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+transistors     -2.154 -1.028 -1.163 -0.798 -0.712 -0.366 -0.228 +0.021 +0.184 +0.459 +0.629
+model           -2.257 -2.257 -1.956 -1.655 -1.354 -1.053 -0.752 -0.451 -0.150 +0.151 +0.147
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+
+That gave model_error_pct 51.0 against the specification's 20, and the bench failed because the
+transistor response did not reverse within the run. The walk explains the slow tail but not the
+second edge. There the transistor loop had taken back 1.13 ps of the 2.41 ps step in one
+reference cycle, where one LSB of fine moves e_k by about 0.15 ps in half a cycle, and the model
+took back nothing. The ring keeps part of its own timing across an injection (its falling edges
+and the stages that the mux does not reset), so about half of a phase error in one cycle is
+carried into the next with the opposite sign. The loop bench's locked run at tt rings out the same way
+after its first injection (e_k 3.22, -1.04 and 0.55 ps, build/runs/int/loop_h_tt). The model restarts the ring whole at every
+injection, so it cannot show this, and a reference phase step is not absorbed at the next
+injection on transistors either.
