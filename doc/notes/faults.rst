@@ -124,6 +124,6 @@ and with every device in sram -6.0 % (single ring runs at 0 and 100 °C, schemat
 
 The own row ``model_ref_jitter`` (0.081 ps at ss against 0.2 ps) cannot take a ``gc_refbuf``
 slip either. Each of its nodes would have to switch about three times slower to triple the
-jitter, which delays ref_inj by tens of picoseconds, and the model at ss with ``ref_path_ps``
-10 ps lower already leaves N = 18 unlocked (TRIM times out four times in band 0, then CAL_FAIL), so the model
-run fails there too.
+jitter, which delays ref_inj by tens of picoseconds, and the model at ss with ``ref_path_ps`` 10
+ps lower already leaves N = 18 unlocked (TRIM times out four times in band 0, then CAL_FAIL), so
+the model run fails there too.
