@@ -1,0 +1,357 @@
+Block benches at the crossings of the ranges
+============================================
+
+The sign-off corners pair slow transistors with the hot end, the low supply and slow passives
+(ss: 0.665 V, 100 °C, rspread and cspread 1.2), and fast transistors with the cold end, the high
+supply and fast passives (ff: 0.735 V, 0 °C, 0.8). The specification's ranges also allow the
+pairs across them. Each block's shortest bench was run once at four such crossings, outside CI,
+from the schematic with its wire loads. The wire load on every local net stays cwire (0.15 fF)
+times cspread.
+
+=====================================  =======  ===========  ======  ================  ==========
+Crossing                               Process  Temperature  Supply  rspread, cspread  Folder tag
+=====================================  =======  ===========  ======  ================  ==========
+slow and cold                          ss       0 °C         0.665   1.2               ss_cold
+fast and hot at low supply             ff       100 °C       0.665   0.8               ff_hot_low
+slow transistors with fast passives    ss       100 °C       0.665   0.8               ss_rc08
+fast transistors with slow passives    ff       0 °C         0.735   1.2               ff_rc12
+=====================================  =======  ===========  ======  ================  ==========
+
+The two passives crossings keep the corner's own temperature end. In the sign-off runs the slow
+rows (delay line step, sel margin, detector decision, DCO highest frequency) are tightest at ss
+and 100 °C, and the fast rows (delay line range, DCO lowest frequency and fine half-span) at ff
+and 0 °C. The dco bench ran at the one temperature that each crossing names, so its rows were
+not run at the other end of the passives crossings.
+
+You can repeat a run with, for example::
+
+   signoff sim signoff/gullclock.toml div --corner ss --at temp=100 --at rspread=0.8 \
+       --at cspread=0.8 --out build/runs/crossings/div_ss_rc08
+
+Each ``--at`` sets one value. The header of every run folder was read back
+(``spec/BENCH/*/header.spice``): it holds the crossing's ``.temp``, ``vdd``, ``rspread`` and
+``cspread``, and the decks' own wire loads carry the new cspread (for example ``Cw_fb`` at
+0.48 fF, four wire loads at 0.8, in the apd decks of ss_rc08).
+
+Coverage
+--------
+
+The dco bench covers gc_dco and gc_refbuf, the dly bench gc_dly, the apd bench gc_apd and the
+div bench gc_div. gc_bbpd has no bench of its own, and only the model bench measures its offset
+and gc_div's delay, which it prints as figures with no row. gc_obuf is only in the loop bench,
+so no crossing covers it. The dco bench ran without ``--long``, so its seeded mux residue,
+settling and carry-kick rows (dco_mux_mismatch, dco_settle, dco_carry_kick) were not run.
+
+Results
+-------
+
+Every figure is from the schematic with wire loads, except the model bench's, which come from
+the model fitted to its short transistor runs, and its jitters, which are estimates from impulse
+sensitivity and ``.noise``. CPU minutes are the user and system time of the whole ``signoff
+sim`` command on the shared machine. Run folders are under build/runs/crossings/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Crossing
+     - Rows met
+     - Rows missed (figure, limit)
+     - CPU min
+     - Run folder
+   * - dly
+     - ss_cold
+     - 0 of 3
+     - none measured: the bench did not finish (stopped at code 30)
+     - 35.5
+     - dly_ss_cold
+   * - dly
+     - ff_hot_low
+     - 3 of 3
+     - none
+     - 4.4
+     - dly_ff_hot_low
+   * - dly
+     - ss_rc08
+     - 3 of 3
+     - none
+     - 5.5
+     - dly_ss_rc08
+   * - dly
+     - ff_rc12
+     - 3 of 3
+     - none
+     - 12.5
+     - dly_ff_rc12
+   * - apd
+     - ss_cold
+     - 0 of 6
+     - none measured: the bench failed at its code search
+     - 1.0
+     - apd_ss_cold
+   * - apd
+     - ff_hot_low
+     - 6 of 6
+     - none
+     - 4.4
+     - apd_ff_hot_low
+   * - apd
+     - ss_rc08
+     - 6 of 6
+     - none; stretch: apd_offset_budget 1.4 (<= 1.2 ps)
+     - 4.3
+     - apd_ss_rc08
+   * - apd
+     - ff_rc12
+     - 6 of 6
+     - none
+     - 4.2
+     - apd_ff_rc12
+   * - div
+     - ss_cold
+     - 2 of 3
+     - div_sel_window 0.07044 (>= 0.125)
+     - 5.8
+     - div_ss_cold
+   * - div
+     - ff_hot_low
+     - 2 of 3
+     - div_sel_window 0.08716 (>= 0.125)
+     - 4.9
+     - div_ff_hot_low
+   * - div
+     - ss_rc08
+     - 1 of 3
+     - div_count 1 (<= 0), div_sel_window 0.0373 (>= 0.125)
+     - 3.7
+     - div_ss_rc08
+   * - div
+     - ff_rc12
+     - 3 of 3
+     - none
+     - 7.8
+     - div_ff_rc12
+   * - dco
+     - ss_cold
+     - 9 of 10
+     - dco_mux_residue -1.877 (>= -0.3 and <= 0.3 ps)
+     - 19.3
+     - dco_ss_cold
+   * - dco
+     - ff_hot_low
+     - 9 of 10
+     - dco_mux_residue -0.4396 (>= -0.3 and <= 0.3 ps)
+     - 15.8
+     - dco_ff_hot_low
+   * - dco
+     - ss_rc08
+     - 8 of 10
+     - dco_mux_residue -0.6214 (>= -0.3 and <= 0.3 ps), dco_fine_lsb 174.2 (<= 100 ppm)
+     - 12.6
+     - dco_ss_rc08
+   * - dco
+     - ff_rc12
+     - 8 of 10
+     - dco_mux_residue -2.178 (>= -0.3 and <= 0.3 ps), dco_fine_lsb 105 (<= 100 ppm)
+     - 14.3
+     - dco_ff_rc12
+   * - model
+     - ss_cold
+     - 6 of 6
+     - none; stretch: cold_start 11.11 (<= 10 us), model_ring_thermal 0.2666 (<= 0.2 ps)
+     - 13.1
+     - model_ss_cold
+   * - model
+     - ff_hot_low
+     - 6 of 6
+     - none; stretch: model_ring_thermal 0.3144 (<= 0.2 ps)
+     - 10.7
+     - model_ff_hot_low
+   * - model
+     - ss_rc08
+     - 6 of 6
+     - none; stretch: cold_start 15.1 (<= 10 us), model_ring_thermal 0.3103 (<= 0.2 ps)
+     - 11.3
+     - model_ss_rc08
+   * - model
+     - ff_rc12
+     - 0 of 6
+     - none measured: the bench failed, no ratio locked (n_unlocked 6, limit 0)
+     - 13.1
+     - model_ff_rc12
+
+Misses
+------
+
+apd bench, slow and cold
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench stopped in its code search. The deck of its second probe (band 12, fine 2048) found
+no operating point: dynamic and true gmin stepping and source stepping failed, and the transient
+fallback ended with "Timestep too small" at the initial time point (trouble with node band0).
+This is the failure that doc/notes/dco-timestep.rst records for the dco bench at ss and 0 °C.
+The switch nodes of the plates that are off have no DC path but their pull-downs' leakage.
+The dco, loop and model decks carry ``.option rshunt=1e12 itl1=1000`` for it, and the apd decks
+do not. The same deck with that option ran (7.4 CPU seconds, probe/apd_ss_cold).
+
+A copy of benches/apd.py with ``rshunt=1e12 itl1=1000`` added to FREE_OPTIONS and OPTIONS, run
+with this run folder's header and netlist, met every apd row (probe/apd_ss_cold_shunt, 5.2 CPU
+minutes, band 1, fine 1862):
+
+=====================  ==========  ================
+Figure                 Value       Limit
+=====================  ==========  ================
+offset_ps              1.003       ≤ 2 (1.2 stretch)
+offset_nominal_ps      +0.173      ±0.5
+kickback_ps            0.0019      ≤ 0.1
+decision_ps            75.6        ≤ 1000
+dead_band_ps           0           ≤ 0.05
+nonmonotonic_rounds    0           0
+=====================  ==========  ================
+
+The mend is the shunt option in both option strings of benches/apd.py.
+
+dly bench, slow and cold
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench did not finish. Codes 30 and 270 found their operating points, but their transients
+then advanced in steps of about 4 fs, some 0.7 ps of the 230 ps run a minute. The run was
+stopped after 14 minutes, 8.5 ps into code 30, and the bench failed.
+doc/notes/bench-operating-point.rst met the same crawl at code 30 at ss and 0 °C. Code 30 alone,
+from its own operating point in a new ngspice, crawled as well, so the state is the code's own
+and not carried over from code 29. Started from zero with the edge at 450 ps (the bench's
+``compare`` form), codes 30 and 270 gave 72.730 ps and 100.000 ps, in line with their neighbours.
+
+The Sparse solver in place of KLU ran every code, but four codes then read 0.12 to 1.45 ps away
+from runs started from zero (code 419 gave 115.38 ps against 116.83 ps), so it is no cure. The
+1 Tohm shunt of the dco decks is. Code 30 from rest with ``rshunt=1e12`` ran at once (72.744 ps),
+and a copy of benches/dly.py with ``rshunt=1e12`` added to its option line, with one worker,
+gave the whole table (probe/dly_ss_cold_shunt, 5.8 CPU minutes): range 57.85 ps, largest step
+0.121 ps, monotonic. Every code that the failed run had reached lies within 0.016 ps of it. The
+mend is ``rshunt=1e12`` on the option line of benches/dly.py.
+
+Divider count, slow transistors and fast passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The div bench counted 17 ck periods for N = 16 at the fastest code (div_count 1 against 0).
+With ss transistors and passives at 0.8 the ring's fastest period is 140.9 ps (7.10 GHz), as
+short as at ff, because most of the ring's delay is RC, while the divider's flops run at ss speed.
+A run with N = 16 held from the start (probe/div_ss_rc08, hold16) counted 17 in every interval
+after the first, so the ratio change of the count run is not the cause.
+
+At N = 16 the terminal count waits for the longest ripple. The carry from 15 to 16 passes all
+five TSPC bits and reaches bit 4 116.7 ps after its ck rise (run ripple16 in the same folder).
+That leaves 24 ps before the next ck rise, too little for the compare stack of the apw flop, so
+apw rises one ck period late. Every other ratio ends on a count whose last change ripples
+through fewer bits. gc_div needs the carry into bit 4 and the compare to fit one period of the
+fastest code at this crossing (140.9 ps), for example with wider devices in the one-fin stages
+of bits 1 to 4, or a terminal count that does not wait for bit 4's ripple. Once gc_div is
+mended, this case can be kept as a div row at ss with passives at 0.8.
+
+Divider sel margin
+~~~~~~~~~~~~~~~~~~
+
+The sel margin misses at three crossings: 0.070 T at ss_cold, 0.087 T at ff_hot_low and 0.037 T
+at ss_rc08, against 0.125 T. ff_rc12 meets it (0.133 T). In every run the window's close (the
+sel fall) sets it, just before the fb fall. This is the cause that signoff/pending gives for
+this row at every corner: ck is taken from mx behind Rmx, so the close comes late
+(doc/notes/div-window-close.rst). ss_rc08 is the worst, because the ring's RC delay shrinks
+with the passives while the gates of the close path (ck buffers, gc_div's close and the sel
+inverter in gc_dco) stay at ss speed, so the close takes a larger share of the period. An early
+tap from mxd must also hold the margin at ss_rc08, where a ring period is 209.8 ps in the
+window run and the close now lands 7.8 ps before the fb fall.
+
+DCO mux residue
+~~~~~~~~~~~~~~~
+
+The open-loop residue misses at every crossing, as it does at every sign-off corner: -1.877 ps
+at ss_cold, -0.440 ps at ff_hot_low, -0.621 ps at ss_rc08 and -2.178 ps at ff_rc12, against
+±0.3 ps. Its cause in the open-loop run is not found yet (signoff/pending).
+
+DCO fine LSB at the passives crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The largest fine step within 64 codes of the 4 GHz code misses 100 ppm at both passives
+crossings, each time at a carry. At ss_rc08 the 4 GHz code is 2051 in band 18, so the window
+holds the 2047 to 2048 carry, which steps 174.2 ppm while every other step lies between 56 and
+61 ppm. At ff_rc12 the code is 1812 in band 1, and the 1791 to 1792 carry steps 105.0 ppm
+against 73 to 82 ppm for the others. This is the cause that signoff/pending gives at tt, ss and
+ff: the unit plates swing more at the large carries than a small-signal check shows
+(doc/notes/dco-fine-units.rst).
+
+Model bench
+~~~~~~~~~~~
+
+The model bench met every binding row at ss_cold, ff_hot_low and ss_rc08, and failed at
+ff_rc12 (below). Its stretch rows miss as they do at the sign-off corners: the ring's white
+jitter a period (estimate) exceeds the plan's 0.2 ps at every crossing, and the cold start takes
+longer than 10 µs at ss_cold and ss_rc08. The table gives its figures that have no row, which
+are the only measurements of gc_bbpd and of gc_div's delay at the crossings (model bench, from
+the schematic, the jitters estimates and the last four lines from the model).
+
+=======================================  ========  ==========  ========  ================
+Figure                                   ss_cold   ff_hot_low  ss_rc08   ff_rc12
+=======================================  ========  ==========  ========  ================
+ring code                                band 1    band 20     band 18   band 1
+gc_div delay, fb to fb_div               54.3 ps   36.3 ps     49.8 ps   34.5 ps
+gc_bbpd offset                           -4.15 ps  -2.84 ps    -4.33 ps  -2.85 ps
+ref_dly after ref_inj at trim 0          -5.6 ps   +11.2 ps    +32.7 ps  -30.6 ps
+ring white jitter a period (estimate)    0.267 ps  0.314 ps    0.310 ps  0.256 ps
+gc_refbuf jitter (estimate)              0.074 ps  0.049 ps    0.136 ps  0.064 ps
+integrated jitter (estimate)             0.51 ps   0.60 ps     0.60 ps   no lock
+tracking bandwidth                       0.90 MHz  0.46 MHz    0.54 MHz  no lock
+cold start to lock, N = 16               11.1 µs   8.4 µs      15.1 µs   no lock
+settled trim, N = 16                     494       196         103       511, CAL_FAIL
+=======================================  ========  ==========  ========  ================
+
+Realignment range
+~~~~~~~~~~~~~~~~~
+
+At ff_rc12 the model locked no ratio from cold (n_unlocked 6 in its model.log), so the bench
+failed and printed none of its rows. A cold start at N = 16 with the state trace on
+(probe/model_ff_rc12) goes through BAND, ACQ and INJECT, and in TRIM walks trim from 256 to 511,
+where the sequencer sets CAL_FAIL at cycle 2631.
+
+Realignment balances when gc_dly adds the divider's delay plus the bang-bang detector's offset
+less the lead of ref_dly over ref_inj at trim 0. The table gives that need against the line's
+range at each crossing (model bench figures, dly bench ranges; for ss_cold the range of the
+shunted copy). At ff_rc12 the need exceeds the range, and at ss_cold it leaves 3.5 % of it.
+
+===========  ==========  ===========  ================  ===============
+Crossing     Need (ps)   Range (ps)   Need, of range    Model's trim
+===========  ==========  ===========  ================  ===============
+ss_cold      55.8        57.85        96 %              494
+ff_hot_low   22.2        57.65        38 %              196
+ss_rc08      12.8        63.57        20 %              103
+ff_rc12      62.3        50.45        123 %             511, CAL_FAIL
+===========  ==========  ===========  ================  ===============
+
+The two reference paths follow different parts of the PDK. The injection branch of gc_refbuf
+copies the ring's inv2 with its resistor and its r2 load, so ref_inj's delay is mostly RC and
+follows rspread and cspread, while ref_pd, gc_dly and gc_div are gates and follow the
+transistors. From the sign-off corners to the passives crossings, ref_dly less ref_inj at trim
+0 moves from +3.2 to -30.6 ps at ff and from +1.5 to +32.7 ps at ss, about 32 ps each way. The
+need then spans 12.8 to 62.3 ps over the crossings, more than any range of the line, so a
+shift of gc_dly's delay at code 0 cannot serve every crossing. The reference path needs a mend
+so that ref_pd, or ref_dly, carries the same RC as ref_inj, for example a copy of the resistor
+and load of the injection branch in the ref_pd branch. At the sign-off corners, where the
+passives move with the transistors, the need spans 24 to 53 ps (48 to 82 % of the range).
+
+trim_margin (at least 10 % from either end) is a loop bench row, and the loop bench was not
+run at the crossings. The model's trim is not the loop's: at the ss corner the model settles at
+420 and the loop bench's settling run at 367 (28.2 %). ss_cold therefore needs the loop bench
+to show whether its margin holds, while at ff_rc12 no trim code can balance the loop.
+
+What was not run
+----------------
+
+* The dco bench at the other temperature end of the passives crossings (ss_rc08 at 0 °C,
+  ff_rc12 at 100 °C). DCO_OTHER_END
+* The dco bench's long runs, so dco_mux_mismatch, dco_settle and dco_carry_kick have no figure
+  at any crossing.
+* gc_obuf, which only the loop bench drives, and the loop and agree benches.
+* The apd and dly benches at ss_cold as they stand. Both fail there, and their figures above
+  come from copies with the shunt option, run outside ``signoff sim`` with the run folder's
+  header and netlist.
+* A rerun after a mend. No block or bench was changed for these runs.
+
