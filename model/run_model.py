@@ -71,6 +71,30 @@ def step_response(log_path, text, ref_hz):
                                    FIT_CYCLES, ref_hz)
 
 
+def cold_starts(binary, table, out, study, nominal):
+    """Cold start at every ratio: the count that did not lock, the nominal ratio's lock cycles
+    (negative without lock) and the count of failed checks.
+
+    A ratio that does not lock is counted in n_unlocked, not as a failed check; the testbench's
+    no-lock line is that one failure.
+    """
+    unlocked, cold_cycles, failures = 0, None, 0
+    for ratio in RATIOS:
+        result, _ = simulate.run(binary, table, "cold", out, f"cold_n{ratio}", n=ratio, **study)
+        taken = result.get("lock_cycles", -1)
+        failed = int(result["failures"])
+        if taken < 0:
+            unlocked += 1
+            failed -= 1
+            progress(f"N {ratio}: no lock within {LOCK_LIMIT_CYCLES} reference cycles")
+        else:
+            progress(f"N {ratio}: locked after {taken:.0f} reference cycles")
+        failures += failed
+        if ratio == nominal:
+            cold_cycles = taken
+    return unlocked, cold_cycles, failures
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run the gullclock model scenarios")
     parser.add_argument("params")
@@ -99,19 +123,8 @@ def main():
     unrunnable = []
 
     # Cold start at every N
-    unlocked = 0
-    cold_cycles = None
-    for ratio in RATIOS:
-        result, _ = simulate.run(binary, table, "cold", out, f"cold_n{ratio}", n=ratio, **study)
-        failures += int(result["failures"])
-        taken = result.get("lock_cycles", -1)
-        if taken < 0:
-            unlocked += 1
-            progress(f"N {ratio}: no lock within {LOCK_LIMIT_CYCLES} reference cycles")
-        else:
-            progress(f"N {ratio}: locked after {taken:.0f} reference cycles")
-        if ratio == values["n"]:
-            cold_cycles = taken
+    unlocked, cold_cycles, failed = cold_starts(binary, table, out, study, values["n"])
+    failures += failed
     figure("n_unlocked", unlocked)
     if cold_cycles is None or cold_cycles < 0:
         unrunnable.append("cold_start_us")

@@ -214,6 +214,19 @@ def test_edge_log_reads_and_garbled_fails(tmp_path):
         run_model.read_edges(bad, 4000.0)
 
 
+def test_cold_starts_count_unlocked_ratios_apart_from_failed_checks(monkeypatch):
+    outcomes = {14: (1626, 0), 15: (-1, 1), 16: (1500, 0), 17: (-1, 2), 18: (1700, 0),
+                19: (1800, 1)}
+
+    def run(binary, table, scenario, out, name, n, **options):
+        taken, failures = outcomes[n]
+        return {"lock_cycles": float(taken), "failures": float(failures)}, ""
+
+    monkeypatch.setattr(simulate, "run", run)
+    assert run_model.cold_starts("tb", "tab", "out", {}, 16) == (2, 1500, 2)
+    assert run_model.cold_starts("tb", "tab", "out", {}, 15)[1] == -1
+
+
 def test_step_run_with_missing_steps_fails(tmp_path):
     log = tmp_path / "cycles.txt"
     log.write_text("".join(f"{k} 5 12 2048 200 16 1 1 0.1 0.0 25.0 1 0\n" for k in range(1, 400)))

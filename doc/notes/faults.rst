@@ -114,8 +114,19 @@ fine span scaled by 0.1 or 0.07              ff      no ratio locks
 ===========================================  ======  ================================
 
 A fine DAC slip therefore shows as ratios that do not lock from cold, which ``lock_all_n``
-exists to catch. The model run counts each of those as a failed check and exits 1, so the model
-bench fails as a whole, and signoff does not count that crash as a catch. A ramp failure needs
+exists to catch. The model run counted each of those as a failed check and exited 1, so the
+model bench failed as a whole, and signoff does not count that crash as a catch. It now counts
+a ratio that does not lock in ``n_unlocked`` alone; it still fails when N = 16 itself does not
+lock, because cold_start_us, the ramp, the jitter and the bandwidth all start from that lock.
+
+One circuit slip was then tried on ``gc_dco``: the three thermometer cells of the fine DAC at
+0.73792 fF in place of 7.3792 fF, a decimal point slipped in one line and copied to the other
+two. At tt the model bench ran through with every ratio locked (n_unlocked 0), loop_bw 0.32 MHz
+against 0.83 MHz clean and a cold start of 16.7 µs against 6.7 µs, so no binding row moved past
+its limit (loop_bw has only a ceiling, and cold_start is a stretch row). At ff the bench
+stopped before the model ran, because the measured bands no longer reached 250 ps at fine 2048
+(runs ``build/runs/s11/ff_model_tt`` and ``ff_model_ff``, schematic). That slip was therefore
+not kept. A ramp failure needs
 about 10 % of added drift at ff. The ring's delay is set mostly by its series resistors, so a
 device slip moves the drift little: with ``gc_dco``'s middle inverter in the sram flavour the
 drift at ff, band 24, fine 2048 was 1.4 % (2.2 % clean), with the fb inverter in sram -2.2 %,
