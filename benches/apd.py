@@ -35,7 +35,12 @@ RELEASE_PS = 20.0
 SOURCE_RAMP_PS = 25.0 / 0.8
 NTH_LEAD = 1.0
 SELB_OPEN = -0.3
-SELB_CLOSE = 0.375
+# gc_div closes the window from gc_dco's early tap, 0.20 to 0.32 of a period after the Nth fb
+# rise (ff to ss), so the bench takes the earliest
+SELB_CLOSE = 0.2
+# The probe run finds the reference path's delay, so its reference comes that much late and its
+# window must stay open longer
+PROBE_SELB_CLOSE = 0.375
 APW_RISE = -0.65
 APW_FALL = 0.36
 STOP_AFTER = 0.5
@@ -95,7 +100,7 @@ def step_points(vdd, edges, start_high=False):
 def loads(env):
     """The next stages of every gc_dco, gc_refbuf and gc_apd output, and the wires to them."""
     wire = 4 * env["cwire"] * env["cspread"]
-    nets = ("ref_inj", "fb", "ck", "selb", "apw", "ref_pd", "lck", "early")
+    nets = ("ref_inj", "fb", "ck", "ck_early", "selb", "apw", "ref_pd", "lck", "early")
     return "\n".join([
         "* gc_div fb input and clock pins, gc_obuf input",
         "Ndfp fb_div_in fb vdd vdd pmos_lvt l=20n nfin=2",
@@ -104,6 +109,8 @@ def loads(env):
         "Ndcn ck_div_in ck 0 0 nmos_lvt l=20n nfin=8",
         "Nobp ck_ob_in ck vdd vdd pmos_lvt l=20n nfin=2",
         "Nobn ck_ob_in ck 0 0 nmos_lvt l=20n nfin=2",
+        "Ndkp ck_early_in ck_early vdd vdd pmos_lvt l=20n nfin=1",
+        "Ndkn ck_early_in ck_early 0 0 nmos_lvt l=20n nfin=1",
         "",
         "* gc_dly input and the logic clock pin",
         "Nlyp ref_dly_in ref_pd vdd vdd pmos_lvt l=20n nfin=2",
@@ -118,7 +125,7 @@ def loads(env):
         "* block-to-block wires",
         *[f"Cw_{net} {net} 0 {wire:.6g}" for net in nets],
         *[f"Cw_{net}_in {net}_in 0 {env['cwire'] * env['cspread']:.6g}"
-          for net in ("fb_div", "ck_div", "ck_ob", "ref_dly", "lck", "early")],
+          for net in ("fb_div", "ck_div", "ck_ob", "ck_early", "ref_dly", "lck", "early")],
     ])
 
 
@@ -148,7 +155,7 @@ def deck(env, title, code, ref_edges, selb_edges, apw_edges, stop, cell="gc_apd"
         "",
         "Xrefbuf ref ref_inj ref_pd lck vdd 0 gc_refbuf",
         "Xdco ref_inj selb " + " ".join(f"band{k}" for k in range(5)) + " "
-        + " ".join(f"fine{k}" for k in range(12)) + " fb ck cmp_ref cmp_fb vdd 0 gc_dco",
+        + " ".join(f"fine{k}" for k in range(12)) + " fb ck cmp_ref cmp_fb ck_early vdd 0 gc_dco",
         f"Xapd cmp_ref cmp_fb apw early vdd 0 {cell}",
         "",
         loads(env),
@@ -351,19 +358,19 @@ class Setup:
         self.armed = None
 
 
-def edge_times(setup, e_ps, armed=True):
+def edge_times(setup, e_ps, armed=True, close=SELB_CLOSE):
     """Reference, window and arm edges of a run from the start-up snapshot, in s."""
     def at(key, share):
         return setup.fb + share * setup.period - setup.driver - setup.miss.get(key, 0.0)
 
     ref = [setup.fb - e_ps * 1e-12 - setup.ref_delay]
-    selb = [at("open_ps", SELB_OPEN), at("close_ps", SELB_CLOSE)]
+    selb = [at("open_ps", SELB_OPEN), at("close_ps", close)]
     apw = [at("apw_rise_ps", APW_RISE), at("apw_fall_ps", APW_FALL)] if armed else []
     return {"ref": ref, "selb": selb, "apw": apw}
 
 
 def short_deck(setup, title, e_ps, cell="gc_apd", cells="", armed=True, early=None, name="run",
-               from_armed=False):
+               from_armed=False, close=SELB_CLOSE):
     env = setup.env
     if from_armed:
         if setup.armed is None or not armed:
@@ -375,7 +382,7 @@ def short_deck(setup, title, e_ps, cell="gc_apd", cells="", armed=True, early=No
     # Shift every edge to the run's own time and check the ones that the snapshot has made
     edges = {}
     ramp = SOURCE_RAMP_PS * 1e-12
-    for line, times in edge_times(setup, e_ps, armed).items():
+    for line, times in edge_times(setup, e_ps, armed, close).items():
         edges[line] = [t - origin for t in times]
         if sum(t + ramp / 2 <= 0.0 for t in edges[line]) != made[line]:
             raise spice.SimulationError(f"{title}: {line} edges do not follow on from the snapshot")
@@ -777,10 +784,10 @@ def body():
     setup = Setup(env, code, period, nth, driver, (names, table[index]))
 
     # Place the reference and correct each window and arm edge by its own driver's delay
-    probe = run_short(setup, "probe", 0.0)
+    probe = run_short(setup, "probe", 0.0, close=PROBE_SELB_CLOSE)
     setup.fb = probe["fb"]
     setup.ref_delay = probe["ref_inj"] - nth
-    shares = {"open_ps": SELB_OPEN, "close_ps": SELB_CLOSE, "apw_rise_ps": APW_RISE,
+    shares = {"open_ps": SELB_OPEN, "close_ps": PROBE_SELB_CLOSE, "apw_rise_ps": APW_RISE,
               "apw_fall_ps": APW_FALL}
     for key, share in shares.items():
         if key not in probe:

@@ -59,7 +59,7 @@ KICK_FIT_NS = 2.0
 SUPPLY_STEP = 0.01
 
 PORTS = ("ref_inj selb band0 band1 band2 band3 band4 "
-         + " ".join(f"fine{k}" for k in range(12)) + " fb ck cmp_ref cmp_fb vdd 0")
+         + " ".join(f"fine{k}" for k in range(12)) + " fb ck cmp_ref cmp_fb ck_early vdd 0")
 
 
 _SLOTS = threading.BoundedSemaphore(WORKERS)
@@ -187,9 +187,14 @@ Ndcn ck_div ck 0 0 nmos_lvt l=20n nfin=8
 Nobp ck_ob ck vdd vdd pmos_lvt l=20n nfin=2
 Nobn ck_ob ck 0 0 nmos_lvt l=20n nfin=2
 
+* gc_div early clock input
+Ndkp ck_early_div ck_early vdd vdd pmos_lvt l=20n nfin=1
+Ndkn ck_early_div ck_early 0 0 nmos_lvt l=20n nfin=1
+
 * block-to-block wires
 Cw_fb fb 0 {wire:.6g}
 Cw_ck ck 0 {wire:.6g}
+Cw_ck_early ck_early 0 {wire:.6g}
 Cw_ref_inj ref_inj 0 {wire:.6g}
 Cw_selb selb 0 {wire:.6g}
 

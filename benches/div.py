@@ -44,7 +44,7 @@ def logic_input(node, level):
 
 def ring(ref_inj, selb):
     return (f"xdco {ref_inj} {selb} {names('band', 5)} {names('fine', FINE_BITS)} "
-            f"fb ck cmp_ref cmp_fb vdd 0 gc_dco")
+            f"fb ck cmp_ref cmp_fb ck_early vdd 0 gc_dco")
 
 
 def ring_loads():
@@ -70,6 +70,7 @@ Cw_lck lck 0 {cwire*cspread}
 Cw_ref_inj ref_inj 0 {4*cwire*cspread}
 Cw_fb fb 0 {4*cwire*cspread}
 Cw_ck ck 0 {4*cwire*cspread}
+Cw_ck_early ck_early 0 {4*cwire*cspread}
 """
 
 
@@ -77,7 +78,7 @@ def ring_and_divider():
     return f"""
 Vdd vdd 0 {{vdd}}
 {ring("ref_inj", "selb")}
-xdiv ck fb n0 n1 n2 n3 n4 inj_en selb apw fb_div vdd 0 gc_div
+xdiv ck fb n0 n1 n2 n3 n4 inj_en selb apw fb_div ck_early vdd 0 gc_div
 {ring_loads()}
 * load apw with the detector tail and precharge gates
 Nlap lap apw vdd vdd pmos_lvt l=20n nfin=6

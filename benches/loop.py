@@ -134,7 +134,7 @@ vref_inj ref_inj_src 0 0
 {spice.code_driver("ref_inj", "ref_inj_src")}
 {spice.code_sources("band", band, BAND_BITS, vdd)}
 {spice.code_sources("fine", fine, FINE_BITS, vdd)}
-xdco ref_inj selb {names("band", BAND_BITS)} {names("fine", FINE_BITS)} fb ck cmp_ref cmp_fb vdd 0 gc_dco
+xdco ref_inj selb {names("band", BAND_BITS)} {names("fine", FINE_BITS)} fb ck cmp_ref cmp_fb ck_early vdd 0 gc_dco
 {{next_stages}}
 .option method=trap
 .control
@@ -150,8 +150,11 @@ xapd cmp_ref cmp_fb 0 apd_load vdd 0 gc_apd
 xobuf ck out vdd 0 gc_obuf
 Nckp ck_load ck vdd vdd pmos_lvt l=20n nfin=2
 Nckn ck_load ck 0 0 nmos_lvt l=20n nfin=2
+Nckep ck_early_load ck_early vdd vdd pmos_lvt l=20n nfin=1
+Ncken ck_early_load ck_early 0 0 nmos_lvt l=20n nfin=1
 cfb fb 0 {{4*cwire*cspread}}
 cck ck 0 {{4*cwire*cspread}}
+cck_early ck_early 0 {{4*cwire*cspread}}
 cout out 0 {{20f*cspread}}
 """)
 

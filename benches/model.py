@@ -466,7 +466,7 @@ def ring_side_lines(env, ports):
     """gc_div, gc_apd, gc_bbpd's data pin and gc_obuf as the loop hangs them on the ring."""
     wire = 4 * env["cwire"] * env["cspread"]
     compared = ("cmp_ref cmp_fb" if "cmp_ref" in ports else "ref_inj fb")
-    return f"""xdiv ck fb {names("n", N_BITS)} inj_en selb apw fb_div vdd 0 gc_div
+    return f"""xdiv ck fb {names("n", N_BITS)} inj_en selb apw fb_div ck_early vdd 0 gc_div
 {spice.code_sources("n", N, N_BITS, env["vdd"])}
 vinj inj_en_in 0 0
 {spice.code_driver("inj_en", "inj_en_in")}
@@ -498,6 +498,7 @@ rref ref_s ref_inj {{200*rspread}}
 Cw_ref_inj ref_inj 0 {wire:.6g}
 Cw_fb fb 0 {wire:.6g}
 Cw_ck ck 0 {wire:.6g}
+Cw_ck_early ck_early 0 {wire:.6g}
 Cw_selb selb 0 {wire:.6g}
 .ic v(xbbpd.x)={vdd} v(xbbpd.y)={vdd} v(xbbpd.q)={vdd}
 {noise.settled_start(vdd, "xdco.")}

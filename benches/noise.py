@@ -334,8 +334,12 @@ Ndcp ck_div ck vdd vdd pmos_lvt l=20n nfin=8
 Ndcn ck_div ck 0 0 nmos_lvt l=20n nfin=8
 Nobp ck_ob ck vdd vdd pmos_lvt l=20n nfin=2
 Nobn ck_ob ck 0 0 nmos_lvt l=20n nfin=2
+* gc_div early clock input
+Ndkp ck_early_div ck_early vdd vdd pmos_lvt l=20n nfin=1
+Ndkn ck_early_div ck_early 0 0 nmos_lvt l=20n nfin=1
 Cw_fb fb 0 {wire:.6g}
 Cw_ck ck 0 {wire:.6g}
+Cw_ck_early ck_early 0 {wire:.6g}
 Cw_ref_inj ref_inj 0 {wire:.6g}
 Cw_selb selb 0 {wire:.6g}
 """

@@ -2,7 +2,7 @@
 
 .subckt gc_dco ref_inj selb band0 band1 band2 band3 band4
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
-+ fb ck cmp_ref cmp_fb vdd vss
++ fb ck cmp_ref cmp_fb ck_early vdd vss
 
 * select
 Nselp sel selb vdd vdd pmos_lvt l=20n nfin=16 $ drives NAND_B and NAND_A2, one gate after selb
@@ -70,6 +70,10 @@ Ndbnd dxbb nb2 vss vss nmos_lvt l=20n nfin=48 $ same as NAND_C
 Rdmxb dmxb dmxbr {2150*rspread}
 Ndbip dmxbi dmxbr vdd vdd pmos_lvt l=20n nfin=96 $ same as inv1
 Ndbin dmxbi dmxbr vss vss nmos_lvt l=20n nfin=96 $ same as inv1
+Ndatp dmxat dmxa vdd vdd pmos_lvt l=20n nfin=2 $ same as the early clock tap
+Ndatn dmxat dmxa vss vss nmos_lvt l=20n nfin=2 $ same as the early clock tap
+Ndbtp dmxbt dmxb vdd vdd pmos_lvt l=20n nfin=2 $ same as the early clock tap
+Ndbtn dmxbt dmxb vss vss nmos_lvt l=20n nfin=2 $ same as the early clock tap
 
 * detector input copies on na and nb2
 * cmp_ref and cmp_fb each drive one gc_apd input inverter outside the block, so na and nb2 carry
@@ -99,6 +103,14 @@ Ni2p r2d r1 vdd vdd pmos_lvt l=20n nfin=96 $ drives r2 with band and fine load
 Ni2n r2d r1 vss vss nmos_lvt l=20n nfin=96 $ drives r2 with band and fine load
 Ni3p fb r2 vdd vdd pmos_lvt l=20n nfin=24 $ NAND_A pin A and the fb loads
 Ni3n fb r2 vss vss nmos_lvt l=20n nfin=24 $ NAND_A pin A and the fb loads
+
+* early clock tap
+* The window must close before the fb fall, and mx crosses mid-swing about 37 ps after mxd
+* because of Rmx, so gc_div closes the window from this tap on mxd.
+Nkep ck_early_n mxd vdd vdd pmos_lvt l=20n nfin=2 $ light load on mxd, copied on dmxa and dmxb
+Nken ck_early_n mxd vss vss nmos_lvt l=20n nfin=2 $ light load on mxd, copied on dmxa and dmxb
+Nke2p ck_early ck_early_n vdd vdd pmos_lvt l=20n nfin=6 $ drives gc_div's window delay
+Nke2n ck_early ck_early_n vss vss nmos_lvt l=20n nfin=6 $ drives gc_div's window delay
 
 * clock tap
 Nk1p ckb mx vdd vdd pmos_lvt l=20n nfin=8 $ light load on mx
@@ -273,6 +285,8 @@ Cw_xa xa vss {cwire*cspread}
 Cw_cmp_ref cmp_ref vss {cwire*cspread}
 Cw_xb xb vss {cwire*cspread}
 Cw_mxd mxd vss {cwire*cspread}
+Cw_ck_early_n ck_early_n vss {cwire*cspread}
+Cw_ck_early ck_early vss {cwire*cspread}
 Cw_xca xca vss {cwire*cspread}
 Cw_xcb xcb vss {cwire*cspread}
 Cw_cmp_fb cmp_fb vss {cwire*cspread}

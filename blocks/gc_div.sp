@@ -1,6 +1,18 @@
 * gc_div injection divider
 
-.subckt gc_div ck fb n0 n1 n2 n3 n4 inj_en selb apw fb_div vdd vss
+.subckt gc_div ck fb n0 n1 n2 n3 n4 inj_en selb apw fb_div ck_early vdd vss
+
+* delay the early clock tap
+* ck_early comes from mxd, ahead of Rmx, about 37 ps before mx crosses. Four inverters place the
+* close near the middle of fb's high half.
+Nkwp ckw_a ck_early vdd vdd pmos_lvt l=20n nfin=1 $ slow first stages set the delay
+Nkwn ckw_a ck_early vss vss nmos_lvt l=20n nfin=1 $ slow first stages set the delay
+Nkwbp ckw_b ckw_a vdd vdd pmos_lvt l=20n nfin=1 $ slow first stages set the delay
+Nkwbn ckw_b ckw_a vss vss nmos_lvt l=20n nfin=1 $ slow first stages set the delay
+Nkwcp ckw_n ckw_b vdd vdd pmos_lvt l=20n nfin=2
+Nkwcn ckw_n ckw_b vss vss nmos_lvt l=20n nfin=2
+Nkw2p ckw ckw_n vdd vdd pmos_lvt l=20n nfin=6 $ drives the 16-fin close pair
+Nkw2n ckw ckw_n vss vss nmos_lvt l=20n nfin=6 $ drives the 16-fin close pair
 
 * buffer fb
 * The load on fb is one inverter of pmos_lvt and nmos_lvt, nfin=2 each, copied on ref_inj in
@@ -8,8 +20,8 @@
 * the fb_div flop load their clock differently in the window cycle.
 Nfbp fb_n fb vdd vdd pmos_lvt l=20n nfin=2 $ matched by the replica on ref_inj
 Nfbn fb_n fb vss vss nmos_lvt l=20n nfin=2 $ matched by the replica on ref_inj
-Nfb2p fb_p fb_n vdd vdd pmos_lvt l=20n nfin=6 $ drives the window gate
-Nfb2n fb_p fb_n vss vss nmos_lvt l=20n nfin=6 $ drives the window gate
+Nfb2p fb_p fb_n vdd vdd pmos_lvt l=20n nfin=10 $ drives the window gate
+Nfb2n fb_p fb_n vss vss nmos_lvt l=20n nfin=10 $ drives the window gate
 Nfb3p fb_nn fb_p vdd vdd pmos_lvt l=20n nfin=2 $ clocks the fb_div flop
 Nfb3n fb_nn fb_p vss vss nmos_lvt l=20n nfin=2 $ clocks the fb_div flop
 
@@ -118,23 +130,23 @@ Niop inj_off inj_pre vdd vdd pmos_lvt l=20n nfin=1
 Nioc inj_off winb inj_off_s vss nmos_lvt l=20n nfin=1
 Nion inj_off_s inj_pre vss vss nmos_lvt l=20n nfin=1
 
-* open the window after the fb fall, close it on the ck rise
+* open the window after the fb fall, close it on the ckw rise
 * fb_p falls two gates after fb, which puts the open near the middle of fb's low half from 3.5
-* to 4.75 GHz. The ck pull-up only holds open high between the fb_p rise and the ck rise, so it
-* is minimum size and adds little load to ck.
-Nsp1 open_s1 winb vdd vdd pmos_lvt l=20n nfin=14 $ three-high stack drives the skewed selb inverter
-Nsp2 open_s2 inj_off open_s1 vdd pmos_lvt l=20n nfin=14 $ three-high stack drives the skewed selb inverter
-Nsp3 open ck open_s2 vdd pmos_lvt l=20n nfin=1 $ holder only
-Nsp4 open fb_p open_s2 vdd pmos_lvt l=20n nfin=14 $ three-high stack drives the skewed selb inverter
+* to 4.75 GHz. The ckw pull-up only holds open high between the fb_p rise and the ckw rise, so
+* it is minimum size.
+Nsp1 open_s1 winb vdd vdd pmos_lvt l=20n nfin=24 $ three-high stack drives the skewed selb inverter
+Nsp2 open_s2 inj_off open_s1 vdd pmos_lvt l=20n nfin=24 $ three-high stack drives the skewed selb inverter
+Nsp3 open ckw open_s2 vdd pmos_lvt l=20n nfin=1 $ holder only
+Nsp4 open fb_p open_s2 vdd pmos_lvt l=20n nfin=24 $ three-high stack drives the skewed selb inverter
 Nsn1 open winb vss vss nmos_lvt l=20n nfin=1
 Nsn2 open inj_off vss vss nmos_lvt l=20n nfin=1
-Nsn3 open ck open_s3 vss nmos_lvt l=20n nfin=16 $ stacked pair closes the window within 5 ps of the ck rise
-Nsn4 open_s3 fb_p vss vss nmos_lvt l=20n nfin=16 $ stacked pair closes the window within 5 ps of the ck rise
+Nsn3 open ckw open_s3 vss nmos_lvt l=20n nfin=16 $ stacked pair closes the window within 5 ps of the ckw rise
+Nsn4 open_s3 fb_p vss vss nmos_lvt l=20n nfin=16 $ stacked pair closes the window within 5 ps of the ckw rise
 
 * drive selb
 * The pull-up is three times the pull-down because the close has the least margin.
 Nsbp selb open vdd vdd pmos_lvt l=20n nfin=48 $ raises NAND_A, NAND_B2 and the sel inverter in gc_dco
-Nsbn selb open vss vss nmos_lvt l=20n nfin=16 $ lowers the same gates before the fb rise
+Nsbn selb open vss vss nmos_lvt l=20n nfin=32 $ lowers the same gates before the fb rise
 
 * launch fb_div on the fb rise
 * The flop holds fb_div_n, which is high for N - 1 cycles, because this flop type glitches
@@ -181,6 +193,10 @@ Nh1p hold_n cnt1 hold_u0 vdd pmos_lvt l=20n nfin=3 $ four-high stack clears with
 Nh1q hold_n n1 hold_u0 vdd pmos_lvt l=20n nfin=3 $ four-high stack clears within a quarter period at ss
 
 * add wire loads
+Cw_ckw_a ckw_a vss {cwire*cspread}
+Cw_ckw_b ckw_b vss {cwire*cspread}
+Cw_ckw_n ckw_n vss {cwire*cspread}
+Cw_ckw ckw vss {cwire*cspread}
 Cw_fb_n fb_n vss {cwire*cspread}
 Cw_latch0 latch0 vss {cwire*cspread}
 Cw_latch0_s latch0_s vss {cwire*cspread}

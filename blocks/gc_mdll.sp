@@ -12,8 +12,8 @@ xbbpd ref_dly fb_div bb_early vdd vss gc_bbpd
 * ring, divider and aperture detector
 xdco ref_inj selb band0 band1 band2 band3 band4
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
-+ fb ck cmp_ref cmp_fb vdd vss gc_dco
-xdiv ck fb n0 n1 n2 n3 n4 inj_en selb apw fb_div vdd vss gc_div
++ fb ck cmp_ref cmp_fb ck_early vdd vss gc_dco
+xdiv ck fb n0 n1 n2 n3 n4 inj_en selb apw fb_div ck_early vdd vss gc_div
 xapd cmp_ref cmp_fb apw apd_early vdd vss gc_apd
 xobuf ck out vdd vss gc_obuf
 
@@ -30,6 +30,7 @@ Cw_fb_div fb_div vss {4*cwire*cspread}
 Cw_selb selb vss {4*cwire*cspread}
 Cw_apw apw vss {4*cwire*cspread}
 Cw_ck ck vss {4*cwire*cspread}
+Cw_ck_early ck_early vss {4*cwire*cspread}
 Cw_lck lck vss {4*cwire*cspread}
 Cw_bb bb_early vss {4*cwire*cspread}
 Cw_apd apd_early vss {4*cwire*cspread}

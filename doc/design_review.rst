@@ -323,9 +323,11 @@ raw waveforms of a clean-clone CI run), and the changed plan was read once more 
      - sel margin 0.1246 T at tt and 0.105 T at ss against 0.125, because the close passes
        gc_dco's mx to ck delay.
      - minor
-     - gc_div sharpens the close with a skewed selb driver; an earlier tap from mxd is the
-       remaining fix (doc/notes/div-window-close.rst).
-     - div bench: sel_margin_ui (own row div_sel_window).
+     - gc_dco brings out an early clock tap on mxd (ck_early), ahead of Rmx, and gc_div closes
+       the window from it through four inverters; the open path is faster too
+       (doc/notes/div-window-close.rst).
+     - div bench: sel_margin_ui (own row div_sel_window), 0.214 / 0.141 / 0.193 at tt / ss /
+       ff with ``signoff sim``.
    * - D6
      - The settling run needed an assumed 0.3 ps rms of ring jitter for trim's settled
        condition to hold.

@@ -43,38 +43,47 @@ was dropped. These steps brought the selb close from 35 to 30 ps after the mx ri
 cannot bring sel clear of the fb fall, because ck and the sel inverter alone use nearly all of
 the time.
 
-Fix that needs gc_dco
----------------------
+Fix with an early tap in gc_dco
+------------------------------
 
-The close must come from a node ahead of Rmx. A trial was made with a tap on mxd in a copy of
-gc_dco: one inverter of pmos_lvt and nmos_lvt nfin=2 on mxd, then one of nfin=6, brought out as
-a port (ck_early). Its load on mxd is one nfin=2 inverter, about as much as a gc_apd input.
-gc_div took ck_early as an extra input, delayed it by four inverters to centre the close in
-fb's high half, and used it in place of ck in the window gate only. ck, the count, apw and
-gc_obuf stay as they are. The open devices were also made stronger (stack 18 fins, pull-down
-24 fins, fb_p driver 8 fins), which helps only when the close is early enough. Moving the tap
-of ck itself from mx to mxd would need no new port, but it would move ck, apw and the output
-clock about 50 ps earlier, and apw would then fall within 20 ps of the fb_div flop's sampling
-edge.
+The close now comes from a node ahead of Rmx. gc_dco has an early clock tap on mxd (one
+inverter of nfin=2, then one of nfin=6), brought out as the port ck_early. Its load on mxd is
+about one gc_apd input, and the mux input copies (dmxa, dmxb) carry the same inverter, so the
+two sides of NAND_C stay alike. gc_div delays ck_early by four inverters (ckw), which places
+the close near the middle of fb's high half, and uses ckw in place of ck in the window gate
+only. ck, the count, apw and gc_obuf stay as they were.
+
+Moving the tap of ck itself from mx to mxd would need no new port, but it would move ck, apw
+and the output clock about 50 ps earlier, and apw would then fall within 20 ps of the fb_div
+flop's sampling edge.
+
+With the close early enough, the open limited the margin at ss (sel rose 0.127 of a period
+before the fb rise). The open path was made faster: the fb_p driver has 10 fins, the three-high
+pull-up stack 24 fins a device, and the selb pull-down 32 fins.
 
 Results
 -------
 
-All figures come from the schematic with estimated wire loads, from the window runs of
-benches/div.py (reference through gc_refbuf, N = 16, the code nearest 4.75 GHz).
+All figures come from the schematic with estimated wire loads, from the window run of
+benches/div.py (reference through gc_refbuf, N = 16, the code nearest 4.75 GHz), with
+``signoff sim signoff/gullclock.toml div --corner C``. sel_margin_ui is the least over selb and
+sel, and the row needs 0.125.
 
-The first two rows use gc_div as committed, the last row the trial with ck_early. The figures
-were taken with the gc_dco that first carried the mux copies (Rmx 2150 ohm). sel_margin_ui is
-the least over selb and sel, selb_margin_ui over selb alone, and the row needs 0.125.
+================================================ ========== ========== ==========
+gc_div                                           tt         ss         ff
+================================================ ========== ========== ==========
+close from ck (before the tap)                   0.091      0.076      0.100
+close from ck_early, open stack 18 fins          0.200      0.127      0.187
+close from ck_early, open stack 24 fins (now)    0.214      0.141      0.193
+================================================ ========== ========== ==========
 
-=========================== ========== ========== ==========
-Figure                      tt         ss         ff
-=========================== ========== ========== ==========
-sel_margin_ui, ck close     0.094      0.083      not run
-selb_margin_ui, ck close    0.127      0.125      not run
-sel_margin_ui, ck_early     0.206      0.144      0.182
-=========================== ========== ========== ==========
+In the present gc_div at ss, sel opens 0.155 of a period before the fb rise and closes 0.141
+before the fb fall. At ff, selb falls 0.207 of a period after the fb fall, which is then the
+nearest edge. The close follows the injected edge at mxd by construction, because ck_early is
+taken from mxd. At ff selb rises about 11 ps before mx crosses mid-swing, by which time fb is
+high and NAND_A holds mxd high, so the injected edge is not cut. The count run finds no count
+error at any corner (count_errors 0).
 
-In the ck_early trial at ss the open and the close sit 30 and 34 ps from the nearest fb edge
-(T/8 is 26 ps). count_errors was 0 at tt and ss with the committed gc_div. Until gc_dco has
-an early tap, div_sel_window stays open.
+The close now comes 0.20 to 0.32 of a period after the Nth fb rise (ff to ss), against about
+0.39 before, so the apd bench closes its window at 0.20. Its probe run, whose reference is not
+yet placed for the reference path's delay, keeps the former close.
