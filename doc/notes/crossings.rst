@@ -20,8 +20,8 @@ fast transistors with slow passives    ff       0 °C         0.735   1.2       
 The two passives crossings keep the corner's own temperature end. In the sign-off runs the slow
 rows (delay line step, sel margin, detector decision, DCO highest frequency) are tightest at ss
 and 100 °C, and the fast rows (delay line range, DCO lowest frequency and fine half-span) at ff
-and 0 °C. The dco bench ran at the one temperature that each crossing names, so its rows were
-not run at the other end of the passives crossings.
+and 0 °C. The dco bench also ran at the other end of both passives crossings (folders
+dco_ss_rc08_t0 and dco_ff_rc12_t100), because its rows hold at 0 and 100 °C.
 
 You can repeat a run with, for example::
 
@@ -155,6 +155,18 @@ sim`` command on the shared machine. Run folders are under build/runs/crossings/
      - dco_mux_residue -2.178 (>= -0.3 and <= 0.3 ps), dco_fine_lsb 105 (<= 100 ppm)
      - 14.3
      - dco_ff_rc12
+   * - dco
+     - ss_rc08_t0
+     - 0 of 10
+     - none measured: the bench failed in its 4 GHz code search
+     - 6.5
+     - dco_ss_rc08_t0
+   * - dco
+     - ff_rc12_t100
+     - 8 of 10
+     - dco_mux_residue -2.866 (>= -0.3 and <= 0.3 ps), dco_fine_lsb 150.8 (<= 100 ppm)
+     - 16.3
+     - dco_ff_rc12_t100
    * - model
      - ss_cold
      - 6 of 6
@@ -230,6 +242,24 @@ gave the whole table (probe/dly_ss_cold_shunt, 5.8 CPU minutes): range 57.85 ps,
 0.121 ps, monotonic. Every code that the failed run had reached lies within 0.016 ps of it. The
 mend is ``rshunt=1e12`` on the option line of benches/dly.py.
 
+dco bench, slow transistors with fast passives at 0 °C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The dco bench at ss_rc08 was also run at 0 °C (folder dco_ss_rc08_t0). Its band sweep passed
+and chose band 19, but the 3 ns run of the 4 GHz code search (band 19, fine 1951) found no
+operating point. Gmin and source stepping failed, and the run stopped with "Timestep too small"
+at its initial time point (trouble with node band0), although the deck carries ``.option
+rshunt=1e12 itl1=1000``. The bench then failed and printed no rows. Its sweep's progress lines
+give 3.030 to 7.245 GHz and a least band overlap of 92.7 %, which would meet dco_fmin, dco_fmax
+and dco_overlap, but no row was judged.
+
+The same deck with KLU in place of the default Sparse solver ran, and so did the deck with
+``rshunt=1e10`` (10 Gohm, under 70 pA a node at 0.665 V). Both gave a period of 251.12 ps over
+five periods, within 0.001 ps of each other (probe/dco_ss_rc08_t0, about 27 CPU seconds each).
+The 1 Tohm shunt therefore does not settle the operating point at every crossing. The dco
+bench needs one of those two changes in its option line, and the shunt that the apd and dly
+benches need should be tried at this crossing too before it is taken as their mend.
+
 Divider count, slow transistors and fast passives
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -265,8 +295,8 @@ DCO mux residue
 ~~~~~~~~~~~~~~~
 
 The open-loop residue misses at every crossing, as it does at every sign-off corner: -1.877 ps
-at ss_cold, -0.440 ps at ff_hot_low, -0.621 ps at ss_rc08 and -2.178 ps at ff_rc12, against
-±0.3 ps. Its cause in the open-loop run is not found yet (signoff/pending).
+at ss_cold, -0.440 ps at ff_hot_low, -0.621 ps at ss_rc08, and -2.178 and -2.866 ps at ff_rc12
+(0 and 100 °C), against ±0.3 ps. Its cause in the open-loop run is not found yet (signoff/pending).
 
 DCO fine LSB at the passives crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -274,8 +304,8 @@ DCO fine LSB at the passives crossings
 The largest fine step within 64 codes of the 4 GHz code misses 100 ppm at both passives
 crossings, each time at a carry. At ss_rc08 the 4 GHz code is 2051 in band 18, so the window
 holds the 2047 to 2048 carry, which steps 174.2 ppm while every other step lies between 56 and
-61 ppm. At ff_rc12 the code is 1812 in band 1, and the 1791 to 1792 carry steps 105.0 ppm
-against 73 to 82 ppm for the others. This is the cause that signoff/pending gives at tt, ss and
+61 ppm. At ff_rc12 the code is 1812 in band 1 at 0 °C and 1751 at 100 °C, and the 1791 to 1792
+carry steps 105.0 and 150.8 ppm against 73 to 82 ppm for the others. This is the cause that signoff/pending gives at tt, ss and
 ff: the unit plates swing more at the large carries than a small-signal check shows
 (doc/notes/dco-fine-units.rst).
 
@@ -345,8 +375,7 @@ to show whether its margin holds, while at ff_rc12 no trim code can balance the 
 What was not run
 ----------------
 
-* The dco bench at the other temperature end of the passives crossings (ss_rc08 at 0 °C,
-  ff_rc12 at 100 °C). DCO_OTHER_END
+* The dco bench at ss_rc08 and 0 °C past its band sweep, because it failed there (see above).
 * The dco bench's long runs, so dco_mux_mismatch, dco_settle and dco_carry_kick have no figure
   at any crossing.
 * gc_obuf, which only the loop bench drives, and the loop and agree benches.
