@@ -60,9 +60,11 @@ PAIR_PS = 0.15
 
 # The free-running runs only set the code and the ring's state, so they keep ngspice's default
 # tolerances. The default trtol let ngspice stop with "Timestep too small" while the latch
-# regenerated near its flip, so the runs through a decision hold trtol at 1.
-FREE_OPTIONS = "method=trap"
-OPTIONS = "method=trap reltol=1e-4 trtol=1"
+# regenerated near its flip, so the runs through a decision hold trtol at 1. The 1 Tohm shunt
+# lets the operating point converge where the off plates' switch nodes would float (ss, 0 C,
+# 0.665 V), as in the dco decks.
+FREE_OPTIONS = "method=trap rshunt=1e12 itl1=1000"
+OPTIONS = "method=trap reltol=1e-4 trtol=1 rshunt=1e12 itl1=1000"
 TIME_STEP_PS = 1.0
 WAVES = ("fb", "ref_inj", "cmp_ref", "cmp_fb", "xapd.setr", "xapd.setf", "early", "apw", "selb",
          "xapd.outr", "xapd.outf")

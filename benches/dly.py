@@ -57,8 +57,9 @@ cw_clk_n clk_n 0 {wire:.6g}
 cw_latch_g latch_g 0 {wire:.6g}
 
 * A tighter reltol than the default keeps solver noise out of the 0.1 ps steps. With KLU,
-* 1e-4 gives the same delays as 1e-5 to 0.001 ps.
-.option method=trap reltol=1e-4 klu
+* 1e-4 gives the same delays as 1e-5 to 0.001 ps. Without the 1 Tohm shunt, code 30 at ss,
+* 0 C and 0.665 V crawled at 4 fs steps from its operating point.
+.option method=trap reltol=1e-4 klu rshunt=1e12
 """
 
 
