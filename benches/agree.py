@@ -573,7 +573,7 @@ def body():
         candidates.append((run["bb_early"][row - MATCHED_EDGES:row], before_m))
     choice = pick_phase(decisions[REST_EDGES - MATCHED_EDGES:REST_EDGES], before_t, candidates)
     run = runs[choice]
-    before_m, response_m = split_response(run["e_ps"], run["step_row"])
+    _, response_m = split_response(run["e_ps"], run["step_row"])
     model_decisions = run["bb_early"][run["step_row"]:run["step_row"] + RESPONSE_EDGES]
     end_m = response_end(response_m, model_decisions)
     spice.progress(f"model: step placed after {MODEL_SETTLE + choice} cycles, where its "

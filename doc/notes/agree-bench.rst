@@ -1,11 +1,11 @@
 Agree bench
 ===========
 
-The agree bench compares the model with the transistor loop on one reference frequency step at
-the corner's own parameters. It measures the blocks as the model bench does (bands, delay line,
-both detectors, the divider's delay and the mux residue), writes the model's parameter file and
-runs the model from it. Nothing is shared with the model bench and nothing is cached. The noise
-budget is left out, because both loops run without noise here.
+The agree bench compares the model with the transistor loop on one reference frequency step,
+with the model fitted at the bench's own corner. It measures the blocks as the model bench does
+(bands, delay line, both detectors, the divider's delay and the mux residue), writes the model's
+parameter file and runs the model from it. Nothing is shared with the model bench and nothing is
+cached. The noise budget is left out, because both loops run without noise here.
 
 How the step is run
 -------------------
@@ -94,9 +94,10 @@ That gave model_error_pct 51.0 against the specification's 20, and the bench fai
 transistor response did not reverse within the run. The walk explains the slow tail but not the
 second edge. There the transistor loop had taken back 1.13 ps of the 2.41 ps step in one
 reference cycle, where one LSB of fine moves e_k by about 0.15 ps in half a cycle, and the model
-took back nothing. The ring keeps part of its own timing across an injection (its falling edges
-and the stages that the mux does not reset), so about half of a phase error in one cycle is
-carried into the next with the opposite sign. The loop bench's locked run at tt rings out the same way
-after its first injection (e_k 3.22, -1.04 and 0.55 ps, build/runs/int/loop_h_tt). The model restarts the ring whole at every
-injection, so it cannot show this, and a reference phase step is not absorbed at the next
-injection on transistors either.
+took back nothing. The ring keeps part of its own timing across an injection, so about half of
+a phase error in one cycle is carried into the next with the opposite sign. The loop bench's
+locked run at tt rings out the same way after its first injection (e_k 3.22, -1.04 and 0.55 ps,
+build/runs/int/loop_h_tt). The model restarts the ring whole at every injection, so it cannot
+show this, and a reference phase step is not absorbed at the next injection on transistors
+either. You can read the share carried from the second edge after the step in the bench's
+output.
