@@ -101,3 +101,29 @@ build/runs/int/loop_h_tt). The model restarts the ring whole at every injection,
 show this, and a reference phase step is not absorbed at the next injection on transistors
 either. You can read the share carried from the second edge after the step in the bench's
 output.
+
+The bench now starts the transistor loop at its own balance (trim 321 at tt against the model's
+357, so the model's bang-bang balance lies some 3.8 ps of delay line from the transistor
+loop's) and gives it six edges of rest. In that run (build/runs/agree/tt4) fine walked up five
+codes from 1696 and the detector first reversed on the sixth edge, so the step landed on a loop
+at rest. ``signoff sim`` stopped the bench after 30 minutes, in the fifth edge after the step,
+so no figure came from it.
+
+Run time
+--------
+
+The bench's CPU time is the user and system time of the whole ``signoff sim`` process tree on
+the shared machine, with two ngspice runs at once.
+
+=============================== ======= ======== ============================================
+Run                             CPU min Wall min Part
+=============================== ======= ======== ============================================
+tt3, 15 edges                   32.6    28.7     blocks and model 5, free ring 3.4, stepped run
+                                                 22.3 (1340 s)
+tt4, 17 edges                   not     30.0     stopped by ``signoff sim`` at 53.6 ns of the
+                                known            74.7 ns run
+=============================== ======= ======== ============================================
+
+The stepped run costs about 20 CPU seconds a nanosecond. With six edges of rest and eleven after
+the step it simulates about 75 ns, so the bench needs about 40 minutes a corner, against its
+15 (30 with the configuration's patience). Neither ss nor ff has been run.
