@@ -118,8 +118,8 @@ the shared machine, with two ngspice runs at once.
 =============================== ======= ======== ============================================
 Run                             CPU min Wall min Part
 =============================== ======= ======== ============================================
-tt3, 15 edges                   32.6    28.7     blocks and model 5, free ring 3.4, stepped run
-                                                 22.3 (1340 s)
+tt3, 15 edges                   32.6    28.7     blocks, model and free ring (206 s) 6.4,
+                                                 stepped run 22.3 (1340 s)
 tt4, 17 edges                   not     30.0     stopped by ``signoff sim`` at 53.6 ns of the
                                 known            74.7 ns run
 =============================== ======= ======== ============================================
