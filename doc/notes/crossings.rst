@@ -5,7 +5,9 @@ The sign-off corners pair slow transistors with the hot end, the low supply and 
 (ss: 0.665 V, 100 °C, rspread and cspread 1.2), and fast transistors with the cold end, the high
 supply and fast passives (ff: 0.735 V, 0 °C, 0.8). The specification's ranges also allow the
 pairs across them. Each block's shortest bench was run once at four such crossings, outside CI,
-from the schematic with its wire loads. The wire load on every local net stays cwire (0.15 fF)
+from the schematic with its wire loads, with the blocks and benches of commit cc00290. The early
+clock tap on mxd (commit 2bd76a3) changed gc_dco, gc_div and the apd bench after these runs, and
+only the div bench was run again with it (see the sel margin below). The wire load on every local net stays cwire (0.15 fF)
 times cspread.
 
 =====================================  =======  ===========  ======  ================  ==========
@@ -131,6 +133,30 @@ sim`` command on the shared machine. Run folders are under build/runs/crossings/
      - none
      - 7.8
      - div_ff_rc12
+   * - div
+     - ss_cold_ckearly
+     - 3 of 3
+     - none
+     - 5.3
+     - div_ss_cold_ckearly
+   * - div
+     - ff_hot_low_ckearly
+     - 3 of 3
+     - none
+     - 8.4
+     - div_ff_hot_low_ckearly
+   * - div
+     - ss_rc08_ckearly
+     - 2 of 3
+     - div_count 1 (<= 0)
+     - 4.8
+     - div_ss_rc08_ckearly
+   * - div
+     - ff_rc12_ckearly
+     - 3 of 3
+     - none
+     - 8.5
+     - div_ff_rc12_ckearly
    * - dco
      - ss_cold
      - 9 of 10
@@ -267,7 +293,8 @@ The div bench counted 17 ck periods for N = 16 at the fastest code (div_count 1 
 With ss transistors and passives at 0.8 the ring's fastest period is 140.9 ps (7.10 GHz), as
 short as at ff, because most of the ring's delay is RC, while the divider's flops run at ss speed.
 A run with N = 16 held from the start (probe/div_ss_rc08, hold16) counted 17 in every interval
-after the first, so the ratio change of the count run is not the cause.
+after the first, so the ratio change of the count run is not the cause. The rerun with the early
+clock tap (div_ss_rc08_ckearly) also counts 17 for N = 16, at a fastest period of 141.1 ps.
 
 At N = 16 the terminal count waits for the longest ripple. The carry from 15 to 16 passes all
 five TSPC bits and reaches bit 4 116.7 ps after its ck rise (run ripple16 in the same folder).
@@ -281,15 +308,25 @@ mended, this case can be kept as a div row at ss with passives at 0.8.
 Divider sel margin
 ~~~~~~~~~~~~~~~~~~
 
-The sel margin misses at three crossings: 0.070 T at ss_cold, 0.087 T at ff_hot_low and 0.037 T
-at ss_rc08, against 0.125 T. ff_rc12 meets it (0.133 T). In every run the window's close (the
-sel fall) sets it, just before the fb fall. This is the cause that signoff/pending gives for
-this row at every corner: ck is taken from mx behind Rmx, so the close comes late
-(doc/notes/div-window-close.rst). ss_rc08 is the worst, because the ring's RC delay shrinks
-with the passives while the gates of the close path (ck buffers, gc_div's close and the sel
-inverter in gc_dco) stay at ss speed, so the close takes a larger share of the period. An early
-tap from mxd must also hold the margin at ss_rc08, where a ring period is 209.8 ps in the
-window run and the close now lands 7.8 ps before the fb fall.
+With the blocks of commit cc00290 the sel margin missed at three crossings: 0.070 T at
+ss_cold, 0.087 T at ff_hot_low and 0.037 T at ss_rc08, against 0.125 T. ff_rc12 met it
+(0.133 T). In every run the window's close (the sel fall) set it, just before the fb fall,
+because ck was taken from mx behind Rmx (doc/notes/div-window-close.rst). ss_rc08 was the
+worst, because the ring's RC delay shrinks with the passives while the gates of the close path
+stay at ss speed, so the close took a larger share of the period (7.8 ps before the fb fall in
+a 209.8 ps period).
+
+The early clock tap on mxd (commit 2bd76a3) is that mend. The div bench was run again at every
+crossing with it (folders div_*_ckearly, commit c974d34), and the margin now holds at all four:
+
+===========  ====================  ====================
+Crossing     sel margin, cc00290   sel margin, c974d34
+===========  ====================  ====================
+ss_cold      0.070 T               0.153 T
+ff_hot_low   0.087 T               0.228 T
+ss_rc08      0.037 T               0.158 T
+ff_rc12      0.133 T               0.213 T
+===========  ====================  ====================
 
 DCO mux residue
 ~~~~~~~~~~~~~~~
@@ -338,7 +375,8 @@ Realignment range
 ~~~~~~~~~~~~~~~~~
 
 At ff_rc12 the model locked no ratio from cold (n_unlocked 6 in its model.log), so the bench
-failed and printed none of its rows. A cold start at N = 16 with the state trace on
+failed and printed none of its rows. The model bench has since been changed (commit d7b8c0b) to
+count such a ratio in n_unlocked alone, and was not run again here. A cold start at N = 16 with the state trace on
 (probe/model_ff_rc12) goes through BAND, ACQ and INJECT, and in TRIM walks trim from 256 to 511,
 where the sequencer sets CAL_FAIL at cycle 2631.
 
@@ -382,5 +420,6 @@ What was not run
 * The apd and dly benches at ss_cold as they stand. Both fail there, and their figures above
   come from copies with the shunt option, run outside ``signoff sim`` with the run folder's
   header and netlist.
-* A rerun after a mend. No block or bench was changed for these runs.
+* The dco, apd, dly and model benches with the early clock tap of commit 2bd76a3, which landed
+  after their runs. No block or bench was changed for these runs.
 
