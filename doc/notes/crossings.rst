@@ -5,10 +5,10 @@ The sign-off corners pair slow transistors with the hot end, the low supply and 
 (ss: 0.665 V, 100 °C, rspread and cspread 1.2), and fast transistors with the cold end, the high
 supply and fast passives (ff: 0.735 V, 0 °C, 0.8). The specification's ranges also allow the
 pairs across them. Each block's shortest bench was run once at four such crossings, outside CI,
-from the schematic with its wire loads, with the blocks and benches of commit cc00290. The early
-clock tap on mxd (commit 2bd76a3) changed gc_dco, gc_div and the apd bench after these runs, and
-only the div bench was run again with it (see the sel margin below). The wire load on every local net stays cwire (0.15 fF)
-times cspread.
+from the schematic with its wire loads, with the blocks and benches of commit cc00290. The wire
+load on every local net stays cwire (0.15 fF) times cspread. The early clock tap on mxd (commit
+2bd76a3) changed gc_dco, gc_div and the apd bench after these runs, and only the div bench was
+run again with it (see the sel margin below).
 
 =====================================  =======  ===========  ======  ================  ==========
 Crossing                               Process  Temperature  Supply  rspread, cspread  Folder tag
@@ -333,7 +333,8 @@ DCO mux residue
 
 The open-loop residue misses at every crossing, as it does at every sign-off corner: -1.877 ps
 at ss_cold, -0.440 ps at ff_hot_low, -0.621 ps at ss_rc08, and -2.178 and -2.866 ps at ff_rc12
-(0 and 100 °C), against ±0.3 ps. Its cause in the open-loop run is not found yet (signoff/pending).
+(0 and 100 °C), against ±0.3 ps. Its cause in the open-loop run is not found yet
+(signoff/pending).
 
 DCO fine LSB at the passives crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -342,9 +343,9 @@ The largest fine step within 64 codes of the 4 GHz code misses 100 ppm at both p
 crossings, each time at a carry. At ss_rc08 the 4 GHz code is 2051 in band 18, so the window
 holds the 2047 to 2048 carry, which steps 174.2 ppm while every other step lies between 56 and
 61 ppm. At ff_rc12 the code is 1812 in band 1 at 0 °C and 1751 at 100 °C, and the 1791 to 1792
-carry steps 105.0 and 150.8 ppm against 73 to 82 ppm for the others. This is the cause that signoff/pending gives at tt, ss and
-ff: the unit plates swing more at the large carries than a small-signal check shows
-(doc/notes/dco-fine-units.rst).
+carry steps 105.0 and 150.8 ppm against 73 to 82 ppm for the others. This is the cause that
+signoff/pending gives at tt, ss and ff: the unit plates swing more at the large carries than a
+small-signal check shows (doc/notes/dco-fine-units.rst).
 
 Model bench
 ~~~~~~~~~~~
