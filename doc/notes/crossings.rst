@@ -376,13 +376,13 @@ Realignment range
 ~~~~~~~~~~~~~~~~~
 
 At ff_rc12 the model locked no ratio from cold (n_unlocked 6 in its model.log), so the bench
-failed and printed none of its rows. The model bench has since been changed (commit d7b8c0b) to
-count such a ratio in n_unlocked alone, and was not run again here. A cold start at N = 16 with the state trace on
-(probe/model_ff_rc12) goes through BAND, ACQ and INJECT, and in TRIM walks trim from 256 to 511,
-where the sequencer sets CAL_FAIL at cycle 2631.
+failed and printed none of its rows. The model bench has since been changed (commit d7b8c0b)
+to count such a ratio in n_unlocked alone, and was not run again here. A cold start at N = 16
+with the state trace on (probe/model_ff_rc12) goes through BAND, ACQ and INJECT, and in TRIM
+walks trim from 256 to 511, where the sequencer sets CAL_FAIL at cycle 2631.
 
 Realignment balances when gc_dly adds the divider's delay plus the bang-bang detector's offset
-less the lead of ref_dly over ref_inj at trim 0. The table gives that need against the line's
+less the time by which ref_dly trails ref_inj at trim 0. The table gives that need against the line's
 range at each crossing (model bench figures, dly bench ranges; for ss_cold the range of the
 shunted copy). At ff_rc12 the need exceeds the range, and at ss_cold it leaves 3.5 % of it.
 
