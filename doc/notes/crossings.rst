@@ -247,7 +247,9 @@ dead_band_ps           0           ≤ 0.05
 nonmonotonic_rounds    0           0
 =====================  ==========  ================
 
-The mend is the shunt option in both option strings of benches/apd.py.
+The mend is the shunt option in both option strings of benches/apd.py. With it in the bench
+(commit 2cf0b15), ``signoff sim`` at this crossing met every apd row: offset 0.996 ps, offset
+with no mismatch +0.179 ps, decision 75.6 ps (build/runs/s11/xapd_ss_cold).
 
 dly bench, slow and cold
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -266,7 +268,9 @@ from runs started from zero (code 419 gave 115.38 ps against 116.83 ps), so it i
 and a copy of benches/dly.py with ``rshunt=1e12`` added to its option line, with one worker,
 gave the whole table (probe/dly_ss_cold_shunt, 5.8 CPU minutes): range 57.85 ps, largest step
 0.121 ps, monotonic. Every code that the failed run had reached lies within 0.016 ps of it. The
-mend is ``rshunt=1e12`` on the option line of benches/dly.py.
+mend is ``rshunt=1e12`` on the option line of benches/dly.py. With it in the bench (commit
+2cf0b15), ``signoff sim`` at this crossing gave range 57.85 ps, largest step 0.121 ps and a
+monotonic line in 2.9 minutes (build/runs/s11/xdly_ss_cold).
 
 dco bench, slow transistors with fast passives at 0 °C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
