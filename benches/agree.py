@@ -349,12 +349,7 @@ def response_end(deviations, decisions):
 
 def error_pct(transistor, modelled, step_ps):
     """Worst |transistor - model| over the response as a percentage of the step."""
-    a = np.asarray(transistor, dtype=float).ravel()
-    b = np.asarray(modelled, dtype=float).ravel()
-    if a.size == 0 or a.size != b.size:
-        raise ValueError(f"responses of {a.size} and {b.size} edges cannot be compared")
-    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
-        raise ValueError("a response holds a value that is not finite")
+    a, b = noise.paired(transistor, modelled)
     if not (np.isfinite(step_ps) and step_ps != 0):
         raise ValueError(f"step {step_ps} is not usable")
     return float(np.max(np.abs(a - b)) / abs(step_ps) * 100)

@@ -187,7 +187,7 @@ def white_variance(isf, psd, weight):
     the cycle (one number for all, or one each). The noise autocorrelation is psd/2 times a
     delta, so the variance is the integral of isf^2 psd / 2.
     """
-    isf, psd = _paired(isf, psd)
+    isf, psd = paired(isf, psd)
     weight = np.broadcast_to(np.asarray(weight, dtype=float), isf.shape)
     if np.any(psd < 0) or not np.all(weight > 0):
         raise ValueError("psd must not be negative and weights must be positive")
@@ -201,7 +201,7 @@ def flicker_gain(isf, coefficient, rising, weight):
     seconds; rising marks the samples where the node rises, which the pull-up carries. Returns
     (pull-up, pull-down) in s.
     """
-    isf, coefficient = _paired(isf, coefficient)
+    isf, coefficient = paired(isf, coefficient)
     rising = np.asarray(rising, dtype=bool).ravel()
     weight = np.broadcast_to(np.asarray(weight, dtype=float), isf.shape)
     if rising.size != isf.size or np.any(coefficient < 0) or not np.all(weight > 0):
@@ -284,7 +284,7 @@ def flicker_change(gain):
     return gain * math.sqrt(4 * math.log(2))
 
 
-def _paired(first, second):
+def paired(first, second):
     first = np.asarray(first, dtype=float).ravel()
     second = np.asarray(second, dtype=float).ravel()
     if first.size == 0 or first.size != second.size:

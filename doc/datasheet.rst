@@ -174,6 +174,81 @@ code, which is 11.6 ps of e_k per 1 % over a reference cycle at N = 16. A supply
 0.086 % (0.60 mV) held over a reference cycle moves e_k by 1 ps. That run was made while the
 fine DAC was being rebuilt (doc/notes/dco-fine-units.rst) and is not from the CI run.
 
+Agreement with the transistors
+------------------------------
+
+The agree bench fits the model at its corner as the model bench does, then runs the whole
+transistor top level from the model's codes, six injected edges of rest and eleven edges after
+a reference frequency step of 8 fine LSB, and runs the model on the same step from its own
+rest. Both loops run the fine loop in the wide gear, because the narrow gear would need 64
+reference cycles, and hold trim. The release of an 8-code trim offset is not run, and a
+reference phase step is not compared, because the model absorbs it at the next injection
+(doc/notes/agree-bench.rst).
+
+Its one finished run at tt (build/runs/agree/tt3, outside CI, from a start that was not yet at
+rest) gave a worst difference of 51 % of the step against the specification's 20 %. The
+transistor loop took back 1.13 ps of the 2.41 ps step at the next edge, where the model took
+back nothing. The transistor ring carries about half of a cycle's phase error, with the
+opposite sign, across an injection, and the model restarts the ring whole at every injection,
+so the model needs that carry before it can agree. The bench takes 35 to 40 CPU minutes a
+corner, against the plan's 15.
+
+Planted faults
+--------------
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project. Its first
+lines say that it is a deliberate test bug (doc/notes/faults.rst).
+
+============  ================  ===========================================  =================
+Fault         File              Slip                                         Caught by
+============  ================  ===========================================  =================
+trim_sign     rtl/gc_trim.sv    the realignment vote has its sign reversed   ``make test-rtl``
+apd_fb_input  blocks/gc_apd.sp  the pmos of the fb input inverter has 3      row apd_systematic
+                                fins where the ref input's has 2             (+0.96 ps at tt,
+                                                                             +1.87 ps at ss)
+============  ================  ===========================================  =================
+
+A circuit fault that moves a row of the model by its figure is not built, and the layout fault
+comes with the logic's flow. Both stand in ``signoff/pending``.
+
+Crossings
+---------
+
+Each block bench ran once, outside CI, at four crossings of the specification's ranges with
+``signoff sim ... --at``: slow and cold (ss, 0 °C, 0.665 V), fast and hot at low supply (ff,
+100 °C, 0.665 V), slow transistors with fast passives (ss, 100 °C, rspread and cspread 0.8) and
+fast transistors with slow passives (ff, 0 °C, 1.2). Figures are from the schematic, the model
+bench's from the model fitted there. The run folders are in build/runs/crossings and
+build/runs/s11 (doc/notes/crossings.rst gives every figure).
+
+=====  ==========================  ==========================  ==========================  ==========================
+Bench  ss, 0 °C, 0.665 V           ff, 100 °C, 0.665 V         ss, passives 0.8            ff, passives 1.2
+=====  ==========================  ==========================  ==========================  ==========================
+dly    met after the shunt mend    met                         met                         met
+       (xdly_ss_cold)              (dly_ff_hot_low)            (dly_ss_rc08)               (dly_ff_rc12)
+apd    met after the shunt mend,   met, offset 1.40 ps         met (apd_ss_rc08)           met (apd_ff_rc12)
+       offset 1.00 ps              (apd_ff_hot_low)
+       (xapd_ss_cold)
+div    met, sel margin 0.153 T     met, sel margin 0.228 T     div_count 1: counts 17 for  met, sel margin 0.213 T
+       (div_ss_cold_ckearly)       (div_ff_hot_low_ckearly)    N = 16 at the fastest code  (div_ff_rc12_ckearly)
+                                                               (div_ss_rc08_ckearly)
+dco    mux residue -1.88 ps,       mux residue -0.44 ps,       residue -0.62 ps, fine LSB  residue -2.18 / -2.87 ps,
+       other rows met              other rows met              174 ppm; at 0 °C no         fine LSB 105 / 151 ppm
+       (dco_ss_cold)               (dco_ff_hot_low)            operating point             (dco_ff_rc12, _t100)
+                                                               (dco_ss_rc08, _t0)
+model  met; cold start 11.1 µs     met (model_ff_hot_low)      met; cold start 15.1 µs     no ratio locks: trim needs
+       (stretch) (model_ss_cold)                               (stretch) (model_ss_rc08)   62.3 ps, the line has
+                                                                                           50.5 ps (model_ff_rc12)
+=====  ==========================  ==========================  ==========================  ==========================
+
+The dco, apd, dly and model runs used the blocks before the early clock tap, and the div runs
+named above the tap. The divider's carry into bit 4 is too slow for the fastest ring at ss with
+fast passives, because the ring's RC delay shrinks with the passives while gc_div stays at ss
+speed. At ff with slow passives the reference path's two branches part: ref_inj follows the
+passives and ref_pd the transistors, so the realignment needs more delay than gc_dly has. Both,
+the dco operating point at ss with fast passives and 0 °C, and gc_obuf, which no crossing
+covers, stand in ``signoff/pending``.
+
 Run time
 --------
 

@@ -342,10 +342,13 @@ raw waveforms of a clean-clone CI run), and the changed plan was read once more 
      - The loop bench's transistor time is cut to about half (doc/notes/loop-bench-time.rst):
        the free ring's own run and small reference-path decks replace the two path runs, the
        signs and locked runs start from the free ring's edge moved by the fine slope with no
-       free run of their own, the signs run is 6 cycles started with its offsets' own e_k, the
-       locked run 7 cycles, and the settling run steps at 40 ps. The apd, model, div and dco
-       benches restart from settled or saved states and run several codes in one deck.
-     - run times in the datasheet; the budget stands in the pending list while it is missed.
+       free run of their own, and the settling run steps at 40 ps. The signs run (12 cycles)
+       and the locked run (8 cycles) keep the cycles that their judged figures need, because
+       the shorter forms judged the start's own decisions. The apd, model, div and dco benches
+       restart from settled or saved states and run several codes in one deck. The budget is
+       still missed: the transistor top level costs about 20 CPU seconds a nanosecond at the
+       1 ps step it needs, and the agree bench adds 35 to 40 CPU minutes a corner.
+     - run times in the datasheet; the budget stands in the pending list (ci-budget).
    * - D8
      - gc_dly's loads had source, drain and well on the trim bit, so a 3-fin driver gave a
        -12.67 ps step at 255 to 256; every bench drove codes from ideal sources.
