@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/gullclock.toml
 BUILD := build
 
-.PHONY: all ci test test-python test-rtl test-reset test-cosim lint loop dco-long bench-% signoff pending plots clean
+.PHONY: all ci test test-python test-rtl test-reset test-cosim lint loop agree dco-long bench-% signoff pending plots clean
 
 all: test
 
@@ -48,6 +48,10 @@ loop:
 # of CPU a corner and temperature end, so it stays outside CI
 dco-long:
 	$(SIGNOFF) sim $(CONFIG) dco -D dco_runs=--long --out $(BUILD)/dco-long
+
+# the agree bench, outside CI for its run time (35 to 40 CPU minutes a corner)
+agree:
+	$(SIGNOFF) sim benches/agree.toml agree --corner tt
 
 bench-%:
 	$(SIGNOFF) sim $(CONFIG) $* --corner tt

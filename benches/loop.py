@@ -44,8 +44,12 @@ TRANSISTOR_START_ERROR_PS = 0.0
 # costs little: 40 ps runs about twice as fast as 6 ps, and scatters ref_dly by up to 0.3 ps
 # (doc/notes/loop-settle-step.rst). A stall steps down to the shorter steps. At ff every run
 # stalls at its first time point at 6 ps and above, and a run that stalls there costs seconds.
-SETTLE_STEPS_PS = (40, 30, 20, 6, 5, 4)
+SETTLE_STEPS_PS = (40, 30, 20, 6, 5, 4, 3)
 SETTLE_TRIES = 3
+# A continuation that stalls again before its first new cycle is repeated with its ring moved by
+# this much. The CI run of commit 8aff331 at ff stalled at the same point of cycle 108 at every
+# largest step, because each continuation started from the same state.
+SETTLE_NUDGE_PS = 0.5
 # The two-cycle calibration run stalled at 6 ps at ff, so it steps down on a stall too
 SETTLE_CAL_STEPS_PS = (6, 4, 3, 2)
 SETTLE_OPTIONS = "reltol=1e-4"
@@ -456,7 +460,9 @@ def settle_run(env, name, presets, fit, start, cycles):
     the error of the last whole cycle, so the loop picks up where the stalled run stopped. The
     largest time step steps down at each stall, through SETTLE_STEPS_PS up to SETTLE_TRIES times;
     where rounding differs between machines, a stall may fall elsewhere, so the count leaves
-    room. Every run's fb edges are checked against its ring's log, stalled runs too, so that a
+    room. A continuation that makes no new cycle before it stalls is repeated with its ring's
+    start moved by SETTLE_NUDGE_PS, a small phase step that the loop takes out as it takes out
+    any other. Every run's fb edges are checked against its ring's log, stalled runs too, so that a
     time reversal of the co-simulation is shown to have lost no edge. Returns the logic rows and
     e_k of every cycle.
     """
@@ -481,8 +487,10 @@ def settle_run(env, name, presets, fit, start, cycles):
             replay += [(int(b), int(a)) for b, a in
                        zip(log["bb_early"][:keep - 1], log["apd_early"][:keep - 1])]
             start_error = errors[keep - 1]
+        else:
+            start_error += SETTLE_NUDGE_PS
         spice.progress(f"{name}: run {part} stalled at a {step} ps largest step; "
-                       f"continuing from cycle {len(replay)}")
+                       f"continuing from cycle {len(replay)}, ring start {start_error:+.3f} ps")
         if len(replay) >= cycles:
             raise spice.SimulationError(f"{name}: the last run stalled at cycle {len(replay)}")
     raise spice.SimulationError(f"{name}: every continuation stalled")

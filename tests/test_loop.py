@@ -436,7 +436,8 @@ def test_settle_run_continues_a_run_that_stalled_before_its_first_edge(monkeypat
     monkeypatch.setattr(loop, "settle_segment", fake_segment)
     log, errors = loop.settle_run({"vdd": 0.7}, "settle", {}, fit, {}, 640)
     assert [call[0] for call in calls] == list(loop.SETTLE_STEPS_PS[:2])
-    assert calls[1][1] == [] and calls[1][2] == loop.START_ERROR_PS
+    assert calls[1][1] == []
+    assert calls[1][2] == pytest.approx(loop.START_ERROR_PS + loop.SETTLE_NUDGE_PS)
     assert log["fine"].tolist() == [2048.0, 2049.0, 2049.0]
     assert errors == pytest.approx([0.5, 0.5, 0.5], abs=1e-9)
 
