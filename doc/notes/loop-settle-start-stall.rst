@@ -21,3 +21,19 @@ crossed mid-swing, and the bench failed with "fb has 6 Nth edges, the ring logge
 left out a logged edge whose whole ramp was not through, but counted the crossing that the run
 had already made. Edges within the last ramp's time of a run are now left out on both sides.
 tests/test_loop.py has the case.
+
+Continuation that stalls at the same point
+------------------------------------------
+
+In the CI run of commit 8aff331 the settling run at ff stalled at cycles 10, 15, 21 and 30 at
+the 40 to 6 ps steps, went on to cycle 91 at 4 ps and to 107 at 40 ps, and then every
+continuation from cycle 108 stalled at 5.089 ns, just after its first reference edge, at every
+largest step from 40 to 4 ps. Each of those continuations started from the same replayed state
+with the same ring error, so each met the same stall, and the run was stopped once it was clear
+that the last try would repeat it. The blocks had changed since the ff run that settled at 4 ps
+(the early clock tap), which moved the injection fit and the presets.
+
+A continuation that makes no new cycle before it stalls now starts its ring 0.5 ps later than
+the one before, so that the next try does not repeat the same deck, and the steps go down to
+3 ps. The half picosecond is a phase step of one cycle, which the loop takes out like any
+other, and it is far below the 20 ps start error of the first run.
