@@ -84,9 +84,10 @@ and the logic, print the pending list and run `signoff run signoff/gullclock.tom
 
     make ci
 
-CI runs `.ci/run`, which installs the Python packages and calls `make ci`. Two targets stay
+CI runs `.ci/run`, which installs the Python packages and calls `make ci`. Three targets stay
 outside CI because of their run time: `make dco-long` runs the dco bench with its seeded,
-settling, supply and kick runs at every corner, and `make plots` (which installs matplotlib)
+settling, supply and kick runs at every corner, `make agree` runs the agree bench at tt through
+its own configuration (benches/agree.toml), and `make plots` (which installs matplotlib)
 redraws the plots in doc/img from the sign-off run's folders.
 
 ## Contents
@@ -98,6 +99,6 @@ redraws the plots in doc/img from the sign-off run's folders.
 | model/ | the real-number model of the loop around rtl/, its Verilator testbench and the model run |
 | benches/ | the benches that signoff runs, the shared bench code, the noise budget, the loop measurements and the behavioural ring of the settling run |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests, the co-simulation smoke test, the logic testbenches, the reset test and the planted fault |
+| tests/ | unit tests, the co-simulation smoke test, the logic testbenches, the reset test and the planted faults |
 | tools/ | the plot scripts |
 | doc/ | the design review table, the datasheet and notes on design failures |
