@@ -18,7 +18,7 @@ SETTLED_EDGE_PS = 450.0
 SAMPLE_CODES = (0, 1, 63, 64, 127, 128, 255, 256, 383, 384, 510, 511)
 
 
-def common(env):
+def common(env, shunt=True):
     """Reference branch, delay line and clock pin load, without the code or the edge."""
     wire = env["cwire"] * env["cspread"]
     return f"""{spice.header()}
@@ -57,13 +57,12 @@ cw_clk_n clk_n 0 {wire:.6g}
 cw_latch_g latch_g 0 {wire:.6g}
 
 * A tighter reltol than the default keeps solver noise out of the 0.1 ps steps. With KLU,
-* 1e-4 gives the same delays as 1e-5 to 0.001 ps. Without the 1 Tohm shunt, code 30 at ss,
-* 0 C and 0.665 V crawled at 4 fs steps from its operating point.
-.option method=trap reltol=1e-4 klu rshunt=1e12
+* 1e-4 gives the same delays as 1e-5 to 0.001 ps.
+.option method=trap reltol=1e-4 klu{" rshunt=1e12" if shunt else ""}
 """
 
 
-def deck(env, codes, edge_ps=EDGE_PS, from_rest=True):
+def deck(env, codes, edge_ps=EDGE_PS, from_rest=True, shunt=True):
     """One transient per code with one reference edge, each from an operating point or zero."""
     vdd = env["vdd"]
     half = f"{vdd / 2:.6g}"
@@ -75,7 +74,7 @@ def deck(env, codes, edge_ps=EDGE_PS, from_rest=True):
     # A run from zero must not, because ref_dly glitches high at power-up.
     setup = f"optran 1 1 1 5p 2n 0\nstop when v(ref_dly) > {0.9 * vdd:.6g}\n" if from_rest else ""
     return f"""gc_dly code sweep
-{common(env)}
+{common(env, shunt)}
 * reference, 25 ps edges behind 200 ohm
 vref src 0 pulse(0 {vdd} {edge_ps:g}p 31.25p 31.25p 1n 2n)
 rref src ref 200
@@ -138,9 +137,19 @@ def body():
     spice.progress(f"corner {env['corner']}, vdd {env['vdd']} V, temp {env['temp']} C")
 
     # sweep the codes in chunks side by side
+    # Without the 1 Tohm shunt, code 30 at ss, 0 C and 0.665 V crawled at 4 fs steps from its
+    # operating point. With it, a chunk at ff stopped with "Timestep too small", so a chunk that
+    # stops that way runs again without the shunt.
     def chunk(first):
         codes = range(first, first + CHUNK)
-        found = delays_of(spice.run(f"dly_codes_{first}", deck(env, codes)), codes)
+        try:
+            values = spice.run(f"dly_codes_{first}", deck(env, codes))
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error):
+                raise
+            spice.progress(f"codes {first} to {codes[-1]}: stalled with the shunt, run without it")
+            values = spice.run(f"dly_codes_{first}_plain", deck(env, codes, shunt=False))
+        found = delays_of(values, codes)
         spice.progress(f"codes {first} to {codes[-1]}: {found[0]:.3f} to {found[-1]:.3f} ps")
         return found
 

@@ -79,3 +79,36 @@ def test_difference_picks_largest_magnitude_in_either_order(first, second):
 def test_difference_of_unmatched_lists_raises(fast, slow):
     with pytest.raises(spice.SimulationError):
         dly.differences(fast, slow)
+
+
+# Check the chunk fallback without the shunt
+
+def test_a_chunk_that_stalls_with_the_shunt_runs_again_without_it(stub_header, monkeypatch, capsys):
+    runs = []
+
+    def run(name, text):
+        runs.append((name, "rshunt" in text))
+        if name.endswith("_plain"):
+            return {f"delay_{code}": 50.0 + code * 0.1 for code in range(dly.CODES)}
+        if name == "dly_codes_0":
+            raise spice.SimulationError(f"{name}: 'Timestep too small' in {name}.log")
+        return {f"delay_{code}": 50.0 + code * 0.1 for code in range(dly.CODES)}
+
+    monkeypatch.setattr(dly.spice, "run", run)
+    monkeypatch.setattr(dly.spice, "corner", lambda: ENV)
+    monkeypatch.setattr(dly.spice, "workdir", lambda: Path("/tmp"))
+    monkeypatch.setattr(dly, "WORKERS", 1)
+    dly.body()
+    assert ("dly_codes_0", True) in runs and ("dly_codes_0_plain", False) in runs
+    assert all(shunt for name, shunt in runs if not name.endswith("_plain"))
+
+
+def test_a_chunk_that_fails_otherwise_still_fails(stub_header, monkeypatch):
+    def run(name, text):
+        raise spice.SimulationError(f"{name}: no operating point")
+
+    monkeypatch.setattr(dly.spice, "run", run)
+    monkeypatch.setattr(dly.spice, "corner", lambda: ENV)
+    monkeypatch.setattr(dly, "WORKERS", 1)
+    with pytest.raises(spice.SimulationError, match="operating point"):
+        dly.body()
