@@ -6,10 +6,10 @@ on ASAP7 at 0.7 V ±5 % over 0 to 100 °C. Every transistor figure below comes f
 of the schematic with estimated wire loads (0.15 fF on every local net, four times that on
 every net between blocks); nothing is drawn or extracted. Model figures come from the
 real-number model and say so. Each figure names the bench that made it. Unless a row says
-otherwise, the figures are from the CI run of commit 49c9836 (``signoff run`` in a clean
+otherwise, the figures are from the CI run of commit ac6e757 (``signoff run`` in a clean
 clone with an empty HOME, the whole configuration at tt, ss and ff). That run ended SIGNOFF FAIL
-on the loop bench alone, so the closed-loop figures are from ``signoff sim`` runs of the loop
-bench at the mended commits, as the table says. You can run one bench at one corner with
+on one item outside the pending list, the dly bench at ff, which is mended since (commit
+e6d2777) and was rerun by ``signoff sim`` only. You can run one bench at one corner with
 ``signoff sim signoff/gullclock.toml BENCH --corner CORNER``.
 
 Closed loop
@@ -36,34 +36,29 @@ places its reference from the free run's Nth edge, moved by the fine slope
 =================================  ==========  ==========  ==========  ==========  =================
 Figure                             tt          ss          ff          Limit       Run
 =================================  ==========  ==========  ==========  ==========  =================
-locked (settling, transistor and   1           1           see below   1           settling and
+locked (settling, transistor and   1           1           1           1           settling and
 signs runs)                                                                        transistor runs
-settled after (reference cycles)   231         362         275                     settling run
-trim margin                        39.1 %      28.2 %      40.9 %      ≥ 10 %      settling run
-period error                       1.01 ps     1.48 ps     0.97 ps     ≤ 3 ps      transistor run
-reference spur                     -67.5 dBc   -52.8 dBc   -59.7 dBc   ≤ -35 dBc   transistor run
-power, analog blocks               0.44 mW     0.36 mW     0.65 mW     ≤ 8 mW (tt) transistor run
+settled after (reference cycles)   223         216         231                     settling run
+trim margin                        35.3 %      24.3 %      45.0 %      ≥ 10 %      settling run
+period error                       0.58 ps     1.23 ps     0.70 ps     ≤ 3 ps      transistor run
+reference spur                     -60.3 dBc   -54.3 dBc   -60.3 dBc   ≤ -35 dBc   transistor run
+power, analog blocks               0.45 mW     0.37 mW     0.66 mW     ≤ 8 mW (tt) transistor run
 output duty cycle                  49.9 %      49.4 %      50.2 %      45 to 55 %  transistor run
-worst e_k                          0.55 ps     1.26 ps     1.03 ps     < T/8       transistor run
-detector and code signs right      1           1           see below   1           signs run
-gc_apd's flip on the loop's own    -0.17 ps    +0.08 ps    -0.36 ps    ±0.5 ps     replay of the
+worst e_k                          0.36 ps     1.21 ps     0.80 ps     < T/8       transistor run
+detector and code signs right      1           1           1           1           signs run
+gc_apd's flip on the loop's own    -0.17 ps    +0.05 ps    -0.36 ps    ±0.5 ps     replay of the
 edges (e_k)                                                                        injection fit
 =================================  ==========  ==========  ==========  ==========  =================
 
-The tt and ss columns are from ``signoff sim`` runs of the loop bench at commit dea3f42
-(build/runs/int/loop_h_tt and loop_h_ss). The ff column is from a run at commit 387fb68
-(build/runs/int/loop_g_ff), whose signs run was the 6-cycle form that judged the start's own
-decisions (bb_early 01000, apd_early 10111, trim not moved), and whose locked run judged one
-more cycle of the start (7 cycles, three skipped). Its settling run passed the start at 4 ps and
-settled, and its transistor run held lock; the ff signs run of the present 12-cycle form has not
-been run. With the signs failed, that run printed locked 0. The CPU time of these loop runs was
-51.9 minutes at tt, 58.0 at ss and 59.9 at ff, beside other runs.
+The settling run at ff stalled at cycles 10 to 30 at the steps of 40 to 5 ps and then settled
+at 4 ps, with each continuation's ring moved by 0.5 ps (doc/notes/loop-settle-start-stall.rst).
+The loop bench took 51.7 / 54.1 / 59.3 minutes wall at tt / ss / ff in that run.
 
 gc_apd flips within 0.5 ps of e_k = 0 on the loop's own edges at every corner, because it
 compares two enabled copies of the mux's own gate with the same load (review finding D1). In the
 first loop it flipped at +2.41 / +4.20 / +1.23 ps, which set period errors of 3.14 / 6.16 /
 2.59 ps. The transistor run at ss still rests at e_k of 0.42 to 0.70 ps after its first judged
-cycle (1.26 ps), which sets most of its period error.
+cycle, which sets most of its period error.
 
 Blocks
 ------
@@ -76,27 +71,30 @@ rows are judged at 0 and 100 °C at each corner, and the table gives the worse e
 Figure                            Bench                  tt          ss          ff          Limit
 ================================  =====================  ==========  ==========  ==========  ========
 DCO lowest frequency (worse end)  dco                    2.44 GHz    1.83 GHz    3.31 GHz    ≤ 3.5
-DCO highest frequency (worse end) dco                    6.10 GHz    5.18 GHz    7.16 GHz    ≥ 4.75
+DCO highest frequency (worse end) dco                    6.09 GHz    5.17 GHz    7.15 GHz    ≥ 4.75
 Least band overlap                dco                    90.3 %      89.9 %      92.6 %      ≥ 10 %
-Fine LSB about the 4 GHz code     dco                    104 ppm     113 ppm     264 ppm     ≤ 100
+Fine LSB about the 4 GHz code     dco                    89 ppm      113 ppm     263 ppm     ≤ 100
 Fine half-span less its need      dco                    9.1 %       8.7 %       4.2 %       ≥ 0
 Mux residue, open loop            dco                    -1.71 ps    -2.47 ps    -0.36 ps    ±0.3 ps
 fb / ref_inj rise, 20 to 80 %     dco, 100 C             21.1 /      24.7 /      18.4 /
                                                          21.0 ps     24.7 ps     18.4 ps
 cmp_fb less cmp_ref fall skew     dco, 100 C             -0.03 ps    -0.01 ps    -0.02 ps
-Delay line range                  dly                    53.72 ps    64.06 ps    50.17 ps    ≥ 40 ps
-Delay line largest step           dly                    0.119 ps    0.133 ps    0.115 ps    < 0.5 ps
+Delay line range                  dly                    53.72 ps    64.06 ps    50.17 ps*   ≥ 40 ps
+Delay line largest step           dly                    0.114 ps    0.133 ps    0.110 ps*   < 0.5 ps
 Delay line monotonic              dly                    1           1           1           1
 Detector offset, worst of 20      apd                    0.97 ps     0.99 ps     0.97 ps     ≤ 2 ps
 Detector offset, nominal          apd                    -0.17 ps    +0.20 ps    -0.41 ps    ±0.5 ps
-Detector kickback                 apd                    0.001 ps    0.001 ps    0.004 ps    ≤ 0.1 ps
-Decision after the later edge     apd                    63 ps       95 ps       43 ps       ≤ 1 ns
+Detector kickback                 apd                    0.006 ps    0.002 ps    0.004 ps    ≤ 0.1 ps
+Decision after the later edge     apd                    60 ps       83 ps       42 ps       ≤ 1 ns
 Divider count errors, N = 14..19  div                    0           0           0           0
 fb_div width, N = 14..19          div                    6.80 to     6.86 to     6.80 to     floor(N/2)
                                                          8.85 T      8.85 T      8.85 T      periods
-fb to fb_div delay                div                    39.3 ps     57.4 ps     29.0 ps
-sel margin to the fb edges        div                    0.091 T     0.076 T     0.100 T     ≥ 0.125 T
+fb to fb_div delay                div                    41.1 ps     59.4 ps     30.7 ps
+sel margin to the fb edges        div                    0.214 T     0.141 T     0.193 T     ≥ 0.125 T
 ================================  =====================  ==========  ==========  ==========  ========
+
+The dly figures marked * are from a ``signoff sim`` run at commit e6d2777
+(build/runs/s11/dly_ff), because the CI run's dly bench stopped at ff.
 
 The dco bench now sweeps the bands in two runs that step the code through the kit drivers
 while the ring runs, and reads each band's settled period, so its highest frequencies are 0.3
@@ -104,7 +102,7 @@ to 1.4 % above those of the runs from an operating point, which read a few perio
 (doc/notes/dco-bench-time.rst). The dco rows that miss are the fine LSB at carries of the
 rebuilt fine cells (doc/notes/dco-fine-units.rst) and the open-loop mux residue, whose cause in
 the open-loop run is not found yet; the loop itself rests at the detector's flip within
-0.5 ps. The sel margin misses because the window's close comes from ck behind Rmx
+0.5 ps. gc_div closes the injection window from gc_dco's early tap on mxd, ahead of Rmx
 (doc/notes/div-window-close.rst). gc_div now holds fb_div for floor(N/2) ring periods, less
 about 0.15 period where its count clears it (doc/notes/div-design.rst). The dco bench's seeded
 residue, settling, supply and kick runs take most of its CPU time, so they run only in ``make
@@ -126,18 +124,18 @@ period is read as settled (doc/notes/model-bench-time.rst).
 Figure                                 tt          ss          ff          Limit       Source
 =====================================  ==========  ==========  ==========  ==========  ==========
 ratios of 14 to 19 not locked          0           0           0           0           model
-cold start to lock                     6.41 µs     15.73 µs    6.52 µs     ≤ 10 µs     model
+cold start to lock                     6.75 µs     17.87 µs    7.46 µs     ≤ 10 µs     model
                                                                            (stretch)
 slips / losses of lock, 0 to 100 °C    0 / 0       0 / 0       0 / 0       0 / 0       model
-tracking bandwidth                     0.79 MHz    0.97 MHz    0.67 MHz    ≤ 25 MHz    model
-integrated random jitter (estimate)    0.53 ps     0.61 ps     0.51 ps     ≤ 3.5 ps    model
-ring white jitter a period (estimate)  0.277 ps    0.316 ps    0.266 ps    ≤ 0.2 ps    noise
+tracking bandwidth                     0.83 MHz    0.90 MHz    0.66 MHz    ≤ 25 MHz    model
+integrated random jitter (estimate)    0.53 ps     0.60 ps     0.50 ps     ≤ 3.5 ps    model
+ring white jitter a period (estimate)  0.277 ps    0.315 ps    0.265 ps    ≤ 0.2 ps    noise
                                                                            (stretch)   budget
 ring flicker, cycle to cycle           0.0028 ps   0.0029 ps   0.0028 ps               noise
                                                                                        budget
 gc_refbuf jitter an edge (estimate)    0.059 ps    0.081 ps    0.050 ps    ≤ 0.2 ps    noise
                                                                                        budget
-divider delay, fb to fb_div            40.6 ps     59.2 ps     29.9 ps                 model bench
+divider delay, fb to fb_div            42.6 ps     61.6 ps     31.7 ps                 model bench
 =====================================  ==========  ==========  ==========  ==========  ==========
 
 The cold start misses its stretch figure at ss, where the band search and acquisition take
@@ -252,12 +250,11 @@ covers, stand in ``signoff/pending``.
 Run time
 --------
 
-The CI run of commit 49c9836 took 56.3 minutes wall and 336 CPU minutes (user and system) for
-the whole of ``.ci/run`` on 8 cores, against 88.7 minutes and 562 CPU minutes for commit
-0e56d70 and a budget of 45 minutes and 200 CPU minutes. Its loop bench ran short signs and
-locked runs that were lengthened again afterwards, and its ff loop stopped in the settling run
-after 40 minutes, so a whole run of the present benches takes more: the loop bench 52 to 60 CPU
-minutes a corner. Wall times of that CI run, beside the other benches:
+The CI run of commit ac6e757 took 65.3 minutes wall and 405 CPU minutes (user and system) for
+the whole of ``.ci/run`` on 8 cores, against a budget of 45 minutes and 200 CPU minutes. The
+loop bench took 51.7 / 54.1 / 59.3 minutes wall at tt / ss / ff, and the faults check 5.5
+minutes after the spec check. The agree bench runs outside CI, because it takes 35 to 40 CPU
+minutes a corner. Wall times of the CI run of commit 49c9836, beside the other benches:
 
 =====  ===========================  ===========================================================
 Bench  Minutes a corner             CPU, measured on its own (doc/notes/*-bench-time.rst)
