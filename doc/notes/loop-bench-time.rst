@@ -58,3 +58,15 @@ settled transistor run then rested at e_k of 0.85 ps with a period error of 2.48
 rang -1.8, +0.77, -0.23 ps about its mean), so e_k far from 0 is not the period's error alone,
 and the fit's extrapolation back to 4 GHz missed by about 7 codes. The fit stays at the
 presets.
+
+The whole run against its budget
+--------------------------------
+
+The CI run of commit ac6e757 took 65.3 minutes wall and 405 CPU minutes on 8 cores. The loop
+bench is most of it: its three transistor runs of 8, 12 and 8 reference cycles cost about
+36 CPU minutes a corner at the 1 ps step, and the settling run at ff needs a 4 ps step, which
+costs it about 22 CPU minutes more. Three ways to cut it were tried and recorded above: the
+injection fit from the signs offsets, a 6-cycle signs run and a 7-cycle locked run. Each judged
+the start's own state and was taken back. A 2 ps step for the transistor runs stalls, so the
+budget of 200 CPU minutes is out of reach while the loop bench runs the whole transistor top
+level at three corners, and it stands in ``signoff/pending``.
