@@ -141,13 +141,18 @@ def balanced_trim(values):
     The bang-bang detector calls the ring early when e_k < ref_path + dly(trim) - bbpd_offset -
     div_delay, and the aperture detector calls the reference early when e_k > -apd_offset.
     """
-    delays = np.array(params.delay_table(values))
     wanted = (values["div_delay_ps"] + values["bbpd_offset_ps"] - values["ref_path_ps"]
               - values["apd_offset_ps"])
-    if not delays[0] <= wanted <= delays[-1]:
-        raise spice.SimulationError(f"the model balances at {wanted:.2f} ps of delay line, "
+    return nearest_trim(values, wanted, "the model")
+
+
+def nearest_trim(values, wanted_ps, loop_name):
+    """Code of the model's delay line table nearest wanted_ps; a delay outside the line fails."""
+    delays = np.array(params.delay_table(values))
+    if not delays[0] <= wanted_ps <= delays[-1]:
+        raise spice.SimulationError(f"{loop_name} balances at {wanted_ps:.2f} ps of delay line, "
                                     f"outside 0 to {delays[-1]:.2f} ps")
-    return int(np.argmin(np.abs(delays - wanted)))
+    return int(np.argmin(np.abs(delays - wanted_ps)))
 
 
 def transistor_trim(values, flip_ps, divider_ps, trim=256):
@@ -157,12 +162,8 @@ def transistor_trim(values, flip_ps, divider_ps, trim=256):
     divider_ps the free top level's fb to fb_div delay; the model's delay line table moves the
     flip to other codes.
     """
-    delays = np.array(params.delay_table(values))
-    wanted = delays[trim] + divider_ps - flip_ps
-    if not delays[0] <= wanted <= delays[-1]:
-        raise spice.SimulationError(f"the transistor loop balances at {wanted:.2f} ps of delay "
-                                    f"line, outside 0 to {delays[-1]:.2f} ps")
-    return int(np.argmin(np.abs(delays - wanted)))
+    wanted = params.delay_table(values)[trim] + divider_ps - flip_ps
+    return nearest_trim(values, wanted, "the transistor loop")
 
 
 def step_size_ps(slope_ps):
