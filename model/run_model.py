@@ -84,6 +84,8 @@ def cold_starts(binary, table, out, study, nominal):
         taken = result.get("lock_cycles", -1)
         failed = int(result["failures"])
         if taken < 0:
+            if failed < 1:
+                raise simulate.ModelError(f"N {ratio}: no lock, but no failed check was reported")
             unlocked += 1
             failed -= 1
             progress(f"N {ratio}: no lock within {LOCK_LIMIT_CYCLES} reference cycles")
