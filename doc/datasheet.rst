@@ -206,7 +206,9 @@ apd_fb_input  blocks/gc_apd.sp  the pmos of the fb input inverter has 3      row
                                                                              +1.87 ps at ss)
 ============  ================  ===========================================  =================
 
-A circuit fault that moves a row of the model by its figure is not built, and the layout fault
+The apd_fb_input figures are from the schematic, from ``signoff sim`` of the apd bench on a
+patched copy at commit 2cf0b15 (build/runs/s11/fapd_tt and fapd_ss); the CI run of commit
+ac6e757 caught both faults. A circuit fault that moves a row of the model by its figure is not built, and the layout fault
 comes with the logic's flow. Both stand in ``signoff/pending``.
 
 Crossings

@@ -272,6 +272,11 @@ mend is ``rshunt=1e12`` on the option line of benches/dly.py. With it in the ben
 2cf0b15), ``signoff sim`` at this crossing gave range 57.85 ps, largest step 0.121 ps and a
 monotonic line in 2.9 minutes (build/runs/s11/xdly_ss_cold).
 
+The shunt then stalled the chunk of codes 384 to 447 at ff ("Timestep too small") in the CI run
+of commit ac6e757. A chunk that stalls with the shunt now runs again without it (commit
+e6d2777), and ``signoff sim`` at tt, ss and ff met every dly row (build/runs/s11/dly_tt, dly_ss
+and dly_ff, schematic; at ff range 50.17 ps, largest step 0.110 ps).
+
 dco bench, slow transistors with fast passives at 0 °C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
