@@ -225,8 +225,10 @@ Xdco {PORTS} {cell}
 {loads(env)}
 
 * The 1 Tohm shunt on every node lets the operating point converge where the switch nodes of
-* the off plates would float (band 1, fine 1782 at ss and 0 C failed without it).
-.option method=trap rshunt=1e12 itl1=1000
+* the off plates would float (band 1, fine 1782 at ss and 0 C failed without it). KLU finds it
+* where the Sparse solver still fails with the shunt (band 19, fine 1951 at ss with passives at
+* 0.8 and 0 C).
+.option method=trap rshunt=1e12 itl1=1000 klu
 {control}
 .end
 """

@@ -187,6 +187,12 @@ sim`` command on the shared machine. Run folders are under build/runs/crossings/
      - none measured: the bench failed in its 4 GHz code search
      - 6.5
      - dco_ss_rc08_t0
+   * - dco, with KLU
+     - ss_rc08_t0
+     - 9 of 10
+     - dco_mux_residue -0.602 (>= -0.3 and <= 0.3 ps)
+     - 12.0
+     - ../s12/dco_ss_rc08 (0 °C)
    * - dco
      - ff_rc12_t100
      - 8 of 10
@@ -292,8 +298,11 @@ The same deck with KLU in place of the default Sparse solver ran, and so did the
 ``rshunt=1e10`` (10 Gohm, under 70 pA a node at 0.665 V). Both gave a period of 251.12 ps over
 five periods, within 0.001 ps of each other (probe/dco_ss_rc08_t0, about 27 CPU seconds each).
 The 1 Tohm shunt therefore does not settle the operating point at every crossing. The dco
-bench needs one of those two changes in its option line, and the shunt that the apd and dly
-benches need should be tried at this crossing too before it is taken as their mend.
+decks now take KLU (``.option klu`` beside the shunt). With it, ``signoff sim`` at this
+crossing ran at both temperature ends (build/runs/s12/dco_ss_rc08, 23.3 CPU minutes). At 0 °C it
+chose band 18 at fine 2133 and met every row but dco_mux_residue (-0.602 ps), and at 100 °C it
+gave the same misses as before (dco_mux_residue -0.623 ps, dco_fine_lsb 173.9 ppm at the 2047 to
+2048 carry).
 
 Divider count, slow transistors and fast passives
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
