@@ -70,3 +70,19 @@ injection fit from the signs offsets, a 6-cycle signs run and a 7-cycle locked r
 the start's own state and was taken back. A 2 ps step for the transistor runs stalls, so the
 budget of 200 CPU minutes is out of reach while the loop bench runs the whole transistor top
 level at three corners, and it stands in ``signoff/pending``.
+
+Two cheaper ways to evaluate the same decks were also tried, and neither saved time:
+
+* A code driver of two devices in place of BUFx2's four (the kit's INVx2, which is BUFx2's
+  output stage, behind an ideal inversion of the level). The dco bench at tt took 14.8 CPU
+  minutes with it against 14.3 with BUFx2 (folders build/runs/s12/dco_inv_tt and dco_tt), and
+  its figures moved by less than 0.4 ppm of fine step. A dco deck took 9857 Newton iterations
+  with it against 9742.
+* KLU in place of the Sparse solver. Matrix factoring and solving are under 4 % of a dco deck's
+  CPU time, and the device evaluation is the rest, so the solver cannot save much. The dco decks
+  now take KLU all the same, because it finds an operating point that Sparse does not
+  (doc/notes/crossings.rst).
+
+On this machine the device evaluation time of one deck varied by up to 40 % between repeats
+(15.3 to 20.0 CPU seconds for band 8, fine 1920 at tt and 0 °C), with the other cores busy, so a
+change of less than about a fifth cannot be resolved from single runs.
