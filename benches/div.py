@@ -26,6 +26,7 @@ SETTLED_PERIODS = 8
 ALIGN_EDGE = 0.35e-9
 ALIGN_EDGE_PULSE = (0.35e-9, 0.4e-9)
 WINDOW_VECTORS = ["fb", "selb", "xdco.sel", "xdco.mx", "fb_div", "apw", "ref_inj"]
+COUNT_VECTORS = ["ck", "fb", "fb_div", "apw", "xdiv.win_latch"] + [f"xdiv.cnt{bit}" for bit in range(5)]
 
 
 def names(prefix, width):
@@ -156,7 +157,7 @@ varmed armed 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 10e-12:.4e} {{vdd}
 .tran 1p {STOP_LIMIT:.4e} 0 {step} uic
 .control
 {sequencer(vdd)}
-wrdata {name}.txt v(ck) v(fb) v(fb_div)
+wrdata {name}.txt {" ".join(f"v({vector})" for vector in COUNT_VECTORS)}
 .endc
 .end
 """
@@ -287,17 +288,62 @@ def count_results(time, ck, fb, fb_div, threshold, changes):
     return errors, width_errors, widths, delays
 
 
+def carry_timing(time, ck, bits, win_latch, apw, threshold, start):
+    """Longest carry into bit 4 and least lead of the compare over the ck rise that raises apw.
+
+    bits holds cnt0 to cnt4. A carry ends on a fall of cnt4 and is traced back through the last
+    rise of each lower bit before it to the ck rise that started it, so that a carry longer than
+    a period is still measured whole. The lead runs from the last win_latch rise to the ck rise
+    that raises apw. Both are in seconds, and only events after start count.
+    """
+    if len(bits) != 5:
+        raise SimulationError(f"{len(bits)} count bits, not 5")
+    ck_rise = rising(time, ck, threshold)
+    lower = [rising(time, bit, threshold) for bit in bits[:4]]
+    carries = []
+    for fall in falling(time, bits[4], threshold):
+        edge = fall
+        for rises in [*reversed(lower), ck_rise]:
+            earlier = [rise for rise in rises if rise < edge]
+            if not earlier:
+                break
+            edge = earlier[-1]
+        else:
+            if edge > start:
+                carries.append(fall - edge)
+    latch_rise = rising(time, win_latch, threshold)
+    leads = []
+    for rise in rising(time, apw, threshold):
+        edges = [edge for edge in ck_rise if edge < rise]
+        if rise < start or not edges:
+            continue
+        latches = [edge for edge in latch_rise if edge < edges[-1]]
+        if latches:
+            leads.append(edges[-1] - latches[-1])
+    if not carries or not leads:
+        raise SimulationError("the count run holds no whole carry into bit 4 or no apw rise")
+    return max(carries), min(leads)
+
+
 def run_counts(threshold):
     vdd = 2 * threshold
     values = run_stepped("count", lambda step: count_deck("count", vdd, step))
     changes = [values.get(f"change{index}") for index in range(1, len(SEQUENCE) + 1)]
-    time, ck, _, fb, _, fb_div = read_table(workdir() / "count.txt")
+    columns = read_table(workdir() / "count.txt")
+    if len(columns) != 2 * len(COUNT_VECTORS):
+        raise SimulationError(f"count.txt holds {len(columns)} columns, not {2 * len(COUNT_VECTORS)}")
+    time = columns[0]
+    wave = dict(zip(COUNT_VECTORS, columns[1::2]))
+    ck, fb, fb_div = wave["ck"], wave["fb"], wave["fb_div"]
     fb_rise = [edge for edge in rising(time, fb, threshold) if edge > PERIOD_START]
     if len(fb_rise) < 8:
         raise SimulationError("the ring ran fewer than eight periods in the count run")
     period = (fb_rise[-1] - fb_rise[0]) / (len(fb_rise) - 1)
     changes = [change for change in changes if change is not None]
-    return period, count_results(time, ck, fb, fb_div, threshold, changes)
+    bits = [wave[f"xdiv.cnt{bit}"] for bit in range(5)]
+    carry, lead = carry_timing(time, ck, bits, wave["xdiv.win_latch"], wave["apw"], threshold, PERIOD_START)
+    progress(f"longest carry into bit 4 {carry * 1e12:.1f} ps, least compare lead {lead * 1e12:.1f} ps")
+    return period, count_results(time, ck, fb, fb_div, threshold, changes), (carry / period, lead / period)
 
 
 def inject_enable(inject):
@@ -473,7 +519,7 @@ def run_window(threshold, fastest_period):
 def body():
     settings = corner()
     threshold = settings["vdd"] / 2
-    fastest, (errors, width_errors, widths, delays) = run_counts(threshold)
+    fastest, (errors, width_errors, widths, delays), (carry, lead) = run_counts(threshold)
     progress(f"corner {settings['corner']}: fastest ring period {fastest * 1e12:.1f} ps, "
              f"counted at band 0, fine 0")
     window_period, margins, close, width, apw_lead, offset, spread = run_window(threshold, fastest)
@@ -483,6 +529,8 @@ def body():
     figure("fb_div_width_errors", width_errors)
     figure("fb_div_width_min_ui", min(widths) if widths else float("nan"))
     figure("fb_div_delay_ps", max(delays) * 1e12 if delays else float("nan"))
+    figure("carry_ui", carry)
+    figure("compare_lead_ui", lead)
     figure("sel_margin_ui", min(margins))
     figure("selb_margin_ui", margins[0])
     figure("sel_close_after_mx_ui", close)

@@ -37,13 +37,17 @@ Nc0c cnt0 ck cnt0_s vss nmos_lvt l=20n nfin=2 $ drives bit 1 clock and the compa
 Nc0n cnt0_s pre0 vss vss nmos_lvt l=20n nfin=2 $ drives bit 1 clock and the compare
 
 * count bits 1 to 4 on the rise of the bit below
+* At N = 16 the carry from 15 to 16 passes all five bits, and the compare must still settle in
+* the low half of ck before the next rise. At the fastest code with ss devices and passives at
+* 0.8 the ring runs at 7.1 GHz, so the stages on that carry (the pre and output stages of bits 1
+* to 3, the output pull-down of bit 4) are wide.
 Nl1p latch1_s cnt1 vdd vdd pmos_lvt l=20n nfin=1
 Nl1c latch1 cnt0 latch1_s vdd pmos_lvt l=20n nfin=1
 Nl1n latch1 cnt1 vss vss nmos_lvt l=20n nfin=1
 Np1c pre1 cnt0 vdd vdd pmos_lvt l=20n nfin=1
-Np1x pre1 latch1 pre1_s vss nmos_lvt l=20n nfin=1
-Np1n pre1_s cnt0 vss vss nmos_lvt l=20n nfin=1
-Nc1p cnt1 pre1 vdd vdd pmos_lvt l=20n nfin=1
+Np1x pre1 latch1 pre1_s vss nmos_lvt l=20n nfin=3 $ carry passes a bit in under 20 ps at ss
+Np1n pre1_s cnt0 vss vss nmos_lvt l=20n nfin=3 $ carry passes a bit in under 20 ps at ss
+Nc1p cnt1 pre1 vdd vdd pmos_lvt l=20n nfin=4 $ drives the next clock, the compare and the hold stack
 Nc1c cnt1 cnt0 cnt1_s vss nmos_lvt l=20n nfin=1
 Nc1n cnt1_s pre1 vss vss nmos_lvt l=20n nfin=1
 
@@ -51,9 +55,9 @@ Nl2p latch2_s cnt2 vdd vdd pmos_lvt l=20n nfin=1
 Nl2c latch2 cnt1 latch2_s vdd pmos_lvt l=20n nfin=1
 Nl2n latch2 cnt2 vss vss nmos_lvt l=20n nfin=1
 Np2c pre2 cnt1 vdd vdd pmos_lvt l=20n nfin=1
-Np2x pre2 latch2 pre2_s vss nmos_lvt l=20n nfin=1
-Np2n pre2_s cnt1 vss vss nmos_lvt l=20n nfin=1
-Nc2p cnt2 pre2 vdd vdd pmos_lvt l=20n nfin=1
+Np2x pre2 latch2 pre2_s vss nmos_lvt l=20n nfin=3 $ carry passes a bit in under 20 ps at ss
+Np2n pre2_s cnt1 vss vss nmos_lvt l=20n nfin=3 $ carry passes a bit in under 20 ps at ss
+Nc2p cnt2 pre2 vdd vdd pmos_lvt l=20n nfin=4 $ drives the next clock, the compare and the hold stack
 Nc2c cnt2 cnt1 cnt2_s vss nmos_lvt l=20n nfin=1
 Nc2n cnt2_s pre2 vss vss nmos_lvt l=20n nfin=1
 
@@ -61,9 +65,9 @@ Nl3p latch3_s cnt3 vdd vdd pmos_lvt l=20n nfin=1
 Nl3c latch3 cnt2 latch3_s vdd pmos_lvt l=20n nfin=1
 Nl3n latch3 cnt3 vss vss nmos_lvt l=20n nfin=1
 Np3c pre3 cnt2 vdd vdd pmos_lvt l=20n nfin=1
-Np3x pre3 latch3 pre3_s vss nmos_lvt l=20n nfin=1
-Np3n pre3_s cnt2 vss vss nmos_lvt l=20n nfin=1
-Nc3p cnt3 pre3 vdd vdd pmos_lvt l=20n nfin=1
+Np3x pre3 latch3 pre3_s vss nmos_lvt l=20n nfin=3 $ carry passes a bit in under 20 ps at ss
+Np3n pre3_s cnt2 vss vss nmos_lvt l=20n nfin=3 $ carry passes a bit in under 20 ps at ss
+Nc3p cnt3 pre3 vdd vdd pmos_lvt l=20n nfin=4 $ drives the next clock, the compare and the hold stack
 Nc3c cnt3 cnt2 cnt3_s vss nmos_lvt l=20n nfin=1
 Nc3n cnt3_s pre3 vss vss nmos_lvt l=20n nfin=1
 
@@ -74,15 +78,15 @@ Np4c pre4 cnt3 vdd vdd pmos_lvt l=20n nfin=1
 Np4x pre4 latch4 pre4_s vss nmos_lvt l=20n nfin=1
 Np4n pre4_s cnt3 vss vss nmos_lvt l=20n nfin=1
 Nc4p cnt4 pre4 vdd vdd pmos_lvt l=20n nfin=1
-Nc4c cnt4 cnt3 cnt4_s vss nmos_lvt l=20n nfin=1
-Nc4n cnt4_s pre4 vss vss nmos_lvt l=20n nfin=1
+Nc4c cnt4 cnt3 cnt4_s vss nmos_lvt l=20n nfin=3 $ ends the carry from 15 to 16
+Nc4n cnt4_s pre4 vss vss nmos_lvt l=20n nfin=3 $ ends the carry from 15 to 16
 
 * restart at count 2 while apw is high
 * Each forced node agrees with the stage that drives it, so a clock edge during the force
 * is absorbed and nothing moves at release.
 Nr0p cnt0 winb vdd vdd pmos_lvt l=20n nfin=2 $ beats the bit 0 output stage
 Nr0n pre0 apw vss vss nmos_lvt l=20n nfin=2 $ beats the nfin=1 precharge
-Nr1p pre1 winb vdd vdd pmos_lvt l=20n nfin=2 $ beats the nfin=1 evaluate stack
+Nr1p pre1 winb vdd vdd pmos_lvt l=20n nfin=5 $ beats the nfin=3 evaluate stack
 Nr1n latch1 apw vss vss nmos_lvt l=20n nfin=1
 Nr2p cnt2 winb vdd vdd pmos_lvt l=20n nfin=2 $ beats the nfin=1 output stage
 Nr2n pre2 apw vss vss nmos_lvt l=20n nfin=2 $ beats the nfin=1 precharge
@@ -100,16 +104,16 @@ Nt3n win_latch cnt3 term2 vss nmos_lvt l=20n nfin=1
 Nt2k term2 n2 vss vss nmos_lvt l=20n nfin=1
 Nt4n win_latch cnt4 term4 vss nmos_lvt l=20n nfin=1
 Nt4k term4 n4 vss vss nmos_lvt l=20n nfin=1
-Nu0p win_up1 cnt0 vdd vdd pmos_lvt l=20n nfin=2 $ five-high stack settles in half a period at ss
-Nu0k win_up1 n0 vdd vdd pmos_lvt l=20n nfin=2 $ five-high stack settles in half a period at ss
-Nu1p win_up2 cnt1 win_up1 vdd pmos_lvt l=20n nfin=2 $ five-high stack settles in half a period at ss
-Nu1k win_up2 n1 win_up1 vdd pmos_lvt l=20n nfin=2 $ five-high stack settles in half a period at ss
-Nu2p win_up23 cnt2 win_up2 vdd pmos_lvt l=20n nfin=2 $ five-high stack settles in half a period at ss
-Nu3p win_up3 cnt3 win_up23 vdd pmos_lvt l=20n nfin=2 $ five-high stack settles in half a period at ss
-Nu2k win_up3 n2 win_up2 vdd pmos_lvt l=20n nfin=2 $ five-high stack settles in half a period at ss
-Nu4p win_up4 cnt4 win_up3 vdd pmos_lvt l=20n nfin=2 $ five-high stack settles in half a period at ss
-Nu4k win_up4 n4 win_up3 vdd pmos_lvt l=20n nfin=2 $ five-high stack settles in half a period at ss
-Nuc win_latch ck win_up4 vdd pmos_lvt l=20n nfin=2 $ five-high stack settles in half a period at ss
+Nu0p win_up1 cnt0 vdd vdd pmos_lvt l=20n nfin=2 $ bit 0 completes the match with time to spare
+Nu0k win_up1 n0 vdd vdd pmos_lvt l=20n nfin=4 $ static gate, so it loads no count bit
+Nu1p win_up2 cnt1 win_up1 vdd pmos_lvt l=20n nfin=3 $ six-high path of N = 14
+Nu1k win_up2 n1 win_up1 vdd pmos_lvt l=20n nfin=4 $ static gate, so it loads no count bit
+Nu2p win_up23 cnt2 win_up2 vdd pmos_lvt l=20n nfin=3 $ six-high path of N = 14
+Nu3p win_up3 cnt3 win_up23 vdd pmos_lvt l=20n nfin=3 $ six-high path of N = 14
+Nu2k win_up3 n2 win_up2 vdd pmos_lvt l=20n nfin=4 $ static gate, so it loads no count bit
+Nu4p win_up4 cnt4 win_up3 vdd pmos_lvt l=20n nfin=4 $ last to turn on at N = 16
+Nu4k win_up4 n4 win_up3 vdd pmos_lvt l=20n nfin=4 $ static gate, so it loads no count bit
+Nuc win_latch ck win_up4 vdd pmos_lvt l=20n nfin=2 $ kept small for the load on ck
 Nwpc win_pre ck vdd vdd pmos_lvt l=20n nfin=1
 Nwpx win_pre win_latch win_pre_s vss nmos_lvt l=20n nfin=2 $ evaluates within 20 ps
 Nwpn win_pre_s ck vss vss nmos_lvt l=20n nfin=2 $ evaluates within 20 ps
