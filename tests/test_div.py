@@ -137,6 +137,68 @@ def test_count_results_fail_on_garbled_input():
     assert div.count_results(time, ck, fb, stuck, VDD / 2, changes())[:2] == (6, 6)
 
 
+# Check the carry and the compare lead
+
+def carry_run(carries=(90.0, 250.0), leads=(50.0, 70.0)):
+    """ck, cnt0 to cnt4, win_latch and apw of a count run with two carries into bit 4, in ps.
+
+    Each carry starts on a ck rise and passes the bits in equal steps. cnt0 also rises on the
+    ck rise after a carry starts, inside the long carry. apw rises 20 ps after a ck rise, and
+    win_latch leads that ck rise by the given lead.
+    """
+    time_ps = np.arange(0.0, 4000.0)
+    ck_rises = [100.0 + RING_PS * k for k in range(19)]
+    rises, falls = [[] for _ in range(5)], [[] for _ in range(5)]
+    for start, length in zip((ck_rises[3], ck_rises[10]), carries):
+        for bit in range(4):
+            edge = start + length * (bit + 1) / 5
+            rises[bit].append(edge)
+            falls[bit].append(edge + 30.0)
+        rises[0].append(start + RING_PS + 20.0)
+        falls[0].append(start + RING_PS + 50.0)
+        falls[4].append(start + length)
+        rises[4].append(start + length + 300.0)
+    ck = wave(time_ps, ck_rises, [edge + RING_PS / 2 for edge in ck_rises])
+    bits = [wave(time_ps, rises[bit], falls[bit], high=bit == 4) for bit in range(5)]
+    sets = [ck_rises[5], ck_rises[13]]
+    win_latch = wave(time_ps, [edge - lead for edge, lead in zip(sets, leads)], [edge + 60.0 for edge in sets])
+    apw = wave(time_ps, [edge + 20.0 for edge in sets], [edge + RING_PS + 20.0 for edge in sets])
+    return time_ps * 1e-12, ck, bits, win_latch, apw
+
+
+def test_carry_and_lead_of_known_run():
+    time, ck, bits, win_latch, apw = carry_run()
+    carry, lead = div.carry_timing(time, ck, bits, win_latch, apw, VDD / 2, 0.0)
+    assert carry == pytest.approx(250e-12, abs=0.1e-12)
+    assert lead == pytest.approx(50e-12, abs=0.1e-12)
+    carry, lead = div.carry_timing(*carry_run(carries=(130.0, 60.0), leads=(35.0, 20.0)), VDD / 2, 0.0)
+    assert carry == pytest.approx(130e-12, abs=0.1e-12)
+    assert lead == pytest.approx(20e-12, abs=0.1e-12)
+
+
+def test_carry_and_lead_leave_out_the_start():
+    time, ck, bits, win_latch, apw = carry_run(carries=(250.0, 90.0), leads=(20.0, 60.0))
+    carry, lead = div.carry_timing(time, ck, bits, win_latch, apw, VDD / 2, 1.5e-9)
+    assert carry == pytest.approx(90e-12, abs=0.1e-12)
+    assert lead == pytest.approx(60e-12, abs=0.1e-12)
+
+
+def test_carry_timing_fails_on_garbled_input():
+    time, ck, bits, win_latch, apw = carry_run()
+    with pytest.raises(spice.SimulationError):
+        div.carry_timing(time, ck, bits[:4], win_latch, apw, VDD / 2, 0.0)
+    garbled = np.array(bits[2])
+    garbled[500] = float("nan")
+    with pytest.raises(ValueError):
+        div.carry_timing(time, ck, bits[:2] + [garbled] + bits[3:], win_latch, apw, VDD / 2, 0.0)
+
+    # No carry, and no apw rise, after the start
+    with pytest.raises(spice.SimulationError):
+        div.carry_timing(time, ck, bits, win_latch, apw, VDD / 2, 3.5e-9)
+    with pytest.raises(spice.SimulationError):
+        div.carry_timing(time, ck, bits, win_latch, np.zeros(len(time)), VDD / 2, 0.0)
+
+
 # Check the window margins
 
 SETTLE = 3.5e-9
