@@ -95,6 +95,9 @@ Nr4n pre4 apw vss vss nmos_lvt l=20n nfin=1
 
 * compare the count with n in the apw flop
 * n2 stands for the inverse of n4, which holds for every legal N.
+* Keep the ck device next to win_latch. A data device in its place would share the stack's
+* charge onto win_latch while ck is high, and the second stage, which evaluates then, would take it
+* for a match.
 Nt0n win_latch cnt0 term0 vss nmos_lvt l=20n nfin=1
 Nt0k term0 n0 vss vss nmos_lvt l=20n nfin=1
 Nt1n win_latch cnt1 term1 vss nmos_lvt l=20n nfin=1

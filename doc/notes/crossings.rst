@@ -318,10 +318,39 @@ At N = 16 the terminal count waits for the longest ripple. The carry from 15 to 
 five TSPC bits and reaches bit 4 116.7 ps after its ck rise (run ripple16 in the same folder).
 That leaves 24 ps before the next ck rise, too little for the compare stack of the apw flop, so
 apw rises one ck period late. Every other ratio ends on a count whose last change ripples
-through fewer bits. gc_div needs the carry into bit 4 and the compare to fit one period of the
-fastest code at this crossing (140.9 ps), for example with wider devices in the one-fin stages
-of bits 1 to 4, or a terminal count that does not wait for bit 4's ripple. Once gc_div is
-mended, this case can be kept as a div row at ss with passives at 0.8.
+through fewer bits.
+
+The mend widens the stages on that carry and the compare stack of the apw flop, and leaves bit 0
+and the load on ck as they were (commit f437d79 on branch divcarry, doc/notes/div-carry.rst).
+The carry into bit 4 now takes 62.4 ps at this crossing, and the div bench counts every ratio
+right. The div bench was run at the three sign-off corners and the four crossings with it, from
+the schematic (``signoff sim``, run folders build/runs/divcarry/after_*, the former gc_div in
+before_*). Every div row holds in every run. carry_ui and compare_lead_ui are in periods of the
+fastest code, which the table gives.
+
+==========  ===========  ======  ========  =======  ==========  ===========  =======
+Run         Fastest      Count   carry_ui  compare  sel margin  fb to        CPU min
+            period (ps)  errors            lead_ui              fb_div (ps)
+==========  ===========  ======  ========  =======  ==========  ===========  =======
+tt          162.5        0       0.312     0.426    0.214 T     41.15        3.0
+ss          193.6        0       0.362     0.407    0.141 T     59.42        3.6
+ff          136.9        0       0.288     0.436    0.193 T     30.68        6.7
+ss_cold     192.0        0       0.338     0.414    0.153 T     54.44        4.2
+ff_hot_low  142.8        0       0.328     0.430    0.230 T     37.00        4.2
+ss_rc08     141.1        0       0.442     0.379    0.159 T     50.25        3.3
+ff_rc12     195.2        0       0.222     0.443    0.213 T     35.36        5.4
+==========  ===========  ======  ========  =======  ==========  ===========  =======
+
+ss_rc08 keeps the longest carry and the least lead. There the former gc_div gave 1 count error
+(before_ss_rc08) and a carry of 0.826 of a period (build/runs/divcarry/probe/base_rc08, N = 16 held). The former
+gc_div's delay from fb to fb_div was the same within 0.02 ps at tt, ss, ff and ss_rc08 (41.15,
+59.43, 30.68 and 50.25 ps), so the realignment balance does not move. The sel margin moved by
+at most 0.001 T. Among the crossings only ss_rc08 was run with both versions. With the wire loads
+doubled at ss_rc08 (after_ss_rc08_cw2) the counts are right and the sel margin is 0.110 T, and
+the former gc_div counted 17 there with a carry longer than the period (doc/notes/div-carry.rst).
+
+A row at ss with passives at 0.8 keeps this case in the sign-off. It is not yet in
+signoff/gullclock.toml.
 
 Divider sel margin
 ~~~~~~~~~~~~~~~~~~

@@ -3,8 +3,8 @@ Divider (gc_div)
 
 gc_div counts ck rising edges modulo N, opens the injection window around the
 Nth fb rising edge, arms the aperture detector and launches fb_div for the
-bang-bang detector. It contains 136 transistors, which is over the 90 that
-the closed-loop run budgets for it.
+bang-bang detector. It contains 144 transistors (456 fins), which is over the 90
+that the closed-loop run budgets for it.
 
 Ports
 -----
@@ -39,6 +39,15 @@ outside 14 to 19, because the divider then counts to a different ratio.
 After power-up or a change of N the divider reaches its ratio within 32
 cycles of ck.
 
+The apw flop's first stage pulls win_latch up only while ck is low, so the
+count and the compare must settle within one period of ck. The longest change
+is the carry from 15 to 16, which passes all five bits and sets the terminal
+count of N = 16. At the fastest code with ss transistors and passives at 0.8
+the period is 141 ps, and the stages on that carry (the pre and output stages
+of bits 1 to 3, the output pull-down of bit 4) and the compare stack are sized
+for it (doc/notes/div-carry.rst). Bit 0 and the stack's ck device keep their
+sizes, so the load on ck is unchanged.
+
 fb enters through one inverter (pmos_lvt and nmos_lvt, nfin=2), which is the
 load that the replica in gc_refbuf copies on ref_inj. That inverter drives a
 second one (nfin=6) and nothing else. The window gate and the fb_div flop,
@@ -58,7 +67,7 @@ data. The flop holds fb_div_n, which is low for one ring period at the Nth
 edge, because this flop type glitches only on an output that stays low. A
 NAND of fb_div_n and hold_n drives the port, so the set passes one pull-up
 as the former output inverter did. Its pull-up has 3 fins and its nmos stack
-1 fin each, which keeps the rise as early as before (see Results).
+1 fin each, which keeps the rise as early as that of the former inverter.
 
 hold_n keeps fb_div high until the count reaches floor(N/2) + 1 and ck is
 low, half a ring period later. The count restarts at 2 on the Nth edge, so
@@ -90,7 +99,11 @@ divided by the new N, and a stop at count 8 disarms the next one. For each N
 the bench counts ck rises between the fb_div rise before the change and the
 next one, measures the width of the pulse in ck periods and the delay of the
 fb_div rise after the fb rise before it. A wrong count, a width that does not
-round to floor(N/2) periods or a missing interval is an error.
+round to floor(N/2) periods or a missing interval is an error. The same run
+gives the longest carry into bit 4, traced back bit by bit to the ck rise that
+started it, and the least time by which win_latch rises ahead of the ck rise
+that raises apw. The lead is read only when the counts are right, because a
+late compare raises apw one period later, again just after a win_latch rise.
 
 The band runs find the slowest band that still reaches 4.75 GHz at fine 0,
 where the window has the least margin. The first band is guessed from the
@@ -121,6 +134,11 @@ fb_div_width_errors    ratios whose fb_div width does not round to floor(N/2)
 fb_div_width_min_ui    least fb_div width in the count run, in ring periods
 fb_div_delay_ps        largest delay of the fb_div rise after the fb rise in
                        the count run
+carry_ui               longest carry from a ck rise into bit 4 in the count
+                       run, in periods of the fastest code
+compare_lead_ui        least lead of the win_latch rise over the ck rise that
+                       raises apw in the count run, in periods of the fastest
+                       code
 sel_margin_ui          least distance of a selb or sel edge from an fb edge, in
                        ring periods (target at least 0.125)
 selb_margin_ui         the same for selb alone
@@ -142,48 +160,61 @@ Results
 -------
 
 The figures below come from the schematic, from the div bench at tt, ss and ff (``signoff sim
-signoff/gullclock.toml div --corner C --out build/runs/divh/C``, runs tt8, ss3 and ff2), with
-gc_dco, gc_refbuf and the half-duty gc_div. The window runs were made at band 8 (tt), band 1
-(ss) and band 21 (ff), each at fine 0.
+signoff/gullclock.toml div --corner C --out build/runs/divcarry/after_C``) at commit f437d79,
+with gc_dco and gc_refbuf. The window runs were made at band 8 (tt), band 1 (ss) and band 21
+(ff), each at fine 0. The count runs were made at band 0, fine 0, where the fastest periods are
+162.5, 193.6 and 136.9 ps.
 
 ====================== ======== ======== ========
 Figure                 tt       ss       ff
 ====================== ======== ======== ========
 count_errors           0        0        0
 fb_div_width_errors    0        0        0
-fb_div_width_min_ui    6.800    6.856    6.796
-fb_div_delay_ps        39.35    57.37    29.02
-sel_margin_ui          0.0912   0.0757   0.1000
-selb_margin_ui         0.1242   0.1188   0.1287
-sel_close_after_mx_ui  0.150    0.194    0.116
-window_ring_period_ps  209.9    204.4    210.4
-window_ek_ps           6.82     20.73    7.34
-fb_rise_spread_ps      0.39     0.77     0.27
-fb_div_width_ps        1652.8   1619.5   1655.5
-apw_lead_ps            122.6    105.9    128.2
+fb_div_width_min_ui    6.784    6.787    6.781
+fb_div_delay_ps        41.15    59.42    30.68
+carry_ui               0.312    0.362    0.288
+compare_lead_ui        0.426    0.407    0.436
+sel_margin_ui          0.2144   0.1406   0.1931
+selb_margin_ui         0.2526   0.1842   0.1931
+sel_close_after_mx_ui  0.005    0.127    0.947
+window_ring_period_ps  210.0    204.4    210.5
+window_ek_ps           7.05     24.43    7.72
+fb_rise_spread_ps      0.39     0.50     0.29
+fb_div_width_ps        1649.9   1622.5   1653.7
+apw_lead_ps            123.2    111.9    128.8
 ====================== ======== ======== ========
 
-In the count run fb_div is 6.80 to 6.90 periods wide at N = 14 and 15, 7.84 to 7.86 at 16 and
-17 and 8.83 to 8.85 at 18 and 19 at ss and ff, about a sixth of a period short of floor(N/2),
-as the clear in the low half of ck intends. A first version cleared at count floor(N/2) + 2
-as soon as the count arrived. Its pulses were 0.37 to 0.53 periods longer than floor(N/2),
-because the clear follows the ck rise through the ripple counter, and at ss N = 16 and 17 gave
-8.53 periods, which round to 9.
+In the count run fb_div is 6.78 to 6.79 periods wide at N = 14 and 15, 7.82 to 7.85 at 16 and
+17 and 8.82 to 8.83 at 18 and 19, about a sixth of a period short of floor(N/2), as the clear
+in the low half of ck intends. A first version cleared at count floor(N/2) + 2 as soon as the
+count arrived. Its pulses were 0.37 to 0.53 periods longer than floor(N/2), because the clear
+follows the ck rise through the ripple counter, and at ss N = 16 and 17 gave 8.53 periods,
+which round to 9.
 
-The rise of fb_div after the fb rise, in the count run at band 0 (2 ps step), against the
-former gc_div in a run of the same deck (N = 16, band 0, 2 ps step):
+The carry stages and the compare stack were widened for the fastest code with ss transistors
+and passives at 0.8, where the former gc_div counted 17 for N = 16 (doc/notes/div-carry.rst).
+The div bench with the former gc_div (build/runs/divcarry/before_C, commit 1a3a610) gave the
+same delay from fb to fb_div and the same sel margin to within 0.001 T:
 
-======== ============= =============
-Corner   Former (ps)   Now (ps)
-======== ============= =============
-tt       40.56         39.35
-ss       59.35         57.37
-ff       29.86         29.02
-======== ============= =============
+============== ================== ================== ================== ==================
+Corner         Delay, former (ps) Delay, now (ps)    sel margin, former sel margin, now
+============== ================== ================== ================== ==================
+tt             41.15              41.15              0.2140             0.2144
+ss             59.43              59.42              0.1407             0.1406
+ff             30.68              30.68              0.1931             0.1931
+ss, RC at 0.8  50.25              50.25              0.1578             0.1586
+============== ================== ================== ================== ==================
 
-The e_k of the window runs is 20.7 ps at ss, where the reference lands late on the ring's own
-edge, and the same in both windows. That fits a reference period of 16 measured periods that is
-long by about 1.3 ps a period, probably because the band run measures the ring soon after the
-start, while it still settles. sel_margin_ui at ss is therefore taken with a late reference. The close sets both
-margins at every corner, and div_sel_window stays open (doc/notes/div-window-close.rst). The
-bench's run time is in doc/notes/div-bench-time.rst.
+The former gc_div counted right at tt, ss and ff. In a run of the count deck at tt with N = 16
+held (build/runs/divcarry/probe, base_tt and candE_tt, the latter with
+the present sizes), its carry into bit 4 took 95.6 ps of the 162.5 ps period and win_latch rose
+39.1 ps ahead of the ck rise, against 50.5 and 69.2 ps now. The divider's supply current in
+those runs went from 43.5 to 44.6 µA at that code.
+
+The e_k of the window runs is 24.4 ps in the first window and 16.7 ps in the second at ss,
+where the reference lands late on the ring's own edge, and the former gc_div gave the same. An
+earlier run gave 20.7 ps in both windows, which fits a reference period of 16 measured periods
+that is long by about 1.3 ps a period, probably because the band run measures the ring soon
+after the start, while it still settles. sel_margin_ui at ss is therefore taken with a late
+reference. The window's timing is described in doc/notes/div-window-close.rst and the bench's
+run time in doc/notes/div-bench-time.rst.
