@@ -57,7 +57,7 @@ Nl2n latch2 cnt2 vss vss nmos_lvt l=20n nfin=1
 Np2c pre2 cnt1 vdd vdd pmos_lvt l=20n nfin=1
 Np2x pre2 latch2 pre2_s vss nmos_lvt l=20n nfin=3 $ carry passes a bit in under 20 ps at ss
 Np2n pre2_s cnt1 vss vss nmos_lvt l=20n nfin=3 $ carry passes a bit in under 20 ps at ss
-Nc2p cnt2 pre2 vdd vdd pmos_lvt l=20n nfin=4 $ drives the next clock, the compare and the hold stack
+Nc2p cnt2 pre2 vdd vdd pmos_lvt l=20n nfin=4 $ drives the next clock and the compare
 Nc2c cnt2 cnt1 cnt2_s vss nmos_lvt l=20n nfin=1
 Nc2n cnt2_s pre2 vss vss nmos_lvt l=20n nfin=1
 
