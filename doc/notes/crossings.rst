@@ -321,7 +321,7 @@ apw rises one ck period late. Every other ratio ends on a count whose last chang
 through fewer bits.
 
 The mend widens the stages on that carry and the compare stack of the apw flop, and leaves bit 0
-and the load on ck as they were (commit f437d79 on branch divcarry, doc/notes/div-carry.rst).
+and the load on ck as they were (commit 3c9d017, doc/notes/div-carry.rst).
 The carry into bit 4 now takes 62.4 ps at this crossing, and the div bench counts every ratio
 right. The div bench was run at the three sign-off corners and the four crossings with it, from
 the schematic (``signoff sim``, run folders build/runs/divcarry/after_*, the former gc_div in

@@ -46,9 +46,9 @@ Results
 
 All figures are from the schematic, from ``signoff sim signoff/gullclock.toml div --corner ss
 --at rspread=0.8 --at cspread=0.8``. The former gc_div ran at commit 1a3a610 (run folder
-build/runs/divcarry/before_ss_rc08) and the present one at commit f437d79 (after_ss_rc08). Both
+build/runs/divcarry/before_ss_rc08) and the present one at commit 3c9d017 (after_ss_rc08). Both
 ran again with ``--at cwire=0.3e-15``, which doubles the wire loads and slows the fastest code to
-151.8 ps (before_ss_rc08_cw2, the former gc_div with the bench of f437d79, and
+151.8 ps (before_ss_rc08_cw2, the former gc_div with the bench of 3c9d017, and
 after_ss_rc08_cw2). The bench of 1a3a610 did not print the carry, so the former carry at the
 crossing itself comes from a deck of the count run with N = 16 held from the start and the same
 netlists (build/runs/divcarry/probe/base_rc08).

@@ -160,7 +160,7 @@ Results
 -------
 
 The figures below come from the schematic, from the div bench at tt, ss and ff (``signoff sim
-signoff/gullclock.toml div --corner C --out build/runs/divcarry/after_C``) at commit f437d79,
+signoff/gullclock.toml div --corner C --out build/runs/divcarry/after_C``) at commit 3c9d017,
 with gc_dco and gc_refbuf. The window runs were made at band 8 (tt), band 1 (ss) and band 21
 (ff), each at fine 0. The count runs were made at band 0, fine 0, where the fastest periods are
 162.5, 193.6 and 136.9 ps.
