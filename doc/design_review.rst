@@ -25,7 +25,7 @@ Findings on the plan
      - fatal
      - sel is about T/2 wide. The divider opens it at the ck fall in its last count, and the
        ck rise that the injected edge makes closes it, each edge at least T/8 from both fb edges.
-     - div bench: sel_margin_ui (own row div_sel_window, at least 0.125). The loop bench's transistor run counts exactly N output edges in every cycle. At tt the margin is 0.1246, just short, so the row stands in the pending list.
+     - div bench: sel_margin_ui (own row div_sel_window, at least 0.125). The loop bench's transistor run counts exactly N output edges in every cycle. With the early clock tap (D5) the margin is 0.214, 0.141 and 0.193 at tt, ss and ff (CI run of commit ac6e757) and 0.153 to 0.230 at the four crossings (doc/notes/crossings.rst).
    * - R2
      - A selb made from sel rises late when sel falls, both NAND outputs are high for an
        inverter delay, and NAND_C cuts a runt into the injected edge.
