@@ -18,10 +18,18 @@ Npr rep ref_inj vdd vdd pmos_lvt l=20n nfin=2 $ same as gc_div's first stage
 Nnr rep ref_inj vss vss nmos_lvt l=20n nfin=2 $ same as gc_div's first stage
 
 * delay line input
-Npb pd_b ref vdd vdd pmos_lvt l=20n nfin=2 $ small load on the 200 ohm source
-Nnb pd_b ref vss vss nmos_lvt l=20n nfin=2 $ small load on the 200 ohm source
-Npp ref_pd pd_b vdd vdd pmos_lvt l=20n nfin=3 $ drives gc_dly and its wire
-Nnp ref_pd pd_b vss vss nmos_lvt l=20n nfin=3 $ drives gc_dly and its wire
+* ref_inj's delay is mostly Rinj and Cinj, so it follows rspread and cspread, while gc_dly and
+* gc_div follow the transistors. Rpd and Cpd give ref_pd about a quarter of that RC, so the
+* realignment need stays inside gc_dly's range when the passives and transistors spread apart.
+* A full copy of Rinj and Cinj would put ref_dly about 45 ps behind ref_inj at trim 0, more
+* than gc_dly's divider and detector offsets leave, so the line could never balance.
+* The two 16-fin gates add about 0.5 ps to ref_inj's delay through the extra load on ref.
+Npb pd_b ref vdd vdd pmos_lvt l=20n nfin=16 $ on-resistance a tenth of Rpd, so Rpd sets the edge
+Nnb pd_b ref vss vss nmos_lvt l=20n nfin=16 $ on-resistance a tenth of Rpd, so Rpd sets the edge
+Rpd pd_b pd_c {8000*rspread}
+Cpd pd_c vss {0.75f*cspread}
+Npp ref_pd pd_c vdd vdd pmos_lvt l=20n nfin=16 $ fast ref_pd edge, least gate delay at ss
+Nnp ref_pd pd_c vss vss nmos_lvt l=20n nfin=16 $ fast ref_pd edge, least gate delay at ss
 
 * logic clock
 Npl lck ref vdd vdd pmos_lvt l=20n nfin=2 $ 0.5 fF of logic input
@@ -33,6 +41,7 @@ Cw_inj_b inj_b vss {cwire*cspread}
 Cw_ref_inj ref_inj vss {cwire*cspread}
 Cw_rep rep vss {cwire*cspread}
 Cw_pd_b pd_b vss {cwire*cspread}
+Cw_pd_c pd_c vss {cwire*cspread}
 Cw_ref_pd ref_pd vss {cwire*cspread}
 Cw_lck lck vss {cwire*cspread}
 
