@@ -25,10 +25,12 @@ def common(env, shunt=True):
 vsupply vdd 0 {env["vdd"]}
 
 * copy of gc_refbuf's ref_pd branch, with its neighbours on ref
-Npb pd_b ref vdd vdd pmos_lvt l=20n nfin=2
-Nnb pd_b ref 0 0 nmos_lvt l=20n nfin=2
-Npp ref_pd pd_b vdd vdd pmos_lvt l=20n nfin=3
-Nnp ref_pd pd_b 0 0 nmos_lvt l=20n nfin=3
+Npb pd_b ref vdd vdd pmos_lvt l=20n nfin=16
+Nnb pd_b ref 0 0 nmos_lvt l=20n nfin=16
+Rpd pd_b pd_c {{8000*rspread}}
+Cpd pd_c 0 {{0.75f*cspread}}
+Npp ref_pd pd_c vdd vdd pmos_lvt l=20n nfin=16
+Nnp ref_pd pd_c 0 0 nmos_lvt l=20n nfin=16
 Npa inj_a ref vdd vdd pmos_lvt l=20n nfin=24
 Nna inj_a ref 0 0 nmos_lvt l=20n nfin=24
 Npl lck ref vdd vdd pmos_lvt l=20n nfin=2
@@ -52,6 +54,7 @@ cw_ref_pd ref_pd 0 {4 * wire:.6g}
 cw_ref_dly ref_dly 0 {4 * wire:.6g}
 cw_ref ref 0 {wire:.6g}
 cw_pd_b pd_b 0 {wire:.6g}
+cw_pd_c pd_c 0 {wire:.6g}
 cw_inj_a inj_a 0 {wire:.6g}
 cw_clk_n clk_n 0 {wire:.6g}
 cw_latch_g latch_g 0 {wire:.6g}

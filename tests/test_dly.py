@@ -48,6 +48,25 @@ def test_every_bit_goes_through_a_kit_driver(stub_header):
     assert "xdut ref_pd ref_dly trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 vdd 0" in text
 
 
+def block_lines(path, names):
+    """Element lines of a subcircuit file by name, comments cut and vss read as ground."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split(" $")[0].split()
+        if fields and fields[0] in names:
+            found[fields[0]] = ["0" if field == "vss" else field for field in fields]
+    return found
+
+
+def test_reference_branch_is_a_copy_of_gc_refbuf(stub_header):
+    names = ("Npb", "Nnb", "Rpd", "Cpd", "Npp", "Nnp", "Npa", "Nna", "Npl", "Nnl")
+    block = block_lines(ROOT / "blocks" / "gc_refbuf.sp", names)
+    deck = {line.split()[0]: line.split() for line in dly.deck(ENV, [0]).splitlines()
+            if line.split() and line.split()[0] in names}
+    assert sorted(block) == sorted(names)
+    assert deck == block
+
+
 # Check the measure readout
 
 def test_delays_in_code_order():
