@@ -27,7 +27,7 @@ vsupply vdd 0 {env["vdd"]}
 * copy of gc_refbuf's ref_pd branch, with its neighbours on ref
 Npb pd_b ref vdd vdd pmos_lvt l=20n nfin=16
 Nnb pd_b ref 0 0 nmos_lvt l=20n nfin=16
-Rpd pd_b pd_c {{8000*rspread}}
+Rpd pd_b pd_c {{9000*rspread}}
 Cpd pd_c 0 {{0.75f*cspread}}
 Npp ref_pd pd_c vdd vdd pmos_lvt l=20n nfin=16
 Nnp ref_pd pd_c 0 0 nmos_lvt l=20n nfin=16

@@ -26,7 +26,7 @@ Nnr rep ref_inj vss vss nmos_lvt l=20n nfin=2 $ same as gc_div's first stage
 * The two 16-fin gates add about 0.5 ps to ref_inj's delay through the extra load on ref.
 Npb pd_b ref vdd vdd pmos_lvt l=20n nfin=16 $ on-resistance a tenth of Rpd, so Rpd sets the edge
 Nnb pd_b ref vss vss nmos_lvt l=20n nfin=16 $ on-resistance a tenth of Rpd, so Rpd sets the edge
-Rpd pd_b pd_c {8000*rspread}
+Rpd pd_b pd_c {9000*rspread}
 Cpd pd_c vss {0.75f*cspread}
 Npp ref_pd pd_c vdd vdd pmos_lvt l=20n nfin=16 $ fast ref_pd edge, least gate delay at ss
 Nnp ref_pd pd_c vss vss nmos_lvt l=20n nfin=16 $ fast ref_pd edge, least gate delay at ss
