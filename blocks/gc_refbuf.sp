@@ -19,15 +19,15 @@ Nnr rep ref_inj vss vss nmos_lvt l=20n nfin=2 $ same as gc_div's first stage
 
 * delay line input
 * ref_inj's delay is mostly Rinj and Cinj, so it follows rspread and cspread, while gc_dly and
-* gc_div follow the transistors. Rpd and Cpd give ref_pd about a quarter of that RC, so the
-* realignment need stays inside gc_dly's range when the passives and transistors spread apart.
-* A full copy of Rinj and Cinj would put ref_dly about 45 ps behind ref_inj at trim 0, more
-* than gc_dly's divider and detector offsets leave, so the line could never balance.
-* The two 16-fin gates add about 0.5 ps to ref_inj's delay through the extra load on ref.
+* gc_div follow the transistors. Rpd and Cpd give ref_pd about a quarter of that RC, which keeps
+* the realignment need inside gc_dly's range when the passives and transistors spread apart.
+* A whole copy of Rinj and Cinj would put ref_dly 56 ps behind ref_inj at trim 0 at tt, more
+* than the divider's delay and the detector's offset (39 ps), so no trim code could balance.
+* The 16-fin gates on ref slow its edge and add about 0.5 ps to ref_inj's delay at tt.
 Npb pd_b ref vdd vdd pmos_lvt l=20n nfin=16 $ on-resistance a tenth of Rpd, so Rpd sets the edge
 Nnb pd_b ref vss vss nmos_lvt l=20n nfin=16 $ on-resistance a tenth of Rpd, so Rpd sets the edge
-Rpd pd_b pd_c {9000*rspread}
-Cpd pd_c vss {0.75f*cspread}
+Rpd pd_b pd_c {9000*rspread} $ with Cpd, a quarter of the injection RC's share of the delay
+Cpd pd_c vss {0.75f*cspread} $ the share of the node's load that follows cspread
 Npp ref_pd pd_c vdd vdd pmos_lvt l=20n nfin=16 $ fast ref_pd edge, least gate delay at ss
 Nnp ref_pd pd_c vss vss nmos_lvt l=20n nfin=16 $ fast ref_pd edge, least gate delay at ss
 
