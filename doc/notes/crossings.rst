@@ -429,9 +429,10 @@ with the state trace on (probe/model_ff_rc12) goes through BAND, ACQ and INJECT,
 walks trim from 256 to 511, where the sequencer sets CAL_FAIL at cycle 2631.
 
 Realignment balances when gc_dly adds the divider's delay plus the bang-bang detector's offset
-less the time by which ref_dly trails ref_inj at trim 0. The table gives that need against the line's
-range at each crossing (model bench figures, dly bench ranges; for ss_cold the range of the
-shunted copy). At ff_rc12 the need exceeds the range, and at ss_cold it leaves 3.5 % of it.
+less the time by which ref_dly trails ref_inj at trim 0. The table gives that need against the
+line's range at each crossing with the blocks of commit cc00290 (model bench figures, dly bench
+ranges, and for ss_cold the range of the shunted copy). At ff_rc12 the need exceeded the range,
+and at ss_cold it left 3.5 % of it.
 
 ===========  ==========  ===========  ================  ===============
 Crossing     Need (ps)   Range (ps)   Need, of range    Model's trim
@@ -442,21 +443,45 @@ ss_rc08      12.8        63.57        20 %              103
 ff_rc12      62.3        50.45        123 %             511, CAL_FAIL
 ===========  ==========  ===========  ================  ===============
 
-The two reference paths follow different parts of the PDK. The injection branch of gc_refbuf
+The two reference paths followed different parts of the PDK. The injection branch of gc_refbuf
 copies the ring's inv2 with its resistor and its r2 load, so ref_inj's delay is mostly RC and
-follows rspread and cspread, while ref_pd, gc_dly and gc_div are gates and follow the
+follows rspread and cspread, while ref_pd, gc_dly and gc_div were gates and followed the
 transistors. From the sign-off corners to the passives crossings, ref_dly less ref_inj at trim
-0 moves from +3.2 to -30.6 ps at ff and from +1.5 to +32.7 ps at ss, about 32 ps each way. The
-need then spans 12.8 to 62.3 ps over the crossings, more than any range of the line, so a
-shift of gc_dly's delay at code 0 cannot serve every crossing. The reference path needs a mend
-so that ref_pd, or ref_dly, carries the same RC as ref_inj, for example a copy of the resistor
-and load of the injection branch in the ref_pd branch. At the sign-off corners, where the
-passives move with the transistors, the need spans 24 to 53 ps (48 to 82 % of the range).
+0 moved from +3.2 to -30.6 ps at ff and from +1.5 to +32.7 ps at ss, about 32 ps each way, and
+the need spanned 12.8 to 62.3 ps over the crossings.
 
-trim_margin (at least 10 % from either end) is a loop bench row, and the loop bench was not
-run at the crossings. The model's trim is not the loop's: at the ss corner the model settles at
-420 and the loop bench's settling run at 367 (28.2 %). ss_cold therefore needs the loop bench
-to show whether its margin holds, while at ff_rc12 no trim code can balance the loop.
+The ref_pd branch of gc_refbuf now carries about a quarter of the injection branch's RC
+(doc/notes/refbuf-path-tracking.rst, which also gives why a whole copy cannot balance). The
+model bench was run again at the sign-off corners and at all four crossings with it, on branch
+refbuf at commit 2e63596. The table gives the need against the range of the line in the same run
+(code 511 less code 0 of the model bench's table), and the model's settled trim at N = 16.
+Every delay is from the schematic, and the trim is the model's. Run folders are under
+build/runs/refbuf/.
+
+===========  ==========  ===========  ================  ===============  =====================
+Crossing     Need (ps)   Range (ps)   Need, of range    Model's trim     Run folder
+===========  ==========  ===========  ================  ===============  =====================
+ss_cold      43.61       57.77        75 %              not run          model_ss_cold_r9k
+ff_hot_low   14.17       57.49        25 %              124              model_ff_hot_low_r9k
+ss_rc08      9.87        63.35        16 %              80               model_ss_rc08_r9k
+ff_rc12      41.95       50.41        83 %              425              model_ff_rc12_r9k
+===========  ==========  ===========  ================  ===============  =====================
+
+At the sign-off corners the need is 26.92 ps (50 %) at tt, 41.65 ps (65 %) at ss and 14.53 ps
+(29 %) at ff (model_tt_r9k, model_ss_r9k, model_ff_r9k).
+
+The need now lies between 16 and 83 % of the range, inside the 10 to 90 % that leaves a tenth
+of the range at each end, and the model locks every ratio wherever it ran. At ss_cold the model bench stopped
+in the ``.noise`` run of the ring (noise/ring_hold1, "Timestep too small", trouble with node
+band0), a deck of gc_dco alone, after it had measured the reference path and the detector's
+offset. Its divider delay (56.53 ps) and range were read from that run's own divider and delay
+line waveforms with the bench's edge rule, outside the bench, and the model did not run.
+
+trim_margin (at least 10 % from either end) is a loop bench row, and the loop bench ran at tt
+only (build/runs/refbuf/loop_tt_r9k, every loop row met, trim margin 40.9 %). The model's
+trim is not the loop's: at tt the model settles at 254 and the loop bench's settling run at
+209. The crossings therefore still need the loop bench to show their margins, and ss_rc08 and
+ff_rc12 are the nearest to an end.
 
 What was not run
 ----------------
@@ -470,4 +495,6 @@ What was not run
   header and netlist.
 * The dco, apd, dly and model benches with the early clock tap of commit 2bd76a3, which landed
   after their runs. No block or bench was changed for these runs.
+* The model bench at ss_cold past its noise budget with the blocks of commit 2e63596 (see
+  Realignment range).
 

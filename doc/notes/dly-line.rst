@@ -61,7 +61,9 @@ carries a replica of the divider's fb input inverter (2/2 fins), so that it sees
 as ``fb`` once ``NAND_B`` and the aperture detector are connected. If the end of the ring in ``gc_dco`` changes,
 this copy must change with it.
 
-``ref_pd`` is two inverters from ``ref`` and rises with it. ``lck`` is one inverter from ``ref``
+``ref_pd`` is two 16-fin inverters from ``ref`` with 9 kohm and 0.75 fF between them, and
+rises with ``ref``. The resistor and capacitor give it about a quarter of the injection branch's
+RC, so the realignment need follows the passives (doc/notes/refbuf-path-tracking.rst). ``lck`` is one inverter from ``ref``
 and is the inverted reference for the logic.
 
 .. list-table:: gc_refbuf ports
@@ -157,7 +159,8 @@ Results
 -------
 
 Figures from the dly bench (schematic), each run with ``signoff sim`` at its corner into
-build/runs/dlyfast/.
+build/runs/refbuf/ (dly_tt_r9k, dly_ss_r9k, dly_ff_r9k), with the RC in the ``ref_pd`` branch at
+commit 2e63596.
 
 .. list-table::
    :header-rows: 1
@@ -168,20 +171,24 @@ build/runs/dlyfast/.
      - step_max_ps
      - monotonic
    * - tt, 0.70 V, 25 C
-     - 53.61
+     - 53.93
      - 53.72
-     - 0.119
+     - 0.113
      - 1
    * - ss, 0.665 V, 100 C
-     - 75.91
+     - 75.88
      - 64.06
      - 0.133
      - 1
    * - ff, 0.735 V, 0 C
-     - 40.06
+     - 40.49
      - 50.17
-     - 0.115
+     - 0.108
      - 1
+
+Against the earlier runs with two plain inverters in the ``ref_pd`` branch (build/runs/dlyfast/),
+the delay at code 0 moves by -0.03 to +0.43 ps and the range and the largest step by less than
+0.01 ps.
 
 The specification asks for at least 40 ps of range and steps under 0.5 ps. The design target of
 0.25 ps for the step at ss is met. The temperature and supply crossings and the doubled wire
