@@ -452,8 +452,8 @@ the need spanned 12.8 to 62.3 ps over the crossings.
 
 The ref_pd branch of gc_refbuf now carries about a quarter of the injection branch's RC
 (doc/notes/refbuf-path-tracking.rst, which also gives why a whole copy cannot balance). The
-model bench was run again at the sign-off corners and at all four crossings with it, on branch
-refbuf at commit 2e63596. The table gives the need against the range of the line in the same run
+model bench was run again at the sign-off corners and at all four crossings with it, at
+commit 8bc7a4c. The table gives the need against the range of the line in the same run
 (code 511 less code 0 of the model bench's table), and the model's settled trim at N = 16.
 Every delay is from the schematic, and the trim is the model's. Run folders are under
 build/runs/refbuf/.
@@ -495,6 +495,6 @@ What was not run
   header and netlist.
 * The dco, apd, dly and model benches with the early clock tap of commit 2bd76a3, which landed
   after their runs. No block or bench was changed for these runs.
-* The model bench at ss_cold past its noise budget with the blocks of commit 2e63596 (see
+* The model bench at ss_cold past its noise budget with the blocks of commit 8bc7a4c (see
   Realignment range).
 

@@ -160,7 +160,7 @@ Results
 
 Figures from the dly bench (schematic), each run with ``signoff sim`` at its corner into
 build/runs/refbuf/ (dly_tt_r9k, dly_ss_r9k, dly_ff_r9k), with the RC in the ``ref_pd`` branch at
-commit 2e63596.
+commit 8bc7a4c.
 
 .. list-table::
    :header-rows: 1

@@ -63,13 +63,13 @@ Its shape is set by Rinj and Cinj and does not change.
 
 Rpd was first set to 8 kohm. With the divider delays of the present ``gc_div`` that left the need
 at 89.6 % of the range at ff with the passives at 1.2 (model bench, build/runs/refbuf/model_ff_rc12,
-commit 38572e3), so Rpd was raised to 9 kohm to centre the two passives crossings.
+commit da464c3), so Rpd was raised to 9 kohm to centre the two passives crossings.
 
 Results
 -------
 
 The model bench was run with ``signoff sim`` at the three sign-off corners and at the four
-crossings (names as in doc/notes/crossings.rst), on branch refbuf at commit 2e63596. Later
+crossings (names as in doc/notes/crossings.rst), at commit 8bc7a4c. Later
 commits change only comments and documents. Every delay is from the schematic, measured by the
 model bench, and the range is code 511 less code 0 of its delay line table in the same run. The
 trim is the model's, settled at N = 16 from a cold start. Run folders are under
