@@ -37,8 +37,9 @@ ADDR_GAIN_NARROW = 3
 ADDR_CONTROL = 0
 
 # Injected edges before the step: the first meets the free ring, the next ones ring out and let
-# fine reach the bang-bang detector's balance, the last two are the rest
-REST_EDGES = 6
+# fine reach the bang-bang detector's balance, the last two are the rest. At tt the transistor
+# detector balanced near e_k of +1 ps, and fine still walked at the sixth edge, so there are ten.
+REST_EDGES = 10
 REST_AVERAGED = 2
 # Edges from the step on; an 8 LSB step at one LSB a decision reverses after about 9
 RESPONSE_EDGES = 11
@@ -439,15 +440,15 @@ def characterise(env, pool):
 
     # Characterise the ring at that code, and run the free top level there
     div_job = pool.submit(model.divider_delay, env, band, fine)
-    residue_job = pool.submit(model.mux_residue, env, band, fine, pool)
+    injection_job = pool.submit(model.injection, env, band, fine, pool)
     free_job = pool.submit(top_run, env, "free", band, {"fine": fine, "trim": 256},
                            "vref ref_src 0 0", FREE_STOP_PS)
     values = {"corner": env["corner"], "vdd": env["vdd"], "temp_c": temp, "n": N,
               "ref_period_ps": REF_PERIOD_PS, "dco_band": bands, "dly_ps": table,
               "div_delay_ps": div_job.result(), "bbpd_offset_ps": bbpd_job.result(),
-              "apd_offset_ps": apd_job.result(), "mux_residue_ps": residue_job.result(),
-              "ref_path_ps": ref_path, "ring_thermal_ps": 0.0, "ring_flicker_ps": 0.0,
-              "ref_jitter_ps": 0.0}
+              "apd_offset_ps": apd_job.result(), "ref_path_ps": ref_path,
+              "ring_thermal_ps": 0.0, "ring_flicker_ps": 0.0, "ref_jitter_ps": 0.0}
+    values["mux_residue_ps"], values["injection_carry"] = injection_job.result()
     refinj = spice.need(refinj_job.result(), "t_inj") * 1e12 - loop.BALANCE_REF_START_PS
     _, free_wave, free_seconds = free_job.result()
     return values, {"band": band, "fine": fine, "slope_ps": slope, "refinj_ps": refinj,
@@ -530,8 +531,7 @@ def body():
                    f"period grows by {step_ps:.4f} ps ({STEP_LSB} LSB of fine) at edge "
                    f"{REST_EDGES}; the fine loop runs in the wide gear (one LSB a decision), "
                    "because the narrow gear would take 64 cycles")
-    spice.progress("step: no reference phase step is compared, because the next injection "
-                   "absorbs it in the model")
+    spice.progress("step: no reference phase step is compared (doc/notes/agree-bench.rst)")
     log, wave, seconds = step_run(env, band, {"fine": fine, "trim": trim},
                                   reference_source(vdd, FIRST_FALL_PS, starts), stop)
     cycles = count

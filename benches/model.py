@@ -48,11 +48,15 @@ DIV_SETTLE_PS = 1000.0
 WINDOW_EDGE_PS = 1200.0
 FREE_SKIP_PS = 400.0
 RESIDUE_OFFSETS_PS = (-1.5, 1.5)
+# Read the carry five periods after the injection, not at the next count's Nth edge. At tt it
+# reads -0.308 one period after, -0.358 five after and -0.365 sixteen after, and the Nth edge
+# would make each window run more than twice as long.
+CARRY_PERIODS = 5
 MODEL_FIGURES = ("rj_ps", "ramp_slips", "ramp_lock_lost", "loop_bw_mhz", "n_unlocked",
                  "cold_start_us")
 SCALAR_KEYS = ("vdd", "temp_c", "n", "ref_period_ps", "div_delay_ps", "bbpd_offset_ps",
-               "apd_offset_ps", "mux_residue_ps", "ref_path_ps", "ring_thermal_ps",
-               "ring_flicker_ps", "ref_jitter_ps")
+               "apd_offset_ps", "mux_residue_ps", "injection_carry", "ref_path_ps",
+               "ring_thermal_ps", "ring_flicker_ps", "ref_jitter_ps")
 
 
 def names(prefix, width):
@@ -540,6 +544,8 @@ def residue_deck(env, band, fine, ref_start_ps, window_ps, period_ps, name):
         points += [(fall, vdd), (fall + ramp, 0), (rise, 0), (rise + ramp, vdd)]
     start = ref_start_ps * 1e-12
     stop = max(ref_start_ps + 1400.0, WINDOW_EDGE_PS + 3 * period_ps)
+    if window_ps:
+        stop = max(stop, window_ps + (CARRY_PERIODS + 0.5) * period_ps)
     reference = pwl([(0, vdd), (start, vdd), (start + ramp, 0), (start + 1e-9, 0),
                      (start + 1e-9 + ramp, vdd)])
     return f"""gc_dco injection {name}
@@ -563,11 +569,14 @@ wrdata {name}.txt v(fb) v(ref_inj) v(xdco.mx)
 """
 
 
-def mux_residue(env, band, fine, pool):
-    """ref_inj to mx delay in an injected cycle less the free cycles' fb to mx delay, in ps.
+def injection(env, band, fine, pool):
+    """mux_residue_ps and injection_carry of the ring at its code.
 
-    ref_inj rises with the ring's own Nth fb edge, read at two placements either side of it and
-    interpolated to zero offset, because the residue moves with the placement.
+    The residue is the ref_inj to mx delay in an injected cycle less the free cycles' fb to mx
+    delay, in ps. The carry is the share of the ring's own phase (its Nth fb edge less ref_inj)
+    that is left in its edges CARRY_PERIODS periods after the injection. ref_inj rises with the
+    ring's own Nth fb edge, read at two placements either side of it, and the residue is
+    interpolated to zero offset, because it moves with the placement.
     """
     vdd = env["vdd"]
     signals = ("fb", "ref_inj", "mx")
@@ -591,18 +600,28 @@ def mux_residue(env, band, fine, pool):
         name = f"inject{RESIDUE_OFFSETS_PS.index(offset)}"
         wave = noise.run_wave(f"mux/{name}", residue_deck(env, band, fine, start, nth, period,
                                                           name), signals)
-        return injected_residue(wave, vdd, nth * 1e-12, period * 1e-12)
+        return injected_residue(wave, vdd, nth * 1e-12, period * 1e-12, CARRY_PERIODS)
 
     results = list(pool.map(placed, RESIDUE_OFFSETS_PS))
-    offsets = [offset for _, offset in results]
-    residues = [residue for residue, _ in results]
-    fit = np.polyfit(offsets, residues, 1)
-    spice.progress("mux: residue " + ", ".join(f"{r:+.3f} ps at {o:+.2f} ps" for r, o in results))
-    return float(np.polyval(fit, 0.0))
+    residues, offsets, phases = (np.array(column) for column in zip(*results))
+    spice.progress("mux: residue " + ", ".join(f"{r:+.3f} ps at {o:+.2f} ps"
+                                               for r, o in zip(residues, offsets)))
+    try:
+        carries = [carry_slope(offsets, phases[:, later]) for later in range(CARRY_PERIODS)]
+    except ValueError as error:
+        raise spice.SimulationError(f"mux: {error}") from None
+    spice.progress("mux: carry " + ", ".join(f"{c:+.4f}" for c in carries) + " in the fb edges "
+                   f"1 to {CARRY_PERIODS} periods after the injection")
+    residue = float(np.polyval(np.polyfit(offsets, residues, 1), 0.0))
+    return residue, carries[-1]
 
 
-def injected_residue(wave, vdd, nth, period):
-    """Residue in ps and ref_inj's offset from the ring's own fb edge, from one window run."""
+def injected_residue(wave, vdd, nth, period, later):
+    """Residue in ps, ref_inj's offset from the ring's own fb edge, and the later fb edges less
+    ref_inj in ps, from one window run.
+
+    The later edges are the first to the later-th fb rise after the ring's own Nth one.
+    """
     fb = rising(wave, "fb", vdd)
     mx = rising(wave, "mx", vdd)
     ref = rising(wave, "ref_inj", vdd)
@@ -616,8 +635,37 @@ def injected_residue(wave, vdd, nth, period):
             for edge in fb[(fb > FREE_SKIP_PS * 1e-12) & (fb < nth - period / 2)]]
     if len(free) < 2:
         raise spice.SimulationError("mux: too few free cycles before the window")
-    own = fb[np.argmin(np.abs(fb - nth))]
-    return 1e12 * (after[0] - ref[0] - float(np.mean(free))), 1e12 * (ref[0] - own)
+    own = int(np.argmin(np.abs(fb - nth)))
+    following = fb[own + 1:own + 1 + later]
+    if following.size != later:
+        raise spice.SimulationError(f"mux: {following.size} fb rises after the injection, "
+                                    f"need {later}")
+    if np.any(np.abs(np.diff(fb[own:own + 1 + later]) - period) > period / 4):
+        raise spice.SimulationError("mux: the fb rises after the injection are not one period "
+                                    "apart")
+    return (1e12 * (after[0] - ref[0] - float(np.mean(free))), 1e12 * (ref[0] - fb[own]),
+            1e12 * (following - ref[0]))
+
+
+def carry_slope(offsets_ps, phases_ps):
+    """Share of the ring's own phase that an injection leaves in its later edges.
+
+    offsets_ps are ref_inj less the ring's own Nth edge, and phases_ps a later edge less ref_inj.
+    A ring restarted whole keeps its phases whatever the offset (0), and a ring that ignores the
+    injection moves them against it (1).
+    """
+    offsets = np.asarray(offsets_ps, dtype=float).ravel()
+    phases = np.asarray(phases_ps, dtype=float).ravel()
+    if offsets.size != phases.size or offsets.size < 2:
+        raise ValueError("need matching offsets and phases, two or more")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(phases))):
+        raise ValueError("an offset or phase is not finite")
+    if np.ptp(offsets) < 0.5:
+        raise ValueError(f"the placements span {np.ptp(offsets):.3f} ps, too little for a slope")
+    carry = -float(np.polyfit(offsets, phases, 1)[0])
+    if not abs(carry) < 1:
+        raise ValueError(f"carry {carry:.3f}: the ring does not follow the injection")
+    return carry
 
 
 # ---- parameter file and the model run
@@ -713,16 +761,16 @@ def body():
 
         # Characterise the ring at its code
         div_job = pool.submit(divider_delay, env, band, fine)
-        residue_job = pool.submit(mux_residue, env, band, fine, pool)
+        injection_job = pool.submit(injection, env, band, fine, pool)
         budget = noise.budget(env, band, fine, pool)
         values = {"corner": env["corner"], "vdd": env["vdd"], "temp_c": env["temp"], "n": N,
                   "ref_period_ps": REF_PERIOD_PS, "dco_band": bands, "dly_ps": table,
                   "div_delay_ps": div_job.result(), "bbpd_offset_ps": bbpd_job.result(),
-                  "apd_offset_ps": apd_job.result(), "mux_residue_ps": residue_job.result(),
-                  "ref_path_ps": ref_path,
+                  "apd_offset_ps": apd_job.result(), "ref_path_ps": ref_path,
                   "ring_thermal_ps": budget["ring_thermal_s"] * 1e12,
                   "ring_flicker_ps": budget["ring_flicker_s"] * 1e12,
                   "ref_jitter_ps": budget["ref_jitter_s"] * 1e12}
+        values["mux_residue_ps"], values["injection_carry"] = injection_job.result()
     finally:
         pool.shutdown(cancel_futures=True)
     noise.report(budget, folder)

@@ -165,7 +165,10 @@ module gc_mdll_model
         emit(t_mux + p.mux_residue_ps, interval_end);
         count_edges = since_injection;
         since_injection = 0;
-        next_edge = t_mux + p.mux_residue_ps + period + gauss(thermal_noise, p.ring_thermal_ps);
+
+        // Carry a share of the ring's own phase across the injection
+        next_edge = t_mux + p.mux_residue_ps + p.injection_carry * (t_nth - t_mux) + period
+                  + gauss(thermal_noise, p.ring_thermal_ps);
       end else begin
         if (t_nth > interval_end) break;
         emit(t_nth, interval_end);

@@ -17,12 +17,18 @@ SCALARS = {
     "bbpd_offset_ps": (-100.0, 100.0),
     "apd_offset_ps": (-50.0, 50.0),
     "mux_residue_ps": (-50.0, 50.0),
+    "injection_carry": (-1.0, 1.0),
     "ref_path_ps": (-1000.0, 1000.0),
     "ring_thermal_ps": (0.0, 10.0),
     "ring_flicker_ps": (0.0, 10.0),
     "ref_jitter_ps": (0.0, 10.0),
 }
 TABLES = ("dco_band", "dly_ps")
+
+# A file without injection_carry restarts the ring whole at each injection, as the typed-in
+# nominal file of the logic testbench does
+DEFAULTS = {"injection_carry": 0.0}
+
 PERIOD_RANGE_PS = (20.0, 2000.0)
 DELAY_RANGE_PS = (0.0, 2000.0)
 
@@ -108,6 +114,8 @@ def parse(text, source="parameters"):
             raise ParameterError(f"{where}: unknown key '{key}'")
 
     # every key present
+    for key, value in DEFAULTS.items():
+        values.setdefault(key, value)
     missing = [k for k in ("corner", *SCALARS) if k not in values]
     missing += [k for k in TABLES if not values[k]]
     if missing:

@@ -79,6 +79,18 @@ def test_garbled_or_unphysical_line_fails(bad):
         params.parse(nominal_text() + "\n" + bad + "\n")
 
 
+def test_injection_carry_reads_and_defaults_to_a_whole_restart():
+    print("a carry of -0.36, none given, and out-of-range, garbled and repeated carries")
+    values = params.parse(nominal_text() + "\ninjection_carry -0.36\n")
+    assert values["injection_carry"] == pytest.approx(-0.36)
+    assert params.read(NOMINAL)["injection_carry"] == 0.0
+    for bad in ("injection_carry 1.2", "injection_carry -0.36 ps", "injection_carry nan"):
+        with pytest.raises(params.ParameterError):
+            params.parse(nominal_text() + "\n" + bad + "\n")
+    with pytest.raises(params.ParameterError, match="twice"):
+        params.parse(nominal_text() + "\ninjection_carry -0.3\ninjection_carry -0.3\n")
+
+
 def test_repeated_scalar_fails():
     with pytest.raises(params.ParameterError, match="twice"):
         params.parse(nominal_text() + "\nvdd 0.7\n")
@@ -97,6 +109,13 @@ def test_table_order(tmp_path):
     assert float(lines[1]) == 0.7
     assert float(lines[3]) == 16
     assert len(lines) == 1 + len(params.SCALARS) + 2 + 2 * 32 * 3 + 512
+
+    # the model reads the carry right after the mux residue
+    params.write_table(params.parse(nominal_text() + "\ninjection_carry -0.36\n"), path)
+    lines = path.read_text().split()
+    keys = list(params.SCALARS)
+    assert keys.index("injection_carry") == keys.index("mux_residue_ps") + 1
+    assert float(lines[1 + keys.index("injection_carry")]) == pytest.approx(-0.36)
 
 
 # Integrate a known time-error spectrum

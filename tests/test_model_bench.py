@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import model  # noqa: E402
 import noise  # noqa: E402
 import spice  # noqa: E402
+from edge_wave import VDD, wave  # noqa: E402
 
 PERIOD = 250e-12
 
@@ -162,3 +163,58 @@ def test_narrowing_search_refuses_a_swapped_sign():
     with pytest.raises(spice.SimulationError, match="swapped"):
         model.narrowing_search(run_pass, (15.0, 40.0), passes=2)
     assert len(calls) == 1
+
+
+# ---- carry across an injection
+
+OWN_PS = 1450.0
+
+
+def injected_wave(offset, carry, residue=0.1, later=6, period=250.0):
+    """Ring waves of one window run whose later edges keep carry of the ring's own phase."""
+    own = OWN_PS
+    free = 200.0 + period * np.arange(5)
+    ref = own + offset
+    following = own + residue + period * np.arange(1, later + 1) + (1 - carry) * offset
+    fb = np.concatenate((free, [own], following))
+    mx = np.concatenate((free + 30.0, [ref + 30.0 + residue], following + 30.0))
+    time = np.arange(0.0, following[-1] + period, 0.5)
+    waves = {"fb": wave(time, fb, fb + period / 2), "mx": wave(time, mx, mx + period / 2),
+             "ref_inj": wave(time, [ref], [ref + 1000.0])}
+    return {"t": time * 1e-12, **waves}
+
+
+def test_carry_slope_known_answer():
+    print("phases of rings that keep -0.36, 0 and +0.25 of their phase, then 1.1 and -1.2")
+    offsets = np.array([-1.5, 1.5])
+    for carry in (-0.36, 0.0, 0.25):
+        assert model.carry_slope(offsets, 250.3 - carry * offsets) == pytest.approx(carry,
+                                                                                    abs=1e-9)
+    for carry in (1.1, -1.2):
+        with pytest.raises(ValueError, match="does not follow"):
+            model.carry_slope(offsets, 250.3 - carry * offsets)
+
+
+def test_injected_runs_read_a_known_carry():
+    print("two window runs either side of the ring's own edge, carry -0.36, residue 0.1 ps")
+    results = [model.injected_residue(injected_wave(offset, -0.36), VDD, OWN_PS * 1e-12,
+                                      250e-12, 4) for offset in (-1.5, 1.5)]
+    residues, offsets, phases = (np.array(column) for column in zip(*results))
+    assert residues == pytest.approx([0.1, 0.1], abs=1e-6)
+    assert offsets == pytest.approx([-1.5, 1.5], abs=1e-6)
+    assert phases[0] == pytest.approx(0.1 + 250.0 * np.arange(1, 5) - 0.54, abs=1e-6)
+    carries = [model.carry_slope(offsets, phases[:, k]) for k in range(4)]
+    assert carries == pytest.approx([-0.36] * 4, abs=1e-6)
+
+
+def test_carry_refuses_garbled_input():
+    print("mismatched, missing and bunched placements, and a run that ends too soon")
+    with pytest.raises(ValueError):
+        model.carry_slope([-1.5, 1.5], [250.0])
+    with pytest.raises(ValueError):
+        model.carry_slope([-1.5, np.nan], [250.0, 251.0])
+    with pytest.raises(ValueError, match="span"):
+        model.carry_slope([0.1, 0.2], [250.0, 250.1])
+    with pytest.raises(spice.SimulationError, match="fb rises after"):
+        model.injected_residue(injected_wave(1.5, -0.36, later=2), VDD, OWN_PS * 1e-12,
+                               250e-12, 4)

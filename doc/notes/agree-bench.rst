@@ -3,9 +3,10 @@ Agree bench
 
 The agree bench compares the model with the transistor loop on one reference frequency step,
 with the model fitted at the bench's own corner. It measures the blocks as the model bench does
-(bands, delay line, both detectors, the divider's delay and the mux residue), writes the model's
-parameter file and runs the model from it. Nothing is shared with the model bench and nothing is
-cached. The noise budget is left out, because both loops run without noise here.
+(bands, delay line, both detectors, the divider's delay, the mux residue and the ring's carry
+across an injection), writes the model's parameter file and runs the model from it. Nothing is
+shared with the model bench and nothing is cached. The noise budget is left out, because both
+loops run without noise here.
 
 How the step is run
 -------------------
@@ -22,9 +23,9 @@ The transistor run then starts in lock:
 
 * the reference starts high and falls at 1 ns, so that the logic's first lck rise sets inj_en
   one count before the first reference edge, and the first edge is injected;
-* six injected edges pass at the nominal period (the first meets the free ring, the next ones
+* ten injected edges pass at the nominal period (the first meets the free ring, the next ones
   ring out while fine reaches the bang-bang detector's balance, the last two are the rest);
-* from the seventh edge on, the reference period is longer by N times 8 LSB of the model's fine
+* from the eleventh edge on, the reference period is longer by N times 8 LSB of the model's fine
   slope (2.41 ps at tt), and 11 edges follow.
 
 The model runs from its own rest at its own codes with the same step. Its bang-bang loop rests
@@ -65,9 +66,10 @@ response is read against its own rest.
 What is not compared
 --------------------
 
-A reference phase step is not compared. In the model the next injection absorbs it whole
-(review finding R12), so it tests nothing there. The transistor ring keeps part of its state
-across an injection, which the first injected edges of the run show (see the results).
+A reference phase step is not compared. The first model absorbed it whole at the next
+injection (review finding R12), so it tested nothing there. With the carry the model rings it
+out as the transistor ring does, so a phase step could now be compared, at the cost of a second
+stepped transistor run.
 
 The release of an 8-code trim offset is not run. Trim steps back one code every four decisions
 in the wide gear and every sixteen in the narrow gear, so its response takes at least 32
@@ -94,13 +96,11 @@ That gave model_error_pct 51.0 against the specification's 20, and the bench fai
 transistor response did not reverse within the run. The walk explains the slow tail but not the
 second edge. There the transistor loop had taken back 1.13 ps of the 2.41 ps step in one
 reference cycle, where one LSB of fine moves e_k by about 0.15 ps in half a cycle, and the model
-took back nothing. The ring keeps part of its own timing across an injection, so about half of
-a phase error in one cycle is carried into the next with the opposite sign. The loop bench's
+took back nothing. The ring keeps part of its own timing across an injection, so part of a
+phase error in one cycle is carried into the next with the opposite sign. The loop bench's
 locked run at tt rings out the same way after its first injection (e_k 3.22, -1.04 and 0.55 ps,
-build/runs/int/loop_h_tt). The model restarts the ring whole at every injection, so it cannot
-show this, and a reference phase step is not absorbed at the next injection on transistors
-either. You can read the share carried from the second edge after the step in the bench's
-output.
+build/runs/int/loop_h_tt). The model of that run restarted the ring whole at every injection,
+so it could not show this.
 
 The bench now starts the transistor loop at its own balance (trim 321 at tt against the model's
 357, so the model's bang-bang balance lies some 3.8 ps of delay line from the transistor
@@ -108,6 +108,62 @@ loop's) and gives it six edges of rest. In that run (build/runs/agree/tt4) fine 
 codes from 1696 and the detector first reversed on the sixth edge, so the step landed on a loop
 at rest. ``signoff sim`` stopped the bench after 30 minutes, in the fifth edge after the step,
 so no figure came from it.
+
+Second attempt, with the carry
+------------------------------
+
+The block runs now include the ring's carry across an injection, and the model carries that
+share of each cycle's error into the next (doc/notes/model-injection-carry.rst). At tt the
+bench's ring code was band 9, fine 1694, and the window runs read injection_carry -0.367 five
+periods after the injection (-0.316 after one). The model's trim was 376 and the transistor
+loop's 340.
+
+The first run with the carry (build/runs/carry/agree_tt, six edges of rest) met a loop that was
+still walking. Its detector called the ring early on the first 16 edges while fine walked from
+1689 to 1704, because the transistor detector balanced near e_k of +1 ps where the bench had
+placed its balance at 0. It gave model_error_pct 24.1 with rest_reached 0. Its first edges
+(0.973, -0.871 and 0.124 ps, with fine one code higher each cycle, about 0.30 ps of e_k) give a
+carry of -0.38 on the whole top level, close to the window runs' -0.367.
+
+The bench now gives the transistor loop ten edges of rest. In that run
+(build/runs/carry/agree_tt2) fine walked up to 1695, the detector first reversed on the eighth
+edge, and the three edges before the step read bb_early 0, 0 and 1, as in the model run that
+was picked. The responses, e_k less the rest in ps, were:
+
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+Edge from step  0      1      2      3      4      5      6      7      8      9      10
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+transistors     -2.446 -1.198 -1.606 -0.955 -0.918 -0.634 -0.484 -0.207 -0.031 +0.204 +0.324
+model           -2.451 -1.304 -1.424 -1.078 -0.904 -0.666 -0.452 -0.229 -0.009 +0.212 +0.127
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+
+That gives model_error_pct 8.2 against the specification's 20, and both responses ran their
+course (the first reversed decision came at edge 10 on transistors and 9 in the model). The
+worst difference is at the last edge, after the model's detector had reversed and before the
+transistor's reversal had reached e_k. The model run again on the same parameter file with
+injection_carry 0 gives 44.0 against the same transistor response
+(build/runs/carry/agree_tt2_carry0), so the carry takes the figure from 44.0 to 8.2.
+
+The same bench at ss (build/runs/carry/agree_ss, band 0, fine 2432, injection_carry -0.219, the
+model's trim 443 and the transistor loop's 396) gave no figure. Fine walked up from 2464 to
+2471, the detector first reversed on the eighth edge, and fine was still falling (bb_early 0,
+0 and 0) when the step came, so rest_reached was 0 and the model's closest run read 0, 0 and 1.
+After the step fine climbed on every one of the 11 edges from 2468, and the bench failed
+because the transistor response did not run its course. The responses, e_k less the rest in ps,
+were:
+
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+Edge from step  0      1      2      3      4      5      6      7      8      9      10
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+transistors     -2.736 -1.917 -1.902 -1.604 -1.503 -1.157 -0.998 -0.739 -0.583 -0.300 -0.124
+model           -2.489 -1.675 -1.551 -1.277 -1.036 -0.788 -0.541 -0.294 -0.047 +0.200 +0.142
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+
+The worst difference, 22.3 % of the 2.41 ps step, is not a figure of the bench, because the
+step met a loop that was not at rest. The transistor response lies 0.24 to 0.54 ps below the
+model's throughout, which the falling fine before the step accounts for in part. The second
+edge took back 30 % of the first on transistors and 33 % in the model, so the carry measured at
+ss holds on the top level as well. ff has not been run.
 
 Run time
 --------
@@ -122,8 +178,11 @@ tt3, 15 edges                   32.6    28.7     blocks, model and free ring (20
                                                  stepped run 22.3 (1340 s)
 tt4, 17 edges                   not     30.0     stopped by ``signoff sim`` at 53.6 ns of the
                                 known            74.7 ns run
+carry/agree_tt, 17 edges        27.5    25.3     stepped run 19.5 (1167 s)
+carry/agree_tt2, 21 edges       30.3    27.3     stepped run 22.6 (1353 s)
+carry/agree_ss, 21 edges        30.8    27.9     stepped run 23.3 (1396 s)
 =============================== ======= ======== ============================================
 
-The stepped run costs about 20 CPU seconds a nanosecond. With six edges of rest and eleven after
-the step it simulates about 75 ns, so the bench needs about 40 minutes a corner, against its
-15 (30 with the configuration's patience). Neither ss nor ff has been run.
+With ten edges of rest and eleven after the step the stepped run simulates about 91 ns, which
+took 1353 s at tt and 1396 s at ss, about 15 seconds a nanosecond with the machine shared. The
+bench therefore needs 30 to 40 minutes a corner, against the plan's 15.

@@ -147,6 +147,21 @@ period carried on by one change, and they landed within 0.022 of a period of the
 the extrapolation of the band runs they land within 0.012, and ring_thermal_ps moved from 0.322
 to 0.316 ps.
 
+Carry across an injection
+-------------------------
+
+The two window runs of the mux residue now go on to the fifth fb rise after the injection, so
+that they also give the ring's carry (doc/notes/model-injection-carry.rst). That adds about
+0.9 ns to each. Timed alone at tt, a window run took 14.3 CPU seconds against 11.4 at its former
+length (build/runs/carry/timing), so the bench costs about 6 CPU seconds more. Reading the next
+count's Nth edge instead would have cost 32.5 CPU seconds a run.
+
+The whole bench at tt took 6.7 CPU and 3.9 wall minutes in build/runs/carry/model_tt (window
+runs to the 16th rise) and 10.1 CPU and 6.7 wall minutes in build/runs/carry/model_tt2 (to the
+fifth). At ss it took 8.1 CPU and 4.6 wall minutes (build/runs/carry/model_ss). Other runs kept
+the 8-core machine at a load near 10 during model_tt2, and none of these totals compares with
+the CI machine's 12 to 14 minutes.
+
 What is left
 ------------
 

@@ -58,15 +58,19 @@ mux_residue_ps    ref_inj to mx delay in an injected cycle less the mean fb to m
                   free cycles before it, with ref_inj from gc_refbuf and one sel window. It is
                   read with ref_inj at -1.5 and +1.5 ps from the ring's own fb edge and
                   interpolated to zero.
+injection_carry   share of the ring's own phase that it keeps across an injection, from the
+                  same two runs. Each goes on to the fifth fb rise after the injection, and
+                  the carry is minus the slope of that rise less ref_inj over the placement
+                  (doc/notes/model-injection-carry.rst).
 ring_thermal_ps   white jitter of the free ring, rms a period (noise budget below).
 ring_flicker_ps   rms change of the mean period from one reference cycle to the next, caused
                   by flicker noise.
 ref_jitter_ps     white jitter of ref_inj's rising edge from gc_refbuf's own devices.
 ================= =========================================================================
 
-The ring's code for the noise budget, the divider delay and the mux residue is the band and
-fine 2048 whose period is nearest 250 ps at the corner's temperature, interpolated from the
-dco_band rows. The model reads dco_band as periods at fine 0, 2048 and 4095 for each band
+The ring's code for the noise budget, the divider delay, the mux residue and the carry is the
+band and fine 2048 whose period is nearest 250 ps at the corner's temperature, interpolated
+from the dco_band rows. The model reads dco_band as periods at fine 0, 2048 and 4095 for each band
 listed, at exactly two temperatures, with bands 0 and 31 required, and interpolates linearly
 between the bands listed. The third band removes most of the band curve's bow where the loop
 runs at N = 16 (the curve bows by about 1 % between bands 0 and 16 at tt).
@@ -152,6 +156,12 @@ ramp_lock_lost           0                         model
 n_unlocked               0                         model
 cold_start_us            6.41 us                   model
 ======================== ============ ============ ======================================
+
+The model figures in the table come from a model without the carry across an injection. The
+bench with the carry (build/runs/carry/model_tt2) measured injection_carry -0.358 at tt, and the
+model then gave loop_bw_mhz 0.41, rj_ps 0.465 and cold_start_us 8.38, with no ratio unlocked and
+no slip or loss of lock on the ramp. At ss (build/runs/carry/model_ss) the carry was -0.223
+(doc/notes/model-injection-carry.rst).
 
 The first version's model run failed on the one-period fb_div, so it has no model figures.
 div_delay_ps, mux_residue_ps and the ring's jitter differ mostly because the ring's code moved

@@ -27,8 +27,10 @@ The divider counts N ring edges and takes N and ``inj_en`` at the start of each 
 injection on, the window opens a quarter period before the ring's own Nth rise. A reference
 edge that arrives while the window is open is passed at once, and the ring waits for it. A
 reference edge that arrived within half a reference period before the open is still high, so it
-is passed at the open. The next count starts from the injected edge plus the mux residue. With
-injection off, the ring's own Nth edge passes and the ring runs on.
+is passed at the open. The next count starts from the injected edge plus the mux residue, moved
+by ``injection_carry`` times the ring's own Nth rise less the injected edge, because the
+transistor ring keeps part of its own phase across an injection (model-injection-carry.rst).
+With injection off, the ring's own Nth edge passes and the ring runs on.
 
 The detectors decide as follows.
 
@@ -91,6 +93,9 @@ div_delay_ps    fb's Nth rise to fb_div's rise
 bbpd_offset_ps  setup offset of the bang-bang flop
 apd_offset_ps   flip of the aperture detector
 mux_residue_ps  ref_inj path less fb path through the mux
+injection_carry share of the ring's own phase (its Nth rise less the injected edge) that
+                the next count keeps, -1 to 1. A file without it is read with 0, a ring
+                restarted whole at every injection.
 ref_path_ps     ref_pd path less ref_inj path at trim code 0
 ring_thermal_ps rms white jitter per ring period
 ring_flicker_ps rms change of the flicker period offset from one reference cycle to the next
@@ -104,7 +109,7 @@ The testbench checks every reference cycle. A failed check prints a line that st
 ``FAIL`` and counts in ``failures``.
 
 * While locked in TRACK (N steady for two cycles): exactly one injection in the cycle and N
-  edges between injections, both sel edges at least T/8 from the fb edges, and |e_k| < T/8.
+  edges between injections, both sel edges at least T/8 from the fb edges, and ``|e_k| < T/8``.
 * ``locked`` never high with injection off.
 * N within 14 to 19 whenever injection is on.
 * ACQ hands over to INJECT only with N·T within T_ref/64 of T_ref, the error that a count of
