@@ -218,8 +218,8 @@ Each block bench ran once, outside CI, at four crossings of the specification's 
 ``signoff sim ... --at``: slow and cold (ss, 0 °C, 0.665 V), fast and hot at low supply (ff,
 100 °C, 0.665 V), slow transistors with fast passives (ss, 100 °C, rspread and cspread 0.8) and
 fast transistors with slow passives (ff, 0 °C, 1.2). Figures are from the schematic, the model
-bench's from the model fitted there. The run folders are in build/runs/crossings and
-build/runs/s11 (doc/notes/crossings.rst gives every figure).
+bench's from the model fitted there. The run folders are under build/runs (crossings, s11, s12,
+divcarry and refbuf), and doc/notes/crossings.rst gives every figure.
 
 =====  ==========================  ==========================  ==========================  ==========================
 Bench  ss, 0 °C, 0.665 V           ff, 100 °C, 0.665 V         ss, passives 0.8            ff, passives 1.2
@@ -229,25 +229,28 @@ dly    met after the shunt mend    met                         met              
 apd    met after the shunt mend,   met, offset 1.40 ps         met (apd_ss_rc08)           met (apd_ff_rc12)
        offset 1.00 ps              (apd_ff_hot_low)
        (xapd_ss_cold)
-div    met, sel margin 0.153 T     met, sel margin 0.228 T     div_count 1: counts 17 for  met, sel margin 0.213 T
-       (div_ss_cold_ckearly)       (div_ff_hot_low_ckearly)    N = 16 at the fastest code  (div_ff_rc12_ckearly)
-                                                               (div_ss_rc08_ckearly)
+div    met, sel margin 0.153 T     met, sel margin 0.230 T     met after the carry mend,   met, sel margin 0.213 T
+       (after_ss_cold)             (after_ff_hot_low)          sel margin 0.159 T          (after_ff_rc12)
+                                                               (after_ss_rc08)
 dco    mux residue -1.88 ps,       mux residue -0.44 ps,       residue -0.62 ps, fine LSB  residue -2.18 / -2.87 ps,
-       other rows met              other rows met              174 ppm; at 0 °C no         fine LSB 105 / 151 ppm
-       (dco_ss_cold)               (dco_ff_hot_low)            operating point             (dco_ff_rc12, _t100)
-                                                               (dco_ss_rc08, _t0)
-model  met; cold start 11.1 µs     met (model_ff_hot_low)      met; cold start 15.1 µs     no ratio locks: trim needs
-       (stretch) (model_ss_cold)                               (stretch) (model_ss_rc08)   62.3 ps, the line has
-                                                                                           50.5 ps (model_ff_rc12)
+       other rows met              other rows met              174 ppm at 100 °C; at 0 °C  fine LSB 105 / 151 ppm
+       (dco_ss_cold)               (dco_ff_hot_low)            met with KLU but residue    (dco_ff_rc12, _t100)
+                                                               (s12/dco_ss_rc08)
+model  stops in its ring noise     met, trim 124               met, trim 80                met, trim 425
+       deck (model_ss_cold_r9k)    (model_ff_hot_low_r9k)      (model_ss_rc08_r9k)         (model_ff_rc12_r9k)
 =====  ==========================  ==========================  ==========================  ==========================
 
-The dco, apd, dly and model runs used the blocks before the early clock tap, and the div runs
-named above the tap. The divider's carry into bit 4 is too slow for the fastest ring at ss with
-fast passives, because the ring's RC delay shrinks with the passives while gc_div stays at ss
-speed. At ff with slow passives the reference path's two branches part: ref_inj follows the
-passives and ref_pd the transistors, so the realignment needs more delay than gc_dly has. Both,
-the dco operating point at ss with fast passives and 0 °C, and gc_obuf, which no crossing
-covers, stand in ``signoff/pending``.
+The apd and dly runs and the dco runs in build/runs/crossings used the blocks before the early
+clock tap and the reference path's RC (below). s12/dco_ss_rc08 and the div runs had the tap but not the RC,
+and the model runs had both but the divider's counter before its carry mend. With ss transistors and passives
+at 0.8 the ring runs at 7.1 GHz at its fastest code, while gc_div stays at ss speed; the
+counter's carry stages and compare stack are now wide enough for it, and the case is kept as
+the row div_count_fast_passives. The reference path's ref_pd branch now carries about a quarter
+of the injection branch's RC, so the realignment need moves with the passives as ref_inj does:
+it is 16 to 83 % of gc_dly's range over the sign-off corners and the crossings, against 20 to
+123 % before (doc/notes/refbuf-path-tracking.rst). The dco decks take KLU, which finds the
+operating point at ss with fast passives and 0 °C. The model bench at ss and 0 °C stops in its
+ring noise deck, and gc_obuf is covered by no crossing. Both stand in ``signoff/pending``.
 
 Run time
 --------
