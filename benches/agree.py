@@ -37,9 +37,10 @@ ADDR_GAIN_NARROW = 3
 ADDR_CONTROL = 0
 
 # Injected edges before the step: the first meets the free ring, the next ones ring out and let
-# fine reach the bang-bang detector's balance, the last two are the rest. At tt the transistor
-# detector balanced near e_k of +1 ps, and fine still walked at the sixth edge, so there are ten.
-REST_EDGES = 10
+# fine reach the bang-bang detector's balance, the last two are the rest. The transistor
+# detector balanced near e_k of +1 ps at tt and ss, and at ss fine first turned back on the
+# eighth edge and fell for three, so there are fourteen.
+REST_EDGES = 14
 REST_AVERAGED = 2
 # Edges from the step on; an 8 LSB step at one LSB a decision reverses after about 9
 RESPONSE_EDGES = 11

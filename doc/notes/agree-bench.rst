@@ -23,9 +23,9 @@ The transistor run then starts in lock:
 
 * the reference starts high and falls at 1 ns, so that the logic's first lck rise sets inj_en
   one count before the first reference edge, and the first edge is injected;
-* ten injected edges pass at the nominal period (the first meets the free ring, the next ones
-  ring out while fine reaches the bang-bang detector's balance, the last two are the rest);
-* from the eleventh edge on, the reference period is longer by N times 8 LSB of the model's fine
+* fourteen injected edges pass at the nominal period (the first meets the free ring, the next
+  ones ring out while fine reaches the bang-bang detector's balance, the last two are the rest);
+* from the fifteenth edge on, the reference period is longer by N times 8 LSB of the model's fine
   slope (2.41 ps at tt), and 11 edges follow.
 
 The model runs from its own rest at its own codes with the same step. Its bang-bang loop rests
@@ -125,8 +125,7 @@ placed its balance at 0. It gave model_error_pct 24.1 with rest_reached 0. Its f
 (0.973, -0.871 and 0.124 ps, with fine one code higher each cycle, about 0.30 ps of e_k) give a
 carry of -0.38 on the whole top level, close to the window runs' -0.367.
 
-The bench now gives the transistor loop ten edges of rest. In that run
-(build/runs/carry/agree_tt2) fine walked up to 1695, the detector first reversed on the eighth
+With ten edges of rest (build/runs/carry/agree_tt2) fine walked up to 1695, the detector first reversed on the eighth
 edge, and the three edges before the step read bb_early 0, 0 and 1, as in the model run that
 was picked. The responses, e_k less the rest in ps, were:
 
@@ -144,8 +143,8 @@ transistor's reversal had reached e_k. The model run again on the same parameter
 injection_carry 0 gives 44.0 against the same transistor response
 (build/runs/carry/agree_tt2_carry0), so the carry takes the figure from 44.0 to 8.2.
 
-The same bench at ss (build/runs/carry/agree_ss, band 0, fine 2432, injection_carry -0.219, the
-model's trim 443 and the transistor loop's 396) gave no figure. Fine walked up from 2464 to
+The same bench at ss (build/runs/carry/agree_ss, ten edges of rest, band 0, fine 2432,
+injection_carry -0.219, the model's trim 443 and the transistor loop's 396) gave no figure. Fine walked up from 2464 to
 2471, the detector first reversed on the eighth edge, and fine was still falling (bb_early 0,
 0 and 0) when the step came, so rest_reached was 0 and the model's closest run read 0, 0 and 1.
 After the step fine climbed on every one of the 11 edges from 2468, and the bench failed
@@ -163,7 +162,36 @@ The worst difference, 22.3 % of the 2.41 ps step, is not a figure of the bench, 
 step met a loop that was not at rest. The transistor response lies 0.24 to 0.54 ps below the
 model's throughout, which the falling fine before the step accounts for in part. The second
 edge took back 30 % of the first on transistors and 33 % in the model, so the carry measured at
-ss holds on the top level as well. ff has not been run.
+ss holds on the top level as well.
+
+The bench now gives the transistor loop fourteen edges of rest. A run of that version at ss
+(build/runs/carry/agree_ss14, started through a study configuration in the run folder that only
+sets the count of rest edges) reached rest: fine turned back at the eighth edge, fell for three,
+rose for three, and the three edges before the step read bb_early 1, 1 and 0, as in the model
+run that was picked. The responses, e_k less the rest in ps, were:
+
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+Edge from step  0      1      2      3      4      5      6      7      8      9      10
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+transistors     -2.397 -1.603 -1.651 -1.259 -1.111 -0.856 -0.696 -0.415 -0.234 +0.013 -0.087
+model           -2.327 -1.787 -1.604 -1.342 -1.098 -0.851 -0.604 -0.357 -0.110 +0.137 +0.080
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+
+That gives model_error_pct 7.6 at ss, and both responses first reversed at edge 9.
+
+The bench as it stands, with fourteen edges of rest, gave model_error_pct 10.7 at tt
+(build/runs/carry/agree_tt3, injection_carry -0.367). Its rest followed the same pattern as at
+ss, and the three edges before the step read bb_early 1, 1 and 0 in both loops:
+
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+Edge from step  0      1      2      3      4      5      6      7      8      9      10
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+transistors     -2.428 -1.438 -1.727 -1.116 -1.072 -0.772 -0.629 -0.347 -0.176 +0.075 -0.050
+model           -2.376 -1.456 -1.492 -1.177 -0.991 -0.758 -0.542 -0.320 -0.100 -0.184 -0.149
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+
+The worst difference is at edge 9, one edge after the model's detector reversed (edge 8) and
+at the transistor detector's own reversal. ff has not been run.
 
 Run time
 --------
@@ -181,8 +209,11 @@ tt4, 17 edges                   not     30.0     stopped by ``signoff sim`` at 5
 carry/agree_tt, 17 edges        27.5    25.3     stepped run 19.5 (1167 s)
 carry/agree_tt2, 21 edges       30.3    27.3     stepped run 22.6 (1353 s)
 carry/agree_ss, 21 edges        30.8    27.9     stepped run 23.3 (1396 s)
+carry/agree_ss14, 25 edges      41.3    39.8     stepped run 34.7 (2083 s)
+carry/agree_tt3, 25 edges       41.0    38.0     stepped run 31.8 (1906 s)
 =============================== ======= ======== ============================================
 
-With ten edges of rest and eleven after the step the stepped run simulates about 91 ns, which
-took 1353 s at tt and 1396 s at ss, about 15 seconds a nanosecond with the machine shared. The
-bench therefore needs 30 to 40 minutes a corner, against the plan's 15.
+With fourteen edges of rest and eleven after the step the stepped run simulates about 107 ns.
+At ten edges (91 ns) it took 1353 s at tt and 1396 s at ss, about 15 seconds a nanosecond with
+the machine shared, and at fourteen 1906 s at tt and 2083 s at ss. The bench therefore needs 35 to 45 minutes a
+corner, against the plan's 15, and its configuration allows 50.

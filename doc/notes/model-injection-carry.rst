@@ -10,7 +10,8 @@ its first injection (e_k 3.22, -1.04 and 0.55 ps), and so does its injection fit
 and -0.23 ps). Both read a carry of about -0.38 when the constant part of e_k is taken out.
 
 The first model restarted the ring whole at every injection, so a phase error was gone by the
-next cycle and the agree bench could not match the transistor loop's second edge after a step
+next cycle and the agree bench could not match the transistor loop's second edge after a step.
+With the carry the agree bench's model_error_pct is 10.7 at tt and 7.6 at ss
 (doc/notes/agree-bench.rst).
 
 The model term
