@@ -6,10 +6,9 @@ on ASAP7 at 0.7 V ±5 % over 0 to 100 °C. Every transistor figure below comes f
 of the schematic with estimated wire loads (0.15 fF on every local net, four times that on
 every net between blocks); nothing is drawn or extracted. Model figures come from the
 real-number model and say so. Each figure names the bench that made it. Unless a row says
-otherwise, the figures are from the CI run of commit ac6e757 (``signoff run`` in a clean
-clone with an empty HOME, the whole configuration at tt, ss and ff). That run ended SIGNOFF FAIL
-on one item outside the pending list, the dly bench at ff, which is mended since (commit
-e6d2777) and was rerun by ``signoff sim`` only. You can run one bench at one corner with
+otherwise, the figures are from the CI run of commit 515361c (``signoff run`` in a clean
+clone with an empty HOME, the whole configuration at tt, ss and ff), which ended SIGNOFF OPEN
+with every failure on the pending list. You can run one bench at one corner with
 ``signoff sim signoff/gullclock.toml BENCH --corner CORNER``.
 
 Closed loop
@@ -38,21 +37,23 @@ Figure                             tt          ss          ff          Limit    
 =================================  ==========  ==========  ==========  ==========  =================
 locked (settling, transistor and   1           1           1           1           settling and
 signs runs)                                                                        transistor runs
-settled after (reference cycles)   223         216         231                     settling run
-trim margin                        35.3 %      24.3 %      45.0 %      ≥ 10 %      settling run
-period error                       0.58 ps     1.23 ps     0.70 ps     ≤ 3 ps      transistor run
-reference spur                     -60.3 dBc   -54.3 dBc   -60.3 dBc   ≤ -35 dBc   transistor run
-power, analog blocks               0.45 mW     0.37 mW     0.66 mW     ≤ 8 mW (tt) transistor run
+settled after (reference cycles)   202         260         256                     settling run
+trim margin                        41.1 %      45.7 %      22.1 %      ≥ 10 %      settling run
+period error                       0.58 ps     1.23 ps     0.47 ps     ≤ 3 ps      transistor run
+reference spur                     -61.7 dBc   -54.4 dBc   -56.8 dBc   ≤ -35 dBc   transistor run
+power, analog blocks               0.46 mW     0.37 mW     0.67 mW     ≤ 8 mW (tt) transistor run
 output duty cycle                  49.9 %      49.4 %      50.2 %      45 to 55 %  transistor run
-worst e_k                          0.36 ps     1.21 ps     0.80 ps     < T/8       transistor run
+worst e_k                          0.40 ps     1.18 ps     0.54 ps     < T/8       transistor run
 detector and code signs right      1           1           1           1           signs run
 gc_apd's flip on the loop's own    -0.17 ps    +0.05 ps    -0.36 ps    ±0.5 ps     replay of the
 edges (e_k)                                                                        injection fit
 =================================  ==========  ==========  ==========  ==========  =================
 
-The settling run at ff stalled at cycles 10 to 30 at the steps of 40 to 5 ps and then settled
-at 4 ps, with each continuation's ring moved by 0.5 ps (doc/notes/loop-settle-start-stall.rst).
-The loop bench took 51.7 / 54.1 / 59.3 minutes wall at tt / ss / ff in that run.
+The settling run at ff stalled at its start and at cycle 32 and went on at the smaller steps,
+each continuation from its last whole cycle (doc/notes/loop-settle-start-stall.rst). The loop
+bench took 53.0 / 45.8 / 60.6 minutes wall at tt / ss / ff in that run. The trim margins come
+with the reference path's RC in the ref_pd branch (doc/notes/refbuf-path-tracking.rst), which
+moved the settled trim from 24.3 % to 45.7 % of the line at ss and from 45.0 % to 22.1 % at ff.
 
 gc_apd flips within 0.5 ps of e_k = 0 on the loop's own edges at every corner, because it
 compares two enabled copies of the mux's own gate with the same load (review finding D1). In the
@@ -79,22 +80,20 @@ Mux residue, open loop            dco                    -1.71 ps    -2.47 ps   
 fb / ref_inj rise, 20 to 80 %     dco, 100 C             21.1 /      24.7 /      18.4 /
                                                          21.0 ps     24.7 ps     18.4 ps
 cmp_fb less cmp_ref fall skew     dco, 100 C             -0.03 ps    -0.01 ps    -0.02 ps
-Delay line range                  dly                    53.72 ps    64.06 ps    50.17 ps*   ≥ 40 ps
-Delay line largest step           dly                    0.114 ps    0.133 ps    0.110 ps*   < 0.5 ps
+Delay line range                  dly                    53.72 ps    64.06 ps    50.17 ps    ≥ 40 ps
+Delay line largest step           dly                    0.113 ps    0.133 ps    0.108 ps    < 0.5 ps
 Delay line monotonic              dly                    1           1           1           1
 Detector offset, worst of 20      apd                    0.97 ps     0.99 ps     0.97 ps     ≤ 2 ps
 Detector offset, nominal          apd                    -0.17 ps    +0.20 ps    -0.41 ps    ±0.5 ps
-Detector kickback                 apd                    0.006 ps    0.002 ps    0.004 ps    ≤ 0.1 ps
-Decision after the later edge     apd                    60 ps       83 ps       42 ps       ≤ 1 ns
+Detector kickback                 apd                    0.0003 ps   0.002 ps    0.004 ps    ≤ 0.1 ps
+Decision after the later edge     apd                    58 ps       87 ps       46 ps       ≤ 1 ns
 Divider count errors, N = 14..19  div                    0           0           0           0
-fb_div width, N = 14..19          div                    6.80 to     6.86 to     6.80 to     floor(N/2)
-                                                         8.85 T      8.85 T      8.85 T      periods
+fb_div width, N = 14..19          div                    6.78 to     6.79 to     6.78 to     floor(N/2)
+                                                         8.83 T      8.83 T      8.83 T      periods
 fb to fb_div delay                div                    41.1 ps     59.4 ps     30.7 ps
-sel margin to the fb edges        div                    0.214 T     0.141 T     0.193 T     ≥ 0.125 T
+sel margin to the fb edges        div                    0.215 T     0.141 T     0.190 T     ≥ 0.125 T
+count errors, ss, passives 0.8    div                                0                       0
 ================================  =====================  ==========  ==========  ==========  ========
-
-The dly figures marked * are from a ``signoff sim`` run at commit e6d2777
-(build/runs/s11/dly_ff), because the CI run's dly bench stopped at ff.
 
 The dco bench now sweeps the bands in two runs that step the code through the kit drivers
 while the ring runs, and reads each band's settled period, so its highest frequencies are 0.3
@@ -124,23 +123,28 @@ period is read as settled (doc/notes/model-bench-time.rst).
 Figure                                 tt          ss          ff          Limit       Source
 =====================================  ==========  ==========  ==========  ==========  ==========
 ratios of 14 to 19 not locked          0           0           0           0           model
-cold start to lock                     6.75 µs     17.87 µs    7.46 µs     ≤ 10 µs     model
+cold start to lock                     4.52 µs     10.60 µs    30.98 µs    ≤ 10 µs     model
                                                                            (stretch)
 slips / losses of lock, 0 to 100 °C    0 / 0       0 / 0       0 / 0       0 / 0       model
-tracking bandwidth                     0.83 MHz    0.90 MHz    0.66 MHz    ≤ 25 MHz    model
-integrated random jitter (estimate)    0.53 ps     0.60 ps     0.50 ps     ≤ 3.5 ps    model
+tracking bandwidth                     0.66 MHz    0.51 MHz    0.52 MHz    ≤ 25 MHz    model
+integrated random jitter (estimate)    0.47 ps     0.55 ps     0.44 ps     ≤ 3.5 ps    model
+ring's carry across an injection       -0.358      -0.223      -0.541                  model bench
 ring white jitter a period (estimate)  0.277 ps    0.315 ps    0.265 ps    ≤ 0.2 ps    noise
                                                                            (stretch)   budget
 ring flicker, cycle to cycle           0.0028 ps   0.0029 ps   0.0028 ps               noise
                                                                                        budget
-gc_refbuf jitter an edge (estimate)    0.059 ps    0.081 ps    0.050 ps    ≤ 0.2 ps    noise
+gc_refbuf jitter an edge (estimate)    0.070 ps    0.085 ps    0.053 ps    ≤ 0.2 ps    noise
                                                                                        budget
 divider delay, fb to fb_div            42.6 ps     61.6 ps     31.7 ps                 model bench
 =====================================  ==========  ==========  ==========  ==========  ==========
 
-The cold start misses its stretch figure at ss, where the band search and acquisition take
-longer at the slow ring. The ring's white jitter a period misses the plan's stretch budget of
-0.2 ps at every corner.
+The model carries the ring's phase across an injection by the measured share
+(doc/notes/model-injection-carry.rst), which halves the tracking bandwidth at tt. The cold start
+misses its stretch figure at ss and ff. At ff it grew from 7.46 µs in the CI run of commit
+ac6e757, with the reference path's RC and the carry both new, and which of them moved it is not
+traced. Over many starts at tt and ss the cold start is bimodal, because gc_trim's rest rule
+narrows the gear before trim has moved (signoff/pending, cold-start-trim). The ring's
+white jitter a period misses the plan's stretch budget of 0.2 ps at every corner.
 
 With gc_div's first fb_div of one ring period, the bang-bang detector read early only about one
 decision in N in ACQ, and the model locked from cold only where the band search left the ring
@@ -176,20 +180,21 @@ Agreement with the transistors
 ------------------------------
 
 The agree bench fits the model at its corner as the model bench does, then runs the whole
-transistor top level from the model's codes, six injected edges of rest and eleven edges after
-a reference frequency step of 8 fine LSB, and runs the model on the same step from its own
-rest. Both loops run the fine loop in the wide gear, because the narrow gear would need 64
+transistor top level from the model's codes, fourteen injected edges of rest and eleven edges
+after a reference frequency step of 8 fine LSB, and runs the model on the same step from its
+own rest. Both loops run the fine loop in the wide gear, because the narrow gear would need 64
 reference cycles, and hold trim. The release of an 8-code trim offset is not run, and a
 reference phase step is not compared, because the model absorbs it at the next injection
 (doc/notes/agree-bench.rst).
 
-Its one finished run at tt (build/runs/agree/tt3, outside CI, from a start that was not yet at
-rest) gave a worst difference of 51 % of the step against the specification's 20 %. The
-transistor loop took back 1.13 ps of the 2.41 ps step at the next edge, where the model took
-back nothing. The transistor ring carries about half of a cycle's phase error, with the
-opposite sign, across an injection, and the model restarts the ring whole at every injection,
-so the model needs that carry before it can agree. The bench takes 35 to 40 CPU minutes a
-corner, against the plan's 15.
+The transistor ring carries part of a cycle's phase error across an injection, with the
+opposite sign, and the model now carries the share that the model bench measures (-0.358 at tt,
+-0.223 at ss). With it the bench gave a worst difference of 10.7 % of the step at tt against the
+specification's 20 % (build/runs/carry/agree_tt3, outside CI), where the model without the carry
+gave 51 % on an earlier run of the bench. The same bench at ss, started through a study
+configuration in its run folder, gave 7.6 % (build/runs/carry/agree_ss14), and ff has not been
+run. The bench takes 35 to 45 CPU minutes a corner, against the plan's 15, so it runs outside
+CI and the row stands in ``signoff/pending``.
 
 Planted faults
 --------------
@@ -208,7 +213,7 @@ apd_fb_input  blocks/gc_apd.sp  the pmos of the fb input inverter has 3      row
 
 The apd_fb_input figures are from the schematic, from ``signoff sim`` of the apd bench on a
 patched copy at commit 2cf0b15 (build/runs/s11/fapd_tt and fapd_ss); the CI run of commit
-ac6e757 caught both faults. A circuit fault that moves a row of the model by its figure is not built, and the layout fault
+515361c caught both faults. A circuit fault that moves a row of the model by its figure is not built, and the layout fault
 comes with the logic's flow. Both stand in ``signoff/pending``.
 
 Crossings
@@ -255,11 +260,13 @@ ring noise deck, and gc_obuf is covered by no crossing. Both stand in ``signoff/
 Run time
 --------
 
-The CI run of commit ac6e757 took 65.3 minutes wall and 405 CPU minutes (user and system) for
-the whole of ``.ci/run`` on 8 cores, against a budget of 45 minutes and 200 CPU minutes. The
-loop bench took 51.7 / 54.1 / 59.3 minutes wall at tt / ss / ff, and the faults check 5.5
-minutes after the spec check. The agree bench runs outside CI, because it takes 35 to 40 CPU
-minutes a corner. Wall times of the CI run of commit 49c9836, beside the other benches:
+The CI run of commit 515361c took 66.2 minutes wall and 350 CPU minutes (user and system) for
+the whole of ``.ci/run`` on 8 cores, against a budget of 45 minutes and 200 CPU minutes. For its
+first hour the machine also ran two agree bench runs outside CI, so its wall time is longer than
+on an idle machine. The loop bench took 53.0 / 45.8 / 60.6 minutes wall at tt / ss / ff, and the
+faults check 5.4 minutes after the spec check. The agree bench runs outside CI, because it takes
+35 to 45 CPU minutes a corner. Wall times of the CI run of commit 49c9836, beside the other
+benches:
 
 =====  ===========================  ===========================================================
 Bench  Minutes a corner             CPU, measured on its own (doc/notes/*-bench-time.rst)

@@ -28,13 +28,9 @@ Spur Cancellation").
 
 ## Results
 
-The figures are from the schematic with estimated wire loads, from the CI run of commit ac6e757
-(`.ci/run` in a clean clone, `signoff run` at tt, ss and ff). That run ended SIGNOFF FAIL on
-one item outside the pending list: the dly bench at ff stopped with "Timestep too small" at
-code 384, after the 1 Tohm shunt went into its decks for the slow and cold crossing. The bench
-now runs such a chunk again without the shunt (commit e6d2777), and a `signoff sim` run at ff
-then met every dly row (range 50.17 ps, largest step 0.110 ps). CI has not run on that commit.
-The loop figures come from `benches/loop.py` in its two-run form: the settling run has a
+The figures are from the schematic with estimated wire loads, from the CI run of commit 515361c
+(`.ci/run` in a clean clone, `signoff run` at tt, ss and ff), which ended SIGNOFF OPEN with
+every failure on the pending list. The loop figures come from `benches/loop.py` in its two-run form: the settling run has a
 behavioural ring, divider and aperture decision fitted at the corner, and the transistor runs
 have every block as transistors, started in lock from the settled codes.
 
@@ -42,20 +38,20 @@ have every block as transistors, started in lock from the settled codes.
 |---|---|---|---|
 | locked (settling, transistor and signs runs) | 1 at tt, ss and ff | 1 | loop bench |
 | period error | 1.23 ps (ss) | ≤ 3 ps | loop bench, transistor run |
-| reference spur | −54.3 dBc (ss) | ≤ −35 dBc | loop bench, transistor run |
+| reference spur | −54.4 dBc (ss) | ≤ −35 dBc | loop bench, transistor run |
 | aperture detector's flip on the loop's edges | −0.36 ps (ff) | within ±0.5 ps | loop bench, replay |
-| power, analog blocks | 0.45 mW (tt) | ≤ 8 mW | loop bench, transistor run |
+| power, analog blocks | 0.46 mW (tt) | ≤ 8 mW | loop bench, transistor run |
 | output duty cycle | 49.4 % (ss) | 45 to 55 % | loop bench, transistor run |
-| trim margin | 24.3 % (ss) | ≥ 10 % | loop bench, settling run |
+| trim margin | 22.1 % (ff) | ≥ 10 % | loop bench, settling run |
 | detector offset, worst of 20 seeds | 0.99 ps (ss) | ≤ 2 ps | apd bench |
 | DCO range | 3.31 to 5.17 GHz (ff low end, ss high end) | below 3.5, above 4.75 GHz | dco bench |
 | least band overlap | 89.9 % (ss) | ≥ 10 % | dco bench |
-| delay line range / largest step | 53.72 ps (tt) / 0.133 ps (ss); ff see above | ≥ 40 / < 0.5 ps | dly bench |
+| delay line range / largest step | 50.17 ps (ff) / 0.133 ps (ss) | ≥ 40 / < 0.5 ps | dly bench |
 | sel margin to the fb edges | 0.141 T (ss) | ≥ 0.125 T | div bench |
-| divider count errors, N = 14 to 19 | 0 | 0 | div bench |
+| divider count errors, N = 14 to 19 | 0, also at ss with passives at 0.8 | 0 | div bench |
 | ratios that do not lock from cold | 0 | 0 | model bench, model |
-| integrated random jitter (estimate) | 0.60 ps (ss) | ≤ 3.5 ps | model bench, model with the noise budget |
-| tracking bandwidth | 0.90 MHz (ss) | ≤ 25 MHz | model bench, model |
+| integrated random jitter (estimate) | 0.55 ps (ss) | ≤ 3.5 ps | model bench, model with the noise budget |
+| tracking bandwidth | 0.66 MHz (tt) | ≤ 25 MHz | model bench, model |
 | slips and losses of lock, 0 to 100 °C ramp | 0 | 0 | model bench, model |
 | logic testbench | 0 failed checks in 13 cases | 0 | logic bench, around the model |
 
@@ -64,7 +60,8 @@ e_k = 0 on the loop's own edges, and the divider closes the injection window fro
 tap on the mux output, so the window clears both fb edges at every corner. What is missed or
 not built stands in `signoff/pending`: among it the fine DAC's LSB and carry kick, the
 open-loop mux residue, the model's agreement with the transistors (the agree bench runs
-outside CI), a circuit fault that moves a model row, the logic's OpenROAD flow, misses at the
+outside CI; with the ring's carry across an injection in the model it gave 10.7 % at tt against
+20 %), a circuit fault that moves a model row, the logic's OpenROAD flow, misses at the
 crossings and the CI time budget. Random jitter is an estimate from the model bench's noise
 budget (0.28 ps a ring period at tt).
 
@@ -74,8 +71,7 @@ The project needs the sign-off command `signoff`, ngspice 45 with its XSPICE cod
 the Icarus co-simulation library (ivlng), Icarus Verilog 13, Verilator 5 with a C++ compiler,
 Python 3 with NumPy and pytest, and the ASAP7 PDK under `$PDK_ROOT`, which must be set. Only a
 run whose last line reads SIGNOFF PASS is signed off. A run with every failure listed in
-`signoff/pending` ends SIGNOFF OPEN. The last whole CI run (commit ac6e757) ended SIGNOFF FAIL on
-the dly bench at ff, which is mended since and was rerun by `signoff sim` only.
+`signoff/pending` ends SIGNOFF OPEN. The last whole CI run (commit 515361c) ended SIGNOFF OPEN.
 
 Run the closed loop at the typical corner:
 
