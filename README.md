@@ -61,7 +61,7 @@ tap on the mux output, so the window clears both fb edges at every corner. What 
 not built stands in `signoff/pending`: among it the fine DAC's LSB and carry kick, the
 open-loop mux residue, the model's agreement with the transistors (the agree bench runs
 outside CI; with the ring's carry across an injection in the model it gave 10.7 % at tt against
-20 %), a circuit fault that moves a model row, the logic's OpenROAD flow, misses at the
+20 %, the schematic against the model in build/runs/carry/agree_tt3), a circuit fault that moves a model row, the logic's OpenROAD flow, misses at the
 crossings and the CI time budget. Random jitter is an estimate from the model bench's noise
 budget (0.28 ps a ring period at tt).
 
