@@ -49,9 +49,9 @@ loop:
 dco-long:
 	$(SIGNOFF) sim $(CONFIG) dco -D dco_runs=--long --out $(BUILD)/dco-long
 
-# the agree bench, outside CI for its run time (35 to 40 CPU minutes a corner)
+# the agree bench at the typical corner
 agree:
-	$(SIGNOFF) sim benches/agree.toml agree --corner tt
+	$(SIGNOFF) sim $(CONFIG) agree --corner tt
 
 bench-%:
 	$(SIGNOFF) sim $(CONFIG) $* --corner tt

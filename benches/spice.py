@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -273,10 +274,24 @@ def progress(message):
     print(message.replace("=", ":"), flush=True)
 
 
+def cpu_minutes():
+    """CPU minutes of this process and every simulation it has waited for, user and system."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60
+
+
 def main(body):
-    """Run a bench body and exit non-zero with a message when anything fails."""
+    """Run a bench body and exit non-zero with a message when anything fails.
+
+    Every bench that finishes prints its CPU minutes, so that the sign-off's time budget can be
+    read bench by bench from the run's logs.
+    """
     try:
         body()
+        figure("cpu_minutes", cpu_minutes(), 4)
     except Exception as exc:  # noqa: BLE001 - every failure must end the bench with a message
         print(f"bench failed: {exc}".replace("=", ":"), file=sys.stderr, flush=True)
         sys.exit(1)

@@ -78,3 +78,28 @@ def test_run_without_tolerance_fails_on_a_time_reversal(run_folder):
     fake_ngspice(run_folder, [REVERSAL])
     with pytest.raises(spice.SimulationError):
         spice.run("strict", "* deck\n")
+
+
+# Check the bench's CPU minutes
+
+def test_cpu_minutes_counts_a_waited_child_and_is_printed_last(capsys):
+    import subprocess
+    before = spice.cpu_minutes()
+    subprocess.run([sys.executable, "-c", "import time\nt = time.process_time()\n"
+                    "while time.process_time() - t < 0.6: pass"], check=True)
+    spent = spice.cpu_minutes() - before
+    assert 0.5 / 60 < spent < 3.0 / 60
+
+    spice.main(lambda: spice.figure("x", 1.0))
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "x = 1" and lines[-1].startswith("cpu_minutes = ")
+
+
+def test_a_failed_bench_prints_no_cpu_minutes(capsys):
+    def body():
+        raise spice.SimulationError("deck missing")
+    with pytest.raises(SystemExit) as stop:
+        spice.main(body)
+    assert stop.value.code == 1
+    captured = capsys.readouterr()
+    assert "cpu_minutes" not in captured.out and "deck missing" in captured.err
