@@ -18,6 +18,17 @@ NOMINAL = ROOT / "tests" / "cases" / "model_nominal.params"
 RESET_TEST = ROOT / "tests" / "rtl" / "tb_reset.sv"
 RESET_LINE = re.compile(r"^reset_unknowns = (\d+)$", re.M)
 
+# Trim's balance is placed this far beyond an end of the delay line
+BEYOND_PS = 10.0
+
+
+def trim_shifts(values):
+    """Reference path shifts (ps) that leave trim no balance, past code 0 and past code 511."""
+    span = params.delay_table(values)[-1]
+    balance = (values["div_delay_ps"] + values["bbpd_offset_ps"] - values["apd_offset_ps"]
+               - values["ref_path_ps"])
+    return balance + BEYOND_PS, balance - span - BEYOND_PS
+
 
 def cases(values):
     """Case name, scenario and testbench options."""
@@ -25,10 +36,14 @@ def cases(values):
     temp = values["temp_c"]
     at_band = {band: target / params.period(values, band, 2048, temp) for band in (0, 31)}
     too_fast = 0.9 * target / params.period(values, 31, 4095, temp)
+    past_low, past_high = trim_shifts(values)
     listed = [("cold_start_n16", "cold", {"n": 16})]
     listed += [(f"lock_n{ratio}", "cold", {"n": ratio}) for ratio in (14, 15, 17, 18, 19)]
     listed += [
         ("cal_fail", "cal_fail", {"dco_scale": f"{too_fast:.5f}"}),
+        ("trim_end_0", "trim_end", {"trim_end": 0, "ref_path_shift_ps": f"{past_low:.3f}"}),
+        ("trim_end_511", "trim_end", {"trim_end": 511,
+                                      "ref_path_shift_ps": f"{past_high:.3f}"}),
         ("lock_loss_and_relock", "relock", {}),
         ("n_refused", "bad_n", {}),
         ("n_write_restarts", "write_n", {"next_n": 18}),

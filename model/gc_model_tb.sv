@@ -238,6 +238,7 @@ module gc_model_tb;
   initial begin
     longint taken, other;
     int     ratio, hold;
+    real    shift_ps;
     logic [15:0] status;
     string  path;
 
@@ -247,6 +248,10 @@ module gc_model_tb;
     if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "no +scenario= given");
     if ($value$plusargs("temp=%f", temp_c)) $display("start temperature %.1f C", temp_c);
     if ($value$plusargs("dco_scale=%f", dco_scale)) $display("DCO periods scaled by %.4f", dco_scale);
+    if ($value$plusargs("ref_path_shift_ps=%f", shift_ps)) begin
+      model.p.ref_path_ps += shift_ps;
+      $display("reference path %.2f ps longer than the table's", shift_ps);
+    end
     trace = $test$plusargs("trace");
     if (!$value$plusargs("n=%d", ratio)) ratio = 16;
     if (!$value$plusargs("hold=%d", hold)) hold = 2000;
@@ -339,6 +344,71 @@ module gc_model_tb;
                          inj_en));
         read_register(ADDR_STATUS, status);
         if (!status[4]) fail("status register does not report cal_fail");
+      end
+
+      // Trim resting at an end in TRIM ends in CAL_FAIL with injection off and the codes held
+      "trim_end": begin
+        int          wanted, at_end, bands_entered;
+        logic [2:0]  previous;
+        logic [4:0]  held_band;
+        logic [11:0] held_fine;
+        logic [8:0]  held_trim;
+        if (!$value$plusargs("trim_end=%d", wanted) || (wanted != 0 && wanted != 511))
+          $fatal(1, "trim_end needs +trim_end=0 or 511");
+        release_reset();
+        wait_state(TRIM, 50000, taken);
+        if (taken < 0) begin
+          fail("TRIM never reached");
+          finish_run();
+        end
+        $display("TRIM after %0d cycles, band %0d fine %0d trim %0d", taken, band, fine,
+                      trim);
+
+        // Count the cycles that trim rests at its end before CAL_FAIL
+        at_end = 0;
+        bands_entered = 0;
+        previous = state;
+        taken = -1;
+        for (longint k = 0; k < 2 * 4096; k++) begin
+          @(negedge lck);
+          if (state == CAL_FAIL) begin
+            taken = k;
+            break;
+          end
+          if (state == BAND) bands_entered++;
+          at_end = (state == TRIM && int'(trim) == wanted) ? at_end + 1 : 0;
+          previous = state;
+        end
+        if (taken < 0) begin
+          fail($sformatf("CAL_FAIL never reached from TRIM, trim %0d", trim));
+          finish_run();
+        end
+        $display("CAL_FAIL %0d cycles after TRIM, trim at %0d for %0d cycles", taken, trim,
+                 at_end);
+        if (previous != TRIM) fail($sformatf("CAL_FAIL entered from state %0d", previous));
+        if (bands_entered != 0) fail("the sequencer went back to BAND before CAL_FAIL");
+        if (int'(trim) != wanted) fail($sformatf("trim %0d at CAL_FAIL", trim));
+        if (at_end != 256) fail($sformatf("trim rested %0d cycles at its end, not 256", at_end));
+
+        // Hold: no injection in the model, codes and state unchanged
+        @(negedge lck);
+        held_band = band;
+        held_fine = fine;
+        held_trim = trim;
+        repeat (hold) begin
+          @(negedge lck);
+          if (state != CAL_FAIL || !cal_fail || inj_en || locked || model.injections != 0
+              || band != held_band || fine != held_fine || trim != held_trim) begin
+            fail($sformatf("CAL_FAIL not held: state %0d cal_fail %0b inj_en %0b injections %0d",
+                           state, cal_fail, inj_en, model.injections));
+            fail($sformatf("codes after CAL_FAIL: band %0d fine %0d trim %0d, held %0d %0d %0d",
+                           band, fine, trim, held_band, held_fine, held_trim));
+            break;
+          end
+        end
+        read_register(ADDR_STATUS, status);
+        if (!status[4] || status[7] || status[9:8] != 2'd0)
+          fail($sformatf("status %04h: cal_fail, inj_en or retries wrong", status));
       end
 
       // A 3 % jump of the ring's speed loses lock, turns injection off and locks again

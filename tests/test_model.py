@@ -270,3 +270,27 @@ def test_logic_cases_scale_the_dco_where_they_claim():
             target, rel=1e-4)
     too_fast = float(listed["cal_fail"]["dco_scale"])
     assert too_fast * params.period(values, 31, 4095, values["temp_c"]) < 0.95 * target
+
+
+def test_trim_end_cases_leave_trim_no_balance():
+    print("reference path shifts of the trim_end cases against the nominal balance")
+    values = params.read(NOMINAL)
+    balance = 20.0 + 2.0 + 0.21 - 1.0
+    past_low, past_high = logic.trim_shifts(values)
+    assert past_low == pytest.approx(balance + 10.0)
+    assert past_high == pytest.approx(balance - 54.41 - 10.0)
+    listed = {name: options for name, _, options in logic.cases(values)}
+    assert listed["trim_end_0"]["trim_end"] == 0
+    assert float(listed["trim_end_0"]["ref_path_shift_ps"]) == pytest.approx(past_low, abs=1e-3)
+    assert listed["trim_end_511"]["trim_end"] == 511
+    assert float(listed["trim_end_511"]["ref_path_shift_ps"]) == pytest.approx(past_high,
+                                                                              abs=1e-3)
+
+    # a longer path moves the balance down the line, and a wider line moves the upper shift
+    values["ref_path_ps"] += 5.0
+    assert logic.trim_shifts(values)[0] == pytest.approx(past_low - 5.0)
+    values["dly_ps"][511] += 4.0
+    assert logic.trim_shifts(values)[1] == pytest.approx(past_high - 5.0 - 4.0)
+    del values["apd_offset_ps"]
+    with pytest.raises(KeyError):
+        logic.trim_shifts(values)
