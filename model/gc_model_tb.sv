@@ -364,18 +364,19 @@ module gc_model_tb;
         $display("TRIM after %0d cycles, band %0d fine %0d trim %0d", taken, band, fine,
                       trim);
 
-        // Count the cycles that trim rests at its end before CAL_FAIL
+        // Count the cycles that trim rests at its end before CAL_FAIL, and any retries
+        // The bound covers the four TRIM time-outs that would end in CAL_FAIL too.
         at_end = 0;
         bands_entered = 0;
         previous = state;
         taken = -1;
-        for (longint k = 0; k < 2 * 4096; k++) begin
+        for (longint k = 0; k < 6 * 4096; k++) begin
           @(negedge lck);
           if (state == CAL_FAIL) begin
             taken = k;
             break;
           end
-          if (state == BAND) bands_entered++;
+          if (state == BAND && previous != BAND) bands_entered++;
           at_end = (state == TRIM && int'(trim) == wanted) ? at_end + 1 : 0;
           previous = state;
         end
@@ -386,7 +387,9 @@ module gc_model_tb;
         $display("CAL_FAIL %0d cycles after TRIM, trim at %0d for %0d cycles", taken, trim,
                  at_end);
         if (previous != TRIM) fail($sformatf("CAL_FAIL entered from state %0d", previous));
-        if (bands_entered != 0) fail("the sequencer went back to BAND before CAL_FAIL");
+        if (bands_entered != 0)
+          fail($sformatf("the sequencer went back to BAND %0d times before CAL_FAIL",
+                         bands_entered));
         if (int'(trim) != wanted) fail($sformatf("trim %0d at CAL_FAIL", trim));
         if (at_end != 256) fail($sformatf("trim rested %0d cycles at its end, not 256", at_end));
 

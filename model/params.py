@@ -25,10 +25,6 @@ SCALARS = {
 }
 TABLES = ("dco_band", "dly_ps")
 
-# A file without injection_carry restarts the ring whole at each injection, as the typed-in
-# nominal file of the logic testbench does
-DEFAULTS = {"injection_carry": 0.0}
-
 PERIOD_RANGE_PS = (20.0, 2000.0)
 DELAY_RANGE_PS = (0.0, 2000.0)
 
@@ -114,8 +110,6 @@ def parse(text, source="parameters"):
             raise ParameterError(f"{where}: unknown key '{key}'")
 
     # every key present
-    for key, value in DEFAULTS.items():
-        values.setdefault(key, value)
     missing = [k for k in ("corner", *SCALARS) if k not in values]
     missing += [k for k in TABLES if not values[k]]
     if missing:

@@ -19,6 +19,11 @@ def nominal_text():
     return NOMINAL.read_text()
 
 
+def without(key):
+    return "\n".join(line for line in nominal_text().splitlines()
+                     if not line.startswith(key + " "))
+
+
 # Read the parameter file
 
 def test_nominal_file_reads():
@@ -55,12 +60,11 @@ def test_delay_table_is_relative_to_code_zero():
     assert delays[511] == pytest.approx(54.41)
 
 
-@pytest.mark.parametrize("key", ["corner", "vdd", "n", "ref_jitter_ps", "dly_ps", "dco_band"])
+@pytest.mark.parametrize("key", ["corner", "vdd", "n", "ref_jitter_ps", "injection_carry",
+                                 "dly_ps", "dco_band"])
 def test_missing_key_fails(key):
-    text = "\n".join(line for line in nominal_text().splitlines()
-                     if not line.startswith(key + " "))
     with pytest.raises(params.ParameterError, match="missing"):
-        params.parse(text)
+        params.parse(without(key))
 
 
 @pytest.mark.parametrize("bad", [
@@ -79,16 +83,19 @@ def test_garbled_or_unphysical_line_fails(bad):
         params.parse(nominal_text() + "\n" + bad + "\n")
 
 
-def test_injection_carry_reads_and_defaults_to_a_whole_restart():
-    print("a carry of -0.36, none given, and out-of-range, garbled and repeated carries")
-    values = params.parse(nominal_text() + "\ninjection_carry -0.36\n")
-    assert values["injection_carry"] == pytest.approx(-0.36)
-    assert params.read(NOMINAL)["injection_carry"] == 0.0
+def test_injection_carry_reads_and_is_required():
+    print("the nominal carry, another carry, none given, and out-of-range, garbled and repeated "
+          "carries")
+    assert params.read(NOMINAL)["injection_carry"] == pytest.approx(-0.358)
+    values = params.parse(without("injection_carry") + "\ninjection_carry -0.541\n")
+    assert values["injection_carry"] == pytest.approx(-0.541)
+    with pytest.raises(params.ParameterError, match="missing injection_carry"):
+        params.parse(without("injection_carry"))
     for bad in ("injection_carry 1.2", "injection_carry -0.36 ps", "injection_carry nan"):
         with pytest.raises(params.ParameterError):
-            params.parse(nominal_text() + "\n" + bad + "\n")
+            params.parse(without("injection_carry") + "\n" + bad + "\n")
     with pytest.raises(params.ParameterError, match="twice"):
-        params.parse(nominal_text() + "\ninjection_carry -0.3\ninjection_carry -0.3\n")
+        params.parse(nominal_text() + "\ninjection_carry -0.3\n")
 
 
 def test_repeated_scalar_fails():
@@ -111,11 +118,10 @@ def test_table_order(tmp_path):
     assert len(lines) == 1 + len(params.SCALARS) + 2 + 2 * 32 * 3 + 512
 
     # the model reads the carry right after the mux residue
-    params.write_table(params.parse(nominal_text() + "\ninjection_carry -0.36\n"), path)
-    lines = path.read_text().split()
     keys = list(params.SCALARS)
     assert keys.index("injection_carry") == keys.index("mux_residue_ps") + 1
-    assert float(lines[1 + keys.index("injection_carry")]) == pytest.approx(-0.36)
+    assert float(lines[1 + keys.index("injection_carry")]) == pytest.approx(-0.358)
+    assert float(lines[1 + keys.index("mux_residue_ps")]) == pytest.approx(-0.154)
 
 
 # Integrate a known time-error spectrum

@@ -237,7 +237,8 @@ def parameters():
              for temp in model.TEMPS for band in (0, 8, 31)}
     values = {key: 1.0 for key in model.SCALAR_KEYS}
     values.update({"corner": "tt", "vdd": 0.7, "temp_c": 25.0, "n": 16, "ref_period_ps": 4000.0,
-                   "div_delay_ps": 40.0, "ring_thermal_ps": 0.05, "dco_band": bands,
+                   "div_delay_ps": 40.0, "ring_thermal_ps": 0.05, "injection_carry": -0.358,
+                   "dco_band": bands,
                    "dly_ps": {code: 100.0 + code / 10 for code in model.DLY_CODES}})
     return values
 
@@ -254,6 +255,7 @@ def test_parameter_file_has_every_key(tmp_path):
     assert read["div_delay_ps"] == pytest.approx(40.0)
     assert read["dco_band"][(100.0, 31)] == pytest.approx([241.0, 291.0, 341.0])
     assert read["dly_ps"][511] == pytest.approx(151.1)
+    assert read["injection_carry"] == pytest.approx(-0.358)
 
 
 @pytest.mark.parametrize("key", ["apd_offset_ps", "corner", "dly_ps"])

@@ -34,3 +34,46 @@ each after 256 cycles at the end, with no failed check.
 The case was also run with no shift (trim balances at 199 and the loop locks) and with the
 wrong end named (build/runs/model/dev). Both gave failed checks (7 and 2), so the case can
 fail.
+
+With the measured carry
+-----------------------
+
+The typed-in parameters of the logic bench (``tests/cases/model_nominal.params``) now carry
+-0.358 of the ring's phase across an injection, the model bench's tt figure, where they
+restarted the ring whole before. With that carry ``trim_end_0`` fails (run
+build/runs/model/logic3, model, 4 failed checks), and every other case still passes.
+
+At TRIM's start the fine loop has not yet moved e_k, so the aperture detector's decisions
+balance. Trim steps from 256 to 257 and then sees 16 balanced wide-gear cycles, which gc_trim's
+rest rule (logic-trim-rest.rst) takes as settled, so it changes to the narrow gear. As the fine
+loop then pulls e_k out to about 28 ps, trim walks down one code in 16 cycles. From 256 that
+takes 4096 cycles, exactly TRIM's time-out, so every attempt times out with trim near the end
+(11 on the first) and the sequencer goes back to BAND. CAL_FAIL comes only with the fourth
+time-out, 19 635 cycles after TRIM was first entered, with trim at 2 and the end rule never
+used. Without the carry the same start reversed a few times before the rest count reached 16
+and trim walked in the wide gear, one code in about 4 cycles.
+
+``trim_end_511`` passes with the carry (CAL_FAIL 1300 cycles after TRIM), because there the
+decisions do not balance for 16 cycles at the start.
+
+The cause is the same as the slow, bimodal cold start that the model shows at ss and ff: the
+rest rule narrows the gear before trim has moved. The case stays failing, as a miss of the
+logic_bench row, until gc_trim keeps the wide gear while the loop still walks e_k. The lock
+times of the other cases moved with the carry as follows (reference cycles, model, runs
+build/runs/model/logic1 without and logic3 with the carry):
+
+==================== ============= =============
+Case                 Carry 0       Carry -0.358
+==================== ============= =============
+cold_start_n16       1626          2101
+lock_n14             2156          2706
+lock_n15             2218          2636
+lock_n17             1433          1469
+lock_n18             2049          1941
+lock_n19             3265          3455
+band_search_end_0    1191          1250
+band_search_end_31   2132          2631
+acq_3pct_error       2158          2963
+lock_loss_and_relock 1886          2805
+n_write_restarts     2049          2659
+==================== ============= =============
