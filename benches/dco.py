@@ -40,7 +40,10 @@ MID_SPAN = 2
 MID_CLEAR = 0.03
 MID_ROUNDS = 3
 PERIOD_SHARE = {0: (0.394, 0.786), FINE_TOP: (0.556, 1.0)}
-DCO_INV3_NFIN = 24
+WINDOW_NS = 3.7
+WINDOW_ALIGN_PS = 0.25
+FREE_CYCLES = 4
+REF_LEAD_PS = 100.0
 MISMATCH_SEEDS = tuple(range(1, 11))
 MISMATCH_SIGMA_V = 0.010
 ALIGN_RUNS = 4
@@ -57,6 +60,10 @@ KICK_LEAD_NS = 5.0
 KICK_GUARD_NS = 1.0
 KICK_FIT_NS = 2.0
 SUPPLY_STEP = 0.01
+
+# The kicks and the settling run at the hot end only, where the off plates swing furthest past
+# the rails (doc/notes/dco-carry-kick.rst)
+GUARD_TEMP = 100.0
 
 PORTS = ("ref_inj selb band0 band1 band2 band3 band4 "
          + " ".join(f"fine{k}" for k in range(12)) + " fb ck cmp_ref cmp_fb ck_early vdd 0")
@@ -635,6 +642,13 @@ def rise_times_ps(time, value, vdd, start):
     return rises
 
 
+def rise_mismatch_pct(ref_rise, fb_rise):
+    """ref_inj's rise time less fb's, in percent of fb's."""
+    if not (np.isfinite(ref_rise) and np.isfinite(fb_rise)) or ref_rise <= 0 or fb_rise <= 0:
+        raise ValueError(f"rise times {ref_rise} and {fb_rise} ps are not usable")
+    return 100 * (ref_rise - fb_rise) / fb_rise
+
+
 def mean_power_mw(time, current, vdd, start):
     keep = time > start
     time, current = time[keep], current[keep]
@@ -643,72 +657,50 @@ def mean_power_mw(time, current, vdd, start):
     return -1e3 * vdd * np.trapezoid(current, time) / (time[-1] - time[0])
 
 
-def reference_driver(env, points, input_edge_ps):
-    """ref_inj from a copy of the ring's last inverter, loaded like fb."""
-    return f"""* reference edge into a copy of inv3
-Vrefin ref_s 0 {ramp_with_edge(env, points, input_edge_ps)}
-Rrefin ref_s ref_in 200
-Nrip ref_inj ref_in vdd vdd pmos_lvt l=20n nfin={DCO_INV3_NFIN}
-Nrin ref_inj ref_in 0 0 nmos_lvt l=20n nfin={DCO_INV3_NFIN}
+def reference_buffer(env, start_ps):
+    """ref rising at start_ps through gc_refbuf onto ref_inj, with the next stages of its outputs."""
+    wire = 4 * env["cwire"] * env["cspread"]
+    return f"""* reference edge through gc_refbuf
+Vref ref_s 0 {ramp(env, [(0, 0), (start_ps, 0), (start_ps + EDGE_PS, 1)])}
+Rref ref_s ref 200
+Xrefbuf ref ref_inj ref_pd lck vdd 0 gc_refbuf
 
-* fb's divider input copied onto ref_inj
-Nrdp ref_div ref_inj vdd vdd pmos_lvt l=20n nfin=2
-Nrdn ref_div ref_inj 0 0 nmos_lvt l=20n nfin=2"""
-
-
-def ramp_with_edge(env, points, edge_ps):
-    """PWL through (time in ps, level) corners whose transitions last edge_ps."""
-    text = []
-    previous = None
-    for time, level in points:
-        if previous is not None and level != previous:
-            text.append(f"{time + edge_ps:.4f}p {env['vdd'] * level:.6g}")
-        else:
-            text.append(f"{time:.4f}p {env['vdd'] * level:.6g}")
-        previous = level
-    return "pwl(" + " ".join(text) + ")"
+* gc_dly input on ref_pd and the logic clock pin on lck
+Nlyp ref_dly_in ref_pd vdd vdd pmos_lvt l=20n nfin=2
+Nlyn ref_dly_in ref_pd 0 0 nmos_lvt l=20n nfin=2
+Nlkp lck_in lck vdd_code vdd_code pmos_rvt l=20n nfin=2
+Nlkn lck_in lck 0 0 nmos_rvt l=20n nfin=2
+Cw_ref_pd ref_pd 0 {wire:.6g}
+Cw_lck lck 0 {wire:.6g}"""
 
 
-def calibrate_reference(runner, band, fine, temp, fb_rise_ps):
-    """Input edge of the reference driver that gives ref_inj fb's rise time, and its delay."""
+def calibrate_reference(runner, band, fine, temp):
+    """ref_inj's rise time and its delay from ref, both at mid-supply, with the window held open."""
     env = runner.env
-    start = 100.0
-
-    def trial(edge_ps):
-        name = f"refcal_{edge_ps:.2f}"
-        stimulus = f"""* window held open
+    name = "refcal"
+    stimulus = f"""* window held open
 Vselb selb 0 0
-{reference_driver(env, [(0, 1), (start, 1), (start, 0)], edge_ps)}"""
-        control = f""".tran {STEP} 400p 0 {STEP}
+{reference_buffer(env, REF_LEAD_PS)}"""
+    control = f""".tran {STEP} {REF_LEAD_PS * 4:g}p 0 {STEP}
 .control
 run
 wrdata {name}.txt v(ref_inj)
 .endc"""
-        simulate(name, deck(env, "reference edge calibration", band, fine, temp, stimulus, control))
-        runner.count += 1
-        time, value = spice.read_table(runner.folder / f"{name}.txt")[:2]
-        rises = rise_times_ps(time, value, env["vdd"], 0)
-        if len(rises) != 1:
-            raise spice.SimulationError(f"{name}: ref_inj rose {len(rises)} times")
-        rise = rises[0]
-        middle = measure.crossings(time, value, env["vdd"] / 2, "rise")
-        if middle.size != 1:
-            raise spice.SimulationError(f"{name}: ref_inj crossed mid-supply {middle.size} times")
-        delay = middle[0] * 1e12 - (start + edge_ps / 2)
-        return rise, delay
+    simulate(name, deck(env, "reference edge through gc_refbuf", band, fine, temp, stimulus,
+                        control))
+    runner.count += 1
+    time, value = spice.read_table(runner.folder / f"{name}.txt")[:2]
+    return reference_edge(np.asarray(time), np.asarray(value), env["vdd"], REF_LEAD_PS)
 
-    # Secant on the input edge, three steps at most
-    edges = [20.0, 60.0]
-    results = [trial(edge) for edge in edges]
-    for _ in range(3):
-        (e0, (r0, _)), (e1, (r1, _)) = (edges[-2], results[-2]), (edges[-1], results[-1])
-        if abs(r1 - fb_rise_ps) < 0.01 * fb_rise_ps or r1 == r0:
-            break
-        edge = e1 + (fb_rise_ps - r1) * (e1 - e0) / (r1 - r0)
-        edges.append(min(max(edge, 2.0), 400.0))
-        results.append(trial(edges[-1]))
-    index = int(np.argmin([abs(r - fb_rise_ps) for r, _ in results]))
-    return edges[index], results[index][0], results[index][1]
+
+def reference_edge(time, value, vdd, start_ps, input_edge_ps=EDGE_PS):
+    """20 to 80 % rise time of the one ref_inj edge, and its delay from ref's, both in ps."""
+    rises = rise_times_ps(time, value, vdd, 0)
+    middle = measure.crossings(time, value, vdd / 2, "rise")
+    if len(rises) != 1 or middle.size != 1:
+        raise spice.SimulationError(f"ref_inj rose {len(rises)} times and crossed mid-supply "
+                                    f"{middle.size} times, need one")
+    return rises[0], middle[0] * 1e12 - (start_ps + input_edge_ps / 2)
 
 
 def window_stimulus(env, nth, period, input_edge_ps, delay_ps):
@@ -721,16 +713,33 @@ def window_stimulus(env, nth, period, input_edge_ps, delay_ps):
 Vselb selb_s 0 {ramp(env, [(0, 0), (RELEASE_PS, 0), (RELEASE_PS + EDGE_PS, 1), (selb_fall, 1),
                             (selb_fall + EDGE_PS, 0), (selb_rise, 0), (selb_rise + EDGE_PS, 1)])}
 Rselb selb_s selb 200
-{reference_driver(env, [(0, 1), (ref_start, 1), (ref_start, 0)], input_edge_ps)}"""
+{reference_buffer(env, ref_start)}"""
 
 
-def window_run(runner, band, fine, temp, fb_edges, period, input_edge_ps, delay_ps):
-    """A reference edge injected at the ring's own fb edge through a divider-like selb pulse."""
+def edge_at(edges, time, fit=FREE_CYCLES):
+    """First edge at or after time, carried on at the mean of the last fit periods past the run."""
+    edges = _edge_times(edges)
+    if edges.size < fit + 1:
+        raise ValueError(f"{edges.size} edges, need {fit + 1} or more")
+    if time <= edges[-1]:
+        return float(edges[np.searchsorted(edges, time)])
+    period = (edges[-1] - edges[-1 - fit]) / fit
+    return float(edges[-1] + np.ceil((time - edges[-1]) / period) * period)
+
+
+def window_run(runner, band, fine, temp, fb_edges, period, input_edge_ps, delay_ps, shift_ps=0.0,
+               name="window"):
+    """A reference edge injected at the ring's own fb edge through a divider-like selb pulse.
+
+    The window opens on the first fb edge after WINDOW_NS, when the band plates on mx have
+    settled. Opened 1.2 ns after the start, it read the plates' relaxation as a residue of
+    -1.75 ps (tt, 100 C). The point run ends before then, so the edge is carried on from its
+    last periods.
+    """
     env = runner.env
-    nth = fb_edges[np.searchsorted(fb_edges, 1.2e-9)] * 1e12
+    nth = edge_at(fb_edges, WINDOW_NS * 1e-9) * 1e12 + shift_ps
     stop = nth * 1e-12 + 5 * period
     stimulus = window_stimulus(env, nth, period, input_edge_ps, delay_ps)
-    name = "window"
     control = f""".tran {STEP} {stop:.4g} 0 {STEP}
 .control
 run
@@ -741,6 +750,31 @@ wrdata {name}.txt v(fb) v(ref_inj) v(xdco.mxd) v(xdco.mx) v(ck) v(cmp_ref) v(cmp
     runner.count += 1
     time, *waves = spice.read_table(runner.folder / f"{name}.txt")
     return np.asarray(time), nth * 1e-12, [np.asarray(wave) for wave in waves]
+
+
+def aligned_window(runner, band, fine, temp, fb_edges, period, input_edge_ps, delay_ps):
+    """Window run and its checks, run once more with the window moved if the reference edge
+    lies more than WINDOW_ALIGN_PS from the ring's own edge, because the residue moves by about
+    a fifth of the offset. The run nearer the ring's edge is kept.
+    """
+    env = runner.env
+    best = None
+    shift = 0.0
+    for attempt in range(2):
+        name = "window" if attempt == 0 else "window_moved"
+        time, nth, waves = window_run(runner, band, fine, temp, fb_edges, period, input_edge_ps,
+                                      delay_ps, shift, name)
+        fb, ref, mxd, mx, ck = waves[:5]
+        checks = window_checks(env, period, nth, time, fb, ref, mxd, mx, ck)
+        offset = checks[3]
+        spice.progress(f"window at {nth * 1e9:.3f} ns, reference edge {offset:.2f} ps from the "
+                       f"ring's own fb edge")
+        if best is None or abs(offset) < abs(best[3][3]):
+            best = (time, nth, waves, checks)
+        if abs(offset) <= WINDOW_ALIGN_PS:
+            break
+        shift -= offset
+    return best
 
 
 def compare_edges(vdd, nth, time, fb, ref, cmp_ref, cmp_fb):
@@ -803,8 +837,8 @@ def window_checks(env, period, nth, time, fb, ref, mxd, mx, ck):
 def mux_delays(env, period, nth, time, fb, ref, mx):
     """Residue of the injected path in ps, and the reference edge's offset from fb's own edge.
 
-    The free-running fb to mx delays are averaged over the fb edges from three periods after the
-    start to half a period before the window.
+    The free-running fb to mx delays are averaged over the last FREE_CYCLES fb edges before the
+    window, none of them within three periods of the start.
     """
     half = env["vdd"] / 2
     start = 3 * period
@@ -818,7 +852,8 @@ def mux_delays(env, period, nth, time, fb, ref, mx):
         raise spice.SimulationError("no mx edge after the reference edge")
     injected = after[0] - ref_rise[0]
     free = []
-    for edge in fb_rises[(fb_rises > start) & (fb_rises < nth - period / 2)]:
+    first = max(start, nth - (FREE_CYCLES + 0.5) * period)
+    for edge in fb_rises[(fb_rises > first) & (fb_rises < nth - period / 2)]:
         free.append(mx_rises[np.searchsorted(mx_rises, edge)] - edge)
     if len(free) < 2:
         raise spice.SimulationError("too few free-running cycles before the window")
@@ -1024,6 +1059,14 @@ def phase_kick(edges, change, before, after):
     return 1e12 * (np.polyval(fits[1], crossing) - change)
 
 
+def worst_kick(kicks):
+    """Largest phase kick in size, in ps."""
+    values = np.asarray(kicks, dtype=float).ravel()
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("the kicks need one or more finite values")
+    return float(np.max(np.abs(values)))
+
+
 def kick_run(runner, band, temp, low, high):
     """Phase kicks of one code change from low to high and back, through the kit drivers."""
     env = runner.env
@@ -1073,12 +1116,21 @@ wrdata {name}.txt v(fb)
     return 1e6 * (values[0] - values[1]) / middle / (2 * 100 * SUPPLY_STEP)
 
 
+def guard_runs(args, temp):
+    """Whether a run at temp takes the carry kicks and the settling."""
+    unknown = [arg for arg in args if arg not in ("--long", "--both-ends")]
+    if unknown:
+        raise spice.SimulationError(f"unknown options {unknown}")
+    return bool({"--long", "--both-ends"} & set(args)) or temp == GUARD_TEMP
+
+
 def body():
-    # The seeded, settling, supply and kick runs take most of the bench's CPU time, so they run
-    # only with --long (make dco-long), outside the sign-off run
+    # Run the seeded and supply runs only with --long (make dco-long), outside the sign-off run,
+    # for their CPU time. --both-ends runs the kicks and settling at the cold end too.
     long_runs = "--long" in sys.argv[1:]
     env = spice.corner()
     temp = env["temp"]
+    guards = guard_runs(sys.argv[1:], temp)
     others = [t for t in (0.0, 100.0) if t != temp]
     runner = Runner(env)
     clock = Clock()
@@ -1108,7 +1160,7 @@ def body():
                 return function(*args)
         timed[name] = background.submit(job)
 
-    if long_runs:
+    if guards:
         for low, high in KICK_CARRIES:
             later(f"kick run {low} to {high}", kick_run, runner, band, temp, low, high)
 
@@ -1128,9 +1180,10 @@ def body():
         code = target_code(runner, band, temp, (top[band], middle, bottom[band]))
     spice.progress(f"4 GHz at band {band} fine {code}")
 
-    # Start the long runs at the code
-    if long_runs:
+    # Start the settling and supply runs at the code
+    if guards:
         later("settling runs", settling, runner, band, code, temp)
+    if long_runs:
         later("supply runs", supply_sensitivity, runner, band, code, temp)
 
     # Step through the kinds of step near the 4 GHz code
@@ -1165,18 +1218,20 @@ def body():
     period = 1e-9 / runner.point(band, code, temp)
     fb_edges = measure.crossings(time, fb, env["vdd"] / 2, "rise")
 
-    # Inject one reference edge with fb's own rise time
+    # Inject one reference edge through gc_refbuf
+    edge = EDGE_PS
     with clock.group("reference edge and window"):
-        edge, ref_rise, delay = calibrate_reference(runner, band, code, temp, rise)
-        spice.progress(f"reference driver input edge {edge:.1f} ps gives ref_inj rise "
-                       f"{ref_rise:.2f} ps")
-        time, nth, (fb, ref, mxd, mx, ck, cmp_ref, cmp_fb) = window_run(
-            runner, band, code, temp, fb_edges, period, edge, delay)
-    runts, edges_ok, residue, offset = window_checks(env, period, nth, time, fb, ref, mxd, mx, ck)
-    nth_rise, window_ref_rise, skew = compare_edges(env["vdd"], nth, time, fb, ref, cmp_ref, cmp_fb)
-    spice.progress(f"window edges: fb {nth_rise:.2f} ps, ref_inj {window_ref_rise:.2f} ps "
-                   f"from 20 to 80 %")
-    spice.progress(f"reference edge {offset:.2f} ps from the ring's own fb edge")
+        open_rise, delay = calibrate_reference(runner, band, code, temp)
+        spice.progress(f"gc_refbuf with the window open: ref_inj rise {open_rise:.2f} ps, "
+                       f"{delay:.2f} ps after ref")
+        time, nth, waves, checks = aligned_window(runner, band, code, temp, fb_edges, period,
+                                                  edge, delay)
+    fb, ref, mxd, mx, ck, cmp_ref, cmp_fb = waves
+    runts, edges_ok, residue, offset = checks
+    nth_rise, ref_rise, skew = compare_edges(env["vdd"], nth, time, fb, ref, cmp_ref, cmp_fb)
+    rise_gap = rise_mismatch_pct(ref_rise, rise)
+    spice.progress(f"window edges: fb {nth_rise:.2f} ps, ref_inj {ref_rise:.2f} ps "
+                   f"from 20 to 80 %, ref_inj {rise_gap:+.1f} % from fb's free-running rise")
 
     # Repeat the residue on seeded copies of the cell
     if long_runs:
@@ -1193,9 +1248,11 @@ def body():
             spice.progress(f"seed {seed:2d}: residue {value:+.3f} ps from {runs} runs")
         mismatch = worst_shift([value for value, _ in seeded], residue)
     else:
-        spice.progress("without --long: no seeded, settling, supply or kick runs, so "
-                       "residue_mismatch_ps, settle_ppm, supply_ppm_per_pct and carry_kick_ps "
-                       "are not printed")
+        spice.progress("without --long: no seeded or supply runs, so residue_mismatch_ps and "
+                       "supply_ppm_per_pct are not printed")
+    if not guards:
+        spice.progress(f"at {temp:g} C, not {GUARD_TEMP:g} C: no kick or settling runs, so "
+                       "carry_kick_ps and settle_ppm are not printed")
 
     # Collect the long runs
     results = {name: job.result() for name, job in timed.items()}
@@ -1223,6 +1280,7 @@ def body():
         spice.figure("fine_msb_step_ppm", 1e6 * carry_step)
     spice.figure("fb_rise_ps", rise)
     spice.figure("ref_inj_rise_ps", ref_rise)
+    spice.figure("rise_mismatch_pct", rise_gap)
     spice.figure("power_mw", power)
     spice.figure("fb_nth_rise_ps", nth_rise)
     spice.figure("compare_skew_ps", skew)
@@ -1230,12 +1288,13 @@ def body():
     spice.figure("window_edges_ok", edges_ok)
     spice.figure("residue_ps", residue)
     spice.figure("fmax_all_off_ghz", top[0])
-    if long_runs:
+    if guards:
         kicks = [kick for name, value in results.items() if name.startswith("kick")
                  for kick in value]
-        spice.figure("residue_mismatch_ps", mismatch)
         spice.figure("settle_ppm", results["settling runs"])
-        spice.figure("carry_kick_ps", max(abs(kick) for kick in kicks))
+        spice.figure("carry_kick_ps", worst_kick(kicks))
+    if long_runs:
+        spice.figure("residue_mismatch_ps", mismatch)
         spice.figure("supply_ppm_per_pct", results["supply runs"])
     spice.figure("bench_minutes", clock.minutes())
 

@@ -222,3 +222,152 @@ def test_clock_fails_on_a_bad_reading(readings):
 def test_clock_fails_on_a_negative_start():
     with pytest.raises(ValueError):
         dco.Clock(wall=ticking(-1.0), cpu=ticking(0.0))
+
+
+# Check the worst kick
+
+@pytest.mark.parametrize("kicks", [[-7.2, 1.3, 0.4, -3.1], [-3.1, 0.4, 1.3, -7.2]])
+def test_worst_kick_takes_the_largest_size_in_either_order(kicks):
+    assert dco.worst_kick(kicks) == pytest.approx(7.2, abs=1e-12)
+
+
+@pytest.mark.parametrize("kicks", [[], [0.1, math.nan], [0.1, None]])
+def test_worst_kick_fails_on_garbled_kicks(kicks):
+    with pytest.raises(ValueError):
+        dco.worst_kick(kicks)
+
+
+# Check where the kicks and settling run
+
+def test_guard_runs_at_the_hot_end_or_when_asked():
+    print("kicks and settling at 100 C, or with --both-ends or --long")
+    assert dco.guard_runs([], 100.0)
+    assert not dco.guard_runs([], 0.0)
+    assert dco.guard_runs(["--both-ends"], 0.0)
+    assert dco.guard_runs(["--long"], 0.0)
+
+
+def test_guard_runs_fail_on_an_unknown_option():
+    with pytest.raises(spice.SimulationError):
+        dco.guard_runs(["--bothends"], 100.0)
+
+
+# Check the window's fb edge beyond the point run
+
+def test_edge_at_takes_a_run_edge_or_carries_the_last_periods_on():
+    edges = 40e-12 + 250e-12 * np.arange(12)
+    assert dco.edge_at(edges, 1.0e-9) == pytest.approx(1040e-12, abs=1e-18)
+    assert dco.edge_at(edges, 3.7e-9) == pytest.approx(3790e-12, abs=1e-18)
+
+
+def test_edge_at_uses_the_last_periods_only():
+    edges = np.concatenate([40e-12 + 260e-12 * np.arange(6), 1340e-12 + 250e-12 * np.arange(1, 7)])
+    assert dco.edge_at(edges, 3.1e-9) == pytest.approx(3090e-12 + 250e-12, abs=1e-18)
+
+
+def test_edge_at_fails_on_few_or_garbled_edges():
+    with pytest.raises(ValueError):
+        dco.edge_at([40e-12, 290e-12, 540e-12], 3.7e-9)
+    edges = 40e-12 + 250e-12 * np.arange(12)
+    edges[4] = edges[3]
+    with pytest.raises(ValueError):
+        dco.edge_at(edges, 3.7e-9)
+
+
+# Check the reference edge through gc_refbuf
+
+def test_reference_edge_of_known_ramp():
+    time_ps = np.arange(0.0, 400.0, 0.05)
+    ref = ramp_wave(time_ps, [(190.0, VDD, 14.0)])
+    rise, delay = dco.reference_edge(time_ps * 1e-12, ref, VDD, 100.0, input_edge_ps=30.0)
+    assert rise == pytest.approx(14.0, abs=0.02)
+    assert delay == pytest.approx(75.0, abs=0.02)
+
+
+def test_reference_edge_fails_without_one_edge():
+    time_ps = np.arange(0.0, 400.0, 0.05)
+    with pytest.raises(spice.SimulationError):
+        dco.reference_edge(time_ps * 1e-12, np.zeros(time_ps.size), VDD, 100.0)
+    twice = ramp_wave(time_ps, [(150.0, VDD, 14.0), (250.0, 0.0, 14.0), (350.0, VDD, 14.0)])
+    with pytest.raises(spice.SimulationError):
+        dco.reference_edge(time_ps * 1e-12, twice, VDD, 100.0)
+
+
+@pytest.mark.parametrize("ref, fb, gap", [(12.6, 12.0, 5.0), (12.0, 12.6, -4.7619)])
+def test_rise_mismatch_in_both_orders(ref, fb, gap):
+    assert dco.rise_mismatch_pct(ref, fb) == pytest.approx(gap, abs=1e-3)
+
+
+@pytest.mark.parametrize("ref, fb", [(12.0, 0.0), (math.nan, 12.0), (12.0, -1.0)])
+def test_rise_mismatch_fails_on_unusable_rises(ref, fb):
+    with pytest.raises(ValueError):
+        dco.rise_mismatch_pct(ref, fb)
+
+
+# Check that the free delays come from the cycles before the window
+
+def relaxing_window(early_delay=25.0, late_delay=20.0, injected=21.5, nth=3750.0, period=250.0):
+    time_ps = np.arange(0.0, nth + 2 * period, 0.25)
+    fb_rises = np.arange(nth - 14 * period, nth + 1.5 * period, period)
+    late = fb_rises > nth - (dco.FREE_CYCLES + 0.5) * period
+    delays = np.where(late, late_delay, early_delay)
+    mx_rises = [nth + 2.0 + injected if edge == nth else edge + delay
+                for edge, delay in zip(fb_rises, delays)]
+    fb = ramp_wave(time_ps, [(t, level, 10.0) for edge in fb_rises
+                             for t, level in ((edge, VDD), (edge + period / 2, 0.0))])
+    mx = ramp_wave(time_ps, [(t, level, 10.0) for edge in mx_rises
+                             for t, level in ((edge, VDD), (edge + period / 2, 0.0))])
+    ref = ramp_wave(time_ps, [(nth + 2.0, VDD, 10.0)])
+    return time_ps * 1e-12, fb, ref, mx
+
+
+def test_mux_delays_take_the_free_cycles_just_before_the_window():
+    print("free delays 25 ps early and 20 ps in the last cycles, injected 21.5 ps")
+    time, fb, ref, mx = relaxing_window()
+    residue, offset = dco.mux_delays({"vdd": VDD}, 250e-12, 3750e-12, time, fb, ref, mx)
+    assert residue == pytest.approx(1.5, abs=0.01)
+    assert offset == pytest.approx(2.0, abs=0.01)
+    time, fb, ref, mx = relaxing_window(early_delay=18.0, late_delay=23.0)
+    assert dco.mux_delays({"vdd": VDD}, 250e-12, 3750e-12, time, fb, ref, mx)[0] == pytest.approx(
+        -1.5, abs=0.01)
+
+
+# Check the window's realignment
+
+class FakeRunner:
+    env = {"vdd": VDD}
+
+
+def fake_windows(monkeypatch, offsets):
+    shifts = []
+
+    def window_run(runner, band, fine, temp, fb_edges, period, edge, delay, shift_ps, name):
+        shifts.append(shift_ps)
+        return np.zeros(3), 3.8e-9, [len(shifts)] * 7
+
+    def window_checks(env, period, nth, time, fb, ref, mxd, mx, ck):
+        return 0, 1, -0.1 * fb, offsets[fb - 1]
+
+    monkeypatch.setattr(dco, "window_run", window_run)
+    monkeypatch.setattr(dco, "window_checks", window_checks)
+    return shifts
+
+
+def align(monkeypatch, offsets):
+    shifts = fake_windows(monkeypatch, offsets)
+    best = dco.aligned_window(FakeRunner(), 8, 1879, 100.0, None, 250e-12, 31.25, 63.0)
+    return best[3], shifts
+
+
+def test_window_runs_once_when_aligned(monkeypatch):
+    checks, shifts = align(monkeypatch, [0.1, 0.0])
+    assert shifts == [0.0]
+    assert checks == (0, 1, -0.1, 0.1)
+
+
+@pytest.mark.parametrize("first, second, kept", [(0.4, -0.05, 2), (-0.4, 0.6, 1), (0.6, -0.4, 2)])
+def test_window_moves_once_and_keeps_the_nearer_run(monkeypatch, first, second, kept):
+    print(f"offsets {first} and {second} ps, keep run {kept}")
+    checks, shifts = align(monkeypatch, [first, second, 0.0])
+    assert shifts == [0.0, -first]
+    assert checks[2] == pytest.approx(-0.1 * kept)
