@@ -1,6 +1,7 @@
 """Model bench: block characterisation, noise budget and the model run"""
 
 import math
+import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -23,7 +24,8 @@ FINES = (0, 2048, 4095)
 TEMPS = (0.0, 100.0)
 DLY_CODES = tuple(range(0, 512, 64)) + (511,)
 TRIM_BITS = 9
-WORKERS = 2
+# GC_WORKERS sets how many ngspice runs go at once, for a machine with fewer cores
+WORKERS = int(os.environ.get("GC_WORKERS", "2"))
 SOURCE_RAMP_PS = 31.25
 CODE_RAMP_PS = 20.0
 STEP = "1p"
@@ -56,7 +58,8 @@ MODEL_FIGURES = ("rj_ps", "ramp_slips", "ramp_lock_lost", "loop_bw_mhz", "n_unlo
                  "cold_start_us")
 SCALAR_KEYS = ("vdd", "temp_c", "n", "ref_period_ps", "div_delay_ps", "bbpd_offset_ps",
                "apd_offset_ps", "mux_residue_ps", "injection_carry", "ref_path_ps",
-               "ring_thermal_ps", "ring_flicker_ps", "ref_jitter_ps")
+               "ring_thermal_ps", "ring_flicker_ps", "ref_jitter_ps", "sel_open_ps",
+               "sel_close_ps", "fb_high_ui")
 
 
 def names(prefix, width):
@@ -466,13 +469,13 @@ def apd_offset(env):
 
 # ---- ring with its divider, and the injected edge
 
-def ring_side_lines(env, ports):
+def ring_side_lines(env, ports, inject=False):
     """gc_div, gc_apd, gc_bbpd's data pin and gc_obuf as the loop hangs them on the ring."""
     wire = 4 * env["cwire"] * env["cspread"]
     compared = ("cmp_ref cmp_fb" if "cmp_ref" in ports else "ref_inj fb")
     return f"""xdiv ck fb {names("n", N_BITS)} inj_en selb apw fb_div ck_early vdd 0 gc_div
 {spice.code_sources("n", N, N_BITS, env["vdd"])}
-vinj inj_en_in 0 0
+vinj inj_en_in 0 {env["vdd"] if inject else 0}
 {spice.code_driver("inj_en", "inj_en_in")}
 xapd {compared} apw apd_early vdd 0 gc_apd
 xbbpd ref_dly fb_div bb_early vdd 0 gc_bbpd
@@ -483,22 +486,34 @@ Cw_fb_div fb_div 0 {wire:.6g}
 Cw_apw apw 0 {wire:.6g}"""
 
 
-def divider_delay(env, band, fine):
-    """fb's rise to fb_div's rise, with the divider counting N on the ring's ck.
+def divider_window(env, band, fine):
+    """fb's rise to fb_div's rise, and the injection window's edges, with the divider counting N
+    on the ring's ck and injection on.
 
-    The divider starts from rest, so the first fb_div rise after the settling time is taken.
-    The run pauses once fb_div is low after the settling time and stops at its next rise.
+    The reference is a copy of fb_div through gc_refbuf, so that every count's window injects a
+    late edge whatever the divider's phase after power-up. sel opens from fb's
+    fall and closes from the injected edge, so neither delay depends on that lateness. The run
+    pauses once sel is low after the settling time, and stops at the fb fall after the next
+    window. Returns div_delay_ps, sel_open_ps (sel's rise after the fb fall ahead of the Nth
+    rise), sel_close_ps (sel's fall after ref_inj's rise) and fb_high_ui (fb's high time in the
+    free cycles, a share of the period).
     """
     vdd = env["vdd"]
     lines, ports = header_and_ring(env, band, fine)
     lines = lines.replace(noise.ring_loads(env, ports), "")
     wire = 4 * env["cwire"] * env["cspread"]
-    stop = DIV_SETTLE_PS + (N + 2) * TARGET_PERIOD_PS * 1.1
-    deck = f"""gc_div delay behind gc_dco
+    stop = DIV_SETTLE_PS + 2 * (N + 2) * TARGET_PERIOD_PS * 1.1
+    high, low = f"{0.9 * vdd:.4g}", f"{0.1 * vdd:.4g}"
+    deck = f"""gc_div delay and window behind gc_dco
 {lines}
-{ring_side_lines(env, ports)}
-vref ref_s 0 0
-rref ref_s ref_inj {{200*rspread}}
+{ring_side_lines(env, ports, inject=True)}
+* the reference copies fb_div through a controlled source, so fb_div carries no extra load
+Eref ref_s 0 fb_div 0 1
+rref ref_s ref {{200*rspread}}
+xrefbuf ref ref_inj ref_pd lck vdd 0 gc_refbuf
+Npdl pd_load ref_pd vdd vdd pmos_lvt l=20n nfin=2
+Npdn pd_load ref_pd 0 0 nmos_lvt l=20n nfin=2
+Clck lck 0 {{0.5f*cspread}}
 Cw_ref_inj ref_inj 0 {wire:.6g}
 Cw_fb fb 0 {wire:.6g}
 Cw_ck ck 0 {wire:.6g}
@@ -509,26 +524,74 @@ Cw_selb selb 0 {wire:.6g}
 .option {OPTIONS}
 .control
 set wr_singlescale
-stop when v(fb_div) < {0.1 * vdd:.4g} when time > {DIV_SETTLE_PS * 1e-12:.4g}
+stop when v(xdco.sel) < {low} when time > {DIV_SETTLE_PS * 1e-12:.4g}
 tran {STEP} {stop:.0f}p 0 {STEP} uic
 delete all
-stop when v(fb_div) > {0.9 * vdd:.4g}
+stop when v(xdco.sel) > {high}
 resume
-wrdata divider.txt v(fb) v(fb_div)
+delete all
+stop when v(xdco.sel) < {low}
+resume
+delete all
+stop when v(fb) < {low}
+resume
+wrdata divider.txt v(fb) v(fb_div) v(ref_inj) v(xdco.sel)
 .endc
 .end
 """
-    wave = noise.run_wave("div/divider", deck, ("fb", "fb_div"))
-    fb = rising(wave, "fb", vdd)
-    fb_div = rising(wave, "fb_div", vdd)
-    fb_div = fb_div[fb_div > DIV_SETTLE_PS * 1e-12]
-    if fb_div.size < 1:
-        raise spice.SimulationError(f"div: no fb_div edge from {DIV_SETTLE_PS:.0f} to "
-                                    f"{wave['t'][-1] * 1e12:.0f} ps")
-    before = fb[fb < fb_div[0]]
-    if before.size < 1:
-        raise spice.SimulationError("div: no fb edge before fb_div")
-    return float(fb_div[0] - before[-1]) * 1e12
+    wave = noise.run_wave("div/divider", deck, ("fb", "fb_div", "ref_inj", "sel"))
+    try:
+        return window_delays(wave, vdd, DIV_SETTLE_PS * 1e-12)
+    except ValueError as error:
+        raise spice.SimulationError(f"div: {error} in a run to "
+                                    f"{wave['t'][-1] * 1e12:.0f} ps") from None
+
+
+def window_delays(wave, vdd, settle):
+    """The divider's delays from one window run (see divider_window); a missing edge raises."""
+    fb_rise, fb_fall = rising(wave, "fb", vdd), falling(wave, "fb", vdd)
+    opens = rising(wave, "sel", vdd)
+    opens = opens[opens > settle]
+    if opens.size < 1:
+        raise ValueError(f"no sel rise after {settle * 1e12:.0f} ps")
+    opened = float(opens[0])
+
+    def first(edges, after, name):
+        later = edges[edges > after]
+        if later.size < 1:
+            raise ValueError(f"no {name} after the window opened")
+        return float(later[0])
+
+    def last(edges, before, name):
+        earlier = edges[edges < before]
+        if earlier.size < 1:
+            raise ValueError(f"no {name} before the window opened")
+        return float(earlier[-1])
+
+    fall = last(fb_fall, opened, "fb fall")
+    nth = first(fb_rise, opened, "fb rise")
+    injected = first(rising(wave, "ref_inj", vdd), fall, "ref_inj rise")
+    closed = first(falling(wave, "sel", vdd), opened, "sel fall")
+    divided = first(rising(wave, "fb_div", vdd), fall, "fb_div rise")
+    if not opened < nth < injected < closed:
+        raise ValueError("the window's edges are out of order: open, Nth rise, ref_inj, close")
+    if float(np.interp(opened, wave["t"], wave["ref_inj"])) > vdd / 2:
+        raise ValueError("ref_inj is already high as the window opens")
+
+    # Free cycles: whole fb pulses from the settling time to the fall ahead of the Nth rise
+    rises = fb_rise[(fb_rise > settle) & (fb_rise < fall)]
+    widths = [fb_fall[fb_fall > rise][0] - rise for rise in rises[:-1]]
+    if len(widths) < 2:
+        raise ValueError(f"{len(widths)} free fb pulses before the window, need 2")
+    period = float(np.mean(np.diff(rises)))
+    return {"div_delay_ps": (divided - nth) * 1e12, "sel_open_ps": (opened - fall) * 1e12,
+            "sel_close_ps": (closed - injected) * 1e12,
+            "fb_high_ui": float(np.mean(widths)) / period}
+
+
+def divider_delay(env, band, fine):
+    """fb's rise to fb_div's rise, from the window run."""
+    return divider_window(env, band, fine)["div_delay_ps"]
 
 
 def residue_deck(env, band, fine, ref_start_ps, window_ps, period_ps, name):
@@ -760,17 +823,18 @@ def body():
                        f"ring code for {TARGET_PERIOD_PS:.0f} ps: band {band} fine {fine}")
 
         # Characterise the ring at its code
-        div_job = pool.submit(divider_delay, env, band, fine)
+        div_job = pool.submit(divider_window, env, band, fine)
         injection_job = pool.submit(injection, env, band, fine, pool)
         budget = noise.budget(env, band, fine, pool)
         values = {"corner": env["corner"], "vdd": env["vdd"], "temp_c": env["temp"], "n": N,
                   "ref_period_ps": REF_PERIOD_PS, "dco_band": bands, "dly_ps": table,
-                  "div_delay_ps": div_job.result(), "bbpd_offset_ps": bbpd_job.result(),
+                  "bbpd_offset_ps": bbpd_job.result(),
                   "apd_offset_ps": apd_job.result(), "ref_path_ps": ref_path,
                   "ring_thermal_ps": budget["ring_thermal_s"] * 1e12,
                   "ring_flicker_ps": budget["ring_flicker_s"] * 1e12,
                   "ref_jitter_ps": budget["ref_jitter_s"] * 1e12}
         values["mux_residue_ps"], values["injection_carry"] = injection_job.result()
+        values.update(div_job.result())
     finally:
         pool.shutdown(cancel_futures=True)
     noise.report(budget, folder)

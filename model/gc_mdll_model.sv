@@ -33,14 +33,14 @@ module gc_mdll_model
   // Results of the last reference cycle, read by the testbench
   longint cycle;
   real    ring_period;
+  real    ref_edge;
   real    e_ps;
   bit     e_valid;
   int     injections;
-  int     edges;
-  int     count_edges;
-  int     since_injection;
+  real    edge_times[$];
   int     fb_div_rises;
   real    sel_margin;
+  real    sel_margins[4];
   bit     codes_ok;
   event   cycle_done;
 
@@ -52,7 +52,7 @@ module gc_mdll_model
   real    last_period;
   real    last_rise;
   real    interval_start;
-  real    ref_edge;
+  longint long_count_cycle;
 
   initial begin
     string table_path, edge_path;
@@ -66,6 +66,10 @@ module gc_mdll_model
     // (doc/notes/model-acq-detector.rst).
     if (!$value$plusargs("fb_div_cycles=%d", fb_div_cycles)) fb_div_cycles = 0;
     if (fb_div_cycles < 0) $fatal(1, "fb_div_cycles must not be negative");
+
+    // A divider fault for the testbench's own checks: the count that starts in this cycle
+    // runs to N + 1
+    if (!$value$plusargs("count_fault_cycle=%d", long_count_cycle)) long_count_cycle = -1;
 
     // Seed each noise source
     thermal_noise = new(SEED * 3 + 1);
@@ -82,8 +86,6 @@ module gc_mdll_model
     fb_div = 0;
     cycle = 0;
     count = 1;
-    count_edges = 0;
-    since_injection = 0;
     injecting = 0;
     ratio = p.n;
     last_period = 0.0;
@@ -99,8 +101,7 @@ module gc_mdll_model
 
   // Log one output edge as its cycle and its offset from that cycle's lck rise
   function automatic void emit(real when, real interval_end);
-    edges++;
-    since_injection++;
+    edge_times.push_back(when);
     if (logging) $fwrite(edge_log, "%0d %.5f\n", cycle, when - interval_end);
   endfunction
 
@@ -108,7 +109,8 @@ module gc_mdll_model
   // last rise. The reference edge lies in the middle of that interval, so both detectors have
   // decided by the time lck samples them.
   task automatic run_interval(real interval_end);
-    real period, t_nth, t_open, t_mux, sample, rises[$], widths[$];
+    real period, t_nth, t_fall, t_open, t_mux, t_close, t_fall_after, sample, rises[$],
+         widths[$];
     int  steps;
 
     // Period for this interval
@@ -125,7 +127,7 @@ module gc_mdll_model
     next_edge = interval_start + (next_edge - interval_start) * period / last_period;
     ref_edge = interval_end - p.ref_period_ps / 2.0 + ref_offset_ps + gauss(ref_noise, p.ref_jitter_ps);
     injections = 0;
-    edges = 0;
+    edge_times.delete();
     fb_div_rises = 0;
     e_valid = 0;
     sel_margin = period;
@@ -148,7 +150,10 @@ module gc_mdll_model
       // Nth edge of a count
       t_nth = next_edge;
       if (injecting) begin
-        t_open = t_nth - period / 4.0;
+
+        // sel opens a gate delay after fb falls ahead of the Nth rise
+        t_fall = t_nth - (1.0 - p.fb_high_ui) * period;
+        t_open = t_fall + p.sel_open_ps;
         if (t_open > interval_end) break;
 
         // An early reference is taken at the window's open, a late one holds the ring
@@ -157,14 +162,20 @@ module gc_mdll_model
         e_valid = 1;
         apd_early = (t_nth - t_mux) > -p.apd_offset_ps;
 
-        // Window margins. sel rises T/4 before the ring's Nth rise, so T/4 after fb's fall, and
-        // falls T/4 after the injected edge, so T/4 before fb falls again. What varies is the
-        // reference edge after the open and fb's Nth rise before the close.
-        sel_margin = min3(sel_margin, ref_edge - t_open, (t_mux + period / 4.0) - t_nth);
+        // sel closes a fixed delay after the injected edge. Each of its edges must lie inside
+        // one fb phase: the open between the fall and the Nth rise, the close between the Nth
+        // rise and the fall that the injected edge makes, placed with the ring's carry as its
+        // next rise is.
+        t_close = t_mux + p.sel_close_ps;
+        t_fall_after = t_mux + p.mux_residue_ps + p.injection_carry * (t_nth - t_mux)
+                     + p.fb_high_ui * period;
+        sel_margins[0] = t_open - t_fall;
+        sel_margins[1] = t_nth - t_open;
+        sel_margins[2] = t_close - t_nth;
+        sel_margins[3] = t_fall_after - t_close;
+        foreach (sel_margins[i]) if (sel_margins[i] < sel_margin) sel_margin = sel_margins[i];
         injections++;
         emit(t_mux + p.mux_residue_ps, interval_end);
-        count_edges = since_injection;
-        since_injection = 0;
 
         // Carry a share of the ring's own phase across the injection
         next_edge = t_mux + p.mux_residue_ps + p.injection_carry * (t_nth - t_mux) + period
@@ -182,6 +193,11 @@ module gc_mdll_model
       fb_div_rises++;
       count = 1;
       ratio = int'(n);
+      if (cycle == long_count_cycle) begin
+        ratio++;
+        $display("count fault: the count from cycle %0d runs to %0d", cycle, ratio);
+        long_count_cycle = -1;
+      end
       injecting = inj_en;
     end
     if (steps == 8 * 32) $fatal(1, "ring ran away in cycle %0d", cycle);
@@ -197,13 +213,6 @@ module gc_mdll_model
     last_period = period;
     ring_period = period;
   endtask
-
-  function automatic real min3(real a, real b, real c);
-    real m = a;
-    if (b < m) m = b;
-    if (c < m) m = c;
-    return m;
-  endfunction
 
   // Compute each cycle 1 ps ahead of the lck rise that samples it
   always @(negedge lck) begin

@@ -86,6 +86,7 @@ package gc_model_pkg;
     real   div_delay_ps, bbpd_offset_ps, apd_offset_ps, mux_residue_ps, injection_carry;
     real   ref_path_ps;
     real   ring_thermal_ps, ring_flicker_ps, ref_jitter_ps;
+    real   sel_open_ps, sel_close_ps, fb_high_ui;
     real   temp_end[2];
     real   period_ps[2][BANDS][3];
     real   dly_ps[TRIM_CODES];
@@ -114,6 +115,9 @@ package gc_model_pkg;
       ring_thermal_ps = take(fd, "ring_thermal_ps");
       ring_flicker_ps = take(fd, "ring_flicker_ps");
       ref_jitter_ps = take(fd, "ref_jitter_ps");
+      sel_open_ps = take(fd, "sel_open_ps");
+      sel_close_ps = take(fd, "sel_close_ps");
+      fb_high_ui = take(fd, "fb_high_ui");
       for (int t = 0; t < 2; t++) temp_end[t] = take(fd, "temperatures");
       for (int t = 0; t < 2; t++)
         for (int b = 0; b < BANDS; b++)

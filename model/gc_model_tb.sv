@@ -47,6 +47,7 @@ module gc_model_tb;
   real temp_rate_c = 0.0;
   real temp_stop_c = 0.0;
   real dco_scale = 1.0;
+  real ring_drift = 0.0;
 
   string  scenario;
   int     failures = 0;
@@ -64,6 +65,9 @@ module gc_model_tb;
   logic [2:0] last_state = RESET;
   bit     fault_pending = 0;
   longint fault_cycles = 0;
+  real    pending_edges[$];
+  real    last_cut = 0.0;
+  real    last_edge = 0.0;
 
   gc_ctrl logic_top (
     .lck(lck), .rst(rst), .bb_early(bb_early), .apd_early(apd_early), .fb_div(fb_div),
@@ -92,7 +96,8 @@ module gc_model_tb;
 
   // Check every cycle against the model's edges
   always @(model.cycle_done) begin
-    real period;
+    real period, cut, shortest, longest;
+    int  counted;
     period = model.ring_period;
     cycles_run++;
     n_steady = (n == last_n) ? n_steady + 1 : 0;
@@ -100,6 +105,27 @@ module gc_model_tb;
 
     if (!model.codes_ok) fail($sformatf("N %0d outside 14 to 19 with injection on", n));
     if (locked && !inj_en) fail("locked with injection off");
+    if (locked && (fine == '0 || fine == '1)) fail($sformatf("fine %0d at its end while locked", fine));
+    if (locked && (trim == '0 || trim == '1)) fail($sformatf("trim %0d at its end while locked", trim));
+
+    // Count the output edges from half a ring period before one reference edge to half a period
+    // before the next, and take the shortest and longest spacing between them
+    foreach (model.edge_times[i]) pending_edges.push_back(model.edge_times[i]);
+    cut = model.ref_edge - period / 2.0;
+    counted = 0;
+    shortest = 1.0e9;
+    longest = 0.0;
+    while (pending_edges.size() > 0 && pending_edges[0] < cut) begin
+      real when;
+      when = pending_edges.pop_front();
+      if (when >= last_cut) begin
+        counted++;
+        if (when - last_edge < shortest) shortest = when - last_edge;
+        if (when - last_edge > longest) longest = when - last_edge;
+      end
+      last_edge = when;
+    end
+    last_cut = cut;
 
     // Time the fall of locked after a deliberate fault
     // The edge checks below cannot hold in the cycles that the lock detector needs to see the
@@ -114,13 +140,21 @@ module gc_model_tb;
       end
     end
 
-    // Locked: one injection and N edges a cycle, sel clear of both fb edges, |e| < T/8
+    // Locked: one injection and N evenly spaced edges a cycle, sel clear of both fb edges,
+    // |e| < T/8
     if (locked && state == TRACK && n_steady >= 2 && !fault_pending) begin
-      if (model.injections != 1 || model.count_edges != int'(n))
-        fail($sformatf("%0d injections and %0d edges between injections in a locked cycle",
-                       model.injections, model.count_edges));
-      if (model.sel_margin < period / 8.0)
-        fail($sformatf("sel margin %.2f ps to an fb edge", model.sel_margin));
+      if (model.injections != 1) fail($sformatf("%0d injections in a locked cycle",
+                                                model.injections));
+      if (counted != int'(n) || shortest < period / 2.0 || longest > 1.5 * period)
+        fail($sformatf("%0d output edges a reference cycle, %.1f to %.1f ps apart", counted,
+                       shortest, longest));
+      if (model.sel_margin < period / 8.0) begin
+        string opening;
+        opening = $sformatf("open %.1f after the fall and %.1f before the rise",
+                            model.sel_margins[0], model.sel_margins[1]);
+        fail($sformatf("sel margin %.2f ps to an fb edge: %s, close %.1f after it and %.1f before the fall",
+                       model.sel_margin, opening, model.sel_margins[2], model.sel_margins[3]));
+      end
       if (!model.e_valid || model.e_ps >= period / 8.0 || model.e_ps <= -period / 8.0)
         fail($sformatf("e_k %.2f ps in lock", model.e_ps));
     end
@@ -148,8 +182,9 @@ module gc_model_tb;
               state, band, fine, trim, n, inj_en, locked, model.e_valid ? model.e_ps : 0.0,
               ref_offset_ps, temp_c, bb_early, apd_early);
 
-    // Ramp temperature and reference phase
+    // Ramp temperature, reference phase and ring speed
     ref_offset_ps += ref_step_ps;
+    dco_scale *= 1.0 + ring_drift;
     if (temp_rate_c != 0.0) begin
       temp_c += temp_rate_c * REF_PS;
       if ((temp_rate_c > 0.0) == (temp_c >= temp_stop_c)) begin
@@ -238,7 +273,7 @@ module gc_model_tb;
   initial begin
     longint taken, other;
     int     ratio, hold;
-    real    shift_ps;
+    real    shift_ps, delay_ps;
     logic [15:0] status;
     string  path;
 
@@ -251,6 +286,16 @@ module gc_model_tb;
     if ($value$plusargs("ref_path_shift_ps=%f", shift_ps)) begin
       model.p.ref_path_ps += shift_ps;
       $display("reference path %.2f ps longer than the table's", shift_ps);
+    end
+
+    // Window delays other than the table's, for cases that test the sel check
+    if ($value$plusargs("sel_open_ps=%f", delay_ps)) begin
+      model.p.sel_open_ps = delay_ps;
+      $display("sel opens %.2f ps after the fb fall", delay_ps);
+    end
+    if ($value$plusargs("sel_close_ps=%f", delay_ps)) begin
+      model.p.sel_close_ps = delay_ps;
+      $display("sel closes %.2f ps after the injected edge", delay_ps);
     end
     trace = $test$plusargs("trace");
     if (!$value$plusargs("n=%d", ratio)) ratio = 16;
@@ -493,10 +538,11 @@ module gc_model_tb;
         hold_lock();
       end
 
-      // Warm start from given codes, then a reference phase or frequency step or a ring step
+      // Warm start from given codes, then a step of the reference's phase or frequency, of the
+      // ring's speed or of the reference path, or a drift of the ring's speed a cycle
       "warm": begin
         int  preset_band, preset_fine, preset_trim, settle, gain_narrow;
-        real phase_ps, frequency_ps, ring_step;
+        real phase_ps, frequency_ps, ring_step, path_ps, drift;
         if (!$value$plusargs("band=%d", preset_band) || !$value$plusargs("fine=%d", preset_fine)
             || !$value$plusargs("trim=%d", preset_trim))
           $fatal(1, "warm needs +band= +fine= +trim=");
@@ -504,6 +550,8 @@ module gc_model_tb;
         if (!$value$plusargs("phase_step_ps=%f", phase_ps)) phase_ps = 0.0;
         if (!$value$plusargs("freq_step_ps=%f", frequency_ps)) frequency_ps = 0.0;
         if (!$value$plusargs("ring_step=%f", ring_step)) ring_step = 0.0;
+        if (!$value$plusargs("path_step_ps=%f", path_ps)) path_ps = 0.0;
+        if (!$value$plusargs("ring_drift=%f", drift)) drift = 0.0;
         release_reset();
         if (ratio != 16) write_register(ADDR_N, 16'(ratio));
         write_register(ADDR_BAND, 16'(preset_band));
@@ -527,6 +575,8 @@ module gc_model_tb;
         ref_offset_ps += phase_ps;
         ref_step_ps = frequency_ps;
         dco_scale = dco_scale * (1.0 + ring_step);
+        model.p.ref_path_ps += path_ps;
+        ring_drift = drift;
         $display("step at cycle %0d", model.cycle + 1);
         watch = 1;
         lock_lost = 0;

@@ -22,6 +22,9 @@ SCALARS = {
     "ring_thermal_ps": (0.0, 10.0),
     "ring_flicker_ps": (0.0, 10.0),
     "ref_jitter_ps": (0.0, 10.0),
+    "sel_open_ps": (0.0, 500.0),
+    "sel_close_ps": (0.0, 500.0),
+    "fb_high_ui": (0.2, 0.8),
 }
 TABLES = ("dco_band", "dly_ps")
 

@@ -23,6 +23,7 @@ STEPS = 2048
 FIT_CYCLES = 150
 STEP_SPACING = 300
 BAND_HZ = (10e3, 100e6)
+RAMPS = (("ramp_up", 0, 100), ("ramp_down", 100, 0))
 
 
 def progress(message):
@@ -97,6 +98,24 @@ def cold_starts(binary, table, out, study, nominal):
     return unlocked, cold_cycles, failures
 
 
+def ramps(binary, table, out, study):
+    """Slips and lock losses summed over the ramp up and the ramp down, and the count of failed
+    checks and of ramps that never locked."""
+    slips, lost, tally = 0, 0, {"failures": 0, "unlocked": 0}
+    for name, start, stop in RAMPS:
+        result, _ = simulate.run(binary, table, "ramp", out, name, temp=start, stop=stop, **study)
+        tally["failures"] += int(result["failures"])
+        if result.get("lock_cycles", -1) < 0 or "ramp_slips" not in result:
+            tally["unlocked"] += 1
+            progress(f"{name}: the loop did not lock at {start} C, so the ramp was not run")
+            continue
+        slips += int(result["ramp_slips"])
+        lost += int(result["ramp_lock_lost"])
+        progress(f"{name}: {start} to {stop} C in {result['cycles']:.0f} reference cycles, "
+                 f"{result['ramp_slips']:.0f} slips, {result['ramp_lock_lost']:.0f} lock losses")
+    return slips, lost, tally
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run the gullclock model scenarios")
     parser.add_argument("params")
@@ -133,16 +152,14 @@ def main():
     else:
         figure("cold_start_us", cold_cycles * ref_ps * 1e-6)
 
-    # Temperature ramp from 0 to 100 C at 10 C/ms
-    result, _ = simulate.run(binary, table, "ramp", out, "ramp", temp=0, stop=100, **study)
-    failures += int(result["failures"])
-    if result.get("lock_cycles", -1) < 0 or "ramp_slips" not in result:
+    # Temperature ramps at 10 C/ms, up from 0 C and down from 100 C
+    slips, lost, ramped = ramps(binary, table, out, study)
+    failures += ramped["failures"]
+    if ramped["unlocked"]:
         unrunnable += ["ramp_slips", "ramp_lock_lost"]
-        progress("ramp: the loop did not lock at 0 C, so the ramp was not run")
     else:
-        progress(f"ramp: {result['cycles']:.0f} reference cycles")
-        figure("ramp_slips", result["ramp_slips"])
-        figure("ramp_lock_lost", result["ramp_lock_lost"])
+        figure("ramp_slips", slips)
+        figure("ramp_lock_lost", lost)
 
     # Output edges in lock, with and without noise
     jitter = {}

@@ -20,13 +20,14 @@ class ModelError(RuntimeError):
     pass
 
 
-def build(folder, jobs=1):
-    """Verilate the testbench around the logic in rtl/ and return the binary's path."""
+def build(folder, jobs=1, logic=ROOT / "rtl"):
+    """Verilate the testbench around the logic (rtl/ unless another folder is given) and return
+    the binary's path."""
     if shutil.which("verilator") is None:
         raise ModelError("verilator is not on the PATH")
-    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    rtl = sorted(Path(logic).glob("*.sv"))
     if not any(path.name == "gc_ctrl.sv" for path in rtl):
-        raise ModelError("rtl/gc_ctrl.sv is missing")
+        raise ModelError(f"{logic} holds no gc_ctrl.sv")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     command = ["verilator", "--binary", "--timing", "-j", str(jobs), *QUIET,

@@ -1,6 +1,7 @@
 """Tests of the model's parameter reader and output analysis"""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -252,6 +253,27 @@ def test_cold_starts_count_unlocked_ratios_apart_from_failed_checks(monkeypatch)
     assert run_model.cold_starts("tb", "tab", "out", {}, 15)[1] == -1
 
 
+def test_ramps_sum_both_directions_and_count_an_unlocked_one(monkeypatch):
+    print("ramps up and down with slips 1 and 2, then a ramp down that never locked")
+    outcomes = {(0, 100): {"lock_cycles": 2000.0, "ramp_slips": 1.0, "ramp_lock_lost": 0.0,
+                           "failures": 0.0, "cycles": 2.5e6},
+                (100, 0): {"lock_cycles": 1800.0, "ramp_slips": 2.0, "ramp_lock_lost": 1.0,
+                           "failures": 3.0, "cycles": 2.5e6}}
+    asked = []
+
+    def run(binary, table, scenario, out, name, temp, stop, **options):
+        asked.append((scenario, name, temp, stop))
+        return dict(outcomes[(temp, stop)]), ""
+
+    monkeypatch.setattr(simulate, "run", run)
+    slips, lost, tally = run_model.ramps("tb", "tab", "out", {})
+    assert (slips, lost) == (3, 1)
+    assert tally == {"failures": 3, "unlocked": 0}
+    assert asked == [("ramp", "ramp_up", 0, 100), ("ramp", "ramp_down", 100, 0)]
+    outcomes[(100, 0)] = {"lock_cycles": -1.0, "failures": 1.0, "cycles": 50000.0}
+    assert run_model.ramps("tb", "tab", "out", {}) == (1, 0, {"failures": 1, "unlocked": 1})
+
+
 def test_step_run_with_missing_steps_fails(tmp_path):
     log = tmp_path / "cycles.txt"
     log.write_text("".join(f"{k} 5 12 2048 200 16 1 1 0.1 0.0 25.0 1 0\n" for k in range(1, 400)))
@@ -300,3 +322,102 @@ def test_trim_end_cases_leave_trim_no_balance():
     del values["apd_offset_ps"]
     with pytest.raises(KeyError):
         logic.trim_shifts(values)
+
+
+# Break each of the testbench's own checks
+
+# Codes of the nominal loop's cold lock at N = 16
+LOCKED_CODES = {"band": 12, "fine": 2079, "trim": 201}
+NEVER_LOST = "  assign lost = 1'b0;"
+LOST_LINE = re.compile(r"^\s*assign lost = .*;$", re.M)
+
+
+def build_testbench(folder, logic=ROOT / "rtl"):
+    table = folder / "nominal.tab"
+    params.write_table(params.read(NOMINAL), table)
+    return simulate.build(folder / "build", logic=logic), table
+
+
+@pytest.fixture(scope="module")
+def testbench(tmp_path_factory):
+    print("building the model testbench around rtl/")
+    return build_testbench(tmp_path_factory.mktemp("model_tb"))
+
+
+@pytest.fixture(scope="module")
+def never_lost(tmp_path_factory):
+    print("building the model testbench around a lock detector that never reports a loss")
+    folder = tmp_path_factory.mktemp("never_lost")
+    logic = folder / "rtl"
+    logic.mkdir()
+    for source in (ROOT / "rtl").glob("*.sv"):
+        text = source.read_text()
+        if source.name == "gc_lock.sv":
+            assert len(LOST_LINE.findall(text)) == 1
+            text = LOST_LINE.sub(NEVER_LOST, text)
+        (logic / source.name).write_text(text)
+    return build_testbench(folder, logic)
+
+
+def failed_lines(bench, scenario, name, **options):
+    binary, table = bench
+    result, log = simulate.run(binary, table, scenario, table.parent, name, **options)
+    lines = [line for line in log.splitlines() if line.startswith("FAIL")]
+    print(f"{name}: {result['failures']:.0f} failed checks, first {lines[:1]}")
+    return result, lines
+
+
+def test_edge_count_fails_on_a_long_divider_count(testbench):
+    result, lines = failed_lines(testbench, "cold", "clean", n=16)
+    assert result["failures"] == 0
+    result, lines = failed_lines(testbench, "cold", "long_count", n=16, count_fault_cycle=3000)
+    assert any("17 output edges a reference cycle" in line for line in lines)
+    assert not any("16 output edges" in line for line in lines)
+
+
+SEL_LINE = re.compile(r"sel margin ([-\d.]+) ps to an fb edge: open ([-\d.]+) after the fall "
+                      r"and ([-\d.]+) before the rise, close ([-\d.]+) after it and ([-\d.]+) "
+                      r"before the fall")
+
+
+def window_breaks():
+    """Window delays that leave each of the four sel margins 10 ps at the nominal lock."""
+    values = params.read(NOMINAL)
+    period = values["ref_period_ps"] / values["n"]
+    low = (1 - values["fb_high_ui"]) * period
+    high = values["fb_high_ui"] * period + values["mux_residue_ps"]
+    return period, [{"sel_open_ps": 10.0}, {"sel_open_ps": low - 10.0},
+                    {"sel_close_ps": 10.0}, {"sel_close_ps": high - 10.0}]
+
+
+@pytest.mark.parametrize("which", range(4))
+def test_sel_check_fails_on_each_margin(testbench, which):
+    period, breaks = window_breaks()
+    options = breaks[which]
+    name = "_".join(f"{key}{value:.0f}" for key, value in options.items())
+    result, lines = failed_lines(testbench, "cold", name, n=16, **options)
+    assert result["lock_cycles"] > 0
+    assert lines and all("sel margin" in line for line in lines)
+    least, *margins = (float(value) for value in SEL_LINE.search(lines[0]).groups())
+    print(f"margins {margins} ps, least {least} ps")
+    assert margins[which] == pytest.approx(least, abs=0.05)
+    assert least == pytest.approx(10.0, abs=3.0)
+    assert all(margin >= period / 8 for k, margin in enumerate(margins) if k != which)
+
+
+def trim_near_its_end():
+    """A reference path that balances trim about 0.5 ps above code 0, a preset there and a
+    step of the path that then leaves trim no balance."""
+    balance = logic.trim_shifts(params.read(NOMINAL))[0] - logic.BEYOND_PS
+    return {"ref_path_shift_ps": f"{balance - 0.5:.3f}", "trim": 5, "path_step_ps": 3.0}
+
+
+@pytest.mark.parametrize("case", ["fine", "trim"])
+def test_end_checks_fail_when_the_logic_stays_locked_at_an_end(testbench, never_lost, case):
+    options = {"fine": {"ring_drift": 4e-6}, "trim": trim_near_its_end()}[case]
+    run = dict(LOCKED_CODES, settle=3000, hold=40000, **options)
+    result, lines = failed_lines(testbench, "warm", f"{case}_end_rtl", **run)
+    assert result["failures"] == 0 and result["warm_lock_lost"] == 1
+    result, lines = failed_lines(never_lost, "warm", f"{case}_end_never_lost", **run)
+    assert result["warm_lock_lost"] == 0
+    assert lines and lines[0].endswith(f"{case} 0 at its end while locked")

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import model  # noqa: E402
 import noise  # noqa: E402
 import spice  # noqa: E402
+from edge_wave import VDD, wave  # noqa: E402
 
 PERIOD = 250e-12
 CHARGE = 0.2e-15
@@ -238,6 +239,7 @@ def parameters():
     values = {key: 1.0 for key in model.SCALAR_KEYS}
     values.update({"corner": "tt", "vdd": 0.7, "temp_c": 25.0, "n": 16, "ref_period_ps": 4000.0,
                    "div_delay_ps": 40.0, "ring_thermal_ps": 0.05, "injection_carry": -0.358,
+                   "sel_open_ps": 60.0, "sel_close_ps": 55.0, "fb_high_ui": 0.47,
                    "dco_band": bands,
                    "dly_ps": {code: 100.0 + code / 10 for code in model.DLY_CODES}})
     return values
@@ -256,9 +258,11 @@ def test_parameter_file_has_every_key(tmp_path):
     assert read["dco_band"][(100.0, 31)] == pytest.approx([241.0, 291.0, 341.0])
     assert read["dly_ps"][511] == pytest.approx(151.1)
     assert read["injection_carry"] == pytest.approx(-0.358)
+    assert (read["sel_open_ps"], read["sel_close_ps"], read["fb_high_ui"]) == pytest.approx(
+        (60.0, 55.0, 0.47))
 
 
-@pytest.mark.parametrize("key", ["apd_offset_ps", "corner", "dly_ps"])
+@pytest.mark.parametrize("key", ["apd_offset_ps", "corner", "dly_ps", "sel_close_ps"])
 def test_parameter_file_refuses_a_missing_measure(tmp_path, key):
     print(f"parameter file without {key}")
     values = parameters()
@@ -385,3 +389,58 @@ def test_settling_period_extrapolates_half_steps():
         noise.settling_period(edges[:3])
     with pytest.raises(ValueError):
         noise.settling_period(edges[::-1])
+
+
+# Read the divider's window run
+
+SETTLE = 1000e-12
+
+
+def window_run(high=0.47, open_ps=60.0, late_ps=95.0, close_ps=55.0, delay_ps=40.0,
+               ref_low_at_open=True):
+    """fb with eight free pulses, a window around the Nth rise at 2100 ps and a late injection."""
+    period = 250.0
+    rises = 100.0 + period * np.arange(9)
+    nth = rises[-1]
+    fall = rises[-2] + high * period
+    opened, injected = fall + open_ps, nth + late_ps
+    closed = injected + close_ps
+    time = np.arange(0.0, injected + period, 0.25)
+    falls = list(rises[:-1] + high * period) + [injected + high * period]
+    reference = ([injected], [injected + 1000.0]) if ref_low_at_open else ([], [])
+    waves = {"fb": wave(time, rises, falls), "fb_div": wave(time, [nth + delay_ps], []),
+             "ref_inj": wave(time, *reference, high=not ref_low_at_open),
+             "sel": wave(time, [opened], [closed])}
+    return {"t": time * 1e-12, **waves}
+
+
+def test_window_delays_known_answer():
+    print("window run with fb high 0.47 of a period, open 60 ps, close 55 ps, fb_div 40 ps")
+    delays = model.window_delays(window_run(), VDD, SETTLE)
+    assert delays["div_delay_ps"] == pytest.approx(40.0, abs=1e-6)
+    assert delays["sel_open_ps"] == pytest.approx(60.0, abs=1e-6)
+    assert delays["sel_close_ps"] == pytest.approx(55.0, abs=1e-6)
+    assert delays["fb_high_ui"] == pytest.approx(0.47, abs=1e-9)
+
+    # the close follows the injected edge, not the Nth rise, and the open follows the fall
+    later = model.window_delays(window_run(high=0.53, late_ps=120.0), VDD, SETTLE)
+    assert later["sel_close_ps"] == pytest.approx(55.0, abs=1e-6)
+    assert later["sel_open_ps"] == pytest.approx(60.0, abs=1e-6)
+    assert later["fb_high_ui"] == pytest.approx(0.53, abs=1e-9)
+
+
+@pytest.mark.parametrize("garble, match", [
+    ({"ref_low_at_open": False}, "ref_inj"),
+    ({"late_ps": -20.0}, "out of order"),
+    ({"open_ps": 200.0}, "no fb rise"),
+])
+def test_window_delays_refuse_a_garbled_run(garble, match):
+    print(f"window run with {garble}")
+    with pytest.raises(ValueError, match=match):
+        model.window_delays(window_run(**garble), VDD, SETTLE)
+
+
+def test_window_delays_refuse_a_run_without_a_window():
+    print("a run whose only window opens before the settling time")
+    with pytest.raises(ValueError, match="no sel rise"):
+        model.window_delays(window_run(), VDD, 2100e-12)

@@ -41,9 +41,19 @@ dly_ps            ref_pd to ref_dly delay at codes 0, 64, ..., 448 and 511, in o
                   reference edges through the kit drivers, and code 0 is repeated at the end
                   as a check (within 0.1 ps).
 ref_path_ps       ref_dly less ref_inj at trim 0, from the same run.
-div_delay_ps      fb's rise to fb_div's rise, with gc_div counting N = 16 on gc_dco's ck and
-                  gc_apd, gc_bbpd and gc_obuf (into 20 fF) attached as in the loop. The
-                  first fb_div rise after 1 ns is taken, and the run stops there.
+div_delay_ps      fb's rise to fb_div's rise in an injected cycle, with gc_div counting
+                  N = 16 on gc_dco's ck and gc_apd, gc_bbpd and gc_obuf (into 20 fF)
+                  attached as in the loop. inj_en is high, and ref_inj comes from gc_refbuf
+                  driven by a copy of fb_div (a controlled source, so fb_div carries no extra
+                  load), so every window injects about 100 ps after the ring's own Nth rise.
+                  The first window that opens after 1 ns is taken, and the run stops at the
+                  fb fall after it.
+sel_open_ps       sel's rise (inside gc_dco) after the fb fall ahead of the Nth rise, from the
+                  same run.
+sel_close_ps      sel's fall after ref_inj's rise, from the same run. The close follows the
+                  injected edge, so the late reference does not change it.
+fb_high_ui        fb's mean high time over the free cycles before the window, as a share of
+                  their mean period.
 bbpd_offset_ps    ref_dly less fb_div at which gc_bbpd flips at trim 0. fb_div comes from a
                   copy of gc_div's output stage. Two runs of 12 cycles each narrow the flip
                   from ±15 ps to about ±0.4 ps. A first run that finds no flip is repeated

@@ -24,13 +24,16 @@ beyond them). An edge in flight when the code changes keeps the share of its per
 already run.
 
 The divider counts N ring edges and takes N and ``inj_en`` at the start of each count. With
-injection on, the window opens a quarter period before the ring's own Nth rise. A reference
-edge that arrives while the window is open is passed at once, and the ring waits for it. A
+injection on, sel opens ``sel_open_ps`` after the fb fall ahead of the ring's own Nth rise, the
+fall coming ``fb_high_ui`` of a period after the rise before it. A reference edge that arrives
+while the window is open is passed at once, and the ring waits for it. A
 reference edge that arrived within half a reference period before the open is still high, so it
 is passed at the open. The next count starts from the injected edge plus the mux residue, moved
 by ``injection_carry`` times the ring's own Nth rise less the injected edge, because the
 transistor ring keeps part of its own phase across an injection (model-injection-carry.rst).
-With injection off, the ring's own Nth edge passes and the ring runs on.
+sel closes ``sel_close_ps`` after the passed reference edge, and fb falls again ``fb_high_ui``
+of a period after the injected edge. With injection off, the ring's own Nth edge passes and the
+ring runs on.
 
 The detectors decide as follows.
 
@@ -45,10 +48,10 @@ gc_apd           ``apd_early`` = 1 when the passed reference edge leads the ring
                  with an injection and otherwise holds its last decision.
 ================ =======================================================================
 
-``fb_div`` rises ``div_delay_ps`` after the ring's own Nth rise and is held for one ring
-period, as ``gc_div`` makes it today. The half-duty divider that ACQ needs
-(model-acq-detector.rst) is a study option, ``fb_div_cycles=0``. Each ``fb_div`` rise of a cycle is replayed to the logic as a short pulse
-just after the lck rise, which is enough for the band-search counter.
+``fb_div`` rises ``div_delay_ps`` after the ring's own Nth rise and is held for floor(N/2)
+ring periods, as ``gc_div`` makes it (model-acq-detector.rst). A fixed width of K periods is a
+study option, ``fb_div_cycles=K``. Each ``fb_div`` rise of a cycle is replayed to the logic as a
+short pulse just after the lck rise, which is enough for the band-search counter.
 
 Noise
 -----
@@ -94,12 +97,15 @@ bbpd_offset_ps  setup offset of the bang-bang flop
 apd_offset_ps   flip of the aperture detector
 mux_residue_ps  ref_inj path less fb path through the mux
 injection_carry share of the ring's own phase (its Nth rise less the injected edge) that
-                the next count keeps, -1 to 1. A file without it is read with 0, a ring
-                restarted whole at every injection.
+                the next count keeps, -1 to 1. 0 is a ring restarted whole at every
+                injection.
 ref_path_ps     ref_pd path less ref_inj path at trim code 0
 ring_thermal_ps rms white jitter per ring period
 ring_flicker_ps rms change of the flicker period offset from one reference cycle to the next
 ref_jitter_ps   rms jitter on each injected edge
+sel_open_ps     sel's rise after the fb fall ahead of the Nth rise
+sel_close_ps    sel's fall after the injected reference edge (ref_inj)
+fb_high_ui      fb's high time as a share of the ring period
 =============== ===================================================================
 
 Checks
@@ -108,9 +114,19 @@ Checks
 The testbench checks every reference cycle. A failed check prints a line that starts with
 ``FAIL`` and counts in ``failures``.
 
-* While locked in TRACK (N steady for two cycles): exactly one injection in the cycle and N
-  edges between injections, both sel edges at least T/8 from the fb edges, and ``|e_k| < T/8``.
-* ``locked`` never high with injection off.
+* While locked in TRACK (N steady for two cycles):
+
+  - exactly one injection in the cycle
+  - N output edges from half a ring period before one reference edge to half a period before
+    the next, counted by the testbench from the edge times that the model puts out, every two
+    of them between T/2 and 3T/2 apart
+  - each sel edge at least T/8 inside its fb phase: the open after the fb fall and before the
+    ring's own Nth rise, the close after that rise and before the fb fall that the injected
+    edge makes
+  - ``|e_k| < T/8``
+
+* ``locked`` never high with injection off, and never high with fine at 0 or 4095 or trim at
+  0 or 511.
 * N within 14 to 19 whenever injection is on.
 * ACQ hands over to INJECT only with N·T within T_ref/64 of T_ref, the error that a count of
   exactly 64 allows.
