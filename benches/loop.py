@@ -1,5 +1,7 @@
 """gc_mdll closed loop: settling run and transistor runs"""
 
+import os
+import re
 import subprocess
 import sys
 import time
@@ -18,11 +20,6 @@ TARGET_PERIOD_PS = REF_PERIOD_PS / N
 REF_RAMP_PS = 31.25
 FINE_BITS, TRIM_BITS, BAND_BITS, N_BITS = 12, 9, 5, 5
 FINE_OFFSET, TRIM_OFFSET = 10, 8
-# The signs run starts from offsets about the presets and runs beside the settling run. At the
-# bang-bang detector fine's offset is offset by trim's, so fine's part must stand well clear of
-# the presets' error of about 1 ps (doc/notes/loop-detector-edges.rst): 20 LSB is 5 ps of e_k at
-# tt, less trim's 0.85 ps.
-SIGNS_FINE_OFFSET = 20
 # The settling ring runs without jitter: gc_trim settles on decisions that dither, so the
 # noiseless limit cycle settles too (doc/notes/logic-trim-dither.rst).
 SETTLE_JITTER_PS = 0.0
@@ -32,13 +29,13 @@ COSIM_DELAY_PS = 1.0
 SETTLE_REF_START_PS = 5000.0
 SETTLE_CYCLES = 640
 WINDOW_CYCLES = 16
-# The start from initial conditions rings out within four cycles (doc/notes/loop-bench-time.rst)
-TRANSISTOR_CYCLES = 8
+# The start from initial conditions rings out within four cycles (doc/notes/loop-bench-time.rst),
+# and ten cycles are judged after them
+TRANSISTOR_CYCLES = 14
 SKIPPED_CYCLES = 4
-# The first decisions after the start are the start's own, and gc_trim steps back from its offset
-# in the eighth cycle
-SIGNS_CYCLES = 12
-SIGNS_SKIPPED_CYCLES = 4
+# A decision is judged against e_k only where e_k stands beyond the loop's own dither, and at
+# least this many must be judged
+SIGNS_LEAST = 2
 TRANSISTOR_START_ERROR_PS = 0.0
 # The analog side of the settling run switches once a reference cycle, so a long largest step
 # costs little: 40 ps runs about twice as fast as 6 ps, and scatters ref_dly by up to 0.3 ps
@@ -53,7 +50,13 @@ SETTLE_NUDGE_PS = 0.5
 # The two-cycle calibration run stalled at 6 ps at ff, so it steps down on a stall too
 SETTLE_CAL_STEPS_PS = (6, 4, 3, 2)
 SETTLE_OPTIONS = "reltol=1e-4"
-TRANSISTOR_STEP_PS = 1
+# The ring's period moved 0.04 ps between 1 and 0.5 ps and 0.008 ps from 0.5 to 0.35 ps
+# (doc/notes/loop-locked-stall.rst)
+TRANSISTOR_STEP_PS = 0.5
+# gc_apd's input pair and latch nodes float once its inputs rise after a decision, and at the
+# default reltol the truncation error on them drove a 2 ps step down to nothing
+# (doc/notes/loop-locked-stall.rst)
+TRANSISTOR_RELTOL = 1e-4
 FREE_STOP_PS = 9000.0
 FREE_SETTLE_PS = 4500.0
 MDLL = spice.ROOT / "blocks" / "gc_mdll.sp"
@@ -130,7 +133,7 @@ def bridges(vdd):
 def dco_deck(env, band, fine):
     vdd = env["vdd"]
     return f"""gc_dco period at band {band} fine {fine}
-{spice.header()}
+{spice.header(decoupled=True)}
 vsupply vdd 0 {vdd}
 vselb selb_src 0 pwl(0 0 50p 0 80p {vdd})
 {spice.code_driver("selb", "selb_src")}
@@ -328,10 +331,12 @@ def settle_deck(env, image, cycles, fb_ramp_ps, step_ps, options=SETTLE_OPTIONS)
     vdd = env["vdd"]
     stop = SETTLE_REF_START_PS + (cycles + 0.6) * REF_PERIOD_PS
     return f"""gc_mdll settling run with the behavioural ring
-{spice.header()}
+{spice.header(decoupled=True)}
 vsupply vdd 0 {vdd}
 clck lck 0 {{0.5f*cspread}}
 {bridges(vdd)}
+* The reference keeps the bridge's straight ramp here, because its corners are breakpoints that
+* stop the long time step at each edge; the rounded source stalled at the first edge at 20 ps.
 .model ref_ramp dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.4g} t_rise={REF_RAMP_PS}p t_fall={REF_RAMP_PS}p)
 .model fb_ramp dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.4g} t_rise={fb_ramp_ps:.4g}p t_fall={fb_ramp_ps:.4g}p)
 
@@ -498,26 +503,73 @@ def settle_run(env, name, presets, fit, start, cycles):
 
 BALANCE_STEPS = 12
 BALANCE_REF_START_PS = 500.0
+# gc_div's nodes from the fb input buffer to fb_div, whose devices the balance deck copies
+DIV_STAGE_NODES = ("fb_n", "fb_p", "fb_nn", "fb_div_latch", "fb_div_latch_s", "fb_div_pre",
+                   "fb_div_pre_s", "fb_div_n", "fb_div_n_s", "fb_div", "fb_div_s")
+DIV_STAGE_PINS = ("fb", "fb_div", "apw", "hold_n", "vdd", "vss")
+FB_RAMP_PS = 20.0
+
+
+def div_output_stage(lines):
+    """gc_div's fb buffer, fb_div flop and output gate as a subcircuit of their own.
+
+    Every device with its drain or source on one of DIV_STAGE_NODES is copied as it stands, with
+    the block's wires on those nodes; the block's other gates on them are copied as loads. apw
+    and hold_n become pins, so that the window can be held open and the clear held off.
+    """
+    opened = lines and re.match(r"\.subckt\s+gc_div\b", lines[0], re.I)
+    if not opened:
+        raise spice.SimulationError("lines do not hold gc_div")
+    kept, others, wires = [], [], []
+    for line in lines[1:-1]:
+        parts = line.split(" $")[0].split()
+        if len(parts) >= 6 and parts[0][:1] in "Nn":
+            if parts[1] in DIV_STAGE_NODES or parts[3] in DIV_STAGE_NODES:
+                kept.append(" ".join(parts))
+            else:
+                others.append(line)
+        elif len(parts) >= 4 and parts[0][:1] in "Cc" and parts[1] in DIV_STAGE_NODES:
+            wires.append(" ".join(parts))
+    nodes = {node for line in kept for node in line.split()[1:5]}
+    drains = {line.split()[1] for line in kept}
+    missing = [node for node in DIV_STAGE_NODES if node not in drains]
+    if missing:
+        raise spice.SimulationError("gc_div drives none of " + ", ".join(missing))
+    outside = nodes - set(DIV_STAGE_NODES) - set(DIV_STAGE_PINS)
+    if outside:
+        raise spice.SimulationError("gc_div's output stage depends on " + ", ".join(sorted(outside)))
+    loads = []
+    for node in DIV_STAGE_NODES:
+        if any(line.split()[2] == node for line in others if len(line.split()) >= 6):
+            loads.append(gate_loads(others, node))
+    body = "\n".join(kept + loads + wires)
+    return f".subckt gc_div_out {' '.join(DIV_STAGE_PINS)}\n{body}\n.ends gc_div_out\n"
 
 
 def balance_deck(env, trim, offset_ps):
-    """Reference path and bang-bang detector with fb_div placed offset_ps after a nominal edge."""
+    """Reference path and bang-bang detector, with gc_div's own output stage launching fb_div.
+
+    gc_div's fb input rises offset_ps after the nominal edge, with the window open, so that
+    fb_div reaches the detector with the block's own edge and drive.
+    """
     vdd = env["vdd"]
     ref_start = BALANCE_REF_START_PS
-    fb_div_start = ref_start + offset_ps
-    return f"""gc_bbpd balance at trim {trim}, fb_div offset {offset_ps:.4f} ps
-{spice.header()}
+    fb_start = ref_start + offset_ps
+    return f"""gc_bbpd balance at trim {trim}, fb offset {offset_ps:.4f} ps
+{spice.header(decoupled=True)}
 vsupply vdd 0 {vdd}
-vref ref_src 0 pwl(0 0 {ref_start}p 0 {ref_start + REF_RAMP_PS}p {vdd})
-rref ref_src ref {{200*rspread}}
-vfb_div fb_div 0 pwl(0 0 {fb_div_start:.4f}p 0 {fb_div_start + 20.0:.4f}p {vdd})
+{reference(ref_start, vdd)}
+vfb fb 0 pwl(0 0 {fb_start:.4f}p 0 {fb_start + FB_RAMP_PS:.4f}p {vdd})
 {spice.code_sources("trim", trim, TRIM_BITS, vdd)}
 xrefbuf ref ref_inj ref_pd lck vdd 0 gc_refbuf
 xdly ref_pd ref_dly {names("trim", TRIM_BITS)} vdd 0 gc_dly
 xbbpd ref_dly fb_div bb_early vdd 0 gc_bbpd
+{div_output_stage(spice.subcircuit("gc_div"))}
+xdivout fb fb_div vdd vdd vdd 0 gc_div_out
 {ring_side_loads()}
 clck lck 0 {{0.5f*cspread}}
-.ic v(xbbpd.x)={vdd} v(xbbpd.y)={vdd} v(xbbpd.q)={vdd}
+* fb_div_n starts high, as the flop leaves it after the N - 1 cycles before the window
+.ic v(xbbpd.x)={vdd} v(xbbpd.y)={vdd} v(xbbpd.q)={vdd} v(xdivout.fb_div_n)={vdd}
 .option method=trap itl1=1000 rshunt=1e12
 .tran 1p 1.2n 0 1p
 .meas tran t_inj when v(ref_inj)={vdd / 2:.4g} rise=1
@@ -531,20 +583,23 @@ clck lck 0 {{0.5f*cspread}}
 def bbpd_flip(env, trim=256):
     """Time from ref_inj to fb_div at which the bang-bang detector flips, at one trim code.
 
-    A bisection on fb_div's arrival, BALANCE_STEPS runs.
+    A bisection on the arrival of gc_div's fb input, BALANCE_STEPS runs; the flip is the mean of
+    the fb_div crossings that bracket it.
     """
-    low, high = 0.0, 250.0
+    low, high = -100.0, 150.0
+    crossings = {}
     for step in range(BALANCE_STEPS):
         middle = (low + high) / 2
         values = spice.run(f"balance/step{step}", balance_deck(env, trim, middle))
         early, t_inj, t_fb_div = spice.need(values, "early", "t_inj", "t_fb_div")
+        crossings[middle] = (t_fb_div - t_inj) * 1e12
         if early > env["vdd"] / 2:
             low = middle
         else:
             high = middle
-    if low == 0.0 or high == 250.0:
+    if low not in crossings or high not in crossings:
         raise spice.SimulationError("balance: the detector did not flip within the search range")
-    flip = BALANCE_REF_START_PS + (low + high) / 2 + 10.0 - t_inj * 1e12
+    flip = (crossings[low] + crossings[high]) / 2
     spice.progress(f"presets: the bang-bang detector flips with fb_div {flip:.3f} ps after "
                    f"ref_inj at trim {trim}")
     return flip
@@ -677,7 +732,22 @@ TRANSISTOR_SIGNALS = ("ref_inj", "fb", "out", "fb_div", "isupply", "apw", "ref_d
                       "cmp_fb")
 
 
-def transistor_deck(env, image, ref_start_ps, stop_ps):
+REF_EDGE_PS = 25.0
+
+
+def reference(start_ps, vdd):
+    """The reference behind its 200 ohm, with rounded edges that cross mid-swing where a straight
+    REF_RAMP_PS ramp from start_ps would.
+
+    vref stays at 0 V under the clock, so that a bench can put a waveform of its own there.
+    """
+    first = start_ps + REF_RAMP_PS / 2
+    return (f"vref ref_src 0 0\n"
+            f"{spice.smooth_clock('ref', 'ref_edge', 'ref_src', first, REF_PERIOD_PS, REF_EDGE_PS, vdd)}\n"
+            f"rref ref_edge ref {{200*rspread}}")
+
+
+def transistor_deck(env, image, ref_start_ps, stop_ps, step_ps=TRANSISTOR_STEP_PS):
     """The top level with the logic co-simulated.
 
     The co-simulation holds every code at 0 through the operating point, where the top level
@@ -693,12 +763,11 @@ def transistor_deck(env, image, ref_start_ps, stop_ps):
     probes = ("v(xmdll.ref_inj) v(xmdll.fb) v(out) v(xmdll.fb_div) i(vsupply) v(xmdll.apw) "
               "v(xmdll.ref_dly) v(xmdll.cmp_ref) v(xmdll.cmp_fb)")
     return f"""gc_mdll on transistors with the logic
-{spice.header()}
+{spice.header(decoupled=True)}
 .include {MDLL}
 vsupply vdd 0 {vdd}
 vrst rst 0 pwl(0 {vdd} 500p {vdd} 520p 0)
-vref ref_src 0 pulse(0 {vdd} {ref_start_ps:.3f}p {REF_RAMP_PS}p {REF_RAMP_PS}p {REF_PERIOD_PS / 2 - REF_RAMP_PS}p {REF_PERIOD_PS}p)
-rref ref_src ref {{200*rspread}}
+{reference(ref_start_ps, vdd)}
 {bridges(vdd)}
 ain [lck bb_early apd_early rst] [lck_d bb_d apd_d rst_d] to_logic
 alogic [lck_d bb_d apd_d rst_d] [{codes}] logic_model
@@ -707,27 +776,28 @@ acodes [{codes}] [{levels}] to_levels
 {drivers}
 {top_instance()}
 {latch_start(vdd)}
+.option reltol={TRANSISTOR_RELTOL:g}
 .control
 set wr_singlescale
-tran 1p {stop_ps:.0f}p 0 {TRANSISTOR_STEP_PS}p uic
+tran 1p {stop_ps:.0f}p 0 {step_ps:g}p uic
 wrdata waves.txt {probes}
 .endc
 .end
 """
 
 
-def top_run(env, name, presets, codes, ref_start_ps, stop_ps):
+def top_run(env, name, presets, codes, ref_start_ps, stop_ps, step_ps=TRANSISTOR_STEP_PS):
     """One transistor run of the top level from given codes; returns the log, waves and seconds."""
     parameters = {"N": N, "BAND_PRESET": presets["band"], "FINE_PRESET": codes["fine"],
                   "TRIM_PRESET": codes["trim"]}
     folder = spice.workdir() / name
     folder.mkdir(exist_ok=True)
     image = compile_logic(f"{name}/loop_logic", "loop_logic", LOGIC_SOURCES, parameters)
-    deck = transistor_deck(env, Path(image).name, ref_start_ps, stop_ps)
+    deck = transistor_deck(env, Path(image).name, ref_start_ps, stop_ps, step_ps)
     started = time.time()
     spice.run(f"{name}/loop", deck)
     seconds = time.time() - started
-    wave = waves(folder / "waves.txt", name, TRANSISTOR_SIGNALS, TRANSISTOR_STEP_PS)
+    wave = waves(folder / "waves.txt", name, TRANSISTOR_SIGNALS, step_ps)
     return read_log(folder / "loop_logic.log"), wave, seconds
 
 
@@ -769,7 +839,7 @@ def reference_start(nth_ps, error_ps, refinj_ps):
     return start
 
 
-def aligned_run(env, name, presets, fit, codes, cycles, free):
+def aligned_run(env, name, presets, fit, codes, cycles, free, step_ps=TRANSISTOR_STEP_PS):
     """Transistor run started in lock: its first injection meets a ring edge of the free run.
 
     The free run (the reference held off) gives the time of the ring's first Nth edge after
@@ -783,7 +853,7 @@ def aligned_run(env, name, presets, fit, codes, cycles, free):
     spice.progress(f"{name}: free ring's Nth edge at {nth:.2f} ps, "
                    f"reference starts at {start:.2f} ps")
     stop = start + (cycles + 0.6) * REF_PERIOD_PS
-    log, wave, seconds = top_run(env, name, presets, codes, start, stop)
+    log, wave, seconds = top_run(env, name, presets, codes, start, stop, step_ps)
     spice.progress(f"{name}: {cycles} reference cycles on transistors took {seconds:.0f} s")
     return log, wave, seconds, start
 
@@ -1050,9 +1120,10 @@ def judge_locked_run(env, log, wave, start_ps):
     out_fall = measure.crossings(wave["t"], wave["out"], vdd / 2, "fall")
     counts, groups = measure.split_cycles(out_rise, ref, N)
     out_edges = np.concatenate(groups)
-    result = {"counts_ok": int(np.all(np.asarray(counts) == N))}
+    result = {"counts_ok": int(np.all(np.asarray(counts) == N)), "judged_cycles": len(counts)}
     errors = measure.e_k(rising(wave, "fb", vdd), ref)
     result["e_k_worst_ps"] = float(np.max(np.abs(errors)))
+    result["e_k_mean_ps"] = float(np.mean(errors))
     if result["counts_ok"]:
         result["period_error_ps"], _ = measure.period_error(out_edges, ref, N)
         result["ref_spur_dbc"] = measure.spur_dbc(out_edges, N, 1e12 / REF_PERIOD_PS)
@@ -1068,32 +1139,69 @@ def judge_locked_run(env, log, wave, start_ps):
     return result
 
 
-def judge_signs(log, codes, start_ps):
-    """Both detectors must call the offsets that the start codes imply, and both codes move back.
+def sign_dither_ps(slope_ps, dly_slope_ps):
+    """e_k within which the detectors may call either way: one fine LSB over N ring periods and
+    one trim LSB on the delay line."""
+    if not (slope_ps > 0 and dly_slope_ps > 0):
+        raise spice.SimulationError("signs: the fine or trim slope is not usable")
+    return N * slope_ps + dly_slope_ps
 
-    Fine's integrator must end below where it started (the preset and its half-LSB rounding),
-    and trim below its start code.
+
+def decisions_at(log, edges_ps, column):
+    """The logic's decision on each reference edge: the row that lck logs after it."""
+    times = np.asarray(log["time_ps"], dtype=float)
+    out = []
+    for edge in edges_ps:
+        rows = np.flatnonzero((times > edge) & (times < edge + 0.75 * REF_PERIOD_PS))
+        if rows.size != 1:
+            raise spice.SimulationError(f"logic log: {rows.size} rows after the reference edge "
+                                        f"at {edge:.0f} ps")
+        out.append(int(log[column][rows[0]]))
+    return np.array(out)
+
+
+def passed_by_mux(ref_s, cmp_ref_falls_s):
+    """True for each reference edge that the mux passed: cmp_ref falls within half a ring period
+    after it. The logic sets inj_en only after its first cycles, and gc_apd decides nothing
+    before."""
+    ref = np.asarray(ref_s, dtype=float).ravel()
+    falls = np.asarray(cmp_ref_falls_s, dtype=float).ravel()
+    if ref.size == 0 or not np.all(np.isfinite(ref)):
+        raise spice.SimulationError("mux: no usable reference edges")
+    window = TARGET_PERIOD_PS / 2 * 1e-12
+    return np.array([bool(np.any((falls > edge) & (falls < edge + window))) for edge in ref])
+
+
+def judge_signs(errors_ps, bb, apd, centre_ps, dither_ps):
+    """1 when both detectors call every e_k beyond the dither as it is, and the count judged.
+
+    A ring edge later than the reference (e_k above the centre) must read apd_early 1 and
+    bb_early 0, and an earlier one the opposite.
     """
-    rows = log["time_ps"] > start_ps + SIGNS_SKIPPED_CYCLES * REF_PERIOD_PS
-    bb = log["bb_early"][rows]
-    apd = log["apd_early"][rows]
-    if bb.size < 4:
-        raise spice.SimulationError("signs run: too few decisions")
-    fine_back = log["integrator"][-1] < log["integrator"][0]
-    trim_back = log["trim"][-1] < codes["trim"]
-    ok = int(np.all(bb == 0) and np.all(apd == 1) and fine_back and trim_back)
-    spice.progress(f"signs: bb_early {''.join(str(int(b)) for b in bb)} (0 expected), "
-                   f"apd_early {''.join(str(int(a)) for a in apd)} (1 expected), "
-                   f"fine {log['integrator'][-1]:.3f} from {log['integrator'][0]:.3f}, "
-                   f"trim {int(log['trim'][-1])} from {codes['trim']}")
-    return ok
+    errors = np.asarray(errors_ps, dtype=float).ravel()
+    bb = np.asarray(bb).ravel()
+    apd = np.asarray(apd).ravel()
+    if errors.size == 0 or bb.size != errors.size or apd.size != errors.size:
+        raise spice.SimulationError("signs: e_k and the decisions do not pair up")
+    if not (np.all(np.isfinite(errors)) and np.isfinite(centre_ps) and dither_ps > 0):
+        raise spice.SimulationError("signs: e_k, the centre or the dither is not usable")
+    if not set(bb.tolist()) | set(apd.tolist()) <= {0, 1}:
+        raise spice.SimulationError("signs: a decision is neither 0 nor 1")
+    late = errors > centre_ps + dither_ps
+    early = errors < centre_ps - dither_ps
+    judged = late | early
+    right = np.where(late, (apd == 1) & (bb == 0), (apd == 0) & (bb == 1))
+    count = int(np.count_nonzero(judged))
+    ok = int(count >= SIGNS_LEAST and bool(np.all(right[judged])))
+    spice.progress("signs: e_k " + " ".join(f"{e:.3f}" for e in errors) + " ps, bb_early "
+                   + "".join(str(int(b)) for b in bb) + ", apd_early "
+                   + "".join(str(int(a)) for a in apd)
+                   + f"; {count} cycles beyond {centre_ps:.3f} +- {dither_ps:.3f} ps")
+    return ok, count
 
 
-def bench():
-    env = spice.corner()
-    started = time.time()
-    spice.progress(f"loop: corner {env['corner']}, {env['vdd']} V, {env['temp']} C")
-
+def prepare(env):
+    """Presets, the ring's and paths' fit and the trim preset, ahead of the settling run."""
     # Find the presets at this corner
     presets = find_presets(env)
     fit = measure_paths(env, presets)
@@ -1133,39 +1241,91 @@ def bench():
     if not 0 <= preset_trim < (1 << TRIM_BITS):
         raise spice.SimulationError(f"trim preset {preset_trim} lies outside the delay line")
 
-    # Run the transistor loop from known offsets about the presets beside the settling run
-    signs_codes = {"fine": presets["fine"] + SIGNS_FINE_OFFSET,
-                   "trim": min(preset_trim + TRIM_OFFSET, top_trim)}
-    with ThreadPoolExecutor(1) as pool:
-        signs_job = pool.submit(aligned_run, env, "signs", presets, fit, signs_codes,
-                                SIGNS_CYCLES, fit["free_ring"])
+    return presets, fit, preset_trim
 
-        # Settle from the offsets with the behavioural ring, injecting where ref_inj crosses
-        start = {"fine": presets["fine"] + FINE_OFFSET,
-                 "trim": min(preset_trim + TRIM_OFFSET, top_trim)}
-        log, ring = settle_run(env, "settle", presets, fit, start, SETTLE_CYCLES)
-        settle = judge_settle(log, ring, preset_trim, start["trim"])
-        settle_minutes = (time.time() - started) / 60
 
-        # Run the transistor loop from the settled codes
-        settled = {"fine": int(round(settle["fine_settled"])),
-                   "trim": int(round(settle["trim_settled"]))}
-        log_l, wave_l, seconds, start_l = aligned_run(env, "locked", presets, fit, settled,
-                                                       TRANSISTOR_CYCLES, fit["free_ring"])
-        log_s, _, _, start_s = signs_job.result()
+STUDY_VARIABLE = "GC_LOOP_STEP_STUDY"
+STUDY_STEP_RATIO = 0.7
+STUDY_FIGURES = ("period_error_ps", "ref_spur_dbc", "e_k_worst_ps", "e_k_mean_ps")
+
+
+def step_study(env):
+    """The locked deck at the bench's largest step and at STUDY_STEP_RATIO of it, side by side.
+
+    Both runs start in lock from the injection fit's fine code and the trim preset, without the
+    settling run, and are judged as the bench judges its own locked run.
+    """
+    presets, fit, preset_trim = prepare(env)
+    codes = {"fine": presets["fine"], "trim": preset_trim}
+    steps = {"": TRANSISTOR_STEP_PS, "_short": round(STUDY_STEP_RATIO * TRANSISTOR_STEP_PS, 3)}
+    with ThreadPoolExecutor(len(steps)) as pool:
+        jobs = {suffix: pool.submit(aligned_run, env, f"step{suffix or '_chosen'}", presets, fit,
+                                    codes, TRANSISTOR_CYCLES, fit["free_ring"], step)
+                for suffix, step in steps.items()}
+        runs = {suffix: job.result() for suffix, job in jobs.items()}
+    results = {}
+    for suffix, (log, wave, seconds, start) in runs.items():
+        results[suffix] = judge_locked_run(env, log, wave, start)
+        results[suffix]["seconds"] = seconds
+    spice.progress("step study: " + ", ".join(
+        f"{name} {results[''].get(name, float('nan')):.3f} at {steps['']:g} ps and "
+        f"{results['_short'].get(name, float('nan')):.3f} at {steps['_short']:g} ps"
+        for name in STUDY_FIGURES))
+    for suffix, step in steps.items():
+        spice.figure(f"step{suffix}_ps", step)
+        spice.figure(f"wall_seconds_per_cycle{suffix}", results[suffix]["seconds"] / TRANSISTOR_CYCLES)
+        for name in STUDY_FIGURES:
+            if name in results[suffix]:
+                spice.figure(f"{name}{suffix}", results[suffix][name])
+
+
+def bench():
+    env = spice.corner()
+    started = time.time()
+    spice.progress(f"loop: corner {env['corner']}, {env['vdd']} V, {env['temp']} C")
+    if STUDY_VARIABLE in os.environ or "step-study" in sys.argv[1:]:
+        step_study(env)
+        return
+    presets, fit, preset_trim = prepare(env)
+    top_trim = (1 << TRIM_BITS) - 1
+
+    # Settle from the offsets with the behavioural ring, injecting where ref_inj crosses
+    start = {"fine": presets["fine"] + FINE_OFFSET,
+             "trim": min(preset_trim + TRIM_OFFSET, top_trim)}
+    log, ring = settle_run(env, "settle", presets, fit, start, SETTLE_CYCLES)
+    settle = judge_settle(log, ring, preset_trim, start["trim"])
+    settle_minutes = (time.time() - started) / 60
+
+    # Run the transistor loop from the settled codes
+    settled = {"fine": int(round(settle["fine_settled"])),
+               "trim": int(round(settle["trim_settled"]))}
+    log_l, wave_l, seconds, start_l = aligned_run(env, "locked", presets, fit, settled,
+                                                   TRANSISTOR_CYCLES, fit["free_ring"])
     figures = judge_locked_run(env, log_l, wave_l, start_l)
-    signs = judge_signs(log_s, signs_codes, start_s)
+
+    # Check each decision of the run against its own e_k, wherever the mux injected
+    vdd = env["vdd"]
+    ref = reference_edges(wave_l, vdd, start_l, 0)
+    ref = ref[passed_by_mux(ref, measure.crossings(wave_l["t"], wave_l["cmp_ref"], vdd / 2, "fall"))]
+    errors = measure.e_k(rising(wave_l, "fb", vdd), ref)
+    bb = decisions_at(log_l, ref * 1e12, "bb_early")
+    apd = decisions_at(log_l, ref * 1e12, "apd_early")
+    dither = sign_dither_ps(presets["slope_ps"], fit["dly_slope_ps"])
+    signs, signs_cycles = judge_signs(errors, bb, apd, fit["apd_flip_ps"], dither)
 
     # Figures
     trim = settle["trim_settled"]
     spice.progress("figures: locked, trim_margin_pct and settle_* from the settling run "
                    "(behavioural ring, divider and aperture detector, transistor reference path "
                    "and bang-bang detector); apd_flip_ps from gc_apd on the injection fit's own "
-                   "edges; the rest from the transistor run started at the settled codes")
+                   "edges; the rest, signs_ok among them, from the transistor run started at the "
+                   "settled codes")
     spice.figure("locked", int(settle["settle_locked"] and figures["locked"] and signs))
     spice.figure("settle_locked", settle["settle_locked"])
     spice.figure("transistor_locked", figures["locked"])
     spice.figure("signs_ok", signs)
+    spice.figure("signs_cycles", signs_cycles)
+    spice.figure("judged_cycles", figures["judged_cycles"])
     spice.figure("trim_margin_pct", 100 * min(trim, top_trim - trim) / top_trim)
     if figures["counts_ok"]:
         spice.figure("period_error_ps", figures["period_error_ps"])

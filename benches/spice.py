@@ -57,11 +57,12 @@ def corner():
     return env
 
 
-def header():
+def header(decoupled=False):
     """Lines that pull in signoff's models, parameters, the listed cells and the code driver.
 
     The code drivers run from vdd_code, a supply of their own at the corner's vdd, so that
-    their current never counts as analog power.
+    their current never counts as analog power. With decoupled set, vdd_code has the logic
+    rail's source resistance and decoupling (code_supply) in place of an ideal source.
     """
     files = []
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
@@ -71,8 +72,46 @@ def header():
         files.append(f".include {path}")
     vdd = corner()["vdd"]
     files.append(f".include {write_driver(workdir())}")
-    files.append(f"vcode_supply vdd_code 0 {vdd:.6g}")
+    files.append(code_supply(vdd) if decoupled else f"vcode_supply vdd_code 0 {vdd:.6g}")
     return "\n".join(files) + "\n"
+
+
+CODE_SUPPLY_OHMS = 1.0
+CODE_SUPPLY_DECOUPLING_F = 10e-12
+
+
+def code_supply(vdd):
+    """vdd_code behind the logic rail's source resistance, with its decoupling.
+
+    An ideal source on vdd_code leaves the drivers' summed current as a branch unknown with no
+    resistance in it, and at the tiny time steps around a breakpoint its Newton test failed
+    (doc/notes/loop-settle-start-stall.rst). 1 ohm and 10 pF droop by well under a millivolt
+    when every code bit switches at once.
+    """
+    return (f"vcode_supply vdd_code_src 0 {vdd:.6g}\n"
+            f"rcode_supply vdd_code_src vdd_code {CODE_SUPPLY_OHMS:g}\n"
+            f"ccode_supply vdd_code 0 {CODE_SUPPLY_DECOUPLING_F:g}")
+
+
+def smooth_clock(name, node, low_node, first_rise_ps, period_ps, edge_ps, vdd):
+    """A clock from 0 to vdd with rounded edges, as a B source from low_node to node.
+
+    Every rise crosses mid-swing at first_rise_ps plus a whole number of periods, and every fall
+    half a period later; the edges are tanh steps whose 10 to 90 % time is edge_ps. The source
+    holds 0 until a quarter period before the first rise. It sets no breakpoints, where a PULSE
+    sets one at each corner.
+    """
+    if not (period_ps > 8 * edge_ps > 0 and math.isfinite(first_rise_ps)):
+        raise SimulationError(f"clock {name}: period {period_ps} ps and edge {edge_ps} ps "
+                              "are not usable")
+    tau = edge_ps / (2 * math.atanh(0.8))
+    # The sine's slope at its zero crossings sets tau; its curvature is negligible within an edge
+    gain = period_ps / (2 * math.pi * tau)
+    phase = f"6.283185307*(time-{first_rise_ps * 1e-12:.9e})/{period_ps * 1e-12:.9e}"
+    gate = (f"(1+tanh((time-{(first_rise_ps - period_ps / 4) * 1e-12:.9e})/"
+            f"{period_ps * 1e-12 / 40:.6e}))")
+    return (f"b{name} {node} {low_node} v={vdd / 4:.6g}*(1+tanh({gain:.6g}*sin({phase})))"
+            f"*{gate}")
 
 
 def driver_subcircuit(path, cell=KIT_DRIVER, name=DRIVER):

@@ -142,51 +142,67 @@ def test_moved_toward_rejects_missing_input(trims, settled):
         loop.moved_toward(trims, 211, settled)
 
 
-# Check the detectors' signs in the offset run
+# Check the detectors' signs against e_k
 
-def signs_log(bb, apd, integrator, trim, start_ps=1000.0):
-    rows = len(bb)
-    times = start_ps + (loop.SIGNS_SKIPPED_CYCLES + 1 + np.arange(rows)) * loop.REF_PERIOD_PS
-    return {"time_ps": times, "bb_early": np.array(bb, dtype=float),
-            "apd_early": np.array(apd, dtype=float),
-            "integrator": np.linspace(2020.0, integrator, rows),
-            "trim": np.linspace(264.0, trim, rows).round()}
+DITHER_PS = 0.35
 
 
-SIGNS_CODES = {"fine": 2020, "trim": 264}
+def test_signs_right_when_each_decision_follows_its_e_k():
+    # late, early, within the dither (either call), late
+    errors = [1.3, -0.9, 0.1, 0.6]
+    ok, count = loop.judge_signs(errors, [0, 1, 1, 0], [1, 0, 1, 1], 0.0, DITHER_PS)
+    assert (ok, count) == (1, 3)
 
 
-def test_signs_right_when_both_detectors_call_the_offsets():
-    log = signs_log([0] * 8, [1] * 8, 2017.25, 262)
-    assert loop.judge_signs(log, SIGNS_CODES, 1000.0) == 1
+def test_signs_in_both_orders_of_early_and_late():
+    ok, count = loop.judge_signs([-1.3, 0.9], [1, 0], [0, 1], 0.0, DITHER_PS)
+    assert (ok, count) == (1, 2)
+    ok, count = loop.judge_signs([-1.3, 0.9], [0, 1], [1, 0], 0.0, DITHER_PS)
+    assert (ok, count) == (0, 2)
 
 
-@pytest.mark.parametrize("bb, apd, integrator, trim", [
-    ([0, 0, 0, 1, 0, 0, 0, 0], [1] * 8, 2017.25, 262),
-    ([0] * 8, [1, 1, 1, 1, 1, 1, 0, 1], 2017.25, 262),
-    ([1] * 8, [0] * 8, 2017.25, 262),
-    ([0] * 8, [1] * 8, 2021.0, 262),
-    ([0] * 8, [1] * 8, 2017.25, 264),
-    ([0] * 8, [1] * 8, 2017.25, 266),
+@pytest.mark.parametrize("bb, apd", [([0, 0, 0], [1, 0, 1]), ([0, 1, 0], [1, 0, 0]),
+                                     ([1, 1, 0], [1, 0, 1]), ([0, 1, 0], [0, 0, 1])])
+def test_signs_wrong_on_any_flipped_decision(bb, apd):
+    ok, count = loop.judge_signs([1.3, -0.9, 0.6], bb, apd, 0.0, DITHER_PS)
+    assert (ok, count) == (0, 3)
+
+
+def test_signs_judge_about_the_aperture_flip():
+    # 0.5 ps lies within the dither of a 0.3 ps flip, 0.8 ps beyond it
+    ok, count = loop.judge_signs([0.5, 0.8, -0.2], [1, 0, 1], [0, 1, 0], 0.3, DITHER_PS)
+    assert (ok, count) == (1, 2)
+
+
+def test_signs_fail_with_too_few_cycles_beyond_the_dither():
+    ok, count = loop.judge_signs([0.2, -0.1, 1.0], [1, 0, 0], [0, 1, 1], 0.0, DITHER_PS)
+    assert (ok, count) == (0, 1)
+
+
+@pytest.mark.parametrize("errors, bb, apd, dither", [
+    ([1.0, -1.0], [0], [1, 0], DITHER_PS),
+    ([1.0, float("nan")], [0, 1], [1, 0], DITHER_PS),
+    ([1.0, -1.0], [0, 2], [1, 0], DITHER_PS),
+    ([1.0, -1.0], [0, 1], [1, 0], 0.0),
+    ([], [], [], DITHER_PS),
 ])
-def test_signs_wrong_on_a_flipped_decision_or_a_code_that_does_not_move_back(bb, apd, integrator,
-                                                                            trim):
-    log = signs_log(bb, apd, integrator, trim)
-    assert loop.judge_signs(log, SIGNS_CODES, 1000.0) == 0
-
-
-def test_signs_take_fine_back_from_the_integrators_own_start():
-    log = signs_log([0] * 8, [1] * 8, 2020.25, 262)
-    log["integrator"] = np.linspace(2020.5, 2020.25, 8)
-    assert loop.judge_signs(log, SIGNS_CODES, 1000.0) == 1
-    log["integrator"] = np.linspace(2020.25, 2020.5, 8)
-    assert loop.judge_signs(log, SIGNS_CODES, 1000.0) == 0
-
-
-def test_signs_raise_with_too_few_decisions():
-    log = signs_log([0] * 3, [1] * 3, 2017.25, 262)
+def test_signs_refuse_garbled_input(errors, bb, apd, dither):
     with pytest.raises(spice.SimulationError):
-        loop.judge_signs(log, SIGNS_CODES, 1000.0)
+        loop.judge_signs(errors, bb, apd, 0.0, dither)
+
+
+def test_sign_dither_is_a_fine_lsb_over_n_periods_and_a_trim_lsb():
+    assert loop.sign_dither_ps(0.015, 0.1) == pytest.approx(loop.N * 0.015 + 0.1, abs=1e-12)
+    with pytest.raises(spice.SimulationError):
+        loop.sign_dither_ps(0.0, 0.1)
+
+
+def test_decisions_at_take_the_row_after_each_edge():
+    log = {"time_ps": np.array([3000.0, 7000.0, 11000.0]), "bb_early": np.array([1.0, 0.0, 1.0])}
+    decisions = loop.decisions_at(log, [1000.0, 5000.0, 9000.0], "bb_early")
+    assert decisions.tolist() == [1, 0, 1]
+    with pytest.raises(spice.SimulationError):
+        loop.decisions_at(log, [1000.0, 13000.0], "bb_early")
 
 
 # Check the figures of the run started in lock
@@ -486,3 +502,148 @@ def test_reference_start_lies_one_period_before_the_edge():
 def test_reference_start_refuses_a_start_before_the_run(nth):
     with pytest.raises(spice.SimulationError):
         loop.reference_start(nth, 0.0, 79.6)
+
+
+# Check the reference's rounded edges
+
+def clock_wave(line, times_ps):
+    expression = line.split(" v=", 1)[1]
+    time = np.asarray(times_ps) * 1e-12
+    return eval(expression, {"__builtins__": {}}, {"time": time, "tanh": np.tanh, "sin": np.sin})
+
+
+def test_smooth_clock_crosses_mid_swing_on_time_with_25_ps_edges():
+    line = spice.smooth_clock("ref", "a", "b", 1015.625, 4000.0, 25.0, 0.7)
+    assert line.startswith("bref a b v=")
+    t = np.arange(0.0, 9500.0, 0.01)
+    wave = {"t": t * 1e-12, "ref": clock_wave(line, t)}
+    rises = measure.crossings(wave["t"], wave["ref"], 0.35, "rise") * 1e12
+    falls = measure.crossings(wave["t"], wave["ref"], 0.35, "fall") * 1e12
+    assert rises == pytest.approx([1015.625, 5015.625, 9015.625], abs=0.01)
+    assert falls == pytest.approx([3015.625, 7015.625], abs=0.01)
+    low = measure.crossings(wave["t"], wave["ref"], 0.07, "rise") * 1e12
+    high = measure.crossings(wave["t"], wave["ref"], 0.63, "rise") * 1e12
+    assert high[1] - low[1] == pytest.approx(25.0, abs=0.05)
+    assert np.max(np.abs(wave["ref"][t < 500.0])) < 1e-9
+    assert np.max(wave["ref"]) == pytest.approx(0.7, abs=1e-6)
+
+
+def test_smooth_clock_holds_zero_before_a_late_start():
+    line = spice.smooth_clock("ref", "a", "b", 1e6, 4000.0, 25.0, 0.7)
+    assert np.max(np.abs(clock_wave(line, np.arange(0.0, 40000.0, 1.0)))) == 0.0
+
+
+@pytest.mark.parametrize("period, edge, first", [(4000.0, 0.0, 100.0), (100.0, 25.0, 100.0),
+                                                 (4000.0, 25.0, float("nan"))])
+def test_smooth_clock_refuses_unusable_timing(period, edge, first):
+    with pytest.raises(spice.SimulationError):
+        spice.smooth_clock("ref", "a", "b", first, period, edge, 0.7)
+
+
+def test_reference_keeps_vref_at_zero_under_the_clock():
+    lines = loop.reference(1000.0, 0.7).splitlines()
+    assert lines[0] == "vref ref_src 0 0"
+    assert lines[1].startswith("bref ref_edge ref_src v=")
+    assert lines[2] == "rref ref_edge ref {200*rspread}"
+    t = np.arange(900.0, 1100.0, 0.01)
+    wave = {"t": t * 1e-12, "ref": clock_wave(lines[1], t)}
+    rises = measure.crossings(wave["t"], wave["ref"], 0.35, "rise") * 1e12
+    assert rises == pytest.approx([1000.0 + loop.REF_RAMP_PS / 2], abs=0.01)
+
+
+def test_code_supply_has_a_source_resistance_and_decoupling():
+    lines = spice.code_supply(0.7).splitlines()
+    assert lines[0].split() == ["vcode_supply", "vdd_code_src", "0", "0.7"]
+    assert lines[1].split() == ["rcode_supply", "vdd_code_src", "vdd_code", "1"]
+    assert lines[2].split() == ["ccode_supply", "vdd_code", "0", "1e-11"]
+
+
+# Check the copy of gc_div's output stage
+
+DIV_LINES = """.subckt gc_div ck fb n0 apw fb_div vdd vss
+Nfbp fb_n fb vdd vdd pmos_lvt l=20n nfin=2 $ input
+Nfbn fb_n fb vss vss nmos_lvt l=20n nfin=2
+Nfb2p fb_p fb_n vdd vdd pmos_lvt l=20n nfin=10
+Nfb2n fb_p fb_n vss vss nmos_lvt l=20n nfin=10
+Nfb3p fb_nn fb_p vdd vdd pmos_lvt l=20n nfin=2
+Nfb3n fb_nn fb_p vss vss nmos_lvt l=20n nfin=2
+Nfl fb_div_latch apw vdd vdd pmos_lvt l=20n nfin=1
+Nfk fb_div_latch apw fb_div_latch_s vss nmos_lvt l=20n nfin=1
+Nfc fb_div_latch_s fb_nn vss vss nmos_lvt l=20n nfin=1
+Nfpn fb_div_pre fb_nn vss vss nmos_lvt l=20n nfin=1
+Nfpc fb_div_pre_s fb_nn vdd vdd pmos_lvt l=20n nfin=1
+Nfpx fb_div_pre fb_div_latch fb_div_pre_s vdd pmos_lvt l=20n nfin=1
+Nfon fb_div_n fb_div_pre vss vss nmos_lvt l=20n nfin=1
+Nfoc fb_div_n_s fb_nn vdd vdd pmos_lvt l=20n nfin=1
+Nfop fb_div_n fb_div_pre fb_div_n_s vdd pmos_lvt l=20n nfin=1
+Nfbo fb_div fb_div_n vdd vdd pmos_lvt l=20n nfin=3
+Nfbh fb_div hold_n vdd vdd pmos_lvt l=20n nfin=1
+Nfbm fb_div hold_n fb_div_s vss nmos_lvt l=20n nfin=1
+Nfbk fb_div_s fb_div_n vss vss nmos_lvt l=20n nfin=1
+Nsn4 open_s3 fb_p vss vss nmos_lvt l=20n nfin=16 $ window gate
+Nhf hold_n fb_div hold_s vss nmos_lvt l=20n nfin=1
+Nl0p latch0_s cnt0 vdd vdd pmos_lvt l=20n nfin=2
+Cw_fb_n fb_n vss {cwire*cspread}
+Cw_fb_div fb_div vss {cwire*cspread}
+Cw_latch0 latch0 vss {cwire*cspread}
+.ends gc_div""".splitlines()
+
+
+def test_div_output_stage_copies_the_path_its_loads_and_wires():
+    text = loop.div_output_stage(DIV_LINES)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt gc_div_out fb fb_div apw hold_n vdd vss"
+    names = [line.split()[0] for line in lines[1:-1]]
+    assert names[:19] == [line.split()[0] for line in DIV_LINES[1:20]]
+    assert "Nsn4_load" in names and "Nhf_load" in names
+    assert "Cw_fb_n" in names and "Cw_fb_div" in names
+    assert "Nl0p" not in names and "Cw_latch0" not in names and "Nsn4" not in names
+    assert "Nsn4_load Nsn4_load fb_p 0 0 nmos_lvt l=20n nfin=16" in lines
+
+
+def test_div_output_stage_refuses_a_missing_stage_or_an_outside_input():
+    without = [line for line in DIV_LINES if not line.startswith("Nfon")
+               and not line.startswith("Nfop")]
+    with pytest.raises(spice.SimulationError):
+        loop.div_output_stage(without)
+    outside = [line.replace("Nfbh fb_div hold_n", "Nfbh fb_div cnt3") for line in DIV_LINES]
+    with pytest.raises(spice.SimulationError):
+        loop.div_output_stage(outside)
+    with pytest.raises(spice.SimulationError):
+        loop.div_output_stage(DIV_LINES[1:])
+
+
+# Check the balance search on gc_div's own edge
+
+@pytest.mark.parametrize("flip", [37.3, 61.9])
+def test_bbpd_flip_gives_the_measured_fb_div_lead_at_the_flip(monkeypatch, flip):
+    # fb_div crosses 45 ps after gc_div's fb input; ref_inj crosses at 580 ps
+    def fake_run(name, deck):
+        offset = float(deck.split("fb offset ")[1].split()[0])
+        lead = offset + 45.0 - 80.0
+        return {"early": 0.7 if lead < flip else 0.0, "t_inj": 580e-12,
+                "t_fb_div": (500.0 + offset + 45.0) * 1e-12}
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(loop, "balance_deck",
+                        lambda env, trim, offset: f"gc_bbpd balance fb offset {offset:.6f} ps")
+    assert loop.bbpd_flip({"vdd": 0.7}) == pytest.approx(flip, abs=0.07)
+
+
+def test_bbpd_flip_raises_when_the_detector_never_flips(monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda name, deck: {"early": 0.7, "t_inj": 580e-12,
+                                                          "t_fb_div": 600e-12})
+    monkeypatch.setattr(loop, "balance_deck", lambda env, trim, offset: "deck")
+    with pytest.raises(spice.SimulationError):
+        loop.bbpd_flip({"vdd": 0.7})
+
+
+# Check which reference edges the mux passed
+
+def test_passed_by_mux_needs_a_cmp_ref_fall_just_after_the_edge():
+    ref = np.array([1000.0, 5000.0, 9000.0, 13000.0]) * 1e-12
+    falls = np.array([950.0, 5006.7, 9150.0, 13010.0]) * 1e-12
+    assert loop.passed_by_mux(ref, falls).tolist() == [False, True, False, True]
+    assert loop.passed_by_mux(ref, []).tolist() == [False] * 4
+    with pytest.raises(spice.SimulationError):
+        loop.passed_by_mux([], falls)
