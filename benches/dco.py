@@ -61,9 +61,9 @@ KICK_GUARD_NS = 1.0
 KICK_FIT_NS = 2.0
 SUPPLY_STEP = 0.01
 
-# The kicks and the settling run at the hot end only, where the off plates swing furthest past
-# the rails (doc/notes/dco-carry-kick.rst)
-GUARD_TEMP = 100.0
+# The settling runs only at the hot end, where the off plates swing furthest past the rails and
+# the period crept most in every run so far (doc/notes/dco-settling.rst)
+SETTLE_TEMP = 100.0
 
 PORTS = ("ref_inj selb band0 band1 band2 band3 band4 "
          + " ".join(f"fine{k}" for k in range(12)) + " fb ck cmp_ref cmp_fb ck_early vdd 0")
@@ -1116,21 +1116,21 @@ wrdata {name}.txt v(fb)
     return 1e6 * (values[0] - values[1]) / middle / (2 * 100 * SUPPLY_STEP)
 
 
-def guard_runs(args, temp):
-    """Whether a run at temp takes the carry kicks and the settling."""
+def settle_here(args, temp):
+    """Whether a run at temp takes the settling runs."""
     unknown = [arg for arg in args if arg not in ("--long", "--both-ends")]
     if unknown:
         raise spice.SimulationError(f"unknown options {unknown}")
-    return bool({"--long", "--both-ends"} & set(args)) or temp == GUARD_TEMP
+    return bool({"--long", "--both-ends"} & set(args)) or temp == SETTLE_TEMP
 
 
 def body():
     # Run the seeded and supply runs only with --long (make dco-long), outside the sign-off run,
-    # for their CPU time. --both-ends runs the kicks and settling at the cold end too.
+    # for their CPU time. --both-ends runs the settling at the cold end too.
     long_runs = "--long" in sys.argv[1:]
     env = spice.corner()
     temp = env["temp"]
-    guards = guard_runs(sys.argv[1:], temp)
+    settle = settle_here(sys.argv[1:], temp)
     others = [t for t in (0.0, 100.0) if t != temp]
     runner = Runner(env)
     clock = Clock()
@@ -1160,9 +1160,8 @@ def body():
                 return function(*args)
         timed[name] = background.submit(job)
 
-    if guards:
-        for low, high in KICK_CARRIES:
-            later(f"kick run {low} to {high}", kick_run, runner, band, temp, low, high)
+    for low, high in KICK_CARRIES:
+        later(f"kick run {low} to {high}", kick_run, runner, band, temp, low, high)
 
     # Take the drift to the other temperature end beside the code search
     def other_end(other):
@@ -1181,7 +1180,7 @@ def body():
     spice.progress(f"4 GHz at band {band} fine {code}")
 
     # Start the settling and supply runs at the code
-    if guards:
+    if settle:
         later("settling runs", settling, runner, band, code, temp)
     if long_runs:
         later("supply runs", supply_sensitivity, runner, band, code, temp)
@@ -1250,9 +1249,9 @@ def body():
     else:
         spice.progress("without --long: no seeded or supply runs, so residue_mismatch_ps and "
                        "supply_ppm_per_pct are not printed")
-    if not guards:
-        spice.progress(f"at {temp:g} C, not {GUARD_TEMP:g} C: no kick or settling runs, so "
-                       "carry_kick_ps and settle_ppm are not printed")
+    if not settle:
+        spice.progress(f"at {temp:g} C, not {SETTLE_TEMP:g} C: no settling runs, so settle_ppm "
+                       "is not printed")
 
     # Collect the long runs
     results = {name: job.result() for name, job in timed.items()}
@@ -1288,11 +1287,10 @@ def body():
     spice.figure("window_edges_ok", edges_ok)
     spice.figure("residue_ps", residue)
     spice.figure("fmax_all_off_ghz", top[0])
-    if guards:
-        kicks = [kick for name, value in results.items() if name.startswith("kick")
-                 for kick in value]
+    kicks = [kick for name, value in results.items() if name.startswith("kick") for kick in value]
+    spice.figure("carry_kick_ps", worst_kick(kicks))
+    if settle:
         spice.figure("settle_ppm", results["settling runs"])
-        spice.figure("carry_kick_ps", worst_kick(kicks))
     if long_runs:
         spice.figure("residue_mismatch_ps", mismatch)
         spice.figure("supply_ppm_per_pct", results["supply runs"])

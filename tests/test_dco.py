@@ -237,19 +237,19 @@ def test_worst_kick_fails_on_garbled_kicks(kicks):
         dco.worst_kick(kicks)
 
 
-# Check where the kicks and settling run
+# Check where the settling runs
 
-def test_guard_runs_at_the_hot_end_or_when_asked():
-    print("kicks and settling at 100 C, or with --both-ends or --long")
-    assert dco.guard_runs([], 100.0)
-    assert not dco.guard_runs([], 0.0)
-    assert dco.guard_runs(["--both-ends"], 0.0)
-    assert dco.guard_runs(["--long"], 0.0)
+def test_settling_runs_at_the_hot_end_or_when_asked():
+    print("settling at 100 C, or with --both-ends or --long")
+    assert dco.settle_here([], 100.0)
+    assert not dco.settle_here([], 0.0)
+    assert dco.settle_here(["--both-ends"], 0.0)
+    assert dco.settle_here(["--long"], 0.0)
 
 
-def test_guard_runs_fail_on_an_unknown_option():
+def test_settling_choice_fails_on_an_unknown_option():
     with pytest.raises(spice.SimulationError):
-        dco.guard_runs(["--bothends"], 100.0)
+        dco.settle_here(["--bothends"], 100.0)
 
 
 # Check the window's fb edge beyond the point run
