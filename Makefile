@@ -49,6 +49,17 @@ loop:
 dco-long:
 	$(SIGNOFF) sim $(CONFIG) dco -D dco_runs=--long --out $(BUILD)/dco-long
 
+# the loop bench's locked deck at its largest step and at 0.7 of it, at tt and ss, from the
+# presets without the settling run; each corner prints its figures side by side on the
+# "step study" line, and rows that the study does not feed report missing figures
+.PHONY: step-study
+step-study:
+	-GC_LOOP_STEP_STUDY=1 $(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(BUILD)/step-study/tt
+	-GC_LOOP_STEP_STUDY=1 $(SIGNOFF) sim $(CONFIG) loop --corner ss --out $(BUILD)/step-study/ss
+	@for corner in tt ss; do \
+		grep -h "step study" $(BUILD)/step-study/$$corner/spec/loop/$$corner/command.log || exit 1; \
+	done
+
 # the agree bench at the typical corner
 agree:
 	$(SIGNOFF) sim $(CONFIG) agree --corner tt

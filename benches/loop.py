@@ -178,7 +178,8 @@ def dco_period(env, band, fine):
     return float(np.mean(np.diff(edges))) * 1e12
 
 
-PRESET_WORKERS = 3
+# Two simulations at a time at most, so that two corners can run side by side on three cores
+PRESET_WORKERS = 2
 BAND_ROUNDS = 4
 
 
@@ -1075,7 +1076,7 @@ def detector_flips(env, wave, ref_edge, e_k_ps, fit):
 
     jobs = {"apd_transistor": ("apd", apd_transistor),
             "bbpd_transistor": ("bbpd", bbpd_transistor), "bbpd_bridges": ("bbpd", bbpd_bridges)}
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(PRESET_WORKERS) as pool:
         flips = dict(zip(jobs, pool.map(lambda item: replay_flip(env, f"replay/{item[0]}", *item[1]),
                                         jobs.items())))
     result = {"apd_flip_ps": flips["apd_transistor"],

@@ -647,3 +647,33 @@ def test_passed_by_mux_needs_a_cmp_ref_fall_just_after_the_edge():
     assert loop.passed_by_mux(ref, []).tolist() == [False] * 4
     with pytest.raises(spice.SimulationError):
         loop.passed_by_mux([], falls)
+
+
+# Check the step study's two runs
+
+def test_step_study_prints_each_figure_at_both_steps(monkeypatch, capsys):
+    calls = []
+
+    def fake_run(env, name, presets, fit, codes, cycles, free, step):
+        calls.append((name, codes, cycles, step))
+        return {"step": step}, None, 60.0, 1000.0
+
+    def fake_judge(env, log, wave, start):
+        scale = log["step"]
+        return {"period_error_ps": 2.0 * scale, "ref_spur_dbc": -40.0 - scale,
+                "e_k_worst_ps": 0.5 * scale, "e_k_mean_ps": -0.1 * scale}
+
+    monkeypatch.setattr(loop, "prepare", lambda env: ({"fine": 2300}, {"free_ring": {}}, 250))
+    monkeypatch.setattr(loop, "aligned_run", fake_run)
+    monkeypatch.setattr(loop, "judge_locked_run", fake_judge)
+    loop.step_study({"vdd": 0.7})
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if " = " in line)
+    short = round(loop.STUDY_STEP_RATIO * loop.TRANSISTOR_STEP_PS, 3)
+    assert sorted(call[3] for call in calls) == sorted([loop.TRANSISTOR_STEP_PS, short])
+    assert all(call[1] == {"fine": 2300, "trim": 250} for call in calls)
+    assert all(call[2] == loop.TRANSISTOR_CYCLES for call in calls)
+    assert float(printed["period_error_ps"]) == pytest.approx(2.0 * loop.TRANSISTOR_STEP_PS)
+    assert float(printed["period_error_ps_short"]) == pytest.approx(2.0 * short)
+    assert float(printed["ref_spur_dbc_short"]) == pytest.approx(-40.0 - short)
+    assert float(printed["step_short_ps"]) == pytest.approx(short)
