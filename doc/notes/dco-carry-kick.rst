@@ -19,17 +19,26 @@ dumped onto r2. The cells that turn off at the same moment keep their charge and
 same amount only as their pull-down bleeds it, over about 0.5 ns. The difference lands as a
 phase kick that depends on where in the ring cycle the code changes.
 
-==================================== ================ ================
-Run (schematic, dco bench)           2047 to 2048     1023 to 1024
-==================================== ================ ================
-tt, 100 C, band 7, up and back (ps)  -0.69, -3.10     -7.24, +1.28
-ss, 100 C, band 0, up and back (ps)  -1.97, -11.04    -0.45, +0.43
-ff, 0 C, band 27, up and back (ps)   -1.59, +1.90     not run
-==================================== ================ ================
+The dco bench measures the kick in every sign-off run, at both temperature ends of every
+corner, in the band in use. Each kick run starts at the lower code, changes to the upper code
+at 5 ns and back at 8 ns, and carry_kick_ps is the largest of the four kicks. The figures below
+are from the schematic, with the blocks as they stand.
 
-The ss row is from a copy of the block with gate loads on the fine inputs, since taken out. The
-kick is taken from lines fitted 1 to 3 ns after the change, while the plates that turned off
-still settle, so part of it is that settling.
+=================== ====== ================ ================ =========================
+Run                 Band   2047 to 2048     1023 to 1024     Run folder
+                           up, back (ps)    up, back (ps)
+=================== ====== ================ ================ =========================
+tt, 0 C             8      -8.58, -8.07     -0.27, -0.02     build/runs/dco/new_tt0
+tt, 100 C           8      -3.34, -1.69     -1.54, +0.06     build/runs/dco/new_tt100
+ss, 100 C           1      -1.67, -0.07     -1.34, +2.54     build/runs/dco/new_ss100
+=================== ====== ================ ================ =========================
+
+The kick depends on where in the ring cycle the change lands, and each run samples one phase
+of each change. The former runs gave 7.24 ps at tt, 100 C (band 7) and 11.04 ps at ss, 100 C
+(band 0, with gate loads on the fine inputs since taken out), so neither temperature end is
+the worse one in every sample, and the bench measures both. The kick is taken from lines
+fitted 1 to 3 ns after the change, while the plates that turned off still settle, so part of
+it is that settling.
 
 Switch gates driven through an RC of about 200 ps spread the dump over a ring period, but the
 switches then turn on and off at different gate voltages on a rising and a falling edge, so

@@ -120,12 +120,16 @@ the runs and their cost.
 A step from code k to k + 1 turns off the bits below the lowest zero of k and turns that bit on,
 so every step with the same number of trailing ones switches the same cells. Within 64 codes of
 the 4 GHz code the bench takes the nearest step of each kind below bit 7, and every carry into
-bit 7 or above, each from two 3 ns runs. The settling runs last 50 ns after the start and after
-fine11 turns off. The kick runs change the code through the kit drivers at 5 ns and back at
-8 ns, and fit lines to the fb edges over 2 ns before each change and from 1 to 3 ns after it. The window run opens one selb window from a quarter
-period before to a quarter period after the ring's own fb edge near 1.2 ns. ref_inj comes from a
-copy of inv3 with fb's loads, whose input edge is set so that ref_inj has fb's rise time within
-1 %, and its edge is aligned with the ring's own edge.
+bit 7 or above, each from two 3 ns runs. The kick runs change the code through the kit drivers
+at 5 ns and back at 8 ns, and fit lines to the fb edges over 2 ns before each change and from 1
+to 3 ns after it. They run at both temperature ends. The settling runs last 50 ns after the
+start and after fine11 turns off, and run at 100 C only (see the note on settling).
+
+The window run opens one selb window from a quarter period before to a quarter period after
+the ring's own fb edge after 3.7 ns, once the band plates on mx have settled, and takes the free
+fb to mx delays from the four cycles before it (see the note on the residue window). ref_inj
+comes from gc_refbuf, whose ref input is driven through 200 ohm by a 25 ps edge (10 to 90 %), and
+its edge is aligned with the ring's own edge within 0.25 ps.
 
 =========================== =================================================================
 Figure                      Meaning
@@ -144,7 +148,9 @@ fmax_all_off_ghz            band 0 at fine 0, every switch off
 settle_ppm                  period change from 5 to 50 ns, after a start or fine11 turning off
 carry_kick_ps               largest phase kick of 2047 to 2048, 1023 to 1024 and back
 supply_ppm_per_pct          frequency change for 1 % of supply at the 4 GHz code
-fb_rise_ps, ref_inj_rise_ps 20 to 80 % rise times at the 4 GHz code
+fb_rise_ps                  20 to 80 % rise time of fb, free-running at the 4 GHz code
+ref_inj_rise_ps             20 to 80 % rise time of ref_inj from gc_refbuf in the window
+rise_mismatch_pct           ref_inj_rise_ps less fb_rise_ps, in percent of fb_rise_ps
 power_mw                    supply power of the block and its loads at the 4 GHz code
 window_runts                mux pulses shorter than a fifth of a period after the start
 window_edges_ok             1 when every ck period is within 25 % of the ring period

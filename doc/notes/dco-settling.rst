@@ -16,3 +16,22 @@ No switched load now hangs on r1. The band is split over mx and r2 and the fine 
 From the second period on, the period stays within 40 ppm of its final value. A bench that
 starts the ring from a closed-loop operating point (every node near mid-supply) will see a
 similar creep.
+
+Settling in the sign-off run
+----------------------------
+
+The dco bench prints settle_ppm, the change of the mean period (8 periods) from 5 ns to 50 ns
+after a start and after fine11 turns off at the 4 GHz code, the worse of the two. The two 50 ns
+runs take about half of the bench's CPU time, so they run at 100 C only. The hot end is the
+worse one because the off plates swing furthest past the rails there, where the off switches
+conduct in reverse, and because the tt runs at both ends gave the larger creep at 100 C:
+
+=================== ====== ============ ============ ===========================
+Run (schematic)     Band   Start (ppm)  fine11 off   Run folder
+=================== ====== ============ ============ ===========================
+tt, 0 C             8      1.1          0.3          build/runs/dco/new_tt0
+tt, 100 C           8      1.9          3.5          build/runs/dco/new_tt100
+ss, 100 C           1      0.8          0.1          build/runs/dco/new_ss100
+=================== ====== ============ ============ ===========================
+
+You can run the settling at 0 C as well with ``-D dco_runs=--both-ends``.
