@@ -68,22 +68,29 @@ is read five periods after the injection and builds up over the first of them. A
 locked loop (a few ps) the difference is well under 1 ps. At the sel check's own limit, e_k of
 T/8, it would be about 5 ps of the close's 66 ps.
 
-With these delays the model bench at tt passed every check (run build/runs/model/model_tt1,
-model):
+With these delays the model passed every check at each corner (runs build/runs/model/
+model_tt1, model_ss1 and model_ff1, schematic for the window and model for the rest):
 
-=============== ===========
-Figure          tt
-=============== ===========
-n_unlocked      0
-cold_start_us   5.40
-ramp_slips      0
-ramp_lock_lost  0
-rj_ps           0.467
-loop_bw_mhz     0.460
-=============== ===========
+=============== =========== =========== ===========
+Figure          tt          ss          ff
+=============== =========== =========== ===========
+ring code       band 8      band 1      band 24
+sel_open_ps     62.58       71.46       54.49
+sel_close_ps    55.88       75.84       44.20
+fb_high_ui      0.486       0.493       0.482
+div_delay_ps    43.91       63.26       32.87
+failed checks   0           0           0
+n_unlocked      0           0           0
+cold_start_us   5.40        11.45       29.68
+ramp_slips      0           0           0
+ramp_lock_lost  0           0           0
+rj_ps           0.467       0.545       0.442
+loop_bw_mhz     0.460       0.723       0.370
+=============== =========== =========== ===========
 
 The ramp figures sum a ramp from 0 to 100 °C and one from 100 to 0 °C. rj_ps is an estimate
-from the noise budget's sources.
+from the noise budget's sources. The cold start misses its 10 us stretch at ss and ff, as
+before these changes (the pending row on the cold start's trim).
 
 Each check fails on its own case
 --------------------------------

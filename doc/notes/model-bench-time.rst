@@ -182,3 +182,32 @@ periods can therefore be about 1 % off at tt, and more at ss, where the loop's b
 and the line runs from there to band 31. The loop's own band is measured, so the N = 16 runs
 (cold start, ramp, jitter, bandwidth) are not affected. Six more runs at a band between the
 loop's band and band 31 would roughly halve the error for about 80 CPU seconds at tt.
+
+Window run and the second ramp
+------------------------------
+
+The divider run now keeps injection on and goes on to the fb fall after the first window that
+opens after 1 ns, so that it also gives the window's delays (model-assertions.rst), and the
+model runs a second temperature ramp, from 100 down to 0 °C. Both runs below were made with
+one ngspice run at a time (``GC_WORKERS=1``), so CPU and wall time are about equal, on a
+machine that other runs kept busy.
+
+================================== ====================== ======================
+Run at tt                          Before (model_tt0)     After (model_tt1)
+================================== ====================== ======================
+divider run                        49 s                   62 s (49 s alone)
+characterisation                   476 s                  524 s
+model run                          not run                71 s (each ramp 16 s)
+whole bench                        about 9.1 CPU minutes  9.83 CPU minutes
+================================== ====================== ======================
+
+The run before stopped at its model run, because the parameter reader already required the
+window's keys, so its whole figure is its characterisation plus the 71 s of the model run
+after. The CI run of commit 515361c gave 9 to 10 CPU minutes a corner.
+
+Measuring every band that some N from 14 to 19 settles in was not added. At tt those are about
+six bands three apart, and a band costs about 48 CPU seconds (six runs, three fine codes at
+both temperatures), so it would add about 4 CPU minutes a corner to a bench that is already
+about twice its target. Measuring the divider's delay, the reference path and both detector
+offsets at the second temperature would add about 3 more (divider 49 s, delay line table
+30 s, bang-bang search 69 s, aperture search 28 s).
