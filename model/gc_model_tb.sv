@@ -105,8 +105,10 @@ module gc_model_tb;
 
     if (!model.codes_ok) fail($sformatf("N %0d outside 14 to 19 with injection on", n));
     if (locked && !inj_en) fail("locked with injection off");
-    if (locked && (fine == '0 || fine == '1)) fail($sformatf("fine %0d at its end while locked", fine));
-    if (locked && (trim == '0 || trim == '1)) fail($sformatf("trim %0d at its end while locked", trim));
+    if (locked && (fine == '0 || fine == '1))
+      fail($sformatf("fine %0d at its end while locked", fine));
+    if (locked && (trim == '0 || trim == '1))
+      fail($sformatf("trim %0d at its end while locked", trim));
 
     // Count the output edges from half a ring period before one reference edge to half a period
     // before the next, and take the shortest and longest spacing between them
@@ -149,11 +151,13 @@ module gc_model_tb;
         fail($sformatf("%0d output edges a reference cycle, %.1f to %.1f ps apart", counted,
                        shortest, longest));
       if (model.sel_margin < period / 8.0) begin
-        string opening;
+        string opening, closing;
         opening = $sformatf("open %.1f after the fall and %.1f before the rise",
                             model.sel_margins[0], model.sel_margins[1]);
-        fail($sformatf("sel margin %.2f ps to an fb edge: %s, close %.1f after it and %.1f before the fall",
-                       model.sel_margin, opening, model.sel_margins[2], model.sel_margins[3]));
+        closing = $sformatf("close %.1f after it and %.1f before the fall",
+                            model.sel_margins[2], model.sel_margins[3]);
+        fail($sformatf("sel margin %.2f ps to an fb edge: %s, %s", model.sel_margin, opening,
+                       closing));
       end
       if (!model.e_valid || model.e_ps >= period / 8.0 || model.e_ps <= -period / 8.0)
         fail($sformatf("e_k %.2f ps in lock", model.e_ps));
@@ -406,8 +410,7 @@ module gc_model_tb;
           fail("TRIM never reached");
           finish_run();
         end
-        $display("TRIM after %0d cycles, band %0d fine %0d trim %0d", taken, band, fine,
-                      trim);
+        $display("TRIM after %0d cycles, band %0d fine %0d trim %0d", taken, band, fine, trim);
 
         // Count the cycles that trim rests at its end before CAL_FAIL, and any retries
         // The bound covers the four TRIM time-outs that would end in CAL_FAIL too.
