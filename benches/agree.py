@@ -25,7 +25,9 @@ FINE_CODES = 4096
 WORKERS = 2
 BAND_ROUNDS = 3
 
-# The step is 8 fine LSB of reference period at every ratio: N periods of 8 codes' slope
+# The frequency step is 8 fine LSB of reference period at every ratio: N periods of 8 codes'
+# slope. The phase step moves the reference once by the same time, which keeps it within the
+# placements over which the window runs measured the ring's carry.
 STEP_LSB = 8
 
 # In MDLL mode the narrow gear moves fine 1/8 LSB a decision, so 8 LSB would take 64 cycles.
@@ -33,16 +35,22 @@ STEP_LSB = 8
 # decision, and holds trim at its preset (control bits 4 and 1), in both loops.
 WIDE_GAINS = 0x080F
 HOLD_TRIM = 0x0012
+# The transistor loop finds its rest with ki 32 and then 16 (4 and 2 LSB a decision), because
+# its rest code lay 6 codes from the start at tt and over 14 at ss; each entry is the first edge
+# whose decision uses the gains. The model rests for hundreds of cycles at WIDE_GAINS.
+REST_GAINS = ((0, 0x200F), (3, 0x100F), (5, WIDE_GAINS))
 ADDR_GAIN_NARROW = 3
 ADDR_CONTROL = 0
 
-# Injected edges before the step: the first meets the free ring, the next ones ring out and let
-# fine reach the bang-bang detector's balance, the last two are the rest. The transistor
-# detector balanced near e_k of +1 ps at tt and ss, and at ss fine first turned back on the
-# eighth edge and fell for three, so there are fourteen.
-REST_EDGES = 14
+# Injected edges before the phase step: the first meets the free ring, the next ones ring out
+# while fine finds the bang-bang detector's balance at the rest gains, and the last five run at
+# WIDE_GAINS, of which the last two are the rest.
+REST_EDGES = 10
 REST_AVERAGED = 2
-# Edges from the step on; an 8 LSB step at one LSB a decision reverses after about 9
+# Edges from the phase step to the frequency step. The carry takes back about a third of a phase
+# error a cycle, so four edges leave about 1 % of the phase step when the frequency step comes.
+PHASE_EDGES = 4
+# Edges from the frequency step on; an 8 LSB step at one LSB a decision reverses after about 9
 RESPONSE_EDGES = 11
 # The decisions on these pre-step edges place the model's step in its own limit cycle
 MATCHED_EDGES = 3
@@ -89,7 +97,7 @@ module agree_logic #(
     .status(status)
   );
 
-  // Write two registers in the first two lck cycles after reset
+  // Write two registers in the first two lck cycles after reset, then the later gains
   // loop_logic ties the register port off, so the writes are forced onto gc_ctrl's pins.
   initial begin
     force core.ctrl.reg_write = 1'b1;
@@ -104,6 +112,7 @@ module agree_logic #(
     @(posedge core.lck);
     #1;
     force core.ctrl.reg_write = 1'b0;
+{later_writes}
   end
 
 endmodule
@@ -157,15 +166,27 @@ def nearest_trim(values, wanted_ps, loop_name):
     return int(np.argmin(np.abs(delays - wanted_ps)))
 
 
-def transistor_trim(values, flip_ps, divider_ps, trim=256):
-    """Trim code at which the transistor bang-bang detector balances with e_k at 0.
+def transistor_trim(values, flip_ps, divider_ps, target_ps=0.0, trim=256):
+    """Trim code at which the transistor bang-bang detector balances with e_k at target_ps.
 
     flip_ps is fb_div's delay after ref_inj at which gc_bbpd flips at the given trim, and
     divider_ps the free top level's fb to fb_div delay; the model's delay line table moves the
     flip to other codes.
     """
-    wanted = params.delay_table(values)[trim] + divider_ps - flip_ps
+    wanted = params.delay_table(values)[trim] + divider_ps - flip_ps + target_ps
     return nearest_trim(values, wanted, "the transistor loop")
+
+
+def rest_fine_shift(values, target_ps, slope_ps):
+    """Fine codes from the free ring's 4 GHz code to the code at which e_k rests at target_ps.
+
+    Each injection leaves e_k+1 = carry * e_k + N * T + mux_residue - T_ref, so e_k rests at
+    target_ps when N * T = T_ref - mux_residue + (1 - carry) * target_ps.
+    """
+    if not slope_ps > 0:
+        raise ValueError(f"fine slope {slope_ps} is not usable")
+    carry = values["injection_carry"]
+    return ((1 - carry) * target_ps - values["mux_residue_ps"]) / (N * slope_ps)
 
 
 def step_size_ps(slope_ps):
@@ -174,13 +195,15 @@ def step_size_ps(slope_ps):
     return N * STEP_LSB * slope_ps
 
 
-def edge_starts(first_ps, count, step_index, step_ps):
-    """Start of each reference edge: a period of REF_PERIOD_PS, and REF_PERIOD_PS + step_ps from
-    edge step_index on."""
-    if count < 1 or not 0 < step_index < count:
-        raise ValueError(f"step at edge {step_index} of {count} is not usable")
+def edge_starts(first_ps, count, phase_index, phase_ps, freq_index, freq_ps):
+    """Start of each reference edge: a period of REF_PERIOD_PS, every edge from phase_index on
+    later by phase_ps, and a period longer by freq_ps from edge freq_index on."""
+    if not 0 < phase_index < freq_index < count:
+        raise ValueError(f"steps at edges {phase_index} and {freq_index} of {count} are not "
+                         "usable")
     index = np.arange(count)
-    return first_ps + index * REF_PERIOD_PS + np.maximum(index - step_index + 1, 0) * step_ps
+    return (first_ps + index * REF_PERIOD_PS + np.where(index >= phase_index, phase_ps, 0.0)
+            + np.maximum(index - freq_index + 1, 0) * freq_ps)
 
 
 def reference_source(vdd, first_fall_ps, starts_ps):
@@ -199,13 +222,43 @@ def reference_source(vdd, first_fall_ps, starts_ps):
 
 # ---- transistor runs
 
-def wrapper_image(name, codes, band):
+def gain_writes(schedule, address=ADDR_GAIN_NARROW):
+    """Wrapper lines that write each later gain so that edge k's decision uses it.
+
+    lck's first two rises after reset take the first gains and the control word, and the rise
+    after edge k takes edge k's decision. A register written at one rise is used from the next,
+    so the write for edge k lands at the rise after edge k - 1.
+    """
+    edges = [edge for edge, _ in schedule]
+    if not schedule or edges[0] != 0 or any(b <= a for a, b in zip(edges, edges[1:])):
+        raise ValueError(f"gain schedule {schedule} does not start at edge 0 and rise")
+    if len(edges) > 1 and edges[1] < 2:
+        raise ValueError("the second gains can take effect from edge 2 at the earliest")
+    lines = []
+    landed = 2
+    for edge, data in schedule[1:]:
+        rise = edge + 1
+        lines += [f"    repeat ({rise - landed - 1}) @(posedge core.lck);" if rise - landed > 1
+                  else None,
+                  "    #1;" if rise - landed > 1 else None,
+                  "    force core.ctrl.reg_write = 1'b1;",
+                  f"    force core.ctrl.reg_addr = 4'd{address};",
+                  f"    force core.ctrl.reg_wdata = 16'h{data:04x};",
+                  "    @(posedge core.lck);",
+                  "    #1;",
+                  "    force core.ctrl.reg_write = 1'b0;"]
+        landed = rise
+    return "\n".join(line for line in lines if line is not None)
+
+
+def wrapper_image(name, codes, band, schedule=REST_GAINS):
     folder = spice.workdir()
     path = folder / "agree_logic.sv"
     spice.replace_whole(path, WRAPPER.format(first_address=ADDR_GAIN_NARROW,
-                                             first_data=WIDE_GAINS,
+                                             first_data=schedule[0][1],
                                              second_address=ADDR_CONTROL,
-                                             second_data=HOLD_TRIM))
+                                             second_data=HOLD_TRIM,
+                                             later_writes=gain_writes(schedule)))
     parameters = {"N": N, "BAND_PRESET": band, "FINE_PRESET": codes["fine"],
                   "TRIM_PRESET": codes["trim"]}
     return loop.compile_logic(name, "agree_logic", [str(path)] + loop.LOGIC_SOURCES, parameters)
@@ -319,20 +372,40 @@ def decisions_at(log, edges_ps, column="bb_early"):
 
 # ---- responses
 
+def rest_level(errors_ps, index, rest=REST_AVERAGED):
+    """Mean e_k of the rest edges just before edge index."""
+    errors = np.asarray(errors_ps, dtype=float).ravel()
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("e_k holds a value that is not finite")
+    if not rest <= index <= errors.size:
+        raise ValueError(f"{errors.size} edges do not hold {rest} rest edges before edge {index}")
+    return float(errors[index - rest:index].mean())
+
+
 def split_response(errors_ps, step_index, rest=REST_AVERAGED, before=MATCHED_EDGES,
-                   length=RESPONSE_EDGES):
-    """e_k less the rest (the mean of the rest edges before the step): before and from the step.
+                   length=RESPONSE_EDGES, level_index=None):
+    """e_k less the rest (the mean of the rest edges before level_index, by default the step):
+    before and from the step.
 
     Returns the before edges' deviations and the length edges' deviations from step_index on.
     """
     errors = np.asarray(errors_ps, dtype=float).ravel()
-    if not np.all(np.isfinite(errors)):
-        raise ValueError("e_k holds a value that is not finite")
-    if step_index < max(rest, before) or step_index + length > errors.size:
-        raise ValueError(f"{errors.size} edges do not hold {max(rest, before)} before and "
+    level_index = step_index if level_index is None else level_index
+    if level_index > step_index:
+        raise ValueError(f"rest at edge {level_index} lies after the step at {step_index}")
+    if step_index < before or step_index + length > errors.size:
+        raise ValueError(f"{errors.size} edges do not hold {before} before and "
                          f"{length} from edge {step_index}")
-    level = errors[step_index - rest:step_index].mean()
+    level = rest_level(errors, level_index, rest)
     return errors[step_index - before:step_index] - level, errors[step_index:step_index + length] - level
+
+
+def at_rest(decisions):
+    """True when the decisions call both ways, so the bang-bang loop dithers about its balance."""
+    decisions = np.asarray(decisions).ravel()
+    if decisions.size < 2 or not np.all(np.isin(decisions, (0, 1))):
+        raise ValueError("need two or more decisions of 0 or 1")
+    return bool(np.any(decisions != decisions[0]))
 
 
 def response_end(deviations, decisions):
@@ -395,6 +468,33 @@ def model_cycles(path):
             "fine": table[:, 3], "step_row": int(stepped[0])}
 
 
+def compare(errors_ps, decisions, step_index, level_index, runs, length, step_ps):
+    """One step's transistor response against the model run that meets it in the same state.
+
+    The transistor response is read against the rest before level_index, and each model run's
+    against the rest before its own step.
+    """
+    before_t, response_t = split_response(errors_ps, step_index, length=length,
+                                          level_index=level_index)
+    candidates = []
+    for run in runs:
+        row = run["step_row"]
+        before_m, _ = split_response(run["e_ps"], row, length=length)
+        candidates.append((run["bb_early"][row - MATCHED_EDGES:row], before_m))
+    decisions = np.asarray(decisions).ravel()
+    choice = pick_phase(decisions[step_index - MATCHED_EDGES:step_index], before_t, candidates)
+    run = runs[choice]
+    row = run["step_row"]
+    _, response_m = split_response(run["e_ps"], row, length=length)
+    return {"transistor": response_t, "model": response_m,
+            "error_pct": error_pct(response_t, response_m, step_ps),
+            "end_transistor": response_end(response_t,
+                                           decisions[step_index:step_index + length]),
+            "end_model": response_end(response_m, run["bb_early"][row:row + length]),
+            "rest_model": rest_level(run["e_ps"], row), "model_before": candidates[choice][0],
+            "settle": MODEL_SETTLE + choice}
+
+
 # ---- the bench
 
 def characterise(env, pool):
@@ -440,15 +540,16 @@ def characterise(env, pool):
                    f"{slope * 1e3:.3f} fs a code")
 
     # Characterise the ring at that code, and run the free top level there
-    div_job = pool.submit(model.divider_delay, env, band, fine)
+    div_job = pool.submit(model.divider_window, env, band, fine)
     injection_job = pool.submit(model.injection, env, band, fine, pool)
     free_job = pool.submit(top_run, env, "free", band, {"fine": fine, "trim": 256},
                            "vref ref_src 0 0", FREE_STOP_PS)
     values = {"corner": env["corner"], "vdd": env["vdd"], "temp_c": temp, "n": N,
               "ref_period_ps": REF_PERIOD_PS, "dco_band": bands, "dly_ps": table,
-              "div_delay_ps": div_job.result(), "bbpd_offset_ps": bbpd_job.result(),
+              "bbpd_offset_ps": bbpd_job.result(),
               "apd_offset_ps": apd_job.result(), "ref_path_ps": ref_path,
               "ring_thermal_ps": 0.0, "ring_flicker_ps": 0.0, "ref_jitter_ps": 0.0}
+    values.update(div_job.result())
     values["mux_residue_ps"], values["injection_carry"] = injection_job.result()
     refinj = spice.need(refinj_job.result(), "t_inj") * 1e12 - loop.BALANCE_REF_START_PS
     _, free_wave, free_seconds = free_job.result()
@@ -456,16 +557,20 @@ def characterise(env, pool):
                     "free_wave": free_wave, "free_seconds": free_seconds}
 
 
-def model_step_runs(binary, table, folder, band, fine, trim, step_ps):
-    """The model from its own rest at the codes, with the step at MODEL_PHASES successive cycles."""
+def model_step_runs(binary, table, folder, band, fine, trim, kind, step_ps):
+    """The model from its own rest at the codes, with a phase or freq step at MODEL_PHASES
+    successive cycles."""
+    if kind not in ("phase", "freq"):
+        raise ValueError(f"no {kind} step in the model")
     runs = []
     for phase in range(MODEL_PHASES):
-        name = f"step{phase}"
+        name = f"{kind}{phase}"
         log = (folder / f"{name}_cycles.txt").resolve()
+        step = {f"{kind}_step_ps": step_ps}
         result, _ = simulate.run(binary, table, "warm", folder, name, band=band, fine=fine,
                                  trim=trim, settle=MODEL_SETTLE + phase, hold=MODEL_HOLD,
-                                 freq_step_ps=step_ps, gain_narrow=WIDE_GAINS, hold_trim=True,
-                                 noiseless=True, cycles=log)
+                                 gain_narrow=WIDE_GAINS, hold_trim=True, noiseless=True,
+                                 cycles=log, **step)
         if result["failures"] or result.get("warm_slips", 1) or result.get("warm_lock_lost", 1):
             raise spice.SimulationError(f"model {name}: {result['failures']:.0f} failed checks, "
                                         f"{result.get('warm_slips', -1):.0f} slips")
@@ -503,40 +608,54 @@ def body():
     for key in model.SCALAR_KEYS[4:10]:
         spice.progress(f"model: {key} {values[key]:.4f}")
 
-    # Codes: the model's own, with fine moved to the top level's 4 GHz code
+    # Trim: each loop at its own balance, both resting at the model's e_k
     band, fine_model, slope = ring["band"], ring["fine"], ring["slope_ps"]
     trim_model = balanced_trim(values)
+    target = -values["apd_offset_ps"]
     period, nth, divider = free_edges(ring["free_wave"], vdd)
+    trim = transistor_trim(values, loop.bbpd_flip(env), divider, target)
+    spice.progress(f"trim: {trim_model} balances the model's detectors and {trim} the transistor "
+                   f"bang-bang detector at e_k {target:+.3f} ps (fb_div {divider:.3f} ps after fb); "
+                   "each loop holds its own")
+
+    # Fine: the free top level's 4 GHz code
+    # The model's mux residue put the rest 0.5 and 3 codes below this code at tt and ss, where
+    # the transistor loop rested about 6 and over 14 codes above it, so the code is not moved.
+    shift = rest_fine_shift(values, target, slope)
     fine = int(round(fine_model + (TARGET_PERIOD_PS - period) / slope))
     if not 0 < fine < FINE_CODES - 1:
         raise spice.SimulationError(f"the top level's 4 GHz code {fine} is out of range")
     spice.progress(f"free ring: the top level runs {period:.4f} ps at fine {fine_model} "
-                   f"({ring['free_seconds']:.0f} s), so the transistor run starts at fine {fine}")
+                   f"({ring['free_seconds']:.0f} s), so the transistor run starts at fine {fine}; "
+                   f"the model's residue and carry would rest it {shift:+.1f} codes from there")
 
-    # Start the transistor loop where its own bang-bang detector balances
-    # The model's trim left the transistor loop walking for over ten cycles at tt, because its
-    # detector balanced more than 1 ps away from the model's.
-    trim = transistor_trim(values, loop.bbpd_flip(env), divider)
-    spice.progress(f"trim: {trim_model} balances the model's detectors and {trim} the transistor "
-                   f"bang-bang detector (fb_div {divider:.3f} ps after fb); each loop holds its own")
+    # Gains through the register block
+    rest_gains = ", ".join(f"{data:#06x} from edge {edge}" for edge, data in REST_GAINS)
+    spice.progress(f"gains: the transistor loop writes the narrow gear's register (address "
+                   f"{ADDR_GAIN_NARROW}) through gc_ctrl's register port with {rest_gains} "
+                   f"(ki {', '.join(str(data >> 8) for _, data in REST_GAINS)} eighths of an "
+                   f"LSB a decision), and {HOLD_TRIM:#06x} to the control register (address "
+                   f"{ADDR_CONTROL}, trim held); the model writes {WIDE_GAINS:#06x} (kp 15, ki 8, "
+                   "the wide gear's gains) and holds trim; both steps run at ki 8, one LSB a "
+                   "decision, where the narrow gear's own ki 1 would take 64 cycles")
 
-    # Place the reference on the free ring's edge, then step its period
+    # Place the reference on the free ring's edge, then step its phase and its period
     step_ps = step_size_ps(slope)
     earliest = FIRST_FALL_PS + INJECTION_LEAD_PS + REF_PERIOD_PS
     nth_edge = first_injection(nth, fine, period, slope, fine_model, earliest)
-    first = nth_edge - ring["refinj_ps"]
-    count = REST_EDGES + RESPONSE_EDGES
-    starts = edge_starts(first, count, REST_EDGES, step_ps)
+    first = nth_edge - target - ring["refinj_ps"]
+    phase_index = REST_EDGES
+    freq_index = REST_EDGES + PHASE_EDGES
+    count = freq_index + RESPONSE_EDGES
+    starts = edge_starts(first, count, phase_index, step_ps, freq_index, step_ps)
     stop = starts[-1] + 0.6 * REF_PERIOD_PS
-    spice.progress(f"step: the reference meets the ring's Nth edge at {nth_edge:.2f} ps, and its "
-                   f"period grows by {step_ps:.4f} ps ({STEP_LSB} LSB of fine) at edge "
-                   f"{REST_EDGES}; the fine loop runs in the wide gear (one LSB a decision), "
-                   "because the narrow gear would take 64 cycles")
-    spice.progress("step: no reference phase step is compared (doc/notes/agree-bench.rst)")
+    spice.progress(f"step: the reference meets the ring's Nth edge at {nth_edge:.2f} ps; every "
+                   f"edge from edge {phase_index} on comes {step_ps:.4f} ps later (phase step), "
+                   f"and from edge {freq_index} on its period grows by {step_ps:.4f} ps "
+                   f"({STEP_LSB} LSB of fine, frequency step)")
     log, wave, seconds = step_run(env, band, {"fine": fine, "trim": trim},
                                   reference_source(vdd, FIRST_FALL_PS, starts), stop)
-    cycles = count
-    spice.progress(f"step: {cycles} reference cycles on transistors took {seconds:.0f} s")
+    spice.progress(f"step: {count} reference cycles on transistors took {seconds:.0f} s")
 
     # Transistor e_k and decisions
     ref = loop.reference_edges(wave, vdd, first - REF_RAMP_PS, 0)
@@ -555,52 +674,66 @@ def body():
     if not np.all(passed[1:]):
         raise spice.SimulationError("step: the mux did not pass every reference edge after the "
                                     "first")
-    spice.progress(f"step: the first injection met the ring {errors[0]:.3f} ps off, and the next "
-                   f"edges read {errors[1]:.3f} and {errors[2]:.3f} ps")
-    before_t, response_t = split_response(errors, REST_EDGES)
-    step_decisions = decisions[REST_EDGES:REST_EDGES + RESPONSE_EDGES]
-    end_t = response_end(response_t, step_decisions)
 
-    # The model from its own rest, its step placed where its limit cycle matches
-    runs = model_step_runs(binary, table, model_folder, band, fine_model, trim_model, step_ps)
-    candidates = []
-    for run in runs:
-        row = run["step_row"]
-        before_m, _ = split_response(run["e_ps"], row)
-        candidates.append((run["bb_early"][row - MATCHED_EDGES:row], before_m))
-    choice = pick_phase(decisions[REST_EDGES - MATCHED_EDGES:REST_EDGES], before_t, candidates)
-    run = runs[choice]
-    _, response_m = split_response(run["e_ps"], run["step_row"])
-    model_decisions = run["bb_early"][run["step_row"]:run["step_row"] + RESPONSE_EDGES]
-    end_m = response_end(response_m, model_decisions)
-    spice.progress(f"model: step placed after {MODEL_SETTLE + choice} cycles, where its "
-                   f"decisions before the step read "
-                   + "".join(str(d) for d in candidates[choice][0]))
+    # The model from its own rest, each step placed where its limit cycle matches
+    phase_runs = model_step_runs(binary, table, model_folder, band, fine_model, trim_model,
+                                 "phase", step_ps)
+    freq_runs = model_step_runs(binary, table, model_folder, band, fine_model, trim_model,
+                                "freq", step_ps)
+    phase = compare(errors, decisions, phase_index, phase_index, phase_runs, PHASE_EDGES,
+                    step_ps)
+    freq = compare(errors, decisions, freq_index, phase_index, freq_runs, RESPONSE_EDGES,
+                   step_ps)
+
+    # Balance: trim and e_k at rest in each loop
+    rest_transistor = rest_level(errors, phase_index)
+    rest_model = phase["rest_model"]
+    rest_fine = float(np.mean(fines[phase_index - REST_AVERAGED:phase_index]))
+    spice.progress(f"balance: e_k rests at {rest_transistor:+.3f} ps on transistors and "
+                   f"{rest_model:+.3f} ps in the model, both aimed at {target:+.3f} ps; fine "
+                   f"rests at {rest_fine:.1f} on transistors from {fine}, "
+                   f"{rest_fine - fine - shift:+.1f} codes from where the model's residue puts it")
+    spice.figure("balance_trim_codes", trim - trim_model)
+    spice.figure("balance_e_k_ps", rest_transistor - rest_model)
+    spice.figure("rest_e_k_transistor_ps", rest_transistor)
+    spice.figure("rest_e_k_model_ps", rest_model)
+    spice.figure("rest_fine_walk_codes", rest_fine - fine)
+    for name, index in (("phase", phase_index), ("frequency", freq_index)):
+        if not at_rest(decisions[index - MATCHED_EDGES:index]):
+            raise spice.SimulationError(f"the transistor loop was not at rest before the {name} "
+                                        f"step: its last {MATCHED_EDGES} decisions all read "
+                                        f"{decisions[index - 1]}")
 
     # Compare
-    error = error_pct(response_t, response_m, step_ps)
-    spice.progress("response, transistors: " + " ".join(f"{e:+.3f}" for e in response_t) + " ps")
-    spice.progress("response, model:       " + " ".join(f"{e:+.3f}" for e in response_m) + " ps")
-    spice.progress(f"response ends (first reversed decision) at edge {end_t} on transistors and "
-                   f"{end_m} in the model")
-    spice.progress("figures: model_error_pct is the worst |transistor - model| of e_k over "
-                   f"{RESPONSE_EDGES} edges from the frequency step, as a share of the step; "
-                   "the trim offset release is not run (doc/notes/agree-bench.rst)")
-    spice.figure("freq_step_ps", step_ps)
-    spice.figure("freq_error_pct", error)
-    spice.figure("model_error_pct", error)
+    for name, result in (("phase", phase), ("frequency", freq)):
+        spice.progress(f"{name} step: the model's step placed after {result['settle']} cycles, "
+                       "where its decisions before the step read "
+                       + "".join(str(d) for d in result["model_before"]))
+        spice.progress(f"{name} step, transistors: "
+                       + " ".join(f"{e:+.3f}" for e in result["transistor"]) + " ps")
+        spice.progress(f"{name} step, model:       "
+                       + " ".join(f"{e:+.3f}" for e in result["model"]) + " ps")
+        spice.progress(f"{name} step: first reversed decision at edge {result['end_transistor']} "
+                       f"on transistors and {result['end_model']} in the model")
+    spice.progress("figures: each error is the worst |transistor - model| of e_k less its rest "
+                   f"over the edges from its step ({PHASE_EDGES} for the phase step, "
+                   f"{RESPONSE_EDGES} for the frequency step) as a share of the step, and "
+                   "model_error_pct the worse of the two; the trim offset release is not run "
+                   "(doc/notes/agree-bench.rst)")
+    spice.figure("step_ps", step_ps)
+    spice.figure("phase_error_pct", phase["error_pct"])
+    spice.figure("freq_error_pct", freq["error_pct"])
+    spice.figure("model_error_pct", max(phase["error_pct"], freq["error_pct"]))
     spice.figure("first_error_ps", errors[0])
-    if end_t is not None:
-        spice.figure("response_end_transistor", end_t)
-    if end_m is not None:
-        spice.figure("response_end_model", end_m)
-    rest = decisions[REST_EDGES - MATCHED_EDGES:REST_EDGES]
-    spice.figure("rest_reached", int(np.any(rest != rest[0])))
-    spice.figure("transistor_cycles", cycles)
+    if freq["end_transistor"] is not None:
+        spice.figure("response_end_transistor", freq["end_transistor"])
+    if freq["end_model"] is not None:
+        spice.figure("response_end_model", freq["end_model"])
+    spice.figure("transistor_cycles", count)
     spice.figure("bench_minutes", (time.time() - started) / 60)
-    if end_t is None:
-        raise spice.SimulationError("the transistor loop's response did not run its course "
-                                    f"within {RESPONSE_EDGES} edges")
+    if freq["end_transistor"] is None:
+        raise spice.SimulationError("the transistor loop's response to the frequency step did "
+                                    f"not run its course within {RESPONSE_EDGES} edges")
 
 
 if __name__ == "__main__":

@@ -122,15 +122,19 @@ def test_pick_phase_matches_decisions_then_deviations():
         agree.pick_phase(wanted, before, [([1, 0], [0.0, 0.0])])
 
 
-def test_edge_starts_step_the_period_from_the_step_edge():
-    print("edges a reference period apart, then longer by the step")
-    starts = agree.edge_starts(5000.0, 6, 3, 2.0)
-    assert np.diff(starts) == pytest.approx([4000.0, 4000.0, 4002.0, 4002.0, 4002.0])
-    assert np.diff(agree.edge_starts(0.0, 4, 1, -1.0)) == pytest.approx([3999.0] * 3)
-    with pytest.raises(ValueError):
-        agree.edge_starts(0.0, 4, 0, 1.0)
-    with pytest.raises(ValueError):
-        agree.edge_starts(0.0, 4, 4, 1.0)
+def test_edge_starts_step_the_phase_then_the_period():
+    print("edges a reference period apart, one moved by the phase step, then longer periods")
+    starts = agree.edge_starts(5000.0, 7, 2, 3.0, 4, 2.0)
+    assert np.diff(starts) == pytest.approx([4000.0, 4003.0, 4000.0, 4002.0, 4002.0, 4002.0])
+    assert starts[0] == pytest.approx(5000.0)
+    assert starts[4] == pytest.approx(5000.0 + 4 * 4000.0 + 3.0 + 2.0)
+    early = agree.edge_starts(0.0, 5, 1, -1.5, 3, -1.0)
+    assert np.diff(early) == pytest.approx([3998.5, 4000.0, 3999.0, 3999.0])
+
+    # steps out of order or off the run fail
+    for phase, freq in ((0, 2), (2, 2), (3, 2), (1, 7)):
+        with pytest.raises(ValueError):
+            agree.edge_starts(0.0, 7, phase, 1.0, freq, 1.0)
 
 
 def test_step_size_is_n_periods_of_eight_codes():
@@ -217,3 +221,102 @@ def test_trims_balance_each_loop_at_its_own_flip():
     assert agree.transistor_trim(values, 40.5, 33.6) == 187
     with pytest.raises(spice.SimulationError):
         agree.transistor_trim(values, 0.0, 60.0)
+
+
+def test_split_response_can_read_against_an_earlier_rest():
+    print("the frequency response read against the rest before the phase step")
+    errors = np.array([0.3, 0.1, -0.1, -2.5, 0.8, -0.2, 0.1, -2.3, -1.9])
+    before, response = agree.split_response(errors, 7, rest=2, before=3, length=2, level_index=3)
+    assert before == pytest.approx([0.8, -0.2, 0.1])
+    assert response == pytest.approx([-2.3, -1.9])
+    own = agree.split_response(errors, 7, rest=2, before=3, length=2)[1]
+    assert own == pytest.approx([-2.25, -1.85])
+    with pytest.raises(ValueError):
+        agree.split_response(errors, 4, rest=2, before=3, length=2, level_index=5)
+    with pytest.raises(ValueError):
+        agree.rest_level(errors, 1, rest=2)
+
+
+def test_rest_needs_decisions_both_ways():
+    print("a loop that dithers is at rest, one that walks is not; garbled decisions fail")
+    assert agree.at_rest([1, 1, 0])
+    assert agree.at_rest([0, 1, 1])
+    assert not agree.at_rest([0, 0, 0])
+    assert not agree.at_rest([1, 1, 1])
+    with pytest.raises(ValueError):
+        agree.at_rest([1])
+    with pytest.raises(ValueError):
+        agree.at_rest([1, 2, 0])
+
+
+def test_rest_fine_shift_meets_the_model_equation():
+    print("the code at which e_k+1 = carry * e_k + N * T + residue - T_ref rests at the target")
+    values = {"injection_carry": -0.36, "mux_residue_ps": -1.3}
+    slope = 0.019
+    shift = agree.rest_fine_shift(values, 0.4, slope)
+    assert shift == pytest.approx((1.36 * 0.4 + 1.3) / (agree.N * slope))
+    error = 0.0
+    for _ in range(40):
+        error = -0.36 * error + agree.N * slope * shift - 1.3
+    assert error == pytest.approx(0.4, abs=1e-9)
+    assert agree.rest_fine_shift(dict(values, mux_residue_ps=1.3), 0.0, slope) < 0
+    with pytest.raises(ValueError):
+        agree.rest_fine_shift(values, 0.0, 0.0)
+
+
+def test_transistor_trim_moves_with_the_target():
+    print("a later balance needs a longer delay line, by the table's slope")
+    values = {"dly_ps": {0: 10.0, 511: 61.1}}
+    base = agree.transistor_trim(values, 33.6, 40.5)
+    assert agree.transistor_trim(values, 33.6, 40.5, 1.0) == base + 10
+    assert agree.transistor_trim(values, 33.6, 40.5, -1.0) == base - 10
+
+
+def model_run(errors, decisions, step_row):
+    return {"e_ps": np.asarray(errors, dtype=float), "bb_early": np.asarray(decisions),
+            "step_row": step_row}
+
+
+def test_compare_picks_the_matching_model_run_and_reads_the_worst_gap():
+    print("a phase step on a ring that carries part of its error, against two model runs")
+    errors, decisions = [], []
+    level = 0.2
+    for edge in range(10):
+        errors.append(level + (0.1 if edge % 2 else -0.1))
+        decisions.append(edge % 2)
+    errors = np.array(errors)
+    decisions = np.array(decisions)
+    errors[6:10] = level + np.array([-2.4, 0.86, -0.31, 0.11])
+    decisions[6:10] = [1, 0, 1, 0]
+
+    # the matching run has the same decisions before its step and a gap of 0.24 ps at edge 1
+    matching = model_run(np.r_[errors[:6], level + np.array([-2.4, 0.62, -0.31, 0.11])],
+                         decisions, 6)
+    other = model_run(np.r_[errors[:6], level + np.array([-2.4, 0.86, -0.31, 0.11])],
+                      1 - decisions, 6)
+    for runs, picked in (([matching, other], 0), ([other, matching], 1)):
+        result = agree.compare(errors, decisions, 6, 6, runs, 4, 2.4)
+        assert result["settle"] == agree.MODEL_SETTLE + picked
+        assert result["error_pct"] == pytest.approx(10.0)
+        assert result["transistor"] == pytest.approx([-2.4, 0.86, -0.31, 0.11])
+        assert result["rest_model"] == pytest.approx(level)
+        assert result["end_transistor"] == 1
+
+
+def test_gain_writes_land_one_rise_ahead_of_their_edge():
+    print("each later gain is written at the lck rise after the edge before its first edge")
+    lines = agree.gain_writes(((0, 0x200F), (3, 0x100F), (5, 0x080F))).splitlines()
+    assert lines.count("    repeat (1) @(posedge core.lck);") == 2
+    assert "    force core.ctrl.reg_wdata = 16'h100f;" in lines
+    assert lines.index("    force core.ctrl.reg_wdata = 16'h100f;") < lines.index(
+        "    force core.ctrl.reg_wdata = 16'h080f;")
+    assert sum("reg_addr = 4'd3;" in line for line in lines) == 2
+    later = agree.gain_writes(((0, 1), (6, 2))).splitlines()
+    assert later[0] == "    repeat (4) @(posedge core.lck);"
+    assert "repeat" not in agree.gain_writes(((0, 1), (2, 2)))
+    assert agree.gain_writes(((0, 1),)) == ""
+
+    # schedules that start late, fall back or land before the control word fail
+    for schedule in (((1, 1),), ((0, 1), (4, 2), (3, 3)), ((0, 1), (1, 2)), ()):
+        with pytest.raises(ValueError):
+            agree.gain_writes(schedule)
