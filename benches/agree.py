@@ -63,9 +63,9 @@ FREE_STOP_PS = loop.FREE_STOP_PS
 FREE_SETTLE_PS = loop.FREE_SETTLE_PS
 REF_RAMP_PS = loop.REF_RAMP_PS
 BALANCE_TRIM = 128
-# Time-step settings of the stepped run (reltol, largest step in ps), tried in turn on a stall
-STEP_SETTINGS = ((1e-4, 1.0), (1e-4, 0.9), (None, 0.9))
-OPTIONS = ".option method=trap itl1=1000 rshunt=1e12"
+# Largest time steps of the stepped run in ps, tried in turn on a stall. The top-level deck
+# holds its own reltol, and the loop bench's step is the first.
+STEP_SETTINGS = (loop.TRANSISTOR_STEP_PS, 0.7 * loop.TRANSISTOR_STEP_PS)
 
 MODEL_SETTLE = 400
 MODEL_PHASES = 8
@@ -264,45 +264,41 @@ def wrapper_image(name, codes, band, schedule=REST_GAINS):
     return loop.compile_logic(name, "agree_logic", [str(path)] + loop.LOGIC_SOURCES, parameters)
 
 
-def top_run(env, name, band, codes, source, stop_ps, reltol=None, step_ps=1.0):
-    """The top level on transistors with the logic; returns the log, the waves and the seconds."""
+def top_run(env, name, band, codes, source, stop_ps, step_ps=loop.TRANSISTOR_STEP_PS):
+    """The top level on transistors with the logic; returns the log, the waves and the seconds.
+
+    The deck's own reference clock starts after the run, so source alone drives ref_src.
+    """
     folder = spice.workdir() / name
     folder.mkdir(parents=True, exist_ok=True)
     image = wrapper_image(f"{name}/agree_logic", codes, band)
-    deck = loop.transistor_deck(env, Path(image).name, 1e6, stop_ps)
-    changes = {[line for line in deck.splitlines() if line.startswith("vref ref_src 0 ")][0]:
-               source}
-    if reltol is not None:
-        changes[OPTIONS] = f"{OPTIONS} reltol={reltol:g}"
-    if step_ps != 1.0:
-        changes[f"0 {loop.TRANSISTOR_STEP_PS}p uic"] = f"0 {step_ps:g}p uic"
-    for old, new in changes.items():
-        if deck.count(old) != 1:
-            raise spice.SimulationError(f"the top-level deck does not hold '{old[:40]}' once")
-        deck = deck.replace(old, new)
+    deck = loop.transistor_deck(env, Path(image).name, 1e6, stop_ps, step_ps)
+    lines = [line for line in deck.splitlines() if line.startswith("vref ref_src 0 ")]
+    if len(lines) != 1 or deck.count(lines[0]) != 1:
+        raise spice.SimulationError("the top-level deck does not hold one vref source on ref_src")
+    deck = deck.replace(lines[0], source)
     started = time.time()
     noise.simulate(f"{name}/loop", deck)
     seconds = time.time() - started
-    wave = loop.waves(folder / "waves.txt", name, loop.TRANSISTOR_SIGNALS, 1)
+    wave = loop.waves(folder / "waves.txt", name, loop.TRANSISTOR_SIGNALS, step_ps)
     return loop.read_log(folder / "loop_logic.log", allow_empty=True), wave, seconds
 
 
 def step_run(env, band, codes, source, stop):
-    """The stepped run; a run that stalls on a time step is repeated with tighter settings.
+    """The stepped run; a run that stalls on a time step is repeated at the next largest step.
 
-    At tt the top level stalled at the reference corner after the first wide-gear decision at
-    every placement tried (doc/notes/agree-bench.rst); a reltol of 1e-4 or a 0.9 ps largest step
-    passed it. Returns the log, waves and seconds.
+    The reference's pwl corners are breakpoints, where the top level once stalled
+    (doc/notes/agree-bench.rst). Returns the log, waves and seconds.
     """
-    for attempt, (reltol, step) in enumerate(STEP_SETTINGS):
+    for attempt, step in enumerate(STEP_SETTINGS):
         try:
-            return top_run(env, "step", band, codes, source, stop, reltol, step)
+            return top_run(env, "step", band, codes, source, stop, step)
         except spice.SimulationError:
             text = (spice.workdir() / "step" / "loop.log").read_text(errors="replace")
             if "Timestep too small" not in text or attempt + 1 == len(STEP_SETTINGS):
                 raise
-            spice.progress(f"step: the run stalled on its time step at reltol {reltol:g} and a "
-                           f"{step:g} ps largest step; repeating it at the next settings")
+            spice.progress(f"step: the run stalled on its time step at a {step:g} ps largest "
+                           "step; repeating it at the next")
     raise spice.SimulationError("step: no time-step settings to try")
 
 
