@@ -54,3 +54,31 @@ reference offset (ps)           0.03                            0.40
 ref_inj rise, window (ps)       20.91                           19.24
 residue_ps                      -1.707                          -0.265
 =============================== =============================== ==============================
+
+Residue and rise times at every corner
+--------------------------------------
+
+With the plates settled, the residue follows the rise time of ref_inj against fb's. gc_refbuf's
+replica of r2 has a fixed load, tuned to band 8 at tt, while the band in use and its load on r2
+move with the corner. The figures are from the schematic, one run of the dco bench at each
+corner and temperature end (run folders build/runs/dco/new_tt0, new_tt100, new_ss0, new_ss100,
+new_ff0 and new_ff100).
+
+=========== ====== ========== ============ ============== ========= ==============
+Run         Band   fb rise    ref_inj rise ref_inj less   residue   compare skew
+                   (ps)       (ps)         fb (%)         (ps)      (ps)
+=========== ====== ========== ============ ============== ========= ==============
+tt, 0 C     8      17.81      15.93        -10.6          -0.433    -0.199
+tt, 100 C   8      21.10      19.24        -8.8           -0.265    -0.137
+ss, 0 C     1      21.21      21.75        +2.6           -0.167    +0.049
+ss, 100 C   1      24.65      25.39        +3.0           -0.064    +0.069
+ff, 0 C     24     15.04      11.60        -22.8          -0.682    -0.350
+ff, 100 C   22     18.41      13.97        -24.1          -0.593    -0.299
+=========== ====== ========== ============ ============== ========= ==============
+
+fb rise is the mean 20 to 80 % rise of the free-running fb at the 4 GHz code, ref_inj rise is
+the injected edge in the window run. ref_inj is faster than fb by more than 5 % at tt and ff,
+and there the residue misses its 0.3 ps at tt, 0 C and at both ff ends. A faster ref_inj edge
+reaches mx earlier than fb's edge would, so the residue is negative. The residue row needs a
+replica in gc_refbuf that follows the band in use (or a band whose r2 load matches the
+replica at every corner), which lies outside the bench.
