@@ -78,7 +78,8 @@ ff, 100 C   22     18.41      13.97        -24.1          -0.593    -0.299
 
 fb rise is the mean 20 to 80 % rise of the free-running fb at the 4 GHz code, ref_inj rise is
 the injected edge in the window run. ref_inj is faster than fb by more than 5 % at tt and ff,
-and there the residue misses its 0.3 ps at tt, 0 C and at both ff ends. A faster ref_inj edge
-reaches mx earlier than fb's edge would, so the residue is negative. The residue row needs a
+and there the residue misses its 0.3 ps at tt, 0 C and at both ff ends. Over the six runs the
+residue grows more negative by about 0.02 ps for each percent that ref_inj is faster than fb,
+because the faster edge switches the mux's gate sooner after mid-supply. The residue row needs a
 replica in gc_refbuf that follows the band in use (or a band whose r2 load matches the
 replica at every corner), which lies outside the bench.
