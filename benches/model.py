@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,8 +12,10 @@ from time import monotonic
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import measure  # noqa: E402
 import noise  # noqa: E402
+import params  # noqa: E402
 import spice  # noqa: E402
 
 N = 16
@@ -20,6 +23,9 @@ N_BITS = 5
 REF_PERIOD_PS = 4000.0
 TARGET_PERIOD_PS = REF_PERIOD_PS / N
 END_BANDS = (0, 31)
+RATIOS = range(14, 20)
+# Rounds of fine-2048 runs at the bands that the ratios settle in, each from the bands so far
+SETTLE_ROUNDS = 2
 FINES = (0, 2048, 4095)
 TEMPS = (0.0, 100.0)
 DLY_CODES = tuple(range(0, 512, 64)) + (511,)
@@ -172,6 +178,54 @@ def noise_code(table, temp):
     order = np.argsort(rows)
     band = float(np.interp(TARGET_PERIOD_PS, np.array(rows)[order], np.array(measured)[order]))
     return int(round(band)), 2048
+
+
+def settle_bands(rows, centres, temps):
+    """The two bands whose periods at fine 2048 lie either side of T_ref/N, for N = 14 to 19 at
+    each temperature of temps, from the fine-2048 periods measured so far.
+
+    The band search counts fb_div edges to a resolution of 1/64, coarser than the 2 % between
+    bands, so a ratio can settle in either band. Between measured bands the period is taken as
+    geometric in band, as the bands are spaced, so that a first guess from three bands lands
+    near the bands that the ratio needs.
+    """
+    measured = {key: row[1] for key, row in rows.items()} | dict(centres)
+    ends = sorted({temp for temp, _ in measured})
+    if len(ends) != 2:
+        raise spice.SimulationError(f"band periods at {ends} C, need two temperatures")
+    bands = sorted({band for temp, band in measured if temp == ends[0]})
+    if any((ends[1], band) not in measured for band in bands) or len(bands) < 2:
+        raise spice.SimulationError("band periods must be given for the same bands at both "
+                                    "temperatures, two or more")
+    wanted = set()
+    for temp in temps:
+        weight = (temp - ends[0]) / (ends[1] - ends[0])
+        logs = [math.log(measured[(ends[0], band)]) * (1 - weight)
+                + math.log(measured[(ends[1], band)]) * weight for band in bands]
+        centre = np.exp(np.interp(np.arange(bands[0], bands[-1] + 1), bands, logs))
+        for ratio in RATIOS:
+            above = int(np.searchsorted(centre, REF_PERIOD_PS / ratio))
+            wanted.update(bands[0] + index for index in (above - 1, above)
+                          if 0 <= index < centre.size)
+    return sorted(wanted)
+
+
+def centre_periods(env, pool, rows):
+    """fb periods at fine 2048, at both temperatures, of every band that some ratio settles in
+    and that has no row, in up to SETTLE_ROUNDS rounds; and the bands still left after them."""
+    centres = {}
+    temps = sorted({*TEMPS, env["temp"]})
+    for _ in range(SETTLE_ROUNDS):
+        missing = [band for band in settle_bands(rows, centres, temps)
+                   if (TEMPS[0], band) not in rows and (TEMPS[0], band) not in centres]
+        if not missing:
+            return centres, []
+        jobs = {(temp, band): pool.submit(dco_period, env, band, 2048, temp)
+                for band in missing for temp in TEMPS}
+        centres.update({key: job.result() for key, job in jobs.items()})
+    left = [band for band in settle_bands(rows, centres, temps)
+            if (TEMPS[0], band) not in rows and (TEMPS[0], band) not in centres]
+    return centres, left
 
 
 # ---- reference path: delay line table and path difference
@@ -752,6 +806,13 @@ def write_params(path, values):
         if len(periods) != 3 or not all(math.isfinite(p) for p in periods):
             raise spice.SimulationError(f"parameter file: band {band} at {temp} C is incomplete")
         lines.append(f"dco_band {temp:g} {band} " + " ".join(f"{p:.4f}" for p in periods))
+    centres = values.get("dco_centre", {})
+    if centres:
+        lines.append("# dco_centre TEMP_C BAND PERIOD_PS at fine 2048")
+    for (temp, band), period in sorted(centres.items()):
+        if not math.isfinite(period):
+            raise spice.SimulationError(f"parameter file: band {band} at {temp} C has no period")
+        lines.append(f"dco_centre {temp:g} {band} {period:.4f}")
     lines.append("# dly_ps CODE DELAY_PS, ref_pd to ref_dly")
     for code, delay in sorted(values["dly_ps"].items()):
         if not math.isfinite(delay):
@@ -781,6 +842,12 @@ def relay_model(params, folder, root=spice.ROOT):
     if missing:
         raise spice.SimulationError("the model run printed no " + ", ".join(missing))
     return {name: values[name] for name in MODEL_FIGURES}
+
+
+def lock_bands(text):
+    """The band that each ratio's cold start locked in, from the model run's output."""
+    found = re.findall(r"^N (\d+): locked after \d+ reference cycles in band (\d+)$", text, re.M)
+    return {int(ratio): int(band) for ratio, band in found}
 
 
 def body():
@@ -822,12 +889,22 @@ def body():
         spice.progress(f"dco: bands {', '.join(str(b) for b in sorted({b for _, b in bands}))}; "
                        f"ring code for {TARGET_PERIOD_PS:.0f} ps: band {band} fine {fine}")
 
+        # Measure fine 2048 at the bands that the ratios settle in
+        centres, left = centre_periods(env, pool, bands)
+        spice.progress("dco: fine 2048 measured at bands "
+                       + (", ".join(str(b) for b in sorted({b for _, b in centres})) or "none")
+                       + f" for N from {RATIOS[0]} to {RATIOS[-1]}")
+        if left:
+            spice.progress("dco: after " + str(SETTLE_ROUNDS) + " rounds the ratios still point "
+                           "at unmeasured bands " + ", ".join(map(str, left)))
+
         # Characterise the ring at its code
         div_job = pool.submit(divider_window, env, band, fine)
         injection_job = pool.submit(injection, env, band, fine, pool)
         budget = noise.budget(env, band, fine, pool)
         values = {"corner": env["corner"], "vdd": env["vdd"], "temp_c": env["temp"], "n": N,
-                  "ref_period_ps": REF_PERIOD_PS, "dco_band": bands, "dly_ps": table,
+                  "ref_period_ps": REF_PERIOD_PS, "dco_band": bands,
+                  "dco_centre": centres, "dly_ps": table,
                   "bbpd_offset_ps": bbpd_job.result(),
                   "apd_offset_ps": apd_job.result(), "ref_path_ps": ref_path,
                   "ring_thermal_ps": budget["ring_thermal_s"] * 1e12,
@@ -854,6 +931,15 @@ def body():
                    "sized by the noise budget")
     for name, value in figures.items():
         spice.figure(name, value)
+
+    # Name the bands that the ratios locked in and how each was measured
+    measured = {band: "rows" for _, band in bands} | {band: "fine 2048"
+                                                      for _, band in centres}
+    locks = lock_bands((folder / "model" / "model.log").read_text())
+    for ratio, band in sorted(locks.items()):
+        spice.progress(f"model: N {ratio} locked in band {band}, "
+                       + (f"measured ({measured[band]})" if band in measured
+                          else "not measured, interpolated"))
     spice.progress(f"model run took {monotonic() - model_started:.0f} s, "
                    f"whole bench {monotonic() - started:.0f} s")
 

@@ -62,7 +62,7 @@ def _within(value, bounds, name, where):
 
 def parse(text, source="parameters"):
     """Read the parameter text into a dict; any missing, repeated or garbled entry raises."""
-    values = {"dco_band": {}, "dly_ps": {}}
+    values = {"dco_band": {}, "dco_centre": {}, "dly_ps": {}}
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.split("#", 1)[0].strip()
         if not line:
@@ -99,6 +99,17 @@ def parse(text, source="parameters"):
                 raise ParameterError(f"{where}: band {band} at {temp} C is given twice")
             values["dco_band"][(temp, band)] = periods
 
+        # DCO period at fine 2048 only, by temperature and band
+        elif key == "dco_centre":
+            if len(fields) != 3:
+                raise ParameterError(f"{where}: dco_centre needs TEMP_C BAND and one period")
+            temp = _within(_number(fields[0], where), SCALARS["temp_c"], "temperature", where)
+            band = _within(_whole(fields[1], where), (0, BANDS - 1), "band", where)
+            period = _within(_number(fields[2], where), PERIOD_RANGE_PS, "period", where)
+            if (temp, band) in values["dco_centre"]:
+                raise ParameterError(f"{where}: band {band} at {temp} C is given twice")
+            values["dco_centre"][(temp, band)] = period
+
         # delay line table
         elif key == "dly_ps":
             if len(fields) != 2:
@@ -133,6 +144,14 @@ def _check_tables(values, source):
     second = {b for t, b in values["dco_band"] if t == temps[1]}
     if first != second:
         raise ParameterError(f"{source}: dco_band lists different bands at the two temperatures")
+    centres = values["dco_centre"]
+    if any(temp not in temps for temp, _ in centres):
+        raise ParameterError(f"{source}: dco_centre needs the temperatures of dco_band")
+    if {b for t, b in centres if t == temps[0]} != {b for t, b in centres if t == temps[1]}:
+        raise ParameterError(f"{source}: dco_centre lists different bands at the two "
+                             "temperatures")
+    if any(key in values["dco_band"] for key in centres):
+        raise ParameterError(f"{source}: a band is given in both dco_band and dco_centre")
     codes = sorted(values["dly_ps"])
     if codes[0] != 0 or codes[-1] != TRIM_CODES - 1:
         raise ParameterError(f"{source}: dly_ps must include codes 0 and 511")
@@ -148,21 +167,34 @@ def read(path):
     return parse(path.read_text(), str(path))
 
 
+def _between(points, band):
+    """Value at band, linear between the nearest listed bands of points {band: value}."""
+    listed = sorted(points)
+    upper = next(b for b in listed if b >= band)
+    lower = max(b for b in listed if b <= band)
+    weight = 0.0 if upper == lower else (band - lower) / (upper - lower)
+    return points[lower] + weight * (points[upper] - points[lower])
+
+
 def band_table(values):
-    """Periods at fine 0, 2048 and 4095 for all 32 bands at both temperatures, linear in band."""
+    """Periods at fine 0, 2048 and 4095 for all 32 bands at both temperatures.
+
+    Rows are linear in band between the dco_band rows. A dco_centre band scales its row so that
+    the period at fine 2048 is the one measured, and the scale is linear in band between the
+    bands measured either way (1 at a dco_band row).
+    """
     temps = sorted({temp for temp, _ in values["dco_band"]})
+    centres = values.get("dco_centre", {})
     table = {}
     for temp in temps:
-        measured = sorted(band for t, band in values["dco_band"] if t == temp)
-        rows = []
-        for band in range(BANDS):
-            upper = next(b for b in measured if b >= band)
-            lower = max(b for b in measured if b <= band)
-            low_row = values["dco_band"][(temp, lower)]
-            high_row = values["dco_band"][(temp, upper)]
-            weight = 0.0 if upper == lower else (band - lower) / (upper - lower)
-            rows.append([a + weight * (b - a) for a, b in zip(low_row, high_row)])
-        table[temp] = rows
+        full = {band: row for (t, band), row in values["dco_band"].items() if t == temp}
+        rows = [[_between({b: row[k] for b, row in full.items()}, band) for k in range(3)]
+                for band in range(BANDS)]
+        scales = {band: 1.0 for band in full}
+        scales.update({band: period / rows[band][1]
+                       for (t, band), period in centres.items() if t == temp})
+        table[temp] = [[period * _between(scales, band) for period in row]
+                       for band, row in enumerate(rows)]
     return temps, table
 
 

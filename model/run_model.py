@@ -81,7 +81,7 @@ def cold_starts(binary, table, out, study, nominal):
     """
     unlocked, cold_cycles, failures = 0, None, 0
     for ratio in RATIOS:
-        result, _ = simulate.run(binary, table, "cold", out, f"cold_n{ratio}", n=ratio, **study)
+        result, log = simulate.run(binary, table, "cold", out, f"cold_n{ratio}", n=ratio, **study)
         taken = result.get("lock_cycles", -1)
         failed = int(result["failures"])
         if taken < 0:
@@ -91,7 +91,9 @@ def cold_starts(binary, table, out, study, nominal):
             failed -= 1
             progress(f"N {ratio}: no lock within {LOCK_LIMIT_CYCLES} reference cycles")
         else:
-            progress(f"N {ratio}: locked after {taken:.0f} reference cycles")
+            band = re.search(r"locked after \d+ cycles .*, band (\d+) ", log)
+            progress(f"N {ratio}: locked after {taken:.0f} reference cycles"
+                     + (f" in band {band.group(1)}" if band else ""))
         failures += failed
         if ratio == nominal:
             cold_cycles = taken

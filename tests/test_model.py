@@ -99,6 +99,34 @@ def test_injection_carry_reads_and_is_required():
         params.parse(nominal_text() + "\ninjection_carry -0.3\n")
 
 
+def test_centre_periods_scale_their_bands_and_the_bands_between():
+    print("fine-2048 periods at band 12 and both temperatures, 3 % above the line through 8 and 16")
+    plain = params.read(NOMINAL)
+    text = nominal_text() + "\ndco_centre 0 12 255.0\ndco_centre 100 12 261.0\n"
+    values = params.parse(text)
+    assert values["dco_centre"][(0.0, 12)] == 255.0
+    _, before = params.band_table(plain)
+    _, after = params.band_table(values)
+    scale = 255.0 / before[0.0][12][1]
+    assert after[0.0][12] == pytest.approx([period * scale for period in before[0.0][12]])
+    assert after[0.0][10] == pytest.approx([p * (1 + scale) / 2 for p in before[0.0][10]])
+    assert after[0.0][8] == pytest.approx(before[0.0][8])
+    assert after[100.0][12][1] == pytest.approx(261.0)
+    assert params.period(values, 12, 2048, 50.0) == pytest.approx(258.0)
+
+
+@pytest.mark.parametrize("extra, match", [
+    ("dco_centre 0 12 255.0\n", "different bands"),
+    ("dco_centre 0 12 255.0\ndco_centre 50 12 258.0\n", "temperatures"),
+    ("dco_centre 0 16 255.0\ndco_centre 100 16 261.0\n", "both"),
+    ("dco_centre 0 12 255.0 260.0\n", "one period"),
+    ("dco_centre 0 12 255.0\ndco_centre 0 12 256.0\n", "twice"),
+])
+def test_garbled_centre_periods_fail(extra, match):
+    with pytest.raises(params.ParameterError, match=match):
+        params.parse(nominal_text() + "\n" + extra)
+
+
 def test_repeated_scalar_fails():
     with pytest.raises(params.ParameterError, match="twice"):
         params.parse(nominal_text() + "\nvdd 0.7\n")

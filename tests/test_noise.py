@@ -444,3 +444,104 @@ def test_window_delays_refuse_a_run_without_a_window():
     print("a run whose only window opens before the settling time")
     with pytest.raises(ValueError, match="no sel rise"):
         model.window_delays(window_run(), VDD, 2100e-12)
+
+
+# Find the bands that the ratios settle in
+
+def geometric_rows(bands, step=0.0207, cold=175.0, drift=0.0244):
+    """Band rows 2.07 % apart at fine 2048, 10 % either side, 2.44 % slower at 100 C."""
+    rows = {}
+    for band in bands:
+        for temp in model.TEMPS:
+            centre = cold * (1 + step) ** band * (1 + drift * temp / 100)
+            rows[(temp, band)] = [0.9 * centre, centre, 1.1 * centre]
+    return rows
+
+
+def nearest_bands(temps, step=0.0207, cold=175.0, drift=0.0244, faster_from=32):
+    """The bands either side of each ratio's period at fine 2048, worked out band by band."""
+    wanted = set()
+    for temp in temps:
+        centres = [cold * (1 + step) ** band * (1 + drift * temp / 100)
+                   * (0.95 if band >= faster_from else 1.0) for band in range(32)]
+        for ratio in model.RATIOS:
+            target = 4000.0 / ratio
+            below = max(band for band in range(32) if centres[band] < target)
+            wanted.update((below, below + 1))
+    return sorted(wanted)
+
+
+def test_settle_bands_from_measured_bands():
+    print("settle bands of N = 14 to 19 on a geometric ring, from every band and from three")
+    every = geometric_rows(range(32))
+    assert model.settle_bands(every, {}, (0.0, 100.0)) == nearest_bands((0.0, 100.0))
+    assert model.settle_bands(every, {}, (0.0,)) == nearest_bands((0.0,))
+    assert nearest_bands((0.0,)) != nearest_bands((100.0,))
+
+    # three bands of a geometric ring already place every ratio, and centre periods move it
+    three = geometric_rows((0, 9, 31))
+    assert model.settle_bands(three, {}, (0.0, 100.0)) == nearest_bands((0.0, 100.0))
+    faster = {key: 0.95 * row[1] for key, row in geometric_rows(range(10, 31)).items()}
+    rows = {**geometric_rows((0, 9)), **{key: [0.95 * period for period in row]
+                                        for key, row in geometric_rows((31,)).items()}}
+    picked = model.settle_bands(rows, faster, (0.0,))
+    assert picked == nearest_bands((0.0,), faster_from=10) != nearest_bands((0.0,))
+
+
+def test_settle_bands_refuse_rows_at_one_temperature():
+    rows = {key: row for key, row in geometric_rows((0, 31)).items() if key[0] == 0.0}
+    with pytest.raises(spice.SimulationError):
+        model.settle_bands(rows, {}, (0.0,))
+    rows = geometric_rows((0, 31))
+    with pytest.raises(spice.SimulationError):
+        model.settle_bands(rows, {(0.0, 12): 260.0}, (0.0,))
+
+
+def test_centre_periods_measure_only_missing_bands_in_bounded_rounds(monkeypatch):
+    print("fine-2048 runs: the first round at the bands the rows point at, a second where the "
+          "new periods point elsewhere, and no third")
+    truth = geometric_rows(range(32))
+    asked = []
+
+    def period(env, band, fine, temp):
+        asked.append((band, fine, temp))
+        return truth[(temp, band)][1]
+
+    class Pool:
+        def submit(self, function, *args):
+            class Done:
+                def result(self, value=function(*args)):
+                    return value
+            return Done()
+
+    monkeypatch.setattr(model, "dco_period", period)
+    rows = {key: truth[key] for key in truth if key[1] in (0, 9, 31)}
+    centres, left = model.centre_periods({"temp": 25.0}, Pool(), rows)
+    wanted = nearest_bands((0.0, 25.0, 100.0))
+    assert left == []
+    assert {band for _, band in centres} == set(wanted) - {0, 9, 31}
+    assert all(fine == 2048 for _, fine, _ in asked)
+    assert len(asked) == len(set(asked)) == 2 * len({band for _, band in centres})
+    monkeypatch.setattr(model, "SETTLE_ROUNDS", 0)
+    assert model.centre_periods({"temp": 25.0}, Pool(), rows)[1]
+
+
+def test_parameter_file_writes_centre_periods(tmp_path):
+    import params
+    values = parameters()
+    values["dco_centre"] = {(0.0, 12): 262.0, (100.0, 12): 272.0}
+    path = tmp_path / "model.params"
+    model.write_params(path, values)
+    assert params.read(path)["dco_centre"] == {(0.0, 12): 262.0, (100.0, 12): 272.0}
+    values["dco_centre"][(0.0, 12)] = float("nan")
+    with pytest.raises(spice.SimulationError):
+        model.write_params(path, values)
+
+
+def test_lock_bands_read_from_the_model_output():
+    text = ("N 14: locked after 1854 reference cycles in band 11\n"
+            "N 15: no lock within 50000 reference cycles\n"
+            "N 16: locked after 1351 reference cycles in band 8\n"
+            "N 17: locked after 2150 reference cycles\n")
+    assert model.lock_bands(text) == {14: 11, 16: 8}
+    assert model.lock_bands("") == {}

@@ -205,9 +205,31 @@ The run before stopped at its model run, because the parameter reader already re
 window's keys, so its whole figure is its characterisation plus the 71 s of the model run
 after. The CI run of commit 515361c gave 9 to 10 CPU minutes a corner.
 
-Measuring every band that some N from 14 to 19 settles in was not added. At tt those are about
-six bands three apart, and a band costs about 48 CPU seconds (six runs, three fine codes at
-both temperatures), so it would add about 4 CPU minutes a corner to a bench that is already
-about twice its target. Measuring the divider's delay, the reference path and both detector
-offsets at the second temperature would add about 3 more (divider 49 s, delay line table
-30 s, bang-bang search 69 s, aperture search 28 s).
+Bands of every ratio
+--------------------
+
+The bench then measures fb's period at fine 2048, at 0 and 100 °C, at each band either side of
+T_ref/N for N from 14 to 19 (at 0 °C, the corner's temperature and 100 °C), in two rounds from
+the periods measured so far. Each such band costs two short runs, about 12 CPU seconds, where a
+whole row of three fine codes costs about 48. At tt the first rounds measured 14 bands, and
+every ratio's cold start then locked in a measured band (run build/runs/model/model_tt3).
+
+================================== ====================== ======================
+Run at tt                          model_tt1              model_tt3
+================================== ====================== ======================
+bands measured at fine 2048        none                   1 to 8, 10 to 12, 14
+                                                          to 16
+characterisation                   524 s                  648 s
+whole bench                        9.83 CPU minutes       11.72 CPU minutes
+================================== ====================== ======================
+
+A version that took only the band nearest each ratio (model_tt2, 11 bands, 10.97 CPU minutes)
+left N = 15 locking in band 10, between measured bands, because the band search's count of
+fb_div edges resolves 1/64 and can settle one band either way.
+
+The fine curve of a band measured at fine 2048 alone is its neighbours' shape scaled to the
+measured period. Whole rows at those bands would cost about 4 CPU minutes more. The divider's
+delay, the reference path and both detector offsets are still measured at the corner's
+temperature only. At the second temperature they would add about 3 CPU minutes (divider 49 s,
+delay line table 30 s, bang-bang search 69 s, aperture search 28 s), so the bench now stands at
+more than twice its 5-minute target.

@@ -36,6 +36,12 @@ dco_band          fb period at fine 0, 2048 and 4095 for bands 0 and 31 and for 
                   plates settled (below), the period that it settles to is extrapolated
                   from its second, third and fourth periods, and the run ends at that
                   fourth period's closing edge (ngspice ``stop`` and ``resume``).
+dco_centre        fb period at fine 2048 alone, at 0 and 100 °C, for every band without a
+                  dco_band row whose fine-2048 period is nearest T_ref/N for some N from 14
+                  to 19 at 0 °C, at the corner's temperature or at 100 °C. The bands are
+                  picked from the periods measured so far, geometric in band between them,
+                  in up to two rounds, and any band still pointed at after the second is
+                  named in the log.
 dly_ps            ref_pd to ref_dly delay at codes 0, 64, ..., 448 and 511, in one run of
                   gc_refbuf, gc_dly and gc_bbpd's clock pin. The code changes between
                   reference edges through the kit drivers, and code 0 is repeated at the end
@@ -83,7 +89,11 @@ band and fine 2048 whose period is nearest 250 ps at the corner's temperature, i
 from the dco_band rows. The model reads dco_band as periods at fine 0, 2048 and 4095 for each band
 listed, at exactly two temperatures, with bands 0 and 31 required, and interpolates linearly
 between the bands listed. The third band removes most of the band curve's bow where the loop
-runs at N = 16 (the curve bows by about 1 % between bands 0 and 16 at tt).
+runs at N = 16 (the curve bows by about 1 % between bands 0 and 16 at tt). A dco_centre band
+scales its interpolated row so that its fine-2048 period is the measured one, and the scale is
+linear in band between the bands measured either way, so the fine curve's shape there comes
+from the rows either side. After the model run the bench names the band that each ratio's cold
+start locked in and says whether it was measured.
 
 Every free-running ring run (dco_band, the noise budget, the divider delay and the mux
 residue) starts from ``uic`` with mx and r2 at mid-supply and every other node at 0 V

@@ -91,6 +91,9 @@ n               divide ratio of the run, 14 to 19
 ref_period_ps   reference period (4000)
 dco_band        TEMP_C BAND and the periods in ps at fine 0, 2048 and 4095. Bands 0 and 31
                 and the same bands at exactly two temperatures must be given.
+dco_centre      TEMP_C BAND and the period in ps at fine 2048 of a band without a
+                dco_band row, optional, at both temperatures of dco_band. It scales
+                the band's interpolated row, and the bands between, to that period.
 dly_ps          CODE DELAY_PS. Codes 0 and 511 must be given, and delay must not fall.
 div_delay_ps    fb's Nth rise to fb_div's rise
 bbpd_offset_ps  setup offset of the bang-bang flop
