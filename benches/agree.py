@@ -54,6 +54,9 @@ PHASE_EDGES = 4
 RESPONSE_EDGES = 11
 # The decisions on these pre-step edges place the model's step in its own limit cycle
 MATCHED_EDGES = 3
+# The loop is at rest when its decisions on these edges before the phase step call both ways. At
+# ss the limit cycle is three decisions up and three down, so three alike do not mean a walk.
+REST_CHECKED = REST_EDGES - REST_GAINS[-1][0]
 
 # The reference source starts high and falls here, so that the logic's first lck rise sets
 # inj_en before the count that ends at the first reference edge
@@ -694,11 +697,6 @@ def body():
     spice.figure("rest_e_k_transistor_ps", rest_transistor)
     spice.figure("rest_e_k_model_ps", rest_model)
     spice.figure("rest_fine_walk_codes", rest_fine - fine)
-    for name, index in (("phase", phase_index), ("frequency", freq_index)):
-        if not at_rest(decisions[index - MATCHED_EDGES:index]):
-            raise spice.SimulationError(f"the transistor loop was not at rest before the {name} "
-                                        f"step: its last {MATCHED_EDGES} decisions all read "
-                                        f"{decisions[index - 1]}")
 
     # Compare
     for name, result in (("phase", phase), ("frequency", freq)):
@@ -711,6 +709,14 @@ def body():
                        + " ".join(f"{e:+.3f}" for e in result["model"]) + " ps")
         spice.progress(f"{name} step: first reversed decision at edge {result['end_transistor']} "
                        f"on transistors and {result['end_model']} in the model")
+    for name, index, checked in (("phase", phase_index, REST_CHECKED),
+                                 ("frequency", freq_index, PHASE_EDGES)):
+        if not at_rest(decisions[index - checked:index]):
+            raise spice.SimulationError(f"the transistor loop was not at rest before the {name} "
+                                        f"step: its last {checked} decisions all read "
+                                        f"{decisions[index - 1]}")
+
+    # Figures
     spice.progress("figures: each error is the worst |transistor - model| of e_k less its rest "
                    f"over the edges from its step ({PHASE_EDGES} for the phase step, "
                    f"{RESPONSE_EDGES} for the frequency step) as a share of the step, and "
