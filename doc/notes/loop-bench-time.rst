@@ -8,6 +8,41 @@ rerun of the CI run's locked deck at tt, commit 0e56d70), and the loop bench of 
 simulated about 200 ns of it at each corner, so the bench alone came to more than 60 CPU
 minutes a corner.
 
+Runs of the bench
+-----------------
+
+The bench runs, in this order, at each corner:
+
+================================ ===========================================================
+Run                              What it gives
+================================ ===========================================================
+gc_dco decks, 2.8 ns each        band and fine presets with the next stages' loads
+free ring, 9 ns of the top level the ring's period and fb to fb_div delay after 4.5 ns, and
+                                 the Nth edges that place the reference of the runs below
+balance decks, 1.2 ns each       delay line slope, ref_inj delay and the bang-bang flip, with
+                                 gc_div's own output stage driving fb_div
+                                 (loop-balance-div-edge.rst)
+injection fit, 8 cycles          the ring with injection on, the divider's delay, the
+                                 detectors' flips on their own edges
+                                 (loop-fit-injection.rst)
+settling run                     behavioural ring, divider and aperture detector, transistor
+                                 reference path and bang-bang detector, until trim settles
+locked run, 14 cycles            every block on transistors from the settled codes; the first
+                                 four cycles are skipped and ten are judged, and every
+                                 decision taken where the mux injected is checked against its
+                                 own e_k (signs_ok)
+================================ ===========================================================
+
+The separate signs run is gone. Its check now reads the locked run itself: wherever e_k lies
+more than the loop's dither (one fine LSB over N ring periods plus one trim LSB, 0.36 ps at tt)
+from gc_apd's flip, a late ring edge must read apd_early 1 and bb_early 0, and an early one the
+opposite. At least two cycles must be judged. The first two reference edges of a run meet no
+injection, because the logic sets inj_en only after its first cycles, so only edges that
+cmp_ref shows the mux passing are judged. The bench prints signs_cycles, the count judged.
+
+The transistor runs take a largest step of 0.5 ps (loop-locked-stall.rst), which costs about
+30 CPU seconds a nanosecond of the top level against 19 at 1 ps.
+
 A larger step does not help. At 2 ps the same deck ran twice as fast but stopped with
 "Timestep too small" at 29.2 ns, and a free-running gc_dco deck ran 0.18 % slow (0.04 % at
 1 ps, against a 0.5 ps step).
@@ -86,3 +121,29 @@ Two cheaper ways to evaluate the same decks were also tried, and neither saved t
 On this machine the device evaluation time of one deck varied by up to 40 % between repeats
 (15.3 to 20.0 CPU seconds for band 8, fine 1920 at tt and 0 °C), with the other cores busy, so a
 change of less than about a fifth cannot be resolved from single runs.
+
+Cost with one transistor run at 0.5 ps
+--------------------------------------
+
+The bench at tt (build/runs/loop/tt1, schematic) took 60.5 CPU minutes and 58.8 minutes wall,
+against 56 minutes wall in the last CI run at 1 ps. Each run's time, from its deck and log
+(every simulation runs on one thread, so its wall time is its CPU time):
+
+=================== ============= =========================================================
+Run                 CPU minutes   Note
+=================== ============= =========================================================
+gc_dco presets      2.8           9 decks
+free ring           3.7           9 ns at 0.5 ps
+balance decks       0.7           14 decks with gc_div's output stage
+injection fit       14.0          8 cycles at 0.5 ps
+detector replays    4.3           27 decks
+settling run        10.6          279 cycles, at 4 ps after stalls at 40 to 5 ps
+locked run          25.1          14 cycles at 0.5 ps, 1.79 minutes a cycle
+=================== ============= =========================================================
+
+The signs run (about 18 CPU minutes in CI) is gone, and the locked run judges ten cycles where
+it judged four. The smaller step takes back what that saved: the two transistor runs at 0.5 ps
+cost 39 CPU minutes, where at 1 ps they would cost about 25. The bench stays above its target
+of 24 CPU minutes a corner. The injection fit is the next run to go, once the settling run's
+ring is fitted to gc_dco and gc_div decks alone, and the settling run's own stalls
+(loop-settle-start-stall.rst) hold it at 4 ps.

@@ -37,3 +37,26 @@ A continuation that makes no new cycle before it stalls now starts its ring 0.5 
 the one before, so that the next try does not repeat the same deck, and the steps go down to
 3 ps. The half picosecond is a phase step of one cycle, which the loop takes out like any
 other, and it is far below the 20 ps start error of the first run.
+
+Settling run with the decoupled code supply
+-------------------------------------------
+
+The settling run's trim drivers now run from the decoupled code supply (loop-locked-stall.rst),
+and its reference keeps the bridge's straight ramp. In a two-cycle settling deck at trim 256
+this passed at 40 ps, where the deck as it was stalled at 9.1 ns. The whole settling run at tt
+(build/runs/loop/tt1, schematic) still stalled:
+
+* at its first time point (22 ps) at 40, 30 and 20 ps, with "singular matrix" warnings on
+  internal nodes of gc_bbpd's and gc_dly's devices (``n.xbbpd.np3#t``, ``n.xdly.nc8#di``)
+  together with ``vsupply#branch``, and
+* in cycle 49 at 6 ps and again at 5 ps, with the co-simulation's "time reversal" lines
+  before each stall,
+
+and then ran on at 4 ps to cycle 279, where trim settled. These stalls are not mended. Each
+costs seconds, because the run continues from its last whole cycle, but they hold the run at
+4 ps for most of its cycles.
+
+The run starts in TRIM's wide gear (L = 4), as the sequencer starts realignment after INJECT:
+trim stepped once every four cycles from its start at 214 down to 193, 13 codes past its preset
+of 206, before its first reversal, and then back up to 208. Most of its 279 cycles are that
+walk and the narrow gear's quiet count, not the start.
