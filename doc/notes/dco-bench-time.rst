@@ -7,8 +7,8 @@ and its own run time as dco.bench_minutes. You can time one run as CI would with
 
    /usr/bin/time -f "%U %S %e" signoff sim signoff/gullclock.toml dco --corner tt --at temp=0 --out build/runs/NAME
 
-The sign-off run has 200 CPU minutes for every bench at every corner, which leaves the dco
-bench about 6 CPU minutes a run. It does not fit that yet (see Open items).
+The architecture's target for the dco bench is 10 CPU minutes a corner, both temperature ends
+together. The bench does not meet it (see Results and Open items).
 
 Cost of a run
 -------------
@@ -50,10 +50,17 @@ The band search follows the sequencer's binary search. A band whose mid-code fre
 predicted from the sweep, lies more than 3 % from 4 GHz is decided from the prediction, and the
 bands nearer 4 GHz, the choice of the nearer band and its neighbours rest on mid-code runs.
 
-The 4 GHz code search, the fine steps, the reference calibration and the window run are as
-before, each from its own run started at the operating point. The fine steps compare 3 ns runs
-with the same start and the same measuring window, because at a large carry the step is still
-settling within those 3 ns.
+The 4 GHz code search, the fine steps, the reference calibration and the window run each run
+from the operating point. The fine steps compare 3 ns runs with the same start and the same
+measuring window, because at a large carry the step is still settling within those 3 ns. The
+reference calibration is one 0.4 ns run through gc_refbuf (it was a secant search of two to
+five runs on a driver copy), and the window run lasts about 5 ns, because it opens after
+3.7 ns on settled plates. It runs once more, moved, when the reference edge lands more than
+0.25 ps from the ring's edge, which happened at tt, 0 C and at both ss ends.
+
+Beside these, every run takes the two kick runs (11 ns each) as soon as the band is known,
+and the run at 100 C takes the two settling runs (50.5 and 55.5 ns) as soon as the 4 GHz code
+is known. The settling runs are about half of the CPU time of a run at 100 C.
 
 Every run keeps the largest time step of 1 ps. A sweep at 1.5 ps would cost a quarter less and
 its periods are only 0.01 to 0.03 % longer (band 18 to 30 at fine 4095) and 0.07 % longer (band 0,
@@ -118,62 +125,73 @@ against 254.5 ps, settled 250.3 ps), so the rest of the transient lies in the ri
 
 A largest step of 2 ps stops with "Timestep too small" at 112 ps, while the ring starts.
 
+Changing each sweep code on one of fb's own edges (``stop when`` on fb, ``alter`` of the driver
+inputs, ``resume``) and reading the period that begins half a period later cut the sweep from
+about 2.3 periods and 60 ps a code to 1.5 periods, but the frequencies read up to 1.3 % off the
+held sweep at tt, 100 C (band 25 at fine 4095, after band bit 2 turned off, build/runs/dco/
+edge_tt100, stopped after its sweep), because the plates of a bit that turned off still settle
+then. Skipping edges after every change that turns a bit off would take back the gain, so the
+held sweep stays.
+
 Results
 -------
 
-CPU minutes are the user and system time of the whole ``signoff sim`` for one corner and
-temperature end, on the shared machine with two simulations at a time. The former bench's are
-from its run at tt (build/runs/s10/dco, the bench's own count of its simulations). The present
-runs of ff, 0 C and ss, 100 C took the other temperature end's mid code straight after the
-start, the later ones after a change from the next band.
+CPU minutes are the bench's own count (user and system time of its simulations, printed as
+cpu_minutes) for one corner and temperature end, on the shared machine with two simulations
+at a time. The run at tt, 0 C took the settling runs as well (``-D dco_runs=--both-ends``),
+which a sign-off run does not, so its sign-off cost is about 8 to 11 CPU minutes less. The
+same bench at tt, 100 C took 22.3 CPU minutes in build/runs/dco/new_tt100 and 18.8 in
+build/runs/dco/final_tt100 (one window run more), so the count moves by about 15 % with the
+load of the machine. The former
+bench (before the kicks and settling ran in the sign-off run) took 12.7 CPU minutes at tt,
+100 C in build/runs/dco/base_tt100, and 10.7 to 15.6 minutes a corner and temperature end in
+the CI run of commit 1fffecf.
 
-=========== ============ ============ ===================== =========================
-Run         Former CPU   Present CPU  Largest groups (s)    Run folder
-=========== ============ ============ ===================== =========================
-tt, 0 C     25.1         14.8         sweep 246, fine 125   build/runs/dcob/v5_tt0
-tt, 100 C   25.9         16.9         sweep 272, fine 160   build/runs/dcob/v5_tt100
-ss, 0 C     not run      15.0         failed in fine steps  build/runs/dcob/v5_ss0
-ss, 100 C   not run      18.5         sweep 321, fine 184   build/runs/dcob/v5_ss100
-ff, 0 C     not run      14.8         sweep 218, fine 173   build/runs/dcob/v5_ff0
-ff, 100 C   not run      13.6         sweep 203, fine 155   build/runs/dcob/v5_ff100
-=========== ============ ============ ===================== =========================
+=========== ========== ========== ==================================== =======================
+Run         CPU (min)  Wall (min) Largest groups (wall, s)             Run folder
+=========== ========== ========== ==================================== =======================
+tt, 0 C     24.5       13.8       fine 417, settling 337, sweep 167    build/runs/dco/new_tt0
+tt, 100 C   18.8       11.0       fine 304, settling 244, sweep 159    build/runs/dco/final_tt100
+ss, 0 C     12.9       7.8        sweep 169, fine 118                  build/runs/dco/new_ss0
+ss, 100 C   20.6       11.8       fine 336, settling 289, sweep 187    build/runs/dco/new_ss100
+ff, 0 C     10.5       6.0        fine 108, sweep 105                  build/runs/dco/new_ff0
+ff, 100 C   19.6       10.9       fine 372, settling 315, sweep 117    build/runs/dco/new_ff100
+=========== ========== ========== ==================================== =======================
 
-The group times are wall times with the two sweep runs, and the fine-step runs, two at a time.
+The fine steps take longer at 100 C only because they wait for the settling runs, which hold
+both simulation slots.
+
+A sign-off run of the bench therefore costs about 33 CPU minutes at tt, 33 at ss and 30 at ff
+(both temperature ends), where the former bench cost about 25 to 29 without the kicks and the
+settling.
+
+The figures of these runs are in the notes on the residue window, the carry kicks and the
+settling, and below.
 
 =============================== ======== ======== ======== ======== ======== ========
-Figure (present bench)          tt, 0 C  tt, 100  ss, 0 C  ss, 100  ff, 0 C  ff, 100
+Figure (schematic)              tt, 0 C  tt, 100  ss, 0 C  ss, 100  ff, 0 C  ff, 100
 =============================== ======== ======== ======== ======== ======== ========
-fmin (GHz)                      2.4431   2.4081   1.8234   1.8272   3.3137   3.2350
-fmax, every switch off (GHz)    6.1961   6.0962   5.2170   5.1752   7.3247   7.1571
-least band overlap (%)          91.73    90.29    89.86    89.94    92.56    92.85
+fmin (GHz)                      2.4417   2.4066   1.8225   1.8262   3.3116   3.2329
+fmax, every switch off (GHz)    6.1896   6.0899   5.2121   5.1706   7.3172   7.1471
+least band overlap (%)          91.77    90.34    89.88    89.95    92.53    92.88
 band in use                     8        8        1        1        24       22
-drift, 0 to 100 C (%)           0.65     0.49     failed   1.31     2.24     2.08
-half-span margin (%)            9.16     9.12     failed   7.98     4.13     4.53
-4 GHz fine code                 1992     1890     failed   1813     1955     2061
-largest fine step (ppm)         103.9    88.2     failed   113.5    87.4     264.4
-fine monotonic                  1        1        failed   1        1        1
-mux residue (ps)                -1.336   -1.707   failed   -2.467   -0.333   -0.365
-window runts                    0        0        failed   0        0        0
-window edges ok                 1        1        failed   1        1        1
+band step (%)                   2.33     2.34     4.45     4.35     1.38     1.64
+drift, 0 to 100 C (%)           0.65     0.49     0.64     0.73     2.22     2.08
+half-span margin (%)            9.16     9.10     8.92     8.67     4.16     4.52
+4 GHz fine code                 1982     1879     1770     1803     1943     2048
+largest fine step (ppm)         78.6     88.5     89.9     113.1    66.1     263.3
+fine monotonic                  1        1        1        1        1        1
+power (mW)                      0.327    0.453    0.200    0.274    0.548    0.727
+window runts                    0        0        0        0        0        0
+window edges ok                 1        1        1        1        1        1
 =============================== ======== ======== ======== ======== ======== ========
 
 Open items
 ----------
 
-The run at ss, 0 C failed in its fine steps: the 3 ns run of band 1, fine 1782 stopped with
-"Timestep too small" at its initial time point (see the note on time-step failures). Its sweep
-gave fmin 1.8234 GHz, fmax 5.2170 GHz and a least overlap of 89.86 %, with band 1 in use.
-
-No run reaches 6 CPU minutes (the least is 13.6, at ff, 100 C). The 4 GHz code search and
-the fine steps take about 6 CPU minutes a run on their own (about 14 runs of 3 ns at 1 ps), and the two sweep runs 4 to 6, because each
-of the 64 codes is held for about 2.3 predicted periods so that a whole period follows its
-change at any phase. These changes would bring the bench nearer its budget or make it surer:
-
-* Changing each sweep code on the ring's own edge, with ``stop when`` on fb, ``alter`` of the
-  driver inputs and ``resume`` in the control section, as the div bench does, so that each code
-  needs a little over one period instead of 2.3.
-* The mid codes read after a change that only turns switches on (fine 0 to 2048 in the same
-  band), at both temperature ends, so that drift_pct carries neither transient.
-* A measure of the fine steps that is as settled as today's in less simulated time, or a fine
-  DAC whose large carries settle within a period. Shorter runs from the common start would
-  report a smaller step at the large carries than today's.
+No corner meets 10 CPU minutes. The two settling runs (about 106 ns of simulation, some 11 CPU
+minutes) are more than the whole target on their own, and the row that they serve defines its
+figure from 5 to 50 ns after each event. The fine steps (14 to 16 runs of 3 ns, 4 to 6 CPU
+minutes a run) and the sweep (two runs of about 25 ns, 4 to 6 CPU minutes) come next. Without
+a cheaper deck (fewer devices than the 17 kit drivers and 225 devices in all) or a larger step
+shown to agree with 1 ps, the bench needs about three times its target.

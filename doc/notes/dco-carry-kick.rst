@@ -29,14 +29,18 @@ Run                 Band   2047 to 2048     1023 to 1024     Run folder
                            up, back (ps)    up, back (ps)
 =================== ====== ================ ================ =========================
 tt, 0 C             8      -8.58, -8.07     -0.27, -0.02     build/runs/dco/new_tt0
-tt, 100 C           8      -3.34, -1.69     -1.54, +0.06     build/runs/dco/new_tt100
+tt, 100 C           8      -3.34, -1.69     -1.54, +0.06     build/runs/dco/final_tt100
+ss, 0 C             1      +0.85, -5.99     -0.42, +2.08     build/runs/dco/new_ss0
 ss, 100 C           1      -1.67, -0.07     -1.34, +2.54     build/runs/dco/new_ss100
+ff, 0 C             24     -3.27, -2.24     -2.76, -1.93     build/runs/dco/new_ff0
+ff, 100 C           22     -5.59, -5.17     +0.07, -4.16     build/runs/dco/new_ff100
 =================== ====== ================ ================ =========================
 
 The kick depends on where in the ring cycle the change lands, and each run samples one phase
-of each change. The former runs gave 7.24 ps at tt, 100 C (band 7) and 11.04 ps at ss, 100 C
-(band 0, with gate loads on the fine inputs since taken out), so neither temperature end is
-the worse one in every sample, and the bench measures both. The kick is taken from lines
+of each change. The cold end gave the larger kick at tt and ss and the hot end at ff, and the
+former runs gave 7.24 ps at tt, 100 C (band 7) and 11.04 ps at ss, 100 C (band 0, with gate
+loads on the fine inputs since taken out), so neither end is the worse one in every sample, and
+the bench measures both. The two kick runs cost about 1.5 to 2 CPU minutes a run. The kick is taken from lines
 fitted 1 to 3 ns after the change, while the plates that turned off still settle, so part of
 it is that settling.
 

@@ -216,5 +216,6 @@ Open items
 
 The carry kick misses its 0.2 ps budget by a factor of 10 to 50 (see the note on carry kicks).
 A fine DAC whose operating codes swap no more than a few tens of LSB at any carry would cut
-both the kick and the settling after a carry. The bench needs more than its 6 CPU minutes
-a run (see the note on the bench's run time).
+both the kick and the settling after a carry. The bench needs about three times its target
+of 10 CPU minutes a corner (see the note on the bench's run time), and the figures of its runs
+on the blocks as they stand are in that note.

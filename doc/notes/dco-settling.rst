@@ -30,8 +30,9 @@ conduct in reverse, and because the tt runs at both ends gave the larger creep a
 Run (schematic)     Band   Start (ppm)  fine11 off   Run folder
 =================== ====== ============ ============ ===========================
 tt, 0 C             8      1.1          0.3          build/runs/dco/new_tt0
-tt, 100 C           8      1.9          3.5          build/runs/dco/new_tt100
+tt, 100 C           8      1.9          3.5          build/runs/dco/final_tt100
 ss, 100 C           1      0.8          0.1          build/runs/dco/new_ss100
+ff, 100 C           22     1.6          3.8          build/runs/dco/new_ff100
 =================== ====== ============ ============ ===========================
 
 You can run the settling at 0 C as well with ``-D dco_runs=--both-ends``.
