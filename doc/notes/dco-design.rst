@@ -188,7 +188,9 @@ supply (ppm per %)              2911         not run      not run
 =============================== ============ ============ ============
 
 (a) 5 of the 8 kinds of step. The run stopped before the other three.
+
 (b) 2047 to 2048 and back only.
+
 (c) Bands 24 to 30 only, each from short runs. Band 24 is the nearest to 4 GHz at fine 2048
 (3.978 GHz), so the band in use may be 23.
 
