@@ -211,17 +211,19 @@ Bands of every ratio
 The bench then measures fb's period at fine 2048, at 0 and 100 °C, at each band either side of
 T_ref/N for N from 14 to 19 (at 0 °C, the corner's temperature and 100 °C), in two rounds from
 the periods measured so far. Each such band costs two short runs, about 12 CPU seconds, where a
-whole row of three fine codes costs about 48. At tt the first rounds measured 14 bands, and
-every ratio's cold start then locked in a measured band (run build/runs/model/model_tt3).
+whole row of three fine codes costs about 48. At every corner each ratio's cold start then
+locked in a measured band (runs build/runs/model/model_tt3, model_ss3 and model_ff3).
 
-================================== ====================== ======================
-Run at tt                          model_tt1              model_tt3
-================================== ====================== ======================
-bands measured at fine 2048        none                   1 to 8, 10 to 12, 14
-                                                          to 16
-characterisation                   524 s                  648 s
-whole bench                        9.83 CPU minutes       11.72 CPU minutes
-================================== ====================== ======================
+====== ================================ ============== ================= =================
+Corner Bands measured at fine 2048      Ratios' bands  CPU minutes,      CPU minutes,
+                                        measured       before            after
+====== ================================ ============== ================= =================
+tt     1 to 8, 10 to 12, 14 to 16       6 of 6         9.83 (model_tt1)  11.72 (model_tt3)
+ss     2 to 7                           6 of 6         8.82 (model_ss1)  9.06 (model_ss3)
+ff     11 to 23, 26 to 29               6 of 6         7.54 (model_ff1)  10.79 (model_ff3)
+====== ================================ ============== ================= =================
+
+At ff the ratios spread over bands 12 to 31, so the rounds measured 17 bands there.
 
 A version that took only the band nearest each ratio (model_tt2, 11 bands, 10.97 CPU minutes)
 left N = 15 locking in band 10, between measured bands, because the band search's count of
