@@ -61,8 +61,8 @@ KICK_GUARD_NS = 1.0
 KICK_FIT_NS = 2.0
 SUPPLY_STEP = 0.01
 
-# The settling runs only at the hot end, where the off plates swing furthest past the rails and
-# the period crept most in every run so far (doc/notes/dco-settling.rst)
+# The settling runs only at the hot end, where the off plates swing furthest past the rails.
+# Neither end has crept beyond the period's scatter so far (doc/notes/dco-settling.rst).
 SETTLE_TEMP = 100.0
 
 PORTS = ("ref_inj selb band0 band1 band2 band3 band4 "
