@@ -43,6 +43,8 @@ module gc_trim #(
   logic [4:0]        rest;
   logic [4:0]        rest_next;
   logic              rested;
+  logic              walked;
+  logic              settled_once;
   logic signed [5:0] accumulator_next;
   logic signed [5:0] reference;
   logic signed [5:0] reference_base;
@@ -69,9 +71,16 @@ module gc_trim #(
   assign reversals_next = (reversal && reversals != '1) ? reversals + 4'd1 : reversals;
   assign last_down_next = (step_up || step_down) ? step_down : last_down;
 
+  // A gear narrowed by rest alone is given back when trim then steps twice the same way before it
+  // first settles. Decisions balance at TRIM's start while the fine loop has not yet moved e_k,
+  // and a trim that narrowed there would walk one code in 16 cycles after it.
+  assign walked = rested && repeat_step && reversals_next < 4'd2 && !settled_once;
+
   // Count wide-gear cycles at rest after the first reversal
   always_comb begin
-    if (narrow_gear || step_up || step_down
+    if (walked)
+      rest_next = '0;
+    else if (narrow_gear || step_up || step_down
         || int'(accumulator_next) > L_WIDE / 2 || int'(accumulator_next) < -(L_WIDE / 2))
       rest_next = rested ? rest : '0;
     else
@@ -117,6 +126,7 @@ module gc_trim #(
       quiet <= '0;
       rest <= '0;
       reference <= '0;
+      settled_once <= 1'b0;
     end else if (load) begin
       trim <= preset;
       accumulator <= '0;
@@ -126,6 +136,7 @@ module gc_trim #(
       quiet <= '0;
       rest <= '0;
       reference <= '0;
+      settled_once <= 1'b0;
     end else if (enable) begin
       accumulator <= accumulator_next;
       rest <= rest_next;
@@ -133,6 +144,8 @@ module gc_trim #(
       quiet <= quiet_next;
       reference <= reference_next;
       last_down <= last_down_next;
+      if (settled)
+        settled_once <= 1'b1;
 
       if (step_up || step_down)
         stepped <= 1'b1;

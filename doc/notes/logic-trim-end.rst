@@ -57,9 +57,23 @@ and trim walked in the wide gear, one code in about 4 cycles.
 decisions do not balance for 16 cycles at the start.
 
 The cause is the same as the slow, bimodal cold start that the model shows at ss and ff: the
-rest rule narrows the gear before trim has moved. The case stays failing, as a miss of the
-logic_bench row, until gc_trim keeps the wide gear while the loop still walks e_k. The lock
-times of the other cases moved with the carry as follows (reference cycles, model, runs
+rest rule narrows the gear before trim has moved.
+
+Fix
+---
+
+gc_trim now gives the wide gear back when a gear that was narrowed by rest alone (fewer than two
+reversals) sees trim step twice the same way before trim has first settled. A trim that is
+still walking then walks one code in about 4 cycles again, and its rest count starts anew. Once
+trim has settled, the rule no longer applies, so realignment in TRACK stays at L = 16.
+tests/rtl/tb_loopf_trim.sv checks the gear after the first and second narrow steps and the
+wide-gear step after them.
+
+With the fix both cases pass (run build/runs/integ/logic_trim, model, 15 cases and no failed
+check): CAL_FAIL comes 1370 cycles after TRIM at code 0 and 1300 cycles after TRIM at code 511,
+each after 256 cycles at the end. The cold start at N = 16 locks after 1735 cycles (2101
+before the fix with the carry), N = 14 after 1979 and N = 19 after 2935. The lock
+times of the other cases moved with the carry, before the fix, as follows (reference cycles, model, runs
 build/runs/model/logic1 without and logic3 with the carry):
 
 ==================== ============= =============

@@ -22,3 +22,8 @@ leans past L/2, so its rest count keeps restarting.
 tests/rtl/tb_loopf_trim.sv covers the rest after one reversal, after a load with no step and
 after one step with no reversal, the gear change after exactly 16 balanced cycles, settling 64
 cycles later, and a vote run past L/2 that restarts the count.
+
+A gear narrowed by rest alone is given back when trim then steps twice the same way before it
+has first settled (logic-trim-end.rst). At TRIM's start the fine loop has not yet moved e_k, so
+the aperture detector's decisions can balance for 16 cycles at a code that is not trim's
+balance, and the narrow gear would then walk one code in 16 cycles.

@@ -268,6 +268,15 @@ module tb_loopf_trim;
     tick();
     check("16 balanced cycles from a load change to the narrow gear",
           trim_narrow && reversals == 0 && trim == 9'd300);
+
+    $display("trim: a walk after rest gives back the wide gear");
+    apd_early = 1'b1;
+    tick(16);
+    check("the first narrow step down keeps the narrow gear", trim_narrow && trim == 9'd299);
+    tick(16);
+    check("a second step the same way gives back the wide gear", !trim_narrow && trim == 9'd298);
+    tick(4);
+    check("the walk goes on one code in L = 4 cycles", !trim_narrow && trim == 9'd297);
     load_trim(9'd300);
     trim_step(1'b1, cycles);
     all_ok = 1'b1;
