@@ -328,7 +328,27 @@ def measure_paths(env, presets):
 SETTLE_SIGNALS = ("ref_inj", "fb", "fb_div", "ref_dly")
 
 
-def settle_deck(env, image, cycles, fb_ramp_ps, step_ps, options=SETTLE_OPTIONS):
+# The co-simulation holds every code at 0 through the operating point and drives the start
+# codes 1 ps after it, and a replay releases trim to its replayed code; a long step across either
+# change stalled the run at its first time point. Corners of a dummy source hold the step short
+# until PACE_AFTER_PS after the last of them (doc/notes/loop-settle-start-stall.rst).
+PACE_PS = 5.0
+PACE_AFTER_PS = 400.0
+
+
+def pace_source(span_ps):
+    """A dummy source with a corner every PACE_PS up to span_ps, and its load."""
+    count = int(np.ceil(span_ps / PACE_PS))
+    points = " ".join(f"{k * PACE_PS:g}p {k % 2}m" for k in range(count + 1))
+    return f"vpace pace 0 pwl({points})\nrpace pace 0 1k"
+
+
+def replay_end_ps(replayed):
+    """When a settling run's replay of replayed cycles releases trim (gc_settle.sv)."""
+    return 100.0 + 2.0 * replayed
+
+
+def settle_deck(env, image, cycles, fb_ramp_ps, step_ps, options=SETTLE_OPTIONS, replayed=0):
     vdd = env["vdd"]
     stop = SETTLE_REF_START_PS + (cycles + 0.6) * REF_PERIOD_PS
     return f"""gc_mdll settling run with the behavioural ring
@@ -362,6 +382,7 @@ xbbpd ref_dly fb_div bb_early vdd 0 gc_bbpd
 * the first time step.
 .ic v(xbbpd.x)={vdd} v(xbbpd.y)={vdd} v(xbbpd.q)={vdd}
 .option method=trap itl1=1000 rshunt=1e12 {options}
+{pace_source(replay_end_ps(replayed) + PACE_AFTER_PS)}
 .control
 set wr_singlescale
 * Stop once the window after trim settles is complete.
@@ -435,7 +456,8 @@ def settle_segment(env, name, presets, fit, start, cycles, replay, start_error, 
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "replay.txt").write_text("".join(f"{bb}{apd}\n" for bb, apd in replay))
     image = compile_logic(f"{name}/settle", "gc_settle", SETTLE_SOURCES, parameters)
-    deck = settle_deck(env, Path(image).name, cycles, fit["fb_ramp_ps"], step)
+    deck = settle_deck(env, Path(image).name, cycles, fit["fb_ramp_ps"], step,
+                       replayed=len(replay))
     try:
         spice.run(f"{name}/settle", deck, tolerate=TIME_REVERSAL)
         stalled = False

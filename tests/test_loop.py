@@ -677,3 +677,21 @@ def test_step_study_prints_each_figure_at_both_steps(monkeypatch, capsys):
     assert float(printed["period_error_ps_short"]) == pytest.approx(2.0 * short)
     assert float(printed["ref_spur_dbc_short"]) == pytest.approx(-40.0 - short)
     assert float(printed["step_short_ps"]) == pytest.approx(short)
+
+
+# Check the settling run's pacing source
+
+def test_pace_source_has_a_corner_every_pace_up_to_its_span():
+    lines = loop.pace_source(20.0).splitlines()
+    assert lines[0] == "vpace pace 0 pwl(0p 0m 5p 1m 10p 0m 15p 1m 20p 0m)"
+    assert lines[1] == "rpace pace 0 1k"
+    text = loop.pace_source(loop.replay_end_ps(79) + loop.PACE_AFTER_PS)
+    points = text.split("pwl(")[1].split(")")[0].split()
+    times = [float(point[:-1]) for point in points[::2]]
+    assert times[-1] >= 100.0 + 2.0 * 79 + loop.PACE_AFTER_PS
+    assert np.allclose(np.diff(times), loop.PACE_PS)
+
+
+def test_replay_end_follows_two_ps_a_cycle_after_the_reset():
+    assert loop.replay_end_ps(0) == pytest.approx(100.0)
+    assert loop.replay_end_ps(279) == pytest.approx(658.0)

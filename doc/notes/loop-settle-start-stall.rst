@@ -52,9 +52,23 @@ this passed at 40 ps, where the deck as it was stalled at 9.1 ns. The whole sett
 * in cycle 49 at 6 ps and again at 5 ps, with the co-simulation's "time reversal" lines
   before each stall,
 
-and then ran on at 4 ps to cycle 279, where trim settled. These stalls are not mended. Each
-costs seconds, because the run continues from its last whole cycle, but they hold the run at
-4 ps for most of its cycles.
+and then ran on at 4 ps to cycle 279, where trim settled. At ss (build/runs/loop/ss1) the
+run stalled once, at cycle 150 at 40 ps, and settled at cycle 194 at 30 ps.
+
+The stall at the first time point came from the codes. The co-simulation drives every code at
+0 through the operating point and the start codes 1 ps after it, so five of the nine trim
+drivers switched at once (214 at tt, where 256 switches one), and the solver took a long first
+step across them. A two-cycle settling deck with the tt run's fit and start codes
+(build/runs/loop/study/settle_start) stalled at 22 ps at 40 and 20 ps, and completed at 40,
+30 and 20 ps once a dummy source with a corner every 5 ps held the step short over the first
+0.5 ns. The settling deck now carries that source (``pace_source``) up to 400 ps after its
+replay releases trim, so a continuation meets the same short steps when trim moves from its
+preset to the replayed code; a continuation of 79 replayed cycles then ran at 40 ps.
+
+The stalls within the run (cycle 49 at tt, cycle 150 at ss) are not mended. Each is preceded
+by the co-simulation's "time reversal" lines, so the logic lost an event where ngspice
+rejected a time point. They cost seconds, because the run continues from its last whole
+cycle, but they hold the run at a shorter step for the rest of it.
 
 The run starts in TRIM's wide gear (L = 4), as the sequencer starts realignment after INJECT:
 trim stepped once every four cycles from its start at 214 down to 193, 13 codes past its preset
