@@ -1,219 +1,238 @@
 Agree bench
 ===========
 
-The agree bench compares the model with the transistor loop on one reference frequency step,
-with the model fitted at the bench's own corner. It measures the blocks as the model bench does
-(bands, delay line, both detectors, the divider's delay, the mux residue and the ring's carry
-across an injection), writes the model's parameter file and runs the model from it. Nothing is
-shared with the model bench and nothing is cached. The noise budget is left out, because both
-loops run without noise here.
+The agree bench compares the model with the transistor loop on a reference phase step and a
+reference frequency step, with the model fitted at the bench's own corner. It measures the blocks
+as the model bench does (bands, delay line, both detectors, the divider's window delays, the mux
+residue and the ring's carry across an injection), writes the model's parameter file and runs the
+model from it. Nothing is shared with the model bench and nothing is cached. The noise budget is
+left out, because both loops run without noise here. You run it at one corner with
+``signoff sim signoff/gullclock.toml agree --corner tt``.
 
-How the step is run
--------------------
+How the run is set up
+---------------------
 
 The model gives the band and fine code for 4 GHz and the trim code at which its bang-bang
-detector balances where its aperture detector flips. The whole top level then runs free at that
-code for 9 ns, and fine moves by the difference between its period and 250 ps. The same run
-gives the ring's Nth edges, so the reference is placed to meet one of them, and the divider's
-delay behind fb. With that delay and the flip of gc_bbpd on the reference path (the loop bench's
-balance search), the transistor run gets its own trim code, at which its bang-bang detector
-balances with e_k at 0. Each loop holds its own trim.
+detector balances where its aperture detector flips, that is with e_k at -apd_offset_ps. The
+transistor loop gets its own trim code for the same e_k. The loop bench's balance search
+(``loop.bbpd_flip``) gives the time from ref_inj to fb_div at which gc_bbpd flips at trim 256,
+the free top-level run gives gc_div's delay from fb to fb_div, and the model's delay-line table
+moves the flip to the code that balances. The whole top level runs free at the model's code for
+9 ns, fine moves by the difference between its period and 250 ps, and the reference is placed so
+that its first injected edge meets one of the ring's Nth edges. Each loop holds its own trim for
+the whole run.
 
-The transistor run then starts in lock:
+Both loops set their gains through gc_ctrl's register port, as a user would. The wrapper of the
+co-simulated logic forces the writes onto the port's pins, because loop_logic ties the port off.
 
-* the reference starts high and falls at 1 ns, so that the logic's first lck rise sets inj_en
-  one count before the first reference edge, and the first edge is injected;
-* fourteen injected edges pass at the nominal period (the first meets the free ring, the next
-  ones ring out while fine reaches the bang-bang detector's balance, the last two are the rest);
-* from the fifteenth edge on, the reference period is longer by N times 8 LSB of the model's fine
-  slope (2.41 ps at tt), and 11 edges follow.
+============ ========= ========= =====================================================
+Loop         Address   Data      Use
+============ ========= ========= =====================================================
+transistors  3         0x200F    narrow gear's gains from edge 0 (ki 32, 4 LSB a decision)
+transistors  0         0x0012    trim held at its preset, warm start kept
+transistors  3         0x100F    from edge 3 (ki 16, 2 LSB a decision)
+transistors  3         0x080F    from edge 5 on (ki 8, 1 LSB a decision)
+model        3         0x080F    from the start (``+gain_narrow``), trim held (``+hold_trim``)
+============ ========= ========= =====================================================
 
-The model runs from its own rest at its own codes with the same step. Its bang-bang loop rests
-in a limit cycle of four cycles, and the point of that cycle at which the step lands moves the
-response by up to 0.45 ps at tt, a fifth of the step. The model is therefore run with the step
-at eight successive cycles, and the run whose decisions (and then e_k) on the three edges
-before the step match the transistor run's is compared.
+In MDLL mode only the integral gain acts, in eighths of an LSB, so the narrow gear's own ki 1
+would take 64 reference cycles for an 8 LSB step, about 82 CPU minutes of transistor run at tt.
+At ki 8 (the wide gear's value) the step ends in about nine cycles. The larger gains at the
+start let the transistor loop reach its rest quickly, because its rest code lies several codes
+from the free run's code (see Results). Trim is held in both loops, because a trim that starts
+off its balance walks one code every four cycles through the response.
 
-Both responses are e_k less the mean of the two edges before the step. ``model_error_pct`` is
-the worst difference over the 11 edges from the step, as a percentage of the step. The response
-has run its course when the bang-bang detector first calls the other way after the step; the
-bench fails when the transistor run does not reach that point.
+The reference source starts high and falls at 1 ns, so that the logic's first lck rise sets
+inj_en one count before the first reference edge, and the first edge is injected. The run then
+has these injected edges:
 
-Gears and trim
---------------
+============ ======= ==========================================================================
+Edges        Count   Reference
+============ ======= ==========================================================================
+0 to 9       10      nominal period; the first meets the free ring, edges 5 to 9 run at ki 8,
+                     7 to 9 are matched against the model and 8 and 9 are the rest
+10 to 13     4       every edge 8 LSB of fine later (N times 8 codes of the model's fine slope,
+                     2.41 ps at tt), the phase step
+14 to 24     11      the period longer by the same time, the frequency step
+============ ======= ==========================================================================
 
-In MDLL mode the fine loop moves 1/8 LSB a decision, so an 8 LSB step takes 64 reference cycles,
-about 82 CPU minutes of transistor run at tt. Both loops therefore get the wide gear's gains
-(kp 15, ki 8) in the narrow gear's register, one LSB a decision, and the step ends in about nine
-cycles. Trim is held at its preset in both loops (the override bit of the control register),
-because a trim that starts off its balance walks one code every four cycles through the
-response.
+The phase step is the same size as the frequency step, so it stays within the placements over
+which the window runs measured the carry. Four edges after it, the carry has left about 1 % of
+the phase step when the frequency step comes.
 
-Time-step stall
+How the responses are compared
+------------------------------
+
+Each transistor response is e_k less the rest (the mean of edges 8 and 9), read over the four
+edges from the phase step and over the 11 edges from the frequency step. The model runs from its
+own rest at its own codes, once for each step, with the step placed at eight successive cycles,
+because its bang-bang loop rests in a limit cycle and the point of that cycle at which the step
+lands moves the response by up to a fifth of the step. For each step the bench picks the model
+run whose decisions on the three edges before its step match the transistor run's (then the
+closest e_k), and reads that run against its own rest.
+
+``phase_error_pct`` and ``freq_error_pct`` are the worst difference between the two responses
+over their edges, as a percentage of the step, and ``model_error_pct`` is the worse of the two.
+The frequency response has run its course when the bang-bang detector first calls the other way
+after the step. The bench fails when the transistor loop is not at rest before either step (its
+three decisions before the step all alike) or its frequency response does not run its course.
+
+Balance figures
 ---------------
 
-At tt the first stepped run stopped with "Timestep too small" at 12.2085 ns, the corner of the
-second reference edge's ramp, with the trouble reported on the code drivers' supply branch. It
-stopped there again with every corner of the reference moved 0.5 ps or ±2 ps, with the corners
-on whole picoseconds, with a pulse source in place of the pwl, with 1 ohm in series with the
-code supply (trouble then on the logic's output bridge) and with gear integration. The same
-deck passed that corner with a 0.9 ps largest step, and with reltol 1e-4 at the 1 ps step
-(folders build/runs/agree/devA to devH). The bench runs at reltol 1e-4 and, on a stall, repeats
-the run at a 0.9 ps largest step. The two settings read the first injected edge's e_k 0.1 ps
-apart (0.97 and 0.87 ps), and 0.4 to 0.5 ps from the stalled run's 1.37 ps, which is why every
-response is read against its own rest.
+The bench also prints how the two loops balance. These figures gate nothing in the bench itself.
+
+========================= =====================================================================
+Figure                    Meaning
+========================= =====================================================================
+balance_trim_codes        the transistor loop's trim less the model's, both computed for the
+                          same e_k at rest
+balance_e_k_ps            e_k at rest on transistors less e_k at rest in the model
+rest_e_k_transistor_ps    e_k at rest on transistors (mean of edges 8 and 9)
+rest_e_k_model_ps         e_k at rest in the model run picked for the phase step
+rest_fine_walk_codes      the transistor loop's fine at rest less its start code
+========================= =====================================================================
+
+balance_e_k_ps is the bench's error in placing the transistor detector's balance from block
+decks, so a large value means the loop walks before it rests. balance_trim_codes is the
+distance between the model's balance and the transistor loop's, in codes of the delay line.
+
+Time step
+---------
+
+The transistor run uses the loop bench's top-level deck at its largest step
+(``loop.TRANSISTOR_STEP_PS``, 0.5 ps, with reltol 1e-4 in the deck), with the deck's own reference
+clock replaced by the bench's pwl source. On "Timestep too small" the run is repeated once at 0.7
+times that step. Before the deck had its own reltol, the stepped run at a 1 ps step stopped at
+tt at 12.2085 ns, the corner of the second reference edge's ramp, with the trouble reported on
+the code drivers' supply branch. Moving the corners, a pulse source, 1 ohm in series with the code
+supply and gear integration did not help, and reltol 1e-4 or a 0.9 ps step did. No run at 0.5 ps
+has stalled.
 
 What is not compared
 --------------------
 
-A reference phase step is not compared. The first model absorbed it whole at the next
-injection (review finding R12), so it tested nothing there. With the carry the model rings it
-out as the transistor ring does, so a phase step could now be compared, at the cost of a second
-stepped transistor run.
-
 The release of an 8-code trim offset is not run. Trim steps back one code every four decisions
 in the wide gear and every sixteen in the narrow gear, so its response takes at least 32
-reference cycles, about 41 CPU minutes of transistor run at tt, against the bench's 15 minutes.
+reference cycles, more than the whole stepped run.
+
+Earlier runs
+------------
+
+These runs compared the frequency step alone, on blocks and a bench that have since changed,
+and their folders came from earlier checkouts. All figures are from the transistor schematic and
+from the model fitted at the same corner.
+
+* The first run at tt (build/runs/agree/tt3, four edges of rest, the model's trim on both loops)
+  gave model_error_pct 51.0. Its detector called the ring early on all 15 edges while fine
+  walked 14 codes, and the transistor loop took back 1.13 ps of the 2.41 ps step in one
+  reference cycle where the model took back nothing. This led to the ring's carry across an
+  injection (doc/notes/model-injection-carry.rst).
+* With the carry in the model and each loop at its own trim, ten edges of rest gave 8.2 at tt
+  (build/runs/carry/agree_tt2), and 44.0 with the model's carry set to 0 on the same parameter
+  file (agree_tt2_carry0). Six edges of rest gave 24.1 with the loop still walking (agree_tt).
+* Fourteen edges of rest gave 10.7 at tt (build/runs/carry/agree_tt3) and 7.6 at ss
+  (build/runs/carry/agree_ss14, through a study configuration in the run folder). At ss fine
+  turned back at the eighth edge, fell for three and rose for three, and with ten edges of rest
+  (agree_ss) the step met a loop that was still falling, so that run gave no figure.
+
+In all of these the transistor detector balanced about 1 ps of e_k above the point at which the
+bench had placed its balance, which is why they needed ten to fourteen edges of rest at one LSB
+a decision.
 
 Results
 -------
 
-All figures are from the transistor schematic and from the model fitted at the same corner.
+All figures are from the transistor schematic and from the model fitted at the same corner, with
+the balance found with gc_div's own output stage (``loop.bbpd_flip``) and the top level at a
+0.5 ps largest step. Each run went through a study configuration in its run folder that runs the
+committed bench with one simulation at a time (so that two corners could share two cores).
 
-The first run at tt (build/runs/agree/tt3, four edges of rest, the model's trim 357 on both
-loops) did not reach rest before the step. Its bang-bang detector called the ring early on all
-15 edges while fine walked from 1697 to 1711, so the transistor detector balances more than
-1 ps of e_k above the model's. The responses, e_k less the rest in ps, were:
-
-=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
-Edge from step  0      1      2      3      4      5      6      7      8      9      10
-=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
-transistors     -2.154 -1.028 -1.163 -0.798 -0.712 -0.366 -0.228 +0.021 +0.184 +0.459 +0.629
-model           -2.257 -2.257 -1.956 -1.655 -1.354 -1.053 -0.752 -0.451 -0.150 +0.151 +0.147
-=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
-
-That gave model_error_pct 51.0 against the specification's 20, and the bench failed because the
-transistor response did not reverse within the run. The walk explains the slow tail but not the
-second edge. There the transistor loop had taken back 1.13 ps of the 2.41 ps step in one
-reference cycle, where one LSB of fine moves e_k by about 0.15 ps in half a cycle, and the model
-took back nothing. The ring keeps part of its own timing across an injection, so part of a
-phase error in one cycle is carried into the next with the opposite sign. The loop bench's
-locked run at tt rings out the same way after its first injection (e_k 3.22, -1.04 and 0.55 ps,
-build/runs/int/loop_h_tt). The model of that run restarted the ring whole at every injection,
-so it could not show this.
-
-The bench now starts the transistor loop at its own balance (trim 321 at tt against the model's
-357, so the model's bang-bang balance lies some 3.8 ps of delay line from the transistor
-loop's) and gives it six edges of rest. In that run (build/runs/agree/tt4) fine walked up five
-codes from 1696 and the detector first reversed on the sixth edge, so the step landed on a loop
-at rest. ``signoff sim`` stopped the bench after 30 minutes, in the fifth edge after the step,
-so no figure came from it.
-
-Second attempt, with the carry
-------------------------------
-
-The block runs now include the ring's carry across an injection, and the model carries that
-share of each cycle's error into the next (doc/notes/model-injection-carry.rst). At tt the
-bench's ring code was band 9, fine 1694, and the window runs read injection_carry -0.367 five
-periods after the injection (-0.316 after one). The model's trim was 376 and the transistor
-loop's 340.
-
-The first run with the carry (build/runs/carry/agree_tt, six edges of rest) met a loop that was
-still walking. Its detector called the ring early on the first 16 edges while fine walked from
-1689 to 1704, because the transistor detector balanced near e_k of +1 ps where the bench had
-placed its balance at 0. It gave model_error_pct 24.1 with rest_reached 0. Its first edges
-(0.973, -0.871 and 0.124 ps, with fine one code higher each cycle, about 0.30 ps of e_k) give a
-carry of -0.38 on the whole top level, close to the window runs' -0.367.
-
-With ten edges of rest (build/runs/carry/agree_tt2) fine walked up to 1695, the detector first reversed on the eighth
-edge, and the three edges before the step read bb_early 0, 0 and 1, as in the model run that
-was picked. The responses, e_k less the rest in ps, were:
+At tt (build/runs/agree/w2_tt, band 9, injection_carry -0.367) the model's trim was 266 and the
+transistor loop's 211. The larger gains moved fine from 1690 up to 1696 and back to 1693 by
+edge 5, and from there it dithered between 1691 and 1694 until the frequency step. The three
+decisions before the phase step read 0, 1 and 1 in both loops, and before the frequency step
+0, 1 and 0 on transistors against 0, 1 and 1 in the model run that was picked. The responses,
+e_k less the rest in ps, were:
 
 =============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
 Edge from step  0      1      2      3      4      5      6      7      8      9      10
 =============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
-transistors     -2.446 -1.198 -1.606 -0.955 -0.918 -0.634 -0.484 -0.207 -0.031 +0.204 +0.324
-model           -2.451 -1.304 -1.424 -1.078 -0.904 -0.666 -0.452 -0.229 -0.009 +0.212 +0.127
+phase, trans.   -2.074 +1.431 +0.066 +0.615
+phase, model    -2.097 +1.403 +0.119 +0.288
+freq, trans.    -2.030 -1.007 -1.082 -0.969 -0.508 -0.408 -0.136 +0.010 +0.289 +0.456 +0.380
+freq, model     -2.097 -1.009 -1.106 -0.769 -0.591 -0.355 -0.140 +0.083 -0.002 +0.032 +0.321
 =============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
 
-That gives model_error_pct 8.2 against the specification's 20, and both responses ran their
-course (the first reversed decision came at edge 10 on transistors and 9 in the model). The
-worst difference is at the last edge, after the model's detector had reversed and before the
-transistor's reversal had reached e_k. The model run again on the same parameter file with
-injection_carry 0 gives 44.0 against the same transistor response
-(build/runs/carry/agree_tt2_carry0), so the carry takes the figure from 44.0 to 8.2.
+That gives phase_error_pct 13.6 and freq_error_pct 17.6, so model_error_pct is 17.6 against
+the specification's 20. The second edge after the phase step, where the carry acts, agrees
+within 0.03 ps. The worst difference is at edge 9 of the frequency step, after the model's
+detector had reversed (edge 7) and as the transistor's reversed (edge 9).
 
-The same bench at ss (build/runs/carry/agree_ss, ten edges of rest, band 0, fine 2432,
-injection_carry -0.219, the model's trim 443 and the transistor loop's 396) gave no figure. Fine walked up from 2464 to
-2471, the detector first reversed on the eighth edge, and fine was still falling (bb_early 0,
-0 and 0) when the step came, so rest_reached was 0 and the model's closest run read 0, 0 and 1.
-After the step fine climbed on every one of the 11 edges from 2468, and the bench failed
-because the transistor response did not run its course. The responses, e_k less the rest in ps,
-were:
+Balance at tt: balance_e_k_ps -0.16 (e_k rested at -0.19 ps on transistors and -0.04 ps in the
+model, both aimed at 0), balance_trim_codes -55 and rest_fine_walk_codes 2.5. The transistor
+detector now balances within 0.2 ps of where the bench places it, where the runs with the ideal
+fb_div ramp found about 1 ps. The model's own balance, however, lies 55 codes (about 5.5 ps of
+delay line) from the transistor loop's, and its mux residue (+0.16 ps) put the rest 3 codes
+below the transistor loop's.
 
-=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
-Edge from step  0      1      2      3      4      5      6      7      8      9      10
-=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
-transistors     -2.736 -1.917 -1.902 -1.604 -1.503 -1.157 -0.998 -0.739 -0.583 -0.300 -0.124
-model           -2.489 -1.675 -1.551 -1.277 -1.036 -0.788 -0.541 -0.294 -0.047 +0.200 +0.142
-=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
-
-The worst difference, 22.3 % of the 2.41 ps step, is not a figure of the bench, because the
-step met a loop that was not at rest. The transistor response lies 0.24 to 0.54 ps below the
-model's throughout, which the falling fine before the step accounts for in part. The second
-edge took back 30 % of the first on transistors and 33 % in the model, so the carry measured at
-ss holds on the top level as well.
-
-The bench now gives the transistor loop fourteen edges of rest. A run of that version at ss
-(build/runs/carry/agree_ss14, started through a study configuration in the run folder that only
-sets the count of rest edges) reached rest: fine turned back at the eighth edge, fell for three,
-rose for three, and the three edges before the step read bb_early 1, 1 and 0, as in the model
-run that was picked. The responses, e_k less the rest in ps, were:
+At ss (build/runs/agree/w2_ss, band 0, injection_carry -0.219) the model's trim was 347 and the
+transistor loop's 285. The run itself stopped at the rest check as it then stood (the three
+decisions before the phase step all alike), because the loop's limit cycle at ss is three
+decisions up and three down. Read again with the present check (five decisions) by
+build/runs/agree/study/reanalyse.py, the responses were:
 
 =============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
 Edge from step  0      1      2      3      4      5      6      7      8      9      10
 =============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
-transistors     -2.397 -1.603 -1.651 -1.259 -1.111 -0.856 -0.696 -0.415 -0.234 +0.013 -0.087
-model           -2.327 -1.787 -1.604 -1.342 -1.098 -0.851 -0.604 -0.357 -0.110 +0.137 +0.080
+phase, trans.   -2.753 +0.482 -0.523 -0.197
+phase, model    -2.489 +0.733 +0.029 -0.119
+freq, trans.    -2.409 -1.541 -1.427 -1.195 -0.962 -0.797 -0.515 -0.337 -0.088 -0.048 +0.392
+freq, model     -2.089 -1.324 -1.190 -0.918 -0.677 -0.428 -0.182 +0.065 +0.312 +0.255 -0.033
 =============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
 
-That gives model_error_pct 7.6 at ss, and both responses first reversed at edge 9.
+That gives phase_error_pct 22.9 and freq_error_pct 17.7, so model_error_pct 22.9 misses the 20 %
+row at ss. Balance at ss: balance_e_k_ps +0.55 (+0.61 ps on transistors, +0.06 ps in the model),
+balance_trim_codes -62, rest_fine_walk_codes 3.5.
 
-The bench as it stands, with fourteen edges of rest, gave model_error_pct 10.7 at tt
-(build/runs/carry/agree_tt3, injection_carry -0.367). Its rest followed the same pattern as at
-ss, and the three edges before the step read bb_early 1, 1 and 0 in both loops:
+Attempts at ss
+~~~~~~~~~~~~~~
 
-=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
-Edge from step  0      1      2      3      4      5      6      7      8      9      10
-=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
-transistors     -2.428 -1.438 -1.727 -1.116 -1.072 -0.772 -0.629 -0.347 -0.176 +0.075 -0.050
-model           -2.376 -1.456 -1.492 -1.177 -0.991 -0.758 -0.542 -0.320 -0.100 -0.184 -0.149
-=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+=========== ======================= ==========================================================
+Attempt     Run                     Change and result
+=========== ======================= ==========================================================
+1           build/runs/agree/w2_ss  phase and frequency step in one run, rest gains 4, 2 and
+                                    1 LSB a decision; 22.9 % (phase step), 17.7 % (frequency)
+=========== ======================= ==========================================================
 
-The worst difference is at edge 9, one edge after the model's detector reversed (edge 8) and
-at the transistor detector's own reversal. ff has not been run.
+The transistor response lies 0.1 to 0.4 ps below the model's on almost every edge of both steps,
+and the transistor loop reverses two edges after the model. Part of the offset is the rest
+level. The two edges that set it (0.72 and 0.50 ps) lie high in a limit cycle that spans 0.06
+to 0.74 ps, and the model's picked run matched the decisions before the phase step only in two
+of three (001 against 000), because the model's limit cycle at ss has no three like decisions.
+Read against the mean of four or five rest edges in both loops the figure stays at 23.3 and
+23.9 %, so the rest level does not explain the miss. The long limit cycle points at the
+bang-bang detector's remaining hysteresis (0.5 ps at tt, doc/notes/loop-bbpd-hysteresis.rst),
+which the model does not have. This has not been checked at ss.
 
 Run time
 --------
 
-The bench's CPU time is the user and system time of the whole ``signoff sim`` process tree on
-the shared machine, with two ngspice runs at once.
+The bench's CPU time is printed as ``cpu_minutes`` (user and system time of the bench and every
+simulation it waited for). The machine was shared with other benches throughout.
 
-=============================== ======= ======== ============================================
-Run                             CPU min Wall min Part
-=============================== ======= ======== ============================================
-tt3, 15 edges                   32.6    28.7     blocks, model and free ring (206 s) 6.4,
-                                                 stepped run 22.3 (1340 s)
-tt4, 17 edges                   not     30.0     stopped by ``signoff sim`` at 53.6 ns of the
-                                known            74.7 ns run
-carry/agree_tt, 17 edges        27.5    25.3     stepped run 19.5 (1167 s)
-carry/agree_tt2, 21 edges       30.3    27.3     stepped run 22.6 (1353 s)
-carry/agree_ss, 21 edges        30.8    27.9     stepped run 23.3 (1396 s)
-carry/agree_ss14, 25 edges      41.3    39.8     stepped run 34.7 (2083 s)
-carry/agree_tt3, 25 edges       41.0    38.0     stepped run 31.8 (1906 s)
-=============================== ======= ======== ============================================
+======================= ======= ======== ====================================================
+Run                     CPU min Wall min Part
+======================= ======= ======== ====================================================
+w2_tt, 25 edges, 0.5 ps 52.5    52.8     free ring 275 s, stepped run 2594 s (106 ns)
+w2_ss, 25 edges, 0.5 ps about   52       stepped run 2563 s; the bench failed, so it printed
+                        52               no CPU time
+======================= ======= ======== ====================================================
 
-With fourteen edges of rest and eleven after the step the stepped run simulates about 107 ns.
-At ten edges (91 ns) it took 1353 s at tt and 1396 s at ss, about 15 seconds a nanosecond with
-the machine shared, and at fourteen 1906 s at tt and 2083 s at ss. The bench therefore needs 35 to 45 minutes a
-corner, against the plan's 15, and its configuration allows 50.
+The stepped run holds the same 25 edges as the last frequency-step-only runs (14 of rest and 11
+after the step), now with the phase step inside them, because the larger gains at the start
+bring the loop to rest in ten edges. The top level now runs at the loop bench's 0.5 ps largest
+step, where it costs about 24 CPU seconds a nanosecond against about 16 at 1 ps, so the bench
+takes about 53 CPU minutes a corner against the plan's 22. Blocks, model and free ring take
+about 9 of them.
+
