@@ -31,13 +31,14 @@ BAND_ROUNDS = 3
 STEP_LSB = 8
 
 # In MDLL mode the narrow gear moves fine 1/8 LSB a decision, so 8 LSB would take 64 cycles.
-# The bench writes the wide gear's gains (kp 15, ki 8) into the narrow gear's register, one LSB a
-# decision, and holds trim at its preset (control bits 4 and 1), in both loops.
+# Both loops run the steps with the wide gear's gains (kp 15, ki 8) in the narrow gear's
+# register, one LSB a decision, and hold trim at its preset (control bits 4 and 1).
 WIDE_GAINS = 0x080F
 HOLD_TRIM = 0x0012
 # The transistor loop finds its rest with ki 32 and then 16 (4 and 2 LSB a decision), because
-# its rest code lay 6 codes from the start at tt and over 14 at ss; each entry is the first edge
-# whose decision uses the gains. The model rests for hundreds of cycles at WIDE_GAINS.
+# runs started at one LSB a decision walked 6 codes at tt and over 14 at ss before they rested;
+# each entry is the first edge whose decision uses the gains. The model rests for hundreds of
+# cycles at WIDE_GAINS.
 REST_GAINS = ((0, 0x200F), (3, 0x100F), (5, WIDE_GAINS))
 ADDR_GAIN_NARROW = 3
 ADDR_CONTROL = 0
