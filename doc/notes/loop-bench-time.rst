@@ -147,3 +147,31 @@ cost 39 CPU minutes, where at 1 ps they would cost about 25. The bench stays abo
 of 24 CPU minutes a corner. The injection fit is the next run to go, once the settling run's
 ring is fitted to gc_dco and gc_div decks alone, and the settling run's own stalls
 (loop-settle-start-stall.rst) hold it at 4 ps.
+
+Figures of the bench with one transistor run
+--------------------------------------------
+
+Both runs are from the schematic, with the code of commit 74ccf58 at tt (build/runs/loop/tt1)
+and of commit 3db640a at ss (build/runs/loop/ss1), which differ only in running two
+simulations at a time where tt ran three. The settling run's pacing source
+(loop-settle-start-stall.rst) came after both.
+
+==================== ===================== =====================
+Figure               tt                    ss
+==================== ===================== =====================
+locked               1                     1
+signs_ok             1, 3 cycles judged    1, 4 cycles judged
+period error         0.647 ps              1.230 ps
+reference spur       -60.3 dBc             -55.6 dBc
+power                0.456 mW              0.367 mW
+output duty cycle    49.92 %               49.38 %
+trim margin          40.7 %                45.8 %
+worst e_k            0.445 ps              1.224 ps
+apd_flip_ps          -0.172 ps             0.047 ps
+settle cycles        279                   194
+CPU minutes          60.5                  52.2
+wall minutes         58.8                  50.6
+==================== ===================== =====================
+
+At ss the settling run stalled once and cost 2.4 CPU minutes, the injection fit 16.1 and the
+locked run 23.5. The ff corner was not run with this bench.
