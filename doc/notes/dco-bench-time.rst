@@ -139,7 +139,7 @@ Results
 CPU minutes are the bench's own count (user and system time of its simulations, printed as
 cpu_minutes) for one corner and temperature end, on the shared machine with two simulations
 at a time. The run at tt, 0 C took the settling runs as well (``-D dco_runs=--both-ends``),
-which a sign-off run does not, so its sign-off cost is about 8 to 11 CPU minutes less. The
+which a sign-off run does not, so its sign-off cost is about 8 CPU minutes less. The
 same bench at tt, 100 C took 22.3 CPU minutes in build/runs/dco/new_tt100 and 18.8 in
 build/runs/dco/final_tt100 (one window run more), so the count moves by about 15 % with the
 load of the machine. The former
@@ -157,6 +157,10 @@ ss, 100 C   20.6       11.8       fine 336, settling 289, sweep 187    build/run
 ff, 0 C     10.5       6.0        fine 108, sweep 105                  build/runs/dco/new_ff0
 ff, 100 C   19.6       10.9       fine 372, settling 315, sweep 117    build/runs/dco/new_ff100
 =========== ========== ========== ==================================== =======================
+
+The settling runs at 0 C, taken for the note on settling, raised a run at ss, 0 C to 20.4 CPU
+minutes (build/runs/dco/both_ss0) and at ff, 0 C to 18.9 (build/runs/dco/both_ff0), so the
+settling costs 7.5 to 8.4 CPU minutes at the cold end.
 
 The fine steps take longer at 100 C only because they wait for the settling runs, which hold
 both simulation slots.

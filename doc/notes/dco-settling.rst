@@ -22,17 +22,29 @@ Settling in the sign-off run
 
 The dco bench prints settle_ppm, the change of the mean period (8 periods) from 5 ns to 50 ns
 after a start and after fine11 turns off at the 4 GHz code, the worse of the two. The two 50 ns
-runs take about half of the bench's CPU time, so they run at 100 C only. The hot end is the
-worse one because the off plates swing furthest past the rails there, where the off switches
-conduct in reverse, and because the tt runs at both ends gave the larger creep at 100 C:
+runs take about half of the bench's CPU time, so a sign-off run takes them at 100 C only, where
+the off plates swing furthest past the rails and their switches conduct in reverse, which is
+where a plate that lost its pull-down would creep most. You can run them at 0 C as well with
+``-D dco_runs=--both-ends``.
 
-=================== ====== ============ ============ ===========================
-Run (schematic)     Band   Start (ppm)  fine11 off   Run folder
-=================== ====== ============ ============ ===========================
-tt, 0 C             8      1.1          0.3          build/runs/dco/new_tt0
-tt, 100 C           8      1.9          3.5          build/runs/dco/final_tt100
-ss, 100 C           1      0.8          0.1          build/runs/dco/new_ss100
-ff, 100 C           22     1.6          3.8          build/runs/dco/new_ff100
-=================== ====== ============ ============ ===========================
+Neither end creeps. Over 5 to 50 ns the 8-period means scatter about their mean, with no trend
+beyond 3 ppm, so settle_ppm is the difference of two samples of that scatter and is largest
+where the scatter is. The cold end gave the larger figure at ss and ff and the hot end at tt,
+each time with the larger scatter, and the largest figure (ff, 0 C) is under half of the 25 ppm
+row.
 
-You can run the settling at 0 C as well with ``-D dco_runs=--both-ends``.
+=========== ====== ============ ============ ============== ============================
+Run         Band   Start (ppm)  fine11 off   Scatter, sd    Run folder
+                                (ppm)        (ppm)
+=========== ====== ============ ============ ============== ============================
+tt, 0 C     8      1.1          0.3          2.7, 2.7       build/runs/dco/new_tt0
+tt, 100 C   8      1.9          3.5          2.4, 2.2       build/runs/dco/final_tt100
+ss, 0 C     1      5.5          0.8          1.4, 0.6       build/runs/dco/both_ss0
+ss, 100 C   1      0.8          0.1          0.3, 0.2       build/runs/dco/new_ss100
+ff, 0 C     24     11.4         3.7          5.3, 4.7       build/runs/dco/both_ff0
+ff, 100 C   22     1.6          3.8          1.0, 2.5       build/runs/dco/new_ff100
+=========== ====== ============ ============ ============== ============================
+
+The scatter is the standard deviation of the 8-period means from 5 to 50 ns after the start
+and after fine11 turns off, all from the schematic. A creep like that of the floating plates
+(percent over hundreds of nanoseconds) would stand far above it at either end.
