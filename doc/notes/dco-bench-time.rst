@@ -165,7 +165,7 @@ settling costs 7.5 to 8.4 CPU minutes at the cold end.
 The fine steps take longer at 100 C only because they wait for the settling runs, which hold
 both simulation slots.
 
-A sign-off run of the bench therefore costs about 33 CPU minutes at tt, 33 at ss and 30 at ff
+A sign-off run of the bench therefore costs about 35 CPU minutes at tt, 33 at ss and 30 at ff
 (both temperature ends), where the former bench cost about 25 to 29 without the kicks and the
 settling.
 
