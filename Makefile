@@ -44,8 +44,8 @@ lint:
 loop:
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
-# the dco bench with its seeded, settling, supply and kick runs, at every corner; about an hour
-# of CPU a corner and temperature end, so it stays outside CI
+# the dco bench with its seeded mismatch and supply runs, and the settling at both temperature
+# ends, at every corner; about an hour of CPU a corner and temperature end, so it stays outside CI
 dco-long:
 	$(SIGNOFF) sim $(CONFIG) dco -D dco_runs=--long --out $(BUILD)/dco-long
 
