@@ -343,6 +343,27 @@ def pace_source(span_ps):
     return f"vpace pace 0 pwl({points})\nrpace pace 0 1k"
 
 
+# Each cycle's trim change (the model's logic clock SETTLE_SAMPLE_LEAD_PS after the reference
+# falls, then the co-simulation's delay and the 20 ps bridge) stalled a long step just after it,
+# so the same corners repeat over CODE_PACE_PS from each change
+SETTLE_SAMPLE_LEAD_PS = 50.0
+CODE_PACE_PS = 120.0
+
+
+def code_pace_source():
+    """A dummy source with corners every PACE_PS over CODE_PACE_PS from each cycle's code change,
+    repeated every reference period, and its load."""
+    change = (SETTLE_REF_START_PS + REF_PERIOD_PS / 2 + SETTLE_SAMPLE_LEAD_PS
+              + COSIM_DELAY_PS) % REF_PERIOD_PS
+    if not PACE_PS < change < REF_PERIOD_PS - CODE_PACE_PS - PACE_PS:
+        raise spice.SimulationError("the code change does not fall inside a reference period")
+    count = int(np.ceil(CODE_PACE_PS / PACE_PS))
+    corners = [(change - PACE_PS + PACE_PS * k, k % 2) for k in range(count + 2)]
+    points = " ".join(f"{time:g}p {level}m" for time, level in
+                      [(0.0, 0)] + corners + [(REF_PERIOD_PS, 0)])
+    return f"vcode_pace code_pace 0 pwl({points} r=0)\nrcode_pace code_pace 0 1k"
+
+
 def replay_end_ps(replayed):
     """When a settling run's replay of replayed cycles releases trim (gc_settle.sv)."""
     return 100.0 + 2.0 * replayed
@@ -383,6 +404,7 @@ xbbpd ref_dly fb_div bb_early vdd 0 gc_bbpd
 .ic v(xbbpd.x)={vdd} v(xbbpd.y)={vdd} v(xbbpd.q)={vdd}
 .option method=trap itl1=1000 rshunt=1e12 {options}
 {pace_source(replay_end_ps(replayed) + PACE_AFTER_PS)}
+{code_pace_source()}
 .control
 set wr_singlescale
 * Stop once the window after trim settles is complete.
@@ -451,6 +473,7 @@ def settle_segment(env, name, presets, fit, start, cycles, replay, start_error, 
         "APD_FLIP_PS": fit["apd_flip_ps"],
         "START_ERROR_PS": start_error, "WINDOW_CYCLES": WINDOW_CYCLES,
         "REPLAY_CYCLES": len(replay), "JITTER_PS": SETTLE_JITTER_PS, "SEED": SETTLE_SEED,
+        "SAMPLE_LEAD_PS": SETTLE_SAMPLE_LEAD_PS,
     }
     folder = spice.workdir() / name
     folder.mkdir(parents=True, exist_ok=True)

@@ -695,3 +695,18 @@ def test_pace_source_has_a_corner_every_pace_up_to_its_span():
 def test_replay_end_follows_two_ps_a_cycle_after_the_reset():
     assert loop.replay_end_ps(0) == pytest.approx(100.0)
     assert loop.replay_end_ps(279) == pytest.approx(658.0)
+
+
+def test_code_pace_source_brackets_each_cycles_code_change():
+    lines = loop.code_pace_source().splitlines()
+    assert lines[0].startswith("vcode_pace code_pace 0 pwl(0p 0m ")
+    assert lines[0].endswith(f" {loop.REF_PERIOD_PS:g}p 0m r=0)")
+    points = lines[0].split("pwl(")[1].split(" r=")[0].split()
+    times = [float(point[:-1]) for point in points[::2]]
+    change = (loop.SETTLE_REF_START_PS + loop.REF_PERIOD_PS / 2 + loop.SETTLE_SAMPLE_LEAD_PS
+              + loop.COSIM_DELAY_PS) % loop.REF_PERIOD_PS
+    corners = times[1:-1]
+    assert corners[0] < change <= corners[1]
+    assert corners[-1] >= change + loop.CODE_PACE_PS
+    assert np.allclose(np.diff(corners), loop.PACE_PS)
+    assert lines[1] == "rcode_pace code_pace 0 1k"

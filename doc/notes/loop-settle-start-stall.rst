@@ -65,10 +65,19 @@ step across them. A two-cycle settling deck with the tt run's fit and start code
 replay releases trim, so a continuation meets the same short steps when trim moves from its
 preset to the replayed code; a continuation of 79 replayed cycles then ran at 40 ps.
 
-The stalls within the run (cycle 49 at tt, cycle 150 at ss) are not mended. Each is preceded
-by the co-simulation's "time reversal" lines, so the logic lost an event where ngspice
-rejected a time point. They cost seconds, because the run continues from its last whole
-cycle, but they hold the run at a shorter step for the rest of it.
+The stalls within the run came from the codes too. The tt run stalled at 211.073 ns, 22 ps
+after the logic clock of cycle 51 changed trim (the reference falls at 211.000 ns, the model's
+logic clock follows 50 ps later, the co-simulation 1 ps after that, and the bridge ramps for
+20 ps), and the step after the ramp's end crossed the delay line's answer to the new code. A
+second dummy source (``code_pace_source``) repeats the same 5 ps corners over 120 ps from each
+cycle's code change, every reference period.
+
+With both sources, the whole settling run from the tt bench run's fit and start codes
+(build/runs/loop/settle_tt_code, schematic) ran at 40 ps from start to end without a stall and
+settled at cycle 210 at trim 206 and fine 2362.25, in 3.2 CPU minutes. Without the per-cycle
+source (build/runs/loop/settle_tt) it stalled in cycle 50 at 40 and at 30 ps, ran on at 20 ps,
+settled at cycle 280 at the same codes, and took 4.1 CPU minutes; the bench run at tt took 10.6.
+The whole bench has not run again with the two sources.
 
 The run starts in TRIM's wide gear (L = 4), as the sequencer starts realignment after INJECT:
 trim stepped once every four cycles from its start at 214 down to 193, 13 codes past its preset
