@@ -65,10 +65,10 @@ step across them. A two-cycle settling deck with the tt run's fit and start code
 replay releases trim, so a continuation meets the same short steps when trim moves from its
 preset to the replayed code; a continuation of 79 replayed cycles then ran at 40 ps.
 
-The stalls within the run came from the codes too. The tt run stalled at 211.073 ns, 22 ps
-after the logic clock of cycle 51 changed trim (the reference falls at 211.000 ns, the model's
-logic clock follows 50 ps later, the co-simulation 1 ps after that, and the bridge ramps for
-20 ps), and the step after the ramp's end crossed the delay line's answer to the new code. A
+The stalls within the run came from the codes too. The tt run stalled at 211.073 ns, 2 ps
+after a trim change had finished its ramp: the reference fell at 211.000 ns, the model's logic
+clock follows it by 50 ps, the co-simulation by 1 ps more, and the bridge ramps for 20 ps. The
+step after the ramp's end crossed the delay line's answer to the new code. A
 second dummy source (``code_pace_source``) repeats the same 5 ps corners over 120 ps from each
 cycle's code change, every reference period.
 
