@@ -144,7 +144,9 @@ locked run          25.1          14 cycles at 0.5 ps, 1.79 minutes a cycle
 The signs run (about 18 CPU minutes in CI) is gone, and the locked run judges ten cycles where
 it judged four. The smaller step takes back what that saved: the two transistor runs at 0.5 ps
 cost 39 CPU minutes, where at 1 ps they would cost about 25. The bench stays above its target
-of 24 CPU minutes a corner. The injection fit is the next run to go, once the settling run's
+of 24 CPU minutes a corner. The settling run has since been paced over its code changes
+(loop-settle-start-stall.rst), and alone it then took 3.2 CPU minutes at tt from the same fit,
+which would bring the bench to about 53. The injection fit is the next run to go, once the settling run's
 ring is fitted to gc_dco and gc_div decks alone, and the settling run's own stalls
 (loop-settle-start-stall.rst) hold it at 4 ps.
 
