@@ -85,6 +85,12 @@ so the transistor runs now take a largest step of 0.5 ps. A free ring's error ad
 takes up the ring's own period, which every run of the bench sees at the same step.
 ``make step-study`` gives the locked run's own figures at 0.5 and 0.35 ps side by side.
 
+At ff the same short deck (band 23, fine 2212, trim 256, its reference placed from the ff
+bench's own free ring, folders ``ff_<step>``) completed at 2, 1.5, 1, 0.75 and 0.5 ps as well,
+in 149, 105, 181, 149 and 288 CPU seconds with other runs beside it. The ring's period there
+read 249.997, 249.993, 249.997, 250.001 and 249.985 ps, and the first injected cycle's e_k
+1.33, 0.82, 1.07, 1.28 and 0.62 ps.
+
 The locked run at both steps
 ----------------------------
 
