@@ -145,8 +145,9 @@ Results
 
 All figures are from the transistor schematic and from the model fitted at the same corner, with
 the balance found with gc_div's own output stage (``loop.bbpd_flip``) and the top level at a
-0.5 ps largest step. Each run went through a study configuration in its run folder that runs the
-committed bench with one simulation at a time (so that two corners could share two cores).
+0.5 ps largest step unless said otherwise. Each run went through a study configuration in
+build/runs/agree/study that runs the committed bench with one simulation at a time, so that two
+corners could share two cores.
 
 At tt (build/runs/agree/w2_tt, band 9, injection_carry -0.367) the model's trim was 266 and the
 transistor loop's 211. The larger gains moved fine from 1690 up to 1696 and back to 1693 by
@@ -195,6 +196,32 @@ That gives phase_error_pct 22.9 and freq_error_pct 17.7, so model_error_pct 22.9
 row at ss. Balance at ss: balance_e_k_ps +0.55 (+0.61 ps on transistors, +0.06 ps in the model),
 balance_trim_codes -62, rest_fine_walk_codes 3.5.
 
+At ff the bench ran only at a 1 ps largest step (build/runs/agree/s1_ff, through a study
+configuration that sets ``loop.TRANSISTOR_STEP_PS`` to 1 ps, band 24, injection_carry -0.550,
+step 1.83 ps). The model's trim was 158 and the transistor loop's 116. The responses were:
+
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+Edge from step  0      1      2      3      4      5      6      7      8      9      10
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+phase, trans.   -1.787 +1.090 -0.408 +0.356
+phase, model    -1.824 +1.192 -0.466 +0.445
+freq, trans.    -1.620 -0.379 -0.765 -0.360 -0.352 -0.136 +0.007 +0.051 +0.378 +0.166 +0.120
+freq, model     -1.609 -0.469 -0.866 -0.419 -0.435 -0.197 -0.099 +0.076 +0.209 +0.134 -0.054
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+
+That gives phase_error_pct 5.6 and freq_error_pct 9.5, so model_error_pct 9.5, with both loops
+reversing at edge 8. Balance at ff: balance_e_k_ps -0.19, balance_trim_codes -42,
+rest_fine_walk_codes 4.5.
+
+The same study configuration at tt (build/runs/agree/s1_tt, 1 ps step, trim 212, fine from
+1688) gave phase_error_pct 1.7 and freq_error_pct 25.8, against 13.6 and 17.6 at 0.5 ps. Its
+transistor loop reversed at edge 10 of the frequency step, against 9 at 0.5 ps and 7 in the
+model, and its frequency response lay 0.3 to 0.6 ps below the model's over edges 1 to 6. The two
+tt runs differ in their step and also in where the rest edges fell in the limit cycle (rest e_k
++0.20 ps at 1 ps, -0.19 ps at 0.5 ps), so the figure is not shown converged in the step. The rest
+level alone moves every edge of a response by up to half the limit cycle's swing (0.2 to 0.3 ps,
+about 10 % of the step), which is the figure's uncertainty as the bench now reads it.
+
 Attempts at ss
 ~~~~~~~~~~~~~~
 
@@ -227,6 +254,8 @@ Run                     CPU min Wall min Part
 w2_tt, 25 edges, 0.5 ps 52.5    52.8     free ring 275 s, stepped run 2594 s (106 ns)
 w2_ss, 25 edges, 0.5 ps about   52       stepped run 2563 s; the bench failed, so it printed
                         52               no CPU time
+s1_ff, 25 edges, 1 ps   30.2    30.2     free ring 192 s, stepped run 1385 s
+s1_tt, 25 edges, 1 ps   26.3    26.2     free ring 125 s, stepped run 1161 s
 ======================= ======= ======== ====================================================
 
 The stepped run holds the same 25 edges as the last frequency-step-only runs (14 of rest and 11
@@ -234,5 +263,5 @@ after the step), now with the phase step inside them, because the larger gains a
 bring the loop to rest in ten edges. The top level now runs at the loop bench's 0.5 ps largest
 step, where it costs about 24 CPU seconds a nanosecond against about 16 at 1 ps, so the bench
 takes about 53 CPU minutes a corner against the plan's 22. Blocks, model and free ring take
-about 9 of them.
+about 9 of them. At 1 ps the bench took 26 to 30 CPU minutes.
 
