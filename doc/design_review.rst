@@ -95,14 +95,14 @@ Findings on the plan
      - serious
      - Start trim 8 codes and fine 10 LSB off, run the realignment in the wide gear until two
        reversals, require that trim moved toward its settled value, and open the window after.
-     - loop bench: starts fine 10 LSB and trim 8 codes off the presets that it finds, runs the wide gear until two reversals (or rest after one, finding L1), and requires trim to move toward its settled value: at least a code from its start, with its first step pointing there (finding L5). Its transistor run from known offsets checks the signs of both detectors and of both code moves (own row loop_signs). The fault trim_sign reverses the realignment sign and the logic testbench catches it.
+     - loop bench: starts fine 10 LSB and trim 8 codes off the presets that it finds, runs the wide gear until two reversals (or rest after one, finding L1), and requires trim to move toward its settled value: at least a code from its start, with its first step pointing there (finding L5). Its locked transistor run checks that both detectors' decisions agree in sign with the e_k that it measures, wherever e_k lies beyond the dither (own row loop_signs, finding E7). The fault trim_sign reverses the realignment sign, and ``make test-rtl`` (tests/rtl/tb_loopf_trim.sv) catches it.
    * - R12
      - A 20 ps reference phase step is absorbed at the next injection, so an agreement figure
        built on it could not fail.
      - minor
      - Agreement is the worst of the phase step, a frequency step of about 8 fine LSB and a
        trim offset of 8 codes released.
-     - not covered yet: the agree bench is not built. The model's testbench has a warm start with a reference phase, frequency or ring period step for it.
+     - agree bench: model_error_pct, the worse of a reference phase step and a frequency step of 8 fine LSB, at every corner (locked row model_agreement). The release of a trim offset is not run.
 
 Cases from a second review of the plan
 --------------------------------------
@@ -222,7 +222,7 @@ Findings from the loop runs
        (doc/notes/loop-detector-edges.rst). The design fix, edges of the same shape at both
        detector inputs, is D1 below, and the settling run now takes the detector's decision
        from its flip on the transistor edges.
-     - loop bench (replay flip, signs run, period error); the design fix is D1 below
+     - loop bench (replay flip, sign check of the locked run, period error); the design fix is D1 below
    * - L7
      - tt and ss, settling run: without noise the detectors' decisions follow a fixed limit
        cycle, and at either trim code beside the balance they lean one way by more than 1 in 8,
@@ -232,8 +232,9 @@ Findings from the loop runs
        seed per cycle, until the noise budget gives the ring's jitter
        (doc/notes/loop-settle-jitter.rst). The signs run takes fine 20 LSB off, so that fine's
        part at the bang-bang detector (4 ps of e_k at tt, less trim's 0.85 ps) stands clear
-       of the two-run form's model error of about 1 ps.
-     - loop bench, settling run and signs run
+       of the two-run form's model error of about 1 ps. The signs run has since given way to
+       the sign check of the locked run (E7).
+     - loop bench, settling run
    * - L8
      - Model and logic bench, every corner: gc_div held fb_div for one ring period, so in ACQ the
        bang-bang detector read early only about one decision in N, fine ran toward the fast
@@ -289,8 +290,7 @@ raw waveforms of a clean-clone CI run), and the changed plan was read once more 
      - Every plate is pulled to vss with a time constant near 0.5 ns, and transistor runs start
        from settled plates (doc/notes/dco-floating-plates.rst).
      - dco bench: settle_ppm, the period change from 5 to 50 ns after a start and after the
-       largest fine bit turns off (own row dco_settle, 25 ppm), at every corner and both
-       temperature ends.
+       largest fine bit turns off (own row dco_settle, 25 ppm), at 100 °C at every corner.
    * - D3
      - A 371 ppm fine step at a carry beside the 4 GHz code at ss and 0 °C, because switch
        junctions do not scale with cspread; the weights were tuned to exactly 0.15 fF of wire.
@@ -373,3 +373,149 @@ raw waveforms of a clean-clone CI run), and the changed plan was read once more 
        segment's fb edges are checked against the ring's log, stalled ones too.
      - tests/test_loop.py (signs, locked-run figures, replay bisection and flip, ring edges,
        presets) and tests/test_spice_run.py (measures, tolerated lines).
+
+Review of the second landing
+----------------------------
+
+The second landing (the mux gate copies, the StrongARM detector, the unit-cell fine DAC, the
+gate-only trim, the whole logic, the model with its noise budget and the agree bench) was read
+with the run folders of a clean-clone CI run of commit 1fffecf, short reruns of the dco bench's
+decks, the balance deck and a plate's swing, and the loop's locked deck at eight largest steps.
+The revised plan was then read against its budgets (P1 to P5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The 1023 to 1024 and 2047 to 2048 changes kick the ring's phase by 7.24 ps (tt, 100 °C)
+       and 11.04 ps (ss, 100 °C) against 0.2 ps. A plate turning on dumps its share of r2's
+       swing at once, and a plate turning off returns it only as its 0.5 ns pull-down bleeds it.
+     - serious
+     - Memoryless fine cells, with the budgets of P3 to P5. Not built yet.
+     - dco bench: carry_kick_ps in the sign-off run at both temperature ends of every corner (own row dco_carry_kick), missed and listed in ``signoff/pending``. Each change is placed at one ring phase, not eight.
+   * - E2
+     - Off unit plates swing from -0.163 to +0.212 V at tt, 100 °C, so the off switches conduct
+       in reverse and the large cells' weights move with Vt and temperature (264 ppm fine step
+       at ff, 100 °C).
+     - serious
+     - As E1, no cell node swings beyond its rails or floats. Not built yet.
+     - dco bench: fine_lsb_ppm at every corner and both temperature ends (own row
+       dco_fine_lsb), missed and listed in ``signoff/pending``.
+   * - E3
+     - The dco bench opened its window 1.2 ns after a start while the band plates on mx still
+       relaxed, so the residue read -1.75 ps where a window at 3.7 ns gives -0.19 ps.
+     - serious (bench)
+     - The window opens on the first fb edge after 3.7 ns, and the free delays come from the four cycles just before it (doc/notes/dco-residue-window.rst).
+     - dco bench: residue_ps (own row dco_mux_residue). It now misses at tt and ff because ref_inj rises faster than fb (E5).
+   * - E4
+     - The loop and agree balance decks drove fb_div from an ideal 20 ps ramp. With a copy of
+       gc_div's output gate, gc_bbpd flips 0.58 ps later (tt, trim 256).
+     - serious (bench)
+     - The balance deck drives fb_div through a copy of gc_div's own fb buffer, retiming flop and output gate, and every trim code that the loop bench computes comes from it (doc/notes/loop-balance-div-edge.rst).
+     - loop bench, balance deck (0.58 ps later flip at tt, trim 256); the agree bench takes its balance from the same deck.
+   * - E5
+     - gc_refbuf's replica has a fixed load tuned to r2 at tt while r2's band load spans 0 to
+       23 fF, and the dco bench never injected through gc_refbuf.
+     - minor
+     - The dco bench injects through gc_refbuf and prints rise_mismatch_pct (the apd bench already did). The replica does not track the band yet, and the apd bench prints no rise times.
+     - dco bench: rise_mismatch_pct, -10.6 / -8.8 % at tt (0 / 100 °C), +2.6 / +3.0 % at ss, -22.8 / -24.1 % at ff (doc/notes/dco-residue-window.rst); the replica stands in ``signoff/pending`` (refbuf-replica).
+   * - E6
+     - The binding model_agreement row ran only from a configuration outside signoff/, on the
+       frequency step alone, and rest not reached gated nothing.
+     - serious
+     - The agree bench runs from signoff/gullclock.toml at tt, ss and ff, with a reference phase step and a frequency step in one transistor run from each loop's own balance, and fails when the loop is not at rest (doc/notes/agree-bench.rst).
+     - agree bench: model_error_pct (locked row model_agreement), balance_e_k_ps and balance_trim_codes (own rows agree_balance_e_k and agree_balance_trim) at every corner.
+   * - E7
+     - The loop bench judged 4 transistor cycles where the specification asks for ten, and its
+       settling run made gc_apd behavioural.
+     - serious
+     - One transistor run of 14 reference cycles (four skipped, ten judged) from the settled codes replaces the signs run, and its decisions must agree in sign with its e_k. The settling run still takes gc_apd's decision from a replay and its ring from an injection fit, so that part stands in ``signoff/pending`` (loop-settling-form).
+     - loop bench: judged_cycles, signs_ok (own row loop_signs), period_error, ref_spur, power, out_duty at every corner.
+   * - E8
+     - dco_carry_kick and dco_settle ran only outside CI, and the model's fine curve had no
+       kicks, so the temperature ramp never met a carry.
+     - serious
+     - The kicks run in the sign-off run at both temperature ends, and the settling at 100 °C, where the off plates swing furthest. The model does not take the kicks yet.
+     - dco bench: carry_kick_ps and settle_ppm (own rows dco_carry_kick and dco_settle) in every sign-off run; the model's kicks stand in ``signoff/pending`` (model-kicks).
+   * - E9
+     - The model's sel check reduced to the abs(e_k) < T/8 check, its N-edges check was true by
+       construction, and bands other than 0, 31 and one middle band were interpolated.
+     - serious
+     - The model's testbench counts the N edges from the edges that the model generates, places sel from the divider's window delays that the model bench measures, and asserts fine and trim off their ends while locked; the ramp runs up and down; the band of every ratio is measured at fine 2048 at both temperature ends (doc/notes/model-assertions.rst). The divider, reference path and detector offsets are still measured at one temperature.
+     - tests/test_model.py (each check failing on a case built to break it); model bench at every corner.
+   * - E10
+     - The TRIM path in which trim rests at an end and sets CAL_FAIL was never run.
+     - minor
+     - Logic bench cases trim_end_0 and trim_end_511. With the measured ring carry, trim_end_0 showed that gc_trim narrowed its gear at TRIM's start and then walked one code in 16 cycles; gc_trim now gives the wide gear back when trim walks before it first settles (doc/notes/logic-trim-end.rst).
+     - logic bench (rows logic_bench and logic_cases); tests/rtl/tb_loopf_trim.sv.
+   * - E11
+     - The CI run of commit 1fffecf took 71.1 minutes wall and 390 CPU minutes on 8 cores,
+       most of it the loop bench's settling run, which stalled at every corner.
+     - serious
+     - The settling run is paced over each cycle's code change and no longer stalls at 40 ps at tt; the signs run is gone. The locked run now takes a 0.5 ps step for accuracy (E13), which takes back what that saved, and the dco and agree benches run more in CI, so the budget is still missed (``signoff/pending``, ci-budget).
+     - every bench prints cpu_minutes; the datasheet's run-time table
+   * - E12
+     - The pending list, the review table and the datasheet carried figures older than the
+       README's, and named a layout fault that no pending row held.
+     - minor
+     - Refreshed from the last CI run. The layout fault has its own pending row (fault-layout).
+     - README, datasheet and ``signoff/pending`` against the last CI run
+   * - E13
+     - The loop's locked deck stopped with "Timestep too small" at largest steps of 0.5, 0.9,
+       1.5 and 2 ps, at a corner of the reference PULSE, and its figures at 1 ps are not
+       converged in the step (ss period error 0.96 / 1.23 / 1.58 ps at 0.75 / 1 / 1.25 ps).
+     - serious
+     - The reference is a clock with rounded 25 ps edges behind 200 ohm, the code drivers' supply has 1 ohm and 10 pF, and the top-level deck runs at reltol 1e-4, so the locked deck runs at 0.35 to 2 ps at tt and 0.5 to 2 ps at ff. The step is 0.5 ps: the ring period moves 0.04 ps from 1 to 0.5 ps and 0.008 ps from 0.5 to 0.35 ps (doc/notes/loop-locked-stall.rst).
+     - ``make step-study`` (the locked deck at 0.5 and 0.35 ps at tt and ss). At tt the period error is 0.863 / 0.755 ps, converged within a tenth of its margin, and the spur -54.4 / -56.9 dBc, which is not, so it carries 2.5 dB of step uncertainty.
+
+The revised plan against its budgets
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The first CPU table gave 2 to 5 times less than the benches cost, about 440 CPU minutes
+       in all against 200.
+     - fatal
+     - The table is re-derived from measured figures with targets, and every bench prints its
+       CPU minutes.
+     - cpu_minutes of every bench in the CI run; the datasheet's run-time table
+   * - P2
+     - Two skipped cycles judge the start: at tt, e_k read -1.32, +0.94, +0.85 and -0.41 ps
+       in cycles 1 to 4.
+     - serious
+     - At most four skipped cycles and ten judged.
+     - loop bench: judged_cycles (ten of fourteen).
+   * - P3
+     - One varactor fin switches 19 to 34 aF (3 to 5 LSB), so a dithered fin moves e_k by 1.2
+       to 1.6 ps.
+     - serious
+     - No dithered line holds a fin; sub-fin weights sit on a less sensitive node. Part of the
+       memoryless fine cells, not built yet.
+     - not covered yet (``signoff/pending``, fine-cells)
+   * - P4
+     - A 4-unit varactor group couples about 5.6 fC a line edge, and 1.6 ps of skew between
+       opposite lines at a carry moves r2's next crossing by up to 0.64 ps.
+     - serious
+     - Rising and falling line edges matched within 0.4 ps, or groups of one unit, and kicks
+       measured at eight ring phases. Not built yet.
+     - not covered yet (``signoff/pending``, fine-cells)
+   * - P5
+     - A varactor's on/off ratio near 2.1 leaves about 10 fF more off-load on r2, so fmax at ss
+       and 100 °C falls from 5.17 to about 4.58 GHz.
+     - serious
+     - Half-span within about 1.4 times its need, or a faster ring. Not built yet.
+     - dco bench: fmax_all_off_ghz at ss (own row dco_fmax_all_off), met with today's cells

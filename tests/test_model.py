@@ -428,7 +428,9 @@ def test_sel_check_fails_on_each_margin(testbench, which):
     assert lines and all("sel margin" in line for line in lines)
     least, *margins = (float(value) for value in SEL_LINE.search(lines[0]).groups())
     print(f"margins {margins} ps, least {least} ps")
-    assert margins[which] == pytest.approx(least, abs=0.05)
+    # The margins print to 0.1 ps and the least to 0.01 ps
+    assert min(range(4), key=lambda k: margins[k]) == which
+    assert margins[which] == pytest.approx(least, abs=0.06)
     assert least == pytest.approx(10.0, abs=3.0)
     assert all(margin >= period / 8 for k, margin in enumerate(margins) if k != which)
 
