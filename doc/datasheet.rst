@@ -6,7 +6,7 @@ on ASAP7 at 0.7 V ±5 % over 0 to 100 °C. Every transistor figure below comes f
 of the schematic with estimated wire loads (0.15 fF on every local net, four times that on
 every net between blocks); nothing is drawn or extracted. Model figures come from the
 real-number model and say so. Each figure names the bench that made it. Unless a row says
-otherwise, the figures are from the CI run of commit 515361c (``signoff run`` in a clean
+otherwise, the figures are from the CI run of commit 707713c (``signoff run`` in a clean
 clone with an empty HOME, the whole configuration at tt, ss and ff), which ended SIGNOFF OPEN
 with every failure on the pending list. You can run one bench at one corner with
 ``signoff sim signoff/gullclock.toml BENCH --corner CORNER``.
@@ -16,50 +16,59 @@ Closed loop
 
 The loop bench runs the two-run form. It finds its presets at the corner from short gc_dco
 runs, then runs the top level free from its presets with the reference held off (the ring's
-period, the divider's delay and the ring's Nth edge) and the reference path alone with the
-ring's loads at two trim codes. An 8-cycle transistor run with injection on at the presets
-fits the settling run's ring: its period there, the divider's delay and the Nth fb edge's
-ramp. gc_apd's flip is found by replaying that run's own cmp_ref, cmp_fb and apw into it (apd
-flip below). The settling run has that behavioural ring and divider, with the aperture
-detector's decision taken at the flip, the reference buffer, delay line and bang-bang detector
-as transistors, the logic co-simulated and no jitter. It starts in TRACK with fine 10 LSB and
-trim 8 codes off the presets and runs until trim settles and a window of 16 reference cycles
-is complete. Two transistor runs, every block as transistors and the logic co-simulated, then
-judge the loop. One runs 8 reference cycles from the settled codes and judges the last four.
-The other runs 12 cycles beside the settling run from fine 20 LSB and trim 8 codes off the
-presets, and must see bb_early 0 and apd_early 1 in every cycle from the fifth on, with both
-codes moving back. Each transistor run
-places its reference from the free run's Nth edge, moved by the fine slope
-(doc/notes/loop-bench-time.rst).
+period, the divider's delay and the ring's Nth edge). The balance deck finds where gc_bbpd flips
+with fb_div driven through a copy of gc_div's own fb buffer, retiming flop and output gate
+(review finding E4), and every trim code that the bench computes comes from it. An 8-cycle
+transistor run with injection on at the presets fits the settling run's ring (its period there,
+the divider's delay and the Nth fb edge's ramp), and gc_apd's flip is found by replaying that
+run's own cmp_ref, cmp_fb and apw into it (apd flip below). The settling run has that
+behavioural ring and divider, with the aperture detector's decision taken at the flip, the
+reference buffer, delay line and bang-bang detector as transistors, the logic co-simulated and
+no jitter. It starts with fine 10 LSB and trim 8 codes off the presets, in TRIM's wide gear, and
+runs until trim settles and a window of 16 reference cycles is complete. Its time step is held
+short over each cycle's code change, so it runs at a 40 ps largest step without a stall
+(doc/notes/loop-settle-start-stall.rst).
+
+One transistor run then judges the loop: every block as transistors and the logic
+co-simulated, 14 reference cycles from the settled codes at a 0.5 ps largest step, the first
+four skipped and ten judged. Its bang-bang and aperture decisions must agree in sign with the
+e_k that it measures wherever e_k lies beyond the dither, at least two cycles judged. The
+reference is a clock with rounded 25 ps edges behind 200 Ω and the code drivers' supply has
+1 Ω and 10 pF of decoupling, so the deck runs at every largest step from 0.35 to 2 ps
+(doc/notes/loop-locked-stall.rst).
 
 =================================  ==========  ==========  ==========  ==========  =================
 Figure                             tt          ss          ff          Limit       Run
 =================================  ==========  ==========  ==========  ==========  =================
-locked (settling, transistor and   1           1           1           1           settling and
-signs runs)                                                                        transistor runs
-settled after (reference cycles)   202         260         256                     settling run
-trim margin                        41.1 %      45.7 %      22.1 %      ≥ 10 %      settling run
-period error                       0.58 ps     1.23 ps     0.47 ps     ≤ 3 ps      transistor run
-reference spur                     -61.7 dBc   -54.4 dBc   -56.8 dBc   ≤ -35 dBc   transistor run
-power, analog blocks               0.46 mW     0.37 mW     0.67 mW     ≤ 8 mW (tt) transistor run
+locked (settling and transistor    1           1           1           1           settling and
+runs)                                                                              transistor runs
+settled after (reference cycles)   252         202         303                     settling run
+trim margin                        40.3 %      45.8 %      22.1 %      ≥ 10 %      settling run
+period error                       0.65 ps     1.23 ps     0.74 ps     ≤ 3 ps      transistor run
+reference spur                     -60.7 dBc   -55.6 dBc   -54.0 dBc   ≤ -35 dBc   transistor run
+power, analog blocks               0.45 mW     0.37 mW     0.66 mW     ≤ 8 mW (tt) transistor run
 output duty cycle                  49.9 %      49.4 %      50.2 %      45 to 55 %  transistor run
-worst e_k                          0.40 ps     1.18 ps     0.54 ps     < T/8       transistor run
-detector and code signs right      1           1           1           1           signs run
+worst e_k                          0.45 ps     1.23 ps     0.67 ps     < T/8       transistor run
+judged cycles                      10          10          10          ≥ 10        transistor run
+decisions agree in sign with e_k   1 (3)       1 (4)       1 (3)       1           transistor run
+(cycles beyond the dither)
 gc_apd's flip on the loop's own    -0.17 ps    +0.05 ps    -0.36 ps    ±0.5 ps     replay of the
 edges (e_k)                                                                        injection fit
 =================================  ==========  ==========  ==========  ==========  =================
 
-The settling run at ff stalled at its start and at cycle 32 and went on at the smaller steps,
-each continuation from its last whole cycle (doc/notes/loop-settle-start-stall.rst). The loop
-bench took 53.0 / 45.8 / 60.6 minutes wall at tt / ss / ff in that run. The trim margins come
-with the reference path's RC in the ref_pd branch (doc/notes/refbuf-path-tracking.rst), which
-moved the settled trim from 24.3 % to 45.7 % of the line at ss and from 45.0 % to 22.1 % at ff.
+The transistor figures are from the schematic at a 0.5 ps largest step. ``make step-study``
+runs the locked deck at 0.5 and 0.35 ps at tt and ss. A run of it by hand at tt from the codes of
+run build/runs/loop/tt1 gave a period error of 0.863 / 0.755 ps and a spur of -54.4 / -56.9 dBc
+at 0.5 / 0.35 ps. The period error is converged within a tenth of its margin, and the spur
+carries 2.5 dB of uncertainty from the step. The settling runs did not stall at any corner.
+With gc_trim's wide-gear change (doc/notes/logic-trim-end.rst) the run at ff settled after 303
+cycles, against 256 in the CI run of commit 515361c.
 
 gc_apd flips within 0.5 ps of e_k = 0 on the loop's own edges at every corner, because it
 compares two enabled copies of the mux's own gate with the same load (review finding D1). In the
 first loop it flipped at +2.41 / +4.20 / +1.23 ps, which set period errors of 3.14 / 6.16 /
-2.59 ps. The transistor run at ss still rests at e_k of 0.42 to 0.70 ps after its first judged
-cycle, which sets most of its period error.
+2.59 ps. In the transistor run at ss, e_k still rings to 1.23 ps in the first judged cycles and
+then rests at 0.24 ps, so the ringing sets its period error.
 
 Blocks
 ------
@@ -73,13 +82,16 @@ Figure                            Bench                  tt          ss         
 ================================  =====================  ==========  ==========  ==========  ========
 DCO lowest frequency (worse end)  dco                    2.44 GHz    1.83 GHz    3.31 GHz    ≤ 3.5
 DCO highest frequency (worse end) dco                    6.09 GHz    5.17 GHz    7.15 GHz    ≥ 4.75
-Least band overlap                dco                    90.3 %      89.9 %      92.6 %      ≥ 10 %
-Fine LSB about the 4 GHz code     dco                    89 ppm      113 ppm     263 ppm     ≤ 100
+Least band overlap                dco                    90.3 %      89.9 %      92.5 %      ≥ 10 %
+Fine LSB about the 4 GHz code     dco                    88.5 ppm    113 ppm     263 ppm     ≤ 100
 Fine half-span less its need      dco                    9.1 %       8.7 %       4.2 %       ≥ 0
-Mux residue, open loop            dco                    -1.71 ps    -2.47 ps    -0.36 ps    ±0.3 ps
+Mux residue, open loop            dco                    -0.43 ps    -0.17 ps    -0.68 ps    ±0.3 ps
 fb / ref_inj rise, 20 to 80 %     dco, 100 C             21.1 /      24.7 /      18.4 /
-                                                         21.0 ps     24.7 ps     18.4 ps
-cmp_fb less cmp_ref fall skew     dco, 100 C             -0.03 ps    -0.01 ps    -0.02 ps
+                                                         19.2 ps     25.4 ps     14.0 ps
+ref_inj rise less fb's (worse)    dco                    -10.6 %     +3.0 %      -24.1 %     ±5 %
+cmp_fb less cmp_ref fall skew     dco, 100 C             -0.13 ps    +0.07 ps    -0.30 ps
+Carry kick (worse end)            dco                    8.57 ps     5.99 ps     5.59 ps     ≤ 0.2 ps
+Period change 5 to 50 ns          dco, 100 C             3.46 ppm    0.75 ppm    3.76 ppm    ≤ 25 ppm
 Delay line range                  dly                    53.72 ps    64.06 ps    50.17 ps    ≥ 40 ps
 Delay line largest step           dly                    0.113 ps    0.133 ps    0.108 ps    < 0.5 ps
 Delay line monotonic              dly                    1           1           1           1
@@ -95,19 +107,18 @@ sel margin to the fb edges        div                    0.215 T     0.141 T    
 count errors, ss, passives 0.8    div                                0                       0
 ================================  =====================  ==========  ==========  ==========  ========
 
-The dco bench now sweeps the bands in two runs that step the code through the kit drivers
-while the ring runs, and reads each band's settled period, so its highest frequencies are 0.3
-to 1.4 % above those of the runs from an operating point, which read a few periods of start-up
-(doc/notes/dco-bench-time.rst). The dco rows that miss are the fine LSB at carries of the
-rebuilt fine cells (doc/notes/dco-fine-units.rst) and the open-loop mux residue, whose cause in
-the open-loop run is not found yet; the loop itself rests at the detector's flip within
-0.5 ps. gc_div closes the injection window from gc_dco's early tap on mxd, ahead of Rmx
-(doc/notes/div-window-close.rst). gc_div now holds fb_div for floor(N/2) ring periods, less
-about 0.15 period where its count clears it (doc/notes/div-design.rst). The dco bench's seeded
-residue, settling, supply and kick runs take most of its CPU time, so they run only in ``make
-dco-long``. Their last figures, from the runs of the repairs, are in
-doc/notes/dco-floating-plates.rst (period change 0.2 to 3.5 ppm from 5 to 50 ns, against
-25 ppm) and doc/notes/dco-carry-kick.rst (kick 1.9 to 11 ps, against 0.2 ps).
+The dco bench sweeps the bands in two runs that step the code through the kit drivers while the
+ring runs, and reads each band's settled period (doc/notes/dco-bench-time.rst). It injects
+through gc_refbuf itself, as the loop does, and prints ref_inj's rise time against fb's in the
+band in use (rise_mismatch_pct, review finding E5). The open-loop mux residue is read on the first
+fb edge after 3.7 ns, once the band plates on mx have settled, against the free delays of the
+four cycles before it (review finding E3, doc/notes/dco-residue-window.rst). It now follows the
+rise-time gap, about 0.02 ps more negative for each percent by which ref_inj rises faster than
+fb, because gc_refbuf's replica load is fixed at r2's load in band 8 at tt. The carry kicks run
+at both temperature ends and the plates' settling at 100 °C in every sign-off run (review
+finding E8). The kicks miss their 0.2 ps by ten to forty times with today's switched-capacitor
+fine cells (doc/notes/dco-carry-kick.rst). Only the seeded mux residue and the supply runs stay
+in ``make dco-long``.
 
 Model and noise budget
 ----------------------
@@ -119,32 +130,45 @@ cycle, writes the model's parameter file and runs the model. The jitters are est
 a noisy simulation. Each ring run starts from its switched plates' running charge, and each
 period is read as settled (doc/notes/model-bench-time.rst).
 
+The model's testbench counts the N output edges of every locked cycle from the edges that the
+model puts out, places sel from the divider's window delays that the model bench measures (with
+injection on) and checks it clear of both fb edges, and asserts that the loop never reports lock
+with fine or trim at an end. Each check is shown failing on a case built to break it
+(tests/test_model.py, doc/notes/model-assertions.rst). The bench measures fine 2048 at both
+temperature ends in every band either side of each ratio's period, and the temperature ramp runs
+from 0 to 100 °C and back.
+
 =====================================  ==========  ==========  ==========  ==========  ==========
 Figure                                 tt          ss          ff          Limit       Source
 =====================================  ==========  ==========  ==========  ==========  ==========
 ratios of 14 to 19 not locked          0           0           0           0           model
-cold start to lock                     4.52 µs     10.60 µs    30.98 µs    ≤ 10 µs     model
+cold start to lock                     5.02 µs     7.72 µs     11.74 µs    ≤ 10 µs     model
                                                                            (stretch)
 slips / losses of lock, 0 to 100 °C    0 / 0       0 / 0       0 / 0       0 / 0       model
-tracking bandwidth                     0.66 MHz    0.51 MHz    0.52 MHz    ≤ 25 MHz    model
+and back
+tracking bandwidth                     0.53 MHz    0.64 MHz    0.35 MHz    ≤ 25 MHz    model
 integrated random jitter (estimate)    0.47 ps     0.55 ps     0.44 ps     ≤ 3.5 ps    model
 ring's carry across an injection       -0.358      -0.223      -0.541                  model bench
 ring white jitter a period (estimate)  0.277 ps    0.315 ps    0.265 ps    ≤ 0.2 ps    noise
                                                                            (stretch)   budget
-ring flicker, cycle to cycle           0.0028 ps   0.0029 ps   0.0028 ps               noise
+ring flicker, cycle to cycle           0.0028 ps   0.0028 ps   0.0027 ps               noise
                                                                                        budget
 gc_refbuf jitter an edge (estimate)    0.070 ps    0.085 ps    0.053 ps    ≤ 0.2 ps    noise
                                                                                        budget
-divider delay, fb to fb_div            42.6 ps     61.6 ps     31.7 ps                 model bench
+divider delay, fb to fb_div            43.9 ps     63.3 ps     32.9 ps                 model bench
+sel open after the fb fall             62.6 ps     71.5 ps     54.5 ps                 model bench
+sel close after the injected edge      55.9 ps     75.8 ps     44.2 ps                 model bench
 =====================================  ==========  ==========  ==========  ==========  ==========
 
 The model carries the ring's phase across an injection by the measured share
-(doc/notes/model-injection-carry.rst), which halves the tracking bandwidth at tt. The cold start
-misses its stretch figure at ss and ff. At ff it grew from 7.46 µs in the CI run of commit
-ac6e757, with the reference path's RC and the carry both new, and which of them moved it is not
-traced. Over many starts at tt and ss the cold start is bimodal, because gc_trim's rest rule
-narrows the gear before trim has moved (signoff/pending, cold-start-trim). The ring's
-white jitter a period misses the plan's stretch budget of 0.2 ps at every corner.
+(doc/notes/model-injection-carry.rst). The cold start meets its stretch figure at tt and ss and
+misses it at ff. It was 12.24 µs at ss and 14.26 µs at ff (model bench runs
+build/runs/model/model_ss3 and model_ff3) before gc_trim gave back its wide gear to a trim that
+walks after a rest (doc/notes/logic-trim-end.rst). The divider delay is now read with injection
+on, 1.3 ps longer at tt than with injection off. The tracking bandwidth moves by up to half
+between runs whose band tables differ by under 0.2 % (doc/notes/model-bandwidth-spread.rst), far
+inside its limit. The ring's white jitter a period misses the plan's stretch budget of 0.2 ps at
+every corner.
 
 With gc_div's first fb_div of one ring period, the bang-bang detector read early only about one
 decision in N in ACQ, and the model locked from cold only where the band search left the ring
@@ -155,8 +179,14 @@ Logic
 -----
 
 The logic testbench (``benches/logic.py``) closes gc_ctrl's loops around the model with the
-divider as built. It runs 13 cases and finds no failed check. The Icarus reset test of the
-whole logic finds no unknown output after reset. The loss-of-lock rule is four 64-cycle windows
+divider as built, at typed-in parameters with the ring's measured carry across an injection
+(-0.358). It runs 15 cases, among them trim resting at code 0 and at code 511 in TRIM, which must
+end in CAL_FAIL with injection off and the codes held (review finding E10), and finds no failed
+check (run build/runs/integ/logic_trim, model). The trim_end_0 case first showed that gc_trim
+narrowed its gear at TRIM's start, while the fine loop had not yet moved e_k, and then walked one
+code in 16 cycles. gc_trim now gives the wide gear back to a trim that walks before it first
+settles (doc/notes/logic-trim-end.rst). The Icarus reset test of the whole logic finds no unknown
+output after reset. The loss-of-lock rule is four 64-cycle windows
 in a row, each with at least 48 like decisions the same way, or a code at an end
 (doc/notes/logic-loss-of-lock.rst).
 
@@ -180,21 +210,39 @@ Agreement with the transistors
 ------------------------------
 
 The agree bench fits the model at its corner as the model bench does, then runs the whole
-transistor top level from the model's codes, fourteen injected edges of rest and eleven edges
-after a reference frequency step of 8 fine LSB, and runs the model on the same step from its
-own rest. Both loops run the fine loop in the wide gear, because the narrow gear would need 64
-reference cycles, and hold trim. The release of an 8-code trim offset is not run, and a
-reference phase step is not compared, because the model absorbs it at the next injection
+transistor top level from the model's codes at the loop bench's 0.5 ps step: ten injected edges
+of rest, a reference phase step of 8 fine LSB of reference period at edge 10, and a reference
+frequency step of the same size at edge 14, with eleven edges after it. It runs the model on
+each step from its own rest, with the step placed at eight successive cycles, and compares each
+transistor response with the model run whose decisions before the step match it. model_error_pct
+is the worse of the two steps' worst differences, as a share of the step. Both loops set their
+gains through gc_ctrl's register port: the model runs ki 8 (0x080F at address 3) with trim held
+(0x0012 at address 0), and the transistor loop runs ki 32, 16 and then 8 from edges 0, 3 and 5,
+with trim held, so that it reaches its rest within the ten edges. The bench fails when the
+transistor loop is not at rest before a step. The release of an 8-code trim offset is not run
 (doc/notes/agree-bench.rst).
 
-The transistor ring carries part of a cycle's phase error across an injection, with the
-opposite sign, and the model now carries the share that the model bench measures (-0.358 at tt,
--0.223 at ss). With it the bench gave a worst difference of 10.7 % of the step at tt against the
-specification's 20 % (build/runs/carry/agree_tt3, outside CI), where the model without the carry
-gave 51 % on an earlier run of the bench. The same bench at ss, started through a study
-configuration in its run folder, gave 7.6 % (build/runs/carry/agree_ss14), and ff has not been
-run. The bench takes 35 to 45 CPU minutes a corner, against the plan's 15, so it runs outside
-CI and the row stands in ``signoff/pending``.
+=================================  ==========  ==========  ==========  ==========
+Figure                             tt          ss          ff          Limit
+=================================  ==========  ==========  ==========  ==========
+worst difference, phase step       13.6 %      22.9 %      2.0 %
+worst difference, frequency step   17.6 %      17.6 %      17.2 %
+model_error_pct (the worse)        17.6 %      22.9 %      17.2 %      ≤ 20 %
+e_k at rest, transistors less the  -0.16 ps    +0.55 ps    -0.13 ps    ±0.5 ps
+model
+balance trim, transistors less     -55         -62         -42         ±51
+the model
+CPU minutes                        32.7        31.4        32.3
+=================================  ==========  ==========  ==========  ==========
+
+The agreement misses at ss on the phase step, where the transistor loop turns back two edges
+after the model, and this is the first recorded attempt on the bench as it now stands. At tt a
+run at a 1 ps step gave 25.8 % (build/runs/agree/s1_tt), so the figure is not shown converged in
+the step, and where the rest edges fall in the limit cycle moves every edge by 0.2 to 0.3 ps,
+about a tenth of the step. The model's balance lies 42 to 62 trim codes from the transistor
+loop's, because the model bench's bang-bang offset and reference path put the flip 4 to 6 ps
+earlier than the loop bench's balance deck (doc/notes/agree-balance.rst). All three rows stand in
+``signoff/pending``.
 
 Planted faults
 --------------
@@ -213,7 +261,7 @@ apd_fb_input  blocks/gc_apd.sp  the pmos of the fb input inverter has 3      row
 
 The apd_fb_input figures are from the schematic, from ``signoff sim`` of the apd bench on a
 patched copy at commit 2cf0b15 (build/runs/s11/fapd_tt and fapd_ss); the CI run of commit
-515361c caught both faults. A circuit fault that moves a row of the model by its figure is not built, and the layout fault
+707713c caught both faults. A circuit fault that moves a row of the model by its figure is not built, and the layout fault
 comes with the logic's flow. Both stand in ``signoff/pending``.
 
 Crossings
@@ -260,28 +308,34 @@ ring noise deck, and gc_obuf is covered by no crossing. Both stand in ``signoff/
 Run time
 --------
 
-The CI run of commit 515361c took 66.2 minutes wall and 350 CPU minutes (user and system) for
-the whole of ``.ci/run`` on 8 cores, against a budget of 45 minutes and 200 CPU minutes. For its
-first hour the machine also ran two agree bench runs outside CI, so its wall time is longer than
-on an idle machine. The loop bench took 53.0 / 45.8 / 60.6 minutes wall at tt / ss / ff, and the
-faults check 5.4 minutes after the spec check. The agree bench runs outside CI, because it takes
-35 to 45 CPU minutes a corner. Wall times of the CI run of commit 49c9836, beside the other
-benches:
+The CI run of commit 707713c took 52.5 minutes wall and 323 CPU minutes (user and system) for
+the whole of ``.ci/run`` on 8 cores, against a budget of 45 minutes and 200 CPU minutes. The
+sign-off's spec check took 49.6 minutes and its faults check 2.2 minutes. Every bench prints its
+CPU minutes (``cpu_minutes``, this process and every simulation it waited for) and most print
+their wall minutes (``bench_minutes``). Figures of that run:
 
-=====  ===========================  ===========================================================
-Bench  Minutes a corner             CPU, measured on its own (doc/notes/*-bench-time.rst)
-=====  ===========================  ===========================================================
-loop   48 (tt), 55 (ss)             about 20 CPU seconds a nanosecond of the transistor top level
-dco    11 to 15 a temperature end   13.6 to 18.5 CPU minutes a temperature end
-model  9 to 10                      11.6 to 14.1 CPU minutes
-div    5 to 11                      5.6 to 9.5 CPU minutes
-dly    4 to 10                      about 5 CPU minutes
-apd    6                            about 5 CPU minutes
-=====  ===========================  ===========================================================
+=====  ==================================  ==================================  ==============
+Bench  CPU minutes, tt / ss / ff           Wall minutes, tt / ss / ff          Target, CPU a
+                                                                               corner
+=====  ==================================  ==================================  ==============
+loop   36.0 / 34.2 / 39.4                  41.7 / 40.1 / 45.3                  24
+agree  32.7 / 31.4 / 32.3                  32.4 / 30.5 / 30.7                  22
+dco    7.3 + 13.1 / 8.3 + 14.0 /           6.1 + 10.1 / 7.2 + 10.6 /           10
+       6.6 + 12.7 (0 °C + 100 °C)          5.6 + 9.2
+model  7.6 / 6.7 / 7.7                     not printed                         5
+div    3.6 / 2.6 / 3.9 (2.2 with fast      not printed                         3
+       passives at ss)
+dly    2.6 / 2.6 / 2.6                     1.9 / 1.9 / 2.0                     2
+apd    1.9 / 2.1 / 1.9                     not printed                         3
+logic  0.2 (once)                          not printed                         3
+=====  ==================================  ==================================  ==============
 
-The budget stands in ``signoff/pending`` (review finding D7). The transistor top level needs its
-1 ps step (a 2 ps run stopped with "Timestep too small"), so its cost is set by its devices, and
-the loop bench's runs are as short as their judged cycles allow (doc/notes/loop-bench-time.rst).
+The budget stands in ``signoff/pending`` (ci-budget). The loop and agree benches hold most of it,
+because their transistor top level runs at a 0.5 ps largest step, which its figures need
+(review finding E13, doc/notes/loop-locked-stall.rst). At 1 ps it would cost about two thirds as
+much, but its period error and the agreement move with the step there. The loop bench's 8-cycle
+injection fit is the next run to go, once the settling ring is fitted to gc_dco and gc_div decks
+alone (doc/notes/loop-bench-time.rst).
 
 Plots
 -----

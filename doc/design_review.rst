@@ -348,7 +348,9 @@ raw waveforms of a clean-clone CI run), and the changed plan was read once more 
        restart from settled or saved states and run several codes in one deck. The budget is
        still missed: the transistor top level costs about 20 CPU seconds a nanosecond at the
        1 ps step it needs, and the agree bench adds 35 to 45 CPU minutes a corner. The CI run
-       of commit 515361c took 66.2 minutes and 350 CPU minutes.
+       of commit 515361c took 66.2 minutes and 350 CPU minutes, and that of commit 707713c,
+       with the agree bench in it and the transistor runs at a 0.5 ps step (E13), 52.5
+       minutes and 323 CPU minutes.
      - run times in the datasheet; the budget stands in the pending list (ci-budget).
    * - D8
      - gc_dly's loads had source, drain and well on the trim bit, so a 3-fin driver gave a

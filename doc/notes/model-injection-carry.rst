@@ -11,8 +11,9 @@ and -0.23 ps). Both read a carry of about -0.38 when the constant part of e_k is
 
 The first model restarted the ring whole at every injection, so a phase error was gone by the
 next cycle and the agree bench could not match the transistor loop's second edge after a step.
-With the carry the agree bench's model_error_pct is 10.7 at tt and 7.6 at ss
-(doc/notes/agree-bench.rst).
+With the carry the agree bench of that time, on a frequency step alone at a 1 ps step, gave a
+model_error_pct of 10.7 at tt and 7.6 at ss. The bench now compares a phase step and a frequency
+step at the loop bench's 0.5 ps step, and its figures are in doc/notes/agree-bench.rst.
 
 The model term
 --------------

@@ -28,19 +28,20 @@ Spur Cancellation").
 
 ## Results
 
-The figures are from the schematic with estimated wire loads, from the CI run of commit 515361c
+The figures are from the schematic with estimated wire loads, from the CI run of commit 707713c
 (`.ci/run` in a clean clone, `signoff run` at tt, ss and ff), which ended SIGNOFF OPEN with
-every failure on the pending list. The loop figures come from `benches/loop.py` in its two-run form: the settling run has a
-behavioural ring, divider and aperture decision fitted at the corner, and the transistor runs
-have every block as transistors, started in lock from the settled codes.
+every failure on the pending list. The loop figures come from `benches/loop.py` in its two-run
+form: the settling run has a behavioural ring, divider and aperture decision fitted at the
+corner, and the transistor run has every block as transistors, started in lock from the settled
+codes, with ten of its fourteen reference cycles judged at a 0.5 ps step.
 
 | Figure | Worst corner | Limit | Run |
 |---|---|---|---|
-| locked (settling, transistor and signs runs) | 1 at tt, ss and ff | 1 | loop bench |
+| locked (settling and transistor runs) | 1 at tt, ss and ff | 1 | loop bench |
 | period error | 1.23 ps (ss) | ≤ 3 ps | loop bench, transistor run |
-| reference spur | −54.4 dBc (ss) | ≤ −35 dBc | loop bench, transistor run |
+| reference spur | −54.0 dBc (ff) | ≤ −35 dBc | loop bench, transistor run |
 | aperture detector's flip on the loop's edges | −0.36 ps (ff) | within ±0.5 ps | loop bench, replay |
-| power, analog blocks | 0.46 mW (tt) | ≤ 8 mW | loop bench, transistor run |
+| power, analog blocks | 0.45 mW (tt) | ≤ 8 mW | loop bench, transistor run |
 | output duty cycle | 49.4 % (ss) | 45 to 55 % | loop bench, transistor run |
 | trim margin | 22.1 % (ff) | ≥ 10 % | loop bench, settling run |
 | detector offset, worst of 20 seeds | 0.99 ps (ss) | ≤ 2 ps | apd bench |
@@ -51,19 +52,20 @@ have every block as transistors, started in lock from the settled codes.
 | divider count errors, N = 14 to 19 | 0, also at ss with passives at 0.8 | 0 | div bench |
 | ratios that do not lock from cold | 0 | 0 | model bench, model |
 | integrated random jitter (estimate) | 0.55 ps (ss) | ≤ 3.5 ps | model bench, model with the noise budget |
-| tracking bandwidth | 0.66 MHz (tt) | ≤ 25 MHz | model bench, model |
-| slips and losses of lock, 0 to 100 °C ramp | 0 | 0 | model bench, model |
-| logic testbench | 0 failed checks in 13 cases | 0 | logic bench, around the model |
+| tracking bandwidth | 0.64 MHz (ss) | ≤ 25 MHz | model bench, model |
+| slips and losses of lock, 0 to 100 °C and back | 0 | 0 | model bench, model |
+| model against transistors, phase and frequency step | 22.9 % (ss), missed | ≤ 20 % | agree bench, model against schematic |
+| logic testbench | 0 failed checks in 15 cases | 0 | logic bench, around the model |
 
 The detector compares two enabled copies of the mux's own gate, so it flips within 0.5 ps of
 e_k = 0 on the loop's own edges, and the divider closes the injection window from an early
 tap on the mux output, so the window clears both fb edges at every corner. What is missed or
-not built stands in `signoff/pending`: among it the fine DAC's LSB and carry kick, the
-open-loop mux residue, the model's agreement with the transistors (the agree bench runs
-outside CI; with the ring's carry across an injection in the model it gave 10.7 % at tt against
-20 %, the schematic against the model in build/runs/carry/agree_tt3), a circuit fault that moves a model row, the logic's OpenROAD flow, misses at the
-crossings and the CI time budget. Random jitter is an estimate from the model bench's noise
-budget (0.28 ps a ring period at tt).
+not built stands in `signoff/pending`: among it the fine DAC's LSB and carry kick, which need
+memoryless fine cells, the open-loop mux residue, which follows gc_refbuf's fixed replica, the
+model's agreement at ss and its balance against the transistors, a circuit fault that moves a
+model row, the logic's OpenROAD flow and its layout fault, misses at the crossings and the CI
+time budget (52.5 minutes wall and 323 CPU minutes against 45 and 200). Random jitter is an
+estimate from the model bench's noise budget (0.28 ps a ring period at tt).
 
 ## Running it
 
@@ -71,7 +73,7 @@ The project needs the sign-off command `signoff`, ngspice 45 with its XSPICE cod
 the Icarus co-simulation library (ivlng), Icarus Verilog 13, Verilator 5 with a C++ compiler,
 Python 3 with NumPy and pytest, and the ASAP7 PDK under `$PDK_ROOT`, which must be set. Only a
 run whose last line reads SIGNOFF PASS is signed off. A run with every failure listed in
-`signoff/pending` ends SIGNOFF OPEN. The last whole CI run (commit 515361c) ended SIGNOFF OPEN.
+`signoff/pending` ends SIGNOFF OPEN. The last whole CI run (commit 707713c) ended SIGNOFF OPEN.
 
 Run the closed loop at the typical corner:
 
@@ -82,11 +84,13 @@ and the logic, print the pending list and run `signoff run signoff/gullclock.tom
 
     make ci
 
-CI runs `.ci/run`, which installs the Python packages and calls `make ci`. Three targets stay
-outside CI because of their run time: `make dco-long` runs the dco bench with its seeded,
-settling, supply and kick runs at every corner, `make agree` runs the agree bench at tt through
-its own configuration (benches/agree.toml), and `make plots` (which installs matplotlib)
-redraws the plots in doc/img from the sign-off run's folders.
+CI runs `.ci/run`, which installs the Python packages and calls `make ci`. Every bench prints
+its own CPU minutes (`cpu_minutes`). You can run the agree bench at the typical corner with
+`make agree`. Three targets stay outside CI because of their run time: `make dco-long` runs the
+dco bench with its seeded mismatch and supply runs and the settling at both temperature ends, at
+every corner; `make step-study` runs the loop bench's locked deck at its 0.5 ps largest step and
+at 0.35 ps, at tt and ss, and prints both sets of figures; and `make plots` (which installs
+matplotlib) redraws the plots in doc/img from the sign-off run's folders.
 
 ## Contents
 
