@@ -357,19 +357,6 @@ def injected(ref_s, cmp_ref_falls_s, window_s):
     return np.array([bool(np.any(np.abs(falls - edge) < window_s)) for edge in ref])
 
 
-def decisions_at(log, edges_ps, column="bb_early"):
-    """The logic's decision on each edge: the row that lck logs half a reference period after it."""
-    times = np.asarray(log["time_ps"], dtype=float)
-    out = []
-    for edge in edges_ps:
-        rows = np.flatnonzero((times > edge) & (times < edge + REF_PERIOD_PS * 0.75))
-        if rows.size != 1:
-            raise spice.SimulationError(f"logic log: {rows.size} rows after the edge at "
-                                        f"{edge:.0f} ps")
-        out.append(int(log[column][rows[0]]))
-    return np.array(out)
-
-
 # ---- responses
 
 def rest_level(errors_ps, index, rest=REST_AVERAGED):
@@ -665,8 +652,8 @@ def body():
     errors = measure.e_k(fb, ref)
     falls = measure.crossings(wave["t"], wave["cmp_ref"], vdd / 2, "fall")
     passed = injected(ref, falls, TARGET_PERIOD_PS / 2 * 1e-12)
-    decisions = decisions_at(log, ref * 1e12)
-    fines = decisions_at(log, ref * 1e12, "fine")
+    decisions = loop.decisions_at(log, ref * 1e12, "bb_early")
+    fines = loop.decisions_at(log, ref * 1e12, "fine")
     spice.progress("step: e_k " + " ".join(f"{e:.3f}" for e in errors) + " ps")
     spice.progress("step: injected " + "".join(str(int(p)) for p in passed)
                    + ", bb_early " + "".join(str(d) for d in decisions)

@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import agree  # noqa: E402
+import loop  # noqa: E402
 import spice  # noqa: E402
 
 STEP = 2.4
@@ -172,10 +173,10 @@ def test_decisions_are_read_from_the_row_after_each_edge():
     print("one logged row after each edge; a missing row fails")
     log = {"time_ps": np.array([1030.0, 7080.0, 11080.0]), "bb_early": np.array([0, 1, 0]),
            "fine": np.array([100, 101, 100])}
-    assert list(agree.decisions_at(log, [5080.0, 9080.0])) == [1, 0]
-    assert list(agree.decisions_at(log, [5080.0, 9080.0], "fine")) == [101, 100]
+    assert list(loop.decisions_at(log, [5080.0, 9080.0], "bb_early")) == [1, 0]
+    assert list(loop.decisions_at(log, [5080.0, 9080.0], "fine")) == [101, 100]
     with pytest.raises(spice.SimulationError):
-        agree.decisions_at(log, [13080.0])
+        loop.decisions_at(log, [13080.0], "bb_early")
 
 
 def test_model_cycles_find_the_first_stepped_cycle(tmp_path):
