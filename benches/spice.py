@@ -85,7 +85,7 @@ def code_supply(vdd):
 
     An ideal source on vdd_code leaves the drivers' summed current as a branch unknown with no
     resistance in it, and at the tiny time steps around a breakpoint its Newton test failed
-    (doc/notes/loop-settle-start-stall.rst). 1 ohm and 10 pF droop by well under a millivolt
+    (doc/notes/loop-locked-stall.rst). 1 ohm and 10 pF droop by well under a millivolt
     when every code bit switches at once.
     """
     return (f"vcode_supply vdd_code_src 0 {vdd:.6g}\n"
