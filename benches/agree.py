@@ -35,29 +35,32 @@ STEP_LSB = 8
 # register, one LSB a decision, and hold trim at its preset (control bits 4 and 1).
 WIDE_GAINS = 0x080F
 HOLD_TRIM = 0x0012
-# The transistor loop finds its rest with ki 32 and then 16 (4 and 2 LSB a decision), because
-# runs started at one LSB a decision walked 6 codes at tt and over 14 at ss before they rested;
-# each entry is the first edge whose decision uses the gains. The model rests for hundreds of
-# cycles at WIDE_GAINS.
-REST_GAINS = ((0, 0x200F), (3, 0x100F), (5, WIDE_GAINS))
+# Both loops run at WIDE_GAINS from the first edge; each entry is the first edge whose decision
+# uses the gains
+REST_GAINS = ((0, WIDE_GAINS),)
 ADDR_GAIN_NARROW = 3
 ADDR_CONTROL = 0
 
-# Injected edges before the phase step: the first meets the free ring, the next ones ring out
-# while fine finds the bang-bang detector's balance at the rest gains, and the last five run at
-# WIDE_GAINS, of which the last two are the rest.
-REST_EDGES = 10
+# The transistor loop rested 2.5 to 5.5 codes above the free ring's 4 GHz code at every corner
+# (0.8 to 1.2 ps of N periods), so it starts 1 ps of N periods above it and walks a code or two.
+REST_LEAD_PS = 1.0
+
+# Injected edges before the frequency step: the first meets the free ring and the loop walks to
+# its rest on the next ones. The last two are the rest level.
+REST_EDGES = 5
 REST_AVERAGED = 2
-# Edges from the phase step to the frequency step. The carry takes back about a third of a phase
-# error a cycle, so four edges leave about 1 % of the phase step when the frequency step comes.
-PHASE_EDGES = 4
-# Edges from the frequency step on; an 8 LSB step at one LSB a decision reverses after about 9
+# The loop is at rest when its decisions on these edges before the frequency step call both
+# ways. At ss the limit cycle is three decisions up and three down, so three alike do not mean a
+# walk.
+REST_CHECKED = 4
+# Edges from the frequency step on; an 8 LSB step at one LSB a decision reverses after 7 to 10.
+# The phase step follows on the next edge.
 RESPONSE_EDGES = 11
-# The decisions on these pre-step edges place the model's step in its own limit cycle
+# Edges from the phase step to the end of the run. The first decision reverses on edge 1 and
+# edge 2 still shows the carry.
+PHASE_EDGES = 3
+# The e_k, fine and decisions on these pre-step edges place each model step in the same state
 MATCHED_EDGES = 3
-# The loop is at rest when its decisions on these edges before the phase step call both ways. At
-# ss the limit cycle is three decisions up and three down, so three alike do not mean a walk.
-REST_CHECKED = REST_EDGES - REST_GAINS[-1][0]
 
 # The reference source starts high and falls here, so that the logic's first lck rise sets
 # inj_en before the count that ends at the first reference edge
@@ -74,6 +77,12 @@ STEP_SETTINGS = (loop.TRANSISTOR_STEP_PS, 0.7 * loop.TRANSISTOR_STEP_PS)
 MODEL_SETTLE = 400
 MODEL_PHASES = 8
 MODEL_HOLD = RESPONSE_EDGES + 6
+MODEL_REST_CYCLES = 24
+# A warm start reaches the model's rest on a walk up from below, some 30 to 60 cycles in. The
+# model also starts these codes from its 4 GHz code and steps after these cycles, so that a step
+# can meet it on that walk as well as in its own limit cycle.
+START_OFFSETS = range(-4, 5)
+START_SETTLES = range(10, 91)
 
 WRAPPER = """// agree_logic co-simulation wrapper
 
@@ -202,7 +211,7 @@ def step_size_ps(slope_ps):
 def edge_starts(first_ps, count, phase_index, phase_ps, freq_index, freq_ps):
     """Start of each reference edge: a period of REF_PERIOD_PS, every edge from phase_index on
     later by phase_ps, and a period longer by freq_ps from edge freq_index on."""
-    if not 0 < phase_index < freq_index < count:
+    if not (0 < phase_index < count and 0 < freq_index < count and phase_index != freq_index):
         raise ValueError(f"steps at edges {phase_index} and {freq_index} of {count} are not "
                          "usable")
     index = np.arange(count)
@@ -418,29 +427,31 @@ def error_pct(transistor, modelled, step_ps):
     return float(np.max(np.abs(a - b)) / abs(step_ps) * 100)
 
 
-def pick_phase(transistor_decisions, transistor_before, candidates):
-    """The model run whose pre-step decisions and deviations best match the transistor's.
+def pick_start(wanted, candidates, fine_ps):
+    """The model run whose state before its step best matches the transistor run's.
 
-    candidates holds (decisions, deviations) before each model run's step. The count of unlike
-    decisions ranks first, the summed deviation mismatch second.
+    wanted and each candidate hold (decisions, e_k deviations, fine deviations) on the matched
+    edges. The count of unlike decisions ranks first, then the summed mismatch of e_k and of fine
+    (in ps through fine_ps a code).
     """
-    wanted = np.asarray(transistor_decisions).ravel()
-    before = np.asarray(transistor_before, dtype=float).ravel()
+    decisions, errors, fines = (np.asarray(part, dtype=float).ravel() for part in wanted)
     if not candidates:
         raise ValueError("no model run to choose from")
+    if not fine_ps > 0:
+        raise ValueError(f"fine weight {fine_ps} is not usable")
     scores = []
-    for decisions, deviations in candidates:
-        decisions = np.asarray(decisions).ravel()
-        deviations = np.asarray(deviations, dtype=float).ravel()
-        if decisions.size != wanted.size or deviations.size != before.size:
+    for candidate in candidates:
+        their = [np.asarray(part, dtype=float).ravel() for part in candidate]
+        if any(a.size != b.size for a, b in zip(their, (decisions, errors, fines))):
             raise ValueError("a model run's pre-step edges do not match the transistor run's")
-        scores.append((int(np.sum(decisions != wanted)), float(np.sum(np.abs(deviations - before)))))
+        mismatch = np.sum(np.abs(their[1] - errors)) + fine_ps * np.sum(np.abs(their[2] - fines))
+        scores.append((int(np.sum(their[0] != decisions)), float(mismatch)))
     return min(range(len(scores)), key=lambda k: scores[k])
 
 
 def model_cycles(path):
-    """e_k, bb_early and the reference offset of each cycle of the model's cycle log, and the
-    first cycle whose reference carries the step."""
+    """e_k, bb_early, fine after each decision and the reference offset of each cycle of the
+    model's cycle log, and the first cycle whose reference carries the step."""
     try:
         table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
@@ -451,25 +462,37 @@ def model_cycles(path):
     stepped = np.flatnonzero(np.abs(offsets) > 1e-9)
     if stepped.size == 0:
         raise spice.SimulationError(f"model cycle log {path} has no stepped cycle")
-    return {"e_ps": table[:, 8], "bb_early": table[:, 11].astype(int),
-            "fine": table[:, 3], "step_row": int(stepped[0])}
+
+    # Each row holds the fine code that ran the cycle ending at its edge
+    fine = table[:, 3]
+    return {"e_ps": table[:, 8], "bb_early": table[:, 11].astype(int), "fine": fine,
+            "fine_after": np.r_[fine[1:], np.nan], "step_row": int(stepped[0])}
 
 
-def compare(errors_ps, decisions, step_index, level_index, runs, length, step_ps):
+def compare(errors_ps, decisions, fines, step_index, runs, length, step_ps, fine_ps):
     """One step's transistor response against the model run that meets it in the same state.
 
-    The transistor response is read against the rest before level_index, and each model run's
-    against the rest before its own step.
+    Each loop is read against the mean of its own rest edges just before the step.
     """
-    before_t, response_t = split_response(errors_ps, step_index, length=length,
-                                          level_index=level_index)
+    before_t, response_t = split_response(errors_ps, step_index, length=length)
+    fine_t = split_response(fines, step_index, length=length)[0]
+    decisions = np.asarray(decisions).ravel()
+    wanted = (decisions[step_index - MATCHED_EDGES:step_index], before_t, fine_t)
+    # Only runs within a step of the model's rest before their own step take part
+    rest, _ = model_rest(runs[0])
+    usable = [run for run in runs
+              if np.all(np.abs(run["e_ps"][run["step_row"] - MATCHED_EDGES - REST_AVERAGED:
+                                           run["step_row"]] - rest) <= abs(step_ps))]
+    if not usable:
+        raise spice.SimulationError("no model run lies within a step of its rest before the step")
+    runs = usable
     candidates = []
     for run in runs:
         row = run["step_row"]
         before_m, _ = split_response(run["e_ps"], row, length=length)
-        candidates.append((run["bb_early"][row - MATCHED_EDGES:row], before_m))
-    decisions = np.asarray(decisions).ravel()
-    choice = pick_phase(decisions[step_index - MATCHED_EDGES:step_index], before_t, candidates)
+        fine_m = split_response(run["fine_after"][:row + length], row, length=length)[0]
+        candidates.append((run["bb_early"][row - MATCHED_EDGES:row], before_m, fine_m))
+    choice = pick_start(wanted, candidates, fine_ps)
     run = runs[choice]
     row = run["step_row"]
     _, response_m = split_response(run["e_ps"], row, length=length)
@@ -479,7 +502,8 @@ def compare(errors_ps, decisions, step_index, level_index, runs, length, step_ps
                                            decisions[step_index:step_index + length]),
             "end_model": response_end(response_m, run["bb_early"][row:row + length]),
             "rest_model": rest_level(run["e_ps"], row), "model_before": candidates[choice][0],
-            "settle": MODEL_SETTLE + choice}
+            "transistor_fine": fine_t, "model_fine": candidates[choice][2],
+            "start": run["start"]}
 
 
 # ---- the bench
@@ -545,24 +569,50 @@ def characterise(env, pool):
 
 
 def model_step_runs(binary, table, folder, band, fine, trim, kind, step_ps):
-    """The model from its own rest at the codes, with a phase or freq step at MODEL_PHASES
-    successive cycles."""
+    """The model with a phase or freq step: from its own rest at MODEL_PHASES successive cycles,
+    and from each of START_OFFSETS codes after each of START_SETTLES cycles.
+
+    A run from an offset that slips or fails a check is left out and counted; every run from
+    the model's own rest must pass.
+    """
     if kind not in ("phase", "freq"):
         raise ValueError(f"no {kind} step in the model")
-    runs = []
-    for phase in range(MODEL_PHASES):
-        name = f"{kind}{phase}"
+    starts = [(0, MODEL_SETTLE + phase) for phase in range(MODEL_PHASES)]
+    starts += [(offset, settle) for offset in START_OFFSETS for settle in START_SETTLES]
+    runs, dropped = [], 0
+    for index, (offset, settle) in enumerate(starts):
+        name = f"{kind}{index}"
         log = (folder / f"{name}_cycles.txt").resolve()
         step = {f"{kind}_step_ps": step_ps}
-        result, _ = simulate.run(binary, table, "warm", folder, name, band=band, fine=fine,
-                                 trim=trim, settle=MODEL_SETTLE + phase, hold=MODEL_HOLD,
+        result, _ = simulate.run(binary, table, "warm", folder, name, band=band,
+                                 fine=fine + offset, trim=trim, settle=settle, hold=MODEL_HOLD,
                                  gain_narrow=WIDE_GAINS, hold_trim=True, noiseless=True,
                                  cycles=log, **step)
-        if result["failures"] or result.get("warm_slips", 1) or result.get("warm_lock_lost", 1):
+        failed = (result["failures"] or result.get("warm_slips", 1)
+                  or result.get("warm_lock_lost", 1))
+        if failed and index < MODEL_PHASES:
             raise spice.SimulationError(f"model {name}: {result['failures']:.0f} failed checks, "
                                         f"{result.get('warm_slips', -1):.0f} slips")
-        runs.append(model_cycles(log))
+        if failed:
+            dropped += 1
+            continue
+        cycles = model_cycles(log)
+        if cycles["step_row"] < MATCHED_EDGES + REST_AVERAGED:
+            raise spice.SimulationError(f"model {name}: the step came at cycle "
+                                        f"{cycles['step_row']}, before its matched edges")
+        runs.append(dict(cycles, start=(offset, settle)))
+    spice.progress(f"model: {len(runs)} {kind} step runs, {dropped} from an offset start left "
+                   "out for a slip or a failed check")
     return runs
+
+
+def model_rest(run):
+    """Mean e_k and fine of the model's own limit cycle before its step."""
+    row = run["step_row"]
+    if row < MODEL_REST_CYCLES:
+        raise spice.SimulationError(f"the model's step at cycle {row} leaves no rest before it")
+    return (float(np.mean(run["e_ps"][row - MODEL_REST_CYCLES:row])),
+            float(np.mean(run["fine"][row - MODEL_REST_CYCLES:row])))
 
 
 def body():
@@ -605,16 +655,19 @@ def body():
                    f"bang-bang detector at e_k {target:+.3f} ps (fb_div {divider:.3f} ps after fb); "
                    "each loop holds its own")
 
-    # Fine: the free top level's 4 GHz code
-    # The model's mux residue put the rest 0.5 and 3 codes below this code at tt and ss, where
-    # the transistor loop rested about 6 and over 14 codes above it, so the code is not moved.
+    # Fine: the free top level's 4 GHz code, moved up by REST_LEAD_PS
+    # The model's mux residue puts the rest 0.5 and 3 codes below the free code at tt and ss,
+    # where the transistor loop rested above it, so the model's residue does not place it.
     shift = rest_fine_shift(values, target, slope)
-    fine = int(round(fine_model + (TARGET_PERIOD_PS - period) / slope))
+    free_fine = fine_model + (TARGET_PERIOD_PS - period) / slope
+    lead = int(round(REST_LEAD_PS / (N * slope)))
+    fine = int(round(free_fine)) + lead
     if not 0 < fine < FINE_CODES - 1:
-        raise spice.SimulationError(f"the top level's 4 GHz code {fine} is out of range")
+        raise spice.SimulationError(f"the transistor run's start code {fine} is out of range")
     spice.progress(f"free ring: the top level runs {period:.4f} ps at fine {fine_model} "
-                   f"({ring['free_seconds']:.0f} s), so the transistor run starts at fine {fine}; "
-                   f"the model's residue and carry would rest it {shift:+.1f} codes from there")
+                   f"({ring['free_seconds']:.0f} s), so its 4 GHz code is {free_fine:.1f} and the "
+                   f"transistor run starts {lead} codes above it at fine {fine}; the model's "
+                   f"residue and carry would rest it {shift - lead:+.1f} codes from there")
 
     # Gains through the register block
     rest_gains = ", ".join(f"{data:#06x} from edge {edge}" for edge, data in REST_GAINS)
@@ -626,20 +679,20 @@ def body():
                    "the wide gear's gains) and holds trim; both steps run at ki 8, one LSB a "
                    "decision, where the narrow gear's own ki 1 would take 64 cycles")
 
-    # Place the reference on the free ring's edge, then step its phase and its period
+    # Place the reference on the free ring's edge, then step its period and its phase
     step_ps = step_size_ps(slope)
     earliest = FIRST_FALL_PS + INJECTION_LEAD_PS + REF_PERIOD_PS
     nth_edge = first_injection(nth, fine, period, slope, fine_model, earliest)
     first = nth_edge - target - ring["refinj_ps"]
-    phase_index = REST_EDGES
-    freq_index = REST_EDGES + PHASE_EDGES
-    count = freq_index + RESPONSE_EDGES
+    freq_index = REST_EDGES
+    phase_index = freq_index + RESPONSE_EDGES
+    count = phase_index + PHASE_EDGES
     starts = edge_starts(first, count, phase_index, step_ps, freq_index, step_ps)
     stop = starts[-1] + 0.6 * REF_PERIOD_PS
-    spice.progress(f"step: the reference meets the ring's Nth edge at {nth_edge:.2f} ps; every "
-                   f"edge from edge {phase_index} on comes {step_ps:.4f} ps later (phase step), "
-                   f"and from edge {freq_index} on its period grows by {step_ps:.4f} ps "
-                   f"({STEP_LSB} LSB of fine, frequency step)")
+    spice.progress(f"step: the reference meets the ring's Nth edge at {nth_edge:.2f} ps; from "
+                   f"edge {freq_index} on its period grows by {step_ps:.4f} ps ({STEP_LSB} LSB "
+                   f"of fine, frequency step), and every edge from edge {phase_index} on comes "
+                   f"{step_ps:.4f} ps later still (phase step)")
     log, wave, seconds = step_run(env, band, {"fine": fine, "trim": trim},
                                   reference_source(vdd, FIRST_FALL_PS, starts), stop)
     spice.progress(f"step: {count} reference cycles on transistors took {seconds:.0f} s")
@@ -662,52 +715,60 @@ def body():
         raise spice.SimulationError("step: the mux did not pass every reference edge after the "
                                     "first")
 
-    # The model from its own rest, each step placed where its limit cycle matches
+    # Rest: the loop dithers before the frequency step
+    if not at_rest(decisions[freq_index - REST_CHECKED:freq_index]):
+        raise spice.SimulationError(f"the transistor loop was not at rest before the frequency "
+                                    f"step: its last {REST_CHECKED} decisions all read "
+                                    f"{decisions[freq_index - 1]}")
+
+    # The model from its own rest or a walk, each step placed where its state matches
+    fine_ps = N * slope
     phase_runs = model_step_runs(binary, table, model_folder, band, fine_model, trim_model,
                                  "phase", step_ps)
     freq_runs = model_step_runs(binary, table, model_folder, band, fine_model, trim_model,
                                 "freq", step_ps)
-    phase = compare(errors, decisions, phase_index, phase_index, phase_runs, PHASE_EDGES,
-                    step_ps)
-    freq = compare(errors, decisions, freq_index, phase_index, freq_runs, RESPONSE_EDGES,
-                   step_ps)
+    freq = compare(errors, decisions, fines, freq_index, freq_runs, RESPONSE_EDGES, step_ps,
+                   fine_ps)
+    phase = compare(errors, decisions, fines, phase_index, phase_runs, PHASE_EDGES, step_ps,
+                    fine_ps)
 
     # Balance: trim and e_k at rest in each loop
-    rest_transistor = rest_level(errors, phase_index)
-    rest_model = phase["rest_model"]
-    rest_fine = float(np.mean(fines[phase_index - REST_AVERAGED:phase_index]))
+    rest_transistor = rest_level(errors, freq_index)
+    rest_model, rest_model_fine = model_rest(freq_runs[0])
+    rest_fine = float(np.mean(fines[freq_index - REST_AVERAGED:freq_index]))
     spice.progress(f"balance: e_k rests at {rest_transistor:+.3f} ps on transistors and "
-                   f"{rest_model:+.3f} ps in the model, both aimed at {target:+.3f} ps; fine "
-                   f"rests at {rest_fine:.1f} on transistors from {fine}, "
-                   f"{rest_fine - fine - shift:+.1f} codes from where the model's residue puts it")
+                   f"{rest_model:+.3f} ps in the model (mean of its last {MODEL_REST_CYCLES} "
+                   f"cycles at fine {rest_model_fine:.1f}), both aimed at {target:+.3f} ps; fine "
+                   f"rests at {rest_fine:.1f} on transistors, {rest_fine - free_fine:+.1f} codes "
+                   f"from the free ring's 4 GHz code and {rest_fine - free_fine - shift:+.1f} "
+                   "from where the model's residue puts it")
     spice.figure("balance_trim_codes", trim - trim_model)
     spice.figure("balance_e_k_ps", rest_transistor - rest_model)
     spice.figure("rest_e_k_transistor_ps", rest_transistor)
     spice.figure("rest_e_k_model_ps", rest_model)
-    spice.figure("rest_fine_walk_codes", rest_fine - fine)
+    spice.figure("rest_fine_walk_codes", rest_fine - free_fine)
 
     # Compare
-    for name, result in (("phase", phase), ("frequency", freq)):
-        spice.progress(f"{name} step: the model's step placed after {result['settle']} cycles, "
-                       "where its decisions before the step read "
-                       + "".join(str(d) for d in result["model_before"]))
+    for name, result in (("frequency", freq), ("phase", phase)):
+        offset, settle = result["start"]
+        spice.progress(f"{name} step: the model's step placed {settle} cycles after a start "
+                       f"{offset:+d} codes from fine {fine_model}, where its decisions, e_k and "
+                       "fine before the step read "
+                       + "".join(str(d) for d in result["model_before"]) + ", fine "
+                       + " ".join(f"{f:+.1f}" for f in result["model_fine"])
+                       + " against the transistor run's fine "
+                       + " ".join(f"{f:+.1f}" for f in result["transistor_fine"]))
         spice.progress(f"{name} step, transistors: "
                        + " ".join(f"{e:+.3f}" for e in result["transistor"]) + " ps")
         spice.progress(f"{name} step, model:       "
                        + " ".join(f"{e:+.3f}" for e in result["model"]) + " ps")
         spice.progress(f"{name} step: first reversed decision at edge {result['end_transistor']} "
                        f"on transistors and {result['end_model']} in the model")
-    for name, index, checked in (("phase", phase_index, REST_CHECKED),
-                                 ("frequency", freq_index, PHASE_EDGES)):
-        if not at_rest(decisions[index - checked:index]):
-            raise spice.SimulationError(f"the transistor loop was not at rest before the {name} "
-                                        f"step: its last {checked} decisions all read "
-                                        f"{decisions[index - 1]}")
 
     # Figures
     spice.progress("figures: each error is the worst |transistor - model| of e_k less its rest "
-                   f"over the edges from its step ({PHASE_EDGES} for the phase step, "
-                   f"{RESPONSE_EDGES} for the frequency step) as a share of the step, and "
+                   f"over the edges from its step ({RESPONSE_EDGES} for the frequency step, "
+                   f"{PHASE_EDGES} for the phase step) as a share of the step, and "
                    "model_error_pct the worse of the two; the trim offset release is not run "
                    "(doc/notes/agree-bench.rst)")
     spice.figure("step_ps", step_ps)
@@ -721,9 +782,12 @@ def body():
         spice.figure("response_end_model", freq["end_model"])
     spice.figure("transistor_cycles", count)
     spice.figure("bench_minutes", (time.time() - started) / 60)
-    if freq["end_transistor"] is None:
-        raise spice.SimulationError("the transistor loop's response to the frequency step did "
-                                    f"not run its course within {RESPONSE_EDGES} edges")
+    for name, result, length in (("frequency", freq, RESPONSE_EDGES),
+                                 ("phase", phase, PHASE_EDGES)):
+        for side in ("transistor", "model"):
+            if result[f"end_{side}"] is None:
+                raise spice.SimulationError(f"the {side} loop's response to the {name} step did "
+                                            f"not run its course within {length} edges")
 
 
 if __name__ == "__main__":

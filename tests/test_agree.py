@@ -107,20 +107,28 @@ def test_response_end_is_the_first_reversed_decision():
         agree.response_end([0.0] * 3, [1, 0])
 
 
-def test_pick_phase_matches_decisions_then_deviations():
-    print("the candidate with like decisions wins, in either order; ties go by deviations")
-    wanted, before = [1, 0, 0], [0.2, -0.1, -0.1]
-    like = ([1, 0, 0], [0.3, 0.0, 0.0])
-    unlike = ([0, 1, 1], [0.2, -0.1, -0.1])
-    assert agree.pick_phase(wanted, before, [like, unlike]) == 0
-    assert agree.pick_phase(wanted, before, [unlike, like]) == 1
-    closer = ([1, 0, 0], [0.2, -0.1, -0.05])
-    assert agree.pick_phase(wanted, before, [like, closer]) == 1
-    assert agree.pick_phase(wanted, before, [closer, like]) == 0
+def test_pick_start_matches_decisions_then_state():
+    print("like decisions win in either order; then e_k and fine, with fine weighted in ps")
+    wanted = ([1, 0, 0], [0.2, -0.1, -0.1], [1.5, 0.5, -0.5])
+    like = ([1, 0, 0], [0.3, 0.0, 0.0], [1.5, 0.5, -0.5])
+    unlike = ([0, 1, 1], [0.2, -0.1, -0.1], [1.5, 0.5, -0.5])
+    assert agree.pick_start(wanted, [like, unlike], 0.3) == 0
+    assert agree.pick_start(wanted, [unlike, like], 0.3) == 1
+    closer = ([1, 0, 0], [0.2, -0.1, -0.05], [1.5, 0.5, -0.5])
+    assert agree.pick_start(wanted, [like, closer], 0.3) == 1
+    assert agree.pick_start(wanted, [closer, like], 0.3) == 0
+
+    # a code of fine off outweighs 0.2 ps of e_k at 0.3 ps a code, but not at 0.1
+    shifted = ([1, 0, 0], [0.2, -0.1, -0.1], [0.5, -0.5, -1.5])
+    assert agree.pick_start(wanted, [shifted, like], 0.3) == 1
+    assert agree.pick_start(wanted, [like, shifted], 0.3) == 0
+    assert agree.pick_start(wanted, [like, shifted], 0.05) == 1
     with pytest.raises(ValueError):
-        agree.pick_phase(wanted, before, [])
+        agree.pick_start(wanted, [], 0.3)
     with pytest.raises(ValueError):
-        agree.pick_phase(wanted, before, [([1, 0], [0.0, 0.0])])
+        agree.pick_start(wanted, [([1, 0], [0.0, 0.0], [0.0, 0.0])], 0.3)
+    with pytest.raises(ValueError):
+        agree.pick_start(wanted, [like], 0.0)
 
 
 def test_edge_starts_step_the_phase_then_the_period():
@@ -132,8 +140,12 @@ def test_edge_starts_step_the_phase_then_the_period():
     early = agree.edge_starts(0.0, 5, 1, -1.5, 3, -1.0)
     assert np.diff(early) == pytest.approx([3998.5, 4000.0, 3999.0, 3999.0])
 
-    # steps out of order or off the run fail
-    for phase, freq in ((0, 2), (2, 2), (3, 2), (1, 7)):
+    # the frequency step may come first
+    later = agree.edge_starts(5000.0, 7, 4, 3.0, 2, 2.0)
+    assert np.diff(later) == pytest.approx([4000.0, 4002.0, 4002.0, 4005.0, 4002.0, 4002.0])
+
+    # steps on one edge or off the run fail
+    for phase, freq in ((0, 2), (2, 2), (2, 0), (1, 7), (7, 1)):
         with pytest.raises(ValueError):
             agree.edge_starts(0.0, 7, phase, 1.0, freq, 1.0)
 
@@ -184,11 +196,13 @@ def test_model_cycles_find_the_first_stepped_cycle(tmp_path):
     rows = []
     for cycle, (error, offset, early) in enumerate([(0.1, 0.0, 0), (-0.1, 0.0, 1),
                                                     (-2.3, 2.4, 1), (-2.0, 4.8, 1)]):
-        rows.append(f"{cycle} 4 9 1700 358 16 1 0 {error} {offset} 25.0 {early} 0")
+        rows.append(f"{cycle} 4 9 {1700 + cycle} 358 16 1 0 {error} {offset} 25.0 {early} 0")
     path = tmp_path / "cycles.txt"
     path.write_text("\n".join(rows) + "\n")
     cycles = agree.model_cycles(path)
     assert cycles["step_row"] == 2
+    assert cycles["fine_after"][:3] == pytest.approx([1701, 1702, 1703])
+    assert np.isnan(cycles["fine_after"][3])
     assert cycles["e_ps"] == pytest.approx([0.1, -0.1, -2.3, -2.0])
     assert list(cycles["bb_early"]) == [0, 1, 1, 1]
 
@@ -273,35 +287,69 @@ def test_transistor_trim_moves_with_the_target():
     assert agree.transistor_trim(values, 33.6, 40.5, -1.0) == base - 10
 
 
-def model_run(errors, decisions, step_row):
+def model_run(errors, decisions, fines, step_row, start=(0, 0)):
+    fines = np.asarray(fines, dtype=float)
     return {"e_ps": np.asarray(errors, dtype=float), "bb_early": np.asarray(decisions),
-            "step_row": step_row}
+            "fine": fines, "fine_after": np.r_[fines[1:], np.nan], "step_row": step_row,
+            "start": start}
+
+
+def dither(count, level=0.2):
+    """A two-cycle limit cycle about level: e_k, decisions and fine after each decision."""
+    errors = np.array([level + (0.1 if edge % 2 else -0.1) for edge in range(count)])
+    decisions = np.array([edge % 2 for edge in range(count)])
+    fines = np.array([100 + (edge + 1) % 2 for edge in range(count)], dtype=float)
+    return errors, decisions, fines
 
 
 def test_compare_picks_the_matching_model_run_and_reads_the_worst_gap():
-    print("a phase step on a ring that carries part of its error, against two model runs")
-    errors, decisions = [], []
+    print("a phase step on a ring that carries part of its error, against model runs")
+    rest = agree.MODEL_REST_CYCLES + 6
     level = 0.2
-    for edge in range(10):
-        errors.append(level + (0.1 if edge % 2 else -0.1))
-        decisions.append(edge % 2)
-    errors = np.array(errors)
-    decisions = np.array(decisions)
-    errors[6:10] = level + np.array([-2.4, 0.86, -0.31, 0.11])
-    decisions[6:10] = [1, 0, 1, 0]
+    errors, decisions, fines = dither(rest + 4, level)
+    errors[rest:] = level + np.array([-2.4, 0.86, -0.31, 0.11])
+    decisions[rest:] = [1, 0, 1, 0]
 
     # the matching run has the same decisions before its step and a gap of 0.24 ps at edge 1
-    matching = model_run(np.r_[errors[:6], level + np.array([-2.4, 0.62, -0.31, 0.11])],
-                         decisions, 6)
-    other = model_run(np.r_[errors[:6], level + np.array([-2.4, 0.86, -0.31, 0.11])],
-                      1 - decisions, 6)
-    for runs, picked in (([matching, other], 0), ([other, matching], 1)):
-        result = agree.compare(errors, decisions, 6, 6, runs, 4, 2.4)
-        assert result["settle"] == agree.MODEL_SETTLE + picked
+    matching = model_run(np.r_[errors[:rest], level + np.array([-2.4, 0.62, -0.31, 0.11, 0.0])],
+                         np.r_[decisions, 0], np.r_[fines, 100], rest, (0, 7))
+    other = model_run(np.r_[errors[:rest], level + np.array([-2.4, 0.86, -0.31, 0.11, 0.0])],
+                      np.r_[1 - decisions, 0], np.r_[fines, 100], rest, (2, 30))
+    for runs in ([matching, other], [other, matching]):
+        result = agree.compare(errors, decisions, fines, rest, runs, 4, 2.4, 0.3)
+        assert result["start"] == (0, 7)
         assert result["error_pct"] == pytest.approx(10.0)
         assert result["transistor"] == pytest.approx([-2.4, 0.86, -0.31, 0.11])
         assert result["rest_model"] == pytest.approx(level)
         assert result["end_transistor"] == 1
+
+
+def test_compare_leaves_out_runs_far_from_rest():
+    print("a run that matches every decision but lies far from the model's rest is left out")
+    rest = agree.MODEL_REST_CYCLES + 6
+    errors, decisions, fines = dither(rest + 3)
+    errors[rest:] += np.array([-2.4, 0.8, -0.3])
+    decisions[rest:] = [1, 0, 1]
+    settled = model_run(np.r_[dither(rest)[0], errors[rest:] + 0.1, 0.0],
+                        np.r_[1 - dither(rest)[1], 1, 0, 1, 0], np.r_[fines, 100], rest)
+    far = dict(settled, e_ps=settled["e_ps"] + np.r_[np.zeros(rest - 3), [40.0] * 7],
+               bb_early=np.r_[dither(rest)[1], 1, 0, 1, 0], start=(3, 40))
+    result = agree.compare(errors, decisions, fines, rest, [settled, far], 3, 2.4, 0.3)
+    assert result["start"] == (0, 0)
+    with pytest.raises(spice.SimulationError):
+        agree.compare(errors, decisions, fines, rest, [far, dict(far)], 3, 2.4, 0.3)
+
+
+def test_model_rest_is_the_mean_of_its_last_cycles():
+    print("the model's rest e_k and fine over MODEL_REST_CYCLES before its step")
+    count = agree.MODEL_REST_CYCLES + 2
+    errors, decisions, fines = dither(count, 0.3)
+    errors[0] = 50.0
+    run = model_run(errors, decisions, fines, count)
+    assert agree.model_rest(run)[0] == pytest.approx(0.3)
+    assert agree.model_rest(run)[1] == pytest.approx(100.5)
+    with pytest.raises(spice.SimulationError):
+        agree.model_rest(dict(run, step_row=agree.MODEL_REST_CYCLES - 1))
 
 
 def test_gain_writes_land_one_rise_ahead_of_their_edge():
@@ -321,3 +369,29 @@ def test_gain_writes_land_one_rise_ahead_of_their_edge():
     for schedule in (((1, 1),), ((0, 1), (4, 2), (3, 3)), ((0, 1), (1, 2)), ()):
         with pytest.raises(ValueError):
             agree.gain_writes(schedule)
+
+
+def test_model_step_runs_drop_failed_offset_starts_only(tmp_path, monkeypatch):
+    print("an offset start that slips is left out; a run from the model's rest that slips fails")
+
+    def fake_run(binary, table, scenario, folder, name, **options):
+        rows = [f"{cycle} 4 9 {options['fine']} 358 16 1 0 0.1 "
+                f"{2.4 if cycle >= 10 else 0.0} 25.0 {cycle % 2} 0" for cycle in range(20)]
+        Path(options["cycles"]).write_text("\n".join(rows) + "\n")
+        slips = 1 if options["fine"] in bad else 0
+        return {"cycles": 20, "failures": 0, "warm_slips": slips, "warm_lock_lost": 0}, ""
+
+    monkeypatch.setattr(agree.simulate, "run", fake_run)
+    monkeypatch.setattr(agree.spice, "progress", lambda text: None)
+    bad = {1700 + agree.START_OFFSETS[0]}
+    runs = agree.model_step_runs("model", "table", tmp_path, 9, 1700, 300, "phase", 2.4)
+    assert len(runs) == agree.MODEL_PHASES + (len(agree.START_OFFSETS) - 1) * len(
+        agree.START_SETTLES)
+    assert runs[0]["start"] == (0, agree.MODEL_SETTLE)
+    assert all(run["step_row"] == 10 for run in runs)
+    assert not any(run["start"][0] == agree.START_OFFSETS[0] for run in runs)
+    bad = {1700}
+    with pytest.raises(spice.SimulationError):
+        agree.model_step_runs("model", "table", tmp_path, 9, 1700, 300, "freq", 2.4)
+    with pytest.raises(ValueError):
+        agree.model_step_runs("model", "table", tmp_path, 9, 1700, 300, "ring", 2.4)
