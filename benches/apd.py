@@ -203,6 +203,39 @@ def free_run(env, code, stop, name, snapshot=False):
     return rises, falls, release[1][0] - release[0][0]
 
 
+def rise_at(time_s, value, vdd, edge):
+    """20 to 80 % time in ps of the rising edge that crosses mid-supply at edge (s)."""
+    time_s, value = np.asarray(time_s, dtype=float), np.asarray(value, dtype=float)
+    lows = measure.crossings(time_s, value, 0.2 * vdd, "rise")
+    highs = measure.crossings(time_s, value, 0.8 * vdd, "rise")
+    low, high = lows[lows <= edge], highs[highs >= edge]
+    if low.size == 0 or high.size == 0 or not np.isfinite(edge):
+        raise spice.SimulationError(f"edge at {edge * 1e12:.1f} ps is not a full rise")
+    return 1e12 * (high[0] - low[-1])
+
+
+def free_rise_ps(time_s, value, vdd, after):
+    """Mean 20 to 80 % time in ps of the full rising edges after a time (s)."""
+    middles = measure.crossings(np.asarray(time_s, dtype=float), np.asarray(value, dtype=float),
+                                vdd / 2, "rise")
+    rises = []
+    for edge in middles[middles > after]:
+        try:
+            rises.append(rise_at(time_s, value, vdd, edge))
+        except spice.SimulationError:
+            continue
+    if not rises:
+        raise spice.SimulationError(f"no full rising edge after {after * 1e9:.2f} ns")
+    return float(np.mean(rises))
+
+
+def rise_mismatch_pct(ref_rise, fb_rise):
+    """ref_inj's rise time less fb's, in percent of fb's."""
+    if not (np.isfinite(ref_rise) and np.isfinite(fb_rise)) or ref_rise <= 0 or fb_rise <= 0:
+        raise spice.SimulationError(f"rise times {ref_rise} and {fb_rise} ps are not usable")
+    return 100 * (ref_rise - fb_rise) / fb_rise
+
+
 def period_of(rises, falls, skip=2, least=2):
     """Mean period in s from the fb edges after the first few, each to the next but one."""
     edges = np.sort(np.concatenate([np.asarray(rises, dtype=float),
@@ -450,6 +483,7 @@ def short_figures(columns, vdd, nth, period):
     out = {"fb": first("fb", half, "rise"), "ref_inj": first("ref_inj", half, "rise"),
            "cmp_ref": first("cmp_ref", half, "fall"), "cmp_fb": first("cmp_fb", half, "fall")}
     out["e_ps"] = 1e12 * (out["fb"] - out["ref_inj"])
+    out["ref_inj_rise_ps"] = rise_at(time_s, waves["ref_inj"], vdd, out["ref_inj"])
     for name in ("cmp_ref", "cmp_fb"):
         out[name + "_fall_ps"] = 1e12 * (first(name, 0.2 * vdd, "fall") - first(name, 0.8 * vdd, "fall"))
     later = max(out["cmp_ref"], out["cmp_fb"])
@@ -779,6 +813,8 @@ def body():
     # Start the ring once and keep its state, from which every later run restarts
     rises, falls, driver = free_run(env, code, START_NS * 1e-9, "start", snapshot=True)
     period = period_of(rises[rises > SETTLED_NS * 1e-9], falls[falls > SETTLED_NS * 1e-9], skip=0)
+    start_wave = spice.read_table(folder / "start.txt")
+    fb_rise = free_rise_ps(start_wave[0], start_wave[1], env["vdd"], SETTLED_NS * 1e-9)
     names, table = read_raw(folder / "start.raw")
     index, nth = snapshot_point(table[:, 0], rises, period, SETTLED_NS * 1e-9)
     spice.progress(f"ring at {1e-9 / period:.4f} GHz, restart at {table[index, 0] * 1e9:.4f} ns, "
@@ -806,6 +842,12 @@ def body():
     spice.progress(f"armed snapshot {lead:.1f} ps before the Nth fb rise")
     nominal = search(("nominal", "", "gc_apd"), setup, str(folder))
     setup.ref_delay -= 1e-12 * nominal[6]
+
+    # Compare the injected edge with the ring's own, in the band in use
+    ref_rise = nominal[4]["ref_inj_rise_ps"]
+    rise_gap = rise_mismatch_pct(ref_rise, fb_rise)
+    spice.progress(f"band {code[0]}: ref_inj rise {ref_rise:.2f} ps near the flip, fb rise "
+                   f"{fb_rise:.2f} ps free-running, from 20 to 80 %, ref_inj {rise_gap:+.1f} %")
 
     # Search every seed from the nominal flip, with the nominal cell's gain as the first step
     jobs = []
@@ -835,6 +877,9 @@ def body():
     spice.figure("offset_mismatch_ps", max(abs(f - flips[0]) for f in flips_seeded))
     spice.figure("ref_fall_ps", nominal[4]["cmp_ref_fall_ps"])
     spice.figure("fb_fall_ps", nominal[4]["cmp_fb_fall_ps"])
+    spice.figure("ref_inj_rise_ps", ref_rise)
+    spice.figure("fb_rise_ps", fb_rise)
+    spice.figure("rise_mismatch_pct", rise_gap)
     spice.figure("dead_band_ps", max(r[1] for r in results))
     spice.figure("nonmonotonic_rounds", sum(r[2] for r in results))
     spice.figure("kickback_ps", kick_figures(kicked))

@@ -19,6 +19,9 @@ FINE_TOP = 4095
 FINE_MID = 2048
 TARGET_GHZ = 4.0
 STEP = "1p"
+# The stepped runs and the settling runs read periods to 0.2 % and ppm changes of one code, which
+# agree at 2 ps with 1 ps (doc/notes/dco-bench-time.rst); the fine steps, kicks and window do not.
+LONG_STEP = "2p"
 FINE_STOP = 3.0e-9
 SKIP_EDGES = 2
 SLOWEST_GHZ = 1.5
@@ -39,6 +42,7 @@ MID_SETTLE_PS = 1200.0
 MID_SPAN = 2
 MID_CLEAR = 0.03
 MID_ROUNDS = 3
+CODE_ROUNDS = 3
 PERIOD_SHARE = {0: (0.394, 0.786), FINE_TOP: (0.556, 1.0)}
 WINDOW_NS = 3.7
 WINDOW_ALIGN_PS = 0.25
@@ -234,8 +238,9 @@ Xdco {PORTS} {cell}
 * The 1 Tohm shunt on every node lets the operating point converge where the switch nodes of
 * the off plates would float (band 1, fine 1782 at ss and 0 C failed without it). KLU finds it
 * where the Sparse solver still fails with the shunt (band 19, fine 1951 at ss with passives at
-* 0.8 and 0 C).
-.option method=trap rshunt=1e12 itl1=1000 klu
+* 0.8 and 0 C). Every deck reaches its operating point by gmin stepping, so the plain Newton
+* solve keeps ngspice's limit of 100 iterations, which saves about 1 s a deck.
+.option method=trap rshunt=1e12 itl1=100 klu
 {control}
 .end
 """
@@ -320,32 +325,48 @@ wrdata {name}.txt v(fb) i(vsup)
         with self.lock:
             self.count += 1
 
-    def stepped(self, name, steps, temp, stop_ps):
-        """Rising fb edges of one run through (time in ps, band, fine) steps, and the steps.
+    def step_failure(self, name, error):
+        """Whether a failed run stopped with "Timestep too small", which ngspice reports with
+        exit code 0 or 1, so its log is read as well as the error."""
+        log = self.folder / f"{name}.log"
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        return "Timestep too small" in str(error) or "Timestep too small" in text
 
-        A run that stops with "Timestep too small" is repeated once with every change 0.5 ps
-        later, because the failures met so far sat at one code change and moved with it.
-        """
-        for attempt in range(2):
-            shift = 0.5 * attempt
+    def stepped(self, name, steps, temp, stop_ps):
+        """Rising fb edges of one run through (time in ps, band, fine) steps, and the steps."""
+        def build(step, shift):
             moved = [steps[0]] + [(time + shift, band, fine) for time, band, fine in steps[1:]]
-            control = f""".tran {STEP} {(stop_ps + shift) * 1e-12:.6g} 0 {STEP}
+            control = f""".tran {step} {(stop_ps + shift) * 1e-12:.6g} 0 {step}
 .control
 run
 wrdata {name}.txt v(fb)
 .endc"""
+            return deck(self.env, name, moved[0][1], moved[0][2], temp, free_running(self.env),
+                        control, steps=moved), moved
+
+        moved = self.coarse(name, build)
+        time, value = spice.read_table(self.folder / f"{name}.txt")[:2]
+        return measure.crossings(time, value, self.env["vdd"] / 2, "rise"), moved
+
+    def coarse(self, name, build):
+        """Run the deck of build(step, shift) at LONG_STEP and return the rest of what it gives.
+
+        A run that stops with "Timestep too small" is repeated once at STEP with every change
+        0.5 ps later, because the failures met so far sat at one code change and moved with it.
+        """
+        for step, shift in ((LONG_STEP, 0.0), (STEP, 0.5)):
+            text, extra = build(step, shift)
             try:
-                simulate(name, deck(self.env, name, moved[0][1], moved[0][2], temp,
-                                    free_running(self.env), control, steps=moved))
+                simulate(name, text)
             except spice.SimulationError as error:
-                if attempt or "Timestep too small" not in str(error):
+                if step == STEP or not self.step_failure(name, error):
                     raise
-                spice.progress(f"{name}: time step failure, repeated with the changes moved")
+                spice.progress(f"{name}: time step failure at {step}, repeated at {STEP} with "
+                               "the changes moved")
                 continue
             finally:
                 self._count()
-            time, value = spice.read_table(self.folder / f"{name}.txt")[:2]
-            return measure.crossings(time, value, self.env["vdd"] / 2, "rise"), moved
+            return extra
         raise spice.SimulationError(f"{name}: no run")
 
     def hold(self, name, codes, periods_ps, temp, first_ps=FIRST_SETTLE_PS, count=1,
@@ -604,30 +625,74 @@ def band_in_use(runner, temp, top, bottom):
     raise spice.SimulationError(f"band search needs more than {MID_ROUNDS} mid-code runs")
 
 
-def target_code(runner, band, temp, ends):
-    """Fine code whose frequency is nearest 4 GHz, by a bounded secant search on the period."""
+def first_guess(band, ends):
+    """4 GHz code on the parabola through the period at fine 0, mid and top, and its slope."""
     codes = [0, FINE_MID, FINE_TOP]
-    periods = [1 / f for f in ends]
+    periods = [1 / f for f in _frequencies("fine ends", ends)]
     fit = np.polyfit(codes, periods, 2)
     roots = np.roots(fit - np.array([0, 0, 1 / TARGET_GHZ]))
     real = [r.real for r in roots if abs(r.imag) < 1e-9 and -200 <= r.real <= FINE_TOP + 200]
     if not real:
         raise spice.SimulationError(f"4 GHz lies outside the fine range of band {band}")
     code = int(round(min(max(real[0], 0), FINE_TOP)))
-    slope = np.polyval(np.polyder(fit), code)
+    return code, float(np.polyval(np.polyder(fit), code))
 
-    # Refine at the fine time step
-    best = None
-    for _ in range(4):
-        period = 1 / runner.point(band, code, temp)
-        error = period - 1 / TARGET_GHZ
-        if best is None or abs(error) < abs(best[1]):
-            best = (code, error)
-        step = int(round(-error / slope))
-        if step == 0:
-            break
-        code = min(max(code + step, 0), FINE_TOP)
-    return best[0]
+
+def window_codes(code, measured=()):
+    return sorted({c for pair in window_steps(code, measured=measured) for c in pair})
+
+
+def nearest_code(known):
+    """Measured code whose period is nearest 4 GHz's."""
+    if not known:
+        raise ValueError("no measured codes")
+    _frequencies("nearest code", list(known.values()))
+    return min(sorted(known), key=lambda c: abs(1 / known[c] - 1 / TARGET_GHZ))
+
+
+def crossing_code(known):
+    """Code where the period reaches 4 GHz's, interpolated between the two measured codes on
+    either side of it, or None when no two adjacent measured codes hold it."""
+    codes = sorted(known)
+    periods = 1 / _frequencies("crossing code", [known[c] for c in codes])
+    target = 1 / TARGET_GHZ
+    for low, high, first, last in zip(codes, codes[1:], periods, periods[1:]):
+        if (first - target) * (last - target) <= 0 and first != last:
+            return int(round(low + (target - first) * (high - low) / (last - first)))
+    return None
+
+
+def code_and_steps(runner, band, temp, ends):
+    """4 GHz code and the frequency of every code of its fine-step window, from the same runs.
+
+    After the guess from the fine ends, each round runs the window about the secant's next
+    code. Its codes lie one apart about the middle, so 4 GHz falls between two of them and the
+    code there is run if it is not one of them. The window of the code nearest 4 GHz is then
+    completed. A guess more than 64 codes out takes another round.
+    """
+    guess, slope = first_guess(band, ends)
+    known = {}
+
+    def run(codes):
+        known.update(zip(codes, runner.points([(band, c) for c in codes], temp)))
+
+    run([guess])
+    for _ in range(CODE_ROUNDS):
+        best = nearest_code(known)
+        error = 1 / known[best] - 1 / TARGET_GHZ
+        centre = min(max(best + int(round(-error / slope)), 0), FINE_TOP)
+        spice.progress(f"fine {best} reads {1e3 * error:+.3f} ps from 250 ps, window about "
+                       f"fine {centre}")
+        run(window_codes(centre))
+        crossing = crossing_code(known)
+        if crossing is None and 0 < centre < FINE_TOP:
+            continue
+        if crossing is not None:
+            run([crossing])
+        code = nearest_code(known)
+        run(window_codes(code, known))
+        return code, known
+    raise spice.SimulationError(f"4 GHz not bracketed in band {band} after {CODE_ROUNDS} rounds")
 
 
 def rise_times_ps(time, value, vdd, start):
@@ -979,19 +1044,24 @@ def settle_ppm(edges, event, early=SETTLE_EARLY_NS * 1e-9, late=SETTLE_LATE_NS *
 
 
 def settle_run(runner, band, fine, temp, name, changes=()):
-    """Rising fb edges of a long free-running run, with the fine code changing as given."""
+    """Rising fb edges of a long free-running run with the fine code changing as given, and the
+    time in ps by which the changes were moved."""
     env = runner.env
     last = max([RELEASE_PS] + [time for time, _ in changes])
-    stop = last * 1e-12 + (SETTLE_LATE_NS + 0.5) * 1e-9
-    control = f""".tran {STEP} {stop:.4g} 0 {STEP}
+
+    def build(step, shift):
+        moved = [(time + shift, code) for time, code in changes]
+        stop = (last + shift) * 1e-12 + (SETTLE_LATE_NS + 0.5) * 1e-9
+        control = f""".tran {step} {stop:.6g} 0 {step}
 .control
 run
 wrdata {name}.txt v(fb)
 .endc"""
-    simulate(name, deck(env, name, band, fine, temp, free_running(env), control, changes=changes))
-    runner.count += 1
+        return deck(env, name, band, fine, temp, free_running(env), control, changes=moved), shift
+
+    shift = runner.coarse(name, build)
     time, value = spice.read_table(runner.folder / f"{name}.txt")[:2]
-    return measure.crossings(time, value, env["vdd"] / 2, "rise")
+    return measure.crossings(time, value, env["vdd"] / 2, "rise"), shift
 
 
 def settling(runner, band, fine, temp):
@@ -1002,32 +1072,38 @@ def settling(runner, band, fine, temp):
         start = pool.submit(settle_run, runner, band, fine, temp, "settle_start")
         toggle = pool.submit(settle_run, runner, band, on, temp, "settle_toggle",
                              [(toggle_ps, on & ~(1 << TOGGLE_BIT))])
-        start_edges, toggle_edges = start.result(), toggle.result()
+        (start_edges, _), (toggle_edges, shift) = start.result(), toggle.result()
     after_start = settle_ppm(start_edges, RELEASE_PS * 1e-12)
-    after_toggle = settle_ppm(toggle_edges, (toggle_ps + CODE_EDGE_PS) * 1e-12)
+    after_toggle = settle_ppm(toggle_edges, (toggle_ps + shift + CODE_EDGE_PS) * 1e-12)
     spice.progress(f"period change from {SETTLE_EARLY_NS:g} to {SETTLE_LATE_NS:g} ns: "
                    f"{after_start:.1f} ppm after the start, {after_toggle:.1f} ppm after fine bit "
                    f"{TOGGLE_BIT} turns off")
     return max(after_start, after_toggle)
 
 
-def window_steps(code, span=LSB_SPAN, top=FINE_TOP):
+def window_steps(code, span=LSB_SPAN, top=FINE_TOP, measured=()):
     """Code pairs (k, k + 1) that stand for every step within span codes of code.
 
     A step from k to k + 1 turns off the bits below the lowest zero of k and turns that bit on,
     so steps with the same number of trailing ones switch the same cells. Of each kind below
-    WHOLE_BITS the step nearest code is taken, and every step of a larger carry in the window.
+    WHOLE_BITS one step is taken, the nearest code of those whose two codes are both in
+    measured, or else the nearest of all, and every step of a larger carry in the window.
     """
     low, high = max(code - span, 0), min(code + span, top)
     if high <= low:
         raise ValueError(f"no steps within {span} codes of {code}")
+    measured = set(measured)
     nearest = {}
     chosen = set()
+
+    def rank(k):
+        return (not {k, k + 1} <= measured, abs(k - code))
+
     for k in range(low, high):
         ones = _trailing_ones(k)
         if ones >= WHOLE_BITS:
             chosen.add(k)
-        elif ones not in nearest or abs(k - code) < abs(nearest[ones] - code):
+        elif ones not in nearest or rank(k) < rank(nearest[ones]):
             nearest[ones] = k
     chosen.update(nearest.values())
     return [(k, k + 1) for k in sorted(chosen)]
@@ -1174,9 +1250,9 @@ def body():
     for other in others:
         later(f"mid code at {other:g} C", other_end, other)
 
-    # Find the 4 GHz code
-    with clock.group("4 GHz code search"):
-        code = target_code(runner, band, temp, (top[band], middle, bottom[band]))
+    # Find the 4 GHz code and the fine steps about it
+    with clock.group("4 GHz code and fine steps"):
+        code, known = code_and_steps(runner, band, temp, (top[band], middle, bottom[band]))
     spice.progress(f"4 GHz at band {band} fine {code}")
 
     # Start the settling and supply runs at the code
@@ -1185,12 +1261,10 @@ def body():
     if long_runs:
         later("supply runs", supply_sensitivity, runner, band, code, temp)
 
-    # Step through the kinds of step near the 4 GHz code
-    pairs = window_steps(code)
-    codes = sorted({c for pair in pairs for c in pair})
-    spice.progress(f"{len(pairs)} kinds of fine step within {LSB_SPAN} codes, {len(codes)} codes")
-    with clock.group("fine steps"):
-        known = dict(zip(codes, runner.points([(band, c) for c in codes], temp)))
+    # Take every kind of step near the 4 GHz code
+    pairs = window_steps(code, measured=known)
+    spice.progress(f"{len(pairs)} kinds of fine step within {LSB_SPAN} codes, "
+                   f"{len(window_codes(code, known))} codes, {len(known)} codes run")
     local_steps = np.array([fine_steps([known[a], known[b]])[0] for a, b in pairs])
     for (a, b), value in zip(pairs, local_steps):
         spice.progress(f"fine {a} to {b}: {1e6 * value:+.1f} ppm")

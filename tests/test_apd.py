@@ -221,6 +221,12 @@ def test_short_figures_known_run():
     assert out["levels"] == pytest.approx(0.01 * np.asarray(apd.DELAYS_PS), abs=1e-4)
 
 
+def test_short_figures_read_the_injected_rise():
+    # the test waves ramp over 10 ps, so 20 to 80 % takes 6 ps
+    out = apd.short_figures(short_columns(), VDD, NTH, PERIOD)
+    assert out["ref_inj_rise_ps"] == pytest.approx(6.0, abs=0.01)
+
+
 def test_short_figures_fb_first_reads_zero():
     out = apd.short_figures(short_columns(e_ps=-2.0, winner="fb", early_from=VDD), VDD, NTH, PERIOD)
     assert out["e_ps"] == pytest.approx(-2.0, abs=1e-3)
@@ -540,3 +546,50 @@ def test_find_code_raises_on_a_fine_code_that_does_not_slow_the_ring(monkeypatch
     monkeypatch.setattr(apd, "free_run", ring(lambda band, fine: 230.0 + 2.0 * band - 0.001 * fine))
     with pytest.raises(spice.SimulationError):
         apd.find_code({})
+
+
+# Check the rise times
+
+def test_rise_at_of_known_ramps():
+    time_s = np.linspace(0.0, 400 * PS, 4001)
+    value = wave(time_s, [(100 * PS, True), (200 * PS, False), (300 * PS, True)], ramp_ps=20.0)
+    assert apd.rise_at(time_s, value, VDD, 100 * PS) == pytest.approx(12.0, abs=0.01)
+    slow = wave(time_s, [(300 * PS, True)], ramp_ps=40.0)
+    assert apd.rise_at(time_s, slow, VDD, 300 * PS) == pytest.approx(24.0, abs=0.01)
+
+
+def test_rise_at_raises_on_a_cut_or_missing_edge():
+    time_s = np.linspace(0.0, 100 * PS, 1001)
+    cut = wave(time_s, [(98 * PS, True)], ramp_ps=20.0)
+    with pytest.raises(spice.SimulationError):
+        apd.rise_at(time_s, cut, VDD, 98 * PS)
+    with pytest.raises(spice.SimulationError):
+        apd.rise_at(time_s, np.zeros(time_s.size), VDD, 50 * PS)
+
+
+def test_free_rise_takes_the_mean_after_the_start():
+    time_s = np.linspace(0.0, 1000 * PS, 10001)
+    edges = [(100 * PS, True), (200 * PS, False), (400 * PS, True), (500 * PS, False),
+             (700 * PS, True), (800 * PS, False)]
+    value = wave(time_s, edges, ramp_ps=20.0)
+    assert apd.free_rise_ps(time_s, value, VDD, 300 * PS) == pytest.approx(12.0, abs=0.01)
+    late = wave(time_s, edges[:2], ramp_ps=50.0) + wave(time_s, edges[2:], ramp_ps=20.0)
+    assert apd.free_rise_ps(time_s, late, VDD, 0.0) == pytest.approx((30.0 + 2 * 12.0) / 3, abs=0.02)
+
+
+def test_free_rise_raises_without_a_rise_after_the_start():
+    time_s = np.linspace(0.0, 500 * PS, 5001)
+    value = wave(time_s, [(100 * PS, True)], ramp_ps=20.0)
+    with pytest.raises(spice.SimulationError):
+        apd.free_rise_ps(time_s, value, VDD, 200 * PS)
+
+
+@pytest.mark.parametrize("ref, fb, gap", [(22.0, 20.0, 10.0), (20.0, 22.0, -100 * 2 / 22)])
+def test_rise_mismatch_in_both_orders(ref, fb, gap):
+    assert apd.rise_mismatch_pct(ref, fb) == pytest.approx(gap)
+
+
+@pytest.mark.parametrize("ref, fb", [(0.0, 20.0), (20.0, -1.0), (math.nan, 20.0), (20.0, math.inf)])
+def test_rise_mismatch_raises_on_unusable_rises(ref, fb):
+    with pytest.raises(spice.SimulationError):
+        apd.rise_mismatch_pct(ref, fb)

@@ -371,3 +371,181 @@ def test_window_moves_once_and_keeps_the_nearer_run(monkeypatch, first, second, 
     checks, shifts = align(monkeypatch, [first, second, 0.0])
     assert shifts == [0.0, -first]
     assert checks[2] == pytest.approx(-0.1 * kept)
+
+
+# Check the 4 GHz code search and the fine steps from the same runs
+
+class LineRunner:
+    """Point runs of a fine DAC whose period rises by slope_ps a code from a fixed offset."""
+
+    def __init__(self, crossing, slope_ps=0.017):
+        self.crossing = crossing
+        self.slope = slope_ps
+        self.runs = []
+
+    def frequency(self, fine):
+        return 1e3 / (250.0 + self.slope * (fine - self.crossing))
+
+    def points(self, codes, temp):
+        self.runs += [fine for _, fine in codes]
+        return [self.frequency(fine) for _, fine in codes]
+
+
+def ends_of(runner, bow=1.0):
+    """Fine 0, mid and top frequencies, the mid bowed by a factor to put the guess off."""
+    return runner.frequency(0), runner.frequency(dco.FINE_MID) * bow, runner.frequency(dco.FINE_TOP)
+
+
+@pytest.mark.parametrize("crossing, bow", [(1879.3, 1.0), (1879.3, 1.002), (2047.6, 0.998),
+                                           (300.2, 1.0)])
+def test_code_search_finds_4ghz_and_every_window_code(crossing, bow):
+    runner = LineRunner(crossing)
+    code, known = dco.code_and_steps(runner, 8, 100.0, ends_of(runner, bow))
+    assert code == round(crossing)
+    assert set(dco.window_codes(code)) <= set(known)
+    assert known[code] == pytest.approx(runner.frequency(code))
+    assert len(set(runner.runs)) <= len(dco.window_codes(code)) + 4
+
+
+def test_code_search_runs_no_code_twice_and_takes_the_guess_first():
+    runner = LineRunner(1879.3)
+    ends = ends_of(runner, 1.002)
+    guess, _ = dco.first_guess(8, ends)
+    dco.code_and_steps(runner, 8, 100.0, ends)
+    assert runner.runs[0] == guess
+    assert abs(guess - 1879) > 20
+
+
+def test_code_search_stops_at_the_end_of_the_fine_range():
+    runner = LineRunner(dco.FINE_TOP + 100.0)
+    code, known = dco.code_and_steps(runner, 8, 100.0, (runner.frequency(0), runner.frequency(2048),
+                                                        runner.frequency(dco.FINE_TOP)))
+    assert code == dco.FINE_TOP
+    assert set(dco.window_codes(code)) <= set(known)
+
+
+def test_code_search_fails_when_4ghz_is_never_bracketed():
+    class Flat(LineRunner):
+        def points(self, codes, temp):
+            self.runs += [fine for _, fine in codes]
+            return [1e3 / (250.0 + 1e-6 * fine + 0.4) for _, fine in codes]
+
+    runner = Flat(2000.0)
+    with pytest.raises(spice.SimulationError):
+        dco.code_and_steps(runner, 8, 100.0, (4.1, 4.0, 3.9))
+
+
+@pytest.mark.parametrize("known, code", [({10: 4.001, 11: 3.9995, 12: 3.998}, 11),
+                                         ({12: 3.998, 11: 3.9995, 10: 4.001}, 11),
+                                         ({10: 4.0004, 11: 3.9999}, 11)])
+def test_nearest_code_in_either_order(known, code):
+    assert dco.nearest_code(known) == code
+
+
+def test_crossing_code_interpolates_between_neighbours():
+    known = {100: 1e3 / 249.0, 110: 1e3 / 251.0, 50: 1e3 / 240.0}
+    assert dco.crossing_code(known) == 105
+    assert dco.crossing_code({100: 1e3 / 251.0, 110: 1e3 / 252.0}) is None
+
+
+@pytest.mark.parametrize("known", [{}, {10: 0.0}, {10: math.nan, 11: 4.0}])
+def test_code_helpers_fail_on_garbled_runs(known):
+    with pytest.raises(ValueError):
+        dco.nearest_code(known)
+    if known:
+        with pytest.raises(ValueError):
+            dco.crossing_code(known)
+
+
+# Check the coarse step and its fallback
+
+class StepRunner(dco.Runner):
+    def __init__(self, failures, folder=Path("/nonexistent")):
+        self.env = {"vdd": VDD}
+        self.folder = Path(folder)
+        self.count = 0
+        self.failures = list(failures)
+        self.calls = []
+
+    def _count(self):
+        self.count += 1
+
+
+def test_coarse_runs_once_at_the_long_step(monkeypatch):
+    runner = StepRunner([])
+    monkeypatch.setattr(dco, "simulate", lambda name, text: runner.calls.append(text))
+    assert runner.coarse("run", lambda step, shift: (f"{step} {shift}", shift)) == 0.0
+    assert runner.calls == [f"{dco.LONG_STEP} 0.0"] and runner.count == 1
+
+
+def test_coarse_repeats_a_time_step_failure_at_the_fine_step(monkeypatch):
+    runner = StepRunner(["Timestep too small"])
+
+    def simulate(name, text):
+        runner.calls.append(text)
+        if runner.failures:
+            raise spice.SimulationError(f"{name}: '{runner.failures.pop(0)}' in log")
+
+    monkeypatch.setattr(dco, "simulate", simulate)
+    assert runner.coarse("run", lambda step, shift: (f"{step} {shift}", shift)) == 0.5
+    assert runner.calls == [f"{dco.LONG_STEP} 0.0", f"{dco.STEP} 0.5"] and runner.count == 2
+
+
+@pytest.mark.parametrize("failures", [["Error: no convergence"],
+                                      ["Timestep too small", "Timestep too small"]])
+def test_coarse_fails_on_other_errors_or_a_second_failure(monkeypatch, failures):
+    runner = StepRunner(failures)
+
+    def simulate(name, text):
+        runner.calls.append(text)
+        if runner.failures:
+            raise spice.SimulationError(f"{name}: '{runner.failures.pop(0)}' in log")
+
+    monkeypatch.setattr(dco, "simulate", simulate)
+    with pytest.raises(spice.SimulationError):
+        runner.coarse("run", lambda step, shift: (f"{step} {shift}", shift))
+
+
+def test_window_steps_reuse_a_measured_step_of_a_kind():
+    plain = dict((dco._trailing_ones(a), a) for a, _ in dco.window_steps(1879))
+    assert plain[1] == 1877
+    measured = {1881, 1882, 1880, 1879}
+    reused = dict((dco._trailing_ones(a), a) for a, _ in dco.window_steps(1879, measured=measured))
+    assert reused[1] == 1881 and reused[0] == 1880 and reused[3] == 1879
+    assert [a for a, _ in dco.window_steps(1879) if a % 128 == 127] == \
+        [a for a, _ in dco.window_steps(1879, measured=measured) if a % 128 == 127]
+
+
+def test_code_search_runs_no_more_codes_than_the_guess_and_one_window():
+    runner = LineRunner(1879.3)
+    code, known = dco.code_and_steps(runner, 8, 100.0, ends_of(runner, 1.002))
+    assert code == 1879
+    assert len(set(runner.runs)) <= len(dco.window_codes(1879)) + 2
+
+
+def test_coarse_reads_a_time_step_failure_from_the_log(monkeypatch, tmp_path):
+    runner = StepRunner(["ngspice exited 1"], tmp_path)
+    (tmp_path / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1.7e-08\n")
+
+    def simulate(name, text):
+        runner.calls.append(text)
+        if runner.failures:
+            raise spice.SimulationError(f"{name}: {runner.failures.pop(0)}, see run.log")
+
+    monkeypatch.setattr(dco, "simulate", simulate)
+    assert runner.coarse("run", lambda step, shift: (f"{step} {shift}", shift)) == 0.5
+    assert runner.calls == [f"{dco.LONG_STEP} 0.0", f"{dco.STEP} 0.5"]
+
+
+def test_coarse_does_not_repeat_an_exit_without_a_time_step_failure(monkeypatch, tmp_path):
+    runner = StepRunner(["ngspice exited 1"], tmp_path)
+    (tmp_path / "run.log").write_text("Error: unknown subckt\n")
+
+    def simulate(name, text):
+        runner.calls.append(text)
+        raise spice.SimulationError(f"{name}: {runner.failures.pop(0)}, see run.log")
+
+    monkeypatch.setattr(dco, "simulate", simulate)
+    with pytest.raises(spice.SimulationError):
+        runner.coarse("run", lambda step, shift: (f"{step} {shift}", shift))
+    assert len(runner.calls) == 1
