@@ -496,11 +496,17 @@ def compare(errors_ps, decisions, fines, step_index, runs, length, step_ps, fine
     run = runs[choice]
     row = run["step_row"]
     _, response_m = split_response(run["e_ps"], row, length=length)
-    return {"transistor": response_t, "model": response_m,
-            "error_pct": error_pct(response_t, response_m, step_ps),
-            "end_transistor": response_end(response_t,
-                                           decisions[step_index:step_index + length]),
-            "end_model": response_end(response_m, run["bb_early"][row:row + length]),
+
+    # Compare up to the later of the two first reversed decisions; the edges after it are each
+    # loop's own limit cycle
+    end_t = response_end(response_t, decisions[step_index:step_index + length])
+    end_m = response_end(response_m, run["bb_early"][row:row + length])
+    compared = None if end_t is None or end_m is None else max(end_t, end_m) + 1
+    return {"transistor": response_t, "model": response_m, "compared": compared,
+            "error_pct": (None if compared is None
+                          else error_pct(response_t[:compared], response_m[:compared], step_ps)),
+            "window_pct": error_pct(response_t, response_m, step_ps),
+            "end_transistor": end_t, "end_model": end_m,
             "rest_model": rest_level(run["e_ps"], row), "model_before": candidates[choice][0],
             "transistor_fine": fine_t, "model_fine": candidates[choice][2],
             "start": run["start"]}
@@ -765,29 +771,31 @@ def body():
         spice.progress(f"{name} step: first reversed decision at edge {result['end_transistor']} "
                        f"on transistors and {result['end_model']} in the model")
 
-    # Figures
-    spice.progress("figures: each error is the worst |transistor - model| of e_k less its rest "
-                   f"over the edges from its step ({RESPONSE_EDGES} for the frequency step, "
-                   f"{PHASE_EDGES} for the phase step) as a share of the step, and "
-                   "model_error_pct the worse of the two; the trim offset release is not run "
-                   "(doc/notes/agree-bench.rst)")
-    spice.figure("step_ps", step_ps)
-    spice.figure("phase_error_pct", phase["error_pct"])
-    spice.figure("freq_error_pct", freq["error_pct"])
-    spice.figure("model_error_pct", max(phase["error_pct"], freq["error_pct"]))
-    spice.figure("first_error_ps", errors[0])
-    if freq["end_transistor"] is not None:
-        spice.figure("response_end_transistor", freq["end_transistor"])
-    if freq["end_model"] is not None:
-        spice.figure("response_end_model", freq["end_model"])
-    spice.figure("transistor_cycles", count)
-    spice.figure("bench_minutes", (time.time() - started) / 60)
+    # Each response must run its course on both sides before it is compared
     for name, result, length in (("frequency", freq, RESPONSE_EDGES),
                                  ("phase", phase, PHASE_EDGES)):
         for side in ("transistor", "model"):
             if result[f"end_{side}"] is None:
                 raise spice.SimulationError(f"the {side} loop's response to the {name} step did "
                                             f"not run its course within {length} edges")
+
+    # Figures
+    spice.progress("figures: each error is the worst |transistor - model| of e_k less its rest "
+                   "from its step up to the later of the two first reversed decisions "
+                   f"({freq['compared']} edges for the frequency step, {phase['compared']} for "
+                   "the phase step) as a share of the step, and model_error_pct the worse of "
+                   "the two; over all the run's edges after each step they would read "
+                   f"{freq['window_pct']:.1f} and {phase['window_pct']:.1f} %; the trim offset "
+                   "release is not run (doc/notes/agree-bench.rst)")
+    spice.figure("step_ps", step_ps)
+    spice.figure("phase_error_pct", phase["error_pct"])
+    spice.figure("freq_error_pct", freq["error_pct"])
+    spice.figure("model_error_pct", max(phase["error_pct"], freq["error_pct"]))
+    spice.figure("first_error_ps", errors[0])
+    spice.figure("response_end_transistor", freq["end_transistor"])
+    spice.figure("response_end_model", freq["end_model"])
+    spice.figure("transistor_cycles", count)
+    spice.figure("bench_minutes", (time.time() - started) / 60)
 
 
 if __name__ == "__main__":

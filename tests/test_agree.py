@@ -395,3 +395,33 @@ def test_model_step_runs_drop_failed_offset_starts_only(tmp_path, monkeypatch):
         agree.model_step_runs("model", "table", tmp_path, 9, 1700, 300, "freq", 2.4)
     with pytest.raises(ValueError):
         agree.model_step_runs("model", "table", tmp_path, 9, 1700, 300, "ring", 2.4)
+
+
+def test_compare_reads_up_to_the_later_reversal():
+    print("a gap after both loops reversed is left out; a later reversal on either side widens "
+          "the comparison; a response that never reverses gives no figure")
+    rest = agree.MODEL_REST_CYCLES + 6
+    level = 0.2
+    errors, decisions, fines = dither(rest + 4, level)
+    errors[rest:] = level + np.array([-2.4, -1.2, 0.3, 0.11])
+    decisions[rest:] = [1, 1, 0, 1]
+    model_errors = np.r_[errors[:rest], level + np.array([-2.4, -1.2, 0.3, 0.71, 0.0])]
+    early = model_run(model_errors, np.r_[decisions, 0], np.r_[fines, 100], rest)
+    result = agree.compare(errors, decisions, fines, rest, [early], 4, 2.4, 0.3)
+    assert (result["end_transistor"], result["end_model"], result["compared"]) == (2, 2, 3)
+    assert result["error_pct"] == pytest.approx(0.0)
+    assert result["window_pct"] == pytest.approx(25.0)
+
+    # the model reverses one edge later, so the gap at edge 3 counts, in either role
+    late = dict(early, bb_early=np.r_[decisions[:rest], 1, 1, 1, 0, 0])
+    result = agree.compare(errors, decisions, fines, rest, [late], 4, 2.4, 0.3)
+    assert (result["end_model"], result["compared"]) == (3, 4)
+    assert result["error_pct"] == pytest.approx(25.0)
+    swapped = np.r_[decisions[:rest], 1, 1, 1, 0]
+    result = agree.compare(errors, swapped, fines, rest, [early], 4, 2.4, 0.3)
+    assert (result["end_transistor"], result["compared"]) == (3, 4)
+    assert result["error_pct"] == pytest.approx(25.0)
+
+    never = np.r_[decisions[:rest], 1, 1, 1, 1]
+    result = agree.compare(errors, never, fines, rest, [early], 4, 2.4, 0.3)
+    assert result["end_transistor"] is None and result["error_pct"] is None
