@@ -53,12 +53,12 @@ REST_AVERAGED = 2
 # ways. At ss the limit cycle is three decisions up and three down, so three alike do not mean a
 # walk.
 REST_CHECKED = 4
-# Edges from the frequency step on; an 8 LSB step at one LSB a decision reverses after 7 to 10.
-# The phase step follows on the next edge.
-RESPONSE_EDGES = 11
-# Edges from the phase step to the end of the run. The first decision reverses on edge 1 and
-# edge 2 still shows the carry.
-PHASE_EDGES = 3
+# Edges from the frequency step on. The model reverses 7 to 10 edges after an 8 LSB step at one
+# LSB a decision, and the transistor loop at ss did not by edge 10 when it met the step at the top
+# of its limit cycle, so the window holds 13. The phase step follows on the next edge.
+RESPONSE_EDGES = 13
+# Edges from the phase step to the end of the run; both loops reverse on edge 1
+PHASE_EDGES = 2
 # The e_k, fine and decisions on these pre-step edges place each model step in the same state
 MATCHED_EDGES = 3
 
