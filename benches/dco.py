@@ -19,8 +19,8 @@ FINE_TOP = 4095
 FINE_MID = 2048
 TARGET_GHZ = 4.0
 STEP = "1p"
-# The stepped runs and the settling runs read periods to 0.2 % and ppm changes of one code, which
-# agree at 2 ps with 1 ps (doc/notes/dco-bench-time.rst); the fine steps, kicks and window do not.
+# The stepped runs read settled periods to about 0.1 %, which they give at 2 ps as at 1 ps. The
+# fine steps, kicks, window and settling do not (doc/notes/dco-bench-time.rst).
 LONG_STEP = "2p"
 FINE_STOP = 3.0e-9
 SKIP_EDGES = 2
@@ -65,7 +65,7 @@ KICK_GUARD_NS = 1.0
 KICK_FIT_NS = 2.0
 SUPPLY_STEP = 0.01
 
-# The settling runs only at the hot end, where the off plates swing furthest past the rails.
+# The settling run runs only at the hot end, where the off plates swing furthest past the rails.
 # Neither end has crept beyond the period's scatter so far (doc/notes/dco-settling.rst).
 SETTLE_TEMP = 100.0
 
@@ -363,6 +363,11 @@ wrdata {name}.txt v(fb)
                     raise
                 spice.progress(f"{name}: time step failure at {step}, repeated at {STEP} with "
                                "the changes moved")
+
+                # Keep the failed run's log beside the repeat's
+                log = self.folder / f"{name}.log"
+                if log.is_file():
+                    log.replace(self.folder / f"{name}_at_{step}.log")
                 continue
             finally:
                 self._count()
@@ -1043,42 +1048,59 @@ def settle_ppm(edges, event, early=SETTLE_EARLY_NS * 1e-9, late=SETTLE_LATE_NS *
     return 1e6 * abs(first - final) / final
 
 
-def settle_run(runner, band, fine, temp, name, changes=()):
-    """Rising fb edges of a long free-running run with the fine code changing as given, and the
-    time in ps by which the changes were moved."""
-    env = runner.env
-    last = max([RELEASE_PS] + [time for time, _ in changes])
+def settle_changes():
+    """Times in ps of the fine changes of the settling run: mid code to the code below it once
+    the start has been followed for SETTLE_LATE_NS, back once the change has, and the stop."""
+    follow = 1e3 * (SETTLE_LATE_NS + 0.5)
+    down = RELEASE_PS + follow
+    up = down + CODE_EDGE_PS + follow
+    return down, up, up + 1e3 * (KICK_GUARD_NS + KICK_FIT_NS) + 100.0
 
-    def build(step, shift):
-        moved = [(time + shift, code) for time, code in changes]
-        stop = (last + shift) * 1e-12 + (SETTLE_LATE_NS + 0.5) * 1e-9
-        control = f""".tran {step} {stop:.6g} 0 {step}
+
+def settle_figures(edges, down, up):
+    """Period changes in ppm after the start and after the change down, and the kicks in ps of
+    the change up and of the change down, from the settling run's rising fb edges."""
+    after_start = settle_ppm(edges, RELEASE_PS * 1e-12)
+    after_down = settle_ppm(edges, (down + CODE_EDGE_PS) * 1e-12)
+    return after_start, after_down, [change_kick(edges, up), change_kick(edges, down)]
+
+
+def change_kick(edges, change_ps):
+    """Phase kick of the code change whose ramp starts at change_ps."""
+    middle = (change_ps + CODE_EDGE_PS / 2) * 1e-12
+    before = (middle - KICK_FIT_NS * 1e-9, middle)
+    after = (middle + KICK_GUARD_NS * 1e-9, middle + (KICK_GUARD_NS + KICK_FIT_NS) * 1e-9)
+    return phase_kick(edges, middle, before, after)
+
+
+def settling(runner, band, temp):
+    """Worst period change from 5 to 50 ns after a start and after the largest fine bit turns
+    off, and the kicks of the 2047 to 2048 change and back, from one run.
+
+    The run starts at mid code, as the band search leaves the ring, and steps to 2047 and back,
+    so that fine11 turns off with the largest carry. Each change is followed by
+    SETTLE_LATE_NS before the next, so each kick's fit before the change sees settled plates.
+    """
+    env = runner.env
+    down, up, stop = settle_changes()
+    name = "settle"
+    control = f""".tran {STEP} {stop * 1e-12:.6g} 0 {STEP}
 .control
 run
 wrdata {name}.txt v(fb)
 .endc"""
-        return deck(env, name, band, fine, temp, free_running(env), control, changes=moved), shift
-
-    shift = runner.coarse(name, build)
+    simulate(name, deck(env, name, band, FINE_MID, temp, free_running(env), control,
+                        changes=[(down, FINE_MID - 1), (up, FINE_MID)]))
+    runner.count += 1
     time, value = spice.read_table(runner.folder / f"{name}.txt")[:2]
-    return measure.crossings(time, value, env["vdd"] / 2, "rise"), shift
-
-
-def settling(runner, band, fine, temp):
-    """Worst period change from 5 to 50 ns after a start and after the largest fine bit turns off."""
-    on = fine | 1 << TOGGLE_BIT
-    toggle_ps = RELEASE_PS + 1e3 * SETTLE_EARLY_NS
-    with ThreadPoolExecutor(2) as pool:
-        start = pool.submit(settle_run, runner, band, fine, temp, "settle_start")
-        toggle = pool.submit(settle_run, runner, band, on, temp, "settle_toggle",
-                             [(toggle_ps, on & ~(1 << TOGGLE_BIT))])
-        (start_edges, _), (toggle_edges, shift) = start.result(), toggle.result()
-    after_start = settle_ppm(start_edges, RELEASE_PS * 1e-12)
-    after_toggle = settle_ppm(toggle_edges, (toggle_ps + shift + CODE_EDGE_PS) * 1e-12)
+    edges = measure.crossings(time, value, env["vdd"] / 2, "rise")
+    after_start, after_down, kicks = settle_figures(edges, down, up)
     spice.progress(f"period change from {SETTLE_EARLY_NS:g} to {SETTLE_LATE_NS:g} ns: "
-                   f"{after_start:.1f} ppm after the start, {after_toggle:.1f} ppm after fine bit "
+                   f"{after_start:.1f} ppm after the start, {after_down:.1f} ppm after fine bit "
                    f"{TOGGLE_BIT} turns off")
-    return max(after_start, after_toggle)
+    spice.progress(f"fine {FINE_MID - 1} to {FINE_MID} kicks the phase {kicks[0]:+.3f} ps, back "
+                   f"{kicks[1]:+.3f} ps")
+    return max(after_start, after_down), kicks
 
 
 def window_steps(code, span=LSB_SPAN, top=FINE_TOP, measured=()):
@@ -1161,12 +1183,7 @@ wrdata {name}.txt v(fb)
     runner.count += 1
     time, value = spice.read_table(runner.folder / f"{name}.txt")[:2]
     edges = measure.crossings(time, value, env["vdd"] / 2, "rise")
-    kicks = []
-    for change in (first, second):
-        middle = (change + CODE_EDGE_PS / 2) * 1e-12
-        before = (middle - KICK_FIT_NS * 1e-9, middle)
-        after = (middle + KICK_GUARD_NS * 1e-9, middle + (KICK_GUARD_NS + KICK_FIT_NS) * 1e-9)
-        kicks.append(phase_kick(edges, middle, before, after))
+    kicks = [change_kick(edges, first), change_kick(edges, second)]
     spice.progress(f"fine {low} to {high} kicks the phase {kicks[0]:+.3f} ps, back {kicks[1]:+.3f} ps")
     return kicks
 
@@ -1193,7 +1210,7 @@ wrdata {name}.txt v(fb)
 
 
 def settle_here(args, temp):
-    """Whether a run at temp takes the settling runs."""
+    """Whether a run at temp takes the settling run."""
     unknown = [arg for arg in args if arg not in ("--long", "--both-ends")]
     if unknown:
         raise spice.SimulationError(f"unknown options {unknown}")
@@ -1236,8 +1253,12 @@ def body():
                 return function(*args)
         timed[name] = background.submit(job)
 
+    # The settling run takes the 2047 to 2048 kicks where it runs
+    if settle:
+        later("settling run", settling, runner, band, temp)
     for low, high in KICK_CARRIES:
-        later(f"kick run {low} to {high}", kick_run, runner, band, temp, low, high)
+        if not (settle and (low, high) == (FINE_MID - 1, FINE_MID)):
+            later(f"kick run {low} to {high}", kick_run, runner, band, temp, low, high)
 
     # Take the drift to the other temperature end beside the code search
     def other_end(other):
@@ -1255,9 +1276,7 @@ def body():
         code, known = code_and_steps(runner, band, temp, (top[band], middle, bottom[band]))
     spice.progress(f"4 GHz at band {band} fine {code}")
 
-    # Start the settling and supply runs at the code
-    if settle:
-        later("settling runs", settling, runner, band, code, temp)
+    # Start the supply runs at the code
     if long_runs:
         later("supply runs", supply_sensitivity, runner, band, code, temp)
 
@@ -1324,7 +1343,7 @@ def body():
         spice.progress("without --long: no seeded or supply runs, so residue_mismatch_ps and "
                        "supply_ppm_per_pct are not printed")
     if not settle:
-        spice.progress(f"at {temp:g} C, not {SETTLE_TEMP:g} C: no settling runs, so settle_ppm "
+        spice.progress(f"at {temp:g} C, not {SETTLE_TEMP:g} C: no settling run, so settle_ppm "
                        "is not printed")
 
     # Collect the long runs
@@ -1362,9 +1381,11 @@ def body():
     spice.figure("residue_ps", residue)
     spice.figure("fmax_all_off_ghz", top[0])
     kicks = [kick for name, value in results.items() if name.startswith("kick") for kick in value]
+    if settle:
+        kicks += results["settling run"][1]
     spice.figure("carry_kick_ps", worst_kick(kicks))
     if settle:
-        spice.figure("settle_ppm", results["settling runs"])
+        spice.figure("settle_ppm", results["settling run"][0])
     if long_runs:
         spice.figure("residue_mismatch_ps", mismatch)
         spice.figure("supply_ppm_per_pct", results["supply runs"])

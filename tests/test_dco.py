@@ -549,3 +549,58 @@ def test_coarse_does_not_repeat_an_exit_without_a_time_step_failure(monkeypatch,
     with pytest.raises(spice.SimulationError):
         runner.coarse("run", lambda step, shift: (f"{step} {shift}", shift))
     assert len(runner.calls) == 1
+
+
+# Check the settling run's figures
+
+def settling_edges(kick_down_ps=0.5, kick_up_ps=-1.0, creep_ppm=20.0, stop_ps=None):
+    """Rising fb edges of a ring whose period creeps down after the start, runs 0.01 % faster
+    between the two changes and jumps in phase by the given kicks at each change."""
+    down, up, stop = dco.settle_changes()
+    stop = stop if stop_ps is None else stop_ps
+    middles = {(down + dco.CODE_EDGE_PS / 2): kick_down_ps, (up + dco.CODE_EDGE_PS / 2): kick_up_ps}
+    edges, time = [], 40.0
+    while time < stop:
+        period = 250.0 * (1 + creep_ppm * 1e-6 * math.exp(-time / 1e4))
+        if down + dco.CODE_EDGE_PS / 2 <= time < up + dco.CODE_EDGE_PS / 2:
+            period *= 0.9999
+        following = time + period
+        for middle, kick in list(middles.items()):
+            if time < middle <= following:
+                following += kick
+                del middles[middle]
+        time = following
+        edges.append(time * 1e-12)
+    return np.array(edges)
+
+
+def test_settle_figures_of_a_known_run():
+    down, up, _ = dco.settle_changes()
+    after_start, after_down, kicks = dco.settle_figures(settling_edges(), down, up)
+    # the 8-period means centre near 6 and 49 ns after the start
+    expected = 20.0 * (math.exp(-0.6) - math.exp(-4.9))
+    assert after_start == pytest.approx(expected, abs=0.3)
+    assert after_down < 0.5
+    assert kicks == pytest.approx([-1.0, 0.5], abs=0.05)
+
+
+def test_settle_figures_keep_each_kick_with_its_change():
+    down, up, _ = dco.settle_changes()
+    _, _, kicks = dco.settle_figures(settling_edges(kick_down_ps=-2.0, kick_up_ps=0.3), down, up)
+    assert kicks == pytest.approx([0.3, -2.0], abs=0.05)
+    assert dco.worst_kick(kicks) == pytest.approx(2.0, abs=0.05)
+
+
+def test_settle_changes_leave_each_event_its_whole_follow():
+    down, up, stop = dco.settle_changes()
+    assert down >= dco.RELEASE_PS + 1e3 * dco.SETTLE_LATE_NS
+    assert up >= down + dco.CODE_EDGE_PS + 1e3 * dco.SETTLE_LATE_NS
+    assert stop > up + 1e3 * (dco.KICK_GUARD_NS + dco.KICK_FIT_NS)
+
+
+def test_settle_figures_fail_on_a_run_cut_short():
+    down, up, _ = dco.settle_changes()
+    with pytest.raises(ValueError):
+        dco.settle_figures(settling_edges(stop_ps=up + 1500.0), down, up)
+    with pytest.raises(ValueError):
+        dco.settle_figures(settling_edges(stop_ps=down + 3000.0), down, up)
