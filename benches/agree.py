@@ -41,9 +41,10 @@ REST_GAINS = ((0, WIDE_GAINS),)
 ADDR_GAIN_NARROW = 3
 ADDR_CONTROL = 0
 
-# The transistor loop rested 2.5 to 5.5 codes above the free ring's 4 GHz code at every corner
-# (0.8 to 1.2 ps of N periods), so it starts 1 ps of N periods above it and walks a code or two.
-REST_LEAD_PS = 1.0
+# The transistor loop rested 2.8 to 7 codes above the free ring's 4 GHz code (0.8 to 1.6 ps of
+# N periods at the model's slope), so it starts 1.3 ps of N periods above it and walks a code or
+# two. At 1 ps the run at ff was still walking at edge 4.
+REST_LEAD_PS = 1.3
 
 # Injected edges before the frequency step: the first meets the free ring and the loop walks to
 # its rest on the next ones. The last two are the rest level.
