@@ -19,8 +19,9 @@ FINE_TOP = 4095
 FINE_MID = 2048
 TARGET_GHZ = 4.0
 STEP = "1p"
-# The stepped runs read settled periods to about 0.1 %, which they give at 2 ps as at 1 ps. The
-# fine steps, kicks, window and settling do not (doc/notes/dco-bench-time.rst).
+# The sweeps read settled periods to about 0.1 %, which they give at 2 ps as at 1 ps. The mid
+# codes keep 1 ps, so that both ends of the drift are read at one step whichever run has to fall
+# back to 1 ps, and so do the fine steps, kicks, window and settling (doc/notes/dco-bench-time.rst).
 LONG_STEP = "2p"
 FINE_STOP = 3.0e-9
 SKIP_EDGES = 2
@@ -332,7 +333,7 @@ wrdata {name}.txt v(fb) i(vsup)
         text = log.read_text(errors="replace") if log.is_file() else ""
         return "Timestep too small" in str(error) or "Timestep too small" in text
 
-    def stepped(self, name, steps, temp, stop_ps):
+    def stepped(self, name, steps, temp, stop_ps, step=LONG_STEP):
         """Rising fb edges of one run through (time in ps, band, fine) steps, and the steps."""
         def build(step, shift):
             moved = [steps[0]] + [(time + shift, band, fine) for time, band, fine in steps[1:]]
@@ -344,22 +345,24 @@ wrdata {name}.txt v(fb)
             return deck(self.env, name, moved[0][1], moved[0][2], temp, free_running(self.env),
                         control, steps=moved), moved
 
-        moved = self.coarse(name, build)
+        moved = self.coarse(name, build, step)
         time, value = spice.read_table(self.folder / f"{name}.txt")[:2]
         return measure.crossings(time, value, self.env["vdd"] / 2, "rise"), moved
 
-    def coarse(self, name, build):
-        """Run the deck of build(step, shift) at LONG_STEP and return the rest of what it gives.
+    def coarse(self, name, build, first=LONG_STEP):
+        """Run the deck of build(step, shift) at the first step and return the rest of what it
+        gives.
 
         A run that stops with "Timestep too small" is repeated once at STEP with every change
-        0.5 ps later, because the failures met so far sat at one code change and moved with it.
+        0.5 ps later, because the failures met at 1 ps sat at one code change and moved with it.
         """
-        for step, shift in ((LONG_STEP, 0.0), (STEP, 0.5)):
+        attempts = ((first, 0.0), (STEP, 0.5))
+        for attempt, (step, shift) in enumerate(attempts):
             text, extra = build(step, shift)
             try:
                 simulate(name, text)
             except spice.SimulationError as error:
-                if step == STEP or not self.step_failure(name, error):
+                if attempt == len(attempts) - 1 or not self.step_failure(name, error):
                     raise
                 spice.progress(f"{name}: time step failure at {step}, repeated at {STEP} with "
                                "the changes moved")
@@ -375,7 +378,7 @@ wrdata {name}.txt v(fb)
         raise spice.SimulationError(f"{name}: no run")
 
     def hold(self, name, codes, periods_ps, temp, first_ps=FIRST_SETTLE_PS, count=1,
-             tail_ps=0.0):
+             tail_ps=0.0, step=LONG_STEP):
         """Settled frequency in GHz of each (band, fine) code, held one after another in one run.
 
         Each code is held long enough for the change, its settling and HOLD_PERIODS of its
@@ -397,7 +400,7 @@ wrdata {name}.txt v(fb)
             windows.append((time + settle, time + hold))
             time += hold
             previous = (band, fine)
-        edges, moved = self.stepped(name, steps, temp, time)
+        edges, moved = self.stepped(name, steps, temp, time, step)
         shift = [moved_time - time_ps for (moved_time, _, _), (time_ps, _, _) in zip(moved, steps)]
         windows = [((a + d) * 1e-12, (b + d) * 1e-12) for (a, b), d in zip(windows, shift)]
         periods = held_periods(edges, windows, count)
@@ -466,7 +469,8 @@ wrdata {name}.txt v(fb)
         codes = [(band, FINE_MID) for band in bands]
         periods = [1e3 / guess[band] for band in bands]
         name = "mids_" + "_".join(str(band) for band in bands) + f"_t{temp:g}"
-        values = self.hold_all(name, codes, periods, temp, first_ps=MID_SETTLE_PS, count=2)
+        values = self.hold_all(name, codes, periods, temp, first_ps=MID_SETTLE_PS, count=2,
+                               step=STEP)
         return dict(zip(bands, values))
 
 
@@ -1266,7 +1270,8 @@ def body():
         name = f"mids_{lead}_{band}_t{other:g}"
         codes = [(lead, FINE_MID), (band, FINE_MID)]
         periods = [1e3 / mids.get(lead, middle), 1e3 / middle]
-        return runner.hold_all(name, codes, periods, other, first_ps=MID_SETTLE_PS, count=2)[1]
+        return runner.hold_all(name, codes, periods, other, first_ps=MID_SETTLE_PS, count=2,
+                               step=STEP)[1]
 
     for other in others:
         later(f"mid code at {other:g} C", other_end, other)

@@ -604,3 +604,17 @@ def test_settle_figures_fail_on_a_run_cut_short():
         dco.settle_figures(settling_edges(stop_ps=up + 1500.0), down, up)
     with pytest.raises(ValueError):
         dco.settle_figures(settling_edges(stop_ps=down + 3000.0), down, up)
+
+
+def test_coarse_at_the_fine_step_repeats_once_moved(monkeypatch, tmp_path):
+    runner = StepRunner(["Timestep too small", "Timestep too small"], tmp_path)
+
+    def simulate(name, text):
+        runner.calls.append(text)
+        if runner.failures:
+            raise spice.SimulationError(f"{name}: '{runner.failures.pop(0)}' in log")
+
+    monkeypatch.setattr(dco, "simulate", simulate)
+    with pytest.raises(spice.SimulationError):
+        runner.coarse("run", lambda step, shift: (f"{step} {shift}", shift), dco.STEP)
+    assert runner.calls == [f"{dco.STEP} 0.0", f"{dco.STEP} 0.5"]

@@ -222,9 +222,11 @@ class SyntheticRunner(dco.Runner):
         self.lag = lag_ps
         self.shift = shift_ps
         self.runs = []
+        self.steps = []
         self.count = 0
 
-    def stepped(self, name, steps, temp, stop_ps):
+    def stepped(self, name, steps, temp, stop_ps, step=dco.LONG_STEP):
+        self.steps.append(step)
         moved = [steps[0]] + [(time + self.shift, band, fine) for time, band, fine in steps[1:]]
         self.runs.append((name, moved, stop_ps))
         holds = [(0.0 if index == 0 else (time + self.lag) * 1e-12, self.periods[(band, fine)] * 1e-12)
@@ -283,3 +285,14 @@ def test_hold_waits_longer_after_a_high_band_bit_turns_off():
     held = stop - steps[1][0]
     assert held == pytest.approx(dco.HOLD_SETTLE_PS + dco.TURN_OFF_SETTLE_PS[3]
                                  + dco.HOLD_PERIODS * dco.HOLD_STRETCH * 290.0)
+
+
+def test_mid_codes_run_at_the_fine_step_and_holds_at_the_long_one():
+    periods = {(9, dco.FINE_MID): 257.0, (8, dco.FINE_MID): 251.0, (7, dco.FINE_MID): 245.0}
+    runner = SyntheticRunner(periods)
+    guess = {band: 1e3 / periods[(band, dco.FINE_MID)] for band in (9, 8, 7)}
+    mids = runner.mids([9, 8, 7], 0.0, guess)
+    assert mids[8] == pytest.approx(1e3 / 251.0, rel=1e-9)
+    assert runner.steps == [dco.STEP]
+    runner.hold("sweep", [(9, dco.FINE_MID)], [257.0], 0.0, first_ps=500.0)
+    assert runner.steps == [dco.STEP, dco.LONG_STEP]
