@@ -44,6 +44,26 @@ the bench measures both. The two kick runs cost about 1.5 to 2 CPU minutes a run
 fitted 1 to 3 ns after the change, while the plates that turned off still settle, so part of
 it is that settling.
 
+At the hot end the 2047 to 2048 kicks now come from the settling run (see the note on settling),
+which starts at 2048, changes down to 2047 50.5 ns after the start and back up 50.5 ns later,
+so the fit before each change sees plates that have run for 48 ns. The 1023 to 1024 kicks and
+the cold end keep their own runs, unchanged. The hot end's 2047 to 2048 kicks therefore sample
+other phases than the table above (schematic, run folders build/runs/dco3/tt_final, ss2 and
+ff1).
+
+=========== ====== ================ ================ ====================
+Run         Band   2047 to 2048     carry_kick_ps    carry_kick_ps
+                   up, back (ps)    before (ps)      now (ps)
+=========== ====== ================ ================ ====================
+tt, 100 C   8      -9.87, -2.90     3.34             9.87
+ss, 100 C   1      -4.95, -5.73     2.54             5.73
+ff, 100 C   22     -0.65, -1.05     5.59             4.16 (1023 to 1024)
+=========== ====== ================ ================ ====================
+
+The single phases in the table above gave 0.02 to 8.6 ps, so the tt value of 9.87 ps is a
+little beyond that spread and the others lie within it. The row's 0.2 ps limit is missed at
+every corner, before and now.
+
 Switch gates driven through an RC of about 200 ps spread the dump over a ring period, but the
 switches then turn on and off at different gate voltages on a rising and a falling edge, so
 the new cells come in about 60 ps before the old ones leave. At tt this gave +3.8 and +0.8 ps
