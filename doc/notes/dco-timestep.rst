@@ -45,16 +45,21 @@ passed, and so did every dco run of the CI run of commit 49c9836.
 Stepped runs at 2 ps
 --------------------
 
-The slowest code, the band sweeps and the mid codes now run at 2 ps (see the note on the bench's
-run time). At tt, 0 C both sweeps stop with "Timestep too small" at 2 ps in every run, the fine-0
+The slowest code and the band sweeps now run at 2 ps (see the note on the bench's run time). At tt, 0 C both sweeps stop with "Timestep too small" at 2 ps in every run, the fine-0
 sweep at 17.45 ns and the fine-4095 sweep at 12.54 ns, with the trouble on band0 and the step cut
 to 2.5e-24 s (build/runs/dco3/tt3/spec/dco/tt_temp_0, sweep_f0_t0_at_2p.log and
 sweep_f4095_t0_at_2p.log). Neither time lies at a code change. At 17.45 ns band0 sat at 1 mV
 and the plate node under the band-0 switch on r2 at -0.17 V. The same deck stopped at the same
 time with ``itl4=40`` and stopped at 58 ps with ``xmu=0.45``, so neither option is a cure. The
 run is repeated at 1 ps with every change 0.5 ps later, which passes, so tt, 0 C pays for a
-partial 2 ps run and a whole 1 ps run of each sweep. No stepped run at ss or at tt, 100 C has
-stopped at 2 ps.
+partial 2 ps run and a whole 1 ps run of each sweep. At ff, 0 C every stepped run stopped at
+2 ps, the slowest code and the fine-4095 sweep at 0.16 ns, the fine-0 sweep at 2.35 ns and the
+mid codes at 0.94 ns, and at ff, 100 C the fine-4095 sweep stopped at 15.85 ns and the other
+end's mid code at 0.15 ns (build/runs/dco3/ff1), every time with the trouble on band0. A 0.6 fF
+wire load on every code line did not move the stop of the slowest code at ff, 0 C, and
+``gmin=1e-11`` moved it from 0.16 to 0.25 ns. No stepped run at ss or at tt, 100 C has stopped
+at 2 ps. The mid codes, whose two ends make the drift, therefore run at 1 ps, so that a repeat
+at one end cannot leave the two ends at different steps.
 
 ngspice reports such a stop with exit code 0 in some runs and 1 in others. spice.run raises on
 exit code 1 before it reads the log, so the former repeat, which looked for the words in the
