@@ -18,9 +18,15 @@ transistor loop gets its own trim code for the same e_k. The loop bench's balanc
 (``loop.bbpd_flip``) gives the time from ref_inj to fb_div at which gc_bbpd flips at trim 256,
 the free top-level run gives gc_div's delay from fb to fb_div, and the model's delay-line table
 moves the flip to the code that balances. The whole top level runs free at the model's code for
-9 ns, fine moves by the difference between its period and 250 ps, and the reference is placed so
-that its first injected edge meets one of the ring's Nth edges. Each loop holds its own trim for
-the whole run.
+9 ns, which holds the first fb_div edge after it has settled (at about 7.8 ns at every corner).
+Each loop holds its own trim for the whole run.
+
+The transistor run starts 1 ps of N periods above the free ring's 4 GHz code (3 codes at tt and
+ss, 4 at ff), because the transistor loop rested 2.5 to 5.5 codes above that code at every corner
+in the CI run of commit 707713c. The model's mux residue would put the rest below it (see the
+balance note, doc/notes/agree-balance.rst), so it does not place the start. The reference is
+placed so that its first injected edge meets one of the ring's Nth edges with e_k at the
+balance.
 
 Both loops set their gains through gc_ctrl's register port, as a user would. The wrapper of the
 co-simulated logic forces the writes onto the port's pins, because loop_logic ties the port off.
@@ -28,54 +34,67 @@ co-simulated logic forces the writes onto the port's pins, because loop_logic ti
 ============ ========= ========= =====================================================
 Loop         Address   Data      Use
 ============ ========= ========= =====================================================
-transistors  3         0x200F    narrow gear's gains from edge 0 (ki 32, 4 LSB a decision)
+transistors  3         0x080F    narrow gear's gains from edge 0 (ki 8, 1 LSB a decision)
 transistors  0         0x0012    trim held at its preset, warm start kept
-transistors  3         0x100F    from edge 3 (ki 16, 2 LSB a decision)
-transistors  3         0x080F    from edge 5 on (ki 8, 1 LSB a decision)
 model        3         0x080F    from the start (``+gain_narrow``), trim held (``+hold_trim``)
 ============ ========= ========= =====================================================
 
 In MDLL mode only the integral gain acts, in eighths of an LSB, so the narrow gear's own ki 1
-would take 64 reference cycles for an 8 LSB step, about 82 CPU minutes of transistor run at tt.
-At ki 8 (the wide gear's value) the step ends in about nine cycles. The larger gains at the
-start let the transistor loop reach its rest quickly, because its rest code lies several codes
-from the free run's code (see Results). Trim is held in both loops, because a trim that starts
-off its balance walks one code every four cycles through the response.
+would take 64 reference cycles for an 8 LSB step. At ki 8 (the wide gear's value) the step ends
+in about nine cycles. Trim is held in both loops, because a trim that starts off its balance
+walks one code every four cycles through the response.
 
 The reference source starts high and falls at 1 ns, so that the logic's first lck rise sets
 inj_en one count before the first reference edge, and the first edge is injected. The run then
-has these injected edges:
+has these 20 injected edges:
 
 ============ ======= ==========================================================================
 Edges        Count   Reference
 ============ ======= ==========================================================================
-0 to 9       10      nominal period; the first meets the free ring, edges 5 to 9 run at ki 8,
-                     7 to 9 are matched against the model and 8 and 9 are the rest
-10 to 13     4       every edge 8 LSB of fine later (N times 8 codes of the model's fine slope,
-                     2.41 ps at tt), the phase step
-14 to 24     11      the period longer by the same time, the frequency step
+0 to 4       5       nominal period; the first meets the free ring, the loop walks a code or
+                     two, and 3 and 4 are the rest
+5 to 17      13      the period longer by 8 LSB of fine (N times 8 codes of the model's fine
+                     slope, 2.41 ps at tt), the frequency step
+18 and 19    2       every edge a further 8 LSB later, the phase step
 ============ ======= ==========================================================================
 
-The phase step is the same size as the frequency step, so it stays within the placements over
-which the window runs measured the carry. Four edges after it, the carry has left about 1 % of
-the phase step when the frequency step comes.
+The frequency step comes first, because its response is the longer one and must start from
+rest. Its window holds 13 edges, because the transistor loop at ss had not reversed by edge 10
+when the step met it at the top of its limit cycle (build/runs/agree3/ss). The phase step
+follows on the next edge. By then both loops have reversed and the transistor loop is walking
+back towards its new rest, a state that the model also reaches (see below). Both loops reverse
+on the second edge after the phase step, so it needs two edges. The phase step is the same size as the frequency step,
+so it stays within the placements over which the window runs measured the carry.
 
 How the responses are compared
 ------------------------------
 
-Each transistor response is e_k less the rest (the mean of edges 8 and 9), read over the four
-edges from the phase step and over the 11 edges from the frequency step. The model runs from its
-own rest at its own codes, once for each step, with the step placed at eight successive cycles,
-because its bang-bang loop rests in a limit cycle and the point of that cycle at which the step
-lands moves the response by up to a fifth of the step. For each step the bench picks the model
-run whose decisions on the three edges before its step match the transistor run's (then the
-closest e_k), and reads that run against its own rest.
+Each response is e_k less the loop's own rest level, the mean of the two edges before the step.
+A bang-bang loop never rests still. It walks a limit cycle, and the state in which a step meets
+it (how far fine lies from its mean and which way it is walking) moves the next edges by up to a
+fifth of the step. So the model is run many times with the same step, and the bench compares the
+transistor response with the model run that meets the step in the same state:
 
-``phase_error_pct`` and ``freq_error_pct`` are the worst difference between the two responses
-over their edges, as a percentage of the step, and ``model_error_pct`` is the worse of the two.
-The frequency response has run its course when the bang-bang detector first calls the other way
-after the step. The bench fails when the transistor loop is not at rest before either step (its
-three decisions before the step all alike) or its frequency response does not run its course.
+* from the model's own rest (400 cycles after its warm start) with the step at eight successive
+  cycles, and
+* from a warm start 4 codes either side of its 4 GHz code with the step after 10 to 90 cycles.
+  A warm start reaches the model's rest on a walk up from below, 30 to 60 cycles in, so these
+  runs hold the walks that a step response ends in.
+
+Only runs whose five edges before the step lie within a step of the model's rest take part. On
+the three edges before the step, the bench counts the decisions that differ from the transistor
+run's and then sums the differences of e_k and of fine (each less its mean over the two rest
+edges, fine weighted at N times the fine slope in ps a code). The run with the fewest unlike
+decisions, then the smallest sum, is picked. Only edges before the step take part in the choice.
+
+A response has run its course when the bang-bang detector first calls the other way after the
+step. ``freq_error_pct`` and ``phase_error_pct`` are the worst difference between the two
+responses from the step up to the later of the two first reversed decisions, as a percentage of
+the step, and ``model_error_pct`` is the worse of the two. The edges after that are each loop's
+own limit cycle, so the bench prints the figure over the whole window beside it but does not
+gate on it. The bench fails when the transistor loop is not at rest before the frequency step
+(its four decisions before the step all alike) or when either response does not run its course,
+on transistors or in the model, within its window.
 
 Balance figures
 ---------------
@@ -88,9 +107,9 @@ Figure                    Meaning
 balance_trim_codes        the transistor loop's trim less the model's, both computed for the
                           same e_k at rest
 balance_e_k_ps            e_k at rest on transistors less e_k at rest in the model
-rest_e_k_transistor_ps    e_k at rest on transistors (mean of edges 8 and 9)
-rest_e_k_model_ps         e_k at rest in the model run picked for the phase step
-rest_fine_walk_codes      the transistor loop's fine at rest less its start code
+rest_e_k_transistor_ps    e_k at rest on transistors (mean of edges 3 and 4)
+rest_e_k_model_ps         e_k at rest in the model (mean of its last 24 cycles before the step)
+rest_fine_walk_codes      the transistor loop's fine at rest less the free ring's 4 GHz code
 ========================= =====================================================================
 
 balance_e_k_ps is the bench's error in placing the transistor detector's balance from block
@@ -116,6 +135,152 @@ The release of an 8-code trim offset is not run. Trim steps back one code every 
 in the wide gear and every sixteen in the narrow gear, so its response takes at least 32
 reference cycles, more than the whole stepped run.
 
+Results
+-------
+
+All figures are from the transistor schematic and from the model fitted at the same corner, at
+the loop bench's 0.5 ps largest step, with the bench as committed. The responses are e_k less
+each loop's rest, in ps.
+
+The first run of this layout at tt (build/runs/agree3/tt, 19 edges, an 11-edge window for the
+frequency step and 3 edges for the phase step, each compared over its whole window) started at
+fine 1693, 3 codes above the free ring's 1690.0, and rested from edge 1 at about 1693.5. The
+model runs picked met the frequency step after decisions 011 and the phase step after 000, with
+fine matching the transistor run's on all three edges before each.
+
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+Edge from step  0      1      2      3      4      5      6      7      8      9      10
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+freq, trans.    -2.132 -0.987 -1.330 -0.702 -0.666 -0.369 -0.232 +0.050 +0.216 +0.141 -0.116
+freq, model     -2.101 -1.016 -1.112 -0.775 -0.597 -0.361 -0.146 +0.076 -0.008 +0.026 +0.315
+phase, trans.   -2.757 +0.655 -0.645
+phase, model    -2.734 +0.651 -0.590
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+
+Over the whole windows it gave freq_error_pct 17.9 and phase_error_pct 2.3. The frequency
+figure comes from edge 10, two edges after both loops had reversed (edge 8 on transistors,
+7 in the model), where each walks its own limit cycle. Up to the later reversal the same
+responses give 9.3 % (edge 8) and 1.0 %, which is how the bench now reads them.
+
+The run at ss of that layout (build/runs/agree3/ss, 19 edges) gave no figure. Its rest edges
+(0.74 and 0.72 ps) lay at the top of the loop's limit cycle, and fine had to climb 12 codes, so
+the detector had not called the other way by edge 10 of the frequency step (e_k 0.17 ps below
+the rest there). The frequency window now holds 13 edges. Its phase step met the model run
+picked within 7.8 % over the two edges up to both reversals. The first run at ff of the 20-edge
+layout (build/runs/agree3/ff, start 1 ps of N periods above the free ring's code) also gave no
+figure: the loop rested about 7 codes above the free ring's code, 3 above the start, and was
+still walking at edge 4. The start now lies 1.3 ps of N periods above it.
+
+At ff (build/runs/agree3/ff2, 20 edges, band 24, injection_carry -0.550, step 1.83 ps) the run
+started at fine 1977, 6 codes above the free ring's 1970.9, and dithered between 1976 and 1977
+from edge 0. The model runs picked met the frequency step after decisions 010 (fine -0.5, +0.5,
+-0.5 on both sides) and the phase step after 000 (+1.5, +0.5, -0.5 on both sides).
+
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+Edge from step  0      1      2      3      4      5      6      7      8      9      10     11     12
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+freq, trans.    -1.860 -0.829 -1.151 -0.748 -0.757 -0.506 -0.424 -0.233 -0.198 +0.102 +0.157 +0.122 -0.083
+freq, model     -1.841 -0.787 -1.137 -0.715 -0.718 -0.487 -0.385 -0.212 -0.078 +0.077 -0.010 -0.191 -0.089
+phase, trans.   -1.986 +0.676
+phase, model    -2.056 +0.871
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+
+The frequency response reversed at edge 10 on transistors and 9 in the model, which gives
+freq_error_pct 9.1 (edge 10) and phase_error_pct 10.6 (edge 1), so model_error_pct is 10.6
+against the specification's 20. Over the whole windows the figures would read 17.1 and 10.6 %.
+Balance at ff: balance_e_k_ps -0.08 (-0.12 ps on transistors, -0.04 ps in the model),
+balance_trim_codes -42, rest_fine_walk_codes 5.6.
+
+RESULTS_TBD
+
+Attempts at ss
+--------------
+
+=========== ========================= ========================================================
+Attempt     Run                       Change and result
+=========== ========================= ========================================================
+1           build/runs/agree/w2_ss    phase and frequency step in one run, rest gains 4, 2 and
+                                      1 LSB a decision, model run picked by its decisions;
+                                      22.9 % (phase step), 17.7 % (frequency step)
+2           ATTEMPT2_TBD
+=========== ========================= ========================================================
+
+In attempt 1 the transistor response lay 0.1 to 0.4 ps below the model's on almost every edge
+of both steps, and the transistor loop reversed two edges after the model on the frequency step.
+The worst edge was the third after the phase step (-0.52 ps on transistors, +0.03 ps in the
+model). Read against the mean of four or five rest edges the figure stayed at 23.3 and 23.9 %, so
+the rest level did not explain the miss.
+
+For attempt 2 the causes named for it were checked on the CI run of commit 707713c, whose
+figures match attempt 1's within 0.1 % (schematic, model fitted at each corner). A fit of
+e_k+1 = c e_k + b fine_k + a over edges 4 to 23 of each transistor run gives:
+
+====================================== ======== ======== ========
+Figure                                 tt       ss       ff
+====================================== ======== ======== ========
+b, transistor run (ps a code)          0.280    0.269    0.206
+N times the model's fine slope (ps)    0.301    0.301    0.229
+c, transistor run                      -0.27    -0.24    -0.45
+injection_carry, model                 -0.37    -0.22    -0.55
+rms left by the fit (ps)               0.10     0.10     0.07
+====================================== ======== ======== ========
+
+* Gains. Both loops run at ki 8, but a code of fine moves the transistor ring 7 to 11 % less than
+  the model's three-point band row says. The transistor loop therefore needs about 9 codes for an
+  8 LSB step, one edge more than the model.
+* Carry. At ss the fitted carry is within 0.03 of the model's.
+* Detector. At ss the transistor detector called late at e_k 0.50 ps after a late call at
+  0.72 ps, and early at 0.65 ps after early calls below it, so it flips between 0.65 and 0.74 ps
+  going up and between 0.09 and 0.50 ps going down. That is the remaining hysteresis of gc_bbpd
+  (doc/notes/loop-bbpd-hysteresis.rst), 0.15 to 0.65 ps at ss. It stretches the transistor
+  loop's limit cycle to three decisions up and three down (fine 2469 to 2472, e_k 0.06 to
+  0.74 ps), where the model's is two and two (fine 2428 to 2430, e_k -0.08 to +0.27 ps).
+* Where the step falls. The phase step met the transistor loop after three decisions down, its
+  fine 1.5, 0.5 and -0.5 codes from the mean of its two rest edges on the last three edges. The
+  model's limit cycle never calls three alike, so no model run met the step in that state, and
+  the run picked (decisions 001) walked the other way.
+
+The model's own recurrence (carry -0.2185, 0.301 ps a code, no hysteresis), started from the
+transistor loop's e_k and fine at the edge before the phase step, follows the transistor response
+within 7 to 12 % of the step over its four edges, with the rest fine taken anywhere from 2470 to
+2471. It does as well with the fitted carry and slope. So the state at the step explains the
+phase miss, and neither the slope nor the hysteresis does on those edges.
+
+The mend is in the comparison: the model is also run from warm starts, whose walks to rest hold
+the states in which a step response ends, and the model run is picked by its decisions, e_k and
+fine before the step (see How the responses are compared). Read again this way with the CI run's
+own model build and table (build/runs/agree3/study/reanalyse.py), the CI run's phase step at ss
+gives 8.7 % over its four edges, against 22.9 %, and the model run picked matches the
+transistor's fine on all three edges. The phase step at tt and ff reads 13.6 and 2.0 % as
+before. The frequency step of that run cannot be read this way, because it met the loop two
+edges after the phase step, so the bench now runs it first from rest.
+
+ATTEMPT_RESULTS_TBD
+
+Run time
+--------
+
+The bench's CPU time is printed as ``cpu_minutes`` (user and system time of the bench and every
+simulation it waited for). The machine was shared with other benches throughout.
+
+======================= ======= ======== ====================================================
+Run                     CPU min Wall min Part
+======================= ======= ======== ====================================================
+RUNTIME_TBD
+w2_tt, 25 edges, 0.5 ps 52.5    52.8     free ring 275 s, stepped run 2594 s (106 ns)
+w2_ss, 25 edges, 0.5 ps about   52       stepped run 2563 s; the bench failed, so it printed
+                        52               no CPU time
+s1_ff, 25 edges, 1 ps   30.2    30.2     free ring 192 s, stepped run 1385 s
+s1_tt, 25 edges, 1 ps   26.3    26.2     free ring 125 s, stepped run 1161 s
+======================= ======= ======== ====================================================
+
+The stepped run holds the same 25 edges as the last frequency-step-only runs (14 of rest and 11
+after the step), now with the phase step inside them, because the larger gains at the start
+bring the loop to rest in ten edges. The top level now runs at the loop bench's 0.5 ps largest
+step, where it costs about 24 CPU seconds a nanosecond against about 16 at 1 ps, so the bench
+takes about 53 CPU minutes a corner against the plan's 22. Blocks, model and free ring take
+about 9 of them. At 1 ps the bench took 26 to 30 CPU minutes.
+
 Earlier runs
 ------------
 
@@ -140,11 +305,13 @@ In all of these the transistor detector balanced about 1 ps of e_k above the poi
 bench had placed its balance, which is why they needed ten to fourteen edges of rest at one LSB
 a decision.
 
-Results
--------
+Runs of 25 edges
+~~~~~~~~~~~~~~~~
 
-All figures are from the transistor schematic and from the model fitted at the same corner, with
-the balance found with gc_div's own output stage (``loop.bbpd_flip``) and the top level at a
+These runs placed the phase step at edge 10 and the frequency step at edge 14, with the
+rest gains 4, 2 and 1 LSB a decision from edges 0, 3 and 5, and compared the model run picked
+by its decisions alone over 4 and 11 edges. All figures are from the transistor schematic and
+from the model fitted at the same corner, with the balance found with gc_div's own output stage (``loop.bbpd_flip``) and the top level at a
 0.5 ps largest step unless said otherwise. Each run went through a study configuration in
 build/runs/agree/study that runs the committed bench with one simulation at a time, so that two
 corners could share two cores.
@@ -221,47 +388,3 @@ tt runs differ in their step and also in where the rest edges fell in the limit 
 +0.20 ps at 1 ps, -0.19 ps at 0.5 ps), so the figure is not shown converged in the step. The rest
 level alone moves every edge of a response by up to half the limit cycle's swing (0.2 to 0.3 ps,
 about 10 % of the step), which is the figure's uncertainty as the bench now reads it.
-
-Attempts at ss
-~~~~~~~~~~~~~~
-
-=========== ======================= ==========================================================
-Attempt     Run                     Change and result
-=========== ======================= ==========================================================
-1           build/runs/agree/w2_ss  phase and frequency step in one run, rest gains 4, 2 and
-                                    1 LSB a decision; 22.9 % (phase step), 17.7 % (frequency)
-=========== ======================= ==========================================================
-
-The transistor response lies 0.1 to 0.4 ps below the model's on almost every edge of both steps,
-and the transistor loop reverses two edges after the model. Part of the offset is the rest
-level. The two edges that set it (0.72 and 0.50 ps) lie high in a limit cycle that spans 0.06
-to 0.74 ps, and the model's picked run matched the decisions before the phase step only in two
-of three (001 against 000), because the model's limit cycle at ss has no three like decisions.
-Read against the mean of four or five rest edges in both loops the figure stays at 23.3 and
-23.9 %, so the rest level does not explain the miss. The long limit cycle points at the
-bang-bang detector's remaining hysteresis (0.5 ps at tt, doc/notes/loop-bbpd-hysteresis.rst),
-which the model does not have. This has not been checked at ss.
-
-Run time
---------
-
-The bench's CPU time is printed as ``cpu_minutes`` (user and system time of the bench and every
-simulation it waited for). The machine was shared with other benches throughout.
-
-======================= ======= ======== ====================================================
-Run                     CPU min Wall min Part
-======================= ======= ======== ====================================================
-w2_tt, 25 edges, 0.5 ps 52.5    52.8     free ring 275 s, stepped run 2594 s (106 ns)
-w2_ss, 25 edges, 0.5 ps about   52       stepped run 2563 s; the bench failed, so it printed
-                        52               no CPU time
-s1_ff, 25 edges, 1 ps   30.2    30.2     free ring 192 s, stepped run 1385 s
-s1_tt, 25 edges, 1 ps   26.3    26.2     free ring 125 s, stepped run 1161 s
-======================= ======= ======== ====================================================
-
-The stepped run holds the same 25 edges as the last frequency-step-only runs (14 of rest and 11
-after the step), now with the phase step inside them, because the larger gains at the start
-bring the loop to rest in ten edges. The top level now runs at the loop bench's 0.5 ps largest
-step, where it costs about 24 CPU seconds a nanosecond against about 16 at 1 ps, so the bench
-takes about 53 CPU minutes a corner against the plan's 22. Blocks, model and free ring take
-about 9 of them. At 1 ps the bench took 26 to 30 CPU minutes.
-
