@@ -79,7 +79,7 @@ MODEL_SETTLE = 400
 MODEL_PHASES = 8
 MODEL_HOLD = RESPONSE_EDGES + 6
 MODEL_REST_CYCLES = 24
-# A warm start reaches the model's rest on a walk up from below, some 30 to 60 cycles in. The
+# A warm start reaches the model's rest on a walk up from below, some 30 to 70 cycles in. The
 # model also starts these codes from its 4 GHz code and steps after these cycles, so that a step
 # can meet it on that walk as well as in its own limit cycle.
 START_OFFSETS = range(-4, 5)

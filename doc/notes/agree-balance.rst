@@ -41,3 +41,25 @@ and the cause of the difference between those decks and the balance deck has not
 The model's mux residue also disagrees with the loop. With the model's residue (+0.16 ps at tt,
 +0.91 ps at ss) and carry, the loop would rest 0.5 and 3 codes below the free ring's 4 GHz code,
 where the transistor loop rested 2.5 and 3.5 codes above it.
+
+The 20-edge agree bench starts the transistor run 1.3 ps of N periods above the free ring's
+4 GHz code for this reason. Its runs (schematic, model fitted at the corner) rested at these
+points, with e_k at rest on transistors the mean of the two edges before the frequency step and
+in the model the mean of its last 24 cycles:
+
+====================================== =========== =========== ===========
+Figure                                 tt          ss          ff
+====================================== =========== =========== ===========
+run (build/runs/agree3/)               tt          BALANCE_SS  ff2
+rest fine less the free ring's code    +3.5        BALANCE_FW  +5.6
+rest fine less the residue's code      +4.0        BALANCE_FM  +3.7
+e_k at rest, transistors (ps)          +0.05       BALANCE_ET  -0.12
+e_k at rest, model (ps)                +0.10       BALANCE_EM  -0.04
+balance_e_k_ps                         -0.05       BALANCE_EK  -0.08
+balance_trim_codes                     -55         -62         -42
+====================================== =========== =========== ===========
+
+The transistor's rest level comes from two edges of a limit cycle that spans up to 0.7 ps at
+ss, so balance_e_k_ps moves by up to half that swing with the point of the cycle at which the
+rest edges fall. The 19-edge run at ss (build/runs/agree3/ss) rested at the top of its cycle,
++0.73 ps against the model's +0.09 ps, which gave +0.64 ps.

@@ -78,7 +78,7 @@ transistor response with the model run that meets the step in the same state:
 * from the model's own rest (400 cycles after its warm start) with the step at eight successive
   cycles, and
 * from a warm start 4 codes either side of its 4 GHz code with the step after 10 to 90 cycles.
-  A warm start reaches the model's rest on a walk up from below, 30 to 60 cycles in, so these
+  A warm start reaches the model's rest on a walk up from below, 30 to 70 cycles in, so these
   runs hold the walks that a step response ends in.
 
 Only runs whose five edges before the step lie within a step of the model's rest take part. On
@@ -266,6 +266,12 @@ simulation it waited for). The machine was shared with other benches throughout.
 ======================= ======= ======== ====================================================
 Run                     CPU min Wall min Part
 ======================= ======= ======== ====================================================
+agree3/tt, 19 edges     23.6    21.8     free ring 125 s, stepped run 1084 s (82 ns)
+agree3/ss, 19 edges     not     23.2     free ring 127 s, stepped run 1183 s; the bench
+                        printed          failed, so it printed no CPU time
+agree3/ff, 20 edges     not     23.5     free ring 130 s, stepped run 1160 s (86 ns); failed
+                        printed
+agree3/ff2, 20 edges    24.5    22.8     free ring 129 s, stepped run 1144 s
 RUNTIME_TBD
 w2_tt, 25 edges, 0.5 ps 52.5    52.8     free ring 275 s, stepped run 2594 s (106 ns)
 w2_ss, 25 edges, 0.5 ps about   52       stepped run 2563 s; the bench failed, so it printed
@@ -274,12 +280,18 @@ s1_ff, 25 edges, 1 ps   30.2    30.2     free ring 192 s, stepped run 1385 s
 s1_tt, 25 edges, 1 ps   26.3    26.2     free ring 125 s, stepped run 1161 s
 ======================= ======= ======== ====================================================
 
-The stepped run holds the same 25 edges as the last frequency-step-only runs (14 of rest and 11
-after the step), now with the phase step inside them, because the larger gains at the start
-bring the loop to rest in ten edges. The top level now runs at the loop bench's 0.5 ps largest
-step, where it costs about 24 CPU seconds a nanosecond against about 16 at 1 ps, so the bench
-takes about 53 CPU minutes a corner against the plan's 22. Blocks, model and free ring take
-about 9 of them. At 1 ps the bench took 26 to 30 CPU minutes.
+The agree3 runs are of the 19- and 20-edge layouts at the 0.5 ps step and the w2 and s1 runs of
+the 25-edge layout. The CI run of commit 707713c printed 30.4, 30.0 and 31.2 CPU minutes at tt,
+ss and ff for 25 edges.
+
+The stepped run now holds 20 edges against 25: five of rest, thirteen for the frequency step
+and two for the phase step. At about 57 CPU seconds an edge (14 CPU seconds a nanosecond on this
+machine), it takes about 19 of the bench's 24.5 CPU minutes. Blocks, free ring and model take
+the rest, of which the 1474 model runs take about 7 s. The architecture's 22 minutes allow about
+16 edges. Those would hold the rest and the phase step but not the frequency response as well,
+which runs 11 to 12 edges on transistors at ss: the loop needs about 9 codes for the 8 LSB step,
+because a code moves its ring 7 to 11 % less than the model's band row says, and gc_bbpd's
+hysteresis holds its call an edge or two longer at the top of its limit cycle.
 
 Earlier runs
 ------------
