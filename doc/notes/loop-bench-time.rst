@@ -177,3 +177,15 @@ wall minutes         58.8                  50.6
 
 At ss the settling run stalled once and cost 2.4 CPU minutes, the injection fit 16.1 and the
 locked run 23.5. The ff corner was not run with this bench.
+
+Settling run fitted to block decks
+----------------------------------
+
+A form of the bench without the injection fit, with the settling ring fitted to gc_dco and
+gc_div decks and gc_apd on transistors in the settling run, was run at tt and ss
+(loop-block-settle.rst). It took 29.7 CPU minutes and 27.4 minutes wall at tt
+(build/runs/loop3/tt5) and 28.5 and 26.2 at ss (build/runs/loop3/ss2), against 34.2 and 39.5
+at tt and 32.5 and 38.1 at ss in the CI run of commit 707713c. Its locked runs failed signs_ok
+at both corners, so the bench keeps the injection fit, and ff was not run in that form. Even
+in that form the bench stays above its target of 24 CPU minutes a corner: the locked run
+alone takes 13.5 to 15 CPU minutes, and the settling run with transistor detectors about 7.
