@@ -84,10 +84,21 @@ gc_bbpd called it early in every judged cycle while gc_apd called it late. So tr
 higher than the transistor loop balances, and the settling run's bang-bang balance lies about
 1 ps of e_k from the top level's. The injection deck's period was 0.5 ps of e_k off as well:
 at fine 2364 the locked run at tt rested at 0.425 ps, where the deck put the ring at -0.1 ps.
-Two differences remain unmeasured: fb drawn as a straight ramp into gc_div's fb_div stage
-against the top level's fb, and gc_apd's flip on the bridges' straight taps against the
-transistor taps. Each moved its detector by 0.3 to 0.5 ps in the replays of
-loop-detector-edges.rst.
+Two of the settling run's approximations were then measured at tt on block decks, with the
+injection deck's own edges of loop3/tt5 (build/runs/loop3/hand/fbshape and apdshape,
+schematic):
+
+* fb drawn as a straight ramp into gc_div's fb_div stage. In the balance deck at trim 256,
+  gc_bbpd flips with fb's mid-swing 2.20 ps after ref_inj on the straight 30.9 ps ramp and
+  2.50 ps after it on the injection deck's own Nth fb edge. The straight ramp therefore leaves
+  fb_div 0.30 ps late, about 3 trim codes high.
+* cmp_ref and cmp_fb drawn as straight ramps. gc_apd flips at e_k of -0.203 ps on them and at
+  -0.172 ps on the injection deck's own taps, the same flip as on the locked run's taps, so
+  this approximation moves trim by well under a code.
+
+The fb shape explains about half of the bang-bang detector's shift. The rest, at least 0.3 ps,
+is not found; the stage copy carries only gc_div's gates on its nodes, not the block's other
+couplings, and ref_dly in the settling run was not compared with the top level's.
 
 Cost of each run at tt (loop3/tt5; each simulation runs on one thread):
 
