@@ -10,7 +10,7 @@ prints both rise times, from 20 to 80 % of the supply, in the band in use.
 Figure              Taken from
 =================== ===================================================================
 ref_inj_rise_ps     the injected ref_inj edge of the nominal search's run nearest the flip
-fb_rise_ps          the mean of fb's rising edges after 2 ns of the start run (window open
+fb_rise_ps          the mean of fb's two rising edges after 2 ns of the start run (window open
                     until 20 ps, then free-running, reference low)
 rise_mismatch_pct   ref_inj's rise time less fb's, in percent of fb's
 =================== ===================================================================
