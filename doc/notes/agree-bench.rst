@@ -191,7 +191,28 @@ against the specification's 20. Over the whole windows the figures would read 17
 Balance at ff: balance_e_k_ps -0.08 (-0.12 ps on transistors, -0.04 ps in the model),
 balance_trim_codes -42, rest_fine_walk_codes 5.6.
 
-RESULTS_TBD
+At ss (build/runs/agree3/ss2, 20 edges, band 0, injection_carry -0.219, step 2.41 ps) the run
+started at fine 2470, 4 codes above the free ring's 2465.9, and walked its three-up, three-down
+limit cycle from edge 0. The model runs picked met the frequency step after decisions 100
+against the transistor run's 000, with fine matching on all three edges (+1.5, +0.5, -0.5), and
+the phase step after 110 on both sides (fine -0.5, +0.5, -0.5).
+
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+Edge from step  0      1      2      3      4      5      6      7      8      9      10     11     12
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+freq, trans.    -2.754 -1.934 -1.877 -1.703 -1.378 -1.211 -0.958 -0.798 -0.515 -0.337 -0.088 -0.047 +0.391
+freq, model     -2.724 -2.135 -1.962 -1.699 -1.455 -1.207 -0.960 -0.713 -0.466 -0.219 +0.028 -0.030 -0.318
+phase, trans.   -2.356 +0.875
+phase, model    -2.327 +0.621
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+
+Up to edge 11 the two frequency responses agree within 0.20 ps (8.3 % of the step). The model
+reversed at edge 10 and the transistor loop at edge 12, where the model had already walked back
+down, so freq_error_pct is 29.5 (edge 12) and model_error_pct misses the 20 % row. The phase step
+gives 10.5 % (edge 1). Balance at ss: balance_e_k_ps +0.52 (+0.61 ps on transistors, +0.09 ps in
+the model), balance_trim_codes -62, rest_fine_walk_codes 3.6.
+
+RESULTS_MARK
 
 Attempts at ss
 --------------
@@ -202,7 +223,11 @@ Attempt     Run                       Change and result
 1           build/runs/agree/w2_ss    phase and frequency step in one run, rest gains 4, 2 and
                                       1 LSB a decision, model run picked by its decisions;
                                       22.9 % (phase step), 17.7 % (frequency step)
-2           ATTEMPT2_TBD
+2           build/runs/agree3/ss2     model run picked by its decisions, e_k and fine before
+                                      the step, from its own rest or a warm start's walk;
+                                      frequency step first from rest, phase step after it,
+                                      each compared up to both reversals; 10.5 % (phase step),
+                                      29.5 % (frequency step), missed
 =========== ========================= ========================================================
 
 In attempt 1 the transistor response lay 0.1 to 0.4 ps below the model's on almost every edge
@@ -255,7 +280,18 @@ transistor's fine on all three edges. The phase step at tt and ff reads 13.6 and
 before. The frequency step of that run cannot be read this way, because it met the loop two
 edges after the phase step, so the bench now runs it first from rest.
 
-ATTEMPT_RESULTS_TBD
+Attempt 2 mends the phase step at ss (10.5 % in build/runs/agree3/ss2, 7.8 % in the 19-edge
+run build/runs/agree3/ss) but misses on the frequency step, where the transistor loop now
+reverses two edges after the model (edge 12 against 10). One of the two edges is the slope: the
+recurrence above, started from the run's state before the step, reverses at edge 9 at the
+model's 0.301 ps a code and at edge 10 at the fitted 0.269 ps a code. The other is a stall that
+the recurrence does not show: e_k rose by only 0.04 ps from edge 10 to edge 11 (0.52 to
+0.56 ps), where about 0.2 ps was due, and the detector still called early at 0.56 ps, below the
+0.65 to 0.74 ps at which it had turned up before. The detector's hysteresis and this stall have
+not been traced further. A third attempt would fit the model's fine slope at the code to the top
+level (a second free run at another code, about 2 CPU minutes) and give the model gc_bbpd's
+hysteresis, which needs a change to the model itself. It has not been made.
+
 
 Run time
 --------
@@ -272,6 +308,7 @@ agree3/ss, 19 edges     not     23.2     free ring 127 s, stepped run 1183 s; th
 agree3/ff, 20 edges     not     23.5     free ring 130 s, stepped run 1160 s (86 ns); failed
                         printed
 agree3/ff2, 20 edges    24.5    22.8     free ring 129 s, stepped run 1144 s
+agree3/ss2, 20 edges    23.1    21.4     free ring 128 s, stepped run 1079 s
 RUNTIME_TBD
 w2_tt, 25 edges, 0.5 ps 52.5    52.8     free ring 275 s, stepped run 2594 s (106 ns)
 w2_ss, 25 edges, 0.5 ps about   52       stepped run 2563 s; the bench failed, so it printed
