@@ -50,12 +50,12 @@ in the model the mean of its last 24 cycles:
 ====================================== =========== =========== ===========
 Figure                                 tt          ss          ff
 ====================================== =========== =========== ===========
-run (build/runs/agree3/)               tt          ss2         ff2
-rest fine less the free ring's code    +3.5        +3.6        +5.6
-rest fine less the residue's code      +4.0        +6.6        +3.7
-e_k at rest, transistors (ps)          +0.05       +0.61       -0.12
+run (build/runs/agree3/)               tt2         ss2         ff2
+rest fine less the free ring's code    +2.5        +3.6        +5.6
+rest fine less the residue's code      +3.0        +6.6        +3.7
+e_k at rest, transistors (ps)          -0.20       +0.61       -0.12
 e_k at rest, model (ps)                +0.10       +0.09       -0.04
-balance_e_k_ps                         -0.05       +0.52       -0.08
+balance_e_k_ps                         -0.30       +0.52       -0.08
 balance_trim_codes                     -55         -62         -42
 ====================================== =========== =========== ===========
 

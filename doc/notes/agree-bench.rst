@@ -212,7 +212,43 @@ down, so freq_error_pct is 29.5 (edge 12) and model_error_pct misses the 20 % ro
 gives 10.5 % (edge 1). Balance at ss: balance_e_k_ps +0.52 (+0.61 ps on transistors, +0.09 ps in
 the model), balance_trim_codes -62, rest_fine_walk_codes 3.6.
 
-RESULTS_MARK
+At tt (build/runs/agree3/tt2, 20 edges, band 9, injection_carry -0.367, step 2.41 ps) the run
+started at fine 1694, 4 codes above the free ring's 1690.0, and dithered between 1691 and 1693
+from edge 1. The model run picked met the frequency step from its own rest after decisions 011
+(fine -1.5, -0.5, +0.5 on both sides) and the phase step after 001 (+0.5, -0.5, +0.5).
+
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+Edge from step  0      1      2      3      4      5      6      7      8      9      10     11     12
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+freq, trans.    -2.071 -0.984 -1.083 -0.956 -0.505 -0.402 -0.131 +0.016 +0.295 +0.462 +0.386 +0.129 -0.080
+freq, model     -2.097 -1.009 -1.106 -0.769 -0.591 -0.355 -0.140 +0.083 -0.002 +0.032 +0.321 +0.211 -0.050
+phase, trans.   -2.447 +1.198
+phase, model    -2.443 +1.124
+=============== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+
+The model reversed at edge 7 and the transistor loop at edge 9, which gives freq_error_pct 17.8
+(edge 9) and phase_error_pct 3.1, so model_error_pct is 17.8 against the specification's 20.
+Balance at tt: balance_e_k_ps -0.30 (-0.20 ps on transistors, +0.10 ps in the model),
+balance_trim_codes -55, rest_fine_walk_codes 2.5.
+
+The three runs of the bench as committed give:
+
+============================ =========== =========== ===========
+Figure                       tt          ss          ff
+============================ =========== =========== ===========
+run (build/runs/agree3/)     tt2         ss2         ff2
+freq_error_pct               17.8        29.5        9.1
+phase_error_pct              3.1         10.5        10.6
+model_error_pct (limit 20)   17.8        29.5, miss  10.6
+first reversal, trans./model 9 / 7       12 / 10     10 / 9
+balance_e_k_ps               -0.30       +0.52       -0.08
+balance_trim_codes           -55         -62         -42
+cpu_minutes                  24.4        23.1        24.5
+============================ =========== =========== ===========
+
+At every corner the transistor loop reverses one or two edges after the model on the frequency
+step, and the worst edge of that response is the transistor's last before its reversal.
+
 
 Attempts at ss
 --------------
@@ -309,7 +345,7 @@ agree3/ff, 20 edges     not     23.5     free ring 130 s, stepped run 1160 s (86
                         printed
 agree3/ff2, 20 edges    24.5    22.8     free ring 129 s, stepped run 1144 s
 agree3/ss2, 20 edges    23.1    21.4     free ring 128 s, stepped run 1079 s
-RUNTIME_TBD
+agree3/tt2, 20 edges    24.4    23.1     free ring 122 s, stepped run 1164 s
 w2_tt, 25 edges, 0.5 ps 52.5    52.8     free ring 275 s, stepped run 2594 s (106 ns)
 w2_ss, 25 edges, 0.5 ps about   52       stepped run 2563 s; the bench failed, so it printed
                         52               no CPU time
@@ -326,9 +362,11 @@ and two for the phase step. At about 57 CPU seconds an edge (14 CPU seconds a na
 machine), it takes about 19 of the bench's 24.5 CPU minutes. Blocks, free ring and model take
 the rest, of which the 1474 model runs take about 7 s. The architecture's 22 minutes allow about
 16 edges. Those would hold the rest and the phase step but not the frequency response as well,
-which runs 11 to 12 edges on transistors at ss: the loop needs about 9 codes for the 8 LSB step,
-because a code moves its ring 7 to 11 % less than the model's band row says, and gc_bbpd's
-hysteresis holds its call an edge or two longer at the top of its limit cycle.
+which took 13 edges on transistors at ss (first reversed decision at edge 12, the last of the
+window, in build/runs/agree3/ss2): the loop needs about 9 codes for the 8 LSB step,
+because a code moves its ring 7 to 11 % less than the model's band row says, and its detector
+held its call an edge longer than the slope explains (see Attempts at ss). A window of 13 edges
+has no margin at ss, so a run there can still fail for want of a reversal.
 
 Earlier runs
 ------------
