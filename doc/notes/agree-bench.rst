@@ -21,10 +21,10 @@ moves the flip to the code that balances. The whole top level runs free at the m
 9 ns, which holds the first fb_div edge after it has settled (at about 7.8 ns at every corner).
 Each loop holds its own trim for the whole run.
 
-The transistor run starts 1 ps of N periods above the free ring's 4 GHz code (3 codes at tt and
-ss, 4 at ff), because the transistor loop rested 2.5 to 5.5 codes above that code at every corner
-in the CI run of commit 707713c. The model's mux residue would put the rest below it (see the
-balance note, doc/notes/agree-balance.rst), so it does not place the start. The reference is
+The transistor run starts 1.3 ps of N periods above the free ring's 4 GHz code (4 codes at tt
+and ss, 6 at ff), because the transistor loop rested 2.5 to 7 codes above that code at every
+corner, in the CI run of commit 707713c and in the runs below. The model's mux residue would put
+the rest below it (see the balance note, doc/notes/agree-balance.rst), so it does not place the start. The reference is
 placed so that its first injected edge meets one of the ring's Nth edges with e_k at the
 balance.
 
