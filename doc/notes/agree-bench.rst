@@ -24,9 +24,9 @@ Each loop holds its own trim for the whole run.
 The transistor run starts 1.3 ps of N periods above the free ring's 4 GHz code (4 codes at tt
 and ss, 6 at ff), because the transistor loop rested 2.5 to 7 codes above that code at every
 corner, in the CI run of commit 707713c and in the runs below. The model's mux residue would put
-the rest below it (see the balance note, doc/notes/agree-balance.rst), so it does not place the start. The reference is
-placed so that its first injected edge meets one of the ring's Nth edges with e_k at the
-balance.
+the rest below it (see the balance note, doc/notes/agree-balance.rst), so it does not place the
+start. The reference is placed so that its first injected edge meets one of the ring's Nth edges
+with e_k at the balance.
 
 Both loops set their gains through gc_ctrl's register port, as a user would. The wrapper of the
 co-simulated logic forces the writes onto the port's pins, because loop_logic ties the port off.
