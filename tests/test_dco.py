@@ -460,15 +460,22 @@ def test_code_helpers_fail_on_garbled_runs(known):
 # Check the coarse step and its fallback
 
 class StepRunner(dco.Runner):
-    def __init__(self, failures, folder=Path("/nonexistent")):
+    def __init__(self, failures, folder=Path("/nonexistent"), message="'{}' in log"):
         self.env = {"vdd": VDD}
         self.folder = Path(folder)
         self.count = 0
         self.failures = list(failures)
+        self.message = message
         self.calls = []
 
     def _count(self):
         self.count += 1
+
+    def simulate(self, name, text):
+        """Record the deck, and fail with the next listed failure while any is left."""
+        self.calls.append(text)
+        if self.failures:
+            raise spice.SimulationError(f"{name}: " + self.message.format(self.failures.pop(0)))
 
 
 def test_coarse_runs_once_at_the_long_step(monkeypatch):
@@ -480,13 +487,7 @@ def test_coarse_runs_once_at_the_long_step(monkeypatch):
 
 def test_coarse_repeats_a_time_step_failure_at_the_fine_step(monkeypatch):
     runner = StepRunner(["Timestep too small"])
-
-    def simulate(name, text):
-        runner.calls.append(text)
-        if runner.failures:
-            raise spice.SimulationError(f"{name}: '{runner.failures.pop(0)}' in log")
-
-    monkeypatch.setattr(dco, "simulate", simulate)
+    monkeypatch.setattr(dco, "simulate", runner.simulate)
     assert runner.coarse("run", lambda step, shift: (f"{step} {shift}", shift)) == 0.5
     assert runner.calls == [f"{dco.LONG_STEP} 0.0", f"{dco.STEP} 0.5"] and runner.count == 2
 
@@ -495,13 +496,7 @@ def test_coarse_repeats_a_time_step_failure_at_the_fine_step(monkeypatch):
                                       ["Timestep too small", "Timestep too small"]])
 def test_coarse_fails_on_other_errors_or_a_second_failure(monkeypatch, failures):
     runner = StepRunner(failures)
-
-    def simulate(name, text):
-        runner.calls.append(text)
-        if runner.failures:
-            raise spice.SimulationError(f"{name}: '{runner.failures.pop(0)}' in log")
-
-    monkeypatch.setattr(dco, "simulate", simulate)
+    monkeypatch.setattr(dco, "simulate", runner.simulate)
     with pytest.raises(spice.SimulationError):
         runner.coarse("run", lambda step, shift: (f"{step} {shift}", shift))
 
@@ -524,28 +519,17 @@ def test_code_search_runs_no_more_codes_than_the_guess_and_one_window():
 
 
 def test_coarse_reads_a_time_step_failure_from_the_log(monkeypatch, tmp_path):
-    runner = StepRunner(["ngspice exited 1"], tmp_path)
+    runner = StepRunner(["ngspice exited 1"], tmp_path, "{}, see run.log")
     (tmp_path / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1.7e-08\n")
-
-    def simulate(name, text):
-        runner.calls.append(text)
-        if runner.failures:
-            raise spice.SimulationError(f"{name}: {runner.failures.pop(0)}, see run.log")
-
-    monkeypatch.setattr(dco, "simulate", simulate)
+    monkeypatch.setattr(dco, "simulate", runner.simulate)
     assert runner.coarse("run", lambda step, shift: (f"{step} {shift}", shift)) == 0.5
     assert runner.calls == [f"{dco.LONG_STEP} 0.0", f"{dco.STEP} 0.5"]
 
 
 def test_coarse_does_not_repeat_an_exit_without_a_time_step_failure(monkeypatch, tmp_path):
-    runner = StepRunner(["ngspice exited 1"], tmp_path)
+    runner = StepRunner(["ngspice exited 1"], tmp_path, "{}, see run.log")
     (tmp_path / "run.log").write_text("Error: unknown subckt\n")
-
-    def simulate(name, text):
-        runner.calls.append(text)
-        raise spice.SimulationError(f"{name}: {runner.failures.pop(0)}, see run.log")
-
-    monkeypatch.setattr(dco, "simulate", simulate)
+    monkeypatch.setattr(dco, "simulate", runner.simulate)
     with pytest.raises(spice.SimulationError):
         runner.coarse("run", lambda step, shift: (f"{step} {shift}", shift))
     assert len(runner.calls) == 1
@@ -608,13 +592,7 @@ def test_settle_figures_fail_on_a_run_cut_short():
 
 def test_coarse_at_the_fine_step_repeats_once_moved(monkeypatch, tmp_path):
     runner = StepRunner(["Timestep too small", "Timestep too small"], tmp_path)
-
-    def simulate(name, text):
-        runner.calls.append(text)
-        if runner.failures:
-            raise spice.SimulationError(f"{name}: '{runner.failures.pop(0)}' in log")
-
-    monkeypatch.setattr(dco, "simulate", simulate)
+    monkeypatch.setattr(dco, "simulate", runner.simulate)
     with pytest.raises(spice.SimulationError):
         runner.coarse("run", lambda step, shift: (f"{step} {shift}", shift), dco.STEP)
     assert runner.calls == [f"{dco.STEP} 0.0", f"{dco.STEP} 0.5"]
