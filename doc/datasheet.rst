@@ -6,7 +6,7 @@ on ASAP7 at 0.7 V ±5 % over 0 to 100 °C. Every transistor figure below comes f
 of the schematic with estimated wire loads (0.15 fF on every local net, four times that on
 every net between blocks); nothing is drawn or extracted. Model figures come from the
 real-number model and say so. Each figure names the bench that made it. Unless a row says
-otherwise, the figures are from the CI run of commit 707713c (``signoff run`` in a clean
+otherwise, the figures are from the CI run of commit fa4fc1e (``signoff run`` in a clean
 clone with an empty HOME, the whole configuration at tt, ss and ff), which ended SIGNOFF OPEN
 with every failure on the pending list. You can run one bench at one corner with
 ``signoff sim signoff/gullclock.toml BENCH --corner CORNER``.
@@ -81,7 +81,7 @@ rows are judged at 0 and 100 °C at each corner, and the table gives the worse e
 Figure                            Bench                  tt          ss          ff          Limit
 ================================  =====================  ==========  ==========  ==========  ========
 DCO lowest frequency (worse end)  dco                    2.44 GHz    1.83 GHz    3.31 GHz    ≤ 3.5
-DCO highest frequency (worse end) dco                    6.09 GHz    5.17 GHz    7.15 GHz    ≥ 4.75
+DCO highest frequency (worse end) dco                    6.08 GHz    5.17 GHz    7.13 GHz    ≥ 4.75
 Least band overlap                dco                    90.3 %      89.9 %      92.5 %      ≥ 10 %
 Fine LSB about the 4 GHz code     dco                    88.5 ppm    113 ppm     263 ppm     ≤ 100
 Fine half-span less its need      dco                    9.1 %       8.7 %       4.2 %       ≥ 0
@@ -89,9 +89,10 @@ Mux residue, open loop            dco                    -0.43 ps    -0.17 ps   
 fb / ref_inj rise, 20 to 80 %     dco, 100 C             21.1 /      24.7 /      18.4 /
                                                          19.2 ps     25.4 ps     14.0 ps
 ref_inj rise less fb's (worse)    dco                    -10.6 %     +3.0 %      -24.1 %     ±5 %
+ref_inj rise less fb's, 25 C      apd                    -11.9 %     +1.1 %      -24.8 %     ±5 %
 cmp_fb less cmp_ref fall skew     dco, 100 C             -0.13 ps    +0.07 ps    -0.30 ps
-Carry kick (worse end)            dco                    8.57 ps     5.99 ps     5.59 ps     ≤ 0.2 ps
-Period change 5 to 50 ns          dco, 100 C             3.46 ppm    0.75 ppm    3.76 ppm    ≤ 25 ppm
+Carry kick (worse end)            dco                    9.87 ps     5.99 ps     4.16 ps     ≤ 0.2 ps
+Period change 5 to 50 ns          dco, 100 C             0.82 ppm    0.42 ppm    1.61 ppm    ≤ 25 ppm
 Delay line range                  dly                    53.72 ps    64.06 ps    50.17 ps    ≥ 40 ps
 Delay line largest step           dly                    0.113 ps    0.133 ps    0.108 ps    < 0.5 ps
 Delay line monotonic              dly                    1           1           1           1
@@ -116,7 +117,8 @@ four cycles before it (review finding E3, doc/notes/dco-residue-window.rst). It 
 rise-time gap, about 0.02 ps more negative for each percent by which ref_inj rises faster than
 fb, because gc_refbuf's replica load is fixed at r2's load in band 8 at tt. The carry kicks run
 at both temperature ends and the plates' settling at 100 °C in every sign-off run (review
-finding E8). The kicks miss their 0.2 ps by ten to forty times with today's switched-capacitor
+finding E8). At 100 °C one 1 ps run from mid code gives both the settling and the 2047 to 2048
+kicks, and the sweeps run at a 2 ps step with a 1 ps retry (doc/notes/dco-bench-time.rst). The kicks miss their 0.2 ps by ten to forty times with today's switched-capacitor
 fine cells (doc/notes/dco-carry-kick.rst). Only the seeded mux residue and the supply runs stay
 in ``make dco-long``.
 
@@ -210,39 +212,43 @@ Agreement with the transistors
 ------------------------------
 
 The agree bench fits the model at its corner as the model bench does, then runs the whole
-transistor top level from the model's codes at the loop bench's 0.5 ps step: ten injected edges
-of rest, a reference phase step of 8 fine LSB of reference period at edge 10, and a reference
-frequency step of the same size at edge 14, with eleven edges after it. It runs the model on
-each step from its own rest, with the step placed at eight successive cycles, and compares each
-transistor response with the model run whose decisions before the step match it. model_error_pct
-is the worse of the two steps' worst differences, as a share of the step. Both loops set their
-gains through gc_ctrl's register port: the model runs ki 8 (0x080F at address 3) with trim held
-(0x0012 at address 0), and the transistor loop runs ki 32, 16 and then 8 from edges 0, 3 and 5,
-with trim held, so that it reaches its rest within the ten edges. The bench fails when the
-transistor loop is not at rest before a step. The release of an 8-code trim offset is not run
+transistor top level at the loop bench's 0.5 ps step for 20 injected edges: five edges of rest,
+a reference frequency step of 8 fine LSB (N times 8 codes of the model's fine slope) from edge 5
+with 13 edges, and a reference phase step of the same size from edge 18 with 2 edges. Both loops
+set ki 8 through gc_ctrl's register port (0x080F at address 3) and hold trim (0x0012 at address
+0), and the transistor run starts 1.3 ps of N periods above the free ring's 4 GHz code, where
+the loop rests. The model runs each step many times, from its own rest and from warm starts 4
+codes either side, and the bench compares each transistor response with the model run whose
+decisions, e_k and fine on the three edges before the step match it. A response is compared
+from its step up to the later of the two loops' first reversed decisions, as a share of the
+step, and model_error_pct is the worse of the two steps. The edges after that are each loop's
+own limit cycle, and the figure over the whole window is printed beside it without gating. The
+bench fails when the transistor loop is not at rest before the frequency step or when either
+loop does not reverse within its window. The release of an 8-code trim offset is not run
 (doc/notes/agree-bench.rst).
 
 =================================  ==========  ==========  ==========  ==========
 Figure                             tt          ss          ff          Limit
 =================================  ==========  ==========  ==========  ==========
-worst difference, phase step       13.6 %      22.9 %      2.0 %
-worst difference, frequency step   17.6 %      17.6 %      17.2 %
-model_error_pct (the worse)        17.6 %      22.9 %      17.2 %      ≤ 20 %
-e_k at rest, transistors less the  -0.16 ps    +0.55 ps    -0.13 ps    ±0.5 ps
+worst difference, phase step       3.1 %       10.5 %      10.6 %
+worst difference, frequency step   17.8 %      29.5 %      9.1 %
+model_error_pct (the worse)        17.8 %      29.5 %      10.6 %      ≤ 20 %
+e_k at rest, transistors less the  -0.30 ps    +0.52 ps    -0.08 ps    ±0.5 ps
 model
 balance trim, transistors less     -55         -62         -42         ±51
 the model
-CPU minutes                        32.7        31.4        32.3
+CPU minutes                        24.3        23.3        24.4
 =================================  ==========  ==========  ==========  ==========
 
-The agreement misses at ss on the phase step, where the transistor loop turns back two edges
-after the model, and this is the first recorded attempt on the bench as it now stands. At tt a
-run at a 1 ps step gave 25.8 % (build/runs/agree/s1_tt), so the figure is not shown converged in
-the step, and where the rest edges fall in the limit cycle moves every edge by 0.2 to 0.3 ps,
-about a tenth of the step. The model's balance lies 42 to 62 trim codes from the transistor
-loop's, because the model bench's bang-bang offset and reference path put the flip 4 to 6 ps
-earlier than the loop bench's balance deck (doc/notes/agree-balance.rst). All three rows stand in
-``signoff/pending``.
+The agreement misses at ss on the frequency step, where the transistor loop reverses two edges
+after the model. This is the second recorded attempt: the first, on the bench's former layout,
+missed by 22.9 % on the phase step. About one edge of the difference comes from the fine slope,
+which moves the transistor ring 7 to 11 % less than the model's band row, and the other from a
+stall of the transistor loop's detector that is not traced yet. At tt a run at a 1 ps step gave
+25.8 % on the former layout (build/runs/agree/s1_tt), so the figure is not shown converged in the
+step. The model's balance lies 42 to 62 trim codes from the transistor loop's, because the model
+bench's bang-bang offset and reference path put the flip 4 to 6 ps earlier than the loop bench's
+balance deck (doc/notes/agree-balance.rst). All three rows stand in ``signoff/pending``.
 
 Planted faults
 --------------
@@ -261,7 +267,7 @@ apd_fb_input  blocks/gc_apd.sp  the pmos of the fb input inverter has 3      row
 
 The apd_fb_input figures are from the schematic, from ``signoff sim`` of the apd bench on a
 patched copy at commit 2cf0b15 (build/runs/s11/fapd_tt and fapd_ss); the CI run of commit
-707713c caught both faults. A circuit fault that moves a row of the model by its figure is not built, and the layout fault
+fa4fc1e caught both faults. A circuit fault that moves a row of the model by its figure is not built, and the layout fault
 comes with the logic's flow. Both stand in ``signoff/pending``.
 
 Crossings
@@ -308,34 +314,39 @@ ring noise deck, and gc_obuf is covered by no crossing. Both stand in ``signoff/
 Run time
 --------
 
-The CI run of commit 707713c took 52.5 minutes wall and 323 CPU minutes (user and system) for
-the whole of ``.ci/run`` on 8 cores, against a budget of 45 minutes and 200 CPU minutes. The
-sign-off's spec check took 49.6 minutes and its faults check 2.2 minutes. Every bench prints its
-CPU minutes (``cpu_minutes``, this process and every simulation it waited for) and most print
-their wall minutes (``bench_minutes``). Figures of that run:
+The CI run of commit fa4fc1e took 43.1 minutes wall and 268 CPU minutes (user and system) for
+the whole of ``.ci/run`` on 8 cores, against a budget of 45 minutes and 200 CPU minutes, so the
+wall budget is met and the CPU budget is not. The sign-off's spec check took 40.6 minutes and its
+faults check 2.0 minutes. Every bench prints its CPU minutes (``cpu_minutes``, this process and
+every simulation it waited for) and most print their wall minutes (``bench_minutes``). Figures
+of that run:
 
 =====  ==================================  ==================================  ==============
 Bench  CPU minutes, tt / ss / ff           Wall minutes, tt / ss / ff          Target, CPU a
                                                                                corner
 =====  ==================================  ==================================  ==============
-loop   36.0 / 34.2 / 39.4                  41.7 / 40.1 / 45.3                  24
-agree  32.7 / 31.4 / 32.3                  32.4 / 30.5 / 30.7                  22
-dco    7.3 + 13.1 / 8.3 + 14.0 /           6.1 + 10.1 / 7.2 + 10.6 /           10
-       6.6 + 12.7 (0 °C + 100 °C)          5.6 + 9.2
-model  7.6 / 6.7 / 7.7                     not printed                         5
-div    3.6 / 2.6 / 3.9 (2.2 with fast      not printed                         3
+loop   30.8 / 29.3 / 34.3                  36.7 / 35.4 / 40.3                  24
+agree  24.3 / 23.3 / 24.4                  23.9 / 22.4 / 23.2                  22
+dco    7.9 + 10.3 / 6.3 + 10.7 /           7.3 + 9.6 / 6.3 + 9.5 /             10
+       6.5 + 10.8 (0 °C + 100 °C)          6.1 + 9.3
+model  6.5 / 5.8 / 6.6                     not printed                         5
+div    3.0 / 2.2 / 3.2 (2.0 with fast      not printed                         3
        passives at ss)
-dly    2.6 / 2.6 / 2.6                     1.9 / 1.9 / 2.0                     2
-apd    1.9 / 2.1 / 1.9                     not printed                         3
+dly    2.4 / 2.6 / 2.5                     2.0 / 1.9 / 1.9                     2
+apd    1.9 / 2.0 / 1.9                     not printed                         3
 logic  0.2 (once)                          not printed                         3
 =====  ==================================  ==================================  ==============
 
-The budget stands in ``signoff/pending`` (ci-budget). The loop and agree benches hold most of it,
-because their transistor top level runs at a 0.5 ps largest step, which its figures need
-(review finding E13, doc/notes/loop-locked-stall.rst). At 1 ps it would cost about two thirds as
-much, but its period error and the agreement move with the step there. The loop bench's 8-cycle
-injection fit is the next run to go, once the settling ring is fitted to gc_dco and gc_div decks
-alone (doc/notes/loop-bench-time.rst).
+The loop bench's code is the same as in the CI run of commit 707713c, where it took 36.0 / 34.2 /
+39.4 CPU minutes; the difference is the machine's load. The agree bench now runs 20 transistor
+edges where it ran 25, and the dco bench shares its runs between figures and sweeps its bands at
+a 2 ps step. The budget stands in ``signoff/pending`` (ci-budget) with its attempts
+(doc/notes/ci-budget.rst). The loop and agree benches hold most of it, because their transistor
+top level runs at a 0.5 ps largest step, which its figures need (review finding E13,
+doc/notes/loop-locked-stall.rst). A settling run fitted to gc_dco and gc_div decks alone, which
+would drop the loop bench's 8-cycle injection fit, was built and run at tt and ss, but its
+bang-bang balance lay 0.6 ps of e_k from the top level's, so its locked runs failed loop_signs
+(doc/notes/loop-block-settle.rst).
 
 Plots
 -----

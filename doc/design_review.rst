@@ -350,7 +350,8 @@ raw waveforms of a clean-clone CI run), and the changed plan was read once more 
        1 ps step it needs, and the agree bench adds 35 to 45 CPU minutes a corner. The CI run
        of commit 515361c took 66.2 minutes and 350 CPU minutes, and that of commit 707713c,
        with the agree bench in it and the transistor runs at a 0.5 ps step (E13), 52.5
-       minutes and 323 CPU minutes.
+       minutes and 323 CPU minutes. That of commit fa4fc1e, with a 20-edge agree run and the
+       dco bench's shared runs, took 43.1 minutes and 268 CPU minutes (doc/notes/ci-budget.rst).
      - run times in the datasheet; the budget stands in the pending list (ci-budget).
    * - D8
      - gc_dly's loads had source, drain and well on the trim bit, so a 3-fin driver gave a
@@ -425,25 +426,25 @@ The revised plan was then read against its budgets (P1 to P5).
      - gc_refbuf's replica has a fixed load tuned to r2 at tt while r2's band load spans 0 to
        23 fF, and the dco bench never injected through gc_refbuf.
      - minor
-     - The dco bench injects through gc_refbuf and prints rise_mismatch_pct (the apd bench already did). The replica does not track the band yet, and the apd bench prints no rise times.
-     - dco bench: rise_mismatch_pct, -10.6 / -8.8 % at tt (0 / 100 °C), +2.6 / +3.0 % at ss, -22.8 / -24.1 % at ff (doc/notes/dco-residue-window.rst); the replica stands in ``signoff/pending`` (refbuf-replica).
+     - The dco and apd benches inject through gc_refbuf and print ref_inj's and fb's rise times (rise_mismatch_pct). The replica does not track the band yet.
+     - dco bench: rise_mismatch_pct, -10.6 / -8.8 % at tt (0 / 100 °C), +2.6 / +3.0 % at ss, -22.8 / -24.1 % at ff (doc/notes/dco-residue-window.rst); apd bench: -11.9 / +1.1 / -24.8 % at tt / ss / ff, 25 °C (doc/notes/apd-refbuf-rise.rst); the replica stands in ``signoff/pending`` (refbuf-replica).
    * - E6
      - The binding model_agreement row ran only from a configuration outside signoff/, on the
        frequency step alone, and rest not reached gated nothing.
      - serious
-     - The agree bench runs from signoff/gullclock.toml at tt, ss and ff, with a reference phase step and a frequency step in one transistor run from each loop's own balance, and fails when the loop is not at rest (doc/notes/agree-bench.rst).
+     - The agree bench runs from signoff/gullclock.toml at tt, ss and ff, with a reference frequency step from rest and a phase step after it in one 20-edge transistor run, each compared with the model run that meets it in the same state, and fails when the loop is not at rest or does not reverse within its window (doc/notes/agree-bench.rst). model_agreement misses at ss after two recorded attempts.
      - agree bench: model_error_pct (locked row model_agreement), balance_e_k_ps and balance_trim_codes (own rows agree_balance_e_k and agree_balance_trim) at every corner.
    * - E7
      - The loop bench judged 4 transistor cycles where the specification asks for ten, and its
        settling run made gc_apd behavioural.
      - serious
-     - One transistor run of 14 reference cycles (four skipped, ten judged) from the settled codes replaces the signs run, and its decisions must agree in sign with its e_k. The settling run still takes gc_apd's decision from a replay and its ring from an injection fit, so that part stands in ``signoff/pending`` (loop-settling-form).
+     - One transistor run of 14 reference cycles (four skipped, ten judged) from the settled codes replaces the signs run, and its decisions must agree in sign with its e_k. The settling run still takes gc_apd's decision from a replay and its ring from an injection fit. A settling run fitted to gc_dco and gc_div decks with gc_apd as transistors was built and run at tt and ss, but its bang-bang balance lay 0.6 ps of e_k from the top level's, so its locked runs failed loop_signs (doc/notes/loop-block-settle.rst). That part stands in ``signoff/pending`` (loop-settling-form).
      - loop bench: judged_cycles, signs_ok (own row loop_signs), period_error, ref_spur, power, out_duty at every corner.
    * - E8
      - dco_carry_kick and dco_settle ran only outside CI, and the model's fine curve had no
        kicks, so the temperature ramp never met a carry.
      - serious
-     - The kicks run in the sign-off run at both temperature ends, and the settling at 100 °C, where the off plates swing furthest. The model does not take the kicks yet.
+     - The kicks run in the sign-off run at both temperature ends, and the settling at 100 °C, where the off plates swing furthest, in one 1 ps run from mid code that also gives the 2047 to 2048 kicks there (doc/notes/dco-settling.rst). The model does not take the kicks yet.
      - dco bench: carry_kick_ps and settle_ppm (own rows dco_carry_kick and dco_settle) in every sign-off run; the model's kicks stand in ``signoff/pending`` (model-kicks).
    * - E9
      - The model's sel check reduced to the abs(e_k) < T/8 check, its N-edges check was true by
@@ -460,7 +461,7 @@ The revised plan was then read against its budgets (P1 to P5).
      - The CI run of commit 1fffecf took 71.1 minutes wall and 390 CPU minutes on 8 cores,
        most of it the loop bench's settling run, which stalled at every corner.
      - serious
-     - The settling run is paced over each cycle's code change and no longer stalls at 40 ps at tt; the signs run is gone. The locked run now takes a 0.5 ps step for accuracy (E13), which takes back what that saved, and the dco and agree benches run more in CI, so the budget is still missed (``signoff/pending``, ci-budget).
+     - The settling run is paced over each cycle's code change and no longer stalls at 40 ps at tt; the signs run is gone. The locked run now takes a 0.5 ps step for accuracy (E13). The agree run is cut from 25 to 20 transistor edges and the dco bench shares its runs, so the CI run of commit fa4fc1e took 43.1 minutes wall (met) and 268 CPU minutes, against 200. The CPU budget is still missed after two recorded attempts (doc/notes/ci-budget.rst, ``signoff/pending``, ci-budget).
      - every bench prints cpu_minutes; the datasheet's run-time table
    * - E12
      - The pending list, the review table and the datasheet carried figures older than the

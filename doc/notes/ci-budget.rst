@@ -1,0 +1,54 @@
+Sign-off run time
+=================
+
+``signoff run`` must finish within 45 minutes wall and 200 CPU minutes on 8 cores, so that CI
+lands within its 120 minutes on a 2-core machine. The CPU budget is still missed. The figures
+below are for the whole of ``.ci/run`` in a clean clone with an empty HOME, measured with
+``/usr/bin/time -v`` (user and system time).
+
+Attempts
+--------
+
+======= ========== ======== ======== ======================================================
+Attempt Commit     Wall     CPU      Change
+======= ========== ======== ======== ======================================================
+0       1fffecf    71.1 min 390 min  the settling run stalled at every corner, the agree
+                                     bench outside CI
+1       707713c    52.5 min 323 min  settling run paced over each code change, signs run
+                                     folded into the locked run, agree bench in CI at a
+                                     0.5 ps step
+2       fa4fc1e    43.1 min 268 min  agree run cut from 25 to 20 transistor edges, the dco
+                                     bench's code search, fine steps, kicks and settling
+                                     sharing runs and its sweeps at a 2 ps step
+======= ========== ======== ======== ======================================================
+
+By bench, in CPU minutes a corner at commit fa4fc1e (tt / ss / ff):
+
+===== ============================ ================================================
+Bench CPU minutes                  Largest part
+===== ============================ ================================================
+loop  30.8 / 29.3 / 34.3           injection fit and locked run, about 14 each
+agree 24.3 / 23.3 / 24.4           20 transistor edges, about 57 CPU s an edge
+dco   18.2 / 17.1 / 17.3           the settling run at 100 °C, 1 ps for 104 ns
+model 6.5 / 5.8 / 6.6              block decks and the noise budget
+div   3.0 / 2.2 / 3.2              and 2.0 with fast passives at ss
+dly   2.4 / 2.6 / 2.5
+apd   1.9 / 2.0 / 1.9
+===== ============================ ================================================
+
+Two cuts were tried and not kept:
+
+* A settling run with its ring and divider fitted to gc_dco and gc_div decks and gc_apd as
+  transistors, in place of the 8-cycle injection fit, saved about 4 CPU minutes a corner, but
+  its bang-bang balance lay 0.6 ps of e_k from the top level's and the locked run then failed
+  loop_signs at tt and ss (loop-block-settle.rst).
+* The kit's BUFx2 code drivers are 132 of the top level's 538 devices. A cost probe with a
+  2-device inverter stage and inverted bridge levels stopped with "Timestep too small" 0.11 ns
+  into the locked deck from its initial conditions (build/runs/integ/drvB), where the deck as
+  it stands ran 6 ns in 79 CPU seconds (build/runs/integ/drv). It was not pursued.
+
+The loop and agree benches hold 62 % of the total. Their top-level runs (the free rings, the
+injection fit, the locked run and the agree run) come to about 46 reference cycles a corner,
+about 140 in all at roughly one CPU minute each. With everything else as it stands, the 200
+minutes leave room for about 70. The next cuts are the injection fit (once the settling
+run's bang-bang balance matches the top level's) and a cheaper top level.

@@ -28,7 +28,7 @@ Spur Cancellation").
 
 ## Results
 
-The figures are from the schematic with estimated wire loads, from the CI run of commit 707713c
+The figures are from the schematic with estimated wire loads, from the CI run of commit fa4fc1e
 (`.ci/run` in a clean clone, `signoff run` at tt, ss and ff), which ended SIGNOFF OPEN with
 every failure on the pending list. The loop figures come from `benches/loop.py` in its two-run
 form: the settling run has a behavioural ring, divider and aperture decision fitted at the
@@ -54,7 +54,7 @@ codes, with ten of its fourteen reference cycles judged at a 0.5 ps step.
 | integrated random jitter (estimate) | 0.55 ps (ss) | ≤ 3.5 ps | model bench, model with the noise budget |
 | tracking bandwidth | 0.64 MHz (ss) | ≤ 25 MHz | model bench, model |
 | slips and losses of lock, 0 to 100 °C and back | 0 | 0 | model bench, model |
-| model against transistors, phase and frequency step | 22.9 % (ss), missed | ≤ 20 % | agree bench, model against schematic |
+| model against transistors, phase and frequency step | 29.5 % (ss, frequency step), missed | ≤ 20 % | agree bench, model against schematic |
 | logic testbench | 0 failed checks in 15 cases | 0 | logic bench, around the model |
 
 The detector compares two enabled copies of the mux's own gate, so it flips within 0.5 ps of
@@ -64,8 +64,8 @@ not built stands in `signoff/pending`: among it the fine DAC's LSB and carry kic
 memoryless fine cells, the open-loop mux residue, which follows gc_refbuf's fixed replica, the
 model's agreement at ss and its balance against the transistors, a circuit fault that moves a
 model row, the logic's OpenROAD flow and its layout fault, misses at the crossings and the CI
-time budget (52.5 minutes wall and 323 CPU minutes against 45 and 200). Random jitter is an
-estimate from the model bench's noise budget (0.28 ps a ring period at tt).
+CPU budget (268 CPU minutes against 200; the run took 43.1 minutes wall, within the 45). Random
+jitter is an estimate from the model bench's noise budget (0.28 ps a ring period at tt).
 
 ## Running it
 
@@ -73,7 +73,7 @@ The project needs the sign-off command `signoff`, ngspice 45 with its XSPICE cod
 the Icarus co-simulation library (ivlng), Icarus Verilog 13, Verilator 5 with a C++ compiler,
 Python 3 with NumPy and pytest, and the ASAP7 PDK under `$PDK_ROOT`, which must be set. Only a
 run whose last line reads SIGNOFF PASS is signed off. A run with every failure listed in
-`signoff/pending` ends SIGNOFF OPEN. The last whole CI run (commit 707713c) ended SIGNOFF OPEN.
+`signoff/pending` ends SIGNOFF OPEN. The last whole CI run (commit fa4fc1e) ended SIGNOFF OPEN.
 
 Run the closed loop at the typical corner:
 
