@@ -240,8 +240,10 @@ the model
 CPU minutes                        24.3        23.3        24.4
 =================================  ==========  ==========  ==========  ==========
 
-The agreement misses at ss on the frequency step, where the transistor loop reverses two edges
-after the model. This is the second recorded attempt: the first, on the bench's former layout,
+Over the whole of each step's window, which gates nothing, the figures read 17.8 / 3.1 % at tt,
+29.5 / 10.5 % at ss and 17.1 / 10.6 % at ff (frequency / phase step), so no corner passes or
+misses by the choice of window. The agreement misses at ss on the frequency step, where the
+transistor loop reverses two edges after the model. This is the second recorded attempt: the first, on the bench's former layout,
 missed by 22.9 % on the phase step. About one edge of the difference comes from the fine slope,
 which moves the transistor ring 7 to 11 % less than the model's band row, and the other from a
 stall of the transistor loop's detector that is not traced yet. At tt a run at a 1 ps step gave
