@@ -205,13 +205,10 @@ def free_run(env, code, stop, name, snapshot=False):
 
 def rise_at(time_s, value, vdd, edge):
     """20 to 80 % time in ps of the rising edge that crosses mid-supply at edge (s)."""
-    time_s, value = np.asarray(time_s, dtype=float), np.asarray(value, dtype=float)
-    lows = measure.crossings(time_s, value, 0.2 * vdd, "rise")
-    highs = measure.crossings(time_s, value, 0.8 * vdd, "rise")
-    low, high = lows[lows <= edge], highs[highs >= edge]
-    if low.size == 0 or high.size == 0 or not np.isfinite(edge):
-        raise spice.SimulationError(f"edge at {edge * 1e12:.1f} ps is not a full rise")
-    return 1e12 * (high[0] - low[-1])
+    try:
+        return measure.rise_time_ps(time_s, value, vdd, edge)
+    except ValueError as error:
+        raise spice.SimulationError(str(error)) from error
 
 
 def free_rise_ps(time_s, value, vdd, after):
@@ -231,9 +228,10 @@ def free_rise_ps(time_s, value, vdd, after):
 
 def rise_mismatch_pct(ref_rise, fb_rise):
     """ref_inj's rise time less fb's, in percent of fb's."""
-    if not (np.isfinite(ref_rise) and np.isfinite(fb_rise)) or ref_rise <= 0 or fb_rise <= 0:
-        raise spice.SimulationError(f"rise times {ref_rise} and {fb_rise} ps are not usable")
-    return 100 * (ref_rise - fb_rise) / fb_rise
+    try:
+        return measure.rise_mismatch_pct(ref_rise, fb_rise)
+    except ValueError as error:
+        raise spice.SimulationError(str(error)) from error
 
 
 def period_of(rises, falls, skip=2, least=2):

@@ -716,11 +716,7 @@ def rise_times_ps(time, value, vdd, start):
     return rises
 
 
-def rise_mismatch_pct(ref_rise, fb_rise):
-    """ref_inj's rise time less fb's, in percent of fb's."""
-    if not (np.isfinite(ref_rise) and np.isfinite(fb_rise)) or ref_rise <= 0 or fb_rise <= 0:
-        raise ValueError(f"rise times {ref_rise} and {fb_rise} ps are not usable")
-    return 100 * (ref_rise - fb_rise) / fb_rise
+rise_mismatch_pct = measure.rise_mismatch_pct
 
 
 def mean_power_mw(time, current, vdd, start):
@@ -882,12 +878,10 @@ def _first_after(edges, start, name):
 
 def _rise_at(time, value, vdd, edge, name):
     """20 to 80 % time of the rising edge that crosses mid-supply at edge."""
-    lows = measure.crossings(time, value, 0.2 * vdd, "rise")
-    highs = measure.crossings(time, value, 0.8 * vdd, "rise")
-    low, high = lows[lows <= edge], highs[highs >= edge]
-    if low.size == 0 or high.size == 0:
-        raise spice.SimulationError(f"{name} edge at {edge * 1e12:.1f} ps is not a full rise")
-    return 1e12 * (high[0] - low[-1])
+    try:
+        return measure.rise_time_ps(time, value, vdd, edge)
+    except ValueError as error:
+        raise spice.SimulationError(f"{name}: {error}") from error
 
 
 def window_checks(env, period, nth, time, fb, ref, mxd, mx, ck):

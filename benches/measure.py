@@ -41,6 +41,25 @@ def crossings(t, v, level, direction="rise"):
     return times[hits] + fraction * (times[hits + 1] - times[hits])
 
 
+
+def rise_time_ps(t, v, vdd, edge):
+    """20 to 80 % time in ps of the rising edge of v that crosses mid-supply at edge (s)."""
+    if not np.isfinite(edge):
+        raise ValueError(f"edge time {edge} is not finite")
+    lows = crossings(t, v, 0.2 * vdd, "rise")
+    highs = crossings(t, v, 0.8 * vdd, "rise")
+    low, high = lows[lows <= edge], highs[highs >= edge]
+    if low.size == 0 or high.size == 0:
+        raise ValueError(f"edge at {edge * 1e12:.1f} ps is not a full rise")
+    return 1e12 * (high[0] - low[-1])
+
+
+def rise_mismatch_pct(ref_rise, fb_rise):
+    """ref_inj's rise time less fb's, in percent of fb's."""
+    if not (np.isfinite(ref_rise) and np.isfinite(fb_rise)) or ref_rise <= 0 or fb_rise <= 0:
+        raise ValueError(f"rise times {ref_rise} and {fb_rise} ps are not usable")
+    return 100 * (ref_rise - fb_rise) / fb_rise
+
 def _injected_edges(out_edges, ref_edges, n):
     out = _sorted_times("out_edges", out_edges, least=2)
     ref = _sorted_times("ref_edges", ref_edges, least=2)

@@ -276,3 +276,37 @@ def test_ring_locked_raises_on_missing_input(changes):
 def test_locked_raises_on_empty_settled():
     with pytest.raises(ValueError):
         measure.locked(**lock_inputs(settled=[]))
+
+
+# Check the rise times
+
+def ramp(time_s, start_s, ramp_s, vdd=0.7):
+    return vdd * np.clip((time_s - start_s) / ramp_s, 0.0, 1.0)
+
+
+@pytest.mark.parametrize("ramp_ps", [20.0, 40.0])
+def test_rise_time_of_a_straight_ramp(ramp_ps):
+    time_s = np.linspace(0.0, 200e-12, 2001)
+    value = ramp(time_s, 50e-12, ramp_ps * 1e-12)
+    edge = 50e-12 + ramp_ps * 0.5e-12
+    assert measure.rise_time_ps(time_s, value, 0.7, edge) == pytest.approx(0.6 * ramp_ps, abs=0.01)
+
+
+def test_rise_time_fails_on_a_cut_edge_or_a_missing_time():
+    time_s = np.linspace(0.0, 200e-12, 2001)
+    cut = np.minimum(ramp(time_s, 50e-12, 20e-12), 0.5)
+    with pytest.raises(ValueError):
+        measure.rise_time_ps(time_s, cut, 0.7, 58e-12)
+    with pytest.raises(ValueError):
+        measure.rise_time_ps(time_s, ramp(time_s, 50e-12, 20e-12), 0.7, math.nan)
+
+
+@pytest.mark.parametrize("ref, fb, gap", [(24.0, 20.0, 20.0), (20.0, 24.0, -100 * 4 / 24)])
+def test_rise_mismatch_in_both_orders(ref, fb, gap):
+    assert measure.rise_mismatch_pct(ref, fb) == pytest.approx(gap)
+
+
+@pytest.mark.parametrize("ref, fb", [(20.0, 0.0), (-1.0, 20.0), (math.inf, 20.0)])
+def test_rise_mismatch_fails_on_unusable_rises(ref, fb):
+    with pytest.raises(ValueError):
+        measure.rise_mismatch_pct(ref, fb)
