@@ -254,18 +254,32 @@ def run(name, deck, tolerate=()):
     log_path = folder / f"{deck_path.stem}.log"
     deck_path.write_text(deck)
     with open(log_path, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=stream,
+                                   stderr=subprocess.STDOUT)
+        returncode, seconds = wait_cpu(process)
+    progress(f"{name}: {seconds:.1f} CPU seconds")
     log = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
     patterns = [re.compile(pattern) for pattern in tolerate]
     lines = [line for line in log.splitlines()
              if not any(pattern.fullmatch(line.strip()) for pattern in patterns)]
-    for word in _FAILURES:
-        if any(word in line for line in lines):
-            raise SimulationError(f"{name}: '{word}' in {log_path}")
+    words = [word for word in _FAILURES if any(word in line for line in lines)]
+    if returncode != 0:
+        said = f" with '{words[0]}'" if words else ""
+        raise SimulationError(f"{name}: ngspice exited {returncode}{said}, see {log_path}")
+    if words:
+        raise SimulationError(f"{name}: '{words[0]}' in {log_path}")
     return parse_measures(log)
+
+
+def wait_cpu(process):
+    """Wait for a child; return its exit code and its own CPU seconds, user and system.
+
+    Benches run decks side by side from threads, so the CPU of one deck is read from its own
+    wait, never from a difference of the whole process's children.
+    """
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def parse_measures(text):

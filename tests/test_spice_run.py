@@ -35,11 +35,13 @@ def test_parse_measures_of_a_garbled_log_finds_nothing_and_need_fails():
 
 # Check which log lines fail a run
 
-def fake_ngspice(folder, lines):
-    """An ngspice stand-in on PATH that prints the given log and exits 0."""
+def fake_ngspice(folder, lines, code=0, cpu_seconds=0.0):
+    """An ngspice stand-in on PATH that spends cpu_seconds, prints the given log and exits."""
     script = folder / "ngspice"
     text = "".join(f"print({line!r})\n" for line in lines)
-    script.write_text(f"#!{sys.executable}\n{text}")
+    spend = (f"import time\nt = time.process_time()\n"
+             f"while time.process_time() - t < {cpu_seconds}: pass\n")
+    script.write_text(f"#!{sys.executable}\n{spend}{text}import sys\nsys.exit({code})\n")
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
 
 
@@ -80,7 +82,27 @@ def test_run_without_tolerance_fails_on_a_time_reversal(run_folder):
         spice.run("strict", "* deck\n")
 
 
+def test_run_that_exits_non_zero_names_the_word_in_its_log(run_folder):
+    fake_ngspice(run_folder, ["doAnalyses: TRAN:  Timestep too small; time = 5e-10"], code=1)
+    with pytest.raises(spice.SimulationError, match="exited 1 with 'Timestep too small'"):
+        spice.run("stalled", "* deck\n")
+
+
+def test_run_that_exits_non_zero_with_a_clean_log_still_fails(run_folder):
+    fake_ngspice(run_folder, ["t_fb = 1.5e-10"], code=1)
+    with pytest.raises(spice.SimulationError, match="exited 1, see"):
+        spice.run("crashed", "* deck\n")
+
+
 # Check the bench's CPU minutes
+
+def test_run_prints_its_own_deck_cpu(run_folder, capsys):
+    fake_ngspice(run_folder, ["t_fb = 1.5e-10"], cpu_seconds=0.6)
+    spice.run("spent/deck", "* deck\n")
+    line = [text for text in capsys.readouterr().out.splitlines() if "CPU seconds" in text]
+    assert len(line) == 1 and line[0].startswith("spent/deck: ")
+    assert 0.5 < float(line[0].split()[1]) < 3.0
+
 
 def test_cpu_minutes_counts_a_waited_child_and_is_printed_last(capsys):
     import subprocess
