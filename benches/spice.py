@@ -14,7 +14,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 OSDI_FILE = "asap7/models/osdi/bsimcmg.osdi"
 CELL_FILE = "asap7/netlist/asap7sc7p5t_28_R.cdl"
-KIT_DRIVER = "BUFx2_ASAP7_75t_R"
+KIT_DRIVER = "INVx2_ASAP7_75t_R"
+KIT_STAGE = "gc_kit_stage"
 DRIVER = "gc_code_driver"
 
 _FAILURES = ("Timestep too small", "aborted", "Error:", "error:", "ERROR",
@@ -114,7 +115,7 @@ def smooth_clock(name, node, low_node, first_rise_ps, period_ps, edge_ps, vdd):
             f"*{gate}")
 
 
-def driver_subcircuit(path, cell=KIT_DRIVER, name=DRIVER):
+def driver_subcircuit(path, cell=KIT_DRIVER, name=KIT_STAGE):
     """The kit's logic cell from its .cdl netlist, renamed, as an ngspice subcircuit.
 
     Devices keep the kit's models, lengths and fin counts. Their names gain a leading N
@@ -153,9 +154,26 @@ def driver_subcircuit(path, cell=KIT_DRIVER, name=DRIVER):
     return "\n".join([f".subckt {name} {' '.join(pins)}", *devices, f".ends {name}"]) + "\n"
 
 
+def driver_pair(path):
+    """The code driver: the kit's output stage behind an ideal inversion of the logic level.
+
+    The stage is the kit's INVx2, whose devices are those of BUFx2's output stage. Its ideal
+    pre-driver keeps a driver's input level equal to the code bit, as BUFx2's was, and leaves
+    out BUFx2's 2-fin input inverter, which cost 64 of the top level's 538 devices and about
+    11 % of its CPU time (doc/notes/code-driver.rst).
+    """
+    stage = driver_subcircuit(path, KIT_DRIVER, KIT_STAGE)
+    wrapper = (f".subckt {DRIVER} A VDD VSS Y\n"
+               f"bpre a_n VSS v=v(VDD,VSS)-v(A,VSS)\n"
+               f"xstage a_n VDD VSS Y {KIT_STAGE}\n"
+               f".ends {DRIVER}\n")
+    return stage + wrapper
+
+
 def write_driver(folder):
-    """Write the code driver subcircuit into a run folder whole and return its path."""
-    text = f"* {KIT_DRIVER} from the kit as {DRIVER}\n" + driver_subcircuit(pdk_root() / CELL_FILE)
+    """Write the code driver subcircuits into a run folder whole and return the path."""
+    text = f"* {KIT_DRIVER} from the kit as {KIT_STAGE}, driven as {DRIVER}\n" + driver_pair(
+        pdk_root() / CELL_FILE)
     path = Path(folder) / f"{DRIVER}.sp"
     replace_whole(path, text)
     return path

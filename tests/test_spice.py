@@ -1,5 +1,7 @@
 """Tests of the shared bench plumbing"""
 
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -68,7 +70,7 @@ def test_code_driver_line():
 def test_driver_subcircuit_renames_devices_and_drops_width(tmp_path):
     path = tmp_path / "cells.cdl"
     path.write_text(BUFFER)
-    lines = spice.driver_subcircuit(path, "BUFx2_TEST").splitlines()
+    lines = spice.driver_subcircuit(path, "BUFx2_TEST", "gc_code_driver").splitlines()
     assert lines == [
         ".subckt gc_code_driver A VDD VSS Y",
         "NMM3 Y AN VSS VSS nmos_rvt l=20n nfin=6",
@@ -81,8 +83,51 @@ def test_driver_subcircuit_renames_devices_and_drops_width(tmp_path):
 def test_driver_subcircuit_from_the_kit():
     text = spice.driver_subcircuit(spice.pdk_root() / spice.CELL_FILE)
     devices = [line.split() for line in text.splitlines() if line.startswith("N")]
-    assert sorted(d[5] for d in devices) == ["nmos_rvt", "nmos_rvt", "pmos_rvt", "pmos_rvt"]
-    assert sorted(d[-1] for d in devices) == ["nfin=2", "nfin=2", "nfin=6", "nfin=6"]
+    assert text.startswith(f".subckt {spice.KIT_STAGE} A VDD VSS Y")
+    assert sorted(d[5] for d in devices) == ["nmos_rvt", "pmos_rvt"]
+    assert [d[-1] for d in devices] == ["nfin=6", "nfin=6"]
+
+
+def driver_levels(tmp_path, level):
+    """Operating point of one code driver from the kit at 0.7 V with its input at level."""
+    models = spice.pdk_root() / "asap7/models/ngspice/7nm_TT.pm"
+    (tmp_path / ".spiceinit").write_text(f"osdi {spice.pdk_root() / spice.OSDI_FILE}\n")
+    deck = tmp_path / "driver.sp"
+    deck.write_text(f"""code driver
+.include {models}
+{spice.driver_pair(spice.pdk_root() / spice.CELL_FILE)}
+vdd vdd_code 0 0.7
+vin bit_in 0 {level}
+{spice.code_driver("bit", "bit_in")}
+cload bit 0 1f
+.control
+op
+print v(bit)
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+                            text=True)
+    match = re.search(r"^v\(bit\)\s*=\s*(\S+)", result.stdout, re.M)
+    assert result.returncode == 0 and match, result.stdout[-2000:]
+    return float(match.group(1))
+
+
+def test_code_driver_passes_the_bit_through_the_kit_stage(tmp_path):
+    low = driver_levels(tmp_path, 0)
+    high = driver_levels(tmp_path, 0.7)
+    assert abs(low) < 0.01 and abs(high - 0.7) < 0.01
+
+
+def test_driver_pair_inverts_ahead_of_the_kit_stage(tmp_path):
+    path = tmp_path / "cells.cdl"
+    path.write_text(BUFFER.replace("INVx1_TEST", spice.KIT_DRIVER))
+    lines = spice.driver_pair(path).splitlines()
+    assert lines[0] == f".subckt {spice.KIT_STAGE} A VDD VSS Y"
+    assert lines[-4:] == [f".subckt {spice.DRIVER} A VDD VSS Y",
+                          "bpre a_n VSS v=v(VDD,VSS)-v(A,VSS)",
+                          f"xstage a_n VDD VSS Y {spice.KIT_STAGE}",
+                          f".ends {spice.DRIVER}"]
 
 
 def test_driver_subcircuit_missing_file_raises(tmp_path):
@@ -120,7 +165,7 @@ def test_missing_pdk_root_raises(monkeypatch, tmp_path):
 def test_header_adds_driver_and_its_own_supply(monkeypatch, tmp_path):
     kit = tmp_path / "kit"
     (kit / spice.CELL_FILE).parent.mkdir(parents=True)
-    (kit / spice.CELL_FILE).write_text(BUFFER.replace("BUFx2_TEST", spice.KIT_DRIVER))
+    (kit / spice.CELL_FILE).write_text(BUFFER.replace("INVx1_TEST", spice.KIT_DRIVER))
     for name in ("HEADER", "NETLIST"):
         (tmp_path / name).write_text("* empty\n")
         monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / name))
