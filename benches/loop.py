@@ -29,10 +29,12 @@ COSIM_DELAY_PS = 1.0
 SETTLE_REF_START_PS = 5000.0
 SETTLE_CYCLES = 640
 WINDOW_CYCLES = 16
-# The start from initial conditions rings out within four cycles (doc/notes/loop-bench-time.rst),
-# and ten cycles are judged after them
-TRANSISTOR_CYCLES = 14
-SKIPPED_CYCLES = 4
+# The reference falls once before its first edge, so that the logic sets inj_en in time for the
+# second edge, the first Nth edge that gc_div can window after it. The start rings out within two
+# injected cycles after that (doc/notes/loop-bench-time.rst), and ten cycles are judged after them.
+TRANSISTOR_CYCLES = 13
+SKIPPED_CYCLES = 3
+REF_FIRST_FALL_PS = 1000.0
 # A decision is judged against e_k only where e_k stands beyond the loop's own dither, and at
 # least this many must be judged
 SIGNS_LEAST = 2
@@ -57,8 +59,13 @@ TRANSISTOR_STEP_PS = 0.5
 # default reltol the truncation error on them drove a 2 ps step down to nothing
 # (doc/notes/loop-locked-stall.rst)
 TRANSISTOR_RELTOL = 1e-4
+# The agree bench reads its own free run over this span
 FREE_STOP_PS = 9000.0
 FREE_SETTLE_PS = 4500.0
+# The transistor runs place their first injection on the free ring's first Nth edge after
+# RING_SETTLE_PS, and the free ring's period and divider delay are read after it too
+RING_SETTLE_PS = 3000.0
+RING_STOP_PS = 7200.0
 MDLL = spice.ROOT / "blocks" / "gc_mdll.sp"
 LOGIC_SOURCES = ["benches/loop_logic.sv"] + sorted(f"rtl/{path.name}" for path in
                                                     (spice.ROOT / "rtl").glob("*.sv"))
@@ -308,13 +315,13 @@ def measure_paths(env, presets):
         ref_job = pool.submit(ref_path_delays, env)
         free, wave = free_ring(env, "ring", presets, {"fine": presets["fine"], "trim": 256})
         fit = ref_job.result()
-    settled = FREE_SETTLE_PS * 1e-12
+    settled = RING_SETTLE_PS * 1e-12
     fb = rising(wave, "fb", vdd)
     fb_div = rising(wave, "fb_div", vdd)
     fb_div = fb_div[fb_div > settled]
     if fb_div.size < 1 or np.count_nonzero(fb > settled) < 10:
         raise spice.SimulationError(f"paths: the ring or the divider did not run after "
-                                    f"{FREE_SETTLE_PS:.0f} ps")
+                                    f"{RING_SETTLE_PS:.0f} ps")
     before = fb[np.searchsorted(fb, fb_div[0]) - 1]
     fit["div_delay_ps"] = (fb_div[0] - before) * 1e12
     fit["ring_period_ps"] = float(np.mean(np.diff(fb[fb > settled]))) * 1e12
@@ -781,19 +788,31 @@ TRANSISTOR_SIGNALS = ("ref_inj", "fb", "out", "fb_div", "isupply", "apw", "ref_d
 REF_EDGE_PS = 25.0
 
 
-def reference(start_ps, vdd):
+def reference(start_ps, vdd, first_fall=False):
     """The reference behind its 200 ohm, with rounded edges that cross mid-swing where a straight
     REF_RAMP_PS ramp from start_ps would.
 
-    vref stays at 0 V under the clock, so that a bench can put a waveform of its own there.
+    vref stays at 0 V under the clock, so that a bench can put a waveform of its own there. With
+    first_fall set, the reference is high from the start and falls at REF_FIRST_FALL_PS instead.
     """
     first = start_ps + REF_RAMP_PS / 2
+    if first_fall:
+        if not start_ps - REF_PERIOD_PS / 4 > REF_FIRST_FALL_PS + 4 * REF_EDGE_PS:
+            raise spice.SimulationError(f"reference start {start_ps:.1f} ps leaves no room for "
+                                        f"its first fall at {REF_FIRST_FALL_PS:.0f} ps")
+        tau = REF_EDGE_PS / (2 * np.arctanh(0.8))
+        held = (f"bref_hold ref_src 0 v={vdd / 2:.6g}*(1-tanh((time-"
+                f"{REF_FIRST_FALL_PS * 1e-12:.6e})/{tau * 1e-12:.6e}))")
+        return (f"{held}\n"
+                f"{spice.smooth_clock('ref', 'ref_edge', 'ref_src', first, REF_PERIOD_PS, REF_EDGE_PS, vdd)}\n"
+                f"rref ref_edge ref {{200*rspread}}")
     return (f"vref ref_src 0 0\n"
             f"{spice.smooth_clock('ref', 'ref_edge', 'ref_src', first, REF_PERIOD_PS, REF_EDGE_PS, vdd)}\n"
             f"rref ref_edge ref {{200*rspread}}")
 
 
-def transistor_deck(env, image, ref_start_ps, stop_ps, step_ps=TRANSISTOR_STEP_PS):
+def transistor_deck(env, image, ref_start_ps, stop_ps, step_ps=TRANSISTOR_STEP_PS,
+                    first_fall=True):
     """The top level with the logic co-simulated.
 
     The co-simulation holds every code at 0 through the operating point, where the top level
@@ -813,7 +832,7 @@ def transistor_deck(env, image, ref_start_ps, stop_ps, step_ps=TRANSISTOR_STEP_P
 .include {MDLL}
 vsupply vdd 0 {vdd}
 vrst rst 0 pwl(0 {vdd} 500p {vdd} 520p 0)
-{reference(ref_start_ps, vdd)}
+{reference(ref_start_ps, vdd, first_fall)}
 {bridges(vdd)}
 ain [lck bb_early apd_early rst] [lck_d bb_d apd_d rst_d] to_logic
 alogic [lck_d bb_d apd_d rst_d] [{codes}] logic_model
@@ -832,14 +851,15 @@ wrdata waves.txt {probes}
 """
 
 
-def top_run(env, name, presets, codes, ref_start_ps, stop_ps, step_ps=TRANSISTOR_STEP_PS):
+def top_run(env, name, presets, codes, ref_start_ps, stop_ps, step_ps=TRANSISTOR_STEP_PS,
+            first_fall=True):
     """One transistor run of the top level from given codes; returns the log, waves and seconds."""
     parameters = {"N": N, "BAND_PRESET": presets["band"], "FINE_PRESET": codes["fine"],
                   "TRIM_PRESET": codes["trim"]}
     folder = spice.workdir() / name
     folder.mkdir(exist_ok=True)
     image = compile_logic(f"{name}/loop_logic", "loop_logic", LOGIC_SOURCES, parameters)
-    deck = transistor_deck(env, Path(image).name, ref_start_ps, stop_ps, step_ps)
+    deck = transistor_deck(env, Path(image).name, ref_start_ps, stop_ps, step_ps, first_fall)
     started = time.time()
     spice.run(f"{name}/loop", deck)
     seconds = time.time() - started
@@ -848,19 +868,20 @@ def top_run(env, name, presets, codes, ref_start_ps, stop_ps, step_ps=TRANSISTOR
 
 
 def free_ring(env, name, presets, codes):
-    """The free ring's first Nth edge after FREE_SETTLE_PS, from a run with the reference held off.
+    """The free ring's first Nth edge after RING_SETTLE_PS, from a run with the reference held off.
 
     Returns the edge's time in ps, its count of fb rises from the start and the fine code, and
     the run's waves.
     """
     vdd = env["vdd"]
-    _, free, _ = top_run(env, f"{name}_free", presets, codes, 1e6, FREE_STOP_PS)
+    _, free, _ = top_run(env, f"{name}_free", presets, codes, 1e6, RING_STOP_PS,
+                         first_fall=False)
     fb = rising(free, "fb", vdd)
     fb_div = rising(free, "fb_div", vdd)
-    after = fb_div[fb_div > FREE_SETTLE_PS * 1e-12]
+    after = fb_div[fb_div > RING_SETTLE_PS * 1e-12]
     if after.size < 1:
         raise spice.SimulationError(f"{name}: the free ring gave no divider edge after "
-                                    f"{FREE_SETTLE_PS:.0f} ps")
+                                    f"{RING_SETTLE_PS:.0f} ps")
     index = int(np.searchsorted(fb, after[0])) - 1
     if index < 1:
         raise spice.SimulationError(f"{name}: no fb edge before the divider edge")
@@ -875,11 +896,9 @@ def predicted_nth(free, fine, slope_ps):
 
 
 def reference_start(nth_ps, error_ps, refinj_ps):
-    """Start of the reference whose injection meets the free ring's Nth edge error_ps late.
-
-    The reference starts one of its periods before that edge.
-    """
-    start = nth_ps + error_ps - refinj_ps - REF_PERIOD_PS
+    """Start of the reference whose first edge, injected, meets the free ring's Nth edge error_ps
+    late."""
+    start = nth_ps + error_ps - refinj_ps
     if not np.isfinite(start) or start < 0:
         raise spice.SimulationError(f"reference start {start:.1f} ps lies before the run")
     return start
@@ -889,10 +908,10 @@ def aligned_run(env, name, presets, fit, codes, cycles, free, step_ps=TRANSISTOR
     """Transistor run started in lock: its first injection meets a ring edge of the free run.
 
     The free run (the reference held off) gives the time of the ring's first Nth edge after
-    4.5 ns at its own fine code; at other fine codes the edge moves by the fine slope in every
-    ring period before it, and trim does not move the ring. The reference then starts so that
-    an injection meets the ring TRANSISTOR_START_ERROR_PS after that edge's place, one reference
-    period earlier. Returns the log, the waves, the seconds taken and the reference's start in ps.
+    RING_SETTLE_PS at its own fine code; at other fine codes the edge moves by the fine slope in
+    every ring period before it, and trim does not move the ring. The reference's first edge,
+    which the logic injects, then meets the ring TRANSISTOR_START_ERROR_PS after that edge's
+    place. Returns the log, the waves, the seconds taken and the reference's start in ps.
     """
     nth = predicted_nth(free, codes["fine"], presets["slope_ps"])
     start = reference_start(nth, TRANSISTOR_START_ERROR_PS, fit["refinj_delay_ps"])
@@ -920,7 +939,7 @@ def reference_edges(wave, vdd, start_ps, skipped):
 
 # ---- the ring with injection on
 
-FIT_CYCLES = 8
+FIT_CYCLES = 7
 FIT_AVERAGED = 4
 FIT_SPREAD_PS = 10.0
 

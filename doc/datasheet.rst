@@ -18,7 +18,7 @@ The loop bench runs the two-run form. It finds its presets at the corner from sh
 runs, then runs the top level free from its presets with the reference held off (the ring's
 period, the divider's delay and the ring's Nth edge). The balance deck finds where gc_bbpd flips
 with fb_div driven through a copy of gc_div's own fb buffer, retiming flop and output gate
-(review finding E4), and every trim code that the bench computes comes from it. An 8-cycle
+(review finding E4), and every trim code that the bench computes comes from it. A 7-cycle
 transistor run with injection on at the presets fits the settling run's ring (its period there,
 the divider's delay and the Nth fb edge's ramp), and gc_apd's flip is found by replaying that
 run's own cmp_ref, cmp_fb and apw into it (apd flip below). The settling run has that
@@ -30,8 +30,10 @@ short over each cycle's code change, so it runs at a 40 ps largest step without 
 (doc/notes/loop-settle-start-stall.rst).
 
 One transistor run then judges the loop: every block as transistors and the logic
-co-simulated, 14 reference cycles from the settled codes at a 0.5 ps largest step, the first
-four skipped and ten judged. Its bang-bang and aperture decisions must agree in sign with the
+co-simulated, 13 reference cycles from the settled codes at a 0.5 ps largest step, the first
+three skipped and ten judged. The reference is high from the start and falls at 1 ns, so that the
+logic sets inj_en before the second reference edge, which is the first that gc_div can window
+and the first injected. The first edge is not injected and the next two ring out. Its bang-bang and aperture decisions must agree in sign with the
 e_k that it measures wherever e_k lies beyond the dither, at least two cycles judged. The
 reference is a clock with rounded 25 ps edges behind 200 Ω and the code drivers' supply has
 1 Ω and 10 pF of decoupling, so the deck runs at every largest step from 0.35 to 2 ps
@@ -73,8 +75,9 @@ then rests at 0.24 ps, so the ringing sets its period error.
 Blocks
 ------
 
-Each block bench drives every code through the kit's BUFx2 logic cell on a supply of its own,
-and the block's inputs through the loop's own neighbouring blocks or copies of them. The dco
+Each block bench drives every code through the kit's INVx2 output stage, behind an ideal
+inversion of the logic level, on a supply of its own (doc/notes/code-driver.rst), and the
+block's inputs through the loop's own neighbouring blocks or copies of them. The dco
 rows are judged at 0 and 100 °C at each corner, and the table gives the worse end.
 
 ================================  =====================  ==========  ==========  ==========  ========

@@ -195,8 +195,8 @@ Findings from the loop runs
      - serious
      - The ring's period with injection on, the divider's delay, apw's timing and the Nth edge's
        ramp come from a 10-cycle transistor run with injection on; transistor runs count only
-       edges after the reference starts, start in lock and skip four cycles
-       (doc/notes/loop-fit-injection.rst).
+       edges after the reference starts, start in lock and skip three cycles, the first not
+       injected (doc/notes/loop-fit-injection.rst, doc/notes/loop-bench-time.rst).
      - tests/test_loop.py (fit arithmetic, window delays); loop bench, injection fit and
        transistor runs
    * - L5
@@ -358,8 +358,9 @@ raw waveforms of a clean-clone CI run), and the changed plan was read once more 
        -12.67 ps step at 255 to 256; every bench drove codes from ideal sources.
      - serious
      - Each trim bit drives the gates of its own two-inverter driver inside gc_dly, and every
-       bench drives every code through the kit's BUFx2 cell on a supply of its own
-       (doc/notes/dly-trim-loads.rst).
+       bench drives every code through a kit output stage (INVx2, behind an ideal inversion of
+       the level) on a supply of its own (doc/notes/dly-trim-loads.rst,
+       doc/notes/code-driver.rst).
      - dly bench with the kit drivers at every corner (dly_range, dly_step, own row
        dly_monotonic); tests/test_spice.py for the driver netlist.
    * - D9
@@ -438,7 +439,7 @@ The revised plan was then read against its budgets (P1 to P5).
      - The loop bench judged 4 transistor cycles where the specification asks for ten, and its
        settling run made gc_apd behavioural.
      - serious
-     - One transistor run of 14 reference cycles (four skipped, ten judged) from the settled codes replaces the signs run, and its decisions must agree in sign with its e_k. The settling run still takes gc_apd's decision from a replay and its ring from an injection fit. A settling run fitted to gc_dco and gc_div decks with gc_apd as transistors was built and run at tt and ss, but its bang-bang balance lay 0.6 ps of e_k from the top level's, so its locked runs failed loop_signs (doc/notes/loop-block-settle.rst). That part stands in ``signoff/pending`` (loop-settling-form).
+     - One transistor run of 13 reference cycles (three skipped, ten judged) from the settled codes replaces the signs run, and its decisions must agree in sign with its e_k. The settling run still takes gc_apd's decision from a replay and its ring from an injection fit. A settling run fitted to gc_dco and gc_div decks with gc_apd as transistors was built and run at tt and ss, but its bang-bang balance lay 0.6 ps of e_k from the top level's, so its locked runs failed loop_signs (doc/notes/loop-block-settle.rst). That part stands in ``signoff/pending`` (loop-settling-form).
      - loop bench: judged_cycles, signs_ok (own row loop_signs), period_error, ref_spur, power, out_duty at every corner.
    * - E8
      - dco_carry_kick and dco_settle ran only outside CI, and the model's fine curve had no
@@ -500,8 +501,9 @@ The revised plan against its budgets
      - Two skipped cycles judge the start: at tt, e_k read -1.32, +0.94, +0.85 and -0.41 ps
        in cycles 1 to 4.
      - serious
-     - At most four skipped cycles and ten judged.
-     - loop bench: judged_cycles (ten of fourteen).
+     - At most four skipped cycles and ten judged. The run skips three: the first reference
+       edge, which gc_div cannot window yet, and the next two, which ring out.
+     - loop bench: judged_cycles (ten of thirteen).
    * - P3
      - One varactor fin switches 19 to 34 aF (3 to 5 LSB), so a dithered fin moves e_k by 1.2
        to 1.6 ps.

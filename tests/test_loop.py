@@ -490,15 +490,15 @@ def test_code_at_holds_each_row_from_its_time_on():
     assert loop.code_at(log, "trim", 400, 1.0) == 400.0
 
 
-# Place the reference one period before the free ring's edge
+# Place the reference's first edge on the free ring's edge
 
-def test_reference_start_lies_one_period_before_the_edge():
-    assert loop.reference_start(8284.18, 0.0, 79.6) == pytest.approx(8284.18 - 79.6 - 8000.0 + 4000.0)
-    assert loop.reference_start(5290.75, -5.0, 79.6) == pytest.approx(5290.75 - 5.0 - 79.6 - 4000.0)
-    assert loop.reference_start(4536.51, 0.0, 60.0) == pytest.approx(476.51)
+def test_reference_start_meets_the_edge_less_the_injection_delay():
+    assert loop.reference_start(8284.18, 0.0, 79.6) == pytest.approx(8284.18 - 79.6)
+    assert loop.reference_start(5290.75, -5.0, 79.6) == pytest.approx(5290.75 - 5.0 - 79.6)
+    assert loop.reference_start(3786.51, 2.0, 60.0) == pytest.approx(3728.51)
 
 
-@pytest.mark.parametrize("nth", [float("nan"), 3000.0])
+@pytest.mark.parametrize("nth", [float("nan"), 50.0])
 def test_reference_start_refuses_a_start_before_the_run(nth):
     with pytest.raises(spice.SimulationError):
         loop.reference_start(nth, 0.0, 79.6)
@@ -549,6 +549,28 @@ def test_reference_keeps_vref_at_zero_under_the_clock():
     wave = {"t": t * 1e-12, "ref": clock_wave(lines[1], t)}
     rises = measure.crossings(wave["t"], wave["ref"], 0.35, "rise") * 1e12
     assert rises == pytest.approx([1000.0 + loop.REF_RAMP_PS / 2], abs=0.01)
+
+
+def test_reference_with_first_fall_is_high_until_it_falls_then_clocks():
+    lines = loop.reference(3700.0, 0.7, first_fall=True).splitlines()
+    assert lines[0].startswith("bref_hold ref_src 0 v=")
+    assert lines[1].startswith("bref ref_edge ref_src v=")
+    t = np.arange(0.0, 9000.0, 0.01)
+    wave = {"t": t * 1e-12, "ref": clock_wave(lines[0], t) + clock_wave(lines[1], t)}
+    rises = measure.crossings(wave["t"], wave["ref"], 0.35, "rise") * 1e12
+    falls = measure.crossings(wave["t"], wave["ref"], 0.35, "fall") * 1e12
+    first = 3700.0 + loop.REF_RAMP_PS / 2
+    assert falls == pytest.approx([loop.REF_FIRST_FALL_PS, first + 2000.0], abs=0.01)
+    assert rises == pytest.approx([first, first + 4000.0], abs=0.01)
+    assert wave["ref"][0] == pytest.approx(0.7, abs=1e-6)
+    low = measure.crossings(wave["t"], wave["ref"], 0.07, "fall") * 1e12
+    high = measure.crossings(wave["t"], wave["ref"], 0.63, "fall") * 1e12
+    assert low[0] - high[0] == pytest.approx(loop.REF_EDGE_PS, abs=0.05)
+
+
+def test_reference_with_first_fall_refuses_a_start_too_close_to_it():
+    with pytest.raises(spice.SimulationError):
+        loop.reference(1500.0, 0.7, first_fall=True)
 
 
 def test_code_supply_has_a_source_resistance_and_decoupling():

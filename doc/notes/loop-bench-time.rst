@@ -112,7 +112,8 @@ Two cheaper ways to evaluate the same decks were also tried, and neither saved t
   output stage, behind an ideal inversion of the level). The dco bench at tt took 14.8 CPU
   minutes with it against 14.3 with BUFx2 (folders build/runs/s12/dco_inv_tt and dco_tt), and
   its figures moved by less than 0.4 ppm of fine step. A dco deck took 9857 Newton iterations
-  with it against 9742.
+  with it against 9742. Runs of the locked deck made side by side later showed an 11 % saving
+  on the top level, and the benches now take that driver (code-driver.rst).
 * KLU in place of the Sparse solver. Matrix factoring and solving are under 4 % of a dco deck's
   CPU time, and the device evaluation is the rest, so the solver cannot save much. The dco decks
   now take KLU all the same, because it finds an operating point that Sparse does not

@@ -33,7 +33,7 @@ The figures are from the schematic with estimated wire loads, from the CI run of
 every failure on the pending list. The loop figures come from `benches/loop.py` in its two-run
 form: the settling run has a behavioural ring, divider and aperture decision fitted at the
 corner, and the transistor run has every block as transistors, started in lock from the settled
-codes, with ten of its fourteen reference cycles judged at a 0.5 ps step.
+codes, with ten of its thirteen reference cycles judged at a 0.5 ps step.
 
 | Figure | Worst corner | Limit | Run |
 |---|---|---|---|
