@@ -190,3 +190,36 @@ at tt and 32.5 and 38.1 at ss in the CI run of commit 707713c. Its locked runs f
 at both corners, so the bench keeps the injection fit, and ff was not run in that form. Even
 in that form the bench stays above its target of 24 CPU minutes a corner: the locked run
 alone takes 13.5 to 15 CPU minutes, and the settling run with transistor detectors about 7.
+
+A reference that falls first
+----------------------------
+
+gc_div can window an Nth edge only after inj_en has been high through the count before it, and
+the logic sets inj_en on its first lck rise. With the reference rising first at about 3.7 ns,
+the first lck rise came at 5.7 ns, and the first two reference edges went by without an
+injection. Each transistor run spent those 8 ns before its first injection.
+
+The transistor runs now start with the reference high, falling at 1 ns. The logic's first lck
+rise then comes 0.5 ns after reset, and the second reference edge, on the free ring's first Nth
+edge after 3 ns, is the first injected. The first edge is still not injected, and the next two
+ring out as before (e_k of 3.0, -1.1 and 0.49 ps at tt), so three cycles are skipped where
+four were. The injection fit takes 7 cycles and the locked run 13, and the free ring runs
+7.2 ns instead of 9. A first try that skipped two judged the second injected edge (-1.1 ps) and
+was stopped.
+
+The bench with this start and the INVx2 code driver (code-driver.rst), at each corner
+(build/runs/s17/loop_C_k, schematic), against the CI run of commit fa4fc1e:
+
+=================== ================= ================= =================
+Figure              tt                ss                ff
+=================== ================= ================= =================
+period error        0.625 (0.647) ps  1.180 (1.231) ps  0.547 (0.745) ps
+reference spur      -59.0 (-60.7) dBc -55.0 (-55.6) dBc -57.2 (-54.0) dBc
+worst e_k           0.34 (0.45) ps    0.97 (1.23) ps    0.81 (0.67) ps
+trim margin         40.3 (40.3) %     45.4 (45.8) %     21.9 (22.1) %
+signs_ok            1                 1                 1
+CPU minutes         25.8 (30.8)       24.2 (29.3)       27.8 (34.3)
+=================== ================= ================= =================
+
+The CPU seconds of the transistor runs at tt fell from 117, 487 and 791 (free ring, injection
+fit, locked run, build/runs/s17/loop_tt with BUFx2 and the old start) to 87, 391 and 690.
