@@ -812,7 +812,7 @@ def reference(start_ps, vdd, first_fall=False):
 
 
 def transistor_deck(env, image, ref_start_ps, stop_ps, step_ps=TRANSISTOR_STEP_PS,
-                    first_fall=True):
+                    first_fall=False):
     """The top level with the logic co-simulated.
 
     The co-simulation holds every code at 0 through the operating point, where the top level
@@ -852,7 +852,7 @@ wrdata waves.txt {probes}
 
 
 def top_run(env, name, presets, codes, ref_start_ps, stop_ps, step_ps=TRANSISTOR_STEP_PS,
-            first_fall=True):
+            first_fall=False):
     """One transistor run of the top level from given codes; returns the log, waves and seconds."""
     parameters = {"N": N, "BAND_PRESET": presets["band"], "FINE_PRESET": codes["fine"],
                   "TRIM_PRESET": codes["trim"]}
@@ -874,8 +874,7 @@ def free_ring(env, name, presets, codes):
     the run's waves.
     """
     vdd = env["vdd"]
-    _, free, _ = top_run(env, f"{name}_free", presets, codes, 1e6, RING_STOP_PS,
-                         first_fall=False)
+    _, free, _ = top_run(env, f"{name}_free", presets, codes, 1e6, RING_STOP_PS)
     fb = rising(free, "fb", vdd)
     fb_div = rising(free, "fb_div", vdd)
     after = fb_div[fb_div > RING_SETTLE_PS * 1e-12]
@@ -918,7 +917,7 @@ def aligned_run(env, name, presets, fit, codes, cycles, free, step_ps=TRANSISTOR
     spice.progress(f"{name}: free ring's Nth edge at {nth:.2f} ps, "
                    f"reference starts at {start:.2f} ps")
     stop = start + (cycles + 0.6) * REF_PERIOD_PS
-    log, wave, seconds = top_run(env, name, presets, codes, start, stop, step_ps)
+    log, wave, seconds = top_run(env, name, presets, codes, start, stop, step_ps, first_fall=True)
     spice.progress(f"{name}: {cycles} reference cycles on transistors took {seconds:.0f} s")
     return log, wave, seconds, start
 

@@ -568,6 +568,15 @@ def test_reference_with_first_fall_is_high_until_it_falls_then_clocks():
     assert low[0] - high[0] == pytest.approx(loop.REF_EDGE_PS, abs=0.05)
 
 
+def test_transistor_deck_keeps_vref_unless_asked_to_fall_first(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop.spice, "header", lambda decoupled=False: "* header\n")
+    env = {"vdd": 0.7}
+    plain = loop.transistor_deck(env, "logic.vvp", 1e6, 9000.0)
+    falling = loop.transistor_deck(env, "logic.vvp", 3700.0, 9000.0, first_fall=True)
+    assert plain.count("vref ref_src 0 0\n") == 1 and "bref_hold" not in plain
+    assert "vref ref_src" not in falling and falling.count("bref_hold ref_src 0 v=") == 1
+
+
 def test_reference_with_first_fall_refuses_a_start_too_close_to_it():
     with pytest.raises(spice.SimulationError):
         loop.reference(1500.0, 0.7, first_fall=True)
