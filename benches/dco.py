@@ -48,6 +48,7 @@ PERIOD_SHARE = {0: (0.394, 0.786), FINE_TOP: (0.556, 1.0)}
 WINDOW_NS = 3.7
 WINDOW_ALIGN_PS = 0.25
 FREE_CYCLES = 4
+CARRY_RATIO = 0.9
 REF_LEAD_PS = 100.0
 MISMATCH_SEEDS = tuple(range(1, 11))
 MISMATCH_SIGMA_V = 0.010
@@ -60,7 +61,6 @@ SETTLE_PERIODS = 8
 TOGGLE_BIT = 11
 LSB_SPAN = 64
 WHOLE_BITS = 7
-KICK_CARRIES = ((2047, 2048), (1023, 1024))
 KICK_LEAD_NS = 5.0
 KICK_GUARD_NS = 1.0
 KICK_FIT_NS = 2.0
@@ -69,6 +69,17 @@ SUPPLY_STEP = 0.01
 # The settling run runs only at the hot end, where the off plates swing furthest past the rails.
 # Neither end has crept beyond the period's scatter so far (doc/notes/dco-settling.rst).
 SETTLE_TEMP = 100.0
+
+# The settling run turns one thermometer line off (fine11 off, fine10 on) once the ring has run
+# a few periods, so that the start and the turn-off share one follow of SETTLE_LATE_NS.
+SETTLE_OFF_PS = 500.0
+
+# Kick chain: fine codes one every KICK_GUARD_NS + KICK_FIT_NS after the lead, from KICK_START.
+# The change from 1024 to 2047 turns cells on only, which settle at once, so it is the bridge
+# to the 2047 to 2048 pair and its own kick is not taken.
+KICK_START = 1024
+KICK_CHAIN = (1023, 1024, 2047, 2048, 2047)
+KICK_BRIDGE = 2
 
 PORTS = ("ref_inj selb band0 band1 band2 band3 band4 "
          + " ".join(f"fine{k}" for k in range(12)) + " fb ck cmp_ref cmp_fb ck_early vdd 0")
@@ -127,23 +138,18 @@ class Clock:
 
 def levels(env, band, fine, changes=()):
     """Band and fine codes through the kit's drivers, with fine changing at (time in ps, code)."""
-    if not changes:
-        return (spice.code_sources("band", band, 5, env["vdd"]) + "\n"
-                + spice.code_sources("fine", fine, 12, env["vdd"]))
-    lines = [spice.code_sources("band", band, 5, env["vdd"])]
-    for bit in range(12):
-        corners = [(0.0, fine >> bit & 1)]
-        for time, code in changes:
-            level = code >> bit & 1
-            if level != corners[-1][1]:
-                corners += [(time, corners[-1][1]), (time + CODE_EDGE_PS, level)]
-        lines.append(f"vfine{bit} fine{bit}_in 0 {ramp(env, corners)}")
-        lines.append(spice.code_driver(f"fine{bit}", f"fine{bit}_in"))
-    return "\n".join(lines)
+    return stepped_levels(env, [(0.0, band, fine)] + [(time, band, code) for time, code in changes])
 
 
 def stepped_levels(env, steps):
-    """Band and fine codes through the kit's drivers, stepping at (time in ps, band, fine)."""
+    """Band and fine codes stepping at (time in ps, band, fine).
+
+    Every band bit and every fine bit that changes is driven through a kit driver. A fine bit
+    that holds its level through the run is set by a source on the pin, because its line only
+    feeds gates inside gc_dco whose outputs stay put, and its driver costs a fifth of the deck's
+    time. A held band bit keeps its driver: the band switches couple the plates onto their gate
+    lines, and a source there moved the frequency by 0.34 % (tt, 0 C, band 8).
+    """
     if not steps or steps[0][0] != 0:
         raise ValueError("steps must start at time 0")
     times = [time for time, _, _ in steps]
@@ -157,7 +163,11 @@ def stepped_levels(env, steps):
                 level = step[column] >> bit & 1
                 if level != corners[-1][1]:
                     corners += [(step[0], corners[-1][1]), (step[0] + CODE_EDGE_PS, level)]
-            source = ramp(env, corners) if len(corners) > 1 else f"{env['vdd'] * corners[0][1]:.6g}"
+            held = f"{env['vdd'] * corners[0][1]:.6g}"
+            if len(corners) == 1 and name == "fine":
+                lines.append(f"v{name}{bit} {name}{bit} 0 {held}")
+                continue
+            source = ramp(env, corners) if len(corners) > 1 else held
             lines.append(f"v{name}{bit} {name}{bit}_in 0 {source}")
             lines.append(spice.code_driver(f"{name}{bit}", f"{name}{bit}_in"))
     return "\n".join(lines)
@@ -334,48 +344,34 @@ wrdata {name}.txt v(fb) i(vsup)
         return "Timestep too small" in str(error) or "Timestep too small" in text
 
     def stepped(self, name, steps, temp, stop_ps, step=LONG_STEP):
-        """Rising fb edges of one run through (time in ps, band, fine) steps, and the steps."""
-        def build(step, shift):
-            moved = [steps[0]] + [(time + shift, band, fine) for time, band, fine in steps[1:]]
-            control = f""".tran {step} {(stop_ps + shift) * 1e-12:.6g} 0 {step}
+        """Rising fb edges of one run through (time in ps, band, fine) steps, and the time in
+        seconds that the run reached: its stop, or where it stopped with "Timestep too small".
+
+        ngspice still writes the waves up to such a stop, so the codes held before it are read.
+        """
+        control = f""".tran {step} {stop_ps * 1e-12:.6g} 0 {step}
 .control
 run
 wrdata {name}.txt v(fb)
 .endc"""
-            return deck(self.env, name, moved[0][1], moved[0][2], temp, free_running(self.env),
-                        control, steps=moved), moved
-
-        moved = self.coarse(name, build, step)
-        time, value = spice.read_table(self.folder / f"{name}.txt")[:2]
-        return measure.crossings(time, value, self.env["vdd"] / 2, "rise"), moved
-
-    def coarse(self, name, build, first=LONG_STEP):
-        """Run the deck of build(step, shift) at the first step and return the rest of what it
-        gives.
-
-        A run that stops with "Timestep too small" is repeated once at STEP with every change
-        0.5 ps later, because the failures met at 1 ps sat at one code change and moved with it.
-        """
-        attempts = ((first, 0.0), (STEP, 0.5))
-        for attempt, (step, shift) in enumerate(attempts):
-            text, extra = build(step, shift)
-            try:
-                simulate(name, text)
-            except spice.SimulationError as error:
-                if attempt == len(attempts) - 1 or not self.step_failure(name, error):
-                    raise
-                spice.progress(f"{name}: time step failure at {step}, repeated at {STEP} with "
-                               "the changes moved")
-
-                # Keep the failed run's log beside the repeat's
-                log = self.folder / f"{name}.log"
-                if log.is_file():
-                    log.replace(self.folder / f"{name}_at_{step}.log")
-                continue
-            finally:
-                self._count()
-            return extra
-        raise spice.SimulationError(f"{name}: no run")
+        table = self.folder / f"{name}.txt"
+        table.unlink(missing_ok=True)
+        reached = stop_ps * 1e-12
+        try:
+            simulate(name, deck(self.env, name, steps[0][1], steps[0][2], temp,
+                                free_running(self.env), control, steps=steps))
+        except spice.SimulationError as error:
+            if not self.step_failure(name, error):
+                raise
+            reached = 0.0
+        finally:
+            self._count()
+        if not table.is_file():
+            return np.array([]), reached
+        time, value = spice.read_table(table)[:2]
+        if reached == 0.0 and time:
+            reached = time[-1]
+        return measure.crossings(time, value, self.env["vdd"] / 2, "rise"), reached
 
     def hold(self, name, codes, periods_ps, temp, first_ps=FIRST_SETTLE_PS, count=1,
              tail_ps=0.0, step=LONG_STEP):
@@ -385,26 +381,34 @@ wrdata {name}.txt v(fb)
         predicted period, stretched; the first code is held first_ps longer for the start and
         the last tail_ps longer. The mean of the last count periods before the next change is
         taken, or None where the code held too few edges.
+
+        A run that stops with "Timestep too small" keeps the codes held before the stop, and
+        the rest run again from a start of their own, first at the same step and then at STEP.
         """
-        steps, windows, time = [], [], 0.0
-        previous = None
-        for index, ((band, fine), period) in enumerate(zip(codes, periods_ps)):
-            if previous is None:
-                settle = first_ps
-            else:
-                settle = HOLD_SETTLE_PS + turn_off_settle(previous[0], band)
-            hold = settle + (HOLD_PERIODS + count - 1) * HOLD_STRETCH * period
-            if index == len(codes) - 1:
-                hold += tail_ps
-            steps.append((time, band, fine))
-            windows.append((time + settle, time + hold))
-            time += hold
-            previous = (band, fine)
-        edges, moved = self.stepped(name, steps, temp, time, step)
-        shift = [moved_time - time_ps for (moved_time, _, _), (time_ps, _, _) in zip(moved, steps)]
-        windows = [((a + d) * 1e-12, (b + d) * 1e-12) for (a, b), d in zip(windows, shift)]
-        periods = held_periods(edges, windows, count)
-        return [None if period is None else 1e-9 / period for period in periods]
+        values = [None] * len(codes)
+        todo = list(range(len(codes)))
+        tries = (step, step, STEP) if step != STEP else (STEP, STEP)
+        for attempt, run_step in enumerate(tries):
+            run_name = name if attempt == 0 else f"{name}_rest{attempt}"
+            settle = first_ps if attempt == 0 else max(first_ps, FIRST_SETTLE_PS)
+            steps, windows, stop = hold_plan([codes[k] for k in todo],
+                                             [periods_ps[k] for k in todo], settle, count,
+                                             tail_ps)
+            edges, reached = self.stepped(run_name, steps, temp, stop, run_step)
+            done = [(k, window) for k, window in zip(todo, windows) if window[1] <= reached]
+            if done:
+                periods = held_periods(edges, [window for _, window in done], count)
+                for (k, _), period in zip(done, periods):
+                    values[k] = None if period is None else 1e-9 / period
+            todo = todo[len(done):]
+            if not todo:
+                return values
+            if attempt + 1 < len(tries):
+                band, fine = codes[todo[0]]
+                spice.progress(f"{run_name}: time step failure at {run_step} at "
+                               f"{reached * 1e9:.2f} ns, the {len(todo)} codes from band {band} "
+                               f"fine {fine} run again at {tries[attempt + 1]}")
+        raise spice.SimulationError(f"{name}: time step failures in {len(tries)} runs")
 
     def hold_all(self, name, codes, periods_ps, temp, **options):
         """As hold, with the codes that held too few edges run again, each held longer."""
@@ -499,6 +503,26 @@ def turn_off_settle(before, after):
     """Extra settling in ps after a band change that turns off bit 3 or 4."""
     off = before & ~after
     return max([TURN_OFF_SETTLE_PS.get(bit, 0.0) for bit in range(5) if off >> bit & 1] + [0.0])
+
+
+def hold_plan(codes, periods_ps, first_ps, count=1, tail_ps=0.0):
+    """Steps (time in ps, band, fine) of a stepped run, each code's window (start, stop) in
+    seconds, and the stop in ps."""
+    steps, windows, time = [], [], 0.0
+    previous = None
+    for index, ((band, fine), period) in enumerate(zip(codes, periods_ps)):
+        if previous is None:
+            settle = first_ps
+        else:
+            settle = HOLD_SETTLE_PS + turn_off_settle(previous[0], band)
+        hold = settle + (HOLD_PERIODS + count - 1) * HOLD_STRETCH * period
+        if index == len(codes) - 1:
+            hold += tail_ps
+        steps.append((time, band, fine))
+        windows.append(((time + settle) * 1e-12, (time + hold) * 1e-12))
+        time += hold
+        previous = (band, fine)
+    return steps, windows, time
 
 
 def held_periods(edges, windows, count=1):
@@ -787,14 +811,31 @@ Rselb selb_s selb 200
 
 
 def edge_at(edges, time, fit=FREE_CYCLES):
-    """First edge at or after time, carried on at the mean of the last fit periods past the run."""
+    """First edge at or after time, carried on past the run with periods that keep closing on
+    their settled value as the last fit periods did.
+
+    The point run ends while its period still shrinks geometrically toward the settled one (by
+    a ratio of 0.45 to 0.72 a period at tt and ss), and a carry at the last periods' mean put
+    the window's reference edge 0.4 to 2.2 ps late, which cost a second window run.
+    """
     edges = _edge_times(edges)
     if edges.size < fit + 1:
         raise ValueError(f"{edges.size} edges, need {fit + 1} or more")
     if time <= edges[-1]:
         return float(edges[np.searchsorted(edges, time)])
-    period = (edges[-1] - edges[-1 - fit]) / fit
-    return float(edges[-1] + np.ceil((time - edges[-1]) / period) * period)
+    periods = np.diff(edges[-1 - fit:])
+    changes = np.diff(periods)
+    ratio = 0.0
+    if np.all(changes[1:] * changes[:-1] > 0):
+        ratio = float(np.clip(np.mean(changes[1:] / changes[:-1]), 0.0, CARRY_RATIO))
+    period, change, edge = periods[-1], changes[-1], edges[-1]
+    for _ in range(int(np.ceil((time - edge) / (0.5 * period)))):
+        change *= ratio
+        period += change
+        edge += period
+        if edge >= time:
+            return float(edge)
+    raise ValueError(f"edges do not reach {time * 1e9:.3f} ns")
 
 
 def window_run(runner, band, fine, temp, fb_edges, period, input_edge_ps, delay_ps, shift_ps=0.0,
@@ -1046,21 +1087,39 @@ def settle_ppm(edges, event, early=SETTLE_EARLY_NS * 1e-9, late=SETTLE_LATE_NS *
     return 1e6 * abs(first - final) / final
 
 
+def kick_changes(first_ps):
+    """Fine changes of the kick chain from first_ps as (time in ps, code), and the stop."""
+    hold = 1e3 * (KICK_GUARD_NS + KICK_FIT_NS)
+    changes = [(first_ps + index * hold, code) for index, code in enumerate(KICK_CHAIN)]
+    return changes, changes[-1][0] + hold + 100.0
+
+
+def kick_figures(edges, changes, start_code=KICK_START):
+    """Phase kick in ps of every change of the chain but the bridge, each with its two codes."""
+    kicks = []
+    codes = [start_code] + [code for _, code in changes]
+    for index, (time, code) in enumerate(changes):
+        if index != KICK_BRIDGE:
+            kicks.append((codes[index], code, change_kick(edges, time)))
+    return kicks
+
+
 def settle_changes():
-    """Times in ps of the fine changes of the settling run: mid code to the code below it once
-    the start has been followed for SETTLE_LATE_NS, back once the change has, and the stop."""
+    """Fine changes of the settling run as (time in ps, code), and the stop.
+
+    The ring starts at mid code, and one thermometer line turns off at SETTLE_OFF_PS. Both
+    events are followed for SETTLE_LATE_NS, then the kick chain runs."""
     follow = 1e3 * (SETTLE_LATE_NS + 0.5)
-    down = RELEASE_PS + follow
-    up = down + CODE_EDGE_PS + follow
-    return down, up, up + 1e3 * (KICK_GUARD_NS + KICK_FIT_NS) + 100.0
+    chain, stop = kick_changes(SETTLE_OFF_PS + CODE_EDGE_PS + follow)
+    return [(SETTLE_OFF_PS, KICK_START)] + chain, stop
 
 
-def settle_figures(edges, down, up):
-    """Period changes in ppm after the start and after the change down, and the kicks in ps of
-    the change up and of the change down, from the settling run's rising fb edges."""
+def settle_figures(edges, changes):
+    """Period changes in ppm after the start and after the thermometer line turns off, and the
+    kicks of the chain, from the settling run's rising fb edges."""
     after_start = settle_ppm(edges, RELEASE_PS * 1e-12)
-    after_down = settle_ppm(edges, (down + CODE_EDGE_PS) * 1e-12)
-    return after_start, after_down, [change_kick(edges, up), change_kick(edges, down)]
+    after_off = settle_ppm(edges, (changes[0][0] + CODE_EDGE_PS) * 1e-12)
+    return after_start, after_off, kick_figures(edges, changes[1:], changes[0][1])
 
 
 def change_kick(edges, change_ps):
@@ -1071,16 +1130,23 @@ def change_kick(edges, change_ps):
     return phase_kick(edges, middle, before, after)
 
 
+def report_kicks(kicks):
+    for low, high, kick in kicks:
+        spice.progress(f"fine {low} to {high} kicks the phase {kick:+.3f} ps")
+    return [kick for _, _, kick in kicks]
+
+
 def settling(runner, band, temp):
     """Worst period change from 5 to 50 ns after a start and after the largest fine bit turns
-    off, and the kicks of the 2047 to 2048 change and back, from one run.
+    off, and the kicks of the 1023 to 1024 and 2047 to 2048 changes and back, from one run.
 
-    The run starts at mid code, as the band search leaves the ring, and steps to 2047 and back,
-    so that fine11 turns off with the largest carry. Each change is followed by
-    SETTLE_LATE_NS before the next, so each kick's fit before the change sees settled plates.
+    The run starts at mid code, as the band search leaves the ring, and goes to 1024 once the
+    ring runs, so that fine11 and one thermometer line turn off while the binary cells stay off
+    from the start. The kick chain follows, so the first fit before a change sees plates that
+    have settled for SETTLE_LATE_NS.
     """
     env = runner.env
-    down, up, stop = settle_changes()
+    changes, stop = settle_changes()
     name = "settle"
     control = f""".tran {STEP} {stop * 1e-12:.6g} 0 {STEP}
 .control
@@ -1088,17 +1154,15 @@ run
 wrdata {name}.txt v(fb)
 .endc"""
     simulate(name, deck(env, name, band, FINE_MID, temp, free_running(env), control,
-                        changes=[(down, FINE_MID - 1), (up, FINE_MID)]))
+                        changes=changes))
     runner.count += 1
     time, value = spice.read_table(runner.folder / f"{name}.txt")[:2]
     edges = measure.crossings(time, value, env["vdd"] / 2, "rise")
-    after_start, after_down, kicks = settle_figures(edges, down, up)
+    after_start, after_off, kicks = settle_figures(edges, changes)
     spice.progress(f"period change from {SETTLE_EARLY_NS:g} to {SETTLE_LATE_NS:g} ns: "
-                   f"{after_start:.1f} ppm after the start, {after_down:.1f} ppm after fine bit "
+                   f"{after_start:.1f} ppm after the start, {after_off:.1f} ppm after fine bit "
                    f"{TOGGLE_BIT} turns off")
-    spice.progress(f"fine {FINE_MID - 1} to {FINE_MID} kicks the phase {kicks[0]:+.3f} ps, back "
-                   f"{kicks[1]:+.3f} ps")
-    return max(after_start, after_down), kicks
+    return max(after_start, after_off), report_kicks(kicks)
 
 
 def window_steps(code, span=LSB_SPAN, top=FINE_TOP, measured=()):
@@ -1163,27 +1227,23 @@ def worst_kick(kicks):
     return float(np.max(np.abs(values)))
 
 
-def kick_run(runner, band, temp, low, high):
-    """Phase kicks of one code change from low to high and back, through the kit drivers."""
+def kick_run(runner, band, temp):
+    """Phase kicks of the 1023 to 1024 and 2047 to 2048 changes and back, through the kit
+    drivers, from one run that starts at KICK_START and follows it for KICK_LEAD_NS."""
     env = runner.env
-    hold = (KICK_GUARD_NS + KICK_FIT_NS) * 1e3
-    first = KICK_LEAD_NS * 1e3
-    second = first + hold
-    stop = (second + hold + 100) * 1e-12
-    name = f"kick_{low}_{high}"
-    control = f""".tran {STEP} {stop:.4g} 0 {STEP}
+    changes, stop = kick_changes(KICK_LEAD_NS * 1e3)
+    name = "kicks"
+    control = f""".tran {STEP} {stop * 1e-12:.6g} 0 {STEP}
 .control
 run
 wrdata {name}.txt v(fb)
 .endc"""
-    simulate(name, deck(env, f"code change {low} to {high}", band, low, temp, free_running(env),
-                        control, changes=[(first, high), (second, low)]))
+    simulate(name, deck(env, "fine code changes", band, KICK_START, temp, free_running(env),
+                        control, changes=changes))
     runner.count += 1
     time, value = spice.read_table(runner.folder / f"{name}.txt")[:2]
     edges = measure.crossings(time, value, env["vdd"] / 2, "rise")
-    kicks = [change_kick(edges, first), change_kick(edges, second)]
-    spice.progress(f"fine {low} to {high} kicks the phase {kicks[0]:+.3f} ps, back {kicks[1]:+.3f} ps")
-    return kicks
+    return report_kicks(kick_figures(edges, changes))
 
 
 def supply_sensitivity(runner, band, fine, temp):
@@ -1251,12 +1311,11 @@ def body():
                 return function(*args)
         timed[name] = background.submit(job)
 
-    # The settling run takes the 2047 to 2048 kicks where it runs
+    # Take the kicks from the settling run where it runs, else from a run of their own
     if settle:
         later("settling run", settling, runner, band, temp)
-    for low, high in KICK_CARRIES:
-        if not (settle and (low, high) == (FINE_MID - 1, FINE_MID)):
-            later(f"kick run {low} to {high}", kick_run, runner, band, temp, low, high)
+    else:
+        later("kick run", kick_run, runner, band, temp)
 
     # Take the drift to the other temperature end beside the code search
     def other_end(other):
@@ -1379,9 +1438,7 @@ def body():
     spice.figure("window_edges_ok", edges_ok)
     spice.figure("residue_ps", residue)
     spice.figure("fmax_all_off_ghz", top[0])
-    kicks = [kick for name, value in results.items() if name.startswith("kick") for kick in value]
-    if settle:
-        kicks += results["settling run"][1]
+    kicks = results["settling run"][1] if settle else results["kick run"]
     spice.figure("carry_kick_ps", worst_kick(kicks))
     if settle:
         spice.figure("settle_ppm", results["settling run"][0])

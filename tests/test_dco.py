@@ -265,6 +265,23 @@ def test_edge_at_uses_the_last_periods_only():
     assert dco.edge_at(edges, 3.1e-9) == pytest.approx(3090e-12 + 250e-12, abs=1e-18)
 
 
+def test_edge_at_follows_a_period_that_closes_geometrically():
+    print("period 250 ps + 2 ps * 0.5^k: the carry must close on 250 ps, not stay at the last")
+    periods = 250e-12 + 2e-12 * 0.5 ** np.arange(12)
+    edges = 40e-12 + np.concatenate([[0.0], np.cumsum(periods)])
+    run = edges[:9]
+    target = edges[11] - 1e-12
+    assert dco.edge_at(run, target) == pytest.approx(edges[11], abs=1e-16)
+    flat = run[-1] + 3 * (run[-1] - run[-5]) / 4
+    assert abs(flat - edges[11]) > 1e-14
+
+
+def test_edge_at_carries_the_last_period_when_the_trend_turns():
+    edges = 40e-12 + np.concatenate([[0.0], np.cumsum([250e-12, 251e-12, 250e-12, 251e-12,
+                                                       250e-12])])
+    assert dco.edge_at(edges, edges[-1] + 1e-12) == pytest.approx(edges[-1] + 250e-12, abs=1e-18)
+
+
 def test_edge_at_fails_on_few_or_garbled_edges():
     with pytest.raises(ValueError):
         dco.edge_at([40e-12, 290e-12, 540e-12], 3.7e-9)
@@ -457,48 +474,88 @@ def test_code_helpers_fail_on_garbled_runs(known):
             dco.crossing_code(known)
 
 
-# Check the coarse step and its fallback
+# Check the stepped runs and their time-step failures
 
 class StepRunner(dco.Runner):
-    def __init__(self, failures, folder=Path("/nonexistent"), message="'{}' in log"):
+    """A runner whose decks fail with the listed messages, one a run, and then write a table."""
+
+    def __init__(self, failures, folder, message="'{}' in log", rows=()):
         self.env = {"vdd": VDD}
         self.folder = Path(folder)
         self.count = 0
         self.failures = list(failures)
         self.message = message
+        self.rows = rows
         self.calls = []
 
     def _count(self):
         self.count += 1
 
     def simulate(self, name, text):
-        """Record the deck, and fail with the next listed failure while any is left."""
+        """Record the deck, write the table, and fail with the next listed failure if any."""
         self.calls.append(text)
+        if self.rows:
+            table = "\n".join(f"{time:.6e} {value:.6e}" for time, value in self.rows)
+            (self.folder / f"{name}.txt").write_text(table + "\n")
         if self.failures:
             raise spice.SimulationError(f"{name}: " + self.message.format(self.failures.pop(0)))
 
 
-def test_coarse_runs_once_at_the_long_step(monkeypatch):
-    runner = StepRunner([])
-    monkeypatch.setattr(dco, "simulate", lambda name, text: runner.calls.append(text))
-    assert runner.coarse("run", lambda step, shift: (f"{step} {shift}", shift)) == 0.0
-    assert runner.calls == [f"{dco.LONG_STEP} 0.0"] and runner.count == 1
+@pytest.fixture
+def bare_deck(monkeypatch):
+    monkeypatch.setattr(dco, "deck", lambda env, title, band, fine, temp, stimulus, control,
+                        **options: control)
 
 
-def test_coarse_repeats_a_time_step_failure_at_the_fine_step(monkeypatch):
-    runner = StepRunner(["Timestep too small"])
+def square_rows(stop_ns, period_ps=250.0):
+    rows, time = [], 0.0
+    while time < stop_ns * 1e-9:
+        rows.append((time, 0.0))
+        rows.append((time + period_ps * 0.5e-12, VDD))
+        time += period_ps * 1e-12
+    return rows
+
+
+def test_stepped_run_reaches_its_stop(monkeypatch, tmp_path, bare_deck):
+    runner = StepRunner([], tmp_path, rows=square_rows(3.0))
     monkeypatch.setattr(dco, "simulate", runner.simulate)
-    assert runner.coarse("run", lambda step, shift: (f"{step} {shift}", shift)) == 0.5
-    assert runner.calls == [f"{dco.LONG_STEP} 0.0", f"{dco.STEP} 0.5"] and runner.count == 2
+    edges, reached = runner.stepped("run", [(0.0, 8, 2048)], 0.0, 3000.0)
+    assert reached == pytest.approx(3e-9)
+    assert edges.size == 12 and runner.count == 1
+    assert f".tran {dco.LONG_STEP} 3e-09 0 {dco.LONG_STEP}" in runner.calls[0]
 
 
-@pytest.mark.parametrize("failures", [["Error: no convergence"],
-                                      ["Timestep too small", "Timestep too small"]])
-def test_coarse_fails_on_other_errors_or_a_second_failure(monkeypatch, failures):
-    runner = StepRunner(failures)
+def test_stepped_run_cut_short_reaches_its_last_row(monkeypatch, tmp_path, bare_deck):
+    runner = StepRunner(["Timestep too small"], tmp_path, rows=square_rows(1.7))
+    monkeypatch.setattr(dco, "simulate", runner.simulate)
+    edges, reached = runner.stepped("run", [(0.0, 8, 2048)], 0.0, 3000.0)
+    assert reached == pytest.approx(1.625e-9)
+    assert edges.size == 7
+
+
+def test_stepped_run_reads_a_time_step_failure_from_the_log(monkeypatch, tmp_path, bare_deck):
+    runner = StepRunner(["ngspice exited 1"], tmp_path, "{}, see run.log", rows=square_rows(1.0))
+    (tmp_path / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-09\n")
+    monkeypatch.setattr(dco, "simulate", runner.simulate)
+    _, reached = runner.stepped("run", [(0.0, 8, 2048)], 0.0, 3000.0)
+    assert reached < 1e-9
+
+
+def test_stepped_run_without_a_table_reaches_nothing(monkeypatch, tmp_path, bare_deck):
+    (tmp_path / "run.txt").write_text("0 0\n1e-9 0.7\n")
+    runner = StepRunner(["Timestep too small"], tmp_path)
+    monkeypatch.setattr(dco, "simulate", runner.simulate)
+    edges, reached = runner.stepped("run", [(0.0, 8, 2048)], 0.0, 3000.0)
+    assert reached == 0.0 and edges.size == 0
+
+
+@pytest.mark.parametrize("message", ["'Error: no convergence' in log", "{}, see run.log"])
+def test_stepped_run_fails_on_any_other_error(monkeypatch, tmp_path, bare_deck, message):
+    (tmp_path / "run.log").write_text("Error: unknown subckt\n")
+    runner = StepRunner(["ngspice exited 1"], tmp_path, message, rows=square_rows(1.0))
     monkeypatch.setattr(dco, "simulate", runner.simulate)
     with pytest.raises(spice.SimulationError):
-        runner.coarse("run", lambda step, shift: (f"{step} {shift}", shift))
+        runner.stepped("run", [(0.0, 8, 2048)], 0.0, 3000.0)
 
 
 def test_window_steps_reuse_a_measured_step_of_a_kind():
@@ -518,35 +575,20 @@ def test_code_search_runs_no_more_codes_than_the_guess_and_one_window():
     assert len(set(runner.runs)) <= len(dco.window_codes(1879)) + 2
 
 
-def test_coarse_reads_a_time_step_failure_from_the_log(monkeypatch, tmp_path):
-    runner = StepRunner(["ngspice exited 1"], tmp_path, "{}, see run.log")
-    (tmp_path / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1.7e-08\n")
-    monkeypatch.setattr(dco, "simulate", runner.simulate)
-    assert runner.coarse("run", lambda step, shift: (f"{step} {shift}", shift)) == 0.5
-    assert runner.calls == [f"{dco.LONG_STEP} 0.0", f"{dco.STEP} 0.5"]
-
-
-def test_coarse_does_not_repeat_an_exit_without_a_time_step_failure(monkeypatch, tmp_path):
-    runner = StepRunner(["ngspice exited 1"], tmp_path, "{}, see run.log")
-    (tmp_path / "run.log").write_text("Error: unknown subckt\n")
-    monkeypatch.setattr(dco, "simulate", runner.simulate)
-    with pytest.raises(spice.SimulationError):
-        runner.coarse("run", lambda step, shift: (f"{step} {shift}", shift))
-    assert len(runner.calls) == 1
-
-
 # Check the settling run's figures
 
-def settling_edges(kick_down_ps=0.5, kick_up_ps=-1.0, creep_ppm=20.0, stop_ps=None):
+def settling_edges(kicks=(0.5, -1.0, 0.0, -2.0, 0.3), creep_ppm=20.0, stop_ps=None):
     """Rising fb edges of a ring whose period creeps down after the start, runs 0.01 % faster
-    between the two changes and jumps in phase by the given kicks at each change."""
-    down, up, stop = dco.settle_changes()
+    after the thermometer line turns off and jumps in phase by the given kicks at the changes
+    of the chain."""
+    changes, stop = dco.settle_changes()
     stop = stop if stop_ps is None else stop_ps
-    middles = {(down + dco.CODE_EDGE_PS / 2): kick_down_ps, (up + dco.CODE_EDGE_PS / 2): kick_up_ps}
+    off = changes[0][0] + dco.CODE_EDGE_PS / 2
+    middles = {time + dco.CODE_EDGE_PS / 2: kick for (time, _), kick in zip(changes[1:], kicks)}
     edges, time = [], 40.0
     while time < stop:
         period = 250.0 * (1 + creep_ppm * 1e-6 * math.exp(-time / 1e4))
-        if down + dco.CODE_EDGE_PS / 2 <= time < up + dco.CODE_EDGE_PS / 2:
+        if time >= off:
             period *= 0.9999
         following = time + period
         for middle, kick in list(middles.items()):
@@ -559,40 +601,64 @@ def settling_edges(kick_down_ps=0.5, kick_up_ps=-1.0, creep_ppm=20.0, stop_ps=No
 
 
 def test_settle_figures_of_a_known_run():
-    down, up, _ = dco.settle_changes()
-    after_start, after_down, kicks = dco.settle_figures(settling_edges(), down, up)
+    print("settling of a known creep, with a kick at each change of the chain")
+    changes, _ = dco.settle_changes()
+    after_start, after_off, kicks = dco.settle_figures(settling_edges(), changes)
     # the 8-period means centre near 6 and 49 ns after the start
     expected = 20.0 * (math.exp(-0.6) - math.exp(-4.9))
     assert after_start == pytest.approx(expected, abs=0.3)
-    assert after_down < 0.5
-    assert kicks == pytest.approx([-1.0, 0.5], abs=0.05)
+    assert after_off == pytest.approx(20.0 * (math.exp(-0.65) - math.exp(-4.95)), abs=0.3)
+    assert [(low, high) for low, high, _ in kicks] == [(1024, 1023), (1023, 1024), (2047, 2048),
+                                                       (2048, 2047)]
+    assert [kick for _, _, kick in kicks] == pytest.approx([0.5, -1.0, -2.0, 0.3], abs=0.05)
 
 
 def test_settle_figures_keep_each_kick_with_its_change():
-    down, up, _ = dco.settle_changes()
-    _, _, kicks = dco.settle_figures(settling_edges(kick_down_ps=-2.0, kick_up_ps=0.3), down, up)
-    assert kicks == pytest.approx([0.3, -2.0], abs=0.05)
-    assert dco.worst_kick(kicks) == pytest.approx(2.0, abs=0.05)
+    changes, _ = dco.settle_changes()
+    edges = settling_edges(kicks=(-0.2, 3.0, 0.0, 0.1, -0.4))
+    kicks = [kick for _, _, kick in dco.settle_figures(edges, changes)[2]]
+    assert kicks == pytest.approx([-0.2, 3.0, 0.1, -0.4], abs=0.05)
+    assert dco.worst_kick(kicks) == pytest.approx(3.0, abs=0.05)
+
+
+def test_settle_figures_skip_only_the_bridge():
+    changes, _ = dco.settle_changes()
+    edges = settling_edges(kicks=(0.0, 0.0, 1.5, 0.0, 0.0))
+    kicks = [kick for _, _, kick in dco.settle_figures(edges, changes)[2]]
+    assert dco.worst_kick(kicks) < 0.05
 
 
 def test_settle_changes_leave_each_event_its_whole_follow():
-    down, up, stop = dco.settle_changes()
-    assert down >= dco.RELEASE_PS + 1e3 * dco.SETTLE_LATE_NS
-    assert up >= down + dco.CODE_EDGE_PS + 1e3 * dco.SETTLE_LATE_NS
-    assert stop > up + 1e3 * (dco.KICK_GUARD_NS + dco.KICK_FIT_NS)
+    changes, stop = dco.settle_changes()
+    off, first = changes[0][0], changes[1][0]
+    assert changes[0][1] == dco.KICK_START and changes[0][1] < dco.FINE_MID
+    assert dco.RELEASE_PS < off < dco.RELEASE_PS + 1e3 * dco.SETTLE_EARLY_NS
+    assert first >= off + dco.CODE_EDGE_PS + 1e3 * dco.SETTLE_LATE_NS
+    hold = 1e3 * (dco.KICK_GUARD_NS + dco.KICK_FIT_NS)
+    assert all(b[0] - a[0] >= hold for a, b in zip(changes[1:], changes[2:]))
+    assert stop > changes[-1][0] + hold
+
+
+def test_settle_changes_turn_fine11_off_and_only_cells_on_at_the_bridge():
+    changes, _ = dco.settle_changes()
+    codes = [dco.FINE_MID] + [code for _, code in changes]
+    assert codes[0] >> 11 & 1 and not codes[1] >> 11 & 1
+    before, after = codes[dco.KICK_BRIDGE + 1], codes[dco.KICK_BRIDGE + 2]
+    assert before & ~after == 0 and after & ~before
+    kicked = {(a, b) for a, b in zip(codes[1:], codes[2:])}
+    assert {(1023, 1024), (1024, 1023), (2047, 2048), (2048, 2047)} <= kicked
 
 
 def test_settle_figures_fail_on_a_run_cut_short():
-    down, up, _ = dco.settle_changes()
+    changes, _ = dco.settle_changes()
     with pytest.raises(ValueError):
-        dco.settle_figures(settling_edges(stop_ps=up + 1500.0), down, up)
+        dco.settle_figures(settling_edges(stop_ps=changes[-1][0] + 1500.0), changes)
     with pytest.raises(ValueError):
-        dco.settle_figures(settling_edges(stop_ps=down + 3000.0), down, up)
+        dco.settle_figures(settling_edges(stop_ps=40000.0), changes)
 
 
-def test_coarse_at_the_fine_step_repeats_once_moved(monkeypatch, tmp_path):
-    runner = StepRunner(["Timestep too small", "Timestep too small"], tmp_path)
-    monkeypatch.setattr(dco, "simulate", runner.simulate)
-    with pytest.raises(spice.SimulationError):
-        runner.coarse("run", lambda step, shift: (f"{step} {shift}", shift), dco.STEP)
-    assert runner.calls == [f"{dco.STEP} 0.0", f"{dco.STEP} 0.5"]
+def test_kick_chain_starts_after_its_lead():
+    changes, stop = dco.kick_changes(1e3 * dco.KICK_LEAD_NS)
+    assert changes[0] == (1e3 * dco.KICK_LEAD_NS, 1023)
+    assert [code for _, code in changes] == list(dco.KICK_CHAIN)
+    assert stop == pytest.approx(changes[-1][0] + 3100.0)

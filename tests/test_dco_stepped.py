@@ -102,6 +102,21 @@ def test_stepped_levels_ramp_through_the_code_edge():
     assert driver_input(text, "band1", 600e-12) == pytest.approx(0.0)
 
 
+def test_held_fine_bits_are_set_on_the_pin_and_band_bits_keep_their_drivers():
+    print("fine bits that never change have no driver, band bits always have one")
+    text = dco.stepped_levels({"vdd": VDD}, [(0.0, 8, 2048), (500.0, 9, 1024)])
+    assert text.count("gc_code_driver") == 5 + 2
+    for bit in (10, 11):
+        assert f"xdrv_fine{bit} fine{bit}_in " in text
+    for bit in range(10):
+        assert f"vfine{bit} fine{bit} 0 0\n" in text + "\n"
+        assert f"xdrv_fine{bit} " not in text
+    assert "xdrv_band0 band0_in " in text and "vband3 band3_in 0 0.7" in text
+    held = dco.levels({"vdd": VDD}, 8, 4095)
+    assert held.count("gc_code_driver") == 5
+    assert "vfine11 fine11 0 0.7" in held
+
+
 def test_stepped_levels_fail_on_bad_steps():
     with pytest.raises(ValueError):
         dco.stepped_levels({"vdd": VDD}, [])
@@ -214,24 +229,30 @@ def test_band_in_use_fails_when_the_runs_never_settle_it():
 # Check the holds of a stepped run
 
 class SyntheticRunner(dco.Runner):
-    """A runner whose stepped runs come from a table of periods in ps, one for each code."""
+    """A runner whose stepped runs come from a table of periods in ps, one for each code.
 
-    def __init__(self, periods, lag_ps=40.0, shift_ps=0.0):
+    stops lists, run by run, the time in ps at which a run stops with a time-step failure
+    (None for a whole run).
+    """
+
+    def __init__(self, periods, lag_ps=40.0, stops=()):
         self.env = {"vdd": VDD}
         self.periods = periods
         self.lag = lag_ps
-        self.shift = shift_ps
+        self.stops = list(stops)
         self.runs = []
         self.steps = []
         self.count = 0
 
     def stepped(self, name, steps, temp, stop_ps, step=dco.LONG_STEP):
         self.steps.append(step)
-        moved = [steps[0]] + [(time + self.shift, band, fine) for time, band, fine in steps[1:]]
-        self.runs.append((name, moved, stop_ps))
+        self.runs.append((name, steps, stop_ps))
+        cut = self.stops.pop(0) if self.stops else None
+        reached = (stop_ps if cut is None else min(cut, stop_ps)) * 1e-12
         holds = [(0.0 if index == 0 else (time + self.lag) * 1e-12, self.periods[(band, fine)] * 1e-12)
-                 for index, (time, band, fine) in enumerate(moved)]
-        return stepped_edges(holds, (stop_ps + self.shift) * 1e-12), moved
+                 for index, (time, band, fine) in enumerate(steps)]
+        edges = stepped_edges(holds, reached)
+        return edges, reached
 
 
 def test_hold_reads_each_code_at_its_own_period():
@@ -242,12 +263,38 @@ def test_hold_reads_each_code_at_its_own_period():
     assert values == pytest.approx([1e3 / periods[code] for code in codes], rel=1e-9)
 
 
-def test_hold_follows_the_changes_when_they_move():
-    periods = {(31, 0): 320.0, (30, 0): 250.0, (29, 0): 400.0}
-    runner = SyntheticRunner(periods, shift_ps=37.0)
+def test_hold_keeps_the_codes_before_a_time_step_failure_and_runs_the_rest_again():
+    print("a run cut short inside its third code: the first two are kept")
+    periods = {(31, 0): 320.0, (30, 0): 316.0, (28, 0): 307.0, (29, 0): 312.0}
     codes = list(periods)
-    values = runner.hold("sweep", codes, [periods[code] for code in codes], 0.0, first_ps=500.0)
+    guess = [periods[code] for code in codes]
+    _, windows, _ = dco.hold_plan(codes, guess, 500.0)
+    runner = SyntheticRunner(periods, stops=[1e12 * (windows[2][0] + windows[2][1]) / 2])
+    values = runner.hold("sweep", codes, guess, 0.0, first_ps=500.0)
     assert values == pytest.approx([1e3 / periods[code] for code in codes], rel=1e-9)
+    assert [name for name, _, _ in runner.runs] == ["sweep", "sweep_rest1"]
+    assert [code[1:] for code in runner.runs[1][1]] == codes[2:]
+    assert runner.steps == [dco.LONG_STEP, dco.LONG_STEP]
+    first = runner.runs[1][1][1][0]
+    assert first >= dco.FIRST_SETTLE_PS
+
+
+def test_hold_falls_back_to_the_fine_step_and_then_fails():
+    periods = {(31, 0): 320.0, (30, 0): 316.0, (29, 0): 312.0}
+    codes = list(periods)
+    guess = [periods[code] for code in codes]
+    runner = SyntheticRunner(periods, stops=[900.0, 200.0])
+    values = runner.hold("sweep", codes, guess, 0.0, first_ps=500.0)
+    assert values == pytest.approx([1e3 / periods[code] for code in codes], rel=1e-9)
+    assert runner.steps == [dco.LONG_STEP, dco.LONG_STEP, dco.STEP]
+    runner = SyntheticRunner(periods, stops=[900.0, 200.0, 200.0])
+    with pytest.raises(spice.SimulationError):
+        runner.hold("sweep", codes, guess, 0.0, first_ps=500.0)
+    assert len(runner.runs) == 3
+    runner = SyntheticRunner(periods, stops=[200.0, 200.0])
+    with pytest.raises(spice.SimulationError):
+        runner.hold("mids", codes, guess, 0.0, first_ps=500.0, step=dco.STEP)
+    assert runner.steps == [dco.STEP, dco.STEP]
 
 
 def test_hold_gives_none_where_the_prediction_was_too_short():
