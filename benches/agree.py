@@ -523,11 +523,13 @@ def characterise(env, pool):
     temp = env["temp"]
     band_jobs = {}
 
+    # The model runs at the corner's temperature only, so each row is measured there and
+    # stands for both ends of the table
     def submit_rows(bands):
         for band in bands:
-            for end in model.TEMPS:
-                if (end, band) not in band_jobs:
-                    band_jobs[(end, band)] = pool.submit(model.band_row, env, end, band)
+            if (model.TEMPS[0], band) not in band_jobs:
+                job = pool.submit(model.band_row, env, temp, band)
+                band_jobs.update({(end, band): job for end in model.TEMPS})
 
     submit_rows(model.END_BANDS)
     table_job = pool.submit(model.delay_table, env)
@@ -535,7 +537,13 @@ def characterise(env, pool):
     refinj_job = pool.submit(noise.simulate, "balance/refinj",
                              loop.balance_deck(env, BALANCE_TRIM, 600.0))
     table, ref_path, source_to_dly = table_job.result()
-    bbpd_job = pool.submit(model.bbpd_offset, env, source_to_dly)
+
+    # The bang-bang flip from the search, then its hysteresis from a staircase about it
+    def bbpd():
+        _, centre = model.bbpd_offset(env, source_to_dly, placed=True)
+        return model.bbpd_hysteresis(env, source_to_dly, centre)
+
+    bbpd_job = pool.submit(bbpd)
 
     # Measure bands until one holds the target within its fine range
     picked = None
@@ -562,10 +570,11 @@ def characterise(env, pool):
     injection_job = pool.submit(model.injection, env, band, fine, pool)
     free_job = pool.submit(top_run, env, "free", band, {"fine": fine, "trim": 256},
                            "vref ref_src 0 0", FREE_STOP_PS)
+    up, down = bbpd_job.result()
     values = {"corner": env["corner"], "vdd": env["vdd"], "temp_c": temp, "n": N,
               "ref_period_ps": REF_PERIOD_PS, "dco_band": bands, "dly_ps": table,
-              "bbpd_offset_ps": bbpd_job.result(),
-              "apd_offset_ps": apd_job.result(), "ref_path_ps": ref_path,
+              "bbpd_offset_ps": (up + down) / 2, "bbpd_hysteresis_ps": up - down,
+              "apd_offset_ps": apd_job.result()[0], "ref_path_ps": ref_path,
               "ring_thermal_ps": 0.0, "ring_flicker_ps": 0.0, "ref_jitter_ps": 0.0}
     values.update(div_job.result())
     values["mux_residue_ps"], values["injection_carry"] = injection_job.result()
@@ -649,7 +658,7 @@ def body():
     params.write_table(values, table)
     spice.progress("model: parameters written to " + str(params_path) + "; the model runs "
                    "without noise, so its jitter sources are written as 0")
-    for key in model.SCALAR_KEYS[4:10]:
+    for key in model.SCALAR_KEYS[4:10] + ("bbpd_hysteresis_ps",):
         spice.progress(f"model: {key} {values[key]:.4f}")
 
     # Trim: each loop at its own balance, both resting at the model's e_k

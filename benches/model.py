@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import dco  # noqa: E402
 import measure  # noqa: E402
 import noise  # noqa: E402
 import params  # noqa: E402
@@ -49,7 +50,20 @@ SEARCH_CYCLES = 12
 # Each search starts at the narrow span and widens to the next only when it finds no flip
 SEARCH_PASSES = 2
 BBPD_SPANS_PS = (15.0, 40.0)
+# The hysteresis staircase steps 0.1 ps either side of the searched flip. Both of its flips lay
+# within 0.15 ps of the search's at tt, ss and ff.
+HYSTERESIS_SPAN_PS = 0.5
+HYSTERESIS_STEP_PS = 0.1
+HYSTERESIS_PRESET_PS = 10.0
+# A call near the flip leaves q part way up, and it leaks back down over hundreds of ps, so the
+# staircase reads bb_early just before the next cycle and calls it at mid-supply, as the
+# logic's input does. The loop's lck samples it about 2 ns after ref_dly rises.
+HYSTERESIS_READ_PS = 900.0
 APD_SPANS_PS = (6.0, 20.0)
+# At the other temperature ends one pass about the corner's flip takes each detector's offset,
+# at about the step of the corner's last pass, and widens only when it holds no flip
+END_BBPD_SPANS_PS = (4.0, 15.0, 40.0)
+END_APD_SPANS_PS = (1.6, 6.0, 20.0)
 APW_LEAD_PS = 150.0
 APW_WIDTH_PS = 300.0
 DIV_SETTLE_PS = 1000.0
@@ -60,8 +74,18 @@ RESIDUE_OFFSETS_PS = (-1.5, 1.5)
 # reads -0.308 one period after, -0.358 five after and -0.365 sixteen after, and the Nth edge
 # would make each window run more than twice as long.
 CARRY_PERIODS = 5
+# Kick runs from a settled start: the change up after KICK_SETTLE_PS and KICK_FIT_PS, the change
+# back KICK_GUARD_PS and KICK_FIT_PS later. Each kick is read from lines through KICK_FIT_PS of
+# edges either side, the later one KICK_GUARD_PS after the change, as the dco bench reads it.
+KICK_CARRIES = (2048, 1024)
+KICK_SETTLE_PS = 1000.0
+KICK_GUARD_PS = 1000.0
+KICK_FIT_PS = 1000.0
+# Quantities that the model takes at both temperature ends, linear between them
+END_KEYS = ("div_delay_ps", "ref_path_ps", "bbpd_offset_ps", "apd_offset_ps")
 MODEL_FIGURES = ("rj_ps", "ramp_slips", "ramp_lock_lost", "loop_bw_mhz", "n_unlocked",
-                 "cold_start_us")
+                 "cold_start_us", "rest_period_error_ps", "rest_spur_dbc",
+                 "carry_period_error_ps", "carry_spur_dbc")
 SCALAR_KEYS = ("vdd", "temp_c", "n", "ref_period_ps", "div_delay_ps", "bbpd_offset_ps",
                "apd_offset_ps", "mux_residue_ps", "injection_carry", "ref_path_ps",
                "ring_thermal_ps", "ring_flicker_ps", "ref_jitter_ps", "sel_open_ps",
@@ -276,34 +300,38 @@ def code_steps(env, prefix, bits, codes):
     return "\n".join(lines)
 
 
-def delay_table(env):
+def delay_table(env, temp=None, listed=DLY_CODES):
     """ref_pd to ref_dly delay at each listed trim code, ref_dly less ref_inj at code 0, and the
     reference source's mid-edge to ref_dly at code 0, all in ps."""
     vdd = env["vdd"]
-    codes = list(DLY_CODES) + [0]
+    if listed[0] != 0:
+        raise ValueError("the listed trim codes must start at code 0")
+    codes = list(listed) + [0]
     stop = (FIRST_EDGE_PS + len(codes) * CYCLE_PS) * 1e-12
+    name = "table" + ("" if temp is None else f"_t{temp:g}")
     deck = f"""gc_dly table through gc_refbuf
 {spice.header()}
 vsupply vdd 0 {vdd}
 {reference_source(env, len(codes))}
 {reference_path_lines(env, code_steps(env, "trim", TRIM_BITS, codes))}
 vfb_div fb_div 0 0
+{temperature_line(temp)}
 .ic v(xbbpd.x)={vdd} v(xbbpd.y)={vdd} v(xbbpd.q)={vdd}
 .option {OPTIONS}
 .control
 set wr_singlescale
 tran {STEP} {stop * 1e12:.0f}p 0 {STEP}
-wrdata table.txt v(ref_inj) v(ref_pd) v(ref_dly)
+wrdata {name}.txt v(ref_inj) v(ref_pd) v(ref_dly)
 .endc
 .end
 """
-    wave = noise.run_wave("dly/table", deck, ("ref_inj", "ref_pd", "ref_dly"))
+    wave = noise.run_wave(f"dly/{name}", deck, ("ref_inj", "ref_pd", "ref_dly"))
     ref_inj, ref_pd, ref_dly = (edges_per_cycle(rising(wave, n, vdd), len(codes), n)
                                 for n in ("ref_inj", "ref_pd", "ref_dly"))
     delays = (ref_dly - ref_pd) * 1e12
     if abs(delays[-1] - delays[0]) > 0.1:
         raise spice.SimulationError(f"dly: code 0 gave {delays[0]:.3f} then {delays[-1]:.3f} ps")
-    table = dict(zip(DLY_CODES, delays[:-1]))
+    table = dict(zip(listed, delays[:-1]))
     path = float(ref_dly[0] - ref_inj[0]) * 1e12
     source_to_dly = float(ref_dly[0]) * 1e12 - FIRST_EDGE_PS - SOURCE_RAMP_PS / 2
     return table, path, source_to_dly
@@ -350,15 +378,25 @@ def decision(wave, name, time, vdd):
     return int(value > vdd / 2)
 
 
-def bbpd_pass(env, centre, span, dly_ps, tag):
+def bbpd_pass(env, centre, span, dly_ps, tag, temp=None):
     """One transient of SEARCH_CYCLES edges, fb_div placed across centre +- span around ref_dly.
 
     centre and the offsets are ref_dly less fb_div in ps, as placed at the source. Returns the
     measured offsets, bb_early at each cycle and the mean of placed less measured.
     """
+    return bbpd_run(env, centre + np.linspace(-span, span, SEARCH_CYCLES), dly_ps, tag, temp)
+
+
+def bbpd_run(env, offsets, dly_ps, tag, temp=None, read_ps=400.0, strict=True):
+    """One transient with fb_div placed at each offset (ref_dly less fb_div, ps) in turn, and
+    bb_early read read_ps after each ref_dly rise.
+
+    A strict read fails on a level that is no clear decision; otherwise the level is called at
+    mid-supply, as the logic's input bridge calls it, and the unclear ones are counted.
+    """
     vdd = env["vdd"]
-    cycles = SEARCH_CYCLES
-    offsets = centre + np.linspace(-span, span, cycles)
+    offsets = np.asarray(offsets, dtype=float)
+    cycles = offsets.size
     ramp = SOURCE_RAMP_PS * 1e-12
     points = [(0.0, 0.0)]
     for cycle, offset in enumerate(offsets):
@@ -371,7 +409,7 @@ def bbpd_pass(env, centre, span, dly_ps, tag):
 vsupply vdd 0 {vdd}
 {reference_source(env, cycles)}
 {reference_path_lines(env, code_steps(env, "trim", TRIM_BITS, [0] * cycles))}
-
+{temperature_line(temp)}
 * fb_div from gc_div's launch flop output and inverter
 vlaunch launch_s 0 {pwl(points)}
 rlaunch launch_s launch {{200*rspread}}
@@ -392,19 +430,26 @@ wrdata {tag}.txt v(ref_dly) v(fb_div) v(bb_early)
     ref_dly = edges_per_cycle(rising(wave, "ref_dly", vdd), cycles, "ref_dly")
     fb_div = edges_per_cycle(rising(wave, "fb_div", vdd), cycles, "fb_div")
     measured = (ref_dly - fb_div) * 1e12
-    decisions = [decision(wave, "bb_early", edge + 400e-12, vdd) for edge in ref_dly]
-    return measured, decisions, float(np.mean(offsets - measured))
+    times = ref_dly + read_ps * 1e-12
+    if strict:
+        decisions = [decision(wave, "bb_early", time, vdd) for time in times]
+        return measured, decisions, float(np.mean(offsets - measured))
+    levels = np.interp(times, wave["t"], wave["bb_early"])
+    unclear = int(np.sum(np.abs(levels - vdd / 2) < 0.3 * vdd))
+    return measured, list((levels > vdd / 2).astype(int)), unclear
 
 
-def narrowing_search(run_pass, spans, passes=SEARCH_PASSES, label="search"):
+def narrowing_search(run_pass, spans, passes=SEARCH_PASSES, label="search", placed=False,
+                     start=0.0):
     """Flip point from passes of run_pass(centre, span, tag), each about the last flip.
 
     run_pass returns the measured offsets, the decisions and the mean of placed less measured.
     The first pass tries each span of spans in turn until one holds a flip, and each wider span
     tried adds one pass so that the last step is as fine. Each later pass spans 1.5 of the last
-    pass's step about its flip.
+    pass's step about its flip. With placed set, the flip comes back with its placement at the
+    source (the flip plus the last pass's mean of placed less measured).
     """
-    centre, span, flip, widened = 0.0, spans[0], None, 0
+    centre, span, flip, widened = start, spans[0], None, 0
     for index in range(passes + len(spans) - 1):
         if index >= passes + widened:
             break
@@ -423,17 +468,86 @@ def narrowing_search(run_pass, spans, passes=SEARCH_PASSES, label="search"):
         spice.progress(f"{label}: pass {index} flips at {flip:.3f} ps (overlap {overlap:.3f} ps)")
         step = float(np.median(np.abs(np.diff(measured))))
         centre, span = flip + bias, 1.5 * step
-    return flip
+    return (flip, centre) if placed else flip
 
 
-def bbpd_offset(env, source_to_dly):
-    """ref_dly less fb_div at which gc_bbpd flips at trim 0, from narrowing passes."""
+def bbpd_offset(env, source_to_dly, temp=None, placed=False, start=None):
+    """ref_dly less fb_div at which gc_bbpd flips at trim 0, from narrowing passes, or from one
+    pass about start (a placement found before) that widens when it holds no flip."""
+    suffix = "" if temp is None else f"_t{temp:g}"
+    search = {} if start is None else {"passes": 1, "start": start}
+    spans = BBPD_SPANS_PS if start is None else END_BBPD_SPANS_PS
     return narrowing_search(lambda centre, span, tag: bbpd_pass(env, centre, span, source_to_dly,
-                                                                tag),
-                            BBPD_SPANS_PS, label="bbpd")
+                                                                tag + suffix, temp),
+                            spans, label="bbpd" + suffix, placed=placed, **search)
 
 
-def apd_pass(env, centre, span, tag):
+def staircase(centre, span=HYSTERESIS_SPAN_PS, step=HYSTERESIS_STEP_PS,
+              preset=HYSTERESIS_PRESET_PS):
+    """Offsets of the hysteresis run and the length of each sweep: one cycle far below the
+    flip, a sweep up through it, one cycle far above and the same sweep down."""
+    if not (0 < step < span < preset):
+        raise ValueError(f"staircase of step {step}, span {span} and preset {preset} ps is not "
+                         "usable")
+    count = int(round(2 * span / step)) + 1
+    sweep = centre + np.linspace(-span, span, count)
+    return np.r_[centre - preset, sweep, centre + preset, sweep[::-1]], count
+
+
+def sweep_flips(measured, decisions, count):
+    """Flip going up and flip going down from one staircase run, in ps of ref_dly less fb_div.
+
+    The up sweep follows a late call and the down sweep an early one. Each flip lies midway
+    between the first reversed call and the offset before it.
+    """
+    measured = np.asarray(measured, dtype=float).ravel()
+    decisions = np.asarray(decisions).ravel()
+    if measured.size != 2 * count + 2 or decisions.size != measured.size:
+        raise ValueError(f"{measured.size} offsets and {decisions.size} decisions for two sweeps "
+                         f"of {count}")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise ValueError("decisions must be 0 or 1")
+    if decisions[0] != 0 or decisions[count + 1] != 1:
+        raise ValueError("the preset cycles did not set the detector late and then early")
+
+    def first(offsets, calls, wanted, name):
+        hits = np.flatnonzero(calls == wanted)
+        if hits.size == 0 or hits[0] == 0:
+            raise ValueError(f"the {name} sweep from {offsets[0]:.3f} to {offsets[-1]:.3f} ps "
+                             "holds no flip")
+        return float(offsets[hits[0] - 1] + offsets[hits[0]]) / 2
+
+    up = first(measured[1:count + 1], decisions[1:count + 1], 1, "up")
+    down = first(measured[count + 2:], decisions[count + 2:], 0, "down")
+    return up, down
+
+
+def bbpd_hysteresis(env, source_to_dly, centre, temp=None):
+    """gc_bbpd's flip going up and going down about centre (placed ps of ref_dly less fb_div).
+
+    gc_bbpd is early when ref_dly less fb_div exceeds its flip, and the flip moves with the last
+    call: a staircase up after a late call and down after an early one gives both.
+    """
+    offsets, count = staircase(centre)
+    suffix = "" if temp is None else f"_t{temp:g}"
+    measured, decisions, unclear = bbpd_run(env, offsets, source_to_dly, "hysteresis" + suffix,
+                                            temp, HYSTERESIS_READ_PS, strict=False)
+    try:
+        up, down = sweep_flips(measured, decisions, count)
+    except ValueError as error:
+        raise spice.SimulationError(f"bbpd hysteresis: {error}") from None
+    spice.progress(f"bbpd{suffix}: flips at {up:.3f} ps going up and {down:.3f} ps going down, "
+                   f"hysteresis {up - down:+.3f} ps ({unclear} of {len(decisions)} calls were "
+                   f"part way at {HYSTERESIS_READ_PS:.0f} ps and were taken at mid-supply)")
+    return up, down
+
+
+def temperature_line(temp):
+    """A .temp line for a deck run away from the corner's own temperature, or nothing."""
+    return "" if temp is None else f".temp {temp:g}"
+
+
+def apd_pass(env, centre, span, tag, temp=None):
     """One transient of SEARCH_CYCLES decisions with cmp_fb falling centre +- span after cmp_ref.
 
     The two inputs come from copies of the mux's NAND gate with the other pin enabled, each
@@ -494,6 +608,7 @@ Cw_apw apw 0 {wire:.6g}
 xapd cmp_ref cmp_fb apw early vdd 0 gc_apd
 Cw_early early 0 {wire:.6g}
 * Start the decision latch in a known state, because a balanced latch can stall the first step
+{temperature_line(temp)}
 .ic v(xapd.hold)=0 v(xapd.hold_n)={vdd}
 .option {OPTIONS}
 .control
@@ -512,13 +627,124 @@ wrdata {tag}.txt v(cmp_ref) v(cmp_fb) v(early) v(apw)
     return measured, decisions, float(np.mean(offsets - measured))
 
 
-def apd_offset(env):
+def apd_offset(env, temp=None, start=None):
     """o_apd of the model: the aperture detector calls the reference early when e_k > -o_apd.
 
-    The search's offsets are cmp_fb's fall less cmp_ref's.
+    The search's offsets are cmp_fb's fall less cmp_ref's. With start set (the placement of a
+    flip found before), one pass about it takes the offset, widening when it holds no flip.
     """
-    return 0.0 - narrowing_search(lambda centre, span, tag: apd_pass(env, centre, span, tag),
-                                  APD_SPANS_PS, label="apd")
+    suffix = "" if temp is None else f"_t{temp:g}"
+    search = {} if start is None else {"passes": 1, "start": start}
+    spans = APD_SPANS_PS if start is None else END_APD_SPANS_PS
+    flip = narrowing_search(lambda centre, span, tag: apd_pass(env, centre, span, tag + suffix,
+                                                               temp),
+                            spans, label="apd" + suffix, placed=True, **search)
+    return 0.0 - flip[0], flip[1]
+
+
+# ---- the other temperature ends
+
+def end_values(env, band, fine, temp, bbpd_start, apd_start):
+    """div_delay_ps, ref_path_ps, bbpd_offset_ps and apd_offset_ps at temp, each detector from
+    one pass about its flip at the corner."""
+    _, path, source_to_dly = delay_table(env, temp, listed=(0,))
+    bbpd = bbpd_offset(env, source_to_dly, temp=temp, start=bbpd_start)
+    apd, _ = apd_offset(env, temp=temp, start=apd_start)
+    divider = divider_window(env, band, fine, temp)["div_delay_ps"]
+    spice.progress(f"at {temp:g} C: div_delay_ps {divider:.3f}, ref_path_ps {path:.3f}, "
+                   f"bbpd_offset_ps {bbpd:.3f}, apd_offset_ps {apd:.3f}")
+    return {"div_delay_ps": divider, "ref_path_ps": path, "bbpd_offset_ps": bbpd,
+            "apd_offset_ps": apd}
+
+
+def temperature_slopes(ends):
+    """The model's _tc keys, ps per C of each END_KEYS quantity between the two TEMPS ends."""
+    cold, hot = TEMPS
+    if cold not in ends or hot not in ends:
+        raise spice.SimulationError(f"values at {sorted(ends)} C, need {cold:g} and {hot:g} C")
+    slopes = {}
+    for key in END_KEYS:
+        low, high = ends[cold][key], ends[hot][key]
+        if not (math.isfinite(low) and math.isfinite(high)):
+            raise spice.SimulationError(f"{key} at the temperature ends is not finite")
+        slopes[key.replace("_ps", "_tc")] = (high - low) / (hot - cold)
+    return slopes
+
+
+# ---- phase kicks of the fine carries
+
+def kick_deck(env, band, low, high, changes_ps, temp=None):
+    """gc_dco from a settled start at fine low, stepping to high and back at changes_ps, with the
+    fine bits driven through the kit drivers as the logic drives them."""
+    vdd = env["vdd"]
+    lines, _ = header_and_ring(env, band, low)
+    ramp = CODE_RAMP_PS * 1e-12
+    inputs = []
+    for bit in range(12):
+        levels = [vdd * (code >> bit & 1) for code in (low, high, low)]
+        points = [(0.0, levels[0])]
+        for change, (old, new) in zip(changes_ps, zip(levels, levels[1:])):
+            if old != new:
+                points += [(change * 1e-12, old), (change * 1e-12 + ramp, new)]
+        inputs.append(f"vfine{bit} fine{bit}_in 0 {pwl(points)}")
+        inputs.append(spice.code_driver(f"fine{bit}", f"fine{bit}_in"))
+    lines = lines.replace(spice.code_sources("fine", low, 12, vdd), "\n".join(inputs))
+    stop = changes_ps[-1] + KICK_GUARD_PS + KICK_FIT_PS + 100.0
+    name = f"kick_{low}_{high}" + ("" if temp is None else f"_t{temp:g}")
+    return name, f"""gc_dco fine {low} to {high} and back
+{lines}
+{temperature_line(temp)}
+vselb selb_s 0 {pwl([(0, 0), (20e-12, 0), ((20 + SOURCE_RAMP_PS) * 1e-12, vdd)])}
+rselb selb_s selb {{200*rspread}}
+vref ref_s 0 0
+rref ref_s ref_inj {{200*rspread}}
+{noise.settled_start(vdd, "xdco.")}
+.option {OPTIONS}
+.control
+set wr_singlescale
+tran {STEP} {stop:.0f}p 0 {STEP} uic
+wrdata {name}.txt v(fb)
+.endc
+.end
+"""
+
+
+def kick_times():
+    """Times in ps of the change up and the change back: each follows KICK_FIT_PS of settled
+    ring, and the change back waits KICK_GUARD_PS after the first so that the fit after one is
+    the fit before the other."""
+    up = KICK_SETTLE_PS + KICK_FIT_PS
+    return up, up + KICK_GUARD_PS + KICK_FIT_PS
+
+
+def carry_kick(env, band, low, high, temp=None):
+    """Phase kicks in ps of the change from low to high and of the change back."""
+    changes = kick_times()
+    name, deck = kick_deck(env, band, low, high, changes, temp)
+    wave = noise.run_wave(f"kick/{name}", deck, ("fb",))
+    edges = rising(wave, "fb", env["vdd"])
+    kicks = []
+    for change in changes:
+        middle = (change + CODE_RAMP_PS / 2) * 1e-12
+        before = (middle - KICK_FIT_PS * 1e-12, middle)
+        after = (middle + KICK_GUARD_PS * 1e-12, middle + (KICK_GUARD_PS + KICK_FIT_PS) * 1e-12)
+        try:
+            kicks.append(dco.phase_kick(edges, middle, before, after))
+        except ValueError as error:
+            raise spice.SimulationError(f"kick: {name}: {error}") from None
+    spice.progress(f"kick: fine {low} to {high} kicks the phase {kicks[0]:+.3f} ps, back "
+                   f"{kicks[1]:+.3f} ps (band {band})")
+    return kicks
+
+
+def carry_kicks(env, band, pool):
+    """The model's kick keys: each carry's kick up and down in the band in use."""
+    jobs = {carry: pool.submit(carry_kick, env, band, carry - 1, carry) for carry in KICK_CARRIES}
+    values = {}
+    for carry, job in jobs.items():
+        up, down = job.result()
+        values[f"kick_{carry}_up_ps"], values[f"kick_{carry}_down_ps"] = up, down
+    return values
 
 
 # ---- ring with its divider, and the injected edge
@@ -540,7 +766,7 @@ Cw_fb_div fb_div 0 {wire:.6g}
 Cw_apw apw 0 {wire:.6g}"""
 
 
-def divider_window(env, band, fine):
+def divider_window(env, band, fine, temp=None):
     """fb's rise to fb_div's rise, and the injection window's edges, with the divider counting N
     on the ring's ck and injection on.
 
@@ -553,6 +779,7 @@ def divider_window(env, band, fine):
     free cycles, a share of the period).
     """
     vdd = env["vdd"]
+    name = "divider" + ("" if temp is None else f"_t{temp:g}")
     lines, ports = header_and_ring(env, band, fine)
     lines = lines.replace(noise.ring_loads(env, ports), "")
     wire = 4 * env["cwire"] * env["cspread"]
@@ -575,6 +802,7 @@ Cw_ck_early ck_early 0 {wire:.6g}
 Cw_selb selb 0 {wire:.6g}
 .ic v(xbbpd.x)={vdd} v(xbbpd.y)={vdd} v(xbbpd.q)={vdd}
 {noise.settled_start(vdd, "xdco.")}
+{temperature_line(temp)}
 .option {OPTIONS}
 .control
 set wr_singlescale
@@ -589,11 +817,11 @@ resume
 delete all
 stop when v(fb) < {low}
 resume
-wrdata divider.txt v(fb) v(fb_div) v(ref_inj) v(xdco.sel)
+wrdata {name}.txt v(fb) v(fb_div) v(ref_inj) v(xdco.sel)
 .endc
 .end
 """
-    wave = noise.run_wave("div/divider", deck, ("fb", "fb_div", "ref_inj", "sel"))
+    wave = noise.run_wave(f"div/{name}", deck, ("fb", "fb_div", "ref_inj", "sel"))
     try:
         return window_delays(wave, vdd, DIV_SETTLE_PS * 1e-12)
     except ValueError as error:
@@ -801,6 +1029,13 @@ def write_params(path, values):
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise spice.SimulationError(f"parameter file: {key} is {value!r}")
         lines.append(f"{key} {value}" if key == "n" else f"{key} {value:.6g}")
+    for key in params.OPTIONAL:
+        if key not in values:
+            continue
+        value = values[key]
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise spice.SimulationError(f"parameter file: {key} is {value!r}")
+        lines.append(f"{key} {value}" if key in params.WHOLE else f"{key} {value:.6g}")
     lines.append("# dco_band TEMP_C BAND PERIOD_PS at fine 0, 2048 and 4095")
     for (temp, band), periods in sorted(values["dco_band"].items()):
         if len(periods) != 3 or not all(math.isfinite(p) for p in periods):
@@ -876,7 +1111,7 @@ def body():
         table, ref_path, source_to_dly = table_job.result()
         spice.progress(f"dly: {len(table)} codes, ref_dly {ref_path:.3f} ps after ref_inj at "
                        "trim 0")
-        bbpd_job = pool.submit(bbpd_offset, env, source_to_dly)
+        bbpd_job = pool.submit(bbpd_offset, env, source_to_dly, placed=True)
 
         # Measure the band that the end bands put nearest the target, and the ring's code there
         # The model interpolates linearly between the bands listed, so the third band removes
@@ -898,35 +1133,52 @@ def body():
             spice.progress("dco: after " + str(SETTLE_ROUNDS) + " rounds the ratios still point "
                            "at unmeasured bands " + ", ".join(map(str, left)))
 
-        # Characterise the ring at its code
+        # Characterise the ring at its code, with the kicks of its fine carries
         div_job = pool.submit(divider_window, env, band, fine)
         injection_job = pool.submit(injection, env, band, fine, pool)
+        kick_jobs = {carry: pool.submit(carry_kick, env, band, carry - 1, carry)
+                     for carry in KICK_CARRIES}
+
+        # Take the divider, the reference path and the detectors at the other temperature ends
+        bbpd_flip, bbpd_placed = bbpd_job.result()
+        apd, apd_placed = apd_job.result()
+        end_jobs = {end: pool.submit(end_values, env, band, fine, end, bbpd_placed, apd_placed)
+                    for end in TEMPS if end != env["temp"]}
         budget = noise.budget(env, band, fine, pool)
         values = {"corner": env["corner"], "vdd": env["vdd"], "temp_c": env["temp"], "n": N,
                   "ref_period_ps": REF_PERIOD_PS, "dco_band": bands,
                   "dco_centre": centres, "dly_ps": table,
-                  "bbpd_offset_ps": bbpd_job.result(),
-                  "apd_offset_ps": apd_job.result(), "ref_path_ps": ref_path,
+                  "bbpd_offset_ps": bbpd_flip,
+                  "apd_offset_ps": apd, "ref_path_ps": ref_path,
                   "ring_thermal_ps": budget["ring_thermal_s"] * 1e12,
                   "ring_flicker_ps": budget["ring_flicker_s"] * 1e12,
                   "ref_jitter_ps": budget["ref_jitter_s"] * 1e12}
         values["mux_residue_ps"], values["injection_carry"] = injection_job.result()
         values.update(div_job.result())
+        for carry, job in kick_jobs.items():
+            values[f"kick_{carry}_up_ps"], values[f"kick_{carry}_down_ps"] = job.result()
+        ends = {end: job.result() for end, job in end_jobs.items()}
+        ends.update({env["temp"]: {key: values[key] for key in END_KEYS}}
+                    if env["temp"] in TEMPS else {})
+        values.update(temperature_slopes(ends))
     finally:
         pool.shutdown(cancel_futures=True)
     noise.report(budget, folder)
     spice.progress(f"characterisation took {monotonic() - started:.0f} s")
 
     # Write the parameters and print what was measured
-    params = folder / "model.params"
-    write_params(params, values)
-    spice.progress(f"parameters written to {params}")
+    params_path = folder / "model.params"
+    write_params(params_path, values)
+    spice.progress(f"parameters written to {params_path}")
     for key in SCALAR_KEYS[4:]:
         spice.figure(key, values[key])
+    for key in params.OPTIONAL:
+        if key in values:
+            spice.figure(key, values[key])
 
     # Run the model
     model_started = monotonic()
-    figures = relay_model(params, folder / "model")
+    figures = relay_model(params_path, folder / "model")
     spice.progress("model: rj_ps is an estimate, the model's output phase with seeded noise "
                    "sized by the noise budget")
     for name, value in figures.items():

@@ -53,6 +53,7 @@ module gc_mdll_model
   real    last_rise;
   real    interval_start;
   longint long_count_cycle;
+  int     last_fine;
 
   initial begin
     string table_path, edge_path;
@@ -93,6 +94,7 @@ module gc_mdll_model
     last_width = 0.0;
     interval_start = 0.0;
     next_edge = 0.0;
+    last_fine = -1;
   end
 
   function automatic real gauss(normal_source source, real rms);
@@ -109,8 +111,8 @@ module gc_mdll_model
   // last rise. The reference edge lies in the middle of that interval, so both detectors have
   // decided by the time lck samples them.
   task automatic run_interval(real interval_end);
-    real period, t_nth, t_fall, t_open, t_mux, t_close, t_fall_after, sample, rises[$],
-         widths[$];
+    real period, t_nth, t_fall, t_open, t_mux, t_close, t_fall_after, sample, flip, rises[$],
+         widths[$], apd_offset, div_delay;
     int  steps;
 
     // Period for this interval
@@ -123,8 +125,12 @@ module gc_mdll_model
       last_period = period;
     end
 
-    // Stretch the edge in flight to the new period
+    // Stretch the edge in flight to the new period, and kick it when fine crossed a carry
     next_edge = interval_start + (next_edge - interval_start) * period / last_period;
+    if (last_fine >= 0) next_edge += p.kick(last_fine, int'(fine));
+    last_fine = int'(fine);
+    apd_offset = p.apd_offset(temp_c);
+    div_delay = p.div_delay(temp_c);
     ref_edge = interval_end - p.ref_period_ps / 2.0 + ref_offset_ps + gauss(ref_noise, p.ref_jitter_ps);
     injections = 0;
     edge_times.delete();
@@ -160,7 +166,7 @@ module gc_mdll_model
         t_mux = (t_open >= ref_edge) ? t_open : ref_edge;
         e_ps = t_nth - ref_edge;
         e_valid = 1;
-        apd_early = (t_nth - t_mux) > -p.apd_offset_ps;
+        apd_early = (t_nth - t_mux) > -apd_offset;
 
         // sel closes a fixed delay after the injected edge. Each of its edges must lie inside
         // one fb phase: the open between the fall and the Nth rise, the close between the Nth
@@ -188,7 +194,7 @@ module gc_mdll_model
 
       // fb_div rises from the ring's own Nth edge and falls floor(N/2) periods later, or
       // fb_div_cycles periods in a study. The divider takes N and inj_en as a count starts.
-      rises.push_back(t_nth + p.div_delay_ps);
+      rises.push_back(t_nth + div_delay);
       widths.push_back(real'(fb_div_cycles > 0 ? fb_div_cycles : ratio / 2) * period);
       fb_div_rises++;
       count = 1;
@@ -202,8 +208,10 @@ module gc_mdll_model
     end
     if (steps == 8 * 32) $fatal(1, "ring ran away in cycle %0d", cycle);
 
-    // Bang-bang detector: the ring is early when fb_div is high as ref_dly samples it
-    sample = ref_edge + p.ref_path_ps + p.dly_ps[trim] - p.bbpd_offset_ps;
+    // Bang-bang detector: the ring is early when fb_div is high as ref_dly samples it. Its flip
+    // lies half the hysteresis lower after an early call and higher after a late one.
+    flip = p.bbpd_offset(temp_c) + (bb_early ? -0.5 : 0.5) * p.bbpd_hysteresis_ps;
+    sample = ref_edge + p.ref_path(temp_c) + p.dly_ps[trim] - flip;
     bb_early = 0;
     foreach (rises[i])
       if (rises[i] <= sample && sample < rises[i] + widths[i]) bb_early = 1;

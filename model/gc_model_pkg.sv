@@ -87,6 +87,9 @@ package gc_model_pkg;
     real   ref_path_ps;
     real   ring_thermal_ps, ring_flicker_ps, ref_jitter_ps;
     real   sel_open_ps, sel_close_ps, fb_high_ui;
+    real   bbpd_hysteresis_ps;
+    real   kick_2048_up_ps, kick_2048_down_ps, kick_1024_up_ps, kick_1024_down_ps;
+    real   div_delay_tc, ref_path_tc, bbpd_offset_tc, apd_offset_tc;
     real   temp_end[2];
     real   period_ps[2][BANDS][3];
     real   dly_ps[TRIM_CODES];
@@ -118,6 +121,15 @@ package gc_model_pkg;
       sel_open_ps = take(fd, "sel_open_ps");
       sel_close_ps = take(fd, "sel_close_ps");
       fb_high_ui = take(fd, "fb_high_ui");
+      bbpd_hysteresis_ps = take(fd, "bbpd_hysteresis_ps");
+      kick_2048_up_ps = take(fd, "kick_2048_up_ps");
+      kick_2048_down_ps = take(fd, "kick_2048_down_ps");
+      kick_1024_up_ps = take(fd, "kick_1024_up_ps");
+      kick_1024_down_ps = take(fd, "kick_1024_down_ps");
+      div_delay_tc = take(fd, "div_delay_tc");
+      ref_path_tc = take(fd, "ref_path_tc");
+      bbpd_offset_tc = take(fd, "bbpd_offset_tc");
+      apd_offset_tc = take(fd, "apd_offset_tc");
       for (int t = 0; t < 2; t++) temp_end[t] = take(fd, "temperatures");
       for (int t = 0; t < 2; t++)
         for (int b = 0; b < BANDS; b++)
@@ -137,6 +149,31 @@ package gc_model_pkg;
                   + period_ps[t][band][2] * x * (x - 2048.0) / (4095.0 * 2047.0);
       weight = (temp - temp_end[0]) / (temp_end[1] - temp_end[0]);
       return at_end[0] + weight * (at_end[1] - at_end[0]);
+    endfunction
+
+    // Phase kick of a fine change: the 2048 carry, else a 1024 carry (1024 or 3072), else none
+    function automatic real kick(int from, int to);
+      if (from == to) return 0.0;
+      if ((from < 2048) != (to < 2048)) return (to > from) ? kick_2048_up_ps : kick_2048_down_ps;
+      if ((from >> 10) != (to >> 10)) return (to > from) ? kick_1024_up_ps : kick_1024_down_ps;
+      return 0.0;
+    endfunction
+
+    // Delays and offsets at a temperature, linear from their value at the table's own
+    function automatic real div_delay(real temp);
+      return div_delay_ps + div_delay_tc * (temp - temp_c);
+    endfunction
+
+    function automatic real ref_path(real temp);
+      return ref_path_ps + ref_path_tc * (temp - temp_c);
+    endfunction
+
+    function automatic real bbpd_offset(real temp);
+      return bbpd_offset_ps + bbpd_offset_tc * (temp - temp_c);
+    endfunction
+
+    function automatic real apd_offset(real temp);
+      return apd_offset_ps + apd_offset_tc * (temp - temp_c);
     endfunction
   endclass
 

@@ -583,7 +583,11 @@ module gc_model_tb;
         $display("step at cycle %0d", model.cycle + 1);
         watch = 1;
         lock_lost = 0;
+        if (model.edge_log != 0) model.start_edge_log();
         run_cycles(hold);
+        if (model.edge_log != 0) model.stop_edge_log();
+        $display("warm codes at the end: band %0d fine %0d trim %0d, locked %0b", band, fine, trim,
+                 locked);
         $display("warm_slips = %0d", slips);
         $display("warm_lock_lost = %0d", lock_lost);
       end

@@ -26,6 +26,21 @@ SCALARS = {
     "sel_close_ps": (0.0, 500.0),
     "fb_high_ui": (0.2, 0.8),
 }
+# Keys that a parameter file may leave out, with their range and the value taken then, in the
+# order of the flat table. A kick is the ring's phase step in ps when fine crosses that carry
+# upward or downward, and each _tc key is ps per C of the quantity it names.
+OPTIONAL = {
+    "bbpd_hysteresis_ps": ((-10.0, 10.0), 0.0),
+    "kick_2048_up_ps": ((-50.0, 50.0), 0.0),
+    "kick_2048_down_ps": ((-50.0, 50.0), 0.0),
+    "kick_1024_up_ps": ((-50.0, 50.0), 0.0),
+    "kick_1024_down_ps": ((-50.0, 50.0), 0.0),
+    "div_delay_tc": ((-5.0, 5.0), 0.0),
+    "ref_path_tc": ((-5.0, 5.0), 0.0),
+    "bbpd_offset_tc": ((-5.0, 5.0), 0.0),
+    "apd_offset_tc": ((-5.0, 5.0), 0.0),
+}
+WHOLE = ("n",)
 TABLES = ("dco_band", "dly_ps")
 
 PERIOD_RANGE_PS = (20.0, 2000.0)
@@ -77,13 +92,14 @@ def parse(text, source="parameters"):
             values["corner"] = fields[0]
 
         # one value a key
-        elif key in SCALARS:
+        elif key in SCALARS or key in OPTIONAL:
             if len(fields) != 1:
                 raise ParameterError(f"{where}: {key} needs exactly one value")
             if key in values:
                 raise ParameterError(f"{where}: {key} is given twice")
-            value = _whole(fields[0], where) if key == "n" else _number(fields[0], where)
-            values[key] = _within(value, SCALARS[key], key, where)
+            value = _whole(fields[0], where) if key in WHOLE else _number(fields[0], where)
+            bounds = SCALARS[key] if key in SCALARS else OPTIONAL[key][0]
+            values[key] = _within(value, bounds, key, where)
 
         # DCO periods by temperature and band
         elif key == "dco_band":
@@ -128,6 +144,8 @@ def parse(text, source="parameters"):
     missing += [k for k in TABLES if not values[k]]
     if missing:
         raise ParameterError(f"{source}: missing " + ", ".join(missing))
+    for key, (_, default) in OPTIONAL.items():
+        values.setdefault(key, default)
     _check_tables(values, source)
     return values
 
@@ -230,6 +248,8 @@ def write_table(values, path):
     lines = [values["corner"]]
     for key in SCALARS:
         lines.append(f"{values[key]:.9g}")
+    for key, (_, default) in OPTIONAL.items():
+        lines.append(f"{values.get(key, default):.9g}")
     lines += [f"{temps[0]:.9g}", f"{temps[1]:.9g}"]
     for temp in temps:
         for row in bands[temp]:

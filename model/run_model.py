@@ -11,7 +11,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import analysis  # noqa: E402
+import measure  # noqa: E402
 import params  # noqa: E402
 import simulate  # noqa: E402
 
@@ -24,6 +26,15 @@ FIT_CYCLES = 150
 STEP_SPACING = 300
 BAND_HZ = (10e3, 100e6)
 RAMPS = (("ramp_up", 0, 100), ("ramp_down", 100, 0))
+# Carries at which the ring is rescaled to rest, and the locked cycles logged at each
+CARRIES = (2048, 1024)
+CARRY_SETTLE = 2000
+# A warm start right at the carry met the reference some 1.5 ns off and stalled in TRIM at
+# 1024, so each run starts a few codes below and walks up to it
+CARRY_START_CODES = 8
+CARRY_CYCLES = 4096
+LOCK_LINE = re.compile(r"^lock before the edge log: locked after -?\d+ cycles .*, band (\d+) "
+                       r"fine (\d+) trim (\d+)$", re.M)
 
 
 def progress(message):
@@ -118,6 +129,90 @@ def ramps(binary, table, out, study):
     return slips, lost, tally
 
 
+def locked_edges(path, ref_ps, n):
+    """Output edges in s and the reference edges of their cycles, trimmed to whole cycles from
+    the first injected edge."""
+    times = read_edges(path, ref_ps)
+
+    # A cycle's edges lie within the reference period before its lck rise, with its reference
+    # edge half way, and the log's first and last cycles may be cut
+    cycles = np.unique(np.ceil(times / (ref_ps * 1e-12) - 1e-9))[1:-1]
+    ref = (cycles - 0.5) * ref_ps * 1e-12
+    try:
+        _, cycle_edges = measure.split_cycles(times, ref, n)
+    except ValueError as exc:
+        raise simulate.ModelError(f"edge log {path}: {exc}, fewer than two whole cycles") from None
+    whole = [cycle for cycle in cycle_edges if cycle.size == n]
+    if len(whole) < 2:
+        raise simulate.ModelError(f"edge log {path} holds fewer than two whole cycles")
+    return times, ref, np.concatenate(whole)
+
+
+def lock_figures(path, ref_ps, n):
+    """Worst period error in ps and the reference spur in dBc of a locked edge log."""
+    times, ref, whole = locked_edges(path, ref_ps, n)
+    try:
+        error, _ = measure.period_error(times, ref, n)
+        spur = measure.spur_dbc(whole, n, 1e12 / ref_ps)
+    except ValueError as exc:
+        raise simulate.ModelError(f"edge log {path}: {exc}") from None
+    return error, spur
+
+
+def carry_crossings(path, carry, cycles):
+    """Changes of fine across carry in the last cycles of a cycle log."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise simulate.ModelError(f"cycle log {path} is garbled: {exc}") from None
+    if data.shape[0] < cycles or data.shape[1] < 4:
+        raise simulate.ModelError(f"cycle log {path} holds fewer than {cycles} cycles")
+    fine = data[-cycles:, 3]
+    return int(np.sum((fine[:-1] < carry) != (fine[1:] < carry)))
+
+
+def carry_runs(binary, table, values, out, study, lock_text):
+    """The loop warm-started at each carry with the ring rescaled so that it rests across it:
+    its period error and spur over CARRY_CYCLES locked cycles.
+
+    The scale gives the carry less half a code of the band that the noiseless cold start locked
+    in the period of that lock's own code.
+    """
+    found = LOCK_LINE.search(lock_text)
+    if not found:
+        raise simulate.ModelError("the noiseless jitter run printed no lock line")
+    band, rest, trim = (int(found.group(k)) for k in (1, 2, 3))
+    ref_ps, n, temp = values["ref_period_ps"], values["n"], values["temp_c"]
+    results = {}
+    for carry in CARRIES:
+        scale = (params.period(values, band, rest, temp)
+                 / params.period(values, band, carry - 0.5, temp))
+        name = f"carry_{carry}"
+        edges, cycles = out / f"edges_{name}.txt", out / f"{name}_cycles.txt"
+        result, text = simulate.run(binary, table, "warm", out, name, band=band,
+                                    fine=carry - CARRY_START_CODES,
+                                    trim=trim, settle=CARRY_SETTLE, hold=CARRY_CYCLES,
+                                    edges=edges, cycles=cycles, noiseless=True,
+                                    dco_scale=f"{scale:.9f}", **study)
+        ended = re.search(r"^warm codes at the end: band (\d+) fine (\d+) trim (\d+), "
+                          r"locked (\d)$", text, re.M)
+        if (result["failures"] or not ended or ended.group(4) != "1"
+                or result.get("warm_slips", 1) != 0 or result.get("warm_lock_lost", 1) != 0):
+            raise simulate.ModelError(f"{name}: the loop did not hold lock across the carry "
+                                      f"({result['failures']:.0f} failed checks)")
+        crossed = carry_crossings(cycles, carry, CARRY_CYCLES)
+        if crossed == 0:
+            raise simulate.ModelError(f"{name}: fine never crossed {carry} in {CARRY_CYCLES} "
+                                      f"cycles (band {ended.group(1)} fine {ended.group(2)})")
+        results[carry] = lock_figures(edges, ref_ps, n) + (crossed,)
+        edges.unlink()
+        progress(f"{name}: ring scaled by {scale:.6f} from band {band} fine {rest}, "
+                 f"fine {ended.group(2)} at the end, across {carry} {crossed} times in "
+                 f"{CARRY_CYCLES} cycles: period error {results[carry][0]:.3f} ps, spur "
+                 f"{results[carry][1]:.1f} dBc")
+    return results
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run the gullclock model scenarios")
     parser.add_argument("params")
@@ -164,11 +259,11 @@ def main():
         figure("ramp_lock_lost", lost)
 
     # Output edges in lock, with and without noise
-    jitter = {}
+    jitter, lock_text, rest_figures = {}, "", None
     for label, extra in (("noisy", {}), ("noiseless", {"noiseless": True})):
         edges = out / f"edges_{label}.txt"
-        result, _ = simulate.run(binary, table, "jitter", out, f"jitter_{label}",
-                                 hold=JITTER_CYCLES, edges=edges, **extra, **study)
+        result, lock_text = simulate.run(binary, table, "jitter", out, f"jitter_{label}",
+                                         hold=JITTER_CYCLES, edges=edges, **extra, **study)
         failures += int(result["failures"])
         if result.get("lock_cycles", -1) < 0:
             break
@@ -184,6 +279,8 @@ def main():
             raise simulate.ModelError(f"{times.size} edges logged, expected {expected}")
         errors = analysis.time_errors(times, ref_ps * 1e-12 / values["n"])
         jitter[label] = analysis.integrated_jitter(errors, values["n"] * ref_hz, *BAND_HZ) * 1e12
+        if label == "noiseless":
+            rest_figures = lock_figures(edges, ref_ps, values["n"])
         edges.unlink()
     if len(jitter) == 2:
         progress(f"estimate: integrated jitter 10 kHz to 100 MHz {jitter['noisy']:.3f} ps rms, "
@@ -194,6 +291,18 @@ def main():
     else:
         unrunnable.append("rj_ps")
         progress("jitter: no edge log of a loop held in lock, so no jitter figure")
+
+    # Period error and spur with the loop resting across a carry, where fine kicks the ring
+    if rest_figures is None:
+        unrunnable += ["carry_period_error_ps", "carry_spur_dbc"]
+    else:
+        progress(f"rest: without noise the loop's period error is {rest_figures[0]:.3f} ps and "
+                 f"its spur {rest_figures[1]:.1f} dBc at its own code")
+        carried = carry_runs(binary, table, values, out, study, lock_text)
+        figure("rest_period_error_ps", rest_figures[0])
+        figure("rest_spur_dbc", rest_figures[1])
+        figure("carry_period_error_ps", max(value[0] for value in carried.values()))
+        figure("carry_spur_dbc", max(value[1] for value in carried.values()))
 
     # Reference frequency steps in TRACK
     result, text = simulate.run(binary, table, "step", out, "step", cycles=out / "step_cycles.txt",

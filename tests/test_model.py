@@ -144,13 +144,47 @@ def test_table_order(tmp_path):
     assert lines[0] == "nominal"
     assert float(lines[1]) == 0.7
     assert float(lines[3]) == 16
-    assert len(lines) == 1 + len(params.SCALARS) + 2 + 2 * 32 * 3 + 512
+    assert len(lines) == 1 + len(params.SCALARS) + len(params.OPTIONAL) + 2 + 2 * 32 * 3 + 512
+
+    # the optional keys follow the scalars, at their defaults when the file leaves them out
+    first = 1 + len(params.SCALARS)
+    defaults = [default for _, default in params.OPTIONAL.values()]
+    assert [float(value) for value in lines[first:first + len(defaults)]] == defaults
 
     # the model reads the carry right after the mux residue
     keys = list(params.SCALARS)
     assert keys.index("injection_carry") == keys.index("mux_residue_ps") + 1
     assert float(lines[1 + keys.index("injection_carry")]) == pytest.approx(-0.358)
     assert float(lines[1 + keys.index("mux_residue_ps")]) == pytest.approx(-0.154)
+
+
+def test_optional_keys_read_in_their_table_order(tmp_path):
+    print("a hysteresis, two kicks and a temperature slope given, the rest at their defaults")
+    text = nominal_text() + ("bbpd_hysteresis_ps 0.2\nkick_2048_up_ps -9.3\n"
+                             "kick_1024_down_ps 0.7\ndiv_delay_tc 0.015\n")
+    values = params.parse(text)
+    assert values["bbpd_hysteresis_ps"] == 0.2 and values["kick_1024_up_ps"] == 0.0
+    path = tmp_path / "model.tab"
+    params.write_table(values, path)
+    lines = path.read_text().split()
+    first = 1 + len(params.SCALARS)
+    keys = list(params.OPTIONAL)
+    assert float(lines[first + keys.index("kick_2048_up_ps")]) == -9.3
+    assert float(lines[first + keys.index("kick_1024_down_ps")]) == 0.7
+    assert float(lines[first + keys.index("div_delay_tc")]) == 0.015
+    assert float(lines[first + keys.index("kick_2048_down_ps")]) == 0.0
+
+
+@pytest.mark.parametrize("bad", ["bbpd_hysteresis_ps x", "bbpd_hysteresis_ps 40",
+                                 "kick_2048_up_ps 1 2", "div_delay_tc nan"])
+def test_garbled_optional_key_fails(bad):
+    with pytest.raises(params.ParameterError):
+        params.parse(nominal_text() + bad + "\n")
+
+
+def test_repeated_optional_key_fails():
+    with pytest.raises(params.ParameterError, match="twice"):
+        params.parse(nominal_text() + "kick_2048_up_ps 1\nkick_2048_up_ps 2\n")
 
 
 # Integrate a known time-error spectrum
@@ -302,6 +336,59 @@ def test_ramps_sum_both_directions_and_count_an_unlocked_one(monkeypatch):
     assert run_model.ramps("tb", "tab", "out", {}) == (1, 0, {"failures": 1, "unlocked": 1})
 
 
+def locked_log(path, period_ps=250.0, n=16, cycles=40, error_ps=0.0, late_ps=3.0):
+    """An edge log of a locked loop: n edges a reference cycle, the injected one late_ps after
+    the reference edge and its period error_ps longer than the others."""
+    rows = []
+    for cycle in range(1, cycles + 1):
+        injected = -2000.0 + late_ps
+        rows.append((cycle, injected))
+        for k in range(1, n):
+            rows.append((cycle, injected + k * (4000.0 - period_ps - error_ps) / (n - 1)))
+    # each cycle's edges run from its reference edge to the next, so the later ones belong to
+    # the next lck interval
+    lines = []
+    for cycle, offset in rows:
+        lines.append(f"{cycle + 1 if offset > 0 else cycle} "
+                     f"{offset - 4000.0 if offset > 0 else offset:.5f}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_lock_figures_read_a_known_period_error(tmp_path):
+    print("a locked log whose injected period is 0, 0.5 and 2 ps long")
+    figures = [run_model.lock_figures(locked_log(tmp_path / f"edges{k}.txt", error_ps=error),
+                                      4000.0, 16)
+               for k, error in enumerate((0.0, 0.5, 2.0))]
+    assert figures[0][0] == pytest.approx(0.0, abs=1e-3)
+    assert figures[1][0] == pytest.approx(0.5 * 16 / 15, rel=0.02)
+    assert figures[2][0] == pytest.approx(2.0 * 16 / 15, rel=0.02)
+    assert figures[1][1] < figures[2][1] and figures[2][1] - figures[1][1] == pytest.approx(
+        20 * math.log10(4), abs=0.2)
+
+
+def test_lock_figures_fail_on_a_garbled_or_short_log(tmp_path):
+    bad = tmp_path / "bad.txt"
+    bad.write_text("1 -1750.0 3\n")
+    with pytest.raises(simulate.ModelError):
+        run_model.lock_figures(bad, 4000.0, 16)
+    short = locked_log(tmp_path / "short.txt", cycles=2)
+    with pytest.raises(simulate.ModelError, match="whole cycles"):
+        run_model.lock_figures(short, 4000.0, 16)
+
+
+def test_carry_crossings_count_both_ways(tmp_path):
+    print("fine 2046, 2047, 2048, 2047, 2048, 2049 crosses 2048 three times")
+    log = tmp_path / "cycles.txt"
+    codes = [2046, 2047, 2048, 2047, 2048, 2049]
+    log.write_text("".join(f"{k} 5 8 {code} 256 16 1 1 0.1 0 25 1 0\n"
+                           for k, code in enumerate(codes, 1)))
+    assert run_model.carry_crossings(log, 2048, 6) == 3
+    assert run_model.carry_crossings(log, 1024, 6) == 0
+    with pytest.raises(simulate.ModelError, match="fewer"):
+        run_model.carry_crossings(log, 2048, 7)
+
+
 def test_step_run_with_missing_steps_fails(tmp_path):
     log = tmp_path / "cycles.txt"
     log.write_text("".join(f"{k} 5 12 2048 200 16 1 1 0.1 0.0 25.0 1 0\n" for k in range(1, 400)))
@@ -451,3 +538,66 @@ def test_end_checks_fail_when_the_logic_stays_locked_at_an_end(testbench, never_
     result, lines = failed_lines(never_lost, "warm", f"{case}_end_never_lost", **run)
     assert result["warm_lock_lost"] == 0
     assert lines and lines[0].endswith(f"{case} 0 at its end while locked")
+
+
+# Kicks at a carry and the bang-bang hysteresis in the model itself
+
+def table_with(bench, name, extra):
+    """A table of the nominal parameters with extra keys, beside the testbench's own."""
+    _, table = bench
+    path = table.parent / f"{name}.tab"
+    params.write_table(params.parse(nominal_text() + extra), path)
+    return path
+
+
+def carry_cycles(bench, name, extra):
+    """e_k of a warm lock resting across the 2048 carry, split into the cycles run on the code
+    just stepped up to 2048 and the others."""
+    binary, _ = bench
+    table = table_with(bench, name, extra)
+    values = params.read(NOMINAL)
+    band, fine = LOCKED_CODES["band"], LOCKED_CODES["fine"]
+    # LOCKED_CODES' fine lies about a code above the mean of its limit cycle
+    scale = (params.period(values, band, fine, values["temp_c"])
+             / params.period(values, band, 2048.5, values["temp_c"]))
+    log = table.parent / f"{name}_cycles.txt"
+    result, _ = simulate.run(binary, table, "warm", table.parent, name, band=band, fine=2040,
+                             trim=LOCKED_CODES["trim"], settle=2000, hold=2000, noiseless=True,
+                             dco_scale=f"{scale:.9f}", cycles=log)
+    assert result["failures"] == 0 and result["warm_slips"] == 0
+    data = np.loadtxt(log)[-2000:]
+    fine_codes, errors = data[:, 3], data[:, 8]
+    stepped = (fine_codes[1:] == 2048) & (fine_codes[:-1] == 2047)
+    assert stepped.sum() > 20
+    return float(np.mean(errors[1:][stepped]) - np.mean(errors[1:][~stepped]))
+
+
+def test_kick_at_the_carry_moves_e_k_by_its_size(testbench):
+    print("a -5 ps and a +5 ps kick on the step up to 2048, against none")
+    # The injection carries a share of a kick into the next cycle's e_k the other way, so the
+    # kicked cycles stand up to 1.8 times the kick from the rest
+    for name, kick in (("kick_minus", -5.0), ("kick_plus", 5.0)):
+        shift = carry_cycles(testbench, name, f"kick_2048_up_ps {kick}\n")
+        print(f"{name}: e_k on the kicked cycles {shift:+.2f} ps from the others")
+        assert 0.8 < shift / kick < 1.8
+    assert abs(carry_cycles(testbench, "kick_none", "")) < 1.0
+
+
+def limit_cycle_swing(bench, name, extra):
+    binary, _ = bench
+    table = table_with(bench, name, extra)
+    log = table.parent / f"{name}_cycles.txt"
+    result, _ = simulate.run(binary, table, "warm", table.parent, name, settle=2000, hold=1000,
+                             noiseless=True, hold_trim=True, cycles=log, **LOCKED_CODES)
+    assert result["failures"] == 0 and result["warm_slips"] == 0
+    errors = np.loadtxt(log)[-1000:, 8]
+    return float(np.ptp(errors))
+
+
+def test_hysteresis_widens_the_limit_cycle_by_its_size(testbench):
+    print("the locked limit cycle's swing of e_k with 0, 1.5 and 3 ps of hysteresis")
+    swings = [limit_cycle_swing(testbench, f"hysteresis_{k}", f"bbpd_hysteresis_ps {value}\n")
+              for k, value in enumerate((0.0, 1.5, 3.0))]
+    print(f"swings {swings} ps")
+    assert swings[1] - swings[0] == pytest.approx(1.5, abs=0.6)
+    assert swings[2] - swings[1] == pytest.approx(1.5, abs=0.6)

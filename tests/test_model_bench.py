@@ -218,3 +218,115 @@ def test_carry_refuses_garbled_input():
     with pytest.raises(spice.SimulationError, match="fb rises after"):
         model.injected_residue(injected_wave(1.5, -0.36, later=2), VDD, OWN_PS * 1e-12,
                                250e-12, 4)
+
+
+# ---- bang-bang hysteresis from a staircase
+
+def staircase_calls(up, down, centre=0.0):
+    """Offsets of a staircase and the calls of a detector that flips at up after a late call
+    and at down after an early one."""
+    offsets, count = model.staircase(centre)
+    calls, last = [], 0
+    for offset in offsets:
+        last = int(offset > (down if last else up))
+        calls.append(last)
+    return offsets, calls, count
+
+
+def test_staircase_runs_up_then_down_after_its_presets():
+    print("one preset far below, a sweep up, one preset far above, the same sweep down")
+    offsets, count = model.staircase(-3.0, span=0.5, step=0.1, preset=10.0)
+    assert count == 11
+    assert offsets.size == 2 * count + 2
+    assert offsets[0] == pytest.approx(-13.0) and offsets[count + 1] == pytest.approx(7.0)
+    assert offsets[1:count + 1] == pytest.approx(np.linspace(-3.5, -2.5, 11))
+    assert offsets[count + 2:] == pytest.approx(np.linspace(-2.5, -3.5, 11))
+    with pytest.raises(ValueError):
+        model.staircase(0.0, span=0.5, step=0.6)
+
+
+@pytest.mark.parametrize("up, down", [(0.22, -0.18), (-0.18, 0.22), (0.04, 0.04)])
+def test_sweep_flips_read_a_known_hysteresis(up, down):
+    print(f"a detector that flips at {up} ps going up and {down} ps going down")
+    offsets, calls, count = staircase_calls(up, down)
+    found_up, found_down = model.sweep_flips(offsets, calls, count)
+    assert found_up == pytest.approx(up, abs=0.051)
+    assert found_down == pytest.approx(down, abs=0.051)
+    assert (found_up - found_down) == pytest.approx(up - down, abs=0.101)
+
+
+def test_sweep_flips_fail_without_a_flip_or_a_preset():
+    print("a flip beyond the sweep, a preset that set nothing, a garbled call")
+    offsets, calls, count = staircase_calls(0.8, 0.8)
+    with pytest.raises(ValueError, match="up sweep"):
+        model.sweep_flips(offsets, calls, count)
+    offsets, calls, count = staircase_calls(-0.8, -0.8)
+    with pytest.raises(ValueError, match="down sweep|up sweep"):
+        model.sweep_flips(offsets, calls, count)
+    offsets, calls, count = staircase_calls(0.1, -0.1)
+    calls[0] = 1
+    with pytest.raises(ValueError, match="preset"):
+        model.sweep_flips(offsets, calls, count)
+    calls[0], calls[3] = 0, 2
+    with pytest.raises(ValueError):
+        model.sweep_flips(offsets, calls, count)
+    with pytest.raises(ValueError):
+        model.sweep_flips(offsets[:-1], calls[:-1], count)
+
+
+# ---- the other temperature ends
+
+def ends_at(cold, hot):
+    return {0.0: {key: cold for key in model.END_KEYS}, 100.0: {key: hot for key in model.END_KEYS}}
+
+
+def test_temperature_slopes_are_per_degree_between_the_ends():
+    print("each quantity 40 ps at 0 C and 42 ps at 100 C, then the ends swapped")
+    slopes = model.temperature_slopes(ends_at(40.0, 42.0))
+    assert set(slopes) == {"div_delay_tc", "ref_path_tc", "bbpd_offset_tc", "apd_offset_tc"}
+    assert all(value == pytest.approx(0.02) for value in slopes.values())
+    assert all(value == pytest.approx(-0.02)
+               for value in model.temperature_slopes(ends_at(42.0, 40.0)).values())
+
+
+def test_temperature_slopes_fail_without_both_ends():
+    print("one end missing, then a value that is not finite")
+    ends = ends_at(40.0, 42.0)
+    del ends[100.0]
+    with pytest.raises(spice.SimulationError, match="need"):
+        model.temperature_slopes(ends)
+    ends = ends_at(40.0, 42.0)
+    ends[0.0]["ref_path_ps"] = float("nan")
+    with pytest.raises(spice.SimulationError, match="ref_path_ps"):
+        model.temperature_slopes(ends)
+
+
+# ---- carry kicks
+
+def test_kick_windows_leave_each_change_a_guard():
+    print("the change back follows the change up by the guard and one fit")
+    up, back = model.kick_times()
+    assert up >= model.KICK_SETTLE_PS + model.KICK_FIT_PS
+    assert back - up == pytest.approx(model.KICK_GUARD_PS + model.KICK_FIT_PS)
+
+
+def test_kick_deck_switches_the_carry_bits_only(monkeypatch):
+    print("fine 2047 to 2048 and back: all twelve bits change twice, in opposite directions")
+    monkeypatch.setattr(spice, "header", lambda *a, **k: "* header")
+    monkeypatch.setattr(noise, "dco_ports", lambda: ["vdd", "vss", "fb", "ck"])
+    monkeypatch.setattr(noise, "ring_loads", lambda env, ports: "* loads")
+    env = {"vdd": 0.7, "cwire": 1.5e-16, "cspread": 1.0}
+    name, deck = model.kick_deck(env, 8, 2047, 2048, model.kick_times())
+    assert name == "kick_2047_2048"
+    sources = [line for line in deck.splitlines() if line.startswith("vfine")]
+    assert len(sources) == 12
+    for bit, line in enumerate(sources):
+        levels = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()[1::2]]
+        start = 0.7 if 2047 >> bit & 1 else 0.0
+        assert levels[0] == pytest.approx(start)
+        assert len(levels) == 5
+        assert levels[2] == pytest.approx(0.7 - start) and levels[4] == pytest.approx(start)
+    name, deck = model.kick_deck(env, 8, 1023, 1024, model.kick_times(), temp=100.0)
+    assert name == "kick_1023_1024_t100"
+    assert ".temp 100" in deck
+    assert sum(1 for line in deck.splitlines() if line.startswith("vfine") and "pwl" in line) == 12
