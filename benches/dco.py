@@ -19,9 +19,8 @@ FINE_TOP = 4095
 FINE_MID = 2048
 TARGET_GHZ = 4.0
 STEP = "1p"
-# The sweeps read settled periods to about 0.1 %, which they give at 2 ps as at 1 ps. The mid
-# codes keep 1 ps, so that both ends of the drift are read at one step whichever run has to fall
-# back to 1 ps, and so do the fine steps, kicks, window and settling (doc/notes/dco-bench-time.rst).
+# The sweeps and mid codes read settled periods, which they give at 2 ps as at 1 ps within their
+# resolution. The fine steps, kicks, window and settling keep 1 ps (doc/notes/dco-bench-time.rst).
 LONG_STEP = "2p"
 FINE_STOP = 3.0e-9
 SKIP_EDGES = 2
@@ -30,6 +29,7 @@ EDGE_PS = 31.25  # 25 ps from 10 to 90 %
 CODE_EDGE_PS = 20.0
 RELEASE_PS = 20.0
 WORKERS = 2
+HELD_DRIVER = "gc_code_held"
 
 # Stepped runs: codes held one after another in one transient
 HOLD_SETTLE_PS = 60.0
@@ -43,7 +43,7 @@ MID_SETTLE_PS = 1200.0
 MID_SPAN = 2
 MID_CLEAR = 0.03
 MID_ROUNDS = 3
-CODE_ROUNDS = 3
+CODE_ROUNDS = 4
 PERIOD_SHARE = {0: (0.394, 0.786), FINE_TOP: (0.556, 1.0)}
 WINDOW_NS = 3.7
 WINDOW_ALIGN_PS = 0.25
@@ -71,7 +71,7 @@ SUPPLY_STEP = 0.01
 SETTLE_TEMP = 100.0
 
 # The settling run turns one thermometer line off (fine11 off, fine10 on) once the ring has run
-# a few periods, so that the start and the turn-off share one follow of SETTLE_LATE_NS.
+# two periods, so that the start and the turn-off share one follow of SETTLE_LATE_NS.
 SETTLE_OFF_PS = 500.0
 
 # Kick chain: fine codes one every KICK_GUARD_NS + KICK_FIT_NS after the lead, from KICK_START.
@@ -144,10 +144,11 @@ def levels(env, band, fine, changes=()):
 def stepped_levels(env, steps):
     """Band and fine codes stepping at (time in ps, band, fine).
 
-    Every band bit and every fine bit that changes is driven through a kit driver. A fine bit
-    that holds its level through the run is set by a source on the pin, because its line only
-    feeds gates inside gc_dco whose outputs stay put, and its driver costs a fifth of the deck's
-    time. A held band bit keeps its driver: the band switches couple the plates onto their gate
+    Every bit that changes is driven through a kit driver. A band bit that holds its level keeps
+    the driver's output stage, with the stage's gate held at the rail by a source, because its
+    input stage only holds that gate. A fine bit that holds its level is set by a source on the
+    pin, because its line only feeds gates inside gc_dco whose outputs stay put. The band lines
+    keep their drivers' output resistance: the band switches couple the plates onto their gate
     lines, and a source there moved the frequency by 0.34 % (tt, 0 C, band 8).
     """
     if not steps or steps[0][0] != 0:
@@ -163,14 +164,35 @@ def stepped_levels(env, steps):
                 level = step[column] >> bit & 1
                 if level != corners[-1][1]:
                     corners += [(step[0], corners[-1][1]), (step[0] + CODE_EDGE_PS, level)]
-            held = f"{env['vdd'] * corners[0][1]:.6g}"
-            if len(corners) == 1 and name == "fine":
-                lines.append(f"v{name}{bit} {name}{bit} 0 {held}")
-                continue
-            source = ramp(env, corners) if len(corners) > 1 else held
-            lines.append(f"v{name}{bit} {name}{bit}_in 0 {source}")
-            lines.append(spice.code_driver(f"{name}{bit}", f"{name}{bit}_in"))
+            if len(corners) > 1:
+                lines.append(f"v{name}{bit} {name}{bit}_in 0 {ramp(env, corners)}")
+                lines.append(spice.code_driver(f"{name}{bit}", f"{name}{bit}_in"))
+            elif name == "fine":
+                lines.append(f"v{name}{bit} {name}{bit} 0 {env['vdd'] * corners[0][1]:.6g}")
+            else:
+                gate = f"{env['vdd'] * (1 - corners[0][1]):.6g}"
+                lines.append(f"v{name}{bit} {name}{bit}_gate 0 {gate}")
+                lines.append(f"xdrv_{name}{bit} {name}{bit}_gate vdd_code 0 {name}{bit} "
+                             f"{HELD_DRIVER}")
     return "\n".join(lines)
+
+
+def held_driver(text):
+    """The output stage of the kit driver's subcircuit text as a subcircuit of its own, with
+    the pins (gate VDD VSS Y)."""
+    lines = [line for line in text.strip().splitlines() if line and not line.startswith("*")]
+    header = lines[0].split() if lines else []
+    if len(lines) < 3 or len(header) != 6 or header[0].lower() != ".subckt":
+        raise spice.SimulationError("the code driver is not one subcircuit of pins A VDD VSS Y")
+    _, _, _, supply, ground, output = header
+    stage = [line.split() for line in lines[1:-1] if line.split()[1] == output]
+    gates = {fields[2] for fields in stage}
+    rails = sorted(fields[3] for fields in stage)
+    if len(stage) != 2 or len(gates) != 1 or rails != sorted([supply, ground]):
+        raise spice.SimulationError("the code driver's output is not one inverter")
+    body = [" ".join(fields) for fields in stage]
+    return "\n".join([f".subckt {HELD_DRIVER} {gates.pop()} {supply} {ground} {output}", *body,
+                      f".ends {HELD_DRIVER}"]) + "\n"
 
 
 def ramp(env, points):
@@ -233,8 +255,9 @@ def deck(env, title, band, fine, temp, stimulus, control, cell="gc_dco", cells="
     """
     temp_line = "" if temp == env["temp"] else f".temp {temp:g}\n"
     codes = stepped_levels(env, steps) if steps else levels(env, band, fine, changes)
+    driver = spice.driver_subcircuit(spice.pdk_root() / spice.CELL_FILE)
     return f"""gc_dco {title}
-{spice.header()}{cells}{temp_line}
+{spice.header()}{held_driver(driver)}{cells}{temp_line}
 Vsup vdd 0 {vdd or env['vdd']:.6g}
 
 * codes
@@ -383,19 +406,26 @@ wrdata {name}.txt v(fb)
         taken, or None where the code held too few edges.
 
         A run that stops with "Timestep too small" keeps the codes held before the stop, and
-        the rest run again from a start of their own, first at the same step and then at STEP.
+        the rest run again from a start of their own, led by the code before them, first at the
+        same step and then at STEP.
         """
         values = [None] * len(codes)
         todo = list(range(len(codes)))
         tries = (step, step, STEP) if step != STEP else (STEP, STEP)
         for attempt, run_step in enumerate(tries):
             run_name = name if attempt == 0 else f"{name}_rest{attempt}"
+
+            # Lead a later run with the code before the first one left, so that every code is
+            # still read after a change, as in the first run
+            lead = [todo[0] - 1] if attempt and todo[0] > 0 else []
+            held = lead + todo
             settle = first_ps if attempt == 0 else max(first_ps, FIRST_SETTLE_PS)
-            steps, windows, stop = hold_plan([codes[k] for k in todo],
-                                             [periods_ps[k] for k in todo], settle, count,
+            steps, windows, stop = hold_plan([codes[k] for k in held],
+                                             [periods_ps[k] for k in held], settle, count,
                                              tail_ps)
             edges, reached = self.stepped(run_name, steps, temp, stop, run_step)
-            done = [(k, window) for k, window in zip(todo, windows) if window[1] <= reached]
+            done = [(k, window) for k, window in zip(held, windows) if window[1] <= reached]
+            done = done[len(lead):]
             if done:
                 periods = held_periods(edges, [window for _, window in done], count)
                 for (k, _), period in zip(done, periods):
@@ -473,8 +503,7 @@ wrdata {name}.txt v(fb)
         codes = [(band, FINE_MID) for band in bands]
         periods = [1e3 / guess[band] for band in bands]
         name = "mids_" + "_".join(str(band) for band in bands) + f"_t{temp:g}"
-        values = self.hold_all(name, codes, periods, temp, first_ps=MID_SETTLE_PS, count=2,
-                               step=STEP)
+        values = self.hold_all(name, codes, periods, temp, first_ps=MID_SETTLE_PS, count=2)
         return dict(zip(bands, values))
 
 
@@ -698,10 +727,11 @@ def crossing_code(known):
 def code_and_steps(runner, band, temp, ends):
     """4 GHz code and the frequency of every code of its fine-step window, from the same runs.
 
-    After the guess from the fine ends, each round runs the window about the secant's next
-    code. Its codes lie one apart about the middle, so 4 GHz falls between two of them and the
-    code there is run if it is not one of them. The window of the code nearest 4 GHz is then
-    completed. A guess more than 64 codes out takes another round.
+    After the guess from the fine ends, the first round runs the window about the secant's next
+    code. Its codes lie one apart about the middle, so 4 GHz mostly falls between two of them,
+    and the code there is run if it is not one of them. Where every window code lies on one
+    side of 4 GHz (the secant can miss by a few codes), each further round runs only the
+    secant's next code. The window of the code nearest 4 GHz is then completed.
     """
     guess, slope = first_guess(band, ends)
     known = {}
@@ -710,13 +740,19 @@ def code_and_steps(runner, band, temp, ends):
         known.update(zip(codes, runner.points([(band, c) for c in codes], temp)))
 
     run([guess])
-    for _ in range(CODE_ROUNDS):
+    for round_ in range(CODE_ROUNDS):
         best = nearest_code(known)
         error = 1 / known[best] - 1 / TARGET_GHZ
         centre = min(max(best + int(round(-error / slope)), 0), FINE_TOP)
-        spice.progress(f"fine {best} reads {1e3 * error:+.3f} ps from 250 ps, window about "
-                       f"fine {centre}")
-        run(window_codes(centre))
+        if round_ == 0:
+            spice.progress(f"fine {best} reads {1e3 * error:+.3f} ps from 250 ps, window about "
+                           f"fine {centre}")
+            run(window_codes(centre))
+        else:
+            centre = next_unknown(centre, -np.sign(error / slope), known)
+            spice.progress(f"fine {best} reads {1e3 * error:+.3f} ps from 250 ps, next fine "
+                           f"{centre}")
+            run([centre])
         crossing = crossing_code(known)
         if crossing is None and 0 < centre < FINE_TOP:
             continue
@@ -726,6 +762,14 @@ def code_and_steps(runner, band, temp, ends):
         run(window_codes(code, known))
         return code, known
     raise spice.SimulationError(f"4 GHz not bracketed in band {band} after {CODE_ROUNDS} rounds")
+
+
+def next_unknown(code, direction, known):
+    """code, or the first code from it in direction that has not been run, within the range."""
+    step = int(direction) or 1
+    while code in known and 0 < code < FINE_TOP:
+        code += step
+    return code
 
 
 def rise_times_ps(time, value, vdd, start):
@@ -1094,10 +1138,10 @@ def kick_changes(first_ps):
     return changes, changes[-1][0] + hold + 100.0
 
 
-def kick_figures(edges, changes, start_code=KICK_START):
+def kick_figures(edges, changes):
     """Phase kick in ps of every change of the chain but the bridge, each with its two codes."""
     kicks = []
-    codes = [start_code] + [code for _, code in changes]
+    codes = [KICK_START] + [code for _, code in changes]
     for index, (time, code) in enumerate(changes):
         if index != KICK_BRIDGE:
             kicks.append((codes[index], code, change_kick(edges, time)))
@@ -1105,21 +1149,17 @@ def kick_figures(edges, changes, start_code=KICK_START):
 
 
 def settle_changes():
-    """Fine changes of the settling run as (time in ps, code), and the stop.
-
-    The ring starts at mid code, and one thermometer line turns off at SETTLE_OFF_PS. Both
-    events are followed for SETTLE_LATE_NS, then the kick chain runs."""
-    follow = 1e3 * (SETTLE_LATE_NS + 0.5)
-    chain, stop = kick_changes(SETTLE_OFF_PS + CODE_EDGE_PS + follow)
-    return [(SETTLE_OFF_PS, KICK_START)] + chain, stop
+    """Time in ps at which the settling run turns one thermometer line off, and its stop, once
+    the start and the turn-off have both been followed for SETTLE_LATE_NS."""
+    return SETTLE_OFF_PS, SETTLE_OFF_PS + CODE_EDGE_PS + 1e3 * (SETTLE_LATE_NS + 0.5)
 
 
-def settle_figures(edges, changes):
-    """Period changes in ppm after the start and after the thermometer line turns off, and the
-    kicks of the chain, from the settling run's rising fb edges."""
+def settle_figures(edges, off_ps):
+    """Period changes in ppm after the start and after the thermometer line turns off, from the
+    settling run's rising fb edges."""
     after_start = settle_ppm(edges, RELEASE_PS * 1e-12)
-    after_off = settle_ppm(edges, (changes[0][0] + CODE_EDGE_PS) * 1e-12)
-    return after_start, after_off, kick_figures(edges, changes[1:], changes[0][1])
+    after_off = settle_ppm(edges, (off_ps + CODE_EDGE_PS) * 1e-12)
+    return after_start, after_off
 
 
 def change_kick(edges, change_ps):
@@ -1138,15 +1178,15 @@ def report_kicks(kicks):
 
 def settling(runner, band, temp):
     """Worst period change from 5 to 50 ns after a start and after the largest fine bit turns
-    off, and the kicks of the 1023 to 1024 and 2047 to 2048 changes and back, from one run.
+    off, from one run.
 
-    The run starts at mid code, as the band search leaves the ring, and goes to 1024 once the
-    ring runs, so that fine11 and one thermometer line turn off while the binary cells stay off
-    from the start. The kick chain follows, so the first fit before a change sees plates that
-    have settled for SETTLE_LATE_NS.
+    The run starts at mid code, as the band search leaves the ring, and goes to KICK_START
+    once the ring runs, so that fine11 and one thermometer line turn off while the binary cells
+    stay off from the start. Only fine10 and fine11 change, so the other fine bits are set on
+    their pins and the run costs a fifth less than with every driver.
     """
     env = runner.env
-    changes, stop = settle_changes()
+    off, stop = settle_changes()
     name = "settle"
     control = f""".tran {STEP} {stop * 1e-12:.6g} 0 {STEP}
 .control
@@ -1154,15 +1194,15 @@ run
 wrdata {name}.txt v(fb)
 .endc"""
     simulate(name, deck(env, name, band, FINE_MID, temp, free_running(env), control,
-                        changes=changes))
+                        changes=[(off, KICK_START)]))
     runner.count += 1
     time, value = spice.read_table(runner.folder / f"{name}.txt")[:2]
     edges = measure.crossings(time, value, env["vdd"] / 2, "rise")
-    after_start, after_off, kicks = settle_figures(edges, changes)
+    after_start, after_off = settle_figures(edges, off)
     spice.progress(f"period change from {SETTLE_EARLY_NS:g} to {SETTLE_LATE_NS:g} ns: "
                    f"{after_start:.1f} ppm after the start, {after_off:.1f} ppm after fine bit "
                    f"{TOGGLE_BIT} turns off")
-    return max(after_start, after_off), report_kicks(kicks)
+    return max(after_start, after_off)
 
 
 def window_steps(code, span=LSB_SPAN, top=FINE_TOP, measured=()):
@@ -1311,11 +1351,10 @@ def body():
                 return function(*args)
         timed[name] = background.submit(job)
 
-    # Take the kicks from the settling run where it runs, else from a run of their own
+    # Start the settling and the kicks, which need only the band
     if settle:
         later("settling run", settling, runner, band, temp)
-    else:
-        later("kick run", kick_run, runner, band, temp)
+    later("kick run", kick_run, runner, band, temp)
 
     # Take the drift to the other temperature end beside the code search
     def other_end(other):
@@ -1323,8 +1362,7 @@ def body():
         name = f"mids_{lead}_{band}_t{other:g}"
         codes = [(lead, FINE_MID), (band, FINE_MID)]
         periods = [1e3 / mids.get(lead, middle), 1e3 / middle]
-        return runner.hold_all(name, codes, periods, other, first_ps=MID_SETTLE_PS, count=2,
-                               step=STEP)[1]
+        return runner.hold_all(name, codes, periods, other, first_ps=MID_SETTLE_PS, count=2)[1]
 
     for other in others:
         later(f"mid code at {other:g} C", other_end, other)
@@ -1438,10 +1476,9 @@ def body():
     spice.figure("window_edges_ok", edges_ok)
     spice.figure("residue_ps", residue)
     spice.figure("fmax_all_off_ghz", top[0])
-    kicks = results["settling run"][1] if settle else results["kick run"]
-    spice.figure("carry_kick_ps", worst_kick(kicks))
+    spice.figure("carry_kick_ps", worst_kick(results["kick run"]))
     if settle:
-        spice.figure("settle_ppm", results["settling run"][0])
+        spice.figure("settle_ppm", results["settling run"])
     if long_runs:
         spice.figure("residue_mismatch_ps", mismatch)
         spice.figure("supply_ppm_per_pct", results["supply runs"])

@@ -424,6 +424,25 @@ def test_code_search_finds_4ghz_and_every_window_code(crossing, bow):
     assert len(set(runner.runs)) <= len(dco.window_codes(code)) + 4
 
 
+class CurvedRunner(LineRunner):
+    """Point runs whose period bows away from the secant's line."""
+
+    def frequency(self, fine):
+        offset = fine - self.crossing
+        return 1e3 / (250.0 + self.slope * offset + 2e-5 * offset * offset)
+
+
+@pytest.mark.parametrize("crossing", [1982.4, 1981.8])
+def test_code_search_runs_single_codes_when_the_window_misses_4ghz(crossing):
+    print("a window whose codes all lie above 4 GHz is followed by single codes")
+    runner = CurvedRunner(crossing)
+    ends = runner.frequency(0), 1.003 * runner.frequency(dco.FINE_MID), runner.frequency(dco.FINE_TOP)
+    code, known = dco.code_and_steps(runner, 8, 0.0, ends)
+    assert code == round(crossing)
+    assert set(dco.window_codes(code, known)) <= set(known)
+    assert len(set(runner.runs)) <= len(dco.window_codes(code)) + 5
+
+
 def test_code_search_runs_no_code_twice_and_takes_the_guess_first():
     runner = LineRunner(1879.3)
     ends = ends_of(runner, 1.002)
@@ -577,84 +596,105 @@ def test_code_search_runs_no_more_codes_than_the_guess_and_one_window():
 
 # Check the settling run's figures
 
-def settling_edges(kicks=(0.5, -1.0, 0.0, -2.0, 0.3), creep_ppm=20.0, stop_ps=None):
-    """Rising fb edges of a ring whose period creeps down after the start, runs 0.01 % faster
-    after the thermometer line turns off and jumps in phase by the given kicks at the changes
-    of the chain."""
-    changes, stop = dco.settle_changes()
+def settling_edges(creep_ppm=20.0, stop_ps=None, shift_ppm=-100.0):
+    """Rising fb edges of a ring whose period creeps down after the start and steps by
+    shift_ppm when the thermometer line turns off."""
+    off, stop = dco.settle_changes()
     stop = stop if stop_ps is None else stop_ps
-    off = changes[0][0] + dco.CODE_EDGE_PS / 2
-    middles = {time + dco.CODE_EDGE_PS / 2: kick for (time, _), kick in zip(changes[1:], kicks)}
     edges, time = [], 40.0
     while time < stop:
         period = 250.0 * (1 + creep_ppm * 1e-6 * math.exp(-time / 1e4))
-        if time >= off:
-            period *= 0.9999
-        following = time + period
+        if time >= off + dco.CODE_EDGE_PS / 2:
+            period *= 1 + shift_ppm * 1e-6
+        time += period
+        edges.append(time * 1e-12)
+    return np.array(edges)
+
+
+def test_settle_figures_of_a_known_run():
+    print("a 20 ppm creep with a 10 us time constant, read from 5 to 50 ns after each event")
+    off, _ = dco.settle_changes()
+    after_start, after_off = dco.settle_figures(settling_edges(), off)
+    # the 8-period means centre near 6 and 49 ns after each event
+    assert after_start == pytest.approx(20.0 * (math.exp(-0.6) - math.exp(-4.9)), abs=0.3)
+    assert after_off == pytest.approx(20.0 * (math.exp(-0.65) - math.exp(-4.95)), abs=0.3)
+
+
+def test_settle_figures_of_a_settled_ring_are_small():
+    off, _ = dco.settle_changes()
+    assert max(dco.settle_figures(settling_edges(creep_ppm=0.0), off)) < 0.01
+
+
+def test_settle_changes_leave_both_events_their_whole_follow():
+    off, stop = dco.settle_changes()
+    assert dco.RELEASE_PS < off < dco.RELEASE_PS + 1e3 * dco.SETTLE_EARLY_NS
+    assert stop >= off + dco.CODE_EDGE_PS + 1e3 * dco.SETTLE_LATE_NS + 300.0
+    assert stop < off + 1e3 * (dco.SETTLE_LATE_NS + 1.0)
+
+
+def test_settle_turns_fine11_and_one_thermometer_line_off_only():
+    start, end = dco.FINE_MID, dco.KICK_START
+    assert start >> 11 & 1 and not end >> 11 & 1
+    assert end & (1 << 11) - 1 == 1 << 10
+    assert start & (1 << 10) - 1 == 0 and end & (1 << 10) - 1 == 0
+
+
+def test_settle_figures_fail_on_a_run_cut_short():
+    off, stop = dco.settle_changes()
+    with pytest.raises(ValueError):
+        dco.settle_figures(settling_edges(stop_ps=stop - 800.0), off)
+    with pytest.raises(ValueError):
+        dco.settle_figures(settling_edges(stop_ps=4000.0), off)
+
+
+# Check the kick chain
+
+def chain_edges(kicks, stop_ps=None):
+    """Rising fb edges of a 250 ps ring kicked in phase at each change of the kick chain."""
+    changes, stop = dco.kick_changes(1e3 * dco.KICK_LEAD_NS)
+    stop = stop if stop_ps is None else stop_ps
+    middles = {time + dco.CODE_EDGE_PS / 2: kick for (time, _), kick in zip(changes, kicks)}
+    edges, time = [], 40.0
+    while time < stop:
+        following = time + 250.0
         for middle, kick in list(middles.items()):
             if time < middle <= following:
                 following += kick
                 del middles[middle]
         time = following
         edges.append(time * 1e-12)
-    return np.array(edges)
+    return changes, np.array(edges)
 
 
-def test_settle_figures_of_a_known_run():
-    print("settling of a known creep, with a kick at each change of the chain")
-    changes, _ = dco.settle_changes()
-    after_start, after_off, kicks = dco.settle_figures(settling_edges(), changes)
-    # the 8-period means centre near 6 and 49 ns after the start
-    expected = 20.0 * (math.exp(-0.6) - math.exp(-4.9))
-    assert after_start == pytest.approx(expected, abs=0.3)
-    assert after_off == pytest.approx(20.0 * (math.exp(-0.65) - math.exp(-4.95)), abs=0.3)
+def test_kick_figures_keep_each_kick_with_its_change():
+    print("kicks of 0.5, -1.0, (bridge 0.0), -2.0 and 0.3 ps at the five changes")
+    changes, edges = chain_edges((0.5, -1.0, 0.0, -2.0, 0.3))
+    kicks = dco.kick_figures(edges, changes)
     assert [(low, high) for low, high, _ in kicks] == [(1024, 1023), (1023, 1024), (2047, 2048),
                                                        (2048, 2047)]
     assert [kick for _, _, kick in kicks] == pytest.approx([0.5, -1.0, -2.0, 0.3], abs=0.05)
+    changes, edges = chain_edges((-0.2, 3.0, 0.0, 0.1, -0.4))
+    values = [kick for _, _, kick in dco.kick_figures(edges, changes)]
+    assert dco.worst_kick(values) == pytest.approx(3.0, abs=0.05)
 
 
-def test_settle_figures_keep_each_kick_with_its_change():
-    changes, _ = dco.settle_changes()
-    edges = settling_edges(kicks=(-0.2, 3.0, 0.0, 0.1, -0.4))
-    kicks = [kick for _, _, kick in dco.settle_figures(edges, changes)[2]]
-    assert kicks == pytest.approx([-0.2, 3.0, 0.1, -0.4], abs=0.05)
-    assert dco.worst_kick(kicks) == pytest.approx(3.0, abs=0.05)
+def test_kick_figures_skip_only_the_bridge():
+    changes, edges = chain_edges((0.0, 0.0, 1.5, 0.0, 0.0))
+    assert dco.worst_kick([kick for _, _, kick in dco.kick_figures(edges, changes)]) < 0.05
 
 
-def test_settle_figures_skip_only_the_bridge():
-    changes, _ = dco.settle_changes()
-    edges = settling_edges(kicks=(0.0, 0.0, 1.5, 0.0, 0.0))
-    kicks = [kick for _, _, kick in dco.settle_figures(edges, changes)[2]]
-    assert dco.worst_kick(kicks) < 0.05
-
-
-def test_settle_changes_leave_each_event_its_whole_follow():
-    changes, stop = dco.settle_changes()
-    off, first = changes[0][0], changes[1][0]
-    assert changes[0][1] == dco.KICK_START and changes[0][1] < dco.FINE_MID
-    assert dco.RELEASE_PS < off < dco.RELEASE_PS + 1e3 * dco.SETTLE_EARLY_NS
-    assert first >= off + dco.CODE_EDGE_PS + 1e3 * dco.SETTLE_LATE_NS
-    hold = 1e3 * (dco.KICK_GUARD_NS + dco.KICK_FIT_NS)
-    assert all(b[0] - a[0] >= hold for a, b in zip(changes[1:], changes[2:]))
-    assert stop > changes[-1][0] + hold
-
-
-def test_settle_changes_turn_fine11_off_and_only_cells_on_at_the_bridge():
-    changes, _ = dco.settle_changes()
-    codes = [dco.FINE_MID] + [code for _, code in changes]
-    assert codes[0] >> 11 & 1 and not codes[1] >> 11 & 1
-    before, after = codes[dco.KICK_BRIDGE + 1], codes[dco.KICK_BRIDGE + 2]
+def test_kick_chain_bridge_turns_cells_on_only():
+    codes = [dco.KICK_START, *dco.KICK_CHAIN]
+    before, after = codes[dco.KICK_BRIDGE], codes[dco.KICK_BRIDGE + 1]
     assert before & ~after == 0 and after & ~before
-    kicked = {(a, b) for a, b in zip(codes[1:], codes[2:])}
-    assert {(1023, 1024), (1024, 1023), (2047, 2048), (2048, 2047)} <= kicked
+    pairs = set(zip(codes, codes[1:]))
+    assert {(1023, 1024), (1024, 1023), (2047, 2048), (2048, 2047)} <= pairs
 
 
-def test_settle_figures_fail_on_a_run_cut_short():
-    changes, _ = dco.settle_changes()
+def test_kick_figures_fail_on_a_run_cut_short():
+    changes, edges = chain_edges((0.5, -1.0, 0.0, -2.0, 0.3), stop_ps=15500.0)
     with pytest.raises(ValueError):
-        dco.settle_figures(settling_edges(stop_ps=changes[-1][0] + 1500.0), changes)
-    with pytest.raises(ValueError):
-        dco.settle_figures(settling_edges(stop_ps=40000.0), changes)
+        dco.kick_figures(edges, changes)
 
 
 def test_kick_chain_starts_after_its_lead():

@@ -69,9 +69,12 @@ def test_held_periods_fail_on_garbled_input():
 # Check the stepped code sources
 
 def driver_input(text, name, time):
-    """Value of one stepped driver input at a time in seconds, from its deck line."""
+    """Logic level of one code bit at a time in seconds, from its source line: a driver input,
+    the gate of a held driver's output stage (the complement) or the pin itself."""
     line = next(row for row in text.splitlines() if row.startswith(f"v{name} "))
-    source = line.split(None, 3)[3]
+    node, source = line.split(None, 3)[1::2]
+    if node.endswith("_gate"):
+        return VDD - float(source)
     if not source.startswith("pwl("):
         return float(source)
     numbers = [float(value.rstrip("p")) for value in source[4:-1].split()]
@@ -82,7 +85,7 @@ def driver_input(text, name, time):
 def test_stepped_levels_follow_each_code():
     steps = [(0.0, 31, 4095), (500.0, 30, 4095), (1000.0, 7, 0)]
     text = dco.stepped_levels({"vdd": VDD}, steps)
-    assert text.count("gc_code_driver") == 17
+    assert text.count("gc_code_driver") == 15 and text.count(dco.HELD_DRIVER) == 2
     for time, band, fine in [(400e-12, 31, 4095), (900e-12, 30, 4095), (1400e-12, 7, 0)]:
         for bit in range(5):
             assert driver_input(text, f"band{bit}", time) == pytest.approx(
@@ -102,19 +105,46 @@ def test_stepped_levels_ramp_through_the_code_edge():
     assert driver_input(text, "band1", 600e-12) == pytest.approx(0.0)
 
 
-def test_held_fine_bits_are_set_on_the_pin_and_band_bits_keep_their_drivers():
-    print("fine bits that never change have no driver, band bits always have one")
+def test_held_fine_bits_are_set_on_the_pin_and_held_band_bits_keep_the_output_stage():
+    print("fine bits that never change have no driver, held band bits keep the output stage")
     text = dco.stepped_levels({"vdd": VDD}, [(0.0, 8, 2048), (500.0, 9, 1024)])
-    assert text.count("gc_code_driver") == 5 + 2
+    assert text.count("gc_code_driver") == 1 + 2 and text.count(dco.HELD_DRIVER) == 4
     for bit in (10, 11):
         assert f"xdrv_fine{bit} fine{bit}_in " in text
     for bit in range(10):
         assert f"vfine{bit} fine{bit} 0 0\n" in text + "\n"
         assert f"xdrv_fine{bit} " not in text
-    assert "xdrv_band0 band0_in " in text and "vband3 band3_in 0 0.7" in text
+    assert "xdrv_band0 band0_in " in text
+    assert f"vband3 band3_gate 0 0\nxdrv_band3 band3_gate vdd_code 0 band3 {dco.HELD_DRIVER}" in text
+    assert "vband1 band1_gate 0 0.7" in text
     held = dco.levels({"vdd": VDD}, 8, 4095)
-    assert held.count("gc_code_driver") == 5
+    assert "gc_code_driver" not in held and held.count(dco.HELD_DRIVER) == 5
     assert "vfine11 fine11 0 0.7" in held
+
+
+KIT_DRIVER = """.subckt gc_code_driver A VDD VSS Y
+NMM3 Y AN VSS VSS nmos_rvt l=20n nfin=6
+NMM2 AN A VSS VSS nmos_rvt l=20n nfin=2
+NMM0 Y AN VDD VDD pmos_rvt l=20n nfin=6
+NMM1 AN A VDD VDD pmos_rvt l=20n nfin=2
+.ends gc_code_driver
+"""
+
+
+def test_held_driver_keeps_the_output_stage_only():
+    text = dco.held_driver(KIT_DRIVER)
+    assert text.splitlines()[0] == f".subckt {dco.HELD_DRIVER} AN VDD VSS Y"
+    assert "NMM3 Y AN VSS VSS nmos_rvt l=20n nfin=6" in text
+    assert "NMM0 Y AN VDD VDD pmos_rvt l=20n nfin=6" in text
+    assert " A " not in text and "NMM2" not in text
+
+
+@pytest.mark.parametrize("text", ["", KIT_DRIVER.replace("NMM0 Y AN VDD", "NMM0 Y A VDD"),
+                                  KIT_DRIVER.replace("NMM3 Y AN VSS VSS", "NMM3 Y AN VDD VDD"),
+                                  "\n".join(KIT_DRIVER.splitlines()[1:])])
+def test_held_driver_fails_on_a_driver_it_cannot_split(text):
+    with pytest.raises(spice.SimulationError):
+        dco.held_driver(text)
 
 
 def test_stepped_levels_fail_on_bad_steps():
@@ -273,10 +303,28 @@ def test_hold_keeps_the_codes_before_a_time_step_failure_and_runs_the_rest_again
     values = runner.hold("sweep", codes, guess, 0.0, first_ps=500.0)
     assert values == pytest.approx([1e3 / periods[code] for code in codes], rel=1e-9)
     assert [name for name, _, _ in runner.runs] == ["sweep", "sweep_rest1"]
-    assert [code[1:] for code in runner.runs[1][1]] == codes[2:]
+    assert [code[1:] for code in runner.runs[1][1]] == codes[1:]
     assert runner.steps == [dco.LONG_STEP, dco.LONG_STEP]
     first = runner.runs[1][1][1][0]
     assert first >= dco.FIRST_SETTLE_PS
+
+
+def test_a_later_run_reads_its_first_code_after_a_change():
+    print("the lead code's own reading is not kept: its period is wrong on purpose")
+    periods = {(31, 0): 320.0, (30, 0): 316.0, (28, 0): 307.0}
+    codes = list(periods)
+    guess = [periods[code] for code in codes]
+    _, windows, _ = dco.hold_plan(codes, guess, 500.0)
+
+    class Drifting(SyntheticRunner):
+        def stepped(self, name, steps, temp, stop_ps, step=dco.LONG_STEP):
+            if name.endswith("rest1"):
+                self.periods = {**self.periods, (30, 0): 330.0}
+            return super().stepped(name, steps, temp, stop_ps, step)
+
+    runner = Drifting(periods, stops=[1e12 * windows[1][1] + 10.0])
+    values = runner.hold("sweep", codes, guess, 0.0, first_ps=500.0)
+    assert values == pytest.approx([1e3 / periods[code] for code in codes], rel=1e-9)
 
 
 def test_hold_falls_back_to_the_fine_step_and_then_fails():
@@ -334,12 +382,11 @@ def test_hold_waits_longer_after_a_high_band_bit_turns_off():
                                  + dco.HOLD_PERIODS * dco.HOLD_STRETCH * 290.0)
 
 
-def test_mid_codes_run_at_the_fine_step_and_holds_at_the_long_one():
+def test_mid_codes_and_holds_run_at_the_long_step():
     periods = {(9, dco.FINE_MID): 257.0, (8, dco.FINE_MID): 251.0, (7, dco.FINE_MID): 245.0}
     runner = SyntheticRunner(periods)
     guess = {band: 1e3 / periods[(band, dco.FINE_MID)] for band in (9, 8, 7)}
     mids = runner.mids([9, 8, 7], 0.0, guess)
     assert mids[8] == pytest.approx(1e3 / 251.0, rel=1e-9)
-    assert runner.steps == [dco.STEP]
     runner.hold("sweep", [(9, dco.FINE_MID)], [257.0], 0.0, first_ps=500.0)
-    assert runner.steps == [dco.STEP, dco.LONG_STEP]
+    assert runner.steps == [dco.LONG_STEP, dco.LONG_STEP]
