@@ -84,7 +84,7 @@ KICK_FIT_PS = 1000.0
 # Quantities that the model takes at both temperature ends, linear between them
 END_KEYS = ("div_delay_ps", "ref_path_ps", "bbpd_offset_ps", "apd_offset_ps")
 MODEL_FIGURES = ("rj_ps", "ramp_slips", "ramp_lock_lost", "loop_bw_mhz", "n_unlocked",
-                 "cold_start_us", "rest_period_error_ps", "rest_spur_dbc",
+                 "cold_start_us", "rest_period_error_ps", "rest_spur_dbc", "carry_unlocked",
                  "carry_period_error_ps", "carry_spur_dbc")
 SCALAR_KEYS = ("vdd", "temp_c", "n", "ref_period_ps", "div_delay_ps", "bbpd_offset_ps",
                "apd_offset_ps", "mux_residue_ps", "injection_carry", "ref_path_ps",

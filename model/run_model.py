@@ -172,8 +172,9 @@ def carry_crossings(path, carry, cycles):
 
 
 def carry_runs(binary, table, values, out, study, lock_text):
-    """The loop warm-started at each carry with the ring rescaled so that it rests across it:
-    its period error and spur over CARRY_CYCLES locked cycles.
+    """The loop warm-started below each carry with the ring rescaled so that it rests across it:
+    the period error, spur and crossings over CARRY_CYCLES cycles of each carry at which it held
+    lock, the count of carries at which it did not, and the count of failed checks.
 
     The scale gives the carry less half a code of the band that the noiseless cold start locked
     in the period of that lock's own code.
@@ -183,7 +184,7 @@ def carry_runs(binary, table, values, out, study, lock_text):
         raise simulate.ModelError("the noiseless jitter run printed no lock line")
     band, rest, trim = (int(found.group(k)) for k in (1, 2, 3))
     ref_ps, n, temp = values["ref_period_ps"], values["n"], values["temp_c"]
-    results = {}
+    results, unlocked, failures = {}, 0, 0
     for carry in CARRIES:
         scale = (params.period(values, band, rest, temp)
                  / params.period(values, band, carry - 0.5, temp))
@@ -196,10 +197,16 @@ def carry_runs(binary, table, values, out, study, lock_text):
                                     dco_scale=f"{scale:.9f}", **study)
         ended = re.search(r"^warm codes at the end: band (\d+) fine (\d+) trim (\d+), "
                           r"locked (\d)$", text, re.M)
-        if (result["failures"] or not ended or ended.group(4) != "1"
-                or result.get("warm_slips", 1) != 0 or result.get("warm_lock_lost", 1) != 0):
-            raise simulate.ModelError(f"{name}: the loop did not hold lock across the carry "
-                                      f"({result['failures']:.0f} failed checks)")
+        if not ended:
+            raise simulate.ModelError(f"{name} printed no end codes")
+        failures += int(result["failures"])
+        if (ended.group(4) != "1" or result.get("warm_slips", 1) != 0
+                or result.get("warm_lock_lost", 1) != 0):
+            unlocked += 1
+            progress(f"{name}: ring scaled by {scale:.6f} from band {band} fine {rest}, the loop "
+                     f"did not hold lock ({result.get('warm_slips', -1):.0f} slips, ending in "
+                     f"band {ended.group(1)} fine {ended.group(2)} unlocked)")
+            continue
         crossed = carry_crossings(cycles, carry, CARRY_CYCLES)
         if crossed == 0:
             raise simulate.ModelError(f"{name}: fine never crossed {carry} in {CARRY_CYCLES} "
@@ -210,7 +217,7 @@ def carry_runs(binary, table, values, out, study, lock_text):
                  f"fine {ended.group(2)} at the end, across {carry} {crossed} times in "
                  f"{CARRY_CYCLES} cycles: period error {results[carry][0]:.3f} ps, spur "
                  f"{results[carry][1]:.1f} dBc")
-    return results
+    return results, unlocked, failures
 
 
 def main():
@@ -298,11 +305,16 @@ def main():
     else:
         progress(f"rest: without noise the loop's period error is {rest_figures[0]:.3f} ps and "
                  f"its spur {rest_figures[1]:.1f} dBc at its own code")
-        carried = carry_runs(binary, table, values, out, study, lock_text)
+        carried, unlocked, failed = carry_runs(binary, table, values, out, study, lock_text)
+        failures += failed
         figure("rest_period_error_ps", rest_figures[0])
         figure("rest_spur_dbc", rest_figures[1])
-        figure("carry_period_error_ps", max(value[0] for value in carried.values()))
-        figure("carry_spur_dbc", max(value[1] for value in carried.values()))
+        figure("carry_unlocked", unlocked)
+        if carried:
+            figure("carry_period_error_ps", max(value[0] for value in carried.values()))
+            figure("carry_spur_dbc", max(value[1] for value in carried.values()))
+        else:
+            unrunnable += ["carry_period_error_ps", "carry_spur_dbc"]
 
     # Reference frequency steps in TRACK
     result, text = simulate.run(binary, table, "step", out, "step", cycles=out / "step_cycles.txt",

@@ -601,3 +601,34 @@ def test_hysteresis_widens_the_limit_cycle_by_its_size(testbench):
     print(f"swings {swings} ps")
     assert swings[1] - swings[0] == pytest.approx(1.5, abs=0.6)
     assert swings[2] - swings[1] == pytest.approx(1.5, abs=0.6)
+
+
+def test_carry_runs_count_a_carry_that_did_not_hold_lock(tmp_path, monkeypatch):
+    print("the loop holds lock across 2048 and not across 1024, with one failed check")
+    values = params.read(NOMINAL)
+    lock = "lock before the edge log: locked after 1500 cycles (6.00 us), band 12 fine 2079 trim 201\n"
+    asked = []
+
+    def run(binary, table, scenario, out, name, **options):
+        asked.append((scenario, name, options["fine"], options["band"], options["trim"]))
+        carry = int(name.split("_")[1])
+        if carry == 2048:
+            locked_log(Path(options["edges"]), error_ps=1.0)
+            codes = [2047, 2048] * 2100
+            Path(options["cycles"]).write_text("".join(
+                f"{k} 5 12 {code} 201 16 1 1 0.1 0 25 1 0\n" for k, code in enumerate(codes, 1)))
+            return ({"failures": 0.0, "warm_slips": 0.0, "warm_lock_lost": 0.0},
+                    "warm codes at the end: band 12 fine 2048 trim 201, locked 1\n")
+        return ({"failures": 1.0, "warm_slips": 1.0, "warm_lock_lost": 0.0},
+                "warm codes at the end: band 3 fine 1444 trim 345, locked 0\n")
+
+    monkeypatch.setattr(simulate, "run", run)
+    results, unlocked, failures = run_model.carry_runs("tb", "tab", values, tmp_path, {}, lock)
+    assert unlocked == 1 and failures == 1
+    assert list(results) == [2048]
+    assert results[2048][0] == pytest.approx(16 / 15, rel=0.02)
+    assert results[2048][2] == 4095
+    assert [(fine, band, trim) for _, _, fine, band, trim in asked] == [
+        (2048 - run_model.CARRY_START_CODES, 12, 201), (1024 - run_model.CARRY_START_CODES, 12, 201)]
+    with pytest.raises(simulate.ModelError, match="lock line"):
+        run_model.carry_runs("tb", "tab", values, tmp_path, {}, "no lock here\n")

@@ -9,6 +9,13 @@ model from it. Nothing is shared with the model bench and nothing is cached. The
 left out, because both loops run without noise here. You run it at one corner with
 ``signoff sim signoff/gullclock.toml agree --corner tt``.
 
+Two measurements differ from the model bench's. The band rows are measured at the corner's own
+temperature only and stand for both ends of the table, because the model runs at that
+temperature alone. gc_bbpd's flip is searched as the model bench searches it and then run as a
+staircase about it, which gives the flip going up and going down, and the model takes their
+midpoint as ``bbpd_offset_ps`` and their difference as ``bbpd_hysteresis_ps``
+(doc/notes/model-kicks.rst).
+
 How the run is set up
 ---------------------
 

@@ -78,6 +78,20 @@ injection_carry   share of the ring's own phase that it keeps across an injectio
                   same two runs. Each goes on to the fifth fb rise after the injection, and
                   the carry is minus the slope of that rise less ref_inj over the placement
                   (doc/notes/model-injection-carry.rst).
+kick_2048_up_ps,  phase kick of the ring's fb edges when fine steps from 2047 to 2048 and back,
+kick_2048_down_ps in the band of the ring's code at the corner's temperature. gc_dco starts
+                  settled at 2047, steps to 2048 after 2 ns and back 2 ns later, with every
+                  fine bit driven through the kit driver. Each kick is the lag of the edges
+                  from 1 to 2 ns after the change behind the line through the edges of the
+                  nanosecond before it (``dco.phase_kick``), so a change of period alone
+                  gives none.
+kick_1024_up_ps,  the same for fine 1023 to 1024 and back. The model takes it for the 3071 to
+kick_1024_down_ps 3072 carry too, because the same cells switch.
+div_delay_tc,     ps per °C of div_delay_ps, ref_path_ps, bbpd_offset_ps and apd_offset_ps
+ref_path_tc,      between 0 and 100 °C. At an end other than the corner's own temperature the
+bbpd_offset_tc,   window run is repeated at the same code, the delay line run at trim 0 only,
+apd_offset_tc     and each detector's search is one run of 12 cycles about the corner's flip
+                  (±4 ps bang-bang, ±1.6 ps aperture), widening as the first search does.
 ring_thermal_ps   white jitter of the free ring, rms a period (noise budget below).
 ring_flicker_ps   rms change of the mean period from one reference cycle to the next, caused
                   by flicker noise.
