@@ -23,6 +23,7 @@ STEP = "1p"
 # resolution. The fine steps, kicks, window and settling keep 1 ps (doc/notes/dco-bench-time.rst).
 LONG_STEP = "2p"
 FINE_STOP = 3.0e-9
+POINT_SLACK = 0.02
 SKIP_EDGES = 2
 SLOWEST_GHZ = 1.5
 EDGE_PS = 31.25  # 25 ps from 10 to 90 %
@@ -75,11 +76,13 @@ SETTLE_TEMP = 100.0
 SETTLE_OFF_PS = 500.0
 
 # Kick chain: fine codes one every KICK_GUARD_NS + KICK_FIT_NS after the lead, from KICK_START.
-# The change from 1024 to 2047 turns cells on only, which settle at once, so it is the bridge
-# to the 2047 to 2048 pair and its own kick is not taken.
+# The change from 1024 to 2047 turns cells on only, which settle within a period, so it is the
+# bridge to the 2047 to 2048 pair, held only KICK_BRIDGE_NS beyond the next kick's fit, and its
+# own kick is not taken.
 KICK_START = 1024
 KICK_CHAIN = (1023, 1024, 2047, 2048, 2047)
 KICK_BRIDGE = 2
+KICK_BRIDGE_NS = 0.3
 
 PORTS = ("ref_inj selb band0 band1 band2 band3 band4 "
          + " ".join(f"fine{k}" for k in range(12)) + " fb ck cmp_ref cmp_fb ck_early vdd 0")
@@ -320,20 +323,36 @@ class Runner:
         self.env = env
         self.folder = spice.workdir()
         self.known = {}
+        self.point_stops = {}
         self.count = 0
         self.lock = threading.Lock()
 
     def point(self, band, fine, temp):
         """Frequency at one code from a deck of its own, started at the operating point.
 
-        The run lasts FINE_STOP and the mean is taken from the third rising edge on, so that
-        codes compared with each other see the same start and the same measuring window.
+        The mean is taken from the third rising edge to the last before FINE_STOP, so that codes
+        compared with each other see the same start and the same measuring window. The first
+        run of a band lasts FINE_STOP, and the others stop just after the last edge they need.
         """
         key = (band, fine, temp)
         if key in self.known:
             return self.known[key]
         name = f"f_b{band}_f{fine}_t{temp:g}_long"
-        control = f""".tran {STEP} {FINE_STOP:.4g} 0 {STEP}
+        with self.lock:
+            plan = self.point_stops.get((band, temp))
+        value, edges = self._point_run(name, band, fine, temp, plan[0] if plan else FINE_STOP)
+        if plan and not short_run_holds(edges, value, *plan):
+            spice.progress(f"{name}: the short run missed an edge, run again to "
+                           f"{FINE_STOP * 1e9:g} ns")
+            value, edges = self._point_run(name, band, fine, temp, FINE_STOP)
+        if not plan:
+            with self.lock:
+                self.point_stops.setdefault((band, temp), point_stop(edges, value))
+        self.known[key] = value
+        return value
+
+    def _point_run(self, name, band, fine, temp, stop):
+        control = f""".tran {STEP} {stop:.6g} 0 {STEP}
 .control
 run
 wrdata {name}.txt v(fb) i(vsup)
@@ -341,11 +360,12 @@ wrdata {name}.txt v(fb) i(vsup)
         simulate(name, deck(self.env, f"band {band} fine {fine}", band, fine, temp,
                              free_running(self.env), control))
         self._count()
-        value = frequency(self.folder / f"{name}.txt", self.env, least=8)
+        time, fb = spice.read_table(self.folder / f"{name}.txt")[:2]
+        edges = measure.crossings(time, fb, self.env["vdd"] / 2, "rise")
+        value = edge_frequency(time, fb, self.env["vdd"], least=8)
         if value is None:
-            raise spice.SimulationError(f"{name}: too few fb edges in {FINE_STOP * 1e9:.2f} ns")
-        self.known[key] = value
-        return value
+            raise spice.SimulationError(f"{name}: too few fb edges in {stop * 1e9:.2f} ns")
+        return value, edges
 
     def points(self, codes, temp):
         with ThreadPoolExecutor(WORKERS) as pool:
@@ -505,6 +525,30 @@ wrdata {name}.txt v(fb)
         name = "mids_" + "_".join(str(band) for band in bands) + f"_t{temp:g}"
         values = self.hold_all(name, codes, periods, temp, first_ps=MID_SETTLE_PS, count=2)
         return dict(zip(bands, values))
+
+
+def point_stop(edges, frequency_ghz):
+    """Stop in seconds for the other point runs of a band, from a whole run's rising edges, with
+    that run's edge count and frequency: just after the last edge before FINE_STOP, or
+    FINE_STOP where a code up to POINT_SLACK faster or slower could gain or lose an edge."""
+    edges = _edge_times(edges)
+    inside = edges[edges <= FINE_STOP]
+    if inside.size < 2:
+        raise ValueError(f"{inside.size} edges before {FINE_STOP * 1e9:g} ns, need two or more")
+    last, period = inside[-1], inside[-1] - inside[-2]
+    slack = POINT_SLACK * last
+    if last + slack < FINE_STOP < last + period - slack:
+        return last + slack, inside.size, frequency_ghz
+    return FINE_STOP, inside.size, frequency_ghz
+
+
+def short_run_holds(edges, frequency_ghz, stop, count, reference_ghz):
+    """Whether a point run cut at stop holds the edges that a run to FINE_STOP would."""
+    if stop >= FINE_STOP:
+        return True
+    edges = _edge_times(edges)
+    near = abs(frequency_ghz / reference_ghz - 1) < POINT_SLACK / 2
+    return near and edges.size == count and edges[-1] < stop - POINT_SLACK / 4 * stop
 
 
 def write_sweep(path, top, bottom):
@@ -1134,7 +1178,10 @@ def settle_ppm(edges, event, early=SETTLE_EARLY_NS * 1e-9, late=SETTLE_LATE_NS *
 def kick_changes(first_ps):
     """Fine changes of the kick chain from first_ps as (time in ps, code), and the stop."""
     hold = 1e3 * (KICK_GUARD_NS + KICK_FIT_NS)
-    changes = [(first_ps + index * hold, code) for index, code in enumerate(KICK_CHAIN)]
+    changes, time = [], first_ps
+    for index, code in enumerate(KICK_CHAIN):
+        changes.append((time, code))
+        time += 1e3 * (KICK_BRIDGE_NS + KICK_FIT_NS) if index == KICK_BRIDGE else hold
     return changes, changes[-1][0] + hold + 100.0
 
 

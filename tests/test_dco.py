@@ -424,6 +424,72 @@ def test_code_search_finds_4ghz_and_every_window_code(crossing, bow):
     assert len(set(runner.runs)) <= len(dco.window_codes(code)) + 4
 
 
+# Check the early stop of the point runs
+
+def test_point_stop_lands_just_after_the_last_edge_before_the_whole_run():
+    print("edges every 250 ps from 80 ps: the last before 3 ns is at 2830 ps")
+    edges = 80e-12 + 250e-12 * np.arange(13)
+    stop, count, reference = dco.point_stop(edges, 4.0)
+    assert stop == pytest.approx(2830e-12 * (1 + dco.POINT_SLACK), abs=1e-16)
+    assert count == 12 and reference == 4.0
+
+
+@pytest.mark.parametrize("first_ps", [200.0, 30.0])
+def test_point_stop_keeps_the_whole_run_when_an_edge_sits_near_its_end(first_ps):
+    edges = first_ps * 1e-12 + 250e-12 * np.arange(13)
+    assert dco.point_stop(edges, 4.0)[0] == dco.FINE_STOP
+
+
+def test_point_stop_fails_on_garbled_edges():
+    with pytest.raises(ValueError):
+        dco.point_stop([2.9e-9], 4.0)
+    with pytest.raises(ValueError):
+        dco.point_stop([1e-9, 0.5e-9, 2e-9], 4.0)
+
+
+def test_short_run_holds_only_the_same_edges_at_a_near_frequency():
+    stop, count, reference = dco.point_stop(80e-12 + 250e-12 * np.arange(13), 4.0)
+    edges = 82e-12 + 250.5e-12 * np.arange(12)
+    assert dco.short_run_holds(edges, 3.996, stop, count, reference)
+    assert not dco.short_run_holds(edges[:-1], 3.996, stop, count, reference)
+    assert not dco.short_run_holds(edges, 3.90, stop, count, reference)
+    late = 80e-12 + 255.8e-12 * np.arange(12)
+    assert not dco.short_run_holds(late, 3.91, stop, count, reference)
+    assert dco.short_run_holds(edges[:5], 3.9, dco.FINE_STOP, count, reference)
+
+
+def test_point_runs_stop_early_after_the_first_and_rerun_a_short_run_that_misses(monkeypatch,
+                                                                                tmp_path):
+    print("the first run goes to 3 ns, the next stops early, a slow code runs again to 3 ns")
+    periods = {1900: 250.0, 1901: 250.2, 1990: 262.0}
+    stops = []
+
+    def simulate(name, text):
+        stop = float(text.split(".tran")[1].split()[1])
+        stops.append(stop)
+        fine = int(name.split("_f")[1].split("_")[0])
+        rows, time = [], 0.0
+        while time <= stop * 1e12:
+            phase = ((time - 80.0) % periods[fine]) / periods[fine]
+            rows.append(f"{time * 1e-12:.6e} {VDD if phase < 0.5 else 0.0:.3f} 0")
+            time += 1.0
+        (tmp_path / f"{name}.txt").write_text("\n".join(rows) + "\n")
+
+    monkeypatch.setattr(dco, "simulate", simulate)
+    monkeypatch.setattr(dco, "deck", lambda env, title, band, fine, temp, stimulus, control,
+                        **options: control)
+    runner = StepRunner([], tmp_path)
+    runner.known, runner.point_stops = {}, {}
+    runner.lock = __import__("threading").Lock()
+    runner.point(8, 1900, 0.0)
+    runner.point(8, 1901, 0.0)
+    runner.point(8, 1990, 0.0)
+    assert stops[0] == pytest.approx(dco.FINE_STOP)
+    assert stops[1] < 2.95e-9
+    assert stops[2] < 2.95e-9 and stops[3] == pytest.approx(dco.FINE_STOP)
+    assert runner.known[(8, 1901, 0.0)] == pytest.approx(1e3 / 250.2, rel=1e-4)
+
+
 class CurvedRunner(LineRunner):
     """Point runs whose period bows away from the secant's line."""
 
@@ -702,3 +768,12 @@ def test_kick_chain_starts_after_its_lead():
     assert changes[0] == (1e3 * dco.KICK_LEAD_NS, 1023)
     assert [code for _, code in changes] == list(dco.KICK_CHAIN)
     assert stop == pytest.approx(changes[-1][0] + 3100.0)
+
+
+def test_kick_chain_gives_every_kick_its_guard_and_fits_and_the_bridge_less():
+    changes, _ = dco.kick_changes(5000.0)
+    gaps = [b[0] - a[0] for a, b in zip(changes, changes[1:])]
+    hold = 1e3 * (dco.KICK_GUARD_NS + dco.KICK_FIT_NS)
+    assert gaps[dco.KICK_BRIDGE] == pytest.approx(1e3 * (dco.KICK_BRIDGE_NS + dco.KICK_FIT_NS))
+    assert gaps[dco.KICK_BRIDGE] < hold
+    assert all(gap == pytest.approx(hold) for k, gap in enumerate(gaps) if k != dco.KICK_BRIDGE)
