@@ -48,6 +48,7 @@ CODE_ROUNDS = 4
 PERIOD_SHARE = {0: (0.394, 0.786), FINE_TOP: (0.556, 1.0)}
 WINDOW_NS = 3.7
 WINDOW_ALIGN_PS = 0.25
+WINDOW_TAIL_PERIODS = 3.5
 FREE_CYCLES = 4
 CARRY_RATIO = 0.9
 REF_LEAD_PS = 100.0
@@ -139,12 +140,13 @@ class Clock:
         return self.since(self.cpu_started, self.cpu) / 60
 
 
-def levels(env, band, fine, changes=()):
+def levels(env, band, fine, changes=(), fine_drivers=True):
     """Band and fine codes through the kit's drivers, with fine changing at (time in ps, code)."""
-    return stepped_levels(env, [(0.0, band, fine)] + [(time, band, code) for time, code in changes])
+    steps = [(0.0, band, fine)] + [(time, band, code) for time, code in changes]
+    return stepped_levels(env, steps, fine_drivers)
 
 
-def stepped_levels(env, steps):
+def stepped_levels(env, steps, fine_drivers=True):
     """Band and fine codes stepping at (time in ps, band, fine).
 
     Every bit that changes is driven through a kit driver. A band bit that holds its level keeps
@@ -167,7 +169,9 @@ def stepped_levels(env, steps):
                 level = step[column] >> bit & 1
                 if level != corners[-1][1]:
                     corners += [(step[0], corners[-1][1]), (step[0] + CODE_EDGE_PS, level)]
-            if len(corners) > 1:
+            if len(corners) > 1 and name == "fine" and not fine_drivers:
+                lines.append(f"v{name}{bit} {name}{bit} 0 {ramp(env, corners)}")
+            elif len(corners) > 1:
                 lines.append(f"v{name}{bit} {name}{bit}_in 0 {ramp(env, corners)}")
                 lines.append(spice.code_driver(f"{name}{bit}", f"{name}{bit}_in"))
             elif name == "fine":
@@ -251,13 +255,14 @@ Cw_apd_fb apd_fb 0 {env["cwire"] * env["cspread"]:.6g}"""
 
 
 def deck(env, title, band, fine, temp, stimulus, control, cell="gc_dco", cells="", changes=(),
-         vdd=None, steps=()):
+         vdd=None, steps=(), fine_drivers=True):
     """Deck around one gc_dco, or around a copy of it that cells defines.
 
     steps, a list of (time in ps, band, fine), replaces the codes with codes that step.
     """
     temp_line = "" if temp == env["temp"] else f".temp {temp:g}\n"
-    codes = stepped_levels(env, steps) if steps else levels(env, band, fine, changes)
+    codes = (stepped_levels(env, steps, fine_drivers) if steps
+             else levels(env, band, fine, changes, fine_drivers))
     driver = spice.driver_subcircuit(spice.pdk_root() / spice.CELL_FILE)
     return f"""gc_dco {title}
 {spice.header()}{held_driver(driver)}{cells}{temp_line}
@@ -937,7 +942,7 @@ def window_run(runner, band, fine, temp, fb_edges, period, input_edge_ps, delay_
     """
     env = runner.env
     nth = edge_at(fb_edges, WINDOW_NS * 1e-9) * 1e12 + shift_ps
-    stop = nth * 1e-12 + 5 * period
+    stop = nth * 1e-12 + WINDOW_TAIL_PERIODS * period
     stimulus = window_stimulus(env, nth, period, input_edge_ps, delay_ps)
     control = f""".tran {STEP} {stop:.4g} 0 {STEP}
 .control
@@ -1229,8 +1234,9 @@ def settling(runner, band, temp):
 
     The run starts at mid code, as the band search leaves the ring, and goes to KICK_START
     once the ring runs, so that fine11 and one thermometer line turn off while the binary cells
-    stay off from the start. Only fine10 and fine11 change, so the other fine bits are set on
-    their pins and the run costs a fifth less than with every driver.
+    stay off from the start. Every fine bit is set on its pin, fine10 and fine11 ramped there,
+    because the run reads the plates and not the code lines, and the deck then costs a fifth
+    less than with every driver.
     """
     env = runner.env
     off, stop = settle_changes()
@@ -1241,7 +1247,7 @@ run
 wrdata {name}.txt v(fb)
 .endc"""
     simulate(name, deck(env, name, band, FINE_MID, temp, free_running(env), control,
-                        changes=[(off, KICK_START)]))
+                        changes=[(off, KICK_START)], fine_drivers=False))
     runner.count += 1
     time, value = spice.read_table(runner.folder / f"{name}.txt")[:2]
     edges = measure.crossings(time, value, env["vdd"] / 2, "rise")
