@@ -271,6 +271,11 @@ Attempt     Run                       Change and result
                                       frequency step first from rest, phase step after it,
                                       each compared up to both reversals; 10.5 % (phase step),
                                       29.5 % (frequency step), missed
+3           build/runs/agree4/ss1     the model takes gc_bbpd's hysteresis (0.203 ps) from a
+            (commit e049b8b)          staircase deck; band rows at the corner's temperature;
+                                      11.1 % (phase step), 11.6 % (frequency step), met. The
+                                      top level's own fine slope was measured and tried, and
+                                      not kept
 =========== ========================= ========================================================
 
 In attempt 1 the transistor response lay 0.1 to 0.4 ps below the model's on almost every edge
@@ -330,10 +335,36 @@ recurrence above, started from the run's state before the step, reverses at edge
 model's 0.301 ps a code and at edge 10 at the fitted 0.269 ps a code. The other is a stall that
 the recurrence does not show: e_k rose by only 0.04 ps from edge 10 to edge 11 (0.52 to
 0.56 ps), where about 0.2 ps was due, and the detector still called early at 0.56 ps, below the
-0.65 to 0.74 ps at which it had turned up before. The detector's hysteresis and this stall have
-not been traced further. A third attempt would fit the model's fine slope at the code to the top
-level (a second free run at another code, about 2 CPU minutes) and give the model gc_bbpd's
-hysteresis, which needs a change to the model itself. It has not been made.
+0.65 to 0.74 ps at which it had turned up before.
+
+Attempt 3 gave the model both of the causes named, each measured at the corner, and kept only
+what helped at every corner. gc_bbpd's own deck, run as a staircase about its flip, gives a
+hysteresis of 0.201, 0.203 and 0.200 ps at tt, ss and ff (doc/notes/model-kicks.rst). The top
+level's own fine slope came from the free run with fine forced 32 codes up at 9 ns through the
+logic wrapper and read over six periods clear of a divider edge on each side. It gave 18.27,
+17.81 and 14.01 fs a code at tt (band 9, fine 1694 to 1726), ss (band 0, 2432 to 2464) and ff
+(band 24, 1950 to 1982), 2.9, 5.0 and 2.0 % below the band row's slope over the same codes
+(schematic, hand runs of the bench's functions, build/runs/agree4/probe/free_tt, free_ss and
+free_ff, about 145 CPU seconds each). The static slope is thus closer to the model's than the
+7 to 11 % of the moving loop's fit, and the difference is not traced.
+
+Each change was first read against the transistor responses of the runs above, which give the
+CI run of commit fa4fc1e's figures exactly, with the model rebuilt and rerun from their own
+parameter files (build/runs/agree4/study, model only):
+
+=========================== ====== ====== ======
+model_error_pct             tt     ss     ff
+=========================== ====== ====== ======
+as committed (fa4fc1e)      17.8   29.5   10.6
+hysteresis                  7.7    11.6   9.7
+hysteresis and top slope    12.3   14.8   9.9
+=========================== ====== ====== ======
+
+With the hysteresis the model calls three alike as the transistor loop does, meets the
+frequency step in the transistor run's state (decisions 000 at ss) and reverses one edge later
+than before (edge 11 against the transistor's 12 at ss, 9 against 9 at tt). The top level's
+slope made both of the worse corners worse, so the bench does not take it and does not run the
+forced change. The bench as committed then gave the figures below.
 
 
 Run time

@@ -235,3 +235,30 @@ delay, the reference path and both detector offsets are still measured at the co
 temperature only. At the second temperature they would add about 3 CPU minutes (divider 49 s,
 delay line table 30 s, bang-bang search 69 s, aperture search 28 s), so the bench now stands at
 more than twice its 5-minute target.
+
+Kicks and temperature ends
+--------------------------
+
+The bench now also measures the 2047 to 2048 and 1023 to 1024 kicks (two 6.1 ns ring runs) and,
+at each temperature end other than the corner's own, the window run, the delay line at trim 0
+and one search run of each detector about the corner's flip (doc/notes/model-kicks.rst). Its
+model run adds two 6000-cycle warm starts at the carries. Before these the bench took 6.43 CPU
+minutes at tt (build/runs/agree4/model_tt0), and the CI run of commit fa4fc1e gave 6.5, 5.8 and
+6.6 at tt, ss and ff.
+
+====================== ============ ============ ============ ==================================
+Part (CPU s)           tt           ss           ff           Runs
+====================== ============ ============ ============ ==================================
+kick runs              34.1         33.6         34.8         2
+window run, other ends 46.6         23.9         24.7         1 a end
+delay line, trim 0     6.2          3.3          3.1          1 a end
+bang-bang search       29.1         16.6         13.1         1 a end
+aperture search        11.6         5.9          6.0          1 a end
+whole bench (CPU min)  8.47         7.22         8.11
+run folder             model_tt1    model_ss2    model_ff1    build/runs/agree4/
+====================== ============ ============ ============ ==================================
+
+The bench now misses its 6.5 CPU-minute budget by 1.4 to 2.0 minutes, tt worst because both of
+its ends are extra. The end runs already take one search pass and the shortest delay-line run,
+so the rest would have to come from the window run (about 23 CPU s an end) or from the bands'
+fine-2048 runs (about 85 CPU s), neither of which has been cut.

@@ -7,7 +7,8 @@ model's parameter file and runs the model on it. Every measured figure comes fro
 schematic with estimated wire loads. The jitters are estimates from simulated impulse
 sensitivities and device noise, because ngspice has no periodic noise analysis and its devices
 are silent in a transient. The model's own figures (``rj_ps``, ``ramp_slips``,
-``ramp_lock_lost``, ``loop_bw_mhz``, ``n_unlocked``, ``cold_start_us``) come from
+``ramp_lock_lost``, ``loop_bw_mhz``, ``n_unlocked``, ``cold_start_us`` and the period error and
+spur at the loop's own code and across the fine carries, doc/notes/model-kicks.rst) come from
 ``model/run_model.py`` and are relayed unchanged.
 
 Run it at one corner with::

@@ -43,27 +43,40 @@ off and then stayed in TRIM with both detectors' calls fixed until the sequencer
 (model, tt, build/runs/agree4/probe/mrun_tt), so the start lies below the carry and the loop
 walks up to it. The run fails when the loop does not hold lock or never crosses the carry.
 
-======================== ============ ============ ============ ==========
-Figure                   tt           ss           ff           Limit
-======================== ============ ============ ============ ==========
-kick 2047 to 2048 (ps)   -9.27, -6.94
-kick 1023 to 1024 (ps)   -0.47, -0.72
-rest_period_error_ps     0.157
-rest_spur_dbc            -72.3
-carry 2048: crossings    1366
-carry_period_error_ps    7.31                                   3
-carry_spur_dbc           -33.7                                  -35
-carry 1024: error, spur  0.71, -57.0
-======================== ============ ============ ============ ==========
+========================== ============ ============ ============ ==========
+Figure                     tt           ss           ff           Limit
+========================== ============ ============ ============ ==========
+band of the kick runs      8            1            24
+kick 2047 to 2048 (ps)     -9.27, -6.94 -12.05,      -6.72, -5.59
+                                        -9.78
+kick 1023 to 1024 (ps)     -0.47, -0.72 -3.35, -4.83 -3.97, -5.29
+rest_period_error_ps       0.157        1.122        0.089        3
+rest_spur_dbc              -72.3        -47.8        -54.5        -35
+crossings of 2048          1366         1365         822
+carry 2048: error, spur    7.31, -33.7  11.62, -29.6 3.08, -42.3
+crossings of 1024          2048         no lock      1024
+carry 1024: error, spur    0.71, -57.0  no lock      2.92, -43.0
+carry_period_error_ps      7.31         11.62        3.08         3
+carry_spur_dbc             -33.7        -29.6        -42.3        -35
+carry_unlocked             0            1            0
+========================== ============ ============ ============ ==========
 
-The figures come from the model fitted at each corner from the schematic (tt: build/runs/agree4/
-model_tt1). The rest figures are the noiseless lock at its own code, and each carry row gives
-the kicks up and back. A loop that settles at 2047 to 2048 misses the specification's period
-error and spur at tt by more than twice the period error's limit, where the same loop at its
-own code keeps 0.16 ps. The cause is the fine DAC's charge dump at the carry (the pending
-fine-cells row); the fix is the memoryless fine cells, which are not built. A cold start
-leaves fine within about half a band step of 2048, so a loop that locks near 2048 and drifts
-with temperature can meet the carry in use.
+The figures come from the model fitted at each corner from the schematic (build/runs/agree4/
+model_tt1, model_ss2 and model_ff1). The rest figures are the noiseless lock at its own code,
+and each kick row gives the kick up and the kick back. A loop that settles at 2047 to 2048
+misses the specification's period error at every corner and its spur at tt and ss, where the
+same loop at its own code keeps 0.09 to 1.12 ps. The cause is the fine DAC's charge dump at the
+carry (the pending fine-cells row). The fix is the memoryless fine cells, which are not built. A
+cold start leaves fine within about half a band step of 2048, so a loop that locks near 2048 and
+drifts with temperature meets that carry in use.
+
+At ss the loop started below 1024 never left TRIM. From cycle 214 on it repeated fine 1024,
+1023, 1024, 1024 with e_k +0.01, -4.89, -2.31 and +0.67 ps, the aperture detector calling
+1, 0, 0, 1, and trim stayed at 344 until the sequencer's TRIM time-out sent it back to BAND,
+after which it had not locked again when the run ended (model, build/runs/agree4/model_ss2,
+log carry_1024). A four-cycle pattern of that kind balances gc_trim's votes without the quiet
+count that settles it. The cause in gc_trim has not been traced, and carry_unlocked counts the
+case.
 
 Temperature ends
 ----------------
@@ -75,19 +88,23 @@ one narrowing run of each detector about the corner's flip), and the model takes
 in temperature through its value at the corner with the slope between the ends. At tt both ends
 are extra runs, at ss and ff the corner is one of them.
 
-================= =========== =========== =========== ====================
-Quantity (ps)     0 °C        25 °C       100 °C      Slope (ps/°C)
-================= =========== =========== =========== ====================
-div_delay_ps      42.75       43.91       46.93       +0.042
-ref_path_ps       10.86       12.30       15.72       +0.049
-bbpd_offset_ps    -3.25       -3.40       -3.84       -0.006
-apd_offset_ps     0.00        0.00        0.00        0.000
-================= =========== =========== =========== ====================
+====== ====== ============ =========== ============== =============
+Corner Temp   div_delay_ps ref_path_ps bbpd_offset_ps apd_offset_ps
+====== ====== ============ =========== ============== =============
+tt     0 °C   42.75        10.86       -3.25          0.00
+tt     25 °C  43.91        12.30       -3.40          0.00
+tt     100 °C 46.93        15.72       -3.84          0.00
+ss     0 °C   57.94        8.77        -4.19          0.00
+ss     100 °C 63.26        15.03       -4.92          0.00
+ff     0 °C   32.87        14.55       -2.65          0.00
+ff     100 °C 36.18        18.10       -2.48          0.00
+====== ====== ============ =========== ============== =============
 
-The figures are from the schematic at tt (build/runs/agree4/model_tt1). The divider and the
-reference path slow together, so the bang-bang detector's balance moves by 1.3 ps of e_k from
-0 to 100 °C (ref_path less div_delay less bbpd_offset), which trim follows. Both ramps ran
-without a slip or a loss of lock.
+The figures are from the schematic (build/runs/agree4/model_tt1, model_ss2 and model_ff1), in
+ps, each corner's own temperature from its first search. The divider and the reference path slow together, so the bang-bang detector's
+balance (ref_path less div_delay less bbpd_offset) moves by 1.3, 1.7 and 0.1 ps of e_k from
+0 to 100 °C at tt, ss and ff, which trim follows. Both ramps ran without a slip or a loss of
+lock at every corner.
 
 Hysteresis of gc_bbpd
 ---------------------
