@@ -19,8 +19,10 @@ FINE_TOP = 4095
 FINE_MID = 2048
 TARGET_GHZ = 4.0
 STEP = "1p"
-# The sweeps and mid codes read settled periods, which they give at 2 ps as at 1 ps within their
-# resolution. The fine steps, kicks, window and settling keep 1 ps (doc/notes/dco-bench-time.rst).
+# The sweeps read settled periods, which they give at 2 ps as at 1 ps within their resolution.
+# The mid codes keep 1 ps, because at ff, 0 C a 2 ps run fails at its start, and a drift read at
+# 1 ps at one end and 2 ps at the other moves by 0.07 point. The fine steps, kicks, window and
+# settling keep 1 ps as well (doc/notes/dco-bench-time.rst).
 LONG_STEP = "2p"
 FINE_STOP = 3.0e-9
 POINT_SLACK = 0.02
@@ -436,8 +438,11 @@ wrdata {name}.txt v(fb)
         """
         values = [None] * len(codes)
         todo = list(range(len(codes)))
-        tries = (step, step, STEP) if step != STEP else (STEP, STEP)
-        for attempt, run_step in enumerate(tries):
+        tries = [step, step, STEP] if step != STEP else [STEP, STEP]
+        attempt = -1
+        while attempt + 1 < len(tries):
+            attempt += 1
+            run_step = tries[attempt]
             run_name = name if attempt == 0 else f"{name}_rest{attempt}"
 
             # Lead a later run with the code before the first one left, so that every code is
@@ -458,6 +463,10 @@ wrdata {name}.txt v(fb)
             todo = todo[len(done):]
             if not todo:
                 return values
+
+            # A run that read nothing would only repeat its failure at the same step
+            if not done and not lead and attempt + 1 < len(tries) and tries[attempt + 1] != STEP:
+                tries = tries[:attempt + 1] + [STEP]
             if attempt + 1 < len(tries):
                 band, fine = codes[todo[0]]
                 spice.progress(f"{run_name}: time step failure at {run_step} at "
@@ -528,7 +537,8 @@ wrdata {name}.txt v(fb)
         codes = [(band, FINE_MID) for band in bands]
         periods = [1e3 / guess[band] for band in bands]
         name = "mids_" + "_".join(str(band) for band in bands) + f"_t{temp:g}"
-        values = self.hold_all(name, codes, periods, temp, first_ps=MID_SETTLE_PS, count=2)
+        values = self.hold_all(name, codes, periods, temp, first_ps=MID_SETTLE_PS, count=2,
+                               step=STEP)
         return dict(zip(bands, values))
 
 
@@ -1415,7 +1425,8 @@ def body():
         name = f"mids_{lead}_{band}_t{other:g}"
         codes = [(lead, FINE_MID), (band, FINE_MID)]
         periods = [1e3 / mids.get(lead, middle), 1e3 / middle]
-        return runner.hold_all(name, codes, periods, other, first_ps=MID_SETTLE_PS, count=2)[1]
+        return runner.hold_all(name, codes, periods, other, first_ps=MID_SETTLE_PS, count=2,
+                               step=STEP)[1]
 
     for other in others:
         later(f"mid code at {other:g} C", other_end, other)

@@ -331,11 +331,11 @@ def test_hold_falls_back_to_the_fine_step_and_then_fails():
     periods = {(31, 0): 320.0, (30, 0): 316.0, (29, 0): 312.0}
     codes = list(periods)
     guess = [periods[code] for code in codes]
-    runner = SyntheticRunner(periods, stops=[900.0, 200.0])
+    runner = SyntheticRunner(periods, stops=[1400.0, 200.0])
     values = runner.hold("sweep", codes, guess, 0.0, first_ps=500.0)
     assert values == pytest.approx([1e3 / periods[code] for code in codes], rel=1e-9)
     assert runner.steps == [dco.LONG_STEP, dco.LONG_STEP, dco.STEP]
-    runner = SyntheticRunner(periods, stops=[900.0, 200.0, 200.0])
+    runner = SyntheticRunner(periods, stops=[1400.0, 200.0, 200.0])
     with pytest.raises(spice.SimulationError):
         runner.hold("sweep", codes, guess, 0.0, first_ps=500.0)
     assert len(runner.runs) == 3
@@ -382,11 +382,20 @@ def test_hold_waits_longer_after_a_high_band_bit_turns_off():
                                  + dco.HOLD_PERIODS * dco.HOLD_STRETCH * 290.0)
 
 
-def test_mid_codes_and_holds_run_at_the_long_step():
+def test_mid_codes_run_at_the_fine_step_and_holds_at_the_long_one():
     periods = {(9, dco.FINE_MID): 257.0, (8, dco.FINE_MID): 251.0, (7, dco.FINE_MID): 245.0}
     runner = SyntheticRunner(periods)
     guess = {band: 1e3 / periods[(band, dco.FINE_MID)] for band in (9, 8, 7)}
     mids = runner.mids([9, 8, 7], 0.0, guess)
     assert mids[8] == pytest.approx(1e3 / 251.0, rel=1e-9)
     runner.hold("sweep", [(9, dco.FINE_MID)], [257.0], 0.0, first_ps=500.0)
-    assert runner.steps == [dco.LONG_STEP, dco.LONG_STEP]
+    assert runner.steps == [dco.STEP, dco.LONG_STEP]
+
+
+def test_a_run_that_read_nothing_goes_straight_to_the_fine_step():
+    periods = {(31, 0): 320.0, (30, 0): 316.0}
+    codes = list(periods)
+    runner = SyntheticRunner(periods, stops=[160.0])
+    values = runner.hold("sweep", codes, [320.0, 316.0], 0.0, first_ps=500.0)
+    assert values == pytest.approx([1e3 / periods[code] for code in codes], rel=1e-9)
+    assert runner.steps == [dco.LONG_STEP, dco.STEP]
