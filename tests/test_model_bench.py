@@ -330,3 +330,34 @@ def test_kick_deck_switches_the_carry_bits_only(monkeypatch):
     assert name == "kick_1023_1024_t100"
     assert ".temp 100" in deck
     assert sum(1 for line in deck.splitlines() if line.startswith("vfine") and "pwl" in line) == 12
+
+
+def square_wave(rises, vdd=0.7):
+    """fb as a wave: a 2 ps ramp up at each rise and down half a period later."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise - 1e-12, 0.0), (rise + 1e-12, vdd), (rise + 124e-12, vdd),
+                   (rise + 126e-12, 0.0)]
+    t, v = (np.array(column) for column in zip(*points))
+    return {"t": t, "fb": v}
+
+
+def test_carry_kick_reads_a_known_phase_step(monkeypatch):
+    print("a ring that jumps 5 ps late at the change up and 3 ps early at the change back")
+    up, back = model.kick_times()
+    rises = []
+    edge = 100e-12
+    while edge < (back + model.KICK_GUARD_PS + model.KICK_FIT_PS + 50) * 1e-12:
+        rises.append(edge)
+        edge += 250e-12
+    rises = np.array(rises)
+    rises = (rises + 5e-12 * (rises > (up + 30) * 1e-12)
+             - 8e-12 * (rises > (back + 30) * 1e-12))
+    monkeypatch.setattr(model, "kick_deck", lambda *args: ("kick", "deck"))
+    monkeypatch.setattr(noise, "run_wave", lambda name, deck, names: square_wave(rises))
+    kicks = model.carry_kick({"vdd": 0.7}, 8, 2047, 2048)
+    assert kicks[0] == pytest.approx(5.0, abs=0.05)
+    assert kicks[1] == pytest.approx(-8.0, abs=0.05)
+    monkeypatch.setattr(noise, "run_wave", lambda name, deck, names: square_wave(rises[:12]))
+    with pytest.raises(spice.SimulationError, match="kick"):
+        model.carry_kick({"vdd": 0.7}, 8, 2047, 2048)

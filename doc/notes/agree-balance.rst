@@ -63,3 +63,29 @@ The transistor's rest level comes from two edges of a limit cycle that spans up 
 ss, so balance_e_k_ps moves by up to half that swing with the point of the cycle at which the
 rest edges fall. The 19-edge run at ss (build/runs/agree3/ss) rested at the top of its cycle,
 +0.73 ps against the model's +0.09 ps, which gave +0.64 ps.
+
+With gc_bbpd's hysteresis in the model (attempt 3, doc/notes/agree-bench.rst), the model's
+limit cycle calls three alike as the transistor loop's does, and its mean rest at ss moved from
++0.09 to -0.03 ps. The runs of the bench as committed (schematic against the model
+fitted at the corner, run folders under build/runs/agree4/) gave:
+
+====================================== =========== =========== ===========
+Figure                                 tt          ss          ff
+====================================== =========== =========== ===========
+run                                    tt1         ss1         ff1
+e_k at rest, transistors (ps)          -0.20       +0.61       FFRT
+e_k at rest, model (ps)                +0.05       -0.03       FFRM
+balance_e_k_ps                         -0.25       +0.64       FFBALE
+balance_trim_codes                     -54         -62         FFBALT
+rest fine less the free ring's code    +2.8        +3.6        FFWALK
+====================================== =========== =========== ===========
+
+At ss the transistor run is the CI run's edge for edge, so the change of +0.12 ps there is the
+model's alone. Read at the same state of the two limit cycles, the mean of the two edges before
+the step in the model run that the bench picks for the frequency step (the same decisions and
+fine as the transistor run's), the model rests at +0.06 ps at ss, so the transistor loop's
+balance still lies 0.55 ps above the model's where both stand at the same point of their
+cycles. At tt and ff that reading gives +0.05 and -0.10 ps (re-read with the hysteresis from
+the CI runs' responses, build/runs/agree4/study). The transistor loop's trim is placed from the
+balance deck and the free top level's divider delay, and at ss that placement is about half a
+picosecond short. Its cause, like the trim offset's, has not been traced.

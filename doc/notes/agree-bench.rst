@@ -364,7 +364,31 @@ With the hysteresis the model calls three alike as the transistor loop does, mee
 frequency step in the transistor run's state (decisions 000 at ss) and reverses one edge later
 than before (edge 11 against the transistor's 12 at ss, 9 against 9 at tt). The top level's
 slope made both of the worse corners worse, so the bench does not take it and does not run the
-forced change. The bench as committed then gave the figures below.
+forced change. The bench as committed then gave the figures below (schematic against the model
+fitted at each corner, run folders under build/runs/agree4/).
+
+============================ =========== =========== ===========
+Figure                       tt          ss          ff
+============================ =========== =========== ===========
+run                          tt1         ss1         ff1
+bbpd_hysteresis_ps           0.201       0.203       FFHYST
+freq_error_pct               9.7         11.6        FFFREQ
+phase_error_pct              1.6         11.1        FFPHASE
+model_error_pct (limit 20)   9.7         11.6        FFMODEL
+first reversal, trans./model 9 / 8       12 / 11     FFREV
+balance_e_k_ps               -0.25       +0.64       FFBALE
+balance_trim_codes           -54         -62         FFBALT
+cpu_minutes                  24.32       23.46       FFCPU
+============================ =========== =========== ===========
+
+At ss the transistor run is the same as in build/runs/agree3/ss2, edge for edge, because its
+start, trim and reference are placed as before. At tt the band rows now come from 25 °C, so the
+model's code moved from fine 1694 to 1682 and the step from 2.408 to 2.417 ps. The transistor run
+still started at fine 1694 with trim 211 and followed tt2's within 0.012 ps up to edge 11 of the
+frequency step. It parted there (+0.244 against -0.080 ps at edge 12), so the phase step met it
+in another state. The model met the frequency step at ss after decisions 000, the transistor run's own, with
+fine matching on all three edges, and reversed at edge 11, one edge before the transistor loop.
+Its worst edge there is edge 11 (+0.200 ps in the model against -0.047 ps).
 
 
 Run time
@@ -384,6 +408,11 @@ agree3/ff, 20 edges     not     23.5     free ring 130 s, stepped run 1160 s (86
 agree3/ff2, 20 edges    24.5    22.8     free ring 129 s, stepped run 1144 s
 agree3/ss2, 20 edges    23.1    21.4     free ring 128 s, stepped run 1079 s
 agree3/tt2, 20 edges    24.4    23.1     free ring 122 s, stepped run 1164 s
+agree4/ss1, attempt 3   23.46   22.1     free ring 113 s, stepped run 1104 s, hysteresis
+                                         staircase 26 s (CPU)
+agree4/tt1, attempt 3   24.32   22.6     free ring 116 s, stepped run 1129 s, hysteresis
+                                         staircase 27 s (CPU)
+FFRUNTIME
 w2_tt, 25 edges, 0.5 ps 52.5    52.8     free ring 275 s, stepped run 2594 s (106 ns)
 w2_ss, 25 edges, 0.5 ps about   52       stepped run 2563 s; the bench failed, so it printed
                         52               no CPU time
@@ -401,10 +430,12 @@ machine), it takes about 19 of the bench's 24.5 CPU minutes. Blocks, free ring a
 the rest, of which the 1474 model runs take about 7 s. The architecture's 22 minutes allow about
 16 edges. Those would hold the rest and the phase step but not the frequency response as well,
 which took 13 edges on transistors at ss (first reversed decision at edge 12, the last of the
-window, in build/runs/agree3/ss2): the loop needs about 9 codes for the 8 LSB step,
-because a code moves its ring 7 to 11 % less than the model's band row says, and its detector
-held its call an edge longer than the slope explains (see Attempts at ss). A window of 13 edges
-has no margin at ss, so a run there can still fail for want of a reversal.
+window, in build/runs/agree3/ss2 and agree4/ss1): the loop needs about 9 codes for the 8 LSB
+step, because a code moves its ring 2 to 5 % less than the model's band row says on the free
+top level (7 to 11 % in a fit of the moving loop), and gc_bbpd's hysteresis holds its call an
+edge longer (see Attempts at ss). A window of 13 edges has no margin at ss, so a run there can
+still fail for want of a reversal. Measuring the band rows at the corner's temperature only
+saves six ring runs (about 20 CPU seconds), and the hysteresis staircase costs 26 CPU seconds.
 
 Earlier runs
 ------------
