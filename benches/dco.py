@@ -19,10 +19,10 @@ FINE_TOP = 4095
 FINE_MID = 2048
 TARGET_GHZ = 4.0
 STEP = "1p"
-# The sweeps read settled periods, which they give at 2 ps as at 1 ps within their resolution.
-# The mid codes keep 1 ps, because at ff, 0 C a 2 ps run fails at its start, and a drift read at
-# 1 ps at one end and 2 ps at the other moves by 0.07 point. The fine steps, kicks, window and
-# settling keep 1 ps as well (doc/notes/dco-bench-time.rst).
+# The sweeps and mid codes read settled periods, which they give at 2 ps as at 1 ps within their
+# resolution. A drift whose two ends were read at different steps moves by up to 0.07 point, so
+# an end read at 2 ps is read again at 1 ps when the other fell back to it. The fine steps,
+# kicks, window and settling keep 1 ps (doc/notes/dco-bench-time.rst).
 LONG_STEP = "2p"
 FINE_STOP = 3.0e-9
 POINT_SLACK = 0.02
@@ -331,6 +331,7 @@ class Runner:
         self.folder = spice.workdir()
         self.known = {}
         self.point_stops = {}
+        self.read_steps = {}
         self.count = 0
         self.lock = threading.Lock()
 
@@ -460,6 +461,8 @@ wrdata {name}.txt v(fb)
                 periods = held_periods(edges, [window for _, window in done], count)
                 for (k, _), period in zip(done, periods):
                     values[k] = None if period is None else 1e-9 / period
+                    with self.lock:
+                        self.read_steps[codes[k] + (temp,)] = run_step
             todo = todo[len(done):]
             if not todo:
                 return values
@@ -537,9 +540,17 @@ wrdata {name}.txt v(fb)
         codes = [(band, FINE_MID) for band in bands]
         periods = [1e3 / guess[band] for band in bands]
         name = "mids_" + "_".join(str(band) for band in bands) + f"_t{temp:g}"
-        values = self.hold_all(name, codes, periods, temp, first_ps=MID_SETTLE_PS, count=2,
-                               step=STEP)
+        values = self.hold_all(name, codes, periods, temp, first_ps=MID_SETTLE_PS, count=2)
         return dict(zip(bands, values))
+
+    def mid_pair(self, lead, band, temp, guess_ghz, step=LONG_STEP, suffix=""):
+        """Mid-code frequency of band, read after a change from the lead band, and its step."""
+        name = f"mids_{lead}_{band}_t{temp:g}{suffix}"
+        codes = [(lead, FINE_MID), (band, FINE_MID)]
+        periods = [1e3 / guess_ghz[0], 1e3 / guess_ghz[1]]
+        value = self.hold_all(name, codes, periods, temp, first_ps=MID_SETTLE_PS, count=2,
+                              step=step)[1]
+        return value, self.read_steps[(band, FINE_MID, temp)]
 
 
 def point_stop(edges, frequency_ghz):
@@ -658,6 +669,17 @@ def band_step(mids):
     if len(bands) < 2 or bands != list(range(bands[0], bands[-1] + 1)):
         raise ValueError(f"band step needs adjacent bands, got {bands}")
     return max(mids[b] / mids[b + 1] - 1 for b in bands[:-1])
+
+
+def same_step_ends(runner, lead, band, guess, ends):
+    """Mid-code frequency at each temperature, the ends read at 2 ps read again at 1 ps where the
+    other end fell back to 1 ps."""
+    if len({step for _, step in ends.values()}) > 1:
+        for temp, (_, step) in ends.items():
+            if step != STEP:
+                spice.progress(f"mid code at {temp:g} C read again at {STEP}, as the other end was")
+                ends[temp] = runner.mid_pair(lead, band, temp, guess, STEP, "_fine")
+    return {temp: value for temp, (value, _) in ends.items()}
 
 
 def drift_share(cold, hot, middle):
@@ -1420,13 +1442,11 @@ def body():
     later("kick run", kick_run, runner, band, temp)
 
     # Take the drift to the other temperature end beside the code search
+    lead = band + 1 if band + 1 < BANDS else band - 1
+    guess = (mids.get(lead, middle), middle)
+
     def other_end(other):
-        lead = band + 1 if band + 1 < BANDS else band - 1
-        name = f"mids_{lead}_{band}_t{other:g}"
-        codes = [(lead, FINE_MID), (band, FINE_MID)]
-        periods = [1e3 / mids.get(lead, middle), 1e3 / middle]
-        return runner.hold_all(name, codes, periods, other, first_ps=MID_SETTLE_PS, count=2,
-                               step=STEP)[1]
+        return runner.mid_pair(lead, band, other, guess)
 
     for other in others:
         later(f"mid code at {other:g} C", other_end, other)
@@ -1452,8 +1472,9 @@ def body():
         carry_step = fine_steps([known[FINE_MID - 1], known[FINE_MID]])[0]
 
     # Collect the drift
-    ends = {temp: middle}
+    ends = {temp: (middle, runner.read_steps[(band, FINE_MID, temp)])}
     ends.update({other: timed.pop(f"mid code at {other:g} C").result() for other in others})
+    ends = same_step_ends(runner, lead, band, guess, ends)
     drift = drift_share(ends[0.0], ends[100.0], middle)
     halfspan = fine_halfspan(top[band], bottom[band], middle)
     step = band_step(mids)
