@@ -450,9 +450,8 @@ wrdata {name}.txt v(fb)
             # still read after a change, as in the first run
             lead = [todo[0] - 1] if attempt and todo[0] > 0 else []
             held = lead + todo
-            settle = first_ps if attempt == 0 else max(first_ps, FIRST_SETTLE_PS)
             steps, windows, stop = hold_plan([codes[k] for k in held],
-                                             [periods_ps[k] for k in held], settle, count,
+                                             [periods_ps[k] for k in held], first_ps, count,
                                              tail_ps)
             edges, reached = self.stepped(run_name, steps, temp, stop, run_step)
             done = [(k, window) for k, window in zip(held, windows) if window[1] <= reached]

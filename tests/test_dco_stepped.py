@@ -308,8 +308,8 @@ def test_hold_keeps_the_codes_before_a_time_step_failure_and_runs_the_rest_again
     assert [name for name, _, _ in runner.runs] == ["sweep", "sweep_rest1"]
     assert [code[1:] for code in runner.runs[1][1]] == codes[1:]
     assert runner.steps == [dco.LONG_STEP, dco.LONG_STEP]
-    first = runner.runs[1][1][1][0]
-    assert first >= dco.FIRST_SETTLE_PS
+    lead_hold = 500.0 + dco.HOLD_PERIODS * dco.HOLD_STRETCH * guess[1]
+    assert runner.runs[1][1][1][0] == pytest.approx(lead_hold)
 
 
 def test_a_later_run_reads_its_first_code_after_a_change():
@@ -421,3 +421,5 @@ def test_a_run_that_read_nothing_goes_straight_to_the_fine_step():
     values = runner.hold("sweep", codes, [320.0, 316.0], 0.0, first_ps=500.0)
     assert values == pytest.approx([1e3 / periods[code] for code in codes], rel=1e-9)
     assert runner.steps == [dco.LONG_STEP, dco.STEP]
+    print("the run at 1 ps is the failed deck at the finer step, with the same holds")
+    assert runner.runs[1][1:] == runner.runs[0][1:]
