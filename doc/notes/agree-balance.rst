@@ -73,11 +73,11 @@ fitted at the corner, run folders under build/runs/agree4/) gave:
 Figure                                 tt          ss          ff
 ====================================== =========== =========== ===========
 run                                    tt1         ss1         ff1
-e_k at rest, transistors (ps)          -0.20       +0.61       FFRT
-e_k at rest, model (ps)                +0.05       -0.03       FFRM
-balance_e_k_ps                         -0.25       +0.64       FFBALE
-balance_trim_codes                     -54         -62         FFBALT
-rest fine less the free ring's code    +2.8        +3.6        FFWALK
+e_k at rest, transistors (ps)          -0.20       +0.61       -0.12
+e_k at rest, model (ps)                +0.05       -0.03       +0.03
+balance_e_k_ps                         -0.25       +0.64       -0.15
+balance_trim_codes                     -54         -62         -42
+rest fine less the free ring's code    +2.8        +3.6        +5.6
 ====================================== =========== =========== ===========
 
 At ss the transistor run is the CI run's edge for edge, so the change of +0.12 ps there is the

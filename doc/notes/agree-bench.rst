@@ -371,14 +371,14 @@ fitted at each corner, run folders under build/runs/agree4/).
 Figure                       tt          ss          ff
 ============================ =========== =========== ===========
 run                          tt1         ss1         ff1
-bbpd_hysteresis_ps           0.201       0.203       FFHYST
-freq_error_pct               9.7         11.6        FFFREQ
-phase_error_pct              1.6         11.1        FFPHASE
-model_error_pct (limit 20)   9.7         11.6        FFMODEL
-first reversal, trans./model 9 / 8       12 / 11     FFREV
-balance_e_k_ps               -0.25       +0.64       FFBALE
-balance_trim_codes           -54         -62         FFBALT
-cpu_minutes                  24.32       23.46       FFCPU
+bbpd_hysteresis_ps           0.201       0.203       0.203
+freq_error_pct               9.7         11.6        8.0
+phase_error_pct              1.6         11.1        9.7
+model_error_pct (limit 20)   9.7         11.6        9.7
+first reversal, trans./model 9 / 8       12 / 11     10 / 10
+balance_e_k_ps               -0.25       +0.64       -0.15
+balance_trim_codes           -54         -62         -42
+cpu_minutes                  24.32       23.46       24.52
 ============================ =========== =========== ===========
 
 At ss the transistor run is the same as in build/runs/agree3/ss2, edge for edge, because its
@@ -412,7 +412,8 @@ agree4/ss1, attempt 3   23.46   22.1     free ring 113 s, stepped run 1104 s, hy
                                          staircase 26 s (CPU)
 agree4/tt1, attempt 3   24.32   22.6     free ring 116 s, stepped run 1129 s, hysteresis
                                          staircase 27 s (CPU)
-FFRUNTIME
+agree4/ff1, attempt 3   24.52   22.4     free ring 116 s, stepped run 1143 s, hysteresis
+                                         staircase 29 s (CPU)
 w2_tt, 25 edges, 0.5 ps 52.5    52.8     free ring 275 s, stepped run 2594 s (106 ns)
 w2_ss, 25 edges, 0.5 ps about   52       stepped run 2563 s; the bench failed, so it printed
                         52               no CPU time
