@@ -363,8 +363,8 @@ hysteresis and top slope    12.3   14.8   9.9
 With the hysteresis the model calls three alike as the transistor loop does, meets the
 frequency step in the transistor run's state (decisions 000 at ss) and reverses one edge later
 than before (edge 11 against the transistor's 12 at ss, 9 against 9 at tt). The top level's
-slope made both of the worse corners worse, so the bench does not take it and does not run the
-forced change. The bench as committed then gave the figures below (schematic against the model
+slope made the figure worse at tt and ss and left ff about where it was (9.9 against 9.7 %), so
+the bench does not take it and does not run the forced change. The bench as committed then gave the figures below (schematic against the model
 fitted at each corner, run folders under build/runs/agree4/).
 
 ============================ =========== =========== ===========
@@ -386,9 +386,11 @@ start, trim and reference are placed as before. At tt the band rows now come fro
 model's code moved from fine 1694 to 1682 and the step from 2.408 to 2.417 ps. The transistor run
 still started at fine 1694 with trim 211 and followed tt2's within 0.012 ps up to edge 11 of the
 frequency step. It parted there (+0.244 against -0.080 ps at edge 12), so the phase step met it
-in another state. The model met the frequency step at ss after decisions 000, the transistor run's own, with
-fine matching on all three edges, and reversed at edge 11, one edge before the transistor loop.
-Its worst edge there is edge 11 (+0.200 ps in the model against -0.047 ps).
+in another state. The model met the frequency step at ss after decisions 000, the transistor
+run's own, with fine matching on all three edges, and reversed at edge 11, one edge before the
+transistor loop. Its worst edge there is edge 11 (+0.200 ps in the model against -0.047 ps).
+The bench stays 0.3 and 0.5 CPU minutes above its 24-minute budget at tt and ff, as in the CI
+run of commit fa4fc1e (24.4 and 24.5).
 
 
 Run time
