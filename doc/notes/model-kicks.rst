@@ -62,7 +62,8 @@ carry_unlocked             0            1            0
 ========================== ============ ============ ============ ==========
 
 The figures come from the model fitted at each corner from the schematic (build/runs/agree4/
-model_tt1, model_ss2 and model_ff1). The rest figures are the noiseless lock at its own code,
+model_tt1, model_ss2 and model_ff1). model_tt1 ran before the bench printed carry_unlocked, and
+model_tt2, with the bench as committed, gave the same figures and carry_unlocked 0. The rest figures are the noiseless lock at its own code,
 and each kick row gives the kick up and the kick back. A loop that settles at 2047 to 2048
 misses the specification's period error at every corner and its spur at tt and ss, where the
 same loop at its own code keeps 0.09 to 1.12 ps. The cause is the fine DAC's charge dump at the
