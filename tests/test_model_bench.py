@@ -361,3 +361,33 @@ def test_carry_kick_reads_a_known_phase_step(monkeypatch):
     monkeypatch.setattr(noise, "run_wave", lambda name, deck, names: square_wave(rises[:12]))
     with pytest.raises(spice.SimulationError, match="kick"):
         model.carry_kick({"vdd": 0.7}, 8, 2047, 2048)
+
+
+def detector_wave(offsets_ps, levels, vdd=0.7):
+    """ref_dly, fb_div and bb_early of a bang-bang run on a 0.5 ps grid: fb_div placed offsets_ps
+    ahead of ref_dly in each cycle, and bb_early at the given level from ref_dly's rise on."""
+    t = np.arange(0.0, model.FIRST_EDGE_PS + (len(offsets_ps) + 0.5) * model.CYCLE_PS, 0.5)
+    ref, fb, bb = (np.zeros_like(t) for _ in range(3))
+    for cycle, (offset, level) in enumerate(zip(offsets_ps, levels)):
+        edge = model.FIRST_EDGE_PS + cycle * model.CYCLE_PS + 100.0
+        ref[(t >= edge) & (t < edge + 400.0)] = vdd
+        fb[(t >= edge - offset) & (t < edge - offset + 300.0)] = vdd
+        bb[t >= edge + 5.0] = level
+    return {"t": t * 1e-12, "ref_dly": ref, "fb_div": fb, "bb_early": bb}
+
+
+def test_bbpd_run_calls_part_way_levels_at_mid_supply(monkeypatch):
+    print("levels 0, 0.7, 0.30 and 0.45 V at the read: the last two are counted as part way")
+    offsets = [-2.0, 2.0, 0.5, 1.0]
+    levels = [0.0, 0.7, 0.30, 0.45]
+    monkeypatch.setattr(spice, "header", lambda *a, **k: "* header")
+    monkeypatch.setattr(noise, "run_wave",
+                        lambda name, deck, names: detector_wave(offsets, levels))
+    env = {"vdd": 0.7, "cwire": 1.5e-16, "cspread": 1.0}
+    measured, calls, unclear = model.bbpd_run(env, offsets, 50.0, "case", read_ps=900.0,
+                                              strict=False)
+    assert list(calls) == [0, 1, 0, 1]
+    assert unclear == 2
+    assert measured == pytest.approx(offsets, abs=0.01)
+    with pytest.raises(spice.SimulationError, match="no clear decision"):
+        model.bbpd_run(env, offsets, 50.0, "case", read_ps=900.0)

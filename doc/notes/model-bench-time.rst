@@ -259,7 +259,7 @@ run folder             model_tt1    model_ss2    model_ff1    build/runs/agree4/
 ====================== ============ ============ ============ ==================================
 
 A repeat at tt (model_tt2, the bench as committed) took 8.55 CPU minutes. The bench now misses
-its 6.5 CPU-minute budget by 0.7 to 2.0 minutes, tt worst because both of
+its 6.5 CPU-minute budget by 0.7 to 2.1 minutes, tt worst because both of
 its ends are extra. The end runs already take one search pass and the shortest delay-line run,
 so the rest would have to come from the window run (about 23 CPU s an end) or from the bands'
 fine-2048 runs (about 85 CPU s), neither of which has been cut.
