@@ -19,17 +19,20 @@ FINE_TOP = 4095
 FINE_MID = 2048
 TARGET_GHZ = 4.0
 STEP = "1p"
-# The sweeps read settled periods to about 0.1 %, which they give at 2 ps as at 1 ps. The mid
-# codes keep 1 ps, so that both ends of the drift are read at one step whichever run has to fall
-# back to 1 ps, and so do the fine steps, kicks, window and settling (doc/notes/dco-bench-time.rst).
+# The sweeps and mid codes read settled periods, which they give at 2 ps as at 1 ps within their
+# resolution. A drift whose two ends were read at different steps moves by up to 0.07 point, so
+# an end read at 2 ps is read again at 1 ps when the other fell back to it. The fine steps,
+# kicks, window and settling keep 1 ps (doc/notes/dco-bench-time.rst).
 LONG_STEP = "2p"
 FINE_STOP = 3.0e-9
+POINT_SLACK = 0.02
 SKIP_EDGES = 2
 SLOWEST_GHZ = 1.5
 EDGE_PS = 31.25  # 25 ps from 10 to 90 %
 CODE_EDGE_PS = 20.0
 RELEASE_PS = 20.0
 WORKERS = 2
+HELD_DRIVER = "gc_code_held"
 
 # Stepped runs: codes held one after another in one transient
 HOLD_SETTLE_PS = 60.0
@@ -43,11 +46,13 @@ MID_SETTLE_PS = 1200.0
 MID_SPAN = 2
 MID_CLEAR = 0.03
 MID_ROUNDS = 3
-CODE_ROUNDS = 3
+CODE_ROUNDS = 4
 PERIOD_SHARE = {0: (0.394, 0.786), FINE_TOP: (0.556, 1.0)}
 WINDOW_NS = 3.7
 WINDOW_ALIGN_PS = 0.25
+WINDOW_TAIL_PERIODS = 3.5
 FREE_CYCLES = 4
+CARRY_RATIO = 0.9
 REF_LEAD_PS = 100.0
 MISMATCH_SEEDS = tuple(range(1, 11))
 MISMATCH_SIGMA_V = 0.010
@@ -60,7 +65,6 @@ SETTLE_PERIODS = 8
 TOGGLE_BIT = 11
 LSB_SPAN = 64
 WHOLE_BITS = 7
-KICK_CARRIES = ((2047, 2048), (1023, 1024))
 KICK_LEAD_NS = 5.0
 KICK_GUARD_NS = 1.0
 KICK_FIT_NS = 2.0
@@ -69,6 +73,19 @@ SUPPLY_STEP = 0.01
 # The settling run runs only at the hot end, where the off plates swing furthest past the rails.
 # Neither end has crept beyond the period's scatter so far (doc/notes/dco-settling.rst).
 SETTLE_TEMP = 100.0
+
+# The settling run turns one thermometer line off (fine11 off, fine10 on) once the ring has run
+# two periods, so that the start and the turn-off share one follow of SETTLE_LATE_NS.
+SETTLE_OFF_PS = 500.0
+
+# Kick chain: fine codes one every KICK_GUARD_NS + KICK_FIT_NS after the lead, from KICK_START.
+# The change from 1024 to 2047 turns cells on only, which settle within a period, so it is the
+# bridge to the 2047 to 2048 pair, held only KICK_BRIDGE_NS beyond the next kick's fit, and its
+# own kick is not taken.
+KICK_START = 1024
+KICK_CHAIN = (1023, 1024, 2047, 2048, 2047)
+KICK_BRIDGE = 2
+KICK_BRIDGE_NS = 0.3
 
 PORTS = ("ref_inj selb band0 band1 band2 band3 band4 "
          + " ".join(f"fine{k}" for k in range(12)) + " fb ck cmp_ref cmp_fb ck_early vdd 0")
@@ -125,25 +142,22 @@ class Clock:
         return self.since(self.cpu_started, self.cpu) / 60
 
 
-def levels(env, band, fine, changes=()):
+def levels(env, band, fine, changes=(), fine_drivers=True):
     """Band and fine codes through the kit's drivers, with fine changing at (time in ps, code)."""
-    if not changes:
-        return (spice.code_sources("band", band, 5, env["vdd"]) + "\n"
-                + spice.code_sources("fine", fine, 12, env["vdd"]))
-    lines = [spice.code_sources("band", band, 5, env["vdd"])]
-    for bit in range(12):
-        corners = [(0.0, fine >> bit & 1)]
-        for time, code in changes:
-            level = code >> bit & 1
-            if level != corners[-1][1]:
-                corners += [(time, corners[-1][1]), (time + CODE_EDGE_PS, level)]
-        lines.append(f"vfine{bit} fine{bit}_in 0 {ramp(env, corners)}")
-        lines.append(spice.code_driver(f"fine{bit}", f"fine{bit}_in"))
-    return "\n".join(lines)
+    steps = [(0.0, band, fine)] + [(time, band, code) for time, code in changes]
+    return stepped_levels(env, steps, fine_drivers)
 
 
-def stepped_levels(env, steps):
-    """Band and fine codes through the kit's drivers, stepping at (time in ps, band, fine)."""
+def stepped_levels(env, steps, fine_drivers=True):
+    """Band and fine codes stepping at (time in ps, band, fine).
+
+    Every bit that changes is driven through a kit driver. A band bit that holds its level keeps
+    the driver's output stage, with the stage's gate held at the rail by a source, because its
+    input stage only holds that gate. A fine bit that holds its level is set by a source on the
+    pin, because its line only feeds gates inside gc_dco whose outputs stay put. The band lines
+    keep their drivers' output resistance: the band switches couple the plates onto their gate
+    lines, and a source there moved the frequency by 0.34 % (tt, 0 C, band 8).
+    """
     if not steps or steps[0][0] != 0:
         raise ValueError("steps must start at time 0")
     times = [time for time, _, _ in steps]
@@ -157,10 +171,37 @@ def stepped_levels(env, steps):
                 level = step[column] >> bit & 1
                 if level != corners[-1][1]:
                     corners += [(step[0], corners[-1][1]), (step[0] + CODE_EDGE_PS, level)]
-            source = ramp(env, corners) if len(corners) > 1 else f"{env['vdd'] * corners[0][1]:.6g}"
-            lines.append(f"v{name}{bit} {name}{bit}_in 0 {source}")
-            lines.append(spice.code_driver(f"{name}{bit}", f"{name}{bit}_in"))
+            if len(corners) > 1 and name == "fine" and not fine_drivers:
+                lines.append(f"v{name}{bit} {name}{bit} 0 {ramp(env, corners)}")
+            elif len(corners) > 1:
+                lines.append(f"v{name}{bit} {name}{bit}_in 0 {ramp(env, corners)}")
+                lines.append(spice.code_driver(f"{name}{bit}", f"{name}{bit}_in"))
+            elif name == "fine":
+                lines.append(f"v{name}{bit} {name}{bit} 0 {env['vdd'] * corners[0][1]:.6g}")
+            else:
+                gate = f"{env['vdd'] * (1 - corners[0][1]):.6g}"
+                lines.append(f"v{name}{bit} {name}{bit}_gate 0 {gate}")
+                lines.append(f"xdrv_{name}{bit} {name}{bit}_gate vdd_code 0 {name}{bit} "
+                             f"{HELD_DRIVER}")
     return "\n".join(lines)
+
+
+def held_driver(text):
+    """The output stage of the kit driver's subcircuit text as a subcircuit of its own, with
+    the pins (gate VDD VSS Y)."""
+    lines = [line for line in text.strip().splitlines() if line and not line.startswith("*")]
+    header = lines[0].split() if lines else []
+    if len(lines) < 3 or len(header) != 6 or header[0].lower() != ".subckt":
+        raise spice.SimulationError("the code driver is not one subcircuit of pins A VDD VSS Y")
+    _, _, _, supply, ground, output = header
+    stage = [line.split() for line in lines[1:-1] if line.split()[1] == output]
+    gates = {fields[2] for fields in stage}
+    rails = sorted(fields[3] for fields in stage)
+    if len(stage) != 2 or len(gates) != 1 or rails != sorted([supply, ground]):
+        raise spice.SimulationError("the code driver's output is not one inverter")
+    body = [" ".join(fields) for fields in stage]
+    return "\n".join([f".subckt {HELD_DRIVER} {gates.pop()} {supply} {ground} {output}", *body,
+                      f".ends {HELD_DRIVER}"]) + "\n"
 
 
 def ramp(env, points):
@@ -216,15 +257,17 @@ Cw_apd_fb apd_fb 0 {env["cwire"] * env["cspread"]:.6g}"""
 
 
 def deck(env, title, band, fine, temp, stimulus, control, cell="gc_dco", cells="", changes=(),
-         vdd=None, steps=()):
+         vdd=None, steps=(), fine_drivers=True):
     """Deck around one gc_dco, or around a copy of it that cells defines.
 
     steps, a list of (time in ps, band, fine), replaces the codes with codes that step.
     """
     temp_line = "" if temp == env["temp"] else f".temp {temp:g}\n"
-    codes = stepped_levels(env, steps) if steps else levels(env, band, fine, changes)
+    codes = (stepped_levels(env, steps, fine_drivers) if steps
+             else levels(env, band, fine, changes, fine_drivers))
+    driver = spice.driver_subcircuit(spice.pdk_root() / spice.CELL_FILE)
     return f"""gc_dco {title}
-{spice.header()}{cells}{temp_line}
+{spice.header()}{held_driver(driver)}{cells}{temp_line}
 Vsup vdd 0 {vdd or env['vdd']:.6g}
 
 * codes
@@ -287,20 +330,37 @@ class Runner:
         self.env = env
         self.folder = spice.workdir()
         self.known = {}
+        self.point_stops = {}
+        self.read_steps = {}
         self.count = 0
         self.lock = threading.Lock()
 
     def point(self, band, fine, temp):
         """Frequency at one code from a deck of its own, started at the operating point.
 
-        The run lasts FINE_STOP and the mean is taken from the third rising edge on, so that
-        codes compared with each other see the same start and the same measuring window.
+        The mean is taken from the third rising edge to the last before FINE_STOP, so that codes
+        compared with each other see the same start and the same measuring window. The first
+        run of a band lasts FINE_STOP, and the others stop just after the last edge they need.
         """
         key = (band, fine, temp)
         if key in self.known:
             return self.known[key]
         name = f"f_b{band}_f{fine}_t{temp:g}_long"
-        control = f""".tran {STEP} {FINE_STOP:.4g} 0 {STEP}
+        with self.lock:
+            plan = self.point_stops.get((band, temp))
+        value, edges = self._point_run(name, band, fine, temp, plan[0] if plan else FINE_STOP)
+        if plan and not short_run_holds(edges, value, *plan):
+            spice.progress(f"{name}: the short run missed an edge, run again to "
+                           f"{FINE_STOP * 1e9:g} ns")
+            value, edges = self._point_run(name, band, fine, temp, FINE_STOP)
+        if not plan:
+            with self.lock:
+                self.point_stops.setdefault((band, temp), point_stop(edges, value))
+        self.known[key] = value
+        return value
+
+    def _point_run(self, name, band, fine, temp, stop):
+        control = f""".tran {STEP} {stop:.6g} 0 {STEP}
 .control
 run
 wrdata {name}.txt v(fb) i(vsup)
@@ -308,11 +368,12 @@ wrdata {name}.txt v(fb) i(vsup)
         simulate(name, deck(self.env, f"band {band} fine {fine}", band, fine, temp,
                              free_running(self.env), control))
         self._count()
-        value = frequency(self.folder / f"{name}.txt", self.env, least=8)
+        time, fb = spice.read_table(self.folder / f"{name}.txt")[:2]
+        edges = measure.crossings(time, fb, self.env["vdd"] / 2, "rise")
+        value = edge_frequency(time, fb, self.env["vdd"], least=8)
         if value is None:
-            raise spice.SimulationError(f"{name}: too few fb edges in {FINE_STOP * 1e9:.2f} ns")
-        self.known[key] = value
-        return value
+            raise spice.SimulationError(f"{name}: too few fb edges in {stop * 1e9:.2f} ns")
+        return value, edges
 
     def points(self, codes, temp):
         with ThreadPoolExecutor(WORKERS) as pool:
@@ -334,48 +395,34 @@ wrdata {name}.txt v(fb) i(vsup)
         return "Timestep too small" in str(error) or "Timestep too small" in text
 
     def stepped(self, name, steps, temp, stop_ps, step=LONG_STEP):
-        """Rising fb edges of one run through (time in ps, band, fine) steps, and the steps."""
-        def build(step, shift):
-            moved = [steps[0]] + [(time + shift, band, fine) for time, band, fine in steps[1:]]
-            control = f""".tran {step} {(stop_ps + shift) * 1e-12:.6g} 0 {step}
+        """Rising fb edges of one run through (time in ps, band, fine) steps, and the time in
+        seconds that the run reached: its stop, or where it stopped with "Timestep too small".
+
+        ngspice still writes the waves up to such a stop, so the codes held before it are read.
+        """
+        control = f""".tran {step} {stop_ps * 1e-12:.6g} 0 {step}
 .control
 run
 wrdata {name}.txt v(fb)
 .endc"""
-            return deck(self.env, name, moved[0][1], moved[0][2], temp, free_running(self.env),
-                        control, steps=moved), moved
-
-        moved = self.coarse(name, build, step)
-        time, value = spice.read_table(self.folder / f"{name}.txt")[:2]
-        return measure.crossings(time, value, self.env["vdd"] / 2, "rise"), moved
-
-    def coarse(self, name, build, first=LONG_STEP):
-        """Run the deck of build(step, shift) at the first step and return the rest of what it
-        gives.
-
-        A run that stops with "Timestep too small" is repeated once at STEP with every change
-        0.5 ps later, because the failures met at 1 ps sat at one code change and moved with it.
-        """
-        attempts = ((first, 0.0), (STEP, 0.5))
-        for attempt, (step, shift) in enumerate(attempts):
-            text, extra = build(step, shift)
-            try:
-                simulate(name, text)
-            except spice.SimulationError as error:
-                if attempt == len(attempts) - 1 or not self.step_failure(name, error):
-                    raise
-                spice.progress(f"{name}: time step failure at {step}, repeated at {STEP} with "
-                               "the changes moved")
-
-                # Keep the failed run's log beside the repeat's
-                log = self.folder / f"{name}.log"
-                if log.is_file():
-                    log.replace(self.folder / f"{name}_at_{step}.log")
-                continue
-            finally:
-                self._count()
-            return extra
-        raise spice.SimulationError(f"{name}: no run")
+        table = self.folder / f"{name}.txt"
+        table.unlink(missing_ok=True)
+        reached = stop_ps * 1e-12
+        try:
+            simulate(name, deck(self.env, name, steps[0][1], steps[0][2], temp,
+                                free_running(self.env), control, steps=steps))
+        except spice.SimulationError as error:
+            if not self.step_failure(name, error):
+                raise
+            reached = 0.0
+        finally:
+            self._count()
+        if not table.is_file():
+            return np.array([]), reached
+        time, value = spice.read_table(table)[:2]
+        if reached == 0.0 and time:
+            reached = time[-1]
+        return measure.crossings(time, value, self.env["vdd"] / 2, "rise"), reached
 
     def hold(self, name, codes, periods_ps, temp, first_ps=FIRST_SETTLE_PS, count=1,
              tail_ps=0.0, step=LONG_STEP):
@@ -385,26 +432,49 @@ wrdata {name}.txt v(fb)
         predicted period, stretched; the first code is held first_ps longer for the start and
         the last tail_ps longer. The mean of the last count periods before the next change is
         taken, or None where the code held too few edges.
+
+        A run that stops with "Timestep too small" keeps the codes held before the stop, and
+        the rest run again from a start of their own, led by the code before them, first at the
+        same step and then at STEP.
         """
-        steps, windows, time = [], [], 0.0
-        previous = None
-        for index, ((band, fine), period) in enumerate(zip(codes, periods_ps)):
-            if previous is None:
-                settle = first_ps
-            else:
-                settle = HOLD_SETTLE_PS + turn_off_settle(previous[0], band)
-            hold = settle + (HOLD_PERIODS + count - 1) * HOLD_STRETCH * period
-            if index == len(codes) - 1:
-                hold += tail_ps
-            steps.append((time, band, fine))
-            windows.append((time + settle, time + hold))
-            time += hold
-            previous = (band, fine)
-        edges, moved = self.stepped(name, steps, temp, time, step)
-        shift = [moved_time - time_ps for (moved_time, _, _), (time_ps, _, _) in zip(moved, steps)]
-        windows = [((a + d) * 1e-12, (b + d) * 1e-12) for (a, b), d in zip(windows, shift)]
-        periods = held_periods(edges, windows, count)
-        return [None if period is None else 1e-9 / period for period in periods]
+        values = [None] * len(codes)
+        todo = list(range(len(codes)))
+        tries = [step, step, STEP] if step != STEP else [STEP, STEP]
+        attempt = -1
+        while attempt + 1 < len(tries):
+            attempt += 1
+            run_step = tries[attempt]
+            run_name = name if attempt == 0 else f"{name}_rest{attempt}"
+
+            # Lead a later run with the code before the first one left, so that every code is
+            # still read after a change, as in the first run
+            lead = [todo[0] - 1] if attempt and todo[0] > 0 else []
+            held = lead + todo
+            steps, windows, stop = hold_plan([codes[k] for k in held],
+                                             [periods_ps[k] for k in held], first_ps, count,
+                                             tail_ps)
+            edges, reached = self.stepped(run_name, steps, temp, stop, run_step)
+            done = [(k, window) for k, window in zip(held, windows) if window[1] <= reached]
+            done = done[len(lead):]
+            if done:
+                periods = held_periods(edges, [window for _, window in done], count)
+                for (k, _), period in zip(done, periods):
+                    values[k] = None if period is None else 1e-9 / period
+                    with self.lock:
+                        self.read_steps[codes[k] + (temp,)] = run_step
+            todo = todo[len(done):]
+            if not todo:
+                return values
+
+            # A run that read nothing would only repeat its failure at the same step
+            if not done and not lead and attempt + 1 < len(tries) and tries[attempt + 1] != STEP:
+                tries = tries[:attempt + 1] + [STEP]
+            if attempt + 1 < len(tries):
+                band, fine = codes[todo[0]]
+                spice.progress(f"{run_name}: time step failure at {run_step} at "
+                               f"{reached * 1e9:.2f} ns, the {len(todo)} codes from band {band} "
+                               f"fine {fine} run again at {tries[attempt + 1]}")
+        raise spice.SimulationError(f"{name}: time step failures in {len(tries)} runs")
 
     def hold_all(self, name, codes, periods_ps, temp, **options):
         """As hold, with the codes that held too few edges run again, each held longer."""
@@ -469,9 +539,41 @@ wrdata {name}.txt v(fb)
         codes = [(band, FINE_MID) for band in bands]
         periods = [1e3 / guess[band] for band in bands]
         name = "mids_" + "_".join(str(band) for band in bands) + f"_t{temp:g}"
-        values = self.hold_all(name, codes, periods, temp, first_ps=MID_SETTLE_PS, count=2,
-                               step=STEP)
+        values = self.hold_all(name, codes, periods, temp, first_ps=MID_SETTLE_PS, count=2)
         return dict(zip(bands, values))
+
+    def mid_pair(self, lead, band, temp, guess_ghz, step=LONG_STEP, suffix=""):
+        """Mid-code frequency of band, read after a change from the lead band, and its step."""
+        name = f"mids_{lead}_{band}_t{temp:g}{suffix}"
+        codes = [(lead, FINE_MID), (band, FINE_MID)]
+        periods = [1e3 / guess_ghz[0], 1e3 / guess_ghz[1]]
+        value = self.hold_all(name, codes, periods, temp, first_ps=MID_SETTLE_PS, count=2,
+                              step=step)[1]
+        return value, self.read_steps[(band, FINE_MID, temp)]
+
+
+def point_stop(edges, frequency_ghz):
+    """Stop in seconds for the other point runs of a band, from a whole run's rising edges, with
+    that run's edge count and frequency: just after the last edge before FINE_STOP, or
+    FINE_STOP where a code up to POINT_SLACK faster or slower could gain or lose an edge."""
+    edges = _edge_times(edges)
+    inside = edges[edges <= FINE_STOP]
+    if inside.size < 2:
+        raise ValueError(f"{inside.size} edges before {FINE_STOP * 1e9:g} ns, need two or more")
+    last, period = inside[-1], inside[-1] - inside[-2]
+    slack = POINT_SLACK * last
+    if last + slack < FINE_STOP < last + period - slack:
+        return last + slack, inside.size, frequency_ghz
+    return FINE_STOP, inside.size, frequency_ghz
+
+
+def short_run_holds(edges, frequency_ghz, stop, count, reference_ghz):
+    """Whether a point run cut at stop holds the edges that a run to FINE_STOP would."""
+    if stop >= FINE_STOP:
+        return True
+    edges = _edge_times(edges)
+    near = abs(frequency_ghz / reference_ghz - 1) < POINT_SLACK / 2
+    return near and edges.size == count and edges[-1] < stop - POINT_SLACK / 4 * stop
 
 
 def write_sweep(path, top, bottom):
@@ -499,6 +601,26 @@ def turn_off_settle(before, after):
     """Extra settling in ps after a band change that turns off bit 3 or 4."""
     off = before & ~after
     return max([TURN_OFF_SETTLE_PS.get(bit, 0.0) for bit in range(5) if off >> bit & 1] + [0.0])
+
+
+def hold_plan(codes, periods_ps, first_ps, count=1, tail_ps=0.0):
+    """Steps (time in ps, band, fine) of a stepped run, each code's window (start, stop) in
+    seconds, and the stop in ps."""
+    steps, windows, time = [], [], 0.0
+    previous = None
+    for index, ((band, fine), period) in enumerate(zip(codes, periods_ps)):
+        if previous is None:
+            settle = first_ps
+        else:
+            settle = HOLD_SETTLE_PS + turn_off_settle(previous[0], band)
+        hold = settle + (HOLD_PERIODS + count - 1) * HOLD_STRETCH * period
+        if index == len(codes) - 1:
+            hold += tail_ps
+        steps.append((time, band, fine))
+        windows.append(((time + settle) * 1e-12, (time + hold) * 1e-12))
+        time += hold
+        previous = (band, fine)
+    return steps, windows, time
 
 
 def held_periods(edges, windows, count=1):
@@ -546,6 +668,17 @@ def band_step(mids):
     if len(bands) < 2 or bands != list(range(bands[0], bands[-1] + 1)):
         raise ValueError(f"band step needs adjacent bands, got {bands}")
     return max(mids[b] / mids[b + 1] - 1 for b in bands[:-1])
+
+
+def same_step_ends(runner, lead, band, guess, ends):
+    """Mid-code frequency at each temperature, the ends read at 2 ps read again at 1 ps where the
+    other end fell back to 1 ps."""
+    if len({step for _, step in ends.values()}) > 1:
+        for temp, (_, step) in ends.items():
+            if step != STEP:
+                spice.progress(f"mid code at {temp:g} C read again at {STEP}, as the other end was")
+                ends[temp] = runner.mid_pair(lead, band, temp, guess, STEP, "_fine")
+    return {temp: value for temp, (value, _) in ends.items()}
 
 
 def drift_share(cold, hot, middle):
@@ -674,10 +807,11 @@ def crossing_code(known):
 def code_and_steps(runner, band, temp, ends):
     """4 GHz code and the frequency of every code of its fine-step window, from the same runs.
 
-    After the guess from the fine ends, each round runs the window about the secant's next
-    code. Its codes lie one apart about the middle, so 4 GHz falls between two of them and the
-    code there is run if it is not one of them. The window of the code nearest 4 GHz is then
-    completed. A guess more than 64 codes out takes another round.
+    After the guess from the fine ends, the first round runs the window about the secant's next
+    code. Its codes lie one apart about the middle, so 4 GHz mostly falls between two of them,
+    and the code there is run if it is not one of them. Where every window code lies on one
+    side of 4 GHz (the secant can miss by a few codes), each further round runs only the
+    secant's next code. The window of the code nearest 4 GHz is then completed.
     """
     guess, slope = first_guess(band, ends)
     known = {}
@@ -686,13 +820,19 @@ def code_and_steps(runner, band, temp, ends):
         known.update(zip(codes, runner.points([(band, c) for c in codes], temp)))
 
     run([guess])
-    for _ in range(CODE_ROUNDS):
+    for round_ in range(CODE_ROUNDS):
         best = nearest_code(known)
         error = 1 / known[best] - 1 / TARGET_GHZ
         centre = min(max(best + int(round(-error / slope)), 0), FINE_TOP)
-        spice.progress(f"fine {best} reads {1e3 * error:+.3f} ps from 250 ps, window about "
-                       f"fine {centre}")
-        run(window_codes(centre))
+        if round_ == 0:
+            spice.progress(f"fine {best} reads {1e3 * error:+.3f} ps from 250 ps, window about "
+                           f"fine {centre}")
+            run(window_codes(centre))
+        else:
+            centre = next_unknown(centre, -np.sign(error / slope), known)
+            spice.progress(f"fine {best} reads {1e3 * error:+.3f} ps from 250 ps, next fine "
+                           f"{centre}")
+            run([centre])
         crossing = crossing_code(known)
         if crossing is None and 0 < centre < FINE_TOP:
             continue
@@ -702,6 +842,14 @@ def code_and_steps(runner, band, temp, ends):
         run(window_codes(code, known))
         return code, known
     raise spice.SimulationError(f"4 GHz not bracketed in band {band} after {CODE_ROUNDS} rounds")
+
+
+def next_unknown(code, direction, known):
+    """code, or the first code from it in direction that has not been run, within the range."""
+    step = int(direction) or 1
+    while code in known and 0 < code < FINE_TOP:
+        code += step
+    return code
 
 
 def rise_times_ps(time, value, vdd, start):
@@ -787,14 +935,31 @@ Rselb selb_s selb 200
 
 
 def edge_at(edges, time, fit=FREE_CYCLES):
-    """First edge at or after time, carried on at the mean of the last fit periods past the run."""
+    """First edge at or after time, carried on past the run with periods that keep closing on
+    their settled value as the last fit periods did.
+
+    The point run ends while its period still shrinks geometrically toward the settled one (by
+    a ratio of 0.45 to 0.72 a period at tt and ss), and a carry at the last periods' mean put
+    the window's reference edge 0.4 to 2.2 ps late, which cost a second window run.
+    """
     edges = _edge_times(edges)
     if edges.size < fit + 1:
         raise ValueError(f"{edges.size} edges, need {fit + 1} or more")
     if time <= edges[-1]:
         return float(edges[np.searchsorted(edges, time)])
-    period = (edges[-1] - edges[-1 - fit]) / fit
-    return float(edges[-1] + np.ceil((time - edges[-1]) / period) * period)
+    periods = np.diff(edges[-1 - fit:])
+    changes = np.diff(periods)
+    ratio = 0.0
+    if np.all(changes[1:] * changes[:-1] > 0):
+        ratio = float(np.clip(np.mean(changes[1:] / changes[:-1]), 0.0, CARRY_RATIO))
+    period, change, edge = periods[-1], changes[-1], edges[-1]
+    for _ in range(int(np.ceil((time - edge) / (0.5 * period)))):
+        change *= ratio
+        period += change
+        edge += period
+        if edge >= time:
+            return float(edge)
+    raise ValueError(f"edges do not reach {time * 1e9:.3f} ns")
 
 
 def window_run(runner, band, fine, temp, fb_edges, period, input_edge_ps, delay_ps, shift_ps=0.0,
@@ -808,7 +973,7 @@ def window_run(runner, band, fine, temp, fb_edges, period, input_edge_ps, delay_
     """
     env = runner.env
     nth = edge_at(fb_edges, WINDOW_NS * 1e-9) * 1e12 + shift_ps
-    stop = nth * 1e-12 + 5 * period
+    stop = nth * 1e-12 + WINDOW_TAIL_PERIODS * period
     stimulus = window_stimulus(env, nth, period, input_edge_ps, delay_ps)
     control = f""".tran {STEP} {stop:.4g} 0 {STEP}
 .control
@@ -1046,21 +1211,38 @@ def settle_ppm(edges, event, early=SETTLE_EARLY_NS * 1e-9, late=SETTLE_LATE_NS *
     return 1e6 * abs(first - final) / final
 
 
+def kick_changes(first_ps):
+    """Fine changes of the kick chain from first_ps as (time in ps, code), and the stop."""
+    hold = 1e3 * (KICK_GUARD_NS + KICK_FIT_NS)
+    changes, time = [], first_ps
+    for index, code in enumerate(KICK_CHAIN):
+        changes.append((time, code))
+        time += 1e3 * (KICK_BRIDGE_NS + KICK_FIT_NS) if index == KICK_BRIDGE else hold
+    return changes, changes[-1][0] + hold + 100.0
+
+
+def kick_figures(edges, changes):
+    """Phase kick in ps of every change of the chain but the bridge, each with its two codes."""
+    kicks = []
+    codes = [KICK_START] + [code for _, code in changes]
+    for index, (time, code) in enumerate(changes):
+        if index != KICK_BRIDGE:
+            kicks.append((codes[index], code, change_kick(edges, time)))
+    return kicks
+
+
 def settle_changes():
-    """Times in ps of the fine changes of the settling run: mid code to the code below it once
-    the start has been followed for SETTLE_LATE_NS, back once the change has, and the stop."""
-    follow = 1e3 * (SETTLE_LATE_NS + 0.5)
-    down = RELEASE_PS + follow
-    up = down + CODE_EDGE_PS + follow
-    return down, up, up + 1e3 * (KICK_GUARD_NS + KICK_FIT_NS) + 100.0
+    """Time in ps at which the settling run turns one thermometer line off, and its stop, once
+    the start and the turn-off have both been followed for SETTLE_LATE_NS."""
+    return SETTLE_OFF_PS, SETTLE_OFF_PS + CODE_EDGE_PS + 1e3 * (SETTLE_LATE_NS + 0.5)
 
 
-def settle_figures(edges, down, up):
-    """Period changes in ppm after the start and after the change down, and the kicks in ps of
-    the change up and of the change down, from the settling run's rising fb edges."""
+def settle_figures(edges, off_ps):
+    """Period changes in ppm after the start and after the thermometer line turns off, from the
+    settling run's rising fb edges."""
     after_start = settle_ppm(edges, RELEASE_PS * 1e-12)
-    after_down = settle_ppm(edges, (down + CODE_EDGE_PS) * 1e-12)
-    return after_start, after_down, [change_kick(edges, up), change_kick(edges, down)]
+    after_off = settle_ppm(edges, (off_ps + CODE_EDGE_PS) * 1e-12)
+    return after_start, after_off
 
 
 def change_kick(edges, change_ps):
@@ -1071,16 +1253,24 @@ def change_kick(edges, change_ps):
     return phase_kick(edges, middle, before, after)
 
 
+def report_kicks(kicks):
+    for low, high, kick in kicks:
+        spice.progress(f"fine {low} to {high} kicks the phase {kick:+.3f} ps")
+    return [kick for _, _, kick in kicks]
+
+
 def settling(runner, band, temp):
     """Worst period change from 5 to 50 ns after a start and after the largest fine bit turns
-    off, and the kicks of the 2047 to 2048 change and back, from one run.
+    off, from one run.
 
-    The run starts at mid code, as the band search leaves the ring, and steps to 2047 and back,
-    so that fine11 turns off with the largest carry. Each change is followed by
-    SETTLE_LATE_NS before the next, so each kick's fit before the change sees settled plates.
+    The run starts at mid code, as the band search leaves the ring, and goes to KICK_START
+    once the ring runs, so that fine11 and one thermometer line turn off while the binary cells
+    stay off from the start. Every fine bit is set on its pin, fine10 and fine11 ramped there,
+    because the run reads the plates and not the code lines, and the deck then costs a fifth
+    less than with every driver.
     """
     env = runner.env
-    down, up, stop = settle_changes()
+    off, stop = settle_changes()
     name = "settle"
     control = f""".tran {STEP} {stop * 1e-12:.6g} 0 {STEP}
 .control
@@ -1088,17 +1278,15 @@ run
 wrdata {name}.txt v(fb)
 .endc"""
     simulate(name, deck(env, name, band, FINE_MID, temp, free_running(env), control,
-                        changes=[(down, FINE_MID - 1), (up, FINE_MID)]))
+                        changes=[(off, KICK_START)], fine_drivers=False))
     runner.count += 1
     time, value = spice.read_table(runner.folder / f"{name}.txt")[:2]
     edges = measure.crossings(time, value, env["vdd"] / 2, "rise")
-    after_start, after_down, kicks = settle_figures(edges, down, up)
+    after_start, after_off = settle_figures(edges, off)
     spice.progress(f"period change from {SETTLE_EARLY_NS:g} to {SETTLE_LATE_NS:g} ns: "
-                   f"{after_start:.1f} ppm after the start, {after_down:.1f} ppm after fine bit "
+                   f"{after_start:.1f} ppm after the start, {after_off:.1f} ppm after fine bit "
                    f"{TOGGLE_BIT} turns off")
-    spice.progress(f"fine {FINE_MID - 1} to {FINE_MID} kicks the phase {kicks[0]:+.3f} ps, back "
-                   f"{kicks[1]:+.3f} ps")
-    return max(after_start, after_down), kicks
+    return max(after_start, after_off)
 
 
 def window_steps(code, span=LSB_SPAN, top=FINE_TOP, measured=()):
@@ -1163,27 +1351,23 @@ def worst_kick(kicks):
     return float(np.max(np.abs(values)))
 
 
-def kick_run(runner, band, temp, low, high):
-    """Phase kicks of one code change from low to high and back, through the kit drivers."""
+def kick_run(runner, band, temp):
+    """Phase kicks of the 1023 to 1024 and 2047 to 2048 changes and back, through the kit
+    drivers, from one run that starts at KICK_START and follows it for KICK_LEAD_NS."""
     env = runner.env
-    hold = (KICK_GUARD_NS + KICK_FIT_NS) * 1e3
-    first = KICK_LEAD_NS * 1e3
-    second = first + hold
-    stop = (second + hold + 100) * 1e-12
-    name = f"kick_{low}_{high}"
-    control = f""".tran {STEP} {stop:.4g} 0 {STEP}
+    changes, stop = kick_changes(KICK_LEAD_NS * 1e3)
+    name = "kicks"
+    control = f""".tran {STEP} {stop * 1e-12:.6g} 0 {STEP}
 .control
 run
 wrdata {name}.txt v(fb)
 .endc"""
-    simulate(name, deck(env, f"code change {low} to {high}", band, low, temp, free_running(env),
-                        control, changes=[(first, high), (second, low)]))
+    simulate(name, deck(env, "fine code changes", band, KICK_START, temp, free_running(env),
+                        control, changes=changes))
     runner.count += 1
     time, value = spice.read_table(runner.folder / f"{name}.txt")[:2]
     edges = measure.crossings(time, value, env["vdd"] / 2, "rise")
-    kicks = [change_kick(edges, first), change_kick(edges, second)]
-    spice.progress(f"fine {low} to {high} kicks the phase {kicks[0]:+.3f} ps, back {kicks[1]:+.3f} ps")
-    return kicks
+    return report_kicks(kick_figures(edges, changes))
 
 
 def supply_sensitivity(runner, band, fine, temp):
@@ -1251,21 +1435,17 @@ def body():
                 return function(*args)
         timed[name] = background.submit(job)
 
-    # The settling run takes the 2047 to 2048 kicks where it runs
+    # Start the settling and the kicks, which need only the band
     if settle:
         later("settling run", settling, runner, band, temp)
-    for low, high in KICK_CARRIES:
-        if not (settle and (low, high) == (FINE_MID - 1, FINE_MID)):
-            later(f"kick run {low} to {high}", kick_run, runner, band, temp, low, high)
+    later("kick run", kick_run, runner, band, temp)
 
     # Take the drift to the other temperature end beside the code search
+    lead = band + 1 if band + 1 < BANDS else band - 1
+    guess = (mids.get(lead, middle), middle)
+
     def other_end(other):
-        lead = band + 1 if band + 1 < BANDS else band - 1
-        name = f"mids_{lead}_{band}_t{other:g}"
-        codes = [(lead, FINE_MID), (band, FINE_MID)]
-        periods = [1e3 / mids.get(lead, middle), 1e3 / middle]
-        return runner.hold_all(name, codes, periods, other, first_ps=MID_SETTLE_PS, count=2,
-                               step=STEP)[1]
+        return runner.mid_pair(lead, band, other, guess)
 
     for other in others:
         later(f"mid code at {other:g} C", other_end, other)
@@ -1291,8 +1471,9 @@ def body():
         carry_step = fine_steps([known[FINE_MID - 1], known[FINE_MID]])[0]
 
     # Collect the drift
-    ends = {temp: middle}
+    ends = {temp: (middle, runner.read_steps[(band, FINE_MID, temp)])}
     ends.update({other: timed.pop(f"mid code at {other:g} C").result() for other in others})
+    ends = same_step_ends(runner, lead, band, guess, ends)
     drift = drift_share(ends[0.0], ends[100.0], middle)
     halfspan = fine_halfspan(top[band], bottom[band], middle)
     step = band_step(mids)
@@ -1379,12 +1560,9 @@ def body():
     spice.figure("window_edges_ok", edges_ok)
     spice.figure("residue_ps", residue)
     spice.figure("fmax_all_off_ghz", top[0])
-    kicks = [kick for name, value in results.items() if name.startswith("kick") for kick in value]
+    spice.figure("carry_kick_ps", worst_kick(results["kick run"]))
     if settle:
-        kicks += results["settling run"][1]
-    spice.figure("carry_kick_ps", worst_kick(kicks))
-    if settle:
-        spice.figure("settle_ppm", results["settling run"][0])
+        spice.figure("settle_ppm", results["settling run"])
     if long_runs:
         spice.figure("residue_mismatch_ps", mismatch)
         spice.figure("supply_ppm_per_pct", results["supply runs"])

@@ -265,6 +265,23 @@ def test_edge_at_uses_the_last_periods_only():
     assert dco.edge_at(edges, 3.1e-9) == pytest.approx(3090e-12 + 250e-12, abs=1e-18)
 
 
+def test_edge_at_follows_a_period_that_closes_geometrically():
+    print("period 250 ps + 2 ps * 0.5^k: the carry must close on 250 ps, not stay at the last")
+    periods = 250e-12 + 2e-12 * 0.5 ** np.arange(12)
+    edges = 40e-12 + np.concatenate([[0.0], np.cumsum(periods)])
+    run = edges[:9]
+    target = edges[11] - 1e-12
+    assert dco.edge_at(run, target) == pytest.approx(edges[11], abs=1e-16)
+    flat = run[-1] + 3 * (run[-1] - run[-5]) / 4
+    assert abs(flat - edges[11]) > 1e-14
+
+
+def test_edge_at_carries_the_last_period_when_the_trend_turns():
+    edges = 40e-12 + np.concatenate([[0.0], np.cumsum([250e-12, 251e-12, 250e-12, 251e-12,
+                                                       250e-12])])
+    assert dco.edge_at(edges, edges[-1] + 1e-12) == pytest.approx(edges[-1] + 250e-12, abs=1e-18)
+
+
 def test_edge_at_fails_on_few_or_garbled_edges():
     with pytest.raises(ValueError):
         dco.edge_at([40e-12, 290e-12, 540e-12], 3.7e-9)
@@ -407,6 +424,91 @@ def test_code_search_finds_4ghz_and_every_window_code(crossing, bow):
     assert len(set(runner.runs)) <= len(dco.window_codes(code)) + 4
 
 
+# Check the early stop of the point runs
+
+def test_point_stop_lands_just_after_the_last_edge_before_the_whole_run():
+    print("edges every 250 ps from 80 ps: the last before 3 ns is at 2830 ps")
+    edges = 80e-12 + 250e-12 * np.arange(13)
+    stop, count, reference = dco.point_stop(edges, 4.0)
+    assert stop == pytest.approx(2830e-12 * (1 + dco.POINT_SLACK), abs=1e-16)
+    assert count == 12 and reference == 4.0
+
+
+@pytest.mark.parametrize("first_ps", [200.0, 30.0])
+def test_point_stop_keeps_the_whole_run_when_an_edge_sits_near_its_end(first_ps):
+    edges = first_ps * 1e-12 + 250e-12 * np.arange(13)
+    assert dco.point_stop(edges, 4.0)[0] == dco.FINE_STOP
+
+
+def test_point_stop_fails_on_garbled_edges():
+    with pytest.raises(ValueError):
+        dco.point_stop([2.9e-9], 4.0)
+    with pytest.raises(ValueError):
+        dco.point_stop([1e-9, 0.5e-9, 2e-9], 4.0)
+
+
+def test_short_run_holds_only_the_same_edges_at_a_near_frequency():
+    stop, count, reference = dco.point_stop(80e-12 + 250e-12 * np.arange(13), 4.0)
+    edges = 82e-12 + 250.5e-12 * np.arange(12)
+    assert dco.short_run_holds(edges, 3.996, stop, count, reference)
+    assert not dco.short_run_holds(edges[:-1], 3.996, stop, count, reference)
+    assert not dco.short_run_holds(edges, 3.90, stop, count, reference)
+    late = 80e-12 + 255.8e-12 * np.arange(12)
+    assert not dco.short_run_holds(late, 3.91, stop, count, reference)
+    assert dco.short_run_holds(edges[:5], 3.9, dco.FINE_STOP, count, reference)
+
+
+def test_point_runs_stop_early_after_the_first_and_rerun_a_short_run_that_misses(monkeypatch,
+                                                                                tmp_path):
+    print("the first run goes to 3 ns, the next stops early, a slow code runs again to 3 ns")
+    periods = {1900: 250.0, 1901: 250.2, 1990: 262.0}
+    stops = []
+
+    def simulate(name, text):
+        stop = float(text.split(".tran")[1].split()[1])
+        stops.append(stop)
+        fine = int(name.split("_f")[1].split("_")[0])
+        rows, time = [], 0.0
+        while time <= stop * 1e12:
+            phase = ((time - 80.0) % periods[fine]) / periods[fine]
+            rows.append(f"{time * 1e-12:.6e} {VDD if phase < 0.5 else 0.0:.3f} 0")
+            time += 1.0
+        (tmp_path / f"{name}.txt").write_text("\n".join(rows) + "\n")
+
+    monkeypatch.setattr(dco, "simulate", simulate)
+    monkeypatch.setattr(dco, "deck", lambda env, title, band, fine, temp, stimulus, control,
+                        **options: control)
+    runner = StepRunner([], tmp_path)
+    runner.known, runner.point_stops = {}, {}
+    runner.lock = __import__("threading").Lock()
+    runner.point(8, 1900, 0.0)
+    runner.point(8, 1901, 0.0)
+    runner.point(8, 1990, 0.0)
+    assert stops[0] == pytest.approx(dco.FINE_STOP)
+    assert stops[1] < 2.95e-9
+    assert stops[2] < 2.95e-9 and stops[3] == pytest.approx(dco.FINE_STOP)
+    assert runner.known[(8, 1901, 0.0)] == pytest.approx(1e3 / 250.2, rel=1e-4)
+
+
+class CurvedRunner(LineRunner):
+    """Point runs whose period bows away from the secant's line."""
+
+    def frequency(self, fine):
+        offset = fine - self.crossing
+        return 1e3 / (250.0 + self.slope * offset + 2e-5 * offset * offset)
+
+
+@pytest.mark.parametrize("crossing", [1982.4, 1981.8])
+def test_code_search_runs_single_codes_when_the_window_misses_4ghz(crossing):
+    print("a window whose codes all lie above 4 GHz is followed by single codes")
+    runner = CurvedRunner(crossing)
+    ends = runner.frequency(0), 1.003 * runner.frequency(dco.FINE_MID), runner.frequency(dco.FINE_TOP)
+    code, known = dco.code_and_steps(runner, 8, 0.0, ends)
+    assert code == round(crossing)
+    assert set(dco.window_codes(code, known)) <= set(known)
+    assert len(set(runner.runs)) <= len(dco.window_codes(code)) + 5
+
+
 def test_code_search_runs_no_code_twice_and_takes_the_guess_first():
     runner = LineRunner(1879.3)
     ends = ends_of(runner, 1.002)
@@ -457,48 +559,88 @@ def test_code_helpers_fail_on_garbled_runs(known):
             dco.crossing_code(known)
 
 
-# Check the coarse step and its fallback
+# Check the stepped runs and their time-step failures
 
 class StepRunner(dco.Runner):
-    def __init__(self, failures, folder=Path("/nonexistent"), message="'{}' in log"):
+    """A runner whose decks fail with the listed messages, one a run, and then write a table."""
+
+    def __init__(self, failures, folder, message="'{}' in log", rows=()):
         self.env = {"vdd": VDD}
         self.folder = Path(folder)
         self.count = 0
         self.failures = list(failures)
         self.message = message
+        self.rows = rows
         self.calls = []
 
     def _count(self):
         self.count += 1
 
     def simulate(self, name, text):
-        """Record the deck, and fail with the next listed failure while any is left."""
+        """Record the deck, write the table, and fail with the next listed failure if any."""
         self.calls.append(text)
+        if self.rows:
+            table = "\n".join(f"{time:.6e} {value:.6e}" for time, value in self.rows)
+            (self.folder / f"{name}.txt").write_text(table + "\n")
         if self.failures:
             raise spice.SimulationError(f"{name}: " + self.message.format(self.failures.pop(0)))
 
 
-def test_coarse_runs_once_at_the_long_step(monkeypatch):
-    runner = StepRunner([])
-    monkeypatch.setattr(dco, "simulate", lambda name, text: runner.calls.append(text))
-    assert runner.coarse("run", lambda step, shift: (f"{step} {shift}", shift)) == 0.0
-    assert runner.calls == [f"{dco.LONG_STEP} 0.0"] and runner.count == 1
+@pytest.fixture
+def bare_deck(monkeypatch):
+    monkeypatch.setattr(dco, "deck", lambda env, title, band, fine, temp, stimulus, control,
+                        **options: control)
 
 
-def test_coarse_repeats_a_time_step_failure_at_the_fine_step(monkeypatch):
-    runner = StepRunner(["Timestep too small"])
+def square_rows(stop_ns, period_ps=250.0):
+    rows, time = [], 0.0
+    while time < stop_ns * 1e-9:
+        rows.append((time, 0.0))
+        rows.append((time + period_ps * 0.5e-12, VDD))
+        time += period_ps * 1e-12
+    return rows
+
+
+def test_stepped_run_reaches_its_stop(monkeypatch, tmp_path, bare_deck):
+    runner = StepRunner([], tmp_path, rows=square_rows(3.0))
     monkeypatch.setattr(dco, "simulate", runner.simulate)
-    assert runner.coarse("run", lambda step, shift: (f"{step} {shift}", shift)) == 0.5
-    assert runner.calls == [f"{dco.LONG_STEP} 0.0", f"{dco.STEP} 0.5"] and runner.count == 2
+    edges, reached = runner.stepped("run", [(0.0, 8, 2048)], 0.0, 3000.0)
+    assert reached == pytest.approx(3e-9)
+    assert edges.size == 12 and runner.count == 1
+    assert f".tran {dco.LONG_STEP} 3e-09 0 {dco.LONG_STEP}" in runner.calls[0]
 
 
-@pytest.mark.parametrize("failures", [["Error: no convergence"],
-                                      ["Timestep too small", "Timestep too small"]])
-def test_coarse_fails_on_other_errors_or_a_second_failure(monkeypatch, failures):
-    runner = StepRunner(failures)
+def test_stepped_run_cut_short_reaches_its_last_row(monkeypatch, tmp_path, bare_deck):
+    runner = StepRunner(["Timestep too small"], tmp_path, rows=square_rows(1.7))
+    monkeypatch.setattr(dco, "simulate", runner.simulate)
+    edges, reached = runner.stepped("run", [(0.0, 8, 2048)], 0.0, 3000.0)
+    assert reached == pytest.approx(1.625e-9)
+    assert edges.size == 7
+
+
+def test_stepped_run_reads_a_time_step_failure_from_the_log(monkeypatch, tmp_path, bare_deck):
+    runner = StepRunner(["ngspice exited 1"], tmp_path, "{}, see run.log", rows=square_rows(1.0))
+    (tmp_path / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-09\n")
+    monkeypatch.setattr(dco, "simulate", runner.simulate)
+    _, reached = runner.stepped("run", [(0.0, 8, 2048)], 0.0, 3000.0)
+    assert reached < 1e-9
+
+
+def test_stepped_run_without_a_table_reaches_nothing(monkeypatch, tmp_path, bare_deck):
+    (tmp_path / "run.txt").write_text("0 0\n1e-9 0.7\n")
+    runner = StepRunner(["Timestep too small"], tmp_path)
+    monkeypatch.setattr(dco, "simulate", runner.simulate)
+    edges, reached = runner.stepped("run", [(0.0, 8, 2048)], 0.0, 3000.0)
+    assert reached == 0.0 and edges.size == 0
+
+
+@pytest.mark.parametrize("message", ["'Error: no convergence' in log", "{}, see run.log"])
+def test_stepped_run_fails_on_any_other_error(monkeypatch, tmp_path, bare_deck, message):
+    (tmp_path / "run.log").write_text("Error: unknown subckt\n")
+    runner = StepRunner(["ngspice exited 1"], tmp_path, message, rows=square_rows(1.0))
     monkeypatch.setattr(dco, "simulate", runner.simulate)
     with pytest.raises(spice.SimulationError):
-        runner.coarse("run", lambda step, shift: (f"{step} {shift}", shift))
+        runner.stepped("run", [(0.0, 8, 2048)], 0.0, 3000.0)
 
 
 def test_window_steps_reuse_a_measured_step_of_a_kind():
@@ -518,81 +660,120 @@ def test_code_search_runs_no_more_codes_than_the_guess_and_one_window():
     assert len(set(runner.runs)) <= len(dco.window_codes(1879)) + 2
 
 
-def test_coarse_reads_a_time_step_failure_from_the_log(monkeypatch, tmp_path):
-    runner = StepRunner(["ngspice exited 1"], tmp_path, "{}, see run.log")
-    (tmp_path / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1.7e-08\n")
-    monkeypatch.setattr(dco, "simulate", runner.simulate)
-    assert runner.coarse("run", lambda step, shift: (f"{step} {shift}", shift)) == 0.5
-    assert runner.calls == [f"{dco.LONG_STEP} 0.0", f"{dco.STEP} 0.5"]
-
-
-def test_coarse_does_not_repeat_an_exit_without_a_time_step_failure(monkeypatch, tmp_path):
-    runner = StepRunner(["ngspice exited 1"], tmp_path, "{}, see run.log")
-    (tmp_path / "run.log").write_text("Error: unknown subckt\n")
-    monkeypatch.setattr(dco, "simulate", runner.simulate)
-    with pytest.raises(spice.SimulationError):
-        runner.coarse("run", lambda step, shift: (f"{step} {shift}", shift))
-    assert len(runner.calls) == 1
-
-
 # Check the settling run's figures
 
-def settling_edges(kick_down_ps=0.5, kick_up_ps=-1.0, creep_ppm=20.0, stop_ps=None):
-    """Rising fb edges of a ring whose period creeps down after the start, runs 0.01 % faster
-    between the two changes and jumps in phase by the given kicks at each change."""
-    down, up, stop = dco.settle_changes()
+def settling_edges(creep_ppm=20.0, stop_ps=None, shift_ppm=-100.0):
+    """Rising fb edges of a ring whose period creeps down after the start and steps by
+    shift_ppm when the thermometer line turns off."""
+    off, stop = dco.settle_changes()
     stop = stop if stop_ps is None else stop_ps
-    middles = {(down + dco.CODE_EDGE_PS / 2): kick_down_ps, (up + dco.CODE_EDGE_PS / 2): kick_up_ps}
     edges, time = [], 40.0
     while time < stop:
         period = 250.0 * (1 + creep_ppm * 1e-6 * math.exp(-time / 1e4))
-        if down + dco.CODE_EDGE_PS / 2 <= time < up + dco.CODE_EDGE_PS / 2:
-            period *= 0.9999
-        following = time + period
+        if time >= off + dco.CODE_EDGE_PS / 2:
+            period *= 1 + shift_ppm * 1e-6
+        time += period
+        edges.append(time * 1e-12)
+    return np.array(edges)
+
+
+def test_settle_figures_of_a_known_run():
+    print("a 20 ppm creep with a 10 us time constant, read from 5 to 50 ns after each event")
+    off, _ = dco.settle_changes()
+    after_start, after_off = dco.settle_figures(settling_edges(), off)
+    # the 8-period means centre near 6 and 49 ns after each event
+    assert after_start == pytest.approx(20.0 * (math.exp(-0.6) - math.exp(-4.9)), abs=0.3)
+    assert after_off == pytest.approx(20.0 * (math.exp(-0.65) - math.exp(-4.95)), abs=0.3)
+
+
+def test_settle_figures_of_a_settled_ring_are_small():
+    off, _ = dco.settle_changes()
+    assert max(dco.settle_figures(settling_edges(creep_ppm=0.0), off)) < 0.01
+
+
+def test_settle_changes_leave_both_events_their_whole_follow():
+    off, stop = dco.settle_changes()
+    assert dco.RELEASE_PS < off < dco.RELEASE_PS + 1e3 * dco.SETTLE_EARLY_NS
+    assert stop >= off + dco.CODE_EDGE_PS + 1e3 * dco.SETTLE_LATE_NS + 300.0
+    assert stop < off + 1e3 * (dco.SETTLE_LATE_NS + 1.0)
+
+
+def test_settle_turns_fine11_and_one_thermometer_line_off_only():
+    start, end = dco.FINE_MID, dco.KICK_START
+    assert start >> 11 & 1 and not end >> 11 & 1
+    assert end & (1 << 11) - 1 == 1 << 10
+    assert start & (1 << 10) - 1 == 0 and end & (1 << 10) - 1 == 0
+
+
+def test_settle_figures_fail_on_a_run_cut_short():
+    off, stop = dco.settle_changes()
+    with pytest.raises(ValueError):
+        dco.settle_figures(settling_edges(stop_ps=stop - 800.0), off)
+    with pytest.raises(ValueError):
+        dco.settle_figures(settling_edges(stop_ps=4000.0), off)
+
+
+# Check the kick chain
+
+def chain_edges(kicks, stop_ps=None):
+    """Rising fb edges of a 250 ps ring kicked in phase at each change of the kick chain."""
+    changes, stop = dco.kick_changes(1e3 * dco.KICK_LEAD_NS)
+    stop = stop if stop_ps is None else stop_ps
+    middles = {time + dco.CODE_EDGE_PS / 2: kick for (time, _), kick in zip(changes, kicks)}
+    edges, time = [], 40.0
+    while time < stop:
+        following = time + 250.0
         for middle, kick in list(middles.items()):
             if time < middle <= following:
                 following += kick
                 del middles[middle]
         time = following
         edges.append(time * 1e-12)
-    return np.array(edges)
+    return changes, np.array(edges)
 
 
-def test_settle_figures_of_a_known_run():
-    down, up, _ = dco.settle_changes()
-    after_start, after_down, kicks = dco.settle_figures(settling_edges(), down, up)
-    # the 8-period means centre near 6 and 49 ns after the start
-    expected = 20.0 * (math.exp(-0.6) - math.exp(-4.9))
-    assert after_start == pytest.approx(expected, abs=0.3)
-    assert after_down < 0.5
-    assert kicks == pytest.approx([-1.0, 0.5], abs=0.05)
+def test_kick_figures_keep_each_kick_with_its_change():
+    print("kicks of 0.5, -1.0, (bridge 0.0), -2.0 and 0.3 ps at the five changes")
+    changes, edges = chain_edges((0.5, -1.0, 0.0, -2.0, 0.3))
+    kicks = dco.kick_figures(edges, changes)
+    assert [(low, high) for low, high, _ in kicks] == [(1024, 1023), (1023, 1024), (2047, 2048),
+                                                       (2048, 2047)]
+    assert [kick for _, _, kick in kicks] == pytest.approx([0.5, -1.0, -2.0, 0.3], abs=0.05)
+    changes, edges = chain_edges((-0.2, 3.0, 0.0, 0.1, -0.4))
+    values = [kick for _, _, kick in dco.kick_figures(edges, changes)]
+    assert dco.worst_kick(values) == pytest.approx(3.0, abs=0.05)
 
 
-def test_settle_figures_keep_each_kick_with_its_change():
-    down, up, _ = dco.settle_changes()
-    _, _, kicks = dco.settle_figures(settling_edges(kick_down_ps=-2.0, kick_up_ps=0.3), down, up)
-    assert kicks == pytest.approx([0.3, -2.0], abs=0.05)
-    assert dco.worst_kick(kicks) == pytest.approx(2.0, abs=0.05)
+def test_kick_figures_skip_only_the_bridge():
+    changes, edges = chain_edges((0.0, 0.0, 1.5, 0.0, 0.0))
+    assert dco.worst_kick([kick for _, _, kick in dco.kick_figures(edges, changes)]) < 0.05
 
 
-def test_settle_changes_leave_each_event_its_whole_follow():
-    down, up, stop = dco.settle_changes()
-    assert down >= dco.RELEASE_PS + 1e3 * dco.SETTLE_LATE_NS
-    assert up >= down + dco.CODE_EDGE_PS + 1e3 * dco.SETTLE_LATE_NS
-    assert stop > up + 1e3 * (dco.KICK_GUARD_NS + dco.KICK_FIT_NS)
+def test_kick_chain_bridge_turns_cells_on_only():
+    codes = [dco.KICK_START, *dco.KICK_CHAIN]
+    before, after = codes[dco.KICK_BRIDGE], codes[dco.KICK_BRIDGE + 1]
+    assert before & ~after == 0 and after & ~before
+    pairs = set(zip(codes, codes[1:]))
+    assert {(1023, 1024), (1024, 1023), (2047, 2048), (2048, 2047)} <= pairs
 
 
-def test_settle_figures_fail_on_a_run_cut_short():
-    down, up, _ = dco.settle_changes()
+def test_kick_figures_fail_on_a_run_cut_short():
+    changes, edges = chain_edges((0.5, -1.0, 0.0, -2.0, 0.3), stop_ps=15500.0)
     with pytest.raises(ValueError):
-        dco.settle_figures(settling_edges(stop_ps=up + 1500.0), down, up)
-    with pytest.raises(ValueError):
-        dco.settle_figures(settling_edges(stop_ps=down + 3000.0), down, up)
+        dco.kick_figures(edges, changes)
 
 
-def test_coarse_at_the_fine_step_repeats_once_moved(monkeypatch, tmp_path):
-    runner = StepRunner(["Timestep too small", "Timestep too small"], tmp_path)
-    monkeypatch.setattr(dco, "simulate", runner.simulate)
-    with pytest.raises(spice.SimulationError):
-        runner.coarse("run", lambda step, shift: (f"{step} {shift}", shift), dco.STEP)
-    assert runner.calls == [f"{dco.STEP} 0.0", f"{dco.STEP} 0.5"]
+def test_kick_chain_starts_after_its_lead():
+    changes, stop = dco.kick_changes(1e3 * dco.KICK_LEAD_NS)
+    assert changes[0] == (1e3 * dco.KICK_LEAD_NS, 1023)
+    assert [code for _, code in changes] == list(dco.KICK_CHAIN)
+    assert stop == pytest.approx(changes[-1][0] + 3100.0)
+
+
+def test_kick_chain_gives_every_kick_its_guard_and_fits_and_the_bridge_less():
+    changes, _ = dco.kick_changes(5000.0)
+    gaps = [b[0] - a[0] for a, b in zip(changes, changes[1:])]
+    hold = 1e3 * (dco.KICK_GUARD_NS + dco.KICK_FIT_NS)
+    assert gaps[dco.KICK_BRIDGE] == pytest.approx(1e3 * (dco.KICK_BRIDGE_NS + dco.KICK_FIT_NS))
+    assert gaps[dco.KICK_BRIDGE] < hold
+    assert all(gap == pytest.approx(hold) for k, gap in enumerate(gaps) if k != dco.KICK_BRIDGE)

@@ -9,6 +9,13 @@ model from it. Nothing is shared with the model bench and nothing is cached. The
 left out, because both loops run without noise here. You run it at one corner with
 ``signoff sim signoff/gullclock.toml agree --corner tt``.
 
+Two measurements differ from the model bench's. The band rows are measured at the corner's own
+temperature only and stand for both ends of the table, because the model runs at that
+temperature alone. gc_bbpd's flip is searched as the model bench searches it and then run as a
+staircase about it, which gives the flip going up and going down, and the model takes their
+midpoint as ``bbpd_offset_ps`` and their difference as ``bbpd_hysteresis_ps``
+(doc/notes/model-kicks.rst).
+
 How the run is set up
 ---------------------
 
@@ -264,6 +271,11 @@ Attempt     Run                       Change and result
                                       frequency step first from rest, phase step after it,
                                       each compared up to both reversals; 10.5 % (phase step),
                                       29.5 % (frequency step), missed
+3           build/runs/agree4/ss1     the model takes gc_bbpd's hysteresis (0.203 ps) from a
+            (commit e049b8b)          staircase deck; band rows at the corner's temperature;
+                                      11.1 % (phase step), 11.6 % (frequency step), met. The
+                                      top level's own fine slope was measured and tried, and
+                                      not kept
 =========== ========================= ========================================================
 
 In attempt 1 the transistor response lay 0.1 to 0.4 ps below the model's on almost every edge
@@ -323,10 +335,62 @@ recurrence above, started from the run's state before the step, reverses at edge
 model's 0.301 ps a code and at edge 10 at the fitted 0.269 ps a code. The other is a stall that
 the recurrence does not show: e_k rose by only 0.04 ps from edge 10 to edge 11 (0.52 to
 0.56 ps), where about 0.2 ps was due, and the detector still called early at 0.56 ps, below the
-0.65 to 0.74 ps at which it had turned up before. The detector's hysteresis and this stall have
-not been traced further. A third attempt would fit the model's fine slope at the code to the top
-level (a second free run at another code, about 2 CPU minutes) and give the model gc_bbpd's
-hysteresis, which needs a change to the model itself. It has not been made.
+0.65 to 0.74 ps at which it had turned up before.
+
+Attempt 3 gave the model both of the causes named, each measured at the corner, and kept only
+what helped at every corner. gc_bbpd's own deck, run as a staircase about its flip, gives a
+hysteresis of 0.201, 0.203 and 0.200 ps at tt, ss and ff (doc/notes/model-kicks.rst). The top
+level's own fine slope came from the free run with fine forced 32 codes up at 9 ns through the
+logic wrapper and read over six periods clear of a divider edge on each side. It gave 18.27,
+17.81 and 14.01 fs a code at tt (band 9, fine 1694 to 1726), ss (band 0, 2432 to 2464) and ff
+(band 24, 1950 to 1982), 2.9, 5.0 and 2.0 % below the band row's slope over the same codes
+(schematic, hand runs of the bench's functions, build/runs/agree4/probe/free_tt, free_ss and
+free_ff, about 145 CPU seconds each). The static slope is thus closer to the model's than the
+7 to 11 % of the moving loop's fit, and the difference is not traced.
+
+Each change was first read against the transistor responses of the runs above, which give the
+CI run of commit fa4fc1e's figures exactly, with the model rebuilt and rerun from their own
+parameter files (build/runs/agree4/study, model only):
+
+=========================== ====== ====== ======
+model_error_pct             tt     ss     ff
+=========================== ====== ====== ======
+as committed (fa4fc1e)      17.8   29.5   10.6
+hysteresis                  7.7    11.6   9.7
+hysteresis and top slope    12.3   14.8   9.9
+=========================== ====== ====== ======
+
+With the hysteresis the model calls three alike as the transistor loop does, meets the
+frequency step in the transistor run's state (decisions 000 at ss) and reverses one edge later
+than before (edge 11 against the transistor's 12 at ss, 9 against 9 at tt). The top level's
+slope made the figure worse at tt and ss and left ff about where it was (9.9 against 9.7 %), so
+the bench does not take it and does not run the forced change. The bench as committed then gave the figures below (schematic against the model
+fitted at each corner, run folders under build/runs/agree4/).
+
+============================ =========== =========== ===========
+Figure                       tt          ss          ff
+============================ =========== =========== ===========
+run                          tt1         ss1         ff1
+bbpd_hysteresis_ps           0.201       0.203       0.203
+freq_error_pct               9.7         11.6        8.0
+phase_error_pct              1.6         11.1        9.7
+model_error_pct (limit 20)   9.7         11.6        9.7
+first reversal, trans./model 9 / 8       12 / 11     10 / 10
+balance_e_k_ps               -0.25       +0.64       -0.15
+balance_trim_codes           -54         -62         -42
+cpu_minutes                  24.32       23.46       24.52
+============================ =========== =========== ===========
+
+At ss the transistor run is the same as in build/runs/agree3/ss2, edge for edge, because its
+start, trim and reference are placed as before. At tt the band rows now come from 25 °C, so the
+model's code moved from fine 1694 to 1682 and the step from 2.408 to 2.417 ps. The transistor run
+still started at fine 1694 with trim 211 and followed tt2's within 0.012 ps up to edge 11 of the
+frequency step. It parted there (+0.244 against -0.080 ps at edge 12), so the phase step met it
+in another state. The model met the frequency step at ss after decisions 000, the transistor
+run's own, with fine matching on all three edges, and reversed at edge 11, one edge before the
+transistor loop. Its worst edge there is edge 11 (+0.200 ps in the model against -0.047 ps).
+The bench stays 0.3 and 0.5 CPU minutes above its 24-minute budget at tt and ff, as in the CI
+run of commit fa4fc1e (24.4 and 24.5).
 
 
 Run time
@@ -346,6 +410,12 @@ agree3/ff, 20 edges     not     23.5     free ring 130 s, stepped run 1160 s (86
 agree3/ff2, 20 edges    24.5    22.8     free ring 129 s, stepped run 1144 s
 agree3/ss2, 20 edges    23.1    21.4     free ring 128 s, stepped run 1079 s
 agree3/tt2, 20 edges    24.4    23.1     free ring 122 s, stepped run 1164 s
+agree4/ss1, attempt 3   23.46   22.1     free ring 113 s, stepped run 1104 s, hysteresis
+                                         staircase 26 s (CPU)
+agree4/tt1, attempt 3   24.32   22.6     free ring 116 s, stepped run 1129 s, hysteresis
+                                         staircase 27 s (CPU)
+agree4/ff1, attempt 3   24.52   22.4     free ring 116 s, stepped run 1143 s, hysteresis
+                                         staircase 29 s (CPU)
 w2_tt, 25 edges, 0.5 ps 52.5    52.8     free ring 275 s, stepped run 2594 s (106 ns)
 w2_ss, 25 edges, 0.5 ps about   52       stepped run 2563 s; the bench failed, so it printed
                         52               no CPU time
@@ -363,10 +433,12 @@ machine), it takes about 19 of the bench's 24.5 CPU minutes. Blocks, free ring a
 the rest, of which the 1474 model runs take about 7 s. The architecture's 22 minutes allow about
 16 edges. Those would hold the rest and the phase step but not the frequency response as well,
 which took 13 edges on transistors at ss (first reversed decision at edge 12, the last of the
-window, in build/runs/agree3/ss2): the loop needs about 9 codes for the 8 LSB step,
-because a code moves its ring 7 to 11 % less than the model's band row says, and its detector
-held its call an edge longer than the slope explains (see Attempts at ss). A window of 13 edges
-has no margin at ss, so a run there can still fail for want of a reversal.
+window, in build/runs/agree3/ss2 and agree4/ss1): the loop needs about 9 codes for the 8 LSB
+step, because a code moves its ring 2 to 5 % less than the model's band row says on the free
+top level (7 to 11 % in a fit of the moving loop), and gc_bbpd's hysteresis holds its call an
+edge longer (see Attempts at ss). A window of 13 edges has no margin at ss, so a run there can
+still fail for want of a reversal. Measuring the band rows at the corner's temperature only
+saves six ring runs (about 20 CPU seconds), and the hysteresis staircase costs 26 CPU seconds.
 
 Earlier runs
 ------------
