@@ -59,10 +59,12 @@ edges (e_k)                                                                     
 =================================  ==========  ==========  ==========  ==========  =================
 
 The transistor figures are from the schematic at a 0.5 ps largest step. ``make step-study``
-runs the locked deck at 0.5 and 0.35 ps at tt and ss. A run of it by hand at tt from the codes of
-run build/runs/loop/tt1 gave a period error of 0.863 / 0.755 ps and a spur of -54.4 / -56.9 dBc
-at 0.5 / 0.35 ps. The period error is converged within a tenth of its margin, and the spur
-carries 2.5 dB of uncertainty from the step. The settling runs did not stall at any corner.
+runs the locked deck at 0.5 and 0.35 ps at tt and ss, from the presets without the settling
+run. Its last run (build/step-study, schematic, with the INVx2 code driver and the reference
+that falls first) gave a period error of 0.841 / 0.737 ps at tt and 1.180 / 1.101 ps at ss, and
+a spur of -53.5 / -55.7 dBc at tt and -55.0 / -56.8 dBc at ss, at 0.5 / 0.35 ps. The period
+error is converged within a tenth of its margin, and the spur carries about 2.2 dB of
+uncertainty from the step. The settling runs did not stall at any corner.
 With gc_trim's wide-gear change (doc/notes/logic-trim-end.rst) the run at ff settled after 303
 cycles, against 256 in the CI run of commit 515361c.
 

@@ -476,7 +476,7 @@ The revised plan was then read against its budgets (P1 to P5).
        converged in the step (ss period error 0.96 / 1.23 / 1.58 ps at 0.75 / 1 / 1.25 ps).
      - serious
      - The reference is a clock with rounded 25 ps edges behind 200 ohm, the code drivers' supply has 1 ohm and 10 pF, and the top-level deck runs at reltol 1e-4, so the locked deck runs at 0.35 to 2 ps at tt and 0.5 to 2 ps at ff. The step is 0.5 ps: the ring period moves 0.04 ps from 1 to 0.5 ps and 0.008 ps from 0.5 to 0.35 ps (doc/notes/loop-locked-stall.rst).
-     - ``make step-study`` (the locked deck at 0.5 and 0.35 ps at tt and ss). At tt the period error is 0.863 / 0.755 ps, converged within a tenth of its margin, and the spur -54.4 / -56.9 dBc, which is not, so it carries 2.5 dB of step uncertainty.
+     - ``make step-study`` (the locked deck at 0.5 and 0.35 ps at tt and ss). In its last run (build/step-study) the period error is 0.841 / 0.737 ps at tt and 1.180 / 1.101 ps at ss, converged within a tenth of its margin, and the spur -53.5 / -55.7 dBc at tt and -55.0 / -56.8 dBc at ss, which is not, so it carries about 2.2 dB of step uncertainty.
 
 The revised plan against its budgets
 ------------------------------------
