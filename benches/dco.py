@@ -19,10 +19,10 @@ FINE_TOP = 4095
 FINE_MID = 2048
 TARGET_GHZ = 4.0
 STEP = "1p"
-# The sweeps and mid codes read settled periods, which they give at 2 ps as at 1 ps within their
-# resolution. A drift whose two ends were read at different steps moves by up to 0.07 point, so
-# an end read at 2 ps is read again at 1 ps when the other fell back to it. The fine steps,
-# kicks, window and settling keep 1 ps (doc/notes/dco-bench-time.rst).
+# The sweeps read settled periods, which they give at 2 ps as at 1 ps within their resolution.
+# The mid codes keep 1 ps: at 0 C their 2 ps runs fail often, and the drift moves by up to 0.07
+# point with the step and the holds that each end was read with. The fine steps, kicks, window
+# and settling keep 1 ps as well (doc/notes/dco-bench-time.rst).
 LONG_STEP = "2p"
 FINE_STOP = 3.0e-9
 POINT_SLACK = 0.02
@@ -331,7 +331,6 @@ class Runner:
         self.folder = spice.workdir()
         self.known = {}
         self.point_stops = {}
-        self.read_steps = {}
         self.count = 0
         self.lock = threading.Lock()
 
@@ -460,8 +459,6 @@ wrdata {name}.txt v(fb)
                 periods = held_periods(edges, [window for _, window in done], count)
                 for (k, _), period in zip(done, periods):
                     values[k] = None if period is None else 1e-9 / period
-                    with self.lock:
-                        self.read_steps[codes[k] + (temp,)] = run_step
             todo = todo[len(done):]
             if not todo:
                 return values
@@ -539,17 +536,17 @@ wrdata {name}.txt v(fb)
         codes = [(band, FINE_MID) for band in bands]
         periods = [1e3 / guess[band] for band in bands]
         name = "mids_" + "_".join(str(band) for band in bands) + f"_t{temp:g}"
-        values = self.hold_all(name, codes, periods, temp, first_ps=MID_SETTLE_PS, count=2)
+        values = self.hold_all(name, codes, periods, temp, first_ps=MID_SETTLE_PS, count=2,
+                               step=STEP)
         return dict(zip(bands, values))
 
-    def mid_pair(self, lead, band, temp, guess_ghz, step=LONG_STEP, suffix=""):
-        """Mid-code frequency of band, read after a change from the lead band, and its step."""
-        name = f"mids_{lead}_{band}_t{temp:g}{suffix}"
+    def mid_pair(self, lead, band, temp, guess_ghz):
+        """Mid-code frequency of band, read after a change from the lead band."""
+        name = f"mids_{lead}_{band}_t{temp:g}"
         codes = [(lead, FINE_MID), (band, FINE_MID)]
         periods = [1e3 / guess_ghz[0], 1e3 / guess_ghz[1]]
-        value = self.hold_all(name, codes, periods, temp, first_ps=MID_SETTLE_PS, count=2,
-                              step=step)[1]
-        return value, self.read_steps[(band, FINE_MID, temp)]
+        return self.hold_all(name, codes, periods, temp, first_ps=MID_SETTLE_PS, count=2,
+                             step=STEP)[1]
 
 
 def point_stop(edges, frequency_ghz):
@@ -668,17 +665,6 @@ def band_step(mids):
     if len(bands) < 2 or bands != list(range(bands[0], bands[-1] + 1)):
         raise ValueError(f"band step needs adjacent bands, got {bands}")
     return max(mids[b] / mids[b + 1] - 1 for b in bands[:-1])
-
-
-def same_step_ends(runner, lead, band, guess, ends):
-    """Mid-code frequency at each temperature, the ends read at 2 ps read again at 1 ps where the
-    other end fell back to 1 ps."""
-    if len({step for _, step in ends.values()}) > 1:
-        for temp, (_, step) in ends.items():
-            if step != STEP:
-                spice.progress(f"mid code at {temp:g} C read again at {STEP}, as the other end was")
-                ends[temp] = runner.mid_pair(lead, band, temp, guess, STEP, "_fine")
-    return {temp: value for temp, (value, _) in ends.items()}
 
 
 def drift_share(cold, hot, middle):
@@ -1471,9 +1457,8 @@ def body():
         carry_step = fine_steps([known[FINE_MID - 1], known[FINE_MID]])[0]
 
     # Collect the drift
-    ends = {temp: (middle, runner.read_steps[(band, FINE_MID, temp)])}
+    ends = {temp: middle}
     ends.update({other: timed.pop(f"mid code at {other:g} C").result() for other in others})
-    ends = same_step_ends(runner, lead, band, guess, ends)
     drift = drift_share(ends[0.0], ends[100.0], middle)
     halfspan = fine_halfspan(top[band], bottom[band], middle)
     step = band_step(mids)

@@ -2,7 +2,6 @@
 
 import math
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
@@ -274,8 +273,6 @@ class SyntheticRunner(dco.Runner):
         self.runs = []
         self.steps = []
         self.count = 0
-        self.lock = threading.Lock()
-        self.read_steps = {}
 
     def stepped(self, name, steps, temp, stop_ps, step=dco.LONG_STEP):
         self.steps.append(step)
@@ -385,33 +382,17 @@ def test_hold_waits_longer_after_a_high_band_bit_turns_off():
                                  + dco.HOLD_PERIODS * dco.HOLD_STRETCH * 290.0)
 
 
-def test_mid_codes_run_at_the_long_step_and_keep_the_step_of_each_reading():
+def test_mid_codes_run_at_the_fine_step_and_holds_at_the_long_one():
     periods = {(9, dco.FINE_MID): 257.0, (8, dco.FINE_MID): 251.0, (7, dco.FINE_MID): 245.0}
     runner = SyntheticRunner(periods)
     guess = {band: 1e3 / periods[(band, dco.FINE_MID)] for band in (9, 8, 7)}
     mids = runner.mids([9, 8, 7], 0.0, guess)
     assert mids[8] == pytest.approx(1e3 / 251.0, rel=1e-9)
-    assert runner.steps == [dco.LONG_STEP]
-    assert runner.read_steps[(8, dco.FINE_MID, 0.0)] == dco.LONG_STEP
-    value, step = runner.mid_pair(9, 8, 100.0, (3.9, 4.0), dco.STEP, "_fine")
-    assert value == pytest.approx(1e3 / 251.0, rel=1e-9) and step == dco.STEP
-    assert runner.runs[-1][0] == "mids_9_8_t100_fine"
-
-
-@pytest.mark.parametrize("steps, again", [((dco.LONG_STEP, dco.LONG_STEP), []),
-                                          ((dco.STEP, dco.STEP), []),
-                                          ((dco.LONG_STEP, dco.STEP), [0.0]),
-                                          ((dco.STEP, dco.LONG_STEP), [100.0])])
-def test_drift_ends_are_read_at_one_step(steps, again):
-    print("an end read at 2 ps is read again at 1 ps only when the other fell back")
-    periods = {(9, dco.FINE_MID): 257.0, (8, dco.FINE_MID): 251.0}
-    runner = SyntheticRunner(periods)
-    ends = {0.0: (3.99, steps[0]), 100.0: (3.97, steps[1])}
-    result = dco.same_step_ends(runner, 9, 8, (3.9, 4.0), ends)
-    assert [float(name.split("_t")[1].split("_")[0]) for name, _, _ in runner.runs] == again
-    for temp in (0.0, 100.0):
-        expected = 1e3 / 251.0 if temp in again else ends[temp][0]
-        assert result[temp] == pytest.approx(expected, rel=1e-9)
+    value = runner.mid_pair(9, 8, 100.0, (3.9, 4.0))
+    assert value == pytest.approx(1e3 / 251.0, rel=1e-9)
+    assert runner.runs[-1][0] == "mids_9_8_t100"
+    runner.hold("sweep", [(9, dco.FINE_MID)], [257.0], 0.0, first_ps=500.0)
+    assert runner.steps == [dco.STEP, dco.STEP, dco.LONG_STEP]
 
 
 def test_a_run_that_read_nothing_goes_straight_to_the_fine_step():
