@@ -565,11 +565,15 @@ def point_stop(edges, frequency_ghz):
 
 
 def short_run_holds(edges, frequency_ghz, stop, count, reference_ghz):
-    """Whether a point run cut at stop holds the edges that a run to FINE_STOP would."""
+    """Whether a point run cut at stop holds the edges that a run to FINE_STOP would.
+
+    A slower code that loses its last edge, or its rise, shows it in the run. A faster one
+    could gain an edge after the stop, so its frequency must lie within the slack.
+    """
     if stop >= FINE_STOP:
         return True
     edges = _edge_times(edges)
-    near = abs(frequency_ghz / reference_ghz - 1) < POINT_SLACK / 2
+    near = frequency_ghz / reference_ghz - 1 < 0.9 * POINT_SLACK
     return near and edges.size == count and edges[-1] < stop - POINT_SLACK / 4 * stop
 
 
