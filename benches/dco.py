@@ -142,21 +142,20 @@ class Clock:
         return self.since(self.cpu_started, self.cpu) / 60
 
 
-def levels(env, band, fine, changes=(), fine_drivers=True):
+def levels(env, band, fine, changes=()):
     """Band and fine codes through the kit's drivers, with fine changing at (time in ps, code)."""
     steps = [(0.0, band, fine)] + [(time, band, code) for time, code in changes]
-    return stepped_levels(env, steps, fine_drivers)
+    return stepped_levels(env, steps)
 
 
-def stepped_levels(env, steps, fine_drivers=True):
+def stepped_levels(env, steps):
     """Band and fine codes stepping at (time in ps, band, fine).
 
-    Every bit that changes is driven through a kit driver. A band bit that holds its level keeps
-    the driver's output stage, with the stage's gate held at the rail by a source, because its
-    input stage only holds that gate. A fine bit that holds its level is set by a source on the
-    pin, because its line only feeds gates inside gc_dco whose outputs stay put. The band lines
-    keep their drivers' output resistance: the band switches couple the plates onto their gate
-    lines, and a source there moved the frequency by 0.34 % (tt, 0 C, band 8).
+    Every bit that changes is driven through a kit driver. A bit that holds its level keeps the
+    driver's output stage, with the stage's gate held at the rail by a source, because the input
+    side only holds that gate. The lines keep the stage's output resistance: the band switches
+    couple the plates onto their gate lines, and a source there moved the frequency by 0.34 %
+    (tt, 0 C, band 8).
     """
     if not steps or steps[0][0] != 0:
         raise ValueError("steps must start at time 0")
@@ -171,13 +170,9 @@ def stepped_levels(env, steps, fine_drivers=True):
                 level = step[column] >> bit & 1
                 if level != corners[-1][1]:
                     corners += [(step[0], corners[-1][1]), (step[0] + CODE_EDGE_PS, level)]
-            if len(corners) > 1 and name == "fine" and not fine_drivers:
-                lines.append(f"v{name}{bit} {name}{bit} 0 {ramp(env, corners)}")
-            elif len(corners) > 1:
+            if len(corners) > 1:
                 lines.append(f"v{name}{bit} {name}{bit}_in 0 {ramp(env, corners)}")
                 lines.append(spice.code_driver(f"{name}{bit}", f"{name}{bit}_in"))
-            elif name == "fine":
-                lines.append(f"v{name}{bit} {name}{bit} 0 {env['vdd'] * corners[0][1]:.6g}")
             else:
                 gate = f"{env['vdd'] * (1 - corners[0][1]):.6g}"
                 lines.append(f"v{name}{bit} {name}{bit}_gate 0 {gate}")
@@ -257,14 +252,13 @@ Cw_apd_fb apd_fb 0 {env["cwire"] * env["cspread"]:.6g}"""
 
 
 def deck(env, title, band, fine, temp, stimulus, control, cell="gc_dco", cells="", changes=(),
-         vdd=None, steps=(), fine_drivers=True):
+         vdd=None, steps=()):
     """Deck around one gc_dco, or around a copy of it that cells defines.
 
     steps, a list of (time in ps, band, fine), replaces the codes with codes that step.
     """
     temp_line = "" if temp == env["temp"] else f".temp {temp:g}\n"
-    codes = (stepped_levels(env, steps, fine_drivers) if steps
-             else levels(env, band, fine, changes, fine_drivers))
+    codes = stepped_levels(env, steps) if steps else levels(env, band, fine, changes)
     driver = spice.driver_subcircuit(spice.pdk_root() / spice.CELL_FILE)
     return f"""gc_dco {title}
 {spice.header()}{held_driver(driver)}{cells}{temp_line}
@@ -1268,7 +1262,7 @@ run
 wrdata {name}.txt v(fb)
 .endc"""
     simulate(name, deck(env, name, band, FINE_MID, temp, free_running(env), control,
-                        changes=[(off, KICK_START)], fine_drivers=False))
+                        changes=[(off, KICK_START)]))
     runner.count += 1
     time, value = spice.read_table(runner.folder / f"{name}.txt")[:2]
     edges = measure.crossings(time, value, env["vdd"] / 2, "rise")

@@ -105,21 +105,21 @@ def test_stepped_levels_ramp_through_the_code_edge():
     assert driver_input(text, "band1", 600e-12) == pytest.approx(0.0)
 
 
-def test_held_fine_bits_are_set_on_the_pin_and_held_band_bits_keep_the_output_stage():
-    print("fine bits that never change have no driver, held band bits keep the output stage")
+def test_held_bits_keep_the_output_stage_and_changing_bits_the_driver():
+    print("every held bit keeps the kit's output stage, every changing bit the whole driver")
     text = dco.stepped_levels({"vdd": VDD}, [(0.0, 8, 2048), (500.0, 9, 1024)])
-    assert text.count("gc_code_driver") == 1 + 2 and text.count(dco.HELD_DRIVER) == 4
+    assert text.count("gc_code_driver") == 1 + 2 and text.count(dco.HELD_DRIVER) == 14
     for bit in (10, 11):
         assert f"xdrv_fine{bit} fine{bit}_in " in text
     for bit in range(10):
-        assert f"vfine{bit} fine{bit} 0 0\n" in text + "\n"
-        assert f"xdrv_fine{bit} " not in text
+        assert f"vfine{bit} fine{bit}_gate 0 0.7\n" in text
+        assert f"vfine{bit} fine{bit} 0" not in text
     assert "xdrv_band0 band0_in " in text
     assert f"vband3 band3_gate 0 0\nxdrv_band3 band3_gate vdd_code 0 band3 {dco.HELD_DRIVER}" in text
     assert "vband1 band1_gate 0 0.7" in text
     held = dco.levels({"vdd": VDD}, 8, 4095)
-    assert "gc_code_driver" not in held and held.count(dco.HELD_DRIVER) == 5
-    assert "vfine11 fine11 0 0.7" in held
+    assert "gc_code_driver" not in held and held.count(dco.HELD_DRIVER) == 17
+    assert "vfine11 fine11_gate 0 0\n" in held + "\n"
 
 
 KIT_DRIVER = """.subckt gc_code_driver A VDD VSS Y
