@@ -9,8 +9,8 @@ time one corner, both ends, as CI would with::
    /usr/bin/time -f "%U %S %e" signoff sim signoff/gullclock.toml dco --corner tt --out build/runs/NAME -j 1
 
 The architecture's target for the dco bench is 10 CPU minutes a corner, both temperature ends
-together. The bench now takes about 10.2 at tt and ss and 11.2 at ff, where it took 17 to 20
-(see Results and Open items).
+together. The bench now takes 10.3 to 10.9 at each corner, where it took 17 to 20 (see Results
+and Open items).
 
 Cost of a deck
 --------------
@@ -76,7 +76,7 @@ Where the minutes went
 
 CPU seconds of each group of decks at tt, from each deck's own count in the bench's log
 (schematic). The former bench is the one of the CI run of commit fa4fc1e, run again in
-build/runs/dco4/base_tt, and the bench as it stands is build/runs/dco4/tt_f4.
+build/runs/dco4/base_tt, and the bench as it stands is build/runs/dco4/tt_f4 (the bench as it stands but for the check of a short point run).
 
 =============================== ============ ============ ============ ============
 Group                           Former, 0 C  Former,      Now, 0 C     Now, 100 C
@@ -231,16 +231,16 @@ CI, tt        former bench (bench's own count)  9.13       11.38       20.5
 CI, ss        former bench                      6.38       10.69       17.1
 CI, ff        former bench                      6.44       10.74       17.2
 dco4/base_tt  former bench, this machine        7.54       9.95        17.5
-dco4/tt_f2    as tt_f3 but for the first hold   4.30       5.82        10.1
-              of a rerun
-dco4/ss_f2    as tt_f2                          4.38       5.91        10.3
-dco4/ff_f2    as tt_f2                          4.95       6.33        11.3
-dco4/tt_f3    bench as it stands                4.13       6.07        10.2
-dco4/ss_f3    bench as it stands                4.31       5.89        10.2
-dco4/ff_f3    bench as it stands                4.99       6.16        11.2
+dco4/tt_f3    mid codes at 2 ps (not kept)      4.13       6.07        10.2
+dco4/ss_f3    mid codes at 2 ps (not kept)      4.31       5.89        10.2
+dco4/ff_f3    mid codes at 2 ps (not kept)      4.99       6.16        11.2
+dco4/tt_f5    bench as it stands                4.47       6.31        10.8
+dco4/ss_f5    bench as it stands                4.47       6.22        10.7
+dco4/ff_f5    bench as it stands                4.97       5.95        10.9
 ============= ================================= ========== =========== =======
 
-The same bench counts a few percent apart from run to run with the machine's load. Every run
+The same bench counts up to 7 % apart from run to run with the machine's load (the point runs
+of tt_f5 at 100 C took 6.3 to 9.1 s where those of tt_f4 took 6.3 to 6.4 s). Every run
 folder is under build/runs. The bench took 2.5 to 3.6 minutes of wall time an end, where it took
 5.2 to 9.0 in the CI run.
 
@@ -252,7 +252,8 @@ scatter.
 Open items
 ----------
 
-The bench misses 10 CPU minutes a corner by about 2 % at tt and ss and by about 12 % at ff. The
+The bench misses 10 CPU minutes a corner by about 3 to 9 % at tt and ss and by about 10 % at
+ff. The
 parts that remain are the fine-step points (about 200 s a corner), the two sweeps (130 to 170 s),
 the settling run (about 110 s) and the two kick runs (about 105 s). Cuts that were not taken:
 
