@@ -433,7 +433,7 @@ The revised plan was then read against its budgets (P1 to P5).
      - The binding model_agreement row ran only from a configuration outside signoff/, on the
        frequency step alone, and rest not reached gated nothing.
      - serious
-     - The agree bench runs from signoff/gullclock.toml at tt, ss and ff, with a reference frequency step from rest and a phase step after it in one 20-edge transistor run, each compared with the model run that meets it in the same state, and fails when the loop is not at rest or does not reverse within its window (doc/notes/agree-bench.rst). model_agreement misses at ss after two recorded attempts.
+     - The agree bench runs from signoff/gullclock.toml at tt, ss and ff, with a reference frequency step from rest and a phase step after it in one 20-edge transistor run, each compared with the model run that meets it in the same state, and fails when the loop is not at rest or does not reverse within its window (doc/notes/agree-bench.rst). The third attempt gave the model gc_bbpd's hysteresis, measured from its own staircase deck, and model_agreement is met at every corner (the figures are in the datasheet).
      - agree bench: model_error_pct (locked row model_agreement), balance_e_k_ps and balance_trim_codes (own rows agree_balance_e_k and agree_balance_trim) at every corner.
    * - E7
      - The loop bench judged 4 transistor cycles where the specification asks for ten, and its
@@ -445,13 +445,13 @@ The revised plan was then read against its budgets (P1 to P5).
      - dco_carry_kick and dco_settle ran only outside CI, and the model's fine curve had no
        kicks, so the temperature ramp never met a carry.
      - serious
-     - The kicks run in the sign-off run at both temperature ends, and the settling at 100 °C, where the off plates swing furthest, in one 1 ps run from mid code that also gives the 2047 to 2048 kicks there (doc/notes/dco-settling.rst). The model does not take the kicks yet.
-     - dco bench: carry_kick_ps and settle_ppm (own rows dco_carry_kick and dco_settle) in every sign-off run; the model's kicks stand in ``signoff/pending`` (model-kicks).
+     - The kicks run in the sign-off run at both temperature ends, and the settling at 100 °C, where the off plates swing furthest, in one 1 ps run from mid code that also gives the 2047 to 2048 kicks there (doc/notes/dco-settling.rst). The model bench measures the 2047 to 2048 and 1023 to 1024 kicks itself, and the model loop, settled across each carry, gives its period error and spur there (doc/notes/model-kicks.rst); it misses both at the carry, which the memoryless fine cells must mend.
+     - dco bench: carry_kick_ps and settle_ppm (own rows dco_carry_kick and dco_settle) in every sign-off run; model bench: carry_period_error_ps, carry_spur_dbc and carry_unlocked (own rows model_carry_period_error, model_carry_spur and model_carry_lock), which stand in ``signoff/pending``.
    * - E9
      - The model's sel check reduced to the abs(e_k) < T/8 check, its N-edges check was true by
        construction, and bands other than 0, 31 and one middle band were interpolated.
      - serious
-     - The model's testbench counts the N edges from the edges that the model generates, places sel from the divider's window delays that the model bench measures, and asserts fine and trim off their ends while locked; the ramp runs up and down; the band of every ratio is measured at fine 2048 at both temperature ends (doc/notes/model-assertions.rst). The divider, reference path and detector offsets are still measured at one temperature.
+     - The model's testbench counts the N edges from the edges that the model generates, places sel from the divider's window delays that the model bench measures, and asserts fine and trim off their ends while locked; the ramp runs up and down; the band of every ratio is measured at fine 2048 at both temperature ends (doc/notes/model-assertions.rst). The divider's delay, the reference path and the detector offsets are measured at 0 and 100 °C too, and the ramp takes their slopes (doc/notes/model-kicks.rst).
      - tests/test_model.py (each check failing on a case built to break it); model bench at every corner.
    * - E10
      - The TRIM path in which trim rests at an end and sets CAL_FAIL was never run.

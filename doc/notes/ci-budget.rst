@@ -52,3 +52,16 @@ injection fit, the locked run and the agree run) come to about 46 reference cycl
 about 140 in all at roughly one CPU minute each. With everything else as it stands, the 200
 minutes leave room for about 70. The next cuts are the injection fit (once the settling
 run's bang-bang balance matches the top level's) and a cheaper top level.
+
+Attempt 3
+---------
+
+The CI run of commit 0884580 took 35.5 minutes wall and 218.6 CPU minutes. Its changes were
+the kit's INVx2 output stage as the code driver behind an ideal inversion (code-driver.rst), a
+reference that falls at 1 ns so that the loop bench's transistor runs inject from their second
+edge and skip three cycles (loop-bench-time.rst), and a dco bench that shares its runs
+(dco-bench-time.rst). In CPU minutes for tt / ss / ff: loop 25.1 / 23.6 / 27.3, agree 21.0 /
+20.5 / 21.4, dco 11.0 / 11.4 / 11.3, model 7.6 / 6.3 / 7.0. That run ended SIGNOFF FAIL,
+because model_agreement missed at ss (29.9 %) where the pending list had dropped it after runs
+with the former driver, and a pending row for model_carry_lock had nothing under it. The
+pending list was corrected from that run and was not run again in CI.
