@@ -433,7 +433,7 @@ The revised plan was then read against its budgets (P1 to P5).
      - The binding model_agreement row ran only from a configuration outside signoff/, on the
        frequency step alone, and rest not reached gated nothing.
      - serious
-     - The agree bench runs from signoff/gullclock.toml at tt, ss and ff, with a reference frequency step from rest and a phase step after it in one 20-edge transistor run, each compared with the model run that meets it in the same state, and fails when the loop is not at rest or does not reverse within its window (doc/notes/agree-bench.rst). The third attempt gave the model gc_bbpd's hysteresis, measured from its own staircase deck, and model_agreement is met at every corner (the figures are in the datasheet).
+     - The agree bench runs from signoff/gullclock.toml at tt, ss and ff, with a reference frequency step from rest and a phase step after it in one 20-edge transistor run, each compared with the model run that meets it in the same state, and fails when the loop is not at rest or does not reverse within its window (doc/notes/agree-bench.rst). The third attempt gave the model gc_bbpd's hysteresis, measured from its own staircase deck; it met every corner with the former code driver, but the CI run of commit 0884580 missed at ss (29.9 %), so model_agreement stands in ``signoff/pending`` after three recorded attempts.
      - agree bench: model_error_pct (locked row model_agreement), balance_e_k_ps and balance_trim_codes (own rows agree_balance_e_k and agree_balance_trim) at every corner.
    * - E7
      - The loop bench judged 4 transistor cycles where the specification asks for ten, and its
