@@ -95,7 +95,7 @@ module agree_logic #(
   parameter int TRIM_PRESET = 256,
   parameter int N = 16
 ) (
-  input  logic [3:0]  digital_in,
+  input  logic [4:0]  digital_in,
   output logic [25:0] codes,
   output logic [6:0]  status
 );

@@ -26,7 +26,8 @@ SETTLED_PERIODS = 8
 ALIGN_EDGE = 0.35e-9
 ALIGN_EDGE_PULSE = (0.35e-9, 0.4e-9)
 WINDOW_VECTORS = ["fb", "selb", "xdco.sel", "xdco.mx", "fb_div", "apw", "ref_inj"]
-COUNT_VECTORS = ["ck", "fb", "fb_div", "apw", "xdiv.win_latch"] + [f"xdiv.cnt{bit}" for bit in range(5)]
+COUNT_VECTORS = (["ck", "fb", "fb_div", "fb_count", "apw", "xdiv.win_latch"]
+                 + [f"xdiv.cnt{bit}" for bit in range(5)])
 
 
 def names(prefix, width):
@@ -79,7 +80,7 @@ def ring_and_divider():
     return f"""
 Vdd vdd 0 {{vdd}}
 {ring("ref_inj", "selb")}
-xdiv ck fb n0 n1 n2 n3 n4 inj_en selb apw fb_div ck_early vdd 0 gc_div
+xdiv ck fb n0 n1 n2 n3 n4 inj_en selb apw fb_div ck_early fb_count vdd 0 gc_div
 {ring_loads()}
 * load apw with the detector tail and precharge gates
 Nlap lap apw vdd vdd pmos_lvt l=20n nfin=6
@@ -92,6 +93,10 @@ Nldn ldv fb_div 0 0 nmos_lvt l=20n nfin=1
 Cw_selb selb 0 {{4*cwire*cspread}}
 Cw_apw apw 0 {{4*cwire*cspread}}
 Cw_fb_div fb_div 0 {{4*cwire*cspread}}
+
+* load fb_count with the logic's input
+{spice.logic_load("fb_count")}
+Cw_fb_count fb_count 0 {{4*cwire*cspread}}
 """
 
 
@@ -288,6 +293,24 @@ def count_results(time, ck, fb, fb_div, threshold, changes):
     return errors, width_errors, widths, delays
 
 
+def copy_errors(time, fb_div, fb_count, threshold, settle):
+    """Intervals between fb_div rises after settle in which fb_count does not rise exactly once,
+    and the longest delay from an fb_div rise to the fb_count rise of its interval, in seconds.
+    """
+    div_rise = [edge for edge in rising(time, fb_div, threshold) if edge > settle]
+    copy_rise = rising(time, fb_count, threshold)
+    if len(div_rise) < 2:
+        raise SimulationError("fewer than two fb_div rises after settling")
+    errors, delays = 0, []
+    for start, stop in zip(div_rise, div_rise[1:]):
+        inside = [edge for edge in copy_rise if start <= edge < stop]
+        if len(inside) == 1:
+            delays.append(inside[0] - start)
+        else:
+            errors += 1
+    return errors, max(delays) if delays else float("nan")
+
+
 def carry_timing(time, ck, bits, win_latch, apw, threshold, start):
     """Longest carry into bit 4 and least lead of the compare over the ck rise that raises apw.
 
@@ -343,7 +366,15 @@ def run_counts(threshold):
     bits = [wave[f"xdiv.cnt{bit}"] for bit in range(5)]
     carry, lead = carry_timing(time, ck, bits, wave["xdiv.win_latch"], wave["apw"], threshold, PERIOD_START)
     progress(f"longest carry into bit 4 {carry * 1e12:.1f} ps, least compare lead {lead * 1e12:.1f} ps")
-    return period, count_results(time, ck, fb, fb_div, threshold, changes), (carry / period, lead / period)
+    # Judge the copy from the fb_div rise that opens the first counted interval
+    opened = [edge for edge in rising(time, fb_div, threshold) if changes and edge < changes[0]]
+    if not opened:
+        raise SimulationError("no fb_div rise before the first change of N")
+    copies = copy_errors(time, fb_div, wave["fb_count"], threshold, opened[-1] - 1e-12)
+    progress(f"fb_count: {copies[0]} intervals without exactly one rise, latest "
+             f"{copies[1] * 1e12:.1f} ps after fb_div")
+    return (period, count_results(time, ck, fb, fb_div, threshold, changes), (carry / period, lead / period),
+            copies)
 
 
 def inject_enable(inject):
@@ -519,7 +550,7 @@ def run_window(threshold, fastest_period):
 def body():
     settings = corner()
     threshold = settings["vdd"] / 2
-    fastest, (errors, width_errors, widths, delays), (carry, lead) = run_counts(threshold)
+    fastest, (errors, width_errors, widths, delays), (carry, lead), copies = run_counts(threshold)
     progress(f"corner {settings['corner']}: fastest ring period {fastest * 1e12:.1f} ps, "
              f"counted at band 0, fine 0")
     window_period, margins, close, width, apw_lead, offset, spread = run_window(threshold, fastest)
@@ -529,6 +560,8 @@ def body():
     figure("fb_div_width_errors", width_errors)
     figure("fb_div_width_min_ui", min(widths) if widths else float("nan"))
     figure("fb_div_delay_ps", max(delays) * 1e12 if delays else float("nan"))
+    figure("fb_count_errors", copies[0])
+    figure("fb_count_delay_ps", copies[1] * 1e12)
     figure("carry_ui", carry)
     figure("compare_lead_ui", lead)
     figure("sel_margin_ui", min(margins))

@@ -267,8 +267,9 @@ def find_presets(env):
 
 def top_instance():
     return (f"xmdll ref lck {names('band', BAND_BITS)} {names('fine', FINE_BITS)}\n"
-            f"+ {names('trim', TRIM_BITS)} {names('n', N_BITS)} inj_en bb_early apd_early out vdd 0 gc_mdll\n"
-            "cout out 0 {20f*cspread}\n")
+            f"+ {names('trim', TRIM_BITS)} {names('n', N_BITS)} inj_en bb_early apd_early fb_div out vdd 0 gc_mdll\n"
+            "cout out 0 {20f*cspread}\n"
+            f"{spice.logic_load('fb_div')}\n")
 
 
 def latch_start(vdd):
@@ -825,7 +826,8 @@ def transistor_deck(env, image, ref_start_ps, stop_ps, step_ps=TRANSISTOR_STEP_P
     levels = codes.replace("_d", "_src")
     driven = [name[:-2] for name in codes.split() if name != "settled_d"]
     drivers = "\n".join(spice.code_driver(name, f"{name}_src") for name in driven)
-    probes = ("v(xmdll.ref_inj) v(xmdll.fb) v(out) v(xmdll.fb_div) i(vsupply) v(xmdll.apw) "
+    # The waves' fb_div is gc_mdll's fb_div_pd, the edge that the bang-bang detector samples
+    probes = ("v(xmdll.ref_inj) v(xmdll.fb) v(out) v(xmdll.fb_div_pd) i(vsupply) v(xmdll.apw) "
               "v(xmdll.ref_dly) v(xmdll.cmp_ref) v(xmdll.cmp_fb)")
     return f"""gc_mdll on transistors with the logic
 {spice.header(decoupled=True)}
@@ -834,8 +836,8 @@ vsupply vdd 0 {vdd}
 vrst rst 0 pwl(0 {vdd} 500p {vdd} 520p 0)
 {reference(ref_start_ps, vdd, first_fall)}
 {bridges(vdd)}
-ain [lck bb_early apd_early rst] [lck_d bb_d apd_d rst_d] to_logic
-alogic [lck_d bb_d apd_d rst_d] [{codes}] logic_model
+ain [lck bb_early apd_early rst fb_div] [lck_d bb_d apd_d rst_d fb_div_d] to_logic
+alogic [lck_d bb_d apd_d rst_d fb_div_d] [{codes}] logic_model
 .model logic_model d_cosim(simulation="ivlng" sim_args=["{image}"] delay={COSIM_DELAY_PS}p irreversible=1)
 acodes [{codes}] [{levels}] to_levels
 {drivers}

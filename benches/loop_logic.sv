@@ -9,7 +9,7 @@ module loop_logic #(
   parameter int N = 16,
   parameter string LOG_FILE = "loop_logic.log"
 ) (
-  input  logic [3:0]  digital_in,
+  input  logic [4:0]  digital_in,
   output logic [25:0] codes,
   output logic [6:0]  status
 );
@@ -18,6 +18,7 @@ module loop_logic #(
   logic        bb_early;
   logic        apd_early;
   logic        rst;
+  logic        fb_div;
   logic [11:0] fine;
   logic [8:0]  trim;
   logic [4:0]  band;
@@ -26,7 +27,7 @@ module loop_logic #(
   logic        settled;
 
   // Unpack ports
-  assign {lck, bb_early, apd_early, rst} = digital_in;
+  assign {lck, bb_early, apd_early, rst, fb_div} = digital_in;
 
   // The ivlng shim carries at most 32 bits a port, so the 33 output bits are split in two.
   assign codes = {fine, trim, band};
@@ -43,7 +44,7 @@ module loop_logic #(
     .rst(rst),
     .bb_early(bb_early),
     .apd_early(apd_early),
-    .fb_div(1'b0),
+    .fb_div(fb_div),
     .reg_write(1'b0),
     .reg_addr(4'd0),
     .reg_wdata(16'd0),

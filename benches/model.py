@@ -753,7 +753,8 @@ def ring_side_lines(env, ports, inject=False):
     """gc_div, gc_apd, gc_bbpd's data pin and gc_obuf as the loop hangs them on the ring."""
     wire = 4 * env["cwire"] * env["cspread"]
     compared = ("cmp_ref cmp_fb" if "cmp_ref" in ports else "ref_inj fb")
-    return f"""xdiv ck fb {names("n", N_BITS)} inj_en selb apw fb_div ck_early vdd 0 gc_div
+    return f"""xdiv ck fb {names("n", N_BITS)} inj_en selb apw fb_div ck_early fb_count vdd 0 gc_div
+{spice.logic_load("fb_count")}
 {spice.code_sources("n", N, N_BITS, env["vdd"])}
 vinj inj_en_in 0 {env["vdd"] if inject else 0}
 {spice.code_driver("inj_en", "inj_en_in")}
@@ -763,6 +764,7 @@ vref_dly ref_dly 0 0
 xobuf ck out vdd 0 gc_obuf
 Cout out 0 {{20f*cspread}}
 Cw_fb_div fb_div 0 {wire:.6g}
+Cw_fb_count fb_count 0 {wire:.6g}
 Cw_apw apw 0 {wire:.6g}"""
 
 

@@ -17,6 +17,8 @@ CELL_FILE = "asap7/netlist/asap7sc7p5t_28_R.cdl"
 KIT_DRIVER = "INVx2_ASAP7_75t_R"
 KIT_STAGE = "gc_kit_stage"
 DRIVER = "gc_code_driver"
+LOGIC_INPUT_CELL = "BUFx2_ASAP7_75t_R"
+LOGIC_INPUT = "gc_logic_input"
 
 _FAILURES = ("Timestep too small", "aborted", "Error:", "error:", "ERROR",
              "simulation(s) aborted", "no such vector")
@@ -171,9 +173,13 @@ def driver_pair(path):
 
 
 def write_driver(folder):
-    """Write the code driver subcircuits into a run folder whole and return the path."""
-    text = f"* {KIT_DRIVER} from the kit as {KIT_STAGE}, driven as {DRIVER}\n" + driver_pair(
-        pdk_root() / CELL_FILE)
+    """Write the code driver and the logic's input subcircuits into a run folder whole and
+    return the path."""
+    cells = pdk_root() / CELL_FILE
+    text = (f"* {KIT_DRIVER} from the kit as {KIT_STAGE}, driven as {DRIVER}\n"
+            + driver_pair(cells)
+            + f"* {LOGIC_INPUT_CELL} from the kit as {LOGIC_INPUT}\n"
+            + driver_subcircuit(cells, LOGIC_INPUT_CELL, LOGIC_INPUT))
     path = Path(folder) / f"{DRIVER}.sp"
     replace_whole(path, text)
     return path
@@ -183,6 +189,13 @@ def code_driver(out_node, in_node):
     """One driver instance line: in_node carries the logic level, out_node the driven code bit."""
     label = re.sub(r"\W", "_", out_node)
     return f"xdrv_{label} {in_node} vdd_code 0 {out_node} {DRIVER}"
+
+
+def logic_load(node):
+    """One instance line: the logic's input on node, taken as the kit's BUFx2 on the logic's
+    supply, with its output left open."""
+    label = re.sub(r"\W", "_", node)
+    return f"xin_{label} {node} vdd_code 0 {label}_logic {LOGIC_INPUT}"
 
 
 def subcircuit(cell):

@@ -1,6 +1,6 @@
 * gc_div injection divider
 
-.subckt gc_div ck fb n0 n1 n2 n3 n4 inj_en selb apw fb_div ck_early vdd vss
+.subckt gc_div ck fb n0 n1 n2 n3 n4 inj_en selb apw fb_div ck_early fb_count vdd vss
 
 * delay the early clock tap
 * ck_early comes from mxd, ahead of Rmx, about 37 ps before mx crosses. Four inverters place the
@@ -199,6 +199,12 @@ Nh0q hold_u0 n1_n hold_u3 vdd pmos_lvt l=20n nfin=3 $ four-high stack clears wit
 Nh1p hold_n cnt1 hold_u0 vdd pmos_lvt l=20n nfin=3 $ four-high stack clears within a quarter period at ss
 Nh1q hold_n n1 hold_u0 vdd pmos_lvt l=20n nfin=3 $ four-high stack clears within a quarter period at ss
 
+* copy fb_div for the logic
+* fb_count is taken from hold_n, which falls just after fb_div rises and rises as fb_div is
+* cleared, so the logic's wire and input load neither fb_div nor its rise.
+Ncop fb_count hold_n vdd vdd pmos_lvt l=20n nfin=1 $ 15 ps edges into the logic's input buffer
+Ncon fb_count hold_n vss vss nmos_lvt l=20n nfin=1 $ 15 ps edges into the logic's input buffer
+
 * add wire loads
 Cw_ckw_a ckw_a vss {cwire*cspread}
 Cw_ckw_b ckw_b vss {cwire*cspread}
@@ -280,5 +286,6 @@ Cw_hold_s1 hold_s1 vss {cwire*cspread}
 Cw_hold_uc hold_uc vss {cwire*cspread}
 Cw_hold_u3 hold_u3 vss {cwire*cspread}
 Cw_hold_u0 hold_u0 vss {cwire*cspread}
+Cw_fb_count fb_count vss {cwire*cspread}
 
 .ends gc_div

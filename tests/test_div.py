@@ -426,3 +426,52 @@ def test_waves_reject_a_short_table(tmp_path, monkeypatch):
     (tmp_path / "short.txt").write_text("0 1 0 2\n1 1 1 2\n")
     with pytest.raises(spice.SimulationError):
         div.waves("short")
+
+
+# Check the logic's copy of fb_div
+
+def copy_run(delays=(30.0, 30.0, 30.0, 30.0), extra=()):
+    """fb_div rising every 3200 ps from 1000 ps, and fb_count rising delays[k] ps after its kth
+    rise (None drops it), with extra fb_count rises; both 400 ps wide."""
+    div_rises = [1000.0 + 3200.0 * k for k in range(len(delays) + 1)]
+    copy_rises = [edge + delay for edge, delay in zip(div_rises, delays) if delay is not None]
+    copy_rises = sorted(copy_rises + list(extra))
+    time_ps = np.arange(0.0, div_rises[-1] + 1000.0, 2.0)
+    fb_div = wave(time_ps, div_rises, [edge + 400.0 for edge in div_rises])
+    fb_count = wave(time_ps, copy_rises, [edge + 400.0 for edge in copy_rises])
+    return list(time_ps * 1e-12), list(fb_div), list(fb_count)
+
+
+def test_copy_of_known_run():
+    errors, delay = div.copy_errors(*copy_run(), VDD / 2, 0.0)
+    assert errors == 0
+    assert delay == pytest.approx(30e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("delays", [(30.0, 80.0, 30.0, 30.0), (30.0, 30.0, 30.0, 80.0)])
+def test_copy_delay_is_the_latest_in_either_order(delays):
+    assert div.copy_errors(*copy_run(delays), VDD / 2, 0.0)[1] == pytest.approx(80e-12, abs=0.1e-12)
+
+
+def test_missing_and_extra_copy_edges_are_caught():
+    assert div.copy_errors(*copy_run((30.0, None, 30.0, 30.0)), VDD / 2, 0.0)[0] == 1
+    assert div.copy_errors(*copy_run(extra=(1000.0 + 3200.0 * 2 + 1500.0,)), VDD / 2, 0.0)[0] == 1
+    errors, delay = div.copy_errors(*copy_run((None,) * 4), VDD / 2, 0.0)
+    assert errors == 4 and np.isnan(delay)
+
+
+def test_copy_before_settling_is_left_out():
+    time, fb_div, fb_count = copy_run((None, 30.0, 30.0, 30.0))
+    assert div.copy_errors(time, fb_div, fb_count, VDD / 2, 2000e-12)[0] == 0
+
+
+def test_copy_errors_fail_on_garbled_input():
+    time, fb_div, fb_count = copy_run()
+    with pytest.raises(ValueError):
+        div.copy_errors(time, fb_div, fb_count[:-5], VDD / 2, 0.0)
+    garbled = list(fb_count)
+    garbled[100] = float("nan")
+    with pytest.raises(ValueError):
+        div.copy_errors(time, fb_div, garbled, VDD / 2, 0.0)
+    with pytest.raises(spice.SimulationError):
+        div.copy_errors(time, [0.0] * len(time), fb_count, VDD / 2, 0.0)

@@ -165,7 +165,8 @@ def test_missing_pdk_root_raises(monkeypatch, tmp_path):
 def test_header_adds_driver_and_its_own_supply(monkeypatch, tmp_path):
     kit = tmp_path / "kit"
     (kit / spice.CELL_FILE).parent.mkdir(parents=True)
-    (kit / spice.CELL_FILE).write_text(BUFFER.replace("INVx1_TEST", spice.KIT_DRIVER))
+    (kit / spice.CELL_FILE).write_text(BUFFER.replace("INVx1_TEST", spice.KIT_DRIVER)
+                                       .replace("BUFx2_TEST", spice.LOGIC_INPUT_CELL))
     for name in ("HEADER", "NETLIST"):
         (tmp_path / name).write_text("* empty\n")
         monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / name))
@@ -179,6 +180,16 @@ def test_header_adds_driver_and_its_own_supply(monkeypatch, tmp_path):
     driver = tmp_path / "run" / "gc_code_driver.sp"
     assert lines[-2:] == [f".include {driver}", "vcode_supply vdd_code 0 0.665"]
     assert ".subckt gc_code_driver A VDD VSS Y" in driver.read_text()
+    assert ".subckt gc_logic_input A VDD VSS Y" in driver.read_text()
+
+    # A kit without the logic's input cell fails
+    (kit / spice.CELL_FILE).write_text(BUFFER.replace("INVx1_TEST", spice.KIT_DRIVER))
+    with pytest.raises(spice.SimulationError, match=spice.LOGIC_INPUT_CELL):
+        spice.header()
+
+
+def test_logic_load_line():
+    assert spice.logic_load("fb_count") == "xin_fb_count fb_count vdd_code 0 fb_count_logic gc_logic_input"
 
 
 # Check ngspice's start file

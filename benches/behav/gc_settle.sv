@@ -88,8 +88,8 @@ module gc_settle #(
     .TRIM_PRESET(TRIM_PRESET),
     .N(N)
   ) logic_top (
-    .digital_in(replaying ? {replay_clock, replay_decisions, rst}
-                             : {logic_clock, bb_decision, apd_sampled, rst}),
+    .digital_in(replaying ? {replay_clock, replay_decisions, rst, fb_div}
+                             : {logic_clock, bb_decision, apd_sampled, rst, fb_div}),
     .codes(codes),
     .status(status)
   );

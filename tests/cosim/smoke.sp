@@ -8,13 +8,14 @@ vlck lck 0 pulse(0 {vdd} 2n 25p 25p 1.975n 4n)
 vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.025n 0)
 vbb bb_early 0 pwl(0 {vdd} 80n {vdd} 80.025n 0)
 vapd apd_early 0 pwl(0 {vdd} 48n {vdd} 48.025n 0 120n 0 120.025n {vdd})
+vfb_div fb_div 0 pulse(0 {vdd} 3n 25p 25p 1.6n 4n)
 
 * Convert levels for the logic
-ato_logic [lck bb_early apd_early rst] [lck_d bb_early_d apd_early_d rst_d] to_logic
+ato_logic [lck bb_early apd_early rst fb_div] [lck_d bb_early_d apd_early_d rst_d fb_div_d] to_logic
 .model to_logic adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)
 
 * Run the logic
-alogic [lck_d bb_early_d apd_early_d rst_d]
+alogic [lck_d bb_early_d apd_early_d rst_d fb_div_d]
 + [fine11_d fine10_d fine9_d fine8_d fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d
 + trim8_d trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
 + band4_d band3_d band2_d band1_d band0_d
