@@ -11,6 +11,33 @@ clone with an empty HOME, the whole configuration at tt, ss and ff), which ended
 with every failure on the pending list. You can run one bench at one corner with
 ``signoff sim signoff/gullclock.toml BENCH --corner CORNER``.
 
+Pins
+----
+
+The top level is the subcircuit gc_mdll in blocks/gc_mdll.sp, and the table gives its pins in
+port order. The codes and inj_en come from the logic (gc_ctrl) through its output stage, and
+lck, bb_early, apd_early and fb_div go to the logic's inputs.
+
+=============  ======  ==============================================================
+Pin            Dir     Function
+=============  ======  ==============================================================
+ref            in      reference clock
+lck            out     inverted reference, the logic's clock
+band0..band4   in      coarse band of the ring, binary, a higher code is slower
+fine0..fine11  in      fine code of the ring, binary, a higher code is slower
+trim0..trim8   in      delay code of the bang-bang detector's reference path, binary,
+                       a higher code gives more delay
+n0..n4         in      divide ratio N, binary, 14 to 19
+inj_en         in      injection enable, taken by the divider at the start of a count
+bb_early       out     bang-bang detector's decision, 1 when the ring leads
+apd_early      out     aperture detector's decision, 1 when the reference leads
+fb_div         out     copy of the divider output (gc_div's fb_count), counted by the
+                       logic's band search and ACQ
+out            out     output clock, N times the reference, for a 20 fF load
+vdd            supply  supply of the analog blocks
+vss            supply  ground
+=============  ======  ==============================================================
+
 Closed loop
 -----------
 

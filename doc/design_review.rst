@@ -246,6 +246,13 @@ Findings from the loop runs
        doc/notes/div-design.rst). The model and the settling run's divider take the same width.
      - div bench: fb_div_width_errors (own row div_fb_div_width); model bench: lock_all_n,
        the temperature ramp; logic bench.
+   * - L9
+     - gc_mdll had no fb_div pin, so joined to gc_ctrl the band search and ACQ counted nothing
+       and a cold start never found its band.
+     - fatal
+     - gc_div's fb_count, from hold_n, drives gc_mdll's fb_div pin
+       (doc/notes/mdll-fb-div-port.rst).
+     - tests/test_ports.py; div bench row div_fb_count.
 
 Review of the first loop
 ------------------------

@@ -2,24 +2,28 @@ Divider (gc_div)
 ================
 
 gc_div counts ck rising edges modulo N, opens the injection window around the
-Nth fb rising edge, arms the aperture detector and launches fb_div for the
-bang-bang detector. It contains 144 transistors (456 fins), which is over the 90
-that the closed-loop run budgets for it.
+Nth fb rising edge, arms the aperture detector, launches fb_div for the
+bang-bang detector and gives the logic a copy of fb_div (fb_count) to count. It
+contains 146 transistors (446 fins), which is over the 90 that the closed-loop
+run budgets for it.
 
 Ports
 -----
 
-======== ====== =====================================================
+======== ====== =================================================================
 Port     Dir    Function
-======== ====== =====================================================
+======== ====== =================================================================
 ck       in     ring clock from gc_dco, counted on its rising edge
 fb       in     last ring stage, one inverter (nfin=2) as its only load
 n0..n4   in     divide ratio N, binary, 14 to 19
 inj_en   in     injection enable from the logic
 selb     out    low while the injection window is open
 apw      out    high for the ring period that holds the Nth fb rise
-fb_div   out    rises just after the Nth fb rise, floor(N/2) periods wide
-======== ====== =====================================================
+fb_div   out    to the bang-bang detector, rises just after the Nth fb rise,
+                floor(N/2) periods wide
+ck_early in     early clock tap from gc_dco (mxd), which closes the window
+fb_count out    copy of fb_div for the logic, taken from hold_n
+======== ====== =================================================================
 
 Operation
 ---------
@@ -82,6 +86,15 @@ matches as well. The clear then ends when apw forces the count to 2, about
 TRACK is not changed, and in ACQ the wide pulse gives it a range of about half
 a reference period (doc/notes/model-acq-detector.rst).
 
+The logic counts fb_div in BAND and ACQ from fb_count, an inverter (pmos_lvt
+and nmos_lvt, nfin=1) on hold_n. hold_n falls just after fb_div rises and
+rises as fb_div is cleared, so fb_count is a late copy of fb_div with 15 ps
+edges (20 to 80 %). gc_mdll brings it out as its pin fb_div. The copy must not
+be taken from fb_div itself, because the logic's wire and input would then
+load the rise that the bang-bang detector samples. A buffer there moved that
+rise by about three trim codes of the balance, while the inverter on hold_n
+leaves it in place (doc/notes/mdll-fb-div-port.rst).
+
 Verification
 ------------
 
@@ -89,6 +102,8 @@ benches/div.py runs at each corner in four kinds of run, each a transient
 from zero of gc_dco, gc_div and gc_refbuf with the loads that the loop puts on
 them. cmp_ref and cmp_fb are loaded by a gc_apd input inverter each, and every
 logic input (band, fine, n, inj_en) comes through the kit's BUFx2 cell.
+fb_count drives the logic's input, taken as the kit's BUFx2 on the logic's
+supply with its output open, and a wire of four local lengths.
 
 The count run holds the DCO at band 0, fine 0, its fastest code, and steps N
 through 15, 16, 17, 18, 19 and 14, one fb_div pulse each. ngspice stops when a
@@ -134,6 +149,10 @@ fb_div_width_errors    ratios whose fb_div width does not round to floor(N/2)
 fb_div_width_min_ui    least fb_div width in the count run, in ring periods
 fb_div_delay_ps        largest delay of the fb_div rise after the fb rise in
                        the count run
+fb_count_errors        cycles of fb_div in the count run (N = 14 to 19) in
+                       which fb_count does not rise exactly once (must be 0)
+fb_count_delay_ps      latest fb_count rise after its fb_div rise in the
+                       count run
 carry_ui               longest carry from a ck rise into bit 4 in the count
                        run, in periods of the fastest code
 compare_lead_ui        least lead of the win_latch rise over the ck rise that

@@ -4,9 +4,9 @@ Logic co-simulation in ngspice
 The closed-loop bench runs the real logic inside ngspice through the d_cosim code model, with
 Icarus Verilog as the digital simulator (the ivlng library). benches/loop_logic.sv wraps gc_ctrl
 for this purpose. It sets WARM_START, so the logic starts at INJECT from the presets and runs
-TRIM and then TRACK (logic-sequencer.rst). fb_div is tied low and the register port is idle,
-because the loop bench never searches bands. adc_bridge instances turn lck and the detector outputs into digital inputs, and
-dac_bridge instances turn the codes back into full-swing levels for the analog blocks.
+TRIM and then TRACK (logic-sequencer.rst). The register port is idle. adc_bridge instances
+turn lck, the detector outputs and gc_mdll's fb_div into digital inputs, and dac_bridge
+instances turn the codes back into full-swing levels for the analog blocks.
 
 Wrapper ports
 -------------
@@ -14,7 +14,7 @@ Wrapper ports
 =============  =====  =================================================
 Port           Bits   Contents, most significant first
 =============  =====  =================================================
-digital_in     4      lck, bb_early, apd_early, rst
+digital_in     5      lck, bb_early, apd_early, rst, fb_div
 codes          26     fine[11:0], trim[8:0], band[4:0]
 status         7      n[4:0], inj_en, settled
 =============  =====  =================================================

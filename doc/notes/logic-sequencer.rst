@@ -17,7 +17,8 @@ lck          1      in    clock, rising 2 ns after the reference edge
 rst          1      in    asynchronous reset, active high
 bb_early     1      in    BBPD decision, 1 when the ring leads
 apd_early    1      in    APD decision, 1 when the reference leads
-fb_div       1      in    divider output, counted by the band search
+fb_div       1      in    divider output from gc_mdll's pin fb_div (gc_div's
+                          fb_count), counted by the band search
 reg_write    1      in    register write strobe
 reg_addr     4      in    register address
 reg_wdata    16     in    register write data
@@ -112,8 +113,8 @@ Warm start
 
 With WARM_START = 1, or a restart written with warm_start set, the sequencer loads band, fine
 and trim from registers 0x4 to 0x6 and starts at INJECT, so that inj_en rises at the first lck
-edge. Trim starts in its wide gear. The loop bench starts this way, with fb_div tied low and the
-register port idle.
+edge. Trim starts in its wide gear. The loop bench starts this way, with fb_div taken from
+gc_mdll and the register port idle.
 
 Verification
 ------------

@@ -18,10 +18,10 @@ Spur Cancellation").
 
 ```
  ref ──► refbuf ──ref_inj──────────────────────────────┬──────────────► dco ──ck──┬──► obuf ──► out (20 fF)
-           │  ╲──lck (inverted ref) ──► logic            │            selb ▲  │ fb   └──► div ──selb, apw, fb_div
-           └──ref_pd──► dly ──ref_dly──► bbpd ◄─fb_div   ▼                 │  │           ▲ n, inj_en
+           │  ╲──lck (inverted ref) ──► logic            │            selb ▲  │ fb   └──► div ──selb, apw, fb_div_pd
+           └──ref_pd──► dly ──ref_dly──► bbpd ◄fb_div_pd ▼                 │  │           ▲ n, inj_en
                          ▲ trim            │ bb_early   apd ◄cmp_ref/cmp_fb┼──┘ fb        │
-                         │                 ▼               │ apd_early     │              │
+                         │                 ▼               │ apd_early     │              ▼ fb_div
                        logic: sequencer, band search, loop filter, realignment, lock, registers
                          └── band, fine ──► dco                 apw ◄── div
 ```
