@@ -136,9 +136,15 @@ Divider count errors, N = 14..19  div                    0           0          
 fb_div width, N = 14..19          div                    6.78 to     6.79 to     6.78 to     floor(N/2)
                                                          8.83 T      8.83 T      8.83 T      periods
 fb to fb_div delay                div                    41.1 ps     59.4 ps     30.7 ps
+fb_count errors, N = 14..19 (*)   div                    0           0           0           0
+fb_div to fb_count delay (*)      div                    37.9 ps     53.6 ps     29.0 ps
 sel margin to the fb edges        div                    0.215 T     0.141 T     0.190 T     ≥ 0.125 T
 count errors, ss, passives 0.8    div                                0                       0
 ================================  =====================  ==========  ==========  ==========  ========
+
+The rows marked (*) come from a clean-clone run of ``.ci/run`` at commit 5a5a092 on the
+development machine, which gave the same fb to fb_div delay as the CI run of commit fa4fc1e at
+every corner. fb_count is gc_div's copy of fb_div for the logic (gc_mdll's pin fb_div).
 
 The dco bench sweeps the bands in two runs that step the code through the kit drivers while the
 ring runs, and reads each band's settled period (doc/notes/dco-bench-time.rst). It injects

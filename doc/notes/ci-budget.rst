@@ -65,3 +65,14 @@ edge and skip three cycles (loop-bench-time.rst), and a dco bench that shares it
 because model_agreement missed at ss (29.9 %) where the pending list had dropped it after runs
 with the former driver, and a pending row for model_carry_lock had nothing under it. The
 pending list was corrected from that run and was not run again in CI.
+
+A clean-clone run of ``.ci/run`` at commit 5a5a092, which adds gc_mdll's fb_div pin, took 44.8
+minutes wall and 272.8 CPU minutes on the development machine. Every bench ran 10 to 27 % slower
+than in the CI run of commit 0884580, the dly and apd benches too, which that commit does not
+touch (dly 2.3 / 2.2 / 2.0, apd 1.9 / 2.0 / 1.9 CPU minutes). Its other figures, in CPU minutes
+for tt / ss / ff: loop 31.2 / 29.9 / 34.1, agree 27.0 / 26.2 / 26.9, dco 13.5 / 13.7 / 13.6,
+model 9.6 / 8.1 / 8.7, div 3.1 / 2.2 / 3.6 and 2.0 with fast passives. The loop bench's
+free-ring deck at tt (7.2 ns of the whole top level) took 108.6 CPU seconds with the pin and
+104.6 with the former gc_div and gc_mdll when the two ran side by side, and 88.1 with the pin
+and 89.2 without the logic's input on it in a later pair, so the pin's own cost lies within the
+spread of the machine's speed.

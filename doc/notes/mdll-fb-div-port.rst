@@ -55,6 +55,12 @@ fb_count_delay_ps                  37.9
 fb_div is about 0.01 of a ring period wider, because hold_n carries one more gate. The same runs
 at tt with passives at 0.8 gave fb_count_errors 0 and fb_count_delay_ps 33.8.
 
+A clean-clone run of ``.ci/run`` at commit 5a5a092 (schematic, tt / ss / ff) gave fb_div
+delays of 41.1 / 59.4 / 30.7 ps, as in the CI run of commit fa4fc1e, fb_count_errors of 0 at
+every corner and at ss with passives at 0.8, and fb_count delays of 37.9 / 53.6 / 29.0 ps. The
+loop bench's figures did not move from the CI run of commit 0884580: period error 0.62 / 1.18 /
+0.55 ps, spur -59.0 / -55.0 / -57.2 dBc, trim margin 40.3 / 45.4 / 21.9 % and signs_ok 1.
+
 Checks
 ------
 
