@@ -122,7 +122,8 @@ def compile_logic(name, top, sources, parameters):
         command += ["-P", f"{top}.{key}={value}"]
     command += [str(spice.ROOT / source) for source in sources]
     result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
+    # A warning fails too: a wrapper that passes too few bits to a port is only padded
+    if result.returncode != 0 or "warning" in result.stderr.lower():
         raise spice.SimulationError(f"iverilog failed for {name}: {result.stderr.strip()}")
     return f"{name}.vvp"
 

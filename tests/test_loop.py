@@ -741,3 +741,33 @@ def test_code_pace_source_brackets_each_cycles_code_change():
     assert corners[-1] >= change + loop.CODE_PACE_PS
     assert np.allclose(np.diff(corners), loop.PACE_PS)
     assert lines[1] == "rcode_pace code_pace 0 1k"
+
+
+# Check the co-simulation image build
+
+WRAPPER_TOP = """`timescale 1ps/1ps
+module wrapper_top #(parameter int N = 16) (input logic [3:0] a, output logic [4:0] y);
+  inner core (.digital_in(a), .y(y));
+endmodule
+"""
+
+INNER = """`timescale 1ps/1ps
+module inner (input logic [WIDTH-1:0] digital_in, output logic [4:0] y);
+  assign y = 5'(digital_in);
+endmodule
+"""
+
+
+@pytest.mark.parametrize("width, fails", [(4, False), (5, True)])
+def test_compile_logic_fails_on_a_padded_port(tmp_path, monkeypatch, width, fails):
+    monkeypatch.setenv("GC_RUN_DIR", str(tmp_path / "run"))
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    (tmp_path / "wrapper_top.sv").write_text(WRAPPER_TOP)
+    (tmp_path / "inner.sv").write_text(INNER.replace("WIDTH", str(width)))
+    sources = [str(tmp_path / "wrapper_top.sv"), str(tmp_path / "inner.sv")]
+    if fails:
+        with pytest.raises(spice.SimulationError, match="expects 5"):
+            loop.compile_logic("image", "wrapper_top", sources, {"N": 16})
+    else:
+        assert loop.compile_logic("image", "wrapper_top", sources, {"N": 16}) == "image.vvp"
+        assert (tmp_path / "run" / "image.vvp").is_file()

@@ -17,7 +17,7 @@ Fix
 gc_div has a new output, fb_count, after ck_early. It is an inverter (pmos_lvt and nmos_lvt,
 nfin=1) on hold_n, which falls just after fb_div rises and rises as fb_div is cleared. fb_count
 is therefore a copy of fb_div that rises once a divider cycle, a few tens of picoseconds after
-fb_div, with 15 ps edges (20 to 80 %). gc_div now holds 146 transistors.
+fb_div. gc_div now holds 146 transistors.
 
 gc_mdll has a new pin, fb_div, after apd_early. It is driven by gc_div's fb_count and carries a
 wire of four local lengths inside gc_mdll, as bb_early and apd_early do. The net from gc_div's
@@ -34,7 +34,17 @@ The copy is taken from hold_n to keep the logic's wire and input off fb_div, who
 bang-bang detector samples. In a run of the div bench's window deck at tt (schematic, band 8,
 fine 0, N = 16, injection off), a two-inverter buffer on fb_div itself (1 fin, then 2 fins)
 delayed the fb_div rise by 0.34 ps, about three trim codes of the bang-bang balance. The
-inverter on hold_n moved it by 0.001 ps.
+inverter on hold_n moved it by 0.001 ps, and fb_count, into the logic's input and its wire,
+rose and fell in 15 ps (20 to 80 %).
+
+On the way, the loop bench's settling run failed at tt with an empty logic log
+(build/runs/fb_div_port/loop_tt, before its rerun). Its wrapper (benches/behav/gc_settle.sv)
+still passed four bits to the logic's new 5-bit digital_in, so Icarus filled the top bit with 0
+and every bit moved down one place: lck never rose, and the logic never logged a cycle. Icarus
+warned that it padded the port, but the loop bench read iverilog's messages only when the build
+failed. The wrapper now passes the behavioural ring's fb_div as the lowest bit, and the rerun at
+tt locked with the figures below. The loop bench's image build now fails on any iverilog
+warning, which the three wrappers (loop, settling and agree) compile without.
 
 Results
 -------
