@@ -142,8 +142,8 @@ sel margin to the fb edges        div                    0.215 T     0.141 T    
 count errors, ss, passives 0.8    div                                0                       0
 ================================  =====================  ==========  ==========  ==========  ========
 
-The rows marked (*) come from a clean-clone run of ``.ci/run`` at commit 5a5a092 on the
-development machine, which gave the same fb to fb_div delay as the CI run of commit fa4fc1e at
+The rows marked (*) come from the schematic, in a clean-clone run of ``.ci/run`` at commit
+5a5a092 on the development machine, which gave the same fb to fb_div delay as the CI run of commit fa4fc1e at
 every corner. fb_count is gc_div's copy of fb_div for the logic (gc_mdll's pin fb_div).
 
 The dco bench sweeps the bands in two runs that step the code through the kit drivers while the
@@ -376,6 +376,13 @@ dly    2.4 / 2.6 / 2.5                     2.0 / 1.9 / 1.9                     2
 apd    1.9 / 2.0 / 1.9                     not printed                         3
 logic  0.2 (once)                          not printed                         3
 =====  ==================================  ==================================  ==============
+
+A clean-clone run of ``.ci/run`` at commit 5a5a092, timed with /usr/bin/time on the
+development machine (8 cores), took 44.8 minutes wall and 272.8 CPU minutes for the whole of
+``.ci/run``, so the CPU budget is missed there too. Its ``signoff run`` printed 42.0 minutes for
+the spec check and 2.1 for the faults; its CPU alone was not timed apart from the tests before
+it. Every bench ran 10 to 27 % slower than in the CI run of commit 0884580, the dly and apd
+benches too, which that commit does not touch (doc/notes/ci-budget.rst).
 
 The loop bench's code is the same as in the CI run of commit 707713c, where it took 36.0 / 34.2 /
 39.4 CPU minutes; the difference is the machine's load. The agree bench now runs 20 transistor

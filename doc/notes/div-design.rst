@@ -88,8 +88,10 @@ a reference period (doc/notes/model-acq-detector.rst).
 
 The logic counts fb_div in BAND and ACQ from fb_count, an inverter (pmos_lvt
 and nmos_lvt, nfin=1) on hold_n. hold_n falls just after fb_div rises and
-rises as fb_div is cleared, so fb_count is a late copy of fb_div with 15 ps
-edges (20 to 80 %). gc_mdll brings it out as its pin fb_div. The copy must not
+rises as fb_div is cleared, so fb_count is a late copy of fb_div, whose edges
+took 15 ps (20 to 80 %) into the logic's input in a side run of the window
+deck at tt (schematic, doc/notes/mdll-fb-div-port.rst). gc_mdll brings it
+out as its pin fb_div. The copy must not
 be taken from fb_div itself, because the logic's wire and input would then
 load the rise that the bang-bang detector samples. A buffer there moved that
 rise by about three trim codes of the balance, while the inverter on hold_n
