@@ -382,7 +382,9 @@ development machine (8 cores), took 44.8 minutes wall and 272.8 CPU minutes for 
 ``.ci/run``, so the CPU budget is missed there too. Its ``signoff run`` printed 42.0 minutes for
 the spec check and 2.1 for the faults; its CPU alone was not timed apart from the tests before
 it. Every bench ran 10 to 27 % slower than in the CI run of commit 0884580, the dly and apd
-benches too, which that commit does not touch (doc/notes/ci-budget.rst).
+benches too, which that commit does not touch (doc/notes/ci-budget.rst). A second such run, at
+commit f607e99 with ``CI=true``, took 41.0 minutes wall and 252.1 CPU minutes (spec check 38.3
+minutes, faults 2.1) and ended SIGNOFF OPEN with the same failures, all on the pending list.
 
 The loop bench's code is the same as in the CI run of commit 707713c, where it took 36.0 / 34.2 /
 39.4 CPU minutes; the difference is the machine's load. The agree bench now runs 20 transistor

@@ -75,4 +75,6 @@ model 9.6 / 8.1 / 8.7, div 3.1 / 2.2 / 3.6 and 2.0 with fast passives. The loop 
 free-ring deck at tt (7.2 ns of the whole top level) took 108.6 CPU seconds with the pin and
 104.6 with the former gc_div and gc_mdll when the two ran side by side, and 88.1 with the pin
 and 89.2 without the logic's input on it in a later pair, so the pin's own cost lies within the
-spread of the machine's speed.
+spread of the machine's speed. A second clean-clone run, at commit f607e99, took 41.0 minutes
+wall and 252.1 CPU minutes, with the same code in every bench (dly 2.0 / 2.1 / 1.9 and loop
+28.4 / 27.3 / 31.6 CPU minutes).
