@@ -788,6 +788,7 @@ TRANSISTOR_SIGNALS = ("ref_inj", "fb", "out", "fb_div", "isupply", "apw", "ref_d
 
 
 REF_EDGE_PS = 25.0
+WARM_SIGNALS = TRANSISTOR_SIGNALS + ("selb",)
 
 
 def reference(start_ps, vdd, first_fall=False):
@@ -814,11 +815,13 @@ def reference(start_ps, vdd, first_fall=False):
 
 
 def transistor_deck(env, image, ref_start_ps, stop_ps, step_ps=TRANSISTOR_STEP_PS,
-                    first_fall=False):
+                    first_fall=False, warm=False):
     """The top level with the logic co-simulated.
 
     The co-simulation holds every code at 0 through the operating point, where the top level
     does not converge, so the run starts from the latches' initial conditions (uic) instead.
+    With warm set, the supply ramps up from 0 with no initial condition instead, the logic
+    leaves reset at WARM_RESET_PS, and selb is probed too (warm_deck).
     """
     vdd = env["vdd"]
     d = "_d"
@@ -830,11 +833,20 @@ def transistor_deck(env, image, ref_start_ps, stop_ps, step_ps=TRANSISTOR_STEP_P
     # The waves' fb_div is gc_mdll's fb_div_pd, the edge that the bang-bang detector samples
     probes = ("v(xmdll.ref_inj) v(xmdll.fb) v(out) v(xmdll.fb_div_pd) i(vsupply) v(xmdll.apw) "
               "v(xmdll.ref_dly) v(xmdll.cmp_ref) v(xmdll.cmp_fb)")
+    if warm:
+        probes += " v(xmdll.selb)"
+        supply = f"vsupply vdd 0 pwl(0 0 {WARM_RAMP_PS:g}p {vdd})"
+        release = WARM_RESET_PS
+        start = ".option method=trap itl1=1000 rshunt=1e12"
+    else:
+        supply = f"vsupply vdd 0 {vdd}"
+        release = 500.0
+        start = latch_start(vdd)
     return f"""gc_mdll on transistors with the logic
 {spice.header(decoupled=True)}
 .include {MDLL}
-vsupply vdd 0 {vdd}
-vrst rst 0 pwl(0 {vdd} 500p {vdd} 520p 0)
+{supply}
+vrst rst 0 pwl(0 {vdd} {release:g}p {vdd} {release + 20:g}p 0)
 {reference(ref_start_ps, vdd, first_fall)}
 {bridges(vdd)}
 ain [lck bb_early apd_early rst fb_div] [lck_d bb_d apd_d rst_d fb_div_d] to_logic
@@ -843,7 +855,7 @@ alogic [lck_d bb_d apd_d rst_d fb_div_d] [{codes}] logic_model
 acodes [{codes}] [{levels}] to_levels
 {drivers}
 {top_instance()}
-{latch_start(vdd)}
+{start}
 .option reltol={TRANSISTOR_RELTOL:g}
 .control
 set wr_singlescale
@@ -855,18 +867,20 @@ wrdata waves.txt {probes}
 
 
 def top_run(env, name, presets, codes, ref_start_ps, stop_ps, step_ps=TRANSISTOR_STEP_PS,
-            first_fall=False):
+            first_fall=False, warm=False):
     """One transistor run of the top level from given codes; returns the log, waves and seconds."""
     parameters = {"N": N, "BAND_PRESET": presets["band"], "FINE_PRESET": codes["fine"],
                   "TRIM_PRESET": codes["trim"]}
     folder = spice.workdir() / name
     folder.mkdir(exist_ok=True)
     image = compile_logic(f"{name}/loop_logic", "loop_logic", LOGIC_SOURCES, parameters)
-    deck = transistor_deck(env, Path(image).name, ref_start_ps, stop_ps, step_ps, first_fall)
+    deck = transistor_deck(env, Path(image).name, ref_start_ps, stop_ps, step_ps, first_fall,
+                           warm)
     started = time.time()
     spice.run(f"{name}/loop", deck)
     seconds = time.time() - started
-    wave = waves(folder / "waves.txt", name, TRANSISTOR_SIGNALS, step_ps)
+    signals = WARM_SIGNALS if warm else TRANSISTOR_SIGNALS
+    wave = waves(folder / "waves.txt", name, signals, step_ps)
     return read_log(folder / "loop_logic.log"), wave, seconds
 
 
@@ -1267,6 +1281,121 @@ def judge_signs(errors_ps, bb, apd, centre_ps, dither_ps):
     return ok, count
 
 
+# ---- warm start: the top level from power-up with the reference a quarter period off the ring
+
+# The supply ramps up from 0 with no initial condition, the logic leaves reset, and gc_ctrl
+# starts at INJECT from the presets (WARM_START = 1), as a warm start or a restart with
+# warm_start set does on a chip. A first run with the reference held off gives the ring's own
+# Nth edges after power-up; the reference then comes WARM_PHASE_PS before them, so that the
+# first windows open long after their reference edges.
+WARM_RAMP_PS = 100.0
+WARM_RESET_PS = 900.0
+WARM_PHASE_PS = 1000.0
+WARM_FIRST_EDGE_PS = 1000.0
+WARM_FREE_SETTLE_PS = 2000.0
+WARM_FREE_STOP_PS = 6500.0
+# The logic sets inj_en on lck's first rise, at the reference's first fall, and gc_div takes it
+# when apw next falls, so injection starts by the fourth reference edge, and the loop has two
+# more cycles to realign before the judged cycles.
+WARM_SKIPPED = 6
+WARM_JUDGED = 10
+# The judged counts are the same at 1 and 0.5 ps, and the spur of a settled run moved by 2 dB at
+# -51 dBc (doc/notes/loop-warm-start.rst), so the warm run takes the larger step at half the CPU
+WARM_STEP_PS = 1.0
+# In the locked runs NAND_B passes ref_inj's rise to cmp_ref in 5.4 to 8.8 ps (ff to ss); a
+# later fall was timed by the window's opening, not by the reference edge.
+WARM_FOLLOW_PS = 20.0
+# Each reference cycle is counted from a quarter ring period before its ref_inj rise, 150 ps
+# from the nearest out rise in lock (out follows ref_inj by about 96 ps).
+WARM_CYCLE_LEAD_PS = TARGET_PERIOD_PS / 4
+
+
+def warm_cycles(ref_s, cmp_ref_falls_s, out_rises_s):
+    """Out rises and the injected edge of each reference cycle between the given ref_inj rises.
+
+    A cycle runs from WARM_CYCLE_LEAD_PS before one ref_inj rise to as long before the next.
+    Returns the count of out rises in each cycle and, for each, the delay in ps from ref_inj's
+    rise to cmp_ref's fall: NaN unless cmp_ref falls exactly once from that rise to the next.
+    """
+    ref = np.asarray(ref_s, dtype=float).ravel()
+    falls = np.asarray(cmp_ref_falls_s, dtype=float).ravel()
+    out = np.asarray(out_rises_s, dtype=float).ravel()
+    if ref.size < 2 or not np.all(np.isfinite(ref)) or np.any(np.diff(ref) <= 0):
+        raise spice.SimulationError("warm start: fewer than two rising, finite ref_inj edges")
+    if not (np.all(np.isfinite(falls)) and np.all(np.isfinite(out))):
+        raise spice.SimulationError("warm start: an edge time is not finite")
+    lead = WARM_CYCLE_LEAD_PS * 1e-12
+    counts, delays = [], []
+    for edge, following in zip(ref[:-1], ref[1:]):
+        counts.append(int(np.count_nonzero((out >= edge - lead) & (out < following - lead))))
+        inside = falls[(falls >= edge) & (falls < following)]
+        delays.append((inside[0] - edge) * 1e12 if inside.size == 1 else float("nan"))
+    return np.array(counts, dtype=int), np.array(delays)
+
+
+def judge_warm(wave, vdd, first_edge_ps):
+    """Figures of the warm-start run over WARM_JUDGED cycles after the first WARM_SKIPPED.
+
+    A cycle is in error when it has other than N out rises (edge_errors), or when the mux's
+    injected edge did not follow ref_inj: cmp_ref fell other than once in it, or more than
+    WARM_FOLLOW_PS after ref_inj's rise (follow_errors). The spur is taken from the judged
+    cycles' out rises when every one of them holds N.
+    """
+    ref = reference_edges(wave, vdd, first_edge_ps, WARM_SKIPPED)
+    if ref.size < WARM_JUDGED + 1:
+        raise spice.SimulationError(f"warm start: {ref.size} reference edges after the skipped "
+                                    f"cycles, fewer than {WARM_JUDGED + 1}")
+    ref = ref[:WARM_JUDGED + 1]
+    falls = measure.crossings(wave["t"], wave["cmp_ref"], vdd / 2, "fall")
+    out = rising(wave, "out", vdd)
+    counts, delays = warm_cycles(ref, falls, out)
+    followed = np.isfinite(delays) & (delays <= WARM_FOLLOW_PS)
+    result = {"judged_cycles": int(counts.size),
+              "edge_errors": int(np.count_nonzero(counts != N)),
+              "follow_errors": int(np.count_nonzero(~followed))}
+    spice.progress("warm: out rises a cycle " + " ".join(str(c) for c in counts)
+                   + "; ref_inj to cmp_ref " + " ".join(f"{d:.1f}" for d in delays) + " ps")
+    if result["edge_errors"] == 0:
+        lead = WARM_CYCLE_LEAD_PS * 1e-12
+        edges = out[(out >= ref[0] - lead) & (out < ref[-1] - lead)]
+        result["spur_dbc"] = measure.spur_dbc(edges, N, 1e12 / REF_PERIOD_PS)
+    return result
+
+
+def warm_reference_start(nth_ps, refinj_ps):
+    """Start of the reference (as reference() takes it), at or after WARM_FIRST_EDGE_PS, whose
+    ref_inj rises come WARM_PHASE_PS before the ring's own Nth edges; refinj_ps is the delay from
+    that start to ref_inj's rise."""
+    if not (np.isfinite(nth_ps) and np.isfinite(refinj_ps)):
+        raise spice.SimulationError("warm start: the ring's Nth edge or ref_inj's delay is unknown")
+    start = nth_ps - WARM_PHASE_PS - refinj_ps
+    return WARM_FIRST_EDGE_PS + (start - WARM_FIRST_EDGE_PS) % REF_PERIOD_PS
+
+
+def warm_run(env, presets, trim, refinj_ps):
+    """The top level warm-started from the presets with the reference WARM_PHASE_PS ahead of the
+    ring's own Nth edges; refinj_ps is the reference edge to ref_inj delay."""
+    vdd = env["vdd"]
+    codes = {"fine": presets["fine"], "trim": trim}
+    _, free, _ = top_run(env, "warm_free", presets, codes, 1e6, WARM_FREE_STOP_PS, WARM_STEP_PS,
+                         warm=True)
+    fb = rising(free, "fb", vdd)
+    fb_div = rising(free, "fb_div", vdd)
+    after = fb_div[fb_div > WARM_FREE_SETTLE_PS * 1e-12]
+    if after.size < 1 or np.searchsorted(fb, after[0]) < 1:
+        raise spice.SimulationError(f"warm start: the free ring gave no divider edge after "
+                                    f"{WARM_FREE_SETTLE_PS:.0f} ps")
+    nth = fb[np.searchsorted(fb, after[0]) - 1] * 1e12
+    start = warm_reference_start(nth, refinj_ps)
+    spice.progress(f"warm: band {presets['band']}, fine {codes['fine']}, trim {trim}; the ring's "
+                   f"own Nth edge at {nth:.1f} ps, reference from {start:.1f} ps")
+    stop = start + (WARM_SKIPPED + WARM_JUDGED + 0.6) * REF_PERIOD_PS
+    _, wave, seconds = top_run(env, "warm", presets, codes, start, stop, WARM_STEP_PS, warm=True)
+    result = judge_warm(wave, vdd, start)
+    result["minutes"] = seconds / 60
+    return result
+
+
 def prepare(env):
     """Presets, the ring's and paths' fit and the trim preset, ahead of the settling run."""
     # Find the presets at this corner
@@ -1359,9 +1488,13 @@ def bench():
     # Settle from the offsets with the behavioural ring, injecting where ref_inj crosses
     start = {"fine": presets["fine"] + FINE_OFFSET,
              "trim": min(preset_trim + TRIM_OFFSET, top_trim)}
-    log, ring = settle_run(env, "settle", presets, fit, start, SETTLE_CYCLES)
-    settle = judge_settle(log, ring, preset_trim, start["trim"])
-    settle_minutes = (time.time() - started) / 60
+    # and, beside it, warm-start the top level from the presets a quarter period off the ring
+    with ThreadPoolExecutor(1) as pool:
+        warm_job = pool.submit(warm_run, env, presets, preset_trim, fit["refinj_delay_ps"])
+        log, ring = settle_run(env, "settle", presets, fit, start, SETTLE_CYCLES)
+        settle = judge_settle(log, ring, preset_trim, start["trim"])
+        settle_minutes = (time.time() - started) / 60
+        warm = warm_job.result()
 
     # Run the transistor loop from the settled codes
     settled = {"fine": int(round(settle["fine_settled"])),
@@ -1385,8 +1518,8 @@ def bench():
     spice.progress("figures: locked, trim_margin_pct and settle_* from the settling run "
                    "(behavioural ring, divider and aperture detector, transistor reference path "
                    "and bang-bang detector); apd_flip_ps from gc_apd on the injection fit's own "
-                   "edges; the rest, signs_ok among them, from the transistor run started at the "
-                   "settled codes")
+                   "edges; warm_* from the transistor run warm-started from the presets; the rest, "
+                   "signs_ok among them, from the transistor run started at the settled codes")
     spice.figure("locked", int(settle["settle_locked"] and figures["locked"] and signs))
     spice.figure("settle_locked", settle["settle_locked"])
     spice.figure("transistor_locked", figures["locked"])
@@ -1397,6 +1530,12 @@ def bench():
     if figures["counts_ok"]:
         spice.figure("period_error_ps", figures["period_error_ps"])
         spice.figure("ref_spur_dbc", figures["ref_spur_dbc"])
+    spice.figure("warm_judged_cycles", warm["judged_cycles"])
+    spice.figure("warm_edge_errors", warm["edge_errors"])
+    spice.figure("warm_follow_errors", warm["follow_errors"])
+    if "spur_dbc" in warm:
+        spice.figure("warm_spur_dbc", warm["spur_dbc"])
+    spice.figure("warm_minutes", warm["minutes"])
     spice.figure("power_mw", figures["power_mw"])
     spice.figure("out_duty_pct", figures["out_duty_pct"])
     spice.figure("e_k_worst_ps", figures["e_k_worst_ps"])

@@ -771,3 +771,122 @@ def test_compile_logic_fails_on_a_padded_port(tmp_path, monkeypatch, width, fail
     else:
         assert loop.compile_logic("image", "wrapper_top", sources, {"N": 16}) == "image.vvp"
         assert (tmp_path / "run" / "image.vvp").is_file()
+
+
+# Check the warm-start run's judge
+
+T_REF = loop.REF_PERIOD_PS * 1e-12
+T_RING = T_REF / loop.N
+
+
+def warm_edges(cycles=4, nand_ps=7.0, out_ps=96.0, jitter=None):
+    """ref_inj rises, cmp_ref falls nand_ps after each and N out rises a cycle, out_ps behind."""
+    ref = 1e-9 + np.arange(cycles + 1) * T_REF
+    falls = ref + nand_ps * 1e-12
+    out = np.concatenate([edge + out_ps * 1e-12 + np.arange(loop.N) * T_RING for edge in ref])
+    if jitter is not None:
+        out = out + jitter(out)
+    return ref, falls, out
+
+
+def test_warm_cycles_count_n_edges_and_the_nand_delay():
+    ref, falls, out = warm_edges()
+    counts, delays = loop.warm_cycles(ref, falls, out)
+    assert counts.tolist() == [loop.N] * 4
+    assert delays == pytest.approx([7.0] * 4, abs=1e-6)
+
+
+def test_warm_cycles_see_a_lost_and_an_extra_edge():
+    ref, falls, out = warm_edges()
+    # a stalled second cycle loses every edge after its first; an extra edge in the fourth
+    second = (out >= ref[1]) & (out < ref[2])
+    out = np.sort(np.concatenate([out[~second | (out < ref[1] + 100e-12)], [ref[3] + 185e-12]]))
+    counts, _ = loop.warm_cycles(ref, falls, out)
+    assert counts.tolist() == [loop.N, 1, loop.N, loop.N + 1]
+
+
+def test_warm_cycles_give_nan_for_a_missing_or_doubled_injection():
+    ref, falls, out = warm_edges()
+    falls = np.sort(np.concatenate([np.delete(falls, 1), [ref[2] + 60e-12]]))
+    _, delays = loop.warm_cycles(ref, falls, out)
+    assert np.isnan(delays[1]) and np.isnan(delays[2])
+    assert delays[0] == pytest.approx(7.0, abs=1e-6) and delays[3] == pytest.approx(7.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("ref, falls, out", [
+    ([1e-9], [1.007e-9], [1.1e-9]),
+    ([5e-9, 1e-9], [1.007e-9], [1.1e-9]),
+    ([1e-9, np.nan, 9e-9], [1.007e-9], [1.1e-9]),
+    ([1e-9, 5e-9], [np.nan], [1.1e-9]),
+])
+def test_warm_cycles_refuse_garbled_edges(ref, falls, out):
+    with pytest.raises(spice.SimulationError):
+        loop.warm_cycles(ref, falls, out)
+
+
+def warm_wave(ref, falls, out, vdd=0.7):
+    """Waves with 10 ps ramps whose mid-swing crossings fall on the given edges, 1 ps a sample."""
+    t = np.arange(0.0, ref[-1] + 2e-9, 1e-12)
+
+    def pulses(rises, width, high):
+        times, levels = [0.0], [0.0]
+        for rise in rises:
+            times += [rise - 5e-12, rise + 5e-12, rise + width - 5e-12, rise + width + 5e-12]
+            levels += [0.0, vdd, vdd, 0.0]
+        level = np.interp(t, times, levels)
+        return level if high else vdd - level
+
+    return {"t": t, "ref_inj": pulses(ref, T_REF / 2, True),
+            "cmp_ref": pulses(falls, T_REF / 2, False), "out": pulses(out, T_RING / 2, True)}
+
+
+def test_judge_warm_of_a_clean_start(monkeypatch):
+    monkeypatch.setattr(loop, "WARM_SKIPPED", 1)
+    monkeypatch.setattr(loop, "WARM_JUDGED", 3)
+    wave = warm_wave(*warm_edges(cycles=5))
+    result = loop.judge_warm(wave, 0.7, 500.0)
+    assert (result["judged_cycles"], result["edge_errors"], result["follow_errors"]) == (3, 0, 0)
+    assert result["spur_dbc"] < -60
+
+
+def test_judge_warm_counts_a_late_injection_and_gives_a_known_spur(monkeypatch):
+    monkeypatch.setattr(loop, "WARM_SKIPPED", 1)
+    monkeypatch.setattr(loop, "WARM_JUDGED", 3)
+    # the window opened 60 ps after ref_inj in every cycle; the injected edge is 1 ps early
+    ref, falls, out = warm_edges(cycles=5, nand_ps=60.0,
+                                 jitter=lambda e: np.where(np.isclose((e - 1e-9 - 96e-12) % T_REF, 0,
+                                                                      atol=1e-13), -1e-12, 0.0))
+    result = loop.judge_warm(warm_wave(ref, falls, out), 0.7, 500.0)
+    assert (result["edge_errors"], result["follow_errors"]) == (0, 3)
+    # one edge in N moved by 1 ps: the sideband is 2 pi (1 ps / N) / T_ring
+    expected = 20 * np.log10(2 * np.pi * (1e-12 / loop.N) / T_RING)
+    assert result["spur_dbc"] == pytest.approx(expected, abs=0.5)
+
+
+def test_judge_warm_has_no_spur_when_a_cycle_loses_edges(monkeypatch):
+    monkeypatch.setattr(loop, "WARM_SKIPPED", 1)
+    monkeypatch.setattr(loop, "WARM_JUDGED", 3)
+    ref, falls, out = warm_edges(cycles=5)
+    out = out[(out < ref[2] + 100e-12) | (out >= ref[3])]
+    result = loop.judge_warm(warm_wave(ref, falls, out), 0.7, 500.0)
+    assert result["edge_errors"] == 1 and "spur_dbc" not in result
+
+
+def test_judge_warm_raises_with_too_few_reference_edges(monkeypatch):
+    monkeypatch.setattr(loop, "WARM_SKIPPED", 1)
+    monkeypatch.setattr(loop, "WARM_JUDGED", 10)
+    with pytest.raises(spice.SimulationError):
+        loop.judge_warm(warm_wave(*warm_edges(cycles=5)), 0.7, 500.0)
+
+
+@pytest.mark.parametrize("nth", [7000.0, 9000.0, 30000.0])
+def test_warm_reference_start_puts_ref_inj_a_phase_ahead_of_an_nth_edge(nth):
+    start = loop.warm_reference_start(nth, 80.0)
+    assert loop.WARM_FIRST_EDGE_PS <= start < loop.WARM_FIRST_EDGE_PS + loop.REF_PERIOD_PS
+    ahead = (nth - (start + 80.0)) % loop.REF_PERIOD_PS
+    assert ahead == pytest.approx(loop.WARM_PHASE_PS, abs=1e-6)
+
+
+def test_warm_reference_start_refuses_an_unknown_edge():
+    with pytest.raises(spice.SimulationError):
+        loop.warm_reference_start(float("nan"), 80.0)
