@@ -75,7 +75,7 @@ settled after (reference cycles)   252         202         303                  
 trim margin                        40.3 %      45.8 %      22.1 %      ≥ 10 %      settling run
 period error                       0.65 ps     1.23 ps     0.74 ps     ≤ 3 ps      transistor run
 reference spur                     -60.7 dBc   -55.6 dBc   -54.0 dBc   ≤ -35 dBc   transistor run
-power, analog blocks               0.45 mW     0.37 mW     0.66 mW     ≤ 8 mW (tt) transistor run
+power, analog blocks               0.45 mW     0.37 mW     0.66 mW     ≤ 8 mW, tt  transistor run
 output duty cycle                  49.9 %      49.4 %      50.2 %      45 to 55 %  transistor run
 worst e_k                          0.45 ps     1.23 ps     0.67 ps     < T/8       transistor run
 judged cycles                      10          10          10          ≥ 10        transistor run
@@ -100,6 +100,30 @@ compares two enabled copies of the mux's own gate with the same load (review fin
 first loop it flipped at +2.41 / +4.20 / +1.23 ps, which set period errors of 3.14 / 6.16 /
 2.59 ps. In the transistor run at ss, e_k still rings to 1.23 ps in the first judged cycles and
 then rests at 0.24 ps, so the ringing sets its period error.
+
+Warm start
+~~~~~~~~~~
+
+Beside its settling run the loop bench warm-starts the whole top level from power-up: the
+supply ramps from 0, gc_ctrl starts at INJECT from the presets, and each reference edge comes
+1 ns ahead of the ring's own Nth edge. Ten cycles after the first six are judged at a 1 ps
+step. The loop does not lock from this start at tt and ss: each window opens long after its
+reference edge and passes its level, so the ring is never restarted on the edge
+(doc/notes/loop-warm-start.rst). The rows stand in ``signoff/pending``. Figures from the CI run
+of commit f30998a:
+
+=================================  ==========  ==========  ==========  ==========
+Figure                             tt          ss          ff          Limit
+=================================  ==========  ==========  ==========  ==========
+cycles without N out edges         1           2           0           0
+cycles whose injected edge does    10          10          0           0
+not follow ref_inj
+injected edge after ref_inj        776 to      1136 to     5.4 ps
+                                   894 ps      1537 ps
+reference spur                     none        none        -52.7 dBc   ≤ -35 dBc
+=================================  ==========  ==========  ==========  ==========
+
+The spur is given only where every judged cycle holds N edges.
 
 Blocks
 ------
@@ -385,6 +409,9 @@ it. Every bench ran 10 to 27 % slower than in the CI run of commit 0884580, the 
 benches too, which that commit does not touch (doc/notes/ci-budget.rst). A second such run, at
 commit f607e99 with ``CI=true``, took 41.0 minutes wall and 252.1 CPU minutes (spec check 38.3
 minutes, faults 2.1) and ended SIGNOFF OPEN with the same failures, all on the pending list.
+A third, at commit f30998a, which adds the loop bench's warm start, took 46.7 minutes wall and
+293 CPU minutes (spec check 43.5 minutes, faults 2.6), so both budgets are missed there. The
+loop bench took 40.5 / 38.5 / 43.7 CPU minutes, 10.0 / 9.5 / 10.3 of them in the warm start.
 
 The loop bench's code is the same as in the CI run of commit 707713c, where it took 36.0 / 34.2 /
 39.4 CPU minutes; the difference is the machine's load. The agree bench now runs 20 transistor

@@ -253,6 +253,12 @@ Findings from the loop runs
      - gc_div's fb_count, from hold_n, drives gc_mdll's fb_div pin
        (doc/notes/mdll-fb-div-port.rst).
      - tests/test_ports.py; div bench row div_fb_count.
+   * - L10
+     - Warm-started 1 ns behind the reference, the loop takes the reference's level at each
+       window's opening, never its edge, at tt and ss.
+     - serious
+     - Open after eight attempts (doc/notes/loop-warm-start.rst).
+     - Loop bench: loop_warm_edges, loop_warm_follow, loop_warm_spur.
 
 Review of the first loop
 ------------------------

@@ -78,3 +78,10 @@ and 89.2 without the logic's input on it in a later pair, so the pin's own cost 
 spread of the machine's speed. A second clean-clone run, at commit f607e99, took 41.0 minutes
 wall and 252.1 CPU minutes, with the same code in every bench (dly 2.0 / 2.1 / 1.9 and loop
 28.4 / 27.3 / 31.6 CPU minutes).
+
+A clean-clone run at commit f30998a, which adds the loop bench's warm start
+(loop-warm-start.rst), took 46.7 minutes wall and 293 CPU minutes (spec check 43.5 minutes,
+faults 2.6), so the wall budget is missed as well. The loop bench took 40.5 / 38.5 / 43.7 CPU
+minutes at tt / ss / ff, of which the warm start's two runs took 10.0 / 9.5 / 10.3, and its wall
+time rose to 43.4 / 41.2 / 43.5 minutes, because its settling run then took 21 to 23 minutes
+beside the other benches.

@@ -56,6 +56,7 @@ codes, with ten of its thirteen reference cycles judged at a 0.5 ps step.
 | slips and losses of lock, 0 to 100 °C and back | 0 | 0 | model bench, model |
 | model against transistors, phase and frequency step | 29.5 % (ss, frequency step), missed | ≤ 20 % | agree bench, model against schematic |
 | logic testbench | 0 failed checks in 15 cases | 0 | logic bench, around the model |
+| warm start 1 ns ahead of the ring: cycles without N edges / not following ref_inj | 2 / 10 of 10 (ss), missed at tt and ss | 0 / 0 | loop bench, warm-started transistor run (CI run of commit f30998a, 1 ps) |
 
 The detector compares two enabled copies of the mux's own gate, so it flips within 0.5 ps of
 e_k = 0 on the loop's own edges, and the divider closes the injection window from an early
@@ -63,8 +64,9 @@ tap on the mux output, so the window clears both fb edges at every corner. What 
 not built stands in `signoff/pending`: among it the fine DAC's LSB and carry kick, which need
 memoryless fine cells, the open-loop mux residue, which follows gc_refbuf's fixed replica, the
 model's agreement at ss and its balance against the transistors, a circuit fault that moves a
-model row, the logic's OpenROAD flow and its layout fault, misses at the crossings and the CI
-CPU budget (268 CPU minutes against 200; the run took 43.1 minutes wall, within the 45). Random
+model row, the logic's OpenROAD flow and its layout fault, misses at the crossings, the warm
+start with a phase error, which locks only at ff, and the CI budget (293 CPU minutes against
+200 and 46.7 minutes wall against 45 in a clean-clone run of commit f30998a). Random
 jitter is an estimate from the model bench's noise budget (0.28 ps a ring period at tt).
 
 ## Running it
