@@ -116,7 +116,9 @@ warm_arm5 to warm_arm8. Attempts 7 and 8 ran their warm start at 1 ps.
    79 ps at ss).
 #. As attempt 7, with the slow arm of attempt 4 (ck). div_sel_window was 0.132 at ss, but the
    apd bench stopped at its first operating point again, and at the earlier tt presets the
-   loop still alternated 16, 15 and 1 edges (a8i_tt), while ss met both rows (a8_ss, a8i_ss).
+   loop still alternated 16, 15 and 1 edges (a8i_tt), and with the loop's presets it lost
+   edges in six of ten cycles at tt and three at ff (a8_tt, a8_ff), while ss met both rows
+   (a8_ss, a8i_ss).
    A reference that arrives just after the opening meets the fast enable with mx still
    falling, as in the circuit as it stands.
 
