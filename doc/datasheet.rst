@@ -85,6 +85,12 @@ gc_apd's flip on the loop's own    -0.17 ps    +0.05 ps    -0.36 ps    ±0.5 ps 
 edges (e_k)                                                                        injection fit
 =================================  ==========  ==========  ==========  ==========  =================
 
+The period error and the spur hold at the loop's own fine code. With fine settled across a major
+carry (2047 to 2048 or 1023 to 1024), the model misses both: 8.77 / 11.21 ps and
+-34.9 / -30.2 dBc at tt / ss (model bench, model fitted to the schematic, CI run of commit
+f30998a). Both are listed as missed in ``signoff/pending`` (model_carry_period_error,
+model_carry_spur).
+
 The transistor figures are from the schematic at a 0.5 ps largest step. ``make step-study``
 runs the locked deck at 0.5 and 0.35 ps at tt and ss, from the presets without the settling
 run. Its last run (build/step-study, schematic, with the INVx2 code driver and the reference

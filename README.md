@@ -38,8 +38,8 @@ codes, with ten of its thirteen reference cycles judged at a 0.5 ps step.
 | Figure | Worst corner | Limit | Run |
 |---|---|---|---|
 | locked (settling and transistor runs) | 1 at tt, ss and ff | 1 | loop bench |
-| period error | 1.23 ps (ss) | ≤ 3 ps | loop bench, transistor run |
-| reference spur | −54.0 dBc (ff) | ≤ −35 dBc | loop bench, transistor run |
+| period error, at the loop's own fine code | 1.23 ps (ss) | ≤ 3 ps | loop bench, transistor run |
+| reference spur, at the loop's own fine code | −54.0 dBc (ff) | ≤ −35 dBc | loop bench, transistor run |
 | aperture detector's flip on the loop's edges | −0.36 ps (ff) | within ±0.5 ps | loop bench, replay |
 | power, analog blocks | 0.45 mW (tt) | ≤ 8 mW | loop bench, transistor run |
 | output duty cycle | 49.4 % (ss) | 45 to 55 % | loop bench, transistor run |
@@ -57,6 +57,12 @@ codes, with ten of its thirteen reference cycles judged at a 0.5 ps step.
 | model against transistors, phase and frequency step | 29.5 % (ss, frequency step), missed | ≤ 20 % | agree bench, model against schematic |
 | logic testbench | 0 failed checks in 15 cases | 0 | logic bench, around the model |
 | warm start 1 ns ahead of the ring: cycles without N edges / not following ref_inj | 2 / 10 of 10 (ss), missed at tt and ss | 0 / 0 | loop bench, warm-started transistor run (CI run of commit f30998a, 1 ps) |
+
+The period error and the spur hold at the loop's own fine code. With fine settled across a major
+carry (2047 to 2048 or 1023 to 1024), the model misses both: 8.77 / 11.21 ps and
+−34.9 / −30.2 dBc at tt / ss (model bench, model fitted to the schematic, CI run of commit
+f30998a). Both are listed as missed in `signoff/pending` (model_carry_period_error,
+model_carry_spur).
 
 The detector compares two enabled copies of the mux's own gate, so it flips within 0.5 ps of
 e_k = 0 on the loop's own edges, and the divider closes the injection window from an early
