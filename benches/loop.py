@@ -821,7 +821,7 @@ def transistor_deck(env, image, ref_start_ps, stop_ps, step_ps=TRANSISTOR_STEP_P
     The co-simulation holds every code at 0 through the operating point, where the top level
     does not converge, so the run starts from the latches' initial conditions (uic) instead.
     With warm set, the supply ramps up from 0 with no initial condition instead, the logic
-    leaves reset at WARM_RESET_PS, and selb is probed too (warm_deck).
+    leaves reset at WARM_RESET_PS, and selb is probed too (warm_run).
     """
     vdd = env["vdd"]
     d = "_d"
@@ -884,20 +884,21 @@ def top_run(env, name, presets, codes, ref_start_ps, stop_ps, step_ps=TRANSISTOR
     return read_log(folder / "loop_logic.log"), wave, seconds
 
 
-def free_ring(env, name, presets, codes):
-    """The free ring's first Nth edge after RING_SETTLE_PS, from a run with the reference held off.
+def free_ring(env, name, presets, codes, stop_ps=RING_STOP_PS, settle_ps=RING_SETTLE_PS,
+              step_ps=TRANSISTOR_STEP_PS, warm=False):
+    """The free ring's first Nth edge after settle_ps, from a run with the reference held off.
 
     Returns the edge's time in ps, its count of fb rises from the start and the fine code, and
     the run's waves.
     """
     vdd = env["vdd"]
-    _, free, _ = top_run(env, f"{name}_free", presets, codes, 1e6, RING_STOP_PS)
+    _, free, _ = top_run(env, f"{name}_free", presets, codes, 1e6, stop_ps, step_ps, warm=warm)
     fb = rising(free, "fb", vdd)
     fb_div = rising(free, "fb_div", vdd)
-    after = fb_div[fb_div > RING_SETTLE_PS * 1e-12]
+    after = fb_div[fb_div > settle_ps * 1e-12]
     if after.size < 1:
         raise spice.SimulationError(f"{name}: the free ring gave no divider edge after "
-                                    f"{RING_SETTLE_PS:.0f} ps")
+                                    f"{settle_ps:.0f} ps")
     index = int(np.searchsorted(fb, after[0])) - 1
     if index < 1:
         raise spice.SimulationError(f"{name}: no fb edge before the divider edge")
@@ -1375,23 +1376,16 @@ def warm_reference_start(nth_ps, refinj_ps):
 def warm_run(env, presets, trim, refinj_ps):
     """The top level warm-started from the presets with the reference WARM_PHASE_PS ahead of the
     ring's own Nth edges; refinj_ps is the reference edge to ref_inj delay."""
-    vdd = env["vdd"]
     codes = {"fine": presets["fine"], "trim": trim}
-    _, free, _ = top_run(env, "warm_free", presets, codes, 1e6, WARM_FREE_STOP_PS, WARM_STEP_PS,
-                         warm=True)
-    fb = rising(free, "fb", vdd)
-    fb_div = rising(free, "fb_div", vdd)
-    after = fb_div[fb_div > WARM_FREE_SETTLE_PS * 1e-12]
-    if after.size < 1 or np.searchsorted(fb, after[0]) < 1:
-        raise spice.SimulationError(f"warm start: the free ring gave no divider edge after "
-                                    f"{WARM_FREE_SETTLE_PS:.0f} ps")
-    nth = fb[np.searchsorted(fb, after[0]) - 1] * 1e12
+    free, _ = free_ring(env, "warm", presets, codes, WARM_FREE_STOP_PS, WARM_FREE_SETTLE_PS,
+                        WARM_STEP_PS, warm=True)
+    nth = free["nth_ps"]
     start = warm_reference_start(nth, refinj_ps)
     spice.progress(f"warm: band {presets['band']}, fine {codes['fine']}, trim {trim}; the ring's "
                    f"own Nth edge at {nth:.1f} ps, reference from {start:.1f} ps")
     stop = start + (WARM_SKIPPED + WARM_JUDGED + 0.6) * REF_PERIOD_PS
     _, wave, seconds = top_run(env, "warm", presets, codes, start, stop, WARM_STEP_PS, warm=True)
-    result = judge_warm(wave, vdd, start)
+    result = judge_warm(wave, env["vdd"], start)
     result["minutes"] = seconds / 60
     return result
 
