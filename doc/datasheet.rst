@@ -418,6 +418,9 @@ minutes, faults 2.1) and ended SIGNOFF OPEN with the same failures, all on the p
 A third, at commit f30998a, which adds the loop bench's warm start, took 46.7 minutes wall and
 293 CPU minutes (spec check 43.5 minutes, faults 2.6), so both budgets are missed there. The
 loop bench took 40.5 / 38.5 / 43.7 CPU minutes, 10.0 / 9.5 / 10.3 of them in the warm start.
+A fourth, at commit bdcd6b2, which changes only how the warm start's free run is called, took
+51.7 minutes wall and 334 CPU minutes (spec check 48.8 minutes, faults 2.0) with the same
+warm-start figures, and ended SIGNOFF OPEN with every failure on the pending list.
 
 The loop bench's code is the same as in the CI run of commit 707713c, where it took 36.0 / 34.2 /
 39.4 CPU minutes; the difference is the machine's load. The agree bench now runs 20 transistor

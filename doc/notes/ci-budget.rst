@@ -84,4 +84,6 @@ A clean-clone run at commit f30998a, which adds the loop bench's warm start
 faults 2.6), so the wall budget is missed as well. The loop bench took 40.5 / 38.5 / 43.7 CPU
 minutes at tt / ss / ff, of which the warm start's two runs took 10.0 / 9.5 / 10.3, and its wall
 time rose to 43.4 / 41.2 / 43.5 minutes, because its settling run then took 21 to 23 minutes
-beside the other benches.
+beside the other benches. A run at commit bdcd6b2, whose
+only change in code is how the warm start calls its free run, took 51.7 minutes wall and 334
+CPU minutes (spec check 48.8 minutes, faults 2.0) with the same figures.

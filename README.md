@@ -56,7 +56,7 @@ codes, with ten of its thirteen reference cycles judged at a 0.5 ps step.
 | slips and losses of lock, 0 to 100 °C and back | 0 | 0 | model bench, model |
 | model against transistors, phase and frequency step | 29.5 % (ss, frequency step), missed | ≤ 20 % | agree bench, model against schematic |
 | logic testbench | 0 failed checks in 15 cases | 0 | logic bench, around the model |
-| warm start 1 ns ahead of the ring: cycles without N edges / not following ref_inj | 2 / 10 of 10 (ss), missed at tt and ss | 0 / 0 | loop bench, warm-started transistor run (CI run of commit f30998a, 1 ps) |
+| warm start 1 ns ahead of the ring: cycles without N edges / not following ref_inj | 2 / 10 of 10 (ss), missed at tt and ss | 0 / 0 | loop bench, warm-started transistor run on the schematic (CI run of commit f30998a, 1 ps) |
 
 The period error and the spur hold at the loop's own fine code. With fine settled across a major
 carry (2047 to 2048 or 1023 to 1024), the model misses both: 8.77 / 11.21 ps and
