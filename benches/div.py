@@ -25,7 +25,7 @@ PERIOD_START = 0.8e-9
 SETTLED_PERIODS = 8
 ALIGN_EDGE = 0.35e-9
 ALIGN_EDGE_PULSE = (0.35e-9, 0.4e-9)
-WINDOW_VECTORS = ["fb", "selb", "xdco.sel", "xdco.ena", "xdco.mx", "fb_div", "apw", "ref_inj"]
+WINDOW_VECTORS = ["fb", "selb", "xdco.sel", "xdco.mx", "fb_div", "apw", "ref_inj"]
 COUNT_VECTORS = (["ck", "fb", "fb_div", "fb_count", "apw", "xdiv.win_latch"]
                  + [f"xdiv.cnt{bit}" for bit in range(5)])
 
@@ -540,11 +540,8 @@ def run_window(threshold, fastest_period):
     settle = opened[0] - 0.25 * ring_period
     offsets = window_offsets(time, fb, wave["ref_inj"], threshold, settle)
     progress("e_k in the windows " + ", ".join(f"{offset * 1e12:.2f}" for offset in offsets) + " ps")
-    # NAND_A and NAND_A2 take selb and sel, NAND_B takes ena
-    ena = wave["xdco.ena"]
     lines = [(falling(time, selb, threshold), rising(time, selb, threshold)),
-             (rising(time, sel, threshold), falling(time, sel, threshold)),
-             (rising(time, ena, threshold), falling(time, ena, threshold))]
+             (rising(time, sel, threshold), falling(time, sel, threshold))]
     result = window_margins(time, fb, lines, wave["xdco.mx"], wave["fb_div"], wave["apw"], threshold, settle)
     rises = rise_times(time, fb, 2 * threshold, settle)
     return result + (max(abs(offset) for offset in offsets), max(rises) - min(rises))

@@ -773,11 +773,11 @@ def divider_window(env, band, fine, temp=None):
     on the ring's ck and injection on.
 
     The reference is a copy of fb_div through gc_refbuf, so that every count's window injects a
-    late edge whatever the divider's phase after power-up. The window opens from fb's
+    late edge whatever the divider's phase after power-up. sel opens from fb's
     fall and closes from the injected edge, so neither delay depends on that lateness. The run
     pauses once sel is low after the settling time, and stops at the fb fall after the next
-    window. Returns div_delay_ps, sel_open_ps (the rise of NAND_B's enable ena after the fb fall
-    ahead of the Nth rise), sel_close_ps (sel's fall after ref_inj's rise) and fb_high_ui (fb's high time in the
+    window. Returns div_delay_ps, sel_open_ps (sel's rise after the fb fall ahead of the Nth
+    rise), sel_close_ps (sel's fall after ref_inj's rise) and fb_high_ui (fb's high time in the
     free cycles, a share of the period).
     """
     vdd = env["vdd"]
@@ -819,11 +819,11 @@ resume
 delete all
 stop when v(fb) < {low}
 resume
-wrdata {name}.txt v(fb) v(fb_div) v(ref_inj) v(xdco.sel) v(xdco.ena)
+wrdata {name}.txt v(fb) v(fb_div) v(ref_inj) v(xdco.sel)
 .endc
 .end
 """
-    wave = noise.run_wave(f"div/{name}", deck, ("fb", "fb_div", "ref_inj", "sel", "ena"))
+    wave = noise.run_wave(f"div/{name}", deck, ("fb", "fb_div", "ref_inj", "sel"))
     try:
         return window_delays(wave, vdd, DIV_SETTLE_PS * 1e-12)
     except ValueError as error:
@@ -834,12 +834,10 @@ wrdata {name}.txt v(fb) v(fb_div) v(ref_inj) v(xdco.sel) v(xdco.ena)
 def window_delays(wave, vdd, settle):
     """The divider's delays from one window run (see divider_window); a missing edge raises."""
     fb_rise, fb_fall = rising(wave, "fb", vdd), falling(wave, "fb", vdd)
-
-    # NAND_B passes the reference from ena's rise, which never comes before sel's
-    opens = rising(wave, "ena", vdd)
+    opens = rising(wave, "sel", vdd)
     opens = opens[opens > settle]
     if opens.size < 1:
-        raise ValueError(f"no ena rise after {settle * 1e12:.0f} ps")
+        raise ValueError(f"no sel rise after {settle * 1e12:.0f} ps")
     opened = float(opens[0])
 
     def first(edges, after, name):

@@ -5,45 +5,8 @@
 + fb ck cmp_ref cmp_fb ck_early vdd vss
 
 * select
-Nselp sel selb vdd vdd pmos_lvt l=20n nfin=8 $ drives NAND_A2, one gate after selb
-Nseln sel selb vss vss nmos_lvt l=20n nfin=8 $ drives NAND_A2, one gate after selb
-
-* reference enable
-* NAND_B is enabled (ena) only once mx has fallen, so a reference that is already high when the
-* window opens still finds mx low. A reference that rose more than ref_late's delay before that
-* is refused: the ring waits in the window and restarts on the next reference edge. mxbb is low
-* before selb falls at the operating codes, so ena rises one gate after selb, and ena holds
-* itself through the injected edge until selb rises.
-Nlap ref_late_a ref_inj vdd vdd pmos_lvt l=20n nfin=1 $ light load on ref_inj, copied on fb
-Nlan ref_late_a ref_inj vss vss nmos_lvt l=20n nfin=1 $ light load on ref_inj, copied on fb
-Nlbp ref_late_b ref_late_a vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
-Nlbn ref_late_b ref_late_a vss vss nmos_lvt l=20n nfin=1 $ delay stage
-Nlcp ref_late_c ref_late_b vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
-Nlcn ref_late_c ref_late_b vss vss nmos_lvt l=20n nfin=1 $ delay stage
-Nldp ref_late ref_late_c vdd vdd pmos_lvt l=20n nfin=4 $ drives ena's stack
-Nldn ref_late ref_late_c vss vss nmos_lvt l=20n nfin=4 $ drives ena's stack
-Cl_a ref_late_a vss {0.8f*cspread} $ sets the refusal delay with the one-fin stages
-Cl_b ref_late_b vss {0.8f*cspread} $ sets the refusal delay with the one-fin stages
-Cl_c ref_late_c vss {0.8f*cspread} $ sets the refusal delay with the one-fin stages
-Nmbp mxb mx vdd vdd pmos_lvt l=20n nfin=8 $ a tap of its own, so ck keeps its edges
-Nmbn mxb mx vss vss nmos_lvt l=20n nfin=8 $ a tap of its own, so ck keeps its edges
-Nmcp mxbb mxb vdd vdd pmos_lvt l=20n nfin=12 $ drives the top of ena's stack
-Nmcn mxbb mxb vss vss nmos_lvt l=20n nfin=12 $ drives the top of ena's stack
-Nesp1 ena_t mxbb vdd vdd pmos_lvt l=20n nfin=36 $ source on vdd, so its load is the same all cycle
-Nesp2 ena_s ref_late ena_t vdd pmos_lvt l=20n nfin=36 $ stacked three drive NAND_B's pin B as sel did
-Nekp ena_s ena_n vdd vdd pmos_lvt l=20n nfin=4 $ holds ena while mxbb rises after the injected edge
-Nesp3 ena selb ena_s vdd pmos_lvt l=20n nfin=36 $ stacked three drive NAND_B's pin B as sel did
-Nern ena selb vss vss nmos_lvt l=20n nfin=16 $ ena falls one gate after selb rises, as sel does
-Nekn ena ena_n vss vss nmos_lvt l=20n nfin=1 $ holds ena low, weak against the stack that sets it
-Nenp ena_n ena vdd vdd pmos_lvt l=20n nfin=2 $ keeper drive
-Nenn ena_n ena vss vss nmos_lvt l=20n nfin=2 $ keeper drive
-
-* copy of ref_late's first stage on fb
-Nfcp fb_late_a fb vdd vdd pmos_lvt l=20n nfin=1 $ same as on ref_inj
-Nfcn fb_late_a fb vss vss nmos_lvt l=20n nfin=1 $ same as on ref_inj
-Nfdp fb_late_b fb_late_a vdd vdd pmos_lvt l=20n nfin=1 $ same load as on ref_inj
-Nfdn fb_late_b fb_late_a vss vss nmos_lvt l=20n nfin=1 $ same load as on ref_inj
-Cl_fa fb_late_a vss {0.8f*cspread} $ same load as on ref_inj
+Nselp sel selb vdd vdd pmos_lvt l=20n nfin=16 $ drives NAND_B and NAND_A2, one gate after selb
+Nseln sel selb vss vss nmos_lvt l=20n nfin=16 $ drives NAND_B and NAND_A2, one gate after selb
 
 * NAND_A, ring feedback
 Napa na fb vdd vdd pmos_lvt l=20n nfin=24 $ drives both halves of NAND_C
@@ -53,9 +16,9 @@ Nanb xa selb vss vss nmos_lvt l=20n nfin=48 $ stacked pair
 
 * NAND_B, reference
 Nbpa cmp_ref ref_inj vdd vdd pmos_lvt l=20n nfin=24 $ same as NAND_A
-Nbpb cmp_ref ena vdd vdd pmos_lvt l=20n nfin=24 $ same as NAND_A
+Nbpb cmp_ref sel vdd vdd pmos_lvt l=20n nfin=24 $ same as NAND_A
 Nbna cmp_ref ref_inj xb vss nmos_lvt l=20n nfin=48 $ same as NAND_A
-Nbnb xb ena vss vss nmos_lvt l=20n nfin=48 $ same as NAND_A
+Nbnb xb sel vss vss nmos_lvt l=20n nfin=48 $ same as NAND_A
 
 * NAND_A2, copy of NAND_A enabled in the window
 * fb sees one enabled and one blocked gate in every cycle, so its Nth edge has the shape of
@@ -317,18 +280,6 @@ Rpd_br24 br24 vss {3.76e04*rspread}
 
 * wire loads
 Cw_sel sel vss {cwire*cspread}
-Cw_ref_late_a ref_late_a vss {cwire*cspread}
-Cw_ref_late_b ref_late_b vss {cwire*cspread}
-Cw_ref_late_c ref_late_c vss {cwire*cspread}
-Cw_mxb mxb vss {cwire*cspread}
-Cw_ena ena vss {cwire*cspread}
-Cw_ena_s ena_s vss {cwire*cspread}
-Cw_ena_t ena_t vss {cwire*cspread}
-Cw_ref_late ref_late vss {cwire*cspread}
-Cw_mxbb mxbb vss {cwire*cspread}
-Cw_ena_n ena_n vss {cwire*cspread}
-Cw_fb_late_a fb_late_a vss {cwire*cspread}
-Cw_fb_late_b fb_late_b vss {cwire*cspread}
 Cw_na na vss {cwire*cspread}
 Cw_xa xa vss {cwire*cspread}
 Cw_cmp_ref cmp_ref vss {cwire*cspread}

@@ -257,9 +257,8 @@ Findings from the loop runs
      - Warm-started 1 ns behind the reference, the loop takes the reference's level at each
        window's opening, never its edge, at tt and ss.
      - serious
-     - NAND_B's own enable refuses a reference that rose long before and waits for mx to fall.
-       Mended at tt and ff; open at ss after nine attempts (doc/notes/loop-warm-start.rst).
-     - Loop bench: loop_warm_edges, loop_warm_follow, loop_warm_spur; div_sel_window.
+     - Open after eight attempts (doc/notes/loop-warm-start.rst).
+     - Loop bench: loop_warm_edges, loop_warm_follow, loop_warm_spur.
 
 Review of the first loop
 ------------------------

@@ -397,10 +397,8 @@ SETTLE = 1000e-12
 
 
 def window_run(high=0.47, open_ps=60.0, late_ps=95.0, close_ps=55.0, delay_ps=40.0,
-               ref_low_at_open=True, sel_lead_ps=12.0):
-    """fb with eight free pulses, a window around the Nth rise at 2100 ps and a late injection.
-
-    sel rises sel_lead_ps ahead of ena, which opens NAND_B open_ps after the fb fall."""
+               ref_low_at_open=True):
+    """fb with eight free pulses, a window around the Nth rise at 2100 ps and a late injection."""
     period = 250.0
     rises = 100.0 + period * np.arange(9)
     nth = rises[-1]
@@ -412,14 +410,12 @@ def window_run(high=0.47, open_ps=60.0, late_ps=95.0, close_ps=55.0, delay_ps=40
     reference = ([injected], [injected + 1000.0]) if ref_low_at_open else ([], [])
     waves = {"fb": wave(time, rises, falls), "fb_div": wave(time, [nth + delay_ps], []),
              "ref_inj": wave(time, *reference, high=not ref_low_at_open),
-             "sel": wave(time, [opened - sel_lead_ps], [closed]),
-             "ena": wave(time, [opened], [closed + 5.0])}
+             "sel": wave(time, [opened], [closed])}
     return {"t": time * 1e-12, **waves}
 
 
 def test_window_delays_known_answer():
-    print("window run with fb high 0.47 of a period, ena open 60 ps (sel 12 ps earlier), close 55 ps, "
-          "fb_div 40 ps")
+    print("window run with fb high 0.47 of a period, open 60 ps, close 55 ps, fb_div 40 ps")
     delays = model.window_delays(window_run(), VDD, SETTLE)
     assert delays["div_delay_ps"] == pytest.approx(40.0, abs=1e-6)
     assert delays["sel_open_ps"] == pytest.approx(60.0, abs=1e-6)
@@ -446,7 +442,7 @@ def test_window_delays_refuse_a_garbled_run(garble, match):
 
 def test_window_delays_refuse_a_run_without_a_window():
     print("a run whose only window opens before the settling time")
-    with pytest.raises(ValueError, match="no ena rise"):
+    with pytest.raises(ValueError, match="no sel rise"):
         model.window_delays(window_run(), VDD, 2100e-12)
 
 

@@ -2,7 +2,7 @@ Ring oscillator (gc_dco)
 ========================
 
 gc_dco is the five-stage ring of the MDLL with its injection mux, a 5-bit band and a 12-bit
-fine DAC. It contains 177 transistors, the ring's series resistors, 10 band capacitors and 13
+fine DAC. It contains 143 transistors, the ring's series resistors, 10 band capacitors and 13
 fine cells.
 
 Ports
@@ -26,24 +26,11 @@ Circuit
 -------
 
 The ring is NAND_A, NAND_C and three inverters. NAND_A takes fb on pin A (the input whose nmos
-is next to the output) and selb on pin B. NAND_B takes ref_inj on pin A and the reference
-enable ena on pin B. ena, and sel for the copies below, are made from selb inside the block, so
-selb always rises before either falls.
+is next to the output) and selb on pin B. NAND_B takes ref_inj on pin A and sel on pin B, where
+sel is made from selb by an inverter inside the block, so selb always rises before sel falls.
 NAND_C is two half-width NAND2 gates with their pins swapped, joined at mxd, so the fb path and
 the ref_inj path through the mux are alike. The stages then run mxd, mx, inv1, r1, inv2, r2,
 inv3, fb. ck is mx through two inverters (8/8 and 24/24 fins).
-
-ena rises one gate after selb falls, but only once mx has fallen in that cycle and only while
-ref_late, ref_inj behind four inverters (61, 95 and 41 ps at tt, ss and ff), is low. mx reaches
-ena through two inverters of its own (mxb and mxbb), so ck keeps the same edges through the
-reference cycle. A reference that is already high when the window opens is taken once mx has
-fallen, about 40 ps ahead of the ring's own edge, instead of cutting a runt into a falling mx. A
-reference that rose more than ref_late's delay before that is refused: the ring waits in the
-window, with mx low, and restarts on the next reference edge. ena holds itself through the
-injected edge and falls one gate after selb rises, as sel does. In lock the reference edge
-comes after ena, so the enable acts only in acquisition and after a warm start. At ss a
-reference taken at ena still leaves mx low for only about 65 ps, which is too short for fb (see
-the note on the warm start).
 
 Two copies of the mux gates keep fb and ref_inj alike in every cycle. NAND_A2 takes fb and sel,
 NAND_B2 takes ref_inj and selb, so each line always drives one enabled and one blocked gate.
@@ -93,12 +80,9 @@ Loads and drive
 ========= ==============================================================================
 Net       Load or drive
 ========= ==============================================================================
-selb      NAND_A and NAND_B2 pin B (48 nmos and 24 pmos fins each), sel inverter (8/8 fins),
-          ena's pull-up (36 fins) and pull-down (16 fins)
-ref_inj   NAND_B and NAND_B2 pin A (48 nmos and 24 pmos fins each), the first ref_late stage
-          (1/1 fins)
-fb        driven by inv3 (24/24 fins) from r2, loaded by NAND_A and NAND_A2 pin A inside and a
-          copy of the first ref_late stage with its load
+selb      NAND_A and NAND_B2 pin B (48 nmos and 24 pmos fins each), sel inverter (16/16 fins)
+ref_inj   NAND_B and NAND_B2 pin A (48 nmos and 24 pmos fins each)
+fb        driven by inv3 (24/24 fins) from r2, loaded by NAND_A and NAND_A2 pin A inside
 ck        driven by a 24/24 inverter
 cmp_ref   one gc_apd input inverter (2/2 fins) and a local wire
 cmp_fb    one gc_apd input inverter (2/2 fins) and a local wire

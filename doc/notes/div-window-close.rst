@@ -28,8 +28,8 @@ fb fall                        106 ps
 The fb fall comes about 59 ps after the mx rise, and T/8 is 27 ps, so the whole close from mx to
 sel must take less than 32 ps. ck alone takes 22 ps of it, and the sel inverter in gc_dco
 another 7 to 9 ps, which leaves almost nothing for gc_div. The earlier figure of 0.1246 at tt
-was taken on selb only. sel, which blocks NAND_A2, and ena, which blocks NAND_B, each fall one
-gate after selb, so the bench holds selb, sel and ena to the margin. With the mux copies in gc_dco, selb
+was taken on selb only. sel falls one inverter after selb and is the edge that blocks NAND_B,
+so the bench now holds both selb and sel to the margin. With the mux copies in gc_dco, selb
 also drives NAND_B2 and a larger sel inverter, which doubled its load.
 
 Fix inside gc_div
@@ -66,20 +66,18 @@ Results
 
 All figures come from the schematic with estimated wire loads, from the window run of
 benches/div.py (reference through gc_refbuf, N = 16, the code nearest 4.75 GHz), with
-``signoff sim signoff/gullclock.toml div --corner C``. sel_margin_ui is the least over selb,
-sel and ena, and the row needs 0.125.
+``signoff sim signoff/gullclock.toml div --corner C``. sel_margin_ui is the least over selb and
+sel, and the row needs 0.125.
 
 ================================================ ========== ========== ==========
 gc_div                                           tt         ss         ff
 ================================================ ========== ========== ==========
 close from ck (before the tap)                   0.091      0.076      0.100
 close from ck_early, open stack 18 fins          0.200      0.127      0.187
-close from ck_early, open stack 24 fins          0.214      0.141      0.193
-the same with ena on NAND_B (now)                0.170      0.139      0.172
+close from ck_early, open stack 24 fins (now)    0.214      0.141      0.193
 ================================================ ========== ========== ==========
 
-With ena on NAND_B (build/runs/a9/v4_div_tt, v4_div_ss and v4_div_ff), ena rises 8, 0 and 17 ps
-after sel at tt, ss and ff. Before ena, at ss, sel opened 0.155 of a period before the fb rise and closed 0.141
+In the present gc_div at ss, sel opens 0.155 of a period before the fb rise and closes 0.141
 before the fb fall. At ff, selb falls 0.207 of a period after the fb fall, which is then the
 nearest edge. The close follows the injected edge at mxd by construction, because ck_early is
 taken from mxd. At ff selb rises about 11 ps before mx crosses mid-swing, by which time fb is

@@ -116,12 +116,12 @@ and trim from registers 0x4 to 0x6 and starts at INJECT, so that inj_en rises at
 edge. Trim starts in its wide gear. The loop bench starts this way, with fb_div taken from
 gc_mdll and the register port idle.
 
-A warm start can still fail to lock at ss. When the reference edge comes long before the ring's
-own Nth edge, gc_dco refuses it in the first window and the ring restarts on the next reference
-edge. On the schematic, with each reference edge 1 ns ahead, the loop locks from there at tt and
-ff. At ss the ring runs long over the cycle after that hold, the next reference edge is taken
-too soon after mx falls, and the loop falls into a repeating pattern of held cycles and cycles
-of 15 or 17 edges (loop-warm-start.rst). A cold start enters INJECT from ACQ, whose bang-bang
+A warm start can end in a stalled ring or a false lock. When the reference edge comes long
+before the ring's own Nth edge, gc_dco's mux passes the reference's level as the window opens,
+so the ring is never restarted on the edge. On the schematic, with each reference edge 1 ns
+ahead, the loop stayed in that mode at tt and ss, with cycles of 15 or 17 edges, and locked at
+ff. A reference edge that meets the window's opening can instead stall the ring for a whole
+reference cycle (loop-warm-start.rst). A cold start enters INJECT from ACQ, whose bang-bang
 loop holds fb_div near ref_dly, but no transistor run starts cold.
 
 Verification

@@ -1,49 +1,26 @@
 Warm start with a phase error
 =============================
 
-gc_dco's reference enable (ena) lets the loop lock from a warm start whose reference edge comes
-long before the ring's own Nth edge. The first window refuses that reference, the ring waits in
-the window and restarts on the next reference edge, and the loop locks from there at tt and ff.
-At ss it still does not: the cycle after the hold runs long while the plates under the ring
-settle, the next reference edge is taken too soon after mx falls, and fb's pulse is cut, so the
-ss figures of the loop bench's three warm-start rows stay on signoff/pending.
+A warm start from the presets does not lock at tt and ss when the reference edge comes long
+before the ring's own Nth edge. The loop settles into a mode where each injection window opens
+hundreds of picoseconds after its reference edge and passes the reference's level, so the ring
+is never restarted on the edge, and some reference cycles hold 15 or 17 out edges. Eight attempts
+at the mux did not mend it without losing another row, so the loop bench's three warm-start
+rows stay on signoff/pending.
 
 Cause
 -----
 
 gc_div opens the window 47 to 61 ps after fb falls (ff to ss), only 65 to 81 ps ahead of the
-ring's own Nth rise, because NAND_A may only be blocked while fb is low. NAND_B, enabled by sel,
-then passed ref_inj's level. A reference edge that came before the opening was taken at the
-opening, which the ring times, and the bang-bang loop had no way out of that mode: with
-injection on, fine moves by its integrator alone. A reference edge that landed at the opening
-itself gave mx a low time of a few tens of picoseconds, which fb did not follow, so gc_div
-neither counted the edge nor closed the window, and the ring waited for the next reference
-edge.
+ring's own Nth rise, because NAND_A may only be blocked while fb is low. NAND_B then passes
+ref_inj's level. A reference edge that came before the opening is taken at the opening, which
+the ring times, and the bang-bang loop has no way out of that mode: with injection on, fine
+moves by its integrator alone. A reference edge that lands at the opening itself gives mx a
+low time of a few tens of picoseconds, which fb does not follow, so gc_div neither counts the
+edge nor closes the window, and the ring waits for the next reference edge.
 
 The loop bench's locked run starts in lock and its settling run injects on every reference
 edge, so neither could show this.
-
-Fix
----
-
-NAND_B now takes its own enable, ena, in place of sel (see the DCO note). ena rises one gate
-after selb falls, but only once mx has fallen in that cycle and only while ref_late, ref_inj
-behind four inverters (61, 95 and 41 ps at tt, ss and ff), is low. A reference edge that came
-more than ref_late's delay before that is refused, and the ring restarts on the next one. A
-later one that is already high is taken once mx is low, about 40 ps ahead of the ring's own
-edge. mx reaches ena through two inverters of its own whose load is the same in every part of
-the reference cycle, so neither ck nor the ring moves with ref_late.
-
-At ss, after a hold of a reference period, the ring runs about 47 ps long over the next cycle.
-The next reference edge then rises just before selb falls, is taken one gate later, and leaves
-mx low for only about 65 ps. fb's high pulse shrinks to about 17 ps, gc_div's close waits for
-fb_p, and the ring is held about 170 ps in the window. Each such cycle ends about 41 ps later
-against the reference, until the reference is refused again. These figures come from a run of
-an earlier form of the enable with probes on mx (build/runs/a9/d3_ss), and the present form
-repeats the pattern (v4_loop_ss). A clean take at ss needs mx low for most of a half period,
-which would put ena within T/8 of the Nth fb rise at the fastest code. A shorter memory after a
-hold needs plates that do not float, which the memoryless fine cells (fine-cells on the pending
-list) give the fine DAC but not the bands.
 
 Bench
 -----
@@ -72,21 +49,23 @@ at tt, follow delays within 3 ps, and a spur of -50.7 and -52.7 dBc at ff
 Results
 -------
 
-Schematic, loop bench at a 1 ps step, with the presets that the bench finds for the present
-circuit (build/runs/a9/v5_loop_tt, v4_loop_ss and v4_loop_ff; the ss and ff runs predate the
-one-fin keeper, the last change).
+Schematic, build/runs/warm, 0.5 ps, the loop bench's presets (band 7, 0 and 23, fine 2363,
+2470 and 2216, trim 206, 281 and 110 at tt, ss and ff).
 
-=======  ==============  ===============  ==========================  ===========
-Corner   Edge errors     Follow errors    Injected edge after ref_inj Spur
-=======  ==============  ===============  ==========================  ===========
-tt       0               0                6.7 to 6.8 ps               -53.9 dBc
-ss       6               9                8.9 to 112 ps, one hold     none
-ff       0               0                5.4 ps                      -50.4 dBc
-=======  ==============  ===============  ==========================  ===========
+=======  ==============  ===============  ===========================================
+Corner   Edge errors     Follow errors    Injected edge after ref_inj
+=======  ==============  ===============  ===========================================
+tt       1               10               767 to 890 ps, a cycle of 17 edges
+ss       2               10               1132 to 1528 ps, two cycles of 15 edges
+ff       0               0                5.4 ps, spur -50.7 dBc
+=======  ==============  ===============  ===========================================
 
-Before the enable, the CI run of commit f30998a gave 1, 2 and 0 edge errors and 10, 10 and 0
-follow errors at tt, ss and ff. The locked run keeps its figures: period error 0.82, 0.90 and
-0.45 ps and spur -53.6, -61.7 and -58.5 dBc at tt, ss and ff.
+With the reference's first edge at 1 ns instead and the ring at the phase that power-up gives,
+the same presets met the edge and follow counts at every corner, with a spur of -36.7, -48.7
+and -33.0 dBc over cycles 4 to 13 while e_k still rang (base_tt, base_ss and base_ff). At the presets of an
+earlier run (band 9, fine 1755 at tt, where the ring runs 251 ps, and band 1, fine 1932 at
+ss), the tt run stalled the ring for a whole reference cycle every third cycle and the ss run
+took the level in every cycle (issue_tt and issue_ss).
 
 Attempts
 --------
@@ -143,20 +122,8 @@ warm_arm5 to warm_arm8. Attempts 7 and 8 ran their warm start at 1 ps.
    A reference that arrives just after the opening meets the fast enable with mx still
    falling, as in the circuit as it stands.
 
-#. The present enable, reached in four steps (build/runs/a9). The arm's decision is made before
-   selb falls wherever mx has fallen by then, so ena is a latch whose set stack holds selb
-   itself and rises one gate after it. Taken from ckb through a NAND2 it met the warm rows at
-   tt, ss and ff (w_tt, w_ss, w_ff, wi_tt and v2_loop_*), but it missed div_sel_window until
-   ckb was made 12/12 fins, and the locked run's spur fell to -31.6 / -32.3 / -30.0 dBc: ckb
-   carried the NAND2 only while ref_late_n was high, so ck, and out, moved 3 ps at that edge
-   of every reference cycle. A tap of its own (mxb) moved the ring instead, by 0.17 ps a period
-   for half of each reference cycle (spur -44.7 / -44.8 / -43.5 dBc, v3_loop_*), and its faster
-   set made ss fall into the pattern above. With ref_late in the set stack and mx's inverters
-   loaded alike all cycle, the half-cycle step is gone (build/runs/a9/locked_v3 and locked_v4,
-   22 and 30 ns of the locked deck at tt). The last change replaced the enable's hold-low
-   stack, whose inner node floated at the operating point and stopped the loop bench's band 7
-   deck at tt, with a one-fin keeper.
-
-The first eight attempts show that an enable needs the arm's decision made before the window
-opens. The ninth shows that at ss the plates' settling after a hold is larger than the early
-reference that the window can take cleanly.
+A mend needs an enable that rises within one gate of selb, as sel does, yet passes a level only
+once mx has been low for most of a half period, and a ring whose first periods after a held
+cycle stay within the window's lead. The arm's decision would have to be made before the
+window opens, and the plates' settling after a hold is the same memory that the memoryless
+fine cells (fine-cells on the pending list) are to remove.
