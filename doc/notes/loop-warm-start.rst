@@ -122,6 +122,15 @@ warm_arm5 to warm_arm8. Attempts 7 and 8 ran their warm start at 1 ps.
    A reference that arrives just after the opening meets the fast enable with mx still
    falling, as in the circuit as it stands.
 
+#. A latch enable whose set stack holds selb, ref_late (ref_inj behind four inverters, 61, 95
+   and 41 ps at tt, ss and ff) and mx through two inverters of its own, so ena rose one gate
+   after selb and met div_sel_window (0.168, 0.139 and 0.171). The warm rows were met at tt and
+   ff, with locked spurs of -53.6 to -61.7 dBc, but not at ss (6 and 9 errors), where the cycle
+   after a hold runs about 47 ps long and the next reference, taken soon after mx falls, cuts
+   fb's pulse (build/runs/a9). Its clean-clone run (commit 9f3eb43) failed: the apd bench
+   stopped at tt at its first time point, and the model's carry-lock case failed at tt with the
+   window's open taken from ena. The change was taken back.
+
 A mend needs an enable that rises within one gate of selb, as sel does, yet passes a level only
 once mx has been low for most of a half period, and a ring whose first periods after a held
 cycle stay within the window's lead. The arm's decision would have to be made before the
