@@ -4,7 +4,7 @@ Warm start with a phase error
 A warm start from the presets does not lock at tt and ss when the reference edge comes long
 before the ring's own Nth edge. The loop settles into a mode where each injection window opens
 hundreds of picoseconds after its reference edge and passes the reference's level, so the ring
-is never restarted on the edge, and some reference cycles hold 15 or 17 out edges. Eight attempts
+is never restarted on the edge, and some reference cycles hold 15 or 17 out edges. Nine attempts
 at the mux did not mend it without losing another row, so the loop bench's three warm-start
 rows stay on signoff/pending.
 
@@ -127,7 +127,7 @@ warm_arm5 to warm_arm8. Attempts 7 and 8 ran their warm start at 1 ps.
    after selb and met div_sel_window (0.168, 0.139 and 0.171). The warm rows were met at tt and
    ff, with locked spurs of -53.6 to -61.7 dBc, but not at ss (6 and 9 errors), where the cycle
    after a hold runs about 47 ps long and the next reference, taken soon after mx falls, cuts
-   fb's pulse (build/runs/a9). Its clean-clone run (commit 9f3eb43) failed: the apd bench
+   fb's pulse (schematic, build/runs/a9). Its clean-clone run (commit 9f3eb43) failed: the apd bench
    stopped at tt at its first time point, and the model's carry-lock case failed at tt with the
    window's open taken from ena. The change was taken back.
 
